@@ -1,0 +1,19 @@
+* Switched band capacitance on one ring stage.
+.subckt band_slice outp outn band0 band1 band2 vdd vss
+
+* POSITIVE OUTPUT
+xcap1_p outp sw1_p sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 1C, about 8.4 fF, sized for a bank ratio near 2.3
+xcap2_p outp sw2_p sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ 2C
+xcap4_p outp sw4_p sky130_fd_pr__cap_mim_m3_1 w=3.9 l=4.0 $ 4C
+xsw1_p sw1_p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ on resistance well below 1C at 2 GHz, small off junction
+xsw2_p sw2_p band1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ twice xsw1_p for the same time constant
+xsw4_p sw4_p band2 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66 $ four times xsw1_p
+
+* NEGATIVE OUTPUT
+xcap1_n outn sw1_n sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ matched to xcap1_p
+xcap2_n outn sw2_n sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ matched to xcap2_p
+xcap4_n outn sw4_n sky130_fd_pr__cap_mim_m3_1 w=3.9 l=4.0 $ matched to xcap4_p
+xsw1_n sw1_n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10 $ matched to xsw1_p
+xsw2_n sw2_n band1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ matched to xsw2_p
+xsw4_n sw4_n band2 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66 $ matched to xsw4_p
+.ends band_slice

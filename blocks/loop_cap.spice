@@ -1,0 +1,85 @@
+* Switched loop capacitor C1 with a floor clamp on vctrl.
+.subckt loop_cap vctrl band0 band1 band2 vdd vss
+
+* FIXED PART
+* Bottom plates return to vdd because the loads see vdd - vctrl, so a supply step does not move the control.
+xfixed_01 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_02 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_03 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_04 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_05 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_06 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_07 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_08 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_09 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_10 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_11 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_12 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_13 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_14 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_15 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+xfixed_16 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, the count sets the fixed part
+
+* SECTION 1
+xsection1_01 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection1_02 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection1_03 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.83 as=7.83 pd=56.61 ps=56.61 $ under a tenth of the section impedance at 25 MHz
+xband0_inv_n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
+xband0_inv_p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+
+* SECTION 2
+xsection2_01 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection2_02 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection2_03 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection2_04 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection2_05 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection2_06 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=14.79 as=14.79 pd=106.93 ps=106.93 $ under a tenth of the section impedance at 25 MHz
+xband1_inv_n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
+xband1_inv_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+
+* SECTION 4
+xsection4_01 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_02 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_03 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_04 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_05 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_06 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_07 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_08 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_09 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_10 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_11 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xsection4_12 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 3 per code step
+xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=28.71 as=28.71 pd=207.57 ps=207.57 $ under a tenth of the section impedance at 25 MHz
+xband2_inv_n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
+xband2_inv_p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+
+* CLAMP REFERENCE
+* The floor tap sits at 3/11 of vdd, so the clamp engages between 0.47 and 0.53 V at every corner and stays off from 0.55 V.
+xdivider_01 divider_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_02 divider_2 divider_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_03 floor divider_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_04 divider_4 floor vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_05 divider_5 divider_4 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_06 clamp_bias divider_5 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_07 divider_7 clamp_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_08 divider_8 divider_7 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_09 divider_9 divider_8 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_10 divider_10 divider_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_11 vdd divider_10 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+
+* CLAMP AMPLIFIER
+xclamp_tail clamp_tail clamp_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA from the divider tap
+xclamp_ref clamp_mirror floor clamp_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos pair works at a 0.45 V input
+xclamp_sense clamp_gate vctrl clamp_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xclamp_ref
+xclamp_load_a clamp_mirror clamp_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror diode
+xclamp_load_b clamp_gate clamp_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xclamp_load_a
+
+* CLAMP DEVICE
+xclamp vdd clamp_gate vctrl vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ outruns pump 1 sinking at the floor, body effect included
+
+* WIRE LOADS
+cw_vctrl vctrl vss 20f $ top plate and pump routing
+.ends loop_cap

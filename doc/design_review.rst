@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who read only the
+specification, the plan and the limits. Each finding came with a failing case worked by hand or
+with a small loop model, and each changed the plan. A second reading of the plan gave five more
+cases (S1 to S5), taken along with the first landing of the transistor loop.
+
+A run named below exists in this repository. A key in the last column is a row of
+``signoff/pending`` that stands until its part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Sized by the continuous formula at fN = 1.8% of fref, the sampled loop measures 6.2% bandwidth, over the 6% limit at tt.
+     - Size on the sampled loop, fN near 1.4% of fref at damping 1.4, set from the edge-by-edge model before C1 is frozen.
+     - ``model`` (bandwidth fit with a known-answer test), rows ``hoysel:spec:bandwidth_ref50`` and ``hoysel:spec:bandwidth_ref100``
+   * - DR2
+     - high
+     - The band search judged at a fixed preset declares a calibration failure at ss_hot with 100 MHz although band 0 reaches 800 MHz at the window edge.
+     - A fourth window counts the final code, and an end code is counted again at its window edge before failure.
+     - ``logic`` (cocotb cases at band 0 and band 7), ``preset``
+   * - DR3
+     - high
+     - At a fixed vctrl the ring moves 2.5 to 3.6:1 between ss_hot and ff_cold, so a 3.3:1 span can't cover 400 to 800 MHz at both.
+     - About 3:1 a band and 2.3:1 across the bank, every band printed at the preset and both window edges.
+     - ``vco`` bench rows range_low, range_high, band_overlap at every corner
+   * - DR4
+     - high
+     - A windowed count within one declares lock on a loop 5% off frequency.
+     - Lock is no slip and no wide flag for 32 cycles, and the PFD has a wide output.
+     - ``pfd`` bench (wide flag for a late and an early feedback edge), ``logic``
+   * - DR5
+     - high
+     - After the first proportional kick at ss_hot the ring runs faster than the divider can count, and the loop runs away for good.
+     - The divider works to 1.1 times the ring's highest reachable frequency, vctrl is clamped near the window floor, and two slow windows restart from the preset.
+     - ``divider`` bench (div_max_mhz) against ``vco`` bench ring_max_mhz at every corner, clamp in ``loop_cap``, ``logic``
+   * - DR6
+     - high
+     - In standby pump 1's diode load pulls C1 towards vdd, and relock takes 238 to 590 cycles.
+     - pump_hold opens pump 1 and cuts its paths, and standby exit closes the loop on the held vctrl.
+     - ``charge_pump`` hold input, ``standby`` (drift bench at ss_hot and ff_cold), row ``hoysel:spec:relock``
+   * - DR7
+     - medium
+     - Standby written during the band search skips the search on exit and closes on a trial code.
+     - The search is skipped on exit only after a completed calibration.
+     - ``logic`` (standby during each search step)
+   * - DR8
+     - high
+     - A pump whose load sources current all the time balances only by matching, 2.5% off gives 500 ps at 50 MHz.
+     - Both halves switched, idle current steered into a dummy node held at vctrl.
+     - ``pfd_pump`` bench, static_phase_error at 50 and 100 MHz with 10 mismatch samples at every corner, rest current printed
+   * - DR9
+     - medium
+     - Pump loads gated by vbp load vbp and feed each kick back into C1, damping falls to 0.92.
+     - Both pumps bias their loads from vctrl.
+     - ``charge_pump`` (source gate at vctrl), ``loop`` bench, row ``hoysel:spec:model_agreement``
+   * - DR10
+     - high
+     - C1 tracks only the switched part of C_B, so the fixed capacitance of an extracted ring lowers damping to 0.90 at ff_cold.
+     - Nominal damping 1.4, C1 re-derived per code from K_v of the extracted vco.
+     - ``loop_cap`` bank, ``vco_layout``, rows ``hoysel:spec:peaking_ref50`` and ``hoysel:spec:peaking_ref100``
+   * - DR11
+     - medium
+     - K_p of 1.5 GHz/V contradicts the band slope, and a 1 pF ripple capacitor puts the vbp pole at 13 to 16 MHz.
+     - K_p, K_v, gm_r and C_vbp are measured, no ripple capacitor is added.
+     - ``vco`` bench (kv_mhz_per_v, kp_mhz_per_v, gmr_ms), ``model``
+   * - DR12
+     - medium
+     - 2.5 mV of 100 MHz ripple on vbp at K_p = 1.5 GHz/V gives -34.5 dBc, not -38.
+     - The 100 MHz fundamental on vbp is budgeted at 1.2 mV.
+     - ``pfd_pump`` bench vbp ripple, ``model`` (spur known-answer test), row ``hoysel:spec:reference_spur``
+   * - DR13
+     - medium
+     - The loop bench repeating a six-minute fit before its deck takes 18 minutes a corner, close to the tool's default time-out.
+     - The loop bench runs only its short band search, its minutes are set explicitly.
+     - ``loop`` bench (deck_minutes printed), README results table
+   * - DR14
+     - medium
+     - -86 dBc/Hz at 1 MHz gives 8.1 ps of VCO jitter, not the 6 ps budgeted.
+     - The VCO share needs -90 dBc/Hz at 1 MHz.
+     - ``model`` (jitter by source), row ``hoysel:spec:jitter_rms``
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - With C1 returned to vss, a 50 mV supply step acts on the loads as a 50 mV control step and moves the ring by about 65 MHz.
+     - C1 is returned to vdd through PMOS section switches, so vctrl follows a supply step.
+     - ``loop_cap`` (bottom plates to vdd), ``supply`` bench with vctrl held by loop_cap
+   * - S2
+     - high
+     - The Gray count of fb is sampled on clk_ref just where it changes in lock, so jitter reads a false slip.
+     - The Gray counter advances on the falling edge of clk_fb, half a cycle from the sampling edge in lock, and a logic case puts jitter on both sides of zero phase error.
+     - ``logic``
+   * - S3
+     - high
+     - A feedback edge that leads by more than 1 ns is never flagged, because the reset has cleared both outputs before the sample.
+     - A second flip-flop clocked by ref samples dn delayed by 1 ns, and wide is the OR of both.
+     - ``pfd`` bench rows wide_late and wide_early
+   * - S4
+     - high
+     - A long standby at 125 C lets vctrl leave the window, and the logic can't see it.
+     - vctrl is always preset on leaving standby, to the level used at the last calibration, and the long-standby case discharges C1 fully.
+     - ``logic``, ``preset``, ``standby``
+   * - S5
+     - high
+     - A one-bit preset can't select either window edge, and no block or bench covers the preset divider.
+     - A preset block with a two-bit select (off, middle, fast edge, slow edge), benched into loop_cap at code 7 at each corner.
+     - ``preset``

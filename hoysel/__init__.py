@@ -1,0 +1,1 @@
+"""Loop model and measurement code of the Hoysel PLL."""

@@ -1,0 +1,3 @@
+.subckt bad_ring in out vdd vss
+x1 in out vdd vss nokit_inverter
+.ends bad_ring
