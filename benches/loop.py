@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Closed Hoysel loop on transistors at one corner.
-
-Picks the band as the band search would (open loop, vctrl at the preset), then closes the loop
-from that band and the preset vctrl with the divider released out of phase with the reference,
-runs a fixed count of reference cycles and prints the phase error held over the last 20.
-
-HOYSEL_BEHAVIOURAL=pfd,charge_pump,... (or all) swaps the named blocks for their behavioural
-stand-ins in benches/behavioural. Such a run prints its figures with the prefix behavioural_,
-so it can never be read as the transistor figure.
-"""
 
 import csv
 import os
@@ -30,9 +20,9 @@ from hoysel.measure import (  # noqa: E402
 BLOCKS = ["pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s", "tspc_div8", "out_buffer"]
 REF_MHZ = 100.0
 TARGET_MHZ = 8 * REF_MHZ
-CYCLES = int(os.environ.get("HOYSEL_LOOP_CYCLES", "70"))
+CYCLES = int(os.environ.get("HOYSEL_LOOP_CYCLES", "80"))
 HOLD_CYCLES = 20
-FIT_NS = 26.0
+FIT_NS = 20.0
 ANCHOR_NS = 6.0
 DIV_RELEASE_NS = 2.0
 INITIAL_PHASE_NS = 1.0
@@ -104,7 +94,7 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 """
 
 
-def open_loop(folder, name, header, cells_file, vdd, points):
+def open_loop(folder, name, header, cells_file, vdd, points, anchor=False):
     """Output frequency and first feedback edge of the open loop at each (code, vctrl) point.
 
     The PFD is held in reset, so the pumps rest and vctrl stays where loop_cap holds it,
@@ -115,8 +105,9 @@ def open_loop(folder, name, header, cells_file, vdd, points):
     for index, (code, level) in enumerate(points):
         steps += [f"alterparam code = {code}", f"alterparam level = {level:.4f}", "reset", "run",
                   "let ring = v(xcore.p0) - v(xcore.n0)",
-                  f"meas tran period_{index} trig ring val=0 rise=4 targ ring val=0 rise=12",
-                  f"meas tran first_fb_{index} when v(fb)={vdd / 2} rise=1 td={ANCHOR_NS}n"]
+                  f"meas tran period_{index} trig ring val=0 rise=3 targ ring val=0 rise=9"]
+        if anchor:
+            steps.append(f"meas tran first_fb_{index} when v(fb)={vdd / 2} rise=1 td={ANCHOR_NS}n")
     control = "\n".join(steps) + "\n"
     deck = common(header, cells_file, vdd) + f"""
 .param code=0 level={vdd / 2}
@@ -133,7 +124,7 @@ xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_co
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={{level}} v(xcore.p0)={vdd} v(xcore.n0)={{level}}
 .save v(xcore.p0) v(xcore.n0) v(fb)
-.tran 10p {FIT_NS}n
+.tran 10p {FIT_NS + (ANCHOR_NS if anchor else 0)}n
 
 .control
 {control}.endc
@@ -144,9 +135,10 @@ cload clk_out 0 50f
     for index in range(len(points)):
         period_match = re.search(rf"^period_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
         edge_match = re.search(rf"^first_fb_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not (period_match and edge_match):
+        if not period_match or (anchor and not edge_match):
             fail(f"{name}: point {points[index]} gave no output frequency or no feedback edge")
-        results.append((8 / float(period_match.group(1)) / 1e6, float(edge_match.group(1))))
+        results.append((6 / float(period_match.group(1)) / 1e6,
+                         float(edge_match.group(1)) if anchor else None))
     return results, elapsed
 
 
@@ -169,12 +161,12 @@ xdrv ref_in ref vdd ref_driver
 xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={start_level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={start_level:.4f}
-.save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out)
+.save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd)
 .tran 10p {stop:.3f}n
 
 .control
 run
-wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out)
+wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd)
 .endc
 .end
 """
@@ -183,7 +175,7 @@ wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out)
     if not data_file.exists():
         fail("the loop run wrote no waveform")
     data = np.loadtxt(data_file)
-    if data.ndim != 2 or data.shape[1] < 10:
+    if data.ndim != 2 or data.shape[1] < 12:
         fail("the loop waveform is malformed")
     return data, elapsed
 
@@ -198,6 +190,8 @@ def main():
     folder = Path(folder)
     vdd = float(vdd_text)
 
+    # Behavioural stand-ins are for debugging only. Their figures carry a prefix so that such a
+    # run can never be read as the transistor figure.
     requested = os.environ.get("HOYSEL_BEHAVIOURAL", "").strip()
     behavioural = BLOCKS if requested == "all" else [name for name in requested.split(",") if name]
     unknown = [name for name in behavioural if name not in BLOCKS]
@@ -233,22 +227,27 @@ def main():
     preset_frequency(code)
 
     # PRESET LEVEL FOR 800 MHZ IN THAT BAND
+    # A secant from two levels around the preset, then one more step from the level it gives,
+    # so that the loop starts within a fraction of a percent of 800 MHz.
     levels = [preset - FIT_STEP_V, preset + FIT_STEP_V]
     fit, fit_seconds = open_loop(folder, "level_fit.sp", header, cells_file, vdd,
                                  [(code, level) for level in levels])
-    (f_low, edge_low), (f_high, edge_high) = fit
+    (f_low, _), (f_high, _) = fit
     if f_low <= f_high:
         fail(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
-    share = (TARGET_MHZ - f_low) / (f_high - f_low)
-    start_level = levels[0] + share * (levels[1] - levels[0])
-    start_level = min(max(start_level, WINDOW_V), vdd - WINDOW_V)
-    first_fb_ns = (edge_low + share * (edge_high - edge_low)) * 1e9
-    first_ref_ns = first_fb_ns - INITIAL_PHASE_NS
+    slope = (f_high - f_low) / (levels[1] - levels[0])
+    guess = levels[0] + (TARGET_MHZ - f_low) / slope
+    guess = min(max(guess, WINDOW_V), vdd - WINDOW_V)
+    ((f_guess, edge),), seconds = open_loop(folder, "level_check.sp", header, cells_file, vdd,
+                                           [(code, guess)], anchor=True)
+    fit_seconds += seconds
+    start_level = min(max(guess + (TARGET_MHZ - f_guess) / slope, WINDOW_V), vdd - WINDOW_V)
+    first_ref_ns = edge * 1e9 - INITIAL_PHASE_NS
 
     # CLOSED LOOP
     data, loop_seconds = closed_loop(folder, header, cells_file, vdd, start_level, code, first_ref_ns)
-    t, ref, fb, vctrl, vbp, clk_out = strictly_increasing(
-        data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9])
+    t, ref, fb, vctrl, vbp, clk_out, supply = strictly_increasing(
+        data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9], data[:, 11])
     period = 1e-6 / REF_MHZ
     try:
         ref_edges = crossings(t, ref, vdd / 2)
@@ -277,11 +276,17 @@ def main():
                              f"{vctrl[min(row, t.size - 1)]:.5f}", f"{vbp[min(row, t.size - 1)]:.5f}"])
 
     last = t > window[0]
+    # The supply source's current is negative while it delivers power. The reference driver of
+    # the bench is on the same supply and is counted too, a few microwatts.
+    in_hold = (t >= window[0]) & (t <= window[-1])
+    span = t[in_hold][-1] - t[in_hold][0]
+    analog_mw = -np.trapezoid(supply[in_hold], t[in_hold]) / span * vdd * 1e3
     print(f"{prefix}hold_phase_ps = {held * 1e12:.3f}")
     print(f"{prefix}initial_phase_ps = {wrapped[0] * 1e12:.1f}")
     print(f"{prefix}settle_cycles = {settled if settled is not None else -1}")
     print(f"{prefix}band_code = {code}")
     print(f"{prefix}out_mhz = {out_mhz:.3f}")
+    print(f"{prefix}analog_mw = {analog_mw:.3f}")
     print(f"{prefix}vctrl_locked_v = {float(np.mean(vctrl[last])):.4f}")
     print(f"{prefix}cycles_run = {ref_edges.size}")
     print(f"{prefix}deck_minutes = {loop_seconds / 60:.2f}")

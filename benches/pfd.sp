@@ -17,6 +17,8 @@ xpfd ref fb rst_n up upb dn dnb wide vdd vss pfd
 xpump1 up upb dn dnb vctrl vctrl vbn vss vdd vss charge_pump
 xpump2_1 up upb dn dnb vctrl vctrl vbn vss vdd vss charge_pump
 xpump2_2 up upb dn dnb vctrl vctrl vbn vss vdd vss charge_pump
+xpump2_3 up upb dn dnb vctrl vctrl vbn vss vdd vss charge_pump
+xpump2_4 up upb dn dnb vctrl vctrl vbn vss vdd vss charge_pump
 cw_up up vss 10f
 cw_upb upb vss 10f
 cw_dn dn vss 10f
@@ -30,7 +32,6 @@ vctrl vctrl 0 {vdd/2}
 xbias vctrl vss vbn vbp vdd vss bias_gen
 
 * RESET RELEASED BEFORE THE FIRST EDGE
-* The operating point leaves the flip-flops half set, so the PFD is held in reset until 1 ns.
 vrst rst_source 0 pwl(0 0 1n 0 1.07n {vdd})
 xrst rst_source rst_n vdd vss bench_clock
 
@@ -108,9 +109,10 @@ echo "up_fall_skew_ps = $&up_fall_skew_ps"
 echo "dn_fall_skew_ps = $&dn_fall_skew_ps"
 
 * WIDE WINDOW
-meas tran ref_edge when v(ref_lock)=$&half rise=1 td=40n
-meas tran ref_late_edge when v(xlock.xpfd.ref_late)=$&half rise=1 td=40n
-let wide_window_ps = (ref_late_edge - ref_edge)*1e12
+* The window is the time from the up edge until the watch node crosses mid-supply in the late case.
+meas tran late_up_edge when v(up_late)=$&half rise=1 td=40n
+meas tran late_watch_edge when v(xlate.xpfd.up_long_b)=$&half fall=1 td=40n
+let wide_window_ps = (late_watch_edge - late_up_edge)*1e12
 echo "wide_window_ps = $&wide_window_ps"
 .endc
 .end

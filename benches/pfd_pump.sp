@@ -11,12 +11,17 @@ x1 source middle vdd vss bench_inverter
 x2 middle out vdd vss bench_inverter
 .ends bench_clock
 
-* PFD, PUMP 1 AND C1 AT CODE 3
-* The pump reaches C1 through a 0 V meter so that the charge of each cycle can be integrated.
-.subckt bench_loop ref fb rst_n pump vctrl vdd vss
+* LOOP WITHOUT THE RING
+* Pump 1 reaches C1 (code 3) through a 0 V meter so that the charge of each cycle can be integrated.
+* Pump 2 is four cells into vbp as in pll_core, so the PFD sees its real load.
+.subckt bench_loop ref fb rst_n vctrl vbn vbp vdd vss
 xpfd ref fb rst_n up upb dn dnb wide vdd vss pfd
-xpump up upb dn dnb pump vctrl vbn vss vdd vss charge_pump
+xpump1 up upb dn dnb pump vctrl vbn vss vdd vss charge_pump
 vmeter pump vctrl 0
+xpump2_0 up upb dn dnb vbp vctrl vbn vss vdd vss charge_pump
+xpump2_1 up upb dn dnb vbp vctrl vbn vss vdd vss charge_pump
+xpump2_2 up upb dn dnb vbp vctrl vbn vss vdd vss charge_pump
+xpump2_3 up upb dn dnb vbp vctrl vbn vss vdd vss charge_pump
 xcap vctrl vdd vdd vss vdd vss loop_cap
 xbias vctrl vss vbn vbp vdd vss bias_gen
 .ends bench_loop
@@ -26,81 +31,54 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * RESET RELEASED BEFORE THE FIRST EDGE
-* The operating point leaves the flip-flops half set, so the PFD is held in reset until 1 ns.
 vrst rst_source 0 pwl(0 0 1n 0 1.07n {vdd})
 xrst rst_source rst_n vdd vss bench_clock
 
-* CLOCKS, FEEDBACK 100 PS EARLY AND 100 PS LATE
+* 50 MHZ LOOP
+* The first cycle already gives the settled charge, so feedback is 100 ps early on the first edge and 100 ps late on the second.
 vref50 ref50_source 0 pulse(0 {vdd} 2n 70p 70p 9.93n 20n)
-vfb50_early fb50_early_source 0 pulse(0 {vdd} 1.9n 70p 70p 9.93n 20n)
-vfb50_late fb50_late_source 0 pulse(0 {vdd} 2.1n 70p 70p 9.93n 20n)
-vref100 ref100_source 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
-vfb100_early fb100_early_source 0 pulse(0 {vdd} 1.9n 70p 70p 4.93n 10n)
-vfb100_late fb100_late_source 0 pulse(0 {vdd} 2.1n 70p 70p 4.93n 10n)
+vfb50 fb50_source 0 pwl(0 0 1.9n 0 1.97n {vdd} 11.9n {vdd} 11.97n 0 22.1n 0 22.17n {vdd} 32.1n {vdd} 32.17n 0)
 xref50 ref50_source ref50 vdd vss bench_clock
-xfb50_early fb50_early_source fb50_early vdd vss bench_clock
-xfb50_late fb50_late_source fb50_late vdd vss bench_clock
+xfb50 fb50_source fb50 vdd vss bench_clock
+xloop50 ref50 fb50 rst_n vctrl50 vbn50 vbp50 vdd vss bench_loop
+
+* 100 MHZ LOOP WITH THE RING
+* Early and late edges come first, then two cycles in lock for the ripple.
+vref100 ref100_source 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
+vfb100 fb100_source 0 pwl(0 0 1.9n 0 1.97n {vdd} 6.9n {vdd} 6.97n 0 12.1n 0 12.17n {vdd} 17.1n {vdd} 17.17n 0
++ 22n 0 22.07n {vdd} 27n {vdd} 27.07n 0 32n 0 32.07n {vdd} 37n {vdd} 37.07n 0)
 xref100 ref100_source ref100 vdd vss bench_clock
-xfb100_early fb100_early_source fb100_early vdd vss bench_clock
-xfb100_late fb100_late_source fb100_late vdd vss bench_clock
-
-* LOOPS
-xloop50_early ref50 fb50_early rst_n pump50_early vctrl50_early vdd vss bench_loop
-xloop50_late ref50 fb50_late rst_n pump50_late vctrl50_late vdd vss bench_loop
-xloop100_early ref100 fb100_early rst_n pump100_early vctrl100_early vdd vss bench_loop
-xloop100_late ref100 fb100_late rst_n pump100_late vctrl100_late vdd vss bench_loop
-.ic v(vctrl50_early)={vdd/2} v(vctrl50_late)={vdd/2} v(vctrl100_early)={vdd/2} v(vctrl100_late)={vdd/2}
-
-* LOCK WITH PUMP 2 ON VBP AND THE RING RUNNING
-vref_ripple ref_ripple_source 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
-vfb_ripple fb_ripple_source 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
-xref_ripple ref_ripple_source ref_ripple vdd vss bench_clock
-xfb_ripple fb_ripple_source fb_ripple vdd vss bench_clock
-xripple_pfd ref_ripple fb_ripple rst_n ripple_up ripple_upb ripple_dn ripple_dnb wide_ripple vdd vss pfd
-xripple_pump1 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vctrl ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_1 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_2 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_3 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_4 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_5 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_6 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_7 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_pump2_8 ripple_up ripple_upb ripple_dn ripple_dnb ripple_vbp ripple_vctrl ripple_vbn vss vdd vss charge_pump
-xripple_cap ripple_vctrl vdd vdd vss vdd vss loop_cap
-xripple_bias ripple_vctrl vss ripple_vbn ripple_vbp vdd vss bias_gen
-xripple_vco ripple_vbn ripple_vbp vdd vdd vss ripple_p0 ripple_p1 ripple_p2 ripple_p3 ripple_p4 ripple_n0 ripple_n1 ripple_n2 ripple_n3 ripple_n4 vdd vss vco
-xripple_load0 ripple_p0 ripple_n0 ripple_load0 ripple_vbn vdd vss d2s
-xripple_load1 ripple_p1 ripple_n1 ripple_load1 ripple_vbn vdd vss d2s
-xripple_load2 ripple_p2 ripple_n2 ripple_load2 ripple_vbn vdd vss d2s
-xripple_load3 ripple_p3 ripple_n3 ripple_load3 ripple_vbn vdd vss d2s
-xripple_load4 ripple_p4 ripple_n4 ripple_load4 ripple_vbn vdd vss d2s
+xfb100 fb100_source fb100 vdd vss bench_clock
+xloop100 ref100 fb100 rst_n vctrl100 vbn100 vbp100 vdd vss bench_loop
+* The ring runs without converter loads because they moved the ripple by less than 2% at tt.
+xring vbn100 vbp100 vdd vdd vss ring_p0 ring_p1 ring_p2 ring_p3 ring_p4 ring_n0 ring_n1 ring_n2 ring_n3 ring_n4 vdd vss vco
 
 * The ring is started off balance because its symmetric operating point never leaves in simulation.
-.ic v(ripple_vctrl)={vdd/2} v(ripple_p0)={vdd/2+0.1} v(ripple_n0)={vdd/2-0.1}
+.ic v(vctrl50)={vdd/2} v(vctrl100)={vdd/2} v(ring_p0)={vdd/2+0.1} v(ring_n0)={vdd/2-0.1}
 
+* At tt, reltol 1e-4 gives the static phase error within 0.4 ps of 1e-5 in half the time, while 1e-3 moves it by 3 to 4 ps.
 .option method=trap reltol=1e-4
-* The default reltol leaves about 10 ps of numerical error in the static phase error, so it is tightened here.
-.tran 20p 40n 0 25p
+.tran 20p 41n 0 25p
 
 .control
 set num_threads=1
 run
 
-* CHARGE OF ONE SETTLED CYCLE
-meas tran q50_early integ i(v.xloop50_early.vmeter) from=17n to=37n
-meas tran q50_late integ i(v.xloop50_late.vmeter) from=17n to=37n
-meas tran q100_early integ i(v.xloop100_early.vmeter) from=27n to=37n
-meas tran q100_late integ i(v.xloop100_late.vmeter) from=27n to=37n
+* CHARGE OF ONE CYCLE
+meas tran q50_early integ i(v.xloop50.vmeter) from=1n to=21n
+meas tran q50_late integ i(v.xloop50.vmeter) from=21n to=41n
+meas tran q100_early integ i(v.xloop100.vmeter) from=1n to=11n
+meas tran q100_late integ i(v.xloop100.vmeter) from=11n to=21n
 
 * ZERO CHARGE BY LINEAR INTERPOLATION
 let spe50 = -100 - q50_early*200/(q50_late - q50_early)
 let spe100 = -100 - q100_early*200/(q100_late - q100_early)
 
 * REST CURRENT BETWEEN PULSES
-meas tran rest50_early avg i(v.xloop50_early.vmeter) from=25n to=36n
-meas tran rest50_late avg i(v.xloop50_late.vmeter) from=25n to=36n
-meas tran rest100_early avg i(v.xloop100_early.vmeter) from=25n to=31.5n
-meas tran rest100_late avg i(v.xloop100_late.vmeter) from=25n to=31.5n
+meas tran rest50_early avg i(v.xloop50.vmeter) from=5n to=20n
+meas tran rest50_late avg i(v.xloop50.vmeter) from=25n to=40n
+meas tran rest100_early avg i(v.xloop100.vmeter) from=5n to=10.5n
+meas tran rest100_late avg i(v.xloop100.vmeter) from=15n to=20.5n
 let rest50 = (rest50_early + rest50_late)*0.5e9
 let rest100 = (rest100_early + rest100_late)*0.5e9
 
@@ -111,13 +89,13 @@ echo "rest_current_100_na = $&rest100"
 
 * VBP FUNDAMENTAL AT 100 MHZ
 * The slow settling of vbp is removed first, from the means of two halves of the window, because a ramp leaks into the fundamental.
-meas tran vbp_first avg v(ripple_vbp) from=28n to=33n
-meas tran vbp_second avg v(ripple_vbp) from=33n to=38n
-let vbp_flat = v(ripple_vbp) - vbp_first - (vbp_second - vbp_first)*(time - 30.5e-9)/5e-9
+meas tran vbp_first avg v(vbp100) from=30n to=35n
+meas tran vbp_second avg v(vbp100) from=35n to=40n
+let vbp_flat = v(vbp100) - vbp_first - (vbp_second - vbp_first)*(time - 32.5e-9)/5e-9
 let vbp_cos = vbp_flat*cos(2*pi*1e8*time)
 let vbp_sin = vbp_flat*sin(2*pi*1e8*time)
-meas tran vbp_c integ vbp_cos from=28n to=38n
-meas tran vbp_s integ vbp_sin from=28n to=38n
+meas tran vbp_c integ vbp_cos from=30n to=40n
+meas tran vbp_s integ vbp_sin from=30n to=40n
 let ripple = 2e8*sqrt(vbp_c^2 + vbp_s^2)*1e3
 echo "vbp_ripple_mv = $&ripple"
 .endc

@@ -1,4 +1,3 @@
-* Switched band capacitance on one ring stage.
 .subckt band_slice outp outn band0 band1 band2 vdd vss
 
 * POSITIVE OUTPUT

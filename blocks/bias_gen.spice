@@ -1,4 +1,3 @@
-* Replica-feedback bias generator for the ring and the pumps.
 .subckt bias_gen vctrl pd vbn vbp vdd vss
 
 * POWER-DOWN INVERTER
@@ -6,10 +5,10 @@ xpdinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ logic only
 
 * REPLICA HALF-BUFFER
-xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a ring tail at the same density, to save power
+xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a ring tail in the same 1 um fingers, to save power
 xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the ring pair, gate at vdd like the on side at full swing
-xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the ring load diode
-xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the ring load bias device, gate at vctrl
+xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the ring load diode
+xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the ring load bias device, gate at vctrl
 
 * REPLICA AMPLIFIER
 xamp_sw amp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so it drops little of the headroom at the top of the window
@@ -24,10 +23,10 @@ xamp_src_d turn turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 xamp_src_o vbn turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xamp_src_d, sources into vbn
 
 * VBP BUFFER
-xbuf_tail buf_src vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ring tail, sets gm_r near 0.25 mS
+xbuf_tail buf_src vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ring tail, sets gm_r near 0.25 mS
 xbuf_pair vbp vdd buf_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the ring pair
-xbuf_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ quarter of the ring load diode
-xbuf_bias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ control gate on its own output, so vbp equals vctrl
+xbuf_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=2 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ quarter of the ring load diode
+xbuf_bias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=2 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ control gate on its own output, so vbp equals vctrl
 
 * START-UP
 xsu_load su pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, loses to xsu_sense once vbn is up

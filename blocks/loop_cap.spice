@@ -1,4 +1,3 @@
-* Switched loop capacitor C1 with a floor clamp on vctrl.
 .subckt loop_cap vctrl band0 band1 band2 vdd vss
 
 * FIXED PART

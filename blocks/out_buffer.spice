@@ -34,9 +34,9 @@ cw_out out vss 3f
 * DUTY AVERAGING
 * out and drive are complements, so avg_out minus avg_drive is zero only at 50% duty.
 * Both filters start at opposite rails at power-up and settle within 20 output cycles.
-xavg_out_r out avg_out vss sky130_fd_pr__res_xhigh_po w=0.69 l=11 $ about 34 kOhm, with 100 fF a 3.5 ns time constant
+xavg_out_r out avg_out vss sky130_fd_pr__res_high_po w=0.69 l=66 $ about 34 kOhm, with 100 fF a 3.5 ns time constant; high_po because the xhigh_po voltage coefficient overflows during gmin stepping
 xavg_out_c avg_out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF keeps the 800 MHz ripple near 0.1 V
-xavg_drive_r drive avg_drive vss sky130_fd_pr__res_xhigh_po w=0.69 l=11 $ matches xavg_out_r
+xavg_drive_r drive avg_drive vss sky130_fd_pr__res_high_po w=0.69 l=66 $ matches xavg_out_r
 xavg_drive_c avg_drive vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xavg_out_c
 
 * DUTY TRIM PAIR

@@ -1,4 +1,3 @@
-* Five-stage differential ring with a switched band bank.
 .include delay_cell.spice
 .include band_slice.spice
 

@@ -39,17 +39,33 @@ Ring and bias generator
 Phase detector and pumps
 ------------------------
 
-- **PFD hung with q near 1.1 V.** Strong cross-coupled output inverters fought the flip-flop
-  through the always-on pass gate. Weak ties (0.42/0.42) fixed it.
-- **Lock pulses of 575 and 756 ps.** Two long-channel reset delay inverters and a slow NOR set
-  edge made them wide, and one shared reference driver loaded by the wide path made them unequal.
-  The delay inverters were removed, the reset gates resized, and matching tap inverters added.
-- **Complement skew of -24 ps on the falling edge.** The pass gate was faster than the split
-  inverter's pull-up. The split pfet was widened and the pass gate narrowed.
-- **Flip-flops half set at the operating point.** A 20 ns dn pulse in the first 50 MHz cycle
-  gave -106 ps at ss_hot. The benches hold rst_n low for the first nanosecond.
+- **The first PFD dominated every simulation.** Static master-slave flip-flops for up, dn and the
+  two wide flags, six-inverter delay lines and matching dummies came to 166 transistors. The
+  pfd_pump bench, with five PFD copies, took 4 to 11 CPU minutes a run, over 200 CPU minutes for
+  its 10 mismatch samples at three corners. The PFD was rewritten at 60 transistors with
+  precharged flip-flops (clocked every reference cycle, so dynamic storage is safe) and an RC
+  watch node on each side for the wide flag. pfd_pump now takes 40 to 60 s a run.
+- **The lean PFD doubled the static phase error** (53 ps at tt without mismatch, against 27 ps).
+  Most of it was the pump: at mid-window its pfet source gave 15.4 uA against the nfet tail's
+  13.4 uA at tt, and at ss_hot the closed loop settled with a tail that decayed over some 60
+  cycles. Both pump devices were single narrow devices (w = 1 and 0.625 um), while the tails and
+  loads that set their currents were 4 and 5 um wide, so narrow-width effects broke the 1/16
+  ratio differently at every corner. The ring, replica and VBP-buffer tails are now 1 um fingers
+  and the symmetric loads 0.625 um fingers, each finger equal to the pump's device. The static
+  phase error without mismatch fell to 9 to 10 ps (tt), 14 to 17 ps (ss_hot) and -2 to 0 ps
+  (ff_cold) on the pfd_pump bench.
+- **Lock pulses spread wider than the reset delay allows.** The reset loop's delay varies 1.76:1
+  between ff_cold and ss_hot, against the 1.67:1 that 150 to 250 ps permits, and a kit poly RC
+  spread as much. The pulses were centred on the lower bound, so ss_hot gives 275 ps.
+- **Wide window of the lean PFD spread with its switch above the resistor**, which acted as a
+  source follower (811 to 1821 ps). With the switch at ground it is 730 to 1418 ps.
+- **PFD hung with q near 1.1 V** (first PFD). Strong cross-coupled output inverters fought the
+  flip-flop through the always-on pass gate. Weak ties fixed it.
+- **Flip-flops half set at the operating point.** A 20 ns dn pulse in the first 50 MHz cycle gave
+  -106 ps at ss_hot. The benches hold rst_n low for the first nanosecond.
 - **Static phase error moved with the simulator tolerance** (37.6 ps at the default reltol, 25.4 ps
-  at 1e-4, 27.4 ps at 1e-5). The pfd_pump deck sets reltol = 1e-4.
+  at 1e-4, 27.4 ps at 1e-5, first PFD). The pfd_pump deck sets reltol = 1e-4, within 0.4 ps of
+  1e-5 with the lean PFD.
 - **Clamp and loop-cap switches too weak at ss_hot.** Body effect left a w = 4 clamp at 24 uA at
   0.40 V, and the switches were 0.155 of the section impedance. The clamp went to w = 16 and the
   switches to 48, 96 and 192 um.
@@ -93,3 +109,10 @@ Output buffer
   The worst sample is now 47.68% (ss_hot).
 - **Kit resistor overflow during gmin stepping.** A w = 0.35 l = 5.5 xhigh_po filter resistor
   stopped one ff_cold sample with an overflow. The w = 0.69 l = 11 resistor runs every sample.
+- **The loop deck's operating point stopped on an overflow in a kit resistor.** After a reset the
+  dynamic gmin stepping drove the xhigh_po filter resistors of the duty loop to about 1e110 V,
+  where the voltage coefficient's square overflows ("out of range for ^"). ngspice went on with
+  true gmin stepping, but the loop bench treats any error line as a failed run. Swapping one
+  resistor group at a time showed the duty loop's pair alone to be the cause. They are now
+  res_high_po of the same value, whose model has no voltage coefficient, and the buffer bench
+  gives 47.44 to 50.16% over 10 samples at each corner.

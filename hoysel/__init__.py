@@ -1,1 +1,0 @@
-"""Loop model and measurement code of the Hoysel PLL."""

@@ -1,5 +1,3 @@
-"""Edge times and phase error from simulated waveforms."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Checks that a block file holds kit devices, project subcircuits and wire loads only."""
-
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Plots the lock transient that benches/loop.py writes (lock.csv) into a small PNG."""
-
 import csv
 import sys
 
