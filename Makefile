@@ -35,7 +35,7 @@ pending:
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
 lock: venv
 	signoff sim signoff/hoysel.toml loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/hoysel.sim.loop/spec/loop/$(CORNER)/lock.csv doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/hoysel.sim.loop/spec/loop/$(CORNER)/lock.csv doc/plots/lock_transient.png $(CORNER)
 
 # DEBUGGING
 loop-behavioural: venv

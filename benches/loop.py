@@ -24,6 +24,9 @@ CYCLES = int(os.environ.get("HOYSEL_LOOP_CYCLES", "80"))
 HOLD_CYCLES = 20
 FIT_NS = 20.0
 ANCHOR_NS = 6.0
+# The open ring creeps up by about 0.3% over its first 50 ns at ss_hot, so the level fit times
+# it only after this settling time.
+SETTLE_NS = 30.0
 DIV_RELEASE_NS = 2.0
 INITIAL_PHASE_NS = 1.0
 FIT_STEP_V = 0.05
@@ -94,7 +97,7 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 """
 
 
-def open_loop(folder, name, header, cells_file, vdd, points, anchor=False):
+def open_loop(folder, name, header, cells_file, vdd, points, anchor=False, settle_ns=0.0):
     """Output frequency and first feedback edge of the open loop at each (code, vctrl) point.
 
     The PFD is held in reset, so the pumps rest and vctrl stays where loop_cap holds it,
@@ -105,7 +108,8 @@ def open_loop(folder, name, header, cells_file, vdd, points, anchor=False):
     for index, (code, level) in enumerate(points):
         steps += [f"alterparam code = {code}", f"alterparam level = {level:.4f}", "reset", "run",
                   "let ring = v(xcore.p0) - v(xcore.n0)",
-                  f"meas tran period_{index} trig ring val=0 rise=3 targ ring val=0 rise=9"]
+                  f"meas tran period_{index} trig ring val=0 rise=3 td={settle_ns}n"
+                  f" targ ring val=0 rise=9 td={settle_ns}n"]
         if anchor:
             steps.append(f"meas tran first_fb_{index} when v(fb)={vdd / 2} rise=1 td={ANCHOR_NS}n")
     control = "\n".join(steps) + "\n"
@@ -124,7 +128,7 @@ xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_co
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={{level}} v(xcore.p0)={vdd} v(xcore.n0)={{level}}
 .save v(xcore.p0) v(xcore.n0) v(fb)
-.tran 10p {FIT_NS + (ANCHOR_NS if anchor else 0)}n
+.tran 10p {FIT_NS + settle_ns + (ANCHOR_NS if anchor else 0)}n
 
 .control
 {control}.endc
@@ -231,7 +235,7 @@ def main():
     # so that the loop starts within a fraction of a percent of 800 MHz.
     levels = [preset - FIT_STEP_V, preset + FIT_STEP_V]
     fit, fit_seconds = open_loop(folder, "level_fit.sp", header, cells_file, vdd,
-                                 [(code, level) for level in levels])
+                                 [(code, level) for level in levels], settle_ns=SETTLE_NS)
     (f_low, _), (f_high, _) = fit
     if f_low <= f_high:
         fail(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
@@ -239,7 +243,7 @@ def main():
     guess = levels[0] + (TARGET_MHZ - f_low) / slope
     guess = min(max(guess, WINDOW_V), vdd - WINDOW_V)
     ((f_guess, edge),), seconds = open_loop(folder, "level_check.sp", header, cells_file, vdd,
-                                           [(code, guess)], anchor=True)
+                                           [(code, guess)], anchor=True, settle_ns=SETTLE_NS)
     fit_seconds += seconds
     start_level = min(max(guess + (TARGET_MHZ - f_guess) / slope, WINDOW_V), vdd - WINDOW_V)
     first_ref_ns = edge * 1e9 - INITIAL_PHASE_NS

@@ -79,6 +79,21 @@ Divider
 - **vco bench took 9 to 16 CPU minutes a corner.** Its frequency guess was a stale tt curve, so
   many conditions ran twice. A first run of bands 0 and 7 now sizes the others.
 
+Transistor loop
+---------------
+
+- **The first transistor deck ran at 10 s per simulated ns.** Sixteen pump-2 cells and a
+  166-transistor PFD made up most of the 780 devices. With four pump cells, the quarter VBP
+  buffer and the lean PFD the deck runs near 2 s per ns at tt.
+- **Band search read band 0 at 502 MHz at tt.** It timed clk_out, and the duty loop of the output
+  buffer does not follow a 1.5 GHz ring. The search now times the ring's own differential output.
+- **Hold phase error set by the start, not by the loop's stability.** Started at the open-loop
+  level for 800 MHz, the closed loop at ss_hot settled towards a control voltage a few mV higher,
+  and the phase error that the proportional path needs for that frequency offset decayed with
+  R C1 (about 60 cycles), so 163 ps remained in the last 20 of 70 cycles. Two changes fixed it: the
+  pump devices now track the ring (see above), which raised pump 2's current and shortened R C1 at
+  ss_hot, and the bench refines the start level with one more open-loop point.
+
 Benches
 -------
 

@@ -108,7 +108,7 @@ Second reading
      - high
      - With C1 returned to vss, a 50 mV supply step acts on the loads as a 50 mV control step and moves the ring by about 65 MHz.
      - C1 is returned to vdd through PMOS section switches, so vctrl follows a supply step.
-     - ``loop_cap`` (bottom plates to vdd), ``supply`` bench with vctrl held by loop_cap
+     - ``loop_cap`` (bottom plates to vdd), ``supply`` bench row supply_step, with vctrl held by loop_cap and the pumps at rest, at every corner
    * - S2
      - high
      - The Gray count of fb is sampled on clk_ref just where it changes in lock, so jitter reads a false slip.
@@ -117,8 +117,8 @@ Second reading
    * - S3
      - high
      - A feedback edge that leads by more than 1 ns is never flagged, because the reset has cleared both outputs before the sample.
-     - A second flip-flop clocked by ref samples dn delayed by 1 ns, and wide is the OR of both.
-     - ``pfd`` bench rows wide_late and wide_early
+     - Each of up and dn has an RC watch node that trips only on a pulse longer than about 1 ns, each is sampled by its own flip-flop at the edge that ends the pulse, and wide is the OR of both, so an early feedback edge is flagged as well as a late one.
+     - ``pfd`` bench rows wide_late, wide_early and wide_quiet_in_lock at every corner
    * - S4
      - high
      - A long standby at 125 C lets vctrl leave the window, and the logic can't see it.

@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(source, target, title="Transistor loop at tt, 100 MHz in, 800 MHz out"):
+def main(source, target, corner):
     with open(source, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
@@ -21,7 +21,7 @@ def main(source, target, title="Transistor loop at tt, 100 MHz in, 800 MHz out")
     top.axhspan(-150, 150, color="tab:green", alpha=0.15, label="150 ps lock window")
     top.set_ylabel("fb - ref (ps)")
     top.legend(loc="upper right", fontsize=8)
-    top.set_title(title, fontsize=9)
+    top.set_title(f"Transistor loop at {corner}, 100 MHz in, 800 MHz out (schematic)", fontsize=9)
     bottom.plot(time, vctrl, linewidth=0.8, color="tab:red")
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
@@ -30,6 +30,6 @@ def main(source, target, title="Transistor loop at tt, 100 MHz in, 800 MHz out")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: lock_transient.py LOCK_CSV PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: lock_transient.py LOCK_CSV PNG CORNER")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])
