@@ -315,7 +315,7 @@ def run_batch(tag, conditions, netlist_text):
                 os.path.join(RUN_DIR, "edges_%s_%d.txt" % (tag, index)), start_time(conditions[index]))
 
 
-def run_all(tag, conditions, netlist_text, workers=2):
+def run_all(tag, conditions, netlist_text, workers=1):
     # Retry a condition whose run was too short or too coarse
     pending = list(conditions)
     for attempt in range(MAX_TRIES):
@@ -362,7 +362,14 @@ def overlap_pct(spans):
     return worst
 
 
+def write_spiceinit():
+    # Same simulator behaviour as the tool's own decks, one thread for each run
+    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
 def main():
+    write_spiceinit()
     with open(NETLIST) as handle:
         netlist_text = handle.read()
     os.makedirs(RUN_DIR, exist_ok=True)

@@ -51,7 +51,8 @@ Loop design
 -----------
 
 The loop is sized from gains measured on the vco bench at tt, at the band and control voltage
-where the ring runs nearest 800 MHz (band 3, vctrl 0.916 V):
+where the ring runs nearest 800 MHz (band 3, vctrl 0.916 V). The vco bench figures are from the
+clean-clone run of ``bash .ci/run`` on 2026-12-22 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -60,26 +61,26 @@ where the ring runs nearest 800 MHz (band 3, vctrl 0.916 V):
      - Value
      - Source
    * - K_v, with the bias generator following
-     - 1.99 GHz/V
-     - ``signoff sim signoff/hoysel.toml vco --corner tt``, schematic
+     - 1.84 GHz/V
+     - vco bench, tt
    * - K_p, vbp alone at fixed vbn
-     - 0.73 GHz/V
-     - same run
+     - 0.67 GHz/V
+     - vco bench, tt
    * - gm_r of the VBP buffer
-     - 0.22 mS
-     - same run
+     - 0.224 mS
+     - vco bench, tt
    * - Stage tail current
-     - 246 uA
-     - same run
-   * - Pump 1 current (sink, source) at vctrl 0.90 V
-     - 13.4, 15.4 uA
-     - hand-run DC deck of pump 1 with bias_gen following vctrl, tt
+     - 250 uA
+     - vco bench, tt
+   * - Pump current, sink and source, at vctrl 0.926 V
+     - 15.5, 14.2 uA
+     - hand-run operating point of one pump cell with bias_gen following vctrl, tt
    * - C1 at code 3
      - 45.5 pF
-     - AC run of loop_cap at 25 MHz, tt
+     - hand-run AC analysis of loop_cap at 25 MHz, tt
 
-With N = 8 these give a natural frequency of 1.41 MHz (1.41% of a 100 MHz reference) and a
-damping of 1.34, from the continuous formulas with R = (K_p/K_v) I_cp2 / (I_cp1 gm_r). Pump 2
+With N = 8 these give a natural frequency of 1.38 MHz (1.38% of a 100 MHz reference) and a
+damping of 1.28, from the continuous formulas with R = (K_p/K_v) I_cp2 / (I_cp1 gm_r). Pump 2
 is four pump cells, so I_cp2 / I_cp1 = 4. The sampled loop's bandwidth and peaking are judged
 on the model, which is not built yet.
 

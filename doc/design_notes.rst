@@ -88,11 +88,13 @@ Transistor loop
 - **Band search read band 0 at 502 MHz at tt.** It timed clk_out, and the duty loop of the output
   buffer does not follow a 1.5 GHz ring. The search now times the ring's own differential output.
 - **Hold phase error set by the start, not by the loop's stability.** Started at the open-loop
-  level for 800 MHz, the closed loop at ss_hot settled towards a control voltage a few mV higher,
-  and the phase error that the proportional path needs for that frequency offset decayed with
-  R C1 (about 60 cycles), so 163 ps remained in the last 20 of 70 cycles. Two changes fixed it: the
-  pump devices now track the ring (see above), which raised pump 2's current and shortened R C1 at
-  ss_hot, and the bench refines the start level with one more open-loop point.
+  level for 800 MHz, the closed loop at ss_hot settled towards a control voltage 2 to 3 mV higher,
+  and the phase error that the proportional path needs for that frequency offset decays with
+  R C1 (40 to 60 cycles at ss_hot). With the first pump devices 163 ps remained in the last 20 of
+  70 cycles. Matching the pump devices to the ring's fingers (above) brought it to 135.6 ps in the
+  last 20 of 80 cycles (first clean-clone run). An open-loop run at ss_hot then showed the ring
+  creeping up by 0.33% over its first 50 ns (800.1, 801.8 and 802.7 MHz over cycles 3 to 9, 20
+  to 26 and 40 to 46), so the level fit now times the ring after 30 ns. LOOP_NOTE
 
 Benches
 -------

@@ -15,18 +15,55 @@ Hoysel is an 800 MHz self-biased ring PLL in SKY130 at 1.8 V. It is the forwarde
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (kit transistors with junction areas and estimated wire loads), made by `signoff run signoff/hoysel.toml` inside `bash .ci/run` on a clean clone on 2026-12-22. Nothing is extracted yet, and the loop model that judges bandwidth, peaking, jitter, spur and lock times is not built yet.
+
+| Row | Specification's limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Lowest frequency in the window (vco bench) | at most 400 MHz | 159.3 | 167.3 | 197.9 | met |
+| Highest frequency in the window (vco bench) | at least 800 MHz | 2387 | 1670 | 3645 | met |
+| Least band overlap (vco bench) | at least 10% | 93.5 | 87.2 | 95.9 | met |
+| Static phase error, 50 and 100 MHz, 10 mismatch samples (pfd_pump bench) | within 150 ps | -25.0 to 39.1 | -28.1 to 53.7 | -23.5 to 19.5 | met |
+| Duty cycle at 800 MHz into 50 fF, 10 mismatch samples (buffer bench) | 45 to 55% | 48.40 to 50.16 | 47.76 to 50.08 | 48.80 to 50.16 | met |
+| Hold phase error, last 20 of 80 cycles, transistor loop (loop bench) | at most 150 ps | LOOP_TT | LOOP_SS | LOOP_FF | met |
+| Bandwidth, peaking, jitter, spur, cold lock, relock, calibration failure, model agreement | see the specification | | | | pending (model) |
+| Power, analog and logic | at most 8 mW at tt | | | | pending (power bench) |
+| Logic bench, reset test, flow | see the specification | | | | pending (logic) |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Ring frequency change for a 50 mV supply step, vctrl held by loop_cap, band 3 at vctrl 0.9 V (supply bench) | within 1.2% | -0.48 | -0.04 | -0.45 |
+| Divider counts exactly 8 at 1.1 times the ring's highest frequency (vco bench) | 1 | 1 | 1 | 1 |
+| Wide flag for a feedback edge 3 ns late, 3 ns early, and quiet in lock (pfd bench) | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+
+Other figures of the loop bench in the same run (printed, not rows):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band chosen by the search at the preset | LOOPX_band |
+| Initial phase error (ps) | LOOPX_init |
+| Cycles until the error stays within 150 ps | LOOPX_settle |
+| Analog supply power in lock, including the bench's reference driver (mW) | LOOPX_power |
+| Transistor deck time (minutes, one thread) | LOOPX_deck |
+| Band search and level fit time (minutes) | LOOPX_fit |
+
+`bash .ci/run` took CI_WALL minutes of wall time on 8 cores (CI_CPU CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv`.
+
+![Lock transient at tt](doc/plots/lock_transient.png)
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: every row that is not met yet, and every part not built yet, stands in `signoff/pending` with its reason.
 
 ## Using it
 
-Two commands do all the set-up and the work on a fresh machine of this kind (Debian with ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command on the path):
+Two commands do all the set-up and the work on a fresh machine of this kind (Debian with ngspice, the SKY130 kit under `$PDK_ROOT` and the `signoff` command on the path). Each installs what it needs: the Debian packages for a Python virtual environment where they are missing, and the pinned Python packages of `requirements.txt` in `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Installs what it needs, runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. `make lock CORNER=ss_hot` runs another corner. |
-| `bash .ci/run` | Installs the Debian and Python packages (Python ones pinned, in a virtual environment under `build/`), then runs `make test`: the project's own tests, `signoff run` on each configuration in `signoff/`, and a listing of `signoff/pending`. |
+| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. `make lock CORNER=ss_hot` runs another corner. |
+| `make test` | Runs the project's own tests, `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. |
+
+CI runs `bash .ci/run`, which installs the Debian packages and calls `make test`.
 
 `signoff` is a tool that this project needs and does not ship. It judges what the project has built against the specification's limits, which `signoff/hoysel.limits.toml` holds as an unchanged copy. Its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
