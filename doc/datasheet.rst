@@ -87,4 +87,67 @@ on the model, which is not built yet.
 Results
 -------
 
-RESULTS_TABLE
+Every figure in this section is from the schematic, made by ``signoff run signoff/hoysel.toml``
+inside ``bash .ci/run`` on a clean clone on 2026-12-22. The rows with mismatch ran 10 fixed-seed
+samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification's limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest frequency in the control window (MHz)
+     - at most 400
+     - 159.3
+     - 167.3
+     - 197.9
+   * - Highest frequency in the control window (MHz)
+     - at least 800
+     - 2387
+     - 1670
+     - 3645
+   * - Least overlap of adjacent bands (%)
+     - at least 10
+     - 93.5
+     - 87.2
+     - 95.9
+   * - Static phase error at 50 and 100 MHz, with mismatch (ps)
+     - within 150
+     - -25.0 to 39.1
+     - -28.1 to 53.7
+     - -23.5 to 19.5
+   * - Duty cycle at 800 MHz into 50 fF, with mismatch (%)
+     - 45 to 55
+     - 48.40 to 50.16
+     - 47.76 to 50.08
+     - 48.80 to 50.16
+   * - Hold phase error of the transistor loop, last 20 of 80 cycles (ps)
+     - at most 150
+     - 36.0
+     - 100.0
+     - 12.9
+   * - Analog supply power in lock at 800 MHz, loop bench (mW)
+     - (8 with the logic, at tt)
+     - 4.59
+     - 4.23
+     - 6.65
+
+The analog power is printed by the loop bench and includes the bench's reference driver. The
+power row of the specification also counts the logic, which is not built yet, so the row is
+pending.
+
+The 100 MHz fundamental of vbp in lock with pump 2 attached (pfd_pump bench, 10 samples) reaches
+1.22 mV at ss_hot against the 1.2 mV that the spur budget allots to it. The spur itself is judged
+on the model.
+
+Not yet characterised
+---------------------
+
+Bandwidth, peaking, jitter, reference spur, cold lock, relock, the calibration failure and the
+model's agreement with the transistors come from the loop model, which is not built yet. The
+control logic, its flow, the bring-up driver and the vco layout are not built yet either.
+``signoff/pending`` lists each of them.
+

@@ -94,7 +94,7 @@ Transistor loop
   70 cycles. Matching the pump devices to the ring's fingers (above) brought it to 135.6 ps in the
   last 20 of 80 cycles (first clean-clone run). An open-loop run at ss_hot then showed the ring
   creeping up by 0.33% over its first 50 ns (800.1, 801.8 and 802.7 MHz over cycles 3 to 9, 20
-  to 26 and 40 to 46), so the level fit now times the ring after 30 ns. LOOP_NOTE
+  to 26 and 40 to 46), so the level fit now times the ring after 30 ns. In the next clean-clone run the start at ss_hot was 1.3 mV from the locked level (against 2.6 mV), the error stayed within 150 ps from cycle 6, and 100.0 ps remained in the last 20 of 80 cycles.
 
 Benches
 -------

@@ -24,7 +24,7 @@ Every figure below is from the schematic (kit transistors with junction areas an
 | Least band overlap (vco bench) | at least 10% | 93.5 | 87.2 | 95.9 | met |
 | Static phase error, 50 and 100 MHz, 10 mismatch samples (pfd_pump bench) | within 150 ps | -25.0 to 39.1 | -28.1 to 53.7 | -23.5 to 19.5 | met |
 | Duty cycle at 800 MHz into 50 fF, 10 mismatch samples (buffer bench) | 45 to 55% | 48.40 to 50.16 | 47.76 to 50.08 | 48.80 to 50.16 | met |
-| Hold phase error, last 20 of 80 cycles, transistor loop (loop bench) | at most 150 ps | LOOP_TT | LOOP_SS | LOOP_FF | met |
+| Hold phase error, last 20 of 80 cycles, transistor loop (loop bench) | at most 150 ps | 36.0 | 100.0 | 12.9 | met |
 | Bandwidth, peaking, jitter, spur, cold lock, relock, calibration failure, model agreement | see the specification | | | | pending (model) |
 | Power, analog and logic | at most 8 mW at tt | | | | pending (power bench) |
 | Logic bench, reset test, flow | see the specification | | | | pending (logic) |
@@ -41,14 +41,14 @@ Other figures of the loop bench in the same run (printed, not rows):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band chosen by the search at the preset | LOOPX_band |
-| Initial phase error (ps) | LOOPX_init |
-| Cycles until the error stays within 150 ps | LOOPX_settle |
-| Analog supply power in lock, including the bench's reference driver (mW) | LOOPX_power |
-| Transistor deck time (minutes, one thread) | LOOPX_deck |
-| Band search and level fit time (minutes) | LOOPX_fit |
+| Band chosen by the search at the preset | 3 | 2 | 7 |
+| Initial phase error (ps) | 945 | 937 | 954 |
+| Cycles until the error stays within 150 ps | 5 | 6 | 5 |
+| Analog supply power in lock, including the bench's reference driver (mW) | 4.59 | 4.23 | 6.65 |
+| Transistor deck time (minutes, one thread) | 19.6 | 18.9 | 20.7 |
+| Band search and level fit time (minutes) | 5.3 | 4.6 | 5.9 |
 
-`bash .ci/run` took CI_WALL minutes of wall time on 8 cores (CI_CPU CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv`.
+`bash .ci/run` took 33.8 minutes of wall time on 8 cores (142 CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv`.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
