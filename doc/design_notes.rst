@@ -30,7 +30,7 @@ Ring and bias generator
   128 MHz (an AC run of the opened replica loop at tt).
 - **Sixteen pump-2 cells doubled the loop's simulation time.** With a full-size VBP buffer
   (gm_r near 0.96 mS at tt) the damping target needed pump 2 at sixteen pump cells, and the
-  transistor loop ran at 3.5 s per simulated ns against 1.7 s without them. The VBP buffer is now
+  transistor loop ran at 3.5 s per simulated ns against 1.7 s without them (hand-run 30 ns decks at tt). The VBP buffer is now
   a quarter replica (gm_r 0.22 mS at tt from the vco bench), so four pump cells give the same
   resistor. The vbp pole moved to 215 MHz (AC run at tt with the ring and four pump cells on
   vbp), still over forty times the loop bandwidth, and the buffer's supply current fell by three
@@ -64,7 +64,7 @@ Phase detector and pumps
 - **Flip-flops half set at the operating point.** A 20 ns dn pulse in the first 50 MHz cycle gave
   -106 ps at ss_hot. The benches hold rst_n low for the first nanosecond.
 - **Static phase error moved with the simulator tolerance** (37.6 ps at the default reltol, 25.4 ps
-  at 1e-4, 27.4 ps at 1e-5, first PFD). The pfd_pump deck sets reltol = 1e-4, within 0.4 ps of
+  at 1e-4, 27.4 ps at 1e-5, first PFD, hand-run pfd_pump deck at tt). The pfd_pump deck sets reltol = 1e-4, within 0.4 ps of
   1e-5 with the lean PFD.
 - **Clamp and loop-cap switches too weak at ss_hot.** Body effect left a w = 4 clamp at 24 uA at
   0.40 V, and the switches were 0.155 of the section impedance. The clamp went to w = 16 and the
@@ -82,7 +82,7 @@ Divider
 Transistor loop
 ---------------
 
-- **The first transistor deck ran at 10 s per simulated ns.** Sixteen pump-2 cells and a
+- **The first transistor deck ran at 10 s per simulated ns** (hand-run band-search deck at tt). Sixteen pump-2 cells and a
   166-transistor PFD made up most of the 780 devices. With four pump cells, the quarter VBP
   buffer and the lean PFD the deck runs near 2 s per ns at tt.
 - **Band search read band 0 at 502 MHz at tt.** It timed clk_out, and the duty loop of the output
@@ -116,9 +116,9 @@ Output buffer
 -------------
 
 - **Duty cycle off centre.** The converter's pull-down path has one more mirror than its pull-up
-  path, which gave 52.2% at tt. The output nfet mirrors its diode at 1.17 to 1, which centres it.
+  path, which gave 52.2% at tt on the buffer bench. The output nfet mirrors its diode at 1.17 to 1, which centres it.
 - **Duty spread of 2 to 2.6% under mismatch.** The worst of 10 samples reached 54.88% at tt and
-  45.92% at ss_hot. Turning mismatch off group by group showed the converter's mirrors setting most
+  45.92% at ss_hot (buffer bench through ``signoff sim``). Turning mismatch off group by group showed the converter's mirrors setting most
   of it, through the slow node between mirror and inverter. Larger mirrors made that node too slow
   and a symmetric converter moved the spread to the loads, so out_buffer now carries its own copy
   of the converter with a duty loop: the output and its complement are averaged by a kit poly
