@@ -1,0 +1,183 @@
+"""Block figures that the loop model is built from, as the model bench measures them at one corner.
+
+Every quantity is in SI units (V, A, F, s, Hz), and each key names its unit.
+"""
+
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+BANDS = 8
+
+
+class ParameterError(ValueError):
+    """A parameter file that is missing a figure, has one in the wrong shape, or one out of range."""
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    vdd_v: float
+    window_v: tuple                  # lowest and highest vctrl of the control window
+    clamp_v: float                   # lowest vctrl that loop_cap's clamp allows
+
+    # RING
+    tuning_vctrl_v: tuple            # rising vctrl points of the tuning curves
+    tuning_hz: tuple                 # ring frequency at each point, one row a band, vbp following vctrl (K_v)
+    kp_over_kv: float                # gain from vbp alone over the gain from vctrl, measured at one point
+    supply_per_v: float              # relative ring frequency change per volt of supply, vctrl held by loop_cap
+
+    # VBP NODE
+    vbp_vctrl_v: tuple               # vctrl points of the vbp curves
+    vbp_offset_v: tuple              # rising vbp - vctrl offsets of the vbp curves
+    vbp_current_a: tuple             # current the bias generator draws out of vbp at each offset, one row a vctrl point
+    vbp_cap_f: float                 # capacitance on vbp, pump 2 and every gate included
+
+    # PUMPS
+    pump_vctrl_v: tuple              # vctrl points of the pump curves, output held at vctrl
+    pump1_up_a: tuple                # pump 1 current sunk from C1 while up is high
+    pump1_dn_a: tuple                # pump 1 current sourced into C1 while dn is high
+    pump2_up_a: tuple                # pump 2 (every cell) current sunk from vbp while up is high
+    pump2_dn_a: tuple                # pump 2 current sourced into vbp while dn is high
+
+    # PFD, LOOP CAPACITOR, DIVIDER
+    pfd_reset_s: float               # width of both pulses with aligned inputs
+    pfd_wide_s: float                # pulse width beyond which wide is raised
+    pfd_window_s: float              # phase error beyond which the lock-window flag is raised
+    c1_f: tuple                      # loop capacitor at each band code
+    divider_max_hz: float            # highest ring frequency that tspc_div8 divides by exactly 8
+
+    # PRESET AND STANDBY
+    preset_v: tuple                  # levels for the select codes middle, fast edge, slow edge
+    preset_settle_s: float           # time for the preset to bring C1 at code 7 within 5 mV of its level
+    droop_v_per_s: float             # vctrl drift while the pumps hold (positive rises)
+    droop_rest_v: float              # level a held vctrl ends at after a long standby
+
+    # NOISE (estimates)
+    noise_offset_hz: tuple           # offsets of the noise profiles, rising
+    vco_phase_noise_dbc_hz: tuple    # free-running ring phase noise at the 800 MHz point
+    pump_noise_a2_hz: tuple          # pump 1 current noise into C1 in lock, averaged over a cycle
+    vbp_noise_v2_hz: tuple           # noise voltage on vbp from the bias generator and pump 2
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ParameterError("parameters must be a mapping")
+        names = [field.name for field in fields(cls)]
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise ParameterError(f"missing: {', '.join(missing)}")
+        values = {}
+        for name in names:
+            value = data[name]
+            values[name] = _frozen(value) if isinstance(value, list) else value
+        parameters = cls(**values)
+        parameters.check()
+        return parameters
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise ParameterError(f"{path}: {error}") from None
+        data.pop("generated_by", None)
+        return cls.from_dict(data)
+
+    def to_dict(self):
+        return {field.name: _thawed(getattr(self, field.name)) for field in fields(self)}
+
+    def save(self, path, generated_by):
+        data = {"generated_by": generated_by} | self.to_dict()
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    def check(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError("corner must be a name")
+        _positive("vdd_v", self.vdd_v, 1.0, 2.5)
+        low, high = _vector("window_v", self.window_v, 2)
+        if not 0 < low < high < self.vdd_v:
+            raise ParameterError("window_v must rise inside the supply")
+        _positive("clamp_v", self.clamp_v, 0.0, low)
+
+        points = _rising("tuning_vctrl_v", self.tuning_vctrl_v)
+        _table("tuning_hz", self.tuning_hz, BANDS, len(points), 1e6, 2e10)
+        _positive("kp_over_kv", self.kp_over_kv, 0.0, 2.0)
+        _finite("supply_per_v", self.supply_per_v)
+
+        vbp_points = _rising("vbp_vctrl_v", self.vbp_vctrl_v)
+        offsets = _rising("vbp_offset_v", self.vbp_offset_v)
+        if not offsets[0] < 0 < offsets[-1]:
+            raise ParameterError("vbp_offset_v must span zero")
+        _table("vbp_current_a", self.vbp_current_a, len(vbp_points), len(offsets), -1.0, 1.0)
+        _positive("vbp_cap_f", self.vbp_cap_f, 1e-15, 1e-10)
+
+        pump_points = _rising("pump_vctrl_v", self.pump_vctrl_v)
+        for name in ("pump1_up_a", "pump1_dn_a", "pump2_up_a", "pump2_dn_a"):
+            _table(name, (getattr(self, name),), 1, len(pump_points), 0.0, 1e-2)
+
+        _positive("pfd_reset_s", self.pfd_reset_s, 1e-12, 2e-9)
+        _positive("pfd_wide_s", self.pfd_wide_s, 1e-11, 1e-8)
+        _positive("pfd_window_s", self.pfd_window_s, 1e-12, 2e-9)
+        _table("c1_f", (self.c1_f,), 1, BANDS, 1e-12, 1e-9)
+        _positive("divider_max_hz", self.divider_max_hz, 1e8, 2e10)
+
+        for level in _vector("preset_v", self.preset_v, 3):
+            _positive("preset_v", level, 0.0, self.vdd_v)
+        _positive("preset_settle_s", self.preset_settle_s, 0.0, 1e-5)
+        _finite("droop_v_per_s", self.droop_v_per_s)
+        _positive("droop_rest_v", self.droop_rest_v, -0.1, self.vdd_v + 0.1)
+
+        offsets = _rising("noise_offset_hz", self.noise_offset_hz)
+        if offsets[0] <= 0:
+            raise ParameterError("noise_offset_hz must be positive")
+        _table("vco_phase_noise_dbc_hz", (self.vco_phase_noise_dbc_hz,), 1, len(offsets), -250.0, 0.0)
+        _table("pump_noise_a2_hz", (self.pump_noise_a2_hz,), 1, len(offsets), 0.0, 1e-10)
+        _table("vbp_noise_v2_hz", (self.vbp_noise_v2_hz,), 1, len(offsets), 0.0, 1e-6)
+
+
+def _frozen(value):
+    return tuple(_frozen(item) for item in value) if isinstance(value, (list, tuple)) else value
+
+
+def _thawed(value):
+    return [_thawed(item) for item in value] if isinstance(value, tuple) else value
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def _positive(name, value, low, high):
+    value = _finite(name, value)
+    if not low <= value <= high:
+        raise ParameterError(f"{name} = {value:g} lies outside {low:g} to {high:g}; check its unit")
+    return value
+
+
+def _vector(name, value, length):
+    if not isinstance(value, tuple) or len(value) != length:
+        raise ParameterError(f"{name} must hold {length} numbers")
+    return tuple(_finite(name, item) for item in value)
+
+
+def _rising(name, value):
+    if not isinstance(value, tuple) or len(value) < 2:
+        raise ParameterError(f"{name} must hold two or more numbers")
+    items = tuple(_finite(name, item) for item in value)
+    if any(b <= a for a, b in zip(items, items[1:])):
+        raise ParameterError(f"{name} must rise")
+    return items
+
+
+def _table(name, value, rows, columns, low, high):
+    if not isinstance(value, tuple) or len(value) != rows:
+        raise ParameterError(f"{name} must hold {rows} rows")
+    for row in value:
+        if not isinstance(row, tuple) or len(row) != columns:
+            raise ParameterError(f"each row of {name} must hold {columns} numbers")
+        for item in row:
+            _positive(name, item, low, high)
