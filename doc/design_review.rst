@@ -129,3 +129,65 @@ Second reading
      - A one-bit preset can't select either window edge, and no block or bench covers the preset divider.
      - A preset block with a two-bit select (off, middle, fast edge, slow edge), benched into loop_cap at code 7 at each corner.
      - ``preset``
+
+Review of the first transistor loop
+-----------------------------------
+
+The first landing of the transistor loop was read for faults between the parts, and its loop
+runs were read cycle by cycle at each corner. Figures of the failing cases marked as estimates
+were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR1
+     - high
+     - Pump 2 carries the VBP buffer's whole bias current, so a DN pulse longer than about 0.7 ns cuts the buffer's loads off and an UP pulse compresses the kick. A small-signal gm_r can't see it, and the 100 MHz bandwidth was estimated at 3.3 to 4.9%.
+     - The model takes pump 2's kick from the large-signal vbp curve over both signs and the pump's whole current.
+     - ``model`` bench rows bandwidth_ref50, bandwidth_ref100, peaking_ref50, peaking_ref100 at every corner, ``loop`` bench step_error_pct for a step inside and one outside pump 2's linear range
+   * - LR2
+     - high
+     - The only phase check in lock was wide, which fires above 0.73 to 1.4 ns, so lock could be flagged with 170 to 650 ps of error left (estimate).
+     - The PFD has a lock-window flag (outside), and lock needs it quiet for 32 cycles.
+     - ``pfd`` bench rows on the window, ``logic`` cases, ``model`` cold_lock and relock with the false-lock rule
+   * - LR3
+     - medium
+     - The open ring crept by 0.456% over 900 ns at ss_hot with vctrl, vbp and vbn still, which stretched the loop's slow tail and moved the search's counts.
+     - Every off band-slice switch node has a defined level.
+     - ``vco`` bench row ring_drift, ``loop`` bench vctrl trajectory
+   * - LR4
+     - medium
+     - The divider bench counted a runt on fb at 800 MHz and ss_hot with vctrl at vdd/2.
+     - The cause was probed and mended, and the divider is checked on the ring at each band's 800 and 400 MHz points and at the clamp floor.
+     - divider project row at every corner
+   * - LR5
+     - medium
+     - The PFD's flags go stale when fb stops, and releasing the PFD while ref is high drops that edge and starts with a DN of up to a period.
+     - The PFD reset is released on a falling reference edge, the divider in step with the reference, and wide is ignored for two feedback edges after a divider reset or standby.
+     - ``logic`` cases, the ``loop`` bench's start
+   * - LR6
+     - medium
+     - C1 stepped 2.29:1 while the ring's band capacitance stepped about 2.7:1, so fN/fref and damping moved with the band.
+     - The bank is re-derived from K_v measured at every code.
+     - ``model`` bench fN/fref and damping for every band, bandwidth and peaking rows for every band that reaches the target
+   * - LR7
+     - medium
+     - An extracted ring at 0.45 of the schematic's speed would miss 800 MHz in band 0 at ss_hot.
+     - The ring's wiring capacitance is budgeted before it is drawn.
+     - the ring's layout and its ring_reach row (not drawn yet, ``vco_layout`` in ``signoff/pending``)
+   * - LR8
+     - low
+     - The results table stood twice, filled by hand, and each command bench ran ngspice its own way.
+     - One table made by ``doc/results_table.py`` from the run's values, and one ngspice runner (``hoysel/spice.py``) for the command benches.
+     - the README's table and its generator
+   * - LR9
+     - low
+     - Hand-run figures in the design notes predated the split into matching fingers.
+     - Rerun or dropped.
+     - ``doc/design_notes.rst``
