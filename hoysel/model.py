@@ -1,0 +1,500 @@
+import bisect
+import copy
+import math
+from collections import namedtuple
+
+import numpy as np
+
+from hoysel.measure import phase_errors as paired_phase_errors
+
+N = 8
+PRESET_SPAN_V = 0.35      # preset_settle_s is the time to settle from this far away
+PRESET_BOUND_V = 5e-3     # to within this
+REST_BAND_V = 1e-3        # vbp offset from rest below which the node is solved analytically
+PULSE_STEP_S = 10e-12     # steps while a pump is on
+DECAY_STEP_S = 25e-12     # steps while vbp is away from rest
+COARSE_STEP_S = 50e-12    # steps under a preset or a supply waveform
+
+Event = namedtuple("Event", "time_s signal value")
+
+
+class ModelError(ValueError):
+    """A call that the loop model can't follow, such as one at an earlier time than the model's."""
+
+
+# TABLE LOOKUP
+
+class Curve:
+    """Piecewise-linear curve, held flat beyond its ends."""
+
+    def __init__(self, x, y):
+        self.x = [float(item) for item in x]
+        self.y = [float(item) for item in y]
+
+    def __call__(self, x):
+        points = self.x
+        if x <= points[0]:
+            return self.y[0]
+        if x >= points[-1]:
+            return self.y[-1]
+        i = bisect.bisect_right(points, x) - 1
+        weight = (x - points[i]) / (points[i + 1] - points[i])
+        return self.y[i] + weight * (self.y[i + 1] - self.y[i])
+
+
+class Surface:
+    """Current drawn out of vbp against vctrl and offset, bilinear, held flat in vctrl beyond its ends."""
+
+    def __init__(self, vctrl, offset, current):
+        self.vctrl = [float(item) for item in vctrl]
+        self.offset = [float(item) for item in offset]
+        self.current = [[float(item) for item in row] for row in current]
+
+    def row(self, vctrl):
+        points = self.vctrl
+        if vctrl <= points[0]:
+            return self.current[0]
+        if vctrl >= points[-1]:
+            return self.current[-1]
+        i = bisect.bisect_right(points, vctrl) - 1
+        weight = (vctrl - points[i]) / (points[i + 1] - points[i])
+        low, high = self.current[i], self.current[i + 1]
+        return [a + weight * (b - a) for a, b in zip(low, high)]
+
+    def current_and_slope(self, vctrl, offset):
+        """Current at offset and its slope dI/dv inside the table cell that holds it."""
+        row = self.row(vctrl)
+        points = self.offset
+        j = min(max(bisect.bisect_right(points, offset) - 1, 0), len(points) - 2)
+        slope = (row[j + 1] - row[j]) / (points[j + 1] - points[j])
+        return row[j] + slope * (offset - points[j]), slope
+
+    def rest(self, vctrl):
+        """Offset at which the bias generator draws no current, and the slope there."""
+        row = self.row(vctrl)
+        points = self.offset
+        for j in range(len(points) - 1):
+            if row[j] <= 0.0 <= row[j + 1] and row[j + 1] > row[j]:
+                slope = (row[j + 1] - row[j]) / (points[j + 1] - points[j])
+                return points[j] - row[j] / slope, slope
+        raise ModelError(f"vbp_current_a has no rising zero at vctrl {vctrl:.3f} V")
+
+
+def _phi(a):
+    """(1 - exp(-a)) / a and (a - 1 + exp(-a)) / a^2, safe near a = 0."""
+    if abs(a) < 1e-4:
+        return 1.0 - a / 2 + a * a / 6, 0.5 - a / 6 + a * a / 24
+    decay = math.exp(-a)
+    return (1.0 - decay) / a, (a - 1.0 + decay) / (a * a)
+
+
+# LOOP
+
+class Loop:
+    """Edge-by-edge model of the loop: PFD, both pumps, C1, the vbp node, ring and divider.
+
+    The state after construction is that after reset: ring off, no preset, PFD held in reset,
+    pumps not held, divider held low. Every call takes a time, and times must not go back.
+    supply, if given, is a function of time returning the supply's deviation from nominal in V.
+    """
+
+    def __init__(self, parameters, ref_hz, band=0, vctrl_v=None, ring_phase_cycles=0.0, supply=None):
+        self.parameters = p = parameters
+        self.ref_hz = float(ref_hz)
+        self.supply = supply
+        self.time_s = 0.0
+
+        # controls
+        self.enable = False
+        self.band = int(band)
+        self.preset = 0
+        self.pfd_enable = False
+        self.hold = False
+        self.divider_enable = False
+        self._check_band(self.band)
+
+        # curves
+        self.tuning = [Curve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
+        self.gain = [self._slope_curve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
+        self.bias = Surface(p.vbp_vctrl_v, p.vbp_offset_v, p.vbp_current_a)
+        self.pump1_up = Curve(p.pump_vctrl_v, p.pump1_up_a)
+        self.pump1_dn = Curve(p.pump_vctrl_v, p.pump1_dn_a)
+        self.pump2_up = Curve(p.pump_vctrl_v, p.pump2_up_a)
+        self.pump2_dn = Curve(p.pump_vctrl_v, p.pump2_dn_a)
+        self.preset_tau_s = p.preset_settle_s / math.log(PRESET_SPAN_V / PRESET_BOUND_V)
+        self.offset_range = (p.vbp_offset_v[0], p.vbp_offset_v[-1])
+
+        # analog state
+        self.vctrl_v = p.droop_rest_v if vctrl_v is None else float(vctrl_v)
+        self.vbp_offset_v = self.bias.rest(self.vctrl_v)[0]
+        self.ring_phase_cycles = float(ring_phase_cycles)
+
+        # PFD
+        self.up = False
+        self.dn = False
+        self.up_since = None
+        self.dn_since = None
+        self.reset_at = None
+        self.phase_error_s = None
+        self.wide = 0
+        self.outside = 0
+        self._flags = (0, 0)
+
+        # divider
+        self.fb = 0
+        self.next_toggle_cycles = None
+
+        self._events = []
+        self.trace = None        # a list here collects (time, ring phase) after every small step
+
+    @staticmethod
+    def _slope_curve(vctrl, frequency):
+        """K_v = -df/dvctrl at each tuning point, by differences between neighbours."""
+        slope = -np.gradient(np.asarray(frequency, float), np.asarray(vctrl, float))
+        return Curve(vctrl, slope)
+
+    def _check_band(self, band):
+        if not 0 <= band < len(self.parameters.c1_f):
+            raise ModelError(f"band {band} outside 0 to {len(self.parameters.c1_f) - 1}")
+
+    # READINGS
+
+    def f_band(self, vctrl_v=None):
+        """Ring frequency of the band in use with vbp at rest."""
+        return self.tuning[self.band](self.vctrl_v if vctrl_v is None else vctrl_v)
+
+    def k_v(self, vctrl_v=None):
+        """Gain from vctrl with vbp following, in Hz/V, positive."""
+        return self.gain[self.band](self.vctrl_v if vctrl_v is None else vctrl_v)
+
+    def k_p(self, vctrl_v=None):
+        """Gain from the vbp offset alone, in Hz/V, positive."""
+        return self.parameters.kp_over_kv * self.k_v(vctrl_v)
+
+    @property
+    def frequency_hz(self):
+        if not self.enable:
+            return 0.0
+        rest = self.bias.rest(self.vctrl_v)[0]
+        frequency = self.f_band() - self.k_p() * (self.vbp_offset_v - rest)
+        return max(frequency * self._supply_factor(self.time_s), 0.0)
+
+    # CONTROLS AND EDGES
+
+    def apply(self, time_s, **controls):
+        """Set any of enable, band, preset, pfd_enable, hold and divider_enable from time_s on."""
+        known = {"enable", "band", "preset", "pfd_enable", "hold", "divider_enable"}
+        unknown = set(controls) - known
+        if unknown:
+            raise ModelError(f"unknown control {', '.join(sorted(unknown))}")
+        self._run_to(time_s)
+
+        if "band" in controls:
+            self._check_band(int(controls["band"]))
+            self.band = int(controls["band"])
+        if "preset" in controls:
+            if controls["preset"] not in (0, 1, 2, 3):
+                raise ModelError(f"preset select {controls['preset']} outside 0 to 3")
+            self.preset = int(controls["preset"])
+        if "enable" in controls:
+            self.enable = bool(controls["enable"])
+        if "hold" in controls:
+            self.hold = bool(controls["hold"])
+        if "pfd_enable" in controls:
+            self.pfd_enable = bool(controls["pfd_enable"])
+            if not self.pfd_enable:
+                self.up = self.dn = False
+                self.up_since = self.dn_since = self.reset_at = None
+        if "divider_enable" in controls:
+            enable = bool(controls["divider_enable"])
+            if enable and not self.divider_enable:
+                self.next_toggle_cycles = math.floor(self.ring_phase_cycles) + 1.0
+            elif not enable:
+                self.next_toggle_cycles = None
+                if self.fb:
+                    self.fb = 0
+                    self._events.append(Event(self.time_s, "fb", 0))
+            self.divider_enable = enable
+
+    def reference_edge(self, time_s):
+        """A rising reference edge at time_s."""
+        self._run_to(time_s)
+        self._pfd_input("ref", time_s)
+
+    def advance(self, time_s):
+        """Run to time_s and return the events since the last advance, in time order."""
+        self._run_to(time_s)
+        events, self._events = self._events, []
+        return events
+
+    # PFD
+
+    def _pfd_input(self, which, time_s):
+        if not self.pfd_enable or self.reset_at is not None:
+            return
+        if which == "ref" and not self.up:
+            self.up, self.up_since = True, time_s
+        elif which == "fb" and not self.dn:
+            self.dn, self.dn_since = True, time_s
+        else:
+            return
+        if self.up and self.dn:
+            error = self.dn_since - self.up_since
+            self.phase_error_s = error
+            self.reset_at = time_s + self.parameters.pfd_reset_s
+            self._flags = (int(abs(error) > self.parameters.pfd_wide_s),
+                           int(abs(error) > self.parameters.pfd_window_s))
+
+    def _pfd_reset(self):
+        self.up = self.dn = False
+        self.up_since = self.dn_since = self.reset_at = None
+        wide, outside = self._flags
+        if wide != self.wide:
+            self.wide = wide
+            self._events.append(Event(self.time_s, "wide", wide))
+        if outside != self.outside:
+            self.outside = outside
+            self._events.append(Event(self.time_s, "outside", outside))
+
+    # DIVIDER
+
+    def _divider_toggle(self):
+        self.fb = 1 - self.fb
+        self._events.append(Event(self.time_s, "fb", self.fb))
+        half = N / 2
+        if self.frequency_hz > self.parameters.divider_max_hz:
+            half = N
+        self.next_toggle_cycles += half
+        if self.fb:
+            self._pfd_input("fb", self.time_s)
+
+    # TIME
+
+    def _supply_factor(self, time_s):
+        if self.supply is None:
+            return 1.0
+        return 1.0 + self.parameters.supply_per_v * self.supply(time_s)
+
+    def _pumping(self):
+        return (self.up or self.dn) and not self.hold
+
+    def _run_to(self, time_s):
+        time_s = float(time_s)
+        if time_s < self.time_s:
+            raise ModelError(f"call at {time_s:.6g} s, before the model's time {self.time_s:.6g} s")
+        while True:
+            if self.reset_at is not None and self.reset_at <= self.time_s:
+                self._pfd_reset()
+                continue
+            if self.time_s >= time_s:
+                return
+            limit = time_s if self.reset_at is None else min(time_s, self.reset_at)
+            rest, slope = self.bias.rest(self.vctrl_v)
+            quiet = (not self._pumping() and abs(self.vbp_offset_v - rest) < REST_BAND_V
+                     and (not self.enable or (self.preset == 0 and self.supply is None)))
+            if quiet:
+                self._quiet_to(limit, rest, slope)
+            else:
+                self._step_to(limit)
+
+    def _toggle_due(self):
+        return (self.enable and self.next_toggle_cycles is not None
+                and self.ring_phase_cycles >= self.next_toggle_cycles)
+
+    def _quiet_to(self, limit, rest, slope):
+        """Solve a stretch with both pumps off and vbp near rest in closed form."""
+        p = self.parameters
+        tau = p.vbp_cap_f / slope
+        offset = self.vbp_offset_v - rest
+
+        full = limit - self.time_s
+        span = full
+        toggled = False
+        if self.enable:
+            frequency = self.f_band()
+            kp = self.k_p()
+
+            def phase(t):
+                return frequency * t - kp * offset * tau * -math.expm1(-t / tau)
+
+            if self.next_toggle_cycles is not None:
+                need = self.next_toggle_cycles - self.ring_phase_cycles
+                if phase(full) >= need:
+                    toggled = True
+                    t = min(max((need + kp * offset * tau) / frequency, 0.0), full)
+                    for _ in range(20):
+                        rate = frequency - kp * offset * math.exp(-t / tau)
+                        step = (phase(t) - need) / rate
+                        t = min(max(t - step, 0.0), full)
+                        if abs(step) < 1e-16:
+                            break
+                    span = t
+            self.ring_phase_cycles += phase(span)
+        else:
+            self._drift(span)
+
+        self.vbp_offset_v = rest + offset * math.exp(-span / tau)
+        self.time_s = limit if span == full else self.time_s + span
+        if toggled:
+            self.ring_phase_cycles = self.next_toggle_cycles
+            self._divider_toggle()
+
+    def _drift(self, span):
+        """vctrl with the ring off: the preset's pull, or the droop of a standby."""
+        p = self.parameters
+        if self.preset:
+            target = p.preset_v[self.preset - 1]
+            self.vctrl_v = target + (self.vctrl_v - target) * math.exp(-span / self.preset_tau_s)
+        elif self.hold:
+            gap = p.droop_rest_v - self.vctrl_v
+            move = abs(p.droop_v_per_s) * span
+            self.vctrl_v = p.droop_rest_v if move >= abs(gap) else self.vctrl_v + math.copysign(move, gap)
+        self.vctrl_v = max(self.vctrl_v, p.clamp_v)
+
+    def _step_to(self, limit):
+        """One small step of the nonlinear vbp node, cut short at a divider edge."""
+        if self._pumping():
+            step = PULSE_STEP_S
+        elif self.enable and (self.preset or self.supply is not None):
+            step = COARSE_STEP_S
+        else:
+            step = DECAY_STEP_S
+        step = min(step, limit - self.time_s)
+        start = (self.time_s, self.vctrl_v, self.vbp_offset_v, self.ring_phase_cycles)
+
+        self._integrate(step)
+        if self._toggle_due():
+            gained = self.ring_phase_cycles - start[3]
+            need = self.next_toggle_cycles - start[3]
+            self.time_s, self.vctrl_v, self.vbp_offset_v, self.ring_phase_cycles = start
+            self._integrate(step * need / gained if gained > 0 else 0.0)
+            self.ring_phase_cycles = self.next_toggle_cycles
+            self._divider_toggle()
+        elif step == limit - start[0]:
+            self.time_s = limit
+
+    def _integrate(self, dt):
+        p = self.parameters
+        vctrl = self.vctrl_v
+        offset = self.vbp_offset_v
+        pumping = self._pumping()
+
+        # C1
+        current = 0.0
+        if pumping:
+            if self.up:
+                current -= self.pump1_up(vctrl)
+            if self.dn:
+                current += self.pump1_dn(vctrl)
+        rate = current / p.c1_f[self.band]
+        if self.preset:
+            rate += (p.preset_v[self.preset - 1] - vctrl) / self.preset_tau_s
+        elif self.hold and not self.enable:
+            gap = p.droop_rest_v - vctrl
+            rate = math.copysign(min(abs(p.droop_v_per_s), abs(gap) / dt), gap) if dt > 0 else 0.0
+        new_vctrl = vctrl + rate * dt
+        new_vctrl = max(new_vctrl, p.clamp_v)
+
+        # VBP, exact for a bias current linear inside the step
+        kick = 0.0
+        if pumping:
+            if self.up:
+                kick -= self.pump2_up(vctrl)
+            if self.dn:
+                kick += self.pump2_dn(vctrl)
+        drawn, slope = self.bias.current_and_slope(vctrl, offset)
+        phi1, phi2 = _phi(slope * dt / p.vbp_cap_f)
+        net = (kick - drawn) / p.vbp_cap_f
+        new_offset = offset + net * dt * phi1
+        offset_area = offset * dt + net * dt * dt * phi2
+        new_offset = min(max(new_offset, self.offset_range[0]), self.offset_range[1])
+
+        # RING
+        if self.enable:
+            middle = 0.5 * (vctrl + new_vctrl)
+            rest = self.bias.rest(middle)[0]
+            cycles = self.f_band(middle) * dt - self.k_p(middle) * (offset_area - rest * dt)
+            cycles *= self._supply_factor(self.time_s + dt / 2)
+            self.ring_phase_cycles += max(cycles, 0.0)
+
+        self.vctrl_v = new_vctrl
+        self.vbp_offset_v = new_offset
+        self.time_s += dt
+        if self.trace is not None:
+            self.trace.append((self.time_s, self.ring_phase_cycles))
+
+
+# CONVENIENCE
+
+def trajectory(parameters, ref_hz, band, vctrl_v, ref_edges_s, divider_release_s, pfd_release_s,
+               first_fb_s=None):
+    """Open scenario without logic: ring on, no preset, divider and PFD released at the times given.
+
+    With first_fb_s the ring's initial phase is set so that the first feedback edge falls there,
+    and the divider is released no earlier than half a ring period before it, because the model
+    has no divider delay. Returns the reference edges, the rising feedback edges and the phase
+    errors paired as hoysel.measure.phase_errors pairs them.
+    """
+    ref_edges = np.asarray(ref_edges_s, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.size < 2 or np.any(np.diff(ref_edges) <= 0):
+        raise ModelError("reference edges must be two or more rising times")
+    period = 1.0 / ref_hz
+    end = ref_edges[-1] + period / 2
+
+    phase = 0.0
+    release = divider_release_s
+    if first_fb_s is not None:
+        if first_fb_s < divider_release_s:
+            raise ModelError("first feedback edge before the divider's release")
+        probe = Loop(parameters, ref_hz, band, vctrl_v)
+        ring_period = 1.0 / probe.f_band()
+        release = max(divider_release_s, first_fb_s - ring_period / 2)
+        phase = 1.0 - (probe.f_band() * first_fb_s) % 1.0
+        for _ in range(4):
+            first = _run(parameters, ref_hz, band, vctrl_v, phase, ref_edges, release, pfd_release_s,
+                         first_fb_s + ring_period, stop_at_first=True)
+            if first is None:
+                break
+            miss = first - first_fb_s
+            if abs(miss) < 1e-15:
+                break
+            phase += miss / ring_period
+
+    fb_edges = _run(parameters, ref_hz, band, vctrl_v, phase, ref_edges, release, pfd_release_s, end)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size == 0:
+        raise ModelError("no feedback edge in the run")
+    paired = ref_edges[ref_edges >= fb_edges[0] - period / 2]
+    return ref_edges, fb_edges, paired_phase_errors(paired, fb_edges, period)
+
+
+def _run(parameters, ref_hz, band, vctrl_v, phase, ref_edges, release, pfd_release, end,
+         stop_at_first=False):
+    loop = Loop(parameters, ref_hz, band, vctrl_v, ring_phase_cycles=phase)
+    loop.apply(0.0, enable=True)
+    controls = sorted([(release, "divider_enable"), (pfd_release, "pfd_enable")])
+    actions = [(t, 0, name) for t, name in controls] + [(t, 1, "ref") for t in ref_edges]
+    fb_edges = []
+    for time, kind, name in sorted(actions):
+        if time > end:
+            break
+        for event in loop.advance(time):
+            if event.signal == "fb" and event.value == 1:
+                fb_edges.append(event.time_s)
+        if stop_at_first and fb_edges:
+            return fb_edges[0]
+        if kind == 0:
+            loop.apply(time, **{name: True})
+        else:
+            loop.reference_edge(time)
+    for event in loop.advance(end):
+        if event.signal == "fb" and event.value == 1:
+            fb_edges.append(event.time_s)
+    if stop_at_first:
+        return fb_edges[0] if fb_edges else None
+    return fb_edges
+
+
+def snapshot(loop):
+    """An independent copy of a loop, to branch a run."""
+    return copy.deepcopy(loop)
