@@ -367,6 +367,8 @@ class Loop:
             gained = self.ring_phase_cycles - start[3]
             need = self.next_toggle_cycles - start[3]
             self.time_s, self.vctrl_v, self.vbp_offset_v, self.ring_phase_cycles = start
+            if self.trace:
+                self.trace.pop()
             self._integrate(step * need / gained if gained > 0 else 0.0)
             self.ring_phase_cycles = self.next_toggle_cycles
             self._divider_toggle()

@@ -1,0 +1,277 @@
+"""The loop model at the hand-made example parameters of tests/cases (a test input, not a measurement)."""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoysel.figures import locked_loop, operating_vctrl
+from hoysel.model import Loop, ModelError, trajectory
+from hoysel.parameters import Parameters
+
+CASES = Path(__file__).parent / "cases"
+REF = 100e6
+PERIOD = 1 / REF
+BAND = 3
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return Parameters.load(CASES / "model_parameters.json")
+
+
+@pytest.fixture(scope="module")
+def locked_vctrl(parameters):
+    return operating_vctrl(parameters, BAND, 8 * REF)
+
+
+def edges(count, start=20e-9):
+    return start + PERIOD * np.arange(count)
+
+
+# LOCK
+
+@pytest.mark.parametrize("offset_v", [0.01, -0.01])
+def test_lock_from_a_small_frequency_error(parameters, locked_vctrl, offset_v):
+    ref, fb, errors = trajectory(parameters, REF, BAND, locked_vctrl + offset_v, edges(200), 5e-9, 15e-9,
+                                 first_fb_s=20e-9)
+    assert abs(errors[0]) < 1e-12
+    assert np.max(np.abs(errors[:30])) > 100e-12
+    assert np.max(np.abs(errors[-50:])) < 5e-12
+    assert np.ptp(np.diff(fb[-50:])) < 1e-12
+
+
+def test_frequency_step_settles(parameters, locked_vctrl):
+    ref, fb, errors = trajectory(parameters, REF, BAND, locked_vctrl + 0.02, edges(300), 5e-9, 15e-9,
+                                 first_fb_s=20e-9)
+    settled = np.nonzero(np.abs(errors) > 20e-12)[0][-1]
+    assert settled < 200
+    assert np.mean(np.diff(fb[-20:])) == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_phase_step_settles_with_the_right_sign(parameters, locked_vctrl):
+    times = edges(250)
+    times[100:] += 500e-12
+    ref, fb, errors = trajectory(parameters, REF, BAND, locked_vctrl, times, 5e-9, 15e-9, first_fb_s=20e-9)
+    assert errors[99] == pytest.approx(errors[90], abs=1e-12)
+    assert errors[100] < -400e-12
+    assert errors[101] > errors[100]
+    assert np.max(np.abs(errors[-30:])) < 5e-12
+
+
+def test_first_feedback_edge_falls_where_asked(parameters, locked_vctrl):
+    for first in (20e-9, 20.3e-9, 19.6e-9):
+        ref, fb, errors = trajectory(parameters, REF, BAND, locked_vctrl, edges(5), 5e-9, 15e-9, first_fb_s=first)
+        assert fb[0] == pytest.approx(first, abs=1e-14)
+
+
+# POLARITY
+
+def test_reference_leading_makes_up_and_raises_the_frequency(parameters, locked_vctrl):
+    loop, first = locked_loop(parameters, REF, BAND)
+    for edge in edges(30, first):
+        loop.advance(edge)
+        loop.reference_edge(edge)
+    late = first + 30 * PERIOD
+    loop.advance(late - 1e-9)
+    before_vctrl, before_frequency = loop.vctrl_v, loop.frequency_hz
+
+    loop.reference_edge(late - 300e-12)
+    loop.advance(late - 100e-12)
+    assert loop.up and not loop.dn
+    assert loop.frequency_hz > before_frequency * 1.005
+    assert loop.vctrl_v < before_vctrl
+    assert loop.vbp_offset_v < -0.02
+    loop.advance(late + 1e-9)
+    assert 280e-12 < loop.phase_error_s < 300e-12      # the kick brings fb in early
+
+
+def test_reference_lagging_makes_dn_and_lowers_the_frequency(parameters, locked_vctrl):
+    loop, first = locked_loop(parameters, REF, BAND)
+    for edge in edges(30, first):
+        loop.advance(edge)
+        loop.reference_edge(edge)
+    late = first + 30 * PERIOD
+    loop.advance(late - 1e-9)
+    before_vctrl, before_frequency = loop.vctrl_v, loop.frequency_hz
+    loop.advance(late + 200e-12)
+    assert loop.dn and not loop.up
+    assert loop.frequency_hz < before_frequency * 0.995
+    assert loop.vctrl_v > before_vctrl
+    loop.reference_edge(late + 300e-12)
+    assert -300e-12 < loop.phase_error_s < -280e-12
+
+
+# PFD
+
+def pulse_run(parameters, vctrl, error, release=1e-9):
+    """One reference edge error before the nominal first feedback edge, sampled every picosecond."""
+    loop = Loop(parameters, REF, BAND, vctrl, ring_phase_cycles=0.5)
+    loop.apply(0.0, enable=True, pfd_enable=True)
+    phase = 0.5 + loop.f_band() * release
+    nominal = release + (np.floor(phase) + 1 - phase) / loop.f_band()
+    ref = nominal - error
+    step = 1e-12
+    moments = np.arange(min(ref, release), nominal + max(0.0, -error) + 1.5e-9, step)
+    fed, released, fb, up, dn, flags = False, False, None, [], [], []
+    for moment in moments:
+        if not released and moment >= release:
+            loop.apply(release, divider_enable=True)
+            released = True
+        if not fed and moment >= ref:
+            for event in loop.advance(ref):
+                fb = event.time_s if event.signal == "fb" and event.value == 1 else fb
+            loop.reference_edge(ref)
+            fed = True
+        for event in loop.advance(moment):
+            if event.signal == "fb" and event.value == 1:
+                fb = event.time_s
+            elif event.signal != "fb":
+                flags.append(event)
+        up.append(loop.up)
+        dn.append(loop.dn)
+    return loop, ref, fb, np.sum(up) * step, np.sum(dn) * step, flags
+
+
+@pytest.mark.parametrize("error", [0.0, 150e-12, -150e-12, 700e-12, -700e-12])
+def test_pulse_widths(parameters, locked_vctrl, error):
+    loop, ref, fb, up, dn, _ = pulse_run(parameters, locked_vctrl, error)
+    reset = parameters.pfd_reset_s
+    later = max(ref, fb)
+    assert up == pytest.approx(later - ref + reset, abs=1.5e-12)
+    assert dn == pytest.approx(later - fb + reset, abs=1.5e-12)
+    assert loop.phase_error_s == pytest.approx(fb - ref, abs=1e-15)
+    if error == 0:
+        assert up == pytest.approx(reset, abs=1.5e-12) and dn == pytest.approx(reset, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("error, wide, outside", [
+    (3e-9, 1, 1), (-3e-9, 1, 1), (150e-12, 0, 1), (-150e-12, 0, 1), (50e-12, 0, 0), (-50e-12, 0, 0)])
+def test_wide_and_outside_flags(parameters, locked_vctrl, error, wide, outside):
+    loop, ref, fb, _, _, flags = pulse_run(parameters, locked_vctrl, error, release=4e-9)
+    end = max(ref, fb) + parameters.pfd_reset_s
+    assert (loop.wide, loop.outside) == (wide, outside)
+    named = {event.signal: event for event in flags}
+    for name, value in (("wide", wide), ("outside", outside)):
+        if value:
+            assert named[name].time_s == pytest.approx(end, abs=1e-12)
+            assert named[name].value == 1
+        else:
+            assert name not in named
+
+
+def test_no_pulse_while_the_pfd_is_held_in_reset(parameters, locked_vctrl):
+    loop = Loop(parameters, REF, BAND, locked_vctrl)
+    loop.apply(0.0, enable=True, divider_enable=True)
+    for edge in edges(5):
+        loop.advance(edge)
+        loop.reference_edge(edge)
+        assert not loop.up and not loop.dn
+    loop.advance(80e-9)
+    assert loop.vctrl_v == pytest.approx(locked_vctrl, abs=1e-12)
+    assert loop.phase_error_s is None
+
+
+def test_hold_opens_both_pumps(parameters, locked_vctrl):
+    loop = Loop(parameters, REF, BAND, locked_vctrl)
+    loop.apply(0.0, enable=True, pfd_enable=True, hold=True)
+    loop.reference_edge(1e-9)
+    loop.advance(50e-9)
+    assert loop.up
+    assert loop.vctrl_v == pytest.approx(locked_vctrl, abs=1e-12)
+
+
+# DIVIDER
+
+def divider_edges(parameters, vctrl, limit_hz):
+    adjusted = dataclasses.replace(parameters, divider_max_hz=limit_hz)
+    loop = Loop(adjusted, REF, BAND, vctrl)
+    loop.apply(0.0, enable=True, divider_enable=True)
+    events = loop.advance(200e-9)
+    rising = np.array([event.time_s for event in events if event.signal == "fb" and event.value == 1])
+    falling = np.array([event.time_s for event in events if event.signal == "fb" and event.value == 0])
+    return loop.f_band(), rising, falling
+
+
+def test_divider_divides_by_8_below_its_limit(parameters, locked_vctrl):
+    frequency, rising, falling = divider_edges(parameters, locked_vctrl, 3.5e9)
+    assert np.allclose(np.diff(rising), 8 / frequency, rtol=1e-9)
+    assert rising[0] == pytest.approx(1 / frequency, rel=1e-9)
+    assert np.allclose(falling - rising[:falling.size], 4 / frequency, rtol=1e-9)
+
+
+def test_divider_drops_edges_above_its_limit(parameters, locked_vctrl):
+    frequency, rising, falling = divider_edges(parameters, locked_vctrl, 700e6)
+    assert frequency > 700e6
+    assert np.allclose(np.diff(rising), 16 / frequency, rtol=1e-9)
+    slow_vctrl = operating_vctrl(parameters, BAND, 600e6)
+    frequency, rising, _ = divider_edges(parameters, slow_vctrl, 700e6)
+    assert np.allclose(np.diff(rising), 8 / frequency, rtol=1e-9)
+
+
+def test_no_feedback_with_the_ring_off_or_the_divider_held(parameters, locked_vctrl):
+    loop = Loop(parameters, REF, BAND, locked_vctrl)
+    loop.apply(0.0, divider_enable=True)
+    assert loop.advance(100e-9) == []
+    loop.apply(100e-9, enable=True, divider_enable=False)
+    assert loop.advance(200e-9) == []
+
+
+# PRESET, CLAMP, STANDBY
+
+@pytest.mark.parametrize("enable", [False, True])
+def test_preset_settles_in_its_time(parameters, enable):
+    target = parameters.preset_v[0]
+    loop = Loop(parameters, REF, BAND, target + 0.35)
+    loop.apply(0.0, enable=enable, preset=1)
+    loop.advance(parameters.preset_settle_s * 0.9)
+    assert loop.vctrl_v - target > 5e-3
+    loop.advance(parameters.preset_settle_s)
+    assert loop.vctrl_v - target == pytest.approx(5e-3, abs=2e-5)
+
+
+def test_clamp_holds_vctrl(parameters):
+    loop = Loop(parameters, REF, BAND, 0.5)
+    loop.apply(0.0, enable=False, pfd_enable=True)
+    loop.reference_edge(1e-9)
+    loop.advance(10e-6)
+    assert loop.up
+    assert loop.vctrl_v == pytest.approx(parameters.clamp_v, abs=1e-12)
+
+
+def test_standby_droop(parameters):
+    loop = Loop(parameters, REF, BAND, 0.8)
+    loop.apply(0.0, hold=True)
+    loop.advance(1e-3)
+    assert loop.vctrl_v - 0.8 == pytest.approx(parameters.droop_v_per_s * 1e-3, rel=1e-9)
+    loop.advance(1.0)
+    assert loop.vctrl_v == pytest.approx(parameters.droop_rest_v)
+
+
+# CALLS
+
+def test_calls_out_of_time_order_fail(parameters):
+    loop = Loop(parameters, REF, BAND)
+    loop.advance(10e-9)
+    with pytest.raises(ModelError):
+        loop.reference_edge(5e-9)
+    with pytest.raises(ModelError):
+        loop.apply(5e-9, enable=True)
+    with pytest.raises(ModelError):
+        loop.advance(9e-9)
+    with pytest.raises(ModelError):
+        loop.apply(11e-9, enable_ring=True)
+    with pytest.raises(ModelError):
+        loop.apply(11e-9, band=8)
+
+
+def test_events_come_in_time_order_and_once(parameters, locked_vctrl):
+    loop = Loop(parameters, REF, BAND, locked_vctrl)
+    loop.apply(0.0, enable=True, divider_enable=True)
+    first = loop.advance(50e-9)
+    second = loop.advance(100e-9)
+    times = [event.time_s for event in first + second]
+    assert times == sorted(times)
+    assert all(0 < event.time_s <= 50e-9 for event in first)
+    assert all(50e-9 < event.time_s <= 100e-9 for event in second)
