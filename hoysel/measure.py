@@ -121,7 +121,7 @@ def transfer_bandwidth(frequency_hz, magnitude):
         raise MeasurementError("magnitude must be positive (a ratio, not dB)")
 
     gain = 20 * np.log10(magnitude)
-    if gain[0] < -1.0 or gain[0] > 1.0:
+    if not -1.0 <= gain[0] <= 3.0:
         raise MeasurementError(f"transfer starts at {gain[0]:.2f} dB, not near 0 dB; the sweep must begin in band")
     below = np.nonzero(gain < -3.0)[0]
     if below.size == 0:
