@@ -42,41 +42,97 @@ class Curve:
         return self.y[i] + weight * (self.y[i + 1] - self.y[i])
 
 
+def _hermite_slopes(x, y):
+    """Slopes of a monotone piecewise-cubic (Fritsch and Carlson) through the points."""
+    secants = [(y[i + 1] - y[i]) / (x[i + 1] - x[i]) for i in range(len(x) - 1)]
+    slopes = [secants[0]] + [0.0] * (len(x) - 2) + [secants[-1]]
+    for i in range(1, len(x) - 1):
+        left, right = secants[i - 1], secants[i]
+        if left * right > 0:
+            w1 = 2 * (x[i + 1] - x[i]) + (x[i] - x[i - 1])
+            w2 = (x[i + 1] - x[i]) + 2 * (x[i] - x[i - 1])
+            slopes[i] = (w1 + w2) / (w1 / left + w2 / right)
+    return slopes
+
+
 class Surface:
-    """Current drawn out of vbp against vctrl and offset, bilinear, held flat in vctrl beyond its ends."""
+    """Current drawn out of vbp against vctrl and offset.
+
+    The offset axis is a monotone cubic, so the node's small-signal conductance is continuous
+    through rest and does not jump with the sign of a kick at a table point. Rows are blended
+    linearly in vctrl and held flat beyond its ends.
+    """
 
     def __init__(self, vctrl, offset, current):
         self.vctrl = [float(item) for item in vctrl]
         self.offset = [float(item) for item in offset]
         self.current = [[float(item) for item in row] for row in current]
+        self.slopes = [_hermite_slopes(self.offset, row) for row in self.current]
+        self._rests = {}
 
-    def row(self, vctrl):
+    def _rows(self, vctrl):
         points = self.vctrl
         if vctrl <= points[0]:
-            return self.current[0]
+            return ((0, 1.0),)
         if vctrl >= points[-1]:
-            return self.current[-1]
+            return ((len(points) - 1, 1.0),)
         i = bisect.bisect_right(points, vctrl) - 1
         weight = (vctrl - points[i]) / (points[i + 1] - points[i])
-        low, high = self.current[i], self.current[i + 1]
-        return [a + weight * (b - a) for a, b in zip(low, high)]
+        return ((i, 1.0 - weight), (i + 1, weight))
+
+    def _cell(self, offset):
+        return min(max(bisect.bisect_right(self.offset, offset) - 1, 0), len(self.offset) - 2)
+
+    def _hermite(self, row, j, offset):
+        x0, x1 = self.offset[j], self.offset[j + 1]
+        h = x1 - x0
+        t = (offset - x0) / h
+        y0, y1 = self.current[row][j], self.current[row][j + 1]
+        d0, d1 = self.slopes[row][j] * h, self.slopes[row][j + 1] * h
+        t2, t3 = t * t, t * t * t
+        value = (2 * t3 - 3 * t2 + 1) * y0 + (t3 - 2 * t2 + t) * d0 + (-2 * t3 + 3 * t2) * y1 + (t3 - t2) * d1
+        slope = ((6 * t2 - 6 * t) * y0 + (3 * t2 - 4 * t + 1) * d0 + (-6 * t2 + 6 * t) * y1
+                 + (3 * t2 - 2 * t) * d1) / h
+        return value, slope
 
     def current_and_slope(self, vctrl, offset):
-        """Current at offset and its slope dI/dv inside the table cell that holds it."""
-        row = self.row(vctrl)
-        points = self.offset
-        j = min(max(bisect.bisect_right(points, offset) - 1, 0), len(points) - 2)
-        slope = (row[j + 1] - row[j]) / (points[j + 1] - points[j])
-        return row[j] + slope * (offset - points[j]), slope
+        """Current at offset and its slope dI/dv."""
+        j = self._cell(offset)
+        current = slope = 0.0
+        for row, weight in self._rows(vctrl):
+            value, local = self._hermite(row, j, offset)
+            current += weight * value
+            slope += weight * local
+        return current, slope
 
     def rest(self, vctrl):
-        """Offset at which the bias generator draws no current, and the slope there."""
-        row = self.row(vctrl)
-        points = self.offset
-        for j in range(len(points) - 1):
-            if row[j] <= 0.0 <= row[j + 1] and row[j + 1] > row[j]:
-                slope = (row[j + 1] - row[j]) / (points[j + 1] - points[j])
-                return points[j] - row[j] / slope, slope
+        """Offset at which the bias generator draws no current, and the slope there.
+
+        Kept for each 10 uV of vctrl, which moves the rest offset far less than the model resolves.
+        """
+        key = round(vctrl, 5)
+        if key not in self._rests:
+            if len(self._rests) > 100000:
+                self._rests.clear()
+            self._rests[key] = self._rest(key)
+        return self._rests[key]
+
+    def _rest(self, vctrl):
+        rows = self._rows(vctrl)
+        values = [sum(weight * self.current[row][j] for row, weight in rows) for j in range(len(self.offset))]
+        for j in range(len(self.offset) - 1):
+            if values[j] <= 0.0 <= values[j + 1] and values[j + 1] > values[j]:
+                low, high = self.offset[j], self.offset[j + 1]
+                offset = low - values[j] * (high - low) / (values[j + 1] - values[j])
+                for _ in range(30):
+                    current, slope = self.current_and_slope(vctrl, offset)
+                    if slope <= 0:
+                        break
+                    step = current / slope
+                    offset = min(max(offset - step, low), high)
+                    if abs(step) < 1e-12:
+                        break
+                return offset, self.current_and_slope(vctrl, offset)[1]
         raise ModelError(f"vbp_current_a has no rising zero at vctrl {vctrl:.3f} V")
 
 
