@@ -150,8 +150,13 @@ class Loop:
     """Edge-by-edge model of the loop: PFD, both pumps, C1, the vbp node, ring and divider.
 
     The state after construction is that after reset: ring off, no preset, PFD held in reset,
-    pumps not held, divider held low. Every call takes a time, and times must not go back.
+    pumps not held, divider held low, vctrl at vctrl_v (droop_rest_v if None) and vbp at rest.
+    Every call takes a time, and a call at an earlier time than the model's raises ModelError.
     supply, if given, is a function of time returning the supply's deviation from nominal in V.
+
+    The ring runs at f_band(vctrl) - K_p (v - v_rest), where v is the vbp offset and v_rest the
+    offset at which the bias generator draws no current (zero for a table that passes through
+    the origin). The ring phase is counted in cycles, with a rising edge at every whole number.
     """
 
     def __init__(self, parameters, ref_hz, band=0, vctrl_v=None, ring_phase_cycles=0.0, supply=None):
@@ -278,7 +283,12 @@ class Loop:
         self._pfd_input("ref", time_s)
 
     def advance(self, time_s):
-        """Run to time_s and return the events since the last advance, in time order."""
+        """Run to time_s and return the events since the last advance, in time order.
+
+        Events are fb rising (1) and falling (0) edges, and wide and outside whenever the flag
+        changes, at the end of the PFD pulse whose decision changed it. Events raised while
+        apply or reference_edge ran the model forward are returned here too.
+        """
         self._run_to(time_s)
         events, self._events = self._events, []
         return events
