@@ -278,37 +278,45 @@ def _profile(parameters, name, frequency):
     return np.exp(np.interp(np.log(frequency), np.log(offsets), np.log(density)))
 
 
-def jitter_rms_ps(parameters, band=None, ref_hz=100e6, transfer=None, points=400):
-    """Integrated rms jitter from 10 kHz to 50 MHz at N times ref_hz, in ps, with each source's share.
+def output_phase_noise(parameters, band, transfer, frequency_hz):
+    """Single-sided output phase noise S_phi in rad^2/Hz of each source at each offset.
 
-    This is an estimate from simulated sensitivities and device noise, because the simulator's
-    devices are silent in a transient. The ring's free-running phase noise is shaped by
-    |1 - H|^2, pump 1's current noise into C1 by (2 pi K_v / (s^2 C1))^2 |1 - H|^2, and the noise
-    voltage on vbp by (2 pi K_p / s)^2 |1 - H|^2, with K_v, K_p and C1 at the operating point and
-    H the transfer that the model itself measures. Shares are fractions of the total variance.
+    The ring's free-running phase noise is shaped by |1 - H|^2, pump 1's current noise into C1
+    by (2 pi K_v / (s^2 C1))^2 |1 - H|^2, and the noise voltage on vbp by (2 pi K_p / s)^2
+    |1 - H|^2, with K_v, K_p and C1 at the operating point and H the transfer that the model
+    itself measures.
     """
-    band = band_for(parameters, N * ref_hz) if band is None else band
-    if band is None:
-        raise MeasurementError(f"no band reaches {N * ref_hz / 1e6:g} MHz")
-    if transfer is None:
-        transfer = closed_loop_transfer(parameters, ref_hz, band)
-    numbers = loop_numbers(parameters, ref_hz, band)
-    carrier = N * ref_hz
-
-    frequency = np.geomspace(JITTER_BAND_HZ[0], JITTER_BAND_HZ[1], points)
+    frequency = np.asarray(frequency_hz, dtype=float)
+    numbers = loop_numbers(parameters, transfer.ref_hz, band)
     error = np.abs(1.0 - transfer.response(frequency)) ** 2
     s = 2 * np.pi * frequency
-    densities = {
+    return {
         "vco": _profile(parameters, "vco_phase_noise_dbc_hz", frequency) * error,
         "pump": (_profile(parameters, "pump_noise_a2_hz", frequency)
                  * (2 * np.pi * numbers["k_v_hz_per_v"] / numbers["c1_f"]) ** 2 / s ** 4 * error),
         "vbp": _profile(parameters, "vbp_noise_v2_hz", frequency)
                * (2 * np.pi * numbers["k_p_hz_per_v"]) ** 2 / s ** 2 * error,
     }
+
+
+def jitter_rms_ps(parameters, band=None, ref_hz=100e6, transfer=None, points=400):
+    """Integrated rms jitter from 10 kHz to 50 MHz at N times ref_hz, in ps, with each source's share.
+
+    This is an estimate from simulated sensitivities and device noise, because the simulator's
+    devices are silent in a transient. Each source is shaped as output_phase_noise describes.
+    Shares are fractions of the total variance.
+    """
+    band = band_for(parameters, N * ref_hz) if band is None else band
+    if band is None:
+        raise MeasurementError(f"no band reaches {N * ref_hz / 1e6:g} MHz")
+    if transfer is None:
+        transfer = closed_loop_transfer(parameters, ref_hz, band)
+    frequency = np.geomspace(JITTER_BAND_HZ[0], JITTER_BAND_HZ[1], points)
+    densities = output_phase_noise(parameters, band, transfer, frequency)
     variance = {name: integrate_power_law(frequency, np.maximum(density, 1e-300), *JITTER_BAND_HZ)
                 for name, density in densities.items()}
     total = sum(variance.values())
-    scale = 1e12 / (2 * np.pi * carrier)
+    scale = 1e12 / (2 * np.pi * N * ref_hz)
     return {
         "jitter_rms_ps": math.sqrt(total) * scale,
         "rms_ps": {name: math.sqrt(value) * scale for name, value in variance.items()},

@@ -208,3 +208,13 @@ def test_noise_profile_that_misses_the_band_fails(parameters, transfer):
     short = dataclasses.replace(parameters, noise_offset_hz=(1e5, 1e6, 1e7, 2e7, 3e7, 4e7))
     with pytest.raises(MeasurementError):
         figures.jitter_rms_ps(short, BAND, transfer=transfer)
+
+
+# PLOTS
+
+def test_plots_are_written(parameters, transfer, tmp_path):
+    from hoysel import plots
+    plots.plot_transfers([transfer], tmp_path / "transfer.png", "example parameters (test input)")
+    plots.plot_jitter(parameters, BAND, transfer, tmp_path / "jitter.png", "example parameters (test input)")
+    assert (tmp_path / "transfer.png").stat().st_size > 10000
+    assert (tmp_path / "jitter.png").stat().st_size > 10000
