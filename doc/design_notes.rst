@@ -133,3 +133,14 @@ Output buffer
   resistor group at a time showed the duty loop's pair alone to be the cause. They are now
   res_high_po of the same value, whose model has no voltage coefficient, and the buffer bench
   gives 47.44 to 50.16% over 10 samples at each corner.
+
+Loop model
+----------
+
+- **The small-signal transfer depended on the sign of the kick.** The first model interpolated
+  vbp_current_a linearly in the offset, so the node's conductance jumped at every table point,
+  and a table with a point at zero offset gave a different gm_r for a kick of either sign (0.99
+  and 1.1 times gm_r in the example parameters of the tests). The bandwidth from a 2 ps phase
+  step then moved from 3.85% to 4.06% of fref when the band around rest that is solved in
+  closed form shrank from 1 mV to 10 uV (band 3 at 100 MHz, example parameters). The offset
+  axis is now a monotone cubic, and the same two settings agree within 0.3%.
