@@ -95,8 +95,8 @@ def test_transfer_is_a_low_pass_near_the_sampled_estimate(parameters, transfer):
     frequency = transfer.frequency_hz
     assert transfer.magnitude[0] == pytest.approx(sampled_reference(parameters, 100e6, BAND, frequency[0]), rel=0.02)
     reference = transfer_bandwidth(frequency, sampled_reference(parameters, 100e6, BAND, frequency))
-    assert transfer.bandwidth_hz == pytest.approx(reference[0], rel=0.15)
-    assert transfer.peaking_db == pytest.approx(reference[1], abs=0.5)
+    assert transfer.bandwidth_hz == pytest.approx(reference[0], rel=0.05)
+    assert transfer.peaking_db == pytest.approx(reference[1], abs=0.2)
     assert transfer.bandwidth_pct == pytest.approx(100 * transfer.bandwidth_hz / 100e6)
     assert 15 <= frequency.size <= 25
     assert frequency[0] == pytest.approx(0.5e6) and frequency[-1] == pytest.approx(25e6)
