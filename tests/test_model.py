@@ -105,7 +105,7 @@ def test_reference_lagging_makes_dn_and_lowers_the_frequency(parameters, locked_
 
 # PFD
 
-def pulse_run(parameters, vctrl, error, release=1e-9):
+def pulse_run(parameters, vctrl, error, release=1e-9, until=None):
     """One reference edge error before the nominal first feedback edge, sampled every picosecond."""
     loop = Loop(parameters, REF, BAND, vctrl, ring_phase_cycles=0.5)
     loop.apply(0.0, enable=True, pfd_enable=True)
@@ -113,7 +113,8 @@ def pulse_run(parameters, vctrl, error, release=1e-9):
     nominal = release + (np.floor(phase) + 1 - phase) / loop.f_band()
     ref = nominal - error
     step = 1e-12
-    moments = np.arange(min(ref, release), nominal + max(0.0, -error) + 1.5e-9, step)
+    end = nominal + max(0.0, -error) + 1.5e-9 if until is None else until
+    moments = np.arange(min(ref, release), end, step)
     fed, released, fb, up, dn, flags = False, False, None, [], [], []
     for moment in moments:
         if not released and moment >= release:
@@ -275,3 +276,23 @@ def test_events_come_in_time_order_and_once(parameters, locked_vctrl):
     assert times == sorted(times)
     assert all(0 < event.time_s <= 50e-9 for event in first)
     assert all(50e-9 < event.time_s <= 100e-9 for event in second)
+
+
+# VBP NODE
+
+@pytest.mark.parametrize("error", [1.5e-9, -1.5e-9])
+def test_large_kicks_follow_the_bias_curve(parameters, locked_vctrl, error):
+    loop, ref, fb, _, _, _ = pulse_run(parameters, locked_vctrl, error)
+    linear = Loop(parameters, REF, BAND, locked_vctrl)
+    rest, conductance = linear.bias.rest(locked_vctrl)
+    tau = parameters.vbp_cap_f / conductance
+    width = abs(error)
+    pump = linear.pump2_up(locked_vctrl) if error > 0 else linear.pump2_dn(locked_vctrl)
+    small_signal = pump / conductance * -np.expm1(-width / tau)
+
+    loop, _, _, _, _, _ = pulse_run(parameters, locked_vctrl, error, until=min(ref, fb) + width - 1e-12)
+    kick = loop.vbp_offset_v - rest
+    if error > 0:
+        assert -0.9 * small_signal < kick < -0.5 * small_signal   # UP compresses
+    else:
+        assert kick > 1.1 * small_signal                          # DN cuts the buffer's loads off
