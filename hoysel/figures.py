@@ -178,6 +178,37 @@ def closed_loop_transfer(parameters, ref_hz, band, step_s=2e-12, settle_cycles=1
     return result
 
 
+def modulated_transfer(parameters, ref_hz, band, frequency_hz, amplitude_s=2e-12, settle_cycles=150,
+                       periods=4):
+    """Complex jitter transfer at one frequency from a sinusoidal phase modulation of the reference.
+
+    A slower cross-check of closed_loop_transfer: the locked loop is run on with and without the
+    modulation, and the difference of the feedback edges is projected on the modulation over
+    whole periods after one period of settling.
+    """
+    loop, first = locked_loop(parameters, ref_hz, band)
+    period = 1.0 / ref_hz
+    settle_edges = first + period * np.arange(settle_cycles)
+    drive(loop, settle_edges)
+
+    cycles_per_period = ref_hz / frequency_hz
+    count = int(round((periods + 1) * cycles_per_period)) + 1
+    index = np.arange(1, count + 1)
+    edges = settle_edges[-1] + period * index
+    modulation = amplitude_s * np.sin(2 * np.pi * frequency_hz * period * index)
+    quiet = snapshot(loop)
+    fb_quiet = drive(quiet, edges)
+    fb_moved = drive(loop, edges + modulation)
+    shift = _nearest(fb_moved, edges[:-1]) - _nearest(fb_quiet, edges[:-1])
+
+    start = int(round(cycles_per_period))
+    stop = start + int(round(periods * cycles_per_period))
+    if stop > shift.size:
+        raise MeasurementError("too few cycles for whole modulation periods")
+    rotation = np.exp(-2j * np.pi * frequency_hz * period * index[start:stop])
+    return complex(np.sum(shift[start:stop] * rotation) / np.sum(modulation[start:stop] * rotation))
+
+
 # REFERENCE SPUR
 
 def spur_dbc(parameters, ripple_v=None, band=None, ref_hz=100e6, settle_cycles=100, periods=10,

@@ -102,6 +102,12 @@ def test_transfer_is_a_low_pass_near_the_sampled_estimate(parameters, transfer):
     assert frequency[0] == pytest.approx(0.5e6) and frequency[-1] == pytest.approx(25e6)
 
 
+@pytest.mark.parametrize("frequency", [1e6, 4e6, 12e6])
+def test_step_and_modulation_give_the_same_transfer(parameters, transfer, frequency):
+    modulated = figures.modulated_transfer(parameters, 100e6, BAND, frequency)
+    assert abs(modulated - transfer.response(frequency)[0]) < 0.01
+
+
 def test_transfer_follows_the_pump_current(parameters, transfer):
     stronger = dataclasses.replace(
         parameters, **{name: tuple(2 * value for value in getattr(parameters, name))
