@@ -1,0 +1,80 @@
+Loop model
+==========
+
+The loop model (``hoysel/model.py``) steps the loop edge by edge from the block figures of one
+corner, which ``hoysel/parameters.py`` defines. Its figures of merit are in
+``hoysel/figures.py`` and its plots in ``hoysel/plots.py``. Every figure it gives is a model
+figure.
+
+Equations
+---------
+
+- PFD: a rising reference edge sets up and a rising feedback edge sets dn. Once both are set
+  they clear ``pfd_reset_s`` after the later one. The decision's phase error is feedback minus
+  reference, and wide and outside follow it at the end of that pulse.
+- Pump 1: C1 dvctrl/dt = -up I1,up(vctrl) + dn I1,dn(vctrl), with C1 = ``c1_f[band]``.
+- Pump 2 and the vbp node: C_vbp dv/dt = -I_bias(vctrl, v) - up I2,up(vctrl) + dn I2,dn(vctrl),
+  where v = vbp - vctrl and I_bias is ``vbp_current_a``.
+- Ring: f = (f_band(vctrl) - K_p (v - v_rest)) (1 + ``supply_per_v`` dvdd(t)), where
+  K_v = -df_band/dvctrl, K_p = ``kp_over_kv`` K_v and v_rest is the offset at which
+  I_bias is zero.
+- Divider: rising at the ring's first rising edge after release, then every 8 ring cycles,
+  high for 4. Above ``divider_max_hz`` it counts every other ring edge.
+- vctrl stays at or above ``clamp_v``. A preset pulls vctrl to its level with the time constant
+  that brings it from 0.35 V to within 5 mV in ``preset_settle_s``. In standby (hold with the
+  ring off) vctrl drifts at ``droop_v_per_s`` towards ``droop_rest_v``.
+
+The tables are linear in vctrl. The bias current is a monotone cubic in the offset, so that the
+node's conductance gm_r is continuous through rest.
+
+Integration
+-----------
+
+While a pump is on, or vbp is more than 1 mV from rest, the model takes steps of 10 ps (25 ps
+after the pulse), each exact for a bias current that is linear inside it. Near rest with both
+pumps off, vbp decays exponentially with C_vbp/gm_r and the ring's phase and the next divider
+edge are solved in closed form. Under a preset or a supply waveform the model takes 50 ps
+steps. A divider edge that falls inside a step ends the step there, so every edge time is
+exact to the step's interpolation.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Method
+   * - Bandwidth and peaking
+     - A 2 ps phase step of the reference edges in lock. The difference between the feedback
+       edges of the stepped run and of a copy run on without the step is the step response,
+       and its transform gives H at 24 frequencies from 0.5% to 25% of fref. The -3 dB point is
+       interpolated in log frequency and dB.
+   * - fN/fref and damping
+     - Continuous-time estimates with R = K_p I2 / (gm_r K_v I1), at the band's operating vctrl
+       for N times fref.
+   * - Reference spur
+     - The fundamental at fref of the vbp offset in lock at 800 MHz, over 10 whole periods,
+       through 20 log10(K_p A / (2 fref)).
+   * - Supply ripple
+     - A 50 mV peak-to-peak, 1 MHz square wave on the supply in lock at 800 MHz. The ring's
+       periods are compared edge by edge with a copy under a flat supply.
+   * - Integrated jitter
+     - An estimate from device noise and simulated sensitivities, integrated from 10 kHz to
+       50 MHz. The ring's phase noise is shaped by abs(1 - H)^2, pump 1's current noise by
+       (2 pi K_v / (s^2 C1))^2 abs(1 - H)^2 and vbp's noise by (2 pi K_p / s)^2 abs(1 - H)^2.
+
+We check the step transfer against a sinusoidal phase modulation of the reference at three
+frequencies, and against a linear per-cycle loop with the same gains (within 5% in bandwidth
+and 0.2 dB in peaking at the example parameters).
+
+Example parameters
+------------------
+
+``tests/cases/model_parameters.json`` is a hand-made test input written by
+``tests/cases/make_model_parameters.py``. Its curves are simple shapes scaled to the order of
+the tt figures (K_v 1.8 GHz/V and K_p 0.65 GHz/V at 800 MHz, 13.4 uA a pump cell, four cells in
+pump 2, gm_r 0.22 mS, a 215 MHz vbp pole, C1 from 29 to 67 pF). Its figures are not results of
+the design. ``model_figures`` gives the whole set for one parameter file in about 10 CPU
+seconds.
