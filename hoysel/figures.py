@@ -388,3 +388,42 @@ def model_figures(parameters):
     figures["ripple_jitter_pp_ps"] = ripple_jitter_pp_ps(parameters, chosen)
     figures["cpu_seconds"] = time.process_time() - started
     return figures
+
+
+def figure_lines(figures):
+    """(name, value) pairs of model_figures for a bench to print as name = value.
+
+    Every band that reaches N times fref inside the window is judged: the lowest and the highest
+    bandwidth and the highest peaking are printed under the row's name, each band's own figures
+    under names of their own.
+    """
+    lines = []
+    for ref_mhz in (50, 100):
+        key = f"ref{ref_mhz}"
+        reached = sorted((band, transfer) for (ref_hz, band), transfer in figures["transfers"].items()
+                         if round(ref_hz / 1e6) == ref_mhz)
+        lines += [(f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_lowest_pct"], 3)),
+                  (f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_highest_pct"], 3)),
+                  (f"peaking_{key}_db", round(figures[f"peaking_{key}_highest_db"], 3))]
+        for band, transfer in reached:
+            lines += [(f"band{band}_{key}_bandwidth_pct", round(transfer.bandwidth_pct, 3)),
+                      (f"band{band}_{key}_peaking_db", round(transfer.peaking_db, 3))]
+        for band, numbers in figures[f"estimates_{key}"].items():
+            if numbers is None:
+                continue
+            lines += [(f"band{band}_{key}_fn_pct", round(100 * numbers["fn_over_fref"], 3)),
+                      (f"band{band}_{key}_damping", round(numbers["damping"], 3)),
+                      (f"band{band}_{key}_vctrl_v", round(numbers["vctrl_v"], 4)),
+                      (f"band{band}_{key}_kv_ghz_per_v", round(numbers["k_v_hz_per_v"] / 1e9, 4)),
+                      (f"band{band}_{key}_kp_ghz_per_v", round(numbers["k_p_hz_per_v"] / 1e9, 4)),
+                      (f"band{band}_{key}_gm_r_ms", round(numbers["gm_r_s"] * 1e3, 4)),
+                      (f"band{band}_{key}_vbp_pole_mhz", round(numbers["vbp_pole_hz"] / 1e6, 1))]
+    lines += [("jitter_rms_ps", round(figures["jitter_rms_ps"], 3))]
+    for name, value in figures["jitter_source_ps"].items():
+        lines += [(f"jitter_{name}_ps", round(value, 3)),
+                  (f"jitter_{name}_share_pct", round(100 * figures["jitter_share"][name], 2))]
+    lines += [("spur_dbc", round(figures["spur_dbc"], 2)),
+              ("spur_ripple_uv", round(figures["spur_ripple_v"] * 1e6, 3)),
+              ("ripple_jitter_pp_ps", round(figures["ripple_jitter_pp_ps"], 2)),
+              ("model_cpu_seconds", round(figures["cpu_seconds"], 1))]
+    return lines

@@ -224,3 +224,20 @@ def test_plots_are_written(parameters, transfer, tmp_path):
     plots.plot_jitter(parameters, BAND, transfer, tmp_path / "jitter.png", "example parameters (test input)")
     assert (tmp_path / "transfer.png").stat().st_size > 10000
     assert (tmp_path / "jitter.png").stat().st_size > 10000
+
+
+# EVERY FIGURE
+
+def test_every_figure_of_a_corner(parameters):
+    result = figures.model_figures(parameters)
+    lines = figures.figure_lines(result)
+    names = [name for name, _ in lines]
+    assert names.count("bandwidth_ref50_pct") == 2 and names.count("bandwidth_ref100_pct") == 2
+    for name in ("peaking_ref50_db", "peaking_ref100_db", "jitter_rms_ps", "spur_dbc", "ripple_jitter_pp_ps"):
+        assert names.count(name) == 1
+    assert all(np.isfinite(value) for _, value in lines)
+    bandwidths = [value for name, value in lines if name == "bandwidth_ref100_pct"]
+    each = [value for name, value in lines if name.endswith("_ref100_bandwidth_pct")]
+    assert bandwidths == [min(each), max(each)]
+    assert len(each) == 8 and len([name for name in names if name.endswith("_ref50_bandwidth_pct")]) == 5
+    assert result["cpu_seconds"] < 60
