@@ -77,4 +77,6 @@ Example parameters
 the tt figures (K_v 1.8 GHz/V and K_p 0.65 GHz/V at 800 MHz, 13.4 uA a pump cell, four cells in
 pump 2, gm_r 0.22 mS, a 215 MHz vbp pole, C1 from 29 to 67 pF). Its figures are not results of
 the design. ``model_figures`` gives the whole set for one parameter file in about 10 CPU
-seconds.
+seconds, and ``figure_lines`` names them for a bench. Every band that reaches the output inside
+the window is judged, with the lowest and highest bandwidth and the highest peaking printed
+under the row's name.
