@@ -1,0 +1,55 @@
+.subckt preset sel0 sel1 vctrl vdd vss
+
+* SELECT INVERTERS
+xsel0_inv_n sel0_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static logic, minimum
+xsel0_inv_p sel0_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+xsel1_inv_n sel1_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static logic, minimum
+xsel1_inv_p sel1_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
+
+* NEAR PULL-UP GATE, ON FOR 01 AND 11
+xup_near_drv_n up_near_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wide switch gate within a nanosecond
+xup_near_drv_p up_near_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+
+* FAR PULL-UP GATE, ON FOR 10
+xup_far_nand_a up_far_b sel1 up_far_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, twice the driver nfet
+xup_far_nand_b up_far_mid sel0_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, twice the driver nfet
+xup_far_nand_c up_far_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the driver pfet
+xup_far_nand_d up_far_b sel0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the driver pfet
+
+* FAR PULL-DOWN GATE, ON FOR 11
+xdn_far_nor_a dn_far_mid sel0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, twice the driver pfet
+xdn_far_nor_b dn_far sel1_b dn_far_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, twice the driver pfet
+xdn_far_nor_c dn_far sel0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the driver nfet
+xdn_far_nor_d dn_far sel1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the driver nfet
+
+* NEAR PULL-DOWN GATE, ON FOR 01 AND 10
+* An AOI22 gives the exclusive NOR of the selects, and the driver inverts it.
+xsame_n_a same sel0 same_mid_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static logic
+xsame_n_b same_mid_a sel1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static logic
+xsame_n_c same sel1 same_mid_c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static logic
+xsame_n_d same_mid_c sel0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series, static logic
+xsame_p_a same_top sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
+xsame_p_b same_top sel1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
+xsame_p_c same sel1 same_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
+xsame_p_d same sel0_b same_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
+xdn_near_drv_n dn_near same vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within a nanosecond
+xdn_near_drv_p dn_near same vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+
+* SWITCHES AT THE RAILS
+* The switches sit at the rails, where they get the whole supply as gate drive, and not beside vctrl.
+xup_near tap_up_near up_near_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.43 as=9.43 pd=68.77 ps=68.77 $ a tenth of a ladder arm at ss_hot
+xup_far tap_up_far up_far_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.43 as=9.43 pd=68.77 ps=68.77 $ as xup_near
+xdn_near tap_dn_near dn_near vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03 $ a tenth of a ladder arm at ss_hot
+xdn_far tap_dn_far dn_far vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03 $ as xdn_near
+
+* LADDER
+* Four equal arms. Middle takes one arm each way (1/2), the fast edge two up and one down (1/3),
+* the slow edge one up and two down (2/3).
+xarm_up_near vctrl tap_up_near vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ about 330 Ohm, two thirds of it with C1 at code 7 gives 22 ns
+xarm_up_far tap_up_near tap_up_far vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ as xarm_up_near
+xarm_dn_near vctrl tap_dn_near vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ as xarm_up_near
+xarm_dn_far tap_dn_near tap_dn_far vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ as xarm_up_near
+
+* WIRE LOADS
+cw_vctrl vctrl vss 10f $ ladder to C1 routing
+.ends preset
