@@ -62,15 +62,15 @@ xdivider_02 divider_2 divider_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kO
 xdivider_03 floor divider_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_04 divider_4 floor vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_05 divider_5 divider_4 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
-xdivider_06 clamp_bias divider_5 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
-xdivider_07 divider_7 clamp_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_06 divider_6 divider_5 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
+xdivider_07 divider_7 divider_6 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_08 divider_8 divider_7 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_09 divider_9 divider_8 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_10 divider_10 divider_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_11 vdd divider_10 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 
 * CLAMP AMPLIFIER
-xclamp_tail clamp_tail clamp_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA from the divider tap
+xclamp_tail clamp_tail floor vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.5 uA with its gate on the floor tap, so the clamp gate falls within 20 ns once vctrl leaves the floor
 xclamp_ref clamp_mirror floor clamp_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos pair works at a 0.45 V input
 xclamp_sense clamp_gate vctrl clamp_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xclamp_ref
 xclamp_load_a clamp_mirror clamp_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror diode

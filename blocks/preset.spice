@@ -7,8 +7,8 @@ xsel1_inv_n sel1_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xsel1_inv_p sel1_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
 * NEAR PULL-UP GATE, ON FOR 01 AND 11
-xup_near_drv_n up_near_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wide switch gate within a nanosecond
-xup_near_drv_p up_near_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+xup_near_drv_n up_near_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the 1 pF switch gate within a few nanoseconds
+xup_near_drv_p up_near_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet
 
 * FAR PULL-UP GATE, ON FOR 10
 xup_far_nand_a up_far_b sel1 up_far_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, twice the driver nfet
@@ -36,11 +36,12 @@ xdn_near_drv_n dn_near same vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xdn_near_drv_p dn_near same vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 
 * SWITCHES AT THE RAILS
-* The switches sit at the rails, where they get the whole supply as gate drive, and not beside vctrl.
-xup_near tap_up_near up_near_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.43 as=9.43 pd=68.77 ps=68.77 $ a tenth of a ladder arm at ss_hot
-xup_far tap_up_far up_far_b vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=9.43 as=9.43 pd=68.77 ps=68.77 $ as xup_near
-xdn_near tap_dn_near dn_near vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03 $ a tenth of a ladder arm at ss_hot
-xdn_far tap_dn_far dn_far vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5.08 as=5.08 pd=37.03 ps=37.03 $ as xdn_near
+* The switches sit at the rails, where they get the whole supply as gate drive. Each far switch is
+* half its near one, so the switches scale with the arms that they end and the levels stay ratios.
+xup_near tap_up_near up_near_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=59.45 as=59.45 pd=421.89 ps=421.89 $ 13 Ohm at tt, l = 0.25 leaks a fiftieth of l = 0.15 at ss_hot for a third more resistance
+xup_far tap_up_far up_far_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09 $ half of xup_near
+xdn_near tap_dn_near dn_near vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03 $ matches xup_near at tt
+xdn_far tap_dn_far dn_far vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ half of xdn_near
 
 * LADDER
 * Four equal arms. Middle takes one arm each way (1/2), the fast edge two up and one down (1/3),
