@@ -17,7 +17,7 @@ from hoysel.measure import (  # noqa: E402
     MeasurementError, crossings, hold_phase, phase_errors, settling_cycle, strictly_increasing,
     wrapped_errors)
 
-BLOCKS = ["pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s", "tspc_div8", "out_buffer"]
+BLOCKS = ["pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s", "tspc_div8", "out_buffer", "preset"]
 REF_MHZ = 100.0
 TARGET_MHZ = 8 * REF_MHZ
 CYCLES = int(os.environ.get("HOYSEL_LOOP_CYCLES", "80"))
@@ -121,10 +121,12 @@ vb2 band2 0 {{vdd * floor(code / 4)}}
 vpd pd 0 0
 vrst rst_n 0 0
 vhold hold 0 0
+vpreset0 preset0 0 0
+vpreset1 preset1 0 0
 vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
 vsrc ref_in 0 pulse(0 {vdd} 100n 80p 80p {period / 2 - 0.08}n {period}n)
 xdrv ref_in ref vdd ref_driver
-xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
+xcore ref pd rst_n hold band0 band1 band2 preset0 preset1 div_rst_n clk_out fb wide vdd 0 pll_core
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={{level}} v(xcore.p0)={vdd} v(xcore.n0)={{level}}
 .save v(xcore.p0) v(xcore.n0) v(fb)
@@ -159,10 +161,12 @@ vb2 band2 0 {bits[2]}
 vpd pd 0 0
 vrst rst_n 0 pwl(0 0 {enable_ns:.4f}n 0 {enable_ns + 0.1:.4f}n {vdd})
 vhold hold 0 0
+vpreset0 preset0 0 0
+vpreset1 preset1 0 0
 vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
 vsrc ref_in 0 pulse(0 {vdd} {first_ref_ns - REF_DRIVER_NS:.4f}n 80p 80p {period / 2 - 0.08}n {period}n)
 xdrv ref_in ref vdd ref_driver
-xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
+xcore ref pd rst_n hold band0 band1 band2 preset0 preset1 div_rst_n clk_out fb wide vdd 0 pll_core
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={start_level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={start_level:.4f}
 .save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd)

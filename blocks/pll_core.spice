@@ -1,4 +1,4 @@
-.subckt pll_core ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd vss
+.subckt pll_core ref pd rst_n hold band0 band1 band2 preset0 preset1 div_rst_n clk_out fb wide vdd vss
 
 * PHASE DETECTOR AND PUMPS
 xpfd ref fb rst_n up upb dn dnb wide vdd vss pfd
@@ -9,6 +9,7 @@ xcp2_1 up upb dn dnb vbp vctrl vbn hold vdd vss charge_pump
 xcp2_2 up upb dn dnb vbp vctrl vbn hold vdd vss charge_pump
 xcp2_3 up upb dn dnb vbp vctrl vbn hold vdd vss charge_pump
 xcap vctrl band0 band1 band2 vdd vss loop_cap
+xpreset preset0 preset1 vctrl vdd vss preset
 
 * BIAS AND RING
 xbias vctrl pd vbn vbp vdd vss bias_gen

@@ -31,6 +31,9 @@ Pins of pll_core
    * - band0, band1, band2
      - in
      - Band code, 0 fastest, switches the ring's bank and C1 together
+   * - preset0, preset1
+     - in
+     - Drives vctrl to a preset level while asserted: 1 the middle (vdd/2), 2 the fast window edge, 3 the slow window edge, 0 off
    * - div_rst_n
      - in
      - Divider reset, active low
