@@ -87,6 +87,8 @@ echo "preset_slow_cycles = $&preset_slow_cycles"
 echo "preset_middle_v = $&level_middle_floor"
 echo "preset_fast_v = $&level_fast_floor"
 echo "preset_slow_v = $&level_slow_floor"
+let slow_margin = 1000*(v(vdd)[0] - 0.55 - level_slow_floor)
+echo "preset_slow_margin_mv = $&slow_margin"
 echo "middle_from_floor_cycles = $&cycles_middle_floor"
 echo "middle_from_edge_cycles = $&cycles_middle_far"
 echo "fast_from_floor_cycles = $&cycles_fast_floor"

@@ -1,0 +1,45 @@
+Hoysel standby bench: drift of the held vctrl with pump 1 in hold and the bias generator powered down
+
+* VCTRL NODE OF PLL_CORE IN STANDBY
+* The PFD rests in reset, so up and dn are low. Pump 1 and the four pump-2 cells are in hold, the
+* bias generator is powered down and the preset is off, as in pll_core.
+.subckt bench_standby vctrl band0 band1 band2 vdd vss
+xpump1 vss vdd vss vdd vctrl vctrl vbn vdd vdd vss charge_pump
+xpump2_0 vss vdd vss vdd vbp vctrl vbn vdd vdd vss charge_pump
+xpump2_1 vss vdd vss vdd vbp vctrl vbn vdd vdd vss charge_pump
+xpump2_2 vss vdd vss vdd vbp vctrl vbn vdd vdd vss charge_pump
+xpump2_3 vss vdd vss vdd vbp vctrl vbn vdd vdd vss charge_pump
+xcap vctrl band0 band1 band2 vdd vss loop_cap
+xbias vctrl vdd vbn vbp vdd vss bias_gen
+xpreset vss vss vctrl vdd vss preset
+.ends bench_standby
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* CODE 7 AND CODE 0 FROM THE LOCKED LEVEL
+xcode7 code7 vdd vdd vdd vdd vss bench_standby
+xcode0 code0 vss vss vss vdd vss bench_standby
+.ic v(code7)={vdd/2} v(code0)={vdd/2}
+
+* Nothing switches, so the step may grow to 2 us once the start has settled.
+.option method=trap reltol=1e-4
+.tran 10n 1m 0 2u
+
+.control
+set num_threads=1
+run
+foreach code code7 code0
+  meas tran start_$code find v($code) at=0
+  meas tran at10us_$code find v($code) at=10u
+  meas tran at1ms_$code find v($code) at=1m
+  let drift10_$code = (at10us_$code - start_$code)*1e3
+  let drift1m_$code = (at1ms_$code - start_$code)*1e3
+end
+echo "code7_drift_10us_mv = $&drift10_code7"
+echo "code7_drift_1ms_mv = $&drift1m_code7"
+echo "code0_drift_10us_mv = $&drift10_code0"
+echo "code0_drift_1ms_mv = $&drift1m_code0"
+.endc
+.end
