@@ -41,10 +41,11 @@ xslow_far step step slow_far vdd vss bench_preset
 .ic v(slow_floor)=0.40 v(slow_far)=0.55
 
 * OFF LEAKAGE
-* The off preset's vctrl pin is held at vdd/2 through a 0 V meter.
+* The off preset's vctrl pin is held at vdd/2 through a 0 V meter, and its supply passes another.
 xleak_sel0 stay leak_sel0 vdd vss bench_inverter
 xleak_sel1 stay leak_sel1 vdd vss bench_inverter
-xleak leak_sel0 leak_sel1 leak_pin vdd vss preset
+xleak leak_sel0 leak_sel1 leak_pin leak_vdd vss preset
+vleak_supply vdd leak_vdd 0
 vleak_meter leak_held leak_pin 0
 vleak_held leak_held 0 {vdd/2}
 
@@ -112,5 +113,8 @@ echo "preset_slow_supply_ma = $&slow_ma"
 meas tran leak_pin avg i(vleak_meter) from=100n to=300n
 let leak_pa = -leak_pin*1e12
 echo "preset_off_leak_pa = $&leak_pa"
+meas tran leak_supply avg i(vleak_supply) from=100n to=300n
+let off_supply_pa = leak_supply*1e12
+echo "preset_off_supply_pa = $&off_supply_pa"
 .endc
 .end
