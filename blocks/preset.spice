@@ -38,15 +38,16 @@ xdn_near_drv_p dn_near same vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 * SWITCHES AT THE RAILS
 * The switches sit at the rails, where they get the whole supply as gate drive. Each far switch is
 * half its near one, so the switches scale with the arms that they end and the levels stay ratios.
-xup_near tap_up_near up_near_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=59.45 as=59.45 pd=421.89 ps=421.89 $ 13 Ohm at tt, l = 0.25 leaks a fiftieth of l = 0.15 at ss_hot for a third more resistance
+xup_near tap_up_near up_near_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=59.45 as=59.45 pd=421.89 ps=421.89 $ 13 Ohm at tt, l = 0.25 leaks a fiftieth of l = 0.15 at ss_hot for 1.6 times the resistance
 xup_far tap_up_far up_far_b vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09 $ half of xup_near
 xdn_near tap_dn_near dn_near vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03 $ matches xup_near at tt
 xdn_far tap_dn_far dn_far vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ half of xdn_near
 
 * LADDER
-* Four equal arms. Middle takes one arm each way (1/2), the fast edge two up and one down (1/3),
-* the slow edge one up and two down (2/3).
-xarm_up_near vctrl tap_up_near vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ about 330 Ohm, two thirds of it with C1 at code 7 gives 22 ns
+* Four equal arms. The middle takes one arm each way (vdd/2), the fast edge two up and one down
+* (vdd/3) and the slow edge one up and two down (2 vdd/3). A third of the supply keeps both edge
+* levels 20 mV inside the window at the lowest supply, 1.71 V.
+xarm_up_near vctrl tap_up_near vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ about 330 Ohm, an edge level sees two thirds of an arm and its switch, 16 ns with C1 at code 7 at tt
 xarm_up_far tap_up_near tap_up_far vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ as xarm_up_near
 xarm_dn_near vctrl tap_dn_near vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ as xarm_up_near
 xarm_dn_far tap_dn_near tap_dn_far vss sky130_fd_pr__res_high_po w=5.73 l=4.6 $ as xarm_up_near

@@ -92,5 +92,6 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | d2s | Differential to CMOS converter for the divider, biased from vbn. Instances on the stages that feed nothing keep every stage's load equal. |
 | tspc_div8 | Three TSPC divide-by-2 stages with an asynchronous reset |
 | out_buffer | Converter with the d2s input pair, inverter chain into 50 fF, and a duty loop that averages the output and its complement and trims the converter |
+| preset | Ladder of four kit poly resistor arms switched at the rails, which drives vctrl to vdd/2, vdd/3 (fast window edge) or 2 vdd/3 (slow window edge) while selected and leaves it alone when off |
 
-The specification's cells still to be built (the loop model, the control logic, the bring-up driver, the logic's flow, the vco layout, the preset block and the four faults) are listed in `signoff/pending`.
+The specification's cells still to be built (the loop model, the control logic, the bring-up driver, the logic's flow, the vco layout and the four faults) are listed in `signoff/pending`.
