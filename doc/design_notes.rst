@@ -164,8 +164,3 @@ Preset and standby
   the plan expected for an unisolated C1. Stacked pull-down nfets of the same resistance, four
   times the area, leaked more (886 pA), so the nfets are left single. The drift stays far inside
   the 10 us row.
-- **Open for the logic.** The preset restores vdd/2 or a window edge, not the level of the last
-  calibration. At the measured -8.3 mV/ms a held vctrl at vdd/2 would take some 35 ms at 125 C to
-  reach the fast window edge (a linear extrapolation of the 1 ms run). A standby exit that closes
-  on the held vctrl covers any standby shorter than that, and a longer one needs the preset path
-  with its pull-in from the middle.

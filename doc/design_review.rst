@@ -30,7 +30,7 @@ First review
      - high
      - The band search judged at a fixed preset declares a calibration failure at ss_hot with 100 MHz although band 0 reaches 800 MHz at the window edge.
      - A fourth window counts the final code, and an end code is counted again at its window edge before failure.
-     - ``logic`` (cocotb cases at band 0 and band 7), ``preset``
+     - ``logic`` (cocotb cases at band 0 and band 7), ``preset`` bench rows preset_fast_level and preset_slow_level at every corner
    * - DR3
      - high
      - At a fixed vctrl the ring moves 2.5 to 3.6:1 between ss_hot and ff_cold, so a 3.3:1 span can't cover 400 to 800 MHz at both.
@@ -50,7 +50,7 @@ First review
      - high
      - In standby pump 1's diode load pulls C1 towards vdd, and relock takes 238 to 590 cycles.
      - pump_hold opens pump 1 and cuts its paths, and standby exit closes the loop on the held vctrl.
-     - ``charge_pump`` hold input, ``standby`` (drift bench at ss_hot and ff_cold), row ``hoysel:spec:relock``
+     - ``charge_pump`` hold input, ``standby`` bench rows standby_drift_code7 and standby_drift_code0 at every corner, row ``hoysel:spec:relock``
    * - DR7
      - medium
      - Standby written during the band search skips the search on exit and closes on a trial code.
@@ -123,9 +123,9 @@ Second reading
      - high
      - A long standby at 125 C lets vctrl leave the window, and the logic can't see it.
      - vctrl is always preset on leaving standby, to the level used at the last calibration, and the long-standby case discharges C1 fully.
-     - ``logic``, ``preset``, ``standby``
+     - ``logic``, ``preset`` and ``standby`` benches, row ``hoysel:spec:relock`` (the model's long standby)
    * - S5
      - high
      - A one-bit preset can't select either window edge, and no block or bench covers the preset divider.
      - A preset block with a two-bit select (off, middle, fast edge, slow edge), benched into loop_cap at code 7 at each corner.
-     - ``preset``
+     - ``preset`` bench rows preset_middle_settling, preset_fast_settling, preset_slow_settling and the three level rows at every corner
