@@ -70,7 +70,7 @@ xdivider_10 divider_10 divider_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 k
 xdivider_11 vdd divider_10 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 
 * CLAMP AMPLIFIER
-xclamp_tail clamp_tail floor vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.5 uA with its gate on the floor tap, so the clamp gate falls within 20 ns once vctrl leaves the floor
+xclamp_tail clamp_tail floor vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.5 uA with its gate on the floor tap, so the clamp lets go within 50 ns once vctrl leaves the floor
 xclamp_ref clamp_mirror floor clamp_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos pair works at a 0.45 V input
 xclamp_sense clamp_gate vctrl clamp_tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xclamp_ref
 xclamp_load_a clamp_mirror clamp_mirror vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror diode

@@ -138,29 +138,30 @@ Preset and standby
 ------------------
 
 - **Middle level 40 mV low.** The first preset had pull-up pfets twice as wide as the pull-down
-  nfets, and their resistance was twice the nfets' (about 55 against 25 Ohm), so the middle level
-  read 0.860 V and the slow edge 1.150 V at tt (hand-run preset deck). Each far switch is now half
-  its near switch, so the switch resistances scale with the arms that they end, and the near pfet
-  is sized to the near nfet at tt. The levels are 0.8997, 0.5995 and 1.2000 V at tt.
+  nfets, and their resistance was twice the nfets' (about 55 against 25 Ohm, worked back from the
+  levels), so the middle level read 0.860 V and the slow edge 1.150 V at tt (hand-run preset
+  deck). Each far switch is now half its near switch, so the switch resistances scale with the
+  arms that they end, and the near pfet is sized to the near nfet at tt. The levels are 0.8997,
+  0.5995 and 1.2000 V at tt.
 - **Preset from the clamp floor took 20 cycles.** Started at 0.40 V, the fast-edge level overshot
-  to 0.622 V and crept back for over 200 ns at tt. loop_cap's clamp still sourced 130 uA at
-  0.62 V after 100 ns, because the tail of its amplifier, with its gate on the 6/11 tap, sat below
-  the pfet's threshold and carried tens of nA, while vctrl had bootstrapped the clamp gate up to
+  to 0.622 V and crept back for over 200 ns at tt. loop_cap's clamp still sourced 94 uA at 0.62 V
+  after 100 ns, because the tail of its amplifier, with its gate on the 6/11 tap, sat below the
+  pfet's threshold and carried tens of nA, while vctrl had bootstrapped the clamp gate up to
   1.42 V. The tail's gate is now on the floor tap (3/11), which gives about 0.5 uA, and the clamp
-  lets go within 20 ns at every corner (hand-run loop_cap deck with vctrl stepped from 0.40 to
-  0.62 V). The clamp's 1 uA point moved up by about 5 mV, to 0.490, 0.464 and 0.515 V at tt,
-  ss_hot and ff_cold (hand-run DC sweep), and the supply bench reads -0.478% at tt (``signoff
-  sim``, against -0.477% before).
+  lets go within 20 ns at tt and ss_hot and within 50 ns at ff_cold (hand-run loop_cap deck with
+  vctrl stepped from 0.40 to 0.62 V). The clamp's 1 uA point moved up by about 5 mV, to 0.490,
+  0.464 and 0.515 V at tt, ss_hot and ff_cold (hand-run DC sweep), and the supply bench reads
+  -0.478% at tt (``signoff sim``, against -0.477% before).
 - **Off leakage of 125 nA at 125 C.** With pfet_01v8 switches at l = 0.15 the off preset sourced
-  125 nA into vctrl at ss_hot, 1.8 mV/us on C1 at code 7. pfet_01v8_hvt cut that to 2.7 nA, but at
-  ff_cold its resistance was twice that of pfet_01v8 (70 against 24 Ohm at w = 120, 5 um fingers),
-  which pulled the middle level down to 0.844 V. The pull-ups are now pfet_01v8 at l = 0.25,
-  which leaks about 8.6 pA/um at ss_hot against 455 pA/um at l = 0.15, for 1.6 times the
-  resistance.
+  125 nA into vctrl at ss_hot, 1.8 mV/us on C1 at code 7. pfet_01v8_hvt cut that to 2.7 nA, but
+  at ff_cold its resistance was three times that of pfet_01v8 (70 against 24 Ohm at w = 120 in
+  5 um fingers), which pulled the middle level down to 0.844 V. The pull-ups are now pfet_01v8 at
+  l = 0.25, which leaks about 8.6 pA/um at ss_hot against 455 pA/um at l = 0.15, for 1.6 times the
+  resistance (hand-run deck of single 10 um devices).
 - **The preset sets the standby drift at 125 C.** The off preset sinks 588 pA from vctrl at
-  ss_hot, mostly through the pull-down nfets, and the held vctrl drifts by -8.3 mV in 1 ms at
-  code 7. Without the preset the same deck drifts by -0.64 mV (hand-run standby deck). Pump 1's
-  hold isolates C1 well, and the drift is two orders of magnitude below the 0.5 to 1 mV/us that
-  the plan expected for an unisolated C1. Stacked pull-down nfets of the same resistance, four
-  times the area, leaked more (886 pA), so the nfets are left single. The drift stays far inside
-  the 10 us row.
+  ss_hot (its pull-down nfets sink 1.3 nA and its pull-ups source 0.7 nA, hand-run with one side
+  removed), and the held vctrl drifts by -8.3 mV in 1 ms at code 7. Without the preset the same
+  deck drifts by -0.64 mV (hand-run). Pump 1's hold isolates C1 well, and the drift is two orders
+  of magnitude below the 0.5 to 1 mV/us that the plan expected for an unisolated C1. Stacked
+  pull-down nfets of the same resistance, four times the area, leaked more (886 pA), so the nfets
+  are left single. The drift stays far inside the 10 us row.
