@@ -1,0 +1,461 @@
+// Start-up sequencer, band search, lock detector and register block of the Hoysel PLL.
+module pll_ctrl (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       clk_fb,
+  input  logic       pfd_wide,
+  input  logic       pfd_outside,
+  input  logic [1:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_write,
+  output logic [7:0] reg_rdata,
+  output logic       irq,
+  output logic       pll_enable,
+  output logic [1:0] vctrl_preset,
+  output logic       pump_enable,
+  output logic       pump_hold,
+  output logic       div_rst_n,
+  output logic [2:0] band
+);
+
+  // TIMING, IN REFERENCE CYCLES
+  localparam logic [8:0] BIAS_CYCLES    = 9'd8;
+  localparam logic [8:0] PRESET_CYCLES  = 9'd16;
+  localparam logic [8:0] SETTLE_CYCLES  = 9'd4;
+  localparam logic [8:0] COUNT_CYCLES   = 9'd32;
+  localparam logic [8:0] LOCK_TIMEOUT   = 9'd400;
+  localparam logic [5:0] QUIET_CYCLES   = 6'd32;
+  localparam logic [7:0] TARGET_COUNT   = 8'd32;  // N = 8, so one fb edge a reference cycle
+  localparam logic [7:0] SLOW_COUNT     = 8'd24;  // three quarters of the target
+  localparam logic [1:0] WIDE_LIMIT     = 2'd3;   // four flags in a row, counted from zero
+
+  // PRESET SELECT
+  localparam logic [1:0] PRESET_OFF    = 2'd0;
+  localparam logic [1:0] PRESET_MIDDLE = 2'd1;
+  localparam logic [1:0] PRESET_FAST   = 2'd2;
+  localparam logic [1:0] PRESET_SLOW   = 2'd3;
+
+  // REGISTER ADDRESSES
+  localparam logic [1:0] ADDR_CTRL   = 2'd0;
+  localparam logic [1:0] ADDR_STATUS = 2'd1;
+  localparam logic [1:0] ADDR_IRQ    = 2'd2;
+  localparam logic [1:0] ADDR_COUNT  = 2'd3;
+
+  typedef enum logic [3:0] {
+    OFF, BIAS, PRESET, SEARCH, RECOUNT, CLOSE, LOCKING, LOCKED, STANDBY, FAILED
+  } state_t;
+
+  function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
+    logic [5:0] binary;
+    binary[5] = gray[5];
+    for (int i = 4; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+    return binary;
+  endfunction
+
+  function automatic logic [5:0] binary_to_gray(input logic [5:0] binary);
+    return binary ^ (binary >> 1);
+  endfunction
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // FEEDBACK COUNTER, clk_fb DOMAIN
+  // The count advances on the falling edge of clk_fb. In lock the rising fb edge sits on the
+  // rising reference edge that samples it, so this keeps the sampled bits half a cycle from
+  // their change.
+  logic [5:0] fb_gray;
+
+  always_ff @(negedge clk_fb or negedge reset_n)
+    if (!reset_n) fb_gray <= '0;
+    else          fb_gray <= binary_to_gray(gray_to_binary(fb_gray) + 6'd1);
+
+  // SYNCHRONISERS
+  logic [5:0] fb_gray_meta, fb_gray_sync;
+  logic [1:0] wide_sync, outside_sync;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      fb_gray_meta <= '0;
+      fb_gray_sync <= '0;
+      wide_sync    <= '0;
+      outside_sync <= '0;
+    end else begin
+      fb_gray_meta <= fb_gray;
+      fb_gray_sync <= fb_gray_meta;
+      wide_sync    <= {wide_sync[0], pfd_wide};
+      outside_sync <= {outside_sync[0], pfd_outside};
+    end
+
+  logic       wide, outside;
+  logic [5:0] fb_count, fb_last, fb_delta;
+
+  assign wide     = wide_sync[1];
+  assign outside  = outside_sync[1];
+  assign fb_count = gray_to_binary(fb_gray_sync);
+  assign fb_delta = fb_count - fb_last;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) fb_last <= '0;
+    else          fb_last <= fb_count;
+
+  // REGISTERS
+  logic [7:0] ctrl;
+  logic [1:0] irq_flags;
+  logic       loss_event, failure_event;
+  logic       enable, standby, override, irq_enable;
+  logic [2:0] override_code;
+
+  assign enable        = ctrl[0];
+  assign standby       = ctrl[1];
+  assign override      = ctrl[2];
+  assign override_code = ctrl[5:3];
+  assign irq_enable    = ctrl[6];
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      ctrl      <= '0;
+      irq_flags <= '0;
+      irq       <= 1'b0;
+    end else begin
+      if (reg_write && reg_addr == ADDR_CTRL) ctrl <= reg_wdata;
+
+      // Write 1 to clear, and a new event wins over a clear in the same cycle.
+      for (int i = 0; i < 2; i++) begin
+        if (reg_write && reg_addr == ADDR_IRQ && reg_wdata[i]) irq_flags[i] <= 1'b0;
+      end
+      if (loss_event)    irq_flags[0] <= 1'b1;
+      if (failure_event) irq_flags[1] <= 1'b1;
+
+      irq <= irq_enable && (irq_flags != 2'b00);
+    end
+
+  // SEQUENCER STATE
+  state_t     state, state_next;
+  logic [8:0] timer, timer_next;            // cycles in the current step
+  logic [1:0] window, window_next;          // search step
+  logic [2:0] code, code_next;              // searched band code
+  logic [7:0] count, count_next;            // fb edges in the current window
+  logic [7:0] count_sum;                    // count including this cycle's edges
+  logic [7:0] last_count, last_count_next;  // COUNT register
+  logic [4:0] monitor, monitor_next;        // cycle within a closed-loop window
+  logic       slow_before, slow_before_next;
+  logic [1:0] select, select_next;          // preset select of the last calibration
+  logic       resume, resume_next;          // bias start on leaving standby after calibration
+  logic       cal_done, cal_done_next;
+  logic       cal_failed, cal_failed_next;
+  logic       locked, locked_next;
+  logic [1:0] fb_seen, fb_seen_next;        // fb edges since the divider left reset, up to two
+  logic [5:0] quiet, quiet_next;            // quiet cycles towards lock
+  logic [1:0] wide_run, wide_run_next;      // wide flags in a row after lock
+  logic [2:0] band_next, closed_band, trial_code, searched;
+  logic [1:0] preset_next;
+  logic       loss_next, failure_next;
+  logic       blanked, quiet_cycle, count_phase;
+  logic [8:0] count_extended;
+
+  assign closed_band    = override ? override_code : code;
+  assign trial_code     = code | (3'b100 >> window);
+  assign count_extended = {1'b0, count} + {3'b000, fb_delta};
+  assign count_sum      = count_extended[8] ? 8'hff : count_extended[7:0];
+  assign blanked        = fb_seen != 2'd2;
+  assign quiet_cycle    = !blanked && fb_delta == 6'd1 && !wide && !outside;
+
+  always_comb begin
+    state_next       = state;
+    timer_next       = (timer == 9'h1ff) ? timer : timer + 9'd1;
+    window_next      = window;
+    code_next        = code;
+    count_next       = count;
+    last_count_next  = last_count;
+    monitor_next     = monitor + 5'd1;
+    slow_before_next = slow_before;
+    select_next      = select;
+    resume_next      = resume;
+    cal_done_next    = cal_done;
+    cal_failed_next  = cal_failed;
+    locked_next      = locked;
+    quiet_next       = 6'd0;
+    wide_run_next    = 2'd0;
+    band_next        = band;
+    preset_next      = vctrl_preset;
+    loss_next        = 1'b0;
+    failure_next     = 1'b0;
+    count_phase      = 1'b0;
+    searched         = code;
+
+    case (state)
+      OFF: begin
+        if (enable) begin
+          state_next      = standby ? STANDBY : BIAS;
+          timer_next      = '0;
+          resume_next     = 1'b0;
+          cal_done_next   = 1'b0;
+          cal_failed_next = 1'b0;
+        end
+      end
+
+      STANDBY: begin
+        if (!standby) begin
+          state_next  = BIAS;
+          timer_next  = '0;
+          resume_next = cal_done;
+        end
+      end
+
+      BIAS: begin
+        if (timer == BIAS_CYCLES - 9'd1) begin
+          state_next = PRESET;
+          timer_next = '0;
+          if (resume) begin
+            preset_next = select;
+          end else begin
+            preset_next   = PRESET_MIDDLE;
+            select_next   = PRESET_MIDDLE;
+            code_next     = 3'd0;
+            window_next   = 2'd0;
+            cal_done_next = 1'b0;
+            band_next     = override ? override_code : 3'b100;
+          end
+        end
+      end
+
+      PRESET: begin
+        if (timer == PRESET_CYCLES - 9'd1) begin
+          timer_next = '0;
+          count_next = '0;
+          if (resume || override) begin
+            state_next    = CLOSE;
+            cal_done_next = 1'b1;
+            band_next     = closed_band;
+          end else begin
+            state_next = SEARCH;
+          end
+        end
+      end
+
+      // Both count the fb edges after the settling cycles. The recount waits the preset's whole
+      // time, because its preset swings from the middle to a window edge.
+      SEARCH, RECOUNT: begin
+        count_phase = (state == SEARCH) ? timer >= SETTLE_CYCLES : timer >= PRESET_CYCLES;
+        count_next  = count_phase ? count_sum : 8'd0;
+
+        if (count_phase && timer == (state == SEARCH ? SETTLE_CYCLES : PRESET_CYCLES)
+                                    + COUNT_CYCLES - 9'd1) begin
+          last_count_next = count_sum;
+          timer_next      = '0;
+          count_next      = '0;
+
+          if (state == SEARCH && window != 2'd3) begin
+            // A higher code loads the ring more, so a trial bit stays while the ring still reaches the target.
+            searched    = (count_sum >= TARGET_COUNT) ? trial_code : code;
+            code_next   = searched;
+            window_next = window + 2'd1;
+            band_next   = (window == 2'd2) ? searched : searched | (3'b100 >> (window + 2'd1));
+          end else if (state == SEARCH && code == 3'd0 && count_sum < TARGET_COUNT) begin
+            state_next  = RECOUNT;
+            preset_next = PRESET_FAST;
+          end else if (state == SEARCH && code == 3'd7 && count_sum > TARGET_COUNT) begin
+            state_next  = RECOUNT;
+            preset_next = PRESET_SLOW;
+          end else if (state == RECOUNT && ((code == 3'd0 && count_sum < TARGET_COUNT)
+                                         || (code == 3'd7 && count_sum > TARGET_COUNT))) begin
+            state_next      = FAILED;
+            cal_failed_next = 1'b1;
+            failure_next    = 1'b1;
+            preset_next     = PRESET_OFF;
+          end else begin
+            state_next    = CLOSE;
+            select_next   = preset_next;
+            cal_done_next = 1'b1;
+            band_next     = closed_band;
+          end
+        end
+      end
+
+      // One cycle with the divider in reset, so that it restarts in step with the reference.
+      CLOSE: begin
+        state_next   = LOCKING;
+        timer_next   = '0;
+        count_next   = '0;
+        monitor_next = '0;
+        preset_next  = PRESET_OFF;
+        locked_next  = 1'b0;
+      end
+
+      LOCKING, LOCKED: begin
+        count_next = (monitor == 5'd31) ? 8'd0 : count_sum;
+        if (state == LOCKING) quiet_next = quiet_cycle ? quiet + 6'd1 : 6'd0;
+        if (state == LOCKED) wide_run_next = wide ? ((wide_run == WIDE_LIMIT) ? wide_run : wide_run + 2'd1) : 2'd0;
+
+        if (monitor == 5'd31) begin
+          last_count_next  = count_sum;
+          slow_before_next = count_sum < SLOW_COUNT;
+        end
+
+        if (closed_band != band) begin
+          // A new override code: no loss of lock, because it was asked for.
+          state_next  = LOCKING;
+          band_next   = closed_band;
+          timer_next  = '0;
+          quiet_next  = '0;
+          locked_next = 1'b0;
+        end else if (monitor == 5'd31 && count_sum < SLOW_COUNT && slow_before) begin
+          // The divider loses edges: search again from the preset.
+          state_next       = PRESET;
+          timer_next       = '0;
+          preset_next      = PRESET_MIDDLE;
+          select_next      = PRESET_MIDDLE;
+          resume_next      = 1'b0;
+          cal_done_next    = 1'b0;
+          locked_next      = 1'b0;
+          code_next        = 3'd0;
+          window_next      = 2'd0;
+          slow_before_next = 1'b0;
+          band_next        = override ? override_code : 3'b100;
+        end else if (state == LOCKING) begin
+          if (quiet_cycle && quiet == QUIET_CYCLES - 6'd1) begin
+            state_next  = LOCKED;
+            locked_next = 1'b1;
+          end else if (timer == LOCK_TIMEOUT - 9'd1) begin
+            state_next      = FAILED;
+            cal_done_next   = 1'b0;
+            cal_failed_next = 1'b1;
+            failure_next    = 1'b1;
+          end
+        end else if (fb_delta != 6'd1 || (wide && wide_run == WIDE_LIMIT)) begin
+          state_next  = LOCKING;
+          timer_next  = '0;
+          locked_next = 1'b0;
+          loss_next   = 1'b1;
+        end
+      end
+
+      FAILED: ;
+
+      default: state_next = OFF;
+    endcase
+
+    // Enable and standby override every step.
+    if (!enable && state != OFF) begin
+      state_next    = OFF;
+      locked_next   = 1'b0;
+      cal_done_next = 1'b0;
+      preset_next   = PRESET_OFF;
+      loss_next     = 1'b0;
+      failure_next  = 1'b0;
+    end else if (enable && standby && state != OFF && state != STANDBY && state != FAILED) begin
+      state_next   = STANDBY;
+      locked_next  = 1'b0;
+      preset_next  = PRESET_OFF;
+      band_next    = band;
+      loss_next    = 1'b0;
+      failure_next = 1'b0;
+      if (state == SEARCH || state == RECOUNT || (state == PRESET && !resume)) cal_done_next = 1'b0;
+    end
+
+    if (state_next == STANDBY || state_next == OFF || state_next == FAILED) preset_next = PRESET_OFF;
+  end
+
+  // fb edges since the divider left reset
+  always_comb begin
+    if (!div_rst_n)      fb_seen_next = 2'd0;
+    else if (blanked)    fb_seen_next = (fb_delta >= 6'd2 - {4'd0, fb_seen}) ? 2'd2 : fb_seen + fb_delta[1:0];
+    else                 fb_seen_next = fb_seen;
+  end
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      state         <= OFF;
+      timer         <= '0;
+      window        <= '0;
+      code          <= '0;
+      count         <= '0;
+      last_count    <= '0;
+      monitor       <= '0;
+      slow_before   <= 1'b0;
+      select        <= PRESET_MIDDLE;
+      resume        <= 1'b0;
+      cal_done      <= 1'b0;
+      cal_failed    <= 1'b0;
+      locked        <= 1'b0;
+      fb_seen       <= '0;
+      quiet         <= '0;
+      wide_run      <= '0;
+      loss_event    <= 1'b0;
+      failure_event <= 1'b0;
+    end else begin
+      state         <= state_next;
+      timer         <= timer_next;
+      window        <= window_next;
+      code          <= code_next;
+      count         <= count_next;
+      last_count    <= last_count_next;
+      monitor       <= monitor_next;
+      slow_before   <= slow_before_next;
+      select        <= select_next;
+      resume        <= resume_next;
+      cal_done      <= cal_done_next;
+      cal_failed    <= cal_failed_next;
+      locked        <= locked_next;
+      fb_seen       <= fb_seen_next;
+      quiet         <= quiet_next;
+      wide_run      <= wide_run_next;
+      loss_event    <= loss_next;
+      failure_event <= failure_next;
+    end
+
+  // OUTPUTS
+  // Every output comes straight from a flop decoded from the next state.
+  logic pump_armed;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      pll_enable   <= 1'b0;
+      vctrl_preset <= PRESET_OFF;
+      pump_armed   <= 1'b0;
+      pump_hold    <= 1'b0;
+      div_rst_n    <= 1'b0;
+      band         <= '0;
+    end else begin
+      pll_enable   <= !(state_next inside {OFF, STANDBY, FAILED});
+      vctrl_preset <= preset_next;
+      pump_armed   <= state_next inside {LOCKING, LOCKED};
+      pump_hold    <= state_next == STANDBY;
+      div_rst_n    <= state_next inside {SEARCH, RECOUNT, LOCKING, LOCKED};
+      band         <= band_next;
+    end
+
+  // The PFD leaves reset on a falling reference edge, half a cycle after the divider, so that
+  // its first decision pairs a whole reference edge with the divider's first edge.
+  always_ff @(negedge clk_ref or negedge reset_n)
+    if (!reset_n) pump_enable <= 1'b0;
+    else          pump_enable <= pump_armed;
+
+  // READ DATA
+  logic [1:0] state_code;
+
+  always_comb begin
+    case (state)
+      OFF, FAILED:      state_code = 2'd0;
+      LOCKING, LOCKED:  state_code = 2'd2;
+      STANDBY:          state_code = 2'd3;
+      default:          state_code = 2'd1;
+    endcase
+
+    case (reg_addr)
+      ADDR_CTRL:   reg_rdata = ctrl;
+      ADDR_STATUS: reg_rdata = {state_code, band, cal_failed, cal_done, locked};
+      ADDR_IRQ:    reg_rdata = {6'd0, irq_flags};
+      ADDR_COUNT:  reg_rdata = last_count;
+      default:     reg_rdata = '0;
+    endcase
+  end
+
+endmodule
