@@ -193,7 +193,8 @@ module pll_ctrl (
     case (state)
       OFF: begin
         if (enable) begin
-          state_next      = standby ? STANDBY : BIAS;
+          state_next      = BIAS;
+          if (standby) state_next = STANDBY;
           timer_next      = '0;
           resume_next     = 1'b0;
           cal_done_next   = 1'b0;
@@ -363,12 +364,11 @@ module pll_ctrl (
     if (state_next == STANDBY || state_next == OFF || state_next == FAILED) preset_next = PRESET_OFF;
   end
 
-  // fb edges since the divider left reset
-  always_comb begin
-    if (!div_rst_n)      fb_seen_next = 2'd0;
-    else if (blanked)    fb_seen_next = (fb_delta >= 6'd2 - {4'd0, fb_seen}) ? 2'd2 : fb_seen + fb_delta[1:0];
-    else                 fb_seen_next = fb_seen;
-  end
+  // FB EDGES SINCE THE DIVIDER LEFT RESET
+  logic [5:0] fb_seen_sum;
+
+  assign fb_seen_sum  = {4'd0, fb_seen} + fb_delta;
+  assign fb_seen_next = !div_rst_n ? 2'd0 : (fb_seen_sum >= 6'd2) ? 2'd2 : fb_seen_sum[1:0];
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
@@ -424,11 +424,12 @@ module pll_ctrl (
       div_rst_n    <= 1'b0;
       band         <= '0;
     end else begin
-      pll_enable   <= !(state_next inside {OFF, STANDBY, FAILED});
+      pll_enable   <= state_next != OFF && state_next != STANDBY && state_next != FAILED;
       vctrl_preset <= preset_next;
-      pump_armed   <= state_next inside {LOCKING, LOCKED};
+      pump_armed   <= state_next == LOCKING || state_next == LOCKED;
       pump_hold    <= state_next == STANDBY;
-      div_rst_n    <= state_next inside {SEARCH, RECOUNT, LOCKING, LOCKED};
+      div_rst_n    <= state_next == SEARCH || state_next == RECOUNT
+                   || state_next == LOCKING || state_next == LOCKED;
       band         <= band_next;
     end
 

@@ -1,0 +1,51 @@
+// Reset test of pll_ctrl with the reference running and the feedback clock idle.
+`timescale 1ns / 1ps
+module pll_ctrl_reset;
+
+  logic       clk_ref = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       clk_fb = 1'b0;
+  logic       pfd_wide = 1'b0;
+  logic       pfd_outside = 1'b0;
+  logic [1:0] reg_addr = 2'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_write = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       irq, pll_enable, pump_enable, pump_hold, div_rst_n;
+  logic [1:0] vctrl_preset;
+  logic [2:0] band;
+
+  pll_ctrl dut (.*);
+
+  always #5 clk_ref = !clk_ref;
+
+  function automatic int unknown_bits();
+    logic [19:0] outputs;
+    int count = 0;
+    outputs = {reg_rdata, irq, pll_enable, vctrl_preset, pump_enable, pump_hold, div_rst_n, band};
+    foreach (outputs[i]) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
+    return count;
+  endfunction
+
+  int during_reset, after_reset;
+
+  initial begin
+    repeat (4) @(posedge clk_ref);
+    #1 during_reset = unknown_bits();
+
+    @(negedge clk_ref) rst_n = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    #1 after_reset = unknown_bits();
+
+    // Each register address once, because reg_rdata follows reg_addr
+    for (int address = 1; address < 4; address++) begin
+      reg_addr = address[1:0];
+      #1 after_reset += unknown_bits();
+    end
+
+    $display("unknown_during_reset = %0d", during_reset);
+    $display("unknown_outputs = %0d", after_reset);
+    $finish;
+  end
+
+endmodule
