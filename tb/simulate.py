@@ -1,0 +1,71 @@
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+RTL = ROOT / "rtl" / "pll_ctrl.sv"
+
+
+class SimulationError(RuntimeError):
+    """The bench could not build or run, as opposed to a case that failed."""
+
+
+def run_cases(parameters, folder, cases=None):
+    """Runs the cocotb cases around the model in Icarus.
+
+    Returns a list of (case, passed, message) in run order and the figures that the cases
+    recorded, keyed by case.
+    """
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    parameters = Path(parameters).resolve()
+    if not parameters.is_file():
+        raise SimulationError(f"parameter file {parameters} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    records = folder / "cases.jsonl"
+    records.unlink(missing_ok=True)
+
+    # The runner passes the environment and this interpreter's path on to the simulator.
+    for path in (str(ROOT), str(TB)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    os.environ["HOYSEL_PARAMETERS"] = str(parameters)
+    os.environ["HOYSEL_RECORD_DIR"] = str(folder)
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL], hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
+                     timescale=("1ps", "1ps"), log_file=folder / "build.log", always=True)
+    except (RuntimeError, SystemExit) as error:
+        raise SimulationError(f"Icarus build failed, see {folder / 'build.log'}: {error}") from None
+
+    results = folder / "results.xml"
+    try:
+        runner.test(hdl_toplevel="pll_ctrl", test_module="test_loop", test_dir=folder,
+                    build_dir=folder / "sim_build", results_xml=str(results),
+                    testcase=cases, log_file=folder / "cases.log", timescale=("1ps", "1ps"))
+    except (RuntimeError, SystemExit) as error:
+        raise SimulationError(f"simulation failed, see {folder / 'cases.log'}: {error}") from None
+    if not results.is_file():
+        raise SimulationError(f"no results from the simulation, see {folder / 'cases.log'}")
+
+    outcomes = []
+    for testcase in ElementTree.parse(results).getroot().iter("testcase"):
+        problem = testcase.find("failure")
+        if problem is None:
+            problem = testcase.find("error")
+        message = "" if problem is None else (problem.get("message") or problem.text or "failed")
+        outcomes.append((testcase.get("name"), problem is None, message.strip()))
+    if cases is not None and len(outcomes) != len(cases):
+        raise SimulationError(f"{len(cases)} cases asked for, {len(outcomes)} ran")
+
+    figures = {}
+    if records.is_file():
+        for line in records.read_text().splitlines():
+            entry = json.loads(line)
+            figures[entry.pop("case")] = entry
+    return outcomes, figures

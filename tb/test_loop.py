@@ -1,0 +1,366 @@
+import dataclasses
+
+import cocotb
+import numpy as np
+
+from harness import (CAL_DONE, CAL_FAILED, CAL_FAILURE, COLD_BUDGET, COUNT, CTRL, ENABLE, IRQ,
+                     IRQ_ENABLE, LOCKED, LOSS_OF_LOCK, OVERRIDE, RELOCK_BUDGET, STANDBY, STATUS,
+                     Harness, parameters, record, status_band, status_state)
+
+# Search timing of pll_ctrl, in reference cycles from the enable write
+BIAS_CYCLES = 8
+PRESET_CYCLES = 16
+WINDOW_CYCLES = 36
+SHORT_STANDBY_CYCLES = 100
+
+
+def frequency(parameters, band, vctrl_v):
+    return float(np.interp(vctrl_v, parameters.tuning_vctrl_v, parameters.tuning_hz[band]))
+
+
+def clear_band(parameters):
+    """A band and a reference in range that the count picks without doubt.
+
+    The reference sits halfway (by ratio) between the band and the next one at the middle
+    preset, about 6% from each, where a 32-cycle count can't mistake one for the other.
+    """
+    middle = parameters.preset_v[0]
+    choices = []
+    for band in range(7):
+        ref_hz = (frequency(parameters, band, middle) * frequency(parameters, band + 1, middle)) ** 0.5 / 8
+        if 50e6 <= ref_hz <= 100e6:
+            choices.append((abs(ref_hz - 100e6), band, ref_hz))
+    if not choices:
+        raise AssertionError("no band places 8 x ref between itself and the next one")
+    return min(choices)[1:]
+
+
+async def start(dut, ref_hz, model_parameters=None, harness=None, **loop_arguments):
+    if harness is not None:
+        harness.stop()
+    harness = Harness(dut, ref_hz, model_parameters or parameters(), **loop_arguments)
+    harness.task = cocotb.start_soon(harness.run())
+    await harness.reset()
+    return harness
+
+
+async def cold_lock(harness, case):
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    cycles = await harness.wait_lock(taken, COLD_BUDGET)
+    status = await harness.read(STATUS)
+    record(case, cold_lock_cycles=cycles, band=status_band(status),
+           ref_hz=harness.ref_hz, phase_error_s=harness.loop.phase_error_s)
+    dut_name = f"{case}: cold lock"
+    assert cycles is not None, f"{dut_name} not flagged within {COLD_BUDGET} cycles"
+    assert status & LOCKED and status & CAL_DONE, f"{dut_name}: STATUS reads {status:#04x}"
+    assert status_band(status) == harness.loop.band, f"{dut_name}: STATUS band differs from the loop's"
+    return cycles
+
+
+def check_false_locks(harness, case):
+    assert not harness.false_locks, (
+        f"{case}: lock flagged with the phase error at "
+        + ", ".join(f"{error * 1e12:.0f} ps" if error is not None else "none"
+                    for _, error in harness.false_locks))
+
+
+async def hold_lock(harness, case, cycles):
+    await harness.cycles(cycles)
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    assert status & LOCKED, f"{case}: lock lost while nothing disturbed the loop"
+    assert flags == 0 and not int(harness.dut.irq.value), f"{case}: IRQ reads {flags:#04x}"
+
+
+# COLD LOCK
+async def cold_case(dut, ref_hz, case):
+    harness = await start(dut, ref_hz)
+    cycles = await cold_lock(harness, case)
+    dut._log.info("%s: locked after %d cycles", case, cycles)
+    await hold_lock(harness, case, 100)
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def cold_lock_50(dut):
+    await cold_case(dut, 50e6, "cold_lock_50")
+
+
+@cocotb.test()
+async def cold_lock_100(dut):
+    await cold_case(dut, 100e6, "cold_lock_100")
+
+
+# RELOCK FROM STANDBY
+async def relock_case(dut, case, long_standby):
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    band = harness.loop.band
+
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE | STANDBY)
+    await harness.cycles(SHORT_STANDBY_CYCLES)
+    if long_standby:
+        # The logic only waits in standby, so the model alone lives through the long hold, in one
+        # step, until C1 has drifted all the way to its rest level.
+        model = harness.parameters
+        span = abs(model.droop_rest_v - model.preset_v[0]) + model.vdd_v
+        harness.skip_next_s = min(1.0, max(1e-3, 3 * span / max(abs(model.droop_v_per_s), 1e-9)))
+        await harness.cycles(2)
+    vctrl_before = harness.loop.vctrl_v
+
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    cycles = await harness.wait_lock(taken, RELOCK_BUDGET)
+    status = await harness.read(STATUS)
+    record(case, relock_cycles=cycles, vctrl_before_v=vctrl_before, band=status_band(status))
+    assert cycles is not None, f"{case}: no relock within {RELOCK_BUDGET} cycles"
+    assert status_band(status) == band, f"{case}: band moved from {band} to {status_band(status)}"
+    dut._log.info("%s: relocked after %d cycles from vctrl %.3f V", case, cycles, vctrl_before)
+    await hold_lock(harness, case, 50)
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def relock_short_standby(dut):
+    await relock_case(dut, "relock_short_standby", long_standby=False)
+
+
+@cocotb.test()
+async def relock_long_standby(dut):
+    await relock_case(dut, "relock_long_standby", long_standby=True)
+
+
+# LOSS OF LOCK
+@cocotb.test()
+async def loss_of_lock(dut):
+    case = "loss_of_lock"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+
+    # A reference phase step of 60% of a period
+    harness.delay_ps = round(0.6 * harness.period_ps)
+    raised = await harness.wait_for(lambda status: not status & LOCKED, 50)
+    await harness.cycles(3)
+    flags = await harness.read(IRQ)
+    irq = int(dut.irq.value)
+    assert raised is not None, f"{case}: the lock flag stayed up after a 60% phase step"
+    assert flags & LOSS_OF_LOCK and irq, f"{case}: IRQ reads {flags:#04x}, irq {irq}"
+
+    await harness.write(IRQ, LOSS_OF_LOCK)
+    await harness.cycles(2)
+    flags = await harness.read(IRQ)
+    irq = int(dut.irq.value)
+    record(case, loss_cycles=raised, irq_after_clear=irq)
+    assert flags == 0 and not irq, f"{case}: IRQ reads {flags:#04x} and irq {irq} after the clear"
+
+    relocked = await harness.wait_lock(harness.lock_rises[-1][0], 10 * COLD_BUDGET)
+    assert relocked is not None, f"{case}: no relock after the phase step"
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def injected_slip(dut):
+    case = "injected_slip"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    await harness.cycles(40)
+
+    harness.drop_fb = 2
+    raised = await harness.wait_for(lambda status: not status & LOCKED, 10)
+    await harness.cycles(3)
+    flags = await harness.read(IRQ)
+    record(case, loss_cycles=raised, irq=int(dut.irq.value))
+    assert raised is not None, f"{case}: one missing fb edge left the lock flag up"
+    assert flags & LOSS_OF_LOCK and int(dut.irq.value), f"{case}: IRQ reads {flags:#04x}"
+    check_false_locks(harness, case)
+
+
+# BAND OVERRIDE
+@cocotb.test()
+async def band_override_locked(dut):
+    case = "band_override_locked"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    band = harness.loop.band
+    target = band + 1 if band < 7 else band - 1
+
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    cycles = await harness.wait_lock(taken, COLD_BUDGET)
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    record(case, from_band=band, to_band=target, relock_cycles=cycles)
+    assert status_band(status) == target and harness.loop.band == target, (
+        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, asked {target}")
+    assert cycles is not None, f"{case}: no relock on band {target}"
+    assert flags == 0, f"{case}: IRQ reads {flags:#04x} after a requested band change"
+    check_false_locks(harness, case)
+
+
+# CALIBRATION FAILURE
+async def failure_case(dut, case, ref_hz):
+    harness = await start(dut, ref_hz)
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    failed = await harness.wait_for(lambda status: status & CAL_FAILED, 2 * COLD_BUDGET)
+    await harness.cycles(3)
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    irq = int(dut.irq.value)
+    record(case, ref_hz=ref_hz, failure_cycles=failed, status=status, irq=irq,
+           lock_flags=len(harness.lock_rises))
+    assert failed is not None, f"{case}: no calibration failure at {ref_hz / 1e6:.2f} MHz"
+    assert flags & CAL_FAILURE and irq, f"{case}: IRQ reads {flags:#04x}, irq {irq}"
+    assert not harness.lock_rises, f"{case}: lock flagged before the failure"
+
+
+@cocotb.test()
+async def slow_reference(dut):
+    model = parameters()
+    slowest = min(frequency(model, 7, model.window_v[1]), frequency(model, 7, model.window_v[0]))
+    await failure_case(dut, "slow_reference", 0.8 * slowest / 8)
+
+
+@cocotb.test()
+async def fast_reference(dut):
+    model = parameters()
+    fastest = max(frequency(model, 0, model.window_v[0]), frequency(model, 0, model.window_v[1]))
+    await failure_case(dut, "fast_reference", 1.25 * fastest / 8)
+
+
+# STANDBY DURING THE SEARCH
+@cocotb.test()
+async def standby_during_search(dut):
+    case = "standby_during_search"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    searched = harness.loop.band
+    results = []
+
+    for step in range(4):
+        harness = await start(dut, 100e6, harness=harness)
+        taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+        await harness.cycles(BIAS_CYCLES + PRESET_CYCLES + WINDOW_CYCLES * step + 20)
+        status = await harness.read(STATUS)
+        assert status_state(status) == 1, f"{case}: not searching in step {step} (STATUS {status:#04x})"
+        await harness.write(CTRL, ENABLE | IRQ_ENABLE | STANDBY)
+        await harness.cycles(50)
+        taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+        cycles = await harness.wait_lock(taken, COLD_BUDGET)
+        status = await harness.read(STATUS)
+        results.append((step, cycles, status_band(status)))
+        check_false_locks(harness, f"{case} step {step}")
+
+    record(case, searched_band=searched, steps=results)
+    for step, cycles, band in results:
+        assert cycles is not None, f"{case}: no lock after standby in search step {step}"
+        assert band == searched, f"{case}: step {step} locked on band {band}, the search gives {searched}"
+
+
+# FALSE LOCK AND SLIPS
+@cocotb.test()
+async def clipped_tuning_curve(dut):
+    """The band that the search picks never runs slower than 5% above 8 x ref."""
+    case = "clipped_tuning_curve"
+    model = parameters()
+    band, ref_hz = clear_band(model)
+    curves = [list(row) for row in model.tuning_hz]
+    curves[band] = [max(value, 1.05 * 8 * ref_hz) for value in curves[band]]
+    clipped = dataclasses.replace(model, tuning_hz=tuple(tuple(row) for row in curves))
+
+    harness = await start(dut, ref_hz, clipped)
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    failed = await harness.wait_for(lambda status: status & CAL_FAILED, 2 * COLD_BUDGET)
+    record(case, band=band, loop_band=harness.loop.band, lock_flags=len(harness.lock_rises),
+           failure_cycles=failed)
+    assert not harness.lock_rises, f"{case}: lock flagged on a loop 5% off frequency"
+    assert failed is not None, f"{case}: no calibration failure reported"
+
+
+@cocotb.test()
+async def feedback_jitter(dut):
+    case = "feedback_jitter"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    await harness.cycles(40)
+
+    error = harness.loop.phase_error_s or 0.0
+    harness.jitter_ps = abs(error) * 1e12 + 200
+    await harness.cycles(300)
+    harness.jitter_ps = 0.0
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    record(case, jitter_ps=abs(error) * 1e12 + 200, irq=flags)
+    assert status & LOCKED and flags == 0, (
+        f"{case}: jitter of ±{abs(error) * 1e12 + 200:.0f} ps on fb read as a slip (IRQ {flags:#04x})")
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def divider_drops_edges(dut):
+    """The ring is pushed above the divider's limit while closed, and the search must restart."""
+    case = "divider_drops_edges"
+    model = parameters()
+    ref_hz = 100e6
+    harness = await start(dut, ref_hz)
+    await cold_lock(harness, case)
+    band = harness.loop.band
+    fastest = frequency(model, band, model.clamp_v)
+    # Above every trial of the search at the middle preset, under the band's speed at the clamp
+    trials = [band] + [(band & ~((2 << bit) - 1)) | 1 << bit for bit in range(3)]
+    visited = [frequency(model, code, model.preset_v[0]) for code in trials]
+    limit = 0.5 * (max(max(visited), 1.15 * 8 * ref_hz) + fastest)
+    limited = dataclasses.replace(model, divider_max_hz=limit)
+    assert fastest > 1.05 * limit, f"{case}: band {band} at the clamp cannot pass the divider's limit"
+
+    harness = await start(dut, ref_hz, limited, harness=harness)
+    first = await cold_lock(harness, case)
+    harness.loop.vctrl_v = model.clamp_v
+    restarted = await harness.wait_for(lambda status: status_state(status) == 1, 200)
+    assert restarted is not None, f"{case}: the search did not restart"
+    since = harness.lock_rises[-1][0]
+    cycles = await harness.wait_lock(since, 10 * COLD_BUDGET)
+    record(case, divider_limit_hz=limit, first_lock_cycles=first, restart_cycles=restarted,
+           relock_cycles=cycles)
+    assert cycles is not None, f"{case}: no lock after the restart"
+    check_false_locks(harness, case)
+
+
+# REGISTERS
+@cocotb.test()
+async def register_misuse(dut):
+    case = "register_misuse"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    faults = []
+
+    async def read_only(address, name):
+        before = await harness.read(address)
+        for value in (0x00, 0xff, before ^ 0xff):
+            await harness.write(address, value)
+            after = await harness.read(address)
+            if after != before:
+                faults.append(f"{name} read {after:#04x} after a write of {value:#04x}, {before:#04x} before")
+
+    await read_only(STATUS, "STATUS")
+
+    # Reserved CTRL bit 7 reads back as written
+    await harness.write(CTRL, 0x80 | ENABLE | IRQ_ENABLE)
+    ctrl = await harness.read(CTRL)
+    if ctrl != 0x80 | ENABLE | IRQ_ENABLE:
+        faults.append(f"CTRL read {ctrl:#04x} after a write of {0x80 | ENABLE | IRQ_ENABLE:#04x}")
+    status = await harness.read(STATUS)
+    if not status & LOCKED:
+        faults.append("the reserved CTRL bit dropped the lock")
+
+    # IRQ: zeros clear nothing and the upper bits read zero
+    await harness.write(IRQ, 0xfc)
+    flags = await harness.read(IRQ)
+    if flags:
+        faults.append(f"IRQ read {flags:#04x} with no event")
+
+    # COUNT holds still once the loop is off
+    await harness.write(CTRL, 0)
+    await harness.cycles(4)
+    await read_only(COUNT, "COUNT")
+    await read_only(STATUS, "STATUS when off")
+
+    record(case, faults=faults)
+    assert not faults, f"{case}: " + "; ".join(faults)
