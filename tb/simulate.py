@@ -33,6 +33,7 @@ def run_cases(parameters, folder, cases=None):
     for path in (str(ROOT), str(TB)):
         if path not in sys.path:
             sys.path.insert(0, path)
+    os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
     os.environ["HOYSEL_PARAMETERS"] = str(parameters)
     os.environ["HOYSEL_RECORD_DIR"] = str(folder)
 

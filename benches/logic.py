@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Nothing may be written outside the run folder.
+sys.dont_write_bytecode = True
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+from simulate import SimulationError, run_cases  # noqa: E402
+
+PARAMETERS = ROOT / "tb" / "model_tt.json"
+FIGURES = {
+    "cold_lock_50": "cold_lock_cycles",
+    "cold_lock_100": "cold_lock_cycles",
+    "relock_short_standby": "relock_cycles",
+    "relock_long_standby": "relock_cycles",
+    "band_override_locked": "relock_cycles",
+}
+
+
+def reset_test(folder):
+    """Runs the Icarus reset test and returns the count of unknown output bits."""
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+         str(ROOT / "rtl" / "pll_ctrl.sv"), str(ROOT / "tb" / "pll_ctrl_reset.sv")],
+        capture_output=True, text=True)
+    (folder / "build.log").write_text(build.stdout + build.stderr)
+    if build.returncode:
+        raise SimulationError(f"Icarus could not build the reset test:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode or not found:
+        raise SimulationError(f"the reset test did not finish:\n{run.stdout}{run.stderr}")
+    return int(found.group(1))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    parameters = Path(os.environ.get("HOYSEL_PARAMETERS", PARAMETERS))
+    try:
+        unknown = reset_test(folder / "reset")
+        outcomes, figures = run_cases(parameters, folder / "cases")
+    except SimulationError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    if not outcomes:
+        print("logic: no case ran", file=sys.stderr)
+        return 1
+
+    print(f"parameters: {parameters.name}")
+    for name, passed, message in outcomes:
+        cycles = figures.get(name, {}).get(FIGURES.get(name))
+        line = f"{'passed' if passed else 'FAILED'}  {name}"
+        if cycles is not None:
+            line += f"  ({cycles} cycles to the lock flag)"
+        if not passed:
+            line += f"  {message.splitlines()[0] if message else ''}"
+        print(line)
+
+    print(f"failures = {sum(not passed for _, passed, _ in outcomes)}")
+    print(f"cases = {len(outcomes)}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

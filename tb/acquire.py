@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+
+import argparse
+import sys
+from pathlib import Path
+
+# Nothing may be written outside the run folder.
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from simulate import SimulationError, run_cases  # noqa: E402
+
+COLD_BUDGET = 600
+RELOCK_BUDGET = 200
+CASES = [
+    ("cold_lock_50", "cold_lock_cycles", COLD_BUDGET),
+    ("cold_lock_100", "cold_lock_cycles", COLD_BUDGET),
+    ("relock_short_standby", "relock_cycles", RELOCK_BUDGET),
+    ("relock_long_standby", "relock_cycles", RELOCK_BUDGET),
+]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Lock and relock times of pll_ctrl around the loop model")
+    parser.add_argument("--parameters", required=True, help="the corner's parameter file")
+    parser.add_argument("--folder", required=True, help="folder for the simulation")
+    arguments = parser.parse_args()
+
+    names = [name for name, _, _ in CASES] + ["slow_reference"]
+    try:
+        outcomes, figures = run_cases(arguments.parameters, arguments.folder, names)
+    except SimulationError as error:
+        print(f"acquire: {error}", file=sys.stderr)
+        return 1
+    results = {name: (passed, message) for name, passed, message in outcomes}
+
+    for name, figure, budget in CASES:
+        passed, message = results[name]
+        cycles = figures.get(name, {}).get(figure)
+        if passed and cycles is not None:
+            print(f"{figure} = {cycles}")
+        else:
+            # A failed lock reads over the budget, never as a missing line.
+            print(f"{figure} = {budget + 1}")
+            print(f"acquire: {name} failed: {message.splitlines()[0] if message else 'no figure'}",
+                  file=sys.stderr)
+
+    passed, message = results["slow_reference"]
+    print(f"slow_reference_failure = {int(passed)}")
+    if not passed:
+        print(f"acquire: slow_reference failed: {message.splitlines()[0]}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
