@@ -147,7 +147,7 @@ module pll_ctrl (
   logic [4:0] monitor, monitor_next;        // cycle within a closed-loop window
   logic       slow_before, slow_before_next;
   logic [1:0] select, select_next;          // preset select of the last calibration
-  logic       resume, resume_next;          // bias start on leaving standby after calibration
+  logic       direct, direct_next;          // close right after the preset, no search
   logic       cal_done, cal_done_next;
   logic       cal_failed, cal_failed_next;
   logic       locked, locked_next;
@@ -177,7 +177,7 @@ module pll_ctrl (
     monitor_next     = monitor + 5'd1;
     slow_before_next = slow_before;
     select_next      = select;
-    resume_next      = resume;
+    direct_next      = direct;
     cal_done_next    = cal_done;
     cal_failed_next  = cal_failed;
     locked_next      = locked;
@@ -196,7 +196,7 @@ module pll_ctrl (
           state_next      = BIAS;
           if (standby) state_next = STANDBY;
           timer_next      = '0;
-          resume_next     = 1'b0;
+          direct_next     = 1'b0;
           cal_done_next   = 1'b0;
           cal_failed_next = 1'b0;
         end
@@ -206,7 +206,7 @@ module pll_ctrl (
         if (!standby) begin
           state_next  = BIAS;
           timer_next  = '0;
-          resume_next = cal_done;
+          direct_next = cal_done;
         end
       end
 
@@ -214,7 +214,7 @@ module pll_ctrl (
         if (timer == BIAS_CYCLES - 9'd1) begin
           state_next = PRESET;
           timer_next = '0;
-          if (resume) begin
+          if (direct) begin
             preset_next = select;
           end else begin
             preset_next   = PRESET_MIDDLE;
@@ -231,7 +231,7 @@ module pll_ctrl (
         if (timer == PRESET_CYCLES - 9'd1) begin
           timer_next = '0;
           count_next = '0;
-          if (resume || override) begin
+          if (direct || override) begin
             state_next    = CLOSE;
             cal_done_next = 1'b1;
             band_next     = closed_band;
@@ -271,6 +271,13 @@ module pll_ctrl (
             cal_failed_next = 1'b1;
             failure_next    = 1'b1;
             preset_next     = PRESET_OFF;
+          end else if (state == RECOUNT && code == 3'd7) begin
+            // Band 7 closes from the middle, where the ring runs faster than the target. From the
+            // slow edge it would start far too slow, which reads as lost divider edges.
+            state_next  = PRESET;
+            preset_next = PRESET_MIDDLE;
+            select_next = PRESET_MIDDLE;
+            direct_next = 1'b1;
           end else begin
             state_next    = CLOSE;
             select_next   = preset_next;
@@ -307,13 +314,15 @@ module pll_ctrl (
           timer_next  = '0;
           quiet_next  = '0;
           locked_next = 1'b0;
-        end else if (monitor == 5'd31 && count_sum < SLOW_COUNT && slow_before) begin
-          // The divider loses edges: search again from the preset.
+        end else if (monitor == 5'd31 && count_sum < SLOW_COUNT && slow_before && !override) begin
+          // The loop always closes with the ring at or above the target, so feedback this slow
+          // means lost divider edges: search again from the preset. An override band is left to
+          // the lock time-out instead, because a new search would only return to it.
           state_next       = PRESET;
           timer_next       = '0;
           preset_next      = PRESET_MIDDLE;
           select_next      = PRESET_MIDDLE;
-          resume_next      = 1'b0;
+          direct_next      = 1'b0;
           cal_done_next    = 1'b0;
           locked_next      = 1'b0;
           code_next        = 3'd0;
@@ -358,7 +367,7 @@ module pll_ctrl (
       band_next    = band;
       loss_next    = 1'b0;
       failure_next = 1'b0;
-      if (state == SEARCH || state == RECOUNT || (state == PRESET && !resume)) cal_done_next = 1'b0;
+      if (state == SEARCH || state == RECOUNT || (state == PRESET && !direct)) cal_done_next = 1'b0;
     end
 
     if (state_next == STANDBY || state_next == OFF || state_next == FAILED) preset_next = PRESET_OFF;
@@ -381,7 +390,7 @@ module pll_ctrl (
       monitor       <= '0;
       slow_before   <= 1'b0;
       select        <= PRESET_MIDDLE;
-      resume        <= 1'b0;
+      direct        <= 1'b0;
       cal_done      <= 1'b0;
       cal_failed    <= 1'b0;
       locked        <= 1'b0;
@@ -400,7 +409,7 @@ module pll_ctrl (
       monitor       <= monitor_next;
       slow_before   <= slow_before_next;
       select        <= select_next;
-      resume        <= resume_next;
+      direct        <= direct_next;
       cal_done      <= cal_done_next;
       cal_failed    <= cal_failed_next;
       locked        <= locked_next;

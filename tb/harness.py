@@ -67,6 +67,7 @@ class Harness:
         self.random = random.Random(1)
         self.delay_ps = 0                   # extra length of the next half period
         self.skip_next_s = 0.0
+        self.force_vctrl_v = None           # vctrl held by the bench
         self.task = None
 
     # CLOCK AND MODEL
@@ -100,6 +101,8 @@ class Harness:
                 self.skip_s += self.skip_next_s
                 self.skip_next_s = 0.0
             time_s = self.model_time(now_ps)
+            if self.force_vctrl_v is not None:
+                self.loop.vctrl_v = self.force_vctrl_v
             changed = {name: value for name, value in self.outputs().items()
                        if self.applied.get(name) != value}
             if changed:

@@ -295,30 +295,39 @@ async def feedback_jitter(dut):
 
 @cocotb.test()
 async def divider_drops_edges(dut):
-    """The ring is pushed above the divider's limit while closed, and the search must restart."""
+    """vctrl is held where the ring runs above a lowered divider limit, until the logic restarts."""
     case = "divider_drops_edges"
     model = parameters()
     ref_hz = 100e6
+    target = 8 * ref_hz
     harness = await start(dut, ref_hz)
     await cold_lock(harness, case)
     band = harness.loop.band
-    fastest = frequency(model, band, model.clamp_v)
-    # Above every trial of the search at the middle preset, under the band's speed at the clamp
+
+    # The limit clears every trial of the search at the middle preset, so the search itself
+    # still counts right. Above the limit the model's divider passes every other edge, so a ring
+    # between the limit and 1.4 x 8 x ref reads under 3/4 of the target.
     trials = [band] + [(band & ~((2 << bit) - 1)) | 1 << bit for bit in range(3)]
-    visited = [frequency(model, code, model.preset_v[0]) for code in trials]
-    limit = 0.5 * (max(max(visited), 1.15 * 8 * ref_hz) + fastest)
+    visited = max(frequency(model, code, model.preset_v[0]) for code in trials)
+    limit = 1.03 * max(visited, 1.15 * target)
+    ring_hz = 1.08 * limit
+    assert ring_hz < 1.4 * target, f"{case}: the trials of band {band} leave no room under the divider's limit"
+    points = model.tuning_vctrl_v
+    curve = model.tuning_hz[band]
+    held_v = float(np.interp(ring_hz, curve[::-1], points[::-1]))
     limited = dataclasses.replace(model, divider_max_hz=limit)
-    assert fastest > 1.05 * limit, f"{case}: band {band} at the clamp cannot pass the divider's limit"
 
     harness = await start(dut, ref_hz, limited, harness=harness)
     first = await cold_lock(harness, case)
-    harness.loop.vctrl_v = model.clamp_v
+    harness.force_vctrl_v = held_v
     restarted = await harness.wait_for(lambda status: status_state(status) == 1, 200)
-    assert restarted is not None, f"{case}: the search did not restart"
+    harness.force_vctrl_v = None
+    assert restarted is not None, f"{case}: the search did not restart with vctrl held at {held_v:.3f} V"
     since = harness.lock_rises[-1][0]
     cycles = await harness.wait_lock(since, 10 * COLD_BUDGET)
-    record(case, divider_limit_hz=limit, first_lock_cycles=first, restart_cycles=restarted,
-           relock_cycles=cycles)
+    status = await harness.read(STATUS)
+    record(case, divider_limit_hz=limit, held_vctrl_v=held_v, first_lock_cycles=first,
+           restart_cycles=restarted, relock_cycles=cycles, band=status_band(status))
     assert cycles is not None, f"{case}: no lock after the restart"
     check_false_locks(harness, case)
 
