@@ -289,10 +289,11 @@ module pll_ctrl (
 
       // One cycle with the divider in reset, so that it restarts in step with the reference.
       CLOSE: begin
-        state_next   = LOCKING;
-        timer_next   = '0;
-        count_next   = '0;
-        monitor_next = '0;
+        state_next       = LOCKING;
+        timer_next       = '0;
+        count_next       = '0;
+        monitor_next     = '0;
+        slow_before_next = 1'b0;
         preset_next  = PRESET_OFF;
         locked_next  = 1'b0;
       end

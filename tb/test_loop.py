@@ -225,6 +225,30 @@ async def fast_reference(dut):
     await failure_case(dut, "fast_reference", 1.25 * fastest / 8)
 
 
+# WINDOW-EDGE RECOUNT
+async def edge_case(dut, case, band, edge_v):
+    """8 x ref lies between the band's speed at the middle preset and at a window edge."""
+    model = parameters()
+    ref_hz = (frequency(model, band, model.preset_v[0]) * frequency(model, band, edge_v)) ** 0.5 / 8
+    harness = await start(dut, ref_hz)
+    cycles = await cold_lock(harness, case)
+    status = await harness.read(STATUS)
+    assert status_band(status) == band, f"{case}: locked on band {status_band(status)}"
+    await hold_lock(harness, case, 100)
+    check_false_locks(harness, case)
+    dut._log.info("%s: locked on band %d at %.1f MHz after %d cycles", case, band, ref_hz / 1e6, cycles)
+
+
+@cocotb.test()
+async def band_0_fast_edge(dut):
+    await edge_case(dut, "band_0_fast_edge", 0, parameters().window_v[0])
+
+
+@cocotb.test()
+async def band_7_slow_edge(dut):
+    await edge_case(dut, "band_7_slow_edge", 7, parameters().window_v[1])
+
+
 # STANDBY DURING THE SEARCH
 @cocotb.test()
 async def standby_during_search(dut):
@@ -373,3 +397,4 @@ async def register_misuse(dut):
 
     record(case, faults=faults)
     assert not faults, f"{case}: " + "; ".join(faults)
+    check_false_locks(harness, case)
