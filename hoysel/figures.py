@@ -178,6 +178,37 @@ def closed_loop_transfer(parameters, ref_hz, band, step_s=2e-12, settle_cycles=1
     return result
 
 
+def modulated_transfer(parameters, ref_hz, band, frequency_hz, amplitude_s=2e-12, settle_cycles=150,
+                       periods=4):
+    """Complex jitter transfer at one frequency from a sinusoidal phase modulation of the reference.
+
+    A slower cross-check of closed_loop_transfer: the locked loop is run on with and without the
+    modulation, and the difference of the feedback edges is projected on the modulation over
+    whole periods after one period of settling.
+    """
+    loop, first = locked_loop(parameters, ref_hz, band)
+    period = 1.0 / ref_hz
+    settle_edges = first + period * np.arange(settle_cycles)
+    drive(loop, settle_edges)
+
+    cycles_per_period = ref_hz / frequency_hz
+    count = int(round((periods + 1) * cycles_per_period)) + 1
+    index = np.arange(1, count + 1)
+    edges = settle_edges[-1] + period * index
+    modulation = amplitude_s * np.sin(2 * np.pi * frequency_hz * period * index)
+    quiet = snapshot(loop)
+    fb_quiet = drive(quiet, edges)
+    fb_moved = drive(loop, edges + modulation)
+    shift = _nearest(fb_moved, edges[:-1]) - _nearest(fb_quiet, edges[:-1])
+
+    start = int(round(cycles_per_period))
+    stop = start + int(round(periods * cycles_per_period))
+    if stop > shift.size:
+        raise MeasurementError("too few cycles for whole modulation periods")
+    rotation = np.exp(-2j * np.pi * frequency_hz * period * index[start:stop])
+    return complex(np.sum(shift[start:stop] * rotation) / np.sum(modulation[start:stop] * rotation))
+
+
 # REFERENCE SPUR
 
 def spur_dbc(parameters, ripple_v=None, band=None, ref_hz=100e6, settle_cycles=100, periods=10,
@@ -278,37 +309,45 @@ def _profile(parameters, name, frequency):
     return np.exp(np.interp(np.log(frequency), np.log(offsets), np.log(density)))
 
 
-def jitter_rms_ps(parameters, band=None, ref_hz=100e6, transfer=None, points=400):
-    """Integrated rms jitter from 10 kHz to 50 MHz at N times ref_hz, in ps, with each source's share.
+def output_phase_noise(parameters, band, transfer, frequency_hz):
+    """Single-sided output phase noise S_phi in rad^2/Hz of each source at each offset.
 
-    This is an estimate from simulated sensitivities and device noise, because the simulator's
-    devices are silent in a transient. The ring's free-running phase noise is shaped by
-    |1 - H|^2, pump 1's current noise into C1 by (2 pi K_v / (s^2 C1))^2 |1 - H|^2, and the noise
-    voltage on vbp by (2 pi K_p / s)^2 |1 - H|^2, with K_v, K_p and C1 at the operating point and
-    H the transfer that the model itself measures. Shares are fractions of the total variance.
+    The ring's free-running phase noise is shaped by |1 - H|^2, pump 1's current noise into C1
+    by (2 pi K_v / (s^2 C1))^2 |1 - H|^2, and the noise voltage on vbp by (2 pi K_p / s)^2
+    |1 - H|^2, with K_v, K_p and C1 at the operating point and H the transfer that the model
+    itself measures.
     """
-    band = band_for(parameters, N * ref_hz) if band is None else band
-    if band is None:
-        raise MeasurementError(f"no band reaches {N * ref_hz / 1e6:g} MHz")
-    if transfer is None:
-        transfer = closed_loop_transfer(parameters, ref_hz, band)
-    numbers = loop_numbers(parameters, ref_hz, band)
-    carrier = N * ref_hz
-
-    frequency = np.geomspace(JITTER_BAND_HZ[0], JITTER_BAND_HZ[1], points)
+    frequency = np.asarray(frequency_hz, dtype=float)
+    numbers = loop_numbers(parameters, transfer.ref_hz, band)
     error = np.abs(1.0 - transfer.response(frequency)) ** 2
     s = 2 * np.pi * frequency
-    densities = {
+    return {
         "vco": _profile(parameters, "vco_phase_noise_dbc_hz", frequency) * error,
         "pump": (_profile(parameters, "pump_noise_a2_hz", frequency)
                  * (2 * np.pi * numbers["k_v_hz_per_v"] / numbers["c1_f"]) ** 2 / s ** 4 * error),
         "vbp": _profile(parameters, "vbp_noise_v2_hz", frequency)
                * (2 * np.pi * numbers["k_p_hz_per_v"]) ** 2 / s ** 2 * error,
     }
+
+
+def jitter_rms_ps(parameters, band=None, ref_hz=100e6, transfer=None, points=400):
+    """Integrated rms jitter from 10 kHz to 50 MHz at N times ref_hz, in ps, with each source's share.
+
+    This is an estimate from simulated sensitivities and device noise, because the simulator's
+    devices are silent in a transient. Each source is shaped as output_phase_noise describes.
+    Shares are fractions of the total variance.
+    """
+    band = band_for(parameters, N * ref_hz) if band is None else band
+    if band is None:
+        raise MeasurementError(f"no band reaches {N * ref_hz / 1e6:g} MHz")
+    if transfer is None:
+        transfer = closed_loop_transfer(parameters, ref_hz, band)
+    frequency = np.geomspace(JITTER_BAND_HZ[0], JITTER_BAND_HZ[1], points)
+    densities = output_phase_noise(parameters, band, transfer, frequency)
     variance = {name: integrate_power_law(frequency, np.maximum(density, 1e-300), *JITTER_BAND_HZ)
                 for name, density in densities.items()}
     total = sum(variance.values())
-    scale = 1e12 / (2 * np.pi * carrier)
+    scale = 1e12 / (2 * np.pi * N * ref_hz)
     return {
         "jitter_rms_ps": math.sqrt(total) * scale,
         "rms_ps": {name: math.sqrt(value) * scale for name, value in variance.items()},
@@ -349,3 +388,42 @@ def model_figures(parameters):
     figures["ripple_jitter_pp_ps"] = ripple_jitter_pp_ps(parameters, chosen)
     figures["cpu_seconds"] = time.process_time() - started
     return figures
+
+
+def figure_lines(figures):
+    """(name, value) pairs of model_figures for a bench to print as name = value.
+
+    Every band that reaches N times fref inside the window is judged: the lowest and the highest
+    bandwidth and the highest peaking are printed under the row's name, each band's own figures
+    under names of their own.
+    """
+    lines = []
+    for ref_mhz in (50, 100):
+        key = f"ref{ref_mhz}"
+        reached = sorted((band, transfer) for (ref_hz, band), transfer in figures["transfers"].items()
+                         if round(ref_hz / 1e6) == ref_mhz)
+        lines += [(f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_lowest_pct"], 3)),
+                  (f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_highest_pct"], 3)),
+                  (f"peaking_{key}_db", round(figures[f"peaking_{key}_highest_db"], 3))]
+        for band, transfer in reached:
+            lines += [(f"band{band}_{key}_bandwidth_pct", round(transfer.bandwidth_pct, 3)),
+                      (f"band{band}_{key}_peaking_db", round(transfer.peaking_db, 3))]
+        for band, numbers in figures[f"estimates_{key}"].items():
+            if numbers is None:
+                continue
+            lines += [(f"band{band}_{key}_fn_pct", round(100 * numbers["fn_over_fref"], 3)),
+                      (f"band{band}_{key}_damping", round(numbers["damping"], 3)),
+                      (f"band{band}_{key}_vctrl_v", round(numbers["vctrl_v"], 4)),
+                      (f"band{band}_{key}_kv_ghz_per_v", round(numbers["k_v_hz_per_v"] / 1e9, 4)),
+                      (f"band{band}_{key}_kp_ghz_per_v", round(numbers["k_p_hz_per_v"] / 1e9, 4)),
+                      (f"band{band}_{key}_gm_r_ms", round(numbers["gm_r_s"] * 1e3, 4)),
+                      (f"band{band}_{key}_vbp_pole_mhz", round(numbers["vbp_pole_hz"] / 1e6, 1))]
+    lines += [("jitter_rms_ps", round(figures["jitter_rms_ps"], 3))]
+    for name, value in figures["jitter_source_ps"].items():
+        lines += [(f"jitter_{name}_ps", round(value, 3)),
+                  (f"jitter_{name}_share_pct", round(100 * figures["jitter_share"][name], 2))]
+    lines += [("spur_dbc", round(figures["spur_dbc"], 2)),
+              ("spur_ripple_uv", round(figures["spur_ripple_v"] * 1e6, 3)),
+              ("ripple_jitter_pp_ps", round(figures["ripple_jitter_pp_ps"], 2)),
+              ("model_cpu_seconds", round(figures["cpu_seconds"], 1))]
+    return lines
