@@ -144,3 +144,31 @@ Loop model
   step then moved from 3.85% to 4.06% of fref when the band around rest that is solved in
   closed form shrank from 1 mV to 10 uV (band 3 at 100 MHz, example parameters). The offset
   axis is now a monotone cubic, and the same two settings agree within 0.3%.
+
+Control logic
+-------------
+
+Figures below are from the logic bench (``benches/logic.py``) with the model's hand-made example
+parameters (``tests/cases/model_parameters.json``) in place of the tt parameter file.
+
+- **Closing from the slow window edge read as lost divider edges.** At 50 MHz the search ended on
+  band 7, still too fast at the middle preset, and the recount at the slow edge passed. The loop
+  then closed from that edge with the ring at about 240 MHz against 400 MHz, two closed-loop
+  windows read under three quarters of the target, and the logic restarted the search over and
+  over, so no lock was flagged within 600 cycles. After a passing band-7 recount the preset now
+  returns to the middle for 16 cycles and the loop closes from there. The loop therefore always
+  closes with the ring at or above the target, and only lost edges can read far too slow. The
+  select kept for standby exit is the one the loop closed from. Cold lock at 50 MHz now takes
+  432 cycles.
+- **A divider that drops to half its rate gives a lock at twice the frequency.** The model's
+  divider divides by 16 above its limit. In a scratch run (100 MHz, band 3, limit lowered to
+  1.3 GHz, vctrl pulled to the clamp for five cycles) the ring settled at 1600 MHz with fb at
+  100 MHz and the lock flag up. The logic counts fb only, so it can't see this, and the divider's
+  margin over the ring's highest frequency (DR5) has to prevent it. The logic bench's divider
+  case holds vctrl where the ring runs between the lowered limit and 1.4 times the target, where
+  fb reads far too slow and the restart must follow.
+- **The recount needs the whole preset time.** The window-edge recount first settled for 4 cycles
+  like a search window, while its preset swings vctrl from the middle to an edge, which takes up
+  to 16 cycles at code 7. It now waits 16 cycles before its 32-cycle count. The worst cold
+  sequence (band 7 recount, return to the middle, closing) reaches the loop's closing at 249
+  cycles.
