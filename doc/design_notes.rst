@@ -167,8 +167,3 @@ parameters (``tests/cases/model_parameters.json``) in place of the tt parameter 
   margin over the ring's highest frequency (DR5) has to prevent it. The logic bench's divider
   case holds vctrl where the ring runs between the lowered limit and 1.4 times the target, where
   fb reads far too slow and the restart must follow.
-- **The recount needs the whole preset time.** The window-edge recount first settled for 4 cycles
-  like a search window, while its preset swings vctrl from the middle to an edge, which takes up
-  to 16 cycles at code 7. It now waits 16 cycles before its 32-cycle count. The worst cold
-  sequence (band 7 recount, return to the middle, closing) reaches the loop's closing at 249
-  cycles.
