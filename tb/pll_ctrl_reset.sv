@@ -19,32 +19,35 @@ module pll_ctrl_reset;
 
   always #5 clk_ref = !clk_ref;
 
-  function automatic int unknown_bits();
-    logic [19:0] outputs;
-    int count = 0;
-    outputs = {reg_rdata, irq, pll_enable, vctrl_preset, pump_enable, pump_hold, div_rst_n, band};
-    foreach (outputs[i]) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
-    return count;
-  endfunction
+  // One bit for each output bit, set once that bit has read x or z
+  logic [19:0] unknown = '0;
 
-  int during_reset, after_reset;
+  task automatic check();
+    logic [19:0] outputs;
+    outputs = {reg_rdata, irq, pll_enable, vctrl_preset, pump_enable, pump_hold, div_rst_n, band};
+    foreach (outputs[i]) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
+  endtask
 
   initial begin
+    int count;
+
+    // In reset, and after its release, at every register address
     repeat (4) @(posedge clk_ref);
-    #1 during_reset = unknown_bits();
+    for (int address = 0; address < 4; address++) begin
+      reg_addr = address[1:0];
+      #1 check();
+    end
 
     @(negedge clk_ref) rst_n = 1'b1;
     repeat (4) @(posedge clk_ref);
-    #1 after_reset = unknown_bits();
-
-    // Each register address once, because reg_rdata follows reg_addr
-    for (int address = 1; address < 4; address++) begin
+    for (int address = 0; address < 4; address++) begin
       reg_addr = address[1:0];
-      #1 after_reset += unknown_bits();
+      #1 check();
     end
 
-    $display("unknown_during_reset = %0d", during_reset);
-    $display("unknown_outputs = %0d", after_reset);
+    count = 0;
+    foreach (unknown[i]) count += unknown[i];
+    $display("unknown_outputs = %0d", count);
     $finish;
   end
 
