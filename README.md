@@ -75,6 +75,8 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 |---|---|
 | `blocks/` | One SPICE subcircuit a file on kit devices, with the reason for each size beside it. `pll_core.spice` is the parent that the decks include. |
 | `benches/` | ngspice decks and command benches (Python) that `signoff` runs. |
+| `rtl/` | The control logic, `pll_ctrl.sv` (SystemVerilog). |
+| `tb/` | The cocotb bench that closes the logic's loop around the loop model, the Icarus reset test, and `acquire.py`, which the model bench runs for lock and relock times. |
 | `hoysel/` | Measurement code (edge times, phase error) and the block netlist check. |
 | `tests/` | Tests of that code, with their inputs in `tests/cases/`. |
 | `signoff/` | The configuration, the copied limits and the pending list. |
