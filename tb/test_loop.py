@@ -7,10 +7,11 @@ from harness import (CAL_DONE, CAL_FAILED, CAL_FAILURE, COLD_BUDGET, COUNT, CTRL
                      IRQ_ENABLE, LOCKED, LOSS_OF_LOCK, OVERRIDE, RELOCK_BUDGET, STANDBY, STATUS,
                      Harness, parameters, record, status_band, status_state)
 
-# Search timing of pll_ctrl, in reference cycles from the enable write
+# SEQUENCE OF pll_ctrl, IN REFERENCE CYCLES
 BIAS_CYCLES = 8
 PRESET_CYCLES = 16
 WINDOW_CYCLES = 36
+
 SHORT_STANDBY_CYCLES = 100
 
 
@@ -22,7 +23,7 @@ def clear_band(parameters):
     """A band and a reference in range that the count picks without doubt.
 
     The reference sits halfway (by ratio) between the band and the next one at the middle
-    preset, about 6% from each, where a 32-cycle count can't mistake one for the other.
+    preset, half a band step from each, where a 32-cycle count can't mistake one for the other.
     """
     middle = parameters.preset_v[0]
     choices = []
@@ -50,10 +51,10 @@ async def cold_lock(harness, case):
     status = await harness.read(STATUS)
     record(case, cold_lock_cycles=cycles, band=status_band(status),
            ref_hz=harness.ref_hz, phase_error_s=harness.loop.phase_error_s)
-    dut_name = f"{case}: cold lock"
-    assert cycles is not None, f"{dut_name} not flagged within {COLD_BUDGET} cycles"
-    assert status & LOCKED and status & CAL_DONE, f"{dut_name}: STATUS reads {status:#04x}"
-    assert status_band(status) == harness.loop.band, f"{dut_name}: STATUS band differs from the loop's"
+    what = f"{case}: cold lock"
+    assert cycles is not None, f"{what} not flagged within {COLD_BUDGET} cycles"
+    assert status & LOCKED and status & CAL_DONE, f"{what}: STATUS reads {status:#04x}"
+    assert status_band(status) == harness.loop.band, f"{what}: STATUS band differs from the loop's"
     return cycles
 
 
