@@ -59,20 +59,24 @@ def main():
         return 1
 
     print(f"parameters: {parameters.name}")
-    for name, passed, message in outcomes:
-        cycles = figures.get(name, {}).get(FIGURES.get(name))
-        line = f"{'passed' if passed else 'FAILED'}  {name}"
+    for outcome in outcomes:
+        cycles = figures.get(outcome.case, {}).get(FIGURES.get(outcome.case))
+        line = f"{'passed' if outcome.passed else 'FAILED'}  {outcome.case}"
         if cycles is not None:
             line += f"  ({cycles} cycles to the lock flag)"
-        if not passed:
-            line += f"  {message.splitlines()[0] if message else ''}"
+        if not outcome.passed:
+            line += f"  {outcome.message.splitlines()[0]}"
         print(line)
 
-    print(f"failures = {sum(not passed for _, passed, _ in outcomes)}")
+    print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
     print(f"cases = {len(outcomes)}")
     print(f"unknown_outputs = {unknown}")
-    return 0
 
+    crashed = [outcome.case for outcome in outcomes if outcome.crashed]
+    if crashed:
+        print(f"logic: the bench crashed in {', '.join(crashed)}", file=sys.stderr)
+        return 1
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

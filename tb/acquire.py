@@ -32,7 +32,7 @@ def main():
     except SimulationError as error:
         print(f"acquire: {error}", file=sys.stderr)
         return 1
-    results = {name: (passed, message) for name, passed, message in outcomes}
+    results = {outcome.case: (outcome.passed, outcome.message) for outcome in outcomes}
 
     for name, figure, budget in CASES:
         passed, message = results[name]
@@ -49,6 +49,10 @@ def main():
     print(f"slow_reference_failure = {int(passed)}")
     if not passed:
         print(f"acquire: slow_reference failed: {message.splitlines()[0]}", file=sys.stderr)
+    crashed = [outcome.case for outcome in outcomes if outcome.crashed]
+    if crashed:
+        print(f"acquire: the bench crashed in {', '.join(crashed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -2,11 +2,15 @@ import json
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
+
+
+Outcome = namedtuple("Outcome", "case passed crashed message")
 
 
 class SimulationError(RuntimeError):
@@ -16,8 +20,9 @@ class SimulationError(RuntimeError):
 def run_cases(parameters, folder, cases=None):
     """Runs the cocotb cases around the model in Icarus.
 
-    Returns a list of (case, passed, message) in run order and the figures that the cases
-    recorded, keyed by case.
+    Returns an Outcome for each case in run order, and the figures that the cases recorded,
+    keyed by case. A case that raised anything but an AssertionError crashed: the bench, not
+    the logic, is at fault.
     """
     from cocotb_tools.runner import get_runner
 
@@ -25,14 +30,21 @@ def run_cases(parameters, folder, cases=None):
     parameters = Path(parameters).resolve()
     if not parameters.is_file():
         raise SimulationError(f"parameter file {parameters} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    records = folder / "cases.jsonl"
-    records.unlink(missing_ok=True)
 
     # The runner passes the environment and this interpreter's path on to the simulator.
     for path in (str(ROOT), str(TB)):
         if path not in sys.path:
             sys.path.insert(0, path)
+
+    from hoysel.parameters import ParameterError, Parameters
+    try:
+        Parameters.load(parameters)
+    except ParameterError as error:
+        raise SimulationError(f"parameter file: {error}") from None
+
+    folder.mkdir(parents=True, exist_ok=True)
+    records = folder / "cases.jsonl"
+    records.unlink(missing_ok=True)
     os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
     os.environ["HOYSEL_PARAMETERS"] = str(parameters)
     os.environ["HOYSEL_RECORD_DIR"] = str(folder)
@@ -59,8 +71,14 @@ def run_cases(parameters, folder, cases=None):
         problem = testcase.find("failure")
         if problem is None:
             problem = testcase.find("error")
-        message = "" if problem is None else (problem.get("message") or problem.text or "failed")
-        outcomes.append((testcase.get("name"), problem is None, message.strip()))
+        if problem is None:
+            outcomes.append(Outcome(testcase.get("name"), True, False, ""))
+            continue
+        message = (problem.get("message") or problem.text or "failed").strip()
+        crashed = problem.tag == "error" or problem.get("type") != "AssertionError"
+        if crashed:
+            message = f"{problem.get('type') or 'error'}: {message}"
+        outcomes.append(Outcome(testcase.get("name"), False, crashed, message))
     if cases is not None and len(outcomes) != len(cases):
         raise SimulationError(f"{len(cases)} cases asked for, {len(outcomes)} ran")
 
