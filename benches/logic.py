@@ -21,6 +21,7 @@ FIGURES = {
     "relock_short_standby": "relock_cycles",
     "relock_long_standby": "relock_cycles",
     "band_override_locked": "relock_cycles",
+    "band_override_cold": "cold_lock_cycles",
     "band_0_fast_edge": "cold_lock_cycles",
     "band_7_slow_edge": "cold_lock_cycles",
 }

@@ -196,6 +196,55 @@ async def band_override_locked(dut):
     check_false_locks(harness, case)
 
 
+@cocotb.test()
+async def band_override_cold(dut):
+    case = "band_override_cold"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    searched = harness.loop.band
+    target = searched + 1 if searched < 7 else searched - 1
+
+    harness = await start(dut, 100e6, harness=harness)
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    cycles = await harness.wait_lock(taken, COLD_BUDGET)
+    status = await harness.read(STATUS)
+    record(case, searched_band=searched, band=status_band(status), cold_lock_cycles=cycles)
+    assert cycles is not None, f"{case}: no lock on override band {target}"
+    assert status_band(status) == target and harness.loop.band == target, (
+        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, asked {target}")
+    check_false_locks(harness, case)
+
+
+# INTERRUPT
+@cocotb.test()
+async def irq_enable_gates(dut):
+    """Flags latch with the interrupt disabled, and irq follows once it is enabled."""
+    case = "irq_enable_gates"
+    harness = await start(dut, 100e6)
+    taken = await harness.write(CTRL, ENABLE)
+    cycles = await harness.wait_lock(taken, COLD_BUDGET)
+    assert cycles is not None, f"{case}: no cold lock"
+    await harness.cycles(40)
+
+    harness.drop_fb = 2
+    await harness.cycles(10)
+    flags = await harness.read(IRQ)
+    quiet = int(dut.irq.value)
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    await harness.cycles(2)
+    raised = int(dut.irq.value)
+    await harness.write(IRQ, 0xff)
+    await harness.cycles(2)
+    cleared = int(dut.irq.value)
+    after = await harness.read(IRQ)
+    record(case, flags=flags, irq_disabled=quiet, irq_enabled=raised, irq_cleared=cleared)
+    assert flags & LOSS_OF_LOCK, f"{case}: IRQ reads {flags:#04x} after a slip"
+    assert not quiet, f"{case}: irq raised with the interrupt disabled"
+    assert raised, f"{case}: irq stayed low once enabled"
+    assert not cleared and after == 0, f"{case}: irq {cleared}, IRQ {after:#04x} after the clear"
+    check_false_locks(harness, case)
+
+
 # CALIBRATION FAILURE
 async def failure_case(dut, case, ref_hz):
     harness = await start(dut, ref_hz)
