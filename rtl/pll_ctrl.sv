@@ -294,8 +294,8 @@ module pll_ctrl (
         count_next       = '0;
         monitor_next     = '0;
         slow_before_next = 1'b0;
-        preset_next  = PRESET_OFF;
-        locked_next  = 1'b0;
+        preset_next      = PRESET_OFF;
+        locked_next      = 1'b0;
       end
 
       LOCKING, LOCKED: begin
@@ -329,7 +329,7 @@ module pll_ctrl (
           code_next        = 3'd0;
           window_next      = 2'd0;
           slow_before_next = 1'b0;
-          band_next        = override ? override_code : 3'b100;
+          band_next        = 3'b100;
         end else if (state == LOCKING) begin
           if (quiet_cycle && quiet == QUIET_CYCLES - 6'd1) begin
             state_next  = LOCKED;
