@@ -26,6 +26,7 @@ SEARCH_STEP_V = 0.05
 # RING TRANSIENT
 STEPS_PER_CYCLE = 200
 SEARCH_STEPS_PER_CYCLE = 50
+SEARCH_CYCLES = 20
 SETTLE_CYCLES = 10
 KICK_SPACING_CYCLES = 3
 KICK_SETTLE_CYCLES = 1.5
@@ -62,9 +63,12 @@ def log(message):
 def run_ngspice(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as out:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{name}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s CPU")
     text = log_path.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {name}.sp, see {log_path}")
@@ -172,32 +176,43 @@ def load_waveform(path):
     return Waveform(time, np.column_stack(columns))
 
 
-def ring_frequencies(folder, header, netlist, vdd, points, name):
-    """Ring frequency at each (band, vctrl), from short runs at the search step."""
+def ring_frequency(folder, header, netlist, vdd, band, vctrl, name):
+    """Ring frequency at one band and vctrl, from a short run at the search step."""
     period = 1 / TARGET_HZ
-    stop = 30 * period
-    step = period / SEARCH_STEPS_PER_CYCLE / 2
-    runs = [(f"{name}_{index}", stop, step, 0, band, vctrl) for index, (band, vctrl) in enumerate(points)]
-    run_ngspice(folder, name, ring_deck("search", header, netlist, vdd, runs))
-    frequencies = []
-    for run_name, _, _, _, band, vctrl in runs:
-        rises = load_waveform(folder / f"{run_name}.dat").rises()
-        late = rises[rises > stop / 2]
-        if late.size < 3:
-            raise BenchError(f"band {band} at {vctrl:.3f} V: the ring did not oscillate")
-        frequencies.append((late.size - 1) / (late[-1] - late[0]))
-    return frequencies
+    stop = SEARCH_CYCLES * period
+    step = period / SEARCH_STEPS_PER_CYCLE
+    run_ngspice(folder, name, ring_deck("search", header, netlist, vdd, [(name, stop, step, 0, band, vctrl)]))
+    rises = load_waveform(folder / f"{name}.dat").rises()
+    late = rises[rises > stop / 2]
+    if late.size < 3:
+        raise BenchError(f"band {band} at {vctrl:.3f} V: the ring did not oscillate")
+    return (late.size - 1) / (late[-1] - late[0])
 
 
 def find_point(folder, header, netlist, vdd):
-    """Band and vctrl of the 800 MHz point, nearest the middle of the window."""
+    """Band and vctrl of the 800 MHz point.
+
+    The band is found at the middle of the window by successive approximation, as the control
+    logic finds it, and vctrl by a secant on log frequency.
+    """
     middle = vdd / 2
-    at_middle = ring_frequencies(folder, header, netlist, vdd, [(band, middle) for band in range(8)],
-                                 "search_band")
-    band = min(range(8), key=lambda code: abs(math.log(at_middle[code] / TARGET_HZ)))
+    measured = {}
+
+    def at_middle(band):
+        if band not in measured:
+            measured[band] = ring_frequency(folder, header, netlist, vdd, band, middle, f"search_band{band}")
+        return measured[band]
+
+    band = 0
+    for bit in (4, 2, 1):
+        if at_middle(band | bit) >= TARGET_HZ:
+            band |= bit
+    if band < 7 and abs(math.log(at_middle(band + 1) / TARGET_HZ)) < abs(math.log(at_middle(band) / TARGET_HZ)):
+        band += 1
+
     levels = (middle - SEARCH_STEP_V, middle + SEARCH_STEP_V)
-    low, high = ring_frequencies(folder, header, netlist, vdd, [(band, level) for level in levels],
-                                 "search_level")
+    low, high = (ring_frequency(folder, header, netlist, vdd, band, level, f"search_level{index}")
+                 for index, level in enumerate(levels))
     if low <= high:
         raise BenchError(f"band {band}: the ring does not slow as vctrl rises")
     slope = (math.log(high) - math.log(low)) / (levels[1] - levels[0])
@@ -288,7 +303,7 @@ def kick_ring(folder, header, netlist, vdd, band, vctrl):
 
 
 def sensitivity(kicks, q_max):
-    """ISF fitted to the single kicks, and the largest change of a doubled kick against its single.
+    """ISF fitted to the single kicks, and the rms change of the doubled kicks against their singles over Gamma_rms.
 
     The single's value is moved along the fit to the doubled kick's phase, which differs by the
     single's own phase shift.
@@ -306,8 +321,7 @@ def sensitivity(kicks, q_max):
     if not np.all(single[before]):
         raise BenchError("a doubled kick does not follow its single kick")
     expected = every[before] + isf(kicks.phases[doubled]) - isf(kicks.phases[before])
-    peak = np.max(np.abs(isf(np.arange(360) / 360)))
-    linearity = float(np.max(np.abs(every[doubled] - expected)) / peak)
+    linearity = float(np.sqrt(np.mean((every[doubled] - expected) ** 2)) / isf.rms)
     return isf, linearity
 
 
@@ -536,6 +550,7 @@ def main():
     try:
         band, vctrl = find_point(search, header, netlist, vdd)
         log(f"800 MHz point: band {band}, vctrl {vctrl:.4f} V")
+        searched = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = estimate({"header": header, "netlist": netlist, "folder": str(folder), "vdd": vdd,
                            "corner": os.environ.get("SIGNOFF_CORNER", ""), "band": band,
                            "vctrl_v": vctrl, "ref_hz": REF_HZ})
@@ -549,18 +564,22 @@ def main():
         ("vco_pn_1mhz_dbc_hz", at_1mhz),
         ("isf_rms", result.isf_rms),
         ("isf_dc", result.isf_dc),
-        ("flicker_corner_hz", result.corner_hz if result.corner_hz is not None else 0.0),
+        ("pn_corner_hz", result.corner_hz),
         ("ring_mhz", result.ring_hz / 1e6),
         ("noise_band", band),
         ("noise_vctrl_v", vctrl),
         ("q_max_fc", result.q_max_c * 1e15),
         ("node_cap_ff", result.node_cap_f * 1e15),
-        ("isf_linearity_pct", 100 * result.linearity),
+        ("isf_doubling_pct", 100 * result.linearity),
         ("kick_residual_ps", result.residual_s * 1e12),
         ("pump_noise_1mhz_a2_hz", float(np.exp(np.interp(6.0, np.log10(result.offsets_hz), np.log(result.pump_a2_hz))))),
         ("vbp_noise_1mhz_v2_hz", float(np.exp(np.interp(6.0, np.log10(result.offsets_hz), np.log(result.vbp_v2_hz))))),
-        ("noise_cpu_s", usage.ru_utime + usage.ru_stime),
+        ("search_cpu_s", searched.ru_utime + searched.ru_stime),
+        ("noise_cpu_s", usage.ru_utime + usage.ru_stime - searched.ru_utime - searched.ru_stime),
     ]
+    if result.corner_hz is None:
+        log("flicker stays under the white noise down to 1 kHz: no 1/f^3 corner in the sweep")
+        return 1
     for name, value in figures:
         if not math.isfinite(value):
             log(f"figure {name} is not a number")
