@@ -133,3 +133,33 @@ Output buffer
   resistor group at a time showed the duty loop's pair alone to be the cause. They are now
   res_high_po of the same value, whose model has no voltage coefficient, and the buffer bench
   gives 47.44 to 50.16% over 10 samples at each corner.
+
+Noise estimate
+--------------
+
+The noise bench (``benches/noise.py``) estimates the free-running ring's phase noise, pump 1's
+current noise in lock and the noise on vbp for the loop model. ngspice has no periodic noise
+analysis and its devices are silent in transient, so each figure is an estimate.
+
+- **Noise analysis found no input.** The pump and vbp decks named a plain DC source as the noise
+  input, and ngspice stopped the analysis with "ac input not found", so no spectrum was written.
+  Every noise input now carries ``ac 1``.
+- **Kick phases read late.** The first phase measure divided by the period that ends at the
+  edge after the kick, which the kick itself had moved. The synthetic-kick test caught phases
+  off by up to 0.005 cycle. The period is now taken from the two edges before the kick.
+- **The doubling check measured the fit, not the ring.** With the twice-charged kicks placed
+  after all the single kicks, their phases had drifted by up to 0.01 cycle, and on the ISF's
+  steep flank after the rising crossing the comparison with the Fourier fit read 6.5% of the
+  peak. Each doubled kick now follows its single kick at the same planned phase, and the
+  single's value is moved along the fit by the small phase difference between them.
+- **Tail noise counted as independent at each output.** The first sum took the ten ring outputs
+  as independent copies of the noise current into outp. The tail and the loads' shared bias
+  reach both outputs of a stage together, so the frozen cell is now driven in antiphase and in
+  phase by one source through noiseless mirrors, and each pattern is weighted by its own ISF,
+  Gamma_p(x) - Gamma_p(x + 1/2) and Gamma_p(x) + Gamma_p(x + 1/2). In a hand-run estimate at tt
+  (band 3, vctrl 0.9 V, 845 MHz) the figure at 1 MHz moved from -94.9 to -95.8 dBc/Hz and the one
+  at 10 kHz from -44.8 to -51.2 dBc/Hz.
+- **Band search cost more than the estimate.** Running all eight bands for 30 cycles at 100 steps
+  a cycle took most of 86 CPU seconds at tt. The standalone search now finds the band by
+  successive approximation, as the control logic does, with 20 cycles at 50 steps, in 23 to 30
+  CPU seconds.
