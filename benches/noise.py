@@ -310,7 +310,7 @@ def sensitivity(kicks, q_max):
     """
     single = kicks.charges_c == KICK_CHARGE_C
     try:
-        isf, gamma = fit_isf(kicks.phases[single], kicks.shifts_s[single], kicks.charges_c[single],
+        isf, _ = fit_isf(kicks.phases[single], kicks.shifts_s[single], kicks.charges_c[single],
                              kicks.period_s, q_max, HARMONICS)
         _, every = fit_isf(kicks.phases, kicks.shifts_s, kicks.charges_c, kicks.period_s, q_max,
                            HARMONICS)
@@ -554,14 +554,21 @@ def main():
         result = estimate({"header": header, "netlist": netlist, "folder": str(folder), "vdd": vdd,
                            "corner": os.environ.get("SIGNOFF_CORNER", ""), "band": band,
                            "vctrl_v": vctrl, "ref_hz": REF_HZ})
-    except (BenchError, OSError) as error:
+    except (BenchError, MeasurementError, OSError) as error:
         log(str(error))
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    at_1mhz = float(np.interp(6.0, np.log10(result.offsets_hz), result.vco_dbc_hz))
+    def at(offset_hz, values, log_values=False):
+        x = np.log10(result.offsets_hz)
+        if log_values:
+            return float(np.exp(np.interp(math.log10(offset_hz), x, np.log(values))))
+        return float(np.interp(math.log10(offset_hz), x, values))
+
     figures = [
-        ("vco_pn_1mhz_dbc_hz", at_1mhz),
+        ("vco_pn_10khz_dbc_hz", at(1e4, result.vco_dbc_hz)),
+        ("vco_pn_1mhz_dbc_hz", at(1e6, result.vco_dbc_hz)),
+        ("vco_pn_10mhz_dbc_hz", at(1e7, result.vco_dbc_hz)),
         ("isf_rms", result.isf_rms),
         ("isf_dc", result.isf_dc),
         ("pn_corner_hz", result.corner_hz),
@@ -572,8 +579,8 @@ def main():
         ("node_cap_ff", result.node_cap_f * 1e15),
         ("isf_doubling_pct", 100 * result.linearity),
         ("kick_residual_ps", result.residual_s * 1e12),
-        ("pump_noise_1mhz_a2_hz", float(np.exp(np.interp(6.0, np.log10(result.offsets_hz), np.log(result.pump_a2_hz))))),
-        ("vbp_noise_1mhz_v2_hz", float(np.exp(np.interp(6.0, np.log10(result.offsets_hz), np.log(result.vbp_v2_hz))))),
+        ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
+        ("vbp_noise_1mhz_v2_hz", at(1e6, result.vbp_v2_hz, True)),
         ("search_cpu_s", searched.ru_utime + searched.ru_stime),
         ("noise_cpu_s", usage.ru_utime + usage.ru_stime - searched.ru_utime - searched.ru_stime),
     ]
@@ -584,8 +591,8 @@ def main():
         if not math.isfinite(value):
             log(f"figure {name} is not a number")
             return 1
-    print("# Estimates: ngspice has no periodic noise analysis, so the phase noise is device noise from .noise"
-          " at frozen points of the cycle weighted by the impulse sensitivity of kicked transients.")
+    print("# These are estimates. ngspice has no periodic noise analysis, so the phase noise is device noise"
+          " from .noise at frozen points of the cycle, weighted by the ISF of a kicked transient.")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -147,11 +147,15 @@ analysis and its devices are silent in transient, so each figure is an estimate.
 - **Kick phases read late.** The first phase measure divided by the period that ends at the
   edge after the kick, which the kick itself had moved. The synthetic-kick test caught phases
   off by up to 0.005 cycle. The period is now taken from the two edges before the kick.
-- **The doubling check measured the fit, not the ring.** With the twice-charged kicks placed
-  after all the single kicks, their phases had drifted by up to 0.01 cycle, and on the ISF's
-  steep flank after the rising crossing the comparison with the Fourier fit read 6.5% of the
-  peak. Each doubled kick now follows its single kick at the same planned phase, and the
-  single's value is moved along the fit by the small phase difference between them.
+- **Doubled kicks compared at drifted phases.** With the twice-charged kicks placed after all
+  the single kicks, their phases had drifted by up to 0.01 cycle from the singles', so the
+  comparison leaned on the Fourier fit at the ISF's steep flank after the rising crossing. Each
+  doubled kick now follows its single kick at the same planned phase, and the single's value is
+  moved along the fit by the small phase difference between them. The rms change is then 7.2%
+  of Gamma_rms between 2 fC and 4 fC kicks (``signoff sim`` at tt) and 3.3% between 1 fC and
+  2 fC (hand-run estimate at the same point), so it is a small nonlinearity that halves with
+  the charge. Between 1 fC and 2 fC kicks Gamma_rms moved by 0.15% and the phase noise at 1 MHz
+  by 0.005 dB, so the bench keeps 2 fC.
 - **Tail noise counted as independent at each output.** The first sum took the ten ring outputs
   as independent copies of the noise current into outp. The tail and the loads' shared bias
   reach both outputs of a stage together, so the frozen cell is now driven in antiphase and in

@@ -88,6 +88,19 @@ def test_twice_the_charge_gives_the_same_isf():
     assert wrong.rms == pytest.approx(2 * single.rms)
 
 
+def test_residual_is_the_widest_settled_window():
+    reference, kicked, kick_times, _, _ = kicked_ring()
+    times, delays = edge_shifts(reference, kicked)
+    settled = [np.nonzero((times > time + 1.5 * PERIOD) & (times < time + 2.5 * PERIOD))[0][0]
+               for time in kick_times]
+    for first, second in ((settled[2], settled[-2]), (settled[-2], settled[2])):
+        moved = delays.copy()
+        moved[first] += 3e-15
+        moved[second] -= 1e-15
+        response = kick_response(times, moved, kick_times, 1.5 * PERIOD, 0.02 * PERIOD)
+        assert response.residual_s == pytest.approx(3e-15, rel=1e-3)
+
+
 def test_garbled_edges_raise():
     reference, kicked, kick_times, _, _ = kicked_ring()
     broken = [series.copy() for series in kicked]
