@@ -38,6 +38,7 @@ HARMONICS = 8
 
 # DEVICE NOISE
 CELL_POINTS = 16                # frozen points over one cycle
+FROZEN_COLUMNS = (6, 7, 8, 9, 5, 10, 11, 12)  # n4, p4, vbn, vbp, p0, n0, p1, n1 in the ring waveform
 STAGES = 5
 OFFSETS_HZ = tuple(sorted({round(10 ** (4 + step / 4), 1) for step in range(15)} | {5e7}))
 NOISE_SWEEP = "dec 10 1e3 1e10"
@@ -114,7 +115,7 @@ def ring_deck(title, header, netlist, vdd, runs, kicks=()):
         control += [f"alterparam b{bit} = {vdd * ((band >> bit) & 1)}" for bit in range(3)]
         control += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                     f"wrdata {name}.dat v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3) v(p4)-v(n4)"
-                    " v(p0) v(n4) v(p4) v(vbn) v(vbp)",
+                    " v(p0) v(n4) v(p4) v(vbn) v(vbp) v(n0) v(p1) v(n1)",
                     "destroy all"]
     body = "\n".join(control)
     return common(header, netlist) + f"""* {title}
@@ -171,7 +172,7 @@ class Waveform:
 
 
 def load_waveform(path):
-    data = read_columns(path, 11)
+    data = read_columns(path, 14)
     time, *columns = strictly_increasing(data[:, 0], *data[:, 1:].T)
     return Waveform(time, np.column_stack(columns))
 
@@ -232,7 +233,7 @@ class KickRun:
     residual_s: float
     period_s: float
     swing_v: float
-    cycle: np.ndarray        # v(n4), v(p4), vbn, vbp at CELL_POINTS phases of a settled cycle
+    cycle: np.ndarray        # FROZEN_COLUMNS at CELL_POINTS phases of a settled cycle
 
 
 def kick_plan(rises, period):
@@ -255,10 +256,10 @@ def cycle_points(wave, first_kick, period):
     settled = rises[(rises >= first_kick - 4 * period) & (rises < first_kick)]
     if settled.size < 3:
         raise BenchError("too few settled cycles before the first kick")
-    points = np.zeros((CELL_POINTS, 4))
+    points = np.zeros((CELL_POINTS, len(FROZEN_COLUMNS)))
     for start, end in zip(settled, settled[1:]):
         at = start + (end - start) * np.arange(CELL_POINTS) / CELL_POINTS
-        for column, index in enumerate((6, 7, 8, 9)):
+        for column, index in enumerate(FROZEN_COLUMNS):
             points[:, column] += np.interp(at, wave.time, wave.columns[:, index])
     return points / (settled.size - 1)
 
@@ -328,10 +329,11 @@ def sensitivity(kicks, q_max):
 # FROZEN DELAY CELL
 
 def cell_deck(header, netlist, vdd, band, cycle, frequency):
+    names = ("inp", "inn", "vbn", "vbp", "outp", "outn", "nextp", "nextn")
     runs = []
-    for index, (inp, inn, vbn, vbp) in enumerate(cycle):
-        runs += [f"alterparam inp = {inp:.5f}", f"alterparam inn = {inn:.5f}",
-                 f"alterparam vbn = {vbn:.5f}", f"alterparam vbp = {vbp:.5f}"]
+    for index, levels in enumerate(cycle):
+        runs += [f"alterparam {name}_level = {level:.5f}" for name, level in zip(names, levels)]
+        runs += ["alterparam mode = 0", "reset", "op", f"echo FEED {index} $&i(vfeed_p) $&i(vfeed_n)", "destroy all"]
         for mode, sign, output in (("differential", -1, "v(outp,outn)"), ("common", 1, "v(common)")):
             runs += [f"alterparam mode = {sign}", "reset", f"noise {output} iin {NOISE_SWEEP}",
                      "setplot noise1", f"wrdata cell_{mode}_{index}.dat inoise_spectrum", "destroy all"]
@@ -339,17 +341,31 @@ def cell_deck(header, netlist, vdd, band, cycle, frequency):
                  "let yr = real(1 / v(outp))", "let yi = imag(1 / v(outp))",
                  f"echo CELL {index} $&yr $&yi", "destroy all"]
     body = "\n".join(runs)
+    levels = " ".join(f"{name}_level = {vdd / 2}" for name in names)
     return common(header, netlist) + f"""* frozen delay cell
-.param inp = 0.9 inn = 0.9 vbn = 0.6 vbp = 0.9 mode = 1
+.param {levels} mode = 1
 vdd vdd 0 {vdd}
 {band_sources(band, vdd)}
 
 * BIAS AND INPUTS HELD
 * Levels from the ring's own cycle, ideal so that the bias generator's noise stays out of the cell's.
-vbn vbn 0 {{vbn}}
-vbp vbp 0 {{vbp}}
-vinp inp 0 {{inp}}
-vinn inn 0 {{inn}}
+vbn vbn 0 {{vbn_level}}
+vbp vbp 0 {{vbp_level}}
+vinp inp 0 {{inp_level}}
+vinn inn 0 {{inn_level}}
+
+* OUTPUTS HELD AT DC ONLY
+* A held input alone leaves the outputs where the DC balance puts them, far from the cycle's
+* levels, so every output is fed its level through a large inductor, which is noiseless
+* and open at the offsets and the ring frequency.
+vfeed_p feed_p 0 {{outp_level}}
+lfeed_p feed_p outp 1e6
+vfeed_n feed_n 0 {{outn_level}}
+lfeed_n feed_n outn 1e6
+vfeed_next_p feed_next_p 0 {{nextp_level}}
+lfeed_next_p feed_next_p nextp 1e6
+vfeed_next_n feed_next_n 0 {{nextn_level}}
+lfeed_next_n feed_next_n nextn 1e6
 
 * STAGE 0 WITH ITS LOADS
 xcell inp inn outp outn vbn vbp vdd 0 delay_cell
@@ -379,21 +395,31 @@ set wr_singlescale
 
 
 def cell_noise(folder, header, netlist, vdd, band, cycle, frequency):
-    """Noise current of the frozen cell in antiphase and in phase at each point, and the outp capacitance."""
+    """Noise current of the frozen cell in antiphase and in phase at each point, the outp
+    capacitance, and the mean feed current over its largest.
+
+    The feeds carry the cycle's capacitive current, which averages to zero over a cycle when
+    the frozen points are true to the ring.
+    """
     text = run_ngspice(folder, "cell", cell_deck(header, netlist, vdd, band, cycle, frequency))
-    capacitance = []
+    capacitance, feeds = [], []
     spectra = {"differential": [], "common": []}
     for index in range(len(cycle)):
         match = re.search(rf"^CELL {index} (\S+) (\S+)\s*$", text, re.M)
-        if not match:
-            raise BenchError(f"frozen cell point {index} gave no admittance")
+        feed = re.search(rf"^FEED {index} (\S+) (\S+)\s*$", text, re.M)
+        if not match or not feed:
+            raise BenchError(f"frozen cell point {index} gave no admittance or no feed current")
         capacitance.append(float(match.group(2)) / (2 * np.pi * frequency))
+        feeds.append((float(feed.group(1)), float(feed.group(2))))
         for mode, rows in spectra.items():
             data = read_columns(folder / f"cell_{mode}_{index}.dat", 2)
             rows.append(data[:, 1] ** 2)
     if min(capacitance) <= 0:
         raise BenchError("the frozen cell's output is not capacitive at the ring frequency")
-    return data[:, 0], np.array(spectra["differential"]), np.array(spectra["common"]), float(np.mean(capacitance))
+    feeds = np.array(feeds)
+    balance = float(np.max(np.abs(np.mean(feeds, axis=0))) / np.max(np.abs(feeds)))
+    return (data[:, 0], np.array(spectra["differential"]), np.array(spectra["common"]),
+            float(np.mean(capacitance)), balance)
 
 
 # PUMP 1 AND VBP
@@ -475,6 +501,7 @@ class Estimate:
     linearity: float
     residual_s: float
     pump_duty: float
+    feed_balance: float
 
     def fields(self):
         return {
@@ -496,8 +523,8 @@ def estimate(context):
 
     kicks = kick_ring(folder, header, netlist, vdd, band, vctrl)
     ring_hz = 1 / kicks.period_s
-    frequency_hz, differential, common_mode, node_cap = cell_noise(folder, header, netlist, vdd, band,
-                                                                   kicks.cycle, ring_hz)
+    frequency_hz, differential, common_mode, node_cap, balance = cell_noise(
+        folder, header, netlist, vdd, band, kicks.cycle, ring_hz)
     q_max = node_cap * kicks.swing_v
     isf, linearity = sensitivity(kicks, q_max)
 
@@ -525,7 +552,7 @@ def estimate(context):
         raise BenchError(str(error)) from None
 
     return Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, vbp, isf.rms, isf.dc, corner, q_max, node_cap,
-                    ring_hz, linearity, kicks.residual_s, duty)
+                    ring_hz, linearity, kicks.residual_s, duty, balance)
 
 
 def measure(context):
@@ -579,6 +606,7 @@ def main():
         ("node_cap_ff", result.node_cap_f * 1e15),
         ("isf_doubling_pct", 100 * result.linearity),
         ("kick_residual_ps", result.residual_s * 1e12),
+        ("feed_balance_pct", 100 * result.feed_balance),
         ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
         ("vbp_noise_1mhz_v2_hz", at(1e6, result.vbp_v2_hz, True)),
         ("search_cpu_s", searched.ru_utime + searched.ru_stime),
