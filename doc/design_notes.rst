@@ -167,3 +167,17 @@ analysis and its devices are silent in transient, so each figure is an estimate.
   a cycle took most of 86 CPU seconds at tt. The standalone search now finds the band by
   successive approximation, as the control logic does, with 20 cycles at 50 steps, in 23 to 30
   CPU seconds.
+- **Frozen outputs sat at their static levels.** With only its inputs held at a point of the
+  cycle, the cell's outputs settled to the static response (1.80 and 0.94 V at the first point
+  at tt) rather than the cycle's 1.33 and 1.33 V, because a ring output lags its inputs by a
+  stage delay. The outputs of the frozen cell and of the next stage are now fed the cycle's
+  levels through 1 MH inductors, which are noiseless and open at every frequency of the sweep.
+  The feeds then carry the cycle's capacitive current, whose mean over the 16 points came to
+  0.05% of its peak at tt, as a periodic steady state requires. In a hand-run estimate at the
+  tt point the figure at 1 MHz moved from -95.73 to -95.47 dBc/Hz.
+- **Hand-run decks without the project's simulator settings.** An operating-point deck run in a
+  folder without ``.spiceinit`` gave one ring load (pfet_01v8_lvt, w = 5, nf = 8) 10 uA at
+  Vsg = Vsd = 0.88 V, against 125 uA with ``ngbehavior=hsa``, eight times a single 0.625 um
+  finger. Without that setting w = 3 with nf = 8 even stops on a fatal parameter check. Every
+  deck of the noise bench writes the tool's settings into its own folder, and a hand-run deck
+  must carry them too.
