@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import math
 import os
 import re
@@ -551,8 +552,10 @@ def estimate(context):
     except MeasurementError as error:
         raise BenchError(str(error)) from None
 
-    return Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, vbp, isf.rms, isf.dc, corner, q_max, node_cap,
-                    ring_hz, linearity, kicks.residual_s, duty, balance)
+    result = Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, vbp, isf.rms, isf.dc, corner, q_max, node_cap,
+                      ring_hz, linearity, kicks.residual_s, duty, balance)
+    (folder / "noise.json").write_text(json.dumps(result.fields(), indent=1) + "\n")
+    return result
 
 
 def measure(context):
