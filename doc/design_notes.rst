@@ -165,8 +165,8 @@ analysis and its devices are silent in transient, so each figure is an estimate.
   at 10 kHz from -44.8 to -51.2 dBc/Hz.
 - **Band search cost more than the estimate.** Running all eight bands for 30 cycles at 100 steps
   a cycle took most of 86 CPU seconds at tt. The standalone search now finds the band by
-  successive approximation, as the control logic does, with 20 cycles at 50 steps, in 23 to 30
-  CPU seconds.
+  successive approximation, as the control logic does, with 20 cycles at 50 steps, in 30 to 43
+  CPU seconds (``signoff sim`` at the three corners, on a shared machine).
 - **Frozen outputs sat at their static levels.** With only its inputs held at a point of the
   cycle, the cell's outputs settled to the static response (1.80 and 0.94 V at the first point
   at tt) rather than the cycle's 1.33 and 1.33 V, because a ring output lags its inputs by a
