@@ -199,3 +199,51 @@ parameters (``tests/cases/model_parameters.json``) in place of the tt parameter 
   margin over the ring's highest frequency (DR5) has to prevent it. The logic bench's divider
   case holds vctrl where the ring runs between the lowered limit and 1.4 times the target, where
   fb reads far too slow and the restart must follow.
+
+Noise estimate
+--------------
+
+The noise bench (``benches/noise.py``) estimates the free-running ring's phase noise, pump 1's
+current noise in lock and the noise on vbp for the loop model. ngspice has no periodic noise
+analysis and its devices are silent in transient, so each figure is an estimate.
+
+- **Noise analysis found no input.** The pump and vbp decks named a plain DC source as the noise
+  input, and ngspice stopped the analysis with "ac input not found", so no spectrum was written.
+  Every noise input now carries ``ac 1``.
+- **Kick phases read late.** The first phase measure divided by the period that ends at the
+  edge after the kick, which the kick itself had moved. The synthetic-kick test caught phases
+  off by up to 0.005 cycle. The period is now taken from the two edges before the kick.
+- **Doubled kicks compared at drifted phases.** With the twice-charged kicks placed after all
+  the single kicks, their phases had drifted by up to 0.01 cycle from the singles', so the
+  comparison leaned on the Fourier fit at the ISF's steep flank after the rising crossing. Each
+  doubled kick now follows its single kick at the same planned phase, and the single's value is
+  moved along the fit by the small phase difference between them. The rms change is then 7.2%
+  of Gamma_rms between 2 fC and 4 fC kicks (``signoff sim`` at tt) and 3.3% between 1 fC and
+  2 fC (hand-run estimate at the same point), so it is a small nonlinearity that halves with
+  the charge. Between 1 fC and 2 fC kicks Gamma_rms moved by 0.15% and the phase noise at 1 MHz
+  by 0.005 dB, so the bench keeps 2 fC.
+- **Tail noise counted as independent at each output.** The first sum took the ten ring outputs
+  as independent copies of the noise current into outp. The tail and the loads' shared bias
+  reach both outputs of a stage together, so the frozen cell is now driven in antiphase and in
+  phase by one source through noiseless mirrors, and each pattern is weighted by its own ISF,
+  Gamma_p(x) - Gamma_p(x + 1/2) and Gamma_p(x) + Gamma_p(x + 1/2). In a hand-run estimate at tt
+  (band 3, vctrl 0.9 V, 845 MHz) the figure at 1 MHz moved from -94.9 to -95.8 dBc/Hz and the one
+  at 10 kHz from -44.8 to -51.2 dBc/Hz.
+- **Band search cost more than the estimate.** Running all eight bands for 30 cycles at 100 steps
+  a cycle took most of 86 CPU seconds at tt. The standalone search now finds the band by
+  successive approximation, as the control logic does, with 20 cycles at 50 steps, in 30 to 43
+  CPU seconds (``signoff sim`` at the three corners, on a shared machine).
+- **Frozen outputs sat at their static levels.** With only its inputs held at a point of the
+  cycle, the cell's outputs settled to the static response (1.80 and 0.94 V at the first point
+  at tt) rather than the cycle's 1.33 and 1.33 V, because a ring output lags its inputs by a
+  stage delay. The outputs of the frozen cell and of the next stage are now fed the cycle's
+  levels through 1 MH inductors, which are noiseless and open at every frequency of the sweep.
+  The feeds then carry the cycle's capacitive current, whose mean over the 16 points came to
+  0.05% of its peak at tt, as a periodic steady state requires. In a hand-run estimate at the
+  tt point the figure at 1 MHz moved from -95.73 to -95.47 dBc/Hz.
+- **Hand-run decks without the project's simulator settings.** An operating-point deck run in a
+  folder without ``.spiceinit`` gave one ring load (pfet_01v8_lvt, w = 5, nf = 8) 10 uA at
+  Vsg = Vsd = 0.88 V, against 125 uA with ``ngbehavior=hsa``, eight times a single 0.625 um
+  finger. Without that setting w = 3 with nf = 8 even stops on a fatal parameter check. Every
+  deck of the noise bench writes the tool's settings into its own folder, and a hand-run deck
+  must carry them too.
