@@ -124,7 +124,7 @@ vhold hold 0 0
 vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
 vsrc ref_in 0 pulse(0 {vdd} 100n 80p 80p {period / 2 - 0.08}n {period}n)
 xdrv ref_in ref vdd ref_driver
-xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
+xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide outside vdd 0 pll_core
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={{level}} v(xcore.p0)={vdd} v(xcore.n0)={{level}}
 .save v(xcore.p0) v(xcore.n0) v(fb)
@@ -162,7 +162,7 @@ vhold hold 0 0
 vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
 vsrc ref_in 0 pulse(0 {vdd} {first_ref_ns - REF_DRIVER_NS:.4f}n 80p 80p {period / 2 - 0.08}n {period}n)
 xdrv ref_in ref vdd ref_driver
-xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
+xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide outside vdd 0 pll_core
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={start_level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={start_level:.4f}
 .save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd)

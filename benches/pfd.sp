@@ -56,50 +56,58 @@ xlock ref_lock fb_lock rst_n up_lock dn_lock wide_lock outside_lock vctrl vbn vd
 
 * WINDOW CASES
 * Feedback late and early by each offset in ps, every case with its own drivers.
-vfb_late_50 fb_late_50_source 0 pulse(0 {vdd} 2050p 70p 70p 4.93n 10n)
-xref_late_50_clock ref_source ref_late_50 vdd vss bench_clock
-xlate_50_clock fb_late_50_source fb_late_50 vdd vss bench_clock
-xlate_50 ref_late_50 fb_late_50 rst_n up_late_50 dn_late_50 wide_late_50 outside_late_50 vctrl vbn vdd vss bench_case
+vfb_late_60 fb_late_60_source 0 pulse(0 {vdd} 2060p 70p 70p 4.93n 10n)
+xref_late_60_clock ref_source ref_late_60 vdd vss bench_clock
+xlate_60_clock fb_late_60_source fb_late_60 vdd vss bench_clock
+xlate_60 ref_late_60 fb_late_60 rst_n up_late_60 dn_late_60 wide_late_60 outside_late_60 vctrl vbn vdd vss bench_case
 vfb_late_75 fb_late_75_source 0 pulse(0 {vdd} 2075p 70p 70p 4.93n 10n)
 xref_late_75_clock ref_source ref_late_75 vdd vss bench_clock
 xlate_75_clock fb_late_75_source fb_late_75 vdd vss bench_clock
 xlate_75 ref_late_75 fb_late_75 rst_n up_late_75 dn_late_75 wide_late_75 outside_late_75 vctrl vbn vdd vss bench_case
-vfb_late_100 fb_late_100_source 0 pulse(0 {vdd} 2100p 70p 70p 4.93n 10n)
-xref_late_100_clock ref_source ref_late_100 vdd vss bench_clock
-xlate_100_clock fb_late_100_source fb_late_100 vdd vss bench_clock
-xlate_100 ref_late_100 fb_late_100 rst_n up_late_100 dn_late_100 wide_late_100 outside_late_100 vctrl vbn vdd vss bench_case
-vfb_late_125 fb_late_125_source 0 pulse(0 {vdd} 2125p 70p 70p 4.93n 10n)
-xref_late_125_clock ref_source ref_late_125 vdd vss bench_clock
-xlate_125_clock fb_late_125_source fb_late_125 vdd vss bench_clock
-xlate_125 ref_late_125 fb_late_125 rst_n up_late_125 dn_late_125 wide_late_125 outside_late_125 vctrl vbn vdd vss bench_case
-vfb_late_150 fb_late_150_source 0 pulse(0 {vdd} 2150p 70p 70p 4.93n 10n)
-xref_late_150_clock ref_source ref_late_150 vdd vss bench_clock
-xlate_150_clock fb_late_150_source fb_late_150 vdd vss bench_clock
-xlate_150 ref_late_150 fb_late_150 rst_n up_late_150 dn_late_150 wide_late_150 outside_late_150 vctrl vbn vdd vss bench_case
+vfb_late_90 fb_late_90_source 0 pulse(0 {vdd} 2090p 70p 70p 4.93n 10n)
+xref_late_90_clock ref_source ref_late_90 vdd vss bench_clock
+xlate_90_clock fb_late_90_source fb_late_90 vdd vss bench_clock
+xlate_90 ref_late_90 fb_late_90 rst_n up_late_90 dn_late_90 wide_late_90 outside_late_90 vctrl vbn vdd vss bench_case
+vfb_late_105 fb_late_105_source 0 pulse(0 {vdd} 2105p 70p 70p 4.93n 10n)
+xref_late_105_clock ref_source ref_late_105 vdd vss bench_clock
+xlate_105_clock fb_late_105_source fb_late_105 vdd vss bench_clock
+xlate_105 ref_late_105 fb_late_105 rst_n up_late_105 dn_late_105 wide_late_105 outside_late_105 vctrl vbn vdd vss bench_case
+vfb_late_120 fb_late_120_source 0 pulse(0 {vdd} 2120p 70p 70p 4.93n 10n)
+xref_late_120_clock ref_source ref_late_120 vdd vss bench_clock
+xlate_120_clock fb_late_120_source fb_late_120 vdd vss bench_clock
+xlate_120 ref_late_120 fb_late_120 rst_n up_late_120 dn_late_120 wide_late_120 outside_late_120 vctrl vbn vdd vss bench_case
+vfb_late_135 fb_late_135_source 0 pulse(0 {vdd} 2135p 70p 70p 4.93n 10n)
+xref_late_135_clock ref_source ref_late_135 vdd vss bench_clock
+xlate_135_clock fb_late_135_source fb_late_135 vdd vss bench_clock
+xlate_135 ref_late_135 fb_late_135 rst_n up_late_135 dn_late_135 wide_late_135 outside_late_135 vctrl vbn vdd vss bench_case
 vfb_late_200 fb_late_200_source 0 pulse(0 {vdd} 2200p 70p 70p 4.93n 10n)
 xref_late_200_clock ref_source ref_late_200 vdd vss bench_clock
 xlate_200_clock fb_late_200_source fb_late_200 vdd vss bench_clock
 xlate_200 ref_late_200 fb_late_200 rst_n up_late_200 dn_late_200 wide_late_200 outside_late_200 vctrl vbn vdd vss bench_case
-vfb_early_50 fb_early_50_source 0 pulse(0 {vdd} 1950p 70p 70p 4.93n 10n)
-xref_early_50_clock ref_source ref_early_50 vdd vss bench_clock
-xearly_50_clock fb_early_50_source fb_early_50 vdd vss bench_clock
-xearly_50 ref_early_50 fb_early_50 rst_n up_early_50 dn_early_50 wide_early_50 outside_early_50 vctrl vbn vdd vss bench_case
+vfb_early_60 fb_early_60_source 0 pulse(0 {vdd} 1940p 70p 70p 4.93n 10n)
+xref_early_60_clock ref_source ref_early_60 vdd vss bench_clock
+xearly_60_clock fb_early_60_source fb_early_60 vdd vss bench_clock
+xearly_60 ref_early_60 fb_early_60 rst_n up_early_60 dn_early_60 wide_early_60 outside_early_60 vctrl vbn vdd vss bench_case
 vfb_early_75 fb_early_75_source 0 pulse(0 {vdd} 1925p 70p 70p 4.93n 10n)
 xref_early_75_clock ref_source ref_early_75 vdd vss bench_clock
 xearly_75_clock fb_early_75_source fb_early_75 vdd vss bench_clock
 xearly_75 ref_early_75 fb_early_75 rst_n up_early_75 dn_early_75 wide_early_75 outside_early_75 vctrl vbn vdd vss bench_case
-vfb_early_100 fb_early_100_source 0 pulse(0 {vdd} 1900p 70p 70p 4.93n 10n)
-xref_early_100_clock ref_source ref_early_100 vdd vss bench_clock
-xearly_100_clock fb_early_100_source fb_early_100 vdd vss bench_clock
-xearly_100 ref_early_100 fb_early_100 rst_n up_early_100 dn_early_100 wide_early_100 outside_early_100 vctrl vbn vdd vss bench_case
-vfb_early_125 fb_early_125_source 0 pulse(0 {vdd} 1875p 70p 70p 4.93n 10n)
-xref_early_125_clock ref_source ref_early_125 vdd vss bench_clock
-xearly_125_clock fb_early_125_source fb_early_125 vdd vss bench_clock
-xearly_125 ref_early_125 fb_early_125 rst_n up_early_125 dn_early_125 wide_early_125 outside_early_125 vctrl vbn vdd vss bench_case
-vfb_early_150 fb_early_150_source 0 pulse(0 {vdd} 1850p 70p 70p 4.93n 10n)
-xref_early_150_clock ref_source ref_early_150 vdd vss bench_clock
-xearly_150_clock fb_early_150_source fb_early_150 vdd vss bench_clock
-xearly_150 ref_early_150 fb_early_150 rst_n up_early_150 dn_early_150 wide_early_150 outside_early_150 vctrl vbn vdd vss bench_case
+vfb_early_90 fb_early_90_source 0 pulse(0 {vdd} 1910p 70p 70p 4.93n 10n)
+xref_early_90_clock ref_source ref_early_90 vdd vss bench_clock
+xearly_90_clock fb_early_90_source fb_early_90 vdd vss bench_clock
+xearly_90 ref_early_90 fb_early_90 rst_n up_early_90 dn_early_90 wide_early_90 outside_early_90 vctrl vbn vdd vss bench_case
+vfb_early_105 fb_early_105_source 0 pulse(0 {vdd} 1895p 70p 70p 4.93n 10n)
+xref_early_105_clock ref_source ref_early_105 vdd vss bench_clock
+xearly_105_clock fb_early_105_source fb_early_105 vdd vss bench_clock
+xearly_105 ref_early_105 fb_early_105 rst_n up_early_105 dn_early_105 wide_early_105 outside_early_105 vctrl vbn vdd vss bench_case
+vfb_early_120 fb_early_120_source 0 pulse(0 {vdd} 1880p 70p 70p 4.93n 10n)
+xref_early_120_clock ref_source ref_early_120 vdd vss bench_clock
+xearly_120_clock fb_early_120_source fb_early_120 vdd vss bench_clock
+xearly_120 ref_early_120 fb_early_120 rst_n up_early_120 dn_early_120 wide_early_120 outside_early_120 vctrl vbn vdd vss bench_case
+vfb_early_135 fb_early_135_source 0 pulse(0 {vdd} 1865p 70p 70p 4.93n 10n)
+xref_early_135_clock ref_source ref_early_135 vdd vss bench_clock
+xearly_135_clock fb_early_135_source fb_early_135 vdd vss bench_clock
+xearly_135 ref_early_135 fb_early_135 rst_n up_early_135 dn_early_135 wide_early_135 outside_early_135 vctrl vbn vdd vss bench_case
 vfb_early_200 fb_early_200_source 0 pulse(0 {vdd} 1800p 70p 70p 4.93n 10n)
 xref_early_200_clock ref_source ref_early_200 vdd vss bench_clock
 xearly_200_clock fb_early_200_source fb_early_200 vdd vss bench_clock
@@ -108,16 +116,16 @@ xearly_200 ref_early_200 fb_early_200 rst_n up_early_200 dn_early_200 wide_early
 .csparam half={vdd/2}
 .csparam clock_high={0.95*vdd}
 .option method=trap
-.tran 20p 35n
+.tran 20p 20n
 
 .control
 set num_threads=1
 run
 
 * WIDE FLAG BEFORE THE LAST REFERENCE EDGE
-meas tran wide_late_v find v(wide_late) at=31n
-meas tran wide_early_v find v(wide_early) at=31n
-meas tran wide_lock_v find v(wide_lock) at=31n
+meas tran wide_late_v find v(wide_late) at=19n
+meas tran wide_early_v find v(wide_early) at=19n
+meas tran wide_lock_v find v(wide_lock) at=19n
 let wide_late = 0
 let wide_early = 0
 let wide_lock = 0
@@ -135,66 +143,76 @@ echo "wide_early = $&wide_early"
 echo "wide_lock = $&wide_lock"
 
 * OUTSIDE FLAG BEFORE THE LAST REFERENCE EDGE
-meas tran outside_lock_v find v(outside_lock) at=31n
-meas tran outside_late_50_v find v(outside_late_50) at=31n
-meas tran outside_late_75_v find v(outside_late_75) at=31n
-meas tran outside_late_100_v find v(outside_late_100) at=31n
-meas tran outside_late_125_v find v(outside_late_125) at=31n
-meas tran outside_late_150_v find v(outside_late_150) at=31n
-meas tran outside_late_200_v find v(outside_late_200) at=31n
-meas tran outside_early_50_v find v(outside_early_50) at=31n
-meas tran outside_early_75_v find v(outside_early_75) at=31n
-meas tran outside_early_100_v find v(outside_early_100) at=31n
-meas tran outside_early_125_v find v(outside_early_125) at=31n
-meas tran outside_early_150_v find v(outside_early_150) at=31n
-meas tran outside_early_200_v find v(outside_early_200) at=31n
+meas tran outside_lock_v find v(outside_lock) at=19n
+meas tran outside_late_60_v find v(outside_late_60) at=19n
+meas tran outside_late_75_v find v(outside_late_75) at=19n
+meas tran outside_late_90_v find v(outside_late_90) at=19n
+meas tran outside_late_105_v find v(outside_late_105) at=19n
+meas tran outside_late_120_v find v(outside_late_120) at=19n
+meas tran outside_late_135_v find v(outside_late_135) at=19n
+meas tran outside_late_200_v find v(outside_late_200) at=19n
+meas tran outside_early_60_v find v(outside_early_60) at=19n
+meas tran outside_early_75_v find v(outside_early_75) at=19n
+meas tran outside_early_90_v find v(outside_early_90) at=19n
+meas tran outside_early_105_v find v(outside_early_105) at=19n
+meas tran outside_early_120_v find v(outside_early_120) at=19n
+meas tran outside_early_135_v find v(outside_early_135) at=19n
+meas tran outside_early_200_v find v(outside_early_200) at=19n
 let raised_lock = 0
 if outside_lock_v gt half
   let raised_lock = 1
 end
-let raised_late_50 = 0
-if outside_late_50_v gt half
-  let raised_late_50 = 1
+let raised_late_60 = 0
+if outside_late_60_v gt half
+  let raised_late_60 = 1
 end
 let raised_late_75 = 0
 if outside_late_75_v gt half
   let raised_late_75 = 1
 end
-let raised_late_100 = 0
-if outside_late_100_v gt half
-  let raised_late_100 = 1
+let raised_late_90 = 0
+if outside_late_90_v gt half
+  let raised_late_90 = 1
 end
-let raised_late_125 = 0
-if outside_late_125_v gt half
-  let raised_late_125 = 1
+let raised_late_105 = 0
+if outside_late_105_v gt half
+  let raised_late_105 = 1
 end
-let raised_late_150 = 0
-if outside_late_150_v gt half
-  let raised_late_150 = 1
+let raised_late_120 = 0
+if outside_late_120_v gt half
+  let raised_late_120 = 1
+end
+let raised_late_135 = 0
+if outside_late_135_v gt half
+  let raised_late_135 = 1
 end
 let raised_late_200 = 0
 if outside_late_200_v gt half
   let raised_late_200 = 1
 end
-let raised_early_50 = 0
-if outside_early_50_v gt half
-  let raised_early_50 = 1
+let raised_early_60 = 0
+if outside_early_60_v gt half
+  let raised_early_60 = 1
 end
 let raised_early_75 = 0
 if outside_early_75_v gt half
   let raised_early_75 = 1
 end
-let raised_early_100 = 0
-if outside_early_100_v gt half
-  let raised_early_100 = 1
+let raised_early_90 = 0
+if outside_early_90_v gt half
+  let raised_early_90 = 1
 end
-let raised_early_125 = 0
-if outside_early_125_v gt half
-  let raised_early_125 = 1
+let raised_early_105 = 0
+if outside_early_105_v gt half
+  let raised_early_105 = 1
 end
-let raised_early_150 = 0
-if outside_early_150_v gt half
-  let raised_early_150 = 1
+let raised_early_120 = 0
+if outside_early_120_v gt half
+  let raised_early_120 = 1
+end
+let raised_early_135 = 0
+if outside_early_135_v gt half
+  let raised_early_135 = 1
 end
 let raised_early_200 = 0
 if outside_early_200_v gt half
@@ -208,125 +226,146 @@ echo "outside_early = $&outside_early"
 echo "outside_lock = $&outside_lock"
 
 * WINDOW TRIP POINTS
-* The flags bracket the trip between two offsets. Inside that bracket the trip is interpolated on the window flip-flop's first node, read when its clock has risen to 95% of the supply, at the offset where that node would reach mid-supply.
-meas tran sample_late_50 find v(xlate_50.xpfd.lag_x) when v(fb_late_50)=$&clock_high rise=1 td=20n
-meas tran sample_late_75 find v(xlate_75.xpfd.lag_x) when v(fb_late_75)=$&clock_high rise=1 td=20n
-meas tran sample_late_100 find v(xlate_100.xpfd.lag_x) when v(fb_late_100)=$&clock_high rise=1 td=20n
-meas tran sample_late_125 find v(xlate_125.xpfd.lag_x) when v(fb_late_125)=$&clock_high rise=1 td=20n
-meas tran sample_late_150 find v(xlate_150.xpfd.lag_x) when v(fb_late_150)=$&clock_high rise=1 td=20n
-meas tran sample_late_200 find v(xlate_200.xpfd.lag_x) when v(fb_late_200)=$&clock_high rise=1 td=20n
-meas tran sample_early_50 find v(xearly_50.xpfd.lead_x) when v(ref_early_50)=$&clock_high rise=1 td=20n
-meas tran sample_early_75 find v(xearly_75.xpfd.lead_x) when v(ref_early_75)=$&clock_high rise=1 td=20n
-meas tran sample_early_100 find v(xearly_100.xpfd.lead_x) when v(ref_early_100)=$&clock_high rise=1 td=20n
-meas tran sample_early_125 find v(xearly_125.xpfd.lead_x) when v(ref_early_125)=$&clock_high rise=1 td=20n
-meas tran sample_early_150 find v(xearly_150.xpfd.lead_x) when v(ref_early_150)=$&clock_high rise=1 td=20n
-meas tran sample_early_200 find v(xearly_200.xpfd.lead_x) when v(ref_early_200)=$&clock_high rise=1 td=20n
+* The flags bracket the trip between two offsets. Inside the bracket the trip is interpolated on the first node of the window flip-flop, read when its clock reaches 95% of the supply, at the offset where that node would reach mid-supply.
+* That node rises slowly at first, so the interpolation reads a few ps high, and past 135 ps the bracket is wide and reads higher still.
+meas tran sample_late_60 find v(xlate_60.xpfd.lag_x) when v(fb_late_60)=$&clock_high rise=1 td=10n
+meas tran sample_late_75 find v(xlate_75.xpfd.lag_x) when v(fb_late_75)=$&clock_high rise=1 td=10n
+meas tran sample_late_90 find v(xlate_90.xpfd.lag_x) when v(fb_late_90)=$&clock_high rise=1 td=10n
+meas tran sample_late_105 find v(xlate_105.xpfd.lag_x) when v(fb_late_105)=$&clock_high rise=1 td=10n
+meas tran sample_late_120 find v(xlate_120.xpfd.lag_x) when v(fb_late_120)=$&clock_high rise=1 td=10n
+meas tran sample_late_135 find v(xlate_135.xpfd.lag_x) when v(fb_late_135)=$&clock_high rise=1 td=10n
+meas tran sample_late_200 find v(xlate_200.xpfd.lag_x) when v(fb_late_200)=$&clock_high rise=1 td=10n
+meas tran sample_early_60 find v(xearly_60.xpfd.lead_x) when v(ref_early_60)=$&clock_high rise=1 td=10n
+meas tran sample_early_75 find v(xearly_75.xpfd.lead_x) when v(ref_early_75)=$&clock_high rise=1 td=10n
+meas tran sample_early_90 find v(xearly_90.xpfd.lead_x) when v(ref_early_90)=$&clock_high rise=1 td=10n
+meas tran sample_early_105 find v(xearly_105.xpfd.lead_x) when v(ref_early_105)=$&clock_high rise=1 td=10n
+meas tran sample_early_120 find v(xearly_120.xpfd.lead_x) when v(ref_early_120)=$&clock_high rise=1 td=10n
+meas tran sample_early_135 find v(xearly_135.xpfd.lead_x) when v(ref_early_135)=$&clock_high rise=1 td=10n
+meas tran sample_early_200 find v(xearly_200.xpfd.lead_x) when v(ref_early_200)=$&clock_high rise=1 td=10n
 
 let window_late_ps = 200
-if raised_late_150 eq 0 and raised_late_200 eq 1
-  let window_late_ps = 150 + 50*(half - sample_late_150)/(sample_late_200 - sample_late_150)
-  if window_late_ps lt 150
-    let window_late_ps = 150
+if raised_late_135 eq 0 and raised_late_200 eq 1
+  let window_late_ps = 135 + 65*(half - sample_late_135)/(sample_late_200 - sample_late_135)
+  if window_late_ps lt 135
+    let window_late_ps = 135
   end
   if window_late_ps gt 200
     let window_late_ps = 200
   end
 end
-if raised_late_125 eq 0 and raised_late_150 eq 1
-  let window_late_ps = 125 + 25*(half - sample_late_125)/(sample_late_150 - sample_late_125)
-  if window_late_ps lt 125
-    let window_late_ps = 125
+if raised_late_120 eq 0 and raised_late_135 eq 1
+  let window_late_ps = 120 + 15*(half - sample_late_120)/(sample_late_135 - sample_late_120)
+  if window_late_ps lt 120
+    let window_late_ps = 120
   end
-  if window_late_ps gt 150
-    let window_late_ps = 150
-  end
-end
-if raised_late_100 eq 0 and raised_late_125 eq 1
-  let window_late_ps = 100 + 25*(half - sample_late_100)/(sample_late_125 - sample_late_100)
-  if window_late_ps lt 100
-    let window_late_ps = 100
-  end
-  if window_late_ps gt 125
-    let window_late_ps = 125
+  if window_late_ps gt 135
+    let window_late_ps = 135
   end
 end
-if raised_late_75 eq 0 and raised_late_100 eq 1
-  let window_late_ps = 75 + 25*(half - sample_late_75)/(sample_late_100 - sample_late_75)
+if raised_late_105 eq 0 and raised_late_120 eq 1
+  let window_late_ps = 105 + 15*(half - sample_late_105)/(sample_late_120 - sample_late_105)
+  if window_late_ps lt 105
+    let window_late_ps = 105
+  end
+  if window_late_ps gt 120
+    let window_late_ps = 120
+  end
+end
+if raised_late_90 eq 0 and raised_late_105 eq 1
+  let window_late_ps = 90 + 15*(half - sample_late_90)/(sample_late_105 - sample_late_90)
+  if window_late_ps lt 90
+    let window_late_ps = 90
+  end
+  if window_late_ps gt 105
+    let window_late_ps = 105
+  end
+end
+if raised_late_75 eq 0 and raised_late_90 eq 1
+  let window_late_ps = 75 + 15*(half - sample_late_75)/(sample_late_90 - sample_late_75)
   if window_late_ps lt 75
     let window_late_ps = 75
   end
-  if window_late_ps gt 100
-    let window_late_ps = 100
+  if window_late_ps gt 90
+    let window_late_ps = 90
   end
 end
-if raised_late_50 eq 0 and raised_late_75 eq 1
-  let window_late_ps = 50 + 25*(half - sample_late_50)/(sample_late_75 - sample_late_50)
-  if window_late_ps lt 50
-    let window_late_ps = 50
+if raised_late_60 eq 0 and raised_late_75 eq 1
+  let window_late_ps = 60 + 15*(half - sample_late_60)/(sample_late_75 - sample_late_60)
+  if window_late_ps lt 60
+    let window_late_ps = 60
   end
   if window_late_ps gt 75
     let window_late_ps = 75
   end
 end
-if raised_late_50 eq 1
-  let window_late_ps = 50
+if raised_late_60 eq 1
+  let window_late_ps = 60
 end
 echo "window_late_ps = $&window_late_ps"
 
 let window_early_ps = 200
-if raised_early_150 eq 0 and raised_early_200 eq 1
-  let window_early_ps = 150 + 50*(half - sample_early_150)/(sample_early_200 - sample_early_150)
-  if window_early_ps lt 150
-    let window_early_ps = 150
+if raised_early_135 eq 0 and raised_early_200 eq 1
+  let window_early_ps = 135 + 65*(half - sample_early_135)/(sample_early_200 - sample_early_135)
+  if window_early_ps lt 135
+    let window_early_ps = 135
   end
   if window_early_ps gt 200
     let window_early_ps = 200
   end
 end
-if raised_early_125 eq 0 and raised_early_150 eq 1
-  let window_early_ps = 125 + 25*(half - sample_early_125)/(sample_early_150 - sample_early_125)
-  if window_early_ps lt 125
-    let window_early_ps = 125
+if raised_early_120 eq 0 and raised_early_135 eq 1
+  let window_early_ps = 120 + 15*(half - sample_early_120)/(sample_early_135 - sample_early_120)
+  if window_early_ps lt 120
+    let window_early_ps = 120
   end
-  if window_early_ps gt 150
-    let window_early_ps = 150
-  end
-end
-if raised_early_100 eq 0 and raised_early_125 eq 1
-  let window_early_ps = 100 + 25*(half - sample_early_100)/(sample_early_125 - sample_early_100)
-  if window_early_ps lt 100
-    let window_early_ps = 100
-  end
-  if window_early_ps gt 125
-    let window_early_ps = 125
+  if window_early_ps gt 135
+    let window_early_ps = 135
   end
 end
-if raised_early_75 eq 0 and raised_early_100 eq 1
-  let window_early_ps = 75 + 25*(half - sample_early_75)/(sample_early_100 - sample_early_75)
+if raised_early_105 eq 0 and raised_early_120 eq 1
+  let window_early_ps = 105 + 15*(half - sample_early_105)/(sample_early_120 - sample_early_105)
+  if window_early_ps lt 105
+    let window_early_ps = 105
+  end
+  if window_early_ps gt 120
+    let window_early_ps = 120
+  end
+end
+if raised_early_90 eq 0 and raised_early_105 eq 1
+  let window_early_ps = 90 + 15*(half - sample_early_90)/(sample_early_105 - sample_early_90)
+  if window_early_ps lt 90
+    let window_early_ps = 90
+  end
+  if window_early_ps gt 105
+    let window_early_ps = 105
+  end
+end
+if raised_early_75 eq 0 and raised_early_90 eq 1
+  let window_early_ps = 75 + 15*(half - sample_early_75)/(sample_early_90 - sample_early_75)
   if window_early_ps lt 75
     let window_early_ps = 75
   end
-  if window_early_ps gt 100
-    let window_early_ps = 100
+  if window_early_ps gt 90
+    let window_early_ps = 90
   end
 end
-if raised_early_50 eq 0 and raised_early_75 eq 1
-  let window_early_ps = 50 + 25*(half - sample_early_50)/(sample_early_75 - sample_early_50)
-  if window_early_ps lt 50
-    let window_early_ps = 50
+if raised_early_60 eq 0 and raised_early_75 eq 1
+  let window_early_ps = 60 + 15*(half - sample_early_60)/(sample_early_75 - sample_early_60)
+  if window_early_ps lt 60
+    let window_early_ps = 60
   end
   if window_early_ps gt 75
     let window_early_ps = 75
   end
 end
-if raised_early_50 eq 1
-  let window_early_ps = 50
+if raised_early_60 eq 1
+  let window_early_ps = 60
 end
 echo "window_early_ps = $&window_early_ps"
 
 * LOCK PULSES
-meas tran up_width trig v(up_lock) val=$&half rise=1 td=20n targ v(up_lock) val=$&half fall=1 td=20n
-meas tran dn_width trig v(dn_lock) val=$&half rise=1 td=20n targ v(dn_lock) val=$&half fall=1 td=20n
+meas tran up_width trig v(up_lock) val=$&half rise=1 td=10n targ v(up_lock) val=$&half fall=1 td=10n
+meas tran dn_width trig v(dn_lock) val=$&half rise=1 td=10n targ v(dn_lock) val=$&half fall=1 td=10n
 let up_pulse_ps = up_width*1e12
 let dn_pulse_ps = dn_width*1e12
 let pulse_difference_ps = up_pulse_ps - dn_pulse_ps
@@ -335,16 +374,16 @@ echo "dn_pulse_ps = $&dn_pulse_ps"
 echo "pulse_difference_ps = $&pulse_difference_ps"
 
 * COMPLEMENT SKEW
-meas tran up_rise when v(up_lock)=$&half rise=1 td=20n
-meas tran upb_fall when v(xlock.upb)=$&half fall=1 td=20n
-meas tran dn_rise when v(dn_lock)=$&half rise=1 td=20n
-meas tran dnb_fall when v(xlock.dnb)=$&half fall=1 td=20n
+meas tran up_rise when v(up_lock)=$&half rise=1 td=10n
+meas tran upb_fall when v(xlock.upb)=$&half fall=1 td=10n
+meas tran dn_rise when v(dn_lock)=$&half rise=1 td=10n
+meas tran dnb_fall when v(xlock.dnb)=$&half fall=1 td=10n
 let up_skew_ps = (upb_fall - up_rise)*1e12
 let dn_skew_ps = (dnb_fall - dn_rise)*1e12
-meas tran up_fall when v(up_lock)=$&half fall=1 td=20n
-meas tran upb_rise when v(xlock.upb)=$&half rise=1 td=20n
-meas tran dn_fall when v(dn_lock)=$&half fall=1 td=20n
-meas tran dnb_rise when v(xlock.dnb)=$&half rise=1 td=20n
+meas tran up_fall when v(up_lock)=$&half fall=1 td=10n
+meas tran upb_rise when v(xlock.upb)=$&half rise=1 td=10n
+meas tran dn_fall when v(dn_lock)=$&half fall=1 td=10n
+meas tran dnb_rise when v(xlock.dnb)=$&half rise=1 td=10n
 let up_fall_skew_ps = (upb_rise - up_fall)*1e12
 let dn_fall_skew_ps = (dnb_rise - dn_fall)*1e12
 echo "up_skew_ps = $&up_skew_ps"
@@ -354,8 +393,8 @@ echo "dn_fall_skew_ps = $&dn_fall_skew_ps"
 
 * WIDE WINDOW
 * The window is the time from the up edge until the watch node crosses mid-supply in the late case.
-meas tran late_up_edge when v(up_late)=$&half rise=1 td=20n
-meas tran late_watch_edge when v(xlate.xpfd.up_long_b)=$&half fall=1 td=20n
+meas tran late_up_edge when v(up_late)=$&half rise=1 td=10n
+meas tran late_watch_edge when v(xlate.xpfd.up_long_b)=$&half fall=1 td=10n
 let wide_window_ps = (late_watch_edge - late_up_edge)*1e12
 echo "wide_window_ps = $&wide_window_ps"
 .endc

@@ -15,7 +15,7 @@ x2 middle out vdd vss bench_inverter
 * Pump 1 reaches C1 (code 3) through a 0 V meter so that the charge of each cycle can be integrated.
 * Pump 2 is four cells into vbp as in pll_core, so the PFD sees its real load.
 .subckt bench_loop ref fb rst_n vctrl vbn vbp vdd vss
-xpfd ref fb rst_n up upb dn dnb wide vdd vss pfd
+xpfd ref fb rst_n up upb dn dnb wide outside vdd vss pfd
 xpump1 up upb dn dnb pump vctrl vbn vss vdd vss charge_pump
 vmeter pump vctrl 0
 xpump2_0 up upb dn dnb vbp vctrl vbn vss vdd vss charge_pump

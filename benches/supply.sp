@@ -14,7 +14,7 @@ vfb fb 0 0
 vrst rst_n 0 0
 vhold hold 0 0
 vpd pd 0 0
-xpfd ref fb rst_n up upb dn dnb wide vdd 0 pfd
+xpfd ref fb rst_n up upb dn dnb wide outside vdd 0 pfd
 xcp1 up upb dn dnb vctrl vctrl vbn hold vdd 0 charge_pump
 xcap vctrl band0 band1 band2 vdd 0 loop_cap
 xbias vctrl pd vbn vbp vdd 0 bias_gen

@@ -83,13 +83,12 @@ xwide_nor_nb wide_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xwide_n wide wide_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the synchroniser input
 xwide_p wide wide_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet
 
-* LOCK WINDOW WATCH
-* Each chain delays its own side's rising edge, and the flip-flop clocked by the other input samples it, so the flag compares the two input edges and the reset pulse that both sides share drops out.
-
 * LATE WINDOW FLAG
-xlag_data_p lag_a up_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as late_data_p
-xlag_clock_p lag_x fb lag_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as late_clock_p
-xlag_data_n lag_x up_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as late_data_n
+* Set node up_set_b is sampled by the fb edge, so the flag compares the two input edges and the reset pulse that both sides share drops out.
+* The set stage's delay and the time this first stage takes to charge lag_x make the window, so no delay chain is needed.
+xlag_data_p lag_a up_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, width sets the window near 100 ps at tt
+xlag_clock_p lag_x fb lag_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as lag_data_p
+xlag_data_n lag_x up_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic minimum, light load on up_set_b
 xlag_charge_p lag_y fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_charge_p
 xlag_eval_n lag_y lag_x lag_e vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_eval_n
 xlag_eval_clock_n lag_e fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_eval_clock_n
@@ -98,9 +97,9 @@ xlag_out_clock_n lag fb lag_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 xlag_out_n lag_f lag_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_out_n
 
 * EARLY WINDOW FLAG
-xlead_data_p lead_a dn_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as late_data_p
-xlead_clock_p lead_x ref lead_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as late_clock_p
-xlead_data_n lead_x dn_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as late_data_n
+xlead_data_p lead_a dn_set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as lag_data_p
+xlead_clock_p lead_x ref lead_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as lag_data_p
+xlead_data_n lead_x dn_set_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as lag_data_n
 xlead_charge_p lead_y ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_charge_p
 xlead_eval_n lead_y lead_x lead_e vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_eval_n
 xlead_eval_clock_n lead_e ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as late_eval_clock_n

@@ -1,7 +1,7 @@
-.subckt pll_core ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd vss
+.subckt pll_core ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide outside vdd vss
 
 * PHASE DETECTOR AND PUMPS
-xpfd ref fb rst_n up upb dn dnb wide vdd vss pfd
+xpfd ref fb rst_n up upb dn dnb wide outside vdd vss pfd
 xcp1 up upb dn dnb vctrl vctrl vbn hold vdd vss charge_pump
 * Pump 2 is four copies of pump 1's cell into vbp, the loop's resistor I_cp2 / gm_r.
 xcp2_0 up upb dn dnb vbp vctrl vbn hold vdd vss charge_pump

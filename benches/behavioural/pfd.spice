@@ -1,4 +1,4 @@
-.subckt pfd ref fb rst_n up upb dn dnb wide vdd vss
+.subckt pfd ref fb rst_n up upb dn dnb wide outside vdd vss
 .model cross adc_bridge(in_low=0.8 in_high=1.0)
 .model drive dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
 .model flop d_dff(clk_delay=20p set_delay=20p reset_delay=20p)
@@ -16,6 +16,14 @@ aenb den nen gate_inv
 aor [both nen] clr or2
 .model or2 d_or(rise_delay=10p fall_delay=10p)
 aout [dup dupb ddn ddnb] [up upb dn dnb] drive
+* Each side's set is delayed to 100 ps after its input edge and sampled by the other input, as in the transistor PFD.
+.model window_delay d_buffer(rise_delay=80p fall_delay=80p)
+aup_near dup up_near window_delay
+adn_near ddn dn_near window_delay
+alag up_near dfb nset nset lag lag_b flop
+alead dn_near dref nset nset lead lead_b flop
+aoutside [lag lead] doutside or2
+aflag [doutside] [outside] drive
 cw_wide wide vss 1f
 rwide wide vss 1meg
 .ends pfd
