@@ -43,6 +43,9 @@ Pins of pll_core
    * - wide
      - out
      - Phase error beyond about 1 ns of either sign in the last reference cycle
+   * - outside
+     - out
+     - Phase error beyond the lock window of about 100 ps, either sign, in the last reference cycle
    * - vdd, vss
      - supply
      - 1.8 V supply and ground

@@ -84,7 +84,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 
 | Block | Function |
 |---|---|
-| pfd | Reset-type PFD from precharged flip-flops, complementary outputs, and a wide flag for a phase error beyond about 1 ns of either sign (60 transistors) |
+| pfd | Reset-type PFD from precharged flip-flops, complementary outputs, a wide flag for a phase error beyond about 1 ns of either sign and a lock-window flag (outside) beyond about 100 ps (84 transistors) |
 | charge_pump | Current-steering pump, both halves switched, idle current steered into a dummy node held at vctrl, hold input for standby. Its nfet tail is one finger of the ring's tail and its pfet source, biased from vctrl, one finger of a symmetric load, so it carries a sixteenth of a stage's current at every corner. Pump 1 drives C1, and four instances of the same cell drive vbp as pump 2. |
 | loop_cap | C1 of cap_mim_m3_1 returned to vdd, a fixed part and binary sections switched with the band code, and a clamp that keeps vctrl above 0.40 V |
 | bias_gen | Replica-feedback bias generator with a quarter-size VBP buffer, start-up and power-down |
