@@ -16,12 +16,12 @@ aenb den nen gate_inv
 aor [both nen] clr or2
 .model or2 d_or(rise_delay=10p fall_delay=10p)
 aout [dup dupb ddn ddnb] [up upb dn dnb] drive
-* Each side's set is delayed to 100 ps after its input edge and sampled by the other input, as in the transistor PFD.
-.model window_delay d_buffer(rise_delay=80p fall_delay=80p)
+* Each side's set, delayed by the 100 ps window, is sampled by the other side's set, so the two input edges are compared.
+.model window_delay d_buffer(rise_delay=100p fall_delay=100p)
 aup_near dup up_near window_delay
 adn_near ddn dn_near window_delay
-alag up_near dfb nset nset lag lag_b flop
-alead dn_near dref nset nset lead lead_b flop
+alag up_near ddn nset nset lag lag_b flop
+alead dn_near dup nset nset lead lead_b flop
 aoutside [lag lead] doutside or2
 aflag [doutside] [outside] drive
 cw_wide wide vss 1f
