@@ -70,6 +70,43 @@ Phase detector and pumps
   0.40 V, and the switches were 0.155 of the section impedance. The clamp went to w = 16 and the
   switches to 48, 96 and 192 um.
 
+Lock-window flag
+----------------
+
+The PFD's ``outside`` output is high after a cycle whose phase error lies beyond about 100 ps of
+either sign, and low after a cycle within it. Each side's set node (``up_set_b``, ``dn_set_b``)
+is sampled by its own precharged flip-flop, clocked by the other input, whose edge ends that
+side's pulse. The flag therefore compares the two input edges, and the reset pulse that both
+sides share in lock drops out. ``outside`` is the OR of the two flip-flops and holds until the
+next edge of the same input. The flag added 24 transistors (84 in the PFD).
+
+- **A delay chain after the output stage put the window above 200 ps.** The first try watched
+  up_q through three minimum inverters. Under the pump load up_q rises about 100 ps after ref,
+  the chain added 90 ps and the flip-flop's first stage needed over 50 ps more, so a feedback
+  edge 200 ps late was not flagged (hand-run sweep deck at tt). Two inverters from up_set_b still
+  missed 160 ps, because lag_x had reached only 0.6 V when fb closed the first stage. The
+  flip-flops now sample the set nodes directly. The set stage's delay and the charging of the
+  first stage make the window, and no chain is needed.
+- **Window near the top of its range at ss_hot.** With the wide flag's 0.84 um pfets in the first
+  stage the trip lay between 100 and 120 ps at tt and between 120 and 140 ps at ss_hot (hand-run
+  sweep decks in 20 ps steps). These two series pfets went to 1.26 um, which moved the trip to 90
+  to 100 ps at tt, 120 to 130 ps at ss_hot and 70 to 80 ps at ff_cold (10 ps steps).
+- **Interpolated window read high.** The bench interpolates the level of the flip-flop's first
+  node between the two offsets that the flags bracket. That node rises slowly at first, so with
+  25 ps steps the bench read 82.3 ps at ff_cold where the sweep put the trip between 70 and 80 ps.
+  The steps are now 15 ps, and the result is clamped to the bracket. It still reads up to about
+  5 ps high (81.4 ps at ff_cold, pfd bench through ``signoff sim``).
+- **The pfd bench went from 18 s to 3.6 minutes** at tt with twelve window cases over 35 ns.
+  Fourteen cases over 20 ns take 2 to 3.5 minutes a corner on the shared machine.
+- **Lock pulses grew by about 14 ps**, because the flip-flops load the set nodes (up 199.9 to
+  213.0 ps at tt, and 289.6 ps at ss_hot against 275 ps, pfd bench through ``signoff sim``). The
+  static phase error without mismatch moved by 4.5 ps at most (57.6 and 56.7 ps to 62.1 and
+  59.8 ps at tt, 60.7 and 61.3 ps to 64.5 and 60.9 ps at ss_hot, at 50 and 100 MHz, hand-run
+  copies of the pfd_pump deck with mismatch off and the old and new PFD). With mismatch the
+  pfd_pump bench gives -16.3 to 64.0 ps at tt and -17.8 to 82.4 ps at ss_hot. Because the
+  samples are drawn with a fixed seed in instance order, the new devices change the draws of
+  the pumps after them, so these samples can't be compared one by one with the earlier run.
+
 Divider
 -------
 
