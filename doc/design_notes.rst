@@ -97,15 +97,17 @@ next edge of the same input. The flag added 24 transistors (84 in the PFD).
   The steps are now 15 ps, and the result is clamped to the bracket. It still reads up to about
   5 ps high (81.4 ps at ff_cold, pfd bench through ``signoff sim``).
 - **The pfd bench went from 18 s to 3.6 minutes** at tt with twelve window cases over 35 ns.
-  Fourteen cases over 20 ns take 2 to 3.5 minutes a corner on the shared machine.
+  Seventeen cases (fourteen of them for the window) over 20 ns take 2 to 3.5 minutes a corner on
+  the shared machine.
 - **Lock pulses grew by about 14 ps**, because the flip-flops load the set nodes (up 199.9 to
   213.0 ps at tt, and 289.6 ps at ss_hot against 275 ps, pfd bench through ``signoff sim``). The
   static phase error without mismatch moved by 4.5 ps at most (57.6 and 56.7 ps to 62.1 and
   59.8 ps at tt, 60.7 and 61.3 ps to 64.5 and 60.9 ps at ss_hot, at 50 and 100 MHz, hand-run
   copies of the pfd_pump deck with mismatch off and the old and new PFD). With mismatch the
-  pfd_pump bench gives -16.3 to 64.0 ps at tt and -17.8 to 82.4 ps at ss_hot. Because the
-  samples are drawn with a fixed seed in instance order, the new devices change the draws of
-  the pumps after them, so these samples can't be compared one by one with the earlier run.
+  pfd_pump bench gives -16.3 to 64.0 ps at tt and -17.8 to 82.4 ps at ss_hot, against -25.0 to
+  39.1 ps and -28.1 to 53.7 ps before. The samples are drawn from a fixed seed, and the new
+  devices most likely shift the draws of the pumps after them, so the samples can't be compared
+  one by one. The worst sample was not traced further.
 
 Divider
 -------
