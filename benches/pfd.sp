@@ -49,17 +49,17 @@ xlate_clock fb_late_source fb_late vdd vss bench_clock
 xearly_clock fb_early_source fb_early vdd vss bench_clock
 xlock_clock fb_lock_source fb_lock vdd vss bench_clock
 
-* THREE CASES
+* WIDE AND LOCK CASES
 xlate ref_late fb_late rst_n up_late dn_late wide_late outside_wide_late vctrl vbn vdd vss bench_case
 xearly ref_early fb_early rst_n up_early dn_early wide_early outside_wide_early vctrl vbn vdd vss bench_case
 xlock ref_lock fb_lock rst_n up_lock dn_lock wide_lock outside_lock vctrl vbn vdd vss bench_case
 
 * WINDOW CASES
 * Feedback late and early by each offset in ps, every case with its own drivers.
-vfb_late_60 fb_late_60_source 0 pulse(0 {vdd} 2060p 70p 70p 4.93n 10n)
-xref_late_60_clock ref_source ref_late_60 vdd vss bench_clock
-xlate_60_clock fb_late_60_source fb_late_60 vdd vss bench_clock
-xlate_60 ref_late_60 fb_late_60 rst_n up_late_60 dn_late_60 wide_late_60 outside_late_60 vctrl vbn vdd vss bench_case
+vfb_late_55 fb_late_55_source 0 pulse(0 {vdd} 2055p 70p 70p 4.93n 10n)
+xref_late_55_clock ref_source ref_late_55 vdd vss bench_clock
+xlate_55_clock fb_late_55_source fb_late_55 vdd vss bench_clock
+xlate_55 ref_late_55 fb_late_55 rst_n up_late_55 dn_late_55 wide_late_55 outside_late_55 vctrl vbn vdd vss bench_case
 vfb_late_75 fb_late_75_source 0 pulse(0 {vdd} 2075p 70p 70p 4.93n 10n)
 xref_late_75_clock ref_source ref_late_75 vdd vss bench_clock
 xlate_75_clock fb_late_75_source fb_late_75 vdd vss bench_clock
@@ -84,10 +84,10 @@ vfb_late_200 fb_late_200_source 0 pulse(0 {vdd} 2200p 70p 70p 4.93n 10n)
 xref_late_200_clock ref_source ref_late_200 vdd vss bench_clock
 xlate_200_clock fb_late_200_source fb_late_200 vdd vss bench_clock
 xlate_200 ref_late_200 fb_late_200 rst_n up_late_200 dn_late_200 wide_late_200 outside_late_200 vctrl vbn vdd vss bench_case
-vfb_early_60 fb_early_60_source 0 pulse(0 {vdd} 1940p 70p 70p 4.93n 10n)
-xref_early_60_clock ref_source ref_early_60 vdd vss bench_clock
-xearly_60_clock fb_early_60_source fb_early_60 vdd vss bench_clock
-xearly_60 ref_early_60 fb_early_60 rst_n up_early_60 dn_early_60 wide_early_60 outside_early_60 vctrl vbn vdd vss bench_case
+vfb_early_55 fb_early_55_source 0 pulse(0 {vdd} 1945p 70p 70p 4.93n 10n)
+xref_early_55_clock ref_source ref_early_55 vdd vss bench_clock
+xearly_55_clock fb_early_55_source fb_early_55 vdd vss bench_clock
+xearly_55 ref_early_55 fb_early_55 rst_n up_early_55 dn_early_55 wide_early_55 outside_early_55 vctrl vbn vdd vss bench_case
 vfb_early_75 fb_early_75_source 0 pulse(0 {vdd} 1925p 70p 70p 4.93n 10n)
 xref_early_75_clock ref_source ref_early_75 vdd vss bench_clock
 xearly_75_clock fb_early_75_source fb_early_75 vdd vss bench_clock
@@ -144,14 +144,14 @@ echo "wide_lock = $&wide_lock"
 
 * OUTSIDE FLAG BEFORE THE LAST REFERENCE EDGE
 meas tran outside_lock_v find v(outside_lock) at=19n
-meas tran outside_late_60_v find v(outside_late_60) at=19n
+meas tran outside_late_55_v find v(outside_late_55) at=19n
 meas tran outside_late_75_v find v(outside_late_75) at=19n
 meas tran outside_late_90_v find v(outside_late_90) at=19n
 meas tran outside_late_105_v find v(outside_late_105) at=19n
 meas tran outside_late_120_v find v(outside_late_120) at=19n
 meas tran outside_late_135_v find v(outside_late_135) at=19n
 meas tran outside_late_200_v find v(outside_late_200) at=19n
-meas tran outside_early_60_v find v(outside_early_60) at=19n
+meas tran outside_early_55_v find v(outside_early_55) at=19n
 meas tran outside_early_75_v find v(outside_early_75) at=19n
 meas tran outside_early_90_v find v(outside_early_90) at=19n
 meas tran outside_early_105_v find v(outside_early_105) at=19n
@@ -162,9 +162,9 @@ let raised_lock = 0
 if outside_lock_v gt half
   let raised_lock = 1
 end
-let raised_late_60 = 0
-if outside_late_60_v gt half
-  let raised_late_60 = 1
+let raised_late_55 = 0
+if outside_late_55_v gt half
+  let raised_late_55 = 1
 end
 let raised_late_75 = 0
 if outside_late_75_v gt half
@@ -190,9 +190,9 @@ let raised_late_200 = 0
 if outside_late_200_v gt half
   let raised_late_200 = 1
 end
-let raised_early_60 = 0
-if outside_early_60_v gt half
-  let raised_early_60 = 1
+let raised_early_55 = 0
+if outside_early_55_v gt half
+  let raised_early_55 = 1
 end
 let raised_early_75 = 0
 if outside_early_75_v gt half
@@ -228,14 +228,15 @@ echo "outside_lock = $&outside_lock"
 * WINDOW TRIP POINTS
 * The flags bracket the trip between two offsets. Inside the bracket the trip is interpolated on the first node of the window flip-flop, read when its clock reaches 95% of the supply, at the offset where that node would reach mid-supply.
 * That node rises slowly at first, so the interpolation reads a few ps high, and past 135 ps the bracket is wide and reads higher still.
-meas tran sample_late_60 find v(xlate_60.xpfd.lag_x) when v(fb_late_60)=$&clock_high rise=1 td=10n
+* A flag already raised at 55 ps prints 55, and one still low at 200 ps prints 200, both outside the row's limits.
+meas tran sample_late_55 find v(xlate_55.xpfd.lag_x) when v(fb_late_55)=$&clock_high rise=1 td=10n
 meas tran sample_late_75 find v(xlate_75.xpfd.lag_x) when v(fb_late_75)=$&clock_high rise=1 td=10n
 meas tran sample_late_90 find v(xlate_90.xpfd.lag_x) when v(fb_late_90)=$&clock_high rise=1 td=10n
 meas tran sample_late_105 find v(xlate_105.xpfd.lag_x) when v(fb_late_105)=$&clock_high rise=1 td=10n
 meas tran sample_late_120 find v(xlate_120.xpfd.lag_x) when v(fb_late_120)=$&clock_high rise=1 td=10n
 meas tran sample_late_135 find v(xlate_135.xpfd.lag_x) when v(fb_late_135)=$&clock_high rise=1 td=10n
 meas tran sample_late_200 find v(xlate_200.xpfd.lag_x) when v(fb_late_200)=$&clock_high rise=1 td=10n
-meas tran sample_early_60 find v(xearly_60.xpfd.lead_x) when v(ref_early_60)=$&clock_high rise=1 td=10n
+meas tran sample_early_55 find v(xearly_55.xpfd.lead_x) when v(ref_early_55)=$&clock_high rise=1 td=10n
 meas tran sample_early_75 find v(xearly_75.xpfd.lead_x) when v(ref_early_75)=$&clock_high rise=1 td=10n
 meas tran sample_early_90 find v(xearly_90.xpfd.lead_x) when v(ref_early_90)=$&clock_high rise=1 td=10n
 meas tran sample_early_105 find v(xearly_105.xpfd.lead_x) when v(ref_early_105)=$&clock_high rise=1 td=10n
@@ -289,17 +290,17 @@ if raised_late_75 eq 0 and raised_late_90 eq 1
     let window_late_ps = 90
   end
 end
-if raised_late_60 eq 0 and raised_late_75 eq 1
-  let window_late_ps = 60 + 15*(half - sample_late_60)/(sample_late_75 - sample_late_60)
-  if window_late_ps lt 60
-    let window_late_ps = 60
+if raised_late_55 eq 0 and raised_late_75 eq 1
+  let window_late_ps = 55 + 20*(half - sample_late_55)/(sample_late_75 - sample_late_55)
+  if window_late_ps lt 55
+    let window_late_ps = 55
   end
   if window_late_ps gt 75
     let window_late_ps = 75
   end
 end
-if raised_late_60 eq 1
-  let window_late_ps = 60
+if raised_late_55 eq 1
+  let window_late_ps = 55
 end
 echo "window_late_ps = $&window_late_ps"
 
@@ -349,17 +350,17 @@ if raised_early_75 eq 0 and raised_early_90 eq 1
     let window_early_ps = 90
   end
 end
-if raised_early_60 eq 0 and raised_early_75 eq 1
-  let window_early_ps = 60 + 15*(half - sample_early_60)/(sample_early_75 - sample_early_60)
-  if window_early_ps lt 60
-    let window_early_ps = 60
+if raised_early_55 eq 0 and raised_early_75 eq 1
+  let window_early_ps = 55 + 20*(half - sample_early_55)/(sample_early_75 - sample_early_55)
+  if window_early_ps lt 55
+    let window_early_ps = 55
   end
   if window_early_ps gt 75
     let window_early_ps = 75
   end
 end
-if raised_early_60 eq 1
-  let window_early_ps = 60
+if raised_early_55 eq 1
+  let window_early_ps = 55
 end
 echo "window_early_ps = $&window_early_ps"
 
