@@ -95,7 +95,7 @@ next edge of the same input. The flag added 24 transistors (84 in the PFD).
   node between the two offsets that the flags bracket. That node rises slowly at first, so with
   25 ps steps the bench read 82.3 ps at ff_cold where the sweep put the trip between 70 and 80 ps.
   The steps are now 15 ps from 75 to 135 ps, and the result is clamped to the bracket. It still reads up to about
-  5 ps high (81.4 ps at ff_cold, pfd bench through ``signoff sim``).
+  5 ps high (81.9 ps at ff_cold, pfd bench through ``signoff sim``).
 - **The pfd bench went from 18 s to 3.6 minutes** at tt with twelve window cases over 35 ns.
   Seventeen cases (fourteen of them for the window) over 20 ns take 2 to 3.5 minutes a corner on
   the shared machine.
