@@ -81,9 +81,9 @@ sides share in lock drops out. ``outside`` is the OR of the two flip-flops and h
 next edge of the same input. The flag added 24 transistors (84 in the PFD).
 
 - **A delay chain after the output stage put the window above 200 ps.** The first try watched
-  up_q through three minimum inverters. Under the pump load up_q rises about 100 ps after ref,
-  the chain added 90 ps and the flip-flop's first stage needed over 50 ps more, so a feedback
-  edge 200 ps late was not flagged (hand-run sweep deck at tt). Two inverters from up_set_b still
+  up_q through three minimum inverters. Under the pump load up_q rises about 100 ps after ref
+  and the chain added 90 ps, which left the flip-flop's first stage 12 ps before the fb edge,
+  too little to set, so a feedback edge 200 ps late was not flagged (hand-run sweep deck at tt). Two inverters from up_set_b still
   missed 160 ps, because lag_x had reached only 0.6 V when fb closed the first stage. The
   flip-flops now sample the set nodes directly. The set stage's delay and the charging of the
   first stage make the window, and no chain is needed.
@@ -94,8 +94,8 @@ next edge of the same input. The flag added 24 transistors (84 in the PFD).
 - **Interpolated window read high.** The bench interpolates the level of the flip-flop's first
   node between the two offsets that the flags bracket. That node rises slowly at first, so with
   25 ps steps the bench read 82.3 ps at ff_cold where the sweep put the trip between 70 and 80 ps.
-  The steps are now 15 ps from 75 to 135 ps, and the result is clamped to the bracket. It still reads up to about
-  5 ps high (81.9 ps at ff_cold, pfd bench through ``signoff sim``).
+  The steps are now 15 ps from 75 to 135 ps, and the result is clamped to the bracket. It still
+  reads up to about 5 ps high (81.9 ps at ff_cold, pfd bench through ``signoff sim``).
 - **The pfd bench went from 18 s to 3.6 minutes** at tt with twelve window cases over 35 ns.
   Seventeen cases (fourteen of them for the window) over 20 ns take 2 to 3.5 minutes a corner on
   the shared machine.
