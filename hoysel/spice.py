@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -11,6 +12,10 @@ import numpy as np
 # Same simulator behaviour as the sign-off tool's own decks, one thread for each run
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 WORKERS = 4
+
+# Every run of the process takes a slot, so threads of several measurements never start more
+# than WORKERS simulators between them
+_SLOTS = threading.BoundedSemaphore(WORKERS)
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?![\w.])", re.M)
@@ -73,8 +78,8 @@ def run(folder, name, deck, allowed=()):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
-    begin = time.time()
-    with open(log_path, "w") as log:
+    with _SLOTS, open(log_path, "w") as log:
+        begin = time.time()
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

@@ -1,0 +1,1031 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hoysel import spice  # noqa: E402
+from hoysel.measure import MeasurementError, crossings, strictly_increasing  # noqa: E402
+from hoysel.parameters import BANDS, ParameterError, Parameters  # noqa: E402
+
+WINDOW_MARGIN = 0.55  # control window is 0.55 V to vdd - 0.55 V
+CLAMP_FLOOR = 0.40
+TARGET_HZ = 800e6
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 3
+MEASURED_CYCLES = 3
+GUESS_SPREAD = 1.1  # how far a predicted frequency may be off, as a ratio
+MAX_TRIES = 3
+PILOT_STEP = 40e-12
+PILOT_STOP = 20e-9
+TUNING_POINTS = 6
+KV_STEP = 0.025  # half of the local K_v step
+VBP_INJECT = 5e-6  # into vbp, both ways, for K_p
+VBP_POINTS = 5
+VBP_OFFSETS = (-0.6, 0.85, 0.025)  # first, last and step of vbp - vctrl
+PUMP2_CELLS = 4
+C1_HZ = 25e6
+DIVIDER_PERIODS = 8  # output periods that must each hold 8 input cycles
+DIVIDER_ROUNDS = 3
+PFD_REF_NS = 10.0
+PFD_WIDE_OFFSETS_NS = (0.5, 1.0, 1.5, 2.0)
+PFD_WINDOW_OFFSETS_NS = (0.05, 0.1, 0.2, 0.3)
+PFD_WINDOW_DEFAULT = 150e-12
+PRESET_DEFAULT_SETTLE = 100e-9
+PRESET_TOLERANCE = 5e-3
+DROOP_SHORT = 10e-6
+SUPPLY_STEP = 0.05
+NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+class BenchError(RuntimeError):
+    """A block measurement that could not be made."""
+
+
+@dataclass
+class Context:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    corner: str
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"run under the sign-off tool: {', '.join(missing)} not set")
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                   os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_TEMP", "25")))
+
+
+def subcircuit_ports(text):
+    ports = {}
+    for match in re.finditer(r"^\s*\.subckt\s+(\S+)((?:[ \t]+[^\s=]+(?=\s|$))*)", text, re.I | re.M):
+        ports[match.group(1).lower()] = match.group(2).split()
+    return ports
+
+
+def band_bits(code, vdd):
+    return [vdd * ((code >> bit) & 1) for bit in range(3)]
+
+
+class Ring:
+    """One free-running point of the loaded ring: band, vctrl and a current into vbp."""
+
+    def __init__(self, name, band, vctrl, inject=0.0, guess_hz=None, pilot=False):
+        self.name = name
+        self.band = band
+        self.vctrl = vctrl
+        self.inject = inject
+        self.guess_hz = guess_hz
+        self.pilot = pilot
+        self.pilot_stop = PILOT_STOP
+        self.result = None
+
+    def timing(self):
+        if self.pilot:
+            return self.pilot_stop, PILOT_STEP, 0.0
+        slow_period = GUESS_SPREAD / self.guess_hz
+        step = 1.0 / (self.guess_hz * GUESS_SPREAD * STEPS_PER_CYCLE)
+        settle = SETTLE_CYCLES * slow_period
+        return settle + (MEASURED_CYCLES + 1.5) * slow_period, step, settle
+
+
+class Blocks:
+    def __init__(self, context):
+        self.context = context
+        self.vdd = context.vdd
+        self.folder = Path(context.folder)
+        self.text = Path(context.netlist).read_text()
+        self.ports = subcircuit_ports(self.text)
+        self.runs = []
+        self.lock = threading.Lock()
+        self.figures = []
+        self.low = WINDOW_MARGIN
+        self.high = self.vdd - WINDOW_MARGIN
+        points = [CLAMP_FLOOR] + list(np.linspace(self.low, self.high, TUNING_POINTS - 1))
+        self.tuning_vctrl = [round(float(point), 4) for point in points]
+        missing = [cell for cell in ("pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s",
+                                     "tspc_div8", "out_buffer") if cell not in self.ports]
+        if missing:
+            raise BenchError(f"cells missing from the netlist: {', '.join(missing)}")
+
+    # DECK PIECES
+
+    def instance(self, name, cell, nets):
+        ports = self.ports[cell]
+        unknown = [port for port in ports if port.lower() not in nets]
+        if unknown:
+            raise BenchError(f"{name}: no net for port {', '.join(unknown)} of {cell}")
+        return f"{name} {' '.join(nets[port.lower()] for port in ports)} {cell}"
+
+    def preamble(self, title):
+        return [f"Hoysel model bench: {title}, corner {self.context.corner}",
+                f".include {self.context.header}", f".include {self.context.netlist}", ""]
+
+    def pump(self, name, out, up="vss", upb="vdd", dn="vss", dnb="vdd", hold="vss", vctrl="vctrl",
+             vbn="vbn"):
+        return self.instance(name, "charge_pump", {"up": up, "upb": upb, "dn": dn, "dnb": dnb,
+                                                     "out": out, "vctrl": vctrl, "vbn": vbn,
+                                                     "hold": hold, "vdd": "vdd", "vss": "vss"})
+
+    def ring_core(self, ring_present=True):
+        # Ring with the loads of pll_core, the pumps resting, pump 2 on vbp
+        lines = ["* BIAS AND RING",
+                 self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                     "vbp": "vbp", "vdd": "vdd", "vss": "vss"})]
+        if not ring_present:
+            lines += ["", "* PUMPS AT REST"] + [self.pump(f"xcp2_{index}", "vbp") for index in range(PUMP2_CELLS)]
+            return lines
+        ring = {"vbn": "vbn", "vbp": "vbp", "band0": "band0", "band1": "band1", "band2": "band2",
+                "vdd": "vdd", "vss": "vss"}
+        for stage in range(5):
+            ring[f"outp{stage}"] = f"p{stage}"
+            ring[f"outn{stage}"] = f"n{stage}"
+        lines.append(self.instance("xvco", "vco", ring))
+        lines.append("")
+        lines.append("* LOADS OF THE RING")
+        for stage in range(1, 5):
+            lines.append(self.instance(f"xd2s{stage}", "d2s", {"inp": f"p{stage}", "inn": f"n{stage}",
+                                                                "out": f"conv{stage}", "vbn": "vbn",
+                                                                "vdd": "vdd", "vss": "vss"}))
+        lines.append(self.instance("xdiv", "tspc_div8", {"clk": "conv2", "rst_n": "vdd", "out": "fb",
+                                                          "vdd": "vdd", "vss": "vss"}))
+        lines.append(self.instance("xbuf", "out_buffer", {"inp": "p0", "inn": "n0", "out": "clk_out",
+                                                           "vbn": "vbn", "vdd": "vdd", "vss": "vss"}))
+        lines.append("cload clk_out vss 50f")
+        lines.append("")
+        lines.append("* PUMPS AT REST")
+        lines.append(self.pump("xcp1", "vctrl"))
+        for index in range(PUMP2_CELLS):
+            lines.append(self.pump(f"xcp2_{index}", "vbp"))
+        return lines
+
+    def loop_cap(self, vctrl="vctrl"):
+        return self.instance("xcap", "loop_cap", {"vctrl": vctrl, "band0": "band0", "band1": "band1",
+                                                   "band2": "band2", "vdd": "vdd", "vss": "vss"})
+
+    def run(self, decks, allowed=()):
+        runs = spice.run_many(self.folder, decks, allowed=allowed)
+        with self.lock:
+            self.runs += runs
+        return runs
+
+    # RING RUNS
+
+    def ring_deck(self, conditions, tag):
+        vdd = self.vdd
+        lines = self.preamble("loaded ring") + [
+            "* SUPPLIES",
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            "",
+            "* CONTROL, BAND AND VBP INJECTION",
+            f".param vc={vdd / 2} b0=0 b1=0 b2=0 iinj=0",
+            "vctl vcs 0 {vc}",
+            "rctl vcs vctrl 1k",
+            self.loop_cap(),
+            "vb0 band0 0 {b0}",
+            "vb1 band1 0 {b1}",
+            "vb2 band2 0 {b2}",
+            "iinj 0 vbp {iinj}",
+            "",
+        ] + self.ring_core() + [
+            "",
+            "* Start away from the metastable point",
+            f".ic v(p0)={vdd - 0.05:.4g} v(n0)={vdd - 0.45:.4g}",
+            ".save v(p0) v(n0) v(p2) v(n2) v(vbp)",
+            ".option method=trap",
+            "",
+            ".control",
+        ]
+        for index, condition in enumerate(conditions):
+            stop, step, _ = condition.timing()
+            bits = band_bits(condition.band, vdd)
+            lines += [
+                f"alterparam vc={condition.vctrl:.6g}",
+                f"alterparam b0={bits[0]:g}",
+                f"alterparam b1={bits[1]:g}",
+                f"alterparam b2={bits[2]:g}",
+                f"alterparam iinj={condition.inject:.6g}",
+                "reset",
+                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                f"wrdata {tag}_{index}.txt v(p0)-v(n0) v(p2) v(n2) v(vbp)",
+                "destroy all",
+            ]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def read_ring(self, run, index, condition):
+        _, step, settle = condition.timing()
+        table = run.data(f"{run.name}_{index}.txt")
+        time_axis, ring, p2, n2, vbp = strictly_increasing(*table.T)
+        rises = crossings(time_axis, ring, 0.0)
+        if rises.size < 3:
+            return None
+        if condition.pilot:
+            rises = rises[-3:]
+        else:
+            settled = rises[rises > settle]
+            if settled.size < MEASURED_CYCLES + 1:
+                # Too slow for its window: a rough frequency from the last rises sizes the next try
+                return {"hz": 2.0 / (rises[-1] - rises[-3]), "complete": False}
+            rises = settled
+        period = (rises[-1] - rises[0]) / (rises.size - 1)
+        window = (time_axis >= rises[0]) & (time_axis <= rises[-1])
+        return {"hz": 1.0 / period, "steps": period / step, "vbp": float(np.mean(vbp[window])),
+                "high": float(np.max(p2[window])), "low": float(np.min(p2[window])), "complete": True}
+
+    def run_rings(self, tag, conditions):
+        pending = list(conditions)
+        for attempt in range(MAX_TRIES):
+            if not pending:
+                break
+            groups = [pending[index::spice.WORKERS] for index in range(spice.WORKERS)
+                      if pending[index::spice.WORKERS]]
+            decks = [(f"{tag}{attempt}_{index}", self.ring_deck(group, f"{tag}{attempt}_{index}"))
+                     for index, group in enumerate(groups)]
+            runs = self.run(decks)
+            retry = []
+            for run, group in zip(runs, groups):
+                for index, condition in enumerate(group):
+                    result = self.read_ring(run, index, condition)
+                    if condition.pilot and result is not None:
+                        condition.result = result
+                    elif condition.pilot:
+                        condition.pilot_stop *= 2
+                        retry.append(condition)
+                    elif result is None:
+                        raise BenchError(f"{condition.name}: the ring did not oscillate")
+                    elif not result["complete"]:
+                        condition.guess_hz = result["hz"] / GUESS_SPREAD
+                        condition.pilot = False
+                        retry.append(condition)
+                    elif result["steps"] < STEPS_PER_CYCLE:
+                        condition.guess_hz = result["hz"]
+                        retry.append(condition)
+                    else:
+                        condition.result = result
+            pending = retry
+        missing = [condition.name for condition in conditions if condition.result is None]
+        if missing:
+            raise BenchError(f"no ring frequency for {', '.join(missing)}")
+
+    def tuning(self):
+        # Bands 0 and 7 are timed coarsely first, and every band is then sized from them
+        pilots = [Ring(f"pilot_b{band}_{index}", band, vctrl, pilot=True)
+                  for band in (0, BANDS - 1) for index, vctrl in enumerate(self.tuning_vctrl)]
+        self.run_rings("pilot", pilots)
+        fastest = [pilot.result["hz"] for pilot in pilots[:TUNING_POINTS]]
+        slowest = [pilot.result["hz"] for pilot in pilots[TUNING_POINTS:]]
+
+        curves = []
+        for band in range(BANDS):
+            for index, vctrl in enumerate(self.tuning_vctrl):
+                spread = (fastest[index] / slowest[index] - 1.0) / (BANDS - 1)
+                guess = fastest[index] / (1.0 + spread * band)
+                curves.append(Ring(f"b{band}_{index}", band, vctrl, guess_hz=guess))
+        self.run_rings("tune", curves)
+        self.tuning_hz = [[curves[band * TUNING_POINTS + index].result["hz"]
+                           for index in range(TUNING_POINTS)] for band in range(BANDS)]
+        self.ring_max = curves[0].result
+        for band, row in enumerate(self.tuning_hz):
+            log(f"band {band}: " + " ".join(f"{hz / 1e6:.1f}" for hz in row) + " MHz")
+
+    def operating_point(self):
+        # Band whose 800 MHz point lies nearest mid-window, and its vctrl there
+        middle = self.vdd / 2
+        best = None
+        for band, row in enumerate(self.tuning_hz):
+            for (v0, f0), (v1, f1) in zip(zip(self.tuning_vctrl, row), zip(self.tuning_vctrl[1:], row[1:])):
+                if v0 < self.low - 1e-9:
+                    continue
+                if min(f0, f1) <= TARGET_HZ <= max(f0, f1):
+                    vctrl = v0 + (v1 - v0) * math.log(TARGET_HZ / f0) / math.log(f1 / f0)
+                    if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+                        best = (band, vctrl)
+        if best is None:
+            raise BenchError("no band reaches 800 MHz inside the window")
+        self.op_band, self.op_vctrl = best
+
+    def gains(self):
+        band, vctrl = self.op_band, self.op_vctrl
+        points = [Ring("centre", band, vctrl, guess_hz=TARGET_HZ),
+                  Ring("vctrl_low", band, vctrl - KV_STEP, guess_hz=TARGET_HZ * 1.05),
+                  Ring("vctrl_high", band, vctrl + KV_STEP, guess_hz=TARGET_HZ / 1.05),
+                  Ring("vbp_up", band, vctrl, VBP_INJECT, guess_hz=TARGET_HZ),
+                  Ring("vbp_down", band, vctrl, -VBP_INJECT, guess_hz=TARGET_HZ)]
+        self.run_rings("gain", points)
+        point = {condition.name: condition.result for condition in points}
+        self.kv = (point["vctrl_low"]["hz"] - point["vctrl_high"]["hz"]) / (2 * KV_STEP)
+        vbp_move = point["vbp_up"]["vbp"] - point["vbp_down"]["vbp"]
+        if vbp_move <= 0:
+            raise BenchError("vbp did not follow the injected current")
+        self.kp = (point["vbp_down"]["hz"] - point["vbp_up"]["hz"]) / vbp_move
+        self.op_hz = point["centre"]["hz"]
+        self.op_vbp = point["centre"]["vbp"]
+
+    # VBP NODE
+
+    def vbp_node(self):
+        first, last, step = VBP_OFFSETS
+        self.vbp_offsets = [round(first + step * index, 4)
+                            for index in range(int(round((last - first) / step)) + 1)]
+        self.vbp_vctrl = [round(float(point), 4) for point in np.linspace(self.low, self.high, VBP_POINTS)]
+        lines = self.preamble("vbp curves") + [
+            "* SUPPLIES AND CONTROL",
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            f".param vc={self.vdd / 2}",
+            "vctl vctrl 0 {vc}",
+            "vb0 band0 0 0",
+            "vb1 band1 0 0",
+            "vb2 band2 0 0",
+            "",
+            "* VBP FORCED AGAINST VCTRL",
+            "vforce vbp vctrl 0",
+            "",
+            "* The ring is left out because its load gates draw no current at DC, and its operating",
+            "* point at the metastable balance costs a hundred times the rest of the sweep.",
+        ] + self.ring_core(ring_present=False) + [
+            "",
+            ".control",
+        ]
+        for index, vctrl in enumerate(self.vbp_vctrl):
+            lines += [f"alterparam vc={vctrl}", "reset",
+                      f"dc vforce {first} {last} {step}",
+                      "let draw = -i(vforce)",
+                      f"wrdata vbp_{index}.txt draw",
+                      "destroy all"]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def vbp_ac_deck(self):
+        lines = self.preamble("vbp pole") + [
+            "* SUPPLIES AND CONTROL",
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            f"vctl vctrl 0 {self.op_vctrl:.4f}",
+        ] + [f"vb{bit} band{bit} 0 {level:g}" for bit, level in enumerate(band_bits(self.op_band, self.vdd))] + [
+            "iac 0 vbp dc 0 ac 1",
+            "",
+        ] + self.ring_core() + [
+            "",
+            ".control",
+            "ac dec 40 1e5 2e10",
+            "let impedance = mag(v(vbp))",
+            "wrdata vbp_ac.txt impedance",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
+    def vbp_curves(self):
+        first, _, step = VBP_OFFSETS
+        run, = self.run([("vbp_dc", self.vbp_node())])
+        rows = []
+        for index in range(len(self.vbp_vctrl)):
+            table = run.data(f"vbp_{index}.txt")
+            if table.shape[0] != len(self.vbp_offsets) or not np.allclose(table[:, 0], self.vbp_offsets, atol=1e-6):
+                raise BenchError(f"vbp sweep {index} did not cover the offsets")
+            rows.append([float(value) for value in table[:, 1]])
+        self.vbp_current = rows
+
+        # Slope and offset where the bias generator draws nothing, at each vctrl point
+        self.vbp_rest = []
+        self.vbp_gm = []
+        offsets = np.array(self.vbp_offsets)
+        for row in rows:
+            current = np.array(row)
+            sign = np.nonzero((current[:-1] < 0) & (current[1:] >= 0))[0]
+            if sign.size != 1:
+                raise BenchError("the vbp current does not cross zero once")
+            index = int(sign[0])
+            rest = offsets[index] - current[index] * step / (current[index + 1] - current[index])
+            near = np.abs(offsets - rest) <= 1.5 * step
+            slope = np.polyfit(offsets[near], current[near], 1)[0]
+            self.vbp_rest.append(float(rest))
+            self.vbp_gm.append(float(slope))
+
+    def vbp_pole(self):
+        run, = self.run([("vbp_ac", self.vbp_ac_deck())])
+        table = run.data("vbp_ac.txt")
+        frequency, impedance = table[:, 0], table[:, 1]
+        low = impedance[0]
+        below = np.nonzero(impedance < low / math.sqrt(2))[0]
+        if below.size == 0 or below[0] == 0:
+            raise BenchError("no vbp pole inside the AC sweep")
+        index = int(below[0])
+        target = low / math.sqrt(2)
+        f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+        z0, z1 = impedance[index - 1], impedance[index]
+        self.vbp_pole_hz = math.exp(f0 + (f1 - f0) * (target - z0) / (z1 - z0))
+        self.vbp_ac_gm = 1.0 / low
+        self.vbp_cap = self.vbp_ac_gm / (2 * math.pi * self.vbp_pole_hz)
+
+    # PUMPS
+
+    def pumps(self):
+        self.pump_vctrl = list(self.tuning_vctrl)
+        states = (("up", 1, 0), ("dn", 0, 1))
+        lines = self.preamble("pump currents") + [
+            "* SUPPLIES AND CONTROL",
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            f".param vc={self.vdd / 2} up_on=0 dn_on=0",
+            "vctl vctrl 0 {vc}",
+            "vup up 0 {up_on*vdd}",
+            "vupb upb 0 {(1-up_on)*vdd}",
+            "vdn dn 0 {dn_on*vdd}",
+            "vdnb dnb 0 {(1-dn_on)*vdd}",
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            "",
+            "* PUMP 1 HELD AT VCTRL",
+            self.pump("xcp1", "out1", "up", "upb", "dn", "dnb"),
+            "vmeter1 out1 vctrl 0",
+            "",
+            "* PUMP 2 HELD AT THE REST LEVEL OF VBP",
+        ] + [self.pump(f"xcp2_{index}", "out2", "up", "upb", "dn", "dnb") for index in range(PUMP2_CELLS)] + [
+            "vmeter2 out2 vbp_rest 0",
+            "erest vbp_rest 0 vbp 0 1",
+            "",
+            ".control",
+        ]
+        for label, up, dn in states:
+            for index, vctrl in enumerate(self.pump_vctrl):
+                lines += [f"alterparam vc={vctrl}", f"alterparam up_on={up}", f"alterparam dn_on={dn}", "reset", "op",
+                          f"let pump1_{label}_{index} = {'-' if label == 'up' else ''}i(vmeter1)",
+                          f"let pump2_{label}_{index} = {'-' if label == 'up' else ''}i(vmeter2)",
+                          f'echo "pump1_{label}_{index} = $&pump1_{label}_{index}"',
+                          f'echo "pump2_{label}_{index} = $&pump2_{label}_{index}"',
+                          "destroy all"]
+        lines += [".endc", ".end", ""]
+        run, = self.run([("pumps", "\n".join(lines))])
+        self.pump_current = {}
+        for pump in (1, 2):
+            for label, _, _ in states:
+                self.pump_current[f"pump{pump}_{label}"] = [
+                    run.value(f"pump{pump}_{label}_{index}") for index in range(len(self.pump_vctrl))]
+
+    # LOOP CAPACITOR
+
+    def c1(self):
+        lines = self.preamble("loop capacitor") + [
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            ".param b0=0 b1=0 b2=0",
+            "vb0 band0 0 {b0}",
+            "vb1 band1 0 {b1}",
+            "vb2 band2 0 {b2}",
+            f"vac vctrl 0 dc {self.vdd / 2} ac 1",
+            self.loop_cap(),
+            "",
+            ".control",
+        ]
+        for code in range(BANDS):
+            bits = band_bits(code, self.vdd)
+            lines += [f"alterparam b{bit}={level:g}" for bit, level in enumerate(bits)] + [
+                "reset", f"ac lin 1 {C1_HZ:g} {C1_HZ:g}",
+                f"let c1_code_{code} = imag(-i(vac)) / (2 * pi * {C1_HZ:g})",
+                f'echo "c1_code_{code} = $&c1_code_{code}"', "destroy all"]
+        lines += [".endc", ".end", ""]
+        run, = self.run([("c1", "\n".join(lines))])
+        self.c1_f = [run.value(f"c1_code_{code}") for code in range(BANDS)]
+
+    # PHASE DETECTOR
+
+    def pfd_deck(self, cases, max_step):
+        # cases: (name, feedback delay in ns, negative for an early edge)
+        vdd = self.vdd
+        period = PFD_REF_NS
+        first_edge = 2.0 + max(0.0, -min(delay for _, delay in cases))
+        has_outside = "outside" in [port.lower() for port in self.ports["pfd"]]
+        lines = self.preamble("phase detector") + [
+            "* CLOCK DRIVERS",
+            ".subckt bench_inverter in out vdd vss",
+            "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            ".ends bench_inverter",
+            "",
+            "* SUPPLIES AND PUMP BIAS",
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            f"vctl vctrl 0 {vdd / 2}",
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            "",
+            "* RESET RELEASED BEFORE THE FIRST EDGE",
+            f"vrst rst_source 0 pwl(0 0 1n 0 1.07n {vdd})",
+            "xrst1 rst_source rst_middle vdd vss bench_inverter",
+            "xrst2 rst_middle rst_n vdd vss bench_inverter",
+            "",
+        ]
+        for name, delay in cases:
+            ref_start = first_edge
+            fb_start = first_edge + delay
+            nets = {"ref": f"ref_{name}", "fb": f"fb_{name}", "rst_n": "rst_n", "up": f"up_{name}",
+                    "upb": f"upb_{name}", "dn": f"dn_{name}", "dnb": f"dnb_{name}", "wide": f"wide_{name}",
+                    "outside": f"outside_{name}", "vdd": "vdd", "vss": "vss"}
+            lines += [
+                f"* CASE {name.upper()}",
+                f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {ref_start:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
+                f"vfb_{name} fb_source_{name} 0 pulse(0 {vdd} {fb_start:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
+                f"xref1_{name} ref_source_{name} ref_middle_{name} vdd vss bench_inverter",
+                f"xref2_{name} ref_middle_{name} ref_{name} vdd vss bench_inverter",
+                f"xfb1_{name} fb_source_{name} fb_middle_{name} vdd vss bench_inverter",
+                f"xfb2_{name} fb_middle_{name} fb_{name} vdd vss bench_inverter",
+                self.instance(f"xpfd_{name}", "pfd", nets),
+                self.pump(f"xcp1_{name}", "vctrl", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"),
+            ] + [self.pump(f"xcp2_{index}_{name}", "vbp", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}")
+                 for index in range(PUMP2_CELLS)] + [""]
+        cycles = 3
+        sample = first_edge + (cycles - 1) * period + period / 2
+        # Stopping off every source edge avoids a time step collapse at the stop time
+        stop = sample + 0.5
+        lines += [".option method=trap", ".control", f"tran 10p {stop:.3f}n 0 {max_step}"]
+        half = vdd / 2
+        for name, _ in cases:
+            window = f"td={first_edge + (cycles - 2) * period - 1:.3f}n"
+            lines.append(f"meas tran {name}_wide find v(wide_{name}) at={sample:.3f}n")
+            if name == "aligned":
+                lines += [
+                    f"meas tran {name}_up trig v(up_{name}) val={half} rise=1 {window} targ v(up_{name}) val={half} fall=1 {window}",
+                    f"meas tran {name}_dn trig v(dn_{name}) val={half} rise=1 {window} targ v(dn_{name}) val={half} fall=1 {window}",
+                ]
+            if has_outside:
+                lines.append(f"meas tran {name}_outside find v(outside_{name}) at={sample:.3f}n")
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def pfd_cases(self, tag, cases, aligned=False):
+        # Thresholds are bracketed to tens of picoseconds, so their decks take 50 ps steps; the
+        # aligned case sets the reset pulse width and gets a deck of its own at 10 ps
+        workers = spice.WORKERS - 1 if aligned else spice.WORKERS
+        groups = [cases[index::workers] for index in range(workers) if cases[index::workers]]
+        decks = [(f"{tag}_{index}", self.pfd_deck(group, "50p")) for index, group in enumerate(groups)]
+        if aligned:
+            decks.append((f"{tag}_aligned", self.pfd_deck([("aligned", 0.0)], "10p")))
+        values = {}
+        for run in self.run(decks):
+            values.update(run.values)
+        return values
+
+    def pfd(self):
+        has_outside = "outside" in [port.lower() for port in self.ports["pfd"]]
+        flags = [("wide", PFD_WIDE_OFFSETS_NS)]
+        if has_outside:
+            flags.append(("outside", PFD_WINDOW_OFFSETS_NS))
+
+        def case_name(side, offset):
+            return f"{side}{int(round(offset * 1000))}"
+
+        cases = []
+        for _, offsets in flags:
+            for offset in offsets:
+                cases += [(case_name("late", offset), offset), (case_name("early", offset), -offset)]
+        values = self.pfd_cases("pfd", cases, aligned=True)
+        self.pfd_reset = (values["aligned_up"] + values["aligned_dn"]) / 2
+        if values["aligned_wide"] > self.vdd / 2:
+            raise BenchError("wide is raised with aligned inputs")
+
+        brackets = {}
+        for flag, offsets in flags:
+            brackets[flag] = {}
+            for side in ("late", "early"):
+                levels = {offset: values[f"{case_name(side, offset)}_{flag}"] for offset in offsets}
+                raised = [offset for offset in offsets if levels[offset] > self.vdd / 2]
+                quiet = [offset for offset in offsets if levels[offset] <= self.vdd / 2]
+                if not raised or not quiet or min(raised) < max(quiet):
+                    raise BenchError(f"{flag} has no clean threshold on the {side} side: {levels}")
+                brackets[flag][side] = (max(quiet), min(raised))
+
+        # Bisect each bracket with three more offsets
+        # Offsets stay on the 10 ps grid of the time step, because a source edge between two
+        # steps made ngspice stop with a time step too small
+        refine = {}
+        for flag, sides in brackets.items():
+            for side, (quiet, raised) in sides.items():
+                refine[(flag, side)] = [round(quiet + (raised - quiet) * part / 4, 2) for part in (1, 2, 3)]
+        cases = {(case_name(side, offset), offset if side == "late" else -offset)
+                 for (_, side), offsets in refine.items() for offset in offsets}
+        values.update(self.pfd_cases("pfd_fine", sorted(cases)))
+
+        self.pfd_flags = {}
+        for flag, sides in brackets.items():
+            for side, (quiet, raised) in sides.items():
+                for offset in refine[(flag, side)]:
+                    if values[f"{case_name(side, offset)}_{flag}"] > self.vdd / 2:
+                        raised = min(raised, offset)
+                    else:
+                        quiet = max(quiet, offset)
+                if quiet >= raised:
+                    raise BenchError(f"{flag} is not monotonic on the {side} side")
+                self.pfd_flags[(flag, side)] = (quiet + raised) / 2 * 1e-9
+        self.pfd_wide = (self.pfd_flags[("wide", "late")] + self.pfd_flags[("wide", "early")]) / 2
+        if has_outside:
+            self.pfd_window = (self.pfd_flags[("outside", "late")] + self.pfd_flags[("outside", "early")]) / 2
+            self.pfd_window_measured = True
+        else:
+            log("the pfd has no outside output: pfd_window_s is set to 150 ps, not measured")
+            self.pfd_window = PFD_WINDOW_DEFAULT
+            self.pfd_window_measured = False
+
+    # DIVIDER
+
+    def divider_deck(self, hz, high, low):
+        period = 1.0 / hz
+        start = 10 * period
+        stop = start + (8 * (DIVIDER_PERIODS + 2)) * period
+        step = period / STEPS_PER_CYCLE
+        middle, swing = (high + low) / 2, (high - low) / 2
+        lines = self.preamble(f"divider at {hz / 1e6:.1f} MHz") + [
+            "* SUPPLIES",
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+            "",
+            "* BIAS AT THE CLAMP FLOOR",
+            f"vctl vctrl 0 {CLAMP_FLOOR}",
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            "",
+            "* RING-LIKE SOURCE",
+            "* A sine between the levels of stage 2 at the ring's highest frequency, through a stage-like resistance",
+            f"vsp sp 0 sin({middle:.4g} {swing:.4g} {hz:.6g} 0 0 0)",
+            f"vsn sn 0 sin({middle:.4g} {swing:.4g} {hz:.6g} 0 0 180)",
+            "rsp sp p2 500",
+            "rsn sn n2 500",
+            "cw_p2 p2 vss 3f",
+            "cw_n2 n2 vss 3f",
+            "",
+            "* CONVERTER AND DIVIDER",
+            self.instance("xd2s", "d2s", {"inp": "p2", "inn": "n2", "out": "conv2", "vbn": "vbn",
+                                          "vdd": "vdd", "vss": "vss"}),
+            self.instance("xdiv", "tspc_div8", {"clk": "conv2", "rst_n": "vdd", "out": "fb",
+                                                "vdd": "vdd", "vss": "vss"}),
+            "cfb fb vss 5f",
+            "",
+            ".option method=trap",
+            ".save v(p2) v(n2) v(fb)",
+            ".control",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            "wrdata divider.txt v(p2)-v(n2) v(fb)",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines), start
+
+    def divides(self, run, start):
+        time_axis, source, output = strictly_increasing(*run.data("divider.txt").T)
+        output_rises = crossings(time_axis, output, self.vdd / 2)
+        output_rises = output_rises[output_rises > start]
+        if output_rises.size < DIVIDER_PERIODS + 1:
+            return False
+        source_rises = crossings(time_axis, source, 0.0)
+        counts = [np.count_nonzero((source_rises > a) & (source_rises <= b))
+                  for a, b in zip(output_rises, output_rises[1:])]
+        return all(count == 8 for count in counts)
+
+    def divider(self):
+        high, low = self.ring_max["high"], self.ring_max["low"]
+        results = {}
+        trial = [1e9, 2e9, 4e9, 8e9]
+        for round_index in range(DIVIDER_ROUNDS):
+            decks, starts = [], []
+            for index, hz in enumerate(trial):
+                deck, start = self.divider_deck(hz, high, low)
+                decks.append((f"divider{round_index}_{index}", deck))
+                starts.append(start)
+            runs = self.run(decks)
+            ok = [self.divides(run, start) for run, start in zip(runs, starts)]
+            log("divider: " + ", ".join(f"{hz / 1e6:.0f} MHz {'divides' if divides else 'fails'}"
+                                        for hz, divides in zip(trial, ok)))
+            results.update(zip(trial, ok))
+            failing = min((hz for hz, divides in results.items() if not divides), default=None)
+            passing = max((hz for hz, divides in results.items() if divides and hz < (failing or math.inf)),
+                          default=None)
+            if passing is None:
+                raise BenchError("the divider fails at every trial frequency")
+            if failing is None:
+                trial = [passing * ratio for ratio in (1.25, 1.5, 1.75, 2.0)]
+            else:
+                trial = [passing * (failing / passing) ** (part / 5) for part in (1, 2, 3, 4)]
+        self.divider_max = passing
+
+    # PRESET
+
+    def preset(self):
+        vdd = self.vdd
+        if "preset" not in self.ports:
+            self.preset_levels = [vdd / 2, WINDOW_MARGIN, vdd - WINDOW_MARGIN]
+            self.preset_settle = PRESET_DEFAULT_SETTLE
+            self.preset_measured = False
+            log("the netlist has no preset block: preset_v is set to vdd/2, 0.55 V and vdd - 0.55 V and "
+                "preset_settle_s to 100 ns, not measured")
+            return
+        # Select codes middle (01), fast edge (10) and slow edge (11), each from the far side
+        codes = ((1, 0, CLAMP_FLOOR), (0, 1, vdd - WINDOW_MARGIN), (1, 1, CLAMP_FLOOR))
+        lines = self.preamble("preset") + [
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            f"vb0 band0 0 {vdd}",
+            f"vb1 band1 0 {vdd}",
+            f"vb2 band2 0 {vdd}",
+            ".param s0=0 s1=0 start=0.4",
+            "vsel0 sel0 0 {s0*vdd}",
+            "vsel1 sel1 0 {s1*vdd}",
+            self.instance("xpreset", "preset", {"sel0": "sel0", "sel1": "sel1", "vctrl": "vctrl",
+                                                "vdd": "vdd", "vss": "vss"}),
+            self.loop_cap(),
+            "vpd pd 0 0",
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            self.pump("xcp1", "vctrl"),
+            ".ic v(vctrl)={start}",
+            ".option method=trap",
+            "",
+            ".control",
+        ]
+        for index, (sel0, sel1, start) in enumerate(codes):
+            lines += [f"alterparam s0={sel0}", f"alterparam s1={sel1}", f"alterparam start={start}", "reset",
+                      "op", f"let level_{index} = v(vctrl)", f'echo "preset_level_{index} = $&level_{index}"',
+                      "destroy all", "reset", "tran 0.5n 2u 0 0.5n", f"wrdata preset_{index}.txt v(vctrl)",
+                      "destroy all"]
+        lines += [".endc", ".end", ""]
+        run, = self.run([("preset", "\n".join(lines))])
+        self.preset_levels = []
+        settle = 0.0
+        for index in range(len(codes)):
+            level = run.value(f"preset_level_{index}")
+            time_axis, vctrl = run.data(f"preset_{index}.txt").T
+            outside = np.nonzero(np.abs(vctrl - level) > PRESET_TOLERANCE)[0]
+            if outside.size and outside[-1] == time_axis.size - 1:
+                raise BenchError(f"preset code {index + 1} did not settle within 2 us")
+            settle = max(settle, time_axis[outside[-1] + 1] if outside.size else 0.0)
+            self.preset_levels.append(level)
+        self.preset_settle = settle
+        self.preset_measured = True
+
+    # STANDBY
+
+    def standby_deck(self, stop, tag):
+        step = stop / 2000
+        lines = self.preamble("standby droop") + [
+            f"vdd vdd 0 {self.vdd}",
+            "vss vss 0 0",
+        ] + [f"vb{bit} band{bit} 0 {level:g}" for bit, level in enumerate(band_bits(self.op_band, self.vdd))] + [
+            self.loop_cap(),
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vdd", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            self.pump("xcp1", "vctrl", hold="vdd"),
+            f".ic v(vctrl)={self.op_vctrl:.4f}",
+            ".option method=trap",
+            ".control",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"wrdata {tag}.txt v(vctrl)",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
+    def standby(self):
+        run, = self.run([("droop", self.standby_deck(DROOP_SHORT, "droop"))])
+        time_axis, vctrl = run.data("droop.txt").T
+        late = time_axis >= DROOP_SHORT / 10
+        self.droop_rate = float(np.polyfit(time_axis[late], vctrl[late], 1)[0])
+
+        # The long run lasts until vctrl could have crossed the supply at the short run's rate,
+        # and is extended until its last tenth moves by under a millivolt
+        stop = min(max(self.vdd / max(abs(self.droop_rate), 1e-3), 1e-3), 100.0)
+        for attempt in range(3):
+            run, = self.run([(f"droop_long{attempt}", self.standby_deck(stop, "droop_long"))])
+            time_axis, vctrl = run.data("droop_long.txt").T
+            tail = vctrl[time_axis >= 0.9 * stop]
+            if np.ptp(tail) < 1e-3:
+                break
+            stop *= 10
+        else:
+            raise BenchError("standby vctrl did not come to rest")
+        self.droop_rest = float(vctrl[-1])
+        direction = np.sign(self.droop_rest - self.op_vctrl)
+        if direction and np.sign(self.droop_rate) and direction != np.sign(self.droop_rate):
+            log("standby: the long run ends on the other side of the locked level from the short run's drift")
+
+    # SUPPLY STEP
+
+    def supply(self):
+        vdd = self.vdd
+        period = 1.0 / self.op_hz
+        step_at = 30 * period
+        stop = step_at + 25 * period
+        step = period / STEPS_PER_CYCLE
+        bits = band_bits(self.op_band, 1.0)
+        lines = self.preamble("supply step") + [
+            "* SUPPLY WITH A STEP",
+            f"vsupply vsource 0 pwl(0 {vdd} {step_at:.4g} {vdd} {step_at + 0.2e-9:.4g} {vdd - SUPPLY_STEP})",
+            "rsupply vsource vdd 0.5",
+            "vss vss 0 0",
+            "",
+            "* BAND CODE FROM THE RAILS",
+        ] + [f"rb{bit} band{bit} {'vdd' if level else 'vss'} 1" for bit, level in enumerate(bits)] + [
+            self.loop_cap(),
+            "",
+        ] + self.ring_core() + [
+            "",
+            f".ic v(vctrl)={self.op_vctrl:.4f} v(p0)={vdd - 0.05:.4g} v(n0)={vdd - 0.45:.4g}",
+            ".save v(p0) v(n0) v(vctrl)",
+            ".option method=trap",
+            ".control",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            "wrdata supply.txt v(p0)-v(n0) v(vctrl)",
+            ".endc",
+            ".end",
+            "",
+        ]
+        run, = self.run([("supply", "\n".join(lines))])
+        time_axis, ring, vctrl = strictly_increasing(*run.data("supply.txt").T)
+        rises = crossings(time_axis, ring, 0.0)
+        before = rises[(rises > step_at - 12 * period) & (rises < step_at)]
+        after = rises[rises > step_at + 10 * period]
+        if before.size < 8 or after.size < 8:
+            raise BenchError("the supply run has too few ring cycles")
+        hz_before = (before.size - 1) / (before[-1] - before[0])
+        hz_after = (after.size - 1) / (after[-1] - after[0])
+        self.supply_per_v = (hz_after / hz_before - 1.0) / -SUPPLY_STEP
+
+
+def measure(context):
+    if isinstance(context, dict):
+        context = Context(**context)
+    blocks = Blocks(context)
+    blocks.folder.mkdir(parents=True, exist_ok=True)
+    begin = time.time()
+
+    # Chains that depend on the tuning curves run in one thread and the rest beside them; the
+    # runner keeps at most four simulators going between them
+    def ring_chain():
+        blocks.tuning()
+        blocks.operating_point()
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            jobs = [pool.submit(task) for task in (blocks.gains, blocks.vbp_pole, blocks.standby,
+                                                   blocks.supply, blocks.divider)]
+            for job in jobs:
+                job.result()
+
+    def block_chain():
+        for task in (blocks.pumps, blocks.c1, blocks.vbp_curves, blocks.preset, blocks.pfd):
+            task()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(ring_chain), pool.submit(block_chain)]
+        for job in jobs:
+            job.result()
+
+    blocks.cpu_seconds = sum(run.cpu_seconds for run in blocks.runs)
+    blocks.wall_seconds = time.time() - begin
+    return blocks
+
+
+def measure_blocks(context):
+    """Every field of the loop model's parameters but the noise estimates, at one corner."""
+    return parameter_fields(measure(context))
+
+
+def parameter_fields(blocks):
+    context = blocks.context
+    return {
+        "corner": context.corner,
+        "vdd_v": context.vdd,
+        "window_v": [blocks.low, blocks.high],
+        "clamp_v": CLAMP_FLOOR,
+        "tuning_vctrl_v": blocks.tuning_vctrl,
+        "tuning_hz": blocks.tuning_hz,
+        "kp_over_kv": blocks.kp / blocks.kv,
+        "supply_per_v": blocks.supply_per_v,
+        "vbp_vctrl_v": blocks.vbp_vctrl,
+        "vbp_offset_v": blocks.vbp_offsets,
+        "vbp_current_a": blocks.vbp_current,
+        "vbp_cap_f": blocks.vbp_cap,
+        "pump_vctrl_v": blocks.pump_vctrl,
+        "pump1_up_a": blocks.pump_current["pump1_up"],
+        "pump1_dn_a": blocks.pump_current["pump1_dn"],
+        "pump2_up_a": blocks.pump_current["pump2_up"],
+        "pump2_dn_a": blocks.pump_current["pump2_dn"],
+        "pfd_reset_s": blocks.pfd_reset,
+        "pfd_wide_s": blocks.pfd_wide,
+        "pfd_window_s": blocks.pfd_window,
+        "c1_f": blocks.c1_f,
+        "divider_max_hz": blocks.divider_max,
+        "preset_v": blocks.preset_levels,
+        "preset_settle_s": blocks.preset_settle,
+        "droop_v_per_s": blocks.droop_rate,
+        "droop_rest_v": blocks.droop_rest,
+    }
+
+
+def block_figures(blocks):
+    def at_operating_point(points, values):
+        return float(np.interp(blocks.op_vctrl, points, values))
+
+    gm = at_operating_point(blocks.vbp_vctrl, blocks.vbp_gm)
+    figures = [
+        ("op_band", blocks.op_band),
+        ("op_vctrl_v", blocks.op_vctrl),
+        ("op_mhz", blocks.op_hz / 1e6),
+        ("kv_mhz_per_v", blocks.kv / 1e6),
+        ("kp_mhz_per_v", blocks.kp / 1e6),
+        ("kp_over_kv", blocks.kp / blocks.kv),
+        ("gmr_ms", gm * 1e3),
+        ("vbp_rest_offset_mv", at_operating_point(blocks.vbp_vctrl, blocks.vbp_rest) * 1e3),
+        ("vbp_pole_mhz", blocks.vbp_pole_hz / 1e6),
+        ("vbp_cap_ff", blocks.vbp_cap * 1e15),
+        ("vbp_draw_max_ua", max(max(row) for row in blocks.vbp_current) * 1e6),
+        ("vbp_source_max_ua", -min(min(row) for row in blocks.vbp_current) * 1e6),
+    ]
+    for name, values in blocks.pump_current.items():
+        figures.append((f"{name}_ua", at_operating_point(blocks.pump_vctrl, values) * 1e6))
+    figures += [
+        ("pfd_reset_ps", blocks.pfd_reset * 1e12),
+        ("pfd_wide_late_ps", blocks.pfd_flags[("wide", "late")] * 1e12),
+        ("pfd_wide_early_ps", blocks.pfd_flags[("wide", "early")] * 1e12),
+    ]
+    if blocks.pfd_window_measured:
+        figures += [("pfd_window_late_ps", blocks.pfd_flags[("outside", "late")] * 1e12),
+                    ("pfd_window_early_ps", blocks.pfd_flags[("outside", "early")] * 1e12)]
+    figures += [(f"c1_code{code}_pf", value * 1e12) for code, value in enumerate(blocks.c1_f)]
+    figures += [
+        ("divider_max_mhz", blocks.divider_max / 1e6),
+        ("ring_max_mhz", blocks.ring_max["hz"] / 1e6),
+    ]
+    if blocks.preset_measured:
+        figures += [(f"preset_{name}_v", level) for name, level in
+                    zip(("middle", "fast", "slow"), blocks.preset_levels)]
+        figures.append(("preset_settle_ns", blocks.preset_settle * 1e9))
+    figures += [
+        ("droop_mv_per_us", blocks.droop_rate * 1e-3),
+        ("droop_rest_v", blocks.droop_rest),
+        ("supply_pct_per_v", blocks.supply_per_v * 100),
+        ("model_blocks_cpu_min", blocks.cpu_seconds / 60),
+        ("model_blocks_wall_min", blocks.wall_seconds / 60),
+    ]
+    return figures
+
+
+def main():
+    blocks_only = os.environ.get("HOYSEL_MODEL_BLOCKS_ONLY") == "1"
+    context = Context.from_environment()
+    blocks = measure(context)
+    fields = parameter_fields(blocks)
+    for name, value in block_figures(blocks):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"figure {name} is missing")
+        print(f"{name} = {value:.6g}")
+    log(f"block measurements: {blocks.cpu_seconds / 60:.2f} CPU minutes in {len(blocks.runs)} ngspice runs, "
+        f"{blocks.wall_seconds / 60:.2f} minutes of wall time")
+
+    if not blocks_only:
+        missing = []
+        if not blocks.pfd_window_measured:
+            missing.append("the pfd's outside flag")
+        if not blocks.preset_measured:
+            missing.append("the preset block")
+        raise BenchError("the noise estimate, the loop model and the logic are not wired into this bench yet"
+                         + (f", and {' and '.join(missing)} missing" if missing else ""))
+
+    # The noise fields stay out until the noise estimate is wired in, so only the block fields are checked
+    placeholders = {"noise_offset_hz": [1e3, 1e6], "vco_phase_noise_dbc_hz": [-60.0, -120.0],
+                    "pump_noise_a2_hz": [0.0, 0.0], "vbp_noise_v2_hz": [0.0, 0.0]}
+    Parameters.from_dict(fields | placeholders)
+    data = {"generated_by": "benches/model.py (block measurements only, no noise fields)"} | fields
+    Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SpiceError, MeasurementError, ParameterError, OSError, KeyError) as error:
+        log(f"model bench failed: {error}")
+        sys.exit(1)
