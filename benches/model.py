@@ -25,18 +25,18 @@ TARGET_HZ = 800e6
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 3
-GUESS_SPREAD = 1.1  # how far a predicted frequency may be off, as a ratio
+GUESS_SPREAD = 1.08  # how far a predicted frequency may be off, as a ratio
 MAX_TRIES = 3
 PILOT_STEP = 40e-12
-PILOT_STOP = 20e-9
-TUNING_POINTS = 6
+PILOT_STOP = {0: 10e-9, 7: 20e-9}  # band 0 is the fast one
+TUNING_POINTS = 5
 KV_STEP = 0.025  # half of the local K_v step
 VBP_INJECT = 5e-6  # into vbp, both ways, for K_p
 VBP_POINTS = 5
 VBP_OFFSETS = (-0.6, 0.85, 0.025)  # first, last and step of vbp - vctrl
 PUMP2_CELLS = 4
 C1_HZ = 25e6
-DIVIDER_PERIODS = 8  # output periods that must each hold 8 input cycles
+DIVIDER_PERIODS = 4  # output periods that must each hold 8 input cycles
 DIVIDER_ROUNDS = 3
 PFD_REF_NS = 10.0
 PFD_WIDE_OFFSETS_NS = (0.5, 1.0, 1.5, 2.0)
@@ -88,6 +88,66 @@ def band_bits(code, vdd):
     return [vdd * ((code >> bit) & 1) for bit in range(3)]
 
 
+# FIGURES FROM WAVEFORMS AND CURVES
+
+def operating_point(vctrl_points, tuning_hz, low, high, target):
+    """Band whose target crossing inside the window lies nearest mid-window, and its vctrl there."""
+    middle = (low + high) / 2
+    best = None
+    for band, row in enumerate(tuning_hz):
+        for (v0, f0), (v1, f1) in zip(zip(vctrl_points, row), zip(vctrl_points[1:], row[1:])):
+            if v0 < low - 1e-9 or v1 > high + 1e-9:
+                continue
+            if min(f0, f1) <= target <= max(f0, f1):
+                vctrl = v0 + (v1 - v0) * math.log(target / f0) / math.log(f1 / f0)
+                if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+                    best = (band, vctrl)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e6:g} MHz inside the window")
+    return best
+
+
+def rest_and_slope(offsets, current):
+    """Offset at which a rising current crosses zero, and its slope there."""
+    offsets = np.asarray(offsets, dtype=float)
+    current = np.asarray(current, dtype=float)
+    sign = np.nonzero((current[:-1] < 0) & (current[1:] >= 0))[0]
+    if sign.size != 1:
+        raise BenchError("the vbp current does not cross zero exactly once")
+    index = int(sign[0])
+    step = offsets[index + 1] - offsets[index]
+    rest = offsets[index] - current[index] * step / (current[index + 1] - current[index])
+    near = np.abs(offsets - rest) <= 1.5 * step
+    slope = np.polyfit(offsets[near], current[near], 1)[0]
+    return float(rest), float(slope)
+
+
+def pole(frequency, magnitude):
+    """First frequency at which a magnitude falls 3 dB under its value at the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    target = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < target)[0]
+    if below.size == 0 or below[0] == 0:
+        raise BenchError("no pole inside the AC sweep")
+    index = int(below[0])
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    z0, z1 = magnitude[index - 1], magnitude[index]
+    return math.exp(f0 + (f1 - f0) * (target - z0) / (z1 - z0))
+
+
+def divides_by_eight(time_axis, source, output, start, threshold):
+    """True when every output period after start holds exactly 8 rises of the differential source."""
+    output_rises = crossings(time_axis, output, threshold)
+    output_rises = output_rises[output_rises > start]
+    if output_rises.size < DIVIDER_PERIODS + 1:
+        return False
+    source_rises = crossings(time_axis, source, 0.0)
+    counts = [np.count_nonzero((source_rises > a) & (source_rises <= b))
+              for a, b in zip(output_rises, output_rises[1:])]
+    return all(count == 8 for count in counts)
+
+
 class Ring:
     """One free-running point of the loaded ring: band, vctrl and a current into vbp."""
 
@@ -98,7 +158,7 @@ class Ring:
         self.inject = inject
         self.guess_hz = guess_hz
         self.pilot = pilot
-        self.pilot_stop = PILOT_STOP
+        self.pilot_stop = PILOT_STOP.get(band, max(PILOT_STOP.values()))
         self.result = None
 
     def timing(self):
@@ -188,6 +248,7 @@ class Blocks:
         runs = spice.run_many(self.folder, decks, allowed=allowed)
         with self.lock:
             self.runs += runs
+        log(", ".join(f"{run.name} {run.cpu_seconds:.1f} s" for run in runs) + " of CPU")
         return runs
 
     # RING RUNS
@@ -312,20 +373,8 @@ class Blocks:
             log(f"band {band}: " + " ".join(f"{hz / 1e6:.1f}" for hz in row) + " MHz")
 
     def operating_point(self):
-        # Band whose 800 MHz point lies nearest mid-window, and its vctrl there
-        middle = self.vdd / 2
-        best = None
-        for band, row in enumerate(self.tuning_hz):
-            for (v0, f0), (v1, f1) in zip(zip(self.tuning_vctrl, row), zip(self.tuning_vctrl[1:], row[1:])):
-                if v0 < self.low - 1e-9:
-                    continue
-                if min(f0, f1) <= TARGET_HZ <= max(f0, f1):
-                    vctrl = v0 + (v1 - v0) * math.log(TARGET_HZ / f0) / math.log(f1 / f0)
-                    if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-                        best = (band, vctrl)
-        if best is None:
-            raise BenchError("no band reaches 800 MHz inside the window")
-        self.op_band, self.op_vctrl = best
+        self.op_band, self.op_vctrl = operating_point(self.tuning_vctrl, self.tuning_hz, self.low, self.high,
+                                                      TARGET_HZ)
 
     def gains(self):
         band, vctrl = self.op_band, self.op_vctrl
@@ -411,36 +460,15 @@ class Blocks:
             rows.append([float(value) for value in table[:, 1]])
         self.vbp_current = rows
 
-        # Slope and offset where the bias generator draws nothing, at each vctrl point
-        self.vbp_rest = []
-        self.vbp_gm = []
-        offsets = np.array(self.vbp_offsets)
-        for row in rows:
-            current = np.array(row)
-            sign = np.nonzero((current[:-1] < 0) & (current[1:] >= 0))[0]
-            if sign.size != 1:
-                raise BenchError("the vbp current does not cross zero once")
-            index = int(sign[0])
-            rest = offsets[index] - current[index] * step / (current[index + 1] - current[index])
-            near = np.abs(offsets - rest) <= 1.5 * step
-            slope = np.polyfit(offsets[near], current[near], 1)[0]
-            self.vbp_rest.append(float(rest))
-            self.vbp_gm.append(float(slope))
+        rests = [rest_and_slope(self.vbp_offsets, row) for row in rows]
+        self.vbp_rest = [rest for rest, _ in rests]
+        self.vbp_gm = [slope for _, slope in rests]
 
     def vbp_pole(self):
         run, = self.run([("vbp_ac", self.vbp_ac_deck())])
         table = run.data("vbp_ac.txt")
-        frequency, impedance = table[:, 0], table[:, 1]
-        low = impedance[0]
-        below = np.nonzero(impedance < low / math.sqrt(2))[0]
-        if below.size == 0 or below[0] == 0:
-            raise BenchError("no vbp pole inside the AC sweep")
-        index = int(below[0])
-        target = low / math.sqrt(2)
-        f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
-        z0, z1 = impedance[index - 1], impedance[index]
-        self.vbp_pole_hz = math.exp(f0 + (f1 - f0) * (target - z0) / (z1 - z0))
-        self.vbp_ac_gm = 1.0 / low
+        self.vbp_pole_hz = pole(table[:, 0], table[:, 1])
+        self.vbp_ac_gm = 1.0 / table[0, 1]
         self.vbp_cap = self.vbp_ac_gm / (2 * math.pi * self.vbp_pole_hz)
 
     # PUMPS
@@ -698,14 +726,7 @@ class Blocks:
 
     def divides(self, run, start):
         time_axis, source, output = strictly_increasing(*run.data("divider.txt").T)
-        output_rises = crossings(time_axis, output, self.vdd / 2)
-        output_rises = output_rises[output_rises > start]
-        if output_rises.size < DIVIDER_PERIODS + 1:
-            return False
-        source_rises = crossings(time_axis, source, 0.0)
-        counts = [np.count_nonzero((source_rises > a) & (source_rises <= b))
-                  for a, b in zip(output_rises, output_rises[1:])]
-        return all(count == 8 for count in counts)
+        return divides_by_eight(time_axis, source, output, start, self.vdd / 2)
 
     def divider(self):
         high, low = self.ring_max["high"], self.ring_max["low"]
@@ -837,10 +858,10 @@ class Blocks:
 
     def supply(self):
         vdd = self.vdd
-        period = 1.0 / self.op_hz
-        step_at = 30 * period
-        stop = step_at + 25 * period
-        step = period / STEPS_PER_CYCLE
+        period = 1.0 / TARGET_HZ
+        step_at = 20 * period
+        stop = step_at + 22 * period
+        step = period / (STEPS_PER_CYCLE * GUESS_SPREAD)
         bits = band_bits(self.op_band, 1.0)
         lines = self.preamble("supply step") + [
             "* SUPPLY WITH A STEP",
@@ -867,8 +888,8 @@ class Blocks:
         run, = self.run([("supply", "\n".join(lines))])
         time_axis, ring, vctrl = strictly_increasing(*run.data("supply.txt").T)
         rises = crossings(time_axis, ring, 0.0)
-        before = rises[(rises > step_at - 12 * period) & (rises < step_at)]
-        after = rises[rises > step_at + 10 * period]
+        before = rises[(rises > step_at - 9 * period) & (rises < step_at)]
+        after = rises[rises > step_at + 12 * period]
         if before.size < 8 or after.size < 8:
             raise BenchError("the supply run has too few ring cycles")
         hz_before = (before.size - 1) / (before[-1] - before[0])

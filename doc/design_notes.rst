@@ -112,6 +112,24 @@ Benches
   previous frequency's result and reported 2800 MHz. The pass flag is cleared at every frequency
   before counting.
 
+Model bench
+-----------
+
+- **The vbp sweep cost three CPU minutes.** With the ring on vbp, every point of the DC sweep
+  solved the ring's metastable balance again (184 s for five sweeps at tt). The load gates draw
+  no current at DC, so the sweep now leaves the ring out (19 s), and the AC run that finds the
+  vbp pole keeps it.
+- **A threshold deck of the PFD stopped with a time step too small.** A feedback edge at 1.175 ns
+  fell between two 10 ps steps and the run collapsed at its stop time, which also sat on a
+  reference edge. The bisected offsets are now rounded to 10 ps and the run stops half a
+  nanosecond after the sampling point.
+- **The PFD cases took three CPU minutes at 10 ps steps** (19 cases over four reference cycles).
+  The threshold cases now run three cycles at a 50 ps maximum step, and only the aligned case,
+  whose pulse width moved by 7 ps at 50 ps, keeps 10 ps in a deck of its own.
+- **The first tuning sweep alone took six CPU minutes** (pilots at 20 ps over 40 ns, then five
+  settling and five measured cycles at every point). The pilots now take 40 ps steps over 20 ns,
+  and each point settles for three cycles and is timed over three, still at 50 steps a cycle.
+
 Output buffer
 -------------
 
