@@ -23,12 +23,12 @@ WINDOW_MARGIN = 0.55  # control window is 0.55 V to vdd - 0.55 V
 CLAMP_FLOOR = 0.40
 TARGET_HZ = 800e6
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
 MEASURED_CYCLES = 3
 GUESS_SPREAD = 1.08  # how far a predicted frequency may be off, as a ratio
 MAX_TRIES = 3
 PILOT_STEP = 40e-12
-PILOT_STOP = {0: 10e-9, 7: 20e-9}  # band 0 is the fast one
+PILOT_STOP = {0: 2.5e-9, 7: 4e-9}  # at the clamp floor, stretched as the loads' overdrive falls
 TUNING_POINTS = 5
 KV_STEP = 0.025  # half of the local K_v step
 VBP_INJECT = 5e-6  # into vbp, both ways, for K_p
@@ -158,7 +158,7 @@ class Ring:
         self.inject = inject
         self.guess_hz = guess_hz
         self.pilot = pilot
-        self.pilot_stop = PILOT_STOP.get(band, max(PILOT_STOP.values()))
+        self.pilot_stop = None
         self.result = None
 
     def timing(self):
@@ -167,7 +167,13 @@ class Ring:
         slow_period = GUESS_SPREAD / self.guess_hz
         step = 1.0 / (self.guess_hz * GUESS_SPREAD * STEPS_PER_CYCLE)
         settle = SETTLE_CYCLES * slow_period
-        return settle + (MEASURED_CYCLES + 1.5) * slow_period, step, settle
+        return settle + (MEASURED_CYCLES + 1.2) * slow_period, step, settle
+
+
+def pilot_stop(band, vctrl, vdd):
+    # The ring slows roughly with the loads' overdrive, vdd - vctrl less a threshold
+    overdrive = max(vdd - 0.35 - vctrl, 0.1)
+    return PILOT_STOP.get(band, max(PILOT_STOP.values())) * (vdd - 0.35 - CLAMP_FLOOR) / overdrive
 
 
 class Blocks:
@@ -355,6 +361,8 @@ class Blocks:
         # Bands 0 and 7 are timed coarsely first, and every band is then sized from them
         pilots = [Ring(f"pilot_b{band}_{index}", band, vctrl, pilot=True)
                   for band in (0, BANDS - 1) for index, vctrl in enumerate(self.tuning_vctrl)]
+        for pilot in pilots:
+            pilot.pilot_stop = pilot_stop(pilot.band, pilot.vctrl, self.vdd)
         self.run_rings("pilot", pilots)
         fastest = [pilot.result["hz"] for pilot in pilots[:TUNING_POINTS]]
         slowest = [pilot.result["hz"] for pilot in pilots[TUNING_POINTS:]]
@@ -543,7 +551,7 @@ class Blocks:
 
     # PHASE DETECTOR
 
-    def pfd_deck(self, cases, max_step):
+    def pfd_deck(self, cases, max_step, cycles):
         # cases: (name, feedback delay in ns, negative for an early edge)
         vdd = self.vdd
         period = PFD_REF_NS
@@ -587,7 +595,6 @@ class Blocks:
                 self.pump(f"xcp1_{name}", "vctrl", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"),
             ] + [self.pump(f"xcp2_{index}_{name}", "vbp", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}")
                  for index in range(PUMP2_CELLS)] + [""]
-        cycles = 3
         sample = first_edge + (cycles - 1) * period + period / 2
         # Stopping off every source edge avoids a time step collapse at the stop time
         stop = sample + 0.5
@@ -607,13 +614,14 @@ class Blocks:
         return "\n".join(lines)
 
     def pfd_cases(self, tag, cases, aligned=False):
-        # Thresholds are bracketed to tens of picoseconds, so their decks take 50 ps steps; the
-        # aligned case sets the reset pulse width and gets a deck of its own at 10 ps
+        # Thresholds are bracketed to tens of picoseconds, so their decks take 50 ps steps and two
+        # reference cycles. The aligned case sets the reset pulse width and gets a deck of its own
+        # at 10 ps, timed in its second cycle.
         workers = spice.WORKERS - 1 if aligned else spice.WORKERS
         groups = [cases[index::workers] for index in range(workers) if cases[index::workers]]
-        decks = [(f"{tag}_{index}", self.pfd_deck(group, "50p")) for index, group in enumerate(groups)]
+        decks = [(f"{tag}_{index}", self.pfd_deck(group, "50p", 2)) for index, group in enumerate(groups)]
         if aligned:
-            decks.append((f"{tag}_aligned", self.pfd_deck([("aligned", 0.0)], "10p")))
+            decks.append((f"{tag}_aligned", self.pfd_deck([("aligned", 0.0)], "10p", 3)))
         values = {}
         for run in self.run(decks):
             values.update(run.values)
@@ -859,8 +867,8 @@ class Blocks:
     def supply(self):
         vdd = self.vdd
         period = 1.0 / TARGET_HZ
-        step_at = 20 * period
-        stop = step_at + 22 * period
+        step_at = 14 * period
+        stop = step_at + 19 * period
         step = period / (STEPS_PER_CYCLE * GUESS_SPREAD)
         bits = band_bits(self.op_band, 1.0)
         lines = self.preamble("supply step") + [
@@ -889,7 +897,7 @@ class Blocks:
         time_axis, ring, vctrl = strictly_increasing(*run.data("supply.txt").T)
         rises = crossings(time_axis, ring, 0.0)
         before = rises[(rises > step_at - 9 * period) & (rises < step_at)]
-        after = rises[rises > step_at + 12 * period]
+        after = rises[rises > step_at + 10 * period]
         if before.size < 8 or after.size < 8:
             raise BenchError("the supply run has too few ring cycles")
         hz_before = (before.size - 1) / (before[-1] - before[0])
