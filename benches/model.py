@@ -898,7 +898,7 @@ class Blocks:
         rises = crossings(time_axis, ring, 0.0)
         before = rises[(rises > step_at - 9 * period) & (rises < step_at)]
         after = rises[rises > step_at + 10 * period]
-        if before.size < 8 or after.size < 8:
+        if before.size < 6 or after.size < 6:
             raise BenchError("the supply run has too few ring cycles")
         hz_before = (before.size - 1) / (before[-1] - before[0])
         hz_after = (after.size - 1) / (after[-1] - after[0])

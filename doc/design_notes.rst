@@ -129,6 +129,13 @@ Model bench
 - **The first tuning sweep alone took six CPU minutes** (pilots at 20 ps over 40 ns, then five
   settling and five measured cycles at every point). The pilots now take 40 ps steps over 20 ns,
   and each point settles for three cycles and is timed over three, still at 50 steps a cycle.
+- **ff_cold took 8.4 CPU minutes against the 6 allowed.** Half of each ring point's time is its
+  operating point, which needs true gmin stepping after dynamic gmin stepping fails (2.1 s of
+  4.2 s in a hand-run ff_cold point). Neither a ``.nodeset`` of every node from an earlier
+  operating point nor the KLU solver (18% off the transient, nothing off the operating point)
+  avoided the stepping, so neither was kept. Instead the curves went to five points, each point
+  settles for two cycles, the pilots are stretched with the loads' overdrive from 2.5 ns (band 0)
+  and 4 ns (band 7) at the clamp floor, and the PFD threshold decks run two reference cycles.
 
 Output buffer
 -------------
