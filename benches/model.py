@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -95,13 +97,19 @@ def operating_point(vctrl_points, tuning_hz, low, high, target):
     middle = (low + high) / 2
     best = None
     for band, row in enumerate(tuning_hz):
+        # A monotone cubic through the log frequencies follows the bend of the curve between
+        # points, which a straight line misses by a few percent
+        curve = PchipInterpolator(vctrl_points, np.log(row))
         for (v0, f0), (v1, f1) in zip(zip(vctrl_points, row), zip(vctrl_points[1:], row[1:])):
             if v0 < low - 1e-9 or v1 > high + 1e-9:
                 continue
             if min(f0, f1) <= target <= max(f0, f1):
-                vctrl = v0 + (v1 - v0) * math.log(target / f0) / math.log(f1 / f0)
+                if f0 == target or f1 == target:
+                    vctrl = v0 if f0 == target else v1
+                else:
+                    vctrl = brentq(lambda v: curve(v) - math.log(target), v0, v1)
                 if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-                    best = (band, vctrl)
+                    best = (band, float(vctrl))
     if best is None:
         raise BenchError(f"no band reaches {target / 1e6:g} MHz inside the window")
     return best
