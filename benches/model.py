@@ -1051,10 +1051,10 @@ def main():
         raise BenchError("the noise estimate, the loop model and the logic are not wired into this bench yet"
                          + (f", and {' and '.join(missing)} missing" if missing else ""))
 
-    # The noise fields stay out until the noise estimate is wired in, so only the block fields are checked
-    placeholders = {"noise_offset_hz": [1e3, 1e6], "vco_phase_noise_dbc_hz": [-60.0, -120.0],
-                    "pump_noise_a2_hz": [0.0, 0.0], "vbp_noise_v2_hz": [0.0, 0.0]}
-    Parameters.from_dict(fields | placeholders)
+    # Parameters checks whole files, so the block fields are checked beside stand-ins for the
+    # noise fields, which stay out of the file written here
+    stand_ins = dict(zip(NOISE_FIELDS, ([1e3, 1e6], [-100.0, -120.0], [0.0, 0.0], [0.0, 0.0])))
+    Parameters.from_dict(fields | stand_ins)
     data = {"generated_by": "benches/model.py (block measurements only, no noise fields)"} | fields
     Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
     return 0
