@@ -136,6 +136,10 @@ Model bench
   avoided the stepping, so neither was kept. Instead the curves went to five points, each point
   settles for two cycles, the pilots are stretched with the loads' overdrive from 2.5 ns (band 0)
   and 4 ns (band 7) at the clamp floor, and the PFD threshold decks run two reference cycles.
+- **The gain point missed 800 MHz by 3 to 4%** (826 MHz at tt and 832 MHz at ff_cold) once the
+  curves had five points, because a straight line in log frequency cuts the bend of each curve.
+  The vctrl of the point now comes from a monotone cubic through the curve, which put ff_cold's
+  point at 797 MHz.
 
 Output buffer
 -------------
