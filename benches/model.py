@@ -872,16 +872,12 @@ class Blocks:
 
     # SUPPLY STEP
 
-    def supply(self):
+    def supply_deck(self, supply_step, step_at, stop, step):
         vdd = self.vdd
-        period = 1.0 / TARGET_HZ
-        step_at = 14 * period
-        stop = step_at + 19 * period
-        step = period / (STEPS_PER_CYCLE * GUESS_SPREAD)
         bits = band_bits(self.op_band, 1.0)
         lines = self.preamble("supply step") + [
             "* SUPPLY WITH A STEP",
-            f"vsupply vsource 0 pwl(0 {vdd} {step_at:.4g} {vdd} {step_at + 0.2e-9:.4g} {vdd - SUPPLY_STEP})",
+            f"vsupply vsource 0 pwl(0 {vdd} {step_at:.4g} {vdd} {step_at + 0.2e-9:.4g} {vdd - supply_step})",
             "rsupply vsource vdd 0.5",
             "vss vss 0 0",
             "",
@@ -901,16 +897,31 @@ class Blocks:
             ".end",
             "",
         ]
-        run, = self.run([("supply", "\n".join(lines))])
-        time_axis, ring, vctrl = strictly_increasing(*run.data("supply.txt").T)
-        rises = crossings(time_axis, ring, 0.0)
-        before = rises[(rises > step_at - 9 * period) & (rises < step_at)]
-        after = rises[rises > step_at + 10 * period]
-        if before.size < 6 or after.size < 6:
-            raise BenchError("the supply run has too few ring cycles")
-        hz_before = (before.size - 1) / (before[-1] - before[0])
-        hz_after = (after.size - 1) / (after[-1] - after[0])
-        self.supply_per_v = (hz_after / hz_before - 1.0) / -SUPPLY_STEP
+        return "\n".join(lines)
+
+    def supply(self):
+        period = 1.0 / TARGET_HZ
+        step_at = 14 * period
+        stop = step_at + 19 * period
+        step = period / (STEPS_PER_CYCLE * GUESS_SPREAD)
+
+        # The open ring creeps by tenths of a percent over its first tens of nanoseconds (most at
+        # ss_hot), so a run without the step is timed alike and its drift taken off
+        runs = self.run([("supply", self.supply_deck(SUPPLY_STEP, step_at, stop, step)),
+                         ("supply_flat", self.supply_deck(0.0, step_at, stop, step))])
+        ratios = []
+        for run in runs:
+            time_axis, ring, _ = strictly_increasing(*run.data("supply.txt").T)
+            rises = crossings(time_axis, ring, 0.0)
+            before = rises[(rises > step_at - 9 * period) & (rises < step_at)]
+            after = rises[rises > step_at + 10 * period]
+            if before.size < 6 or after.size < 6:
+                raise BenchError(f"{run.name}: too few ring cycles")
+            hz_before = (before.size - 1) / (before[-1] - before[0])
+            hz_after = (after.size - 1) / (after[-1] - after[0])
+            ratios.append(hz_after / hz_before)
+        self.supply_drift = ratios[1] - 1.0
+        self.supply_per_v = (ratios[0] - ratios[1]) / -SUPPLY_STEP
 
 
 def measure(context):
@@ -1024,6 +1035,7 @@ def block_figures(blocks):
         ("droop_mv_per_us", blocks.droop_rate * 1e-3),
         ("droop_rest_v", blocks.droop_rest),
         ("supply_pct_per_v", blocks.supply_per_v * 100),
+        ("supply_drift_pct", blocks.supply_drift * 100),
         ("model_blocks_cpu_min", blocks.cpu_seconds / 60),
         ("model_blocks_wall_min", blocks.wall_seconds / 60),
     ]
