@@ -140,6 +140,13 @@ Model bench
   curves had five points, because a straight line in log frequency cuts the bend of each curve.
   The vctrl of the point now comes from a monotone cubic through the curve, which put ff_cold's
   point at 797 MHz.
+- **The supply sensitivity carried the open ring's creep.** Timed 5 to 14 cycles before and 10 to
+  19 cycles after a 50 mV step, the ring at ss_hot gave 12.5%/V, while the same deck without the
+  step drifts by +0.20% between those windows (+0.09% at tt, nothing at ff_cold). The bench now
+  runs the flat deck beside the stepped one and takes its drift off, which gives 16.4%/V at
+  ss_hot, 9.4%/V at tt and 7.2%/V at ff_cold (model bench, each corner's 800 MHz point). That
+  is 0.47% for the step at tt, as the supply bench reads, but 0.82% at ss_hot against the supply
+  bench's 0.04%, whose windows sit inside the same creep.
 
 Output buffer
 -------------
