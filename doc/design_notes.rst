@@ -127,8 +127,8 @@ Model bench
   The threshold cases now run three cycles at a 50 ps maximum step, and only the aligned case,
   whose pulse width moved by 7 ps at 50 ps, keeps 10 ps in a deck of its own.
 - **The first tuning sweep alone took six CPU minutes** (pilots at 20 ps over 40 ns, then five
-  settling and five measured cycles at every point). The pilots now take 40 ps steps over 20 ns,
-  and each point settles for three cycles and is timed over three, still at 50 steps a cycle.
+  settling and five measured cycles at every point). The pilots went to 40 ps steps over 20 ns,
+  and each point to three settling and three timed cycles, still at 50 steps a cycle.
 - **ff_cold took 8.4 CPU minutes against the 6 allowed.** Half of each ring point's time is its
   operating point, which needs true gmin stepping after dynamic gmin stepping fails (2.1 s of
   4.2 s in a hand-run ff_cold point). Neither a ``.nodeset`` of every node from an earlier
