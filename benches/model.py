@@ -350,10 +350,10 @@ class Blocks:
                         condition.pilot_stop *= 2
                         retry.append(condition)
                     elif result is None:
-                        raise BenchError(f"{condition.name}: the ring did not oscillate")
+                        condition.guess_hz /= 3
+                        retry.append(condition)
                     elif not result["complete"]:
                         condition.guess_hz = result["hz"] / GUESS_SPREAD
-                        condition.pilot = False
                         retry.append(condition)
                     elif result["steps"] < STEPS_PER_CYCLE:
                         condition.guess_hz = result["hz"]
