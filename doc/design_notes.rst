@@ -133,7 +133,10 @@ Model bench
   operating point, which needs true gmin stepping after dynamic gmin stepping fails (2.1 s of
   4.2 s in a hand-run ff_cold point). Neither a ``.nodeset`` of every node from an earlier
   operating point nor the KLU solver (18% off the transient, nothing off the operating point)
-  avoided the stepping, so neither was kept. Instead the curves went to five points, each point
+  avoided the stepping, so neither was kept. Hand-run operating points at tt traced the stepping
+  to two loads of the ring. tspc_div8 converges once it is held in reset through the operating
+  point, but out_buffer still needs the stepping with its averaging nodes set by ``.ic`` or
+  ``.nodeset``, so the divider is left as it was. Instead the curves went to five points, each point
   settles for two cycles, the pilots are stretched with the loads' overdrive from 2.5 ns (band 0)
   and 4 ns (band 7) at the clamp floor, and the PFD threshold decks run two reference cycles.
 - **The gain point missed 800 MHz by 3 to 4%** (826 MHz at tt and 832 MHz at ff_cold) once the
