@@ -124,7 +124,7 @@ Model bench
   reference edge. The bisected offsets are now rounded to 10 ps and the run stops half a
   nanosecond after the sampling point.
 - **The PFD cases took three CPU minutes at 10 ps steps** (19 cases over four reference cycles).
-  The threshold cases now run three cycles at a 50 ps maximum step, and only the aligned case,
+  The threshold cases now run at a 50 ps maximum step, and only the aligned case,
   whose pulse width moved by 7 ps at 50 ps, keeps 10 ps in a deck of its own.
 - **The first tuning sweep alone took six CPU minutes** (pilots at 20 ps over 40 ns, then five
   settling and five measured cycles at every point). The pilots went to 40 ps steps over 20 ns,
@@ -139,6 +139,9 @@ Model bench
   ``.nodeset``, so the divider is left as it was. Instead the curves went to five points, each point
   settles for two cycles, the pilots are stretched with the loads' overdrive from 2.5 ns (band 0)
   and 4 ns (band 7) at the clamp floor, and the PFD threshold decks run two reference cycles.
+  The model bench then took 4.1 CPU minutes at tt, 3.9 at ss_hot and 6.3 at ff_cold (ngspice's
+  own CPU time, with the machine's load between 5 and 13 on its 8 cores), with the PFD that has
+  no lock-window flag. A hand run at tt with that flag and the preset block took 5.7.
 - **The gain point missed 800 MHz by 3 to 4%** (826 MHz at tt and 832 MHz at ff_cold) once the
   curves had five points, because a straight line in log frequency cuts the bend of each curve.
   The vctrl of the point now comes from a monotone cubic through the curve, which put ff_cold's
