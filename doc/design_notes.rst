@@ -141,7 +141,8 @@ Model bench
   and 4 ns (band 7) at the clamp floor, and the PFD threshold decks run two reference cycles.
   The model bench then took 4.1 CPU minutes at tt, 3.9 at ss_hot and 6.3 at ff_cold (ngspice's
   own CPU time, with the machine's load between 5 and 13 on its 8 cores), with the PFD that has
-  no lock-window flag. A hand run at tt with that flag and the preset block took 5.7.
+  no lock-window flag. A hand run of the script at tt with that flag and the preset block, made
+  before the supply run got its flat twin, took 5.7.
 - **The gain point missed 800 MHz by 3 to 4%** (826 MHz at tt and 832 MHz at ff_cold) once the
   curves had five points, because a straight line in log frequency cuts the bend of each curve.
   The vctrl of the point now comes from a monotone cubic through the curve, which put ff_cold's
