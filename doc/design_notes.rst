@@ -151,6 +151,49 @@ Benches
   previous frequency's result and reported 2800 MHz. The pass flag is cleared at every frequency
   before counting.
 
+Model bench
+-----------
+
+- **The vbp sweep cost three CPU minutes.** With the ring on vbp, every point of the DC sweep
+  solved the ring's metastable balance again (184 s for five sweeps at tt). The load gates draw
+  no current at DC, so the sweep now leaves the ring out (19 s), and the AC run that finds the
+  vbp pole keeps it.
+- **A threshold deck of the PFD stopped with a time step too small.** A feedback edge at 1.175 ns
+  fell between two 10 ps steps and the run collapsed at its stop time, which also sat on a
+  reference edge. The bisected offsets are now rounded to 10 ps and the run stops half a
+  nanosecond after the sampling point.
+- **The PFD cases took three CPU minutes at 10 ps steps** (19 cases over four reference cycles).
+  The threshold cases now run at a 50 ps maximum step, and only the aligned case,
+  whose pulse width moved by 7 ps at 50 ps, keeps 10 ps in a deck of its own.
+- **The first tuning sweep alone took six CPU minutes** (pilots at 20 ps over 40 ns, then five
+  settling and five measured cycles at every point). The pilots went to 40 ps steps over 20 ns,
+  and each point to three settling and three timed cycles, still at 50 steps a cycle.
+- **ff_cold took 8.4 CPU minutes against the 6 allowed.** Half of each ring point's time is its
+  operating point, which needs true gmin stepping after dynamic gmin stepping fails (2.1 s of
+  4.2 s in a hand-run ff_cold point). Neither a ``.nodeset`` of every node from an earlier
+  operating point nor the KLU solver (18% off the transient, nothing off the operating point)
+  avoided the stepping, so neither was kept. Hand-run operating points at tt traced the stepping
+  to two loads of the ring. tspc_div8 converges once it is held in reset through the operating
+  point, but out_buffer still needs the stepping with its averaging nodes set by ``.ic`` or
+  ``.nodeset``, so the divider is left as it was. Instead the curves went to five points, each point
+  settles for two cycles, the pilots are stretched with the loads' overdrive from 2.5 ns (band 0)
+  and 4 ns (band 7) at the clamp floor, and the PFD threshold decks run two reference cycles.
+  The model bench then took 4.1 CPU minutes at tt, 3.9 at ss_hot and 6.3 at ff_cold (ngspice's
+  own CPU time, with the machine's load between 5 and 13 on its 8 cores), with the PFD that has
+  no lock-window flag. A hand run of the script at tt with that flag and the preset block, made
+  before the supply run got its flat twin, took 5.7.
+- **The gain point missed 800 MHz by 3 to 4%** (826 MHz at tt and 832 MHz at ff_cold) once the
+  curves had five points, because a straight line in log frequency cuts the bend of each curve.
+  The vctrl of the point now comes from a monotone cubic through the curve, which put ff_cold's
+  point at 797 MHz.
+- **The supply sensitivity carried the open ring's creep.** Timed 5 to 14 cycles before and 10 to
+  19 cycles after a 50 mV step, the ring at ss_hot gave 12.5%/V, while the same deck without the
+  step drifts by +0.20% between those windows (+0.09% at tt, nothing at ff_cold). The bench now
+  runs the flat deck beside the stepped one and takes its drift off, which gives 16.4%/V at
+  ss_hot, 9.4%/V at tt and 7.2%/V at ff_cold (model bench, each corner's 800 MHz point). That
+  is 0.47% for the step at tt, as the supply bench reads, but 0.82% at ss_hot against the supply
+  bench's 0.04%, whose windows sit inside the same creep.
+
 Output buffer
 -------------
 
