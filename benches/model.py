@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 import threading
 import time
@@ -16,9 +17,11 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from hoysel import spice  # noqa: E402
 from hoysel.measure import MeasurementError, crossings, strictly_increasing  # noqa: E402
+from hoysel.figures import figure_lines, model_figures  # noqa: E402
 from hoysel.parameters import BANDS, ParameterError, Parameters  # noqa: E402
 
 WINDOW_MARGIN = 0.55  # control window is 0.55 V to vdd - 0.55 V
@@ -48,7 +51,6 @@ PRESET_DEFAULT_SETTLE = 100e-9
 PRESET_TOLERANCE = 5e-3
 DROOP_SHORT = 10e-6
 SUPPLY_STEP = 0.05
-NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
 
 
 def log(message):
@@ -924,7 +926,7 @@ class Blocks:
         self.supply_per_v = (ratios[0] - ratios[1]) / -SUPPLY_STEP
 
 
-def measure(context):
+def measure(context, beside_gains=None):
     if isinstance(context, dict):
         context = Context(**context)
     blocks = Blocks(context)
@@ -937,8 +939,10 @@ def measure(context):
         blocks.tuning()
         blocks.operating_point()
         with ThreadPoolExecutor(max_workers=4) as pool:
-            jobs = [pool.submit(task) for task in (blocks.gains, blocks.vbp_pole, blocks.standby,
-                                                   blocks.supply, blocks.divider)]
+            tasks = [blocks.gains, blocks.vbp_pole, blocks.standby, blocks.supply, blocks.divider]
+            if beside_gains is not None:
+                tasks.insert(0, lambda: beside_gains(blocks))
+            jobs = [pool.submit(task) for task in tasks]
             for job in jobs:
                 job.result()
 
@@ -1042,10 +1046,48 @@ def block_figures(blocks):
     return figures
 
 
+def noise_estimate(blocks):
+    """The noise fields at the 800 MHz point, with their printed figures (estimates)."""
+    import noise
+
+    result = noise.estimate({"header": blocks.context.header, "netlist": blocks.context.netlist,
+                             "folder": str(blocks.context.folder), "vdd": blocks.context.vdd,
+                             "corner": blocks.context.corner, "band": blocks.op_band,
+                             "vctrl_v": blocks.op_vctrl, "ref_hz": TARGET_HZ / 8})
+    return result.fields(), noise.estimate_figures(result)
+
+
+def acquisition(parameters_file, folder):
+    """Lock, relock and calibration failure of pll_ctrl around the model, as name = value lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    process = subprocess.run([sys.executable, str(ROOT / "tb" / "acquire.py"), "--parameters", str(parameters_file),
+                              "--folder", str(folder)], capture_output=True, text=True)
+    sys.stderr.write(process.stderr)
+    if process.returncode != 0:
+        raise BenchError(f"the logic's acquisition cases did not run (exit {process.returncode})")
+    lines = [line for line in process.stdout.splitlines() if re.match(r"^\w+ = [-+0-9.eE]+$", line)]
+    if len(lines) != 5:
+        raise BenchError(f"the acquisition cases gave {len(lines)} figures, not 5")
+    return lines
+
+
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--loop"]):
+        raise BenchError("usage: model.py [--loop]")
+    loop_bench = arguments == ["--loop"]
     blocks_only = os.environ.get("HOYSEL_MODEL_BLOCKS_ONLY") == "1"
     context = Context.from_environment()
-    blocks = measure(context)
+
+    # NOISE BESIDE THE GAINS
+    # The model bench estimates the noise at the operating point while the ring's gains run;
+    # the loop bench needs no noise.
+    estimate = {}
+
+    def noise_task(blocks):
+        estimate["fields"], estimate["figures"] = noise_estimate(blocks)
+
+    blocks = measure(context, None if loop_bench or blocks_only else noise_task)
     fields = parameter_fields(blocks)
     for name, value in block_figures(blocks):
         if value is None or not math.isfinite(value):
@@ -1054,21 +1096,50 @@ def main():
     log(f"block measurements: {blocks.cpu_seconds / 60:.2f} CPU minutes in {len(blocks.runs)} ngspice runs, "
         f"{blocks.wall_seconds / 60:.2f} minutes of wall time")
 
-    if not blocks_only:
-        missing = []
-        if not blocks.pfd_window_measured:
-            missing.append("the pfd's outside flag")
-        if not blocks.preset_measured:
-            missing.append("the preset block")
-        raise BenchError("the noise estimate, the loop model and the logic are not wired into this bench yet"
-                         + (f", and {' and '.join(missing)} missing" if missing else ""))
+    if blocks_only:
+        Parameters.from_dict(fields)
+        data = {"generated_by": "benches/model.py (block measurements only, no noise fields)"} | fields
+        Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
+        return 0
 
-    # Parameters checks whole files, so the block fields are checked beside stand-ins for the
-    # noise fields, which stay out of the file written here
-    stand_ins = dict(zip(NOISE_FIELDS, ([1e3, 1e6], [-100.0, -120.0], [0.0, 0.0], [0.0, 0.0])))
-    Parameters.from_dict(fields | stand_ins)
-    data = {"generated_by": "benches/model.py (block measurements only, no noise fields)"} | fields
-    Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
+    missing = []
+    if not blocks.pfd_window_measured:
+        missing.append("the pfd's outside flag")
+    if not blocks.preset_measured:
+        missing.append("the preset block")
+    if missing:
+        raise BenchError(f"{' and '.join(missing)} not in the netlist, so the model can't be fitted")
+
+    if loop_bench:
+        parameters = Parameters.from_dict(fields)
+        parameters.save(context.folder / "parameters.json",
+                        f"benches/model.py --loop at {context.corner} (block measurements, no noise estimate)")
+        import loop
+
+        return loop.main(parameters)
+
+    print("# The noise figures and jitter_rms_ps are estimates: ngspice has no periodic noise analysis and its "
+          "devices are silent in a transient, so device noise from .noise at frozen points of the cycle is "
+          "weighted by the impulse sensitivity of a kicked transient and shaped by the model's transfers.")
+    for name, value in estimate["figures"]:
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            log(f"{name} was not found in the sweep")
+    parameters = Parameters.from_dict(fields | estimate["fields"])
+    parameters_file = context.folder / "parameters.json"
+    parameters.save(parameters_file, f"benches/model.py at {context.corner} (block measurements and noise estimate)")
+
+    # MODEL FIGURES
+    figures = model_figures(parameters)
+    for name, value in figure_lines(figures):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"model figure {name} is missing")
+        print(f"{name} = {value:.6g}")
+
+    # LOGIC AROUND THE MODEL
+    for line in acquisition(parameters_file, context.folder / "acquire"):
+        print(line)
     return 0
 
 

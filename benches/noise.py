@@ -562,6 +562,32 @@ def measure(context):
     return estimate(context).fields()
 
 
+def estimate_figures(result):
+    """Printed figures of an estimate, all of them estimates."""
+    def at(offset_hz, values, log_values=False):
+        x = np.log10(result.offsets_hz)
+        if log_values:
+            return float(np.exp(np.interp(math.log10(offset_hz), x, np.log(values))))
+        return float(np.interp(math.log10(offset_hz), x, values))
+
+    return [
+        ("vco_pn_10khz_dbc_hz", at(1e4, result.vco_dbc_hz)),
+        ("vco_pn_1mhz_dbc_hz", at(1e6, result.vco_dbc_hz)),
+        ("vco_pn_10mhz_dbc_hz", at(1e7, result.vco_dbc_hz)),
+        ("isf_rms", result.isf_rms),
+        ("isf_dc", result.isf_dc),
+        ("pn_corner_hz", result.corner_hz if result.corner_hz is not None else math.nan),
+        ("ring_mhz", result.ring_hz / 1e6),
+        ("q_max_fc", result.q_max_c * 1e15),
+        ("node_cap_ff", result.node_cap_f * 1e15),
+        ("isf_doubling_pct", 100 * result.linearity),
+        ("kick_residual_ps", result.residual_s * 1e12),
+        ("feed_balance_pct", 100 * result.feed_balance),
+        ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
+        ("vbp_noise_1mhz_v2_hz", at(1e6, result.vbp_v2_hz, True)),
+    ]
+
+
 # STANDALONE BENCH
 
 def main():
@@ -589,29 +615,9 @@ def main():
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    def at(offset_hz, values, log_values=False):
-        x = np.log10(result.offsets_hz)
-        if log_values:
-            return float(np.exp(np.interp(math.log10(offset_hz), x, np.log(values))))
-        return float(np.interp(math.log10(offset_hz), x, values))
-
-    figures = [
-        ("vco_pn_10khz_dbc_hz", at(1e4, result.vco_dbc_hz)),
-        ("vco_pn_1mhz_dbc_hz", at(1e6, result.vco_dbc_hz)),
-        ("vco_pn_10mhz_dbc_hz", at(1e7, result.vco_dbc_hz)),
-        ("isf_rms", result.isf_rms),
-        ("isf_dc", result.isf_dc),
-        ("pn_corner_hz", result.corner_hz),
-        ("ring_mhz", result.ring_hz / 1e6),
+    figures = estimate_figures(result) + [
         ("noise_band", band),
         ("noise_vctrl_v", vctrl),
-        ("q_max_fc", result.q_max_c * 1e15),
-        ("node_cap_ff", result.node_cap_f * 1e15),
-        ("isf_doubling_pct", 100 * result.linearity),
-        ("kick_residual_ps", result.residual_s * 1e12),
-        ("feed_balance_pct", 100 * result.feed_balance),
-        ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
-        ("vbp_noise_1mhz_v2_hz", at(1e6, result.vbp_v2_hz, True)),
         ("search_cpu_s", searched.ru_utime + searched.ru_stime),
         ("noise_cpu_s", usage.ru_utime + usage.ru_stime - searched.ru_utime - searched.ru_stime),
     ]

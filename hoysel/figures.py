@@ -40,6 +40,23 @@ def band_for(parameters, target_hz):
     return min(candidates)[1] if candidates else None
 
 
+def searched_band(parameters, target_hz):
+    """Band that pll_ctrl's search picks: the slowest band still at or above target_hz at the middle preset.
+
+    The search keeps a trial bit while the ring counts at least the target, so it ends on the band
+    whose operating vctrl lies just above the middle level. Band 0 is kept when even it is too slow,
+    because the logic then recounts it at the window's fast edge.
+    """
+    loop = Loop(parameters, target_hz / N, 0)
+    middle = parameters.preset_v[0]
+    code = 0
+    for bit in (4, 2, 1):
+        loop.band = code | bit
+        if loop.f_band(middle) >= target_hz:
+            code |= bit
+    return code
+
+
 def loop_numbers(parameters, ref_hz, band):
     """Linearised gains at the band's operating point for ref_hz and continuous-time estimates.
 
@@ -298,6 +315,8 @@ def ripple_jitter_pp_ps(parameters, band=None, ref_hz=100e6, ripple_v=50e-3, rip
 # JITTER
 
 def _profile(parameters, name, frequency):
+    if not parameters.has_noise:
+        raise MeasurementError("the parameters hold no noise estimate")
     offsets = np.asarray(parameters.noise_offset_hz, dtype=float)
     density = np.asarray(getattr(parameters, name), dtype=float)
     if name == "vco_phase_noise_dbc_hz":
@@ -367,7 +386,10 @@ def model_figures(parameters):
         for band in range(len(parameters.c1_f)):
             if operating_vctrl(parameters, band, N * ref_hz) is not None:
                 figures["transfers"][(ref_hz, band)] = closed_loop_transfer(parameters, ref_hz, band)
-        chosen = band_for(parameters, N * ref_hz)
+        chosen = searched_band(parameters, N * ref_hz)
+        if (ref_hz, chosen) not in figures["transfers"]:
+            raise MeasurementError(f"band {chosen}, which the search picks at {ref_hz / 1e6:g} MHz, "
+                                   "does not reach the target inside the window")
         reached = [t for (ref, _), t in figures["transfers"].items() if ref == ref_hz]
         figures[f"band_{key}"] = chosen
         figures[f"bandwidth_{key}_pct"] = figures["transfers"][(ref_hz, chosen)].bandwidth_pct
@@ -393,18 +415,21 @@ def model_figures(parameters):
 def figure_lines(figures):
     """(name, value) pairs of model_figures for a bench to print as name = value.
 
-    Every band that reaches N times fref inside the window is judged: the lowest and the highest
-    bandwidth and the highest peaking are printed under the row's name, each band's own figures
-    under names of their own.
+    The rows judge the band that pll_ctrl's search picks, where the loop runs. Every other band
+    that reaches N times fref inside the window gets its figures under names of its own, with the
+    spread over them, so that a band that would only be used at a window edge stays visible.
     """
     lines = []
     for ref_mhz in (50, 100):
         key = f"ref{ref_mhz}"
         reached = sorted((band, transfer) for (ref_hz, band), transfer in figures["transfers"].items()
                          if round(ref_hz / 1e6) == ref_mhz)
-        lines += [(f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_lowest_pct"], 3)),
-                  (f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_highest_pct"], 3)),
-                  (f"peaking_{key}_db", round(figures[f"peaking_{key}_highest_db"], 3))]
+        lines += [(f"searched_band_{key}", figures[f"band_{key}"]),
+                  (f"bandwidth_{key}_pct", round(figures[f"bandwidth_{key}_pct"], 3)),
+                  (f"peaking_{key}_db", round(figures[f"peaking_{key}_db"], 3)),
+                  (f"bandwidth_{key}_every_band_lowest_pct", round(figures[f"bandwidth_{key}_lowest_pct"], 3)),
+                  (f"bandwidth_{key}_every_band_highest_pct", round(figures[f"bandwidth_{key}_highest_pct"], 3)),
+                  (f"peaking_{key}_every_band_highest_db", round(figures[f"peaking_{key}_highest_db"], 3))]
         for band, transfer in reached:
             lines += [(f"band{band}_{key}_bandwidth_pct", round(transfer.bandwidth_pct, 3)),
                       (f"band{band}_{key}_peaking_db", round(transfer.peaking_db, 3))]

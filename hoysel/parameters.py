@@ -9,6 +9,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 BANDS = 8
+NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
 
 
 class ParameterError(ValueError):
@@ -54,22 +55,27 @@ class Parameters:
     droop_v_per_s: float             # vctrl drift while the pumps hold (positive rises)
     droop_rest_v: float              # level a held vctrl ends at after a long standby
 
-    # NOISE (estimates)
-    noise_offset_hz: tuple           # offsets of the noise profiles, rising
-    vco_phase_noise_dbc_hz: tuple    # free-running ring phase noise at the 800 MHz point
-    pump_noise_a2_hz: tuple          # pump 1 current noise into C1 in lock, averaged over a cycle
-    vbp_noise_v2_hz: tuple           # noise voltage on vbp from the bias generator and pump 2
+    # NOISE (estimates, absent where a bench did not estimate them)
+    noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
+    vco_phase_noise_dbc_hz: tuple = None  # free-running ring phase noise at the 800 MHz point
+    pump_noise_a2_hz: tuple = None   # pump 1 current noise into C1 in lock, averaged over a cycle
+    vbp_noise_v2_hz: tuple = None    # noise voltage on vbp from the bias generator and pump 2
 
     @classmethod
     def from_dict(cls, data):
         if not isinstance(data, dict):
             raise ParameterError("parameters must be a mapping")
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in data]
+        present = [name for name in NOISE_FIELDS if name in data]
+        if present and len(present) != len(NOISE_FIELDS):
+            raise ParameterError(f"the noise fields come together: {', '.join(NOISE_FIELDS)}")
+        missing = [name for name in names if name not in data and name not in NOISE_FIELDS]
         if missing:
             raise ParameterError(f"missing: {', '.join(missing)}")
         values = {}
         for name in names:
+            if name not in data:
+                continue
             value = data[name]
             values[name] = _frozen(value) if isinstance(value, list) else value
         parameters = cls(**values)
@@ -85,8 +91,13 @@ class Parameters:
         data.pop("generated_by", None)
         return cls.from_dict(data)
 
+    @property
+    def has_noise(self):
+        return self.noise_offset_hz is not None
+
     def to_dict(self):
-        return {field.name: _thawed(getattr(self, field.name)) for field in fields(self)}
+        return {field.name: _thawed(getattr(self, field.name)) for field in fields(self)
+                if getattr(self, field.name) is not None}
 
     def save(self, path, generated_by):
         data = {"generated_by": generated_by} | self.to_dict()
@@ -129,6 +140,8 @@ class Parameters:
         _finite("droop_v_per_s", self.droop_v_per_s)
         _positive("droop_rest_v", self.droop_rest_v, -0.1, self.vdd_v + 0.1)
 
+        if not self.has_noise:
+            return
         offsets = _rising("noise_offset_hz", self.noise_offset_hz)
         if offsets[0] <= 0:
             raise ParameterError("noise_offset_hz must be positive")

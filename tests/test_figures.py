@@ -51,6 +51,18 @@ def test_band_for_prefers_the_middle(parameters):
         assert vctrl is None or abs(vctrl - middle) >= distance
 
 
+def test_search_keeps_the_slowest_band_still_fast_enough(parameters):
+    middle = parameters.preset_v[0]
+    band = figures.searched_band(parameters, 800e6)
+    loop = Loop(parameters, 100e6, band)
+    assert loop.f_band(middle) >= 800e6
+    if band < 7:
+        loop.band = band + 1
+        assert loop.f_band(middle) < 800e6
+    assert figures.searched_band(parameters, 1e12) == 0
+    assert figures.searched_band(parameters, 1e6) == 7
+
+
 def test_continuous_estimates_scale_with_c1(parameters):
     base = figures.loop_numbers(parameters, 100e6, BAND)
     doubled = dataclasses.replace(parameters, c1_f=tuple(2 * value for value in parameters.c1_f))
@@ -232,12 +244,16 @@ def test_every_figure_of_a_corner(parameters):
     result = figures.model_figures(parameters)
     lines = figures.figure_lines(result)
     names = [name for name, _ in lines]
-    assert names.count("bandwidth_ref50_pct") == 2 and names.count("bandwidth_ref100_pct") == 2
-    for name in ("peaking_ref50_db", "peaking_ref100_db", "jitter_rms_ps", "spur_dbc", "ripple_jitter_pp_ps"):
+    for name in ("bandwidth_ref50_pct", "bandwidth_ref100_pct", "peaking_ref50_db", "peaking_ref100_db",
+                 "jitter_rms_ps", "spur_dbc", "ripple_jitter_pp_ps"):
         assert names.count(name) == 1
     assert all(np.isfinite(value) for _, value in lines)
-    bandwidths = [value for name, value in lines if name == "bandwidth_ref100_pct"]
+    value = dict(lines)
+    searched = value["searched_band_ref100"]
+    assert searched == figures.searched_band(parameters, 800e6)
+    assert value["bandwidth_ref100_pct"] == value[f"band{searched}_ref100_bandwidth_pct"]
     each = [value for name, value in lines if name.endswith("_ref100_bandwidth_pct")]
-    assert bandwidths == [min(each), max(each)]
+    assert value["bandwidth_ref100_every_band_lowest_pct"] == min(each)
+    assert value["bandwidth_ref100_every_band_highest_pct"] == max(each)
     assert len(each) == 8 and len([name for name in names if name.endswith("_ref50_bandwidth_pct")]) == 5
     assert result["cpu_seconds"] < 60

@@ -1,0 +1,51 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from hoysel.figures import jitter_rms_ps
+from hoysel.measure import MeasurementError
+from hoysel.parameters import NOISE_FIELDS, ParameterError, Parameters
+
+EXAMPLE = Path(__file__).parent / "cases" / "model_parameters.json"
+
+
+def example():
+    data = json.loads(EXAMPLE.read_text())
+    data.pop("generated_by", None)
+    return data
+
+
+def test_example_loads_with_its_noise():
+    assert Parameters.from_dict(example()).has_noise
+
+
+def test_noise_fields_may_be_left_out_together():
+    data = {name: value for name, value in example().items() if name not in NOISE_FIELDS}
+    parameters = Parameters.from_dict(data)
+    assert not parameters.has_noise
+    assert not set(NOISE_FIELDS) & set(parameters.to_dict())
+    with pytest.raises(MeasurementError):
+        jitter_rms_ps(parameters, 3)
+
+
+def test_noise_fields_left_out_one_at_a_time_fail():
+    for name in NOISE_FIELDS:
+        data = example()
+        del data[name]
+        with pytest.raises(ParameterError):
+            Parameters.from_dict(data)
+
+
+def test_missing_block_field_fails():
+    data = example()
+    del data["c1_f"]
+    with pytest.raises(ParameterError, match="c1_f"):
+        Parameters.from_dict(data)
+
+
+def test_frequency_in_megahertz_fails():
+    data = example()
+    data["tuning_hz"] = [[value / 1e6 for value in row] for row in data["tuning_hz"]]
+    with pytest.raises(ParameterError, match="tuning_hz"):
+        Parameters.from_dict(data)
