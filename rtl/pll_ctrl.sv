@@ -202,28 +202,40 @@ module pll_ctrl (
         end
       end
 
+      // After a completed calibration a standby shorter than the timer's 511 cycles closes on
+      // the held vctrl, because the standby bench bounds its drift over 10 us (511 cycles at
+      // 50 MHz). A longer one presets to the last calibration's level, starting with the bias.
       STANDBY: begin
         if (!standby) begin
-          state_next  = BIAS;
           timer_next  = '0;
           direct_next = cal_done;
+          if (cal_done && timer != 9'h1ff) begin
+            state_next = BIAS;
+          end else if (cal_done) begin
+            state_next  = PRESET;
+            preset_next = select;
+          end else begin
+            state_next = BIAS;
+          end
         end
       end
 
       BIAS: begin
-        if (timer == BIAS_CYCLES - 9'd1) begin
-          state_next = PRESET;
-          timer_next = '0;
-          if (direct) begin
-            preset_next = select;
-          end else begin
-            preset_next   = PRESET_MIDDLE;
-            select_next   = PRESET_MIDDLE;
-            code_next     = 3'd0;
-            window_next   = 2'd0;
-            cal_done_next = 1'b0;
-            band_next     = override ? override_code : 3'b100;
-          end
+        if (timer == BIAS_CYCLES - 9'd1 && direct) begin
+          state_next    = CLOSE;
+          timer_next    = '0;
+          count_next    = '0;
+          cal_done_next = 1'b1;
+          band_next     = closed_band;
+        end else if (timer == BIAS_CYCLES - 9'd1) begin
+          state_next    = PRESET;
+          timer_next    = '0;
+          preset_next   = PRESET_MIDDLE;
+          select_next   = PRESET_MIDDLE;
+          code_next     = 3'd0;
+          window_next   = 2'd0;
+          cal_done_next = 1'b0;
+          band_next     = override ? override_code : 3'b100;
         end
       end
 
@@ -363,6 +375,7 @@ module pll_ctrl (
       failure_next  = 1'b0;
     end else if (enable && standby && state != OFF && state != STANDBY && state != FAILED) begin
       state_next   = STANDBY;
+      timer_next   = '0;
       locked_next  = 1'b0;
       preset_next  = PRESET_OFF;
       band_next    = band;

@@ -13,6 +13,7 @@ PRESET_CYCLES = 16
 WINDOW_CYCLES = 36
 
 SHORT_STANDBY_CYCLES = 100
+LONG_STANDBY_CYCLES = 600
 
 
 def frequency(parameters, band, vctrl_v):
@@ -101,8 +102,10 @@ async def relock_case(dut, case, long_standby):
     await harness.write(CTRL, ENABLE | IRQ_ENABLE | STANDBY)
     await harness.cycles(SHORT_STANDBY_CYCLES)
     if long_standby:
-        # The logic only waits in standby, so the model alone lives through the long hold, in one
-        # step, until C1 has drifted all the way to its rest level.
+        # The logic counts LONG_STANDBY_CYCLES, past its 511-cycle limit for trusting the hold,
+        # and the model alone then lives through the rest of the long hold in one step, until C1
+        # has drifted all the way to its rest level.
+        await harness.cycles(LONG_STANDBY_CYCLES)
         model = harness.parameters
         span = abs(model.droop_rest_v - model.preset_v[0]) + model.vdd_v
         harness.skip_next_s = min(1.0, max(1e-3, 3 * span / max(abs(model.droop_v_per_s), 1e-9)))
