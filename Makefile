@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit signoff pending lock loop-behavioural plots clean
+.PHONY: all venv test unit signoff pending lock crossings model-fit loop-behavioural plots clean
 
 all: test
 
@@ -36,6 +36,22 @@ pending:
 lock: venv
 	signoff sim signoff/hoysel.toml loop --corner $(CORNER)
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/hoysel.sim.loop/spec/loop/$(CORNER)/lock.csv doc/plots/lock_transient.png $(CORNER)
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench once at the crossings of the specification's ranges; the table,
+# misses included, is committed as doc/crossings.md.
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply divider
+
+crossings: venv
+	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) doc/crossings_table.py build/crossings.log build/crossings/spec/table.md doc/crossings.md
+
+# MODEL PARAMETERS OF THE LOGIC BENCH
+# tb/model_tt.json is generated from the model bench's parameter file at tt.
+model-fit: venv
+	-signoff sim signoff/hoysel.toml model --corner tt --out build/model-fit
+	$(PYTHON) tb/model_fit.py build/model-fit/spec/model/tt/parameters.json tb/model_tt.json
 
 # DEBUGGING
 loop-behavioural: venv
