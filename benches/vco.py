@@ -18,14 +18,24 @@ WINDOW_MARGIN = 0.55  # control window is 0.55 V to vdd - 0.55 V
 CLAMP_FLOOR = 0.40  # lowest vctrl that loop_cap's clamp allows
 TARGET_MHZ = 800.0
 VCTRL_STEP = 0.025  # half of the K_v step
-VBP_CURRENT = 20e-6  # injected into vbp for K_p and gm_r
+VBP_CURRENT = 20e-6  # injected into vbp for K_p and gm_r at the nearest point to 800 MHz
+VBP_SHARE = 0.08  # injected at the other points, as a share of a stage tail (20 uA at 250 uA)
 SETTLE_CYCLES = 5
 MEASURED_CYCLES = 5
 STEPS_PER_CYCLE = 50
 MAX_TRIES = 3
 DIVIDER_MARGIN = 1.1  # tspc_div8 must divide up to this multiple of ring_max
 DIVIDER_PERIODS = 3  # output periods counted against the ring
+BAND_DIVIDER_PERIODS = 2  # output periods counted at each band's operating points
 PUMP2_COUNT = 4  # pump-2 cells on vbp in pll_core
+PUMP_SHARE = 16  # a pump cell carries a sixteenth of a stage's tail
+DIVIDE_BY = 8
+SLOW_TARGET_MHZ = 400.0
+DRIFT_FROM = 50e-9  # open-ring drift is timed from here to DRIFT_TO
+DRIFT_TO = 1e-6
+DRIFT_CYCLES = 20  # cycles averaged at each end
+DRIFT_STEPS_PER_CYCLE = 25  # both ends share the step, so its error cancels
+LOOP_CAP_HZ = 1e6  # C1 is read well below the switches' corner
 
 
 def log(message):
@@ -64,13 +74,21 @@ class Condition:
         self.spread = spread  # how far the guess may be off, as a ratio
         self.guess_mhz = guess_mhz if guess_mhz else predicted_mhz(band, vctrl)
         self.count_divider = False
+        self.divider_periods = DIVIDER_PERIODS
+        self.drift = False
         self.result = None
+
+    def steps_per_cycle(self):
+        return DRIFT_STEPS_PER_CYCLE if self.drift else STEPS_PER_CYCLE
 
     def timing(self):
         period = 1e-6 / self.guess_mhz
+        if self.drift:
+            return DRIFT_TO + (DRIFT_CYCLES + 2) * period * self.spread, DRIFT_FROM, \
+                period / (DRIFT_STEPS_PER_CYCLE * self.spread)
         cycles = MEASURED_CYCLES + 1
         if self.count_divider:
-            cycles = 8 * (DIVIDER_PERIODS + 1) + 2
+            cycles = DIVIDE_BY * (self.divider_periods + 1) + 2
         start = SETTLE_CYCLES * period * self.spread
         stop = start + cycles * period * self.spread
         return stop, start, period / (STEPS_PER_CYCLE * self.spread)
@@ -181,6 +199,14 @@ def write_deck(path, tag, conditions, netlist_text):
             "echo RESULT %d $&period_%d $&iring_%d $&ibias_%d $&vbp_%d $&vbn_%d $&high_%d $&low_%d"
             % ((index,) * 8),
         ]
+        if condition.drift:
+            lines += [
+                "meas tran early_%d trig d val=0 td=%.4g rise=1 targ d val=0 td=%.4g rise=%d"
+                % (index, DRIFT_FROM, DRIFT_FROM, DRIFT_CYCLES + 1),
+                "meas tran late_%d trig d val=0 td=%.4g rise=1 targ d val=0 td=%.4g rise=%d"
+                % (index, DRIFT_TO, DRIFT_TO, DRIFT_CYCLES + 1),
+                "echo DRIFT %d $&early_%d $&late_%d" % ((index,) * 3),
+            ]
         if condition.count_divider:
             lines.append("wrdata edges_%s_%d.txt v(p2)-v(n2) v(fbout)" % (tag, index))
         lines.append("destroy all")
@@ -193,23 +219,42 @@ def start_time(condition):
     return condition.timing()[1]
 
 
-def count_edges(path, start):
-    # Input rises between the first and last output rise must be exactly 8 per output period
+def read_edges(path):
     with open(path) as handle:
         rows = [line.split() for line in handle if line.strip()]
     times = [float(row[0]) for row in rows]
-    source = [float(row[1]) for row in rows]
-    output = [float(row[3]) for row in rows]
+    return times, [float(row[1]) for row in rows], [float(row[3]) for row in rows]
 
-    def rises(values, threshold):
-        return [times[index] for index in range(1, len(values))
-                if times[index] > start and values[index - 1] <= threshold < values[index]]
 
-    output_rises = rises(output, VDD / 2)
+def rises(times, values, threshold, start):
+    return [times[index] for index in range(1, len(values))
+            if times[index] > start and values[index - 1] <= threshold < values[index]]
+
+
+def count_edges(path, start):
+    # Input rises between the first and last output rise must be exactly 8 per output period
+    times, source, output = read_edges(path)
+    output_rises = rises(times, output, VDD / 2, start)
     if len(output_rises) < 2:
         return 0, 0
-    inputs = [moment for moment in rises(source, 0.0) if output_rises[0] < moment <= output_rises[-1]]
+    inputs = [moment for moment in rises(times, source, 0.0, start)
+              if output_rises[0] < moment <= output_rises[-1]]
     return len(inputs), len(output_rises) - 1
+
+
+def divides_exactly(path, start, periods):
+    # Every output period, read at 30% and at 70% of vdd, must hold exactly 8 input rises. A runt
+    # on fb adds a crossing at one level only, so it splits a period there.
+    times, source, output = read_edges(path)
+    inputs = rises(times, source, 0.0, start)
+    counted = []
+    for level in (0.3, 0.7):
+        edges = rises(times, output, level * VDD, start)
+        if len(edges) < periods + 1:
+            return False, counted
+        for first, last in zip(edges, edges[1:]):
+            counted.append(len([moment for moment in inputs if first < moment <= last]))
+    return all(count == DIVIDE_BY for count in counted), counted
 
 
 def write_divider_deck(path, mhz, high, low, netlist_text):
@@ -271,6 +316,55 @@ def run_divider(mhz, high, low, netlist_text):
     return count_edges(os.path.join(RUN_DIR, "divider_edges.txt"), start)
 
 
+def run_loop_cap(levels):
+    lines = [
+        "* Hoysel loop_cap at each code, corner %s" % CORNER,
+        ".include %s" % HEADER,
+        ".include %s" % NETLIST,
+        "",
+        "vsupply vdd 0 {vdd}",
+        ".param vc=0.9 b0=0 b1=0 b2=0",
+        "vb0 band0 0 {b0*vdd}",
+        "vb1 band1 0 {b1*vdd}",
+        "vb2 band2 0 {b2*vdd}",
+        "vac vctrl 0 dc {vc} ac 1",
+        "xcap vctrl band0 band1 band2 vdd 0 loop_cap",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in range(8):
+        lines += [
+            "alterparam vc=%.6g" % levels[code],
+            "alterparam b0=%d" % (code & 1),
+            "alterparam b1=%d" % ((code >> 1) & 1),
+            "alterparam b2=%d" % ((code >> 2) & 1),
+            "reset",
+            "ac lin 1 %g %g" % (LOOP_CAP_HZ, LOOP_CAP_HZ),
+            "let c1_%d = -imag(i(vac)[0]) / (2 * pi * %g)" % (code, LOOP_CAP_HZ),
+            "echo C1 %d $&c1_%d" % (code, code),
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    with open(os.path.join(RUN_DIR, "loop_cap.sp"), "w") as handle:
+        handle.write("\n".join(lines))
+    process = subprocess.run(["ngspice", "-b", "-o", "loop_cap.log", "loop_cap.sp"], cwd=RUN_DIR,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, universal_newlines=True)
+    if process.returncode != 0:
+        raise RuntimeError("ngspice failed on the loop_cap run (exit %d)" % process.returncode)
+    with open(os.path.join(RUN_DIR, "loop_cap.log")) as handle:
+        text = handle.read()
+    values = {}
+    for match in re.finditer(r"^C1 (\d) (\S+)$", text, re.M):
+        try:
+            values[int(match.group(1))] = float(match.group(2))
+        except ValueError:
+            continue
+    if sorted(values) != list(range(8)) or min(values.values()) <= 0:
+        raise RuntimeError("loop_cap run gave no capacitance at some code")
+    return values
+
+
 def parse(log_text, count):
     results = {}
     for match in re.finditer(r"^RESULT (\d+) (.*)$", log_text, re.M):
@@ -282,6 +376,18 @@ def parse(log_text, count):
         if len(values) == 7 and values[0] > 0:
             results[int(match.group(1))] = values
     return results
+
+
+def parse_drift(log_text):
+    drifts = {}
+    for match in re.finditer(r"^DRIFT (\d+) (\S+) (\S+)$", log_text, re.M):
+        try:
+            early, late = float(match.group(2)), float(match.group(3))
+        except ValueError:
+            continue
+        if early > 0 and late > 0:
+            drifts[int(match.group(1))] = (early, late)
+    return drifts
 
 
 def run_batch(tag, conditions, netlist_text):
@@ -311,8 +417,27 @@ def run_batch(tag, conditions, netlist_text):
             "steps": period / MEASURED_CYCLES / step,
         }
         if conditions[index].count_divider:
-            conditions[index].result["edges"] = count_edges(
-                os.path.join(RUN_DIR, "edges_%s_%d.txt" % (tag, index)), start_time(conditions[index]))
+            path = os.path.join(RUN_DIR, "edges_%s_%d.txt" % (tag, index))
+            conditions[index].result["edges"] = count_edges(path, start_time(conditions[index]))
+            conditions[index].result["divides"] = divides_exactly(
+                path, start_time(conditions[index]), conditions[index].divider_periods)
+    for index, (early, late) in parse_drift(text).items():
+        if conditions[index].result is not None:
+            conditions[index].result["drift_pct"] = 100.0 * (early / late - 1.0)
+    for index, condition in enumerate(conditions):
+        if condition.drift and condition.result is not None and "drift_pct" not in condition.result:
+            condition.result = None
+
+
+def balanced(conditions, workers):
+    # Longest runs first, each onto the lightest worker
+    groups = [[] for _ in range(workers)]
+    loads = [0.0] * workers
+    for condition in sorted(conditions, key=lambda item: -item.timing()[0] / item.timing()[2]):
+        lightest = loads.index(min(loads))
+        groups[lightest].append(condition)
+        loads[lightest] += condition.timing()[0] / condition.timing()[2]
+    return [group for group in groups if group]
 
 
 def run_all(tag, conditions, netlist_text, workers=1):
@@ -321,7 +446,7 @@ def run_all(tag, conditions, netlist_text, workers=1):
     for attempt in range(MAX_TRIES):
         if not pending:
             break
-        groups = [pending[index::workers] for index in range(workers) if pending[index::workers]]
+        groups = balanced(pending, workers)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             list(pool.map(lambda item: run_batch("%s_%d_%d" % (tag, attempt, item[0]), item[1],
                                                  netlist_text), enumerate(groups)))
@@ -331,7 +456,7 @@ def run_all(tag, conditions, netlist_text, workers=1):
                 condition.guess_mhz /= 2.0
                 condition.spread = 1.5
                 retry.append(condition)
-            elif condition.result["steps"] < 0.8 * STEPS_PER_CYCLE:
+            elif condition.result["steps"] < 0.8 * condition.steps_per_cycle():
                 condition.guess_mhz = condition.result["mhz"]
                 condition.spread = 1.1
                 condition.result = None
@@ -399,7 +524,7 @@ def main():
     divider_present = has_cell("d2s", netlist_text) and has_cell("tspc_div8", netlist_text)
     if divider_present:
         sweep.append(ring_divider)
-    run_all("sweep", sweep, netlist_text)
+    run_all("sweep", sweep, netlist_text, workers=2)
     by_name.update({condition.name: condition.result for condition in sweep})
 
     spans = []
@@ -425,37 +550,163 @@ def main():
         raise RuntimeError("no band reaches %g MHz inside the window" % TARGET_MHZ)
     band, vctrl = best
 
-    # GAINS AT THAT POINT
-    gains = [
-        Condition("centre", band, vctrl),
-        Condition("vctrl_low", band, vctrl - VCTRL_STEP),
-        Condition("vctrl_high", band, vctrl + VCTRL_STEP),
-        Condition("vbp_up", band, vctrl, VBP_CURRENT),
-        Condition("vbp_down", band, vctrl, -VBP_CURRENT),
-    ]
-    for condition in gains:
-        condition.guess_mhz = TARGET_MHZ
-        condition.spread = 1.1
-    run_all("gain", gains, netlist_text)
-    point = {condition.name: condition.result for condition in gains}
+    # GAINS AT EACH CODE
+    # A vctrl pair around each code's 800 MHz (and 400 MHz) point gives K_v and the refined
+    # vctrl, where the divider is counted and vbp is kicked both ways for K_p and gm_r.
+    targets = []
+    for code in range(8):
+        points = [(low, by_name["band%d_fast" % code]["mhz"]),
+                  (mid, by_name["band%d_preset" % code]["mhz"]),
+                  (high, by_name["band%d_slow" % code]["mhz"])]
+        for target in (TARGET_MHZ, SLOW_TARGET_MHZ):
+            estimate = crossing_vctrl(points, target)
+            if estimate is None:
+                log("band %d does not reach %g MHz inside the window" % (code, target))
+                continue
+            targets.append((code, target, min(max(estimate, low + VCTRL_STEP), high - VCTRL_STEP)))
+    pairs = []
+    for code, target, estimate in targets:
+        for side, offset in (("low", -VCTRL_STEP), ("high", VCTRL_STEP)):
+            pairs.append(Condition("band%d_%d_vctrl_%s" % (code, target, side), code, estimate + offset,
+                                   spread=1.15, guess_mhz=target))
+    run_all("pair", pairs, netlist_text, workers=2)
+    by_name.update({condition.name: condition.result for condition in pairs})
 
-    kv = (point["vctrl_low"]["mhz"] - point["vctrl_high"]["mhz"]) / (2 * VCTRL_STEP)
-    vbp_move = point["vbp_up"]["vbp"] - point["vbp_down"]["vbp"]
-    if vbp_move <= 0:
-        raise RuntimeError("vbp did not follow the injected current")
-    kp = (point["vbp_down"]["mhz"] - point["vbp_up"]["mhz"]) / vbp_move
-    gmr = 2 * VBP_CURRENT / vbp_move
-    centre = point["centre"]
+    operating = []
+    checks = []
+    for code, target, estimate in targets:
+        below = by_name["band%d_%d_vctrl_low" % (code, target)]["mhz"]
+        above = by_name["band%d_%d_vctrl_high" % (code, target)]["mhz"]
+        vctrl = (estimate - VCTRL_STEP) + 2 * VCTRL_STEP * (math.log(target) - math.log(below)) \
+            / (math.log(above) - math.log(below))
+        vctrl = min(max(vctrl, low), high)
+        name = "band%d_%d" % (code, target)
+        # At a small tail a fixed 20 uA would swing vbp past vdd, so the kick follows the tail.
+        inject = VBP_CURRENT
+        if (code, target) != (band, TARGET_MHZ):
+            inject = VBP_SHARE * 1e-3 * (by_name["band%d_%d_vctrl_low" % (code, target)]["ring_ma"]
+                                         + by_name["band%d_%d_vctrl_high" % (code, target)]["ring_ma"]) / 10
+        centre = Condition(name + "_centre", code, vctrl, spread=1.1, guess_mhz=target)
+        centre.count_divider = divider_present
+        centre.divider_periods = BAND_DIVIDER_PERIODS
+        operating.append((code, target, vctrl, (below - above) / (2 * VCTRL_STEP)))
+        checks += [centre,
+                   Condition(name + "_vbp_up", code, vctrl, inject, spread=1.3, guess_mhz=target),
+                   Condition(name + "_vbp_down", code, vctrl, -inject, spread=1.3, guess_mhz=target)]
+    if divider_present:
+        floor_step = (by_name["band0_fast"]["mhz"] / by_name["band7_fast"]["mhz"] - 1.0) / 7.0
+        for code in range(1, 8):
+            floor = Condition("band%d_floor" % code, code, CLAMP_FLOOR, spread=1.15,
+                              guess_mhz=ring_max / (1.0 + floor_step * code))
+            floor.count_divider = True
+            floor.divider_periods = BAND_DIVIDER_PERIODS
+            checks.append(floor)
+
+    # OPEN-RING DRIFT
+    # The ring runs for a microsecond at the operating point nearest 800 MHz, vctrl held.
+    chosen = [entry for entry in operating if entry[0] == band and entry[1] == TARGET_MHZ]
+    if not chosen:
+        raise RuntimeError("no gain point for band %d" % band)
+    drift = Condition("drift", band, chosen[0][2], spread=1.1, guess_mhz=TARGET_MHZ)
+    drift.drift = True
+    checks.append(drift)
+    run_all("check", checks, netlist_text, workers=2)
+    by_name.update({condition.name: condition.result for condition in checks})
+    checks_by_name = {condition.name: condition for condition in checks}
+
+    # LOOP CAPACITOR AT EACH CODE
+    c1 = {}
+    if has_cell("loop_cap", netlist_text):
+        levels = {code: vctrl for code, target, vctrl, _ in operating if target == TARGET_MHZ}
+        c1 = run_loop_cap({code: levels.get(code, mid) for code in range(8)})
+    else:
+        log("loop_cap not in the netlist: no loop estimates")
+
+    # LOOP ESTIMATES
+    # Charge-pump form with I_cp1 a sixteenth of a tail, pump 2 as PUMP2_COUNT cells and the
+    # loop's resistor (I_cp2 / I_cp1) (K_p / K_v) / gm_r.
+    estimates = {}
+    for code, target, vctrl, kv in operating:
+        name = "band%d_%d" % (code, target)
+        up, down, centre = by_name[name + "_vbp_up"], by_name[name + "_vbp_down"], by_name[name + "_centre"]
+        vbp_move = up["vbp"] - down["vbp"]
+        if vbp_move <= 0 or kv <= 0:
+            raise RuntimeError("no gain at %s" % name)
+        kp = (down["mhz"] - up["mhz"]) / vbp_move
+        gmr = 2 * checks_by_name[name + "_vbp_up"].inject / vbp_move
+        tail = centre["ring_ma"] * 1e-3 / 5
+        suffix = "" if target == TARGET_MHZ else "_%d" % target
+        figures += [
+            ("kv_band%d%s_mhz_per_v" % (code, suffix), kv),
+            ("kp_band%d%s_mhz_per_v" % (code, suffix), kp),
+            ("gmr_band%d%s_ms" % (code, suffix), gmr * 1e3),
+            ("tail_band%d%s_ua" % (code, suffix), tail * 1e6),
+            ("vctrl_band%d%s_v" % (code, suffix), vctrl),
+            ("point_band%d%s_mhz" % (code, suffix), centre["mhz"]),
+        ]
+        pump = tail / PUMP_SHARE
+        estimates[(code, target)] = pump * kv
+        if code in c1:
+            kv_hz = kv * 1e6
+            natural = math.sqrt(pump * kv_hz / (DIVIDE_BY * c1[code])) / (2 * math.pi)
+            resistor = PUMP2_COUNT * (kp / kv) / gmr
+            damping = resistor / 2 * math.sqrt(pump * kv_hz * c1[code] / DIVIDE_BY)
+            figures += [
+                ("fn_over_fref_band%d%s_pct" % (code, suffix), 100 * natural / (target * 1e6 / DIVIDE_BY)),
+                ("damping_band%d%s" % (code, suffix), damping),
+            ]
+        if (code, target) == (band, TARGET_MHZ):
+            figures += [
+                ("kv_band", band),
+                ("kv_vctrl_v", vctrl),
+                ("kv_point_mhz", centre["mhz"]),
+                ("kv_mhz_per_v", kv),
+                ("kp_mhz_per_v", kp),
+                ("gmr_ms", gmr * 1e3),
+                ("tail_ua", tail * 1e6),
+                ("ring_mw", centre["ring_ma"] * VDD),
+                ("bias_mw", centre["bias_ma"] * VDD),
+            ]
+
+    # C1 AGAINST THE GAIN
+    # Holding fN / fref at 800 MHz asks for C1 in proportion to I_cp1 K_v at each code.
+    for code in range(8):
+        if code in c1:
+            figures.append(("c1_band%d_pf" % code, c1[code] * 1e12))
+    reference = estimates.get((band, TARGET_MHZ))
+    if reference and band in c1:
+        for code in range(8):
+            if (code, TARGET_MHZ) in estimates:
+                figures.append(("c1_wanted_band%d_pf" % code,
+                                c1[band] * estimates[(code, TARGET_MHZ)] / reference * 1e12))
+    codes = sorted(code for code, target in estimates if target == TARGET_MHZ and code in c1)
+    if len(codes) >= 2:
+        first, last = codes[0], codes[-1]
+        wanted = estimates[(last, TARGET_MHZ)] / estimates[(first, TARGET_MHZ)]
+        built = c1[last] / c1[first]
+        log("C1 from band %d to band %d: bank %.3f, wanted %.3f" % (first, last, built, wanted))
+        figures += [
+            ("c1_ratio_span_first_band", first),
+            ("c1_ratio_span_last_band", last),
+            ("c1_ratio_bank", built),
+            ("c1_ratio_wanted", wanted),
+        ]
+
+    # DIVIDER AT EACH BAND
+    # Each band's 800 MHz, 400 MHz and clamp-floor point, the ring driving its own d2s and divider.
+    divider_points = [condition for condition in checks if condition.count_divider]
+    if divider_present:
+        divider_points.append(ring_divider)
+    every_band_ok = divider_present
+    for condition in divider_points:
+        divides, counted = condition.result["divides"]
+        log("divider at %s, %.1f MHz: input rises per output period %s" % (
+            condition.name, condition.result["mhz"], counted))
+        every_band_ok = every_band_ok and divides
     figures += [
-        ("kv_band", band),
-        ("kv_vctrl_v", vctrl),
-        ("kv_point_mhz", centre["mhz"]),
-        ("kv_mhz_per_v", kv),
-        ("kp_mhz_per_v", kp),
-        ("gmr_ms", gmr * 1e3),
-        ("tail_ua", centre["ring_ma"] * 1e3 / 5),
-        ("ring_mw", centre["ring_ma"] * VDD),
-        ("bias_mw", centre["bias_ma"] * VDD),
+        ("divider_counts_ok", 1 if every_band_ok else 0),
+        ("divider_points", len(divider_points)),
+        ("ring_drift_pct", by_name["drift"]["drift_pct"]),
     ]
 
     # DIVIDER MARGIN
