@@ -341,7 +341,7 @@ def run_loop_cap(levels):
             "alterparam b2=%d" % ((code >> 2) & 1),
             "reset",
             "ac lin 1 %g %g" % (LOOP_CAP_HZ, LOOP_CAP_HZ),
-            "let c1_%d = -imag(i(vac)[0]) / (2 * pi * %g)" % (code, LOOP_CAP_HZ),
+            "let c1_%d = -imag(i(vac)) / (2 * pi * %g)" % (code, LOOP_CAP_HZ),
             "echo C1 %d $&c1_%d" % (code, code),
             "destroy all",
         ]
