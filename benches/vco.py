@@ -242,19 +242,33 @@ def count_edges(path, start):
     return len(inputs), len(output_rises) - 1
 
 
+def crossings(times, values, threshold, start):
+    # Rising crossings, interpolated between samples
+    found = []
+    for index in range(1, len(values)):
+        if times[index] > start and values[index - 1] <= threshold < values[index]:
+            share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
 def divides_exactly(path, start, periods):
-    # Every output period, read at 30% and at 70% of vdd, must hold exactly 8 input rises. A runt
-    # on fb adds a crossing at one level only, so it splits a period there.
+    # Every output period, read at 30% and at 70% of vdd, must last exactly 8 input cycles. A runt
+    # on fb adds a crossing at one level only and splits a period there. Periods are timed rather
+    # than bounded by input edges, because fb rises about one input cycle after the edge that
+    # clocks it, so the two can fall in the same sample.
     times, source, output = read_edges(path)
-    inputs = rises(times, source, 0.0, start)
+    inputs = crossings(times, source, 0.0, start)
+    if len(inputs) < 2:
+        return False, []
+    cycle = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
     counted = []
     for level in (0.3, 0.7):
-        edges = rises(times, output, level * VDD, start)
+        edges = crossings(times, output, level * VDD, start)
         if len(edges) < periods + 1:
             return False, counted
-        for first, last in zip(edges, edges[1:]):
-            counted.append(len([moment for moment in inputs if first < moment <= last]))
-    return all(count == DIVIDE_BY for count in counted), counted
+        counted += [(last - first) / cycle for first, last in zip(edges, edges[1:])]
+    return all(abs(count - DIVIDE_BY) < 0.25 for count in counted), [round(count, 2) for count in counted]
 
 
 def write_divider_deck(path, mhz, high, low, netlist_text):
@@ -700,7 +714,7 @@ def main():
     every_band_ok = divider_present
     for condition in divider_points:
         divides, counted = condition.result["divides"]
-        log("divider at %s, %.1f MHz: input rises per output period %s" % (
+        log("divider at %s, %.1f MHz: input cycles per output period %s" % (
             condition.name, condition.result["mhz"], counted))
         every_band_ok = every_band_ok and divides
     figures += [

@@ -133,3 +133,32 @@ Output buffer
   resistor group at a time showed the duty loop's pair alone to be the cause. They are now
   res_high_po of the same value, whose model has no voltage coefficient, and the buffer bench
   gives 47.44 to 50.16% over 10 samples at each corner.
+
+Open ring, divider and C1 bank
+------------------------------
+
+- **The open ring crept for microseconds.** With vctrl, vbp and vbn held, the ring's period fell
+  by 0.46% between 30 ns and 900 ns at ss_hot. A hand-run open-ring deck at tt (bias_gen, vco,
+  loop_cap holding vctrl at 0.9 V, resting pumps, converters and output buffer, band 3) read
+  20 periods of 23.651 ns at 50 ns and 23.605 ns at 980 ns (0.19% faster). Probing the band
+  slices showed the cause. The drain of every off band switch floated, and its average moved from
+  -0.06 V to +0.06 V over the run while the drains of the on switches stayed within 0.5 mV of
+  ground. The off junction's capacitance, in series with its MIM capacitor, changed with it.
+  Every off drain is now held at vdd, where the junction stays reverse biased, through a kit
+  xhigh_po resistor (1 MOhm, 500 kOhm and 250 kOhm for 1C, 2C and 4C, about 10 ns with the
+  capacitor) and a minimum pfet that the band bit turns off when the switch is on. The same deck
+  then read 23.2813 ns at 50 ns and 23.2816 ns at 470 ns. The ring is 1.6% faster in that band,
+  because the reverse-biased junction is smaller.
+- **A long pfet alone was too heavy a hold.** The first fix held the drains with a w = 0.42,
+  l = 8 pfet. It stopped the creep, but its channel added about 27 fF of gate capacitance to the
+  off section and the ring in band 3 fell from 845 to 759 MHz. The resistor and small switch
+  above replaced it.
+- **A fixed vbp kick swung vbp past vdd at small tails.** The vco bench measured K_p and gm_r
+  with 20 uA into vbp, sized for the 250 uA tail of the tt design point. At band 1's 400 MHz point
+  at tt (52 uA tail) the upward kick drove vbp to 2.28 V and the ring ran faster, not slower. The
+  point nearest 800 MHz keeps 20 uA, and every other point takes 8% of its stage tail.
+- **The vco bench ran past its 12 minutes.** The per-code gains, the divider counts and the
+  drift run added 75 conditions, and the first tt run was stopped by the time-out while its last
+  batch ran. The sweep now runs in two ngspice processes as the new batches do, and the bench is
+  given 25 minutes. At ff_cold it took 18.0 minutes of wall time and 28.9 CPU minutes, of which
+  the 1 us drift run is about 4.
