@@ -148,7 +148,11 @@ Open ring, divider and C1 bank
   xhigh_po resistor (1 MOhm, 500 kOhm and 250 kOhm for 1C, 2C and 4C, about 10 ns with the
   capacitor) and a minimum pfet that the band bit turns off when the switch is on. The same deck
   then read 23.2813 ns at 50 ns and 23.2816 ns at 470 ns. The ring is 1.6% faster in that band,
-  because the reverse-biased junction is smaller.
+  because the reverse-biased junction is smaller. The vco bench's ring_drift_pct, from 50 ns to
+  1 us at the point nearest 800 MHz, reads -0.009% at tt, +0.002% at ss_hot and -0.028% at
+  ff_cold. Its row allows 0.03%, a ramp that leaves about 16 ps of phase error in a loop with fN
+  at 1.4% of a 50 MHz reference. The ff_cold reading sits close to it and its cause is not found
+  yet (the bench runs at the default tolerances and 25 steps a cycle).
 - **A long pfet alone was too heavy a hold.** The first fix held the drains with a w = 0.42,
   l = 8 pfet. It stopped the creep, but its channel added about 27 fF of gate capacitance to the
   off section and the ring in band 3 fell from 845 to 759 MHz. The resistor and small switch
@@ -160,5 +164,41 @@ Open ring, divider and C1 bank
 - **The vco bench ran past its 12 minutes.** The per-code gains, the divider counts and the
   drift run added 75 conditions, and the first tt run was stopped by the time-out while its last
   batch ran. The sweep now runs in two ngspice processes as the new batches do, and the bench is
-  given 25 minutes. At ff_cold it took 18.0 minutes of wall time and 28.9 CPU minutes, of which
-  the 1 us drift run is about 4.
+  given 25 minutes. It took 9.0 wall and 16.2 CPU minutes at tt, 7.8 and 13.7 at ss_hot, and
+  18.0 and 28.9 at ff_cold, of which the 1 us drift run is about 4 CPU minutes.
+- **The divider's runt at ss_hot was the bench's count window.** The first loop's divider bench
+  read div_max_mhz = 600 at ss_hot, with 9 rises of fb at 30% of vdd and 8 at 70% at its 800 MHz
+  point (vctrl at vdd/2). A hand-run copy of that point with the first loop's bias_gen (110 ns,
+  clk, q1 to q3, fb and the converter's output written out) shows clean rail-to-rail edges on
+  every node, and fb crossing 30% of vdd at 22.312 ns and 70% at 22.363 ns. The bench counts
+  rises from 22.3 ns over 64 input cycles, exactly 8 output periods, so an fb edge that starts
+  within a few picoseconds of the window's opening can be counted at 30% at both ends and at 70% at
+  one end.
+  No runt was found. On the current blocks the bench, run through ``signoff sim`` at ss_hot,
+  counts 8 and 8 at every frequency up to 2800 MHz, because the bias_gen fingers moved vbn and
+  with it the edge. The bench's count is still open to the same coincidence, and is listed in
+  ``signoff/pending``. The divider is judged by the vco bench's check on the ring (below).
+- **The divider check on the ring read a false 9 and 7.** The vco bench drives d2s and
+  tspc_div8 from the ring at each band's 800 MHz and 400 MHz points inside the window and at the
+  clamp floor. Its first rule counted the input rises between two fb rises. At ss_hot, band 3 at
+  the clamp floor (1051 MHz), fb crosses 70% of vdd about one input cycle after the edge that
+  clocks it, in the same sample as the next input rise, so one period counted 9 and the next 7
+  while every period lasted 8 input cycles. Each output period is now timed against the mean
+  input cycle from interpolated crossings, and must lie within 0.25 cycle of 8 at 30% and at 70%
+  of vdd. A runt still fails it, because it splits a period at one level only.
+- **C1 did not follow the ring's gain across the codes.** The bank stepped 2.29:1 from code 0 to
+  7 (16 fixed units and 3 a code step) on an estimate of the ring's band capacitance. Holding
+  fN/fref at 800 MHz asks instead for C1 in proportion to I_cp1 K_v at each code's 800 MHz point,
+  which the vco bench now measures. At tt that product rises 1.72:1 from code 0 to code 7 and
+  flattens above code 5, at ss_hot 1.49:1 from code 0 to code 4 (the last code that reaches
+  800 MHz), and at ff_cold 2.05:1 from code 0 to code 7. The bank is now 19 fixed units and 2 a
+  code step (19 to 33 units of 30 um by 30 um, 0.030 mm^2 of MIM against 0.033 before). It steps
+  1.73:1, within 0.3% of the tt ratio, and code 3 keeps its 25 units, so the tt design point is
+  unchanged. With a straight-line bank the end codes sit 14% above the tt product and codes 2 to
+  5 within 5%. The ratio it gives is 5% short of the product at ss_hot and 16% short at ff_cold.
+- **Damping rises with the code.** With the measured gains the 800 MHz points give fN/fref of
+  1.29 to 1.41% and damping of 1.19 to 1.91 over the codes at tt, 1.09 to 1.16% and 1.49 to 2.19
+  at ss_hot, and 1.44 to 1.58% and 0.76 to 1.13 at ff_cold (vco bench, continuous formulas). At a
+  fixed fN the damping goes as R I_cp1 K_v. R = 4 (K_p/K_v)/gm_r stays between 6.5 and 8.4 kOhm
+  over the codes at tt while I_cp1 K_v rises 1.72:1, so no bank can hold both. The spread is left
+  for the loop model to judge with pump 2 and the VBP buffer.

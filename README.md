@@ -88,7 +88,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | charge_pump | Current-steering pump, both halves switched, idle current steered into a dummy node held at vctrl, hold input for standby. Its nfet tail is one finger of the ring's tail and its pfet source, biased from vctrl, one finger of a symmetric load, so it carries a sixteenth of a stage's current at every corner. Pump 1 drives C1, and four instances of the same cell drive vbp as pump 2. |
 | loop_cap | C1 of cap_mim_m3_1 returned to vdd, a fixed part and binary sections switched with the band code, and a clamp that keeps vctrl above 0.40 V |
 | bias_gen | Replica-feedback bias generator with a quarter-size VBP buffer, start-up and power-down |
-| vco | Five Maneatis delay cells with symmetric loads, and a band slice (1C, 2C, 4C of MIM with NMOS switches) on every stage |
+| vco | Five Maneatis delay cells with symmetric loads, and a band slice (1C, 2C, 4C of MIM with NMOS switches, each off drain held at vdd) on every stage |
 | d2s | Differential to CMOS converter for the divider, biased from vbn. Instances on the stages that feed nothing keep every stage's load equal. |
 | tspc_div8 | Three TSPC divide-by-2 stages with an asynchronous reset |
 | out_buffer | Converter with the d2s input pair, inverter chain into 50 fF, and a duty loop that averages the output and its complement and trims the converter |
