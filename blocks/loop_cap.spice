@@ -52,7 +52,7 @@ xband2_inv_n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xband2_inv_p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
 * CLAMP REFERENCE
-* The floor tap sits at 3/11 of vdd, so the clamp engages between 0.47 and 0.53 V at every corner and stays off from 0.55 V.
+* The floor tap sits at 3/11 of vdd, so the clamp passes 1 uA at 0.46 to 0.51 V over the corners and is off (under 0.1 nA) at 0.55 V.
 xdivider_01 divider_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_02 divider_2 divider_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd
 xdivider_03 floor divider_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=16 $ 91 kOhm unit, 1.8 uA from vdd

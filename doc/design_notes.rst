@@ -26,14 +26,17 @@ Ring and bias generator
 - **Start-up sensing vbp stayed on at the top of the window** and pushed current into vbn. It now
   senses vbn and kicks through an NMOS follower that turns off at any working vbn.
 - **Replica tail in triode at vctrl = 0.55 V.** The replica loop had 21 dB of gain and 29 MHz of
-  unity gain. The pair in the ring, replica and buffer went to l = 0.15, which gave 35 dB and
-  128 MHz (an AC run of the opened replica loop at tt).
+  unity gain. The pair in the ring, replica and buffer went to l = 0.15. On the current blocks
+  (1 um tail fingers) the opened replica loop gives 33.5 dB, 105 MHz of unity gain and 84 degrees
+  of phase margin at vctrl = 0.55 V (hand-run AC deck at tt, loop opened at the replica tail's
+  gate, with the ring, four converters and five pump cells on vbn).
 - **Sixteen pump-2 cells doubled the loop's simulation time.** With a full-size VBP buffer
   (gm_r near 0.96 mS at tt) the damping target needed pump 2 at sixteen pump cells, and the
   transistor loop ran at 3.5 s per simulated ns against 1.7 s without them (hand-run 30 ns decks at tt). The VBP buffer is now
   a quarter replica (gm_r 0.22 mS at tt from the vco bench), so four pump cells give the same
-  resistor. The vbp pole moved to 215 MHz (AC run at tt with the ring and four pump cells on
-  vbp), still over forty times the loop bandwidth, and the buffer's supply current fell by three
+  resistor. The vbp pole moved to 205 MHz (hand-run AC deck of vbp's
+  impedance at tt, band 3, vctrl 0.931 V, with the ring and four pump cells on vbp, current
+  blocks), about 170 fF on vbp with the vco bench's gm_r, still over forty times the loop bandwidth, and the buffer's supply current fell by three
   quarters.
 
 Phase detector and pumps
@@ -157,6 +160,12 @@ Open ring, divider and C1 bank
   l = 8 pfet. It stopped the creep, but its channel added about 27 fF of gate capacitance to the
   off section and the ring in band 3 fell from 845 to 759 MHz. The resistor and small switch
   above replaced it.
+- **Hand-run figures predated the matching fingers.** The replica loop gain and the vbp pole in
+  the ring's entries above were rerun on the current blocks, as noted there. The clamp levels
+  were rerun with a DC sweep of loop_cap alone at each corner (hand-run deck). The clamp passes
+  1 uA at 0.483 V (tt), 0.458 V (ss_hot) and 0.507 V (ff_cold), carries 572, 98 and 2150 uA at
+  0.40 V, and is below 0.1 nA at 0.55 V at every corner. The comment in loop_cap said 0.47 to
+  0.53 V and now gives these levels.
 - **A fixed vbp kick swung vbp past vdd at small tails.** The vco bench measured K_p and gm_r
   with 20 uA into vbp, sized for the 250 uA tail of the tt design point. At band 1's 400 MHz point
   at tt (52 uA tail) the upward kick drove vbp to 2.28 V and the ring ran faster, not slower. The
