@@ -194,7 +194,10 @@ Open ring, divider and C1 bank
   clocks it, in the same sample as the next input rise, so one period counted 9 and the next 7
   while every period lasted 8 input cycles. Each output period is now timed against the mean
   input cycle from interpolated crossings, and must lie within 0.25 cycle of 8 at 30% and at 70%
-  of vdd. A runt still fails it, because it splits a period at one level only.
+  of vdd. A runt still fails it, because it splits a period at one level only. Every point is
+  run, 23 at tt, 19 at ss_hot and 22 at ff_cold (bands that miss 800 or 400 MHz inside the window
+  drop those points), and all of them divide by exactly 8. The ss_hot run used the timed rule,
+  the tt and ff_cold runs the first rule.
 - **C1 did not follow the ring's gain across the codes.** The bank stepped 2.29:1 from code 0 to
   7 (16 fixed units and 3 a code step) on an estimate of the ring's band capacitance. Holding
   fN/fref at 800 MHz asks instead for C1 in proportion to I_cp1 K_v at each code's 800 MHz point,
