@@ -156,6 +156,9 @@ Open ring, divider and C1 bank
   ff_cold. Its row allows 0.03%, a ramp that leaves about 16 ps of phase error in a loop with fN
   at 1.4% of a 50 MHz reference. The ff_cold reading sits close to it and its cause is not found
   yet (the bench runs at the default tolerances and 25 steps a cycle).
+  The hold resistors load the off sections, so band 0, with every section off, lost 4 to 5% at
+  the fast window edge (2387 to 2280 MHz at tt, 1670 to 1584 MHz at ss_hot, 3645 to 3507 MHz at
+  ff_cold, vco bench). That eats into the margin that an extracted ring needs at ss_hot.
 - **A long pfet alone was too heavy a hold.** The first fix held the drains with a w = 0.42,
   l = 8 pfet. It stopped the creep, but its channel added about 27 fF of gate capacitance to the
   off section and the ring in band 3 fell from 845 to 759 MHz. The resistor and small switch
