@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 
 import csv
+import importlib.util
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,34 +17,87 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hoysel.measure import (  # noqa: E402
-    MeasurementError, crossings, hold_phase, phase_errors, settling_cycle, strictly_increasing,
-    wrapped_errors)
+    MeasurementError, crossings, hold_phase, phase_errors, settling_cycle, strictly_increasing)
 
 BLOCKS = ["pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s", "tspc_div8", "out_buffer"]
 REF_MHZ = 100.0
 TARGET_MHZ = 8 * REF_MHZ
-CYCLES = int(os.environ.get("HOYSEL_LOOP_CYCLES", "80"))
 HOLD_CYCLES = 20
+STEP_CYCLE = int(os.environ.get("HOYSEL_LOOP_STEP_CYCLE", "50"))
+AFTER_STEP = 40
 FIT_NS = 20.0
-ANCHOR_NS = 6.0
 # The open ring creeps up by about 0.3% over its first 50 ns at ss_hot, so the level fit times
 # it only after this settling time.
 SETTLE_NS = 30.0
 DIV_RELEASE_NS = 2.0
-INITIAL_PHASE_NS = 1.0
 FIT_STEP_V = 0.05
 WINDOW_V = 0.55
-REF_DRIVER_NS = 0.05
+
+# PHASE STEPS
+# The reference is delayed, so the feedback edge comes first and the PFD gives a DN pulse as
+# long as the step. Pump 2 stays linear for DN pulses up to about 0.7 ns.
+STEPS = [("small", 200e-12, "lock.csv"), ("large", 1500e-12, "step_large.csv")]
+
+# CLOSING SEQUENCE
+REF_START_NS = 5.0
+CLOSE_EDGE = 1                  # reference edge that releases the divider
+CLOCK_TO_Q_NS = 0.1
+EDGE_NS = 0.08
+
+# SIMULATOR SETTINGS
+SIM_OPTIONS = "method=trap reltol=1e-4"
+TRAN_STEP_PS = 10
+MAX_STEP_PS = None
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set ngbehavior=hsa
 """
 
+# BENCH NODES FOR THE CORE'S PORTS
+PORT_NODES = {
+    "ref": "ref", "pd": "pd", "rst_n": "rst_n", "hold": "hold",
+    "band0": "band0", "band1": "band1", "band2": "band2",
+    "preset0": "preset0", "preset1": "preset1",
+    "div_rst_n": "div_rst_n", "clk_out": "clk_out", "fb": "fb",
+    "wide": "wide", "outside": "outside",
+    "vdd": "vdd", "vss": "0",
+}
+TIED_LOW = ["pd", "hold", "preset0", "preset1"]
 
-def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
+
+class LoopError(RuntimeError):
+    """A loop run that can't give its figures."""
+
+
+@dataclass
+class LoopContext:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    corner: str
+    behavioural: tuple = ()
+
+
+@dataclass
+class LoopRun:
+    name: str
+    step_s: float
+    seconds: float
+    stop_ns: float
+    cycles: np.ndarray          # reference edges from cycle 0, the first after the PFD's release
+    ref_edges: np.ndarray
+    fb_edges: np.ndarray
+    divider_release_s: float
+    pfd_release_s: float
+    errors: np.ndarray          # phase error at each cycle, nearest feedback edge
+    vctrl: np.ndarray
+    vbp: np.ndarray
+    hold_s: float
+    out_mhz: float
+    analog_mw: float
+    vctrl_locked_v: float
 
 
 def subcircuits(text):
@@ -57,7 +113,7 @@ def netlist(signoff_netlist, behavioural):
     cells = subcircuits(text)
     missing = [name for name in BLOCKS if name not in cells and name not in behavioural]
     if missing:
-        fail(f"cells missing from the netlist: {', '.join(missing)}")
+        raise LoopError(f"cells missing from the netlist: {', '.join(missing)}")
     parts = [body for name, body in cells.items() if name not in behavioural]
     for name in behavioural:
         parts.append((ROOT / "benches" / "behavioural" / f"{name}.spice").read_text())
@@ -65,7 +121,36 @@ def netlist(signoff_netlist, behavioural):
     return "\n".join(parts)
 
 
+# CORE INSTANCE
+
+def core_ports(path=ROOT / "blocks" / "pll_core.spice"):
+    """Port names of pll_core in order, continuation lines joined."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "pll_core":
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise LoopError(f"{path} has no .subckt pll_core line")
+
+
+def core_instance(ports):
+    """Instance line of pll_core and the sources that hold its unused inputs low."""
+    unknown = [port for port in ports if port not in PORT_NODES]
+    if unknown:
+        raise LoopError(f"pll_core port(s) the loop bench doesn't know: {', '.join(unknown)}")
+    nodes = [PORT_NODES[port] for port in ports]
+    ties = [f"vtie_{port} {PORT_NODES[port]} 0 0" for port in TIED_LOW if port in ports]
+    return "xcore " + " ".join(nodes) + " pll_core", "\n".join(ties)
+
+
+# NGSPICE
+
 def run_ngspice(folder, deck_name, deck):
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / deck_name).write_text(deck)
     log = folder / (deck_name + ".log")
@@ -76,17 +161,18 @@ def run_ngspice(folder, deck_name, deck):
     elapsed = time.time() - start
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
-        fail(f"ngspice failed on {deck_name}, see {log}")
+        raise LoopError(f"ngspice failed on {deck_name}, see {log}")
     return text, elapsed
 
 
-def common(header, cells_file, vdd):
+def common(context, cells_file):
+    vdd = context.vdd
     return f"""* header and cells
-.include {header}
+.include {context.header}
 .include {cells_file}
-.option method=trap reltol=1e-4
+.option {SIM_OPTIONS}
 
-* SUPPLY AND REFERENCE DRIVER
+* SUPPLY AND DRIVERS
 vdd vdd 0 {vdd}
 .subckt ref_driver in out vdd
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -97,130 +183,263 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 """
 
 
-def open_loop(folder, name, header, cells_file, vdd, points, anchor=False, settle_ns=0.0):
-    """Output frequency and first feedback edge of the open loop at each (code, vctrl) point.
+def open_loop(context, cells_file, name, points, settle_ns=0.0):
+    """Output frequency of the open loop at each (code, vctrl) point.
 
     The PFD is held in reset, so the pumps rest and vctrl stays where loop_cap holds it,
     as in the band search of the control logic.
     """
+    vdd = context.vdd
     period = 1e3 / REF_MHZ
+    instance, ties = core_instance(core_ports())
     steps = []
     for index, (code, level) in enumerate(points):
         steps += [f"alterparam code = {code}", f"alterparam level = {level:.4f}", "reset", "run",
                   "let ring = v(xcore.p0) - v(xcore.n0)",
                   f"meas tran period_{index} trig ring val=0 rise=3 td={settle_ns}n"
                   f" targ ring val=0 rise=9 td={settle_ns}n"]
-        if anchor:
-            steps.append(f"meas tran first_fb_{index} when v(fb)={vdd / 2} rise=1 td={ANCHOR_NS}n")
     control = "\n".join(steps) + "\n"
-    deck = common(header, cells_file, vdd) + f"""
+    deck = common(context, cells_file) + f"""
 .param code=0 level={vdd / 2}
 vb0 band0 0 {{vdd * (code - 2 * floor(code / 2))}}
 vb1 band1 0 {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
 vb2 band2 0 {{vdd * floor(code / 4)}}
-vpd pd 0 0
+{ties}
 vrst rst_n 0 0
-vhold hold 0 0
 vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
 vsrc ref_in 0 pulse(0 {vdd} 100n 80p 80p {period / 2 - 0.08}n {period}n)
 xdrv ref_in ref vdd ref_driver
-xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
+{instance}
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={{level}} v(xcore.p0)={vdd} v(xcore.n0)={{level}}
-.save v(xcore.p0) v(xcore.n0) v(fb)
-.tran 10p {FIT_NS + settle_ns + (ANCHOR_NS if anchor else 0)}n
+.save v(xcore.p0) v(xcore.n0)
+.tran 10p {FIT_NS + settle_ns}n
 
 .control
 {control}.endc
 .end
 """
-    text, elapsed = run_ngspice(folder, name, deck)
+    text, elapsed = run_ngspice(context.folder, name, deck)
     results = []
     for index in range(len(points)):
-        period_match = re.search(rf"^period_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        edge_match = re.search(rf"^first_fb_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not period_match or (anchor and not edge_match):
-            fail(f"{name}: point {points[index]} gave no output frequency or no feedback edge")
-        results.append((6 / float(period_match.group(1)) / 1e6,
-                         float(edge_match.group(1)) if anchor else None))
+        match = re.search(rf"^period_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match:
+            raise LoopError(f"{name}: point {points[index]} gave no output frequency")
+        results.append(6 / float(match.group(1)) / 1e6)
     return results, elapsed
 
 
-def closed_loop(folder, header, cells_file, vdd, start_level, code, first_ref_ns):
+# CLOSED LOOP
+
+def nearest_errors(ref_edges, fb_edges):
+    """Feedback minus reference time, each reference edge paired with its nearest feedback edge.
+
+    Unlike wrapped_errors this keeps the pairing when the feedback edge comes first, so that
+    the transistor and model trajectories line up cycle by cycle.
+    """
+    position = np.searchsorted(fb_edges, ref_edges)
+    before = fb_edges[np.clip(position - 1, 0, fb_edges.size - 1)]
+    after = fb_edges[np.clip(position, 0, fb_edges.size - 1)]
+    return np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before) - ref_edges
+
+
+def reference_edges(step_s):
+    """Rising edges of the reference source (ns), delayed by the step from cycle STEP_CYCLE on."""
     period = 1e3 / REF_MHZ
-    stop = first_ref_ns + CYCLES * period + 2
-    enable_ns = first_ref_ns - 0.5
+    first_cycle = CLOSE_EDGE + 1
+    count = first_cycle + STEP_CYCLE + AFTER_STEP + 1
+    edges = REF_START_NS + period * np.arange(count)
+    edges[first_cycle + STEP_CYCLE:] += step_s * 1e9
+    return edges
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.4f}n {v:.4g}" for t, v in points) + ")"
+
+
+def closed_loop_deck(context, cells_file, start_level, code, step_s):
+    vdd = context.vdd
+    period = 1e3 / REF_MHZ
+    edges = reference_edges(step_s)
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE_NS, vdd), (edge + period / 2, vdd),
+                   (edge + period / 2 + EDGE_NS, 0.0)]
+    close_ns = edges[CLOSE_EDGE] + CLOCK_TO_Q_NS
+    enable_ns = edges[CLOSE_EDGE] + period / 2 + CLOCK_TO_Q_NS
+    stop = edges[-1] + period / 2
     bits = [vdd * ((code >> bit) & 1) for bit in range(3)]
-    deck = common(header, cells_file, vdd) + f"""
+    instance, ties = core_instance(core_ports())
+    tran = f".tran {TRAN_STEP_PS}p {stop:.3f}n" + (f" 0 {MAX_STEP_PS}p" if MAX_STEP_PS else "")
+    deck = common(context, cells_file) + f"""
 * LOOP FROM THE PRESET
 vb0 band0 0 {bits[0]}
 vb1 band1 0 {bits[1]}
 vb2 band2 0 {bits[2]}
-vpd pd 0 0
-vrst rst_n 0 pwl(0 0 {enable_ns:.4f}n 0 {enable_ns + 0.1:.4f}n {vdd})
-vhold hold 0 0
-vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
-vsrc ref_in 0 pulse(0 {vdd} {first_ref_ns - REF_DRIVER_NS:.4f}n 80p 80p {period / 2 - 0.08}n {period}n)
+{ties}
+
+* REFERENCE AND RELEASES
+* The logic's release flops are stood in for by sources that switch a clock-to-q after the
+* reference source's edges, through the same inverters as the reference: the divider on a
+* rising edge and the PFD on the falling edge after it.
+vsrc ref_in 0 {pwl(points)}
 xdrv ref_in ref vdd ref_driver
-xcore ref pd rst_n hold band0 band1 band2 div_rst_n clk_out fb wide vdd 0 pll_core
+vdivsrc div_in 0 {pwl([(0, 0), (close_ns, 0), (close_ns + EDGE_NS, vdd)])}
+xdivdrv div_in div_rst_n vdd ref_driver
+vrstsrc rst_in 0 {pwl([(0, 0), (enable_ns, 0), (enable_ns + EDGE_NS, vdd)])}
+xrstdrv rst_in rst_n vdd ref_driver
+
+{instance}
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={start_level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={start_level:.4f}
-.save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd)
-.tran 10p {stop:.3f}n
+.save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div_rst_n) v(rst_n)
+{tran}
 
 .control
 run
-wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd)
+wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div_rst_n) v(rst_n)
 .endc
 .end
 """
-    text, elapsed = run_ngspice(folder, "loop.sp", deck)
+    return deck, stop
+
+
+def closed_loop(context, cells_file, start_level, code, name, step_s):
+    folder = context.folder / f"run_{name}"
+    deck, stop = closed_loop_deck(context, cells_file, start_level, code, step_s)
+    _, seconds = run_ngspice(folder, "loop.sp", deck)
     data_file = folder / "loop.dat"
     if not data_file.exists():
-        fail("the loop run wrote no waveform")
+        raise LoopError(f"run {name} wrote no waveform")
     data = np.loadtxt(data_file)
-    if data.ndim != 2 or data.shape[1] < 12:
-        fail("the loop waveform is malformed")
-    return data, elapsed
+    if data.ndim != 2 or data.shape[1] < 16:
+        raise LoopError(f"the waveform of run {name} is malformed")
+    return analyse(data, context.vdd, name, step_s, seconds, stop)
 
 
-def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not (header and cells and folder and vdd_text):
-        fail("run under the sign-off tool: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD are needed")
-    folder = Path(folder)
-    vdd = float(vdd_text)
+def analyse(data, vdd, name, step_s, seconds, stop_ns):
+    t, ref, fb, vctrl, vbp, clk_out, supply, divider, reset = strictly_increasing(
+        *(data[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13, 15)))
+    period = 1e-6 / REF_MHZ
+    try:
+        ref_edges = crossings(t, ref, vdd / 2)
+        fb_edges = crossings(t, fb, vdd / 2)
+        out_edges = crossings(t, clk_out, vdd / 2)
+        divider_release = crossings(t, divider, vdd / 2)
+        pfd_release = crossings(t, reset, vdd / 2)
+        if divider_release.size != 1 or pfd_release.size != 1:
+            raise MeasurementError("the divider or the PFD was not released exactly once")
+        fb_edges = fb_edges[fb_edges > divider_release[0]]
+        cycles = ref_edges[ref_edges > pfd_release[0]]
+        if cycles.size < STEP_CYCLE + AFTER_STEP:
+            raise MeasurementError(f"{cycles.size} reference cycles, {STEP_CYCLE + AFTER_STEP} needed")
+        cycles = cycles[:STEP_CYCLE + AFTER_STEP]
+        window = cycles[STEP_CYCLE - HOLD_CYCLES:STEP_CYCLE]
+        in_window = fb_edges[(fb_edges > window[0] - period / 2) & (fb_edges < window[-1] + period / 2)]
+        if in_window.size != HOLD_CYCLES:
+            raise MeasurementError(f"{in_window.size} feedback edges against {HOLD_CYCLES} reference edges in the hold window")
+        held = hold_phase(phase_errors(window, fb_edges, period), HOLD_CYCLES)
+        phase_errors(cycles[STEP_CYCLE:], fb_edges, period)
+        errors = nearest_errors(cycles, fb_edges)
+        out_held = out_edges[(out_edges > window[0]) & (out_edges < window[-1])]
+        out_mhz = (out_held.size - 1) / (out_held[-1] - out_held[0]) / 1e6
+    except MeasurementError as error:
+        raise LoopError(f"run {name}: {error}") from None
 
-    # Behavioural stand-ins are for debugging only. Their figures carry a prefix so that such a
-    # run can never be read as the transistor figure.
-    requested = os.environ.get("HOYSEL_BEHAVIOURAL", "").strip()
-    behavioural = BLOCKS if requested == "all" else [name for name in requested.split(",") if name]
-    unknown = [name for name in behavioural if name not in BLOCKS]
-    if unknown:
-        fail(f"no behavioural stand-in for {', '.join(unknown)}")
-    prefix = "behavioural_" if behavioural else ""
+    rows = np.minimum(np.searchsorted(t, cycles), t.size - 1)
+    # The supply source's current is negative while it delivers power. The bench's drivers are
+    # on the same supply and are counted too, a few microwatts.
+    in_hold = (t >= window[0]) & (t <= window[-1])
+    span = t[in_hold][-1] - t[in_hold][0]
+    analog_mw = -np.trapezoid(supply[in_hold], t[in_hold]) / span * vdd * 1e3
+    return LoopRun(name=name, step_s=step_s, seconds=seconds, stop_ns=stop_ns, cycles=cycles,
+                   ref_edges=ref_edges, fb_edges=fb_edges, divider_release_s=float(divider_release[0]),
+                   pfd_release_s=float(pfd_release[0]), errors=errors, vctrl=vctrl[rows], vbp=vbp[rows],
+                   hold_s=held, out_mhz=out_mhz, analog_mw=analog_mw,
+                   vctrl_locked_v=float(np.mean(vctrl[in_hold])))
 
-    cells_file = folder / "loop_cells.spice"
-    cells_file.write_text(netlist(cells, behavioural))
+
+def write_trajectory(run, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v", "vbp_v", "step_ps"])
+        for index, edge in enumerate(run.cycles):
+            step = run.step_s if index >= STEP_CYCLE else 0.0
+            writer.writerow([index, f"{edge * 1e9:.4f}", f"{run.errors[index] * 1e12:.2f}",
+                             f"{run.vctrl[index]:.5f}", f"{run.vbp[index]:.5f}", f"{step * 1e12:.0f}"])
+
+
+# MODEL COMPARISON
+
+def step_agreement(run, model_errors):
+    """Largest and RMS difference of the step responses, in percent.
+
+    Each response is the phase error less its own mean over the held cycles before the step,
+    so that a static phase error that the model doesn't carry is not counted as disagreement.
+    """
+    held = slice(STEP_CYCLE - HOLD_CYCLES, STEP_CYCLE)
+    after = slice(STEP_CYCLE, STEP_CYCLE + AFTER_STEP)
+    transistor = run.errors[after] - np.mean(run.errors[held])
+    model = model_errors[after] - np.mean(model_errors[held])
+    difference = transistor - model
+    peak = float(np.max(np.abs(difference))) / run.step_s * 100
+    rms = float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(transistor ** 2))) * 100
+    return peak, rms
+
+
+def model_errors(run, parameters, code, start_level):
+    from hoysel.model import trajectory
+    _, model_fb, _ = trajectory(parameters, REF_MHZ * 1e6, code, start_level, run.ref_edges,
+                                run.divider_release_s, run.pfd_release_s,
+                                first_fb_s=float(run.fb_edges[0]))
+    return nearest_errors(run.cycles, np.asarray(model_fb, dtype=float))
+
+
+def model_parameters(context):
+    """Block parameters for the model at this corner, and the prefix their figures carry.
+
+    The model bench's own measurement is the sign-off source. A parameter file named by
+    HOYSEL_PARAMETERS is for developing the comparison only, so its figures carry a prefix
+    that no row reads.
+    """
+    try:
+        import hoysel.model  # noqa: F401
+    except ImportError:
+        return None, "the loop model (hoysel.model) is not in this tree"
+    bench = ROOT / "benches" / "model.py"
+    if bench.exists():
+        spec = importlib.util.spec_from_file_location("model_bench", bench)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        if hasattr(module, "measure_blocks"):
+            return (module.measure_blocks(context), ""), None
+    named = os.environ.get("HOYSEL_PARAMETERS")
+    if named:
+        from hoysel.parameters import Parameters
+        return (Parameters.load(ROOT / named), "parameter_file_"), None
+    return None, "no block parameters: the model bench has no measure_blocks and HOYSEL_PARAMETERS is not set"
+
+
+# BAND AND LEVEL FIT
+
+def fit_start(context, cells_file):
+    """Band code and start level for 800 MHz, and the band frequencies that the search measured."""
+    vdd = context.vdd
     preset = round(vdd / 2, 3)
 
     # BAND SEARCH AT THE PRESET
     # Successive approximation as the control logic does it: the slowest band still at or
     # above the target, then the nearer of it and the next slower band.
     measured = {}
-    search_seconds = 0.0
+    seconds = 0.0
 
     def preset_frequency(trial):
-        nonlocal search_seconds
+        nonlocal seconds
         if trial not in measured:
-            (result,), seconds = open_loop(folder, f"band_{trial}.sp", header, cells_file, vdd,
-                                           [(trial, preset)])
-            measured[trial] = result
-            search_seconds += seconds
-        return measured[trial][0]
+            (frequency,), elapsed = open_loop(context, cells_file, f"band_{trial}.sp", [(trial, preset)])
+            measured[trial] = frequency
+            seconds += elapsed
+        return measured[trial]
 
     code = 0
     for bit in (4, 2, 1):
@@ -234,71 +453,129 @@ def main():
     # A secant from two levels around the preset, then one more step from the level it gives,
     # so that the loop starts within a fraction of a percent of 800 MHz.
     levels = [preset - FIT_STEP_V, preset + FIT_STEP_V]
-    fit, fit_seconds = open_loop(folder, "level_fit.sp", header, cells_file, vdd,
-                                 [(code, level) for level in levels], settle_ns=SETTLE_NS)
-    (f_low, _), (f_high, _) = fit
+    (f_low, f_high), elapsed = open_loop(context, cells_file, "level_fit.sp",
+                                         [(code, level) for level in levels], settle_ns=SETTLE_NS)
+    seconds += elapsed
     if f_low <= f_high:
-        fail(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
+        raise LoopError(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
     slope = (f_high - f_low) / (levels[1] - levels[0])
-    guess = levels[0] + (TARGET_MHZ - f_low) / slope
-    guess = min(max(guess, WINDOW_V), vdd - WINDOW_V)
-    ((f_guess, edge),), seconds = open_loop(folder, "level_check.sp", header, cells_file, vdd,
-                                           [(code, guess)], anchor=True, settle_ns=SETTLE_NS)
-    fit_seconds += seconds
+    guess = min(max(levels[0] + (TARGET_MHZ - f_low) / slope, WINDOW_V), vdd - WINDOW_V)
+    (f_guess,), elapsed = open_loop(context, cells_file, "level_check.sp", [(code, guess)],
+                                    settle_ns=SETTLE_NS)
+    seconds += elapsed
     start_level = min(max(guess + (TARGET_MHZ - f_guess) / slope, WINDOW_V), vdd - WINDOW_V)
-    first_ref_ns = edge * 1e9 - INITIAL_PHASE_NS
+    return code, start_level, measured, seconds
 
-    # CLOSED LOOP
-    data, loop_seconds = closed_loop(folder, header, cells_file, vdd, start_level, code, first_ref_ns)
-    t, ref, fb, vctrl, vbp, clk_out, supply = strictly_increasing(
-        data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9], data[:, 11])
-    period = 1e-6 / REF_MHZ
-    try:
-        ref_edges = crossings(t, ref, vdd / 2)
-        fb_edges = crossings(t, fb, vdd / 2)
-        out_edges = crossings(t, clk_out, vdd / 2)
-        if ref_edges.size < HOLD_CYCLES + 2:
-            raise MeasurementError("too few reference edges")
-        window = ref_edges[-HOLD_CYCLES:]
-        in_window = fb_edges[(fb_edges > window[0] - period / 2) & (fb_edges < window[-1] + period / 2)]
-        if in_window.size != HOLD_CYCLES:
-            raise MeasurementError(f"{in_window.size} feedback edges against {HOLD_CYCLES} reference edges in the hold window")
-        held = hold_phase(phase_errors(window, fb_edges, period), HOLD_CYCLES)
-        wrapped = wrapped_errors(ref_edges, fb_edges, period)
-        out_late = out_edges[out_edges > window[0]]
-        out_mhz = (out_late.size - 1) / (out_late[-1] - out_late[0]) / 1e6
-    except MeasurementError as error:
-        fail(str(error))
 
-    settled = settling_cycle(wrapped, 150e-12)
-    with open(folder / "lock.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v", "vbp_v"])
-        for index, edge in enumerate(ref_edges):
-            row = np.searchsorted(t, edge)
-            writer.writerow([index, f"{edge * 1e9:.4f}", f"{wrapped[index] * 1e12:.2f}",
-                             f"{vctrl[min(row, t.size - 1)]:.5f}", f"{vbp[min(row, t.size - 1)]:.5f}"])
+# BENCH
 
-    last = t > window[0]
-    # The supply source's current is negative while it delivers power. The reference driver of
-    # the bench is on the same supply and is counted too, a few microwatts.
-    in_hold = (t >= window[0]) & (t <= window[-1])
-    span = t[in_hold][-1] - t[in_hold][0]
-    analog_mw = -np.trapezoid(supply[in_hold], t[in_hold]) / span * vdd * 1e3
-    print(f"{prefix}hold_phase_ps = {held * 1e12:.3f}")
-    print(f"{prefix}initial_phase_ps = {wrapped[0] * 1e12:.1f}")
-    print(f"{prefix}settle_cycles = {settled if settled is not None else -1}")
-    print(f"{prefix}band_code = {code}")
-    print(f"{prefix}out_mhz = {out_mhz:.3f}")
-    print(f"{prefix}analog_mw = {analog_mw:.3f}")
-    print(f"{prefix}vctrl_locked_v = {float(np.mean(vctrl[last])):.4f}")
-    print(f"{prefix}cycles_run = {ref_edges.size}")
-    print(f"{prefix}deck_minutes = {loop_seconds / 60:.2f}")
-    print(f"{prefix}start_vctrl_v = {start_level:.4f}")
-    print(f"{prefix}fit_minutes = {(search_seconds + fit_seconds) / 60:.2f}")
+def run_transistor_loop(context, parameters=None, prefix=""):
+    """Fit, both phase-step runs and, with parameters, the model comparison.
+
+    Returns the figures as (name, value) pairs in print order, the two runs, and the reason
+    when the model comparison failed.
+    """
+    cells_file = context.folder / "loop_cells.spice"
+    cells_file.write_text(netlist(context.netlist, context.behavioural))
+    code, start_level, measured, fit_seconds = fit_start(context, cells_file)
+
+    # Both runs start alike and differ from the step on. Each is one ngspice process with one
+    # thread in its own folder.
+    with ThreadPoolExecutor(max_workers=len(STEPS)) as pool:
+        futures = [pool.submit(closed_loop, context, cells_file, start_level, code, name, step_s)
+                   for name, step_s, _ in STEPS]
+        runs = [future.result() for future in futures]
+    for run, (_, _, file_name) in zip(runs, STEPS):
+        write_trajectory(run, context.folder / file_name)
+
+    # A model that fails on a finished transistor run still leaves the transistor figures.
+    comparisons = []
+    model_failure = None
+    if parameters is not None:
+        try:
+            for run in runs:
+                comparisons.append(step_agreement(run, model_errors(run, parameters, code, start_level)))
+        except Exception as error:  # noqa: BLE001
+            comparisons = []
+            model_failure = f"the model comparison failed: {type(error).__name__}: {error}"
+
+    first = runs[0]
+    settled = settling_cycle(first.errors[:STEP_CYCLE], 150e-12)
+    figures = []
+    for run in runs:
+        figures.append(("hold_phase_ps", round(run.hold_s * 1e12, 3)))
+    for run in runs:
+        figures.append((f"{run.name}_step_ps", round(run.step_s * 1e12)))
+    for (peak, rms) in comparisons:
+        figures.append((f"{prefix}step_error_pct", round(peak, 2)))
+    for (peak, rms) in comparisons:
+        figures.append((f"{prefix}step_rms_error_pct", round(rms, 2)))
+    figures += [
+        ("initial_phase_ps", round(first.errors[0] * 1e12, 1)),
+        ("settle_cycles", settled if settled is not None else -1),
+        ("band_code", code),
+        ("start_vctrl_v", round(start_level, 4)),
+        ("out_mhz", round(first.out_mhz, 3)),
+        ("analog_mw", round(first.analog_mw, 3)),
+        ("vctrl_locked_v", round(first.vctrl_locked_v, 4)),
+        ("cycles_run", first.cycles.size),
+        ("step_cycle", STEP_CYCLE),
+    ]
+    for run in runs:
+        figures.append(("deck_minutes", round(run.seconds / 60, 2)))
+    for run in runs:
+        figures.append((f"{run.name}_seconds_per_ns", round(run.seconds / run.stop_ns, 3)))
+    figures.append(("fit_minutes", round(fit_seconds / 60, 2)))
     for trial in sorted(measured):
-        print(f"band{trial}_preset_mhz = {measured[trial][0]:.1f}")
+        figures.append((f"band{trial}_preset_mhz", round(measured[trial], 1)))
+    return figures, runs, model_failure
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not (header and cells and folder and vdd_text):
+        print("loop: run under the sign-off tool: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and "
+              "SIGNOFF_VDD are needed", file=sys.stderr)
+        return 1
+
+    # Behavioural stand-ins are for debugging only. Their figures carry a prefix so that such a
+    # run can never be read as the transistor figure.
+    requested = os.environ.get("HOYSEL_BEHAVIOURAL", "").strip()
+    behavioural = tuple(BLOCKS if requested == "all" else [name for name in requested.split(",") if name])
+    unknown = [name for name in behavioural if name not in BLOCKS]
+    if unknown:
+        print(f"loop: no behavioural stand-in for {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    context = LoopContext(header=header, netlist=cells, folder=Path(folder), vdd=float(vdd_text),
+                          corner=os.environ.get("SIGNOFF_CORNER", ""), behavioural=behavioural)
+
+    try:
+        found, missing = model_parameters(context)
+    except Exception as error:  # noqa: BLE001
+        print(f"loop: block parameters for the model failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    parameters, prefix = found if found else (None, "")
+    try:
+        figures, _, model_failure = run_transistor_loop(context, parameters, prefix)
+    except LoopError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    lead = "behavioural_" if behavioural else ""
+    for name, value in figures:
+        print(f"{lead}{name} = {value}")
+    if model_failure:
+        print(f"loop: {model_failure}", file=sys.stderr)
+        return 1
+    # Without a model the model_agreement row has no value, which fails it. The lock rows
+    # still stand.
+    if missing:
+        print(f"loop: no model comparison, {missing}", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
