@@ -33,9 +33,18 @@ pending:
 	@cat signoff/pending
 
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
+# signoff sim exits non-zero while any row of the bench has no value (model_agreement until the
+# model is in), so its status is shown and the lock decision is taken from what the run left.
+LOOP_RUN := build/signoff/hoysel.sim.loop
+LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
+
 lock: venv
-	signoff sim signoff/hoysel.toml loop --corner $(CORNER)
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/hoysel.sim.loop/spec/loop/$(CORNER)/lock.csv doc/plots/lock_transient.png $(CORNER)
+	@rm -rf $(LOOP_RUN)
+	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
+	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/step_large.csv ]; then \
+	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) $(LOOP_DIR)/step_large.csv; \
+	else echo "no trajectories in $(LOOP_DIR), no plot"; fi
+	$(PYTHON) -m hoysel.lock_result $(LOOP_RUN) $(CORNER) signoff/hoysel.limits.toml
 
 # DEBUGGING
 loop-behavioural: venv
