@@ -10,6 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -77,6 +78,7 @@ class LoopContext:
     folder: Path
     vdd: float
     corner: str
+    temp: float = 25.0
     behavioural: tuple = ()
 
 
@@ -412,7 +414,12 @@ def model_parameters(context):
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
         if hasattr(module, "measure_blocks"):
-            return (module.measure_blocks(context), ""), None
+            fields = module.measure_blocks({
+                "header": context.header, "netlist": context.netlist,
+                "folder": context.folder / "blocks", "vdd": context.vdd,
+                "corner": context.corner, "temp": context.temp})
+            # The trajectory reads no noise figure, and the model bench measures none.
+            return (SimpleNamespace(**fields) if isinstance(fields, dict) else fields, ""), None
     named = os.environ.get("HOYSEL_PARAMETERS")
     if named:
         from hoysel.parameters import Parameters
@@ -550,7 +557,8 @@ def main():
         print(f"loop: no behavioural stand-in for {', '.join(unknown)}", file=sys.stderr)
         return 1
     context = LoopContext(header=header, netlist=cells, folder=Path(folder), vdd=float(vdd_text),
-                          corner=os.environ.get("SIGNOFF_CORNER", ""), behavioural=behavioural)
+                          corner=os.environ.get("SIGNOFF_CORNER", "tt"),
+                          temp=float(os.environ.get("SIGNOFF_TEMP", "25")), behavioural=behavioural)
 
     try:
         found, missing = model_parameters(context)

@@ -60,7 +60,7 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. `make lock CORNER=ss_hot` runs another corner. |
+| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (both runs' hold phase error within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the project's own tests, `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. |
 
 CI runs `bash .ci/run`, which installs the Debian packages and calls `make test`.
