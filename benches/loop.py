@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -414,6 +415,10 @@ def model_parameters(context):
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
         if hasattr(module, "measure_blocks"):
+            # The block measurements would start up to four simulators, and this bench keeps to
+            # as many at once as it has phase-step runs.
+            from hoysel import spice
+            spice._SLOTS = threading.BoundedSemaphore(len(STEPS))
             fields = module.measure_blocks({
                 "header": context.header, "netlist": context.netlist,
                 "folder": context.folder / "blocks", "vdd": context.vdd,
@@ -476,11 +481,11 @@ def fit_start(context, cells_file):
 
 # BENCH
 
-def run_transistor_loop(context, parameters=None, prefix=""):
-    """Fit, both phase-step runs and, with parameters, the model comparison.
+def run_transistor_loop(context):
+    """Fit and both phase-step runs.
 
-    Returns the figures as (name, value) pairs in print order, the two runs, and the reason
-    when the model comparison failed.
+    Returns the figures as (name, value) pairs in print order, the two runs, the band code and
+    the start level.
     """
     cells_file = context.folder / "loop_cells.spice"
     cells_file.write_text(netlist(context.netlist, context.behavioural))
@@ -495,17 +500,6 @@ def run_transistor_loop(context, parameters=None, prefix=""):
     for run, (_, _, file_name) in zip(runs, STEPS):
         write_trajectory(run, context.folder / file_name)
 
-    # A model that fails on a finished transistor run still leaves the transistor figures.
-    comparisons = []
-    model_failure = None
-    if parameters is not None:
-        try:
-            for run in runs:
-                comparisons.append(step_agreement(run, model_errors(run, parameters, code, start_level)))
-        except Exception as error:  # noqa: BLE001
-            comparisons = []
-            model_failure = f"the model comparison failed: {type(error).__name__}: {error}"
-
     first = runs[0]
     settled = settling_cycle(first.errors[:STEP_CYCLE], 150e-12)
     figures = []
@@ -513,10 +507,6 @@ def run_transistor_loop(context, parameters=None, prefix=""):
         figures.append(("hold_phase_ps", round(run.hold_s * 1e12, 3)))
     for run in runs:
         figures.append((f"{run.name}_step_ps", round(run.step_s * 1e12)))
-    for (peak, rms) in comparisons:
-        figures.append((f"{prefix}step_error_pct", round(peak, 2)))
-    for (peak, rms) in comparisons:
-        figures.append((f"{prefix}step_rms_error_pct", round(rms, 2)))
     figures += [
         ("initial_phase_ps", round(first.errors[0] * 1e12, 1)),
         ("settle_cycles", settled if settled is not None else -1),
@@ -535,7 +525,14 @@ def run_transistor_loop(context, parameters=None, prefix=""):
     figures.append(("fit_minutes", round(fit_seconds / 60, 2)))
     for trial in sorted(measured):
         figures.append((f"band{trial}_preset_mhz", round(measured[trial], 1)))
-    return figures, runs, model_failure
+    return figures, runs, code, start_level
+
+
+def compare_with_model(runs, parameters, code, start_level, prefix=""):
+    """step_error_pct and step_rms_error_pct of each run, in the runs' order."""
+    comparisons = [step_agreement(run, model_errors(run, parameters, code, start_level)) for run in runs]
+    return ([(f"{prefix}step_error_pct", round(peak, 2)) for peak, _ in comparisons]
+            + [(f"{prefix}step_rms_error_pct", round(rms, 2)) for _, rms in comparisons])
 
 
 def main():
@@ -560,28 +557,32 @@ def main():
                           corner=os.environ.get("SIGNOFF_CORNER", "tt"),
                           temp=float(os.environ.get("SIGNOFF_TEMP", "25")), behavioural=behavioural)
 
+    lead = "behavioural_" if behavioural else ""
     try:
-        found, missing = model_parameters(context)
-    except Exception as error:  # noqa: BLE001
-        print(f"loop: block parameters for the model failed: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    parameters, prefix = found if found else (None, "")
-    try:
-        figures, _, model_failure = run_transistor_loop(context, parameters, prefix)
+        figures, runs, code, start_level = run_transistor_loop(context)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-
-    lead = "behavioural_" if behavioural else ""
     for name, value in figures:
-        print(f"{lead}{name} = {value}")
-    if model_failure:
-        print(f"loop: {model_failure}", file=sys.stderr)
+        print(f"{lead}{name} = {value}", flush=True)
+    if behavioural:
+        return 0
+
+    # MODEL COMPARISON
+    # Printed after the transistor figures, so that a model that can't run leaves them standing
+    # while the bench still fails. Without any model or parameters the model_agreement row has
+    # no value, which fails that row alone.
+    try:
+        found, missing = model_parameters(context)
+        if found is None:
+            print(f"loop: no model comparison, {missing}", file=sys.stderr)
+            return 0
+        parameters, prefix = found
+        for name, value in compare_with_model(runs, parameters, code, start_level, prefix):
+            print(f"{name} = {value}", flush=True)
+    except Exception as error:  # noqa: BLE001
+        print(f"loop: the model comparison failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    # Without a model the model_agreement row has no value, which fails it. The lock rows
-    # still stand.
-    if missing:
-        print(f"loop: no model comparison, {missing}", file=sys.stderr)
     return 0
 
 

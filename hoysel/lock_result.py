@@ -53,8 +53,12 @@ def lock_limit(limits_text):
 
 
 def decide(log_text, values_text, corner, limit_ps):
-    """Locked exactly when the bench printed every run's hold phase error within the limit
-    and the sign-off tool recorded the lock rows at this corner within it too."""
+    """Locked exactly when the bench printed every run's hold phase error within the limit.
+
+    The bench's log is the authority on what was printed, because the sign-off tool may drop
+    the figures of a bench that fails on a later part (the model comparison). values.csv must
+    still be readable, and any lock row it holds at this corner must agree.
+    """
     result = LockResult(locked=False)
     figures = figures_of(log_text)
     result.figures = [(name, text) for name, text in figures if name in SHOWN]
@@ -69,24 +73,17 @@ def decide(log_text, values_text, corner, limit_ps):
         elif not 0 <= value <= limit_ps:
             result.reasons.append(f"{HOLD_FIGURE} = {value:g} ps is beyond {limit_ps:g} ps")
 
-    rows = {}
     try:
         reader = csv.DictReader(io.StringIO(values_text))
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError("no row, where and value columns")
         for record in reader:
             if record.get("row") in LOCK_ROWS and record.get("where") == corner:
-                rows.setdefault(record["row"], []).append(record.get("value") or "")
+                value = number(record.get("value") or "")
+                if value is None or not 0 <= value <= limit_ps:
+                    result.reasons.append(f"values.csv gives {record['row']} = {record.get('value')!r} at {corner}")
     except (csv.Error, ValueError) as error:
         result.reasons.append(f"values.csv can't be read: {error}")
-    wanted = LOCK_ROWS if corner == "tt" else ("lock_corners",)
-    for row in wanted:
-        if row not in rows:
-            result.reasons.append(f"values.csv has no {row} at {corner}")
-        for text in rows.get(row, []):
-            value = number(text)
-            if value is None or not 0 <= value <= limit_ps:
-                result.reasons.append(f"values.csv gives {row} = {text!r} at {corner}")
 
     result.locked = not result.reasons
     return result

@@ -30,13 +30,17 @@ def test_hold_beyond_the_limit_is_not_locked():
     assert any("163.48" in reason for reason in result.reasons)
 
 
-@pytest.mark.parametrize("case", ["missing_figure", "missing_row", "garbled_log", "garbled_values"])
+def test_lock_rows_dropped_by_the_tool_still_read_from_the_log():
+    assert judged("values_without_lock_rows").locked
+
+
+def test_values_that_disagree_with_the_log_are_not_locked():
+    assert not judged("values_disagree").locked
+
+
+@pytest.mark.parametrize("case", ["missing_figure", "garbled_log", "garbled_values"])
 def test_missing_or_garbled_is_not_locked(case):
     assert not judged(case).locked
-
-
-def test_other_corner_needs_its_own_rows():
-    assert not judged("locked", corner="ss_hot").locked
 
 
 def test_command_line(tmp_path, capsys):
