@@ -47,9 +47,12 @@ CLOCK_TO_Q_NS = 0.1
 EDGE_NS = 0.08
 
 # SIMULATOR SETTINGS
-SIM_OPTIONS = "method=trap reltol=1e-4"
+# reltol 1e-3 kept the held phase error within 0.6 ps and both step trajectories within 0.9 ps
+# of reltol 1e-4 at tt, in 27% less time. The 10 ps maximum step stays: at 25 ps the ring ran
+# differently enough to move the locked vctrl by 0.44 mV and the held error by 19 ps.
+SIM_OPTIONS = "method=trap reltol=1e-3"
 TRAN_STEP_PS = 10
-MAX_STEP_PS = None
+MAX_STEP_PS = 10
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
