@@ -95,11 +95,17 @@ def test_transfer_is_a_low_pass_near_the_sampled_estimate(parameters, transfer):
     frequency = transfer.frequency_hz
     assert transfer.magnitude[0] == pytest.approx(sampled_reference(parameters, 100e6, BAND, frequency[0]), rel=0.02)
     reference = transfer_bandwidth(frequency, sampled_reference(parameters, 100e6, BAND, frequency))
-    assert transfer.bandwidth_hz == pytest.approx(reference[0], rel=0.15)
-    assert transfer.peaking_db == pytest.approx(reference[1], abs=0.5)
+    assert transfer.bandwidth_hz == pytest.approx(reference[0], rel=0.05)
+    assert transfer.peaking_db == pytest.approx(reference[1], abs=0.2)
     assert transfer.bandwidth_pct == pytest.approx(100 * transfer.bandwidth_hz / 100e6)
     assert 15 <= frequency.size <= 25
     assert frequency[0] == pytest.approx(0.5e6) and frequency[-1] == pytest.approx(25e6)
+
+
+@pytest.mark.parametrize("frequency", [1e6, 4e6, 12e6])
+def test_step_and_modulation_give_the_same_transfer(parameters, transfer, frequency):
+    modulated = figures.modulated_transfer(parameters, 100e6, BAND, frequency)
+    assert abs(modulated - transfer.response(frequency)[0]) < 0.01
 
 
 def test_transfer_follows_the_pump_current(parameters, transfer):
@@ -208,3 +214,30 @@ def test_noise_profile_that_misses_the_band_fails(parameters, transfer):
     short = dataclasses.replace(parameters, noise_offset_hz=(1e5, 1e6, 1e7, 2e7, 3e7, 4e7))
     with pytest.raises(MeasurementError):
         figures.jitter_rms_ps(short, BAND, transfer=transfer)
+
+
+# PLOTS
+
+def test_plots_are_written(parameters, transfer, tmp_path):
+    from hoysel import plots
+    plots.plot_transfers([transfer], tmp_path / "transfer.png", "example parameters (test input)")
+    plots.plot_jitter(parameters, BAND, transfer, tmp_path / "jitter.png", "example parameters (test input)")
+    assert (tmp_path / "transfer.png").stat().st_size > 10000
+    assert (tmp_path / "jitter.png").stat().st_size > 10000
+
+
+# EVERY FIGURE
+
+def test_every_figure_of_a_corner(parameters):
+    result = figures.model_figures(parameters)
+    lines = figures.figure_lines(result)
+    names = [name for name, _ in lines]
+    assert names.count("bandwidth_ref50_pct") == 2 and names.count("bandwidth_ref100_pct") == 2
+    for name in ("peaking_ref50_db", "peaking_ref100_db", "jitter_rms_ps", "spur_dbc", "ripple_jitter_pp_ps"):
+        assert names.count(name) == 1
+    assert all(np.isfinite(value) for _, value in lines)
+    bandwidths = [value for name, value in lines if name == "bandwidth_ref100_pct"]
+    each = [value for name, value in lines if name.endswith("_ref100_bandwidth_pct")]
+    assert bandwidths == [min(each), max(each)]
+    assert len(each) == 8 and len([name for name in names if name.endswith("_ref50_bandwidth_pct")]) == 5
+    assert result["cpu_seconds"] < 60
