@@ -95,6 +95,47 @@ Transistor loop
   last 20 of 80 cycles (first clean-clone run). An open-loop run at ss_hot then showed the ring
   creeping up by 0.33% over its first 50 ns (800.1, 801.8 and 802.7 MHz over cycles 3 to 9, 20
   to 26 and 40 to 46), so the level fit now times the ring after 30 ns. In the next clean-clone run the start at ss_hot was 1.3 mV from the locked level (against 2.6 mV), the error stayed within 150 ps from cycle 6, and 100.0 ps remained in the last 20 of 80 cycles.
+- **make lock failed on a loop that locked.** On a clean clone the loop locked at tt (hold
+  phase error 35.984 ps), but make lock exited 2 and never drew the plot, because ``signoff sim``
+  exits non-zero while any row of the bench has no value, and model_agreement had none. The
+  target now shows the tool's status, draws the plot from the run's trajectories and leaves the
+  decision to ``hoysel/lock_result.py``, which reads both runs' hold_phase_ps from the bench's log
+  and checks that ``spec/values.csv`` is readable and agrees. A missing figure or a garbled file
+  reads as not locked (tests/test_lock_result.py).
+- **The trajectory ran a cycle ahead while the feedback edge led.** ``wrapped_errors`` pairs each
+  reference edge with the next feedback edge, so an early feedback edge was booked against the
+  following cycle. A behavioural run of the two-step bench showed the written trajectory one
+  cycle off the hold figure. The bench now pairs each reference edge with its nearest feedback
+  edge for the CSV files and the model comparison.
+- **Held error still drifting when the step comes.** The loop now closes as the control logic
+  will (LR5): the divider is released a clock-to-q after a rising reference edge and the PFD on
+  the following falling edge, both through bench inverters. At tt the first feedback edge comes
+  0.49 ns after the divider's release and the first error is +501 ps. The hold window is the 20
+  cycles before the step at cycle 50, where the error was still moving from -72 to -40 ps and
+  vctrl still rising by 0.4 mV, so the hold figure is 67.6 ps against 36.0 ps over cycles 60 to
+  79 of the old bench (first two-step run at tt, reltol 1e-4). This is the slow tail of LR3,
+  which the ring's fix for the creep should shorten.
+- **A phase step past pump 2's range overshoots** (LR1). In the same run the 200 ps step decayed
+  without overshoot to within 1 ps of the pre-step trend in 22 cycles. The 1.5 ns step (a 1.5 ns
+  DN pulse) came back through zero after 11 cycles, overshot to +149 ps at cycle 70 and was
+  still at +90 ps at cycle 89, with vctrl 2.4 mV above its pre-step level against 0.5 mV for the
+  small step.
+- **Simulator settings for the 90-cycle decks.** Both decks of the run above took 11.2 and 11.4
+  minutes side by side (0.72 s per simulated ns at tt), against 1.47 s per ns for the 80-cycle
+  deck of the clean-clone CI run on a busier machine. The same decks were rerun by hand with
+  changed settings and compared cycle by cycle:
+
+  ==================================  ==========  ==================  ====================
+  Settings (trap throughout)           Time (s)    Hold error (ps)     Largest change (ps)
+  ==================================  ==========  ==================  ====================
+  reltol 1e-4, 10 ps step (before)     673, 683    67.65               reference
+  reltol 1e-3, 10 ps step              491, 515    67.06               1.2
+  reltol 1e-4, 25 ps step              572, 585    48.32               35
+  ==================================  ==========  ==================  ====================
+
+  A 25 ps step moved the locked vctrl by 0.44 mV, so the ring itself ran differently. The decks
+  now run at reltol 1e-3 with the 10 ps step. A 5 ps step was not tried, so the error of the
+  10 ps step itself is not known.
 
 Benches
 -------
