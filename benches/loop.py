@@ -2,6 +2,7 @@
 
 import csv
 import importlib.util
+import json
 import os
 import re
 import subprocess
@@ -365,14 +366,16 @@ def analyse(data, vdd, name, step_s, seconds, stop_ns):
                    vctrl_locked_v=float(np.mean(vctrl[in_hold])))
 
 
-def write_trajectory(run, path):
+def write_trajectory(run, path, model=None):
+    columns = ["cycle", "time_ns", "phase_error_ps", "vctrl_v", "vbp_v", "step_ps"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "time_ns", "phase_error_ps", "vctrl_v", "vbp_v", "step_ps"])
+        writer.writerow(columns + (["model_phase_error_ps"] if model is not None else []))
         for index, edge in enumerate(run.cycles):
             step = run.step_s if index >= STEP_CYCLE else 0.0
-            writer.writerow([index, f"{edge * 1e9:.4f}", f"{run.errors[index] * 1e12:.2f}",
-                             f"{run.vctrl[index]:.5f}", f"{run.vbp[index]:.5f}", f"{step * 1e12:.0f}"])
+            row = [index, f"{edge * 1e9:.4f}", f"{run.errors[index] * 1e12:.2f}",
+                   f"{run.vctrl[index]:.5f}", f"{run.vbp[index]:.5f}", f"{step * 1e12:.0f}"]
+            writer.writerow(row + ([f"{model[index] * 1e12:.2f}"] if model is not None else []))
 
 
 # MODEL COMPARISON
@@ -426,6 +429,9 @@ def model_parameters(context):
                 "header": context.header, "netlist": context.netlist,
                 "folder": context.folder / "blocks", "vdd": context.vdd,
                 "corner": context.corner, "temp": context.temp})
+            record = {"generated_by": "benches/loop.py from the model bench's block measurements"}
+            (context.folder / "model_parameters.json").write_text(
+                json.dumps(record | dict(fields), indent=1) + "\n")
             # The trajectory reads no noise figure, and the model bench measures none.
             return (SimpleNamespace(**fields) if isinstance(fields, dict) else fields, ""), None
     named = os.environ.get("HOYSEL_PARAMETERS")
@@ -532,10 +538,13 @@ def run_transistor_loop(context):
 
 
 def compare_with_model(runs, parameters, code, start_level, prefix=""):
-    """step_error_pct and step_rms_error_pct of each run, in the runs' order."""
-    comparisons = [step_agreement(run, model_errors(run, parameters, code, start_level)) for run in runs]
-    return ([(f"{prefix}step_error_pct", round(peak, 2)) for peak, _ in comparisons]
-            + [(f"{prefix}step_rms_error_pct", round(rms, 2)) for _, rms in comparisons])
+    """step_error_pct and step_rms_error_pct of each run in the runs' order, and the model's
+    phase error at each cycle of each run."""
+    trajectories = [model_errors(run, parameters, code, start_level) for run in runs]
+    comparisons = [step_agreement(run, model) for run, model in zip(runs, trajectories)]
+    figures = ([(f"{prefix}step_error_pct", round(peak, 2)) for peak, _ in comparisons]
+               + [(f"{prefix}step_rms_error_pct", round(rms, 2)) for _, rms in comparisons])
+    return figures, trajectories
 
 
 def main():
@@ -581,7 +590,10 @@ def main():
             print(f"loop: no model comparison, {missing}", file=sys.stderr)
             return 0
         parameters, prefix = found
-        for name, value in compare_with_model(runs, parameters, code, start_level, prefix):
+        model_figures, trajectories = compare_with_model(runs, parameters, code, start_level, prefix)
+        for run, model, (_, _, file_name) in zip(runs, trajectories, STEPS):
+            write_trajectory(run, context.folder / file_name, model)
+        for name, value in model_figures:
             print(f"{name} = {value}", flush=True)
     except Exception as error:  # noqa: BLE001
         print(f"loop: the model comparison failed: {type(error).__name__}: {error}", file=sys.stderr)

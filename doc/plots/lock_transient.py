@@ -14,6 +14,8 @@ def trajectory(source):
         raise SystemExit(f"{source} holds no cycles")
     columns = {name: [float(row[name]) for row in rows]
                for name in ("cycle", "phase_error_ps", "vctrl_v")}
+    model = [row.get("model_phase_error_ps") for row in rows]
+    columns["model_phase_error_ps"] = [float(value) for value in model] if all(model) else None
     steps = [float(row.get("step_ps") or 0) for row in rows]
     first = next((index for index, step in enumerate(steps) if step), None)
     columns["step_cycle"] = columns["cycle"][first] if first is not None else None
@@ -46,8 +48,14 @@ def main(source, target, corner, large_source=None):
             base = sum(held) / len(held) if held else 0.0
             shown = slice(max(start - 5, 0), None)
             response = [(error - base) / run["step_ps"] for error in run["phase_error_ps"][shown]]
-            middle.plot(run["cycle"][shown], response, ".-", markersize=3, linewidth=0.8,
-                        label=f"{run['step_ps']:.0f} ps step")
+            line, = middle.plot(run["cycle"][shown], response, ".-", markersize=3, linewidth=0.8,
+                                label=f"{run['step_ps']:.0f} ps step")
+            model = run["model_phase_error_ps"]
+            if model:
+                held = model[max(start - 20, 0):start]
+                base = sum(held) / len(held) if held else 0.0
+                middle.plot(run["cycle"][shown], [(error - base) / run["step_ps"] for error in model[shown]],
+                            "--", linewidth=0.8, color=line.get_color(), label="model")
         middle.set_ylabel("error / step")
         middle.set_ylim(-1.2, 0.6)
         middle.legend(loc="lower left", fontsize=8)
