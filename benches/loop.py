@@ -381,16 +381,11 @@ def write_trajectory(run, path, model=None):
 # MODEL COMPARISON
 
 def step_agreement(run, model_errors):
-    """Largest and RMS difference of the step responses, in percent.
-
-    Each response is the phase error less its own mean over the held cycles before the step,
-    so that a static phase error that the model doesn't carry is not counted as disagreement.
-    """
-    held = slice(STEP_CYCLE - HOLD_CYCLES, STEP_CYCLE)
+    """Largest difference of the transistor and model trajectories over the cycles after the
+    step as a percentage of the step, and their RMS difference over the transistor's RMS."""
     after = slice(STEP_CYCLE, STEP_CYCLE + AFTER_STEP)
-    transistor = run.errors[after] - np.mean(run.errors[held])
-    model = model_errors[after] - np.mean(model_errors[held])
-    difference = transistor - model
+    transistor = run.errors[after]
+    difference = transistor - model_errors[after]
     peak = float(np.max(np.abs(difference))) / run.step_s * 100
     rms = float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(transistor ** 2))) * 100
     return peak, rms

@@ -43,22 +43,16 @@ def main(source, target, corner, large_source=None):
         for run in runs:
             if run["step_cycle"] is None:
                 continue
-            start = run["cycle"].index(run["step_cycle"])
-            held = run["phase_error_ps"][max(start - 20, 0):start]
-            base = sum(held) / len(held) if held else 0.0
-            shown = slice(max(start - 5, 0), None)
-            response = [(error - base) / run["step_ps"] for error in run["phase_error_ps"][shown]]
-            line, = middle.plot(run["cycle"][shown], response, ".-", markersize=3, linewidth=0.8,
-                                label=f"{run['step_ps']:.0f} ps step")
-            model = run["model_phase_error_ps"]
-            if model:
-                held = model[max(start - 20, 0):start]
-                base = sum(held) / len(held) if held else 0.0
-                middle.plot(run["cycle"][shown], [(error - base) / run["step_ps"] for error in model[shown]],
+            shown = slice(max(run["cycle"].index(run["step_cycle"]) - 5, 0), None)
+            cycles = run["cycle"][shown]
+            line, = middle.plot(cycles, [error / run["step_ps"] for error in run["phase_error_ps"][shown]],
+                                ".-", markersize=3, linewidth=0.8, label=f"{run['step_ps']:.0f} ps step")
+            if run["model_phase_error_ps"]:
+                middle.plot(cycles, [error / run["step_ps"] for error in run["model_phase_error_ps"][shown]],
                             "--", linewidth=0.8, color=line.get_color(), label="model")
         middle.set_ylabel("error / step")
-        middle.set_ylim(-1.2, 0.6)
-        middle.legend(loc="lower left", fontsize=8)
+        middle.set_ylim(-1.4, 0.6)
+        middle.legend(loc="lower right", fontsize=8)
 
     for run in runs:
         label = f"{run['step_ps']:.0f} ps step" if run["step_cycle"] is not None else None
