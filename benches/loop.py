@@ -580,7 +580,9 @@ def main():
     # while the bench still fails. Without any model or parameters the model_agreement row has
     # no value, which fails that row alone.
     try:
+        begin = time.time()
         found, missing = model_parameters(context)
+        print(f"parameters_minutes = {(time.time() - begin) / 60:.2f}", flush=True)
         if found is None:
             print(f"loop: no model comparison, {missing}", file=sys.stderr)
             return 0
