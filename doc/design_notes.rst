@@ -135,7 +135,20 @@ Transistor loop
 
   A 25 ps step moved the locked vctrl by 0.44 mV, so the ring itself ran differently. The decks
   now run at reltol 1e-3 with the 10 ps step. A 5 ps step was not tried, so the error of the
-  10 ps step itself is not known.
+  10 ps step itself is not known. The machine's load moves the time as much as the setting
+  does: the same reltol 1e-3 decks took 10.7 and 11.1 minutes in one ``make lock`` run and 6.9
+  and 7.1 minutes in the next.
+- **Model agreement read the pre-step tail as disagreement.** The comparison first took each
+  trajectory's own mean over the 20 held cycles off before differencing. Because the
+  transistor's error was still drifting there, this added the tails' mismatch and gave 17.6%
+  for the 200 ps step, against 7.6% for the trajectories as they are (second ``make lock`` run
+  at tt, computed again from its waveforms and its saved parameters). The bench now compares
+  the two trajectories directly, both started from the same band, vctrl and first feedback edge.
+- **The 1.5 ns step misses the model's 20%.** In the same run the transistor loop gained back
+  190 ps in the first cycle after the step and the model 397 ps, and the transistor overshot to
+  +149 ps against the model's +105 ps, which gave 23% for the large step. This is the
+  compressed pump-2 kick of LR1: a DN pulse longer than about 0.7 ns cuts the VBP buffer's loads
+  off, and the model takes pump 2's current from curves that don't see it.
 
 Benches
 -------
