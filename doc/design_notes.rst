@@ -146,9 +146,9 @@ Transistor loop
   the two trajectories directly, both started from the same band, vctrl and first feedback edge.
 - **The 1.5 ns step misses the model's 20%.** In the same run the transistor loop gained back
   190 ps in the first cycle after the step and the model 397 ps, and the transistor overshot to
-  +149 ps against the model's +105 ps, which gave 23% for the large step. This is the
-  compressed pump-2 kick of LR1: a DN pulse longer than about 0.7 ns cuts the VBP buffer's loads
-  off, and the model takes pump 2's current from curves that don't see it.
+  +149 ps against the model's +105 ps, which gave 23% for the large step. The likely cause is
+  the large-signal range of LR1: a DN pulse longer than about 0.7 ns cuts the VBP buffer's loads
+  off, which the model's static pump and vbp curves do not follow. It is not probed yet.
 
 Benches
 -------
