@@ -48,7 +48,7 @@ Other figures of the loop bench in the same run (printed, not rows):
 | Transistor deck time (minutes, one thread) | 19.6 | 18.9 | 20.7 |
 | Band search and level fit time (minutes) | 5.3 | 4.6 | 5.9 |
 
-`bash .ci/run` took 33.8 minutes of wall time on 8 cores (142 CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv`.
+`bash .ci/run` took 33.8 minutes of wall time on 8 cores (142 CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv` and `step_large.csv` in a later `make lock` run at tt (90 cycles, the 200 ps and 1.5 ns reference steps at cycle 50, and the model's trajectories).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
