@@ -49,8 +49,9 @@ EDGE_NS = 0.08
 
 # SIMULATOR SETTINGS
 # reltol 1e-3 kept the held phase error within 0.6 ps and both step trajectories within 0.9 ps
-# of reltol 1e-4 at tt, in 27% less time. The 10 ps maximum step stays: at 25 ps the ring ran
-# differently enough to move the locked vctrl by 0.44 mV and the held error by 19 ps.
+# of reltol 1e-4 at tt, and took about a quarter less time, although the shared machine's load
+# moves the time as much. The 10 ps maximum step stays: at 25 ps the ring ran differently
+# enough to move the locked vctrl by 0.44 mV and the held error by 19 ps.
 SIM_OPTIONS = "method=trap reltol=1e-3"
 TRAN_STEP_PS = 10
 MAX_STEP_PS = 10
