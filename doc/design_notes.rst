@@ -149,6 +149,15 @@ Transistor loop
   +149 ps against the model's +105 ps, which gave 23% for the large step. The likely cause is
   the large-signal range of LR1: a DN pulse longer than about 0.7 ns cuts the VBP buffer's loads
   off, which the model's static pump and vbp curves do not follow. It is not probed yet.
+- **At ss_hot the model and the transistors part in the slow tail.** One ``signoff sim`` run of
+  the loop bench at ss_hot held 132.8 ps over cycles 30 to 49, within the 150 ps limit but close
+  to it. The model's acquisition was far slower (+335 ps at cycle 10 against -52 ps) and before
+  the step it sat at +74 ps against the transistors' -109 ps. Over the 40 cycles after the step
+  the transistors' error rose by 60 ps while the model's fell by 60 ps, so the 200 ps step gave
+  89% and the 1.5 ns step 19.5%. The first cycles after the step agree (the 200 ps step gained
+  back 47 ps in the transistors and 45 ps in the model). The open ring's creep at ss_hot (LR3)
+  keeps the transistors' vctrl rising, and the model has no creep, so the comparison at ss_hot
+  is to be read again once the creep is removed.
 
 Benches
 -------
