@@ -158,6 +158,14 @@ Transistor loop
   back 47 ps in the transistors and 45 ps in the model). The open ring's creep at ss_hot (LR3)
   keeps the transistors' vctrl rising, and the model has no creep, so the comparison at ss_hot
   is to be read again once the creep is removed.
+- **At ff_cold the 1.5 ns step recovers slowly and overshoots past the lock window.** One
+  ``signoff sim`` run at ff_cold held 21.8 ps before the step. After the 1.5 ns step the
+  transistors gained back 45 ps in the first cycle against the model's 416 ps, and then
+  overshot to +271 ps at cycle 69 (model +101 ps), still +157 ps at cycle 89. The model agreement
+  was 32.3% for the 200 ps step, where the model sat 67 ps below the transistors before the
+  step, and 49.6% for the 1.5 ns step. This is the strongest sign yet of LR1: after a long DN
+  pulse the proportional path is far weaker than the model's, and the loop's own recovery
+  crosses 150 ps, which the lock detector would see as a loss of lock.
 
 Benches
 -------
