@@ -165,7 +165,7 @@ Transistor loop
   was 32.3% for the 200 ps step, where the model sat 67 ps below the transistors before the
   step, and 49.6% for the 1.5 ns step. This is the strongest sign yet of LR1: after a long DN
   pulse the proportional path is far weaker than the model's, and the loop's own recovery
-  crosses 150 ps, which the lock detector would see as a loss of lock.
+  goes outside the 150 ps lock window.
 
 Benches
 -------
