@@ -48,7 +48,7 @@ Other figures of the loop bench in the same run (printed, not rows):
 | Transistor deck time (minutes, one thread) | 19.6 | 18.9 | 20.7 |
 | Band search and level fit time (minutes) | 5.3 | 4.6 | 5.9 |
 
-`bash .ci/run` took 33.8 minutes of wall time on 8 cores (142 CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv`.
+`bash .ci/run` took 33.8 minutes of wall time on 8 cores (142 CPU minutes). The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv` and `step_large.csv` in a later `make lock` run at tt (90 cycles, the 200 ps and 1.5 ns reference steps at cycle 50, and the model's trajectories).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -60,7 +60,7 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. `make lock CORNER=ss_hot` runs another corner. |
+| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (both runs' hold phase error within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the project's own tests, `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. |
 
 CI runs `bash .ci/run`, which installs the Debian packages and calls `make test`.
