@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
 
 import csv
-import importlib.util
-import json
 import os
 import re
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 
@@ -400,43 +396,6 @@ def model_errors(run, parameters, code, start_level):
     return nearest_errors(run.cycles, np.asarray(model_fb, dtype=float))
 
 
-def model_parameters(context):
-    """Block parameters for the model at this corner, and the prefix their figures carry.
-
-    The model bench's own measurement is the sign-off source. A parameter file named by
-    HOYSEL_PARAMETERS is for developing the comparison only, so its figures carry a prefix
-    that no row reads.
-    """
-    try:
-        import hoysel.model  # noqa: F401
-    except ImportError:
-        return None, "the loop model (hoysel.model) is not in this tree"
-    bench = ROOT / "benches" / "model.py"
-    if bench.exists():
-        spec = importlib.util.spec_from_file_location("model_bench", bench)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        if hasattr(module, "measure_blocks"):
-            # The block measurements would start up to four simulators, and this bench keeps to
-            # as many at once as it has phase-step runs.
-            from hoysel import spice
-            spice._SLOTS = threading.BoundedSemaphore(len(STEPS))
-            fields = module.measure_blocks({
-                "header": context.header, "netlist": context.netlist,
-                "folder": context.folder / "blocks", "vdd": context.vdd,
-                "corner": context.corner, "temp": context.temp})
-            record = {"generated_by": "benches/loop.py from the model bench's block measurements"}
-            (context.folder / "model_parameters.json").write_text(
-                json.dumps(record | dict(fields), indent=1) + "\n")
-            # The trajectory reads no noise figure, and the model bench measures none.
-            return (SimpleNamespace(**fields) if isinstance(fields, dict) else fields, ""), None
-    named = os.environ.get("HOYSEL_PARAMETERS")
-    if named:
-        from hoysel.parameters import Parameters
-        return (Parameters.load(ROOT / named), "parameter_file_"), None
-    return None, "no block parameters: the model bench has no measure_blocks and HOYSEL_PARAMETERS is not set"
-
-
 # BAND AND LEVEL FIT
 
 def fit_start(context, cells_file):
@@ -567,35 +526,12 @@ def main():
 
     lead = "behavioural_" if behavioural else ""
     try:
-        figures, runs, code, start_level = run_transistor_loop(context)
+        figures, _, _, _ = run_transistor_loop(context)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{lead}{name} = {value}", flush=True)
-    if behavioural:
-        return 0
-
-    # MODEL COMPARISON
-    # Printed after the transistor figures, so that a model that can't run leaves them standing
-    # while the bench still fails. Without any model or parameters the model_agreement row has
-    # no value, which fails that row alone.
-    try:
-        begin = time.time()
-        found, missing = model_parameters(context)
-        print(f"parameters_minutes = {(time.time() - begin) / 60:.2f}", flush=True)
-        if found is None:
-            print(f"loop: no model comparison, {missing}", file=sys.stderr)
-            return 0
-        parameters, prefix = found
-        model_figures, trajectories = compare_with_model(runs, parameters, code, start_level, prefix)
-        for run, model, (_, _, file_name) in zip(runs, trajectories, STEPS):
-            write_trajectory(run, context.folder / file_name, model)
-        for name, value in model_figures:
-            print(f"{name} = {value}", flush=True)
-    except Exception as error:  # noqa: BLE001
-        print(f"loop: the model comparison failed: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
     return 0
 
 

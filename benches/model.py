@@ -1071,12 +1071,58 @@ def acquisition(parameters_file, folder):
     return lines
 
 
+def loop_bench_main(context, loop):
+    """The loop bench: the block measurements beside the corner's transistor deck, then the model
+    run from the same start and the two phase-step trajectories compared."""
+    loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
+                                    vdd=context.vdd, corner=context.corner, temp=context.temp)
+
+    # Two simulators for the blocks beside the two phase-step runs
+    spice.limit_workers(2)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor = pool.submit(loop.run_transistor_loop, loop_context)
+        blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
+                                 context.corner, context.temp))
+        try:
+            figures, runs, code, start_level = transistor.result()
+        except loop.LoopError as error:
+            raise BenchError(str(error)) from None
+    for name, value in figures:
+        print(f"{name} = {value}", flush=True)
+    for name, value in block_figures(blocks):
+        print(f"{name} = {value:.6g}", flush=True)
+
+    missing = []
+    if not blocks.pfd_window_measured:
+        missing.append("the pfd's outside flag")
+    if not blocks.preset_measured:
+        missing.append("the preset block")
+    if missing:
+        raise BenchError(f"{' and '.join(missing)} not in the netlist, so the model can't be fitted")
+    parameters = Parameters.from_dict(parameter_fields(blocks))
+    parameters.save(context.folder / "parameters.json",
+                    f"benches/model.py --loop at {context.corner} (block measurements, no noise estimate)")
+
+    model_lines, trajectories = loop.compare_with_model(runs, parameters, code, start_level)
+    for run, model, (_, _, file_name) in zip(runs, trajectories, loop.STEPS):
+        loop.write_trajectory(run, context.folder / file_name, model)
+    for name, value in model_lines:
+        print(f"{name} = {value}", flush=True)
+    return 0
+
+
 def main():
     arguments = sys.argv[1:]
     if arguments not in ([], ["--loop"]):
         raise BenchError("usage: model.py [--loop]")
     loop_bench = arguments == ["--loop"]
     blocks_only = os.environ.get("HOYSEL_MODEL_BLOCKS_ONLY") == "1"
+    if loop_bench:
+        import loop
+
+        if os.environ.get("HOYSEL_BEHAVIOURAL", "").strip():
+            return loop.main()
+        return loop_bench_main(Context.from_environment(), loop)
     context = Context.from_environment()
 
     # NOISE BESIDE THE GAINS
@@ -1087,7 +1133,7 @@ def main():
     def noise_task(blocks):
         estimate["fields"], estimate["figures"] = noise_estimate(blocks)
 
-    blocks = measure(context, None if loop_bench or blocks_only else noise_task)
+    blocks = measure(context, None if blocks_only else noise_task)
     fields = parameter_fields(blocks)
     for name, value in block_figures(blocks):
         if value is None or not math.isfinite(value):
@@ -1109,14 +1155,6 @@ def main():
         missing.append("the preset block")
     if missing:
         raise BenchError(f"{' and '.join(missing)} not in the netlist, so the model can't be fitted")
-
-    if loop_bench:
-        parameters = Parameters.from_dict(fields)
-        parameters.save(context.folder / "parameters.json",
-                        f"benches/model.py --loop at {context.corner} (block measurements, no noise estimate)")
-        import loop
-
-        return loop.main(parameters)
 
     print("# The noise figures and jitter_rms_ps are estimates: ngspice has no periodic noise analysis and its "
           "devices are silent in a transient, so device noise from .noise at frozen points of the cycle is "

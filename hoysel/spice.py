@@ -17,6 +17,12 @@ WORKERS = 4
 # than WORKERS simulators between them
 _SLOTS = threading.BoundedSemaphore(WORKERS)
 
+
+def limit_workers(count):
+    """Keeps this process to count simulators at once from here on."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(count)
+
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?![\w.])", re.M)
 _ERROR_LINE = re.compile(r"^\s*(?:error\b|fatal\b|.*\bmeas(?:ure)?\b.*\bfailed\b|"
