@@ -50,7 +50,7 @@ lock: venv
 # Each block's shortest bench once at the crossings of the specification's ranges; the table,
 # misses included, is committed as doc/crossings.md.
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply divider
+CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply vco
 
 crossings: venv
 	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 1 --out build/crossings > build/crossings.log 2>&1

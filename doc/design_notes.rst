@@ -484,3 +484,35 @@ Open ring, divider and C1 bank
   fixed fN the damping goes as R I_cp1 K_v. R = 4 (K_p/K_v)/gm_r stays between 6.5 and 8.4 kOhm
   over the codes at tt while I_cp1 K_v rises 1.72:1, so no bank can hold both. The spread is left
   for the loop model to judge with pump 2 and the VBP buffer.
+
+Loop on the model
+-----------------
+
+- **The bandwidth spread 2:1 over the bands that reach the target.** The first model bench run
+  at tt printed the bandwidth of every band that reaches 800 MHz inside the window under the
+  row's name: 5.65% in band 0 down to 2.83% in band 7, with 1.68 dB of peaking in band 7
+  (``signoff sim`` of the model bench at tt). A band that reaches the target only near a window
+  edge runs at gains far from its middle, and pll_ctrl's search never picks it, because it keeps
+  the slowest band still at or above the target at the middle preset. The rows now judge the
+  band that the search picks (``searched_band`` in ``hoysel/figures.py``, the same rule as the
+  logic), and every other band's bandwidth, peaking, fN/fref and damping are printed under names
+  of their own with the spread over them.
+- **Relock after a long standby took 228 cycles at ss_hot.** The model bench gave relock_cycles
+  over 200 at ss_hot, and a run of ``tb/acquire.py`` with a wider budget on that run's parameters
+  gave 228 with the preset starting after the bias start, and 236 before. The loop closes from
+  the middle preset 56 mV below the locked vctrl of band 1, and at ss_hot the loop's integral
+  time constant R C1 is about 50 reference cycles (damping 1.74), so the phase error takes some
+  170 cycles to stay inside the 135 ps lock window. Two changes followed.
+  The logic now closes directly on the held vctrl after a standby shorter than 511 cycles, whose
+  drift the standby bench bounds, which gives 51 to 96 cycles. The long standby still presets.
+  C1 was then cut to 0.8 of its size (same 2.3:1 step, unit 30 um by 24 um), which the model
+  gave as 192 cycles at ss_hot with peaking at most 1.29 dB at ff_cold on that run's parameters.
+- **A bank that holds fN/fref over the codes made relock worse.** The bank of 19 fixed units and
+  2 a code step that follows I_cp1 K_v at tt (above) puts 10% more C1 on code 1, the band that
+  ss_hot picks at 100 MHz, and 11% less on code 7, the band that ff_cold picks. On the model with
+  the measured parameters of each corner, long-standby relock at ss_hot rose to 247 cycles and
+  the peaking in band 7 at ff_cold to 1.42 dB once the bank was scaled to 0.8 for relock. The
+  judged figures favour the steeper 2.3:1 bank, so it was kept, scaled to 0.8.
+- **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
+  divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
+  the ring with each period timed, and the crossings run uses the vco bench for the divider.

@@ -122,8 +122,8 @@ Second reading
    * - S4
      - high
      - A long standby at 125 C lets vctrl leave the window, and the logic can't see it.
-     - vctrl is always preset on leaving standby, to the level used at the last calibration, and the long-standby case discharges C1 fully.
-     - ``logic``, ``preset`` and ``standby`` benches, row ``hoysel:spec:relock`` (the model's long standby)
+     - The logic times the standby. One of 511 reference cycles or more presets vctrl to the level used at the last calibration before the loop closes, and the model's long-standby case discharges C1 fully. A shorter one closes on the held vctrl, whose drift over 10 us the standby bench bounds at 10 mV at every corner (511 cycles are 10.2 us at 50 MHz).
+     - ``logic`` bench relock cases (100 and 600 cycles of standby), ``preset`` and ``standby`` bench rows, ``model`` bench relock_cycles after a short and a long standby at every corner
    * - S5
      - high
      - A one-bit preset can't select either window edge, and no block or bench covers the preset divider.
@@ -160,12 +160,12 @@ were not simulated.
      - medium
      - The open ring crept by 0.456% over 900 ns at ss_hot with vctrl, vbp and vbn still, which stretched the loop's slow tail and moved the search's counts.
      - Every off band-slice switch node has a defined level.
-     - ``vco`` bench row ring_drift, ``loop`` bench vctrl trajectory
+     - ``vco`` bench row ring_drift at every corner, the ``loop`` bench's vctrl trajectory
    * - LR4
      - medium
      - The divider bench counted a runt on fb at 800 MHz and ss_hot with vctrl at vdd/2.
-     - The cause was probed and mended, and the divider is checked on the ring at each band's 800 and 400 MHz points and at the clamp floor.
-     - divider project row at every corner
+     - Probing found clean edges; the 9 against 8 was the divider bench counting over a fixed window that an fb edge could straddle. The divider is now checked on the ring at each band's 800 and 400 MHz points and at the clamp floor, each output period timed in input cycles, and the old divider bench is gone.
+     - ``vco`` bench row divider_counts at every corner
    * - LR5
      - medium
      - The PFD's flags go stale when fb stops, and releasing the PFD while ref is high drops that edge and starts with a DN of up to a period.
