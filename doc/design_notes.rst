@@ -499,7 +499,8 @@ Loop on the model
   of their own with the spread over them.
 - **Relock after a long standby took 228 cycles at ss_hot.** The model bench gave relock_cycles
   over 200 at ss_hot, and a run of ``tb/acquire.py`` with a wider budget on that run's parameters
-  gave 228 with the preset starting after the bias start, and 236 before. The loop closes from
+  gave 228 with the preset started together with the bias (the logic as first written started it
+  after the bias start, and was not measured past the budget). The loop closes from
   the middle preset 56 mV below the locked vctrl of band 1, and at ss_hot the loop's integral
   time constant R C1 is about 50 reference cycles (damping 1.74), so the phase error takes some
   170 cycles to stay inside the 135 ps lock window. Two changes followed.
