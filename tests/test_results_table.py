@@ -1,0 +1,40 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "doc" / "results_table.py"
+spec = importlib.util.spec_from_file_location("results_table", SCRIPT)
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+ROWS = [{"name": "gain", "figure": "ac.gain_db", "min": 4, "max": 6, "unit": "%"},
+        {"name": "spur", "figure": "model.spur_dbc", "max": -32, "unit": "dBc"}]
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_worst_of_each_corner_and_status(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\ngain,tt,5.0,%,schematic\ngain,ss_hot,6.5,%,schematic\n"
+                           "gain,ss_hot,4.5,%,schematic\nspur,tt,-40,dBc,schematic\n")
+    lines = results_table.table(ROWS, results_table.read_values(path), {"hoysel:spec:gain": "why"})
+    assert "| gain | 4 to 6 % | 5 | 4.5 to 6.5 |  | schematic | unmet, pending |" in lines
+    assert "| spur | at most -32 dBc | -40 |  |  | model | met |" in lines
+
+
+def test_unmet_in_either_order(tmp_path):
+    for order in (("6.5", "5.0"), ("5.0", "6.5")):
+        path = write(tmp_path, "row,where,value,unit,netlist\n"
+                     + "".join(f"gain,tt,{value},%,schematic\n" for value in order))
+        assert results_table.table(ROWS, results_table.read_values(path), {})[2].endswith("| unmet |")
+
+
+@pytest.mark.parametrize("text", ["", "row,where\ngain,tt\n", "row,where,value,unit,netlist\ngain,tt,nan,%,x\n",
+                                  "row,where,value,unit,netlist\ngain,tt,high,%,x\n"])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(write(tmp_path, text))
