@@ -33,7 +33,7 @@ KICK_SPACING_CYCLES = 3
 KICK_SETTLE_CYCLES = 1.5
 KICK_COUNT = 24                 # kicks of KICK_CHARGE_C, spread evenly over the cycle
 DOUBLE_EVERY = 3                # every third phase is kicked again with twice the charge
-KICK_CHARGE_C = 2e-15
+KICK_CHARGE_C = 1e-15
 KICK_WIDTH_CYCLES = 0.02
 HARMONICS = 8
 
