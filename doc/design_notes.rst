@@ -355,6 +355,18 @@ parameters (``tests/cases/model_parameters.json``) in place of the tt parameter 
   margin over the ring's highest frequency (DR5) has to prevent it. The logic bench's divider
   case holds vctrl where the ring runs between the lowered limit and 1.4 times the target, where
   fb reads far too slow and the restart must follow.
+- **The divider case held vctrl but not the ring.** With the tt parameter file
+  (``tb/model_tt.json``) the case failed: no restart within 200 cycles with vctrl held at 0.778 V.
+  Counting fb in a scratch copy of the case showed the ring at 1264 MHz against the 1083 MHz that
+  the held level gives at rest, so fb read 24 edges in a 32-cycle window, exactly at the restart
+  threshold and not under it. With fb slow the PFD holds UP for most of each cycle, and pump 2's
+  kick on vbp lifts the ring by about a sixth. The case now moves the held level along the band's
+  curve by the ring's measured excess, up to four rounds of three search windows, until the ring
+  itself runs at 1.08 times the lowered limit. The logic then restarted 162 cycles after the hold
+  began and locked again 449 cycles later. Released instead at the clamp, the ring ran at
+  1528 MHz, fb read 30 edges, and the logic flagged a calibration failure at the lock time-out.
+  That is why the divider's margin over the ring's highest frequency, not the restart rule, has
+  to keep the divider from dropping edges.
 
 Noise estimate
 --------------
@@ -508,6 +520,13 @@ Loop on the model
   drift the standby bench bounds, which gives 51 to 96 cycles. The long standby still presets.
   C1 was then cut to 0.8 of its size (same 2.3:1 step, unit 30 um by 24 um), which the model
   gave as 192 cycles at ss_hot with peaking at most 1.29 dB at ff_cold on that run's parameters.
+- **Relock after a long standby still missed at ss_hot, by 3 cycles.** With the bank at 0.8 and
+  the model refitted, the model bench at ss_hot printed relock_cycles 201, the figure it prints for
+  a failed case, and a run of the case with a 400-cycle budget on that run's parameters gave 203.
+  Lock waited for 32 quiet cycles after the phase error settled inside the window. A loop 5% off
+  frequency leaves the window within a cycle or two, and the loop's own settling is about three
+  reference cycles a time constant, so 24 quiet cycles (240 ns at 100 MHz) still reject a false
+  lock. With 24 the same run gave 195 cycles, and every logic case passed at tt.
 - **A bank that holds fN/fref over the codes made relock worse.** The bank of 19 fixed units and
   2 a code step that follows I_cp1 K_v at tt (above) puts 10% more C1 on code 1, the band that
   ss_hot picks at 100 MHz, and 11% less on code 7, the band that ff_cold picks. On the model with

@@ -39,7 +39,7 @@ First review
    * - DR4
      - high
      - A windowed count within one declares lock on a loop 5% off frequency.
-     - Lock is no slip and no wide flag for 32 cycles, and the PFD has a wide output.
+     - Lock is no slip and no wide flag for 24 cycles (32 in the plan), and the PFD has a wide output.
      - ``pfd`` bench (wide flag for a late and an early feedback edge), ``logic``
    * - DR5
      - high
@@ -154,7 +154,7 @@ were not simulated.
    * - LR2
      - high
      - The only phase check in lock was wide, which fires above 0.73 to 1.4 ns, so lock could be flagged with 170 to 650 ps of error left (estimate).
-     - The PFD has a lock-window flag (outside), and lock needs it quiet for 32 cycles.
+     - The PFD has a lock-window flag (outside), and lock needs it quiet for 24 cycles.
      - ``pfd`` bench rows on the window, ``logic`` cases, ``model`` cold_lock and relock with the false-lock rule
    * - LR3
      - medium

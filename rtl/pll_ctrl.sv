@@ -24,7 +24,7 @@ module pll_ctrl (
   localparam logic [8:0] SETTLE_CYCLES  = 9'd4;
   localparam logic [8:0] COUNT_CYCLES   = 9'd32;
   localparam logic [8:0] LOCK_TIMEOUT   = 9'd400;
-  localparam logic [5:0] QUIET_CYCLES   = 6'd32;
+  localparam logic [5:0] QUIET_CYCLES   = 6'd24;
   localparam logic [7:0] TARGET_COUNT   = 8'd32;  // N = 8, so one fb edge a reference cycle
   localparam logic [7:0] SLOW_COUNT     = 8'd24;  // three quarters of the target
   localparam logic [1:0] WIDE_LIMIT     = 2'd3;   // four flags in a row, counted from zero

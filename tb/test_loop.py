@@ -11,6 +11,7 @@ from harness import (CAL_DONE, CAL_FAILED, CAL_FAILURE, COLD_BUDGET, COUNT, CTRL
 BIAS_CYCLES = 8
 PRESET_CYCLES = 16
 WINDOW_CYCLES = 36
+SETTLE_ROUNDS = 4               # rounds of three search windows (over three 32-cycle monitor periods) for the held ring
 
 SHORT_STANDBY_CYCLES = 100
 LONG_STANDBY_CYCLES = 600
@@ -396,8 +397,22 @@ async def divider_drops_edges(dut):
 
     harness = await start(dut, ref_hz, limited, harness=harness)
     first = await cold_lock(harness, case)
-    harness.force_vctrl_v = held_v
-    restarted = await harness.wait_for(lambda status: status_state(status) == 1, 200)
+
+    # With feedback slow the PFD holds UP for most of each cycle, and pump 2's kick then runs
+    # the ring above its rate at the held vctrl (by about a sixth at tt). The bench moves the
+    # held level along the band's curve by the ring's measured excess, window by window, until
+    # the ring itself runs at ring_hz; the logic must restart within two windows of that.
+    restarted = None
+    waited = 0
+    for _ in range(SETTLE_ROUNDS):
+        harness.force_vctrl_v = held_v
+        step = await harness.wait_for(lambda status: status_state(status) == 1, 3 * WINDOW_CYCLES)
+        if step is not None:
+            restarted = waited + step
+            break
+        waited += 3 * WINDOW_CYCLES
+        excess_hz = harness.loop.frequency_hz - frequency(model, band, held_v)
+        held_v = float(np.interp(ring_hz - excess_hz, curve[::-1], points[::-1]))
     harness.force_vctrl_v = None
     assert restarted is not None, f"{case}: the search did not restart with vctrl held at {held_v:.3f} V"
     since = harness.lock_rises[-1][0]
