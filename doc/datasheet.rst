@@ -4,8 +4,7 @@ Hoysel datasheet
 Hoysel multiplies a 50 to 100 MHz reference by 8 and drives a 400 to 800 MHz clock into 50 fF.
 It is a self-biased ring PLL on SKY130 1.8 V devices, for 1.71 to 1.89 V and -40 to 125 C. Every
 figure below says where it comes from: the schematic (transistors with junction areas and
-estimated wire loads), the model, or the extracted layout. Nothing is extracted yet, and the
-model is not built yet.
+estimated wire loads), the model, or the extracted layout. Nothing is extracted yet.
 
 Pins of pll_core
 ----------------
@@ -93,67 +92,51 @@ on the model, which is not built yet.
 Results
 -------
 
-Every figure in this section is from the schematic, made by ``signoff run signoff/hoysel.toml``
-inside ``bash .ci/run`` on a clean clone on 2026-12-22. The rows with mismatch ran 10 fixed-seed
-samples at each corner.
+Every judged figure, with its source and the run that made it, is in the results table of the
+README, which ``doc/results_table.py`` generates from the values of the clean-clone CI run.
+The loop model's rows (bandwidth, peaking, jitter, spur, lock and relock times, calibration
+failure) judge the band that pll_ctrl's search picks at each corner and reference; the model
+bench prints every other band that reaches the target under names of its own. Jitter is an
+estimate: device noise from .noise at frozen points of the ring's cycle, weighted by the
+impulse sensitivity of a kicked transient and shaped by the model's transfers, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
+
+Control logic
+-------------
+
+pll_ctrl is clocked by the reference. Its registers are written synchronously to clk_ref.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Specification's limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Lowest frequency in the control window (MHz)
-     - at most 400
-     - 159.3
-     - 167.3
-     - 197.9
-   * - Highest frequency in the control window (MHz)
-     - at least 800
-     - 2387
-     - 1670
-     - 3645
-   * - Least overlap of adjacent bands (%)
-     - at least 10
-     - 93.5
-     - 87.2
-     - 95.9
-   * - Static phase error at 50 and 100 MHz, with mismatch (ps)
-     - within 150
-     - -25.0 to 39.1
-     - -28.1 to 53.7
-     - -23.5 to 19.5
-   * - Duty cycle at 800 MHz into 50 fF, with mismatch (%)
-     - 45 to 55
-     - 48.40 to 50.16
-     - 47.76 to 50.08
-     - 48.80 to 50.16
-   * - Hold phase error of the transistor loop, last 20 of 80 cycles (ps)
-     - at most 150
-     - 36.0
-     - 100.0
-     - 12.9
-   * - Analog supply power in lock at 800 MHz, loop bench (mW)
-     - (8 with the logic, at tt)
-     - 4.59
-     - 4.23
-     - 6.65
+   * - Address
+     - Register
+     - Bits
+   * - 0
+     - CTRL (read and write)
+     - 0 enable, 1 standby, 2 band override, 5:3 override code, 6 irq enable, 7 reserved
+   * - 1
+     - STATUS (read only)
+     - 0 locked, 1 calibration done, 2 calibration failed, 5:3 band in use, 7:6 state (0 off or failed, 1 calibrating, 2 loop closed, 3 standby)
+   * - 2
+     - IRQ (write 1 to clear)
+     - 0 loss of lock, 1 calibration failure
+   * - 3
+     - COUNT (read only)
+     - fb edges in the last 32-cycle window
 
-The analog power is printed by the loop bench and includes the bench's reference driver. The
-power row of the specification also counts the logic, which is not built yet, so the row is
-pending.
+On enable the bias starts (8 cycles), vctrl is preset to the middle level (16), and a binary
+search by frequency count picks the slowest band still at or above the target, with a fourth
+window on the final code and a recount at the window edge before an end code fails. The loop
+closes with the divider released on a rising reference edge and the PFD on the next falling
+one. Lock needs 24 cycles with exactly one fb edge each and no wide or outside flag. A standby
+shorter than 511 reference cycles closes again on the held vctrl, and a longer one presets vctrl
+to the last calibration's level first.
 
-The 100 MHz fundamental of vbp in lock with pump 2 attached (pfd_pump bench, 10 samples) reaches
-1.22 mV at ss_hot against the 1.2 mV that the spur budget allots to it. The spur itself is judged
-on the model.
+Known limits
+------------
 
-Not yet characterised
----------------------
-
-Bandwidth, peaking, jitter, reference spur, cold lock, relock, the calibration failure and the
-model's agreement with the transistors come from the loop model, which is not built yet. The
-control logic, its flow, the bring-up driver and the vco layout are not built yet either.
-``signoff/pending`` lists each of them.
-
+``signoff/pending`` lists every row that is not met and every part not built, with its reason.
+The proportional path makes the bandwidth at a 50 MHz reference higher than at 100 MHz, most at
+ff_cold, where the 50 MHz loop runs band 7 near the slow window edge. The model's phase-step
+response after a 1.5 ns step departs from the transistors' at tt and ff_cold.
