@@ -53,7 +53,7 @@ CROSSINGS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply vco
 
 crossings: venv
-	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 --out build/crossings > build/crossings.log 2>&1
+	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) doc/crossings_table.py build/crossings.log build/crossings/spec/table.md doc/crossings.md
 
 # MODEL PARAMETERS OF THE LOGIC BENCH

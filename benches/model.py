@@ -1071,6 +1071,16 @@ def acquisition(parameters_file, folder):
     return lines
 
 
+def require_fit_blocks(blocks):
+    missing = []
+    if not blocks.pfd_window_measured:
+        missing.append("the pfd's outside flag")
+    if not blocks.preset_measured:
+        missing.append("the preset block")
+    if missing:
+        raise BenchError(f"{' and '.join(missing)} not in the netlist, so the model can't be fitted")
+
+
 def loop_bench_main(context, loop):
     """The loop bench: the block measurements beside the corner's transistor deck, then the model
     run from the same start and the two phase-step trajectories compared."""
@@ -1092,13 +1102,7 @@ def loop_bench_main(context, loop):
     for name, value in block_figures(blocks):
         print(f"{name} = {value:.6g}", flush=True)
 
-    missing = []
-    if not blocks.pfd_window_measured:
-        missing.append("the pfd's outside flag")
-    if not blocks.preset_measured:
-        missing.append("the preset block")
-    if missing:
-        raise BenchError(f"{' and '.join(missing)} not in the netlist, so the model can't be fitted")
+    require_fit_blocks(blocks)
     parameters = Parameters.from_dict(parameter_fields(blocks))
     parameters.save(context.folder / "parameters.json",
                     f"benches/model.py --loop at {context.corner} (block measurements, no noise estimate)")
@@ -1148,13 +1152,7 @@ def main():
         Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
         return 0
 
-    missing = []
-    if not blocks.pfd_window_measured:
-        missing.append("the pfd's outside flag")
-    if not blocks.preset_measured:
-        missing.append("the preset block")
-    if missing:
-        raise BenchError(f"{' and '.join(missing)} not in the netlist, so the model can't be fitted")
+    require_fit_blocks(blocks)
 
     print("# The noise figures and jitter_rms_ps are estimates: ngspice has no periodic noise analysis and its "
           "devices are silent in a transient, so device noise from .noise at frozen points of the cycle is "

@@ -49,7 +49,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | `benches/` | ngspice decks and command benches (Python) that `signoff` runs. |
 | `rtl/` | The control logic, `pll_ctrl.sv` (SystemVerilog). |
 | `tb/` | The cocotb bench that closes the logic's loop around the loop model, the Icarus reset test, and `acquire.py`, which the model bench runs for lock and relock times. |
-| `hoysel/` | Measurement code (edge times, phase error) and the block netlist check. |
+| `hoysel/` | The loop model and the reader of its parameter file, the figures that the model bench takes from it, the measurement code (bandwidth fit, peaking, duty cycle, spur, phase noise and jitter integration, edge times, phase error), the lock decision of `make lock`, the ngspice runner, plot helpers and the block netlist check. |
 | `tests/` | Tests of that code, with their inputs in `tests/cases/`. |
 | `signoff/` | The configuration, the copied limits and the pending list. |
 | `doc/` | Datasheet, design review table, design notes, plots and their scripts. |
@@ -68,4 +68,4 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | out_buffer | Converter with the d2s input pair, inverter chain into 50 fF, and a duty loop that averages the output and its complement and trims the converter |
 | preset | Ladder of four kit poly resistor arms switched at the rails, which drives vctrl to vdd/2, vdd/3 (fast window edge) or 2 vdd/3 (slow window edge) while selected and leaves it alone when off |
 
-The specification's cells still to be built (the loop model, the control logic, the bring-up driver, the logic's flow, the vco layout and the four faults) are listed in `signoff/pending`.
+The specification's parts still to be built (the bring-up driver, the logic's flow, the power bench, the vco layout and its fault) are listed in `signoff/pending`.
