@@ -533,6 +533,15 @@ Loop on the model
   the measured parameters of each corner, long-standby relock at ss_hot rose to 247 cycles and
   the peaking in band 7 at ff_cold to 1.42 dB once the bank was scaled to 0.8 for relock. The
   judged figures favour the steeper 2.3:1 bank, so it was kept, scaled to 0.8.
+- **The model overshoots the start more than the transistors.** In the loop bench at tt (the
+  clean-clone ``make lock`` run at commit 6a4dec8) both trajectories start from the same band,
+  level and first feedback edge. The transistors settle from 495 ps through -46 ps at cycle 18,
+  and the model from 557 ps through -101 ps. Both tails then decay with about the same time
+  constant, so before the 200 ps step at cycle 50 the model still reads -44 ps against -5 ps.
+  That offset alone is 20% of the small step, and the step_error_pct of 19.64% and 20.16% is
+  mostly this tail. The model's integral path is too strong against its proportional kick after
+  a pulse of about 500 ps, or its first pulse is already too long by the 62 ps at the start.
+  Neither is probed yet.
 - **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
   divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
   the ring with each period timed, and the crossings run uses the vco bench for the divider.
