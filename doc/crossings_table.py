@@ -1,8 +1,21 @@
 #!/usr/bin/env python3
 """Generates doc/crossings.md from a `make crossings` run (the log and the table of signoff sim)."""
 
+import subprocess
 import sys
 from pathlib import Path
+
+
+def revision():
+    """The commit that the run was made on, and whether the tree had changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    return f"at commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
 def main(arguments):
@@ -13,8 +26,9 @@ def main(arguments):
         raise SystemExit(f"crossings_table: {log} or {table} is missing, so the run did not finish")
     figures = [line for line in log.read_text().splitlines() if ": " in line and "=" in line
                and not line.startswith("row ")]
+    signs = ("runs failed", "not measured", "had not finished", "exited with", "error:")
     failures = [line for line in log.read_text().splitlines()
-                if "failed" in line.lower() or "error" in line.lower()]
+                if any(sign in line.lower() for sign in signs)]
     lines = [
         "# Crossings",
         "",
@@ -22,6 +36,8 @@ def main(arguments):
         "which runs each block's shortest bench once, with two mismatch samples where a row has",
         "samples, at the crossings of the specification's ranges. Every row of the configuration is",
         "printed, misses included, on the schematic.",
+        "",
+        f"This run was made {revision()}.",
         "",
         "| Crossing | Process | Supply | Temperature | Passives |",
         "|---|---|---|---|---|",

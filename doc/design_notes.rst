@@ -545,3 +545,24 @@ Loop on the model
 - **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
   divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
   the ring with each period timed, and the crossings run uses the vco bench for the divider.
+
+Crossings
+---------
+
+``make crossings`` ran every block's shortest bench at four crossings of the specification's
+ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows missed.
+
+- **Band 7 can't reach 400 MHz at ff, 1.71 V and 125 C.** At the slow window edge (vctrl at
+  vdd - 0.55 V) the symmetric loads have little overdrive, so the ring's lowest frequency follows
+  |Vtp|, which is lowest when hot. Band 7 bottoms out at 503.9 MHz there against 15.98 MHz at
+  ss_cold and the specification's 400 MHz, so a 50 MHz reference can't be locked at that
+  crossing. The CI corners missed it because ff_cold holds the ff devices cold, where they are
+  slowest at the slow edge. The fix needs a wider bank or a slow edge closer to vdd, and it is
+  not made yet.
+- **The supply bench holds vctrl at 0.9 V at every corner.** At ss_cold band 3 runs at 346 MHz
+  at the middle preset, so the ring at 0.9 V is far too slow for the deck's 40 edges before the
+  step, and the measure found nothing. The deck needs a level for each corner.
+- **The first run stopped short.** With two vco runs in flight for each of eight simultaneous
+  bench runs, ff_passives_high hit the 25-minute limit, and the vco bench at ss_cold gave up on
+  band 7 at the slow edge, which runs near 16 MHz there, after halving its frequency guess only
+  twice. The crossings now run four benches at a time and the vco bench retries five times.
