@@ -542,6 +542,14 @@ Loop on the model
   mostly this tail. The model's integral path is too strong against its proportional kick after
   a pulse of about 500 ps, or its first pulse is already too long by the 62 ps at the start.
   Neither is probed yet.
+- **The vco bench timed out at ff_cold in CI.** The clean-clone ``bash .ci/run`` at commit
+  33b8d9a stopped the vco bench at ff_cold after its 25 minutes, so every vco row had no value
+  there and the run failed. Alone the bench takes 14 to 29 CPU minutes a corner, and its last
+  stage (each band's divider points, the gains at every operating point and the 1 us drift run)
+  took 15 minutes of wall time at tt beside the model and loop benches. Its limit is now
+  40 minutes. That run took 46.5 minutes of wall time and 293 CPU minutes in all, over the
+  45-minute bound, because the loop benches only start once the sampled pfd_pump and buffer
+  runs ahead of them are under way (12 minutes in) and then need 24 minutes.
 - **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
   divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
   the ring with each period timed, and the crossings run uses the vco bench for the divider.

@@ -400,8 +400,9 @@ async def divider_drops_edges(dut):
 
     # With feedback slow the PFD holds UP for most of each cycle, and pump 2's kick then runs
     # the ring above its rate at the held vctrl (by about a sixth at tt). The bench moves the
-    # held level along the band's curve by the ring's measured excess, window by window, until
-    # the ring itself runs at ring_hz; the logic must restart within two windows of that.
+    # held level along the band's curve by the ring's measured excess, round by round, until
+    # the ring itself runs at ring_hz, where two 32-cycle counts in a row read slow and the logic
+    # must restart.
     restarted = None
     waited = 0
     for _ in range(SETTLE_ROUNDS):
