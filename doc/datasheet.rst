@@ -55,39 +55,33 @@ Pins of pll_core
 Loop design
 -----------
 
-The loop is sized from gains measured on the vco bench at tt, at the band and control voltage
-where the ring runs nearest 800 MHz (band 3, vctrl 0.916 V). The vco bench figures are from the
-clean-clone run of ``bash .ci/run`` on 2026-12-22 (schematic).
+The loop is sized from gains that the model bench measures at tt, at the band and control
+voltage where the ring runs nearest 800 MHz (band 3, vctrl 0.932 V). The figures below are from
+the model bench in the clean-clone run of ``bash .ci/run`` at commit 38de060 (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
-     - Source
    * - K_v, with the bias generator following
-     - 1.84 GHz/V
-     - vco bench, tt
+     - 1.86 GHz/V
    * - K_p, vbp alone at fixed vbn
-     - 0.67 GHz/V
-     - vco bench, tt
+     - 0.70 GHz/V
    * - gm_r of the VBP buffer
-     - 0.224 mS
-     - vco bench, tt
-   * - Stage tail current
-     - 250 uA
-     - vco bench, tt
-   * - Pump current, sink and source, at vctrl 0.926 V
-     - 15.5, 14.2 uA
-     - hand-run operating point of one pump cell with bias_gen following vctrl, tt
-   * - C1 at code 3
-     - 45.5 pF
-     - hand-run AC analysis of loop_cap at 25 MHz, tt
+     - 0.223 mS
+   * - Pump 1 current, up and down
+     - 15.9, 14.3 uA
+   * - Pump 2 current (four cells), up and down
+     - 63.4, 57.1 uA
+   * - PFD reset pulse in lock
+     - 223 ps
+   * - C1, codes 0 to 7
+     - 23.5 to 53.8 pF in steps of 4.34 pF (36.5 pF at code 3)
 
-With N = 8 these give a natural frequency of 1.38 MHz (1.38% of a 100 MHz reference) and a
-damping of 1.28, from the continuous formulas with R = (K_p/K_v) I_cp2 / (I_cp1 gm_r). Pump 2
-is four pump cells, so I_cp2 / I_cp1 = 4. The sampled loop's bandwidth and peaking are judged
-on the model, which is not built yet.
+With N = 8 the continuous formulas, with R = (K_p/K_v) I_cp2 / (I_cp1 gm_r), give a natural
+frequency of 1.50% of a 100 MHz reference and a damping of 1.17 in band 3. The sampled loop's
+bandwidth and peaking are taken from the edge-by-edge model (Results).
 
 Results
 -------

@@ -546,10 +546,26 @@ Loop on the model
   33b8d9a stopped the vco bench at ff_cold after its 25 minutes, so every vco row had no value
   there and the run failed. Alone the bench takes 14 to 29 CPU minutes a corner, and its last
   stage (each band's divider points, the gains at every operating point and the 1 us drift run)
-  took 15 minutes of wall time at tt beside the model and loop benches. Its limit is now
-  40 minutes. That run took 46.5 minutes of wall time and 293 CPU minutes in all, over the
-  45-minute bound, because the loop benches only start once the sampled pfd_pump and buffer
-  runs ahead of them are under way (12 minutes in) and then need 24 minutes.
+  took 15 minutes of wall time at tt beside the model and loop benches. Its limit was raised
+  to 40 minutes, and to 50 after the rerun, where the bench took 33 minutes at ff_cold. The
+  first run took 46.5 minutes of wall time and 293 CPU minutes in all, and the rerun at 38de060,
+  with the vco bench finishing at every corner, passed in 48.4 minutes and 327 CPU minutes,
+  over the 45-minute bound. The spec check ran for 38 minutes and the faults for 10.
+  The loop benches only start once the sampled pfd_pump and buffer runs ahead of them are under
+  way (13 minutes in) and then need 24 minutes, and the fault on the VBP buffer reruns the model
+  bench at three corners, two at a time. The loop bench repeats the block measurements of the
+  model bench at the same corner, about a quarter of its CPU time, and that is the first cut to
+  make.
+- **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
+  files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
+  scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to
+  5.83%, inside the 6% limit, but the 100 MHz peaking rose from 1.30 to 1.57 dB, over 1.5 dB,
+  and at tt the 100 MHz bandwidth fell from 4.58% to 4.13%. Restoring the damping would take
+  about 1.3 times C1, and the long-standby relock at ss_hot, already 195 of 200 cycles, would
+  then run past its budget (an estimate from the relock's slow tail, not run). The cause is the ring, not the loop filter: at ff_cold a 400 MHz output sits near band
+  7's slow window edge, where K_p over the output frequency is highest, so the 50 MHz loop runs
+  1.42 times the 100 MHz bandwidth there against 1.15 times at tt. A bank that reaches 400 MHz
+  nearer band 7's middle would fix this row and the range miss at ff, 1.71 V and 125 C together.
 - **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
   divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
   the ring with each period timed, and the crossings run uses the vco bench for the divider.
