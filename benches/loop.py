@@ -429,9 +429,12 @@ def fit_start(context, cells_file):
     # A secant from two levels around the preset, then one more step from the level it gives,
     # so that the loop starts within a fraction of a percent of 800 MHz.
     levels = [preset - FIT_STEP_V, preset + FIT_STEP_V]
-    (f_low, f_high), elapsed = open_loop(context, cells_file, "level_fit.sp",
-                                         [(code, level) for level in levels], settle_ns=SETTLE_NS)
-    seconds += elapsed
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(open_loop, context, cells_file, f"level_fit_{side}.sp", [(code, level)],
+                               settle_ns=SETTLE_NS) for side, level in zip(("low", "high"), levels)]
+        (f_low,), low_seconds = futures[0].result()
+        (f_high,), high_seconds = futures[1].result()
+    seconds += low_seconds + high_seconds
     if f_low <= f_high:
         raise LoopError(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
     slope = (f_high - f_low) / (levels[1] - levels[0])

@@ -194,6 +194,7 @@ class Blocks:
         self.text = Path(context.netlist).read_text()
         self.ports = subcircuit_ports(self.text)
         self.runs = []
+        self.phase_step = False
         self.lock = threading.Lock()
         self.figures = []
         self.low = WINDOW_MARGIN
@@ -637,6 +638,14 @@ class Blocks:
             values.update(run.values)
         return values
 
+    def pfd_aligned(self, values):
+        self.pfd_reset = (values["aligned_up"] + values["aligned_dn"]) / 2
+        if values["aligned_wide"] > self.vdd / 2:
+            raise BenchError("wide is raised with aligned inputs")
+
+    def pfd_reset_only(self):
+        self.pfd_aligned(self.pfd_cases("pfd", [], aligned=True))
+
     def pfd(self):
         has_outside = "outside" in [port.lower() for port in self.ports["pfd"]]
         flags = [("wide", PFD_WIDE_OFFSETS_NS)]
@@ -651,9 +660,7 @@ class Blocks:
             for offset in offsets:
                 cases += [(case_name("late", offset), offset), (case_name("early", offset), -offset)]
         values = self.pfd_cases("pfd", cases, aligned=True)
-        self.pfd_reset = (values["aligned_up"] + values["aligned_dn"]) / 2
-        if values["aligned_wide"] > self.vdd / 2:
-            raise BenchError("wide is raised with aligned inputs")
+        self.pfd_aligned(values)
 
         brackets = {}
         for flag, offsets in flags:
@@ -926,10 +933,13 @@ class Blocks:
         self.supply_per_v = (ratios[0] - ratios[1]) / -SUPPLY_STEP
 
 
-def measure(context, beside_gains=None):
+def measure(context, beside_gains=None, phase_step=False):
+    """Every block figure at one corner, or with phase_step only those of a phase-step model:
+    no divider, standby, supply, preset or PFD flag runs."""
     if isinstance(context, dict):
         context = Context(**context)
     blocks = Blocks(context)
+    blocks.phase_step = phase_step
     blocks.folder.mkdir(parents=True, exist_ok=True)
     begin = time.time()
 
@@ -939,7 +949,9 @@ def measure(context, beside_gains=None):
         blocks.tuning()
         blocks.operating_point()
         with ThreadPoolExecutor(max_workers=4) as pool:
-            tasks = [blocks.gains, blocks.vbp_pole, blocks.standby, blocks.supply, blocks.divider]
+            tasks = [blocks.gains, blocks.vbp_pole]
+            if not phase_step:
+                tasks += [blocks.standby, blocks.supply, blocks.divider]
             if beside_gains is not None:
                 tasks.insert(0, lambda: beside_gains(blocks))
             jobs = [pool.submit(task) for task in tasks]
@@ -947,7 +959,9 @@ def measure(context, beside_gains=None):
                 job.result()
 
     def block_chain():
-        for task in (blocks.pumps, blocks.c1, blocks.vbp_curves, blocks.preset, blocks.pfd):
+        tasks = [blocks.pumps, blocks.c1, blocks.vbp_curves]
+        tasks += [blocks.pfd_reset_only] if phase_step else [blocks.preset, blocks.pfd]
+        for task in tasks:
             task()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -967,7 +981,7 @@ def measure_blocks(context):
 
 def parameter_fields(blocks):
     context = blocks.context
-    return {
+    fields = {
         "corner": context.corner,
         "vdd_v": context.vdd,
         "window_v": [blocks.low, blocks.high],
@@ -975,7 +989,6 @@ def parameter_fields(blocks):
         "tuning_vctrl_v": blocks.tuning_vctrl,
         "tuning_hz": blocks.tuning_hz,
         "kp_over_kv": blocks.kp / blocks.kv,
-        "supply_per_v": blocks.supply_per_v,
         "vbp_vctrl_v": blocks.vbp_vctrl,
         "vbp_offset_v": blocks.vbp_offsets,
         "vbp_current_a": blocks.vbp_current,
@@ -986,9 +999,14 @@ def parameter_fields(blocks):
         "pump2_up_a": blocks.pump_current["pump2_up"],
         "pump2_dn_a": blocks.pump_current["pump2_dn"],
         "pfd_reset_s": blocks.pfd_reset,
+        "c1_f": blocks.c1_f,
+    }
+    if blocks.phase_step:
+        return fields
+    return fields | {
+        "supply_per_v": blocks.supply_per_v,
         "pfd_wide_s": blocks.pfd_wide,
         "pfd_window_s": blocks.pfd_window,
-        "c1_f": blocks.c1_f,
         "divider_max_hz": blocks.divider_max,
         "preset_v": blocks.preset_levels,
         "preset_settle_s": blocks.preset_settle,
@@ -1018,28 +1036,27 @@ def block_figures(blocks):
     ]
     for name, values in blocks.pump_current.items():
         figures.append((f"{name}_ua", at_operating_point(blocks.pump_vctrl, values) * 1e6))
-    figures += [
-        ("pfd_reset_ps", blocks.pfd_reset * 1e12),
-        ("pfd_wide_late_ps", blocks.pfd_flags[("wide", "late")] * 1e12),
-        ("pfd_wide_early_ps", blocks.pfd_flags[("wide", "early")] * 1e12),
-    ]
-    if blocks.pfd_window_measured:
-        figures += [("pfd_window_late_ps", blocks.pfd_flags[("outside", "late")] * 1e12),
-                    ("pfd_window_early_ps", blocks.pfd_flags[("outside", "early")] * 1e12)]
+    figures.append(("pfd_reset_ps", blocks.pfd_reset * 1e12))
     figures += [(f"c1_code{code}_pf", value * 1e12) for code, value in enumerate(blocks.c1_f)]
+    figures.append(("ring_max_mhz", blocks.ring_max["hz"] / 1e6))
+    if not blocks.phase_step:
+        figures += [("pfd_wide_late_ps", blocks.pfd_flags[("wide", "late")] * 1e12),
+                    ("pfd_wide_early_ps", blocks.pfd_flags[("wide", "early")] * 1e12)]
+        if blocks.pfd_window_measured:
+            figures += [("pfd_window_late_ps", blocks.pfd_flags[("outside", "late")] * 1e12),
+                        ("pfd_window_early_ps", blocks.pfd_flags[("outside", "early")] * 1e12)]
+        figures.append(("divider_max_mhz", blocks.divider_max / 1e6))
+        if blocks.preset_measured:
+            figures += [(f"preset_{name}_v", level) for name, level in
+                        zip(("middle", "fast", "slow"), blocks.preset_levels)]
+            figures.append(("preset_settle_ns", blocks.preset_settle * 1e9))
+        figures += [
+            ("droop_mv_per_us", blocks.droop_rate * 1e-3),
+            ("droop_rest_v", blocks.droop_rest),
+            ("supply_pct_per_v", blocks.supply_per_v * 100),
+            ("supply_drift_pct", blocks.supply_drift * 100),
+        ]
     figures += [
-        ("divider_max_mhz", blocks.divider_max / 1e6),
-        ("ring_max_mhz", blocks.ring_max["hz"] / 1e6),
-    ]
-    if blocks.preset_measured:
-        figures += [(f"preset_{name}_v", level) for name, level in
-                    zip(("middle", "fast", "slow"), blocks.preset_levels)]
-        figures.append(("preset_settle_ns", blocks.preset_settle * 1e9))
-    figures += [
-        ("droop_mv_per_us", blocks.droop_rate * 1e-3),
-        ("droop_rest_v", blocks.droop_rest),
-        ("supply_pct_per_v", blocks.supply_per_v * 100),
-        ("supply_drift_pct", blocks.supply_drift * 100),
         ("model_blocks_cpu_min", blocks.cpu_seconds / 60),
         ("model_blocks_wall_min", blocks.wall_seconds / 60),
     ]
@@ -1087,12 +1104,13 @@ def loop_bench_main(context, loop):
     loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
                                     vdd=context.vdd, corner=context.corner, temp=context.temp)
 
-    # Two simulators for the blocks beside the two phase-step runs
+    # Two simulators for the blocks beside the two phase-step runs. The blocks are only those that
+    # the phase-step model needs, because the model bench measures the rest at the same corner.
     spice.limit_workers(2)
     with ThreadPoolExecutor(max_workers=1) as pool:
         transistor = pool.submit(loop.run_transistor_loop, loop_context)
         blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
-                                 context.corner, context.temp))
+                                 context.corner, context.temp), phase_step=True)
         try:
             figures, runs, code, start_level = transistor.result()
         except loop.LoopError as error:
@@ -1102,10 +1120,10 @@ def loop_bench_main(context, loop):
     for name, value in block_figures(blocks):
         print(f"{name} = {value:.6g}", flush=True)
 
-    require_fit_blocks(blocks)
     parameters = Parameters.from_dict(parameter_fields(blocks))
     parameters.save(context.folder / "parameters.json",
-                    f"benches/model.py --loop at {context.corner} (block measurements, no noise estimate)")
+                    f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
+                    "noise fields)")
 
     model_lines, trajectories = loop.compare_with_model(runs, parameters, code, start_level)
     for run, model, (_, _, file_name) in zip(runs, trajectories, loop.STEPS):

@@ -6,6 +6,8 @@ import re
 import resource
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,12 +67,11 @@ def log(message):
 def run_ngspice(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
     with open(log_path, "w") as out:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"{name}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s CPU")
+    log(f"{name}: {time.time() - start:.1f} s")
     text = log_path.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {name}.sp, see {log_path}")
@@ -285,8 +286,13 @@ def kick_ring(folder, header, netlist, vdd, band, vctrl):
     # RUNS WITHOUT AND WITH KICKS
     # Both runs carry the same source, so they share every breakpoint and their time steps
     # differ only where the kicks act.
+    # The two run side by side, because the kicked transient is the longest run of the model bench.
     runs = [("isf_quiet", stop, step, 0, band, vctrl), ("isf_kicked", stop, step, 1, band, vctrl)]
-    run_ngspice(folder, "isf", ring_deck("impulse sensitivity", header, netlist, vdd, runs, plan))
+    decks = [(f"{run[0]}_run", ring_deck("impulse sensitivity", header, netlist, vdd, [run], plan)) for run in runs]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run_ngspice, folder, name, deck) for name, deck in decks]
+        for job in jobs:
+            job.result()
     quiet = load_waveform(folder / "isf_quiet.dat")
     kicked = load_waveform(folder / "isf_kicked.dat")
     kick_times = np.array([time for time, _, _ in plan])

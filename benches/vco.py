@@ -624,7 +624,8 @@ def main():
     drift = Condition("drift", band, chosen[0][2], spread=1.1, guess_mhz=TARGET_MHZ)
     drift.drift = True
     checks.append(drift)
-    run_all("check", checks, netlist_text, workers=2)
+    # Four runs side by side, because this stage is the longest of the bench and sets its time in CI
+    run_all("check", checks, netlist_text, workers=4)
     by_name.update({condition.name: condition.result for condition in checks})
     checks_by_name = {condition.name: condition for condition in checks}
 

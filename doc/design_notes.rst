@@ -556,6 +556,18 @@ Loop on the model
   bench at three corners, two at a time. The loop bench repeats the block measurements of the
   model bench at the same corner, about a quarter of its CPU time, and that is the first cut to
   make.
+- **The loop bench measured more than its model needs.** The phase-step model uses the tuning
+  curves, the gains, the vbp curves and pole, the pumps, C1 and the PFD's reset delay, but the
+  loop bench also ran the divider, standby, supply, preset and PFD flag decks. It now fits its
+  model from those blocks alone, and its parameter file has no acquisition fields, so the model
+  refuses a preset, a hold or a supply waveform there and its divider never drops an edge. Its
+  level fit runs the two levels side by side. One ``signoff sim`` of the loop bench at tt on an
+  otherwise quiet machine took 14.4 minutes of wall time and 30.7 CPU minutes, with the same
+  hold_phase_ps (27.311 ps) and step_error_pct (19.64 and 20.16%) as CI at commit 38de060. The
+  vco bench runs its last stage four at a time instead of two, and the noise estimate runs the
+  quiet and the kicked ring of its impulse sensitivity side by side (72 s each at tt). The model
+  bench at tt then took 3.2 minutes of wall time and 10 CPU minutes, with the same figures as
+  in that CI run.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
   scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to

@@ -379,6 +379,7 @@ def jitter_rms_ps(parameters, band=None, ref_hz=100e6, transfer=None, points=400
 
 def model_figures(parameters):
     """Every model figure of one parameter set, with the transfers kept for plots."""
+    parameters.require_acquisition("the model figures")
     started = time.process_time()
     figures = {"transfers": {}}
     for ref_hz in (50e6, 100e6):

@@ -157,11 +157,17 @@ class Loop:
     The ring runs at f_band(vctrl) - K_p (v - v_rest), where v is the vbp offset and v_rest the
     offset at which the bias generator draws no current (zero for a table that passes through
     the origin). The ring phase is counted in cycles, with a rising edge at every whole number.
+
+    Parameters without the acquisition fields (the loop bench's phase-step fit) give a loop whose
+    divider never drops edges and whose PFD raises no flags; a preset, a hold, a supply waveform
+    or a start at the droop level raises ModelError there.
     """
 
     def __init__(self, parameters, ref_hz, band=0, vctrl_v=None, ring_phase_cycles=0.0, supply=None):
         self.parameters = p = parameters
         self.ref_hz = float(ref_hz)
+        if supply is not None:
+            self._require_acquisition("a supply waveform")
         self.supply = supply
         self.time_s = 0.0
 
@@ -182,10 +188,14 @@ class Loop:
         self.pump1_dn = Curve(p.pump_vctrl_v, p.pump1_dn_a)
         self.pump2_up = Curve(p.pump_vctrl_v, p.pump2_up_a)
         self.pump2_dn = Curve(p.pump_vctrl_v, p.pump2_dn_a)
-        self.preset_tau_s = p.preset_settle_s / math.log(PRESET_SPAN_V / PRESET_BOUND_V)
+        self.preset_tau_s = None
+        if p.has_acquisition:
+            self.preset_tau_s = p.preset_settle_s / math.log(PRESET_SPAN_V / PRESET_BOUND_V)
         self.offset_range = (p.vbp_offset_v[0], p.vbp_offset_v[-1])
 
         # analog state
+        if vctrl_v is None:
+            self._require_acquisition("a start at the droop level")
         self.vctrl_v = p.droop_rest_v if vctrl_v is None else float(vctrl_v)
         self.vbp_offset_v = self.bias.rest(self.vctrl_v)[0]
         self.ring_phase_cycles = float(ring_phase_cycles)
@@ -213,6 +223,10 @@ class Loop:
         """K_v = -df/dvctrl at each tuning point, by differences between neighbours."""
         slope = -np.gradient(np.asarray(frequency, float), np.asarray(vctrl, float))
         return Curve(vctrl, slope)
+
+    def _require_acquisition(self, use):
+        if not self.parameters.has_acquisition:
+            raise ModelError(f"{use} needs the acquisition fields, which these parameters do not hold")
 
     def _check_band(self, band):
         if not 0 <= band < len(self.parameters.c1_f):
@@ -256,10 +270,14 @@ class Loop:
         if "preset" in controls:
             if controls["preset"] not in (0, 1, 2, 3):
                 raise ModelError(f"preset select {controls['preset']} outside 0 to 3")
+            if controls["preset"]:
+                self._require_acquisition("a preset")
             self.preset = int(controls["preset"])
         if "enable" in controls:
             self.enable = bool(controls["enable"])
         if "hold" in controls:
+            if controls["hold"]:
+                self._require_acquisition("a hold")
             self.hold = bool(controls["hold"])
         if "pfd_enable" in controls:
             self.pfd_enable = bool(controls["pfd_enable"])
@@ -308,8 +326,9 @@ class Loop:
             error = self.dn_since - self.up_since
             self.phase_error_s = error
             self.reset_at = time_s + self.parameters.pfd_reset_s
-            self._flags = (int(abs(error) > self.parameters.pfd_wide_s),
-                           int(abs(error) > self.parameters.pfd_window_s))
+            if self.parameters.has_acquisition:
+                self._flags = (int(abs(error) > self.parameters.pfd_wide_s),
+                               int(abs(error) > self.parameters.pfd_window_s))
 
     def _pfd_reset(self):
         self.up = self.dn = False
@@ -328,7 +347,8 @@ class Loop:
         self.fb = 1 - self.fb
         self._events.append(Event(self.time_s, "fb", self.fb))
         half = N / 2
-        if self.frequency_hz > self.parameters.divider_max_hz:
+        limit = self.parameters.divider_max_hz
+        if limit is not None and self.frequency_hz > limit:
             half = N
         self.next_toggle_cycles += half
         if self.fb:

@@ -11,6 +11,12 @@ from pathlib import Path
 BANDS = 8
 NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
 
+# Figures that only acquisition, standby and the supply need. The loop bench fits its phase-step
+# model without them, so they come together or not at all.
+ACQUISITION_FIELDS = ("supply_per_v", "pfd_wide_s", "pfd_window_s", "divider_max_hz", "preset_v",
+                      "preset_settle_s", "droop_v_per_s", "droop_rest_v")
+OPTIONAL_GROUPS = (("noise", NOISE_FIELDS), ("acquisition", ACQUISITION_FIELDS))
+
 
 class ParameterError(ValueError):
     """A parameter file that is missing a figure, has one in the wrong shape, or one out of range."""
@@ -27,7 +33,6 @@ class Parameters:
     tuning_vctrl_v: tuple            # rising vctrl points of the tuning curves
     tuning_hz: tuple                 # ring frequency at each point, one row a band, vbp following vctrl (K_v)
     kp_over_kv: float                # gain from vbp alone over the gain from vctrl, measured at one point
-    supply_per_v: float              # relative ring frequency change per volt of supply, vctrl held by loop_cap
 
     # VBP NODE
     vbp_vctrl_v: tuple               # vctrl points of the vbp curves
@@ -42,18 +47,19 @@ class Parameters:
     pump2_up_a: tuple                # pump 2 (every cell) current sunk from vbp while up is high
     pump2_dn_a: tuple                # pump 2 current sourced into vbp while dn is high
 
-    # PFD, LOOP CAPACITOR, DIVIDER
+    # PFD AND LOOP CAPACITOR
     pfd_reset_s: float               # width of both pulses with aligned inputs
-    pfd_wide_s: float                # pulse width beyond which wide is raised
-    pfd_window_s: float              # phase error beyond which the lock-window flag is raised
     c1_f: tuple                      # loop capacitor at each band code
-    divider_max_hz: float            # highest ring frequency that tspc_div8 divides by exactly 8
 
-    # PRESET AND STANDBY
-    preset_v: tuple                  # levels for the select codes middle, fast edge, slow edge
-    preset_settle_s: float           # time for the preset to bring C1 at code 7 within 5 mV of its level
-    droop_v_per_s: float             # vctrl drift while the pumps hold (positive rises)
-    droop_rest_v: float              # level a held vctrl ends at after a long standby
+    # ACQUISITION, STANDBY AND SUPPLY (absent in a phase-step fit)
+    supply_per_v: float = None       # relative ring frequency change per volt of supply, vctrl held by loop_cap
+    pfd_wide_s: float = None         # pulse width beyond which wide is raised
+    pfd_window_s: float = None       # phase error beyond which the lock-window flag is raised
+    divider_max_hz: float = None     # highest ring frequency that tspc_div8 divides by exactly 8
+    preset_v: tuple = None           # levels for the select codes middle, fast edge, slow edge
+    preset_settle_s: float = None    # time for the preset to bring C1 at code 7 within 5 mV of its level
+    droop_v_per_s: float = None      # vctrl drift while the pumps hold (positive rises)
+    droop_rest_v: float = None       # level a held vctrl ends at after a long standby
 
     # NOISE (estimates, absent where a bench did not estimate them)
     noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
@@ -66,10 +72,13 @@ class Parameters:
         if not isinstance(data, dict):
             raise ParameterError("parameters must be a mapping")
         names = [field.name for field in fields(cls)]
-        present = [name for name in NOISE_FIELDS if name in data]
-        if present and len(present) != len(NOISE_FIELDS):
-            raise ParameterError(f"the noise fields come together: {', '.join(NOISE_FIELDS)}")
-        missing = [name for name in names if name not in data and name not in NOISE_FIELDS]
+        optional = set()
+        for group, group_fields in OPTIONAL_GROUPS:
+            present = [name for name in group_fields if name in data]
+            if present and len(present) != len(group_fields):
+                raise ParameterError(f"the {group} fields come together: {', '.join(group_fields)}")
+            optional |= set(group_fields)
+        missing = [name for name in names if name not in data and name not in optional]
         if missing:
             raise ParameterError(f"missing: {', '.join(missing)}")
         values = {}
@@ -95,6 +104,14 @@ class Parameters:
     def has_noise(self):
         return self.noise_offset_hz is not None
 
+    @property
+    def has_acquisition(self):
+        return self.divider_max_hz is not None
+
+    def require_acquisition(self, use):
+        if not self.has_acquisition:
+            raise ParameterError(f"{use} needs the acquisition fields, which this parameter file does not hold")
+
     def to_dict(self):
         return {field.name: _thawed(getattr(self, field.name)) for field in fields(self)
                 if getattr(self, field.name) is not None}
@@ -115,7 +132,6 @@ class Parameters:
         points = _rising("tuning_vctrl_v", self.tuning_vctrl_v)
         _table("tuning_hz", self.tuning_hz, BANDS, len(points), 1e6, 2e10)
         _positive("kp_over_kv", self.kp_over_kv, 0.0, 2.0)
-        _finite("supply_per_v", self.supply_per_v)
 
         vbp_points = _rising("vbp_vctrl_v", self.vbp_vctrl_v)
         offsets = _rising("vbp_offset_v", self.vbp_offset_v)
@@ -129,16 +145,18 @@ class Parameters:
             _table(name, (getattr(self, name),), 1, len(pump_points), 0.0, 1e-2)
 
         _positive("pfd_reset_s", self.pfd_reset_s, 1e-12, 2e-9)
-        _positive("pfd_wide_s", self.pfd_wide_s, 1e-11, 1e-8)
-        _positive("pfd_window_s", self.pfd_window_s, 1e-12, 2e-9)
         _table("c1_f", (self.c1_f,), 1, BANDS, 1e-12, 1e-9)
-        _positive("divider_max_hz", self.divider_max_hz, 1e8, 2e10)
 
-        for level in _vector("preset_v", self.preset_v, 3):
-            _positive("preset_v", level, 0.0, self.vdd_v)
-        _positive("preset_settle_s", self.preset_settle_s, 0.0, 1e-5)
-        _finite("droop_v_per_s", self.droop_v_per_s)
-        _positive("droop_rest_v", self.droop_rest_v, -0.1, self.vdd_v + 0.1)
+        if self.has_acquisition:
+            _finite("supply_per_v", self.supply_per_v)
+            _positive("pfd_wide_s", self.pfd_wide_s, 1e-11, 1e-8)
+            _positive("pfd_window_s", self.pfd_window_s, 1e-12, 2e-9)
+            _positive("divider_max_hz", self.divider_max_hz, 1e8, 2e10)
+            for level in _vector("preset_v", self.preset_v, 3):
+                _positive("preset_v", level, 0.0, self.vdd_v)
+            _positive("preset_settle_s", self.preset_settle_s, 0.0, 1e-5)
+            _finite("droop_v_per_s", self.droop_v_per_s)
+            _positive("droop_rest_v", self.droop_rest_v, -0.1, self.vdd_v + 0.1)
 
         if not self.has_noise:
             return

@@ -8,7 +8,7 @@ import pytest
 
 from hoysel.figures import locked_loop, operating_vctrl
 from hoysel.model import Loop, ModelError, trajectory
-from hoysel.parameters import Parameters
+from hoysel.parameters import ACQUISITION_FIELDS, Parameters
 
 CASES = Path(__file__).parent / "cases"
 REF = 100e6
@@ -64,6 +64,37 @@ def test_first_feedback_edge_falls_where_asked(parameters, locked_vctrl):
     for first in (20e-9, 20.3e-9, 19.6e-9):
         ref, fb, errors = trajectory(parameters, REF, BAND, locked_vctrl, edges(5), 5e-9, 15e-9, first_fb_s=first)
         assert fb[0] == pytest.approx(first, abs=1e-14)
+
+
+# PHASE-STEP PARAMETERS
+
+@pytest.fixture(scope="module")
+def phase_step_parameters(parameters):
+    data = {name: value for name, value in parameters.to_dict().items() if name not in ACQUISITION_FIELDS}
+    return Parameters.from_dict(data)
+
+
+def test_phase_step_parameters_give_the_same_trajectory(parameters, phase_step_parameters, locked_vctrl):
+    times = edges(120)
+    times[60:] += 200e-12
+    _, _, full = trajectory(parameters, REF, BAND, locked_vctrl + 0.01, times, 5e-9, 15e-9, first_fb_s=20e-9)
+    _, _, part = trajectory(phase_step_parameters, REF, BAND, locked_vctrl + 0.01, times, 5e-9, 15e-9,
+                            first_fb_s=20e-9)
+    assert np.array_equal(full, part)
+
+
+@pytest.mark.parametrize("controls", [{"preset": 1}, {"hold": True}])
+def test_phase_step_parameters_refuse_acquisition(phase_step_parameters, locked_vctrl, controls):
+    loop = Loop(phase_step_parameters, REF, BAND, locked_vctrl)
+    with pytest.raises(ModelError, match="acquisition"):
+        loop.apply(1e-9, **controls)
+
+
+def test_phase_step_parameters_refuse_a_supply_or_the_droop_start(phase_step_parameters, locked_vctrl):
+    with pytest.raises(ModelError, match="acquisition"):
+        Loop(phase_step_parameters, REF, BAND, locked_vctrl, supply=lambda time_s: 0.0)
+    with pytest.raises(ModelError, match="acquisition"):
+        Loop(phase_step_parameters, REF, BAND)
 
 
 # POLARITY

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from hoysel.figures import jitter_rms_ps
+from hoysel.figures import jitter_rms_ps, model_figures
 from hoysel.measure import MeasurementError
-from hoysel.parameters import NOISE_FIELDS, ParameterError, Parameters
+from hoysel.parameters import ACQUISITION_FIELDS, NOISE_FIELDS, ParameterError, Parameters
 
 EXAMPLE = Path(__file__).parent / "cases" / "model_parameters.json"
 
@@ -34,6 +34,23 @@ def test_noise_fields_left_out_one_at_a_time_fail():
         data = example()
         del data[name]
         with pytest.raises(ParameterError):
+            Parameters.from_dict(data)
+
+
+def test_acquisition_fields_may_be_left_out_together():
+    data = {name: value for name, value in example().items() if name not in ACQUISITION_FIELDS}
+    parameters = Parameters.from_dict(data)
+    assert not parameters.has_acquisition
+    assert not set(ACQUISITION_FIELDS) & set(parameters.to_dict())
+    with pytest.raises(ParameterError, match="acquisition"):
+        model_figures(parameters)
+
+
+def test_acquisition_fields_left_out_one_at_a_time_fail():
+    for name in ACQUISITION_FIELDS:
+        data = example()
+        del data[name]
+        with pytest.raises(ParameterError, match="acquisition"):
             Parameters.from_dict(data)
 
 
