@@ -48,13 +48,26 @@ lock: venv
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench once at the crossings of the specification's ranges; the table,
-# misses included, is committed as doc/crossings.md.
+# misses included, is committed as doc/crossings.md. A subset of the benches, for example
+# CROSSING_BENCHES=supply, is run into build/crossings_supply and written to
+# doc/crossings_supply.md, so the full table stays as its own run left it.
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply vco
+ALL_CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply vco
+CROSSING_BENCHES ?= $(ALL_CROSSING_BENCHES)
+CROSSING_JOBS ?= 4
+
+empty :=
+space := $(empty) $(empty)
+ifeq ($(strip $(CROSSING_BENCHES)),$(ALL_CROSSING_BENCHES))
+CROSSING_NAME := crossings
+else
+CROSSING_NAME := crossings_$(subst $(space),_,$(strip $(CROSSING_BENCHES)))
+endif
+CROSSING_OUT ?= build/$(CROSSING_NAME)
 
 crossings: venv
-	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j 4 --out build/crossings > build/crossings.log 2>&1
-	$(PYTHON) doc/crossings_table.py build/crossings.log build/crossings/spec/table.md doc/crossings.md
+	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
+	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.
