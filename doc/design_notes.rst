@@ -224,6 +224,49 @@ Benches
 - **A failed step kept the last pass.** When one ``let`` failed, the divider loop kept the
   previous frequency's result and reported 2800 MHz. The pass flag is cleared at every frequency
   before counting.
+- **The supply bench measured the ring away from its operating point.** It held band 3 with
+  vctrl at 0.9 V at every corner, where the ring ran at 858 MHz at tt, 705 to 1235 MHz at three
+  crossings and 346 MHz at ss_cold, too slow there for the 40 edges before the step, so
+  supply_step had no value at ss_cold. The deck now finds the point where the loop runs the ring
+  before it steps the supply. Its control block searches the band codes at the middle preset
+  (vdd/2) as pll_ctrl does, for the slowest band still at or above 800 MHz, and keeps band 0 when
+  none is. A secant from the preset and a level 50 mV towards the target, and one more step from
+  the level it gives, then sets vctrl for 800 MHz in that band. The step runs there with the old
+  timing and measures. The deck prints no supply_step_pct when the level falls outside the
+  control window (0.55 V to vdd - 0.55 V), where pll_ctrl fails the calibration, or when the ring
+  runs more than 1% off 800 MHz before the step.
+
+  The figures below are from ``signoff sim signoff/hoysel.toml supply`` at tt, ss_hot and
+  ff_cold and from ``make crossings CROSSING_BENCHES=supply`` with ``CROSSING_JOBS=2`` (the
+  supply crossings table, Crossings: supply), all with the deck of commit 4dae59e. The samples
+  are the two mismatch samples of the crossings run.
+
+  ==================  ====  =========  ==========  ===============  =====================
+  Corner              Band  vctrl (V)  Ring (MHz)  supply_step (%)  Samples (%)
+  ==================  ====  =========  ==========  ===============  =====================
+  tt                  3     0.931      800.2       -0.446
+  ss_hot              1     0.922      800.6       -0.518
+  ff_cold             7     0.961      800.0       -0.380
+  ss_cold             0     0.805      801.1       -0.698           -0.673, -0.623
+  ff_hot_low_supply   7     0.909      800.1       -0.481           -0.456 to -0.427
+  ss_passives_low     2     0.889      800.3       -0.548           -0.582 to -0.538
+  ff_passives_high    5     0.946      800.0       -0.394           -0.371 to -0.358
+  ==================  ====  =========  ==========  ===============  =====================
+
+  Each run took 68 to 100 s with two runs side by side, against 49 s for the old deck run by
+  hand at tt, so the search adds about half to the bench's time.
+
+- **Search state lost between runs.** A vector made by ``let`` after a run belongs to that run's
+  plot and is gone after the next ``tran``. The supply deck makes its search vectors before the
+  first run, in the constant plot, which every run leaves in place.
+- **A search trial must not fail a measure.** A slow band gives fewer edges than a measure asks
+  for, and the failed measure voids the run. Each 7 ns trial first counts the ring's rises with
+  vector operations and times the period only with five or more, and a slower ring is counted as
+  below 800 MHz. The step's trigger level is passed into the control block as ``$&half``.
+- **A hand run without the tool's spice init found another operating point.** Without
+  ``set ngbehavior=hsa`` the old supply deck's initial solution at tt had vbp at 1.008 V against
+  0.904 V, and the ring ran at 177 MHz against 858 MHz. Hand runs of bench decks use the init
+  lines of the sign-off tool.
 
 Model bench
 -----------
@@ -585,7 +628,8 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   not made yet.
 - **The supply bench holds vctrl at 0.9 V at every corner.** At ss_cold band 3 runs at 346 MHz
   at the middle preset, so the ring at 0.9 V is far too slow for the deck's 40 edges before the
-  step, and the measure found nothing. The deck needs a level for each corner.
+  step, and the measure found nothing. The deck now finds each corner's 800 MHz point (Benches),
+  and the supply crossings table (Crossings: supply) has a value at every crossing.
 - **The first run stopped short.** With two vco runs in flight for each of eight simultaneous
   bench runs, ff_passives_high hit the 25-minute limit, and the vco bench at ss_cold gave up on
   band 7 at the slow edge, which runs near 16 MHz there, after halving its frequency guess only
