@@ -15,9 +15,10 @@ Equations
 - Pump 1: C1 dvctrl/dt = -up I1,up(vctrl) + dn I1,dn(vctrl), with C1 = ``c1_f[band]``.
 - Pump 2 and the vbp node: C_vbp dv/dt = -I_bias(vctrl, v) - up I2,up(vctrl) + dn I2,dn(vctrl),
   where v = vbp - vctrl and I_bias is ``vbp_current_a``.
-- Ring: f = (f_band(vctrl) - K_p (v - v_rest)) (1 + ``supply_per_v`` dvdd(t)), where
+- Ring: f = (f_band(vctrl) - K_p (g(v) - g(v_rest))) (1 + ``supply_per_v`` dvdd(t)), where
   K_v = -df_band/dvctrl, K_p = ``kp_over_kv`` K_v and v_rest is the offset at which
-  I_bias is zero.
+  I_bias is zero. g is the offset that the ring answers to (below), and g(v) = v without the
+  kick fields.
 - Divider: rising at the ring's first rising edge after release, then every 8 ring cycles,
   high for 4. Above ``divider_max_hz`` it counts every other ring edge.
 - vctrl stays at or above ``clamp_v``. A preset pulls vctrl to its level with the time constant
@@ -27,6 +28,17 @@ Equations
 The tables are linear in vctrl. The bias current is a monotone cubic in the offset, so that the
 node's conductance gm_r is continuous through rest.
 
+The ring does not answer to vbp with one gain. With vbp forced against vctrl at the tt 800 MHz
+point, its frequency falls by 46 MHz from rest to +0.1 V and then rises again, to 884 MHz at
++0.3 V (hand-run deck on the netlist of the clean-clone CI run at commit 38de060). Under a
+pulse it also lags vbp, so a static curve alone misses the kick of a long pulse. The model bench
+therefore measures the delay of the ring's edges after single pump 2 pulses (``kick_pulse_s``,
+``kick_delay_s``, with vctrl held and pump 1 resting), and the model builds g from them. g is
+the offset itself within 10 mV of rest and piecewise linear beyond. Its point at each pulse's
+peak offset in the model's own vbp node is set so that the model gives that pulse's measured
+delay. The points are solved outwards from rest, once for each parameter set, and g is held
+flat beyond the peak of the longest pulse of each sign (2 ns dn and 1 ns up).
+
 Integration
 -----------
 
@@ -35,7 +47,8 @@ after the pulse), each exact for a bias current that is linear inside it. Near r
 pumps off, vbp decays exponentially with C_vbp/gm_r and the ring's phase and the next divider
 edge are solved in closed form. Under a preset or a supply waveform the model takes 50 ps
 steps. A divider edge that falls inside a step ends the step there, so every edge time is
-exact to the step's interpolation.
+exact to the step's interpolation. The ring's phase in a step takes the linear part of g
+exactly and the rest by Simpson's rule over the start, middle and end of the step.
 
 Figures
 -------

@@ -1,11 +1,14 @@
 import bisect
 import copy
+import dataclasses
+import functools
 import math
 from collections import namedtuple
 
 import numpy as np
 
 from hoysel.measure import phase_errors as paired_phase_errors
+from hoysel.parameters import KICK_FIELDS
 
 N = 8
 PRESET_SPAN_V = 0.35      # preset_settle_s is the time to settle from this far away
@@ -53,6 +56,17 @@ def _hermite_slopes(x, y):
             w2 = (x[i + 1] - x[i]) + 2 * (x[i] - x[i - 1])
             slopes[i] = (w1 + w2) / (w1 / left + w2 / right)
     return slopes
+
+
+class Polyline(Curve):
+    """Piecewise-linear curve with its slope, held flat beyond its ends."""
+
+    def value_and_slope(self, x):
+        if x <= self.x[0] or x >= self.x[-1]:
+            return self(x), 0.0
+        j = bisect.bisect_right(self.x, x) - 1
+        slope = (self.y[j + 1] - self.y[j]) / (self.x[j + 1] - self.x[j])
+        return self.y[j] + slope * (x - self.x[j]), slope
 
 
 class Surface:
@@ -184,6 +198,7 @@ class Loop:
         self.pump2_dn = Curve(p.pump_vctrl_v, p.pump2_dn_a)
         self.preset_tau_s = p.preset_settle_s / math.log(PRESET_SPAN_V / PRESET_BOUND_V)
         self.offset_range = (p.vbp_offset_v[0], p.vbp_offset_v[-1])
+        self.equivalent = equivalent_offset(p) if p.has_kicks else None
 
         # analog state
         self.vctrl_v = p.droop_rest_v if vctrl_v is None else float(vctrl_v)
@@ -207,6 +222,10 @@ class Loop:
 
         self._events = []
         self.trace = None        # a list here collects (time, ring phase) after every small step
+
+    def _seen(self, offset):
+        """The offset from rest that the ring answers to."""
+        return offset if self.equivalent is None else self.equivalent(offset)
 
     @staticmethod
     def _slope_curve(vctrl, frequency):
@@ -237,7 +256,8 @@ class Loop:
         if not self.enable:
             return 0.0
         rest = self.bias.rest(self.vctrl_v)[0]
-        frequency = self.f_band() - self.k_p() * (self.vbp_offset_v - rest)
+        shift = self._seen(self.vbp_offset_v - rest)
+        frequency = self.f_band() - self.k_p() * shift
         return max(frequency * self._supply_factor(self.time_s), 0.0)
 
     # CONTROLS AND EDGES
@@ -481,7 +501,14 @@ class Loop:
         if self.enable:
             middle = 0.5 * (vctrl + new_vctrl)
             rest = self.bias.rest(middle)[0]
-            cycles = self.f_band(middle) * dt - self.k_p(middle) * (offset_area - rest * dt)
+            area = offset_area - rest * dt
+            if self.equivalent is not None:
+                # The linear part stays exact and the bend of the curve is added by Simpson's rule
+                half = _phi(slope * dt / (2 * p.vbp_cap_f))[0]
+                midway = offset + net * dt / 2 * half
+                bend = [self.equivalent(x - rest) - (x - rest) for x in (offset, midway, new_offset)]
+                area += dt * (bend[0] + 4 * bend[1] + bend[2]) / 6
+            cycles = self.f_band(middle) * dt - self.k_p(middle) * area
             cycles *= self._supply_factor(self.time_s + dt / 2)
             self.ring_phase_cycles += max(cycles, 0.0)
 
@@ -490,6 +517,86 @@ class Loop:
         self.time_s += dt
         if self.trace is not None:
             self.trace.append((self.time_s, self.ring_phase_cycles))
+
+
+# PROPORTIONAL KICKS
+
+KICK_START_S = 5e-9
+KICK_END_S = 25e-9
+KICK_LINEAR_V = 0.01      # the curve is the offset itself this close to rest
+
+
+def kick_delay(parameters, pulse_s, curve=None):
+    """Delay of the ring's edges after one pump-2 pulse (negative pulse_s for up), with pump 1 off.
+
+    The ring is at kick_band and kick_vctrl_v, as in the model bench's kick deck, and curve is
+    the offset from rest that the ring answers to (the offset itself if None). Also returns
+    the vbp offset from rest at the end of the pulse.
+    """
+    p = parameters
+    loop = Loop(_without_kicks(p), 100e6, p.kick_band, p.kick_vctrl_v)
+    loop.pump1_up = loop.pump1_dn = Curve((0.0, 1.0), (0.0, 0.0))
+    loop.equivalent = curve
+    loop.apply(0.0, enable=True)
+    loop.advance(KICK_START_S)
+    side = "dn" if pulse_s > 0 else "up"
+    setattr(loop, side, True)
+    end = KICK_START_S + abs(pulse_s)
+    time = KICK_START_S
+    while time < end:
+        time = min(time + PULSE_STEP_S, end)
+        loop.advance(time)
+    peak = loop.vbp_offset_v - loop.bias.rest(loop.vctrl_v)[0]
+    setattr(loop, side, False)
+    loop.advance(KICK_END_S)
+    return loop.ring_phase_cycles, peak
+
+
+@functools.lru_cache(maxsize=32)
+def equivalent_offset(parameters):
+    """The vbp offset from rest that the ring answers to, as a curve of the true one.
+
+    The model's own vbp node is driven with the pulses of the kick measurement, and the curve
+    is built outwards from rest, one point at each pulse's peak offset, so that every pulse
+    delays the ring by the measured kick. Within KICK_LINEAR_V of rest it is the offset
+    itself, so the small-signal gain stays K_p.
+    """
+    p = parameters
+    frequency = Loop(_without_kicks(p), 100e6, p.kick_band, p.kick_vctrl_v).f_band()
+    points = [(-KICK_LINEAR_V, -KICK_LINEAR_V), (KICK_LINEAR_V, KICK_LINEAR_V)]
+    reference = _unpulsed_phase(p)
+    for sign in (1, -1):
+        pulses = sorted(((pulse, delay) for pulse, delay in zip(p.kick_pulse_s, p.kick_delay_s)
+                         if pulse * sign > 0), key=lambda item: abs(item[0]))
+        for pulse, delay in pulses:
+            # A pulse too short to leave the linear stretch can't set a point of its own
+            _, peak = kick_delay(p, pulse)
+            if peak * sign <= KICK_LINEAR_V or any(abs(peak - x) < 1e-6 for x, _ in points):
+                continue
+
+            # The delay is linear in the new point's value, so two trials give it exactly
+            trials = []
+            for value in (peak, peak + 0.05 * sign):
+                curve = Polyline(*zip(*sorted(points + [(peak, value)])))
+                phase, _ = kick_delay(p, pulse, curve)
+                trials.append((value, (reference - phase) / frequency))
+            (y0, d0), (y1, d1) = trials
+            if d1 == d0:
+                raise ModelError(f"a pulse of {pulse * 1e9:.2f} ns does not move the ring")
+            points.append((peak, y0 + (delay - d0) * (y1 - y0) / (d1 - d0)))
+    return Polyline(*zip(*sorted(points)))
+
+
+def _unpulsed_phase(parameters):
+    p = parameters
+    loop = Loop(_without_kicks(p), 100e6, p.kick_band, p.kick_vctrl_v)
+    loop.apply(0.0, enable=True)
+    loop.advance(KICK_END_S)
+    return loop.ring_phase_cycles
+
+
+def _without_kicks(parameters):
+    return dataclasses.replace(parameters, **{name: None for name in KICK_FIELDS})
 
 
 # CONVENIENCE

@@ -10,6 +10,8 @@ from pathlib import Path
 
 BANDS = 8
 NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
+KICK_FIELDS = ("kick_band", "kick_vctrl_v", "kick_pulse_s", "kick_delay_s")
+OPTIONAL_FIELDS = NOISE_FIELDS + KICK_FIELDS
 
 
 class ParameterError(ValueError):
@@ -55,6 +57,12 @@ class Parameters:
     droop_v_per_s: float             # vctrl drift while the pumps hold (positive rises)
     droop_rest_v: float              # level a held vctrl ends at after a long standby
 
+    # PUMP 2 KICKS (absent, the ring answers to every vbp offset with K_p)
+    kick_band: int = None            # band of the kick deck, that of the 800 MHz point
+    kick_vctrl_v: float = None       # vctrl held by a source in the kick deck
+    kick_pulse_s: tuple = None       # rising pump 2 pulse widths, dn positive and up negative
+    kick_delay_s: tuple = None       # delay of the ring's edges after each pulse, against no pulse
+
     # NOISE (estimates, absent where a bench did not estimate them)
     noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
     vco_phase_noise_dbc_hz: tuple = None  # free-running ring phase noise at the 800 MHz point
@@ -66,10 +74,11 @@ class Parameters:
         if not isinstance(data, dict):
             raise ParameterError("parameters must be a mapping")
         names = [field.name for field in fields(cls)]
-        present = [name for name in NOISE_FIELDS if name in data]
-        if present and len(present) != len(NOISE_FIELDS):
-            raise ParameterError(f"the noise fields come together: {', '.join(NOISE_FIELDS)}")
-        missing = [name for name in names if name not in data and name not in NOISE_FIELDS]
+        for group, label in ((NOISE_FIELDS, "noise"), (KICK_FIELDS, "kick")):
+            present = [name for name in group if name in data]
+            if present and len(present) != len(group):
+                raise ParameterError(f"the {label} fields come together: {', '.join(group)}")
+        missing = [name for name in names if name not in data and name not in OPTIONAL_FIELDS]
         if missing:
             raise ParameterError(f"missing: {', '.join(missing)}")
         values = {}
@@ -94,6 +103,10 @@ class Parameters:
     @property
     def has_noise(self):
         return self.noise_offset_hz is not None
+
+    @property
+    def has_kicks(self):
+        return self.kick_delay_s is not None
 
     def to_dict(self):
         return {field.name: _thawed(getattr(self, field.name)) for field in fields(self)
@@ -139,6 +152,19 @@ class Parameters:
         _positive("preset_settle_s", self.preset_settle_s, 0.0, 1e-5)
         _finite("droop_v_per_s", self.droop_v_per_s)
         _positive("droop_rest_v", self.droop_rest_v, -0.1, self.vdd_v + 0.1)
+
+        if self.has_kicks:
+            if self.kick_band not in range(BANDS) or isinstance(self.kick_band, bool):
+                raise ParameterError(f"kick_band must be a band code from 0 to {BANDS - 1}")
+            _positive("kick_vctrl_v", self.kick_vctrl_v, low, high)
+            pulses = _rising("kick_pulse_s", self.kick_pulse_s)
+            if not pulses[0] < 0 < pulses[-1]:
+                raise ParameterError("kick_pulse_s must hold up (negative) and dn (positive) pulses")
+            if any(abs(pulse) > 1e-8 for pulse in pulses):
+                raise ParameterError("kick_pulse_s must lie within 10 ns; check its unit")
+            delays = _vector("kick_delay_s", self.kick_delay_s, len(pulses))
+            if any(abs(delay) > 1e-8 for delay in delays):
+                raise ParameterError("kick_delay_s must lie within 10 ns; check its unit")
 
         if not self.has_noise:
             return

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from hoysel.figures import locked_loop, operating_vctrl
-from hoysel.model import Loop, ModelError, trajectory
+from hoysel.model import KICK_LINEAR_V, Loop, ModelError, equivalent_offset, kick_delay, trajectory
 from hoysel.parameters import Parameters
 
 CASES = Path(__file__).parent / "cases"
@@ -296,3 +296,55 @@ def test_large_kicks_follow_the_bias_curve(parameters, locked_vctrl, error):
         assert -0.9 * small_signal < kick < -0.5 * small_signal   # UP compresses
     else:
         assert kick > 1.1 * small_signal                          # DN cuts the buffer's loads off
+
+
+# PUMP 2 KICKS
+
+PULSES = (-1.0e-9, -0.5e-9, -0.2e-9, 0.2e-9, 0.5e-9, 1.0e-9, 1.5e-9)
+
+
+def delays(parameters):
+    still, _ = kick_delay(parameters, 1e-15)
+    frequency = Loop(parameters, REF, BAND, parameters.kick_vctrl_v).f_band()
+    return [(still - kick_delay(parameters, pulse)[0]) / frequency for pulse in PULSES]
+
+
+def with_kicks(parameters, vctrl, scale):
+    # Kicks of the linear ring scaled down above 0.4 ns, as a ring that saturates would give
+    plain = dataclasses.replace(parameters, kick_band=BAND, kick_vctrl_v=vctrl, kick_pulse_s=PULSES,
+                                kick_delay_s=tuple(0.0 for _ in PULSES))
+    linear = delays(plain)
+    measured = tuple(delay * (scale if abs(pulse) > 0.4e-9 else 1.0) for pulse, delay in zip(PULSES, linear))
+    return dataclasses.replace(plain, kick_delay_s=measured), linear
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.5])
+def test_equivalent_offset_gives_the_measured_kicks(parameters, locked_vctrl, scale):
+    kicked, linear = with_kicks(parameters, round(locked_vctrl, 4), scale)
+    curve = equivalent_offset(kicked)
+    still, _ = kick_delay(kicked, 1e-15, curve)
+    frequency = Loop(kicked, REF, BAND, kicked.kick_vctrl_v).f_band()
+    for pulse, measured in zip(PULSES, kicked.kick_delay_s):
+        delay = (still - kick_delay(kicked, pulse, curve)[0]) / frequency
+        assert delay == pytest.approx(measured, abs=0.1e-12)
+    if scale == 1.0:
+        assert np.allclose(curve.y, curve.x, atol=2e-3)
+
+
+def test_equivalent_offset_is_the_offset_near_rest(parameters, locked_vctrl):
+    kicked, _ = with_kicks(parameters, round(locked_vctrl, 4), 0.5)
+    loop = Loop(kicked, REF, BAND, kicked.kick_vctrl_v)
+    for offset in (-0.9 * KICK_LINEAR_V, 0.0, 0.9 * KICK_LINEAR_V):
+        assert loop.equivalent.value_and_slope(offset) == pytest.approx((offset, 1.0))
+
+
+def test_saturating_kicks_slow_the_recovery_from_a_long_dn_pulse(parameters, locked_vctrl):
+    kicked, _ = with_kicks(parameters, round(locked_vctrl, 4), 0.5)
+    ref = edges(60)
+    ref[30:] += 1.5e-9
+    gained = []
+    for model in (parameters, kicked):
+        _, _, errors = trajectory(model, REF, BAND, locked_vctrl, ref, 10e-9, 15e-9)
+        step = np.argmax(np.abs(errors) > 1e-9)
+        gained.append(abs(errors[step]) - abs(errors[step + 1]))
+    assert gained[1] < 0.8 * gained[0]

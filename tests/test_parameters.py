@@ -49,3 +49,22 @@ def test_frequency_in_megahertz_fails():
     data["tuning_hz"] = [[value / 1e6 for value in row] for row in data["tuning_hz"]]
     with pytest.raises(ParameterError, match="tuning_hz"):
         Parameters.from_dict(data)
+
+
+KICKS = {"kick_band": 3, "kick_vctrl_v": 0.9, "kick_pulse_s": [-0.5e-9, 0.5e-9, 1.5e-9],
+         "kick_delay_s": [-120e-12, 100e-12, 180e-12]}
+
+
+def test_kick_fields_come_together():
+    assert not Parameters.from_dict(example()).has_kicks
+    assert Parameters.from_dict(example() | KICKS).has_kicks
+    data = example() | KICKS
+    del data["kick_delay_s"]
+    with pytest.raises(ParameterError, match="kick"):
+        Parameters.from_dict(data)
+
+
+def test_kicks_need_both_signs():
+    data = example() | KICKS | {"kick_pulse_s": [0.2e-9, 0.5e-9, 1.5e-9]}
+    with pytest.raises(ParameterError, match="kick_pulse_s"):
+        Parameters.from_dict(data)
