@@ -40,6 +40,11 @@ VBP_INJECT = 5e-6  # into vbp, both ways, for K_p
 VBP_POINTS = 5
 VBP_OFFSETS = (-0.6, 0.85, 0.025)  # first, last and step of vbp - vctrl
 PUMP2_CELLS = 4
+KICK_PULSES_NS = (-1.0, -0.5, -0.2, 0.2, 0.5, 1.0, 1.5, 2.0)  # up negative
+KICK_EDGE_NS = 0.04
+KICK_START_NS = 8.0
+KICK_STOP_NS = 26.0
+KICK_TIMED_NS = 18.0  # ring edges from here on are compared with the run without a pulse
 C1_HZ = 25e6
 DIVIDER_PERIODS = 4  # output periods that must each hold 8 input cycles
 DIVIDER_ROUNDS = 3
@@ -224,8 +229,8 @@ class Blocks:
                                                      "out": out, "vctrl": vctrl, "vbn": vbn,
                                                      "hold": hold, "vdd": "vdd", "vss": "vss"})
 
-    def ring_core(self, ring_present=True):
-        # Ring with the loads of pll_core, the pumps resting, pump 2 on vbp
+    def ring_core(self, ring_present=True, pump2=("vss", "vdd", "vss", "vdd")):
+        # Ring with the loads of pll_core, pump 1 resting, pump 2 on vbp (resting unless driven)
         lines = ["* BIAS AND RING",
                  self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
                                                      "vbp": "vbp", "vdd": "vdd", "vss": "vss"})]
@@ -250,10 +255,10 @@ class Blocks:
                                                            "vbn": "vbn", "vdd": "vdd", "vss": "vss"}))
         lines.append("cload clk_out vss 50f")
         lines.append("")
-        lines.append("* PUMPS AT REST")
+        lines.append("* PUMPS")
         lines.append(self.pump("xcp1", "vctrl"))
         for index in range(PUMP2_CELLS):
-            lines.append(self.pump(f"xcp2_{index}", "vbp"))
+            lines.append(self.pump(f"xcp2_{index}", "vbp", *pump2))
         return lines
 
     def loop_cap(self, vctrl="vctrl"):
@@ -410,6 +415,77 @@ class Blocks:
         self.kp = (point["vbp_down"]["hz"] - point["vbp_up"]["hz"]) / vbp_move
         self.op_hz = point["centre"]["hz"]
         self.op_vbp = point["centre"]["vbp"]
+
+    # PUMP 2 KICKS
+
+    def kick_deck(self, pulses, tag):
+        vdd = self.vdd
+        start, edge = KICK_START_NS, KICK_EDGE_NS
+
+        def drive(name, active, high):
+            # The width at half swing is the plateau and one edge
+            rest, kicked = (vdd, 0) if not high else (0, vdd)
+            level = f"{{{rest} + ({kicked} - {rest}) * ({active})}}"
+            begin, rise, fall = start * 1e-9, (start + edge) * 1e-9, (start + 2 * edge) * 1e-9
+            return (f"v{name} {name} 0 pwl(0 {rest} {begin:.5g} {rest} {rise:.5g} {level} "
+                    f"{{{rise:.5g} + plateau}} {level} {{{fall:.5g} + plateau}} {rest})")
+
+        lines = self.preamble("pump 2 kicks") + [
+            "* SUPPLIES, CONTROL AND BAND",
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            f"vctl vctrl 0 {self.op_vctrl:.4f}",
+        ] + [f"vb{bit} band{bit} 0 {level:g}" for bit, level in enumerate(band_bits(self.op_band, vdd))] + [
+            "",
+            "* PUMP 2 INPUTS",
+            ".param plateau=1n up_on=0 dn_on=0",
+            drive("up", "up_on", True),
+            drive("upb", "up_on", False),
+            drive("dn", "dn_on", True),
+            drive("dnb", "dn_on", False),
+            "",
+        ] + self.ring_core(pump2=("up", "upb", "dn", "dnb")) + [
+            "",
+            f".ic v(p0)={vdd - 0.05:.4g} v(n0)={vdd - 0.45:.4g}",
+            ".save v(p0) v(n0)",
+            ".option method=trap",
+            "",
+            ".control",
+        ]
+        for index, pulse in enumerate((0.0,) + tuple(pulses)):
+            # The run without a pulse keeps a plateau, so its source's times still rise
+            plateau = abs(pulse) - edge if pulse else 1.0
+            lines += [f"alterparam plateau={plateau * 1e-9:.5g}",
+                      f"alterparam up_on={int(pulse < 0)}", f"alterparam dn_on={int(pulse > 0)}",
+                      "reset", f"tran 10p {KICK_STOP_NS}n 0 10p",
+                      f"wrdata {tag}_{index}.txt v(p0)-v(n0)", "destroy all"]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def kicks(self):
+        # Every deck carries its own run without a pulse, which its pulses are timed against
+        pulses = sorted(KICK_PULSES_NS, key=abs)
+        groups = [pulses[index::2] for index in range(2)]
+        decks = [(f"kick_{index}", self.kick_deck(group, f"kick_{index}")) for index, group in enumerate(groups)]
+        delays = {}
+        for run, group in zip(self.run(decks), groups):
+            # Edges are paired by their count from the start, which the runs share up to the
+            # pulse, because a long up pulse moves the ring by about a whole period
+            edges = []
+            for index in range(len(group) + 1):
+                time_axis, ring = strictly_increasing(*run.data(f"{run.name}_{index}.txt").T)
+                edges.append(crossings(time_axis, ring, 0.0))
+            first = int(np.searchsorted(edges[0], KICK_TIMED_NS * 1e-9))
+            still = edges[0][first:first + 4]
+            if still.size < 4:
+                raise BenchError(f"{run.name}: the ring gave too few edges after the pulses")
+            for pulse, timed in zip(group, edges[1:]):
+                timed = timed[first:first + 4]
+                if timed.size < 4:
+                    raise BenchError(f"{run.name}: the ring gave too few edges after a {pulse} ns pulse")
+                delays[pulse] = float(np.mean(timed - still))
+        self.kick_pulses = [round(pulse * 1e-9, 15) for pulse in sorted(delays)]
+        self.kick_delays = [delays[pulse] for pulse in sorted(delays)]
 
     # VBP NODE
 
@@ -939,7 +1015,7 @@ def measure(context, beside_gains=None):
         blocks.tuning()
         blocks.operating_point()
         with ThreadPoolExecutor(max_workers=4) as pool:
-            tasks = [blocks.gains, blocks.vbp_pole, blocks.standby, blocks.supply, blocks.divider]
+            tasks = [blocks.gains, blocks.vbp_pole, blocks.kicks, blocks.standby, blocks.supply, blocks.divider]
             if beside_gains is not None:
                 tasks.insert(0, lambda: beside_gains(blocks))
             jobs = [pool.submit(task) for task in tasks]
@@ -994,6 +1070,10 @@ def parameter_fields(blocks):
         "preset_settle_s": blocks.preset_settle,
         "droop_v_per_s": blocks.droop_rate,
         "droop_rest_v": blocks.droop_rest,
+        "kick_band": blocks.op_band,
+        "kick_vctrl_v": round(blocks.op_vctrl, 4),
+        "kick_pulse_s": blocks.kick_pulses,
+        "kick_delay_s": blocks.kick_delays,
     }
 
 
@@ -1026,6 +1106,9 @@ def block_figures(blocks):
     if blocks.pfd_window_measured:
         figures += [("pfd_window_late_ps", blocks.pfd_flags[("outside", "late")] * 1e12),
                     ("pfd_window_early_ps", blocks.pfd_flags[("outside", "early")] * 1e12)]
+    for pulse, delay in zip(blocks.kick_pulses, blocks.kick_delays):
+        side = "up" if pulse < 0 else "dn"
+        figures.append((f"kick_{side}{round(abs(pulse) * 1e12)}_ps", delay * 1e12))
     figures += [(f"c1_code{code}_pf", value * 1e12) for code, value in enumerate(blocks.c1_f)]
     figures += [
         ("divider_max_mhz", blocks.divider_max / 1e6),
