@@ -267,6 +267,66 @@ Model bench
   ss_hot, 9.4%/V at tt and 7.2%/V at ff_cold (model bench, each corner's 800 MHz point). That
   is 0.47% for the step at tt, as the supply bench reads, but 0.82% at ss_hot against the supply
   bench's 0.04%, whose windows sit inside the same creep.
+- **The model's proportional path was far too strong for a long pulse.** This is the third
+  attempt at the model_agreement row, after the large-signal vbp curve and the band slice's
+  off-drain hold. In the loop bench at the clean-clone CI run at commit 38de060 the 1.5 ns
+  step gave 20.16% at tt, 9.28% at ss_hot and 48.59% at ff_cold. A hand-run block deck (the
+  ring with its loads, bias_gen and pump 2 on that run's netlist, vctrl held at the 800 MHz
+  point, pump 1 resting) pulsed pump 2 once and timed the ring's edges against a run without
+  the pulse. After a 1.5 ns dn pulse the ring was 178 ps late at tt, 307 ps at ss_hot and
+  39 ps at ff_cold, against 403, 412 and 418 ps in the model. The loop's own first cycle after
+  the step agrees with the deck (185, 312 and 48 ps, a few of them from pump 1). vbp itself
+  moved much as the model has it (a 235 mV peak at tt against 260 mV). The ring is the cause.
+  With vbp forced against vctrl (hand-run deck) its frequency bottoms out near +0.1 V and
+  rises above it (755 MHz at +0.1 V and 884 MHz at +0.3 V at tt, 763 and 932 MHz at
+  ff_cold), while ss_hot only flattens (about 700 MHz from +0.25 V). The ring also lags a fast vbp,
+  so that static curve alone predicted -29 ps for ff_cold's 1.5 ns pulse, and the model built
+  on it ran away after the large step (128%).
+- **The model now takes its proportional path from measured kicks.** The model bench times
+  the ring after dn pulses of 0.2 to 2 ns and up pulses of 0.2 to 1 ns in two decks of five
+  runs, 2 to 3 CPU minutes a corner and 1 to 1.5 minutes of wall time with two simulators
+  (114 and 134 s of CPU in two runs at tt, 118 s at ss_hot and 177 s at ff_cold). These were
+  hand runs of the bench's kick decks on the same netlist at the 800 MHz point of that CI run,
+  not a bench run. The model builds from them the offset that the ring answers to (Loop
+  model, Equations). Recomputed from the stored transistor runs of that CI run, with its loop
+  bench parameters and those kick decks:
+
+  ========  =================  =================  ==================  ==================
+  Corner    Small step (%)     Large step (%)     Small step RMS (%)  Large step RMS (%)
+  ========  =================  =================  ==================  ==================
+  tt        19.66 to 19.18     20.16 to 2.40      62.89 to 60.97      26.40 to 6.55
+  ss_hot    11.03 to 14.07     9.28 to 2.41       20.69 to 22.33      13.05 to 4.51
+  ff_cold   23.06 to 17.89     48.61 to 2.32      54.47 to 46.73      50.87 to 3.34
+  ========  =================  =================  ==================  ==================
+
+  The first figures differ from the bench's own (19.64, 11.09 and 23.25% for the small step)
+  because the log gives the start level to 0.1 mV. The judged bandwidth and peaking of the
+  tt model bench parameters did not move. The other bands at 100 MHz did (band 7's peaking
+  from 1.98 to 2.13 dB), because their pump 2 mismatch swings vbp by some 45 mV in every lock
+  cycle (an estimate from the pump table), past the 10 mV in which that offset is the true
+  one, and the curve comes from band 3 alone. The logic's acquisition cases (``tb/acquire.py``
+  on each corner's model bench parameters of that run with the kicks added) stay inside their
+  budgets of 600 and 200 cycles:
+
+  ========  ======================  ======================  ======================
+  Corner    Cold lock 50/100 MHz    Short standby relock    Long standby relock
+  ========  ======================  ======================  ======================
+  tt        386/287 to 374/323      75 to 38                134 to 170
+  ss_hot    311/348 to 294/323      57 to 42                195 to 170
+  ff_cold   429/343 to 425/307      83 to 76                128 to 134
+  ========  ======================  ======================  ======================
+
+- **The small step is still set by the slow tail.** Two causes remain. The divider's first
+  edge after its release comes 98 ps (tt), 82 ps (ss_hot) and 166 ps (ff_cold) later than its
+  steady latency behind the ring's output, and the model's ring is placed by that edge. Placed
+  by the ring instead, the model starts at 462 ps against the transistors' 495 ps at tt (547 ps
+  placed by the edge), but the small step moved only to 18.28% at tt and 17.15% at ff_cold and rose to
+  15.33% at ss_hot, so the comparison still uses the first feedback edge. The lasting part
+  is the tail. The model's vctrl falls 0.21 mV further than the transistors' by cycle 8 and is
+  still 0.07 mV under theirs at the step, where the model reads -41 ps against -5 ps. Pump 1's
+  net charge in an aligned cycle (hand-run PFD deck at tt) is 0.28 fC sunk against the model's
+  0.38 fC from its DC currents, worth about 7 ps of static error, so most of the offset is not
+  found yet.
 
 Output buffer
 -------------
