@@ -149,7 +149,7 @@ were not simulated.
    * - LR1
      - high
      - Pump 2 carries the VBP buffer's whole bias current, so a DN pulse longer than about 0.7 ns cuts the buffer's loads off and an UP pulse compresses the kick. A small-signal gm_r can't see it, and the 100 MHz bandwidth was estimated at 3.3 to 4.9%.
-     - The model takes pump 2's kick from the large-signal vbp curve over both signs and the pump's whole current.
+     - The model takes pump 2's kick from the large-signal vbp curve over both signs and the pump's whole current, and the ring's answer to vbp from single pump 2 pulses of 0.2 to 2 ns timed on the ring, because the ring's frequency is far from linear in vbp past about 0.1 V.
      - ``model`` bench rows bandwidth_ref50, bandwidth_ref100, peaking_ref50, peaking_ref100 at every corner, ``loop`` bench step_error_pct for a step inside and one outside pump 2's linear range
    * - LR2
      - high
