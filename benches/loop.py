@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -153,9 +154,21 @@ def core_instance(ports):
 
 # NGSPICE
 
+def write_spiceinit(folder):
+    # Runs side by side share the folder's init file, and one that read it while another
+    # rewrote it ran without the kit's compatibility mode, so it is replaced whole and only
+    # when it differs
+    path = folder / ".spiceinit"
+    if path.exists() and path.read_text() == SPICEINIT:
+        return
+    spare = folder / f".spiceinit.{threading.get_ident()}"
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
+
+
 def run_ngspice(folder, deck_name, deck):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / deck_name).write_text(deck)
     log = folder / (deck_name + ".log")
     start = time.time()
@@ -406,17 +419,26 @@ def fit_start(context, cells_file):
     # BAND SEARCH AT THE PRESET
     # Successive approximation as the control logic does it: the slowest band still at or
     # above the target, then the nearer of it and the next slower band.
+    # Bands 2, 4 and 6 are timed side by side, so that the search needs only one more band,
+    # which with the nearer-band step is every band it can read.
     measured = {}
     seconds = 0.0
 
-    def preset_frequency(trial):
+    def time_bands(trials):
         nonlocal seconds
-        if trial not in measured:
-            (frequency,), elapsed = open_loop(context, cells_file, f"band_{trial}.sp", [(trial, preset)])
-            measured[trial] = frequency
-            seconds += elapsed
+        trials = [trial for trial in trials if trial not in measured]
+        with ThreadPoolExecutor(max_workers=max(len(trials), 1)) as pool:
+            futures = [pool.submit(open_loop, context, cells_file, f"band_{trial}.sp", [(trial, preset)])
+                       for trial in trials]
+            for trial, future in zip(trials, futures):
+                (measured[trial],), elapsed = future.result()
+                seconds += elapsed
+
+    def preset_frequency(trial):
+        time_bands([trial])
         return measured[trial]
 
+    time_bands([2, 4, 6])
     code = 0
     for bit in (4, 2, 1):
         if preset_frequency(code | bit) >= TARGET_MHZ:

@@ -671,6 +671,15 @@ Loop on the model
   quiet and the kicked ring of its impulse sensitivity side by side (72 s each at tt). The model
   bench at tt then took 3.2 minutes of wall time and 10 CPU minutes, with the same figures as
   in that CI run.
+- **Two runs side by side rewrote one init file.** In the clean-clone ``bash .ci/run`` at
+  commit f46a19d the loop bench at tt failed in its level fit. Both level decks wrote the
+  folder's ``.spiceinit`` as they started, one ngspice read it while the other had emptied it,
+  ran without the kit's compatibility mode and found no ring edge. The loop bench now writes
+  the file whole by a rename and only when it differs. Its band search also times bands 2, 4
+  and 6 side by side, so that the search needs one more band. The fit alone at tt then took
+  96 s and gave band 3 at 0.9321 V as before. That CI run took 45.3 minutes of wall time and
+  307 CPU minutes, without the tt loop's two decks, so the bound of 45 minutes still needs a
+  larger cut.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
   scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to
