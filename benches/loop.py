@@ -420,22 +420,30 @@ def fit_start(context, cells_file):
     # Successive approximation as the control logic does it: the slowest band still at or
     # above the target, then the nearer of it and the next slower band.
     # Bands 2, 4 and 6 are timed side by side, so that the search needs only one more band,
-    # which with the nearer-band step is every band it can read.
+    # which with the nearer-band step is every band it can read. Only one of bands 2 and 6 is
+    # read, and the other may be too slow to time in the window, so its failure is kept until
+    # the search asks for that band.
     measured = {}
+    failed = {}
     seconds = 0.0
 
     def time_bands(trials):
         nonlocal seconds
-        trials = [trial for trial in trials if trial not in measured]
+        trials = [trial for trial in trials if trial not in measured and trial not in failed]
         with ThreadPoolExecutor(max_workers=max(len(trials), 1)) as pool:
             futures = [pool.submit(open_loop, context, cells_file, f"band_{trial}.sp", [(trial, preset)])
                        for trial in trials]
             for trial, future in zip(trials, futures):
-                (measured[trial],), elapsed = future.result()
-                seconds += elapsed
+                try:
+                    (measured[trial],), elapsed = future.result()
+                    seconds += elapsed
+                except LoopError as error:
+                    failed[trial] = error
 
     def preset_frequency(trial):
         time_bands([trial])
+        if trial in failed:
+            raise failed[trial]
         return measured[trial]
 
     time_bands([2, 4, 6])

@@ -680,6 +680,10 @@ Loop on the model
   96 s and gave band 3 at 0.9321 V as before. That CI run took 45.3 minutes of wall time and
   307 CPU minutes, without the tt loop's two decks, so the bound of 45 minutes still needs a
   larger cut.
+- **A band timed ahead of the search was too slow to time.** The next clean-clone CI run (commit
+  386bcda) failed the loop bench at ss_hot, because band 6 at the middle preset runs below
+  the 20 ns window's reach there, and the search never reads band 6 at ss_hot. A band timed
+  ahead now keeps its failure until the search asks for it.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
   scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to
