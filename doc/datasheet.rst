@@ -57,7 +57,7 @@ Loop design
 
 The loop is sized from gains that the model bench measures at tt, at the band and control
 voltage where the ring runs nearest 800 MHz (band 3, vctrl 0.932 V). The figures below are from
-the model bench in the clean-clone run of ``bash .ci/run`` at commit 38de060 (schematic).
+the model bench in the clean-clone runs of ``bash .ci/run`` at commits 38de060 and f36d358 (schematic), which gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +78,9 @@ the model bench in the clean-clone run of ``bash .ci/run`` at commit 38de060 (sc
      - 223 ps
    * - C1, codes 0 to 7
      - 23.5 to 53.8 pF in steps of 4.34 pF (36.5 pF at code 3)
+   * - Ring delay after one pump 2 pulse, dn 0.2, 0.5, 1, 1.5 and 2 ns (``make model-fit`` at
+       commit 7110442)
+     - 39, 92, 155, 178 and 164 ps
 
 With N = 8 the continuous formulas, with R = (K_p/K_v) I_cp2 / (I_cp1 gm_r), give a natural
 frequency of 1.50% of a 100 MHz reference and a damping of 1.17 in band 3. The sampled loop's
@@ -132,5 +135,7 @@ Known limits
 
 ``signoff/pending`` lists every row that is not met and every part not built, with its reason.
 The proportional path makes the bandwidth at a 50 MHz reference higher than at 100 MHz, most at
-ff_cold, where the 50 MHz loop runs band 7 near the slow window edge. The model's phase-step
-response after a 1.5 ns step departs from the transistors' at tt and ff_cold.
+ff_cold, where the 50 MHz loop runs band 7 near the slow window edge. The ring's frequency is
+far from linear in vbp past about 0.1 V, so the model takes its answer to long pump 2 pulses
+from single pulses timed in band 3 at the 800 MHz point. The figures of other bands, whose
+lock ripple on vbp passes the 10 mV linear stretch, carry that approximation.

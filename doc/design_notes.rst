@@ -684,6 +684,9 @@ Loop on the model
   386bcda) failed the loop bench at ss_hot, because band 6 at the middle preset runs below
   the 20 ns window's reach there, and the search never reads band 6 at ss_hot. A band timed
   ahead now keeps its failure until the search asks for it.
+  The clean-clone CI run at commit f36d358 then passed (SIGNOFF OPEN, exit 0) in 39.4 minutes
+  of wall time and 279 CPU minutes on 8 cores. The spec check took 31.6 minutes, with the loop
+  benches starting 11 minutes in, and the faults 7.2 minutes.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
   scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to
