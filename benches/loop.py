@@ -29,6 +29,7 @@ FIT_NS = 20.0
 # The open ring creeps up by about 0.3% over its first 50 ns at ss_hot, so the level fit times
 # it only after this settling time.
 SETTLE_NS = 30.0
+UNTIMED_MHZ = 10 / FIT_NS * 1e3  # a ring without nine rises in the window runs below this
 DIV_RELEASE_NS = 2.0
 FIT_STEP_V = 0.05
 WINDOW_V = 0.55
@@ -166,7 +167,8 @@ def write_spiceinit(folder):
     os.replace(spare, path)
 
 
-def run_ngspice(folder, deck_name, deck):
+def run_ngspice(folder, deck_name, deck, tolerated=None):
+    """Run one deck; an error line matching tolerated (a regex) is left for the caller to read."""
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / deck_name).write_text(deck)
@@ -177,7 +179,9 @@ def run_ngspice(folder, deck_name, deck):
                                 stderr=subprocess.STDOUT)
     elapsed = time.time() - start
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
+    errors = [line for line in re.findall(r"^\s*(?:Error|fatal).*$", text, re.M | re.I)
+              if not (tolerated and re.search(tolerated, line))]
+    if result.returncode != 0 or errors:
         raise LoopError(f"ngspice failed on {deck_name}, see {log}")
     return text, elapsed
 
@@ -200,11 +204,12 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 """
 
 
-def open_loop(context, cells_file, name, points, settle_ns=0.0):
+def open_loop(context, cells_file, name, points, settle_ns=0.0, slow_bound=False):
     """Output frequency of the open loop at each (code, vctrl) point.
 
     The PFD is held in reset, so the pumps rest and vctrl stays where loop_cap holds it,
-    as in the band search of the control logic.
+    as in the band search of the control logic. With slow_bound, a ring too slow to give its
+    nine rises inside the window reads as None, a frequency below UNTIMED_MHZ.
     """
     vdd = context.vdd
     period = 1e3 / REF_MHZ
@@ -236,13 +241,17 @@ cload clk_out 0 50f
 {control}.endc
 .end
 """
-    text, elapsed = run_ngspice(context.folder, name, deck)
+    untimed = r"measure\s+period_\d+\s+trig\(TARG\)\s*:\s*out of interval"
+    text, elapsed = run_ngspice(context.folder, name, deck, untimed if slow_bound else None)
     results = []
     for index in range(len(points)):
         match = re.search(rf"^period_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not match:
+        if match:
+            results.append(6 / float(match.group(1)) / 1e6)
+        elif slow_bound and re.search(rf"measure\s+period_{index}\s+trig\(TARG\)\s*:\s*out of interval", text):
+            results.append(None)
+        else:
             raise LoopError(f"{name}: point {points[index]} gave no output frequency")
-        results.append(6 / float(match.group(1)) / 1e6)
     return results, elapsed
 
 
@@ -431,7 +440,8 @@ def fit_start(context, cells_file):
         nonlocal seconds
         trials = [trial for trial in trials if trial not in measured and trial not in failed]
         with ThreadPoolExecutor(max_workers=max(len(trials), 1)) as pool:
-            futures = [pool.submit(open_loop, context, cells_file, f"band_{trial}.sp", [(trial, preset)])
+            futures = [pool.submit(open_loop, context, cells_file, f"band_{trial}.sp", [(trial, preset)],
+                                   slow_bound=True)
                        for trial in trials]
             for trial, future in zip(trials, futures):
                 try:
@@ -446,14 +456,23 @@ def fit_start(context, cells_file):
             raise failed[trial]
         return measured[trial]
 
+    def distance(trial):
+        # An untimed band is at least this far below the target
+        frequency = preset_frequency(trial)
+        return TARGET_MHZ - UNTIMED_MHZ if frequency is None else abs(frequency - TARGET_MHZ)
+
     time_bands([2, 4, 6])
     code = 0
     for bit in (4, 2, 1):
-        if preset_frequency(code | bit) >= TARGET_MHZ:
+        frequency = preset_frequency(code | bit)
+        if frequency is not None and frequency >= TARGET_MHZ:
             code |= bit
-    if code < 7 and abs(preset_frequency(code + 1) - TARGET_MHZ) < abs(preset_frequency(code) - TARGET_MHZ):
+    if preset_frequency(code) is None:
+        raise LoopError(f"band {code}: too slow to time at the preset, below {UNTIMED_MHZ:.0f} MHz")
+    if code < 7 and distance(code + 1) < distance(code):
+        if preset_frequency(code + 1) is None:
+            raise LoopError(f"band {code + 1}: too slow to time, and it may be nearer {TARGET_MHZ:.0f} MHz")
         code += 1
-    preset_frequency(code)
 
     # PRESET LEVEL FOR 800 MHZ IN THAT BAND
     # A secant from two levels around the preset, then one more step from the level it gives,
@@ -521,7 +540,10 @@ def run_transistor_loop(context):
         figures.append((f"{run.name}_seconds_per_ns", round(run.seconds / run.stop_ns, 3)))
     figures.append(("fit_minutes", round(fit_seconds / 60, 2)))
     for trial in sorted(measured):
-        figures.append((f"band{trial}_preset_mhz", round(measured[trial], 1)))
+        if measured[trial] is None:
+            figures.append((f"band{trial}_preset_below_mhz", round(UNTIMED_MHZ)))
+        else:
+            figures.append((f"band{trial}_preset_mhz", round(measured[trial], 1)))
     return figures, runs, code, start_level
 
 

@@ -2,7 +2,7 @@
 
 * FIXED PART
 * Bottom plates return to vdd because the loads see vdd - vctrl, so a supply step does not move the control.
-xfixed_01 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of 1.45 pF, 16 fixed and 3 a code step, sized on the loop model for relock at ss_hot and peaking at ff_cold
+xfixed_01 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of 1.45 pF, 16 fixed and 5 a code step, so each code holds the C1 of the ring band with the same load
 xfixed_02 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 xfixed_03 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 xfixed_04 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
@@ -20,38 +20,52 @@ xfixed_15 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed par
 xfixed_16 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 
 * SECTION 1
-xsection1_01 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection1_02 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection1_03 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=7.83 as=7.83 pd=56.61 ps=56.61 $ under a tenth of the section impedance at 25 MHz
+xsection1_01 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection1_02 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection1_03 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection1_04 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection1_05 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.15 nf=13 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ under a tenth of the section impedance at 25 MHz
 xband0_inv_n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband0_inv_p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
 * SECTION 2
-xsection2_01 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection2_02 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection2_03 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection2_04 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection2_05 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection2_06 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=16 ad=14.79 as=14.79 pd=106.93 ps=106.93 $ under a tenth of the section impedance at 25 MHz
+xsection2_01 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_02 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_03 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_04 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_05 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_06 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_07 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_08 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_09 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection2_10 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=0.15 nf=26 ad=23.49 as=23.49 pd=169.83 ps=169.83 $ under a tenth of the section impedance at 25 MHz
 xband1_inv_n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband1_inv_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
 * SECTION 4
-xsection4_01 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_02 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_03 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_04 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_05 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_06 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_07 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_08 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_09 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_10 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_11 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xsection4_12 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 3 per code step
-xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=32 ad=28.71 as=28.71 pd=207.57 ps=207.57 $ under a tenth of the section impedance at 25 MHz
+xsection4_01 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_02 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_03 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_04 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_05 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_06 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_07 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_08 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_09 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_10 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_11 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_12 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_13 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_14 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_15 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_16 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_17 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_18 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_19 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xsection4_20 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
+xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=312 l=0.15 nf=52 ad=46.11 as=46.11 pd=333.37 ps=333.37 $ under a tenth of the section impedance at 25 MHz
 xband2_inv_n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband2_inv_p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 

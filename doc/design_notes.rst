@@ -687,6 +687,13 @@ Loop on the model
   The clean-clone CI run at commit f36d358 then passed (SIGNOFF OPEN, exit 0) in 39.4 minutes
   of wall time and 279 CPU minutes on 8 cores. The spec check took 31.6 minutes, with the loop
   benches starting 11 minutes in, and the faults 7.2 minutes.
+- **The loop bench's search failed on a band too slow to time.** With the wider band bank
+  (Crossings) band 4 at ss_hot runs near 425 MHz at the middle preset, too slow for nine ring
+  rises in the 20 ns window, and the search reads band 4 first, so ``signoff sim`` of the loop
+  bench at ss_hot stopped in its band search. A band without nine rises in the window runs below
+  500 MHz, so it now reads as below the target. The search fails only where that bound leaves the
+  choice open (the band it stops on is untimed, or an untimed next band might be nearer the
+  target), and the bench prints such a band under ``band4_preset_below_mhz``.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
   scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to
@@ -712,8 +719,21 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   |Vtp|, which is lowest when hot. Band 7 bottoms out at 503.9 MHz there against 15.98 MHz at
   ss_cold and the specification's 400 MHz, so a 50 MHz reference can't be locked at that
   crossing. The CI corners missed it because ff_cold holds the ff devices cold, where they are
-  slowest at the slow edge. The fix needs a wider bank or a slow edge closer to vdd, and it is
-  not made yet.
+  slowest at the slow edge. The slow edge stays where the pumps keep their compliance, so the
+  bank was widened instead. Every section of the band slice now has 1.5 times its capacitance
+  (1C about 13 fF), with switches 1.25 times wider and hold resistors shortened for the same
+  time constant, and C1 steps 5 units a code instead of 3, so that each code's C1 matches the
+  ring load of the band with the same capacitance in the old bank. Small open-ring decks at
+  the crossing gave band 7 at the slow edge 504 MHz with the old bank, 372 MHz at a scale of
+  1.5 and 354 MHz at 1.6, but at 1.6 band 1 at ss_hot and band 2 at tt fell below 800 MHz at
+  the middle preset, which would have left both on a band far above the target. With the
+  scale of 1.5, ``signoff sim`` of the vco bench gave band 7 at 372.4 MHz at the crossing and
+  met every vco row at tt, ss_hot and ff_cold, with band 0 at ss_hot reaching 1570 MHz (1584
+  before). On the model bench at each corner the 50 MHz bandwidth at ff_cold fell from 6.57%
+  to 5.58%, because 400 MHz now lies nearer band 7's middle there, and every other model row
+  stayed met: bandwidth 4.83 to 5.58%, peaking at most 1.23 dB, jitter 6.2 to 9.5 ps and
+  long-standby relock at most 101 cycles (170 before). The search at ss_hot and 100 MHz now
+  picks band 0, because band 1 at the middle preset sits within 1% of 800 MHz.
 - **The supply bench holds vctrl at 0.9 V at every corner.** At ss_cold band 3 runs at 346 MHz
   at the middle preset, so the ring at 0.9 V is far too slow for the deck's 40 edges before the
   step, and the measure found nothing. The deck now finds each corner's 800 MHz point (Benches),
