@@ -23,7 +23,20 @@ xcode7 code7 vdd vdd vdd vdd vss bench_standby
 xcode0 code0 vss vss vss vdd vss bench_standby
 .ic v(code7)={vdd/2} v(code0)={vdd/2}
 
-* Nothing switches, so the step may grow to 2 us once the start has settled.
+* CLOSE ONE BAND STEP SLOWER THAN THE PRESET
+* The search leaves code 7's plates at vdd, the loop closes at code 0 and settles 0.15 V above the
+* middle preset (band 0 at ss_hot), or 0.15 V below it. The switched-off plates follow vctrl, and
+* whatever leaks off them has to come from pump 1, here the source that holds vctrl.
+vclose_code close_code 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rclose_code close_code close_band 1k
+vup up_source 0 pwl(0 {vdd/2} 200n {vdd/2} 700n {vdd/2 + 0.15})
+rup up_source up_vctrl 1k
+xclose_up up_vctrl close_band close_band close_band vdd vss loop_cap
+vdown down_source 0 pwl(0 {vdd/2} 200n {vdd/2} 700n {vdd/2 - 0.15})
+rdown down_source down_vctrl 1k
+xclose_down down_vctrl close_band close_band close_band vdd vss loop_cap
+
+* Nothing switches in the drift run, so the step may grow to 2 us once the start has settled.
 .option method=trap reltol=1e-4
 .tran 10n 1m 0 2u
 
@@ -41,5 +54,20 @@ echo "code7_drift_10us_mv = $&drift10_code7"
 echo "code7_drift_1ms_mv = $&drift1m_code7"
 echo "code0_drift_10us_mv = $&drift10_code0"
 echo "code0_drift_1ms_mv = $&drift1m_code0"
+
+* Leak off the plates 1 us and 4 us after the close, in nA drawn from the holding source
+tran 2n 5u 0 20n
+meas tran up_1us find i(vup) at=1.7u
+meas tran up_4us find i(vup) at=4.7u
+meas tran down_1us find i(vdown) at=1.7u
+meas tran down_4us find i(vdown) at=4.7u
+let up_leak = up_1us * 1e9
+let down_leak = down_1us * 1e9
+let close_leak = max(abs(up_1us), abs(down_1us)) * 1e9
+let close_leak_4us = max(abs(up_4us), abs(down_4us)) * 1e9
+echo "close_up_leak_1us_na = $&up_leak"
+echo "close_down_leak_1us_na = $&down_leak"
+echo "close_leak_1us_na = $&close_leak"
+echo "close_leak_4us_na = $&close_leak_4us"
 .endc
 .end

@@ -471,6 +471,23 @@ parameters (``tests/cases/model_parameters.json``) in place of the tt parameter 
   That is why the divider's margin over the ring's highest frequency, not the restart rule, has
   to keep the divider from dropping edges.
 
+- **After the restart the loop ran away past the lowered limit.** With the wider band bank
+  (Crossings) the tt search ends on band 2, whose middle preset gives 815 MHz, and the divider
+  case's limit of 1.03 times 1.15 times the target (947 MHz) sat only 16% above it. In the
+  logic bench at commit a59d6f6 the case restarted as it should, but the loop then closed with
+  its first feedback edge late. The model's divider gives its first rise within a ring cycle of
+  its release and the next one eight cycles on, so the first UP pulse is up to a ring period
+  long, and pump 2's kick lifted the ring to 1046 MHz within three cycles, over the limit. The
+  divider then passed every other edge and the loop ran to the clamp (1451 MHz), where fb reads
+  29 of 32 edges, so the logic flagged a calibration failure at the lock time-out (a trace of
+  the case in a scratch copy of the harness). The first close of the same case had started
+  with a DN pulse and locked. A limit inside the loop's own pull-in overshoot tests a divider
+  the loop can never lock with, whatever the logic does, so the floor of the limit is now 1.3
+  times the target, the ring is held at 1.05 times the limit, and the case checks that this is
+  under 1.45 times the target, where fb still reads under three quarters. With the tt parameter
+  file of that commit's model bench the case restarted 179 cycles after the hold began and
+  locked again 419 cycles later.
+
 Noise estimate
 --------------
 
@@ -599,6 +616,19 @@ Open ring, divider and C1 bank
   fixed fN the damping goes as R I_cp1 K_v. R = 4 (K_p/K_v)/gm_r stays between 6.5 and 8.4 kOhm
   over the codes at tt while I_cp1 K_v rises 1.72:1, so no bank can hold both. The spread is left
   for the loop model to judge with pump 2 and the VBP buffer.
+
+- **C1's switched-off plates leaked into vctrl after a close below the preset band.** With the
+  wider band bank the search at ss_hot and 100 MHz ends on band 0, which locks at 1.006 V, 0.15 V
+  above the middle preset, with all 35 switched units of C1 off. Their plates, left at vdd by the
+  search, follow vctrl above vdd, and the standard pfet switches then conduct in reverse
+  subthreshold back into vctrl. A hand-run deck of the cold-start sequence (vctrl forced along
+  the preset, the search codes and the close) gave 1.53 uA 1 us after the close and 0.51 uA at
+  the 400-cycle lock time-out, against pump 1's 7.9 uA in band 0, a standing offset of 640 ps
+  there against the lock window of 135 ps, so the logic would have flagged a calibration failure.
+  The model has no such path, so its cold lock at ss_hot passed. The section switches are now
+  pfet_01v8_hvt at the same sizes, and the standby bench closes from code 7 to code 0 with vctrl
+  moved 0.15 V up and down and prints the current the plates draw 1 us later (row close_leak).
+  At ss_hot that deck gave 31.4 nA with the hvt switches and 1248 nA with the standard ones.
 
 Loop on the model
 -----------------

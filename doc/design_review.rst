@@ -191,3 +191,31 @@ were not simulated.
      - Hand-run figures in the design notes predated the split into matching fingers.
      - Rerun or dropped.
      - ``doc/design_notes.rst``
+
+Review of the wider band bank
+-----------------------------
+
+The band bank was widened to reach 400 MHz at ff, 1.71 V and 125 C (see the design notes,
+Crossings). The change was read against the specification and the plan by a reviewer who had
+not made it, with small decks of the reviewer's own at ss_hot, ff_cold and that crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - WB1
+     - high
+     - At ss_hot and 100 MHz the search ends on band 0, which locks 0.15 V above the middle preset with every switched unit of C1 off. The floating plates rise above vdd and leak back through the standard pfet switches, 1.5 uA 1 us after the close, a standing offset beyond the lock window until the lock time-out.
+     - Section switches of pfet_01v8_hvt, which leak about fifty times less.
+     - ``standby`` bench row close_leak at every corner
+   * - WB2
+     - low
+     - C1 steps 2.54:1 over the bands that reach 800 MHz at tt, against 1.75:1 for the product of pump current and K_v. A band override can put the loop at a point with under 4% bandwidth (3.16% in band 4 at tt and 800 MHz).
+     - None. The bands that the search picks meet every bandwidth and peaking row at every corner, and the rows judge those bands only.
+     - ``model`` bench figures of every band
+

@@ -383,13 +383,15 @@ async def divider_drops_edges(dut):
     band = harness.loop.band
 
     # The limit clears every trial of the search at the middle preset, so the search itself
-    # still counts right. Above the limit the model's divider passes every other edge, so a ring
-    # between the limit and 1.4 x 8 x ref reads under 3/4 of the target.
+    # still counts right, and the ring's overshoot while the loop pulls in after closing, where
+    # a first UP pulse of up to a ring period kicks it about 30% above the target through pump 2.
+    # Above the limit the model's divider passes every other edge, so a ring between the limit
+    # and 1.45 x 8 x ref reads under 3/4 of the target.
     trials = [band] + [(band & ~((2 << bit) - 1)) | 1 << bit for bit in range(3)]
     visited = max(frequency(model, code, model.preset_v[0]) for code in trials)
-    limit = 1.03 * max(visited, 1.15 * target)
-    ring_hz = 1.08 * limit
-    assert ring_hz < 1.4 * target, f"{case}: the trials of band {band} leave no room under the divider's limit"
+    limit = 1.03 * max(visited, 1.3 * target)
+    ring_hz = 1.05 * limit
+    assert ring_hz < 1.45 * target, f"{case}: the trials of band {band} leave no room under the divider's limit"
     points = model.tuning_vctrl_v
     curve = model.tuning_hz[band]
     held_v = float(np.interp(ring_hz, curve[::-1], points[::-1]))
