@@ -134,8 +134,12 @@ Known limits
 ------------
 
 ``signoff/pending`` lists every row that is not met and every part not built, with its reason.
-The proportional path makes the bandwidth at a 50 MHz reference higher than at 100 MHz, most at
-ff_cold, where the 50 MHz loop runs band 7 near the slow window edge. The ring's frequency is
-far from linear in vbp past about 0.1 V, so the model takes its answer to long pump 2 pulses
-from single pulses timed in band 3 at the 800 MHz point. The figures of other bands, whose
-lock ripple on vbp passes the 10 mV linear stretch, carry that approximation.
+The proportional path makes the bandwidth at a 50 MHz reference higher than at 100 MHz at
+ff_cold, where the 50 MHz loop runs band 7 below its middle. At ss_hot and 100 MHz band 1 runs
+within 1% of 800 MHz at the middle preset, so the search can end on band 0, and the loop then
+settles about 0.15 V above the middle. C1 steps faster over the codes than the ring's gain, so
+a band override away from the searched band can put the loop under 4% bandwidth (3.2% in band 4
+at tt and 800 MHz, on the model). The ring's frequency is far from linear in vbp past about
+0.1 V, so the model takes its answer to long pump 2 pulses from single pulses timed in the band
+of the corner's 800 MHz point. The figures of other bands, whose lock ripple on vbp passes the
+10 mV linear stretch, carry that approximation.

@@ -111,7 +111,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 |---|---|
 | pfd | Reset-type PFD from precharged flip-flops, complementary outputs, a wide flag for a phase error beyond about 1 ns of either sign and a lock-window flag (outside) beyond about 100 ps (84 transistors) |
 | charge_pump | Current-steering pump, both halves switched, idle current steered into a dummy node held at vctrl, hold input for standby. Its nfet tail is one finger of the ring's tail and its pfet source, biased from vctrl, one finger of a symmetric load, so it carries a sixteenth of a stage's current at every corner. Pump 1 drives C1, and four instances of the same cell drive vbp as pump 2. |
-| loop_cap | C1 of cap_mim_m3_1 returned to vdd, a fixed part and binary sections switched with the band code, and a clamp that keeps vctrl above 0.40 V |
+| loop_cap | C1 of cap_mim_m3_1 returned to vdd, a fixed part and binary sections switched with the band code by hvt pfets, and a clamp that keeps vctrl above 0.40 V |
 | bias_gen | Replica-feedback bias generator with a quarter-size VBP buffer, start-up and power-down |
 | vco | Five Maneatis delay cells with symmetric loads, and a band slice (1C, 2C, 4C of MIM with NMOS switches, each off drain held at vdd) on every stage |
 | d2s | Differential to CMOS converter for the divider, biased from vbn. Instances on the stages that feed nothing keep every stage's load equal. |
