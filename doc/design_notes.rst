@@ -762,8 +762,9 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   before). On the model bench at each corner the 50 MHz bandwidth at ff_cold fell from 6.57%
   to 5.58%, because 400 MHz now lies nearer band 7's middle there, and every other model row
   stayed met: bandwidth 4.83 to 5.58%, peaking at most 1.23 dB, jitter 6.2 to 9.5 ps and
-  long-standby relock at most 101 cycles (170 before). The search at ss_hot and 100 MHz now
-  picks band 0, because band 1 at the middle preset sits within 1% of 800 MHz.
+  long-standby relock at most 101 cycles (170 before). Band 1 at ss_hot now sits within 1% of
+  800 MHz at the middle preset (808.5 MHz timed by the loop bench, whose search picks band 1),
+  and the model, which reads it from a five-point tuning curve, picks band 0 at 100 MHz.
 - **The supply bench holds vctrl at 0.9 V at every corner.** At ss_cold band 3 runs at 346 MHz
   at the middle preset, so the ring at 0.9 V is far too slow for the deck's 40 edges before the
   step, and the measure found nothing. The deck now finds each corner's 800 MHz point (Benches),
