@@ -22,14 +22,15 @@ xfixed_16 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed par
 * An off section's plate follows vctrl above vdd when the loop settles above the level it closed
 * from, and a standard pfet switch then leaks the plate back into vctrl through subthreshold
 * conduction (1.5 uA at ss_hot 1 us after the close). Pump 1 has to supply that, as a standing
-* phase offset beyond the lock window. The hvt switch leaks about fifty times less.
+* phase offset beyond the lock window. The hvt switch leaks about fifty times less, and at twice
+* the minimum length ten times less again at ff and 125 C, where short-channel leakage dominates.
 * SECTION 1
 xsection1_01 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection1_02 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection1_03 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection1_04 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection1_05 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
-xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=78 l=0.15 nf=13 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ hvt, under a tenth of the section impedance at 25 MHz
+xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=156 l=0.3 nf=26 ad=23.49 as=23.49 pd=169.83 ps=169.83 $ hvt at twice the minimum length and twice the width, for the same on resistance, under a tenth of the section impedance at 25 MHz
 xband0_inv_n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband0_inv_p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
@@ -44,7 +45,7 @@ xsection2_07 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per cod
 xsection2_08 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection2_09 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection2_10 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
-xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=156 l=0.15 nf=26 ad=23.49 as=23.49 pd=169.83 ps=169.83 $ hvt, under a tenth of the section impedance at 25 MHz
+xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=312 l=0.3 nf=52 ad=46.11 as=46.11 pd=333.37 ps=333.37 $ hvt at twice the minimum length and twice the width, for the same on resistance, under a tenth of the section impedance at 25 MHz
 xband1_inv_n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband1_inv_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
@@ -69,7 +70,7 @@ xsection4_17 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per cod
 xsection4_18 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection4_19 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
 xsection4_20 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 5 per code step
-xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=312 l=0.15 nf=52 ad=46.11 as=46.11 pd=333.37 ps=333.37 $ hvt, under a tenth of the section impedance at 25 MHz
+xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=624 l=0.3 nf=104 ad=91.35 as=91.35 pd=660.45 ps=660.45 $ hvt at twice the minimum length and twice the width, for the same on resistance, under a tenth of the section impedance at 25 MHz
 xband2_inv_n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband2_inv_p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 

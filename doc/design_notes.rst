@@ -629,6 +629,14 @@ Open ring, divider and C1 bank
   pfet_01v8_hvt at the same sizes, and the standby bench closes from code 7 to code 0 with vctrl
   moved 0.15 V up and down and prints the current the plates draw 1 us later (row close_leak).
   At ss_hot that deck gave 31.4 nA with the hvt switches and 1248 nA with the standard ones.
+- **The hvt switches still leaked at ff, 1.71 V and 125 C.** ``make crossings`` at commit
+  c2d6cdb (doc/crossings.md) gave close_leak 246 nA at that crossing against the row's 80 nA,
+  about 130 ps of offset against pump 1's current there, at the edge of the lock window. At the
+  minimum length the leakage is mostly short-channel conduction, so the switches are now 0.3 um
+  long and twice as wide, for the same on resistance. The standby deck of that crossing gave
+  26 nA with them, and 39 nA at 0.5 um and 3.3 times the width, where the larger junctions take
+  over. ``signoff sim`` of the standby bench gave 22 nA at ss_hot and under 0.01 nA at tt and
+  ff_cold.
 
 Loop on the model
 -----------------
