@@ -5,7 +5,7 @@ which runs each block's shortest bench once, with two mismatch samples where a r
 samples, at the crossings of the specification's ranges. Every row of the configuration is
 printed, misses included, on the schematic.
 
-This run was made at commit e626c9d.
+This run was made at commit c2d6cdb.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -18,86 +18,82 @@ This run was made at commit e626c9d.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency reached by any band inside the control-voltage window | at most 400 | 503.94 | MHz | ff_hot_low_supply | 15.982 | 503.94 | missed on the schematic |
-| Highest output frequency reached by any band inside the control-voltage window | at least 800 | 1499.5 | MHz | ss_cold | 1499.5 | 3330.8 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of the narrower band's span | at least 10 | 84.614 | % | ff_hot_low_supply | 84.614 | 98.61 | met on the schematic |
-| Reference-to-feedback offset at zero net pump charge, untrimmed, with mismatch | at least -150, at most 150 | -71.558 | ps | ss_cold sample 1 | -71.558 | 63.543 | met on the schematic |
+| Lowest output frequency reached by any band inside the control-voltage window | at most 400 | 372.43 | MHz | ff_hot_low_supply | 11.431 | 372.43 | met on the schematic |
+| Highest output frequency reached by any band inside the control-voltage window | at least 800 | 1486.5 | MHz | ss_cold | 1486.5 | 3322.9 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of the narrower band's span | at least 10 | 79.385 | % | ff_hot_low_supply | 79.385 | 97.47 | met on the schematic |
+| Reference-to-feedback offset at zero net pump charge, untrimmed, with mismatch | at least -150, at most 150 | 97.859 | ps | ss_cold sample 1 | 0.60238 | 97.859 | met on the schematic |
 | Output duty cycle at 800 MHz into 50 fF, with mismatch | at least 45, at most 55 | 45.918 | % | ss_cold sample 2 | 45.918 | 49.762 | met on the schematic |
-| Ring frequency change for a 50 mV supply step with vctrl held by loop_cap (1.2% is 15 ps of period at 800 MHz) | at least -1.2, at most 1.2 |  | % |  |  |  | not measured |
+| Ring frequency change for a 50 mV supply step with vctrl held by loop_cap (1.2% is 15 ps of period at 800 MHz) | at least -1.2, at most 1.2 | -0.73311 | % | ss_cold | -0.73311 | -0.40205 | met on the schematic |
 | d2s and tspc_div8 divide by exactly 8 at 1.1 times the ring's highest reachable frequency (band 0, vctrl at the clamp floor), 1 when they do | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | The wide flag is raised for a feedback edge 3 ns late, 1 when raised | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | The wide flag is raised for a feedback edge 3 ns early, 1 when raised | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | The wide flag stays low with aligned reference and feedback edges | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| Preset to the middle level settles loop_cap at code 7 within 5 mV, counted in 10 ns cycles from the select edge at the cell, the worse of a start at the clamp floor (0.40 V) and at the slow window edge | at most 16 | 5.0995 | cycles | ff_passives_high | 3.2516 | 5.0995 | met on the schematic |
-| Preset to the fast window edge settles loop_cap at code 7 within 5 mV, counted in 10 ns cycles from the select edge at the cell, the worse of a start at the clamp floor (0.40 V) and at the slow window edge | at most 16 | 7.6494 | cycles | ff_passives_high | 4.8516 | 7.6494 | met on the schematic |
-| Preset to the slow window edge settles loop_cap at code 7 within 5 mV, counted in 10 ns cycles from the select edge at the cell, the worse of a start at the clamp floor (0.40 V) and at the fast window edge | at most 16 | 7.6994 | cycles | ff_passives_high | 4.9516 | 7.6994 | met on the schematic |
+| Preset to the middle level settles loop_cap at code 7 within 5 mV, counted in 10 ns cycles from the select edge at the cell, the worse of a start at the clamp floor (0.40 V) and at the slow window edge | at most 16 | 7.0418 | cycles | ff_passives_high | 4.5925 | 7.0418 | met on the schematic |
+| Preset to the fast window edge settles loop_cap at code 7 within 5 mV, counted in 10 ns cycles from the select edge at the cell, the worse of a start at the clamp floor (0.40 V) and at the slow window edge | at most 16 | 10.592 | cycles | ff_passives_high | 6.6925 | 10.592 | met on the schematic |
+| Preset to the slow window edge settles loop_cap at code 7 within 5 mV, counted in 10 ns cycles from the select edge at the cell, the worse of a start at the clamp floor (0.40 V) and at the fast window edge | at most 16 | 10.592 | cycles | ff_passives_high | 6.8925 | 10.592 | met on the schematic |
 | Settled middle level inside the control window shared by every supply: the fast edge is 0.55 V, and the slow edge vdd - 0.55 V is lowest, 1.16 V, at 1.71 V | at least 0.55, at most 1.16 | 0.94023 | V | ff_passives_high | 0.85172 | 0.94023 | met on the schematic |
 | Settled fast-edge level inside the window and within 100 mV of its fast edge (0.55 V at every supply), so a recount at the edge sees nearly the band's highest frequency | at least 0.55, at most 0.65 | 0.56685 | V | ss_cold | 0.56685 | 0.62567 | met on the schematic |
 | Settled slow-edge level below the corner's own slow edge (vdd - 0.55 V) by 0 to 100 mV. That edge moves from 1.16 to 1.34 V with the supply, so no fixed bound in volts keeps the level inside the window at every corner | at least 0, at most 100 | 15.132 | mV | ss_passives_low | 15.132 | 84.144 | met on the schematic |
-| Drift of the held vctrl over 10 us of standby at code 7, from vdd/2 with pump 1 in hold, the bias generator powered down and the preset off. 10 mV moves the ring by 17 to 19 MHz at K_v 1.7 to 1.9 GHz/V, about 2.4% of 800 MHz and a fifth of a band step, which the loop pulls in from the held level without a band search | at least -10, at most 10 | 0.2752 | mV | ff_hot_low_supply | -0.1325 | 0.2752 | met on the schematic |
-| Drift of the held vctrl over 10 us of standby at code 0, where the switched sections of C1 float; bound as for code 7 | at least -10, at most 10 | 0.2939 | mV | ff_hot_low_supply | -0.2404 | 0.2939 | met on the schematic |
+| Drift of the held vctrl over 10 us of standby at code 7, from vdd/2 with pump 1 in hold, the bias generator powered down and the preset off. 10 mV moves the ring by 17 to 19 MHz at K_v 1.7 to 1.9 GHz/V, about 2.4% of 800 MHz and a fifth of a band step, which the loop pulls in from the held level without a band search | at least -10, at most 10 | 0.2 | mV | ff_hot_low_supply | -0.0963 | 0.2 | met on the schematic |
+| Drift of the held vctrl over 10 us of standby at code 0, where the switched sections of C1 float; bound as for code 7 | at least -10, at most 10 | 0.6057 | mV | ff_hot_low_supply | -0.298 | 0.6057 | met on the schematic |
+| Current that C1's switched-off plates draw from vctrl 1 us after the loop closes at code 0 from code 7 and settles 0.15 V above or below the middle preset, the worse of the two. Pump 1 carries about 7.9 uA in band 0 at ss_hot, so 80 nA leaves a standing offset of 100 ps at 100 MHz, inside the lock window | at most 80 | 246.03 | nA | ff_hot_low_supply | 0.0014628 | 246.03 | missed on the schematic |
 | The lock-window flag outside is raised for a feedback edge 200 ps late, 1 when raised | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | The lock-window flag outside is raised for a feedback edge 200 ps early, 1 when raised | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | The lock-window flag outside stays low with aligned reference and feedback edges | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Late feedback offset at which outside is first raised, interpolated between offsets of 55, 75 to 135 in steps of 15, and 200 ps run side by side (the loop model fails a lock flagged with more than 150 ps of phase error) | at least 60, at most 150 | 135 | ps | ss_cold | 81.881 | 135 | met on the schematic |
 | Early feedback offset at which outside is first raised, interpolated as window_late | at least 60, at most 150 | 140.59 | ps | ss_cold | 84.309 | 140.59 | met on the schematic |
-| Open ring's frequency change from 50 ns to 1 us at the band and vctrl nearest 800 MHz, vctrl held. A drift of 0.08% a microsecond is a ramp that leaves (df/f per second) / wn^2 = 43 ps of phase error in a loop with fN at 1.4% of a 50 MHz reference, under a third of the hold limit, and stays clear of the 0.01% that the measurement itself moves between runs | at least -0.08, at most 0.08 | -0.035837 | % | ff_passives_high | -0.035837 | 0.001201 | met on the schematic |
+| Open ring's frequency change from 50 ns to 1 us at the band and vctrl nearest 800 MHz, vctrl held. A drift of 0.08% a microsecond is a ramp that leaves (df/f per second) / wn^2 = 43 ps of phase error in a loop with fN at 1.4% of a 50 MHz reference, under a third of the hold limit, and stays clear of the 0.01% that the measurement itself moves between runs | at least -0.08, at most 0.08 | -0.028267 | % | ff_passives_high | -0.028267 | -0.00079727 | met on the schematic |
 | The ring drives d2s and tspc_div8 at each band's 800 MHz and 400 MHz points inside the window and at the clamp floor, and every output period holds exactly 8 input rises at 30% and at 70% of vdd, 1 when it does | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 
 ## Figures printed
 
 ```
-vco ss_cold: lowest_mhz=15.982, highest_mhz=1499.5, overlap_pct=98.61, band0_fast_mhz=1499.5, band0_preset_mhz=658.15, band0_slow_mhz=64.086, band1_fast_mhz=1225.9, band1_preset_mhz=521.72, band1_slow_mhz=48.508, band2_fast_mhz=973.56, band2_preset_mhz=404.52, band2_slow_mhz=35.473, band3_fast_mhz=844.29, band3_preset_mhz=346.25, band3_slow_mhz=29.343, band4_fast_mhz=700.07, band4_preset_mhz=283.55, band4_slow_mhz=23.145, band5_fast_mhz=629.43, band5_preset_mhz=253.16, band5_slow_mhz=20.337, band6_fast_mhz=553.42, band6_preset_mhz=221.11, band6_slow_mhz=17.58, band7_fast_mhz=508.78, band7_preset_mhz=202.46, band7_slow_mhz=15.982, ring_max_mhz=1679.3, kv_band0_mhz_per_v=2931.3, kp_band0_mhz_per_v=633.47 and 124 more
-vco ff_hot_low_supply: lowest_mhz=503.94, highest_mhz=2575.1, overlap_pct=84.614, band0_fast_mhz=2575.1, band0_preset_mhz=1948.8, band0_slow_mhz=1174.5, band1_fast_mhz=2283.6, band1_preset_mhz=1719.9, band1_slow_mhz=1026.9, band2_fast_mhz=1941.6, band2_preset_mhz=1452.4, band2_slow_mhz=860.59, band3_fast_mhz=1766.2, band3_preset_mhz=1315.8, band3_slow_mhz=776.18, band4_fast_mhz=1508.1, band4_preset_mhz=1116.5, band4_slow_mhz=654.1, band5_fast_mhz=1397.6, band5_preset_mhz=1031.9, band5_slow_mhz=603.17, band6_fast_mhz=1257.4, band6_preset_mhz=925.35, band6_slow_mhz=539.33, band7_fast_mhz=1179.7, band7_preset_mhz=865.08, band7_slow_mhz=503.94, ring_max_mhz=2684.8, kv_band3_mhz_per_v=1714.9, kp_band3_mhz_per_v=582.38 and 69 more
-vco ss_passives_low: lowest_mhz=215.82, highest_mhz=1665.2, overlap_pct=90.7, band0_fast_mhz=1665.2, band0_preset_mhz=1164.9, band0_slow_mhz=535.62, band1_fast_mhz=1473, band1_preset_mhz=1019.9, band1_slow_mhz=463.42, band2_fast_mhz=1249.9, band2_preset_mhz=853.99, band2_slow_mhz=382.78, band3_fast_mhz=1135.3, band3_preset_mhz=769.6, band3_slow_mhz=342.42, band4_fast_mhz=963.54, band4_preset_mhz=645.79, band4_slow_mhz=284.66, band5_fast_mhz=892.59, band5_preset_mhz=595.13, band5_slow_mhz=261.08, band6_fast_mhz=802.67, band6_preset_mhz=531.65, band6_slow_mhz=232.02, band7_fast_mhz=753.36, band7_preset_mhz=496.92, band7_slow_mhz=215.82, ring_max_mhz=1796.9, kv_band0_mhz_per_v=2083.6, kp_band0_mhz_per_v=699.57 and 135 more
-vco ff_passives_high: lowest_mhz=152.16, highest_mhz=3330.8, overlap_pct=95.196, band0_fast_mhz=3330.8, band0_preset_mhz=1946, band0_slow_mhz=510.07, band1_fast_mhz=2772, band1_preset_mhz=1580.5, band1_slow_mhz=400.44, band2_fast_mhz=2234.7, band2_preset_mhz=1249, band2_slow_mhz=307.89, band3_fast_mhz=1956.4, band3_preset_mhz=1080.9, band3_slow_mhz=263.33, band4_fast_mhz=1633.6, band4_preset_mhz=893.1, band4_slow_mhz=214.18, band5_fast_mhz=1477.4, band5_preset_mhz=802.82, band5_slow_mhz=190.95, band6_fast_mhz=1305.8, band6_preset_mhz=705, band6_slow_mhz=166.48, band7_fast_mhz=1204.1, band7_preset_mhz=647.78, band7_slow_mhz=152.16, ring_max_mhz=3431, kv_band0_mhz_per_v=3518.4, kp_band0_mhz_per_v=680.62 and 144 more
-pfd_pump ss_cold mismatch: q50_early=7.6691e-16..9.7287e-16(sigma 1.46e-16), q50_late=-3.5847e-16..-2.1687e-16(sigma 1e-16), q100_early=1.6232e-16..2.2781e-16(sigma 4.63e-17), q100_late=-9.7907e-16..-8.3528e-16(sigma 1.02e-16), rest50_early=1.579e-08..1.6497e-08(sigma 5e-10), rest50_late=1.6257e-08..1.6932e-08(sigma 4.77e-10), rest100_early=3.213e-08..3.4165e-08(sigma 1.44e-09), rest100_late=3.327e-08..3.5399e-08(sigma 1.51e-09), static_phase_error_ps=-71.558..63.543(sigma 67.2), rest_current_50_na=16.024..16.715(sigma 0.488), rest_current_100_na=32.7..34.782(sigma 1.47), vbp_first=0.86351..0.87061(sigma 0.00502), vbp_second=0.86534..0.87107(sigma 0.00405), vbp_c=-6.3205e-12..-3.1431e-12(sigma 2.25e-12), vbp_s=-2.9165e-12..-1.7963e-12(sigma 7.92e-13), vbp_ripple_mv=0.85756..1.3141(sigma 0.323)
-pfd_pump ff_hot_low_supply mismatch: q50_early=2.3402e-15..2.4366e-15(sigma 6.82e-17), q50_late=-2.3478e-15..-2.2686e-15(sigma 5.6e-17), q100_early=1.9099e-15..2.0432e-15(sigma 9.42e-17), q100_late=-2.7609e-15..-2.6079e-15(sigma 1.08e-16), rest50_early=3.4332e-11..3.9223e-11(sigma 3.46e-12), rest50_late=2.1888e-11..3.4647e-11(sigma 9.02e-12), rest100_early=3.7567e-11..6.6981e-11(sigma 2.08e-11), rest100_late=1.1916e-11..6.7115e-11(sigma 3.9e-11), static_phase_error_ps=-18.218..3.5709(sigma 10.2), rest_current_50_na=0.030556..0.034489(sigma 0.00278), rest_current_100_na=0.039449..0.052341(sigma 0.00912), vbp_first=0.87155..0.87774(sigma 0.00438), vbp_second=0.87173..0.87689(sigma 0.00365), vbp_c=-2.7347e-12..-8.4092e-13(sigma 1.34e-12), vbp_s=-4.0021e-13..7.0509e-13(sigma 7.82e-13), vbp_ripple_mv=0.18626..0.56483(sigma 0.268)
-pfd_pump ss_passives_low mismatch: q50_early=1.5669e-15..1.7394e-15(sigma 1.22e-16), q50_late=-8.4682e-16..-7.348e-16(sigma 7.92e-17), q100_early=1.0703e-15..1.1626e-15(sigma 6.53e-17), q100_late=-1.4257e-15..-1.2616e-15(sigma 1.16e-16), rest50_early=7.553e-12..4.596e-11(sigma 2.72e-11), rest50_late=7.2778e-12..2.066e-11(sigma 9.46e-12), rest100_early=-1.2374e-11..7.9334e-11(sigma 6.48e-11), rest100_late=-1.3421e-12..1.0703e-11(sigma 8.52e-12), static_phase_error_ps=-14.239..40.602(sigma 26.3), rest_current_50_na=0.0074154..0.03331(sigma 0.0183), rest_current_100_na=-0.00083531..0.038996(sigma 0.0282), vbp_first=0.86614..0.87287(sigma 0.00476), vbp_second=0.86525..0.87085(sigma 0.00396), vbp_c=-7.2151e-12..-3.7848e-12(sigma 2.43e-12), vbp_s=5.4682e-13..1.8679e-12(sigma 9.34e-13), vbp_ripple_mv=0.76482..1.4906(sigma 0.513)
-pfd_pump ff_passives_high mismatch: q50_early=2.6356e-15..2.724e-15(sigma 6.25e-17), q50_late=-2.0888e-15..-2.0392e-15(sigma 3.51e-17), q100_early=1.9953e-15..2.1146e-15(sigma 8.43e-17), q100_late=-2.7881e-15..-2.6506e-15(sigma 9.73e-17), rest50_early=9.7704e-12..4.3136e-11(sigma 2.36e-11), rest50_late=8.6648e-12..1.2859e-11(sigma 2.97e-12), rest100_early=3.8336e-11..6.2459e-11(sigma 1.71e-11), rest100_late=-4.3542e-11..-2.6018e-11(sigma 1.24e-11), static_phase_error_ps=-16.574..14.375(sigma 15.7), rest_current_50_na=0.011315..0.0259(sigma 0.0103), rest_current_100_na=0.0061587..0.0094582(sigma 0.00233), vbp_first=0.95749..0.96477(sigma 0.00515), vbp_second=0.95733..0.96352(sigma 0.00438), vbp_c=-2.6369e-12..-1.3933e-12(sigma 8.79e-13), vbp_s=-9.4449e-14..1.2878e-12(sigma 9.77e-13), vbp_ripple_mv=0.27931..0.58691(sigma 0.218)
+vco ss_cold: lowest_mhz=11.431, highest_mhz=1486.5, overlap_pct=97.47, band0_fast_mhz=1486.5, band0_preset_mhz=655.51, band0_slow_mhz=71.849, band1_fast_mhz=1074.4, band1_preset_mhz=452.35, band1_slow_mhz=45.829, band2_fast_mhz=805.58, band2_preset_mhz=331.09, band2_slow_mhz=30.517, band3_fast_mhz=659.98, band3_preset_mhz=267.45, band3_slow_mhz=22.971, band4_fast_mhz=542.66, band4_preset_mhz=217.69, band4_slow_mhz=17.71, band5_fast_mhz=471.56, band5_preset_mhz=187.93, band5_slow_mhz=14.845, band6_fast_mhz=409.8, band6_preset_mhz=162.37, band6_slow_mhz=12.743, band7_fast_mhz=368.08, band7_preset_mhz=145.17, band7_slow_mhz=11.431, ring_max_mhz=1663.9, kv_band0_mhz_per_v=2896.5, kp_band0_mhz_per_v=615.41 and 107 more
+vco ff_hot_low_supply: lowest_mhz=372.43, highest_mhz=2539.4, overlap_pct=79.385, band0_fast_mhz=2539.4, band0_preset_mhz=1923.8, band0_slow_mhz=1162.4, band1_fast_mhz=2071.1, band1_preset_mhz=1555.1, band1_slow_mhz=926.4, band2_fast_mhz=1671.9, band2_preset_mhz=1244.6, band2_slow_mhz=734.77, band3_fast_mhz=1446.8, band3_preset_mhz=1071.2, band3_slow_mhz=628.92, band4_fast_mhz=1212.5, band4_preset_mhz=892.38, band4_slow_mhz=520.85, band5_fast_mhz=1087.1, band5_preset_mhz=797.6, band5_slow_mhz=464.24, band6_fast_mhz=962.09, band6_preset_mhz=703.63, band6_slow_mhz=408.44, band7_fast_mhz=881.9, band7_preset_mhz=642.98, band7_slow_mhz=372.43, ring_max_mhz=2647.1, kv_band2_mhz_per_v=1633.3, kp_band2_mhz_per_v=570.1 and 86 more
+vco ss_passives_low: lowest_mhz=157.46, highest_mhz=1632.6, overlap_pct=87.41, band0_fast_mhz=1632.6, band0_preset_mhz=1143.9, band0_slow_mhz=529.45, band1_fast_mhz=1327.4, band1_preset_mhz=913.65, band1_slow_mhz=414.51, band2_fast_mhz=1069.3, band2_preset_mhz=723.76, band2_slow_mhz=323.12, band3_fast_mhz=923.72, band3_preset_mhz=618.77, band3_slow_mhz=273.7, band4_fast_mhz=770.67, band4_preset_mhz=510.69, band4_slow_mhz=223.89, band5_fast_mhz=690.68, band5_preset_mhz=454.76, band5_slow_mhz=198.28, band6_fast_mhz=610.95, band6_preset_mhz=399.8, band6_slow_mhz=173.35, band7_fast_mhz=559.95, band7_preset_mhz=364.88, band7_slow_mhz=157.46, ring_max_mhz=1761, kv_band0_mhz_per_v=2035.4, kp_band0_mhz_per_v=677.95 and 108 more
+vco ff_passives_high: lowest_mhz=109.33, highest_mhz=3322.9, overlap_pct=92.165, band0_fast_mhz=3322.9, band0_preset_mhz=1945, band0_slow_mhz=515.65, band1_fast_mhz=2465.2, band1_preset_mhz=1390, band1_slow_mhz=349.93, band2_fast_mhz=1879.6, band2_preset_mhz=1037, band2_slow_mhz=254.21, band3_fast_mhz=1555.2, band3_preset_mhz=847.47, band3_slow_mhz=204.11, band4_fast_mhz=1282.4, band4_preset_mhz=693.31, band4_slow_mhz=165.26, band5_fast_mhz=1121.2, band5_preset_mhz=602.41, band5_slow_mhz=142.38, band6_fast_mhz=978.97, band6_preset_mhz=523.05, band6_slow_mhz=122.63, band7_fast_mhz=882.61, band7_preset_mhz=469.96, band7_slow_mhz=109.33, ring_max_mhz=3422.3, kv_band0_mhz_per_v=3497.5, kp_band0_mhz_per_v=652.57 and 152 more
+pfd_pump ss_cold mismatch: q50_early=7.7359e-16..1.0128e-15(sigma 1.69e-16), q50_late=-3.6805e-16..-1.6582e-16(sigma 1.43e-16), q100_early=7.949e-16..1.119e-15(sigma 2.29e-16), q100_late=-3.0746e-16..-1.2109e-17(sigma 2.09e-16), rest50_early=1.5835e-08..1.6547e-08(sigma 5.03e-10), rest50_late=1.6324e-08..1.7028e-08(sigma 4.98e-10), rest100_early=3.3829e-08..3.3907e-08(sigma 5.53e-11), rest100_late=3.4684e-08..3.4864e-08(sigma 1.27e-10), static_phase_error_ps=35.523..97.859(sigma 28.3), rest_current_50_na=16.079..16.787(sigma 0.501), rest_current_100_na=34.256..34.385(sigma 0.0912), vbp_first=0.86001..0.87435(sigma 0.0101), vbp_second=0.86082..0.87525(sigma 0.0102), vbp_c=-5.3374e-12..-5.2487e-12(sigma 6.27e-14), vbp_s=-1.9812e-12..-1.7005e-12(sigma 1.99e-13), vbp_ripple_mv=1.1035..1.1386(sigma 0.0249)
+pfd_pump ff_hot_low_supply mismatch: q50_early=2.359e-15..2.4909e-15(sigma 9.33e-17), q50_late=-2.3307e-15..-2.232e-15(sigma 6.98e-17), q100_early=2.4632e-15..2.8166e-15(sigma 2.5e-16), q100_late=-2.1624e-15..-1.8073e-15(sigma 2.51e-16), rest50_early=2.0407e-11..3.6617e-11(sigma 1.15e-11), rest50_late=3.5329e-11..4.9229e-11(sigma 9.83e-12), rest100_early=1.8976e-11..4.0872e-11(sigma 1.55e-11), rest100_late=3.035e-11..3.5583e-11(sigma 3.7e-12), static_phase_error_ps=0.60238..21.827(sigma 9.18), rest_current_50_na=0.034818..0.035973(sigma 0.000816), rest_current_100_na=0.027279..0.035611(sigma 0.00589), vbp_first=0.87084..0.87849(sigma 0.00541), vbp_second=0.86992..0.87831(sigma 0.00593), vbp_c=-2.6094e-12..-1.4368e-12(sigma 8.29e-13), vbp_s=1.2753e-13..1.0352e-12(sigma 6.42e-13), vbp_ripple_mv=0.28848..0.56145(sigma 0.193)
+pfd_pump ss_passives_low mismatch: q50_early=1.5853e-15..1.7653e-15(sigma 1.27e-16), q50_late=-8.4569e-16..-6.8088e-16(sigma 1.17e-16), q100_early=1.6992e-15..2.0279e-15(sigma 2.32e-16), q100_late=-7.4837e-16..-4.3001e-16(sigma 2.25e-16), rest50_early=-8.8699e-12..-7.3899e-12(sigma 1.05e-12), rest50_late=2.8816e-12..4.4556e-11(sigma 2.95e-11), rest100_early=-4.2334e-11..2.2694e-13(sigma 3.01e-11), rest100_late=1.5899e-11..2.0586e-11(sigma 3.31e-12), static_phase_error_ps=30.423..65.01(sigma 14.7), rest_current_50_na=-0.0029941..0.018583(sigma 0.0153), rest_current_100_na=-0.013217..0.010406(sigma 0.0167), vbp_first=0.86389..0.87559(sigma 0.00828), vbp_second=0.86188..0.87413(sigma 0.00867), vbp_c=-6.7783e-12..-5.37e-12(sigma 9.96e-13), vbp_s=1.2734e-12..1.8968e-12(sigma 4.41e-13), vbp_ripple_mv=1.1038..1.4077(sigma 0.215)
+pfd_pump ff_passives_high mismatch: q50_early=2.6179e-15..2.7315e-15(sigma 8.03e-17), q50_late=-1.9987e-15..-1.9694e-15(sigma 2.07e-17), q100_early=2.6544e-15..3.0407e-15(sigma 2.73e-16), q100_late=-1.9944e-15..-1.5977e-15(sigma 2.81e-16), rest50_early=-5.485e-11..2.4567e-11(sigma 5.62e-11), rest50_late=-2.1609e-13..1.3325e-11(sigma 9.58e-12), rest100_early=-1.351e-10..-4.4566e-11(sigma 6.4e-11), rest100_late=8.7601e-12..8.5498e-11(sigma 5.43e-11), static_phase_error_ps=13.412..31.109(sigma 8.34), rest_current_50_na=-0.020763..0.012176(sigma 0.0233), rest_current_100_na=-0.063168..0.020466(sigma 0.0591), vbp_first=0.9573..0.96849(sigma 0.00791), vbp_second=0.9561..0.96776(sigma 0.00825), vbp_c=-2.5539e-12..-2.0668e-12(sigma 3.44e-13), vbp_s=8.9956e-13..1.575e-12(sigma 4.78e-13), vbp_ripple_mv=0.45081..0.60011(sigma 0.106)
 buffer ss_cold mismatch: duty_pct=45.918..47.362(sigma 1.02), buffer_supply_a=-0.00024447..-0.00015141(sigma 6.58e-05), buffer_mw=0.2589..0.41805(sigma 0.113)
 buffer ff_hot_low_supply mismatch: duty_pct=48.882..49.762(sigma 0.622), buffer_supply_a=-0.00037591..-0.00037152(sigma 3.11e-06), buffer_mw=0.6353..0.64281(sigma 0.00531)
 buffer ss_passives_low mismatch: duty_pct=47.358..49.278(sigma 1.36), buffer_supply_a=-0.00031458..-0.00030895(sigma 3.99e-06), buffer_mw=0.5283..0.53794(sigma 0.00682)
 buffer ff_passives_high mismatch: duty_pct=48.722..49.522(sigma 0.566), buffer_supply_a=-0.00039756..-0.0003892(sigma 5.92e-06), buffer_mw=0.73559..0.7514(sigma 0.0112)
-supply ff_hot_low_supply: before=8.0976e-09, after=8.1424e-09, vctrl_before=0.89977, vctrl_after=0.8499, supply_step_pct=-0.55021, vctrl_follow_mv=49.877, ring_before_mhz=1234.9
-supply ss_passives_low: before=1.4187e-08, after=1.4259e-08, vctrl_before=0.89984, vctrl_after=0.84993, supply_step_pct=-0.50565, vctrl_follow_mv=49.908, ring_before_mhz=704.88
-supply ff_passives_high: before=8.4199e-09, after=8.4575e-09, vctrl_before=0.89982, vctrl_after=0.84986, supply_step_pct=-0.44484, vctrl_follow_mv=49.958, ring_before_mhz=1187.7
+supply ss_cold: preset_period=3.0625e-09, preset_mhz_band0=653.07, fit_b=2.5179e-09, fit_c=2.4997e-09, band_code=0, start_vctrl_v=0.80302, before=1.2476e-08, after=1.2568e-08, vctrl_before=0.80293, vctrl_after=0.753, vctrl_follow_mv=49.93, ring_before_mhz=801.52, supply_step_pct=-0.73311
+supply ff_hot_low_supply: search_4=2.2428e-09, preset_mhz_band4=891.75, search_2=2.8432e-09, preset_mhz_band6=703.44, search_1=2.5086e-09, preset_mhz_band5=797.26, fit_b=2.4093e-09, fit_c=2.5006e-09, band_code=4, start_vctrl_v=0.92928, before=1.2499e-08, after=1.2557e-08, vctrl_before=0.92919, vctrl_after=0.8792, vctrl_follow_mv=49.992, ring_before_mhz=800.08, supply_step_pct=-0.46618
+supply ss_passives_low: search_2=2.7642e-09, preset_mhz_band2=723.53, search_1=2.191e-09, preset_mhz_band1=912.81, fit_b=2.41e-09, fit_c=2.5007e-09, band_code=1, start_vctrl_v=0.92287, before=1.2493e-08, after=1.2561e-08, vctrl_before=0.9228, vctrl_after=0.87284, vctrl_follow_mv=49.958, ring_before_mhz=800.46, supply_step_pct=-0.53859
+supply ff_passives_high: search_4=2.8873e-09, preset_mhz_band4=692.69, search_2=1.9318e-09, preset_mhz_band2=1035.3, search_1=2.3628e-09, preset_mhz_band3=846.44, fit_b=2.6607e-09, fit_c=2.5008e-09, band_code=3, start_vctrl_v=0.96937, before=1.2498e-08, after=1.2548e-08, vctrl_before=0.96922, vctrl_after=0.91932, vctrl_follow_mv=49.899, ring_before_mhz=800.14, supply_step_pct=-0.40205
 pfd ss_cold: wide_late_v=1.71, wide_early_v=1.71, wide_lock_v=1.9109e-09, wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=2.611e-09, outside_late_55_v=2.7626e-09, outside_late_75_v=2.4997e-09, outside_late_90_v=1.9172e-09, outside_late_105_v=9.4966e-09, outside_late_120_v=-1.0842e-08, outside_late_135_v=-7.946e-09, outside_late_200_v=1.71, outside_early_55_v=3.7071e-09, outside_early_75_v=2.0681e-09, outside_early_90_v=3.3864e-09, outside_early_105_v=2.807e-09, outside_early_120_v=2.7471e-09, outside_early_135_v=2.6452e-09, outside_early_200_v=1.71, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=-0.044327, sample_late_75=-0.0043167, sample_late_90=0.0092485, sample_late_105=0.067233, sample_late_120=0.44121, sample_late_135=0.89105 and 30 more
 pfd ff_hot_low_supply: wide_late_v=1.71, wide_early_v=1.71, wide_lock_v=0.00025274, wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=0.00025274, outside_late_55_v=0.00025274, outside_late_75_v=0.00025273, outside_late_90_v=1.71, outside_late_105_v=1.71, outside_late_120_v=1.71, outside_late_135_v=1.71, outside_late_200_v=1.71, outside_early_55_v=0.00025273, outside_early_75_v=0.00025274, outside_early_90_v=0.00025298, outside_early_105_v=1.71, outside_early_120_v=1.71, outside_early_135_v=1.71, outside_early_200_v=1.71, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=-0.02348, sample_late_75=0.33287, sample_late_90=0.81539, sample_late_105=1.2393, sample_late_120=1.4309, sample_late_135=1.4882 and 30 more
 pfd ss_passives_low: wide_late_v=1.71, wide_early_v=1.71, wide_lock_v=1.4405e-05, wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=1.4405e-05, outside_late_55_v=1.4405e-05, outside_late_75_v=1.4406e-05, outside_late_90_v=1.4407e-05, outside_late_105_v=1.4404e-05, outside_late_120_v=1.4405e-05, outside_late_135_v=1.71, outside_late_200_v=1.71, outside_early_55_v=1.4405e-05, outside_early_75_v=1.4405e-05, outside_early_90_v=1.4405e-05, outside_early_105_v=1.4405e-05, outside_early_120_v=1.4405e-05, outside_early_135_v=1.71, outside_early_200_v=1.71, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=-0.064073, sample_late_75=-0.024259, sample_late_90=0.014383, sample_late_105=0.20796, sample_late_120=0.64149, sample_late_135=1.0668 and 30 more
 pfd ff_passives_high: wide_late_v=1.89, wide_early_v=1.89, wide_lock_v=5.6353e-08, wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=5.6712e-08, outside_late_55_v=5.7489e-08, outside_late_75_v=5.9431e-08, outside_late_90_v=1.89, outside_late_105_v=1.89, outside_late_120_v=1.89, outside_late_135_v=1.89, outside_late_200_v=1.89, outside_early_55_v=5.6965e-08, outside_early_75_v=5.6969e-08, outside_early_90_v=1.89, outside_early_105_v=1.89, outside_early_120_v=1.89, outside_early_135_v=1.89, outside_early_200_v=1.89, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=0.046988, sample_late_75=0.73474, sample_late_90=1.1931, sample_late_105=1.4699, sample_late_120=1.5112, sample_late_135=1.5411 and 30 more
-preset ss_cold: select_edge=2.1393e-09, preset_middle_cycles=4.8614, preset_fast_cycles=7.4614, preset_slow_cycles=7.5114, preset_middle_v=0.85172, preset_fast_v=0.56685, preset_slow_v=1.1373, preset_slow_margin_mv=22.676, middle_from_floor_cycles=4.5114, middle_from_edge_cycles=4.8614, fast_from_floor_cycles=6.0114, fast_from_edge_cycles=7.4614, slow_from_floor_cycles=7.4114, slow_from_edge_cycles=7.5114, middle_supply=0.0022357, fast_supply=0.0014883, slow_supply=0.0014923, preset_middle_supply_ma=2.2357, preset_fast_supply_ma=1.4883, preset_slow_supply_ma=1.4923, leak_pin=3.8462e-15, preset_off_leak_pa=-0.0038462, leak_supply=1.643e-11, preset_off_supply_pa=16.43
-preset ff_hot_low_supply: select_edge=2.1124e-09, preset_middle_cycles=3.2516, preset_fast_cycles=4.8516, preset_slow_cycles=4.9516, preset_middle_v=0.86004, preset_fast_v=0.57413, preset_slow_v=1.1448, preset_slow_margin_mv=15.186, middle_from_floor_cycles=3.2516, middle_from_edge_cycles=3.1016, fast_from_floor_cycles=0.90161, fast_from_edge_cycles=4.8516, slow_from_floor_cycles=4.9516, slow_from_edge_cycles=4.8516, middle_supply=0.0027099, fast_supply=0.0018104, slow_supply=0.0018026, preset_middle_supply_ma=2.7099, preset_fast_supply_ma=1.8104, preset_slow_supply_ma=1.8026, leak_pin=-1.3604e-09, preset_off_leak_pa=1360.4, leak_supply=3.9457e-07, preset_off_supply_pa=3.9457e+05
-preset ss_passives_low: select_edge=2.1246e-09, preset_middle_cycles=3.3967, preset_fast_cycles=4.8967, preset_slow_cycles=5.0967, preset_middle_v=0.85996, preset_fast_v=0.57395, preset_slow_v=1.1449, preset_slow_margin_mv=15.132, middle_from_floor_cycles=3.3967, middle_from_edge_cycles=3.1467, fast_from_floor_cycles=2.4467, fast_from_edge_cycles=4.8967, slow_from_floor_cycles=5.0967, slow_from_edge_cycles=4.8967, middle_supply=0.0027017, fast_supply=0.0018046, slow_supply=0.001797, preset_middle_supply_ma=2.7017, preset_fast_supply_ma=1.8046, preset_slow_supply_ma=1.797, leak_pin=5.8778e-10, preset_off_leak_pa=-587.77, leak_supply=1.0831e-08, preset_off_supply_pa=10831
-preset ff_passives_high: select_edge=2.114e-09, preset_middle_cycles=5.0995, preset_fast_cycles=7.6494, preset_slow_cycles=7.6994, preset_middle_v=0.94023, preset_fast_v=0.62567, preset_slow_v=1.2559, preset_slow_margin_mv=84.144, middle_from_floor_cycles=4.1494, middle_from_edge_cycles=5.0995, fast_from_floor_cycles=5.7495, fast_from_edge_cycles=7.6494, slow_from_floor_cycles=7.2495, slow_from_edge_cycles=7.6994, middle_supply=0.0024902, fast_supply=0.0016572, slow_supply=0.0016629, preset_middle_supply_ma=2.4902, preset_fast_supply_ma=1.6572, preset_slow_supply_ma=1.6629, leak_pin=2.0939e-15, preset_off_leak_pa=-0.0020939, leak_supply=1.137e-10, preset_off_supply_pa=113.69
-standby ss_cold: start_code7=0.855, at10us_code7=0.855, at1ms_code7=0.85499, start_code0=0.855, at10us_code0=0.855, at1ms_code0=0.85497, code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0141, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0322
-standby ff_hot_low_supply: start_code7=0.855, at10us_code7=0.85528, at1ms_code7=0.88197, start_code0=0.855, at10us_code0=0.85529, at1ms_code0=0.88199, code7_drift_10us_mv=0.2752, code7_drift_1ms_mv=26.973, code0_drift_10us_mv=0.2939, code0_drift_1ms_mv=26.99
-standby ss_passives_low: start_code7=0.855, at10us_code7=0.85487, at1ms_code7=0.8419, start_code0=0.855, at10us_code0=0.85476, at1ms_code0=0.84174, code7_drift_10us_mv=-0.1325, code7_drift_1ms_mv=-13.095, code0_drift_10us_mv=-0.2404, code0_drift_1ms_mv=-13.262
-standby ff_passives_high: start_code7=0.945, at10us_code7=0.945, at1ms_code7=0.94499, start_code0=0.945, at10us_code0=0.945, at1ms_code0=0.94497, code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0138, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0315
+preset ss_cold: select_edge=2.1393e-09, preset_middle_cycles=6.6896, preset_fast_cycles=10.29, preset_slow_cycles=10.34, preset_middle_v=0.85172, preset_fast_v=0.56685, preset_slow_v=1.1373, preset_slow_margin_mv=22.677, middle_from_floor_cycles=6.4896, middle_from_edge_cycles=6.6896, fast_from_floor_cycles=7.0896, fast_from_edge_cycles=10.29, slow_from_floor_cycles=10.34, slow_from_edge_cycles=10.34, middle_supply=0.0022357, fast_supply=0.0014883, slow_supply=0.0014923, preset_middle_supply_ma=2.2357, preset_fast_supply_ma=1.4883, preset_slow_supply_ma=1.4923, leak_pin=3.8538e-15, preset_off_leak_pa=-0.0038538, leak_supply=1.643e-11, preset_off_supply_pa=16.43
+preset ff_hot_low_supply: select_edge=2.1119e-09, preset_middle_cycles=4.5925, preset_fast_cycles=6.6925, preset_slow_cycles=6.8925, preset_middle_v=0.86004, preset_fast_v=0.57413, preset_slow_v=1.1448, preset_slow_margin_mv=15.186, middle_from_floor_cycles=4.5925, middle_from_edge_cycles=4.3425, fast_from_floor_cycles=2.1425, fast_from_edge_cycles=6.6925, slow_from_floor_cycles=6.8925, slow_from_edge_cycles=6.7425, middle_supply=0.0027099, fast_supply=0.0018104, slow_supply=0.0018026, preset_middle_supply_ma=2.7099, preset_fast_supply_ma=1.8104, preset_slow_supply_ma=1.8026, leak_pin=-1.3604e-09, preset_off_leak_pa=1360.4, leak_supply=3.9457e-07, preset_off_supply_pa=3.9457e+05
+preset ss_passives_low: select_edge=2.1246e-09, preset_middle_cycles=4.7091, preset_fast_cycles=6.7091, preset_slow_cycles=7.0091, preset_middle_v=0.85996, preset_fast_v=0.57395, preset_slow_v=1.1449, preset_slow_margin_mv=15.132, middle_from_floor_cycles=4.7091, middle_from_edge_cycles=4.359, fast_from_floor_cycles=3.9091, fast_from_edge_cycles=6.7091, slow_from_floor_cycles=7.0091, slow_from_edge_cycles=6.7591, middle_supply=0.0027017, fast_supply=0.0018046, slow_supply=0.001797, preset_middle_supply_ma=2.7017, preset_fast_supply_ma=1.8046, preset_slow_supply_ma=1.797, leak_pin=5.8778e-10, preset_off_leak_pa=-587.77, leak_supply=1.0831e-08, preset_off_supply_pa=10831
+preset ff_passives_high: select_edge=2.114e-09, preset_middle_cycles=7.0418, preset_fast_cycles=10.592, preset_slow_cycles=10.592, preset_middle_v=0.94023, preset_fast_v=0.62567, preset_slow_v=1.2559, preset_slow_margin_mv=84.144, middle_from_floor_cycles=6.1918, middle_from_edge_cycles=7.0418, fast_from_floor_cycles=7.0418, fast_from_edge_cycles=10.592, slow_from_floor_cycles=10.192, slow_from_edge_cycles=10.592, middle_supply=0.0024902, fast_supply=0.0016572, slow_supply=0.0016629, preset_middle_supply_ma=2.4902, preset_fast_supply_ma=1.6572, preset_slow_supply_ma=1.6629, leak_pin=2.0932e-15, preset_off_leak_pa=-0.0020932, leak_supply=1.137e-10, preset_off_supply_pa=113.69
+standby ss_cold: start_code7=0.855, at10us_code7=0.855, at1ms_code7=0.85499, start_code0=0.855, at10us_code0=0.855, at1ms_code0=0.85497, code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0102, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0321, up_1us=-1.4628e-12, up_4us=-1.4627e-12, down_1us=-2.6915e-13, down_4us=-2.6916e-13, close_up_leak_1us_na=-0.0014628, close_down_leak_1us_na=-0.00026915, close_leak_1us_na=0.0014628, close_leak_4us_na=0.0014627
+standby ff_hot_low_supply: start_code7=0.855, at10us_code7=0.8552, at1ms_code7=0.87472, start_code0=0.855, at10us_code0=0.85561, at1ms_code0=0.87885, code7_drift_10us_mv=0.2, code7_drift_1ms_mv=19.715, code0_drift_10us_mv=0.6057, code0_drift_1ms_mv=23.851, up_1us=-2.4603e-07, up_4us=-1.6977e-07, down_1us=5.1959e-09, down_4us=5.1916e-09, close_up_leak_1us_na=-246.03, close_down_leak_1us_na=5.1959, close_leak_1us_na=246.03, close_leak_4us_na=169.78
+standby ss_passives_low: start_code7=0.855, at10us_code7=0.8549, at1ms_code7=0.84545, start_code0=0.855, at10us_code0=0.8547, at1ms_code0=0.83248, code7_drift_10us_mv=-0.0963, code7_drift_1ms_mv=-9.5515, code0_drift_10us_mv=-0.298, code0_drift_1ms_mv=-22.522, up_1us=-3.1451e-08, up_4us=-2.9727e-08, down_1us=5.2912e-10, down_4us=5.291e-10, close_up_leak_1us_na=-31.451, close_down_leak_1us_na=0.52912, close_leak_1us_na=31.451, close_leak_4us_na=29.727
+standby ff_passives_high: start_code7=0.945, at10us_code7=0.945, at1ms_code7=0.94499, start_code0=0.945, at10us_code0=0.945, at1ms_code0=0.94497, code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.01, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0315, up_1us=-1.6087e-12, up_4us=-1.6088e-12, down_1us=-3.6129e-13, down_4us=-3.6138e-13, close_up_leak_1us_na=-0.0016087, close_down_leak_1us_na=-0.00036129, close_leak_1us_na=0.0016087, close_leak_4us_na=0.0016088
 pfd ss_cold mismatch: wide_late_v=1.71, wide_early_v=1.71, wide_lock_v=4.0715e-09..4.2336e-09(sigma 1.15e-10), wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=3.3072e-09..4.5546e-09(sigma 8.82e-10), outside_late_55_v=1.6706e-09..3.2885e-09(sigma 1.14e-09), outside_late_75_v=2.943e-09..3.1069e-09(sigma 1.16e-10), outside_late_90_v=2.0021e-09..3.5124e-09(sigma 1.07e-09), outside_late_105_v=7.0727e-09..7.7502e-09(sigma 4.79e-10), outside_late_120_v=-9.1193e-09..-8.8723e-09(sigma 1.75e-10), outside_late_135_v=-5.7406e-09..1.71(sigma 1.21), outside_late_200_v=1.71, outside_early_55_v=2.7629e-09..3.0741e-09(sigma 2.2e-10), outside_early_75_v=2.1672e-09..2.43e-09(sigma 1.86e-10), outside_early_90_v=2.9525e-09..3.4015e-09(sigma 3.18e-10), outside_early_105_v=2.5706e-09..2.6997e-09(sigma 9.13e-11), outside_early_120_v=2.9281e-09..3.7559e-09(sigma 5.85e-10), outside_early_135_v=3.0261e-09..3.5969e-09(sigma 4.04e-10), outside_early_200_v=1.71, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=-0.047518..-0.042022(sigma 0.00389), sample_late_75=-0.0064384..-0.0016441(sigma 0.00339), sample_late_90=0.0090088..0.010076(sigma 0.000755), sample_late_105=0.040931..0.082786(sigma 0.0296), sample_late_120=0.48875..0.53392(sigma 0.0319), sample_late_135=0.79454..0.86338(sigma 0.0487) and 30 more
 pfd ff_hot_low_supply mismatch: wide_late_v=1.71, wide_early_v=1.71, wide_lock_v=0.00025166..0.00027389(sigma 1.57e-05), wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=0.0002543..0.0003372(sigma 5.86e-05), outside_late_55_v=0.00021702..0.00022989(sigma 9.11e-06), outside_late_75_v=0.00023778..0.00028563(sigma 3.38e-05), outside_late_90_v=1.71, outside_late_105_v=1.71, outside_late_120_v=1.71, outside_late_135_v=1.71..1.71(sigma 7.07e-07), outside_late_200_v=1.71, outside_early_55_v=0.00020612..0.00026139(sigma 3.91e-05), outside_early_75_v=0.00020442..0.00027903(sigma 5.28e-05), outside_early_90_v=0.00024948..0.00025553(sigma 4.27e-06), outside_early_105_v=1.71, outside_early_120_v=1.71, outside_early_135_v=1.71, outside_early_200_v=1.71, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=-0.036881..-0.0011729(sigma 0.0252), sample_late_75=0.31776..0.36779(sigma 0.0354), sample_late_90=0.84233..0.85102(sigma 0.00614), sample_late_105=1.194..1.2508(sigma 0.0402), sample_late_120=1.4244..1.4284(sigma 0.00284), sample_late_135=1.4683..1.4841(sigma 0.0112) and 30 more
 pfd ss_passives_low mismatch: wide_late_v=1.71, wide_early_v=1.71, wide_lock_v=1.4298e-05..1.5902e-05(sigma 1.13e-06), wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=1.4623e-05..2.0705e-05(sigma 4.3e-06), outside_late_55_v=1.1574e-05..1.2733e-05(sigma 8.19e-07), outside_late_75_v=1.328e-05..1.6892e-05(sigma 2.55e-06), outside_late_90_v=1.254e-05..1.5616e-05(sigma 2.17e-06), outside_late_105_v=1.192e-05..1.8355e-05(sigma 4.55e-06), outside_late_120_v=1.2059e-05..1.5926e-05(sigma 2.73e-06), outside_late_135_v=1.71, outside_late_200_v=1.71, outside_early_55_v=1.1008e-05..1.499e-05(sigma 2.82e-06), outside_early_75_v=1.0895e-05..1.6188e-05(sigma 3.74e-06), outside_early_90_v=1.4218e-05..1.4503e-05(sigma 2.02e-07), outside_early_105_v=1.4033e-05..1.4903e-05(sigma 6.15e-07), outside_early_120_v=1.6478e-05..1.6504e-05(sigma 1.81e-08), outside_early_135_v=1.71, outside_early_200_v=1.71, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=-0.066552..-0.063757(sigma 0.00198), sample_late_75=-0.027913..-0.02012(sigma 0.00551), sample_late_90=0.014466..0.02339(sigma 0.00631), sample_late_105=0.15699..0.23722(sigma 0.0567), sample_late_120=0.69171..0.71997(sigma 0.02), sample_late_135=0.96056..1.0248(sigma 0.0454) and 30 more
 pfd ff_passives_high mismatch: wide_late_v=1.89, wide_early_v=1.89, wide_lock_v=5.5757e-08..6.2422e-08(sigma 4.71e-09), wide_late=1, wide_early=1, wide_lock=0, outside_lock_v=5.9247e-08..8.7338e-08(sigma 1.99e-08), outside_late_55_v=4.1928e-08..4.9971e-08(sigma 5.69e-09), outside_late_75_v=5.3389e-08..7.3453e-08(sigma 1.42e-08), outside_late_90_v=1.89, outside_late_105_v=1.89, outside_late_120_v=1.89, outside_late_135_v=1.89, outside_late_200_v=1.89, outside_early_55_v=4.1315e-08..5.9209e-08(sigma 1.27e-08), outside_early_75_v=4.0908e-08..6.3121e-08(sigma 1.57e-08), outside_early_90_v=1.89, outside_early_105_v=1.89, outside_early_120_v=1.89, outside_early_135_v=1.89, outside_early_200_v=1.89, outside_late=1, outside_early=1, outside_lock=0, sample_late_55=0.032824..0.072481(sigma 0.028), sample_late_75=0.70908..0.7549(sigma 0.0324), sample_late_90=1.2227..1.2366(sigma 0.00985), sample_late_105=1.4603..1.4791(sigma 0.0133), sample_late_120=1.4919..1.4997(sigma 0.00553), sample_late_135=1.5275..1.5451(sigma 0.0125) and 30 more
-preset ss_cold mismatch: select_edge=2.1365e-09..2.1381e-09(sigma 1.13e-12), preset_middle_cycles=4.8528..4.8532(sigma 0.000339), preset_fast_cycles=7.4527..7.5032(sigma 0.0357), preset_slow_cycles=7.5027..7.5032(sigma 0.000339), preset_middle_v=0.84933..0.84942(sigma 6.51e-05), preset_fast_v=0.56425..0.56766(sigma 0.00241), preset_slow_v=1.1376..1.1385(sigma 0.000679), preset_slow_margin_mv=21.468..22.434(sigma 0.683), middle_from_floor_cycles=4.3528..4.5032(sigma 0.106), middle_from_edge_cycles=4.8528..4.8532(sigma 0.000339), fast_from_floor_cycles=5.0027..5.9032(sigma 0.637), fast_from_edge_cycles=7.4527..7.5032(sigma 0.0357), slow_from_floor_cycles=7.4028..7.4532(sigma 0.0357), slow_from_edge_cycles=7.5027..7.5032(sigma 0.000339), middle_supply=0.0022299..0.0022353(sigma 3.86e-06), fast_supply=0.0014841..0.0014874(sigma 2.36e-06), slow_supply=0.0014917..0.0015012(sigma 6.73e-06), preset_middle_supply_ma=2.2298..2.2353(sigma 0.00386), preset_fast_supply_ma=1.4841..1.4874(sigma 0.00236), preset_slow_supply_ma=1.4917..1.5012(sigma 0.00672), leak_pin=3.8304e-15..4.0362e-15(sigma 1.45e-16), preset_off_leak_pa=-0.0040362..-0.0038304(sigma 0.000145), leak_supply=1.6433e-11..1.6434e-11(sigma 1.16e-15), preset_off_supply_pa=16.433..16.434(sigma 0.0012)
-preset ff_hot_low_supply mismatch: select_edge=2.1114e-09..2.112e-09(sigma 4.06e-13), preset_middle_cycles=3.2259..3.2643(sigma 0.0271), preset_fast_cycles=4.8259..4.8643(sigma 0.0271), preset_slow_cycles=4.9643..4.9759(sigma 0.00822), preset_middle_v=0.8577..0.85773(sigma 2.12e-05), preset_fast_v=0.57166..0.57493(sigma 0.00231), preset_slow_v=1.145..1.146(sigma 0.000735), preset_slow_margin_mv=13.958..15.005(sigma 0.74), middle_from_floor_cycles=3.2259..3.2643(sigma 0.0271), middle_from_edge_cycles=3.1143..3.1259(sigma 0.00822), fast_from_floor_cycles=0.91431..2.1259(sigma 0.857), fast_from_edge_cycles=4.8259..4.8643(sigma 0.0271), slow_from_floor_cycles=4.9643..4.9759(sigma 0.00822), slow_from_edge_cycles=4.8643..4.8759(sigma 0.00822), middle_supply=0.0027029..0.0027098(sigma 4.9e-06), fast_supply=0.0018053..0.0018092(sigma 2.77e-06), slow_supply=0.0018019..0.0018126(sigma 7.53e-06), preset_middle_supply_ma=2.7029..2.7098(sigma 0.00489), preset_fast_supply_ma=1.8053..1.8092(sigma 0.00277), preset_slow_supply_ma=1.8019..1.8126(sigma 0.00753), leak_pin=-1.3882e-09..-1.3773e-09(sigma 7.7e-12), preset_off_leak_pa=1377.3..1388.2(sigma 7.7), leak_supply=4.247e-07..4.3521e-07(sigma 7.43e-09), preset_off_supply_pa=4.247e+05..4.3521e+05(sigma 7.43e+03)
-preset ss_passives_low mismatch: select_edge=2.1231e-09..2.124e-09(sigma 6.34e-13), preset_middle_cycles=3.3791..3.4226(sigma 0.0308), preset_fast_cycles=4.8726..4.8791(sigma 0.0046), preset_slow_cycles=5.0726..5.0791(sigma 0.0046), preset_middle_v=0.85763..0.85766(sigma 2.62e-05), preset_fast_v=0.57149..0.57474(sigma 0.00229), preset_slow_v=1.145..1.1461(sigma 0.000735), preset_slow_margin_mv=13.908..14.953(sigma 0.739), middle_from_floor_cycles=3.3791..3.4226(sigma 0.0308), middle_from_edge_cycles=3.1226..3.1791(sigma 0.04), fast_from_floor_cycles=2.4726..3.0291(sigma 0.394), fast_from_edge_cycles=4.8726..4.8791(sigma 0.0046), slow_from_floor_cycles=5.0726..5.0791(sigma 0.0046), slow_from_edge_cycles=4.9226..4.9291(sigma 0.0046), middle_supply=0.0026948..0.0027016(sigma 4.8e-06), fast_supply=0.0017996..0.0018035(sigma 2.79e-06), slow_supply=0.0017962..0.0018068(sigma 7.52e-06), preset_middle_supply_ma=2.6948..2.7016(sigma 0.0048), preset_fast_supply_ma=1.7996..1.8035(sigma 0.00279), preset_slow_supply_ma=1.7962..1.8068(sigma 0.00752), leak_pin=5.8316e-10..5.9497e-10(sigma 8.35e-12), preset_off_leak_pa=-594.97..-583.16(sigma 8.35), leak_supply=1.1892e-08..1.236e-08(sigma 3.31e-10), preset_off_supply_pa=11892..12360(sigma 331)
-preset ff_passives_high mismatch: select_edge=2.1129e-09..2.1135e-09(sigma 4.57e-13), preset_middle_cycles=5.0786..5.0872(sigma 0.00602), preset_fast_cycles=7.6372..7.6787(sigma 0.0293), preset_slow_cycles=7.6787..7.6872(sigma 0.00602), preset_middle_v=0.93755..0.93768(sigma 9.55e-05), preset_fast_v=0.62276..0.62656(sigma 0.00269), preset_slow_v=1.2561..1.2572(sigma 0.000742), preset_slow_margin_mv=82.812..83.86(sigma 0.741), middle_from_floor_cycles=3.9372..4.0786(sigma 0.1), middle_from_edge_cycles=5.0786..5.0872(sigma 0.00602), fast_from_floor_cycles=5.2372..5.7287(sigma 0.348), fast_from_edge_cycles=7.6372..7.6787(sigma 0.0293), slow_from_floor_cycles=7.1372..7.2287(sigma 0.0647), slow_from_edge_cycles=7.6787..7.6872(sigma 0.00602), middle_supply=0.0024836..0.0024897(sigma 4.32e-06), fast_supply=0.0016524..0.0016562(sigma 2.65e-06), slow_supply=0.0016622..0.001673(sigma 7.66e-06), preset_middle_supply_ma=2.4836..2.4897(sigma 0.00433), preset_fast_supply_ma=1.6524..1.6562(sigma 0.00266), preset_slow_supply_ma=1.6622..1.673(sigma 0.00767), leak_pin=1.807e-15..2.1435e-15(sigma 2.38e-16), preset_off_leak_pa=-0.0021435..-0.001807(sigma 0.000238), leak_supply=1.2821e-10..1.3234e-10(sigma 2.92e-12), preset_off_supply_pa=128.21..132.34(sigma 2.92)
-standby ss_cold mismatch: start_code7=0.855, at10us_code7=0.855, at1ms_code7=0.85499, start_code0=0.855, at10us_code0=0.855, at1ms_code0=0.85497, code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0141, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0322
-standby ff_hot_low_supply mismatch: start_code7=0.855, at10us_code7=0.85527..0.85528(sigma 3.04e-06), at1ms_code7=0.88171..0.88213(sigma 0.000302), start_code0=0.855, at10us_code0=0.85529..0.8553(sigma 8.63e-06), at1ms_code0=0.88127..0.88235(sigma 0.000762), code7_drift_10us_mv=0.2725..0.2768(sigma 0.00304), code7_drift_1ms_mv=26.705..27.133(sigma 0.302), code0_drift_10us_mv=0.2858..0.298(sigma 0.00863), code0_drift_1ms_mv=26.269..27.347(sigma 0.762)
-standby ss_passives_low mismatch: start_code7=0.855, at10us_code7=0.85487..0.85487(sigma 2.62e-06), at1ms_code7=0.84179..0.84215(sigma 0.000255), start_code0=0.855, at10us_code0=0.85476..0.85477(sigma 6.01e-06), at1ms_code0=0.84154..0.84208(sigma 0.000387), code7_drift_10us_mv=-0.1337..-0.13(sigma 0.00262), code7_drift_1ms_mv=-13.21..-12.85(sigma 0.255), code0_drift_10us_mv=-0.243..-0.2345(sigma 0.00601), code0_drift_1ms_mv=-13.464..-12.917(sigma 0.387)
-standby ff_passives_high mismatch: start_code7=0.945, at10us_code7=0.945, at1ms_code7=0.94499, start_code0=0.945, at10us_code0=0.945, at1ms_code0=0.94497..0.94497(sigma 1.41e-07), code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0139, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0322..-0.032(sigma 0.000141)
-supply ff_hot_low_supply mismatch: before=7.9946e-09..8.019e-09(sigma 1.72e-11), after=8.0381e-09..8.0599e-09(sigma 1.55e-11), vctrl_before=0.89976..0.89978(sigma 1.42e-05), vctrl_after=0.84984..0.84992(sigma 5.64e-05), supply_step_pct=-0.54086..-0.50829(sigma 0.023), vctrl_follow_mv=49.861..49.921(sigma 0.0421), ring_before_mhz=1247..1250.8(sigma 2.69)
-supply ss_passives_low mismatch: before=1.4015e-08..1.4028e-08(sigma 9.14e-12), after=1.4086e-08..1.4094e-08(sigma 5.78e-12), vctrl_before=0.89992..0.89994(sigma 1.42e-05), vctrl_after=0.84996..0.84996(sigma 3.39e-06), supply_step_pct=-0.50436..-0.47043(sigma 0.024), vctrl_follow_mv=49.952..49.977(sigma 0.0176), ring_before_mhz=712.86..713.52(sigma 0.465)
-supply ff_passives_high mismatch: before=8.3133e-09..8.3424e-09(sigma 2.06e-11), after=8.3489e-09..8.3767e-09(sigma 1.96e-11), vctrl_before=0.8997..0.89976(sigma 4.56e-05), vctrl_after=0.84978..0.84979(sigma 7.21e-06), supply_step_pct=-0.42566..-0.40883(sigma 0.0119), vctrl_follow_mv=49.903..49.978(sigma 0.0528), ring_before_mhz=1198.7..1202.9(sigma 2.97)
-vco ss_cold mismatch: lowest_mhz=15.691..16.474(sigma 0.553), highest_mhz=1488.8..1515.4(sigma 18.8), overlap_pct=98.592..98.616(sigma 0.0168), band0_fast_mhz=1488.8..1515.4(sigma 18.8), band0_preset_mhz=645.09..668.14(sigma 16.3), band0_slow_mhz=63.849..65.141(sigma 0.914), band1_fast_mhz=1217.2..1238.9(sigma 15.3), band1_preset_mhz=511.41..529.39(sigma 12.7), band1_slow_mhz=48.519..49.403(sigma 0.625), band2_fast_mhz=966.02..984.39(sigma 13), band2_preset_mhz=396.2..410.68(sigma 10.2), band2_slow_mhz=35.416..36.279(sigma 0.61), band3_fast_mhz=837.87..853.65(sigma 11.2), band3_preset_mhz=339.16..351.46(sigma 8.7), band3_slow_mhz=29.277..30.098(sigma 0.58), band4_fast_mhz=694.87..707.9(sigma 9.21), band4_preset_mhz=277.81..287.87(sigma 7.11), band4_slow_mhz=22.934..23.82(sigma 0.627), band5_fast_mhz=624.79..636.35(sigma 8.18), band5_preset_mhz=248.03..256.99(sigma 6.34), band5_slow_mhz=20.084..20.941(sigma 0.606), band6_fast_mhz=549.13..559.7(sigma 7.47), band6_preset_mhz=216.58..224.45(sigma 5.56), band6_slow_mhz=17.283..18.112(sigma 0.586), band7_fast_mhz=504.91..513.86(sigma 6.33), band7_preset_mhz=198.28..205.49(sigma 5.1), band7_slow_mhz=15.691..16.474(sigma 0.553), ring_max_mhz=1649.1..1698.5(sigma 34.9), kv_band0_mhz_per_v=2946.9..2952.7(sigma 4.07), kp_band0_mhz_per_v=630.96..730.31(sigma 70.3) and 124 more
-vco ff_hot_low_supply mismatch: lowest_mhz=496.05..508.75(sigma 8.98), highest_mhz=2541.2..2574.7(sigma 23.7), overlap_pct=84.531..84.588(sigma 0.0403), band0_fast_mhz=2541.2..2574.7(sigma 23.7), band0_preset_mhz=1932.5..1955.2(sigma 16), band0_slow_mhz=1157.2..1181.4(sigma 17.1), band1_fast_mhz=2253.1..2283.3(sigma 21.3), band1_preset_mhz=1705.4..1725.8(sigma 14.4), band1_slow_mhz=1011.8..1033.6(sigma 15.4), band2_fast_mhz=1914.3..1942.5(sigma 19.9), band2_preset_mhz=1439.1..1458.7(sigma 13.8), band2_slow_mhz=847.36..867.25(sigma 14.1), band3_fast_mhz=1741.2..1766.8(sigma 18.1), band3_preset_mhz=1303.8..1321.8(sigma 12.7), band3_slow_mhz=764.31..782.43(sigma 12.8), band4_fast_mhz=1486.7..1509(sigma 15.8), band4_preset_mhz=1106.3..1122(sigma 11.1), band4_slow_mhz=644.07..659.78(sigma 11.1), band5_fast_mhz=1377.7..1398.4(sigma 14.6), band5_preset_mhz=1022.6..1037.2(sigma 10.3), band5_slow_mhz=593.9..608.51(sigma 10.3), band6_fast_mhz=1238.9..1258.4(sigma 13.8), band6_preset_mhz=916.6..930.47(sigma 9.81), band6_slow_mhz=530.86..544.43(sigma 9.59), band7_fast_mhz=1162.5..1180.7(sigma 12.8), band7_preset_mhz=856.97..869.87(sigma 9.13), band7_slow_mhz=496.05..508.75(sigma 8.98), ring_max_mhz=2648.9..2688.6(sigma 28.1), kv_band3_mhz_per_v=1713.5..1715.4(sigma 1.35), kp_band3_mhz_per_v=582.7..592.89(sigma 7.2) and 69 more
-vco ss_passives_low mismatch: lowest_mhz=211.64..219.23(sigma 5.37), highest_mhz=1651.8..1669.6(sigma 12.6), overlap_pct=90.592..90.807(sigma 0.152), band0_fast_mhz=1651.8..1669.6(sigma 12.6), band0_preset_mhz=1154.8..1173(sigma 12.8), band0_slow_mhz=525.82..542.5(sigma 11.8), band1_fast_mhz=1461.1..1477.1(sigma 11.3), band1_preset_mhz=1011.1..1027.2(sigma 11.4), band1_slow_mhz=454.81..469.74(sigma 10.6), band2_fast_mhz=1238.9..1254(sigma 10.7), band2_preset_mhz=845.98..860.81(sigma 10.5), band2_slow_mhz=375.44..388.29(sigma 9.09), band3_fast_mhz=1125.3..1139(sigma 9.71), band3_preset_mhz=762.44..775.92(sigma 9.53), band3_slow_mhz=335.92..347.47(sigma 8.16), band4_fast_mhz=955.01..966.87(sigma 8.38), band4_preset_mhz=639.72..651.28(sigma 8.17), band4_slow_mhz=279.22..288.96(sigma 6.89), band5_fast_mhz=884.71..895.65(sigma 7.74), band5_preset_mhz=589.59..600.31(sigma 7.58), band5_slow_mhz=256.09..265.07(sigma 6.35), band6_fast_mhz=795.26..805.65(sigma 7.35), band6_preset_mhz=526.47..536.4(sigma 7.03), band6_slow_mhz=227.48..235.67(sigma 5.79), band7_fast_mhz=746.42..756.11(sigma 6.85), band7_preset_mhz=492.11..501.42(sigma 6.58), band7_slow_mhz=211.64..219.23(sigma 5.37), ring_max_mhz=1766.6..1804.1(sigma 26.5), kv_band0_mhz_per_v=2084.8..2087.4(sigma 1.84), kp_band0_mhz_per_v=693.8..720.07(sigma 18.6) and 126 more
-vco ff_passives_high mismatch: lowest_mhz=146.83..155.14(sigma 5.87), highest_mhz=3312.8..3341.5(sigma 20.3), overlap_pct=95.148..95.352(sigma 0.144), band0_fast_mhz=3312.8..3341.5(sigma 20.3), band0_preset_mhz=1927.9..1960.2(sigma 22.9), band0_slow_mhz=492.91..519.37(sigma 18.7), band1_fast_mhz=2757..2781.4(sigma 17.3), band1_preset_mhz=1565.5..1592.6(sigma 19.2), band1_slow_mhz=386.83..407.47(sigma 14.6), band2_fast_mhz=2220.8..2243.9(sigma 16.3), band2_preset_mhz=1236..1259.7(sigma 16.8), band2_slow_mhz=297.43..313.82(sigma 11.6), band3_fast_mhz=1944.3..1964.4(sigma 14.2), band3_preset_mhz=1069.8..1090.2(sigma 14.5), band3_slow_mhz=254.07..268.07(sigma 9.9), band4_fast_mhz=1623.6..1640.5(sigma 12), band4_preset_mhz=883.83..901.08(sigma 12.2), band4_slow_mhz=206.78..218.33(sigma 8.17), band5_fast_mhz=1468.4..1483.7(sigma 10.8), band5_preset_mhz=794.52..810.04(sigma 11), band5_slow_mhz=184.46..194.77(sigma 7.29), band6_fast_mhz=1297.3..1311.7(sigma 10.2), band6_preset_mhz=697.38..711.64(sigma 10.1), band6_slow_mhz=160.72..169.79(sigma 6.41), band7_fast_mhz=1196.3..1209.5(sigma 9.3), band7_preset_mhz=640.86..653.77(sigma 9.13), band7_slow_mhz=146.83..155.14(sigma 5.87), ring_max_mhz=3386.1..3446.9(sigma 43), kv_band0_mhz_per_v=3523..3548.8(sigma 18.2), kp_band0_mhz_per_v=652.47..823.8(sigma 121) and 152 more
-```
-
-## Runs that failed
-
-```
-supply ss_cold mismatch: 2 of 2 runs failed: the measure before, after found nothing, and other figures rest on it; see build/crossings/spec/supply/ss_cold_sample_1/run.log
-row supply_step, not measured: 1 of 4 runs gave no value: at ss_cold, the measure before, after found nothing, and other figures rest on it; see build/crossings/spec/supply/ss_cold/run.log
+preset ss_cold mismatch: select_edge=2.1383e-09..2.1383e-09(sigma 8.49e-15), preset_middle_cycles=6.6479..6.8328(sigma 0.131), preset_fast_cycles=10.283..10.298(sigma 0.0107), preset_slow_cycles=10.333..10.448(sigma 0.0814), preset_middle_v=0.84933..0.84942(sigma 6.51e-05), preset_fast_v=0.567..0.56856(sigma 0.0011), preset_slow_v=1.1335..1.1349(sigma 0.00101), preset_slow_margin_mv=25.049..26.485(sigma 1.02), middle_from_floor_cycles=6.2479..6.8328(sigma 0.414), middle_from_edge_cycles=6.6328..6.6479(sigma 0.0107), fast_from_floor_cycles=8.0479..8.2828(sigma 0.166), fast_from_edge_cycles=10.283..10.298(sigma 0.0107), slow_from_floor_cycles=10.333..10.448(sigma 0.0814), slow_from_edge_cycles=10.283..10.298(sigma 0.0107), middle_supply=0.0022299..0.0022353(sigma 3.86e-06), fast_supply=0.0014846..0.0014969(sigma 8.74e-06), slow_supply=0.0014907..0.0014923(sigma 1.15e-06), preset_middle_supply_ma=2.2298..2.2353(sigma 0.00386), preset_fast_supply_ma=1.4846..1.4969(sigma 0.00874), preset_slow_supply_ma=1.4907..1.4923(sigma 0.00115), leak_pin=3.7878e-15..4.1512e-15(sigma 2.57e-16), preset_off_leak_pa=-0.0041512..-0.0037878(sigma 0.000257), leak_supply=1.6431e-11..1.6433e-11(sigma 1.37e-15), preset_off_supply_pa=16.431..16.433(sigma 0.00134)
+preset ff_hot_low_supply mismatch: select_edge=2.1117e-09..2.1118e-09(sigma 8.06e-14), preset_middle_cycles=4.5414..4.686(sigma 0.102), preset_fast_cycles=6.686..6.6914(sigma 0.00383), preset_slow_cycles=6.886..6.9414(sigma 0.0392), preset_middle_v=0.8577..0.85773(sigma 2.12e-05), preset_fast_v=0.57429..0.57575(sigma 0.00103), preset_slow_v=1.1411..1.1426(sigma 0.00106), preset_slow_margin_mv=17.382..18.876(sigma 1.06), middle_from_floor_cycles=4.5414..4.686(sigma 0.102), middle_from_edge_cycles=4.286..4.2914(sigma 0.00383), fast_from_floor_cycles=1.286..1.3414(sigma 0.0392), fast_from_edge_cycles=6.686..6.6914(sigma 0.00383), slow_from_floor_cycles=6.886..6.9414(sigma 0.0392), slow_from_edge_cycles=6.686..6.7414(sigma 0.0392), middle_supply=0.0027029..0.0027098(sigma 4.9e-06), fast_supply=0.0018062..0.0018203(sigma 9.99e-06), slow_supply=0.0018008..0.0018023(sigma 1.1e-06), preset_middle_supply_ma=2.7029..2.7098(sigma 0.00489), preset_fast_supply_ma=1.8061..1.8203(sigma 0.01), preset_slow_supply_ma=1.8008..1.8023(sigma 0.0011), leak_pin=-1.3999e-09..-1.3663e-09(sigma 2.37e-11), preset_off_leak_pa=1366.3..1399.9(sigma 23.7), leak_supply=4.029e-07..4.0889e-07(sigma 4.23e-09), preset_off_supply_pa=4.029e+05..4.0889e+05(sigma 4.23e+03)
+preset ss_passives_low mismatch: select_edge=2.124e-09..2.1241e-09(sigma 5.87e-14), preset_middle_cycles=4.7014..4.774(sigma 0.0513), preset_fast_cycles=6.7014..6.724(sigma 0.016), preset_slow_cycles=7.0014..7.024(sigma 0.016), preset_middle_v=0.85763..0.85766(sigma 2.62e-05), preset_fast_v=0.57411..0.57555(sigma 0.00102), preset_slow_v=1.1412..1.1427(sigma 0.00105), preset_slow_margin_mv=17.318..18.799(sigma 1.05), middle_from_floor_cycles=4.7014..4.774(sigma 0.0513), middle_from_edge_cycles=4.324..4.3514(sigma 0.0194), fast_from_floor_cycles=3.424..3.5014(sigma 0.0547), fast_from_edge_cycles=6.7014..6.724(sigma 0.016), slow_from_floor_cycles=7.0014..7.024(sigma 0.016), slow_from_edge_cycles=6.724..6.7514(sigma 0.0194), middle_supply=0.0026948..0.0027016(sigma 4.8e-06), fast_supply=0.0018004..0.0018145(sigma 1e-05), slow_supply=0.0017951..0.0017967(sigma 1.11e-06), preset_middle_supply_ma=2.6948..2.7016(sigma 0.0048), preset_fast_supply_ma=1.8004..1.8145(sigma 0.01), preset_slow_supply_ma=1.7951..1.7967(sigma 0.00111), leak_pin=5.4973e-10..6.0357e-10(sigma 3.81e-11), preset_off_leak_pa=-603.57..-549.73(sigma 38.1), leak_supply=1.1162e-08..1.1344e-08(sigma 1.29e-10), preset_off_supply_pa=11162..11344(sigma 129)
+preset ff_passives_high mismatch: select_edge=2.1136e-09..2.1136e-09(sigma 4.45e-14), preset_middle_cycles=6.9837..7.0465(sigma 0.0445), preset_fast_cycles=10.584..10.597(sigma 0.00912), preset_slow_cycles=10.584..10.597(sigma 0.00912), preset_middle_v=0.93755..0.93768(sigma 9.55e-05), preset_fast_v=0.62581..0.6276(sigma 0.00126), preset_slow_v=1.2516..1.2532(sigma 0.00115), preset_slow_margin_mv=86.788..88.412(sigma 1.15), middle_from_floor_cycles=5.9466..6.6337(sigma 0.486), middle_from_edge_cycles=6.9837..7.0465(sigma 0.0445), fast_from_floor_cycles=7.5965..7.7337(sigma 0.097), fast_from_edge_cycles=10.584..10.597(sigma 0.00912), slow_from_floor_cycles=10.184..10.297(sigma 0.0798), slow_from_edge_cycles=10.584..10.597(sigma 0.00912), middle_supply=0.0024836..0.0024897(sigma 4.32e-06), fast_supply=0.001653..0.0016669(sigma 9.83e-06), slow_supply=0.0016611..0.0016629(sigma 1.26e-06), preset_middle_supply_ma=2.4836..2.4897(sigma 0.00433), preset_fast_supply_ma=1.653..1.6669(sigma 0.00983), preset_slow_supply_ma=1.6611..1.6629(sigma 0.00126), leak_pin=2.0426e-15..2.2132e-15(sigma 1.21e-16), preset_off_leak_pa=-0.0022132..-0.0020426(sigma 0.000121), leak_supply=1.1829e-10..1.2068e-10(sigma 1.69e-12), preset_off_supply_pa=118.29..120.68(sigma 1.69)
+standby ss_cold mismatch: start_code7=0.855, at10us_code7=0.855, at1ms_code7=0.85499, start_code0=0.855, at10us_code0=0.855, at1ms_code0=0.85497..0.85497(sigma 7.07e-08), code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0103, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0321..-0.032(sigma 7.07e-05), up_1us=-1.4601e-12..-1.4596e-12(sigma 3.98e-16), up_4us=-1.4601e-12..-1.4595e-12(sigma 3.95e-16), down_1us=-2.673e-13..-2.6579e-13(sigma 1.07e-15), down_4us=-2.6732e-13..-2.6579e-13(sigma 1.08e-15), close_up_leak_1us_na=-0.0014601..-0.0014596(sigma 4.03e-07), close_down_leak_1us_na=-0.0002673..-0.00026579(sigma 1.07e-06), close_leak_1us_na=0.0014596..0.0014601(sigma 4.03e-07), close_leak_4us_na=0.0014595..0.0014601(sigma 3.96e-07)
+standby ff_hot_low_supply mismatch: start_code7=0.855, at10us_code7=0.8552..0.8552(sigma 7.78e-07), at1ms_code7=0.87438..0.87448(sigma 7.34e-05), start_code0=0.855, at10us_code0=0.85559..0.85561(sigma 1.08e-05), at1ms_code0=0.87829..0.87895(sigma 0.000467), code7_drift_10us_mv=0.1966..0.1977(sigma 0.000778), code7_drift_1ms_mv=19.377..19.481(sigma 0.0734), code0_drift_10us_mv=0.5923..0.6076(sigma 0.0108), code0_drift_1ms_mv=23.29..23.95(sigma 0.467), up_1us=-2.4571e-07..-2.4213e-07(sigma 2.53e-09), up_4us=-1.6959e-07..-1.6786e-07(sigma 1.22e-09), down_1us=5.2494e-09..5.3145e-09(sigma 4.6e-11), down_4us=5.245e-09..5.31e-09(sigma 4.59e-11), close_up_leak_1us_na=-245.71..-242.13(sigma 2.53), close_down_leak_1us_na=5.2494..5.3145(sigma 0.046), close_leak_1us_na=242.13..245.71(sigma 2.53), close_leak_4us_na=167.86..169.59(sigma 1.22)
+standby ss_passives_low mismatch: start_code7=0.855, at10us_code7=0.8549..0.8549(sigma 3.25e-06), at1ms_code7=0.84507..0.84552(sigma 0.000319), start_code0=0.855, at10us_code0=0.85469..0.8547(sigma 8.56e-06), at1ms_code0=0.83153..0.83241(sigma 0.00062), code7_drift_10us_mv=-0.1002..-0.0956(sigma 0.00325), code7_drift_1ms_mv=-9.9286..-9.4769(sigma 0.319), code0_drift_10us_mv=-0.3106..-0.2985(sigma 0.00856), code0_drift_1ms_mv=-23.468..-22.592(sigma 0.62), up_1us=-3.1418e-08..-3.1047e-08(sigma 2.62e-10), up_4us=-2.9695e-08..-2.9364e-08(sigma 2.34e-10), down_1us=5.3193e-10..5.3538e-10(sigma 2.43e-12), down_4us=5.3191e-10..5.3535e-10(sigma 2.43e-12), close_up_leak_1us_na=-31.418..-31.047(sigma 0.262), close_down_leak_1us_na=0.53194..0.53538(sigma 0.00243), close_leak_1us_na=31.047..31.418(sigma 0.262), close_leak_4us_na=29.364..29.695(sigma 0.234)
+standby ff_passives_high mismatch: start_code7=0.945, at10us_code7=0.945, at1ms_code7=0.94499, start_code0=0.945, at10us_code0=0.945, at1ms_code0=0.94497..0.94497(sigma 4.24e-07), code7_drift_10us_mv=-0.0001, code7_drift_1ms_mv=-0.0101, code0_drift_10us_mv=-0.0003, code0_drift_1ms_mv=-0.0318..-0.0312(sigma 0.000424), up_1us=-1.6051e-12..-1.6036e-12(sigma 1.09e-15), up_4us=-1.6052e-12..-1.6035e-12(sigma 1.18e-15), down_1us=-3.5935e-13..-3.5775e-13(sigma 1.13e-15), down_4us=-3.5939e-13..-3.5764e-13(sigma 1.24e-15), close_up_leak_1us_na=-0.0016051..-0.0016036(sigma 1.09e-06), close_down_leak_1us_na=-0.00035935..-0.00035775(sigma 1.13e-06), close_leak_1us_na=0.0016036..0.0016051(sigma 1.09e-06), close_leak_4us_na=0.0016035..0.0016052(sigma 1.18e-06)
+supply ss_cold mismatch: preset_period=2.8865e-09..2.9255e-09(sigma 2.75e-11), preset_mhz_band0=683.65..692.87(sigma 6.52), fit_b=2.3956e-09..2.4262e-09(sigma 2.16e-11), fit_c=2.5009e-09..2.5012e-09(sigma 1.82e-13), band_code=0, start_vctrl_v=0.81354..0.81715(sigma 0.00255), before=1.2477e-08..1.2483e-08(sigma 3.94e-12), after=1.2576e-08..1.2577e-08(sigma 7.42e-13), vctrl_before=0.81347..0.81706(sigma 0.00253), vctrl_after=0.76355..0.76713(sigma 0.00253), vctrl_follow_mv=49.92..49.929(sigma 0.00629), ring_before_mhz=801.1..801.45(sigma 0.253), supply_step_pct=-0.78577..-0.74977(sigma 0.0255)
+supply ff_hot_low_supply mismatch: search_4=2.2078e-09..2.2266e-09(sigma 1.33e-11), preset_mhz_band4=898.24..905.88(sigma 5.4), search_2=2.798e-09..2.8234e-09(sigma 1.8e-11), preset_mhz_band6=708.36..714.81(sigma 4.56), search_1=2.4685e-09..2.4908e-09(sigma 1.57e-11), preset_mhz_band5=802.97..810.2(sigma 5.11), fit_b=2.649e-09..2.6752e-09(sigma 1.85e-11), fit_c=2.4998e-09..2.4999e-09(sigma 1.27e-13), band_code=5, start_vctrl_v=0.8577..0.86431(sigma 0.00467), before=1.2499e-08..1.2499e-08(sigma 1.27e-13), after=1.2577e-08..1.258e-08(sigma 1.77e-12), vctrl_before=0.85759..0.8642(sigma 0.00467), vctrl_after=0.80762..0.81424(sigma 0.00468), vctrl_follow_mv=49.955..49.971(sigma 0.0117), ring_before_mhz=800.07..800.08(sigma 0.00849), supply_step_pct=-0.6416..-0.62328(sigma 0.013)
+supply ss_passives_low mismatch: search_2=2.6987e-09..2.7234e-09(sigma 1.75e-11), preset_mhz_band2=734.37..741.11(sigma 4.76), search_1=2.1396e-09..2.1588e-09(sigma 1.35e-11), preset_mhz_band1=926.45..934.74(sigma 5.86), fit_b=2.3465e-09..2.3694e-09(sigma 1.62e-11), fit_c=2.5013e-09..2.5017e-09(sigma 2.4e-13), band_code=1, start_vctrl_v=0.93152..0.93643(sigma 0.00347), before=1.2495e-08..1.2498e-08(sigma 1.67e-12), after=1.2561e-08..1.2565e-08(sigma 2.31e-12), vctrl_before=0.93145..0.93636(sigma 0.00347), vctrl_after=0.88151..0.8864(sigma 0.00346), vctrl_follow_mv=49.94..49.96(sigma 0.0141), ring_before_mhz=800.16..800.31(sigma 0.107), supply_step_pct=-0.53348..-0.52646(sigma 0.00497)
+supply ff_passives_high mismatch: search_4=2.8106e-09..2.8454e-09(sigma 2.46e-11), preset_mhz_band4=702.89..711.58(sigma 6.14), search_2=1.8815e-09..1.905e-09(sigma 1.66e-11), preset_mhz_band2=1049.8..1063(sigma 9.28), search_1=2.2996e-09..2.3298e-09(sigma 2.14e-11), preset_mhz_band3=858.44..869.73(sigma 7.98), fit_b=2.5809e-09..2.6175e-09(sigma 2.59e-11), fit_c=2.5006e-09..2.5008e-09(sigma 1.36e-13), band_code=3, start_vctrl_v=0.97584..0.98168(sigma 0.00413), before=1.2499e-08..1.2499e-08(sigma 1.34e-13), after=1.2548e-08..1.2549e-08(sigma 7.85e-13), vctrl_before=0.97571..0.98153(sigma 0.00411), vctrl_after=0.92579..0.93163(sigma 0.00413), vctrl_follow_mv=49.896..49.924(sigma 0.0193), ring_before_mhz=800.08..800.09(sigma 0.00849), supply_step_pct=-0.40019..-0.3929(sigma 0.00516)
+vco ss_cold mismatch: lowest_mhz=10.381..10.907(sigma 0.372), highest_mhz=1458.1..1473.3(sigma 10.7), overlap_pct=97.499..97.503(sigma 0.00276), band0_fast_mhz=1458.1..1473.3(sigma 10.7), band0_preset_mhz=632.61..645.85(sigma 9.36), band0_slow_mhz=69.739..70.136(sigma 0.281), band1_fast_mhz=1052.9..1063.7(sigma 7.69), band1_preset_mhz=436.95..445.29(sigma 5.89), band1_slow_mhz=44.526..44.694(sigma 0.119), band2_fast_mhz=789.56..797.21(sigma 5.41), band2_preset_mhz=319.65..325.78(sigma 4.33), band2_slow_mhz=29.396..29.719(sigma 0.228), band3_fast_mhz=646.64..652.87(sigma 4.41), band3_preset_mhz=258.14..263.11(sigma 3.51), band3_slow_mhz=21.841..22.269(sigma 0.302), band4_fast_mhz=531.29..536.71(sigma 3.83), band4_preset_mhz=210.03..214.08(sigma 2.86), band4_slow_mhz=16.471..17.061(sigma 0.417), band5_fast_mhz=461.76..466.3(sigma 3.21), band5_preset_mhz=181.3..184.85(sigma 2.52), band5_slow_mhz=13.643..14.245(sigma 0.426), band6_fast_mhz=401.29..405.2(sigma 2.76), band6_preset_mhz=156.48..159.66(sigma 2.25), band6_slow_mhz=11.618..12.193(sigma 0.407), band7_fast_mhz=360.39..363.9(sigma 2.48), band7_preset_mhz=139.85..142.62(sigma 1.95), band7_slow_mhz=10.381..10.907(sigma 0.372), ring_max_mhz=1629..1660.1(sigma 22), kv_band0_mhz_per_v=2878.6..2894.8(sigma 11.5), kp_band0_mhz_per_v=514.05..654.8(sigma 99.5) and 98 more
+vco ff_hot_low_supply mismatch: lowest_mhz=364.31..368.93(sigma 3.26), highest_mhz=2501.5..2526.8(sigma 17.8), overlap_pct=79.342..79.463(sigma 0.0861), band0_fast_mhz=2501.5..2526.8(sigma 17.8), band0_preset_mhz=1902.5..1913.2(sigma 7.55), band0_slow_mhz=1142.5..1152.8(sigma 7.26), band1_fast_mhz=2038.9..2059.9(sigma 14.8), band1_preset_mhz=1536.5..1545.8(sigma 6.58), band1_slow_mhz=909.13..918.36(sigma 6.52), band2_fast_mhz=1645.5..1662.8(sigma 12.2), band2_preset_mhz=1229..1237.1(sigma 5.69), band2_slow_mhz=720.35..728.23(sigma 5.57), band3_fast_mhz=1423.5..1438.6(sigma 10.7), band3_preset_mhz=1057.3..1064.5(sigma 5.11), band3_slow_mhz=616.27..623.21(sigma 4.91), band4_fast_mhz=1192.2..1205.7(sigma 9.49), band4_preset_mhz=880.11..886.78(sigma 4.72), band4_slow_mhz=509.88..516.05(sigma 4.36), band5_fast_mhz=1068.8..1080.8(sigma 8.51), band5_preset_mhz=786.45..792.5(sigma 4.27), band5_slow_mhz=454.29..459.91(sigma 3.97), band6_fast_mhz=945.84..956.55(sigma 7.57), band6_preset_mhz=693.75..699.13(sigma 3.8), band6_slow_mhz=399.63..404.64(sigma 3.55), band7_fast_mhz=866.9..876.74(sigma 6.96), band7_preset_mhz=633.87..638.84(sigma 3.51), band7_slow_mhz=364.31..368.93(sigma 3.26), ring_max_mhz=2627.8..2630.3(sigma 1.77), kv_band2_mhz_per_v=1632.5..1636.4(sigma 2.76), kp_band2_mhz_per_v=554.51..573.58(sigma 13.5) and 86 more
+vco ss_passives_low mismatch: lowest_mhz=151.77..154.99(sigma 2.28), highest_mhz=1613.2..1617.1(sigma 2.74), overlap_pct=87.463..87.718(sigma 0.18), band0_fast_mhz=1613.2..1617.1(sigma 2.74), band0_preset_mhz=1125.6..1134.9(sigma 6.6), band0_slow_mhz=512.49..522(sigma 6.73), band1_fast_mhz=1310.7..1313.9(sigma 2.26), band1_preset_mhz=898.21..905.97(sigma 5.49), band1_slow_mhz=400.72..408.49(sigma 5.5), band2_fast_mhz=1055.3..1058(sigma 1.93), band2_preset_mhz=711.02..717.46(sigma 4.55), band2_slow_mhz=312.27..318.29(sigma 4.26), band3_fast_mhz=911.2..913.6(sigma 1.7), band3_preset_mhz=607.59..613.2(sigma 3.97), band3_slow_mhz=264.25..269.5(sigma 3.71), band4_fast_mhz=759.58..761.98(sigma 1.69), band4_preset_mhz=501.1..505.97(sigma 3.45), band4_slow_mhz=215.99..220.44(sigma 3.15), band5_fast_mhz=680.52..682.69(sigma 1.53), band5_preset_mhz=446.08..450.52(sigma 3.14), band5_slow_mhz=191.23..195.17(sigma 2.79), band6_fast_mhz=601.88..603.78(sigma 1.34), band6_preset_mhz=392.17..396.04(sigma 2.74), band6_slow_mhz=167.14..170.62(sigma 2.47), band7_fast_mhz=551.54..553.27(sigma 1.23), band7_preset_mhz=357.84..361.42(sigma 2.53), band7_slow_mhz=151.77..154.99(sigma 2.28), ring_max_mhz=1732.1..1750.9(sigma 13.3), kv_band0_mhz_per_v=2031.8..2035.9(sigma 2.91), kp_band0_mhz_per_v=647.68..682.72(sigma 24.8) and 108 more
+vco ff_passives_high mismatch: lowest_mhz=104.13..107.5(sigma 2.39), highest_mhz=3291.1..3302.5(sigma 8.12), overlap_pct=92.22..92.486(sigma 0.188), band0_fast_mhz=3291.1..3302.5(sigma 8.12), band0_preset_mhz=1915.9..1928.5(sigma 8.93), band0_slow_mhz=492.48..508.36(sigma 11.2), band1_fast_mhz=2439.3..2448.4(sigma 6.43), band1_preset_mhz=1367.8..1376.9(sigma 6.45), band1_slow_mhz=334.31..344.69(sigma 7.34), band2_fast_mhz=1859..1866.2(sigma 5.1), band2_preset_mhz=1019.8..1027(sigma 5.06), band2_slow_mhz=242.58..249.95(sigma 5.21), band3_fast_mhz=1537.4..1543.6(sigma 4.34), band3_preset_mhz=833.19..838.96(sigma 4.08), band3_slow_mhz=194.92..200.86(sigma 4.2), band4_fast_mhz=1266.9..1272.6(sigma 4.04), band4_preset_mhz=681.19..686.3(sigma 3.61), band4_slow_mhz=157.52..162.75(sigma 3.7), band5_fast_mhz=1107.4..1112.4(sigma 3.52), band5_preset_mhz=591.82..596.23(sigma 3.12), band5_slow_mhz=135.63..140.09(sigma 3.16), band6_fast_mhz=966.94..971.28(sigma 3.07), band6_preset_mhz=513.79..517.75(sigma 2.8), band6_slow_mhz=116.79..120.61(sigma 2.7), band7_fast_mhz=871.69..875.59(sigma 2.75), band7_preset_mhz=461.62..465.09(sigma 2.46), band7_slow_mhz=104.13..107.5(sigma 2.39), ring_max_mhz=3372..3421.4(sigma 34.9), kv_band0_mhz_per_v=3483.1..3511.9(sigma 20.3), kp_band0_mhz_per_v=449.33..688.24(sigma 169) and 152 more
 ```
