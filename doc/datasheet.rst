@@ -56,8 +56,8 @@ Loop design
 -----------
 
 The loop is sized from gains that the model bench measures at tt, at the band and control
-voltage where the ring runs nearest 800 MHz (band 3, vctrl 0.932 V). The figures below are from
-the model bench in the clean-clone runs of ``bash .ci/run`` at commits 38de060 and f36d358 (schematic), which gave the same figures.
+voltage where the ring runs nearest 800 MHz (band 2, vctrl 0.909 V). The figures below are from
+the model bench in the clean-clone run of ``bash .ci/run`` at commit 747e131 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -65,25 +65,25 @@ the model bench in the clean-clone runs of ``bash .ci/run`` at commits 38de060 a
    * - Quantity
      - Value
    * - K_v, with the bias generator following
-     - 1.86 GHz/V
+     - 1.77 GHz/V
    * - K_p, vbp alone at fixed vbn
-     - 0.70 GHz/V
+     - 0.68 GHz/V
    * - gm_r of the VBP buffer
-     - 0.223 mS
+     - 0.233 mS
    * - Pump 1 current, up and down
-     - 15.9, 14.3 uA
+     - 17.2, 15.4 uA
    * - Pump 2 current (four cells), up and down
-     - 63.4, 57.1 uA
+     - 68.9, 61.5 uA
    * - PFD reset pulse in lock
      - 223 ps
    * - C1, codes 0 to 7
-     - 23.5 to 53.8 pF in steps of 4.34 pF (36.5 pF at code 3)
-   * - Ring delay after one pump 2 pulse, dn 0.2, 0.5, 1, 1.5 and 2 ns (``make model-fit`` at
-       commit 7110442)
-     - 39, 92, 155, 178 and 164 ps
+     - 23.8 to 74.2 pF in steps of 7.20 pF (38.2 pF at code 2)
+   * - Ring delay after one pump 2 pulse, dn 0.2, 0.5, 1, 1.5 and 2 ns
+     - 39, 92, 154, 178 and 168 ps
 
 With N = 8 the continuous formulas, with R = (K_p/K_v) I_cp2 / (I_cp1 gm_r), give a natural
-frequency of 1.50% of a 100 MHz reference and a damping of 1.17 in band 3. The sampled loop's
+frequency of 1.53% of a 100 MHz reference and a damping of 1.18 in band 2 (vco bench in the
+same run). The sampled loop's
 bandwidth and peaking are taken from the edge-by-edge model (Results).
 
 Results

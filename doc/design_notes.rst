@@ -732,6 +732,15 @@ Loop on the model
   500 MHz, so it now reads as below the target. The search fails only where that bound leaves the
   choice open (the band it stops on is untimed, or an untimed next band might be nearer the
   target), and the bench prints such a band under ``band4_preset_below_mhz``.
+- **CI ran 45 seconds over its bound after the wider band bank.** The clean-clone ``bash
+  .ci/run`` at commit 747e131 passed (SIGNOFF OPEN, exit 0, 41 of 45 spec items and the rest
+  pending, faults 3 of 3) in 45.8 minutes of wall time and 323 CPU minutes, against 39.4 and 279
+  at commit f36d358. The spec check took 36.5 minutes and the faults 8.5. Each transistor loop
+  deck now takes 1.07 to 1.15 s of simulator time a nanosecond against 0.88 to 0.92 before
+  (17.7 minutes a deck at tt against 14.2), and the vco bench's runs took 15% longer in all. The
+  loop decks run in band 2 at tt, where two of C1's three sections float on their hvt switches,
+  against one in band 3 before. No cut is made yet. The loop decks are the critical path, so
+  the first candidates are the loop bench's 10 ps maximum step and the length of its runs.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
   scaled to 0.875 (three and a half cells). At ff_cold the 50 MHz bandwidth fell from 6.57% to
@@ -765,7 +774,7 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   the crossing gave band 7 at the slow edge 504 MHz with the old bank, 372 MHz at a scale of
   1.5 and 354 MHz at 1.6, but at 1.6 band 1 at ss_hot and band 2 at tt fell below 800 MHz at
   the middle preset, which would have left both on a band far above the target. With the
-  scale of 1.5, ``signoff sim`` of the vco bench gave band 7 at 372.4 MHz at the crossing and
+  scale of 1.5, ``signoff sim`` of the vco bench (at commit a59d6f6) gave band 7 at 372.4 MHz at the crossing and
   met every vco row at tt, ss_hot and ff_cold, with band 0 at ss_hot reaching 1570 MHz (1584
   before). On the model bench at each corner the 50 MHz bandwidth at ff_cold fell from 6.57%
   to 5.58%, because 400 MHz now lies nearer band 7's middle there, and every other model row

@@ -211,7 +211,7 @@ not made it, with small decks of the reviewer's own at ss_hot, ff_cold and that 
    * - WB1
      - high
      - At ss_hot and 100 MHz the search ends on band 0, which locks 0.15 V above the middle preset with every switched unit of C1 off. The floating plates rise above vdd and leak back through the standard pfet switches, 1.5 uA 1 us after the close, a standing offset beyond the lock window until the lock time-out.
-     - Section switches of pfet_01v8_hvt, which leak about fifty times less.
+     - Section switches of pfet_01v8_hvt at twice the minimum length, which leak about fifty times less at ss_hot, and ten times less again at ff, 1.71 V and 125 C than at the minimum length.
      - ``standby`` bench row close_leak at every corner
    * - WB2
      - low
