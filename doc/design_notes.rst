@@ -738,8 +738,9 @@ Loop on the model
   at commit f36d358. The spec check took 36.5 minutes and the faults 8.5. Each transistor loop
   deck now takes 1.07 to 1.15 s of simulator time a nanosecond against 0.88 to 0.92 before
   (17.7 minutes a deck at tt against 14.2), and the vco bench's runs took 15% longer in all. The
-  loop decks run in band 2 at tt, where two of C1's three sections float on their hvt switches,
-  against one in band 3 before. No cut is made yet. The loop decks are the critical path, so
+  cause is not probed. One difference is that the loop decks now run in band 2 at tt, where two
+  of C1's three sections float on their hvt switches, against one in band 3 before. No cut is
+  made yet. The loop decks are the critical path, so
   the first candidates are the loop bench's 10 ps maximum step and the length of its runs.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
