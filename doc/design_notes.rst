@@ -636,7 +636,11 @@ Open ring, divider and C1 bank
   long and twice as wide, for the same on resistance. The standby deck of that crossing gave
   26 nA with them, and 39 nA at 0.5 um and 3.3 times the width, where the larger junctions take
   over. ``signoff sim`` of the standby bench gave 22 nA at ss_hot and under 0.01 nA at tt and
-  ff_cold.
+  ff_cold. ``make crossings CROSSING_BENCHES="pfd_pump preset standby supply"`` at commit
+  747e131 then reran every bench that holds loop_cap, other than the vco bench, at the four
+  crossings (doc/crossings_pfd_pump_preset_standby_supply.md): every row met, with close_leak
+  at most 26.1 nA and preset settling at most 10.5 cycles. The vco bench's rows do not depend
+  on C1's switches and were not rerun there.
 
 Loop on the model
 -----------------
