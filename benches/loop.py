@@ -30,6 +30,7 @@ FIT_NS = 20.0
 # it only after this settling time.
 SETTLE_NS = 30.0
 UNTIMED_MHZ = 10 / FIT_NS * 1e3  # a ring without nine rises in the window runs below this
+UNTIMED = r"measure\s+period_{index}\s+trig\((?:TRIG|TARG)\)\s*:\s*out of interval"
 DIV_RELEASE_NS = 2.0
 FIT_STEP_V = 0.05
 WINDOW_V = 0.55
@@ -241,14 +242,14 @@ cload clk_out 0 50f
 {control}.endc
 .end
 """
-    untimed = r"measure\s+period_\d+\s+trig\(TARG\)\s*:\s*out of interval"
-    text, elapsed = run_ngspice(context.folder, name, deck, untimed if slow_bound else None)
+    tolerated = UNTIMED.format(index=r"\d+") if slow_bound else None
+    text, elapsed = run_ngspice(context.folder, name, deck, tolerated)
     results = []
     for index in range(len(points)):
         match = re.search(rf"^period_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
         if match:
             results.append(6 / float(match.group(1)) / 1e6)
-        elif slow_bound and re.search(rf"measure\s+period_{index}\s+trig\(TARG\)\s*:\s*out of interval", text):
+        elif slow_bound and re.search(UNTIMED.format(index=index), text):
             results.append(None)
         else:
             raise LoopError(f"{name}: point {points[index]} gave no output frequency")

@@ -83,12 +83,13 @@ def test_every_band_untimed_fails(monkeypatch, tmp_path):
 
 def test_untimed_point_is_read_only_from_its_own_measure(monkeypatch, tmp_path):
     text = ("Error: measure  period_0  trig(TARG) : out of interval\n"
-            "period_1 = 7.5e-09\n")
+            "period_1 = 7.5e-09\n"
+            "Error: measure  period_2  trig(TRIG) : out of interval\n")
     monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, deck, tolerated=None: (text, 1.0))
     context = loop.LoopContext(header="header.spice", netlist="cells.spice", folder=tmp_path,
                                vdd=1.8, corner="tt")
-    results, _ = loop.open_loop(context, tmp_path / "cells.spice", "band.sp", [(4, 0.9), (1, 0.9)],
+    results, _ = loop.open_loop(context, tmp_path / "cells.spice", "band.sp", [(4, 0.9), (1, 0.9), (7, 0.9)],
                                 slow_bound=True)
-    assert results[0] is None and results[1] == pytest.approx(800.0)
+    assert results[0] is None and results[1] == pytest.approx(800.0) and results[2] is None
     with pytest.raises(loop.LoopError, match="gave no output frequency"):
         loop.open_loop(context, tmp_path / "cells.spice", "band.sp", [(4, 0.9), (1, 0.9)])
