@@ -775,7 +775,7 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   bank was widened instead. Every section of the band slice now has 1.5 times its capacitance
   (1C about 13 fF), with switches 1.25 times wider and hold resistors shortened for the same
   time constant, and C1 steps 5 units a code instead of 3, so that each code's C1 matches the
-  ring load of the band with the same capacitance in the old bank. Small open-ring decks at
+  ring load of the band with the same capacitance in the old bank. Hand-run open-ring decks (not kept) at
   the crossing gave band 7 at the slow edge 504 MHz with the old bank, 372 MHz at a scale of
   1.5 and 354 MHz at 1.6, but at 1.6 band 1 at ss_hot and band 2 at tt fell below 800 MHz at
   the middle preset, which would have left both on a band far above the target. With the
