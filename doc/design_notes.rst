@@ -744,7 +744,9 @@ Loop on the model
   (17.7 minutes a deck at tt against 14.2), and the vco bench's runs took 15% longer in all. The
   cause is not probed. One difference is that the loop decks now run in band 2 at tt, where two
   of C1's three sections float on their hvt switches, against one in band 3 before. No cut is
-  made yet. The loop decks are the critical path, so
+  made yet. The next clean-clone run, at commit 6f85f61 (a change to the loop bench's reading
+  of untimed bands only), passed in 41.0 minutes of wall time and 291 CPU minutes with the
+  spec check at 32.8 minutes, so the bound is met there, with little margin. The loop decks are the critical path, so
   the first candidates are the loop bench's 10 ps maximum step and the length of its runs.
 - **A weaker proportional path trades the 50 MHz bandwidth for peaking.** With the parameter
   files of the clean-clone CI run at commit 38de060, the model was rerun with pump 2's currents
