@@ -219,3 +219,62 @@ not made it, with small decks of the reviewer's own at ss_hot, ff_cold and that 
      - None. The bands that the search picks meet every bandwidth and peaking row at every corner, and the rows judge those bands only.
      - ``model`` bench figures of every band
 
+
+Review of the calibrating loop
+------------------------------
+
+The landing of the control logic, the preset, the loop model and the corners was read by a
+reviewer who had not made it. The clean-clone CI run was repeated on the same commit with the
+same figures, the project's measurement code was run against known answers of the reviewer's
+own (every answer within 0.3%), and one per-device noise deck of vbp and cocotb cases at tt were
+run on the committed parameters. No extracted layout existed then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CR1
+     - high
+     - jitter_rms weighted the whole noise on vbp by K_p. At tt 54% of that noise comes from the amplifier and the replica tail, which move vbn and vbp together as a vctrl change would, so the ring answers with K_v. Reweighted, the total is 13.7 ps against 12 ps, where 7.3 ps was printed.
+     - Each source is weighted by the ring's response to it, through .noise of a frequency-equivalent output built from both bias nodes with the slopes measured at the operating point.
+     - COVER_CR1
+   * - CR2
+     - high
+     - model_agreement was the peak difference over the step, while its row defines the RMS difference over the transistors' RMS response (57.0% at tt for the 200 ps step by that definition). The model locked near -27 ps where the transistors settle near +14 ps, and its acquisition departed by up to 210 ps at ss_hot.
+     - The row's figure is printed under its name and compares the responses to the step alone. Pump 1's charge per aligned cycle comes from a transient deck driven by the PFD's own pulses.
+     - COVER_CR2
+   * - CR3
+     - medium
+     - A band override written before enable and then cleared closes the loop on band 0, which was never searched.
+     - A flag for a completed search, so clearing the override without one runs the preset and the search.
+     - not built, ``override_search_flag`` in ``signoff/pending``
+   * - CR4
+     - medium
+     - Loss of lock by four wide flags in a row is never exercised, because the loss case steps the reference by 60%, which always slips.
+     - A case whose reference step loses lock without a slip, asserting the interrupt.
+     - not built, ``loss_without_slip`` in ``signoff/pending``
+   * - CR5
+     - medium
+     - spur_dbc takes the model's own vbp ripple (0.10 mV at tt), while its row names the pump bench's control ripple (0.29 to 1.41 mV at the crossings).
+     - The model bench takes the ripple from a transistor pump deck at the corner, worst mismatch sample.
+     - not built, ``spur_from_pump_deck`` in ``signoff/pending``
+   * - CR6
+     - medium
+     - The divider-drop case was changed so that it passes. With the original limit (1.03 times the highest searched trial) the loop's own close transient crosses it and calibration fails.
+     - The original stimulus stays as a listed miss with its reason, beside the changed case.
+     - not built, ``divider_case_original`` in ``signoff/pending``
+   * - CR7
+     - medium
+     - CI took 56.3 minutes of wall time and 396 CPU minutes on one machine, against 41.0 and 291 on another, and the extracted ring slows every bench that holds the vco.
+     - Each bench prints its CPU minutes a corner, work that no row needs is cut, and CI stays under 45 minutes on 8 cores with the extracted ring.
+     - COVER_CR7
+   * - CR8
+     - low
+     - The shared ngspice runner of LR8 was not done, and the model bench's block measurements were one class of 816 lines.
+     - One runner in ``hoysel/`` for every command bench, the block measurements one function group a block.
+     - not built, ``one_ngspice_runner`` in ``signoff/pending``
