@@ -38,3 +38,34 @@ def test_unmet_in_either_order(tmp_path):
 def test_garbled_values_fail(tmp_path, text):
     with pytest.raises(results_table.TableError):
         results_table.read_values(write(tmp_path, text))
+
+
+def test_layout_netlist_reads_extracted(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\ngain,tt,5.0,%,layout\n")
+    assert results_table.table(ROWS, results_table.read_values(path), {})[2].endswith("| extracted | met |")
+
+
+def test_pending_key_names_the_configuration(tmp_path):
+    rows = [dict(ROWS[0], config="vco")]
+    path = write(tmp_path, "row,where,value,unit,netlist\ngain,tt,7.0,%,layout\n")
+    assert results_table.table(rows, results_table.read_values(path), {"vco:spec:gain": "why"})[2].endswith(
+        "| unmet, pending |")
+    assert results_table.table(rows, results_table.read_values(path), {"hoysel:spec:gain": "why"})[2].endswith(
+        "| unmet |")
+
+
+def test_drawn_figures(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"vco.area_um2": 7024.55, "vco.wiring_fF": 701.1}}')
+    lines = results_table.drawn_figures(report)
+    assert "| Area of the drawn ring | 7025 | um^2 | extracted |" in lines
+    assert "| Wiring capacitance of the drawn ring, every net | 701.1 | fF | extracted |" in lines
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"figures": {"vco.area_um2": 1.0}}',
+                                  '{"figures": {"vco.area_um2": 1.0, "vco.wiring_fF": "x"}}'])
+def test_drawn_figures_missing_fail(tmp_path, text):
+    report = tmp_path / "report.json"
+    report.write_text(text)
+    with pytest.raises(results_table.TableError):
+        results_table.drawn_figures(report)
