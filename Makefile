@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit signoff pending lock crossings model-fit loop-behavioural plots clean
+.PHONY: all venv test unit layout signoff pending lock crossings model-fit loop-behavioural plots clean
 
 all: test
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-test: venv unit signoff pending
+test: venv unit layout signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,16 @@ signoff: venv
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# LAYOUT
+# Magic runs in an empty folder, so no .mag left by an earlier run is loaded in place of a new cell.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/vco.tcl vco.gds < /dev/null > magic.log 2>&1
+	@if grep -q "Error parsing" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
+	  grep -B2 -A2 "Error" build/layout/magic.log; echo "layout/vco.tcl failed"; exit 1; fi
 
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
 # signoff sim exits non-zero while any row of the bench has no value (model_agreement until the
