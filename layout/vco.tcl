@@ -208,13 +208,15 @@ foreach node $nodes {
     set span [expr {max($span, abs($to - $from))}]
 }
 
+# Tracks are stacked in phase order, so neighbours are 36 degrees apart and never a stage's
+# two outputs.
+set phase_order {outp0 outp1 outp2 outp3 outp4 outn0 outn1 outn2 outn3 outn4}
 set track_y0 [expr {$cell_top + 0.8}]
-set track_pitch 0.6
-set slice_y [expr {$track_y0 + 10 * $track_pitch + 1.6}]
-set index 0
+set track_pitch 0.8
+set slice_y [expr {$track_y0 + 10 * $track_pitch + 1.4}]
 foreach node $nodes {
     lassign $node net from to
-    set y [expr {$track_y0 + $index * $track_pitch}]
+    set y [expr {$track_y0 + [lsearch $phase_order $net] * $track_pitch}]
     set x1 [expr {min($from, $to) - 0.185}]
     set x2 [expr {$x1 + $span + 0.37}]
     if {$x2 > $row_right - 1.0} {
@@ -228,8 +230,6 @@ foreach node $nodes {
 
     # input line down to the pair's gate
     rect metal3 [expr {$to - 0.185}] [expr {$pair_y + 2.67}] [expr {$to + 0.185}] [expr {$y + 0.17}]
-    set track($net) $y
-    incr index
 }
 
 # BAND SLICES
