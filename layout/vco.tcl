@@ -15,7 +15,7 @@ proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.
 proc via1_flat {x y} { rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}] }
 proc via2 {x y} { rect via2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}] }
 proc via2_track {x y} { rect via2 [expr {$x - 0.185}] [expr {$y - 0.17}] [expr {$x + 0.185}] [expr {$y + 0.17}] }
-proc via3 {x y} { rect via3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}] }
+proc via3 {x y} { rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 
 proc pin {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -119,19 +119,115 @@ proc delay_cell {stage x} {
     }
 }
 
-# BAND SLICE STAND-IN
-proc draw_band_slice {} {
-    load band_slice -silent
-    rect metal3 5.0 0 5.5 2
-    pin outn metal3 5.0 0 5.5 2
-    rect metal3 10.5 0 11.0 2
-    pin outp metal3 10.5 0 11.0 2
-    set y 4
-    foreach net {vss band0 band1 band2 vdd} {
-        rect metal2 0 $y 16 [expr {$y + 0.5}]
-        pin $net metal2 0 $y 16 [expr {$y + 0.5}]
-        set y [expr {$y + 2}]
+# BAND SLICE
+# Caps at the bottom (top plates joined in metal4 down to the pins), switches, band straps, hold
+# pfets, then the hold resistors. Each side is a column of half the slice's width. Bottom plates
+# leave the caps in metal2, because metal3 must keep 1.2 um from a bottom plate and 1.34 um from
+# an unrelated MIM.
+set slice_width 16.0
+set slice_base 16.1
+
+proc slice_side {xc top_plate} {
+    global slice_base
+    set b $slice_base
+
+    # caps
+    foreach bit {4 2 1} w {4.88 3.41 2.37} cy {3.64 9.385 14.875} riser {6.6 5.15 4.2} {
+        set half [expr {($w + 1.86) / 2.0}]
+        device cap_mim_m3_1 cap${bit}_$top_plate [expr {$xc + 0.3 + $half}] $cy w $w l $w
+        set riser_x($bit) [expr {$xc + $riser}]
+        via2 $riser_x($bit) $cy
+        set riser_y($bit) $cy
     }
+    rect metal4 [expr {$xc + 0.8}] 0 [expr {$xc + 1.6}] 15.6
+    pin $top_plate metal4 [expr {$xc + 0.8}] 0 [expr {$xc + 1.6}] 0.6
+
+    # switches on the vss rail, gates up to their band strap
+    foreach bit {1 2 4} w {1.57 3.15 6.3} x {1.2 3.5 5.8} jog {1.5 2.3 3.1} strap {8.8 9.5 10.2} {
+        set jog [expr {$b + $jog}]
+        set strap [expr {$b + $strap}]
+        set xs [expr {$xc + $x}]
+        set ys [expr {$b + ($w + 1.79) / 2.0}]
+        device nfet_01v8 sw${bit}_$top_plate $xs $ys w $w l 0.15 nf 1 botc 0 viagb 100
+        rect metal1 [expr {$xs - 0.335}] [expr {$b + 0.15}] [expr {$xs - 0.105}] [expr {$ys - $w / 2.0 - 0.155}]
+        set xd [expr {$xs + 0.22}]
+        via1 $xd $jog
+        rect metal2 [expr {$xd - 0.185}] [expr {$jog - 0.185}] [expr {$riser_x($bit) + 0.185}] [expr {$jog + 0.185}]
+        rect metal2 [expr {$riser_x($bit) - 0.185}] $riser_y($bit) [expr {$riser_x($bit) + 0.185}] [expr {$jog + 0.185}]
+        via2 $riser_x($bit) $jog
+        set riser_y($bit) $jog
+        rect metal1 [expr {$xs - 0.145}] [expr {$ys + $w / 2.0}] [expr {$xs + 0.145}] [expr {$b + 11.8}]
+        via1 $xs $strap
+        set gate_x($bit) $xs
+    }
+
+    # hold pfets under the vdd rail, gates down to the same straps
+    foreach bit {1 2 4} {
+        set xh $gate_x($bit)
+        device pfet_01v8 hold${bit}_$top_plate $xh [expr {$b + 12.03}] w 0.42 l 0.15 nf 1 topc 0 botc 1 viagt 100
+        rect metal1 [expr {$xh - 0.335}] [expr {$b + 12.4}] [expr {$xh - 0.105}] [expr {$b + 12.85}]
+        via1 [expr {$xh + 0.22}] [expr {$b + 12.2}]
+        set drain_x($bit) [expr {$xh + 0.22}]
+    }
+
+    # hold resistors: 1C on four segments, 2C on two, 4C on one
+    set xa [expr {$xc + 4.0}]
+    set ya [expr {$b + 31.18}]
+    device res_xhigh_po_0p35 hold_r_$top_plate $xa $ya l 29.25 nx 7
+    for {set j 0} {$j < 7} {incr j} { set seg($j) [expr {$xa + ($j - 3) * 0.83}] }
+    foreach {a b_seg y} {0 1 16.47 2 3 16.47 4 5 16.47 1 2 -16.48} {
+        set y [expr {$ya + $y}]
+        rect metal1 [expr {$seg($a) - 0.125}] [expr {$y - 0.15}] [expr {$seg($b_seg) + 0.125}] [expr {$y + 0.15}]
+    }
+
+    # resistor ends to the risers, which go on in metal3
+    foreach bit {1 2 4} j {0 4 6} y {-14.98 -15.58 -16.18} {
+        set y [expr {$ya + $y}]
+        via1 $seg($j) $y
+        via2 $riser_x($bit) $y
+        rect metal2 [expr {min($seg($j), $riser_x($bit)) - 0.185}] [expr {$y - 0.185}] [expr {max($seg($j), $riser_x($bit)) + 0.185}] [expr {$y + 0.185}]
+        rect metal3 [expr {$riser_x($bit) - 0.2}] [expr {$riser_y($bit) - 0.185}] [expr {$riser_x($bit) + 0.2}] [expr {$y + 0.185}]
+    }
+
+    # resistor ends to the hold drains
+    set y0 [expr {$b + 12.2}]
+    set y1 [expr {$b + 13.35}]
+    set y2 [expr {$b + 14.05}]
+    set yv [expr {$ya - 16.28}]
+    via1 $seg(3) $yv
+    rect metal2 [expr {$seg(3) - 0.15}] [expr {$y2 - 0.15}] [expr {$seg(3) + 0.15}] [expr {$yv + 0.16}]
+    rect metal2 [expr {$drain_x(1) - 0.15}] [expr {$y2 - 0.15}] [expr {$seg(3) + 0.15}] [expr {$y2 + 0.15}]
+    rect metal2 [expr {$drain_x(1) - 0.15}] [expr {$y0 - 0.16}] [expr {$drain_x(1) + 0.15}] [expr {$y2 + 0.15}]
+    via1 $seg(5) $yv
+    rect metal2 [expr {$seg(5) - 0.15}] [expr {$y1 - 0.15}] [expr {$seg(5) + 0.15}] [expr {$yv + 0.16}]
+    rect metal2 [expr {$drain_x(2) - 0.15}] [expr {$y1 - 0.15}] [expr {$seg(5) + 0.15}] [expr {$y1 + 0.15}]
+    rect metal2 [expr {$drain_x(2) - 0.15}] [expr {$y0 - 0.16}] [expr {$drain_x(2) + 0.15}] [expr {$y1 + 0.15}]
+    set yt [expr {$ya + 16.22}]
+    via1 $seg(6) $yt
+    set xr [expr {$xc + 7.6}]
+    rect metal2 [expr {$seg(6) - 0.15}] [expr {$yt - 0.16}] [expr {$xr + 0.15}] [expr {$yt + 0.16}]
+    rect metal2 [expr {$xr - 0.15}] [expr {$y0 - 0.16}] [expr {$xr + 0.15}] [expr {$yt + 0.16}]
+    rect metal2 [expr {$drain_x(4) - 0.15}] [expr {$y0 - 0.16}] [expr {$xr + 0.15}] [expr {$y0 + 0.16}]
+}
+
+proc draw_band_slice {} {
+    global slice_width slice_base
+    set b $slice_base
+    load band_slice -silent
+    slice_side 0 outn
+    slice_side [expr {$slice_width / 2.0}] outp
+
+    # straps across the slice
+    rect metal1 0 [expr {$b + 0.15}] $slice_width [expr {$b + 0.38}]
+    pin vss metal1 0 [expr {$b + 0.15}] 0.4 [expr {$b + 0.38}]
+    foreach net {band0 band1 band2} y {8.8 9.5 10.2} {
+        set y [expr {$b + $y}]
+        rect metal2 0 [expr {$y - 0.15}] $slice_width [expr {$y + 0.15}]
+        pin $net metal2 0 [expr {$y - 0.15}] 0.4 [expr {$y + 0.15}]
+    }
+    rect metal1 0 [expr {$b + 12.78}] $slice_width [expr {$b + 13.01}]
+    pin vdd metal1 0 [expr {$b + 12.78}] 0.4 [expr {$b + 13.01}]
+    rect nwell 0 [expr {$b + 10.9}] $slice_width [expr {$b + 13.16}]
 }
 
 # SLICE PINS
