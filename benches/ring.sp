@@ -52,10 +52,10 @@ cw_tap_n4 n4 0 2f
 
 .control
 set num_threads=1
-tran 5p 10n 0 5p
+tran 5p 20n 0 5p
 let ring = v(p0) - v(n0)
-meas tran ring_period trig ring val=0 td=4n rise=1 targ ring val=0 td=4n rise=6
-let band0_fast_mhz = 5e-6 / ring_period
+meas tran ring_period trig ring val=0 td=5n rise=1 targ ring val=0 td=5n rise=5
+let band0_fast_mhz = 4e-6 / ring_period
 print band0_fast_mhz
 .endc
 .end

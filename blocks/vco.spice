@@ -16,18 +16,4 @@ xband1 outp1 outn1 band0 band1 band2 vdd vss band_slice
 xband2 outp2 outn2 band0 band1 band2 vdd vss band_slice
 xband3 outp3 outn3 band0 band1 band2 vdd vss band_slice
 xband4 outp4 outn4 band0 band1 band2 vdd vss band_slice
-
-* WIRE LOADS
-cw_p0 outp0 vss 3f
-cw_n0 outn0 vss 3f
-cw_p1 outp1 vss 3f
-cw_n1 outn1 vss 3f
-cw_p2 outp2 vss 3f
-cw_n2 outn2 vss 3f
-cw_p3 outp3 vss 3f
-cw_n3 outn3 vss 3f
-cw_p4 outp4 vss 3f
-cw_n4 outn4 vss 3f
-cw_vbp vbp vss 10f
-cw_vbn vbn vss 10f
 .ends vco
