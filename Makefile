@@ -42,6 +42,10 @@ layout:
 	@if grep -q "Error parsing" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
 	  grep -B2 -A2 "Error" build/layout/magic.log; echo "layout/vco.tcl failed"; exit 1; fi
 
+# PLOTS
+plots: layout
+	$(PYTHON_EXE) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
 # signoff sim exits non-zero while any row of the bench has no value (model_agreement until the
 # model is in), so its status is shown and the lock decision is taken from what the run left.
