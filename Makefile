@@ -38,7 +38,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/vco.tcl vco.gds < /dev/null > magic.log 2>&1
+	cd build/layout && timeout 300 $(MAGIC) ../../layout/vco.tcl vco.gds < /dev/null > magic.log 2>&1
 	@if grep -q "Error parsing" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
 	  grep -B2 -A2 "Error" build/layout/magic.log; echo "layout/vco.tcl failed"; exit 1; fi
 

@@ -75,7 +75,7 @@ proc delay_cell {stage x} {
 
     # Input pair on the tail's ring
     # The pair's ring shares its bottom side with the tail's top side, which alone is contacted.
-    foreach side {n p} sign {-1 1} {
+    foreach side {n p} sign {1 -1} {
         set xp [expr {$x + $sign * $pair_dx}]
         device nfet_01v8 pair_${side}_$stage $xp $pair_y w 4 l 0.15 nf 1 botc 0 gbc 0
         set xs [expr {$xp - $sign * 0.22}]
@@ -100,7 +100,7 @@ proc delay_cell {stage x} {
     }
 
     # Symmetric loads
-    foreach side {n p} sign {-1 1} {
+    foreach side {n p} sign {1 -1} {
         set xl [expr {$x + $sign * $load_dx}]
         set xo [expr {$x + $sign * $out_dx}]
         device pfet_01v8_lvt bias_${side}_$stage $xl $bias_y w 0.625 l 0.35 nf 8 botc 0 viagb 100
@@ -120,122 +120,213 @@ proc delay_cell {stage x} {
 }
 
 # BAND SLICE
-# Caps at the bottom (top plates joined in metal4 down to the pins), switches, band straps, hold
-# pfets, then the hold resistors. Each side is a column of half the slice's width. Bottom plates
-# leave the caps in metal2, because metal3 must keep 1.2 um from a bottom plate and 1.34 um from
-# an unrelated MIM.
-set slice_width 16.0
-set slice_base 16.1
+# coordinates in um on the 5 nm grid
+set band_width 25.2
+set band_height 30.4
 
-proc slice_side {xc top_plate} {
-    global slice_base
-    set b $slice_base
+proc band_units {value} {
+    return [expr {int(round($value * 200.0))}]
+}
 
-    # caps
-    foreach bit {4 2 1} w {4.88 3.41 2.37} cy {3.64 9.385 14.875} riser {6.6 5.15 4.2} {
-        set half [expr {($w + 1.86) / 2.0}]
-        device cap_mim_m3_1 cap${bit}_$top_plate [expr {$xc + 0.3 + $half}] $cy w $w l $w
-        set riser_x($bit) [expr {$xc + $riser}]
-        via2 $riser_x($bit) $cy
-        set riser_y($bit) $cy
-    }
-    rect metal4 [expr {$xc + 0.8}] 0 [expr {$xc + 1.6}] 15.6
-    pin $top_plate metal4 [expr {$xc + 0.8}] 0 [expr {$xc + 1.6}] 0.6
+proc band_rect {layer x1 y1 x2 y2} {
+    box values [band_units $x1] [band_units $y1] [band_units $x2] [band_units $y2]
+    paint $layer
+}
 
-    # switches on the vss rail, gates up to their band strap
-    foreach bit {1 2 4} w {1.57 3.15 6.3} x {1.2 3.5 5.8} jog {1.5 2.3 3.1} strap {8.8 9.5 10.2} {
-        set jog [expr {$b + $jog}]
-        set strap [expr {$b + $strap}]
-        set xs [expr {$xc + $x}]
-        set ys [expr {$b + ($w + 1.79) / 2.0}]
-        device nfet_01v8 sw${bit}_$top_plate $xs $ys w $w l 0.15 nf 1 botc 0 viagb 100
-        rect metal1 [expr {$xs - 0.335}] [expr {$b + 0.15}] [expr {$xs - 0.105}] [expr {$ys - $w / 2.0 - 0.155}]
-        set xd [expr {$xs + 0.22}]
-        via1 $xd $jog
-        rect metal2 [expr {$xd - 0.185}] [expr {$jog - 0.185}] [expr {$riser_x($bit) + 0.185}] [expr {$jog + 0.185}]
-        rect metal2 [expr {$riser_x($bit) - 0.185}] $riser_y($bit) [expr {$riser_x($bit) + 0.185}] [expr {$jog + 0.185}]
-        via2 $riser_x($bit) $jog
-        set riser_y($bit) $jog
-        rect metal1 [expr {$xs - 0.145}] [expr {$ys + $w / 2.0}] [expr {$xs + 0.145}] [expr {$b + 11.8}]
-        via1 $xs $strap
-        set gate_x($bit) $xs
-    }
+# outp half on the left, mirrored about the centre line for outn
+proc band_pair {layer x1 y1 x2 y2} {
+    global band_width
+    band_rect $layer $x1 $y1 $x2 $y2
+    band_rect $layer [expr {$band_width - $x2}] $y1 [expr {$band_width - $x1}] $y2
+}
 
-    # hold pfets under the vdd rail, gates down to the same straps
-    foreach bit {1 2 4} {
-        set xh $gate_x($bit)
-        device pfet_01v8 hold${bit}_$top_plate $xh [expr {$b + 12.03}] w 0.42 l 0.15 nf 1 topc 0 botc 1 viagt 100
-        rect metal1 [expr {$xh - 0.335}] [expr {$b + 12.4}] [expr {$xh - 0.105}] [expr {$b + 12.85}]
-        via1 [expr {$xh + 0.22}] [expr {$b + 12.2}]
-        set drain_x($bit) [expr {$xh + 0.22}]
-    }
+proc band_via1 {x y} {
+    band_pair via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    band_pair metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
 
-    # hold resistors: 1C on four segments, 2C on two, 4C on one
-    set xa [expr {$xc + 4.0}]
-    set ya [expr {$b + 31.18}]
-    device res_xhigh_po_0p35 hold_r_$top_plate $xa $ya l 29.25 nx 7
-    for {set j 0} {$j < 7} {incr j} { set seg($j) [expr {$xa + ($j - 3) * 0.83}] }
-    foreach {a b_seg y} {0 1 16.47 2 3 16.47 4 5 16.47 1 2 -16.48} {
-        set y [expr {$ya + $y}]
-        rect metal1 [expr {$seg($a) - 0.125}] [expr {$y - 0.15}] [expr {$seg($b_seg) + 0.125}] [expr {$y + 0.15}]
-    }
+# kit device: generated once, then placed by its origin
+proc band_generate {device args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device band_scratch {*}$args
+    load band_slice
+    set def [instance list celldef band_scratch]
+    select cell band_scratch
+    delete
+    return $def
+}
 
-    # resistor ends to the risers, which go on in metal3
-    foreach bit {1 2 4} j {0 4 6} y {-14.98 -15.58 -16.18} {
-        set y [expr {$ya + $y}]
-        via1 $seg($j) $y
-        via2 $riser_x($bit) $y
-        rect metal2 [expr {min($seg($j), $riser_x($bit)) - 0.185}] [expr {$y - 0.185}] [expr {max($seg($j), $riser_x($bit)) + 0.185}] [expr {$y + 0.185}]
-        rect metal3 [expr {$riser_x($bit) - 0.2}] [expr {$riser_y($bit) - 0.185}] [expr {$riser_x($bit) + 0.2}] [expr {$y + 0.185}]
-    }
+proc band_place {def name x y orient} {
+    box values [band_units $x] [band_units $y] [band_units $x] [band_units $y]
+    getcell $def $orient child 0 0
+    identify $name
+    select clear
+}
 
-    # resistor ends to the hold drains
-    set y0 [expr {$b + 12.2}]
-    set y1 [expr {$b + 13.35}]
-    set y2 [expr {$b + 14.05}]
-    set yv [expr {$ya - 16.28}]
-    via1 $seg(3) $yv
-    rect metal2 [expr {$seg(3) - 0.15}] [expr {$y2 - 0.15}] [expr {$seg(3) + 0.15}] [expr {$yv + 0.16}]
-    rect metal2 [expr {$drain_x(1) - 0.15}] [expr {$y2 - 0.15}] [expr {$seg(3) + 0.15}] [expr {$y2 + 0.15}]
-    rect metal2 [expr {$drain_x(1) - 0.15}] [expr {$y0 - 0.16}] [expr {$drain_x(1) + 0.15}] [expr {$y2 + 0.15}]
-    via1 $seg(5) $yv
-    rect metal2 [expr {$seg(5) - 0.15}] [expr {$y1 - 0.15}] [expr {$seg(5) + 0.15}] [expr {$yv + 0.16}]
-    rect metal2 [expr {$drain_x(2) - 0.15}] [expr {$y1 - 0.15}] [expr {$seg(5) + 0.15}] [expr {$y1 + 0.15}]
-    rect metal2 [expr {$drain_x(2) - 0.15}] [expr {$y0 - 0.16}] [expr {$drain_x(2) + 0.15}] [expr {$y1 + 0.15}]
-    set yt [expr {$ya + 16.22}]
-    via1 $seg(6) $yt
-    set xr [expr {$xc + 7.6}]
-    rect metal2 [expr {$seg(6) - 0.15}] [expr {$yt - 0.16}] [expr {$xr + 0.15}] [expr {$yt + 0.16}]
-    rect metal2 [expr {$xr - 0.15}] [expr {$y0 - 0.16}] [expr {$xr + 0.15}] [expr {$yt + 0.16}]
-    rect metal2 [expr {$drain_x(4) - 0.15}] [expr {$y0 - 0.16}] [expr {$xr + 0.15}] [expr {$y0 + 0.16}]
+proc band_place_pair {def name x y orient mirror} {
+    global band_width
+    band_place $def ${name}_p $x $y $orient
+    band_place $def ${name}_n [expr {$band_width - $x}] $y $mirror
+}
+
+proc band_port {name index layer x1 y1 x2 y2} {
+    box values [band_units $x1] [band_units $y1] [band_units $x2] [band_units $y2]
+    label $name center $layer
+    port make $index
 }
 
 proc draw_band_slice {} {
-    global slice_width slice_base
-    set b $slice_base
-    load band_slice -silent
-    slice_side 0 outn
-    slice_side [expr {$slice_width / 2.0}] outp
+    global band_width band_height
+    set w $band_width
+    set h $band_height
 
-    # straps across the slice
-    rect metal1 0 [expr {$b + 0.15}] $slice_width [expr {$b + 0.38}]
-    pin vss metal1 0 [expr {$b + 0.15}] 0.4 [expr {$b + 0.38}]
-    foreach net {band0 band1 band2} y {8.8 9.5 10.2} {
-        set y [expr {$b + $y}]
-        rect metal2 0 [expr {$y - 0.15}] $slice_width [expr {$y + 0.15}]
-        pin $net metal2 0 [expr {$y - 0.15}] 0.4 [expr {$y + 0.15}]
+    cellname create band_slice
+    load band_slice
+    set snap_before [snap]
+    snap internal
+
+    # SECTIONS
+    # name, segments, segment length, switch width, switch drain x, first segment x, pfet orientation,
+    # gate strap y. Each resistor is drawn as even series segments so both its ends face the switches.
+    set sections {
+        1 8 14.625 1.57  4.0  3.02 270 7.11
+        4 2 14.5   6.3   1.36 1.36 90  2.38
+        2 4 14.75  3.15  10.2 9.66 270 5.53
     }
-    rect metal1 0 [expr {$b + 12.78}] $slice_width [expr {$b + 13.01}]
-    pin vdd metal1 0 [expr {$b + 12.78}] 0.4 [expr {$b + 13.01}]
-    rect nwell 0 [expr {$b + 10.9}] $slice_width [expr {$b + 13.16}]
+    set pitch 0.83
+    set drain_top 9.0
+    set pfet_y 1.2
+    set res_bottom 10.35
+    set pfet [band_generate sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 guard 0 topc 1 botc 0]
+
+    # N-WELL AND VDD
+    band_rect nwell 0 0 $w 1.8
+    band_rect nsubdiff 0.18 0.19 [expr {$w - 0.18}] 0.53
+    band_rect nsc 0.3 0.275 [expr {$w - 0.3}] 0.445
+    band_rect locali 0 0.195 $w 0.525
+    band_rect viali 0.3 0.275 [expr {$w - 0.3}] 0.445
+    band_rect metal1 0 0.1 $w 0.62
+
+    # SUBSTRATE TAPS AND GUARD RING
+    band_rect psubdiff 0.14 9.3 [expr {$w - 0.14}] 9.71
+    band_rect psc 0.26 9.42 [expr {$w - 0.26}] 9.59
+    band_rect locali 0 9.34 $w 9.67
+    # 0.14 inside the outline, so the implant stays within it and abutted taps keep their spacing
+    band_pair psubdiff 0.14 9.3 0.55 [expr {$h - 0.14}]
+    band_pair psc 0.26 9.42 0.43 [expr {$h - 0.26}]
+    band_pair locali 0 9.34 0.51 [expr {$h - 0.18}]
+    band_rect psubdiff 0.14 [expr {$h - 0.55}] [expr {$w - 0.14}] [expr {$h - 0.14}]
+    band_rect psc 0.26 [expr {$h - 0.43}] [expr {$w - 0.26}] [expr {$h - 0.26}]
+    band_rect locali 0 [expr {$h - 0.51}] $w [expr {$h - 0.18}]
+
+    # STRAPS
+    band_rect metal2 0 9.25 $w 9.75
+    foreach y {7.11 5.53 2.38} {
+        band_rect metal2 0 [expr {$y - 0.2}] $w [expr {$y + 0.2}]
+    }
+
+    foreach {name segments length width drain first orient strap} $sections {
+        set source [expr {$drain - 0.44}]
+        set hold [expr {$first + ($segments - 1) * $pitch}]
+
+        # SWITCH
+        # top-aligned so every drain meets the resistors, gate contact below for the strap
+        set def [band_generate sky130_fd_pr__nfet_01v8 w $width l 0.15 guard 0 topc 0 botc 1]
+        set origin_y [expr {$drain_top - $width / 2.0 - 0.155}]
+        band_place_pair $def xsw$name [expr {$drain - 0.22}] $origin_y 0 0
+        set pad_top [expr {$drain_top - $width - 0.16}]
+        set gate_x [expr {$drain - 0.22}]
+        band_pair metal1 [expr {$gate_x - 0.145}] [expr {$pad_top - 0.32}] [expr {$gate_x + 0.145}] $pad_top
+        band_pair via1 [expr {$gate_x - 0.13}] [expr {$strap - 0.13}] [expr {$gate_x + 0.13}] [expr {$strap + 0.13}]
+
+        # source to the tap row and the vss strap
+        band_pair metal1 [expr {$source - 0.115}] [expr {$drain_top - 0.1}] [expr {$source + 0.115}] 9.66
+        band_pair metal1 [expr {$source - 0.5}] 9.34 [expr {$source + 0.13}] 9.66
+        band_pair viali [expr {$source - 0.085}] 9.42 [expr {$source + 0.085}] 9.59
+        band_pair via1 [expr {$source - 0.43}] 9.37 [expr {$source - 0.17}] 9.63
+
+        # HOLD PFET
+        # under the hold end of its resistor, source strip down to vdd, gate line up to the strap
+        if {$orient == 90} {
+            set mirror 270
+            set pfet_x [expr {$hold + 0.18}]
+            set line_x [expr {$hold + 0.53}]
+        } else {
+            set mirror 90
+            set pfet_x [expr {$hold - 0.18}]
+            set line_x [expr {$hold - 0.53}]
+        }
+        band_place_pair $pfet xhold$name $pfet_x $pfet_y $orient $mirror
+        band_pair metal1 [expr {$hold - 0.115}] 0.55 [expr {$hold + 0.115}] 0.95
+        band_pair metal1 [expr {$line_x - 0.115}] 1.1 [expr {$line_x + 0.115}] [expr {$strap + 0.13}]
+        band_via1 $line_x $strap
+
+        # RESISTOR
+        set def [band_generate sky130_fd_pr__res_xhigh_po_0p35 l $length nx $segments guard 0]
+        set half [expr {round(($length - 0.16) * 100.0) / 200.0}]
+        set centre_y [expr {$res_bottom + 2.16 + $half}]
+        set res_top [expr {$centre_y + $half + 2.16}]
+        set centre_x [expr {$first + ($segments - 1) * $pitch / 2.0}]
+        band_place_pair $def xhold${name}_r $centre_x $centre_y 0 0
+        for {set i 0} {$i < $segments - 1} {incr i} {
+            set x1 [expr {$first + $i * $pitch - 0.125}]
+            set x2 [expr {$first + ($i + 1) * $pitch + 0.125}]
+            if {$i % 2 == 0} {
+                band_pair metal1 $x1 [expr {$res_top - 0.35}] $x2 [expr {$res_top - 0.03}]
+            } else {
+                band_pair metal1 $x1 [expr {$res_bottom + 0.03}] $x2 [expr {$res_bottom + 0.35}]
+            }
+        }
+
+        # switch node: drain to the first segment, jogging under the resistor row where needed
+        band_pair metal1 [expr {$drain - 0.115}] [expr {$drain_top - 0.1}] [expr {$drain + 0.115}] 10.18
+        band_pair metal1 [expr {min($drain, $first) - 0.115}] 9.95 [expr {max($drain, $first) + 0.115}] 10.18
+        band_pair metal1 [expr {$first - 0.115}] 9.95 [expr {$first + 0.115}] 10.6
+
+        # hold node: last segment down to the pfet drain
+        band_pair metal1 [expr {$hold - 0.115}] 1.4 [expr {$hold + 0.115}] 10.6
+    }
+
+    # MIM CAPACITORS
+    # top plates on the ring node, the kit's bottom-plate contacts face away from the top-plate wiring
+    set cap4 [band_generate sky130_fd_pr__cap_mim_m3_1 w 4.88 l 4.88]
+    set cap1 [band_generate sky130_fd_pr__cap_mim_m3_1 w 2.37 l 2.37]
+    set cap2 [band_generate sky130_fd_pr__cap_mim_m3_1 w 3.41 l 3.41]
+    band_place_pair $cap4 xcap4 4.07 3.14 h 0
+    band_place_pair $cap1 xcap1 2.815 8.355 0 h
+    band_place_pair $cap2 xcap2 8.755 8.875 0 h
+
+    # bottom plates: drain, via1, met2, via2 up to the plate beside its capm
+    foreach {x y} {1.36 4.0 4.0 8.0 10.2 8.0} {
+        band_via1 $x $y
+        band_pair metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.56}]
+        band_pair via2 [expr {$x - 0.14}] [expr {$y + 0.22}] [expr {$x + 0.14}] [expr {$y + 0.5}]
+    }
+
+    # ring node: top plates joined in met4 and brought to the bottom edge
+    band_pair metal4 2.56 5.3 3.07 7.45
+    band_pair metal4 6.47 5.3 7.04 7.45
+    band_pair metal4 2.6 0 4.5 1.2
+
+    # PORTS
+    band_port outp 1 metal4 2.6 0 4.5 1.2
+    band_port outn 2 metal4 [expr {$w - 4.5}] 0 [expr {$w - 2.6}] 1.2
+    band_port band0 3 metal2 0 6.91 $w 7.31
+    band_port band1 4 metal2 0 5.33 $w 5.73
+    band_port band2 5 metal2 0 2.18 $w 2.58
+    band_port vdd 6 metal1 0 0.1 $w 0.62
+    band_port vss 7 metal2 0 9.25 $w 9.75
+
+    property FIXED_BBOX "0 0 [band_units $w] [band_units $h]"
+    select top cell
+    snap $snap_before
 }
 
 # SLICE PINS
 # Each pin as {layer x1 y1 x2 y2} relative to the slice's lower-left corner.
 proc slice_pins {} {
     load band_slice
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
+    lassign [property FIXED_BBOX] bx1 by1 bx2 by2
     set pins [dict create bbox [list 0 0 [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]]
     foreach net {outp outn band0 band1 band2 vdd vss} {
         findlabel $net
@@ -254,7 +345,10 @@ proc slice_pins {} {
 # FLOORPLAN
 # The ring is folded (stages 0 4 1 3 2 from the left), so no ring node spans more than two
 # pitches and the last stage needs no wire back across the row.
+# The slice is drawn in internal units (5 nm).
+units internal
 draw_band_slice
+units microns
 set pins [slice_pins]
 lassign [dict get $pins bbox] - - slice_w slice_h
 set pitch [expr {max(14.6, $slice_w)}]
@@ -292,11 +386,11 @@ rect nwell [expr {$stage_x(0) - 7.0}] [expr {$bias_y - 1.235}] [expr {$stage_x(2
 set nodes {}
 foreach stage {0 1 2 3 4} {
     set next [expr {($stage + 1) % 5}]
-    set to_inp [expr {$stage_x($next) - $pair_dx}]
-    set to_inn [expr {$stage_x($next) + $pair_dx}]
+    set to_inp [expr {$stage_x($next) + $pair_dx}]
+    set to_inn [expr {$stage_x($next) - $pair_dx}]
     if {$stage == 4} { lassign [list $to_inn $to_inp] to_inp to_inn }
-    lappend nodes [list outp$stage [expr {$stage_x($stage) + $out_dx}] $to_inp]
-    lappend nodes [list outn$stage [expr {$stage_x($stage) - $out_dx}] $to_inn]
+    lappend nodes [list outp$stage [expr {$stage_x($stage) - $out_dx}] $to_inp]
+    lappend nodes [list outn$stage [expr {$stage_x($stage) + $out_dx}] $to_inn]
 }
 set span 0
 foreach node $nodes {
@@ -333,8 +427,8 @@ foreach node $nodes {
 foreach stage {0 1 2 3 4} {
     set sx [expr {$stage_x($stage) - $slice_w / 2.0}]
     box values $sx $slice_y $sx $slice_y
-    getcell band_slice
-    foreach net {outp outn} sign {1 -1} jog {1.2 0.6} {
+    getcell band_slice child 0 0
+    foreach net {outp outn} sign {-1 1} jog {2.0 1.2} {
         lassign [dict get $pins $net] layer x1 y1 x2 y2
         set xo [expr {$stage_x($stage) + $sign * $out_dx}]
         set xp [expr {$sx + ($x1 + $x2) / 2.0}]
