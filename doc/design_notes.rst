@@ -642,6 +642,50 @@ Open ring, divider and C1 bank
   at most 26.1 nA and preset settling at most 10.5 cycles. The vco bench's rows do not depend
   on C1's switches and were not rerun there.
 
+Ring layout
+-----------
+
+The vco cell is drawn by ``layout/vco.tcl`` (``make layout``, which writes build/layout/vco.gds)
+from the kit's generated devices. The five stages sit in one row in the folded order 0 4 1 3 2,
+so no ring node spans more than two stages and the last stage needs no wire back across the
+row. Each stage has its tail (sixteen 1 um fingers) at the bottom, the input pair on the tail's
+guard ring, the four load pfets above, and a metal3 line for each output and each input. Above
+the stages a channel holds one metal2 track per ring node, every track as long as the longest,
+stacked in phase order (outp0 to outp4, then outn0 to outn4) so that neighbouring tracks are
+36 degrees apart. The band slices sit above the channel at the stage pitch, abutted so that they
+share their band, vdd and vss straps. Metal3 risers at the row's ends join the stages' rails to
+the slices' straps.
+
+The generated devices keep the schematic's fingers. Magic extracts one transistor a finger
+and netgen adds the widths of parallel fingers, so a tail drawn as ``w 1 nf 16`` matches the
+schematic's w=16 nf=16. The generator rounds the load fingers from 0.625 to 0.63 um, 0.8% over
+the schematic, inside the 1% that LVS allows.
+
+Wiring budget
+~~~~~~~~~~~~~
+
+The budget was set before drawing from the ring bench (``benches/ring.sp``, band 0, vctrl at
+0.55 V, biased and loaded as in pll_core) run on the schematic at ss_hot with a grounded
+capacitor on every ring node in place of the estimated wire loads (``signoff sim
+signoff/vco.toml ring --corner ss_hot --schematic``):
+
+==============================  =========
+Added capacitance a node (fF)   MHz
+==============================  =========
+0                               1617
+3                               1490
+10                              1259
+20                              1029
+==============================  =========
+
+The period grows by 17.7 ps for each fF, on about 35 fF that the devices and converters put on
+each node. Band 0 keeps 800 MHz at ss_hot up to 36 fF of added capacitance a node, and the
+0.55 of the schematic's speed that the review asked for (889 MHz) allows 28 fF. The floorplan
+estimate was 14 fF a node: 6 fF inside the stage (drains, the diode gates and their bars, the
+output and input lines), 4 fF for a track two stage pitches long, 1 fF for the jog to the slice
+and 3 fF inside the slice, plus 2 fF for each tap from the cell's port to its converter
+outside the cell. The ring bench carries that tap estimate as a capacitor on every port.
+
 Loop on the model
 -----------------
 
