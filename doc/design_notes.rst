@@ -686,6 +686,36 @@ output and input lines), 4 fF for a track two stage pitches long, 1 fF for the j
 and 3 fF inside the slice, plus 2 fF for each tap from the cell's port to its converter
 outside the cell. The ring bench carries that tap estimate as a capacitor on every port.
 
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Two generated guard rings overlapped.** The input pair's ring was laid on the tail's so
+  that they share a side, and both generated rings put contacts on it at different pitches
+  (licon.2 in KLayout and Magic). The pair's ring is now drawn without contacts on that side
+  (``gbc 0``), so only the tail's contacts remain.
+- **Metal3 enclosure of via2 on the tracks.** A via2 drawn to the 0.3 um track height left
+  0.05 um of metal3 around the cut where 0.065 um is needed (met3.4). The track vias are drawn
+  0.34 um tall and the input lines end past them.
+- **A stage's two outputs ran side by side.** The first channel gave each stage's outp and
+  outn neighbouring tracks 0.3 um apart, and the extraction put 3.0 fF between outp0 and outn0,
+  which swing in antiphase. The tracks now lie in phase order at a 0.8 um pitch. With the
+  stages and tracks extracted and the band slices from the schematic, band 0 at ss_hot rose
+  from 1030 to 1174 MHz (hand-run with the ring bench on that hybrid netlist, not kept).
+- **Magic drew over an old cell.** A second run in the same folder loaded the vco.mag that the
+  first had saved and wrote no GDS. ``make layout`` now runs Magic in an emptied
+  build/layout and saves no .mag at all.
+- **Metal3 too close to the MIM bottom plates.** The first slice, drawn here while the band
+  slice was not ready, took each bottom plate up in metal3 beside the caps above it (capm.2b,
+  capm.11). Its risers were moved to metal2 beside the caps. That slice was then replaced by
+  the band slice's own drawing.
+- **The band slice's coordinates were read as microns.** The slice is drawn in Magic's
+  internal units (5 nm), and under the script's ``units microns`` its shapes came out 200 times
+  too large, a 565 MB GDS on which extraction hung. The script switches to internal units
+  around the slice and reads the slice's outline (FIXED_BBOX) and pins in microns afterwards.
+- **The ring bench's window was too short at ss_hot.** Its first deck timed five periods from
+  4 ns in a 10 ns run, and the extracted ring at ss_hot gave no value. It now times four periods
+  from 5 ns in a 20 ns run, which still reads down to about 300 MHz.
+
 Loop on the model
 -----------------
 
