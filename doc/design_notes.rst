@@ -714,7 +714,7 @@ Failures met while drawing
   around the slice and reads the slice's outline (FIXED_BBOX) and pins in microns afterwards.
 - **The ring bench's window was too short at ss_hot.** Its first deck timed five periods from
   4 ns in a 10 ns run, and the extracted ring at ss_hot gave no value. It now times four periods
-  from 5 ns in a 20 ns run, which still reads down to about 300 MHz.
+  from 5 ns in a 20 ns run, which still reads down to about 330 MHz.
 
 Loop on the model
 -----------------
