@@ -52,7 +52,7 @@ plots: layout
 LOOP_RUN := build/signoff/hoysel.sim.loop
 LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 
-lock: venv
+lock: venv layout
 	@rm -rf $(LOOP_RUN)
 	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/step_large.csv ]; then \
@@ -79,18 +79,18 @@ CROSSING_NAME := crossings_$(subst $(space),_,$(strip $(CROSSING_BENCHES)))
 endif
 CROSSING_OUT ?= build/$(CROSSING_NAME)
 
-crossings: venv
+crossings: venv layout
 	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
 	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.
-model-fit: venv
+model-fit: venv layout
 	-signoff sim signoff/hoysel.toml model --corner tt --out build/model-fit
 	$(PYTHON) tb/model_fit.py build/model-fit/spec/model/tt/parameters.json tb/model_tt.json
 
 # DEBUGGING
-loop-behavioural: venv
+loop-behavioural: venv layout
 	HOYSEL_BEHAVIOURAL=$(or $(BLOCKS),all) signoff sim signoff/hoysel.toml loop --corner $(CORNER)
 
 clean:
