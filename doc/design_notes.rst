@@ -716,6 +716,32 @@ Failures met while drawing
   4 ns in a 10 ns run, and the extracted ring at ss_hot gave no value. It now times four periods
   from 5 ns in a 20 ns run, which still reads down to about 330 MHz.
 
+Extracted ring
+~~~~~~~~~~~~~~
+
+``signoff run signoff/vco.toml -j 2`` on the layout of commit 8039748 passed drc, lvs, pex, the
+ring_reach row and the layout fault, and printed vco.area_um2 = 7024.6 and
+vco.wiring_fF = 701.1 (all nets). The extracted netlist holds 480 devices (one a finger and one
+a resistor segment) and 1080 capacitors, against 125 devices in the schematic. Summed over
+every capacitor on it, each ring node carries 20.8 to 23.5 fF, well above the 14 fF estimate:
+about 5 fF of it couples to vdd inside the load pfets, and 1 to 3 fF in each slice couples the
+MIM top plates to their own bottom plates outside the capm. The ring bench on the same deck
+gave:
+
+=======  =================  =================  =====
+Corner   Schematic (MHz)    Extracted (MHz)    Ratio
+=======  =================  =================  =====
+tt       2324               1356               0.583
+ss_hot   1617               948                0.586
+ff_cold  3566               2076               0.582
+=======  =================  =================  =====
+
+The schematic column is ``signoff sim signoff/vco.toml ring --schematic`` at each corner with
+the wire loads already removed from the vco. Band 0 at ss_hot keeps 18% over 800 MHz, inside the
+0.55 that the budget allowed. One ring transient of that deck at ss_hot took 17.2 s of CPU on
+the schematic and 61.5 s on the extracted netlist (ngspice run by hand on the run folder's deck
+with signoff's start-up file).
+
 Loop on the model
 -----------------
 
