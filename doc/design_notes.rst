@@ -723,9 +723,10 @@ Extracted ring
 ring_reach row and the layout fault, and printed vco.area_um2 = 7024.6 and
 vco.wiring_fF = 701.1 (all nets). The extracted netlist holds 480 devices (one a finger and one
 a resistor segment) and 1080 capacitors, against 125 devices in the schematic. Summed over
-every capacitor on it, each ring node carries 20.8 to 23.5 fF, well above the 14 fF estimate:
-about 5 fF of it couples to vdd inside the load pfets, and 1 to 3 fF in each slice couples the
-MIM top plates to their own bottom plates outside the capm. The ring bench on the same deck
+every capacitor on it, each ring node carries 20.8 to 23.5 fF, well above the 14 fF estimate.
+On outp0, 5.1 fF goes to vdd, 4.0 fF of it inside the load pfets (the stages extracted alone),
+and 5.1 fF couples the MIM top plates to their own bottom plates outside the capm (2.8, 1.4 and
+0.9 fF for 4C, 2C and 1C), which band 0 sees in series with the off switches. The ring bench
 gave:
 
 =======  =================  =================  =====
