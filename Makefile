@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit signoff pending lock crossings model-fit loop-behavioural plots clean
+.PHONY: all venv test unit layout signoff pending lock crossings model-fit loop-behavioural plots clean
 
 all: test
 
@@ -17,12 +17,12 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-test: venv unit signoff pending
+test: venv unit layout signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -32,13 +32,27 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# LAYOUT
+# Magic runs in an empty folder, so no .mag left by an earlier run is loaded in place of a new cell.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && timeout 300 $(MAGIC) ../../layout/vco.tcl vco.gds < /dev/null > magic.log 2>&1
+	@if grep -q "Error parsing" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
+	  grep -B2 -A2 "Error" build/layout/magic.log; echo "layout/vco.tcl failed"; exit 1; fi
+
+# PLOTS
+plots: layout
+	$(PYTHON_EXE) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
 # signoff sim exits non-zero while any row of the bench has no value (model_agreement until the
 # model is in), so its status is shown and the lock decision is taken from what the run left.
 LOOP_RUN := build/signoff/hoysel.sim.loop
 LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 
-lock: venv
+lock: venv layout
 	@rm -rf $(LOOP_RUN)
 	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/step_large.csv ]; then \
@@ -65,18 +79,18 @@ CROSSING_NAME := crossings_$(subst $(space),_,$(strip $(CROSSING_BENCHES)))
 endif
 CROSSING_OUT ?= build/$(CROSSING_NAME)
 
-crossings: venv
+crossings: venv layout
 	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
 	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.
-model-fit: venv
+model-fit: venv layout
 	-signoff sim signoff/hoysel.toml model --corner tt --out build/model-fit
 	$(PYTHON) tb/model_fit.py build/model-fit/spec/model/tt/parameters.json tb/model_tt.json
 
 # DEBUGGING
-loop-behavioural: venv
+loop-behavioural: venv layout
 	HOYSEL_BEHAVIOURAL=$(or $(BLOCKS),all) signoff sim signoff/hoysel.toml loop --corner $(CORNER)
 
 clean:

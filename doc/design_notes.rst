@@ -642,6 +642,107 @@ Open ring, divider and C1 bank
   at most 26.1 nA and preset settling at most 10.5 cycles. The vco bench's rows do not depend
   on C1's switches and were not rerun there.
 
+Ring layout
+-----------
+
+The vco cell is drawn by ``layout/vco.tcl`` (``make layout``, which writes build/layout/vco.gds)
+from the kit's generated devices. The five stages sit in one row in the folded order 0 4 1 3 2,
+so no ring node spans more than two stages and the last stage needs no wire back across the
+row. Each stage has its tail (sixteen 1 um fingers) at the bottom, the input pair on the tail's
+guard ring, the four load pfets above, and a metal3 line for each output and each input. Above
+the stages a channel holds one metal2 track per ring node, every track as long as the longest,
+stacked in phase order (outp0 to outp4, then outn0 to outn4) so that neighbouring tracks are
+36 degrees apart. The band slices sit above the channel at the stage pitch, abutted so that they
+share their band, vdd and vss straps. Metal3 risers at the row's ends join the stages' rails to
+the slices' straps.
+
+The generated devices keep the schematic's fingers. Magic extracts one transistor a finger
+and netgen adds the widths of parallel fingers, so a tail drawn as ``w 1 nf 16`` matches the
+schematic's w=16 nf=16. The generator rounds the load fingers from 0.625 to 0.63 um, 0.8% over
+the schematic, inside the 1% that LVS allows.
+
+Wiring budget
+~~~~~~~~~~~~~
+
+The budget was set before drawing from the ring bench (``benches/ring.sp``, band 0, vctrl at
+0.55 V, biased and loaded as in pll_core) run on the schematic at ss_hot with a grounded
+capacitor on every ring node in place of the estimated wire loads (``signoff sim
+signoff/vco.toml ring --corner ss_hot --schematic``):
+
+==============================  =========
+Added capacitance a node (fF)   MHz
+==============================  =========
+0                               1617
+3                               1490
+10                              1259
+20                              1029
+==============================  =========
+
+The period grows by 17.7 ps for each fF, on about 35 fF that the devices and converters put on
+each node. Band 0 keeps 800 MHz at ss_hot up to 36 fF of added capacitance a node, and the
+0.55 of the schematic's speed that the review asked for (889 MHz) allows 28 fF. The floorplan
+estimate was 14 fF a node: 6 fF inside the stage (drains, the diode gates and their bars, the
+output and input lines), 4 fF for a track two stage pitches long, 1 fF for the jog to the slice
+and 3 fF inside the slice, plus 2 fF for each tap from the cell's port to its converter
+outside the cell. The ring bench carries that tap estimate as a capacitor on every port.
+
+Failures met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Two generated guard rings overlapped.** The input pair's ring was laid on the tail's so
+  that they share a side, and both generated rings put contacts on it at different pitches
+  (licon.2 in KLayout and Magic). The pair's ring is now drawn without contacts on that side
+  (``gbc 0``), so only the tail's contacts remain.
+- **Metal3 enclosure of via2 on the tracks.** A via2 drawn to the 0.3 um track height left
+  0.05 um of metal3 around the cut where 0.065 um is needed (met3.4). The track vias are drawn
+  0.34 um tall and the input lines end past them.
+- **A stage's two outputs ran side by side.** The first channel gave each stage's outp and
+  outn neighbouring tracks 0.3 um apart, and the extraction put 3.0 fF between outp0 and outn0,
+  which swing in antiphase. The tracks now lie in phase order at a 0.8 um pitch. With the
+  stages and tracks extracted and the band slices from the schematic, band 0 at ss_hot rose
+  from 1030 to 1174 MHz (hand-run with the ring bench on that hybrid netlist, not kept).
+- **Magic drew over an old cell.** A second run in the same folder loaded the vco.mag that the
+  first had saved and wrote no GDS. ``make layout`` now runs Magic in an emptied
+  build/layout and saves no .mag at all.
+- **Metal3 too close to the MIM bottom plates.** The first slice, drawn here while the band
+  slice was not ready, took each bottom plate up in metal3 beside the caps above it (capm.2b,
+  capm.11). Its risers were moved to metal2 beside the caps. That slice was then replaced by
+  the band slice's own drawing.
+- **The band slice's coordinates were read as microns.** The slice is drawn in Magic's
+  internal units (5 nm), and under the script's ``units microns`` its shapes came out 200 times
+  too large, a 565 MB GDS on which extraction hung. The script switches to internal units
+  around the slice and reads the slice's outline (FIXED_BBOX) and pins in microns afterwards.
+- **The ring bench's window was too short at ss_hot.** Its first deck timed five periods from
+  4 ns in a 10 ns run, and the extracted ring at ss_hot gave no value. It now times four periods
+  from 5 ns in a 20 ns run, which still reads down to about 330 MHz.
+
+Extracted ring
+~~~~~~~~~~~~~~
+
+``signoff run signoff/vco.toml -j 2`` on the layout of commit 8039748 passed drc, lvs, pex, the
+ring_reach row and the layout fault, and printed vco.area_um2 = 7024.6 and
+vco.wiring_fF = 701.1 (all nets). The extracted netlist holds 480 devices (one a finger and one
+a resistor segment) and 1080 capacitors, against 125 devices in the schematic. Summed over
+every capacitor on it, each ring node carries 20.8 to 23.5 fF, well above the 14 fF estimate.
+On outp0, 5.1 fF goes to vdd, 4.0 fF of it inside the load pfets (the stages extracted alone),
+and 5.1 fF couples the MIM top plates to their own bottom plates outside the capm (2.8, 1.4 and
+0.9 fF for 4C, 2C and 1C), which band 0 sees in series with the off switches. The ring bench
+gave:
+
+=======  =================  =================  =====
+Corner   Schematic (MHz)    Extracted (MHz)    Ratio
+=======  =================  =================  =====
+tt       2324               1356               0.583
+ss_hot   1617               948                0.586
+ff_cold  3566               2076               0.582
+=======  =================  =================  =====
+
+The schematic column is ``signoff sim signoff/vco.toml ring --schematic`` at each corner with
+the wire loads already removed from the vco. Band 0 at ss_hot keeps 18% over 800 MHz, inside the
+0.55 that the budget allowed. One ring transient of that deck at ss_hot took 17.2 s of CPU on
+the schematic and 61.5 s on the extracted netlist (ngspice run by hand on the run folder's deck
+with signoff's start-up file).
+
 Loop on the model
 -----------------
 
