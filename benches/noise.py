@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import json
 import math
 import os
@@ -41,8 +42,12 @@ HARMONICS = 8
 
 # DEVICE NOISE
 CELL_POINTS = 16                # frozen points over one cycle
-FROZEN_COLUMNS = (6, 7, 8, 9, 5, 10, 11, 12)  # n4, p4, vbn, vbp, p0, n0, p1, n1 in the ring waveform
 STAGES = 5
+OUTPUTS = tuple(f"p{stage}" for stage in range(STAGES)) + tuple(f"n{stage}" for stage in range(STAGES))
+FROZEN_NODES = OUTPUTS + ("vbn", "vbp")
+FROZEN_COLUMNS = tuple(range(5, 5 + len(FROZEN_NODES)))  # FROZEN_NODES in the ring waveform
+FED_NODES = ("p0", "n0", "p1", "n1")  # stage 0 and the stage it drives
+RING_CELLS = ("vco", "bias_gen", "loop_cap", "charge_pump", "d2s", "out_buffer")
 OFFSETS_HZ = tuple(sorted({round(10 ** (4 + step / 4), 1) for step in range(15)} | {5e7}))
 NOISE_SWEEP = "dec 10 1e3 1e10"
 
@@ -50,6 +55,11 @@ NOISE_SWEEP = "dec 10 1e3 1e10"
 # Both pulses of pump 1 last about the PFD's reset delay in lock, 200 ps in each reference cycle.
 PUMP_ON_S = 200e-12
 PUMP2_CELLS = 4
+
+# BIAS SLOPES
+SLOPE_STEP_V = 0.01             # each bias node, both ways
+SLOPE_CYCLES = 30
+SLOPE_SETTLE_CYCLES = 10
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -100,6 +110,84 @@ def common(header, netlist):
 """
 
 
+# CELLS BY PORT NAME
+
+def _logical_lines(path, seen):
+    # Continuation lines joined, and included files read in place
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"netlist {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        include = re.match(r"^\s*\.include\s+\"?([^\s\"]+)", line, re.I)
+        if include:
+            lines += _logical_lines(path.parent / include.group(1), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+@functools.lru_cache(maxsize=None)
+def subcircuit_ports(netlist):
+    """Ports of each subcircuit of the netlist, by lower-case cell name."""
+    ports = {}
+    for line in _logical_lines(netlist, set()):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def instance(netlist, name, cell, nets):
+    """An instance line of cell with each port connected by name, so that a netlist whose ports
+    come in another order (an extracted one) is wired the same."""
+    ports = subcircuit_ports(str(netlist)).get(cell)
+    if ports is None:
+        raise BenchError(f"no subcircuit {cell} in {netlist}")
+    unknown = [port for port in ports if port not in nets]
+    if unknown or len(ports) != len(nets):
+        raise BenchError(f"{name}: ports of {cell} are {' '.join(ports)}, nets given for {' '.join(nets)}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def ring_lines(netlist):
+    """The vco with the loads that pll_core puts on its outputs."""
+    ring = {"vbn": "vbn", "vbp": "vbp", "band0": "band0", "band1": "band1", "band2": "band2", "vdd": "vdd",
+            "vss": "0"}
+    ring |= {f"outp{stage}": f"p{stage}" for stage in range(STAGES)}
+    ring |= {f"outn{stage}": f"n{stage}" for stage in range(STAGES)}
+    lines = [instance(netlist, "xvco", "vco", ring), "", "* LOADS AS IN PLL_CORE",
+             instance(netlist, "xout", "out_buffer", {"inp": "p0", "inn": "n0", "out": "clk_out", "vbn": "vbn",
+                                                      "vdd": "vdd", "vss": "0"}),
+             "cload clk_out 0 50f"]
+    for stage in range(1, STAGES):
+        output = "clk_div" if stage == 2 else f"open{stage}"
+        lines.append(instance(netlist, f"xd2s{stage}", "d2s", {"inp": f"p{stage}", "inn": f"n{stage}",
+                                                                "out": output, "vbn": "vbn", "vdd": "vdd",
+                                                                "vss": "0"}))
+    lines += ["cw_div clk_div 0 5f", "cw_open1 open1 0 2f", "cw_open3 open3 0 2f", "cw_open4 open4 0 2f"]
+    return "\n".join(lines)
+
+
+def bias_lines(netlist, vctrl="vctrl"):
+    return instance(netlist, "xbias", "bias_gen", {"vctrl": vctrl, "pd": "pd", "vbn": "vbn", "vbp": "vbp",
+                                                   "vdd": "vdd", "vss": "0"})
+
+
+def pump_line(netlist, name, out, up="0", upb="vdd", dn="0", dnb="vdd", hold="0"):
+    return instance(netlist, name, "charge_pump", {"up": up, "upb": upb, "dn": dn, "dnb": dnb, "out": out,
+                                                   "vctrl": "vctrl", "vbn": "vbn", "hold": hold, "vdd": "vdd",
+                                                   "vss": "0"})
+
+
 # RING WITH ITS LOADS
 
 def ring_deck(title, header, netlist, vdd, runs, kicks=()):
@@ -111,15 +199,17 @@ def ring_deck(title, header, netlist, vdd, runs, kicks=()):
     for time, charge, width in kicks:
         peak = 2 * charge / width
         pwl += [f"{time - width / 2:.6e} 0", f"{time:.6e} {{kick * {peak:.6e}}}", f"{time + width / 2:.6e} 0"]
+    singles = " ".join(f"v({node})" for node in FROZEN_NODES)
     control = []
     for name, stop, step, scale, band, vctrl in runs:
         control += [f"alterparam kick = {scale}", f"alterparam level = {vctrl:.5f}"]
         control += [f"alterparam b{bit} = {vdd * ((band >> bit) & 1)}" for bit in range(3)]
         control += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                    f"wrdata {name}.dat v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3) v(p4)-v(n4)"
-                    " v(p0) v(n4) v(p4) v(vbn) v(vbp) v(n0) v(p1) v(n1)",
+                    f"wrdata {name}.dat v(p0)-v(n0) v(p1)-v(n1) v(p2)-v(n2) v(p3)-v(n3) v(p4)-v(n4) {singles}",
                     "destroy all"]
     body = "\n".join(control)
+    cap = instance(netlist, "xcap", "loop_cap", {"vctrl": "vctrl", "band0": "band0", "band1": "band1",
+                                                 "band2": "band2", "vdd": "vdd", "vss": "0"})
     return common(header, netlist) + f"""* {title}
 .param kick = 0 level = {vdd / 2} b0 = 0 b1 = 0 b2 = 0
 vdd vdd 0 {vdd}
@@ -129,21 +219,9 @@ rctl vcs vctrl 1k
 vb0 band0 0 {{b0}}
 vb1 band1 0 {{b1}}
 vb2 band2 0 {{b2}}
-xcap vctrl band0 band1 band2 vdd 0 loop_cap
-xbias vctrl pd vbn vbp vdd 0 bias_gen
-xvco vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vdd 0 vco
-
-* LOADS AS IN PLL_CORE
-xout p0 n0 clk_out vbn vdd 0 out_buffer
-cload clk_out 0 50f
-xd2s1 p1 n1 open1 vbn vdd 0 d2s
-xd2s2 p2 n2 clk_div vbn vdd 0 d2s
-xd2s3 p3 n3 open3 vbn vdd 0 d2s
-xd2s4 p4 n4 open4 vbn vdd 0 d2s
-cw_div clk_div 0 5f
-cw_open1 open1 0 2f
-cw_open3 open3 0 2f
-cw_open4 open4 0 2f
+{cap}
+{bias_lines(netlist)}
+{ring_lines(netlist)}
 
 * KICKS INTO P0
 ikick 0 p0 pwl({' '.join(pwl)})
@@ -174,7 +252,7 @@ class Waveform:
 
 
 def load_waveform(path):
-    data = read_columns(path, 14)
+    data = read_columns(path, 6 + len(FROZEN_NODES))
     time, *columns = strictly_increasing(data[:, 0], *data[:, 1:].T)
     return Waveform(time, np.column_stack(columns))
 
@@ -333,65 +411,55 @@ def sensitivity(kicks, q_max):
     return isf, linearity
 
 
-# FROZEN DELAY CELL
+# FROZEN STAGE
 
 def cell_deck(header, netlist, vdd, band, cycle, frequency):
-    names = ("inp", "inn", "vbn", "vbp", "outp", "outn", "nextp", "nextn")
     runs = []
     for index, levels in enumerate(cycle):
-        runs += [f"alterparam {name}_level = {level:.5f}" for name, level in zip(names, levels)]
-        runs += ["alterparam mode = 0", "reset", "op", f"echo FEED {index} $&i(vfeed_p) $&i(vfeed_n)", "destroy all"]
-        for mode, sign, output in (("differential", -1, "v(outp,outn)"), ("common", 1, "v(common)")):
+        runs += [f"alterparam {name}_level = {level:.5f}" for name, level in zip(FROZEN_NODES, levels)]
+        runs += ["alterparam mode = 0", "reset", "op", f"echo FEED {index} $&i(vfeed_p0) $&i(vfeed_n0)",
+                 "destroy all"]
+        for mode, sign, output in (("differential", -1, "v(p0,n0)"), ("common", 1, "v(common)")):
             runs += [f"alterparam mode = {sign}", "reset", f"noise {output} iin {NOISE_SWEEP}",
                      "setplot noise1", f"wrdata cell_{mode}_{index}.dat inoise_spectrum", "destroy all"]
         runs += ["alterparam mode = 0", "reset", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
-                 "let yr = real(1 / v(outp))", "let yi = imag(1 / v(outp))",
+                 "let yr = real(1 / v(p0))", "let yi = imag(1 / v(p0))",
                  f"echo CELL {index} $&yr $&yi", "destroy all"]
     body = "\n".join(runs)
-    levels = " ".join(f"{name}_level = {vdd / 2}" for name in names)
-    return common(header, netlist) + f"""* frozen delay cell
+    levels = " ".join(f"{name}_level = {vdd / 2}" for name in FROZEN_NODES)
+    held = "\n".join(f"vhold_{node} {node} 0 {{{node}_level}}" for node in FROZEN_NODES if node not in FED_NODES)
+    fed = "\n".join(f"vfeed_{node} feed_{node} 0 {{{node}_level}}\nlfeed_{node} feed_{node} {node} 1e6"
+                     for node in FED_NODES)
+    return common(header, netlist) + f"""* frozen ring stage
 .param {levels} mode = 1
 vdd vdd 0 {vdd}
 {band_sources(band, vdd)}
 
-* BIAS AND INPUTS HELD
-* Levels from the ring's own cycle, ideal so that the bias generator's noise stays out of the cell's.
-vbn vbn 0 {{vbn_level}}
-vbp vbp 0 {{vbp_level}}
-vinp inp 0 {{inp_level}}
-vinn inn 0 {{inn_level}}
+* BIAS AND OTHER STAGES HELD
+* Stage 0 is the one that drives p0 and n0, and its inputs are outputs of stage 4. The bias and
+* the outputs of stages 2 to 4 are held by ideal sources at the cycle's levels, so that the
+* bias generator's noise and that of the stages held stay out of stage 0's.
+{held}
 
-* OUTPUTS HELD AT DC ONLY
+* STAGES 0 AND 1 HELD AT DC ONLY
 * A held input alone leaves the outputs where the DC balance puts them, far from the cycle's
-* levels, so every output is fed its level through a large inductor, which is noiseless
-* and open at the offsets and the ring frequency.
-vfeed_p feed_p 0 {{outp_level}}
-lfeed_p feed_p outp 1e6
-vfeed_n feed_n 0 {{outn_level}}
-lfeed_n feed_n outn 1e6
-vfeed_next_p feed_next_p 0 {{nextp_level}}
-lfeed_next_p feed_next_p nextp 1e6
-vfeed_next_n feed_next_n 0 {{nextn_level}}
-lfeed_next_n feed_next_n nextn 1e6
+* levels, so the outputs of stage 0 and of the stage it drives are fed their levels through
+* large inductors, which are noiseless and open at the offsets and the ring frequency.
+{fed}
 
-* STAGE 0 WITH ITS LOADS
-xcell inp inn outp outn vbn vbp vdd 0 delay_cell
-xband outp outn band0 band1 band2 vdd 0 band_slice
-cw_p outp 0 3f
-cw_n outn 0 3f
-xnext outp outn nextp nextn vbn vbp vdd 0 delay_cell
-xnext_band nextp nextn band0 band1 band2 vdd 0 band_slice
-xout outp outn clk_out vbn vdd 0 out_buffer
-cload clk_out 0 50f
+* RING AND ITS LOADS
+* The whole vco is used rather than one delay cell, so that an extracted vco, which holds no
+* subcircuit of its own, serves as well as the schematic.
+{ring_lines(netlist)}
 
 * INJECTION AND SENSING
 * One source drives both outputs through noiseless mirrors, in phase (mode 1), in
-* antiphase (mode -1) or into outp alone (mode 0).
+* antiphase (mode -1) or into p0 alone (mode 0).
 iin 0 inject dc 0 ac 1
 vinject inject 0 0
-fp 0 outp vinject 1
-fn 0 outn vinject {{mode}}
-ecommon common 0 poly(2) outp 0 outn 0 0 0.5 0.5
+fp 0 p0 vinject 1
+fn 0 n0 vinject {{mode}}
+ecommon common 0 poly(2) p0 0 n0 0 0 0.5 0.5
 
 .control
 set wr_singlescale
@@ -402,7 +470,7 @@ set wr_singlescale
 
 
 def cell_noise(folder, header, netlist, vdd, band, cycle, frequency):
-    """Noise current of the frozen cell in antiphase and in phase at each point, the outp
+    """Noise current of the frozen stage in antiphase and in phase at each point, the p0
     capacitance, and the mean feed current over its largest.
 
     The feeds carry the cycle's capacitive current, which averages to zero over a cycle when
@@ -415,36 +483,100 @@ def cell_noise(folder, header, netlist, vdd, band, cycle, frequency):
         match = re.search(rf"^CELL {index} (\S+) (\S+)\s*$", text, re.M)
         feed = re.search(rf"^FEED {index} (\S+) (\S+)\s*$", text, re.M)
         if not match or not feed:
-            raise BenchError(f"frozen cell point {index} gave no admittance or no feed current")
+            raise BenchError(f"frozen stage point {index} gave no admittance or no feed current")
         capacitance.append(float(match.group(2)) / (2 * np.pi * frequency))
         feeds.append((float(feed.group(1)), float(feed.group(2))))
         for mode, rows in spectra.items():
             data = read_columns(folder / f"cell_{mode}_{index}.dat", 2)
             rows.append(data[:, 1] ** 2)
     if min(capacitance) <= 0:
-        raise BenchError("the frozen cell's output is not capacitive at the ring frequency")
+        raise BenchError("the frozen stage's output is not capacitive at the ring frequency")
     feeds = np.array(feeds)
     balance = float(np.max(np.abs(np.mean(feeds, axis=0))) / np.max(np.abs(feeds)))
     return (data[:, 0], np.array(spectra["differential"]), np.array(spectra["common"]),
             float(np.mean(capacitance)), balance)
 
 
-# PUMP 1 AND VBP
+# BIAS SLOPES
+
+def slope_deck(header, netlist, vdd, band, runs, stop, step):
+    """The ring with vbn and vbp driven by sources, one tran for each run (name, vbn, vbp)."""
+    control = []
+    for name, level_n, level_p in runs:
+        control += [f"alterparam vbn_level = {level_n:.6f}", f"alterparam vbp_level = {level_p:.6f}", "reset",
+                    f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.dat v(p0)-v(n0)", "destroy all"]
+    body = "\n".join(control)
+    return common(header, netlist) + f"""* ring with both bias nodes driven
+.param vbn_level = {vdd / 2} vbp_level = {vdd / 2}
+vdd vdd 0 {vdd}
+{band_sources(band, vdd)}
+vbn vbn 0 {{vbn_level}}
+vbp vbp 0 {{vbp_level}}
+{ring_lines(netlist)}
+
+.ic v(p0)={vdd - 0.05:.3f} v(n0)={vdd - 0.45:.3f}
+.control
+set wr_singlescale
+{body}
+.endc
+.end
+"""
+
+
+@dataclass
+class Slopes:
+    vbn_hz_per_v: float      # df/dvbn at fixed vbp
+    vbp_hz_per_v: float      # df/dvbp at fixed vbn
+    centre_hz: float         # ring at the cycle's mean vbn and vbp, both held
+    asymmetry: float         # largest difference of the two half steps over their mean, of either node
+
+
+def bias_slopes(folder, header, netlist, vdd, band, levels, period):
+    """Partial slopes of the ring frequency in vbn and vbp, by central differences about the
+    cycle's mean levels, each node stepped with the other held."""
+    level_n, level_p = levels
+    runs = [("slope_centre", level_n, level_p),
+            ("slope_vbn_up", level_n + SLOPE_STEP_V, level_p), ("slope_vbn_down", level_n - SLOPE_STEP_V, level_p),
+            ("slope_vbp_up", level_n, level_p + SLOPE_STEP_V), ("slope_vbp_down", level_n, level_p - SLOPE_STEP_V)]
+    step = period / SEARCH_STEPS_PER_CYCLE
+    stop = SLOPE_CYCLES * period
+    run_ngspice(folder, "slopes", slope_deck(header, netlist, vdd, band, runs, stop, step))
+    hz = {}
+    for name, _, _ in runs:
+        data = read_columns(folder / f"{name}.dat", 2)
+        time, ring = strictly_increasing(data[:, 0], data[:, 1])
+        rises = crossings(time, ring, 0.0)
+        rises = rises[rises > SLOPE_SETTLE_CYCLES * period]
+        if rises.size < (SLOPE_CYCLES - SLOPE_SETTLE_CYCLES) // 2:
+            raise BenchError(f"{name}: the ring with its bias held gave {rises.size} settled cycles")
+        hz[name] = (rises.size - 1) / (rises[-1] - rises[0])
+    halves = {}
+    for node in ("vbn", "vbp"):
+        halves[node] = ((hz[f"slope_{node}_up"] - hz["slope_centre"]) / SLOPE_STEP_V,
+                        (hz["slope_centre"] - hz[f"slope_{node}_down"]) / SLOPE_STEP_V)
+    slopes = {node: 0.5 * sum(pair) for node, pair in halves.items()}
+    if not slopes["vbn"] > 0 or not slopes["vbp"] < 0:
+        raise BenchError(f"the ring must speed up as vbn rises and slow as vbp rises: df/dvbn "
+                         f"{slopes['vbn']:.4g} Hz/V, df/dvbp {slopes['vbp']:.4g} Hz/V")
+    asymmetry = max(abs(up - down) / abs(0.5 * (up + down)) for up, down in halves.values())
+    return Slopes(slopes["vbn"], slopes["vbp"], hz["slope_centre"], asymmetry)
+
+
+# PUMP 1 AND THE BIAS NODES
 
 def pump_deck(header, netlist, vdd, vctrl):
     return common(header, netlist) + f"""* pump 1 in lock
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vctrl vctrl 0 {vctrl:.5f}
-xbias vctrl pd vbn vbp vdd 0 bias_gen
+{bias_lines(netlist)}
 
 * BOTH HALVES ON, OUTPUT HELD AT VCTRL
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 {vdd}
 vdnb dnb 0 0
-vhold hold 0 0
-xcp1 up upb dn dnb out vctrl vbn hold vdd 0 charge_pump
+{pump_line(netlist, "xcp1", "out", up="up", upb="upb", dn="dn", dnb="dnb")}
 vout held 0 dc {vctrl:.5f} ac 1
 vsense out held 0
 hsense sense 0 vsense 1
@@ -459,36 +591,73 @@ wrdata pump_noise.dat onoise_spectrum
 """
 
 
-def vbp_deck(header, netlist, vdd, band, vctrl):
-    pumps = "\n".join(f"xcp2_{index} 0 vdd 0 vdd vbp vctrl vbn 0 vdd 0 charge_pump"
-                      for index in range(PUMP2_CELLS))
-    return common(header, netlist) + f"""* vbp with vctrl held
+BIAS_OUTPUTS = (("frequency", "v(frequency)"), ("vbn", "v(vbn)"), ("vbp", "v(vbp)"))
+
+
+def frequency_output(slope_vbn, slope_vbp):
+    """Controlled source whose voltage is the ring's frequency deviation in Hz, df/dvbn v(vbn) +
+    df/dvbp v(vbp), so that noise common to both nodes adds with its sign. It is noiseless."""
+    slopes = (slope_vbn, slope_vbp)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value != 0 for value in slopes):
+        raise BenchError(f"bias slopes must be finite and non-zero, not {slopes}")
+    return f"efrequency frequency 0 poly(2) vbn 0 vbp 0 0 {slope_vbn:.9e} {slope_vbp:.9e}"
+
+
+def bias_noise_control(source):
+    """Control lines of the three noise runs of BIAS_OUTPUTS, with source as the input."""
+    lines = []
+    for name, output in BIAS_OUTPUTS:
+        lines += ["reset", f"noise {output} {source} {NOISE_SWEEP}", "setplot noise1",
+                  f"wrdata {name}_noise.dat onoise_spectrum", "destroy all"]
+    return "\n".join(lines)
+
+
+def read_bias_noise(folder):
+    """Frequency and the densities of BIAS_OUTPUTS (Hz^2/Hz, then V^2/Hz), on one frequency axis."""
+    spectra = {}
+    for name, _ in BIAS_OUTPUTS:
+        data = read_columns(Path(folder) / f"{name}_noise.dat", 2)
+        spectra[name] = data
+    axis = spectra["frequency"][:, 0]
+    for name, data in spectra.items():
+        if data.shape != spectra["frequency"].shape or not np.allclose(data[:, 0], axis, rtol=1e-9):
+            raise BenchError(f"{name}_noise.dat is not on the frequency axis of the others")
+        if not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] <= 0):
+            raise BenchError(f"{name}_noise.dat holds a density that is not a positive number")
+    return axis, {name: data[:, 1] ** 2 for name, data in spectra.items()}
+
+
+def bias_deck(header, netlist, vdd, band, vctrl, slopes):
+    pumps = "\n".join(pump_line(netlist, f"xcp2_{index}", "vbp") for index in range(PUMP2_CELLS))
+    return common(header, netlist) + f"""* bias nodes with vctrl held
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vctrl vctrl 0 dc {vctrl:.5f} ac 1
 {band_sources(band, vdd)}
-xbias vctrl pd vbn vbp vdd 0 bias_gen
-xvco vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vdd 0 vco
+{bias_lines(netlist)}
+{ring_lines(netlist)}
 
-* PUMP 2 AT REST
+* PUMPS AT REST
+{pump_line(netlist, "xcp1", "vctrl")}
 {pumps}
+
+* FREQUENCY-EQUIVALENT OUTPUT
+{frequency_output(slopes.vbn_hz_per_v, slopes.vbp_hz_per_v)}
 
 .control
 set wr_singlescale
-noise v(vbp) vctrl {NOISE_SWEEP}
-setplot noise1
-wrdata vbp_noise.dat onoise_spectrum
+{bias_noise_control("vctrl")}
 .endc
 .end
 """
 
 
-def pump_and_vbp_noise(folder, header, netlist, vdd, band, vctrl):
+def pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl, slopes):
     run_ngspice(folder, "pump", pump_deck(header, netlist, vdd, vctrl))
     pump = read_columns(folder / "pump_noise.dat", 2)
-    run_ngspice(folder, "vbp", vbp_deck(header, netlist, vdd, band, vctrl))
-    vbp = read_columns(folder / "vbp_noise.dat", 2)
-    return pump[:, 0], pump[:, 1] ** 2, vbp[:, 0], vbp[:, 1] ** 2
+    run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, band, vctrl, slopes))
+    bias_hz, bias = read_bias_noise(folder)
+    return pump[:, 0], pump[:, 1] ** 2, bias_hz, bias
 
 
 # ESTIMATE
@@ -498,7 +667,10 @@ class Estimate:
     offsets_hz: tuple
     vco_dbc_hz: np.ndarray
     pump_a2_hz: np.ndarray
+    bias_hz2_hz: np.ndarray      # frequency noise from both bias nodes, correlated parts with their sign
+    vbn_v2_hz: np.ndarray
     vbp_v2_hz: np.ndarray
+    slopes: Slopes
     isf_rms: float
     isf_dc: float
     corner_hz: object
@@ -515,8 +687,15 @@ class Estimate:
             "noise_offset_hz": [float(value) for value in self.offsets_hz],
             "vco_phase_noise_dbc_hz": [float(value) for value in self.vco_dbc_hz],
             "pump_noise_a2_hz": [float(value) for value in self.pump_a2_hz],
-            "vbp_noise_v2_hz": [float(value) for value in self.vbp_v2_hz],
+            "bias_noise_hz2_hz": [float(value) for value in self.bias_hz2_hz],
         }
+
+    def coherence(self):
+        """Real part of the cross-spectrum of vbn and vbp over the root of their product, at each
+        offset, from the frequency-equivalent noise and the two node noises alone."""
+        slope_n, slope_p = self.slopes.vbn_hz_per_v, self.slopes.vbp_hz_per_v
+        cross = (self.bias_hz2_hz - slope_n ** 2 * self.vbn_v2_hz - slope_p ** 2 * self.vbp_v2_hz) / (2 * slope_n * slope_p)
+        return cross / np.sqrt(self.vbn_v2_hz * self.vbp_v2_hz)
 
 
 def estimate(context):
@@ -534,6 +713,8 @@ def estimate(context):
         folder, header, netlist, vdd, band, kicks.cycle, ring_hz)
     q_max = node_cap * kicks.swing_v
     isf, linearity = sensitivity(kicks, q_max)
+    bias_levels = np.mean(kicks.cycle[:, [FROZEN_NODES.index("vbn"), FROZEN_NODES.index("vbp")]], axis=0)
+    slopes = bias_slopes(folder, header, netlist, vdd, band, bias_levels, kicks.period_s)
 
     # The n output of a stage repeats its p output half a cycle later, so its ISF is the
     # p output's shifted by half a cycle.
@@ -550,15 +731,16 @@ def estimate(context):
         phase_noise = hajimiri_lee(offsets, q_max, ring)
         corner = hajimiri_lee(dense, q_max, wide).corner_hz(dense)
 
-        pump_hz, pump_on, vbp_hz, vbp_density = pump_and_vbp_noise(folder, header, netlist, vdd, band, vctrl)
+        pump_hz, pump_on, bias_hz, bias = pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl, slopes)
         duty = PUMP_ON_S * ref_hz
         pump_white = float(np.min(pump_on[(pump_hz >= 1e6) & (pump_hz <= 1e9)]))
         pump = switched_noise(log_interpolate(pump_hz, pump_on, offsets), pump_white, duty)
-        vbp = log_interpolate(vbp_hz, vbp_density, offsets)
+        bias_nodes = {name: log_interpolate(bias_hz, density, offsets) for name, density in bias.items()}
     except MeasurementError as error:
         raise BenchError(str(error)) from None
 
-    result = Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, vbp, isf.rms, isf.dc, corner, q_max, node_cap,
+    result = Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, bias_nodes["frequency"], bias_nodes["vbn"],
+                      bias_nodes["vbp"], slopes, isf.rms, isf.dc, corner, q_max, node_cap,
                       ring_hz, linearity, kicks.residual_s, duty, balance)
     (folder / "noise.json").write_text(json.dumps(result.fields(), indent=1) + "\n")
     return result
@@ -590,7 +772,15 @@ def estimate_figures(result):
         ("kick_residual_ps", result.residual_s * 1e12),
         ("feed_balance_pct", 100 * result.feed_balance),
         ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
+        ("bias_noise_1mhz_hz2_hz", at(1e6, result.bias_hz2_hz, True)),
+        ("vbn_noise_1mhz_v2_hz", at(1e6, result.vbn_v2_hz, True)),
         ("vbp_noise_1mhz_v2_hz", at(1e6, result.vbp_v2_hz, True)),
+        ("bias_coherence_10khz", at(1e4, result.coherence())),
+        ("bias_coherence_1mhz", at(1e6, result.coherence())),
+        ("slope_vbn_mhz_per_v", result.slopes.vbn_hz_per_v / 1e6),
+        ("slope_vbp_mhz_per_v", result.slopes.vbp_hz_per_v / 1e6),
+        ("slope_ring_mhz", result.slopes.centre_hz / 1e6),
+        ("slope_asymmetry_pct", 100 * result.slopes.asymmetry),
     ]
 
 

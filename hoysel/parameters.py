@@ -9,7 +9,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 BANDS = 8
-NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
+NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "bias_noise_hz2_hz")
 KICK_FIELDS = ("kick_band", "kick_vctrl_v", "kick_pulse_s", "kick_delay_s")
 
 # Figures that only acquisition, standby and the supply need. The loop bench fits its phase-step
@@ -72,7 +72,7 @@ class Parameters:
     noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
     vco_phase_noise_dbc_hz: tuple = None  # free-running ring phase noise at the 800 MHz point
     pump_noise_a2_hz: tuple = None   # pump 1 current noise into C1 in lock, averaged over a cycle
-    vbp_noise_v2_hz: tuple = None    # noise voltage on vbp from the bias generator and pump 2
+    bias_noise_hz2_hz: tuple = None  # ring frequency noise from vbn and vbp together (bias generator, pump 2)
 
     @classmethod
     def from_dict(cls, data):
@@ -189,7 +189,7 @@ class Parameters:
             raise ParameterError("noise_offset_hz must be positive")
         _table("vco_phase_noise_dbc_hz", (self.vco_phase_noise_dbc_hz,), 1, len(offsets), -250.0, 0.0)
         _table("pump_noise_a2_hz", (self.pump_noise_a2_hz,), 1, len(offsets), 0.0, 1e-10)
-        _table("vbp_noise_v2_hz", (self.vbp_noise_v2_hz,), 1, len(offsets), 0.0, 1e-6)
+        _table("bias_noise_hz2_hz", (self.bias_noise_hz2_hz,), 1, len(offsets), 0.0, 1e12)
 
 
 def _frozen(value):

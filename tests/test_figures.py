@@ -189,7 +189,7 @@ def open_transfer(transfer):
 
 
 def test_unshaped_vco_jitter_is_the_plain_integral(parameters, transfer):
-    quiet = dataclasses.replace(parameters, pump_noise_a2_hz=(1e-40,) * 6, vbp_noise_v2_hz=(1e-40,) * 6)
+    quiet = dataclasses.replace(parameters, pump_noise_a2_hz=(1e-40,) * 6, bias_noise_hz2_hz=(1e-40,) * 6)
     result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
     expected = jitter_from_phase_noise(parameters.noise_offset_hz, parameters.vco_phase_noise_dbc_hz, 800e6)
     assert result["jitter_rms_ps"] == pytest.approx(expected * 1e12, rel=1e-3)
@@ -197,7 +197,7 @@ def test_unshaped_vco_jitter_is_the_plain_integral(parameters, transfer):
 
 def test_unshaped_pump_jitter_from_its_integral(parameters, transfer):
     quiet = dataclasses.replace(parameters, vco_phase_noise_dbc_hz=(-250.0,) * 6,
-                                pump_noise_a2_hz=(1e-24,) * 6, vbp_noise_v2_hz=(1e-40,) * 6)
+                                pump_noise_a2_hz=(1e-24,) * 6, bias_noise_hz2_hz=(1e-40,) * 6)
     result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
     numbers = figures.loop_numbers(parameters, 100e6, BAND)
     low, high = figures.JITTER_BAND_HZ
@@ -206,14 +206,17 @@ def test_unshaped_pump_jitter_from_its_integral(parameters, transfer):
     assert result["rms_ps"]["pump"] == pytest.approx(math.sqrt(variance) / (2 * np.pi * 800e6) * 1e12, rel=1e-3)
 
 
-def test_unshaped_vbp_jitter_from_its_integral(parameters, transfer):
+def test_unshaped_bias_jitter_from_its_integral(parameters, transfer):
+    # White frequency noise S_f gives S_phi = S_f / f^2, whatever the loop's own gains
     quiet = dataclasses.replace(parameters, vco_phase_noise_dbc_hz=(-250.0,) * 6,
-                                pump_noise_a2_hz=(1e-40,) * 6, vbp_noise_v2_hz=(1e-16,) * 6)
+                                pump_noise_a2_hz=(1e-40,) * 6, bias_noise_hz2_hz=(400.0,) * 6)
     result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
-    k_p = figures.loop_numbers(parameters, 100e6, BAND)["k_p_hz_per_v"]
     low, high = figures.JITTER_BAND_HZ
-    variance = k_p ** 2 * 1e-16 * (1 / low - 1 / high)
-    assert result["rms_ps"]["vbp"] == pytest.approx(math.sqrt(variance) / (2 * np.pi * 800e6) * 1e12, rel=1e-3)
+    variance = 400.0 * (1 / low - 1 / high)
+    assert result["rms_ps"]["bias"] == pytest.approx(math.sqrt(variance) / (2 * np.pi * 800e6) * 1e12, rel=1e-3)
+    doubled = figures.jitter_rms_ps(dataclasses.replace(quiet, bias_noise_hz2_hz=(800.0,) * 6), BAND,
+                                    transfer=open_transfer(transfer))
+    assert doubled["rms_ps"]["bias"] == pytest.approx(math.sqrt(2) * result["rms_ps"]["bias"], rel=1e-6)
 
 
 def test_loop_suppresses_vco_noise(parameters, transfer):

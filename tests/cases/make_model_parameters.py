@@ -78,7 +78,7 @@ parameters = Parameters.from_dict({
     "noise_offset_hz": noise_offsets,
     "vco_phase_noise_dbc_hz": [-10.0, -40.0, -70.0, -90.0, -110.0, -130.0],
     "pump_noise_a2_hz": [1e-23, 1e-24, 2e-25, 1e-25, 1e-25, 1e-25],
-    "vbp_noise_v2_hz": [1e-13, 1e-14, 1e-15, 2e-16, 1.5e-16, 1.2e-16],
+    "bias_noise_hz2_hz": [1e5, 1e4, 1e3, 200.0, 150.0, 120.0],
 })
 
 if __name__ == "__main__":
