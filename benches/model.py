@@ -1146,15 +1146,24 @@ def block_figures(blocks):
     return figures
 
 
-def noise_estimate(blocks):
-    """The noise fields at the 800 MHz point, with their printed figures (estimates)."""
+def noise_estimate(blocks, fields):
+    """The noise fields at the 800 MHz point of the band that pll_ctrl's search picks on the model
+    fitted to these blocks, with their printed figures (estimates)."""
     import noise
+    from hoysel.figures import operating_vctrl, searched_band
 
+    parameters = Parameters.from_dict(fields)
+    band = searched_band(parameters, TARGET_HZ)
+    vctrl = operating_vctrl(parameters, band, TARGET_HZ)
+    if vctrl is None:
+        raise BenchError(f"band {band}, which the search picks, does not reach 800 MHz inside the window")
+    log(f"noise: band {band} at {vctrl:.4f} V, where the search leaves the loop")
     result = noise.estimate({"header": blocks.context.header, "netlist": blocks.context.netlist,
                              "folder": str(blocks.context.folder), "vdd": blocks.context.vdd,
-                             "corner": blocks.context.corner, "band": blocks.op_band,
-                             "vctrl_v": blocks.op_vctrl, "ref_hz": TARGET_HZ / 8})
-    return result.fields(), noise.estimate_figures(result)
+                             "corner": blocks.context.corner, "band": band,
+                             "vctrl_v": vctrl, "ref_hz": TARGET_HZ / 8})
+    figures = noise.estimate_figures(result) + [("noise_band", band), ("noise_vctrl_v", vctrl)]
+    return result.fields(), figures
 
 
 def acquisition(parameters_file, folder):
@@ -1230,15 +1239,7 @@ def main():
         return loop_bench_main(Context.from_environment(), loop)
     context = Context.from_environment()
 
-    # NOISE BESIDE THE GAINS
-    # The model bench estimates the noise at the operating point while the ring's gains run;
-    # the loop bench needs no noise.
-    estimate = {}
-
-    def noise_task(blocks):
-        estimate["fields"], estimate["figures"] = noise_estimate(blocks)
-
-    blocks = measure(context, None if blocks_only else noise_task)
+    blocks = measure(context)
     fields = parameter_fields(blocks)
     for name, value in block_figures(blocks):
         if value is None or not math.isfinite(value):
@@ -1255,15 +1256,20 @@ def main():
 
     require_fit_blocks(blocks)
 
+    # NOISE AT THE SEARCHED BAND
+    # The noise runs after the fit, because the jitter row is judged on the band that the search
+    # picks, which at a corner can be another than the one whose crossing lies nearest mid-window.
+    noise_fields, noise_figures = noise_estimate(blocks, fields)
+
     print("# The noise figures and jitter_rms_ps are estimates: ngspice has no periodic noise analysis and its "
           "devices are silent in a transient, so device noise from .noise at frozen points of the cycle is "
           "weighted by the impulse sensitivity of a kicked transient and shaped by the model's transfers.")
-    for name, value in estimate["figures"]:
+    for name, value in noise_figures:
         if math.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
             log(f"{name} was not found in the sweep")
-    parameters = Parameters.from_dict(fields | estimate["fields"])
+    parameters = Parameters.from_dict(fields | noise_fields)
     parameters_file = context.folder / "parameters.json"
     parameters.save(parameters_file, f"benches/model.py at {context.corner} (block measurements and noise estimate)")
 
