@@ -5,20 +5,20 @@ xpdinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ logic only
 
 * REPLICA HALF-BUFFER
-xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a ring tail in the same 1 um fingers, to save power
-xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the ring pair, gate at vdd like the on side at full swing
-xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the ring load diode
-xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=4 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ half the ring load bias device, gate at vctrl
+xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a whole ring tail in the same 1 um fingers: twice the area of a half tail halves its noise on vbn, and l stays the ring's so it tracks
+xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one device of the ring pair, gate at vdd like the on side at full swing
+xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the ring load diode
+xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the ring load bias device, gate at vctrl
 
 * REPLICA AMPLIFIER
 xamp_sw amp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so it drops little of the headroom at the top of the window
-xamp_tail amp_src vctrl amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ current follows vctrl, so the loop speed tracks the ring
+xamp_tail amp_src vctrl amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ current follows vctrl, so the loop speed tracks the ring; w=3 keeps 50 MHz of unity gain at the fast edge at ss_hot with the larger mirrors
 xamp_in_rep sink_d rep_out amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide for gm and low Vsg at the top of the window
 xamp_in_ctl source_d vctrl amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched to xamp_in_rep
-xamp_sink_d sink_d sink_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for mirror matching
-xamp_sink_o vbn sink_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xamp_sink_d, sinks from vbn
-xamp_turn_d source_d source_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xamp_sink_d
-xamp_turn_o turn source_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the control side
+xamp_sink_d sink_d sink_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area of w=2 l=0.5 cuts its flicker fourfold, W/L = 4 keeps the input pair's headroom at the fast edge
+xamp_sink_o vbn sink_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xamp_sink_d, sinks from vbn
+xamp_turn_d source_d source_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xamp_sink_d
+xamp_turn_o turn source_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of the control side
 xamp_src_d turn turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror matching
 xamp_src_o vbn turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xamp_src_d, sources into vbn
 
