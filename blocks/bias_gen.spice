@@ -11,16 +11,21 @@ xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=8 a
 xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the ring load bias device, gate at vctrl
 
 * REPLICA AMPLIFIER
-xamp_sw amp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so it drops little of the headroom at the top of the window
-xamp_tail amp_src vctrl amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ current follows vctrl, so the loop speed tracks the ring; w=3 keeps 50 MHz of unity gain at the fast edge at ss_hot with the larger mirrors
-xamp_in_rep sink_d rep_out amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide for gm and low Vsg at the top of the window
-xamp_in_ctl source_d vctrl amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matched to xamp_in_rep
-xamp_sink_d sink_d sink_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the area of w=2 l=0.5 cuts its flicker fourfold, W/L = 4 keeps the input pair's headroom at the fast edge
-xamp_sink_o vbn sink_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xamp_sink_d, sinks from vbn
-xamp_turn_d source_d source_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xamp_sink_d
-xamp_turn_o turn source_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of the control side
-xamp_src_d turn turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for mirror matching
-xamp_src_o vbn turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xamp_src_d, sources into vbn
+* Every device is three times the width of a design at 1.5 times the first tail current, so the
+* current densities stay and the amplifier's noise at its input falls threefold.
+xamp_sw amp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide so it drops little of the headroom at the top of the window
+xamp_tail amp_src vctrl amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ current follows vctrl, so the loop speed tracks the ring; about 150 uA at tt
+xamp_in_rep sink_d rep_out amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ wide for gm and low Vsg at the top of the window
+xamp_in_ctl source_d vctrl amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ matched to xamp_in_rep
+xamp_sink_d sink_d sink_d vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ l=1 for flicker, W/L = 12 keeps the input pair's headroom at the fast edge
+xamp_sink_o vbn sink_d vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 with xamp_sink_d, sinks from vbn
+xamp_turn_d source_d source_d vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xamp_sink_d
+xamp_turn_o turn source_d vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 copy of the control side
+xamp_src_d turn turn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long for mirror matching
+xamp_src_o vbn turn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 with xamp_src_d, sources into vbn
+
+* VBN COMPENSATION
+xcomp vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF brings the wider amplifier's unity gain back near 110 MHz at ss_hot, with 60 degrees of margin
 
 * VBP BUFFER
 xbuf_tail buf_src vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ring tail, sets gm_r near 0.25 mS
