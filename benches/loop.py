@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 
 import csv
+import json
 import os
 import re
-import subprocess
 import sys
-import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from hoysel import spice  # noqa: E402
 from hoysel.measure import (  # noqa: E402
     MeasurementError, crossings, hold_phase, phase_errors, settling_cycle, strictly_increasing)
 
@@ -37,8 +36,12 @@ WINDOW_V = 0.55
 
 # PHASE STEPS
 # The reference is delayed, so the feedback edge comes first and the PFD gives a DN pulse as
-# long as the step. Pump 2 stays linear for DN pulses up to about 0.7 ns.
-STEPS = [("small", 200e-12, "lock.csv"), ("large", 1500e-12, "step_large.csv")]
+# long as the step. Pump 2 stays linear for DN pulses up to about 0.7 ns. The run without a
+# step is the twin of both: each response is the stepped trajectory less the twin's, so the
+# acquisition's tail, which has not died by the step, drops out of the comparison.
+STEPS = [("small", 200e-12, "lock.csv"), ("large", 1500e-12, "step_large.csv"),
+         ("twin", 0.0, "twin.csv")]
+ACQUISITION_CYCLES = 50         # cycles from the PFD's release that the acquisition figure covers
 
 # CLOSING SEQUENCE
 REF_START_NS = 5.0
@@ -54,11 +57,6 @@ EDGE_NS = 0.08
 SIM_OPTIONS = "method=trap reltol=1e-3"
 TRAN_STEP_PS = 10
 MAX_STEP_PS = 10
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
 
 # BENCH NODES FOR THE CORE'S PORTS
 PORT_NODES = {
@@ -91,7 +89,7 @@ class LoopContext:
 class LoopRun:
     name: str
     step_s: float
-    seconds: float
+    seconds: float              # CPU time of the simulator
     stop_ns: float
     cycles: np.ndarray          # reference edges from cycle 0, the first after the PFD's release
     ref_edges: np.ndarray
@@ -156,35 +154,18 @@ def core_instance(ports):
 
 # NGSPICE
 
-def write_spiceinit(folder):
-    # Runs side by side share the folder's init file, and one that read it while another
-    # rewrote it ran without the kit's compatibility mode, so it is replaced whole and only
-    # when it differs
-    path = folder / ".spiceinit"
-    if path.exists() and path.read_text() == SPICEINIT:
-        return
-    spare = folder / f".spiceinit.{threading.get_ident()}"
-    spare.write_text(SPICEINIT)
-    os.replace(spare, path)
-
-
 def run_ngspice(folder, deck_name, deck, tolerated=None):
-    """Run one deck; an error line matching tolerated (a regex) is left for the caller to read."""
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    (folder / deck_name).write_text(deck)
-    log = folder / (deck_name + ".log")
-    start = time.time()
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    elapsed = time.time() - start
-    text = log.read_text(errors="replace")
-    errors = [line for line in re.findall(r"^\s*(?:Error|fatal).*$", text, re.M | re.I)
-              if not (tolerated and re.search(tolerated, line))]
-    if result.returncode != 0 or errors:
-        raise LoopError(f"ngspice failed on {deck_name}, see {log}")
-    return text, elapsed
+    """Run one deck in a folder of its own and return its log and the simulator's CPU seconds.
+
+    An error line matching tolerated (a regex) is left for the caller to read. Every run takes
+    a slot of hoysel.spice, so the bench's decks and block measurements share one limit.
+    """
+    stem = Path(deck_name).stem
+    try:
+        run = spice.run(Path(folder) / stem, stem, deck, allowed=(tolerated,) if tolerated else ())
+    except spice.SpiceError as error:
+        raise LoopError(f"ngspice failed on {deck_name}: {error}") from None
+    return run.log, run.cpu_seconds
 
 
 def common(context, cells_file):
@@ -335,13 +316,19 @@ def closed_loop(context, cells_file, start_level, code, name, step_s):
     folder = context.folder / f"run_{name}"
     deck, stop = closed_loop_deck(context, cells_file, start_level, code, step_s)
     _, seconds = run_ngspice(folder, "loop.sp", deck)
-    data_file = folder / "loop.dat"
-    if not data_file.exists():
+    return read_run(folder / "loop" / "loop.dat", context.vdd, name, step_s, seconds, stop)
+
+
+def read_run(data_file, vdd, name, step_s, seconds=0.0, stop_ns=0.0):
+    if not Path(data_file).exists():
         raise LoopError(f"run {name} wrote no waveform")
-    data = np.loadtxt(data_file)
+    try:
+        data = np.loadtxt(data_file, ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"the waveform of run {name} is malformed: {error}") from None
     if data.ndim != 2 or data.shape[1] < 16:
         raise LoopError(f"the waveform of run {name} is malformed")
-    return analyse(data, context.vdd, name, step_s, seconds, stop)
+    return analyse(data, vdd, name, step_s, seconds, stop_ns)
 
 
 def analyse(data, vdd, name, step_s, seconds, stop_ns):
@@ -400,15 +387,40 @@ def write_trajectory(run, path, model=None):
 
 # MODEL COMPARISON
 
-def step_agreement(run, model_errors):
-    """Largest difference of the transistor and model trajectories over the cycles after the
-    step as a percentage of the step, and their RMS difference over the transistor's RMS."""
+def step_response(stepped, twin):
+    """Phase error of a stepped trajectory less that of its twin without the step, over the
+    cycles after the step."""
     after = slice(STEP_CYCLE, STEP_CYCLE + AFTER_STEP)
-    transistor = run.errors[after]
-    difference = transistor - model_errors[after]
-    peak = float(np.max(np.abs(difference))) / run.step_s * 100
-    rms = float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(transistor ** 2))) * 100
-    return peak, rms
+    stepped, twin = np.asarray(stepped, dtype=float), np.asarray(twin, dtype=float)
+    if stepped.size < STEP_CYCLE + AFTER_STEP or twin.size < STEP_CYCLE + AFTER_STEP:
+        raise LoopError(f"a trajectory ends before cycle {STEP_CYCLE + AFTER_STEP}")
+    return stepped[after] - twin[after]
+
+
+def step_agreement(transistor, model, step_s):
+    """RMS difference of the model's and the transistors' step responses over the transistors'
+    RMS response, and their largest difference over the step, both in percent."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.size == 0:
+        raise LoopError("the model's and the transistors' step responses differ in length")
+    scale = np.sqrt(np.mean(transistor ** 2))
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)) or scale == 0 or step_s <= 0:
+        raise LoopError("a step response is empty or not finite")
+    difference = transistor - model
+    rms = float(np.sqrt(np.mean(difference ** 2)) / scale) * 100
+    peak = float(np.max(np.abs(difference))) / step_s * 100
+    return rms, peak
+
+
+def acquisition_difference(transistor, model, cycles=ACQUISITION_CYCLES):
+    """RMS difference of two phase-error trajectories over their first cycles, in seconds."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.size < cycles or model.size < cycles:
+        raise LoopError(f"a trajectory holds fewer than {cycles} cycles")
+    difference = transistor[:cycles] - model[:cycles]
+    if not np.all(np.isfinite(difference)):
+        raise LoopError("a trajectory is not finite over the acquisition")
+    return float(np.sqrt(np.mean(difference ** 2)))
 
 
 def model_errors(run, parameters, code, start_level):
@@ -499,16 +511,17 @@ def fit_start(context, cells_file):
 # BENCH
 
 def run_transistor_loop(context):
-    """Fit and both phase-step runs.
+    """Fit and the three closed-loop runs.
 
-    Returns the figures as (name, value) pairs in print order, the two runs, the band code and
-    the start level.
+    Returns the figures as (name, value) pairs in print order, the runs in the order of STEPS,
+    the band code and the start level.
     """
-    cells_file = context.folder / "loop_cells.spice"
+    cells_file = context.folder.resolve() / "loop_cells.spice"
     cells_file.write_text(netlist(context.netlist, context.behavioural))
     code, start_level, measured, fit_seconds = fit_start(context, cells_file)
+    (context.folder / "fit.json").write_text(json.dumps({"band_code": code, "start_vctrl_v": start_level}) + "\n")
 
-    # Both runs start alike and differ from the step on. Each is one ngspice process with one
+    # The runs start alike and differ from the step on. Each is one ngspice process with one
     # thread in its own folder.
     with ThreadPoolExecutor(max_workers=len(STEPS)) as pool:
         futures = [pool.submit(closed_loop, context, cells_file, start_level, code, name, step_s)
@@ -518,11 +531,12 @@ def run_transistor_loop(context):
         write_trajectory(run, context.folder / file_name)
 
     first = runs[0]
+    stepped = [run for run in runs if run.step_s > 0]
     settled = settling_cycle(first.errors[:STEP_CYCLE], 150e-12)
     figures = []
-    for run in runs:
+    for run in stepped:
         figures.append(("hold_phase_ps", round(run.hold_s * 1e12, 3)))
-    for run in runs:
+    for run in stepped:
         figures.append((f"{run.name}_step_ps", round(run.step_s * 1e12)))
     figures += [
         ("initial_phase_ps", round(first.errors[0] * 1e12, 1)),
@@ -536,10 +550,11 @@ def run_transistor_loop(context):
         ("step_cycle", STEP_CYCLE),
     ]
     for run in runs:
-        figures.append(("deck_minutes", round(run.seconds / 60, 2)))
+        figures.append((f"{run.name}_deck_cpu_min", round(run.seconds / 60, 2)))
     for run in runs:
-        figures.append((f"{run.name}_seconds_per_ns", round(run.seconds / run.stop_ns, 3)))
-    figures.append(("fit_minutes", round(fit_seconds / 60, 2)))
+        figures.append((f"{run.name}_cpu_seconds_per_ns", round(run.seconds / run.stop_ns, 3)))
+    figures.append(("fit_cpu_min", round(fit_seconds / 60, 2)))
+    figures.append(("transistor_cpu_min", round((fit_seconds + sum(run.seconds for run in runs)) / 60, 2)))
     for trial in sorted(measured):
         if measured[trial] is None:
             figures.append((f"band{trial}_preset_below_mhz", round(UNTIMED_MHZ)))
@@ -549,16 +564,60 @@ def run_transistor_loop(context):
 
 
 def compare_with_model(runs, parameters, code, start_level, prefix=""):
-    """step_error_pct and step_rms_error_pct of each run in the runs' order, and the model's
-    phase error at each cycle of each run."""
+    """Figures of the model against the transistors, and the model's phase error at each cycle
+    of each run.
+
+    runs are in the order of STEPS, the twin last. step_error_pct is the RMS difference of the
+    step responses over the transistors' RMS response and step_peak_pct the largest difference
+    over the step, one of each for every step in order. acquisition_rms_ps is the RMS difference
+    of the twin's trajectories over the first ACQUISITION_CYCLES cycles.
+    """
+    if len(runs) != len(STEPS) or runs[-1].step_s != 0:
+        raise LoopError("the comparison needs every run of STEPS, the twin without a step last")
     trajectories = [model_errors(run, parameters, code, start_level) for run in runs]
-    comparisons = [step_agreement(run, model) for run, model in zip(runs, trajectories)]
-    figures = ([(f"{prefix}step_error_pct", round(peak, 2)) for peak, _ in comparisons]
-               + [(f"{prefix}step_rms_error_pct", round(rms, 2)) for _, rms in comparisons])
+    twin, model_twin = runs[-1], trajectories[-1]
+    comparisons = []
+    for run, model in zip(runs[:-1], trajectories[:-1]):
+        transistor_response = step_response(run.errors, twin.errors)
+        model_response = step_response(model, model_twin)
+        comparisons.append(step_agreement(transistor_response, model_response, run.step_s))
+    acquisition = acquisition_difference(twin.errors, model_twin)
+    figures = ([(f"{prefix}step_error_pct", round(rms, 2)) for rms, _ in comparisons]
+               + [(f"{prefix}step_peak_pct", round(peak, 2)) for _, peak in comparisons]
+               + [(f"{prefix}acquisition_rms_ps", round(acquisition * 1e12, 2)),
+                  (f"{prefix}model_held_phase_ps", round(float(np.mean(model_twin[STEP_CYCLE - HOLD_CYCLES:STEP_CYCLE])) * 1e12, 2)),
+                  (f"{prefix}transistor_held_phase_ps", round(float(np.mean(twin.errors[STEP_CYCLE - HOLD_CYCLES:STEP_CYCLE])) * 1e12, 2))])
     return figures, trajectories
 
 
+def replay(folder):
+    """The model comparison again on a loop bench run's waveforms, fit and parameter file, for
+    work on the model. Its figures are the model's on that run, and say so."""
+    from hoysel.parameters import Parameters
+
+    folder = Path(folder)
+    fit = json.loads((folder / "fit.json").read_text())
+    parameters = Parameters.load(folder / "parameters.json")
+    runs = [read_run(folder / f"run_{name}" / "loop" / "loop.dat", parameters.vdd_v, name, step_s)
+            for name, step_s, _ in STEPS]
+    figures, _ = compare_with_model(runs, parameters, fit["band_code"], fit["start_vctrl_v"], prefix="replay_")
+    return figures
+
+
 def main():
+    if sys.argv[1:2] == ["--replay"]:
+        if len(sys.argv) != 3:
+            print("usage: loop.py --replay RUN_FOLDER", file=sys.stderr)
+            return 1
+        try:
+            figures = replay(sys.argv[2])
+        except (LoopError, OSError, ValueError, KeyError) as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures:
+            print(f"{name} = {value}")
+        return 0
+
     header = os.environ.get("SIGNOFF_HEADER")
     cells = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")

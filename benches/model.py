@@ -52,6 +52,9 @@ PFD_REF_NS = 10.0
 PFD_WIDE_OFFSETS_NS = (0.5, 1.0, 1.5, 2.0)
 PFD_WINDOW_OFFSETS_NS = (0.05, 0.1, 0.2, 0.3)
 PFD_WINDOW_DEFAULT = 150e-12
+PFD_CHARGE_ERRORS_NS = (-0.05, 0.0, 0.05)  # feedback minus reference at the PFD's pins
+PFD_CHARGE_CYCLES = 3
+PFD_CHARGE_WINDOW_NS = (-1.0, 3.0)  # around the last reference edge, holding the whole pulse
 PRESET_DEFAULT_SETTLE = 100e-9
 PRESET_TOLERANCE = 5e-3
 DROOP_SHORT = 10e-6
@@ -610,6 +613,89 @@ class Blocks:
             for label, _, _ in states:
                 self.pump_current[f"pump{pump}_{label}"] = [
                     run.value(f"pump{pump}_{label}_{index}") for index in range(len(self.pump_vctrl))]
+        self.pfd_charge()
+
+    # PUMP 1 CHARGE FROM THE PFD'S OWN PULSES
+
+    def pfd_charge_deck(self):
+        vdd = self.vdd
+        period = PFD_REF_NS
+        first_edge = 2.0 + max(0.0, -min(PFD_CHARGE_ERRORS_NS))
+        last_edge = first_edge + (PFD_CHARGE_CYCLES - 1) * period
+        begin, end = (last_edge + offset for offset in PFD_CHARGE_WINDOW_NS)
+        lines = self.preamble("pump 1 charge from the PFD's pulses") + [
+            "* CLOCK DRIVERS",
+            ".subckt bench_inverter in out vdd vss",
+            "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            ".ends bench_inverter",
+            "",
+            "* SUPPLIES AND BIAS",
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+            f".param vc={vdd / 2}",
+            "vctl vctrl 0 {vc}",
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            "erest vbp_rest 0 vbp 0 1",
+            "",
+            "* RESET RELEASED BEFORE THE FIRST EDGE",
+            f"vrst rst_source 0 pwl(0 0 1n 0 1.07n {vdd})",
+            "xrst1 rst_source rst_middle vdd vss bench_inverter",
+            "xrst2 rst_middle rst_n vdd vss bench_inverter",
+            "",
+        ]
+        for index, error in enumerate(PFD_CHARGE_ERRORS_NS):
+            name = f"e{index}"
+            nets = {"ref": f"ref_{name}", "fb": f"fb_{name}", "rst_n": "rst_n", "up": f"up_{name}",
+                    "upb": f"upb_{name}", "dn": f"dn_{name}", "dnb": f"dnb_{name}", "wide": f"wide_{name}",
+                    "outside": f"outside_{name}", "vdd": "vdd", "vss": "vss"}
+            # Pump 1 into vctrl through a meter, and pump 2 into a copy of the rest level of vbp,
+            # so that the PFD drives its five pump cells as in the core
+            lines += [
+                f"* ERROR {error * 1000:g} PS",
+                f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {first_edge:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
+                f"vfb_{name} fb_source_{name} 0 pulse(0 {vdd} {first_edge + error:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
+                f"xref1_{name} ref_source_{name} ref_middle_{name} vdd vss bench_inverter",
+                f"xref2_{name} ref_middle_{name} ref_{name} vdd vss bench_inverter",
+                f"xfb1_{name} fb_source_{name} fb_middle_{name} vdd vss bench_inverter",
+                f"xfb2_{name} fb_middle_{name} fb_{name} vdd vss bench_inverter",
+                self.instance(f"xpfd_{name}", "pfd", nets),
+                self.pump(f"xcp1_{name}", f"out1_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"),
+                f"vmeter_{name} out1_{name} vctrl 0",
+            ] + [self.pump(f"xcp2_{cell}_{name}", "vbp_rest", f"up_{name}", f"upb_{name}", f"dn_{name}",
+                           f"dnb_{name}") for cell in range(PUMP2_CELLS)] + [""]
+        quiet = (end + 0.5, last_edge + period - 1.5)
+        stop = last_edge + period - 1.0
+        lines += [".option method=trap", ".control"]
+        for point, vctrl in enumerate(self.pump_vctrl):
+            lines += [f"alterparam vc={vctrl}", "reset", f"tran 10p {stop:.3f}n 0 10p"]
+            for index in range(len(PFD_CHARGE_ERRORS_NS)):
+                name = f"e{index}"
+                lines += [f"meas tran q_{name}_{point} integ i(vmeter_{name}) from={begin:.3f}n to={end:.3f}n",
+                          f"meas tran rest_{name}_{point} avg i(vmeter_{name}) from={quiet[0]:.3f}n to={quiet[1]:.3f}n"]
+            lines.append("destroy all")
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines), (end - begin) * 1e-9
+
+    def pfd_charge(self):
+        # Charge that pump 1 puts on C1 in the window around a pulse, less the current it
+        # carries between pulses, and that current, at each vctrl point and error
+        deck, window = self.pfd_charge_deck()
+        run, = self.run([("pump1_charge", deck)])
+        self.pump1_charge_errors = [round(error * 1e-9, 15) for error in PFD_CHARGE_ERRORS_NS]
+        self.pump1_charge = []
+        self.pump1_rest = []
+        for point in range(len(self.pump_vctrl)):
+            rests = [run.value(f"rest_e{index}_{point}") for index in range(len(PFD_CHARGE_ERRORS_NS))]
+            rest = float(np.mean(rests))
+            self.pump1_rest.append(rest)
+            self.pump1_charge.append([run.value(f"q_e{index}_{point}") - rest * window
+                                      for index in range(len(PFD_CHARGE_ERRORS_NS))])
+
+    def pfd_charge_fields(self):
+        return {"pump1_charge_error_s": self.pump1_charge_errors, "pump1_charge_c": self.pump1_charge,
+                "pump1_rest_a": self.pump1_rest}
 
     # LOOP CAPACITOR
 
@@ -1183,13 +1269,13 @@ def require_fit_blocks(blocks):
 
 def loop_bench_main(context, loop):
     """The loop bench: the block measurements beside the corner's transistor deck, then the model
-    run from the same start and the two phase-step trajectories compared."""
+    run from the same start and the phase-step responses compared."""
     loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
                                     vdd=context.vdd, corner=context.corner, temp=context.temp)
 
-    # Two simulators for the blocks beside the two phase-step runs. The blocks are only those that
+    # The blocks and the transistor runs share three simulators. The blocks are only those that
     # the phase-step model needs, because the model bench measures the rest at the same corner.
-    spice.limit_workers(2)
+    spice.limit_workers(3)
     with ThreadPoolExecutor(max_workers=1) as pool:
         transistor = pool.submit(loop.run_transistor_loop, loop_context)
         blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
@@ -1203,17 +1289,33 @@ def loop_bench_main(context, loop):
     for name, value in block_figures(blocks):
         print(f"{name} = {value:.6g}", flush=True)
 
-    parameters = Parameters.from_dict(parameter_fields(blocks))
+    parameters = Parameters.from_dict(parameter_fields(blocks) | blocks.pfd_charge_fields())
     parameters.save(context.folder / "parameters.json",
                     f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
                     "noise fields)")
+    for name, value in pump_charge_figures(parameters, code, start_level):
+        print(f"{name} = {value:.6g}", flush=True)
 
     model_lines, trajectories = loop.compare_with_model(runs, parameters, code, start_level)
     for run, model, (_, _, file_name) in zip(runs, trajectories, loop.STEPS):
         loop.write_trajectory(run, context.folder / file_name, model)
     for name, value in model_lines:
         print(f"{name} = {value}", flush=True)
+    cpu = sum(run.seconds for run in runs) + blocks.cpu_seconds
+    print(f"loop_cpu_min = {round(cpu / 60 + dict(figures)['fit_cpu_min'], 2)}", flush=True)
     return 0
+
+
+def pump_charge_figures(parameters, code, start_level):
+    """Pump 1's charge on C1 with aligned inputs at the start level, measured and from its DC
+    currents over the reset pulse, and its current between pulses."""
+    from hoysel.model import Loop
+
+    loop = Loop(parameters, TARGET_HZ / 8, code, start_level)
+    direct = (loop.pump1_dn(start_level) - loop.pump1_up(start_level)) * parameters.pfd_reset_s
+    measured = direct + loop._charge_correction(0.0)
+    return [("pump1_aligned_fc", measured * 1e15), ("pump1_aligned_dc_fc", direct * 1e15),
+            ("pump1_rest_na", loop.pump1_rest(start_level) * 1e9)]
 
 
 def main():

@@ -11,12 +11,14 @@ from pathlib import Path
 BANDS = 8
 NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
 KICK_FIELDS = ("kick_band", "kick_vctrl_v", "kick_pulse_s", "kick_delay_s")
+CHARGE_FIELDS = ("pump1_charge_error_s", "pump1_charge_c", "pump1_rest_a")
 
 # Figures that only acquisition, standby and the supply need. The loop bench fits its phase-step
 # model without them, so they come together or not at all.
 ACQUISITION_FIELDS = ("supply_per_v", "pfd_wide_s", "pfd_window_s", "divider_max_hz", "preset_v",
                       "preset_settle_s", "droop_v_per_s", "droop_rest_v")
-OPTIONAL_GROUPS = (("noise", NOISE_FIELDS), ("kick", KICK_FIELDS), ("acquisition", ACQUISITION_FIELDS))
+OPTIONAL_GROUPS = (("noise", NOISE_FIELDS), ("kick", KICK_FIELDS), ("acquisition", ACQUISITION_FIELDS),
+                   ("charge", CHARGE_FIELDS))
 
 
 class ParameterError(ValueError):
@@ -68,6 +70,11 @@ class Parameters:
     kick_pulse_s: tuple = None       # rising pump 2 pulse widths, dn positive and up negative
     kick_delay_s: tuple = None       # delay of the ring's edges after each pulse, against no pulse
 
+    # PUMP 1 UNDER THE PFD'S PULSES (absent, pump 1 carries its DC currents over each pulse)
+    pump1_charge_error_s: tuple = None  # rising phase errors (feedback minus reference) of the charge deck
+    pump1_charge_c: tuple = None     # charge into C1 per PFD decision less the rest current, one row a pump_vctrl_v point
+    pump1_rest_a: tuple = None       # current into C1 between pulses at each pump_vctrl_v point
+
     # NOISE (estimates, absent where a bench did not estimate them)
     noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
     vco_phase_noise_dbc_hz: tuple = None  # free-running ring phase noise at the 800 MHz point
@@ -118,6 +125,10 @@ class Parameters:
     def require_acquisition(self, use):
         if not self.has_acquisition:
             raise ParameterError(f"{use} needs the acquisition fields, which this parameter file does not hold")
+
+    @property
+    def has_charge(self):
+        return self.pump1_charge_c is not None
 
     @property
     def has_kicks(self):
@@ -181,6 +192,13 @@ class Parameters:
             delays = _vector("kick_delay_s", self.kick_delay_s, len(pulses))
             if any(abs(delay) > 1e-8 for delay in delays):
                 raise ParameterError("kick_delay_s must lie within 10 ns; check its unit")
+
+        if self.has_charge:
+            errors = _rising("pump1_charge_error_s", self.pump1_charge_error_s)
+            if any(abs(error) > 2e-9 for error in errors):
+                raise ParameterError("pump1_charge_error_s must lie within 2 ns; check its unit")
+            _table("pump1_charge_c", self.pump1_charge_c, len(pump_points), len(errors), -1e-12, 1e-12)
+            _table("pump1_rest_a", (self.pump1_rest_a,), 1, len(pump_points), -1e-6, 1e-6)
 
         if not self.has_noise:
             return
