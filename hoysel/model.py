@@ -369,6 +369,12 @@ class Loop:
             self.outside = outside
             self._events.append(Event(self.time_s, "outside", outside))
 
+    def _rest_current(self):
+        """Pump 1's current between pulses, nothing while it holds or a preset pulls vctrl."""
+        if self.pump1_rest is None or self.hold or self.preset:
+            return 0.0
+        return self.pump1_rest(self.vctrl_v)
+
     def _charge_correction(self, error_s):
         """Measured pump-1 charge of a decision less the charge of the DC currents over the same
         pulses, held at the ends of the measured errors."""
@@ -463,6 +469,7 @@ class Loop:
             self._drift(span)
 
         self.vbp_offset_v = rest + offset * math.exp(-span / tau)
+        self.vctrl_v += self._rest_current() * span / p.c1_f[self.band]
         self.time_s = limit if span == full else self.time_s + span
         if toggled:
             self.ring_phase_cycles = self.next_toggle_cycles
@@ -517,6 +524,7 @@ class Loop:
                 current -= self.pump1_up(vctrl)
             if self.dn:
                 current += self.pump1_dn(vctrl)
+        current += self._rest_current()
         rate = current / p.c1_f[self.band]
         if self.preset:
             rate += (p.preset_v[self.preset - 1] - vctrl) / self.preset_tau_s

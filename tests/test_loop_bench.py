@@ -93,3 +93,188 @@ def test_untimed_point_is_read_only_from_its_own_measure(monkeypatch, tmp_path):
     assert results[0] is None and results[1] == pytest.approx(800.0) and results[2] is None
     with pytest.raises(loop.LoopError, match="gave no output frequency"):
         loop.open_loop(context, tmp_path / "cells.spice", "band.sp", [(4, 0.9), (1, 0.9)])
+
+
+# STEP RESPONSES AND AGREEMENT
+
+def trajectory_with(before, after):
+    return np.concatenate([np.full(loop.STEP_CYCLE, before), np.asarray(after, dtype=float)])
+
+
+def test_step_response_takes_the_twin_off():
+    tail = np.linspace(40e-12, 10e-12, loop.AFTER_STEP)
+    response = -200e-12 * np.exp(-np.arange(loop.AFTER_STEP) / 5)
+    stepped = trajectory_with(30e-12, tail + response)
+    twin = trajectory_with(30e-12, tail)
+    assert np.allclose(loop.step_response(stepped, twin), response, atol=1e-18)
+
+
+def test_step_response_of_a_short_trajectory_fails():
+    with pytest.raises(loop.LoopError, match="ends before cycle"):
+        loop.step_response(np.zeros(loop.STEP_CYCLE + 3), np.zeros(loop.STEP_CYCLE + loop.AFTER_STEP))
+
+
+def test_step_agreement_known_answers():
+    transistor = np.array([-200e-12, -100e-12, -50e-12, 0.0])
+    scale = np.sqrt(np.mean(transistor ** 2))
+    rms, peak = loop.step_agreement(transistor, transistor * 0.5, 200e-12)
+    assert rms == pytest.approx(50.0)
+    assert peak == pytest.approx(50.0)
+    rms, peak = loop.step_agreement(transistor, -transistor, 200e-12)
+    assert rms == pytest.approx(200.0)
+    assert peak == pytest.approx(200.0)
+    model = transistor + np.array([0.0, 0.0, 0.0, 20e-12])
+    rms, peak = loop.step_agreement(transistor, model, 200e-12)
+    assert rms == pytest.approx(np.sqrt(20e-12 ** 2 / 4) / scale * 100)
+    assert peak == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model", [np.zeros(3), np.array([np.nan, 0.0, 0.0, 0.0]), np.array([])])
+def test_step_agreement_with_a_garbled_model_fails(model):
+    with pytest.raises(loop.LoopError):
+        loop.step_agreement(np.array([-200e-12, -100e-12, -50e-12, 0.0]), model, 200e-12)
+
+
+def test_step_agreement_against_no_response_fails():
+    with pytest.raises(loop.LoopError, match="empty or not finite"):
+        loop.step_agreement(np.zeros(4), np.zeros(4), 200e-12)
+
+
+def test_acquisition_difference_known_answer():
+    transistor = np.zeros(loop.ACQUISITION_CYCLES + 10)
+    model = transistor.copy()
+    model[:4] = [100e-12, -100e-12, 100e-12, -100e-12]
+    model[loop.ACQUISITION_CYCLES:] = 1e-9          # beyond the acquisition, not counted
+    assert loop.acquisition_difference(transistor, model) == pytest.approx(
+        100e-12 * np.sqrt(4 / loop.ACQUISITION_CYCLES))
+    assert loop.acquisition_difference(model, transistor) == pytest.approx(
+        loop.acquisition_difference(transistor, model))
+
+
+def test_acquisition_difference_of_a_short_trajectory_fails():
+    with pytest.raises(loop.LoopError, match="fewer than"):
+        loop.acquisition_difference(np.zeros(10), np.zeros(loop.ACQUISITION_CYCLES))
+
+
+def fake_run(name, step_s, errors):
+    return loop.LoopRun(name=name, step_s=step_s, seconds=0.0, stop_ns=0.0, cycles=np.arange(errors.size),
+                        ref_edges=np.array([]), fb_edges=np.array([]), divider_release_s=0.0,
+                        pfd_release_s=0.0, errors=errors, vctrl=errors, vbp=errors, hold_s=0.0, out_mhz=0.0,
+                        analog_mw=0.0, vctrl_locked_v=0.0)
+
+
+def test_comparison_uses_each_twin_and_the_row_name(monkeypatch):
+    size = loop.STEP_CYCLE + loop.AFTER_STEP
+    tail = np.linspace(60e-12, 0.0, size)
+    decay = np.exp(-np.arange(loop.AFTER_STEP) / 6)
+    shapes = {}
+    for name, step_s, _ in loop.STEPS:
+        transistor = tail.copy()
+        transistor[loop.STEP_CYCLE:] -= step_s * decay
+        model = tail - 30e-12                       # a standing offset the twin takes off
+        model[loop.STEP_CYCLE:] -= step_s * decay * (0.9 if name == "small" else 1.0)
+        shapes[name] = (transistor, model)
+    runs = [fake_run(name, step_s, shapes[name][0]) for name, step_s, _ in loop.STEPS]
+    monkeypatch.setattr(loop, "model_errors", lambda run, *arguments: shapes[run.name][1])
+    figures, _ = loop.compare_with_model(runs, None, 2, 0.9)
+    values = {}
+    for name, value in figures:
+        values.setdefault(name, []).append(value)
+    assert values["step_error_pct"] == [pytest.approx(10.0, abs=0.01), pytest.approx(0.0, abs=0.01)]
+    assert values["acquisition_rms_ps"] == [pytest.approx(30.0, abs=0.01)]
+
+
+def test_comparison_without_the_twin_fails():
+    runs = [fake_run(name, step_s, np.zeros(100)) for name, step_s, _ in loop.STEPS if step_s > 0]
+    with pytest.raises(loop.LoopError, match="twin"):
+        loop.compare_with_model(runs, None, 2, 0.9)
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="wrote no waveform"):
+        loop.read_run(tmp_path / "loop.dat", 1.8, "small", 200e-12)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0 0\n1e-9 0.5 oops\n")
+    with pytest.raises(loop.LoopError, match="malformed"):
+        loop.read_run(garbled, 1.8, "small", 200e-12)
+
+
+def test_replay_without_its_fit_fails(tmp_path):
+    with pytest.raises(OSError):
+        loop.replay(tmp_path)
+
+
+# PUMP 1 CHARGE FROM THE PFD'S PULSES
+
+model_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(model_spec)
+model_spec.loader.exec_module(model_bench)
+
+
+class FakeRun:
+    def __init__(self, values):
+        self.values = values
+
+    def value(self, name):
+        if name not in self.values:
+            raise model_bench.spice.SpiceError(f"no value for {name}")
+        return self.values[name]
+
+
+def charge_blocks(values, decks):
+    blocks = object.__new__(model_bench.Blocks)
+    blocks.vdd = 1.8
+    blocks.pump_vctrl = [0.55, 1.25]
+    blocks.pfd_charge_deck = lambda: ("deck", 4e-9)
+
+    def run(requested):
+        decks.extend(requested)
+        return [FakeRun(values)]
+    blocks.run = run
+    return blocks
+
+
+def test_pump_charge_takes_the_rest_current_off_each_window():
+    errors = model_bench.PFD_CHARGE_ERRORS_NS
+    values = {}
+    for point, rest in enumerate((30e-9, -10e-9)):
+        for index, error in enumerate(errors):
+            values[f"rest_e{index}_{point}"] = rest
+            values[f"q_e{index}_{point}"] = -20e-6 * error * 1e-9 + rest * 4e-9 + 0.5e-15 * (point + 1)
+    decks = []
+    blocks = charge_blocks(values, decks)
+    blocks.pfd_charge()
+    assert [name for name, _ in decks] == ["pump1_charge"]
+    assert blocks.pump1_rest == pytest.approx([30e-9, -10e-9])
+    for point, row in enumerate(blocks.pump1_charge):
+        expected = [-20e-6 * error * 1e-9 + 0.5e-15 * (point + 1) for error in errors]
+        assert row == pytest.approx(expected, abs=1e-21)
+    fields = blocks.pfd_charge_fields()
+    assert fields["pump1_charge_error_s"] == pytest.approx([error * 1e-9 for error in errors])
+
+
+def test_pump_charge_with_a_missing_value_fails():
+    blocks = charge_blocks({"rest_e0_0": 1e-9}, [])
+    with pytest.raises(model_bench.spice.SpiceError):
+        blocks.pfd_charge()
+
+
+def test_pump_charge_deck_delays_feedback_by_the_error():
+    blocks = object.__new__(model_bench.Blocks)
+    blocks.vdd = 1.8
+    blocks.pump_vctrl = [0.55, 1.25]
+    blocks.context = loop.LoopContext(header="header.spice", netlist="cells.spice", folder=Path("."), vdd=1.8,
+                                      corner="tt")
+    text = "\n".join((ROOT / "blocks" / f"{cell}.spice").read_text() for cell in ("pfd", "charge_pump", "bias_gen"))
+    blocks.ports = model_bench.subcircuit_ports(text)
+    deck, window = blocks.pfd_charge_deck()
+    assert window == pytest.approx(4e-9)
+    starts = {}
+    for side in ("ref", "fb"):
+        for index in range(len(model_bench.PFD_CHARGE_ERRORS_NS)):
+            line = next(line for line in deck.splitlines() if line.startswith(f"v{side}_e{index} "))
+            starts[(side, index)] = float(line.split("pulse(")[1].split()[2].rstrip("n"))
+    for index, error in enumerate(model_bench.PFD_CHARGE_ERRORS_NS):
+        assert starts[("fb", index)] - starts[("ref", index)] == pytest.approx(error)
+    assert deck.count("meas tran q_e") == len(model_bench.PFD_CHARGE_ERRORS_NS) * 2
+    assert "xcp1_e1 up_e1 upb_e1 dn_e1 dnb_e1 out1_e1" in deck

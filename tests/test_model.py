@@ -379,3 +379,56 @@ def test_saturating_kicks_slow_the_recovery_from_a_long_dn_pulse(parameters, loc
         step = np.argmax(np.abs(errors) > 1e-9)
         gained.append(abs(errors[step]) - abs(errors[step + 1]))
     assert gained[1] < 0.8 * gained[0]
+
+
+# PUMP 1 UNDER THE PFD'S PULSES
+
+def with_charge(parameters, extra_c=0.0, rest_a=0.0):
+    """Charge tables equal to the DC currents over the PFD's pulses plus extra_c a decision."""
+    errors = (-50e-12, 0.0, 50e-12)
+    table = []
+    for up, dn in zip(parameters.pump1_up_a, parameters.pump1_dn_a):
+        row = []
+        for error in errors:
+            up_time = parameters.pfd_reset_s + max(error, 0.0)
+            dn_time = parameters.pfd_reset_s + max(-error, 0.0)
+            row.append(dn * dn_time - up * up_time + extra_c)
+        table.append(row)
+    return dataclasses.replace(parameters, pump1_charge_error_s=errors, pump1_charge_c=tuple(map(tuple, table)),
+                               pump1_rest_a=(rest_a,) * len(parameters.pump_vctrl_v))
+
+
+def held_error(parameters, vctrl):
+    _, _, errors = trajectory(parameters, REF, BAND, vctrl, edges(400), 5e-9, 15e-9, first_fb_s=20e-9)
+    return float(np.mean(errors[-40:]))
+
+
+def test_charge_equal_to_the_dc_currents_changes_nothing(parameters, locked_vctrl):
+    _, _, plain = trajectory(parameters, REF, BAND, locked_vctrl + 0.01, edges(120), 5e-9, 15e-9, first_fb_s=20e-9)
+    _, _, charged = trajectory(with_charge(parameters), REF, BAND, locked_vctrl + 0.01, edges(120), 5e-9, 15e-9,
+                               first_fb_s=20e-9)
+    assert np.max(np.abs(plain - charged)) < 0.05e-12
+
+
+@pytest.mark.parametrize("extra_c", [0.24e-15, -0.24e-15])
+def test_extra_charge_a_decision_sets_the_standing_offset(parameters, locked_vctrl, extra_c):
+    # Charge onto C1 slows the ring, so the loop holds fb late by extra_c / I_up to take it off
+    # again (extra_c / I_dn with fb early)
+    base = held_error(parameters, locked_vctrl)
+    shifted = held_error(with_charge(parameters, extra_c), locked_vctrl)
+    current = np.interp(locked_vctrl, parameters.pump_vctrl_v,
+                        parameters.pump1_up_a if extra_c > 0 else parameters.pump1_dn_a)
+    assert shifted - base == pytest.approx(extra_c / current, rel=0.1)
+
+
+def test_rest_current_sets_the_standing_offset(parameters, locked_vctrl):
+    base = held_error(parameters, locked_vctrl)
+    shifted = held_error(with_charge(parameters, rest_a=-20e-9), locked_vctrl)
+    current = np.interp(locked_vctrl, parameters.pump_vctrl_v, parameters.pump1_dn_a)
+    assert shifted - base == pytest.approx(-20e-9 * PERIOD / current, rel=0.1)
+
+
+def test_charge_correction_is_held_beyond_the_measured_errors(parameters, locked_vctrl):
+    loop = Loop(with_charge(parameters, 0.3e-15), REF, BAND, locked_vctrl)
+    for error in (-2e-9, -50e-12, 0.0, 20e-12, 50e-12, 2e-9):
+        assert loop._charge_correction(error) == pytest.approx(0.3e-15, rel=1e-6)

@@ -85,3 +85,31 @@ def test_kicks_need_both_signs():
     data = example() | KICKS | {"kick_pulse_s": [0.2e-9, 0.5e-9, 1.5e-9]}
     with pytest.raises(ParameterError, match="kick_pulse_s"):
         Parameters.from_dict(data)
+
+
+def charge(points=9):
+    return {"pump1_charge_error_s": [-50e-12, 0.0, 50e-12],
+            "pump1_charge_c": [[1.1e-15, -0.1e-15, -1.3e-15]] * points,
+            "pump1_rest_a": [1e-9] * points}
+
+
+def test_charge_fields_come_together():
+    assert not Parameters.from_dict(example()).has_charge
+    assert Parameters.from_dict(example() | charge()).has_charge
+    data = example() | charge()
+    del data["pump1_rest_a"]
+    with pytest.raises(ParameterError, match="charge"):
+        Parameters.from_dict(data)
+
+
+def test_charge_table_of_the_wrong_shape_fails():
+    with pytest.raises(ParameterError, match="pump1_charge_c"):
+        Parameters.from_dict(example() | charge(points=5))
+
+
+@pytest.mark.parametrize("field, value", [("pump1_charge_error_s", [-50.0, 0.0, 50.0]),
+                                          ("pump1_charge_c", [[1.1, -0.1, -1.3]] * 9),
+                                          ("pump1_rest_a", [1.0] * 9)])
+def test_charge_in_the_wrong_unit_fails(field, value):
+    with pytest.raises(ParameterError, match=field):
+        Parameters.from_dict(example() | charge() | {field: value})
