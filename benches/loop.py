@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 
 import csv
+import dataclasses
 import json
+import math
 import os
 import re
 import sys
@@ -424,17 +426,27 @@ def acquisition_difference(transistor, model, cycles=ACQUISITION_CYCLES):
 
 
 def model_errors(run, parameters, code, start_level):
+    """The model's phase error at each cycle of a run, its first feedback edge after the PFD's
+    release placed on the transistors' own.
+
+    The ring runs fast for its first few nanoseconds after the .ic, by 58 ps over the first
+    divider period at tt, which the model does not follow, so the model starts from the first
+    feedback edge that the PFD compares.
+    """
     from hoysel.model import trajectory
+    compared = run.fb_edges[run.fb_edges > run.pfd_release_s]
+    if compared.size == 0:
+        raise LoopError(f"run {run.name}: no feedback edge after the PFD's release")
     _, model_fb, _ = trajectory(parameters, REF_MHZ * 1e6, code, start_level, run.ref_edges,
-                                run.divider_release_s, run.pfd_release_s,
-                                first_fb_s=float(run.fb_edges[0]))
+                                run.divider_release_s, run.pfd_release_s, first_fb_s=float(compared[0]))
     return nearest_errors(run.cycles, np.asarray(model_fb, dtype=float))
 
 
 # BAND AND LEVEL FIT
 
 def fit_start(context, cells_file):
-    """Band code and start level for 800 MHz, and the band frequencies that the search measured."""
+    """Band code and start level for 800 MHz, the band frequencies that the search measured, the
+    simulator's CPU seconds and the last timed point (vctrl, MHz)."""
     vdd = context.vdd
     preset = round(vdd / 2, 3)
 
@@ -500,12 +512,12 @@ def fit_start(context, cells_file):
     if f_low <= f_high:
         raise LoopError(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
     slope = (f_high - f_low) / (levels[1] - levels[0])
-    guess = min(max(levels[0] + (TARGET_MHZ - f_low) / slope, WINDOW_V), vdd - WINDOW_V)
+    guess = round(min(max(levels[0] + (TARGET_MHZ - f_low) / slope, WINDOW_V), vdd - WINDOW_V), 4)
     (f_guess,), elapsed = open_loop(context, cells_file, "level_check.sp", [(code, guess)],
                                     settle_ns=SETTLE_NS)
     seconds += elapsed
     start_level = min(max(guess + (TARGET_MHZ - f_guess) / slope, WINDOW_V), vdd - WINDOW_V)
-    return code, start_level, measured, seconds
+    return code, start_level, measured, seconds, (guess, f_guess)
 
 
 # BENCH
@@ -518,8 +530,9 @@ def run_transistor_loop(context):
     """
     cells_file = context.folder.resolve() / "loop_cells.spice"
     cells_file.write_text(netlist(context.netlist, context.behavioural))
-    code, start_level, measured, fit_seconds = fit_start(context, cells_file)
-    (context.folder / "fit.json").write_text(json.dumps({"band_code": code, "start_vctrl_v": start_level}) + "\n")
+    code, start_level, measured, fit_seconds, timed = fit_start(context, cells_file)
+    fit = {"band_code": code, "start_vctrl_v": start_level, "timed_vctrl_v": timed[0], "timed_mhz": timed[1]}
+    (context.folder / "fit.json").write_text(json.dumps(fit) + "\n")
 
     # The runs start alike and differ from the step on. Each is one ngspice process with one
     # thread in its own folder.
@@ -560,10 +573,26 @@ def run_transistor_loop(context):
             figures.append((f"band{trial}_preset_below_mhz", round(UNTIMED_MHZ)))
         else:
             figures.append((f"band{trial}_preset_mhz", round(measured[trial], 1)))
-    return figures, runs, code, start_level
+    return figures, runs, fit
 
 
-def compare_with_model(runs, parameters, code, start_level, prefix=""):
+def anchored(parameters, code, vctrl_v, hz):
+    """Parameters whose band runs at hz at vctrl_v, the rest of its tuning curve scaled alike.
+
+    The tuning curves come from a copy of the ring with the core's loads, and the core's own ring
+    in the level fit differs from them by about 0.1%, which is 12 ps of phase a reference cycle
+    and sets the model's acquisition more than its loop does.
+    """
+    from hoysel.model import Loop
+    if not (math.isfinite(vctrl_v) and math.isfinite(hz) and hz > 0):
+        raise LoopError(f"no timed point of band {code} to anchor the model to")
+    factor = hz / Loop(parameters, REF_MHZ * 1e6, code, vctrl_v).f_band()
+    rows = [list(row) for row in parameters.tuning_hz]
+    rows[code] = [value * factor for value in rows[code]]
+    return dataclasses.replace(parameters, tuning_hz=tuple(tuple(row) for row in rows))
+
+
+def compare_with_model(runs, parameters, fit, prefix=""):
     """Figures of the model against the transistors, and the model's phase error at each cycle
     of each run.
 
@@ -574,6 +603,8 @@ def compare_with_model(runs, parameters, code, start_level, prefix=""):
     """
     if len(runs) != len(STEPS) or runs[-1].step_s != 0:
         raise LoopError("the comparison needs every run of STEPS, the twin without a step last")
+    code, start_level = fit["band_code"], fit["start_vctrl_v"]
+    parameters = anchored(parameters, code, fit["timed_vctrl_v"], fit["timed_mhz"] * 1e6)
     trajectories = [model_errors(run, parameters, code, start_level) for run in runs]
     twin, model_twin = runs[-1], trajectories[-1]
     comparisons = []
@@ -600,7 +631,7 @@ def replay(folder):
     parameters = Parameters.load(folder / "parameters.json")
     runs = [read_run(folder / f"run_{name}" / "loop" / "loop.dat", parameters.vdd_v, name, step_s)
             for name, step_s, _ in STEPS]
-    figures, _ = compare_with_model(runs, parameters, fit["band_code"], fit["start_vctrl_v"], prefix="replay_")
+    figures, _ = compare_with_model(runs, parameters, fit, prefix="replay_")
     return figures
 
 
@@ -641,7 +672,7 @@ def main():
 
     lead = "behavioural_" if behavioural else ""
     try:
-        figures, _, _, _ = run_transistor_loop(context)
+        figures, _, _ = run_transistor_loop(context)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

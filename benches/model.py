@@ -1281,7 +1281,7 @@ def loop_bench_main(context, loop):
         blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
                                  context.corner, context.temp), phase_step=True)
         try:
-            figures, runs, code, start_level = transistor.result()
+            figures, runs, fit = transistor.result()
         except loop.LoopError as error:
             raise BenchError(str(error)) from None
     for name, value in figures:
@@ -1293,10 +1293,10 @@ def loop_bench_main(context, loop):
     parameters.save(context.folder / "parameters.json",
                     f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
                     "noise fields)")
-    for name, value in pump_charge_figures(parameters, code, start_level):
+    for name, value in pump_charge_figures(parameters, fit["band_code"], fit["start_vctrl_v"]):
         print(f"{name} = {value:.6g}", flush=True)
 
-    model_lines, trajectories = loop.compare_with_model(runs, parameters, code, start_level)
+    model_lines, trajectories = loop.compare_with_model(runs, parameters, fit)
     for run, model, (_, _, file_name) in zip(runs, trajectories, loop.STEPS):
         loop.write_trajectory(run, context.folder / file_name, model)
     for name, value in model_lines:

@@ -58,6 +58,44 @@ def _hermite_slopes(x, y):
     return slopes
 
 
+class TuningCurve:
+    """Ring frequency against vctrl, a monotone cubic through the logarithm of the table, and
+    K_v from its slope. Both are held flat beyond the ends.
+
+    A straight line between tuning points 0.23 V apart overstates the frequency between them by
+    up to a few percent and gives a K_v 8% under the ring's at the tt 800 MHz point.
+    """
+
+    def __init__(self, vctrl, frequency):
+        self.x = [float(item) for item in vctrl]
+        self.y = [math.log(float(item)) for item in frequency]
+        self.slopes = _hermite_slopes(self.x, self.y)
+
+    def _cell(self, vctrl):
+        j = min(max(bisect.bisect_right(self.x, vctrl) - 1, 0), len(self.x) - 2)
+        x0, x1 = self.x[j], self.x[j + 1]
+        h = x1 - x0
+        return j, h, (vctrl - x0) / h
+
+    def __call__(self, vctrl):
+        vctrl = min(max(vctrl, self.x[0]), self.x[-1])
+        j, h, t = self._cell(vctrl)
+        t2, t3 = t * t, t * t * t
+        value = ((2 * t3 - 3 * t2 + 1) * self.y[j] + (t3 - 2 * t2 + t) * h * self.slopes[j]
+                 + (-2 * t3 + 3 * t2) * self.y[j + 1] + (t3 - t2) * h * self.slopes[j + 1])
+        return math.exp(value)
+
+    def gain(self, vctrl):
+        """-df/dvctrl."""
+        if vctrl <= self.x[0] or vctrl >= self.x[-1]:
+            return 0.0
+        j, h, t = self._cell(vctrl)
+        t2 = t * t
+        slope = ((6 * t2 - 6 * t) * self.y[j] + (3 * t2 - 4 * t + 1) * h * self.slopes[j]
+                 + (-6 * t2 + 6 * t) * self.y[j + 1] + (3 * t2 - 2 * t) * h * self.slopes[j + 1]) / h
+        return -self(vctrl) * slope
+
+
 class Polyline(Curve):
     """Piecewise-linear curve with its slope, held flat beyond its ends."""
 
@@ -195,8 +233,7 @@ class Loop:
         self._check_band(self.band)
 
         # curves
-        self.tuning = [Curve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
-        self.gain = [self._slope_curve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
+        self.tuning = [TuningCurve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
         self.bias = Surface(p.vbp_vctrl_v, p.vbp_offset_v, p.vbp_current_a)
         self.pump1_up = Curve(p.pump_vctrl_v, p.pump1_up_a)
         self.pump1_dn = Curve(p.pump_vctrl_v, p.pump1_dn_a)
@@ -242,12 +279,6 @@ class Loop:
         """The offset from rest that the ring answers to."""
         return offset if self.equivalent is None else self.equivalent(offset)
 
-    @staticmethod
-    def _slope_curve(vctrl, frequency):
-        """K_v = -df/dvctrl at each tuning point, by differences between neighbours."""
-        slope = -np.gradient(np.asarray(frequency, float), np.asarray(vctrl, float))
-        return Curve(vctrl, slope)
-
     def _require_acquisition(self, use):
         if not self.parameters.has_acquisition:
             raise ModelError(f"{use} needs the acquisition fields, which these parameters do not hold")
@@ -264,7 +295,7 @@ class Loop:
 
     def k_v(self, vctrl_v=None):
         """Gain from vctrl with vbp following, in Hz/V, positive."""
-        return self.gain[self.band](self.vctrl_v if vctrl_v is None else vctrl_v)
+        return self.tuning[self.band].gain(self.vctrl_v if vctrl_v is None else vctrl_v)
 
     def k_p(self, vctrl_v=None):
         """Gain from the vbp offset alone, in Hz/V, positive."""

@@ -64,7 +64,7 @@ def search(monkeypatch, tmp_path, bands):
 
 def test_untimed_band_reads_as_below_the_target(monkeypatch, tmp_path):
     bands = {0: 1095.0, 1: 808.0, 2: 612.0, 3: 504.0, 4: None, 5: None, 6: None, 7: None}
-    code, level, measured, _ = search(monkeypatch, tmp_path, bands)
+    code, level, measured, _, _ = search(monkeypatch, tmp_path, bands)
     assert code == 1
     assert measured[4] is None and measured[1] == pytest.approx(808.0)
     assert 1.71 / 2 < level < 1.71 / 2 + 0.02
@@ -156,6 +156,9 @@ def test_acquisition_difference_of_a_short_trajectory_fails():
         loop.acquisition_difference(np.zeros(10), np.zeros(loop.ACQUISITION_CYCLES))
 
 
+FIT = {"band_code": 2, "start_vctrl_v": 0.9, "timed_vctrl_v": 0.91, "timed_mhz": 799.0}
+
+
 def fake_run(name, step_s, errors):
     return loop.LoopRun(name=name, step_s=step_s, seconds=0.0, stop_ns=0.0, cycles=np.arange(errors.size),
                         ref_edges=np.array([]), fb_edges=np.array([]), divider_release_s=0.0,
@@ -176,7 +179,8 @@ def test_comparison_uses_each_twin_and_the_row_name(monkeypatch):
         shapes[name] = (transistor, model)
     runs = [fake_run(name, step_s, shapes[name][0]) for name, step_s, _ in loop.STEPS]
     monkeypatch.setattr(loop, "model_errors", lambda run, *arguments: shapes[run.name][1])
-    figures, _ = loop.compare_with_model(runs, None, 2, 0.9)
+    monkeypatch.setattr(loop, "anchored", lambda parameters, *arguments: parameters)
+    figures, _ = loop.compare_with_model(runs, None, FIT)
     values = {}
     for name, value in figures:
         values.setdefault(name, []).append(value)
@@ -187,7 +191,7 @@ def test_comparison_uses_each_twin_and_the_row_name(monkeypatch):
 def test_comparison_without_the_twin_fails():
     runs = [fake_run(name, step_s, np.zeros(100)) for name, step_s, _ in loop.STEPS if step_s > 0]
     with pytest.raises(loop.LoopError, match="twin"):
-        loop.compare_with_model(runs, None, 2, 0.9)
+        loop.compare_with_model(runs, None, FIT)
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):
@@ -278,3 +282,16 @@ def test_pump_charge_deck_delays_feedback_by_the_error():
         assert starts[("fb", index)] - starts[("ref", index)] == pytest.approx(error)
     assert deck.count("meas tran q_e") == len(model_bench.PFD_CHARGE_ERRORS_NS) * 2
     assert "xcp1_e1 up_e1 upb_e1 dn_e1 dnb_e1 out1_e1" in deck
+
+
+def test_anchor_sets_the_band_frequency_at_the_timed_point():
+    from hoysel.parameters import Parameters
+    from hoysel.model import Loop
+    parameters = Parameters.load(ROOT / "tests" / "cases" / "model_parameters.json")
+    moved = loop.anchored(parameters, 3, 0.8, 812e6)
+    assert Loop(moved, 100e6, 3, 0.8).f_band() == pytest.approx(812e6, rel=1e-9)
+    before, after = Loop(parameters, 100e6, 3, 0.7).f_band(), Loop(moved, 100e6, 3, 0.7).f_band()
+    assert after / before == pytest.approx(812e6 / Loop(parameters, 100e6, 3, 0.8).f_band(), rel=1e-9)
+    assert moved.tuning_hz[2] == parameters.tuning_hz[2]
+    with pytest.raises(loop.LoopError, match="anchor"):
+        loop.anchored(parameters, 3, float("nan"), 812e6)
