@@ -32,6 +32,7 @@ FIT_NS = 20.0
 SETTLE_NS = 30.0
 UNTIMED_MHZ = 10 / FIT_NS * 1e3  # a ring without nine rises in the window runs below this
 UNTIMED = r"measure\s+period_{index}\s+trig\((?:TRIG|TARG)\)\s*:\s*out of interval"
+UNTIMED_ECHO = r"^\s*meas tran period_\d+ .* failed!"  # ngspice's second line for the same measure
 DIV_RELEASE_NS = 2.0
 FIT_STEP_V = 0.05
 WINDOW_V = 0.55
@@ -159,12 +160,14 @@ def core_instance(ports):
 def run_ngspice(folder, deck_name, deck, tolerated=None):
     """Run one deck in a folder of its own and return its log and the simulator's CPU seconds.
 
-    An error line matching tolerated (a regex) is left for the caller to read. Every run takes
-    a slot of hoysel.spice, so the bench's decks and block measurements share one limit.
+    Error lines matching tolerated (a regex, with ngspice's echo of a failed period measure) are
+    left for the caller to read. Every run takes a slot of hoysel.spice, so the bench's decks and
+    block measurements share one limit.
     """
     stem = Path(deck_name).stem
     try:
-        run = spice.run(Path(folder) / stem, stem, deck, allowed=(tolerated,) if tolerated else ())
+        run = spice.run(Path(folder) / stem, stem, deck,
+                        allowed=(tolerated, UNTIMED_ECHO) if tolerated else ())
     except spice.SpiceError as error:
         raise LoopError(f"ngspice failed on {deck_name}: {error}") from None
     return run.log, run.cpu_seconds

@@ -12,7 +12,9 @@ Equations
 - PFD: a rising reference edge sets up and a rising feedback edge sets dn. Once both are set
   they clear ``pfd_reset_s`` after the later one. The decision's phase error is feedback minus
   reference, and wide and outside follow it at the end of that pulse.
-- Pump 1: C1 dvctrl/dt = -up I1,up(vctrl) + dn I1,dn(vctrl), with C1 = ``c1_f[band]``.
+- Pump 1: C1 dvctrl/dt = -up I1,up(vctrl) + dn I1,dn(vctrl) + I1,rest(vctrl), with
+  C1 = ``c1_f[band]``. At the end of each PFD pulse, C1 also takes the measured charge of that
+  decision less the charge of the DC currents over the same pulses (below).
 - Pump 2 and the vbp node: C_vbp dv/dt = -I_bias(vctrl, v) - up I2,up(vctrl) + dn I2,dn(vctrl),
   where v = vbp - vctrl and I_bias is ``vbp_current_a``.
 - Ring: f = (f_band(vctrl) - K_p (g(v) - g(v_rest))) (1 + ``supply_per_v`` dvdd(t)), where
@@ -25,8 +27,21 @@ Equations
   that brings it from 0.35 V to within 5 mV in ``preset_settle_s``. In standby (hold with the
   ring off) vctrl drifts at ``droop_v_per_s`` towards ``droop_rest_v``.
 
-The tables are linear in vctrl. The bias current is a monotone cubic in the offset, so that the
-node's conductance gm_r is continuous through rest.
+The ring's tuning curves are monotone cubics through the logarithm of the frequency, and K_v is
+their slope. The other tables are linear in vctrl. The bias current is a monotone cubic in the
+offset, so that the node's conductance gm_r is continuous through rest.
+
+Pump 1 does not deliver its DC currents times the pulse widths. Its switches inject charge and
+its output takes time to settle at each edge, and at tt the charge of an aligned decision is
++0.17 fC where the DC currents over the 223 ps reset pulse give -0.41 fC (loop bench run at tt,
+below). The model bench therefore drives the PFD with aligned reference and feedback edges and
+with the feedback 50 ps early and late, through bench inverters, with pump 1 held at each vctrl
+point by a meter and pump 2's four cells loading the PFD as in the core. The charge in a 4 ns
+window around the third pulse, less the current between pulses over that window, is
+``pump1_charge_c``, and the current between pulses is ``pump1_rest_a``. The model adds the
+difference to the DC currents' charge at each decision, held at its value at 50 ps beyond that
+range, so its standing phase offset is the transistors'. Without these fields pump 1 carries
+its DC currents only.
 
 The ring does not answer to vbp with one gain. With vbp forced against vctrl at the tt 800 MHz
 point, its frequency falls by 46 MHz from rest to +0.1 V and then rises again, to 884 MHz at
