@@ -295,3 +295,13 @@ def test_anchor_sets_the_band_frequency_at_the_timed_point():
     assert moved.tuning_hz[2] == parameters.tuning_hz[2]
     with pytest.raises(loop.LoopError, match="anchor"):
         loop.anchored(parameters, 3, float("nan"), 812e6)
+
+
+def test_untimed_band_log_passes_only_with_its_own_measure_tolerated():
+    from hoysel import spice
+    text = ("Error: measure  period_0  trig(TARG) : out of interval\n"
+            " meas tran period_0 trig ring val=0 rise=3 td=0.0n targ ring val=0 rise=9 td=0.0n failed!\n")
+    assert spice.error_lines(text, (loop.UNTIMED.format(index=r"\d+"), loop.UNTIMED_ECHO)) == []
+    assert len(spice.error_lines(text, ())) == 2
+    other = text + "Error: measure  level_0  trig(TARG) : out of interval\n"
+    assert len(spice.error_lines(other, (loop.UNTIMED.format(index=r"\d+"), loop.UNTIMED_ECHO))) == 1
