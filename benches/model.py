@@ -650,8 +650,8 @@ class Blocks:
             nets = {"ref": f"ref_{name}", "fb": f"fb_{name}", "rst_n": "rst_n", "up": f"up_{name}",
                     "upb": f"upb_{name}", "dn": f"dn_{name}", "dnb": f"dnb_{name}", "wide": f"wide_{name}",
                     "outside": f"outside_{name}", "vdd": "vdd", "vss": "vss"}
-            # Pump 1 into vctrl through a meter, and pump 2 into a copy of the rest level of vbp,
-            # so that the PFD drives its five pump cells as in the core
+            # Pump 1 into vctrl and pump 2 into a copy of the rest level of vbp, each through a
+            # meter, so that the PFD drives its five pump cells as in the core
             lines += [
                 f"* ERROR {error * 1000:g} PS",
                 f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {first_edge:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
@@ -663,8 +663,9 @@ class Blocks:
                 self.instance(f"xpfd_{name}", "pfd", nets),
                 self.pump(f"xcp1_{name}", f"out1_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"),
                 f"vmeter_{name} out1_{name} vctrl 0",
-            ] + [self.pump(f"xcp2_{cell}_{name}", "vbp_rest", f"up_{name}", f"upb_{name}", f"dn_{name}",
-                           f"dnb_{name}") for cell in range(PUMP2_CELLS)] + [""]
+            ] + [self.pump(f"xcp2_{cell}_{name}", f"out2_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}",
+                           f"dnb_{name}") for cell in range(PUMP2_CELLS)] + [
+                f"vmeter2_{name} out2_{name} vbp_rest 0", ""]
         quiet = (end + 0.5, last_edge + period - 1.5)
         stop = last_edge + period - 1.0
         lines += [".option method=trap", ".control"]
@@ -672,30 +673,33 @@ class Blocks:
             lines += [f"alterparam vc={vctrl}", "reset", f"tran 10p {stop:.3f}n 0 10p"]
             for index in range(len(PFD_CHARGE_ERRORS_NS)):
                 name = f"e{index}"
-                lines += [f"meas tran q_{name}_{point} integ i(vmeter_{name}) from={begin:.3f}n to={end:.3f}n",
-                          f"meas tran rest_{name}_{point} avg i(vmeter_{name}) from={quiet[0]:.3f}n to={quiet[1]:.3f}n"]
+                for pump, meter in ((1, f"vmeter_{name}"), (2, f"vmeter2_{name}")):
+                    lines += [f"meas tran q{pump}_{name}_{point} integ i({meter}) from={begin:.3f}n to={end:.3f}n",
+                              f"meas tran rest{pump}_{name}_{point} avg i({meter}) from={quiet[0]:.3f}n "
+                              f"to={quiet[1]:.3f}n"]
             lines.append("destroy all")
         lines += [".endc", ".end", ""]
         return "\n".join(lines), (end - begin) * 1e-9
 
     def pfd_charge(self):
-        # Charge that pump 1 puts on C1 in the window around a pulse, less the current it
+        # Charge that each pump puts out in the window around a pulse, less the current it
         # carries between pulses, and that current, at each vctrl point and error
         deck, window = self.pfd_charge_deck()
-        run, = self.run([("pump1_charge", deck)])
-        self.pump1_charge_errors = [round(error * 1e-9, 15) for error in PFD_CHARGE_ERRORS_NS]
-        self.pump1_charge = []
-        self.pump1_rest = []
-        for point in range(len(self.pump_vctrl)):
-            rests = [run.value(f"rest_e{index}_{point}") for index in range(len(PFD_CHARGE_ERRORS_NS))]
-            rest = float(np.mean(rests))
-            self.pump1_rest.append(rest)
-            self.pump1_charge.append([run.value(f"q_e{index}_{point}") - rest * window
-                                      for index in range(len(PFD_CHARGE_ERRORS_NS))])
+        run, = self.run([("pump_charge", deck)])
+        cases = range(len(PFD_CHARGE_ERRORS_NS))
+        self.pump_charge_errors = [round(error * 1e-9, 15) for error in PFD_CHARGE_ERRORS_NS]
+        self.pump_charge = {1: [], 2: []}
+        self.pump_rest = {1: [], 2: []}
+        for pump in (1, 2):
+            for point in range(len(self.pump_vctrl)):
+                rest = float(np.mean([run.value(f"rest{pump}_e{index}_{point}") for index in cases]))
+                self.pump_rest[pump].append(rest)
+                self.pump_charge[pump].append([run.value(f"q{pump}_e{index}_{point}") - rest * window
+                                               for index in cases])
 
     def pfd_charge_fields(self):
-        return {"pump1_charge_error_s": self.pump1_charge_errors, "pump1_charge_c": self.pump1_charge,
-                "pump1_rest_a": self.pump1_rest}
+        return {"pump_charge_error_s": self.pump_charge_errors, "pump1_charge_c": self.pump_charge[1],
+                "pump1_rest_a": self.pump_rest[1], "pump2_charge_c": self.pump_charge[2]}
 
     # LOOP CAPACITOR
 
@@ -1307,15 +1311,18 @@ def loop_bench_main(context, loop):
 
 
 def pump_charge_figures(parameters, code, start_level):
-    """Pump 1's charge on C1 with aligned inputs at the start level, measured and from its DC
-    currents over the reset pulse, and its current between pulses."""
+    """Each pump's charge with aligned inputs at the start level, measured and from its DC
+    currents over the reset pulse, and pump 1's current between pulses."""
     from hoysel.model import Loop
 
     loop = Loop(parameters, TARGET_HZ / 8, code, start_level)
     direct = (loop.pump1_dn(start_level) - loop.pump1_up(start_level)) * parameters.pfd_reset_s
     measured = direct + loop._charge_correction(0.0)
+    direct2 = (loop.pump2_dn(start_level) - loop.pump2_up(start_level)) * parameters.pfd_reset_s
+    measured2 = direct2 + loop._charge_correction(0.0, pump=2)
     return [("pump1_aligned_fc", measured * 1e15), ("pump1_aligned_dc_fc", direct * 1e15),
-            ("pump1_rest_na", loop.pump1_rest(start_level) * 1e9)]
+            ("pump1_rest_na", loop.pump1_rest(start_level) * 1e9),
+            ("pump2_aligned_fc", measured2 * 1e15), ("pump2_aligned_dc_fc", direct2 * 1e15)]
 
 
 def main():

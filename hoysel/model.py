@@ -242,8 +242,9 @@ class Loop:
         self.pump1_rest = None
         if p.has_charge:
             self.pump1_rest = Curve(p.pump_vctrl_v, p.pump1_rest_a)
-            self.pump1_charge = [Curve(p.pump_vctrl_v, [row[column] for row in p.pump1_charge_c])
-                                 for column in range(len(p.pump1_charge_error_s))]
+            self.pump_charge = {pump: [Curve(p.pump_vctrl_v, [row[column] for row in table])
+                                       for column in range(len(p.pump_charge_error_s))]
+                                for pump, table in ((1, p.pump1_charge_c), (2, p.pump2_charge_c))}
         self.preset_tau_s = None
         if p.has_acquisition:
             self.preset_tau_s = p.preset_settle_s / math.log(PRESET_SPAN_V / PRESET_BOUND_V)
@@ -388,8 +389,11 @@ class Loop:
 
     def _pfd_reset(self):
         if self.pump1_rest is not None and self.phase_error_s is not None and not self.hold:
-            self.vctrl_v = max(self.vctrl_v + self._charge_correction(self.phase_error_s)
-                               / self.parameters.c1_f[self.band], self.parameters.clamp_v)
+            p = self.parameters
+            vbp = self.vbp_offset_v + self._charge_correction(self.phase_error_s, pump=2) / p.vbp_cap_f
+            self.vbp_offset_v = min(max(vbp, self.offset_range[0]), self.offset_range[1])
+            self.vctrl_v = max(self.vctrl_v + self._charge_correction(self.phase_error_s) / p.c1_f[self.band],
+                               p.clamp_v)
         self.up = self.dn = False
         self.up_since = self.dn_since = self.reset_at = None
         wide, outside = self._flags
@@ -406,19 +410,21 @@ class Loop:
             return 0.0
         return self.pump1_rest(self.vctrl_v)
 
-    def _charge_correction(self, error_s):
-        """Measured pump-1 charge of a decision less the charge of the DC currents over the same
-        pulses, held at the ends of the measured errors."""
+    def _charge_correction(self, error_s, pump=1):
+        """Measured charge of a decision from pump 1 or 2 less the charge of its DC currents over
+        the same pulses, held at the ends of the measured errors."""
         p = self.parameters
-        errors = p.pump1_charge_error_s
+        errors = p.pump_charge_error_s
         error = min(max(error_s, errors[0]), errors[-1])
         vctrl = self.vctrl_v
         column = min(max(bisect.bisect_right(errors, error) - 1, 0), len(errors) - 2)
         weight = (error - errors[column]) / (errors[column + 1] - errors[column])
-        measured = (1 - weight) * self.pump1_charge[column](vctrl) + weight * self.pump1_charge[column + 1](vctrl)
+        curves = self.pump_charge[pump]
+        measured = (1 - weight) * curves[column](vctrl) + weight * curves[column + 1](vctrl)
         up_time = p.pfd_reset_s + max(error, 0.0)
         dn_time = p.pfd_reset_s + max(-error, 0.0)
-        direct = self.pump1_dn(vctrl) * dn_time - self.pump1_up(vctrl) * up_time
+        up, dn = (self.pump1_up, self.pump1_dn) if pump == 1 else (self.pump2_up, self.pump2_dn)
+        direct = dn(vctrl) * dn_time - up(vctrl) * up_time
         return measured - direct
 
     # DIVIDER

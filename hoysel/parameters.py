@@ -11,7 +11,7 @@ from pathlib import Path
 BANDS = 8
 NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "vbp_noise_v2_hz")
 KICK_FIELDS = ("kick_band", "kick_vctrl_v", "kick_pulse_s", "kick_delay_s")
-CHARGE_FIELDS = ("pump1_charge_error_s", "pump1_charge_c", "pump1_rest_a")
+CHARGE_FIELDS = ("pump_charge_error_s", "pump1_charge_c", "pump1_rest_a", "pump2_charge_c")
 
 # Figures that only acquisition, standby and the supply need. The loop bench fits its phase-step
 # model without them, so they come together or not at all.
@@ -70,10 +70,11 @@ class Parameters:
     kick_pulse_s: tuple = None       # rising pump 2 pulse widths, dn positive and up negative
     kick_delay_s: tuple = None       # delay of the ring's edges after each pulse, against no pulse
 
-    # PUMP 1 UNDER THE PFD'S PULSES (absent, pump 1 carries its DC currents over each pulse)
-    pump1_charge_error_s: tuple = None  # rising phase errors (feedback minus reference) of the charge deck
+    # PUMPS UNDER THE PFD'S PULSES (absent, the pumps carry their DC currents over each pulse)
+    pump_charge_error_s: tuple = None  # rising phase errors (feedback minus reference) of the charge deck
     pump1_charge_c: tuple = None     # charge into C1 per PFD decision less the rest current, one row a pump_vctrl_v point
     pump1_rest_a: tuple = None       # current into C1 between pulses at each pump_vctrl_v point
+    pump2_charge_c: tuple = None     # charge into vbp per PFD decision less the rest current, as pump1_charge_c
 
     # NOISE (estimates, absent where a bench did not estimate them)
     noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
@@ -194,10 +195,11 @@ class Parameters:
                 raise ParameterError("kick_delay_s must lie within 10 ns; check its unit")
 
         if self.has_charge:
-            errors = _rising("pump1_charge_error_s", self.pump1_charge_error_s)
+            errors = _rising("pump_charge_error_s", self.pump_charge_error_s)
             if any(abs(error) > 2e-9 for error in errors):
-                raise ParameterError("pump1_charge_error_s must lie within 2 ns; check its unit")
+                raise ParameterError("pump_charge_error_s must lie within 2 ns; check its unit")
             _table("pump1_charge_c", self.pump1_charge_c, len(pump_points), len(errors), -1e-12, 1e-12)
+            _table("pump2_charge_c", self.pump2_charge_c, len(pump_points), len(errors), -1e-12, 1e-12)
             _table("pump1_rest_a", (self.pump1_rest_a,), 1, len(pump_points), -1e-6, 1e-6)
 
         if not self.has_noise:

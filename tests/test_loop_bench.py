@@ -241,24 +241,27 @@ def charge_blocks(values, decks):
 def test_pump_charge_takes_the_rest_current_off_each_window():
     errors = model_bench.PFD_CHARGE_ERRORS_NS
     values = {}
-    for point, rest in enumerate((30e-9, -10e-9)):
-        for index, error in enumerate(errors):
-            values[f"rest_e{index}_{point}"] = rest
-            values[f"q_e{index}_{point}"] = -20e-6 * error * 1e-9 + rest * 4e-9 + 0.5e-15 * (point + 1)
+    for pump, scale in ((1, 1.0), (2, 4.0)):
+        for point, rest in enumerate((30e-9, -10e-9)):
+            for index, error in enumerate(errors):
+                values[f"rest{pump}_e{index}_{point}"] = rest * scale
+                values[f"q{pump}_e{index}_{point}"] = scale * (-20e-6 * error * 1e-9 + rest * 4e-9
+                                                               + 0.5e-15 * (point + 1))
     decks = []
     blocks = charge_blocks(values, decks)
     blocks.pfd_charge()
-    assert [name for name, _ in decks] == ["pump1_charge"]
-    assert blocks.pump1_rest == pytest.approx([30e-9, -10e-9])
-    for point, row in enumerate(blocks.pump1_charge):
-        expected = [-20e-6 * error * 1e-9 + 0.5e-15 * (point + 1) for error in errors]
-        assert row == pytest.approx(expected, abs=1e-21)
+    assert [name for name, _ in decks] == ["pump_charge"]
     fields = blocks.pfd_charge_fields()
-    assert fields["pump1_charge_error_s"] == pytest.approx([error * 1e-9 for error in errors])
+    assert fields["pump1_rest_a"] == pytest.approx([30e-9, -10e-9])
+    for pump, scale in ((1, 1.0), (2, 4.0)):
+        for point, row in enumerate(fields[f"pump{pump}_charge_c"]):
+            expected = [scale * (-20e-6 * error * 1e-9 + 0.5e-15 * (point + 1)) for error in errors]
+            assert row == pytest.approx(expected, abs=1e-21)
+    assert fields["pump_charge_error_s"] == pytest.approx([error * 1e-9 for error in errors])
 
 
 def test_pump_charge_with_a_missing_value_fails():
-    blocks = charge_blocks({"rest_e0_0": 1e-9}, [])
+    blocks = charge_blocks({"rest1_e0_0": 1e-9}, [])
     with pytest.raises(model_bench.spice.SpiceError):
         blocks.pfd_charge()
 
@@ -280,8 +283,10 @@ def test_pump_charge_deck_delays_feedback_by_the_error():
             starts[(side, index)] = float(line.split("pulse(")[1].split()[2].rstrip("n"))
     for index, error in enumerate(model_bench.PFD_CHARGE_ERRORS_NS):
         assert starts[("fb", index)] - starts[("ref", index)] == pytest.approx(error)
-    assert deck.count("meas tran q_e") == len(model_bench.PFD_CHARGE_ERRORS_NS) * 2
+    for pump in (1, 2):
+        assert deck.count(f"meas tran q{pump}_e") == len(model_bench.PFD_CHARGE_ERRORS_NS) * 2
     assert "xcp1_e1 up_e1 upb_e1 dn_e1 dnb_e1 out1_e1" in deck
+    assert "xcp2_3_e1 up_e1 upb_e1 dn_e1 dnb_e1 out2_e1" in deck
 
 
 def test_anchor_sets_the_band_frequency_at_the_timed_point():

@@ -383,19 +383,23 @@ def test_saturating_kicks_slow_the_recovery_from_a_long_dn_pulse(parameters, loc
 
 # PUMP 1 UNDER THE PFD'S PULSES
 
-def with_charge(parameters, extra_c=0.0, rest_a=0.0):
-    """Charge tables equal to the DC currents over the PFD's pulses plus extra_c a decision."""
+def with_charge(parameters, extra_c=0.0, rest_a=0.0, extra2_c=0.0):
+    """Charge tables equal to the DC currents over the PFD's pulses plus extra_c a decision on
+    C1 and extra2_c on vbp."""
     errors = (-50e-12, 0.0, 50e-12)
-    table = []
-    for up, dn in zip(parameters.pump1_up_a, parameters.pump1_dn_a):
-        row = []
-        for error in errors:
-            up_time = parameters.pfd_reset_s + max(error, 0.0)
-            dn_time = parameters.pfd_reset_s + max(-error, 0.0)
-            row.append(dn * dn_time - up * up_time + extra_c)
-        table.append(row)
-    return dataclasses.replace(parameters, pump1_charge_error_s=errors, pump1_charge_c=tuple(map(tuple, table)),
-                               pump1_rest_a=(rest_a,) * len(parameters.pump_vctrl_v))
+    tables = {}
+    for pump, extra in ((1, extra_c), (2, extra2_c)):
+        table = []
+        for up, dn in zip(getattr(parameters, f"pump{pump}_up_a"), getattr(parameters, f"pump{pump}_dn_a")):
+            row = []
+            for error in errors:
+                up_time = parameters.pfd_reset_s + max(error, 0.0)
+                dn_time = parameters.pfd_reset_s + max(-error, 0.0)
+                row.append(dn * dn_time - up * up_time + extra)
+            table.append(tuple(row))
+        tables[pump] = tuple(table)
+    return dataclasses.replace(parameters, pump_charge_error_s=errors, pump1_charge_c=tables[1],
+                               pump2_charge_c=tables[2], pump1_rest_a=(rest_a,) * len(parameters.pump_vctrl_v))
 
 
 def held_error(parameters, vctrl):
@@ -432,3 +436,29 @@ def test_charge_correction_is_held_beyond_the_measured_errors(parameters, locked
     loop = Loop(with_charge(parameters, 0.3e-15), REF, BAND, locked_vctrl)
     for error in (-2e-9, -50e-12, 0.0, 20e-12, 50e-12, 2e-9):
         assert loop._charge_correction(error) == pytest.approx(0.3e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("extra2_c", [2e-15, -2e-15])
+def test_extra_pump2_charge_moves_the_ring_and_not_the_offset(parameters, locked_vctrl, extra2_c):
+    # Charge onto vbp each cycle slows the ring by K_p extra2_c / (gm_r T) on average, which vctrl
+    # takes back, so the held phase stays and vctrl moves the other way
+    base = held_error(parameters, locked_vctrl)
+    charged = with_charge(parameters, extra2_c=extra2_c)
+    assert held_error(charged, locked_vctrl) == pytest.approx(base, abs=1e-12)
+    loop = Loop(charged, REF, BAND, locked_vctrl)
+    gm_r = loop.bias.rest(locked_vctrl)[1]
+    expected = -loop.k_p() * extra2_c / (gm_r * PERIOD) / loop.k_v()
+    final = []
+    for trial in (parameters, charged):
+        probe, first = locked_loop(trial, REF, BAND, locked_vctrl)
+        for edge in edges(300, first):
+            probe.advance(edge)
+            probe.reference_edge(edge)
+        final.append(probe.vctrl_v)
+    assert final[1] - final[0] == pytest.approx(expected, rel=0.15)
+
+
+def test_pump2_correction_is_its_own(parameters, locked_vctrl):
+    loop = Loop(with_charge(parameters, 0.3e-15, extra2_c=-1.2e-15), REF, BAND, locked_vctrl)
+    assert loop._charge_correction(0.0, pump=1) == pytest.approx(0.3e-15, rel=1e-6)
+    assert loop._charge_correction(0.0, pump=2) == pytest.approx(-1.2e-15, rel=1e-6)

@@ -88,9 +88,10 @@ def test_kicks_need_both_signs():
 
 
 def charge(points=9):
-    return {"pump1_charge_error_s": [-50e-12, 0.0, 50e-12],
+    return {"pump_charge_error_s": [-50e-12, 0.0, 50e-12],
             "pump1_charge_c": [[1.1e-15, -0.1e-15, -1.3e-15]] * points,
-            "pump1_rest_a": [1e-9] * points}
+            "pump1_rest_a": [1e-9] * points,
+            "pump2_charge_c": [[4.4e-15, -0.4e-15, -5.2e-15]] * points}
 
 
 def test_charge_fields_come_together():
@@ -107,7 +108,8 @@ def test_charge_table_of_the_wrong_shape_fails():
         Parameters.from_dict(example() | charge(points=5))
 
 
-@pytest.mark.parametrize("field, value", [("pump1_charge_error_s", [-50.0, 0.0, 50.0]),
+@pytest.mark.parametrize("field, value", [("pump_charge_error_s", [-50.0, 0.0, 50.0]),
+                                          ("pump2_charge_c", [[4.4, -0.4, -5.2]] * 9),
                                           ("pump1_charge_c", [[1.1, -0.1, -1.3]] * 9),
                                           ("pump1_rest_a", [1.0] * 9)])
 def test_charge_in_the_wrong_unit_fails(field, value):
