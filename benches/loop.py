@@ -59,7 +59,7 @@ EDGE_NS = 0.08
 # enough to move the locked vctrl by 0.44 mV and the held error by 19 ps.
 SIM_OPTIONS = "method=trap reltol=1e-3"
 TRAN_STEP_PS = 10
-MAX_STEP_PS = 20
+MAX_STEP_PS = 10
 
 # BENCH NODES FOR THE CORE'S PORTS
 PORT_NODES = {

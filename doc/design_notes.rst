@@ -403,6 +403,30 @@ Loop model
   step then moved from 3.85% to 4.06% of fref when the band around rest that is solved in
   closed form shrank from 1 mV to 10 uV (band 3 at 100 MHz, example parameters). The offset
   axis is now a monotone cubic, and the same two settings agree within 0.3%.
+- **Pump 1's DC currents gave the model a standing phase offset the transistors do not have.**
+  The model took pump 1's charge per aligned cycle as its DC currents over the reset pulse,
+  (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the loop near -27 ps, where
+  the transistors settle near +14 ps. A transient deck of pump 1 driven by the PFD's own pulses
+  at the corner (Loop model) gives +0.17 fC at tt and +0.21 fC at ss_hot against -0.36 fC from the
+  DC currents, and a current between pulses of 0.02 to 0.03 nA at the start level. With the
+  measured charge, the mean phase error over cycles 40 to 49 of the run without a step is
+  -10.6 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
+  -44.8 ps. The model bench's own parameter file does not yet carry these fields, because its
+  field list is outside the loop bench, so its acquisition and bandwidth figures still use the
+  DC currents.
+- **The model's acquisition departed from the transistors by up to 210 ps at ss_hot.** The
+  tuning curves were straight lines between points 0.20 to 0.23 V apart. At ss_hot band 1 the
+  line gives 795.0 MHz at the start level of 0.8606 V, where the level fit timed the core's own
+  ring at 800.7 MHz, and 0.7% is 57 ps of phase a reference cycle. The model then ran 274 ps
+  late at cycle 7 where the transistors were 65 ps late. The same lines gave a K_v 8% under the
+  measured one at tt (1.63 against 1.77 GHz/V), because K_v came from differences between
+  neighbouring points. The curves are now monotone cubics through the logarithm of the
+  frequency, with K_v from their slope (799.2 MHz and 1.51 against 1.49 GHz/V at the same
+  point). The loop bench also scales the band's curve so that it runs at the frequency that
+  its level fit timed, and starts the model from the first feedback edge after the PFD's
+  release, because the ring runs fast for its first few nanoseconds after the .ic (58 ps over
+  the first divider period at tt), which the model does not follow. The acquisition figures
+  with each change are in the table under Loop on the model.
 
 Preset and standby
 ------------------
