@@ -24,7 +24,7 @@ BLOCKS = ["pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s", "tspc_div8
 REF_MHZ = 100.0
 TARGET_MHZ = 8 * REF_MHZ
 HOLD_CYCLES = 20
-STEP_CYCLE = int(os.environ.get("HOYSEL_LOOP_STEP_CYCLE", "50"))
+STEP_CYCLE = int(os.environ.get("HOYSEL_LOOP_STEP_CYCLE", "40"))
 AFTER_STEP = 40
 FIT_NS = 20.0
 # The open ring creeps up by about 0.3% over its first 50 ns at ss_hot, so the level fit times
