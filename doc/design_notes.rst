@@ -208,6 +208,31 @@ Transistor loop
   step, and 49.6% for the 1.5 ns step. This is the strongest sign yet of LR1: after a long DN
   pulse the proportional path is far weaker than the model's, and the loop's own recovery
   goes outside the 150 ps lock window.
+- **model_agreement was judged on the peak difference.** The row defines the RMS difference of
+  the model's and the transistors' phase-step responses over the transistors' RMS response, but
+  the bench printed the largest difference over the step as a share of the step under the row's
+  name. By the row's definition the clean-clone CI run at commit 6f85f61 gave 57.0% (tt), 28.3%
+  (ss_hot) and 44.6% (ff_cold) for the 200 ps step and 6.0, 5.8 and 3.8% for the 1.5 ns step,
+  most of it the acquisition's tail, still about 40 ps at the step at tt. ``step_error_pct`` is
+  now the row's figure and the peak form is printed as ``step_peak_pct``.
+- **Responses to the step alone need a twin run or a later step.** Each stepped run is now
+  compared with a third run that has no step, and each response is the stepped trajectory
+  less the twin's, for the transistors and the model alike, so the acquisition's tail drops
+  out exactly. One twin serves both steps and runs beside them, so the bench's wall time does
+  not change and its CPU time rises by a third. A step placed where the tail has died to 2 to
+  3 ps would need about 25 more cycles in each of the two decks (the tail of the twin at tt and
+  ss_hot), about the same CPU time in all but a longer wall time on the critical path, and it
+  would still leave those few picoseconds in the figure. With the twin the step moved from
+  cycle 50 to cycle 40, because the tail no longer matters there and the hold window (cycles
+  20 to 39) is still 15 cycles past the settling. The acquisition is now printed beside
+  model_agreement as ``acquisition_rms_ps``, the RMS difference of the twin's and the model's
+  trajectories over cycles 0 to 49.
+- **A 20 ps maximum step changes the ring.** The 10 ps maximum step forces every time step of
+  the closed-loop decks (94130 points over 930 ns at tt). A 20 ps step cut the CPU time of a
+  deck from 10.7 to 6.6 to 6.8 minutes at tt, but the first phase error moved from 491.8 to
+  524.5 ps, the locked vctrl by 0.5 mV and the hold figure from 27.4 to 10.4 ps (``signoff sim``
+  at tt at commits 638c6c4 and 641e7fd). The decks stay at 10 ps. Whether 10 ps is itself
+  converged is not known, because no 5 ps deck was run.
 
 Benches
 -------

@@ -16,7 +16,8 @@ Equations
   C1 = ``c1_f[band]``. At the end of each PFD pulse, C1 also takes the measured charge of that
   decision less the charge of the DC currents over the same pulses (below).
 - Pump 2 and the vbp node: C_vbp dv/dt = -I_bias(vctrl, v) - up I2,up(vctrl) + dn I2,dn(vctrl),
-  where v = vbp - vctrl and I_bias is ``vbp_current_a``.
+  where v = vbp - vctrl and I_bias is ``vbp_current_a``. vbp takes its measured charge of each
+  decision as C1 does.
 - Ring: f = (f_band(vctrl) - K_p (g(v) - g(v_rest))) (1 + ``supply_per_v`` dvdd(t)), where
   K_v = -df_band/dvctrl, K_p = ``kp_over_kv`` K_v and v_rest is the offset at which
   I_bias is zero. g is the offset that the ring answers to (below), and g(v) = v without the
@@ -31,17 +32,21 @@ The ring's tuning curves are monotone cubics through the logarithm of the freque
 their slope. The other tables are linear in vctrl. The bias current is a monotone cubic in the
 offset, so that the node's conductance gm_r is continuous through rest.
 
-Pump 1 does not deliver its DC currents times the pulse widths. Its switches inject charge and
-its output takes time to settle at each edge, and at tt the charge of an aligned decision is
-+0.17 fC where the DC currents over the 223 ps reset pulse give -0.41 fC (loop bench run at tt,
-below). The model bench therefore drives the PFD with aligned reference and feedback edges and
-with the feedback 50 ps early and late, through bench inverters, with pump 1 held at each vctrl
-point by a meter and pump 2's four cells loading the PFD as in the core. The charge in a 4 ns
-window around the third pulse, less the current between pulses over that window, is
-``pump1_charge_c``, and the current between pulses is ``pump1_rest_a``. The model adds the
-difference to the DC currents' charge at each decision, held at its value at 50 ps beyond that
-range, so its standing phase offset is the transistors'. Without these fields pump 1 carries
-its DC currents only.
+The pumps do not deliver their DC currents times the pulse widths. Their switches inject
+charge and their outputs take time to settle at each edge. At tt the charge of an aligned
+decision is +0.17 fC from pump 1 and +0.63 fC from pump 2, where the DC currents over the
+223 ps reset pulse give -0.41 and -1.65 fC (``signoff sim`` of the loop bench at tt at commit
+641e7fd). The block measurements therefore drive the PFD through bench inverters with aligned
+reference and feedback edges and with the feedback 50 ps early and late, with pump 1 held at
+each vctrl point through a meter and pump 2's four cells through another at the rest level of
+vbp, so the PFD drives its five cells as in the core. The charge in a 4 ns window around the
+third pulse, less the current between pulses over that window, is ``pump1_charge_c`` and
+``pump2_charge_c`` against ``pump_charge_error_s``, and pump 1's current between pulses is
+``pump1_rest_a``. The model adds the difference from the DC currents' charge at each decision,
+held at its value at 50 ps beyond that range. Pump 1's part sets the standing phase offset,
+and pump 2's moves vbp's mean by about 1 mV at tt, 0.08% of the ring's frequency. Pump 2's
+current between pulses is not modelled. Without these fields the pumps carry their DC
+currents only.
 
 The ring does not answer to vbp with one gain. With vbp forced against vctrl at the tt 800 MHz
 point, its frequency falls by 46 MHz from rest to +0.1 V and then rises again, to 884 MHz at

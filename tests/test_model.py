@@ -462,3 +462,30 @@ def test_pump2_correction_is_its_own(parameters, locked_vctrl):
     loop = Loop(with_charge(parameters, 0.3e-15, extra2_c=-1.2e-15), REF, BAND, locked_vctrl)
     assert loop._charge_correction(0.0, pump=1) == pytest.approx(0.3e-15, rel=1e-6)
     assert loop._charge_correction(0.0, pump=2) == pytest.approx(-1.2e-15, rel=1e-6)
+
+
+# TUNING CURVES
+
+def test_tuning_curve_follows_an_exponential_exactly():
+    from hoysel.model import TuningCurve
+    vctrl = [0.4, 0.55, 0.7833, 1.0167, 1.25]
+    curve = TuningCurve(vctrl, [2e9 * np.exp(-2.0 * v) for v in vctrl])
+    for v in (0.47, 0.9087, 1.2):
+        assert curve(v) == pytest.approx(2e9 * np.exp(-2.0 * v), rel=1e-9)
+        assert curve.gain(v) == pytest.approx(2.0 * 2e9 * np.exp(-2.0 * v), rel=1e-9)
+    assert curve(0.3) == pytest.approx(2e9 * np.exp(-0.8), rel=1e-12)
+    assert curve.gain(0.3) == 0.0 and curve.gain(1.3) == 0.0
+
+
+def test_tuning_curve_bends_between_points_and_passes_through_them():
+    # A straight line between 0.7833 and 1.0167 V overstated the frequency of a convex curve
+    from hoysel.model import TuningCurve
+    vctrl = [0.4, 0.55, 0.7833, 1.0167, 1.25]
+    frequency = [1451.2e6, 1365.6e6, 1019.5e6, 609.9e6, 253.8e6]
+    curve = TuningCurve(vctrl, frequency)
+    for v, f in zip(vctrl, frequency):
+        assert curve(v) == pytest.approx(f, rel=1e-12)
+    middle = 0.9
+    line = np.interp(middle, vctrl, frequency)
+    assert curve(middle) != pytest.approx(line, rel=1e-4)
+    assert 1.6e9 < curve.gain(middle) < 1.9e9
