@@ -208,6 +208,31 @@ Transistor loop
   step, and 49.6% for the 1.5 ns step. This is the strongest sign yet of LR1: after a long DN
   pulse the proportional path is far weaker than the model's, and the loop's own recovery
   goes outside the 150 ps lock window.
+- **model_agreement was judged on the peak difference.** The row defines the RMS difference of
+  the model's and the transistors' phase-step responses over the transistors' RMS response, but
+  the bench printed the largest difference over the step as a share of the step under the row's
+  name. By the row's definition the clean-clone CI run at commit 6f85f61 gave 57.0% (tt), 28.3%
+  (ss_hot) and 44.6% (ff_cold) for the 200 ps step and 6.0, 5.8 and 3.8% for the 1.5 ns step,
+  most of it the acquisition's tail, still about 40 ps at the step at tt. ``step_error_pct`` is
+  now the row's figure and the peak form is printed as ``step_peak_pct``.
+- **Responses to the step alone need a twin run or a later step.** Each stepped run is now
+  compared with a third run that has no step, and each response is the stepped trajectory
+  less the twin's, for the transistors and the model alike, so the acquisition's tail drops
+  out exactly. One twin serves both steps and runs beside them, so the bench's wall time does
+  not change and its CPU time rises by a third. A step placed where the tail has died to 2 to
+  3 ps would need about 25 more cycles in each of the two decks (the tail of the twin at tt and
+  ss_hot), about the same CPU time in all but a longer wall time on the critical path, and it
+  would still leave those few picoseconds in the figure. With the twin the step moved from
+  cycle 50 to cycle 40, because the tail no longer matters there and the hold window (cycles
+  20 to 39) is still 15 cycles past the settling. The acquisition is now printed beside
+  model_agreement as ``acquisition_rms_ps``, the RMS difference of the twin's and the model's
+  trajectories over cycles 0 to 49.
+- **A 20 ps maximum step changes the ring.** The 10 ps maximum step forces every time step of
+  the closed-loop decks (94130 points over 930 ns at tt). A 20 ps step cut the CPU time of a
+  deck from 10.7 to 6.6 to 6.8 minutes at tt, but the first phase error moved from 491.8 to
+  524.5 ps, the locked vctrl by 0.5 mV and the hold figure from 27.4 to 10.4 ps (``signoff sim``
+  at tt at commits 638c6c4 and 641e7fd). The decks stay at 10 ps. Whether 10 ps is itself
+  converged is not known, because no 5 ps deck was run.
 
 Benches
 -------
@@ -403,6 +428,30 @@ Loop model
   step then moved from 3.85% to 4.06% of fref when the band around rest that is solved in
   closed form shrank from 1 mV to 10 uV (band 3 at 100 MHz, example parameters). The offset
   axis is now a monotone cubic, and the same two settings agree within 0.3%.
+- **Pump 1's DC currents gave the model a standing phase offset the transistors do not have.**
+  The model took pump 1's charge per aligned cycle as its DC currents over the reset pulse,
+  (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the loop near -27 ps, where
+  the transistors settle near +14 ps. A transient deck of pump 1 driven by the PFD's own pulses
+  at the corner (Loop model) gives +0.17 fC at tt and +0.21 fC at ss_hot against -0.36 fC from the
+  DC currents, and a current between pulses of 0.02 to 0.03 nA at the start level. With the
+  measured charge, the mean phase error over cycles 40 to 49 of the run without a step is
+  -10.6 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
+  -44.8 ps. The model bench's own parameter file does not yet carry these fields, because its
+  field list is outside the loop bench, so its acquisition and bandwidth figures still use the
+  DC currents.
+- **The model's acquisition departed from the transistors by up to 210 ps at ss_hot.** The
+  tuning curves were straight lines between points 0.20 to 0.23 V apart. At ss_hot band 1 the
+  line gives 795.0 MHz at the start level of 0.8606 V, where the level fit timed the core's own
+  ring at 800.7 MHz, and 0.7% is 57 ps of phase a reference cycle. The model then ran 274 ps
+  late at cycle 7 where the transistors were 65 ps late. The same lines gave a K_v 8% under the
+  measured one at tt (1.63 against 1.77 GHz/V), because K_v came from differences between
+  neighbouring points. The curves are now monotone cubics through the logarithm of the
+  frequency, with K_v from their slope (799.2 MHz and 1.51 against 1.49 GHz/V at the same
+  point). The loop bench also scales the band's curve so that it runs at the frequency that
+  its level fit timed, and starts the model from the first feedback edge after the PFD's
+  release, because the ring runs fast for its first few nanoseconds after the .ic (58 ps over
+  the first divider period at tt), which the model does not follow. The acquisition figures
+  with each change are in the table under Loop on the model.
 
 Preset and standby
 ------------------

@@ -58,6 +58,44 @@ def _hermite_slopes(x, y):
     return slopes
 
 
+class TuningCurve:
+    """Ring frequency against vctrl, a monotone cubic through the logarithm of the table, and
+    K_v from its slope. Both are held flat beyond the ends.
+
+    A straight line between tuning points 0.23 V apart overstates the frequency between them by
+    up to a few percent and gives a K_v 8% under the ring's at the tt 800 MHz point.
+    """
+
+    def __init__(self, vctrl, frequency):
+        self.x = [float(item) for item in vctrl]
+        self.y = [math.log(float(item)) for item in frequency]
+        self.slopes = _hermite_slopes(self.x, self.y)
+
+    def _cell(self, vctrl):
+        j = min(max(bisect.bisect_right(self.x, vctrl) - 1, 0), len(self.x) - 2)
+        x0, x1 = self.x[j], self.x[j + 1]
+        h = x1 - x0
+        return j, h, (vctrl - x0) / h
+
+    def __call__(self, vctrl):
+        vctrl = min(max(vctrl, self.x[0]), self.x[-1])
+        j, h, t = self._cell(vctrl)
+        t2, t3 = t * t, t * t * t
+        value = ((2 * t3 - 3 * t2 + 1) * self.y[j] + (t3 - 2 * t2 + t) * h * self.slopes[j]
+                 + (-2 * t3 + 3 * t2) * self.y[j + 1] + (t3 - t2) * h * self.slopes[j + 1])
+        return math.exp(value)
+
+    def gain(self, vctrl):
+        """-df/dvctrl."""
+        if vctrl <= self.x[0] or vctrl >= self.x[-1]:
+            return 0.0
+        j, h, t = self._cell(vctrl)
+        t2 = t * t
+        slope = ((6 * t2 - 6 * t) * self.y[j] + (3 * t2 - 4 * t + 1) * h * self.slopes[j]
+                 + (-6 * t2 + 6 * t) * self.y[j + 1] + (3 * t2 - 2 * t) * h * self.slopes[j + 1]) / h
+        return -self(vctrl) * slope
+
+
 class Polyline(Curve):
     """Piecewise-linear curve with its slope, held flat beyond its ends."""
 
@@ -195,13 +233,18 @@ class Loop:
         self._check_band(self.band)
 
         # curves
-        self.tuning = [Curve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
-        self.gain = [self._slope_curve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
+        self.tuning = [TuningCurve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
         self.bias = Surface(p.vbp_vctrl_v, p.vbp_offset_v, p.vbp_current_a)
         self.pump1_up = Curve(p.pump_vctrl_v, p.pump1_up_a)
         self.pump1_dn = Curve(p.pump_vctrl_v, p.pump1_dn_a)
         self.pump2_up = Curve(p.pump_vctrl_v, p.pump2_up_a)
         self.pump2_dn = Curve(p.pump_vctrl_v, p.pump2_dn_a)
+        self.pump1_rest = None
+        if p.has_charge:
+            self.pump1_rest = Curve(p.pump_vctrl_v, p.pump1_rest_a)
+            self.pump_charge = {pump: [Curve(p.pump_vctrl_v, [row[column] for row in table])
+                                       for column in range(len(p.pump_charge_error_s))]
+                                for pump, table in ((1, p.pump1_charge_c), (2, p.pump2_charge_c))}
         self.preset_tau_s = None
         if p.has_acquisition:
             self.preset_tau_s = p.preset_settle_s / math.log(PRESET_SPAN_V / PRESET_BOUND_V)
@@ -237,12 +280,6 @@ class Loop:
         """The offset from rest that the ring answers to."""
         return offset if self.equivalent is None else self.equivalent(offset)
 
-    @staticmethod
-    def _slope_curve(vctrl, frequency):
-        """K_v = -df/dvctrl at each tuning point, by differences between neighbours."""
-        slope = -np.gradient(np.asarray(frequency, float), np.asarray(vctrl, float))
-        return Curve(vctrl, slope)
-
     def _require_acquisition(self, use):
         if not self.parameters.has_acquisition:
             raise ModelError(f"{use} needs the acquisition fields, which these parameters do not hold")
@@ -259,7 +296,7 @@ class Loop:
 
     def k_v(self, vctrl_v=None):
         """Gain from vctrl with vbp following, in Hz/V, positive."""
-        return self.gain[self.band](self.vctrl_v if vctrl_v is None else vctrl_v)
+        return self.tuning[self.band].gain(self.vctrl_v if vctrl_v is None else vctrl_v)
 
     def k_p(self, vctrl_v=None):
         """Gain from the vbp offset alone, in Hz/V, positive."""
@@ -351,6 +388,12 @@ class Loop:
                                int(abs(error) > self.parameters.pfd_window_s))
 
     def _pfd_reset(self):
+        if self.pump1_rest is not None and self.phase_error_s is not None and not self.hold:
+            p = self.parameters
+            vbp = self.vbp_offset_v + self._charge_correction(self.phase_error_s, pump=2) / p.vbp_cap_f
+            self.vbp_offset_v = min(max(vbp, self.offset_range[0]), self.offset_range[1])
+            self.vctrl_v = max(self.vctrl_v + self._charge_correction(self.phase_error_s) / p.c1_f[self.band],
+                               p.clamp_v)
         self.up = self.dn = False
         self.up_since = self.dn_since = self.reset_at = None
         wide, outside = self._flags
@@ -360,6 +403,29 @@ class Loop:
         if outside != self.outside:
             self.outside = outside
             self._events.append(Event(self.time_s, "outside", outside))
+
+    def _rest_current(self):
+        """Pump 1's current between pulses, nothing while it holds or a preset pulls vctrl."""
+        if self.pump1_rest is None or self.hold or self.preset:
+            return 0.0
+        return self.pump1_rest(self.vctrl_v)
+
+    def _charge_correction(self, error_s, pump=1):
+        """Measured charge of a decision from pump 1 or 2 less the charge of its DC currents over
+        the same pulses, held at the ends of the measured errors."""
+        p = self.parameters
+        errors = p.pump_charge_error_s
+        error = min(max(error_s, errors[0]), errors[-1])
+        vctrl = self.vctrl_v
+        column = min(max(bisect.bisect_right(errors, error) - 1, 0), len(errors) - 2)
+        weight = (error - errors[column]) / (errors[column + 1] - errors[column])
+        curves = self.pump_charge[pump]
+        measured = (1 - weight) * curves[column](vctrl) + weight * curves[column + 1](vctrl)
+        up_time = p.pfd_reset_s + max(error, 0.0)
+        dn_time = p.pfd_reset_s + max(-error, 0.0)
+        up, dn = (self.pump1_up, self.pump1_dn) if pump == 1 else (self.pump2_up, self.pump2_dn)
+        direct = dn(vctrl) * dn_time - up(vctrl) * up_time
+        return measured - direct
 
     # DIVIDER
 
@@ -440,6 +506,7 @@ class Loop:
             self._drift(span)
 
         self.vbp_offset_v = rest + offset * math.exp(-span / tau)
+        self.vctrl_v += self._rest_current() * span / p.c1_f[self.band]
         self.time_s = limit if span == full else self.time_s + span
         if toggled:
             self.ring_phase_cycles = self.next_toggle_cycles
@@ -494,6 +561,7 @@ class Loop:
                 current -= self.pump1_up(vctrl)
             if self.dn:
                 current += self.pump1_dn(vctrl)
+        current += self._rest_current()
         rate = current / p.c1_f[self.band]
         if self.preset:
             rate += (p.preset_v[self.preset - 1] - vctrl) / self.preset_tau_s

@@ -379,3 +379,113 @@ def test_saturating_kicks_slow_the_recovery_from_a_long_dn_pulse(parameters, loc
         step = np.argmax(np.abs(errors) > 1e-9)
         gained.append(abs(errors[step]) - abs(errors[step + 1]))
     assert gained[1] < 0.8 * gained[0]
+
+
+# PUMP 1 UNDER THE PFD'S PULSES
+
+def with_charge(parameters, extra_c=0.0, rest_a=0.0, extra2_c=0.0):
+    """Charge tables equal to the DC currents over the PFD's pulses plus extra_c a decision on
+    C1 and extra2_c on vbp."""
+    errors = (-50e-12, 0.0, 50e-12)
+    tables = {}
+    for pump, extra in ((1, extra_c), (2, extra2_c)):
+        table = []
+        for up, dn in zip(getattr(parameters, f"pump{pump}_up_a"), getattr(parameters, f"pump{pump}_dn_a")):
+            row = []
+            for error in errors:
+                up_time = parameters.pfd_reset_s + max(error, 0.0)
+                dn_time = parameters.pfd_reset_s + max(-error, 0.0)
+                row.append(dn * dn_time - up * up_time + extra)
+            table.append(tuple(row))
+        tables[pump] = tuple(table)
+    return dataclasses.replace(parameters, pump_charge_error_s=errors, pump1_charge_c=tables[1],
+                               pump2_charge_c=tables[2], pump1_rest_a=(rest_a,) * len(parameters.pump_vctrl_v))
+
+
+def held_error(parameters, vctrl):
+    _, _, errors = trajectory(parameters, REF, BAND, vctrl, edges(400), 5e-9, 15e-9, first_fb_s=20e-9)
+    return float(np.mean(errors[-40:]))
+
+
+def test_charge_equal_to_the_dc_currents_changes_nothing(parameters, locked_vctrl):
+    _, _, plain = trajectory(parameters, REF, BAND, locked_vctrl + 0.01, edges(120), 5e-9, 15e-9, first_fb_s=20e-9)
+    _, _, charged = trajectory(with_charge(parameters), REF, BAND, locked_vctrl + 0.01, edges(120), 5e-9, 15e-9,
+                               first_fb_s=20e-9)
+    assert np.max(np.abs(plain - charged)) < 0.05e-12
+
+
+@pytest.mark.parametrize("extra_c", [0.24e-15, -0.24e-15])
+def test_extra_charge_a_decision_sets_the_standing_offset(parameters, locked_vctrl, extra_c):
+    # Charge onto C1 slows the ring, so the loop holds fb late by extra_c / I_up to take it off
+    # again (extra_c / I_dn with fb early)
+    base = held_error(parameters, locked_vctrl)
+    shifted = held_error(with_charge(parameters, extra_c), locked_vctrl)
+    current = np.interp(locked_vctrl, parameters.pump_vctrl_v,
+                        parameters.pump1_up_a if extra_c > 0 else parameters.pump1_dn_a)
+    assert shifted - base == pytest.approx(extra_c / current, rel=0.1)
+
+
+def test_rest_current_sets_the_standing_offset(parameters, locked_vctrl):
+    base = held_error(parameters, locked_vctrl)
+    shifted = held_error(with_charge(parameters, rest_a=-20e-9), locked_vctrl)
+    current = np.interp(locked_vctrl, parameters.pump_vctrl_v, parameters.pump1_dn_a)
+    assert shifted - base == pytest.approx(-20e-9 * PERIOD / current, rel=0.1)
+
+
+def test_charge_correction_is_held_beyond_the_measured_errors(parameters, locked_vctrl):
+    loop = Loop(with_charge(parameters, 0.3e-15), REF, BAND, locked_vctrl)
+    for error in (-2e-9, -50e-12, 0.0, 20e-12, 50e-12, 2e-9):
+        assert loop._charge_correction(error) == pytest.approx(0.3e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("extra2_c", [2e-15, -2e-15])
+def test_extra_pump2_charge_moves_the_ring_and_not_the_offset(parameters, locked_vctrl, extra2_c):
+    # Charge onto vbp each cycle slows the ring by K_p extra2_c / (gm_r T) on average, which vctrl
+    # takes back, so the held phase stays and vctrl moves the other way
+    base = held_error(parameters, locked_vctrl)
+    charged = with_charge(parameters, extra2_c=extra2_c)
+    assert held_error(charged, locked_vctrl) == pytest.approx(base, abs=1e-12)
+    loop = Loop(charged, REF, BAND, locked_vctrl)
+    gm_r = loop.bias.rest(locked_vctrl)[1]
+    expected = -loop.k_p() * extra2_c / (gm_r * PERIOD) / loop.k_v()
+    final = []
+    for trial in (parameters, charged):
+        probe, first = locked_loop(trial, REF, BAND, locked_vctrl)
+        for edge in edges(300, first):
+            probe.advance(edge)
+            probe.reference_edge(edge)
+        final.append(probe.vctrl_v)
+    assert final[1] - final[0] == pytest.approx(expected, rel=0.15)
+
+
+def test_pump2_correction_is_its_own(parameters, locked_vctrl):
+    loop = Loop(with_charge(parameters, 0.3e-15, extra2_c=-1.2e-15), REF, BAND, locked_vctrl)
+    assert loop._charge_correction(0.0, pump=1) == pytest.approx(0.3e-15, rel=1e-6)
+    assert loop._charge_correction(0.0, pump=2) == pytest.approx(-1.2e-15, rel=1e-6)
+
+
+# TUNING CURVES
+
+def test_tuning_curve_follows_an_exponential_exactly():
+    from hoysel.model import TuningCurve
+    vctrl = [0.4, 0.55, 0.7833, 1.0167, 1.25]
+    curve = TuningCurve(vctrl, [2e9 * np.exp(-2.0 * v) for v in vctrl])
+    for v in (0.47, 0.9087, 1.2):
+        assert curve(v) == pytest.approx(2e9 * np.exp(-2.0 * v), rel=1e-9)
+        assert curve.gain(v) == pytest.approx(2.0 * 2e9 * np.exp(-2.0 * v), rel=1e-9)
+    assert curve(0.3) == pytest.approx(2e9 * np.exp(-0.8), rel=1e-12)
+    assert curve.gain(0.3) == 0.0 and curve.gain(1.3) == 0.0
+
+
+def test_tuning_curve_bends_between_points_and_passes_through_them():
+    # A straight line between 0.7833 and 1.0167 V overstated the frequency of a convex curve
+    from hoysel.model import TuningCurve
+    vctrl = [0.4, 0.55, 0.7833, 1.0167, 1.25]
+    frequency = [1451.2e6, 1365.6e6, 1019.5e6, 609.9e6, 253.8e6]
+    curve = TuningCurve(vctrl, frequency)
+    for v, f in zip(vctrl, frequency):
+        assert curve(v) == pytest.approx(f, rel=1e-12)
+    middle = 0.9
+    line = np.interp(middle, vctrl, frequency)
+    assert curve(middle) != pytest.approx(line, rel=1e-4)
+    assert 1.6e9 < curve.gain(middle) < 1.9e9
