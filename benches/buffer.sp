@@ -44,5 +44,8 @@ setplot tran1
 meas tran buffer_supply_a avg i(vdut) from=$&from to=$&tstop
 let buffer_mw = -buffer_supply_a * level * 1000
 echo "buffer_mw = $&buffer_mw"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -1216,6 +1217,12 @@ def loop_bench_main(context, loop):
     return 0
 
 
+def cpu_minutes():
+    """CPU minutes of this bench so far, its own and those of every simulator and script it ran."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(part.ru_utime + part.ru_stime for part in usage) / 60
+
+
 def main():
     arguments = sys.argv[1:]
     if arguments not in ([], ["--loop"]):
@@ -1227,7 +1234,9 @@ def main():
 
         if os.environ.get("HOYSEL_BEHAVIOURAL", "").strip():
             return loop.main()
-        return loop_bench_main(Context.from_environment(), loop)
+        status = loop_bench_main(Context.from_environment(), loop)
+        print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
+        return status
     context = Context.from_environment()
 
     # NOISE BESIDE THE GAINS
@@ -1251,6 +1260,7 @@ def main():
         Parameters.from_dict(fields)
         data = {"generated_by": "benches/model.py (block measurements only, no noise fields)"} | fields
         Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
+        print(f"bench_cpu_min = {cpu_minutes():.4g}")
         return 0
 
     require_fit_blocks(blocks)
@@ -1277,6 +1287,7 @@ def main():
     # LOGIC AROUND THE MODEL
     for line in acquisition(parameters_file, context.folder / "acquire"):
         print(line)
+    print(f"bench_cpu_min = {cpu_minutes():.4g}")
     return 0
 
 

@@ -398,5 +398,8 @@ meas tran late_up_edge when v(up_late)=$&half rise=1 td=10n
 meas tran late_watch_edge when v(xlate.xpfd.up_long_b)=$&half fall=1 td=10n
 let wide_window_ps = (late_watch_edge - late_up_edge)*1e12
 echo "wide_window_ps = $&wide_window_ps"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

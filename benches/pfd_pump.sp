@@ -98,5 +98,8 @@ meas tran vbp_c integ vbp_cos from=30n to=40n
 meas tran vbp_s integ vbp_sin from=30n to=40n
 let ripple = 2e8*sqrt(vbp_c^2 + vbp_s^2)*1e3
 echo "vbp_ripple_mv = $&ripple"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

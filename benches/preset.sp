@@ -116,5 +116,8 @@ echo "preset_off_leak_pa = $&leak_pa"
 meas tran leak_supply avg i(vleak_supply) from=100n to=300n
 let off_supply_pa = leak_supply*1e12
 echo "preset_off_supply_pa = $&off_supply_pa"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

@@ -69,5 +69,8 @@ echo "close_up_leak_1us_na = $&up_leak"
 echo "close_down_leak_1us_na = $&down_leak"
 echo "close_leak_1us_na = $&close_leak"
 echo "close_leak_4us_na = $&close_leak_4us"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

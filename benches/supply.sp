@@ -155,5 +155,8 @@ if found eq 1
     echo "supply: the ring ran at $&ring_before_mhz MHz, not within 1% of $&target MHz"
   end
 end
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

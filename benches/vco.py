@@ -404,19 +404,27 @@ def parse_drift(log_text):
     return drifts
 
 
+def run_ngspice(tag):
+    # Exit status and CPU seconds of one run of RUN_DIR/tag.sp
+    with open(os.devnull, "w") as quiet:
+        process = subprocess.Popen(["ngspice", "-b", "-o", "%s.log" % tag, "%s.sp" % tag], cwd=RUN_DIR,
+                                   stdout=quiet, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_batch(tag, conditions, netlist_text):
     deck = os.path.join(RUN_DIR, "%s.sp" % tag)
     write_deck(deck, tag, conditions, netlist_text)
     begin = time.time()
-    process = subprocess.run(["ngspice", "-b", "-o", "%s.log" % tag, "%s.sp" % tag],
-                             cwd=RUN_DIR, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                             universal_newlines=True)
+    status, cpu = run_ngspice(tag)
     with open(os.path.join(RUN_DIR, "%s.log" % tag)) as handle:
         text = handle.read()
-    log("%s: %d conditions, %.1f s wall, exit %d" % (tag, len(conditions), time.time() - begin,
-                                                    process.returncode))
-    if process.returncode != 0:
-        raise RuntimeError("ngspice failed on %s (exit %d)" % (tag, process.returncode))
+    log("%s: %d conditions, %.1f s wall, %.1f s CPU, exit %d" % (tag, len(conditions), time.time() - begin,
+                                                               cpu, status))
+    if status != 0:
+        raise RuntimeError("ngspice failed on %s (exit %d)" % (tag, status))
     for index, values in parse(text, len(conditions)).items():
         period, iring, ibias, vbp, vbn, high, low = values
         _, _, step = conditions[index].timing()
@@ -744,8 +752,9 @@ def main():
         ("div_test_mhz", test_mhz),
     ]
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log("ngspice CPU time %.1f s" % (usage.ru_utime + usage.ru_stime))
+    # CPU OF THE BENCH
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures.append(("bench_cpu_min", sum(part.ru_utime + part.ru_stime for part in usage) / 60))
 
     for name, value in figures:
         if value is None or not math.isfinite(value):
