@@ -18,8 +18,7 @@ WINDOW_MARGIN = 0.55  # control window is 0.55 V to vdd - 0.55 V
 CLAMP_FLOOR = 0.40  # lowest vctrl that loop_cap's clamp allows
 TARGET_MHZ = 800.0
 VCTRL_STEP = 0.025  # half of the K_v step
-VBP_CURRENT = 20e-6  # injected into vbp for K_p and gm_r at the nearest point to 800 MHz
-VBP_SHARE = 0.08  # injected at the other points, as a share of a stage tail (20 uA at 250 uA)
+VBP_CURRENT = 20e-6  # injected into vbp for K_p and gm_r at the point nearest 800 MHz
 SETTLE_CYCLES = 5
 MEASURED_CYCLES = 5
 STEPS_PER_CYCLE = 50
@@ -36,6 +35,7 @@ DRIFT_TO = 1e-6
 DRIFT_CYCLES = 20  # cycles averaged at each end
 DRIFT_STEPS_PER_CYCLE = 25  # both ends share the step, so its error cancels
 LOOP_CAP_HZ = 1e6  # C1 is read well below the switches' corner
+WORKERS = int(os.environ.get("HOYSEL_BENCH_WORKERS", "4"))  # most simulators at once
 
 
 def log(message):
@@ -469,7 +469,7 @@ def run_all(tag, conditions, netlist_text, workers=1):
         if not pending:
             break
         groups = balanced(pending, workers)
-        with ThreadPoolExecutor(max_workers=workers) as pool:
+        with ThreadPoolExecutor(max_workers=min(workers, WORKERS)) as pool:
             list(pool.map(lambda item: run_batch("%s_%d_%d" % (tag, attempt, item[0]), item[1],
                                                  netlist_text), enumerate(groups)))
         retry = []
@@ -574,7 +574,8 @@ def main():
 
     # GAINS AT EACH CODE
     # A vctrl pair around each code's 800 MHz (and 400 MHz) point gives K_v and the refined
-    # vctrl, where the divider is counted and vbp is kicked both ways for K_p and gm_r.
+    # vctrl, where the divider is counted. vbp is kicked both ways for K_p and gm_r only at the
+    # point nearest 800 MHz, because no row reads them at the other codes.
     targets = []
     for code in range(8):
         points = [(low, by_name["band%d_fast" % code]["mhz"]),
@@ -603,18 +604,14 @@ def main():
             / (math.log(above) - math.log(below))
         vctrl = min(max(vctrl, low), high)
         name = "band%d_%d" % (code, target)
-        # At a small tail a fixed 20 uA would swing vbp past vdd, so the kick follows the tail.
-        inject = VBP_CURRENT
-        if (code, target) != (band, TARGET_MHZ):
-            inject = VBP_SHARE * 1e-3 * (by_name["band%d_%d_vctrl_low" % (code, target)]["ring_ma"]
-                                         + by_name["band%d_%d_vctrl_high" % (code, target)]["ring_ma"]) / 10
         centre = Condition(name + "_centre", code, vctrl, spread=1.1, guess_mhz=target)
         centre.count_divider = divider_present
         centre.divider_periods = BAND_DIVIDER_PERIODS
         operating.append((code, target, vctrl, (below - above) / (2 * VCTRL_STEP)))
-        checks += [centre,
-                   Condition(name + "_vbp_up", code, vctrl, inject, spread=1.3, guess_mhz=target),
-                   Condition(name + "_vbp_down", code, vctrl, -inject, spread=1.3, guess_mhz=target)]
+        checks.append(centre)
+        if (code, target) == (band, TARGET_MHZ):
+            checks += [Condition(name + "_vbp_up", code, vctrl, VBP_CURRENT, spread=1.3, guess_mhz=target),
+                       Condition(name + "_vbp_down", code, vctrl, -VBP_CURRENT, spread=1.3, guess_mhz=target)]
     if divider_present:
         floor_step = (by_name["band0_fast"]["mhz"] / by_name["band7_fast"]["mhz"] - 1.0) / 7.0
         for code in range(1, 8):
@@ -635,7 +632,6 @@ def main():
     # Four runs side by side, because this stage is the longest of the bench and sets its time in CI
     run_all("check", checks, netlist_text, workers=4)
     by_name.update({condition.name: condition.result for condition in checks})
-    checks_by_name = {condition.name: condition for condition in checks}
 
     # LOOP CAPACITOR AT EACH CODE
     c1 = {}
@@ -651,44 +647,47 @@ def main():
     estimates = {}
     for code, target, vctrl, kv in operating:
         name = "band%d_%d" % (code, target)
-        up, down, centre = by_name[name + "_vbp_up"], by_name[name + "_vbp_down"], by_name[name + "_centre"]
-        vbp_move = up["vbp"] - down["vbp"]
-        if vbp_move <= 0 or kv <= 0:
+        centre = by_name[name + "_centre"]
+        if kv <= 0:
             raise RuntimeError("no gain at %s" % name)
-        kp = (down["mhz"] - up["mhz"]) / vbp_move
-        gmr = 2 * checks_by_name[name + "_vbp_up"].inject / vbp_move
         tail = centre["ring_ma"] * 1e-3 / 5
         suffix = "" if target == TARGET_MHZ else "_%d" % target
         figures += [
             ("kv_band%d%s_mhz_per_v" % (code, suffix), kv),
-            ("kp_band%d%s_mhz_per_v" % (code, suffix), kp),
-            ("gmr_band%d%s_ms" % (code, suffix), gmr * 1e3),
             ("tail_band%d%s_ua" % (code, suffix), tail * 1e6),
             ("vctrl_band%d%s_v" % (code, suffix), vctrl),
             ("point_band%d%s_mhz" % (code, suffix), centre["mhz"]),
         ]
         pump = tail / PUMP_SHARE
         estimates[(code, target)] = pump * kv
+        if (code, target) != (band, TARGET_MHZ):
+            continue
+
+        up, down = by_name[name + "_vbp_up"], by_name[name + "_vbp_down"]
+        vbp_move = up["vbp"] - down["vbp"]
+        if vbp_move <= 0:
+            raise RuntimeError("no gain at %s" % name)
+        kp = (down["mhz"] - up["mhz"]) / vbp_move
+        gmr = 2 * VBP_CURRENT / vbp_move
+        figures += [
+            ("kv_band", band),
+            ("kv_vctrl_v", vctrl),
+            ("kv_point_mhz", centre["mhz"]),
+            ("kv_mhz_per_v", kv),
+            ("kp_mhz_per_v", kp),
+            ("gmr_ms", gmr * 1e3),
+            ("tail_ua", tail * 1e6),
+            ("ring_mw", centre["ring_ma"] * VDD),
+            ("bias_mw", centre["bias_ma"] * VDD),
+        ]
         if code in c1:
             kv_hz = kv * 1e6
             natural = math.sqrt(pump * kv_hz / (DIVIDE_BY * c1[code])) / (2 * math.pi)
             resistor = PUMP2_COUNT * (kp / kv) / gmr
             damping = resistor / 2 * math.sqrt(pump * kv_hz * c1[code] / DIVIDE_BY)
             figures += [
-                ("fn_over_fref_band%d%s_pct" % (code, suffix), 100 * natural / (target * 1e6 / DIVIDE_BY)),
-                ("damping_band%d%s" % (code, suffix), damping),
-            ]
-        if (code, target) == (band, TARGET_MHZ):
-            figures += [
-                ("kv_band", band),
-                ("kv_vctrl_v", vctrl),
-                ("kv_point_mhz", centre["mhz"]),
-                ("kv_mhz_per_v", kv),
-                ("kp_mhz_per_v", kp),
-                ("gmr_ms", gmr * 1e3),
-                ("tail_ua", tail * 1e6),
-                ("ring_mw", centre["ring_ma"] * VDD),
-                ("bias_mw", centre["bias_ma"] * VDD),
+                ("fn_over_fref_band%d_pct" % code, 100 * natural / (target * 1e6 / DIVIDE_BY)),
+                ("damping_band%d" % code, damping),
             ]
 
     # C1 AGAINST THE GAIN
