@@ -22,10 +22,17 @@ test: venv unit signoff pending
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration takes the machine in turn. signoff counts a command bench as one core, while
+# the vco, model and loop benches run up to four simulators of their own, so -j stays at the
+# machine's core count and is never raised to cover them (HOYSEL_BENCH_WORKERS caps the vco and
+# model benches by hand).
+SIGNOFF_CORES ?= 8
+
 signoff: venv
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  echo "signoff run $$config -j $(SIGNOFF_CORES)"; \
+	  signoff run $$config -j $(SIGNOFF_CORES) || status=1; \
 	done; exit $$status
 
 pending:

@@ -1238,6 +1238,7 @@ def main():
         print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
         return status
     context = Context.from_environment()
+    spice.limit_workers(int(os.environ.get("HOYSEL_BENCH_WORKERS", spice.WORKERS)))
 
     # NOISE BESIDE THE GAINS
     # The model bench estimates the noise at the operating point while the ring's gains run;
