@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -1334,6 +1335,12 @@ def pump_charge_figures(parameters, code, start_level):
             ("pump2_aligned_fc", measured2 * 1e15), ("pump2_aligned_dc_fc", direct2 * 1e15)]
 
 
+def cpu_minutes():
+    """CPU minutes of this bench so far, its own and those of every simulator and script it ran."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(part.ru_utime + part.ru_stime for part in usage) / 60
+
+
 def main():
     arguments = sys.argv[1:]
     if arguments not in ([], ["--loop"]):
@@ -1345,8 +1352,11 @@ def main():
 
         if os.environ.get("HOYSEL_BEHAVIOURAL", "").strip():
             return loop.main()
-        return loop_bench_main(Context.from_environment(), loop)
+        status = loop_bench_main(Context.from_environment(), loop)
+        print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
+        return status
     context = Context.from_environment()
+    spice.limit_workers(int(os.environ.get("HOYSEL_BENCH_WORKERS", spice.WORKERS)))
 
     blocks = measure(context)
     fields = parameter_fields(blocks)
@@ -1361,6 +1371,7 @@ def main():
         Parameters.from_dict(fields)
         data = {"generated_by": "benches/model.py (block measurements only, no noise fields)"} | fields
         Path(context.folder, "params_blocks.json").write_text(json.dumps(data, indent=1) + "\n")
+        print(f"bench_cpu_min = {cpu_minutes():.4g}")
         return 0
 
     require_fit_blocks(blocks)
@@ -1392,6 +1403,7 @@ def main():
     # LOGIC AROUND THE MODEL
     for line in acquisition(parameters_file, context.folder / "acquire"):
         print(line)
+    print(f"bench_cpu_min = {cpu_minutes():.4g}")
     return 0
 
 
