@@ -743,6 +743,32 @@ the wire loads already removed from the vco. Band 0 at ss_hot keeps 18% over 800
 the schematic and 61.5 s on the extracted netlist (ngspice run by hand on the run folder's deck
 with signoff's start-up file).
 
+The vco bench on the extracted ring (``signoff sim signoff/hoysel.toml vco --corner C -j 2``,
+layout of commit 8039748) gave these band edges (MHz) and gains (MHz/V, at each band's 800 MHz
+point inside the window and at its 400 MHz point; a dash where the band misses the point):
+
+====  ======================  =================  ======================  =================
+Band  tt fast / slow          tt K_v 800 / 400   ss_hot fast / slow      ss_hot K_v 800 / 400
+====  ======================  =================  ======================  =================
+0     1403.9 / 265.9          1799 / 1612        981.7 / 282.1           1043 / 1227
+1     1181.6 / 217.8          1515 / 1414        803.7 / 225.1           804 / 1033
+2     1015.4 / 182.8          1202 / 1249        680.5 / 187.0           - / 884
+3     893.4 / 158.9           938 / 1125         589.0 / 160.2           - / 761
+4     774.2 / 134.2           - / 1000           509.8 / 136.1           - / 602
+5     701.6 / 121.0           - / 915            456.9 / 121.5           - / 490
+6     637.0 / 108.5           - / 841            412.6 / 108.6           - / 456
+7     587.9 / 100.0           - / 771            377.7 / 99.3            - / -
+====  ======================  =================  ======================  =================
+
+At tt every row of the bench was met. At ss_hot range_high (981.7 MHz), range_low, band_overlap
+(90.1%), ring_drift (+0.002%) and divider_counts were met. divider_margin read 0: the divider
+on the ring at ring_max (1067.3 MHz) counted 31 input rises in 4 output periods, while the
+timed rule on the same run gave 8.00 to 8.01 input cycles a period and the source at 1174.1 MHz
+divided cleanly. This is the count window's coincidence noted under the open ring, and it is
+listed in ``signoff/pending``. Against the schematic, only bands 0 and 1 now reach 800 MHz at
+ss_hot (codes 0 to 4 before) and bands 0 to 3 at tt, and K_v at each band's 800 MHz point has
+moved, so C1's codes must be derived again from these gains.
+
 Loop on the model
 -----------------
 
