@@ -435,22 +435,18 @@ foreach stage {0 1 2 3 4} {
         set yj [expr {$slice_y - $jog}]
         set yp [expr {$slice_y + ($y1 + $y2) / 2.0}]
         rect metal3 [expr {$xo - 0.185}] [expr {$pair_y + 1.115}] [expr {$xo + 0.185}] [expr {$yj + 0.185}]
-        if {$layer eq "metal3"} {
-            rect metal3 [expr {min($xo, $xp) - 0.185}] [expr {$yj - 0.185}] [expr {max($xo, $xp) + 0.185}] [expr {$yj + 0.185}]
-            rect metal3 [expr {$xp - 0.185}] [expr {$yj - 0.185}] [expr {$xp + 0.185}] $yp
-        } elseif {$layer eq "metal4"} {
-            via3 $xo $yj
-            rect metal4 [expr {min($xo, $xp) - 0.2}] [expr {$yj - 0.2}] [expr {max($xo, $xp) + 0.2}] [expr {$yj + 0.2}]
-            rect metal4 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xp + 0.2}] $yp
-        } else {
-            error "band_slice pin $net on $layer, not on metal3 or metal4"
+        if {$layer ne "metal4"} {
+            error "band_slice pin $net on $layer, not on metal4"
         }
+        via3 $xo $yj
+        rect metal4 [expr {min($xo, $xp) - 0.2}] [expr {$yj - 0.2}] [expr {max($xo, $xp) + 0.2}] [expr {$yj + 0.2}]
+        rect metal4 [expr {$xp - 0.2}] [expr {$yj - 0.2}] [expr {$xp + 0.2}] $yp
     }
 }
 
 # SLICE STRAPS
-# Straps run through every slice; they are drawn again across the row so gaps between slices
-# (a slice narrower than a stage) are closed too.
+# The straps are drawn again across the whole row, which closes the gaps between slices that
+# are narrower than a stage and reaches the supply risers.
 foreach net {band0 band1 band2 vdd vss} {
     lassign [dict get $pins $net] layer x1 y1 x2 y2
     rect $layer $row_left [expr {$slice_y + $y1}] $row_right [expr {$slice_y + $y2}]
