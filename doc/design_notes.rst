@@ -267,6 +267,88 @@ Benches
   ``set ngbehavior=hsa`` the old supply deck's initial solution at tt had vbp at 1.008 V against
   0.904 V, and the ring ran at 177 MHz against 858 MHz. Hand runs of bench decks use the init
   lines of the sign-off tool.
+- **The benches printed no CPU time.** A CI run gives only its total (291 CPU minutes at
+  commit 6f85f61), so every bench now prints ``bench_cpu_min`` at each corner and sample, a
+  figure that no row reads. The vco and model benches (and the loop bench through
+  ``benches/model.py``) add up the resource usage of the script and of every simulator and
+  script that it waited for. The ngspice here is an OpenMP build, and its ``rusage
+  totalcputime`` prints the elapsed time instead: two copies of one deck pinned to one core each
+  read 2.4 s for a transient that used 1.2 s of CPU. Each deck therefore calls
+  ``benches/cpu_minutes.py`` through ``shell`` as the last line of its control block, and the
+  script reads the calling ngspice's user and system time from ``/proc``.
+- **CPU minutes of each bench at tt.** Each bench was run alone with ``signoff sim
+  signoff/hoysel.toml BENCH --corner tt -j 1``, before the cuts on the tree of commit 12e4d60
+  and after them at commit 86b1493 (the decks with ``--samples 2``, one figure a run). The
+  command benches ran through a scratch driver that makes their thread pools serial, so that
+  one simulator ran at a time. The machine's load was between 1 and 12 on its 8 cores, which
+  adds about a tenth to the CPU time of the same run on a quiet machine. The logic bench was
+  not measured. Figures are CPU minutes at tt.
+
+  ==========  ==========  ==========  =======================================================
+  Bench       Before      After       Runs in a CI run
+  ==========  ==========  ==========  =======================================================
+  vco         12.88       10.96       3 corners
+  model       9.01        9.01        3 corners, and 3 more for the fault on peaking_ref100
+  loop        28.05       28.05       3 corners
+  pfd_pump    0.37        0.37        10 samples at each of 3 corners
+  pfd         2.07        2.07        3 corners, and 3 more for the fault on outside_late
+  supply      0.94        0.94        3 corners
+  preset      0.13        0.13        3 corners
+  standby     0.06        0.06        3 corners
+  buffer      0.03        0.03        10 samples at each of 3 corners
+  ==========  ==========  ==========  =======================================================
+
+  The model bench's 9.01 minutes are 6.53 of block measurements (2.7 of them the tuning curves
+  and their pilots, 1.5 the pump 2 kicks, 1.0 the PFD thresholds), about 2.1 of noise
+  estimate (1.9 the quiet and kicked ISF transients) and the logic's acquisition cases. The loop
+  bench's 28.05 minutes are 2.13 of its band and level fit, 10.64 and 10.37 for its two decks
+  and 4.92 for the block measurements of its phase-step model, which repeat the model bench's
+  tuning curves, gains, kicks, vbp curves, pumps, C1 and PFD reset at the same corner.
+- **The vco bench kicked vbp at every code.** Its last stage injected current into vbp both ways
+  at every code's 800 MHz and 400 MHz points, for per-code K_p, gm_r, fN/fref and damping that
+  no row reads (they served the sizing of C1's bank, below). That was 26 of the stage's 47 runs
+  at tt. The kicks now run only at the point nearest 800 MHz, which keeps ``kp_mhz_per_v``,
+  ``gmr_ms`` and that band's fN/fref and damping. The bench went from 12.88 to 10.96 CPU
+  minutes at tt (the second run on a busier machine, with the same number of steps its
+  decks imply 10.6), and every figure that it still prints, the rows' included, is unchanged.
+- **Simulators beyond the cores.** signoff counts a command bench as one core, but the vco
+  bench runs up to four simulators, the model bench four plus the noise estimate's two, and the
+  loop bench two decks beside two block simulators. In the CI runs of CR7 the load reached 15 to
+  20 on 8 cores. A list schedule of the CI run, built from the figures above and signoff's
+  first-come order of runs (vco, model, 30 pfd_pump and 30 buffer samples, then loop), gives
+  39 minutes for the 291 CPU minutes at 6f85f61 against the 41.0 measured. It puts the loop
+  bench's corners last in either case, so the wall time is set by the CPU minutes and the loop
+  bench, not by the load. Serial vco and model benches would make the faults stage 18 minutes
+  instead of 7, because the fault on peaking_ref100 reruns the model bench at three corners on
+  two cores. The benches therefore keep their own parallel stages, the Makefile passes -j 8
+  and not more, and ``HOYSEL_BENCH_WORKERS`` caps the vco and model benches for a hand run on
+  part of the machine, without changing how their runs are grouped.
+- **The extracted ring takes three to four times the CPU.** The ring's extraction from the
+  layout worktree's ``signoff extract`` at 08:05 UTC holds 310 MOSFETs (the 35 ring transistors
+  drawn finger by finger, and the band slices), 140 resistors and 1080 wire capacitors. A scratch
+  configuration gave the vco cell that netlist through a ``netlist`` key. One loaded-ring
+  transient of the vco bench's circuit (band 2, vctrl 0.9 V, 50 ns at a 25 ps step) took 12.1 s
+  of CPU on the schematic and 39.6 s extracted, at the same 2045 to 2060 accepted time points,
+  and the ring ran at 597.1 MHz against 813.6 MHz. The loop bench's 50 ns open-loop deck of
+  pll_core took 26.9 s and 79.5 s. The vco bench at tt took 39.46 CPU minutes extracted
+  against 10.96 on the schematic (3.6 times). Its rows held: range_low 99.96 MHz, range_high
+  1403.9 MHz, band_overlap 95.0%, ring_drift -0.0016%, and both divider rows 1. The point
+  nearest 800 MHz moved to band 0, and bands 4 to 7 no longer reach 800 MHz inside the window.
+  The cost is in the fingers. With every group of parallel fingers written as one device with
+  its count as m (95 devices, a scratch netlist only), the same transient took 24.7 s and ran at
+  597.139 MHz. The KLU solver (``.option klu``) saved a further 9% on the extracted deck at the
+  same time points and frequency.
+- **CI will not fit 45 minutes with the extracted ring.** The list schedule above, with the
+  ring's share of each bench scaled by these runs (vco 3.6, the model bench's ring runs 3.3, the
+  loop bench 3.0), gives about 104 minutes of wall time and 780 CPU minutes for a CI run on
+  8 cores. Written with merged fingers the ring would give about 67 minutes. The loop bench's
+  two decks share their first 50 cycles, and its phase-step fit measures the tuning curves of
+  every band where its model reads one. Running both steps in one deck and tuning one band
+  would bring that to about 58 minutes, and KLU to about 53. The 45 minutes with a third in
+  hand (34 minutes here) needs about half of the remaining CPU minutes on top of that.
+- **Time-outs for the extracted ring.** The vco and loop benches get 90 minutes a run and the
+  model bench 50, because their ff_cold runs on the extracted ring, under the load of a CI run,
+  would pass the old 50, 45 and 25.
 
 Model bench
 -----------
