@@ -642,6 +642,88 @@ Open ring, divider and C1 bank
   at most 26.1 nA and preset settling at most 10.5 cycles. The vco bench's rows do not depend
   on C1's switches and were not rerun there.
 
+
+C1 on the extracted ring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the vco simulated from its layout, band 0 reaches 1491 MHz at tt, 1065 MHz at ss_hot and
+2224 MHz at ff_cold at the fast window edge, 0.66, 0.68 and 0.64 of the schematic (model bench
+tuning curves). We re-derived C1 from the model bench's block measurements on the extracted ring
+at each corner (``signoff sim`` of the model bench at commit 5eefa50, run with
+``HOYSEL_MODEL_BLOCKS_ONLY=1`` because its noise estimate stops on the extracted ring, below).
+C1 enters none of those measurements, so each candidate bank was judged on the same parameter
+files: C1 at each code was moved by whole units from the measured bank, and the model's own
+functions gave fN/fref and damping (``loop_numbers``), the searched band's bandwidth and peaking
+(``closed_loop_transfer``, as the rows take them) and the lock and relock cycles
+(``tb/acquire.py``). K_v at each code's operating point, in GHz/V:
+
+====  ===========  ===========  ===========  ===========  ===========  ===========
+Code  tt 400 MHz   tt 800 MHz   ss_hot 400   ss_hot 800   ff_cold 400  ff_cold 800
+====  ===========  ===========  ===========  ===========  ===========  ===========
+0     1.63         1.67         1.21         1.07         2.22         2.34
+1     1.39         1.42         1.00         0.65         1.92         2.06
+2     1.18         1.08         0.82                      1.65         1.76
+3     1.07         0.82         0.72                      1.52         1.62
+4     0.94                      0.61                      1.34         1.43
+5     0.85                      0.48                      1.24         1.33
+6     0.78                      0.38                      1.15         1.13
+7     0.73                                                1.09         0.97
+====  ===========  ===========  ===========  ===========  ===========  ===========
+
+An empty cell is a code that misses the frequency inside the window. Pump 1 carries 5.7 to
+20.8 uA at 400 MHz and 15.3 to 33.3 uA at 800 MHz over the codes at tt.
+
+- **The old bank left the searched band under-damped at 100 MHz.** With 16 fixed units and 5 a
+  code step, band 0 at tt, where the search runs at 100 MHz, had damping 0.98 and 1.49 dB of
+  peaking against the 1.5 dB limit, and every band at 100 MHz at tt and ff_cold was under 1.1.
+  The damping goes as the square root of C1, so 1.1 at 100 MHz asks for 21 units at code 0 and
+  about 6 more a code up to code 5 at tt and ff_cold.
+- **Relock and preset bound the bank from above.** The long-standby relock at ss_hot closes band
+  0 from the middle preset, 0.12 V above its lock point, and took 149, 188 and 201 cycles with
+  16, 21 and 23 units at code 0 (budget 200). The preset settles C1 at code 7, 11.6 cycles at the
+  slow edge at ss_hot with 51 units (limit 16).
+- **The bank is now 21 fixed units and 6 a code step** (21 to 63 units of 30 um by 24 um,
+  0.045 mm^2 of MIM against 0.037 mm^2). The section switches grew with their sections to 32, 64
+  and 128 fingers of 6 um, so the on resistance stays at 0.047, 0.066 and 0.033 of the section
+  impedance at 25 MHz at tt, ss_hot and ff_cold (hand-run DC deck on each corner's models).
+
+The table gives the band that the search picks, before and after, computed as above on the
+parameter files of the model bench runs on the extracted ring at commits 5eefa50 (old bank) and
+c54060f (new bank, C1 measured by the bench):
+
+=======  ===  ====  =============  =============  =============  =============
+Corner   Ref  Band  fN/fref (%)    Damping        Bandwidth (%)  Peaking (dB)
+=======  ===  ====  =============  =============  =============  =============
+tt       50   5     1.72 to 1.54   1.10 to 1.23   5.04 to 4.86   1.24 to 1.05
+tt       100  0     1.84 to 1.61   0.98 to 1.12   5.03 to 4.77   1.49 to 1.20
+ss_hot   50   2     1.66 to 1.47   1.72 to 1.93   7.51 to 7.35   0.59 to 0.48
+ss_hot   100  0     1.52 to 1.33   1.45 to 1.66   5.28 to 5.13   0.73 to 0.58
+ff_cold  50   7     1.79 to 1.61   1.10 to 1.22   5.44 to 5.24   1.26 to 1.06
+ff_cold  100  3     1.73 to 1.54   1.02 to 1.15   4.75 to 4.55   1.42 to 1.19
+=======  ===  ====  =============  =============  =============  =============
+
+Over every reference from 50 to 100 MHz in 2 MHz steps, the band that the search picks now has
+damping of at least 1.12 at tt, 1.66 at ss_hot and 1.14 at ff_cold (0.98, 1.45 and 1.02 before).
+Long-standby relock takes 124, 189 and 151 cycles at tt, ss_hot and ff_cold (108, 149 and 158
+before), and cold lock at most 444 cycles, at ff_cold and 50 MHz (317 before). ``signoff sim``
+of the preset and standby benches at c54060f gave preset settling at most 10.5, 14.2 and
+7.8 cycles at tt, ss_hot and ff_cold (8.5, 11.6 and 6.4 before, at 5eefa50) and close_leak
+25.8 nA at ss_hot (22.1 nA before) and under 0.01 nA at tt and ff_cold.
+
+Still open:
+
+- Four band points at 100 MHz on the fast side of the window (vctrl 0.65 to 0.78 V), which the
+  search never picks, stay under 1.1: bands 2 and 3 at tt (1.04 and 0.89) and bands 6 and 7 at
+  ff_cold (1.07 and 1.02). Band 3 at tt alone would need 60 units at code 3, a bank over the
+  0.06 mm^2 and a preset past its 16 cycles.
+- The 50 MHz bandwidth at ss_hot stays over 6% (7.35%). At damping near 1.9 the bandwidth is set
+  by the proportional path, R I_cp1 K_v / N, so C1 barely moves it: a bank of 80 fixed units and
+  20 a code step still gives 6.93%. It needs a weaker proportional path at the small tail
+  currents of 400 MHz.
+- The model bench's noise estimate stops on the extracted ring, because its cell deck places
+  ``delay_cell``, which the extracted vco does not hold, so the bench printed no model row on
+  these runs. The jitter, spur and ripple rows were not computed for the new bank.
+
 Loop on the model
 -----------------
 
