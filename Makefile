@@ -22,7 +22,7 @@ test: venv unit layout signoff pending
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -38,7 +38,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/vco.tcl vco.gds < /dev/null > magic.log 2>&1
+	cd build/layout && timeout 300 $(MAGIC) ../../layout/vco.tcl vco.gds < /dev/null > magic.log 2>&1
 	@if grep -q "Error parsing" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
 	  grep -B2 -A2 "Error" build/layout/magic.log; echo "layout/vco.tcl failed"; exit 1; fi
 
@@ -52,7 +52,7 @@ plots: layout
 LOOP_RUN := build/signoff/hoysel.sim.loop
 LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 
-lock: venv
+lock: venv layout
 	@rm -rf $(LOOP_RUN)
 	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/step_large.csv ]; then \
@@ -79,18 +79,18 @@ CROSSING_NAME := crossings_$(subst $(space),_,$(strip $(CROSSING_BENCHES)))
 endif
 CROSSING_OUT ?= build/$(CROSSING_NAME)
 
-crossings: venv
+crossings: venv layout
 	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
 	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.
-model-fit: venv
+model-fit: venv layout
 	-signoff sim signoff/hoysel.toml model --corner tt --out build/model-fit
 	$(PYTHON) tb/model_fit.py build/model-fit/spec/model/tt/parameters.json tb/model_tt.json
 
 # DEBUGGING
-loop-behavioural: venv
+loop-behavioural: venv layout
 	HOYSEL_BEHAVIOURAL=$(or $(BLOCKS),all) signoff sim signoff/hoysel.toml loop --corner $(CORNER)
 
 clean:
