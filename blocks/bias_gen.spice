@@ -5,10 +5,10 @@ xpdinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ logic only
 
 * REPLICA HALF-BUFFER
-xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a whole ring tail in the same 1 um fingers: twice the area of a half tail halves its noise on vbn, and l stays the ring's so it tracks
-xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one device of the ring pair, gate at vdd like the on side at full swing
-xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the ring load diode
-xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the ring load bias device, gate at vctrl
+xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.5 ring tails in the same 1 um fingers: three times the area of a half tail cuts its noise on vbn threefold, and l stays the ring's so it tracks
+xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 devices of the ring pair, gate at vdd like the on side at full swing
+xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1.5 ring load diodes
+xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1.5 ring load bias devices, gate at vctrl
 
 * REPLICA AMPLIFIER
 * Every device is three times the width of a design at 1.5 times the first tail current, so the
