@@ -14,7 +14,7 @@ xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 a
 * Every device is three times the width of a design at 1.5 times the first tail current, so the
 * current densities stay and the amplifier's noise at its input falls threefold.
 xamp_sw amp_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide so it drops little of the headroom at the top of the window
-xamp_tail amp_src vctrl amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ current follows vctrl, so the loop speed tracks the ring; about 150 uA at tt
+xamp_tail amp_src vctrl amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ current follows vctrl, so the loop speed tracks the ring; about 140 uA at tt
 xamp_in_rep sink_d rep_out amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ wide for gm and low Vsg at the top of the window
 xamp_in_ctl source_d vctrl amp_src vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ matched to xamp_in_rep
 xamp_sink_d sink_d sink_d vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ l=1 for flicker, W/L = 12 keeps the input pair's headroom at the fast edge

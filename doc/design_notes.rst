@@ -492,8 +492,26 @@ Noise estimate
 --------------
 
 The noise bench (``benches/noise.py``) estimates the free-running ring's phase noise, pump 1's
-current noise in lock and the noise on vbp for the loop model. ngspice has no periodic noise
-analysis and its devices are silent in transient, so each figure is an estimate.
+current noise in lock and the ring's frequency noise from its two bias nodes for the loop model.
+ngspice has no periodic noise analysis and its devices are silent in transient, so each figure is
+an estimate. The model bench runs it after the fit, at the band that the search picks for 800 MHz
+and at the model's vctrl for that band.
+
+The bias generator's noise reaches the ring through vbn and vbp together. The bias deck runs
+.noise of a noiseless controlled source whose voltage is df/dvbn v(vbn) + df/dvbp v(vbp), so that
+noise common to both nodes adds with its sign, and gives the frequency noise S_f in Hz^2/Hz. The
+model shapes it as S_f / f^2 abs(1 - H)^2 like the ring's own noise. Both partial slopes are
+measured on the loaded ring with vbn and vbp held by sources at the cycle's mean levels and each
+stepped by 10 mV both ways with the other held (50 steps a cycle, 20 settled cycles). The deck
+also runs .noise of v(vbn) and v(vbp) alone, and the bench prints the coherence of the two nodes
+that follows from the three spectra. Pump 1's current noise into C1 stays weighted by K_v,
+because a charge on C1 moves vctrl, and the bias generator carries that to both nodes.
+
+The frozen stage for the ring's own noise is stage 0 of the whole vco. The bias nodes and the
+outputs of stages 2 to 4 are held by sources at the cycle's levels, and the outputs of stages 0
+and 1 are fed their levels through inductors. Every cell is instanced by port name, read from the
+netlist's subcircuit lines, so an extracted vco with another port order and no subcircuits of its
+own serves as well as the schematic.
 
 - **Noise analysis found no input.** The pump and vbp decks named a plain DC source as the noise
   input, and ngspice stopped the analysis with "ac input not found", so no spectrum was written.
@@ -535,6 +553,108 @@ analysis and its devices are silent in transient, so each figure is an estimate.
   finger. Without that setting w = 3 with nf = 8 even stops on a fatal parameter check. Every
   deck of the noise bench writes the tool's settings into its own folder, and a hand-run deck
   must carry them too.
+- **Bias noise weighted by K_p alone.** The vbp deck ran .noise of v(vbp) with vctrl as the input,
+  and the model weighted all of it by K_p. The bias generator's amplifier and replica tail move
+  vbn, and through the VBP buffer's vbn-biased tail vbp the other way (coherence -0.73 at 1 MHz at
+  tt), and the ring speeds up with both, so their noise adds. The bias deck now gives the
+  frequency noise described above. On the same runs, the old weighting gave 7.29, 10.87 and
+  6.52 ps at tt, ss_hot and ff_cold, and the new one 15.00, 18.44 and 14.21 ps, with the bias
+  generator's share at 95%, 92% and 97% (model bench, ``signoff sim`` at each corner, at 205758b,
+  the old weighting recomputed from the run's own vbp spectrum and K_p). The partial slopes at tt
+  were 2.12 GHz/V in vbn and -0.686 GHz/V in vbp. The model bench's K_p comes from a current into
+  vbp with vctrl held, so vbn stays where the replica loop holds it and K_p is the slope at fixed
+  vbn (0.679 GHz/V at tt). Its K_v moves both nodes through the bias generator and is not the slope
+  in vbn, so the noise bench measures both slopes itself.
+- **Noise estimated on another band than the loop's.** The noise ran beside the ring's gains at
+  the band whose 800 MHz crossing lies nearest mid-window, while the jitter is judged on the band
+  that the search picks. They differed at ss_hot (band 1 against 0) and at ff_cold (band 5 against
+  4) (model bench at 6c78805). The noise now runs after the fit, at the searched band and the
+  model's vctrl there, which adds about three minutes to the bench. At ss_hot the figure with the
+  old weighting moved from 9.52 to 10.87 ps (runs at 6c78805 and 205758b).
+- **Frozen cell built from the schematic's subcircuits.** The frozen-cell deck instanced
+  delay_cell and band_slice, which an extracted vco does not hold, and every deck wired the cells
+  by port order. The frozen stage is now stage 0 of the whole vco as described above, and every
+  instance is wired by port name. At tt the new deck gave -95.796 dBc/Hz at 1 MHz and -51.19 dBc/Hz
+  at 10 kHz, as the delay-cell deck did to 0.001 dB (noise bench under ``signoff sim`` at tt, at
+  7c49f8e and 6c78805, run with a scratch bench entry that was not committed).
+
+After the reweighting the row missed at every corner, with the bias generator at 91% to 97% of
+the variance. A per-device .noise of the frequency-equivalent output at the tt point put 33% of
+it in the replica tail, 48% in the amplifier's four nfet mirrors and 10% in the VBP buffer's tail,
+three quarters of it flicker (hand-run deck, each device's spectrum weighted by 1/f^2 and a
+second-order high-pass at 4.5 MHz, not kept). The replica and buffer tails keep the ring tail's
+length, because an nfet_01v8 at l = 1 carries 1.3 to 2.3 times the current of one at l = 0.5 with
+the same W/L over vbn = 0.6 to 0.95 V at tt (hand-run DC deck), so a longer replica would no longer
+track the ring. The replica tail's area therefore grows with the replica's current, and the
+buffer tail, whose current sets gm_r, is left as it was. Each candidate was checked first with
+the bias deck's .noise and an AC deck of the replica loop opened at the replica tail's gate, at
+the operating points of the model runs (hand-run, not kept). The three attempts below were each
+run in the model bench at every corner.
+
+.. list-table:: jitter_rms in ps, with the bias generator's share of the variance
+   :header-rows: 1
+
+   * - Bias generator
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+   * - As it was
+     - 15.00 (95%)
+     - 18.44 (92%)
+     - 14.21 (97%)
+     - 205758b
+   * - 1: replica at a whole stage (tail w = 16, nf = 16), amplifier nfet mirrors w = 4,
+       l = 1, amplifier tail w = 3
+     - 10.97 (91%)
+     - 14.24 (86%)
+     - 10.12 (93%)
+     - 4b71a90
+   * - 2: as 1 with every amplifier device three times wider and a 1 pF MIM capacitor on vbn
+     - 9.47 (88%)
+     - 12.01 (80%)
+     - 8.78 (91%)
+     - e447fd5
+   * - 3: as 2 with the replica at 1.5 stages (tail w = 24, nf = 24)
+     - 8.74 (86%)
+     - 11.21 (77%)
+     - 8.01 (89%)
+     - b6fc862
+
+Every run is the model bench under ``signoff sim`` at that corner and commit. The loop figures
+that the damping and bandwidth rest on stayed near their first values:
+
+.. list-table:: Model bench figures as they were and after attempt 3
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gm_r (mS)
+     - 0.2332, 0.2335
+     - 0.1752, 0.1751
+     - 0.3412, 0.3407
+   * - K_p (MHz/V)
+     - 678.9, 680.4
+     - 657.9, 657.4
+     - 629.4, 627.3
+   * - K_v (MHz/V)
+     - 1766.5, 1764.7
+     - 1495.0, 1489.9
+     - 1744.8, 1739.0
+   * - vbp pole (MHz)
+     - 213.6, 197.4
+     - 155.0, 144.3
+     - 313.5, 291.2
+
+The vbp pole fell by about 7% with the capacitor on vbn, and its cause was not probed. The replica
+loop, opened at the replica tail's gate, had 44 MHz of unity gain at vctrl = 0.55 V at ss_hot
+before the change, already under the 50 MHz aimed for. After attempt 3 it has at least 61 MHz of
+unity gain and 55 degrees of phase margin at both window edges and at the operating point at tt,
+ss_hot and ff_cold (hand-run AC decks at the operating points of the attempt 3 runs). The bias
+generator then draws about 0.6 mA at tt (amplifier tail 141 uA, replica 395 uA, buffer 66 uA,
+hand-run operating point), or 1.08 mW against the 0.9 mW that the power budget allots it.
 
 Open ring, divider and C1 bank
 ------------------------------

@@ -76,7 +76,8 @@ Figures
    * - Integrated jitter
      - An estimate from device noise and simulated sensitivities, integrated from 10 kHz to
        50 MHz. The ring's phase noise is shaped by abs(1 - H)^2, pump 1's current noise by
-       (2 pi K_v / (s^2 C1))^2 abs(1 - H)^2 and vbp's noise by (2 pi K_p / s)^2 abs(1 - H)^2.
+       (2 pi K_v / (s^2 C1))^2 abs(1 - H)^2 and the ring's frequency noise from vbn and vbp
+       together, S_f in Hz^2/Hz, by abs(1 - H)^2 / f^2.
 
 We check the step transfer against a sinusoidal phase modulation of the reference at three
 frequencies, and against a linear per-cycle loop with the same gains (within 5% in bandwidth
