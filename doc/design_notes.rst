@@ -450,8 +450,33 @@ Loop model
   point). The loop bench also scales the band's curve so that it runs at the frequency that
   its level fit timed, and starts the model from the first feedback edge after the PFD's
   release, because the ring runs fast for its first few nanoseconds after the .ic (58 ps over
-  the first divider period at tt), which the model does not follow. The acquisition figures
-  with each change are in the table under Loop on the model.
+  the first divider period at tt), which the model does not follow.
+- **Pump 2's charge moved the ring by 0.08%.** With pump 1 mended and the band anchored, the
+  model still ran about 0.1% fast at tt and ss_hot: scaling its band by -0.05 to -0.1% brought
+  the acquisition from 17 and 23 ps down to 9 ps. Pump 2's measured charge of an aligned
+  decision is +0.63 fC at tt and +0.76 fC at ss_hot against -1.65 and -1.45 fC from its DC
+  currents, and the difference, 2.3 fC every 10 ns, holds vbp about 1 mV above rest through
+  gm_r, which slows the ring by K_p times that. The model now takes pump 2's charge from the
+  same deck as pump 1's.
+
+  The table gives the row's figure for the 200 ps and the 1.5 ns step and the acquisition's RMS
+  difference over cycles 0 to 49, each change added to those above it. The tt and ss_hot
+  columns are ``benches/loop.py --replay`` on the transistor runs of ``signoff sim`` at commits
+  638c6c4 (tt) and b4ca9f7 (ss_hot), whose steps came at cycle 50, with the block figures of
+  the runs at commits 641e7fd (tt) and f32610a (ss_hot), which hold pump 2's charge. The ff_cold
+  column is the run at commit f32610a, with the steps at cycle 40.
+
+  ====================================  ==================  ==================  ==================
+  Model                                 tt                  ss_hot              ff_cold
+  ====================================  ==================  ==================  ==================
+  Before (peak figure replaced)         57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  FF_BEFORE
+  Twin run without the step             5.5, 1.5%, 36 ps    1.6, 2.3%, 135 ps   FF_TWIN
+  Pump 1's measured charge              1.4, 3.1%, 19 ps    4.3, 3.3%, 150 ps   FF_P1
+  Start at the first compared edge      1.4, 3.1%, 8 ps     4.5, 3.3%, 150 ps   FF_START
+  Cubic tuning curves                   2.3, 3.5%, 33 ps    3.9, 2.9%, 27 ps    FF_CUBIC
+  Band anchored to the level fit        2.5, 3.6%, 18 ps    2.9, 2.6%, 23 ps    FF_ANCHOR
+  Pump 2's measured charge              2.0, 2.6%, 7 ps     2.2, 2.1%, 9 ps     FF_P2
+  ====================================  ==================  ==================  ==================
 
 Preset and standby
 ------------------
@@ -807,6 +832,17 @@ Loop on the model
   7's slow window edge, where K_p over the output frequency is highest, so the 50 MHz loop runs
   1.42 times the 100 MHz bandwidth there against 1.15 times at tt. A bank that reaches 400 MHz
   nearer band 7's middle would fix this row and the range miss at ff, 1.71 V and 125 C together.
+- **The model's K_v was 7 to 8% low.** K_v came from differences between tuning points 0.23 V
+  apart, which gave 1.63 GHz/V at the tt 800 MHz point and 1.38 GHz/V at ss_hot, where the
+  gain deck measures 1.77 and 1.50 GHz/V (loop bench runs at tt and ss_hot at commits 641e7fd
+  and f32610a). The monotone cubic through the logarithm of the frequency (Loop model) gives
+  1.80 and 1.51 GHz/V. With the cubic, the model on ``tb/model_tt.json`` gives 4.95% and 0.96 dB
+  at 100 MHz against 4.54% and 1.10 dB, and 5.35% and 1.00 dB at 50 MHz against 4.93% and
+  1.13 dB (``model_figures`` run by hand on the committed file, not a model bench run), so the
+  bandwidth rows move up by about 0.4 points at every corner and the ff_cold 50 MHz bandwidth,
+  already over its 6%, is to be read again at the next run. The model bench's parameter file
+  does not carry the pumps' measured charges yet, so its acquisition figures still take the
+  pumps' DC currents over each pulse.
 - **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
   divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
   the ring with each period timed, and the crossings run uses the vco bench for the divider.
