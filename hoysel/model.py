@@ -62,8 +62,9 @@ class TuningCurve:
     """Ring frequency against vctrl, a monotone cubic through the logarithm of the table, and
     K_v from its slope. Both are held flat beyond the ends.
 
-    A straight line between tuning points 0.23 V apart overstates the frequency between them by
-    up to a few percent and gives a K_v 8% under the ring's at the tt 800 MHz point.
+    A straight line between tuning points 0.2 V apart missed the frequency between them by 0.5%
+    at the ss_hot 800 MHz point, and K_v from differences between neighbours came out 7 to 8%
+    under the ring's measured gain.
     """
 
     def __init__(self, vctrl, frequency):
@@ -506,7 +507,7 @@ class Loop:
             self._drift(span)
 
         self.vbp_offset_v = rest + offset * math.exp(-span / tau)
-        self.vctrl_v += self._rest_current() * span / p.c1_f[self.band]
+        self.vctrl_v = max(self.vctrl_v + self._rest_current() * span / p.c1_f[self.band], p.clamp_v)
         self.time_s = limit if span == full else self.time_s + span
         if toggled:
             self.ring_phase_cycles = self.next_toggle_cycles
