@@ -576,7 +576,12 @@ own serves as well as the schematic.
   by port order. The frozen stage is now stage 0 of the whole vco as described above, and every
   instance is wired by port name. At tt the new deck gave -95.796 dBc/Hz at 1 MHz and -51.19 dBc/Hz
   at 10 kHz, as the delay-cell deck did to 0.001 dB (noise bench under ``signoff sim`` at tt, at
-  7c49f8e and 6c78805, run with a scratch bench entry that was not committed).
+  7c49f8e and 6c78805, run with a scratch bench entry that was not committed). With the
+  extracted vco of the ring layout in place of the schematic, through a scratch configuration
+  whose vco cell names a copy of that netlist (not committed), the bench found band 0 at
+  0.926 V at tt and gave -95.52 dBc/Hz at 1 MHz, slopes of 2.14 and -0.716 GHz/V and
+  7.3e3 Hz^2/Hz of bias noise at 1 MHz, on the bias generator of attempt 3 below (at b18e1ec). It
+  took 9.6 CPU minutes against 3.5 on the schematic at 6c78805.
 
 After the reweighting the row missed at every corner, with the bias generator at 91% to 97% of
 the variance. A per-device .noise of the frequency-equivalent output at the tt point put 33% of
