@@ -47,7 +47,6 @@ OUTPUTS = tuple(f"p{stage}" for stage in range(STAGES)) + tuple(f"n{stage}" for 
 FROZEN_NODES = OUTPUTS + ("vbn", "vbp")
 FROZEN_COLUMNS = tuple(range(5, 5 + len(FROZEN_NODES)))  # FROZEN_NODES in the ring waveform
 FED_NODES = ("p0", "n0", "p1", "n1")  # stage 0 and the stage it drives
-RING_CELLS = ("vco", "bias_gen", "loop_cap", "charge_pump", "d2s", "out_buffer")
 OFFSETS_HZ = tuple(sorted({round(10 ** (4 + step / 4), 1) for step in range(15)} | {5e7}))
 NOISE_SWEEP = "dec 10 1e3 1e10"
 
@@ -694,7 +693,8 @@ class Estimate:
         """Real part of the cross-spectrum of vbn and vbp over the root of their product, at each
         offset, from the frequency-equivalent noise and the two node noises alone."""
         slope_n, slope_p = self.slopes.vbn_hz_per_v, self.slopes.vbp_hz_per_v
-        cross = (self.bias_hz2_hz - slope_n ** 2 * self.vbn_v2_hz - slope_p ** 2 * self.vbp_v2_hz) / (2 * slope_n * slope_p)
+        apart = slope_n ** 2 * self.vbn_v2_hz + slope_p ** 2 * self.vbp_v2_hz
+        cross = (self.bias_hz2_hz - apart) / (2 * slope_n * slope_p)
         return cross / np.sqrt(self.vbn_v2_hz * self.vbp_v2_hz)
 
 
