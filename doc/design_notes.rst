@@ -346,6 +346,13 @@ Benches
   every band where its model reads one. Running both steps in one deck and tuning one band
   would bring that to about 58 minutes, and KLU to about 53. The 45 minutes with a third in
   hand (34 minutes here) needs about half of the remaining CPU minutes on top of that.
+- **KLU in the vco bench.** The bench's ring decks now run with ``.option klu``. On the
+  schematic the bench went from 10.96 to 10.78 CPU minutes at tt (commit 86b1493 against the
+  change, both through ``signoff sim`` at tt), and the saving is the 9% above on the extracted
+  ring. Three figures moved in their last digits, band3_slow_mhz from 208.931 to 208.909 and
+  the band 3 400 MHz point's K_v from 1382.73 to 1382.83 MHz/V, and ring_drift_pct from
+  0.00836% to 0.00757%, inside the 0.01% that the drift measurement moves between runs. The
+  bench has no .noise, which KLU breaks.
 - **Time-outs for the extracted ring.** The vco and loop benches get 90 minutes a run and the
   model bench 50, because their ff_cold runs on the extracted ring, under the load of a CI run,
   would pass the old 50, 45 and 25.
