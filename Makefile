@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit layout signoff pending lock crossings model-fit loop-behavioural plots clean
+.PHONY: all venv test unit layout extracted signoff pending lock crossings model-fit loop-behavioural plots clean
 
 all: test
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-test: venv unit layout signoff pending
+test: venv unit layout extracted signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -28,7 +28,7 @@ unit: venv
 # model benches by hand).
 SIGNOFF_CORES ?= 8
 
-signoff: venv layout
+signoff: venv layout extracted
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config -j $(SIGNOFF_CORES)"; \
@@ -49,6 +49,12 @@ layout:
 	@if grep -q "Error parsing" build/layout/magic.log || [ ! -s build/layout/vco.gds ]; then \
 	  grep -B2 -A2 "Error" build/layout/magic.log; echo "layout/vco.tcl failed"; exit 1; fi
 
+# The loop's benches simulate Magic's extraction with each transistor's fingers joined into one
+# instance (hoysel/fingers.py), which runs about 1.6 times faster and keeps every capacitor.
+extracted: venv layout
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) -m hoysel.fingers build/extracted/vco.spice build/extracted/vco_fingers.spice
+
 # PLOTS
 plots: layout
 	$(PYTHON_EXE) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
@@ -59,7 +65,7 @@ plots: layout
 LOOP_RUN := build/signoff/hoysel.sim.loop
 LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 
-lock: venv layout
+lock: venv layout extracted
 	@rm -rf $(LOOP_RUN)
 	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/step_large.csv ]; then \
@@ -86,18 +92,18 @@ CROSSING_NAME := crossings_$(subst $(space),_,$(strip $(CROSSING_BENCHES)))
 endif
 CROSSING_OUT ?= build/$(CROSSING_NAME)
 
-crossings: venv layout
+crossings: venv layout extracted
 	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
 	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.
-model-fit: venv layout
+model-fit: venv layout extracted
 	-signoff sim signoff/hoysel.toml model --corner tt --out build/model-fit
 	$(PYTHON) tb/model_fit.py build/model-fit/spec/model/tt/parameters.json tb/model_tt.json
 
 # DEBUGGING
-loop-behavioural: venv layout
+loop-behavioural: venv layout extracted
 	HOYSEL_BEHAVIOURAL=$(or $(BLOCKS),all) signoff sim signoff/hoysel.toml loop --corner $(CORNER)
 
 clean:

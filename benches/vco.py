@@ -25,6 +25,7 @@ STEPS_PER_CYCLE = 50
 MAX_TRIES = 5  # the guess halves at each try, for a ring far slower than guessed (the slow edge at ss_cold)
 DIVIDER_MARGIN = 1.1  # tspc_div8 must divide up to this multiple of ring_max
 DIVIDER_PERIODS = 3  # output periods counted against the ring
+SOURCE_DIVIDER_PERIODS = 8  # output periods timed against the source at 1.1 times ring_max
 BAND_DIVIDER_PERIODS = 2  # output periods counted at each band's operating points
 PUMP2_COUNT = 4  # pump-2 cells on vbp in pll_core
 PUMP_SHARE = 16  # a pump cell carries a sixteenth of a stage's tail
@@ -227,22 +228,6 @@ def read_edges(path):
     return times, [float(row[1]) for row in rows], [float(row[3]) for row in rows]
 
 
-def rises(times, values, threshold, start):
-    return [times[index] for index in range(1, len(values))
-            if times[index] > start and values[index - 1] <= threshold < values[index]]
-
-
-def count_edges(path, start):
-    # Input rises between the first and last output rise must be exactly 8 per output period
-    times, source, output = read_edges(path)
-    output_rises = rises(times, output, VDD / 2, start)
-    if len(output_rises) < 2:
-        return 0, 0
-    inputs = [moment for moment in rises(times, source, 0.0, start)
-              if output_rises[0] < moment <= output_rises[-1]]
-    return len(inputs), len(output_rises) - 1
-
-
 def crossings(times, values, threshold, start):
     # Rising crossings, interpolated between samples
     found = []
@@ -328,7 +313,7 @@ def run_divider(mhz, high, low, netlist_text):
     log("divider: %.1f s wall, exit %d" % (time.time() - begin, process.returncode))
     if process.returncode != 0:
         raise RuntimeError("ngspice failed on the divider check (exit %d)" % process.returncode)
-    return count_edges(os.path.join(RUN_DIR, "divider_edges.txt"), start)
+    return divides_exactly(os.path.join(RUN_DIR, "divider_edges.txt"), start, SOURCE_DIVIDER_PERIODS)
 
 
 def run_loop_cap(levels):
@@ -441,7 +426,6 @@ def run_batch(tag, conditions, netlist_text):
         }
         if conditions[index].count_divider:
             path = os.path.join(RUN_DIR, "edges_%s_%d.txt" % (tag, index))
-            conditions[index].result["edges"] = count_edges(path, start_time(conditions[index]))
             conditions[index].result["divides"] = divides_exactly(
                 path, start_time(conditions[index]), conditions[index].divider_periods)
     for index, (early, late) in parse_drift(text).items():
@@ -738,13 +722,11 @@ def main():
     test_mhz = DIVIDER_MARGIN * ring_max
     ring_ok = source_ok = False
     if divider_present:
-        inputs, periods = by_name["ring_divider"]["edges"]
-        ring_ok = periods >= DIVIDER_PERIODS and inputs == 8 * periods
-        log("divider on the ring at %.1f MHz: %d input rises in %d output periods" % (ring_max, inputs, periods))
+        ring_ok, counted = by_name["ring_divider"]["divides"]
+        log("divider on the ring at %.1f MHz: input cycles per output period %s" % (ring_max, counted))
         levels = by_name["ring_divider"]
-        inputs, periods = run_divider(test_mhz, levels["high"], levels["low"], netlist_text)
-        source_ok = periods >= 8 and inputs == 8 * periods
-        log("divider on the source at %.1f MHz: %d input rises in %d output periods" % (test_mhz, inputs, periods))
+        source_ok, counted = run_divider(test_mhz, levels["high"], levels["low"], netlist_text)
+        log("divider on the source at %.1f MHz: input cycles per output period %s" % (test_mhz, counted))
     else:
         log("d2s or tspc_div8 not in the netlist: the divider margin fails")
     figures += [
