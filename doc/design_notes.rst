@@ -888,6 +888,12 @@ Open ring, divider and C1 bank
   run, 23 at tt, 19 at ss_hot and 22 at ff_cold (bands that miss 800 or 400 MHz inside the window
   drop those points), and all of them divide by exactly 8. The ss_hot run used the timed rule,
   the tt and ff_cold runs the first rule.
+- **The divider margin still counted rises.** Its ring part (band 0 at the clamp floor) and its
+  source part (1.1 times ring_max) kept the first rule, and on the extracted ring at ss_hot the
+  ring part counted 31 input rises in 4 output periods at 1067.3 MHz while the timed rule on the
+  same run gave 8.00 to 8.01 input cycles a period (vco bench, layout of commit 8039748). Both
+  parts now time every output period as the divider counts do, over 3 periods on the ring and 8
+  on the source.
 - **C1 did not follow the ring's gain across the codes.** The bank stepped 2.29:1 from code 0 to
   7 (16 fixed units and 3 a code step) on an estimate of the ring's band capacitance. Holding
   fN/fref at 800 MHz asks instead for C1 in proportion to I_cp1 K_v at each code's 800 MHz point,
@@ -1138,6 +1144,29 @@ divided cleanly. This is the count window's coincidence noted under the open rin
 listed in ``signoff/pending``. Against the schematic, only bands 0 and 1 now reach 800 MHz at
 ss_hot (codes 0 to 4 before) and bands 0 to 3 at tt, and K_v at each band's 800 MHz point has
 moved, so C1's codes must be derived again from these gains.
+
+- **The drawn ring ran the benches three to four times slower.** Magic extracts the generated
+  transistors finger by finger, 310 MOSFETs where the schematic has 95 devices, and the vco
+  bench took 39.5 CPU minutes at tt against 11.0 on the schematic (Benches). The benches of
+  ``signoff/hoysel.toml`` now simulate Magic's own extraction with each group of parallel
+  fingers (same gate, bulk, model, length, width and the same source and drain pair in either
+  order) written as one instance of one finger with m the finger count and the junction areas
+  and perimeters averaged (``hoysel/fingers.py``, run by ``make extracted`` after ``signoff
+  extract``, and given to signoff through the vco's ``extracted`` key). Every capacitor,
+  resistor and net is kept, and 480 devices become 265. The ring bench at tt took 62.9 s of CPU
+  with the joined netlist and ran the ring at 1342.0 MHz in band 0. On the same layout the
+  analog configuration, which simulates Magic's netlist unchanged, gave 1347.9, 939.4 and
+  2052.4 MHz at tt, ss_hot and ff_cold against 1342.0, 934.9 and 2044.4 MHz joined, 0.4 to
+  0.5% lower joined (``signoff run`` of ``signoff/vco.toml`` and of a scratch copy with the
+  ``extracted`` key, --only lvs,pex,spec, both passing lvs). A first version that wrote the
+  fingers as one nf device with summed junctions moved the three corners by -0.4, +1.9 and
+  -2.2%, so the joined form keeps m.
+- **Joining the hold resistors' segments was tried and dropped.** Writing each chain of
+  xhigh_po segments as one resistor took 110 nodes out and ran the ring bench three times
+  faster, but the segments' capacitance then sat on an end node. Half on each end slowed band 0
+  at tt by 4.5% (1282.1 MHz), and all of it on the hold end by 2.1% (1313.7 MHz), because the
+  resistor field couples to the ring nodes and the middle of a chain follows them. The segments
+  stay as Magic draws them.
 
 Loop on the model
 -----------------
