@@ -227,6 +227,28 @@ Transistor loop
   20 to 39) is still 15 cycles past the settling. The acquisition is now printed beside
   model_agreement as ``acquisition_rms_ps``, the RMS difference of the twin's and the model's
   trajectories over cycles 0 to 49.
+- **The twin costs a third more CPU time.** The bench prints each deck's CPU minutes
+  (``small_deck_cpu_min``, ``large_deck_cpu_min``, ``twin_deck_cpu_min``), the fit's
+  (``fit_cpu_min``), the block measurements' (``model_blocks_cpu_min``) and the sum
+  (``loop_cpu_min``), all from the simulators' own resource usage. The figures depend on the
+  machine's load: the same deck took 0.69 to 0.72 CPU seconds a simulated nanosecond with the
+  load near 8 and 0.90 to 0.92 with it at 12 to 15.
+
+  ===============================  ===================  =====  ======  =====
+  Run (``signoff sim``)            Decks (CPU minutes)  Fit    Blocks  Sum
+  ===============================  ===================  =====  ======  =====
+  tt, 638c6c4, steps at cycle 50   10.7, 10.6, 10.7     2.0    6.2     40.1
+  ss_hot, b4ca9f7, steps at 50     11.2, 11.0, 11.0     2.1    6.4     41.7
+  ss_hot, f32610a, steps at 40     12.7, 12.6, 12.5     2.7    7.9     48.4
+  ff_cold, f32610a, steps at 40    12.7, 12.8, 12.4     2.5    9.5     49.9
+  ===============================  ===================  =====  ======  =====
+
+  The bench as it was (two decks, the fit and the blocks without the pumps' charge deck) comes
+  to 28.3 CPU minutes at tt and 29.5 at ss_hot from the parts of the first two runs. With the
+  twin and the steps at cycle 40 it comes to about 37 and 38 at the same load, and its wall
+  time falls by a ninth, since the three decks run side by side. The pumps' charge deck adds
+  1.1 minutes and the two longer up kicks 0.3. The block measurements still time every band
+  at five levels, of which the comparison uses one band, and that is the next cut to make.
 - **A 20 ps maximum step changes the ring.** The 10 ps maximum step forces every time step of
   the closed-loop decks (94130 points over 930 ns at tt). A 20 ps step cut the CPU time of a
   deck from 10.7 to 6.6 to 6.8 minutes at tt, but the first phase error moved from 491.8 to
@@ -469,13 +491,13 @@ Loop model
   ====================================  ==================  ==================  ==================
   Model                                 tt                  ss_hot              ff_cold
   ====================================  ==================  ==================  ==================
-  Before (peak figure replaced)         57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  FF_BEFORE
-  Twin run without the step             5.5, 1.5%, 36 ps    1.6, 2.3%, 135 ps   FF_TWIN
-  Pump 1's measured charge              1.4, 3.1%, 19 ps    4.3, 3.3%, 150 ps   FF_P1
-  Start at the first compared edge      1.4, 3.1%, 8 ps     4.5, 3.3%, 150 ps   FF_START
-  Cubic tuning curves                   2.3, 3.5%, 33 ps    3.9, 2.9%, 27 ps    FF_CUBIC
-  Band anchored to the level fit        2.5, 3.6%, 18 ps    2.9, 2.6%, 23 ps    FF_ANCHOR
-  Pump 2's measured charge              2.0, 2.6%, 7 ps     2.2, 2.1%, 9 ps     FF_P2
+  Before (peak figure replaced)         57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  56.2, 6.9%, 114 ps
+  Twin run without the step             5.5, 1.5%, 36 ps    1.6, 2.3%, 135 ps   8.2, 3.7%, 114 ps
+  Pump 1's measured charge              1.4, 3.1%, 19 ps    4.3, 3.3%, 150 ps   4.6, 1.6%, 101 ps
+  Start at the first compared edge      1.4, 3.1%, 8 ps     4.5, 3.3%, 150 ps   4.3, 2.1%, 94 ps
+  Cubic tuning curves                   2.3, 3.5%, 33 ps    3.9, 2.9%, 27 ps    2.3, 3.9%, 57 ps
+  Band anchored to the level fit        2.5, 3.6%, 18 ps    2.9, 2.6%, 23 ps    1.6, 5.4%, 9 ps
+  Pump 2's measured charge              2.0, 2.6%, 7 ps     2.2, 2.1%, 9 ps     2.9, 3.7%, 7 ps
   ====================================  ==================  ==================  ==================
 
 Preset and standby
