@@ -454,13 +454,12 @@ Loop model
   The model took pump 1's charge per aligned cycle as its DC currents over the reset pulse,
   (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the loop near -27 ps, where
   the transistors settle near +14 ps. A transient deck of pump 1 driven by the PFD's own pulses
-  at the corner (Loop model) gives +0.17 fC at tt and +0.21 fC at ss_hot against -0.36 fC from the
-  DC currents, and a current between pulses of 0.02 to 0.03 nA at the start level. With the
+  at the corner (Loop model) gives +0.17, +0.21 and -0.06 fC at tt, ss_hot and ff_cold against
+  -0.41, -0.36 and -0.66 fC from the DC currents, and a current between pulses of 0.02, 0.03
+  and 4.2 nA at the start level (loop bench runs at commits 641e7fd and f32610a). With the
   measured charge, the mean phase error over cycles 40 to 49 of the run without a step is
-  -10.6 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
-  -44.8 ps. The model bench's own parameter file does not yet carry these fields, because its
-  field list is outside the loop bench, so its acquisition and bandwidth figures still use the
-  DC currents.
+  -11.0 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
+  -45.1 ps.
 - **The model's acquisition departed from the transistors by up to 210 ps at ss_hot.** The
   tuning curves were straight lines between points 0.20 to 0.23 V apart. At ss_hot band 1 the
   line gives 795.0 MHz at the start level of 0.8606 V, where the level fit timed the core's own
