@@ -452,8 +452,8 @@ Loop model
   axis is now a monotone cubic, and the same two settings agree within 0.3%.
 - **Pump 1's DC currents gave the model a standing phase offset the transistors do not have.**
   The model took pump 1's charge per aligned cycle as its DC currents over the reset pulse,
-  (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the loop near -27 ps, where
-  the transistors settle near +14 ps. A transient deck of pump 1 driven by the PFD's own pulses
+  (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the model's loop some 25 ps
+  below the transistors'. A transient deck of pump 1 driven by the PFD's own pulses
   at the corner (Loop model) gives +0.17, +0.21 and -0.06 fC at tt, ss_hot and ff_cold against
   -0.41, -0.36 and -0.66 fC from the DC currents, and a current between pulses of 0.02, 0.03
   and 4.2 nA at the start level (loop bench runs at commits 641e7fd and f32610a). With the
@@ -467,8 +467,8 @@ Loop model
   late at cycle 7 where the transistors were 65 ps late. The same lines gave a K_v 8% under the
   measured one at tt (1.63 against 1.77 GHz/V), because K_v came from differences between
   neighbouring points. The curves are now monotone cubics through the logarithm of the
-  frequency, with K_v from their slope (799.2 MHz and 1.51 against 1.49 GHz/V at the same
-  point). The loop bench also scales the band's curve so that it runs at the frequency that
+  frequency, with K_v from their slope (799.2 MHz at the same point, and 1.51 GHz/V against
+  the gain deck's 1.50 GHz/V). The loop bench also scales the band's curve so that it runs at the frequency that
   its level fit timed, and starts the model from the first feedback edge after the PFD's
   release, because the ring runs fast for its first few nanoseconds after the .ic (58 ps over
   the first divider period at tt), which the model does not follow.
@@ -490,7 +490,7 @@ Loop model
   ====================================  ==================  ==================  ==================
   Model                                 tt                  ss_hot              ff_cold
   ====================================  ==================  ==================  ==================
-  Before (peak figure replaced)         57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  56.2, 6.9%, 114 ps
+  Whole trajectories, DC currents       57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  56.2, 6.9%, 114 ps
   Twin run without the step             5.5, 1.5%, 36 ps    1.6, 2.3%, 135 ps   8.2, 3.7%, 114 ps
   Pump 1's measured charge              1.4, 3.1%, 19 ps    4.3, 3.3%, 150 ps   4.6, 1.6%, 101 ps
   Start at the first compared edge      1.4, 3.1%, 8 ps     4.5, 3.3%, 150 ps   4.3, 2.1%, 94 ps
