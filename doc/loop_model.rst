@@ -102,6 +102,35 @@ We check the step transfer against a sinusoidal phase modulation of the referenc
 frequencies, and against a linear per-cycle loop with the same gains (within 5% in bandwidth
 and 0.2 dB in peaking at the example parameters).
 
+Comparison with the transistor loop
+-----------------------------------
+
+The loop bench runs the corner's whole core three times from the same band, start level and
+closing sequence: with the reference delayed by 200 ps from cycle 40, by 1.5 ns from cycle 40,
+and without a step. The model runs the same three from the same reference edges, with its
+band's tuning curve scaled to the frequency that the bench's level fit timed near the start
+level, and with its ring's phase set so that its first feedback edge after the PFD's release
+falls on the transistors' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Method
+   * - ``step_error_pct`` (model_agreement)
+     - Each step response is the stepped run's phase error less the run without the step, over
+       the 40 cycles from the step. The RMS difference of the model's and the transistors'
+       responses over the RMS of the transistors', one figure for each step.
+   * - ``step_peak_pct``
+     - The largest difference of the two responses as a share of the step.
+   * - ``acquisition_rms_ps``
+     - The RMS difference of the model's and the transistors' phase errors over cycles 0 to 49
+       of the run without a step.
+
+``benches/loop.py --replay RUN_FOLDER`` repeats the comparison on a run's waveforms, fit and
+parameter file, and prints its figures with the prefix ``replay_``.
+
 Example parameters
 ------------------
 
