@@ -615,7 +615,7 @@ class Blocks:
                     run.value(f"pump{pump}_{label}_{index}") for index in range(len(self.pump_vctrl))]
         self.pfd_charge()
 
-    # PUMP 1 CHARGE FROM THE PFD'S OWN PULSES
+    # PUMP CHARGE FROM THE PFD'S OWN PULSES
 
     def pfd_charge_deck(self):
         vdd = self.vdd
@@ -623,7 +623,7 @@ class Blocks:
         first_edge = 2.0 + max(0.0, -min(PFD_CHARGE_ERRORS_NS))
         last_edge = first_edge + (PFD_CHARGE_CYCLES - 1) * period
         begin, end = (last_edge + offset for offset in PFD_CHARGE_WINDOW_NS)
-        lines = self.preamble("pump 1 charge from the PFD's pulses") + [
+        lines = self.preamble("pump charge from the PFD's pulses") + [
             "* CLOCK DRIVERS",
             ".subckt bench_inverter in out vdd vss",
             "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
