@@ -240,7 +240,7 @@ Transistor loop
   tt, 638c6c4, steps at cycle 50   10.7, 10.6, 10.7     2.0    6.2     40.1
   ss_hot, b4ca9f7, steps at 50     11.2, 11.0, 11.0     2.1    6.4     41.7
   ss_hot, f32610a, steps at 40     12.7, 12.6, 12.5     2.7    7.9     48.4
-  ff_cold, f32610a, steps at 40    12.7, 12.8, 12.4     2.5    9.5     49.9
+  ff_cold, 4870be4, steps at 40    12.7, 12.8, 12.4     2.5    9.5     49.9
   ===============================  ===================  =====  ======  =====
 
   The bench as it was (two decks, the fit and the blocks without the pumps' charge deck) comes
@@ -456,7 +456,7 @@ Loop model
   below the transistors'. A transient deck of pump 1 driven by the PFD's own pulses
   at the corner (Loop model) gives +0.17, +0.21 and -0.06 fC at tt, ss_hot and ff_cold against
   -0.41, -0.36 and -0.66 fC from the DC currents, and a current between pulses of 0.02, 0.03
-  and 4.2 nA at the start level (loop bench runs at commits 641e7fd and f32610a). With the
+  and 4.2 nA at the start level (loop bench runs at commits 641e7fd, f32610a and 4870be4). With the
   measured charge, the mean phase error over cycles 40 to 49 of the run without a step is
   -11.0 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
   -45.1 ps.
@@ -485,7 +485,7 @@ Loop model
   columns are ``benches/loop.py --replay`` on the transistor runs of ``signoff sim`` at commits
   638c6c4 (tt) and b4ca9f7 (ss_hot), whose steps came at cycle 50, with the block figures of
   the runs at commits 641e7fd (tt) and f32610a (ss_hot), which hold pump 2's charge. The ff_cold
-  column is the run at commit f32610a, with the steps at cycle 40.
+  column is the run at commit 4870be4, with the steps at cycle 40.
 
   ====================================  ==================  ==================  ==================
   Model                                 tt                  ss_hot              ff_cold
