@@ -227,6 +227,20 @@ Transistor loop
   20 to 39) is still 15 cycles past the settling. The acquisition is now printed beside
   model_agreement as ``acquisition_rms_ps``, the RMS difference of the twin's and the model's
   trajectories over cycles 0 to 49.
+- **model_agreement is met at every corner.** With the pumps' measured charges, the cubic
+  tuning curves, the anchored band and the twin, the loop bench printed these figures
+  (``signoff sim`` at each corner, commits 632f8c2 (tt), f32610a (ss_hot) and 4870be4
+  (ff_cold)):
+
+  ===========  ================  ================  ====================  ==============
+  Corner       200 ps step (%)   1.5 ns step (%)   Acquisition RMS (ps)  Hold (ps)
+  ===========  ================  ================  ====================  ==============
+  tt           1.93          2.51          7.43                41.484
+  ss_hot       2.24              2.04              9.39                  48.019
+  ff_cold      2.92              3.67              7.03                  41.016
+  ===========  ================  ================  ====================  ==============
+
+  The hold figures are over cycles 20 to 39, before the step at cycle 40.
 - **The twin costs a third more CPU time.** The bench prints each deck's CPU minutes
   (``small_deck_cpu_min``, ``large_deck_cpu_min``, ``twin_deck_cpu_min``), the fit's
   (``fit_cpu_min``), the block measurements' (``model_blocks_cpu_min``) and the sum
@@ -241,6 +255,7 @@ Transistor loop
   ss_hot, b4ca9f7, steps at 50     11.2, 11.0, 11.0     2.1    6.4     41.7
   ss_hot, f32610a, steps at 40     12.7, 12.6, 12.5     2.7    7.9     48.4
   ff_cold, 4870be4, steps at 40    12.7, 12.8, 12.4     2.5    9.5     49.9
+  tt, 632f8c2, steps at 40         10.9, 10.8, 10.7     2.7    8.0     43.0
   ===============================  ===================  =====  ======  =====
 
   The bench as it was (two decks, the fit and the blocks without the pumps' charge deck) comes
