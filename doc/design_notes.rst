@@ -235,7 +235,7 @@ Transistor loop
   ===========  ================  ================  ====================  ==============
   Corner       200 ps step (%)   1.5 ns step (%)   Acquisition RMS (ps)  Hold (ps)
   ===========  ================  ================  ====================  ==============
-  tt           1.93          2.51          7.43                41.484
+  tt           1.93              2.51              7.43                  41.484
   ss_hot       2.24              2.04              9.39                  48.019
   ff_cold      2.92              3.67              7.03                  41.016
   ===========  ================  ================  ====================  ==============
