@@ -227,6 +227,43 @@ Transistor loop
   20 to 39) is still 15 cycles past the settling. The acquisition is now printed beside
   model_agreement as ``acquisition_rms_ps``, the RMS difference of the twin's and the model's
   trajectories over cycles 0 to 49.
+- **model_agreement is met at every corner.** With the pumps' measured charges, the cubic
+  tuning curves, the anchored band and the twin, the loop bench printed these figures
+  (``signoff sim`` at each corner, commits 632f8c2 (tt), f32610a (ss_hot) and 4870be4
+  (ff_cold)):
+
+  ===========  ================  ================  ====================  ==============
+  Corner       200 ps step (%)   1.5 ns step (%)   Acquisition RMS (ps)  Hold (ps)
+  ===========  ================  ================  ====================  ==============
+  tt           1.93              2.51              7.43                  41.484
+  ss_hot       2.24              2.04              9.39                  48.019
+  ff_cold      2.92              3.67              7.03                  41.016
+  ===========  ================  ================  ====================  ==============
+
+  The hold figures are over cycles 20 to 39, before the step at cycle 40.
+- **The twin costs a third more CPU time.** The bench prints each deck's CPU minutes
+  (``small_deck_cpu_min``, ``large_deck_cpu_min``, ``twin_deck_cpu_min``), the fit's
+  (``fit_cpu_min``), the block measurements' (``model_blocks_cpu_min``) and the sum
+  (``loop_cpu_min``), all from the simulators' own resource usage. The figures depend on the
+  machine's load: the same deck took 0.69 to 0.72 CPU seconds a simulated nanosecond with the
+  load near 8 and 0.90 to 0.92 with it at 12 to 15.
+
+  ===============================  ===================  =====  ======  =====
+  Run (``signoff sim``)            Decks (CPU minutes)  Fit    Blocks  Sum
+  ===============================  ===================  =====  ======  =====
+  tt, 638c6c4, steps at cycle 50   10.7, 10.6, 10.7     2.0    6.2     40.1
+  ss_hot, b4ca9f7, steps at 50     11.2, 11.0, 11.0     2.1    6.4     41.7
+  ss_hot, f32610a, steps at 40     12.7, 12.6, 12.5     2.7    7.9     48.4
+  ff_cold, 4870be4, steps at 40    12.7, 12.8, 12.4     2.5    9.5     49.9
+  tt, 632f8c2, steps at 40         10.9, 10.8, 10.7     2.7    8.0     43.0
+  ===============================  ===================  =====  ======  =====
+
+  The bench as it was (two decks, the fit and the blocks without the pumps' charge deck) comes
+  to 28.3 CPU minutes at tt and 29.5 at ss_hot from the parts of the first two runs. With the
+  twin and the steps at cycle 40 it comes to about 37 and 38 at the same load, and its wall
+  time falls by a ninth, since the three decks run side by side. The pumps' charge deck adds
+  1.1 minutes and the two longer up kicks 0.3. The block measurements still time every band
+  at five levels, of which the comparison uses one band, and that is the next cut to make.
 - **A 20 ps maximum step changes the ring.** The 10 ps maximum step forces every time step of
   the closed-loop decks (94130 points over 930 ns at tt). A 20 ps step cut the CPU time of a
   deck from 10.7 to 6.6 to 6.8 minutes at tt, but the first phase error moved from 491.8 to
@@ -519,15 +556,14 @@ Loop model
   axis is now a monotone cubic, and the same two settings agree within 0.3%.
 - **Pump 1's DC currents gave the model a standing phase offset the transistors do not have.**
   The model took pump 1's charge per aligned cycle as its DC currents over the reset pulse,
-  (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the loop near -27 ps, where
-  the transistors settle near +14 ps. A transient deck of pump 1 driven by the PFD's own pulses
-  at the corner (Loop model) gives +0.17 fC at tt and +0.21 fC at ss_hot against -0.36 fC from the
-  DC currents, and a current between pulses of 0.02 to 0.03 nA at the start level. With the
+  (15.4 - 17.2 uA) times 223 ps at tt, which is -0.41 fC and holds the model's loop some 25 ps
+  below the transistors'. A transient deck of pump 1 driven by the PFD's own pulses
+  at the corner (Loop model) gives +0.17, +0.21 and -0.06 fC at tt, ss_hot and ff_cold against
+  -0.41, -0.36 and -0.66 fC from the DC currents, and a current between pulses of 0.02, 0.03
+  and 4.2 nA at the start level (loop bench runs at commits 641e7fd, f32610a and 4870be4). With the
   measured charge, the mean phase error over cycles 40 to 49 of the run without a step is
-  -10.6 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
-  -44.8 ps. The model bench's own parameter file does not yet carry these fields, because its
-  field list is outside the loop bench, so its acquisition and bandwidth figures still use the
-  DC currents.
+  -11.0 ps in the model against -10.5 ps in the transistors at tt, where the DC currents gave
+  -45.1 ps.
 - **The model's acquisition departed from the transistors by up to 210 ps at ss_hot.** The
   tuning curves were straight lines between points 0.20 to 0.23 V apart. At ss_hot band 1 the
   line gives 795.0 MHz at the start level of 0.8606 V, where the level fit timed the core's own
@@ -535,8 +571,8 @@ Loop model
   late at cycle 7 where the transistors were 65 ps late. The same lines gave a K_v 8% under the
   measured one at tt (1.63 against 1.77 GHz/V), because K_v came from differences between
   neighbouring points. The curves are now monotone cubics through the logarithm of the
-  frequency, with K_v from their slope (799.2 MHz and 1.51 against 1.49 GHz/V at the same
-  point). The loop bench also scales the band's curve so that it runs at the frequency that
+  frequency, with K_v from their slope (799.2 MHz at the same point, and 1.51 GHz/V against
+  the gain deck's 1.50 GHz/V). The loop bench also scales the band's curve so that it runs at the frequency that
   its level fit timed, and starts the model from the first feedback edge after the PFD's
   release, because the ring runs fast for its first few nanoseconds after the .ic (58 ps over
   the first divider period at tt), which the model does not follow.
@@ -553,18 +589,18 @@ Loop model
   columns are ``benches/loop.py --replay`` on the transistor runs of ``signoff sim`` at commits
   638c6c4 (tt) and b4ca9f7 (ss_hot), whose steps came at cycle 50, with the block figures of
   the runs at commits 641e7fd (tt) and f32610a (ss_hot), which hold pump 2's charge. The ff_cold
-  column is the run at commit f32610a, with the steps at cycle 40.
+  column is the run at commit 4870be4, with the steps at cycle 40.
 
   ====================================  ==================  ==================  ==================
   Model                                 tt                  ss_hot              ff_cold
   ====================================  ==================  ==================  ==================
-  Before (peak figure replaced)         57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  FF_BEFORE
-  Twin run without the step             5.5, 1.5%, 36 ps    1.6, 2.3%, 135 ps   FF_TWIN
-  Pump 1's measured charge              1.4, 3.1%, 19 ps    4.3, 3.3%, 150 ps   FF_P1
-  Start at the first compared edge      1.4, 3.1%, 8 ps     4.5, 3.3%, 150 ps   FF_START
-  Cubic tuning curves                   2.3, 3.5%, 33 ps    3.9, 2.9%, 27 ps    FF_CUBIC
-  Band anchored to the level fit        2.5, 3.6%, 18 ps    2.9, 2.6%, 23 ps    FF_ANCHOR
-  Pump 2's measured charge              2.0, 2.6%, 7 ps     2.2, 2.1%, 9 ps     FF_P2
+  Whole trajectories, DC currents       57.2, 6.0%, 36 ps   27.8, 5.7%, 135 ps  56.2, 6.9%, 114 ps
+  Twin run without the step             5.5, 1.5%, 36 ps    1.6, 2.3%, 135 ps   8.2, 3.7%, 114 ps
+  Pump 1's measured charge              1.4, 3.1%, 19 ps    4.3, 3.3%, 150 ps   4.6, 1.6%, 101 ps
+  Start at the first compared edge      1.4, 3.1%, 8 ps     4.5, 3.3%, 150 ps   4.3, 2.1%, 94 ps
+  Cubic tuning curves                   2.3, 3.5%, 33 ps    3.9, 2.9%, 27 ps    2.3, 3.9%, 57 ps
+  Band anchored to the level fit        2.5, 3.6%, 18 ps    2.9, 2.6%, 23 ps    1.6, 5.4%, 9 ps
+  Pump 2's measured charge              2.0, 2.6%, 7 ps     2.2, 2.1%, 9 ps     2.9, 3.7%, 7 ps
   ====================================  ==================  ==================  ==================
 
 Preset and standby
