@@ -1171,7 +1171,7 @@ def parameter_fields(blocks):
         "kick_vctrl_v": round(blocks.op_vctrl, 4),
         "kick_pulse_s": blocks.kick_pulses,
         "kick_delay_s": blocks.kick_delays,
-    }
+    } | blocks.pfd_charge_fields()
     if blocks.phase_step:
         return fields
     return fields | {
@@ -1303,7 +1303,7 @@ def loop_bench_main(context, loop):
     for name, value in block_figures(blocks):
         print(f"{name} = {value:.6g}", flush=True)
 
-    parameters = Parameters.from_dict(parameter_fields(blocks) | blocks.pfd_charge_fields())
+    parameters = Parameters.from_dict(parameter_fields(blocks))
     parameters.save(context.folder / "parameters.json",
                     f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
                     "noise fields)")

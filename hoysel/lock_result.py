@@ -13,8 +13,8 @@ HOLD_FIGURE = "hold_phase_ps"
 HOLD_RUNS = 2                   # the loop bench's two phase-step runs
 LOCK_ROWS = ("lock_typical", "lock_corners")
 SHOWN = ("hold_phase_ps", "initial_phase_ps", "settle_cycles", "band_code", "start_vctrl_v",
-         "out_mhz", "analog_mw", "step_error_pct", "step_rms_error_pct", "deck_minutes",
-         "small_seconds_per_ns", "large_seconds_per_ns", "fit_minutes", "parameters_minutes")
+         "out_mhz", "analog_mw", "step_error_pct", "step_peak_pct", "acquisition_rms_ps",
+         "small_deck_cpu_min", "large_deck_cpu_min", "twin_deck_cpu_min", "fit_cpu_min", "loop_cpu_min")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
