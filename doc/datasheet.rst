@@ -4,7 +4,8 @@ Hoysel datasheet
 Hoysel multiplies a 50 to 100 MHz reference by 8 and drives a 400 to 800 MHz clock into 50 fF.
 It is a self-biased ring PLL on SKY130 1.8 V devices, for 1.71 to 1.89 V and -40 to 125 C. Every
 figure below says where it comes from: the schematic (transistors with junction areas and
-estimated wire loads), the model, or the extracted layout. Nothing is extracted yet.
+estimated wire loads), the model, or the extracted layout. The ring and its band bank are
+drawn, and every bench that holds them simulates their extraction.
 
 Pins of pll_core
 ----------------

@@ -180,7 +180,7 @@ were not simulated.
      - medium
      - An extracted ring at 0.45 of the schematic's speed would miss 800 MHz in band 0 at ss_hot.
      - The ring's wiring capacitance is budgeted before it is drawn.
-     - the ring's layout and its ring_reach row (not drawn yet, ``vco_layout`` in ``signoff/pending``)
+     - the ring's wiring budget (design notes, Ring layout), ``signoff/vco.toml`` row ring_reach on the extracted ring at every corner, and range_high of the ``vco`` bench on the extracted ring. Closed: band 0 at ss_hot keeps 18% over 800 MHz at 0.59 of the schematic's speed.
    * - LR8
      - low
      - The results table stood twice, filled by hand, and each command bench ran ngspice its own way.
@@ -242,12 +242,12 @@ run on the committed parameters. No extracted layout existed then.
      - high
      - jitter_rms weighted the whole noise on vbp by K_p. At tt 54% of that noise comes from the amplifier and the replica tail, which move vbn and vbp together as a vctrl change would, so the ring answers with K_v. Reweighted, the total is 13.7 ps against 12 ps, where 7.3 ps was printed.
      - Each source is weighted by the ring's response to it, through .noise of a frequency-equivalent output built from both bias nodes with the slopes measured at the operating point.
-     - COVER_CR1
+     - ``model`` bench jitter_rms with each source's share (vco, pump, bias) and both slopes at every corner; known-answer tests of a source common to vbn and vbp (``tests/test_bias_noise.py``). The reweighted figure missed 12 ps at every corner on the old bias generator (15.0 ps at tt), and three recorded attempts on the bias generator's device area (design notes, Noise estimate) brought it under.
    * - CR2
      - high
      - model_agreement was the peak difference over the step, while its row defines the RMS difference over the transistors' RMS response (57.0% at tt for the 200 ps step by that definition). The model locked near -27 ps where the transistors settle near +14 ps, and its acquisition departed by up to 210 ps at ss_hot.
      - The row's figure is printed under its name and compares the responses to the step alone. Pump 1's charge per aligned cycle comes from a transient deck driven by the PFD's own pulses.
-     - COVER_CR2
+     - ``loop`` bench at every corner: step_error_pct by the row's definition for both steps against a twin run without the step, step_peak_pct beside it, and acquisition_rms_ps over cycles 0 to 49; the pumps' charge per aligned cycle from a deck driven by the PFD's own pulses (design notes, Loop on the model).
    * - CR3
      - medium
      - A band override written before enable and then cleared closes the loop on band 0, which was never searched.
@@ -272,7 +272,7 @@ run on the committed parameters. No extracted layout existed then.
      - medium
      - CI took 56.3 minutes of wall time and 396 CPU minutes on one machine, against 41.0 and 291 on another, and the extracted ring slows every bench that holds the vco.
      - Each bench prints its CPU minutes a corner, work that no row needs is cut, and CI stays under 45 minutes on 8 cores with the extracted ring.
-     - COVER_CR7
+     - bench_cpu_min printed by every bench at every corner, the CPU table in the design notes (Benches), and the CI run's wall time and CPU minutes in the README. The ring's extraction is simulated with each transistor's fingers joined. CI does not fit 45 minutes with the extracted ring yet (README).
    * - CR8
      - low
      - The shared ngspice runner of LR8 was not done, and the model bench's block measurements were one class of 816 lines.
