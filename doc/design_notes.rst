@@ -769,6 +769,11 @@ listed in ``signoff/pending``. Against the schematic, only bands 0 and 1 now rea
 ss_hot (codes 0 to 4 before) and bands 0 to 3 at tt, and K_v at each band's 800 MHz point has
 moved, so C1's codes must be derived again from these gains.
 
+- **The vco bench ran past its 50 minutes at ff_cold.** On the extracted ring its pilot, sweep
+  and pair batches took about 20 minutes and its check batch another 25 on four ngspice
+  processes, and the bench was stopped before it printed a figure. The ring bench above still
+  gives band 0 at ff_cold. The vco bench's rows at ff_cold stay in ``signoff/pending``.
+
 Loop on the model
 -----------------
 
