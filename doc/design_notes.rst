@@ -1176,8 +1176,8 @@ At tt every row of the bench was met. At ss_hot range_high (981.7 MHz), range_lo
 (90.1%), ring_drift (+0.002%) and divider_counts were met. divider_margin read 0: the divider
 on the ring at ring_max (1067.3 MHz) counted 31 input rises in 4 output periods, while the
 timed rule on the same run gave 8.00 to 8.01 input cycles a period and the source at 1174.1 MHz
-divided cleanly. This is the count window's coincidence noted under the open ring, and it is
-listed in ``signoff/pending``. Against the schematic, only bands 0 and 1 now reach 800 MHz at
+divided cleanly. This was the count window's coincidence noted under the open ring, and the
+margin is now timed (Open ring, divider and C1 bank). Against the schematic, only bands 0 and 1 now reach 800 MHz at
 ss_hot (codes 0 to 4 before) and bands 0 to 3 at tt, and K_v at each band's 800 MHz point has
 moved, so C1's codes must be derived again from these gains.
 
@@ -1203,6 +1203,10 @@ moved, so C1's codes must be derived again from these gains.
   at tt by 4.5% (1282.1 MHz), and all of it on the hold end by 2.1% (1313.7 MHz), because the
   resistor field couples to the ring nodes and the middle of a chain follows them. The segments
   stay as Magic draws them.
+- **The vco bench ran past its 50 minutes at ff_cold.** On the extracted ring its pilot, sweep
+  and pair batches took about 20 minutes and its check batch another 25 on four ngspice
+  processes, and the bench was stopped before it printed a figure. The ring bench above still
+  gives band 0 at ff_cold. The vco bench's rows at ff_cold stay in ``signoff/pending``.
 
 Loop on the model
 -----------------
