@@ -97,7 +97,7 @@ them and the five band slices abutted above the tracks. Every bench that holds t
 simulates Magic's capacitance extraction of this layout, with each transistor's fingers joined
 into one instance (``make extracted``), which moves the ring by under 0.5% against Magic's
 netlist as it stands. The figures below are from ``signoff run signoff/vco.toml`` on the layout
-of commit 8039748 and the layout helper's ring bench (band 0, vctrl at 0.55 V, biased and loaded
+of commit 8039748, whose ring bench (band 0, vctrl at 0.55 V, biased and loaded
 as in pll_core).
 
 .. list-table::
