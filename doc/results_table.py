@@ -11,6 +11,7 @@ everything else in the file is left as it is.
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -89,18 +90,35 @@ def met(spec, entries):
     return all(spec.get("min", -math.inf) <= number <= spec.get("max", math.inf) for number, _ in entries)
 
 
-def source(spec, entries):
+def source(spec, entries, ring_benches=frozenset()):
     if spec["figure"].startswith("model."):
         return "model"
+    if entries and spec["figure"].split(".")[0] in ring_benches:
+        return "extracted ring"
     kinds = sorted({NETLIST_SOURCE.get(netlist, netlist) for _, netlist in entries})
     return ", ".join(kinds) if kinds else ""
+
+
+def benches_with_ring(config_path):
+    """Names of the configuration's benches whose circuit holds the drawn ring."""
+    config = tomllib.loads(config_path.read_text())
+    found = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        if "vco" in ([cells] if isinstance(cells, str) else cells):
+            found.add(bench["name"])
+        elif "deck" in bench:
+            deck = (ROOT / bench["deck"]).read_text()
+            if re.search(r"^x\S*\s.*\s(vco|pll_core)\s*$", deck, re.I | re.M):
+                found.add(bench["name"])
+    return found
 
 
 def pending_key(spec):
     return f"{spec.get('config', 'hoysel')}:spec:{spec['name']}"
 
 
-def table(specs, values, pending):
+def table(specs, values, pending, ring_benches=frozenset()):
     lines = ["| Row | Specification's limit | tt | ss_hot | ff_cold | Source | Status |",
              "|---|---|---|---|---|---|---|"]
     for spec in specs:
@@ -116,7 +134,7 @@ def table(specs, values, pending):
             status += " (stretch)"
         lines.append("| " + " | ".join([spec["name"], limit_text(spec)]
                                         + [cell(by_corner.get(corner, [])) for corner in CORNERS]
-                                        + [source(spec, entries), status]) + " |")
+                                        + [source(spec, entries, ring_benches), status]) + " |")
     return lines
 
 
@@ -164,7 +182,7 @@ def main(arguments):
             values[row] = corners
         specs += rows_of(DRAWN_CONFIG)
         drawn = [""] + drawn_figures(folder / "report.json")
-    lines = table(specs, values, pending_keys(PENDING)) + drawn
+    lines = table(specs, values, pending_keys(PENDING), benches_with_ring(CONFIG)) + drawn
     if "--note" in chosen:
         lines += ["", chosen["--note"]]
     head, _, rest = text.partition(BEGIN)

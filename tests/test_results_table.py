@@ -69,3 +69,17 @@ def test_drawn_figures_missing_fail(tmp_path, text):
     report.write_text(text)
     with pytest.raises(results_table.TableError):
         results_table.drawn_figures(report)
+
+
+def test_rows_of_benches_with_the_ring_read_extracted(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\ngain,tt,5.0,%,schematic\n")
+    lines = results_table.table(ROWS, results_table.read_values(path), {}, {"ac"})
+    assert lines[2].endswith("| extracted ring | met |")
+    assert results_table.table(ROWS, results_table.read_values(path), {}, {"dc"})[2].endswith(
+        "| schematic | met |")
+
+
+def test_benches_with_the_ring_of_the_project():
+    found = results_table.benches_with_ring(results_table.CONFIG)
+    assert {"vco", "model", "loop", "supply", "pfd_pump"} <= found
+    assert not {"pfd", "buffer", "preset", "standby", "logic"} & found
