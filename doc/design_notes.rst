@@ -710,11 +710,19 @@ of the preset and standby benches at c54060f gave preset settling at most 10.5, 
 7.8 cycles at tt, ss_hot and ff_cold (8.5, 11.6 and 6.4 before, at 5eefa50) and close_leak
 25.8 nA at ss_hot (22.1 nA before) and under 0.01 nA at tt and ff_cold.
 
+The ring's layout then moved on (its slice pins on metal4), and the model bench was rerun on it at
+each corner with the new bank (commit d58e029). The tuning curves moved by under 2%. In the band
+that the search picks, damping reads 1.11 and 1.22 at tt (100 and 50 MHz), 1.66 and 1.95 at
+ss_hot and 1.14 and 1.22 at ff_cold, bandwidth 4.76 to 5.24% outside the 50 MHz row at ss_hot
+(7.39%), and peaking at most 1.22 dB. Long-standby relock takes 117, 187 and 175 cycles and cold
+lock at most 387 cycles. Band 0 at tt keeps only 0.01 of margin over 1.1, and the relock at
+ss_hot only 13 cycles, so neither end of the bank can move without the other row giving way.
+
 Still open:
 
 - Four band points at 100 MHz on the fast side of the window (vctrl 0.65 to 0.78 V), which the
   search never picks, stay under 1.1: bands 2 and 3 at tt (1.04 and 0.89) and bands 6 and 7 at
-  ff_cold (1.07 and 1.02). Band 3 at tt alone would need 60 units at code 3, a bank over the
+  ff_cold (1.07 and 1.02, 0.99 for band 7 on the later layout). Band 3 at tt alone would need 60 units at code 3, a bank over the
   0.06 mm^2 and a preset past its 16 cycles.
 - The 50 MHz bandwidth at ss_hot stays over 6% (7.35%). At damping near 1.9 the bandwidth is set
   by the proportional path, R I_cp1 K_v / N, so C1 barely moves it: a bank of 80 fixed units and
