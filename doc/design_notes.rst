@@ -722,8 +722,8 @@ Still open:
 
 - Four band points at 100 MHz on the fast side of the window (vctrl 0.65 to 0.78 V), which the
   search never picks, stay under 1.1: bands 2 and 3 at tt (1.04 and 0.89) and bands 6 and 7 at
-  ff_cold (1.07 and 1.02, 0.99 for band 7 on the later layout). Band 3 at tt alone would need 60 units at code 3, a bank over the
-  0.06 mm^2 and a preset past its 16 cycles.
+  ff_cold (1.07 and 1.02, 0.99 for band 7 on the later layout). Band 3 at tt alone would need
+  60 units at code 3, a bank over the 0.06 mm^2 and a preset past its 16 cycles.
 - The 50 MHz bandwidth at ss_hot stays over 6% (7.35%). At damping near 1.9 the bandwidth is set
   by the proportional path, R I_cp1 K_v / N, so C1 barely moves it: a bank of 80 fixed units and
   20 a code step still gives 6.93%. It needs a weaker proportional path at the small tail
