@@ -419,6 +419,18 @@ Benches
   model bench 50, because their ff_cold runs on the extracted ring, under the load of a CI run,
   would pass the old 50, 45 and 25.
 
+- **CI on the extracted ring passes 45 minutes.** The clean-clone CI run at commit 3564e5f,
+  with the fingers joined, finished its spec stage after about 78 minutes on 8 cores. The loop
+  bench took 106.2, 103.2 and 112.3 CPU minutes at tt, ss_hot and ff_cold (three decks of about
+  30 CPU minutes each, the twin without the step included), the model bench 32.3, 31.6 and 44.2
+  and the vco bench 29.7, 24.8 and 57.8, against 28, 9 and 11 at tt on the schematic. The loop
+  bench's corners start last and end last. What would win the time back, none of it done yet:
+  both steps and the twin in fewer decks, the loop bench's phase-step fit on the one band it
+  compares, a shorter fault on the proportional path than the whole model bench at three
+  corners, and the settling run on behavioural oscillator and dividers fitted at the corner
+  with ten transistor cycles started in lock, which the specification allows above 30 minutes
+  a corner.
+
 Model bench
 -----------
 
