@@ -189,6 +189,18 @@ def pump_line(netlist, name, out, up="0", upb="vdd", dn="0", dnb="vdd", hold="0"
 
 # RING WITH ITS LOADS
 
+def started_ring_control(vdd, body):
+    """The ring's start condition and the control block around body, closing the deck."""
+    return f"""
+.ic v(p0)={vdd - 0.05:.3f} v(n0)={vdd - 0.45:.3f}
+.control
+set wr_singlescale
+{body}
+.endc
+.end
+"""
+
+
 def ring_deck(title, header, netlist, vdd, runs, kicks=()):
     """Ring as in pll_core with a kick source on p0, one tran for each run.
 
@@ -224,14 +236,7 @@ vb2 band2 0 {{b2}}
 
 * KICKS INTO P0
 ikick 0 p0 pwl({' '.join(pwl)})
-
-.ic v(p0)={vdd - 0.05:.3f} v(n0)={vdd - 0.45:.3f}
-.control
-set wr_singlescale
-{body}
-.endc
-.end
-"""
+{started_ring_control(vdd, body)}"""
 
 
 @dataclass
@@ -512,14 +517,7 @@ vdd vdd 0 {vdd}
 vbn vbn 0 {{vbn_level}}
 vbp vbp 0 {{vbp_level}}
 {ring_lines(netlist)}
-
-.ic v(p0)={vdd - 0.05:.3f} v(n0)={vdd - 0.45:.3f}
-.control
-set wr_singlescale
-{body}
-.endc
-.end
-"""
+{started_ring_control(vdd, body)}"""
 
 
 @dataclass

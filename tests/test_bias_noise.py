@@ -124,34 +124,31 @@ def test_slopes_that_are_not_numbers_fail():
             frequency_output(*slopes)
 
 
+def spectra_edited(tmp_path, name, edit):
+    """A known run whose spectrum file name has its lines passed through edit."""
+    run_known(tmp_path)
+    path = tmp_path / name
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+
+
+def replaced(index, text):
+    def edit(lines):
+        lines[index] = lines[index].split()[0] + text
+        return lines
+    return edit
+
+
 def test_missing_or_garbled_spectra_fail(tmp_path):
     run_known(tmp_path)
     (tmp_path / "vbn_noise.dat").unlink()
     with pytest.raises(BenchError):
         read_bias_noise(tmp_path)
 
-    run_known(tmp_path)
-    path = tmp_path / "frequency_noise.dat"
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].split()[0] + " garbled"
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(BenchError):
-        read_bias_noise(tmp_path)
-
-    run_known(tmp_path)
-    path = tmp_path / "vbp_noise.dat"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-3]) + "\n")
-    with pytest.raises(BenchError):
-        read_bias_noise(tmp_path)
-
-    run_known(tmp_path)
-    path = tmp_path / "vbn_noise.dat"
-    lines = path.read_text().splitlines()
-    lines[2] = lines[2].split()[0] + " nan"
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(BenchError):
-        read_bias_noise(tmp_path)
+    for name, edit in (("frequency_noise.dat", replaced(5, " garbled")), ("vbp_noise.dat", lambda lines: lines[:-3]),
+                       ("vbn_noise.dat", replaced(2, " nan"))):
+        spectra_edited(tmp_path, name, edit)
+        with pytest.raises(BenchError):
+            read_bias_noise(tmp_path)
 
 
 def test_a_deck_that_fails_raises(tmp_path):
