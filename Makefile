@@ -68,8 +68,8 @@ LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 lock: venv layout extracted
 	@rm -rf $(LOOP_RUN)
 	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
-	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/step_large.csv ]; then \
-	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) $(LOOP_DIR)/step_large.csv; \
+	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/twin.csv ]; then \
+	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) $(LOOP_DIR)/twin.csv; \
 	else echo "no trajectories in $(LOOP_DIR), no plot"; fi
 	$(PYTHON) -m hoysel.lock_result $(LOOP_RUN) $(CORNER) signoff/hoysel.limits.toml
 

@@ -24,8 +24,8 @@ BLOCKS = ["pfd", "charge_pump", "loop_cap", "bias_gen", "vco", "d2s", "tspc_div8
 REF_MHZ = 100.0
 TARGET_MHZ = 8 * REF_MHZ
 HOLD_CYCLES = 20
-STEP_CYCLE = int(os.environ.get("HOYSEL_LOOP_STEP_CYCLE", "40"))
-AFTER_STEP = 40
+STEP_CYCLE = int(os.environ.get("HOYSEL_LOOP_STEP_CYCLE", "40"))  # the first step
+STEP_CYCLES = 20                # cycles that each step's response covers
 FIT_NS = 20.0
 # The open ring creeps up by about 0.3% over its first 50 ns at ss_hot, so the level fit times
 # it only after this settling time.
@@ -39,11 +39,14 @@ WINDOW_V = 0.55
 
 # PHASE STEPS
 # The reference is delayed, so the feedback edge comes first and the PFD gives a DN pulse as
-# long as the step. Pump 2 stays linear for DN pulses up to about 0.7 ns. The run without a
-# step is the twin of both: each response is the stepped trajectory less the twin's, so the
-# acquisition's tail, which has not died by the step, drops out of the comparison.
-STEPS = [("small", 200e-12, "lock.csv"), ("large", 1500e-12, "step_large.csv"),
-         ("twin", 0.0, "twin.csv")]
+# long as the step. Pump 2 stays linear for DN pulses up to about 0.7 ns. One deck carries both
+# steps, each followed by STEP_CYCLES cycles, and a twin deck runs without a step. Each response
+# is the stepped trajectory less the twin's, so the acquisition's tail, which has not died by the
+# first step, drops out of the comparison.
+STEPS = [("small", 200e-12, STEP_CYCLE), ("large", 1500e-12, STEP_CYCLE + STEP_CYCLES)]
+CYCLES = STEP_CYCLE + len(STEPS) * STEP_CYCLES
+DECKS = [("stepped", tuple((size, cycle) for _, size, cycle in STEPS), "lock.csv"),
+         ("twin", (), "twin.csv")]
 ACQUISITION_CYCLES = 50         # cycles from the PFD's release that the acquisition figure covers
 
 # CLOSING SEQUENCE
@@ -91,7 +94,7 @@ class LoopContext:
 @dataclass
 class LoopRun:
     name: str
-    step_s: float
+    steps: tuple                # (size, cycle) of each reference delay, in the order applied
     seconds: float              # CPU time of the simulator
     stop_ns: float
     cycles: np.ndarray          # reference edges from cycle 0, the first after the PFD's release
@@ -256,24 +259,31 @@ def nearest_errors(ref_edges, fb_edges):
     return np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before) - ref_edges
 
 
-def reference_edges(step_s):
-    """Rising edges of the reference source (ns), delayed by the step from cycle STEP_CYCLE on."""
+def reference_edges(steps):
+    """Rising edges of the reference source (ns), each (size, cycle) step delaying every edge
+    from its cycle on."""
     period = 1e3 / REF_MHZ
     first_cycle = CLOSE_EDGE + 1
-    count = first_cycle + STEP_CYCLE + AFTER_STEP + 1
+    count = first_cycle + CYCLES + 1
     edges = REF_START_NS + period * np.arange(count)
-    edges[first_cycle + STEP_CYCLE:] += step_s * 1e9
+    for size, cycle in steps:
+        edges[first_cycle + cycle:] += size * 1e9
     return edges
+
+
+def delay_at(steps, cycle):
+    """Total reference delay at a cycle, in seconds."""
+    return sum(size for size, start in steps if cycle >= start)
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.4f}n {v:.4g}" for t, v in points) + ")"
 
 
-def closed_loop_deck(context, cells_file, start_level, code, step_s):
+def closed_loop_deck(context, cells_file, start_level, code, steps):
     vdd = context.vdd
     period = 1e3 / REF_MHZ
-    edges = reference_edges(step_s)
+    edges = reference_edges(steps)
     points = [(0.0, 0.0)]
     for edge in edges:
         points += [(edge, 0.0), (edge + EDGE_NS, vdd), (edge + period / 2, vdd),
@@ -317,14 +327,14 @@ wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div
     return deck, stop
 
 
-def closed_loop(context, cells_file, start_level, code, name, step_s):
+def closed_loop(context, cells_file, start_level, code, name, steps):
     folder = context.folder / f"run_{name}"
-    deck, stop = closed_loop_deck(context, cells_file, start_level, code, step_s)
+    deck, stop = closed_loop_deck(context, cells_file, start_level, code, steps)
     _, seconds = run_ngspice(folder, "loop.sp", deck)
-    return read_run(folder / "loop" / "loop.dat", context.vdd, name, step_s, seconds, stop)
+    return read_run(folder / "loop" / "loop.dat", context.vdd, name, steps, seconds, stop)
 
 
-def read_run(data_file, vdd, name, step_s, seconds=0.0, stop_ns=0.0):
+def read_run(data_file, vdd, name, steps, seconds=0.0, stop_ns=0.0):
     if not Path(data_file).exists():
         raise LoopError(f"run {name} wrote no waveform")
     try:
@@ -333,10 +343,10 @@ def read_run(data_file, vdd, name, step_s, seconds=0.0, stop_ns=0.0):
         raise LoopError(f"the waveform of run {name} is malformed: {error}") from None
     if data.ndim != 2 or data.shape[1] < 16:
         raise LoopError(f"the waveform of run {name} is malformed")
-    return analyse(data, vdd, name, step_s, seconds, stop_ns)
+    return analyse(data, vdd, name, steps, seconds, stop_ns)
 
 
-def analyse(data, vdd, name, step_s, seconds, stop_ns):
+def analyse(data, vdd, name, steps, seconds, stop_ns):
     t, ref, fb, vctrl, vbp, clk_out, supply, divider, reset = strictly_increasing(
         *(data[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13, 15)))
     period = 1e-6 / REF_MHZ
@@ -350,9 +360,9 @@ def analyse(data, vdd, name, step_s, seconds, stop_ns):
             raise MeasurementError("the divider or the PFD was not released exactly once")
         fb_edges = fb_edges[fb_edges > divider_release[0]]
         cycles = ref_edges[ref_edges > pfd_release[0]]
-        if cycles.size < STEP_CYCLE + AFTER_STEP:
-            raise MeasurementError(f"{cycles.size} reference cycles, {STEP_CYCLE + AFTER_STEP} needed")
-        cycles = cycles[:STEP_CYCLE + AFTER_STEP]
+        if cycles.size < CYCLES:
+            raise MeasurementError(f"{cycles.size} reference cycles, {CYCLES} needed")
+        cycles = cycles[:CYCLES]
         window = cycles[STEP_CYCLE - HOLD_CYCLES:STEP_CYCLE]
         in_window = fb_edges[(fb_edges > window[0] - period / 2) & (fb_edges < window[-1] + period / 2)]
         if in_window.size != HOLD_CYCLES:
@@ -371,7 +381,7 @@ def analyse(data, vdd, name, step_s, seconds, stop_ns):
     in_hold = (t >= window[0]) & (t <= window[-1])
     span = t[in_hold][-1] - t[in_hold][0]
     analog_mw = -np.trapezoid(supply[in_hold], t[in_hold]) / span * vdd * 1e3
-    return LoopRun(name=name, step_s=step_s, seconds=seconds, stop_ns=stop_ns, cycles=cycles,
+    return LoopRun(name=name, steps=tuple(steps), seconds=seconds, stop_ns=stop_ns, cycles=cycles,
                    ref_edges=ref_edges, fb_edges=fb_edges, divider_release_s=float(divider_release[0]),
                    pfd_release_s=float(pfd_release[0]), errors=errors, vctrl=vctrl[rows], vbp=vbp[rows],
                    hold_s=held, out_mhz=out_mhz, analog_mw=analog_mw,
@@ -384,7 +394,7 @@ def write_trajectory(run, path, model=None):
         writer = csv.writer(handle)
         writer.writerow(columns + (["model_phase_error_ps"] if model is not None else []))
         for index, edge in enumerate(run.cycles):
-            step = run.step_s if index >= STEP_CYCLE else 0.0
+            step = delay_at(run.steps, index)
             row = [index, f"{edge * 1e9:.4f}", f"{run.errors[index] * 1e12:.2f}",
                    f"{run.vctrl[index]:.5f}", f"{run.vbp[index]:.5f}", f"{step * 1e12:.0f}"]
             writer.writerow(row + ([f"{model[index] * 1e12:.2f}"] if model is not None else []))
@@ -392,14 +402,14 @@ def write_trajectory(run, path, model=None):
 
 # MODEL COMPARISON
 
-def step_response(stepped, twin):
-    """Phase error of a stepped trajectory less that of its twin without the step, over the
-    cycles after the step."""
-    after = slice(STEP_CYCLE, STEP_CYCLE + AFTER_STEP)
+def step_response(stepped, twin, cycle):
+    """Phase error of a stepped trajectory less that of its twin without a step, over the
+    STEP_CYCLES cycles from a step's cycle."""
+    end = cycle + STEP_CYCLES
     stepped, twin = np.asarray(stepped, dtype=float), np.asarray(twin, dtype=float)
-    if stepped.size < STEP_CYCLE + AFTER_STEP or twin.size < STEP_CYCLE + AFTER_STEP:
-        raise LoopError(f"a trajectory ends before cycle {STEP_CYCLE + AFTER_STEP}")
-    return stepped[after] - twin[after]
+    if stepped.size < end or twin.size < end:
+        raise LoopError(f"a trajectory ends before cycle {end}")
+    return stepped[cycle:end] - twin[cycle:end]
 
 
 def step_agreement(transistor, model, step_s):
@@ -525,11 +535,11 @@ def fit_start(context, cells_file):
 
 # BENCH
 
-def run_transistor_loop(context):
-    """Fit and the three closed-loop runs.
+def run_transistor_loop(context, fitted=None):
+    """Fit and the two closed-loop decks.
 
-    Returns the figures as (name, value) pairs in print order, the runs in the order of STEPS,
-    the band code and the start level.
+    fitted, if given, is called with the fit once both decks are under way. Returns the figures
+    as (name, value) pairs in print order, the runs in the order of DECKS and the fit.
     """
     cells_file = context.folder.resolve() / "loop_cells.spice"
     cells_file.write_text(netlist(context.netlist, context.behavioural))
@@ -537,23 +547,22 @@ def run_transistor_loop(context):
     fit = {"band_code": code, "start_vctrl_v": start_level, "timed_vctrl_v": timed[0], "timed_mhz": timed[1]}
     (context.folder / "fit.json").write_text(json.dumps(fit) + "\n")
 
-    # The runs start alike and differ from the step on. Each is one ngspice process with one
-    # thread in its own folder.
-    with ThreadPoolExecutor(max_workers=len(STEPS)) as pool:
-        futures = [pool.submit(closed_loop, context, cells_file, start_level, code, name, step_s)
-                   for name, step_s, _ in STEPS]
+    # The decks start alike and differ from the first step on. Each is one ngspice process with
+    # one thread in its own folder.
+    with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+        futures = [pool.submit(closed_loop, context, cells_file, start_level, code, name, steps)
+                   for name, steps, _ in DECKS]
+        if fitted is not None:
+            fitted(fit)
         runs = [future.result() for future in futures]
-    for run, (_, _, file_name) in zip(runs, STEPS):
+    for run, (_, _, file_name) in zip(runs, DECKS):
         write_trajectory(run, context.folder / file_name)
 
     first = runs[0]
-    stepped = [run for run in runs if run.step_s > 0]
     settled = settling_cycle(first.errors[:STEP_CYCLE], 150e-12)
-    figures = []
-    for run in stepped:
-        figures.append(("hold_phase_ps", round(run.hold_s * 1e12, 3)))
-    for run in stepped:
-        figures.append((f"{run.name}_step_ps", round(run.step_s * 1e12)))
+    figures = [("hold_phase_ps", round(run.hold_s * 1e12, 3)) for run in runs]
+    for name, size, cycle in STEPS:
+        figures += [(f"{name}_step_ps", round(size * 1e12)), (f"{name}_step_cycle", cycle)]
     figures += [
         ("initial_phase_ps", round(first.errors[0] * 1e12, 1)),
         ("settle_cycles", settled if settled is not None else -1),
@@ -563,7 +572,6 @@ def run_transistor_loop(context):
         ("analog_mw", round(first.analog_mw, 3)),
         ("vctrl_locked_v", round(first.vctrl_locked_v, 4)),
         ("cycles_run", first.cycles.size),
-        ("step_cycle", STEP_CYCLE),
     ]
     for run in runs:
         figures.append((f"{run.name}_deck_cpu_min", round(run.seconds / 60, 2)))
@@ -599,28 +607,34 @@ def compare_with_model(runs, parameters, fit, prefix=""):
     """Figures of the model against the transistors, and the model's phase error at each cycle
     of each run.
 
-    runs are in the order of STEPS, the twin last. step_error_pct is the RMS difference of the
-    step responses over the transistors' RMS response and step_peak_pct the largest difference
-    over the step, one of each for every step in order. acquisition_rms_ps is the RMS difference
-    of the twin's trajectories over the first ACQUISITION_CYCLES cycles.
+    runs are in the order of DECKS, the stepped deck first and its twin without a step last.
+    step_error_pct is the RMS difference of a step's responses over the transistors' RMS
+    response and step_peak_pct the largest difference over the step, one of each for every step
+    in order. acquisition_rms_ps is the RMS difference of the twin's trajectories over the first
+    ACQUISITION_CYCLES cycles.
     """
-    if len(runs) != len(STEPS) or runs[-1].step_s != 0:
-        raise LoopError("the comparison needs every run of STEPS, the twin without a step last")
+    if len(runs) != len(DECKS) or runs[0].steps != DECKS[0][1] or runs[-1].steps:
+        raise LoopError("the comparison needs the stepped deck and its twin without a step, in that order")
     code, start_level = fit["band_code"], fit["start_vctrl_v"]
     parameters = anchored(parameters, code, fit["timed_vctrl_v"], fit["timed_mhz"] * 1e6)
     trajectories = [model_errors(run, parameters, code, start_level) for run in runs]
-    twin, model_twin = runs[-1], trajectories[-1]
+    (stepped, twin), (model, model_twin) = runs, trajectories
+
+    # The small step has not quite died when the large one comes, so the large step's window
+    # holds its last few picoseconds. The model runs the same reference edges and its own twin,
+    # so that residue is in both responses.
     comparisons = []
-    for run, model in zip(runs[:-1], trajectories[:-1]):
-        transistor_response = step_response(run.errors, twin.errors)
-        model_response = step_response(model, model_twin)
-        comparisons.append(step_agreement(transistor_response, model_response, run.step_s))
+    for _, size, cycle in STEPS:
+        transistor_response = step_response(stepped.errors, twin.errors, cycle)
+        model_response = step_response(model, model_twin, cycle)
+        comparisons.append(step_agreement(transistor_response, model_response, size))
     acquisition = acquisition_difference(twin.errors, model_twin)
+    held = slice(STEP_CYCLE - HOLD_CYCLES, STEP_CYCLE)
     figures = ([(f"{prefix}step_error_pct", round(rms, 2)) for rms, _ in comparisons]
                + [(f"{prefix}step_peak_pct", round(peak, 2)) for _, peak in comparisons]
                + [(f"{prefix}acquisition_rms_ps", round(acquisition * 1e12, 2)),
-                  (f"{prefix}model_held_phase_ps", round(float(np.mean(model_twin[STEP_CYCLE - HOLD_CYCLES:STEP_CYCLE])) * 1e12, 2)),
-                  (f"{prefix}transistor_held_phase_ps", round(float(np.mean(twin.errors[STEP_CYCLE - HOLD_CYCLES:STEP_CYCLE])) * 1e12, 2))])
+                  (f"{prefix}model_held_phase_ps", round(float(np.mean(model_twin[held])) * 1e12, 2)),
+                  (f"{prefix}transistor_held_phase_ps", round(float(np.mean(twin.errors[held])) * 1e12, 2))])
     return figures, trajectories
 
 
@@ -632,8 +646,8 @@ def replay(folder):
     folder = Path(folder)
     fit = json.loads((folder / "fit.json").read_text())
     parameters = Parameters.load(folder / "parameters.json")
-    runs = [read_run(folder / f"run_{name}" / "loop" / "loop.dat", parameters.vdd_v, name, step_s)
-            for name, step_s, _ in STEPS]
+    runs = [read_run(folder / f"run_{name}" / "loop" / "loop.dat", parameters.vdd_v, name, steps)
+            for name, steps, _ in DECKS]
     figures, _ = compare_with_model(runs, parameters, fit, prefix="replay_")
     return figures
 

@@ -8,7 +8,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -399,6 +399,30 @@ class Blocks:
         self.ring_max = curves[0].result
         for band, row in enumerate(self.tuning_hz):
             log(f"band {band}: " + " ".join(f"{hz / 1e6:.1f}" for hz in row) + " MHz")
+
+    def band_tuning(self, band, vctrl):
+        # The loop bench's phase-step model reads the tuning curve of its fitted band only, so
+        # only that band is timed. The other rows are copies of it, to keep the parameter file's
+        # shape, and the bench's parameter file says so.
+        pilots = [Ring(f"pilot_b{band}_{index}", band, point, pilot=True)
+                  for index, point in enumerate(self.tuning_vctrl)]
+        for pilot in pilots:
+            pilot.pilot_stop = pilot_stop(band, pilot.vctrl, self.vdd)
+        self.run_rings("pilot", pilots)
+        curve = [Ring(f"b{band}_{index}", band, pilot.vctrl, guess_hz=pilot.result["hz"])
+                 for index, pilot in enumerate(pilots)]
+        self.run_rings("tune", curve)
+        row = [ring.result["hz"] for ring in curve]
+        self.tuning_hz = [list(row) for _ in range(BANDS)]
+        log(f"band {band}: " + " ".join(f"{hz / 1e6:.1f}" for hz in row) + " MHz")
+
+        # Gains and kicks at the band's own 800 MHz point, or at the loop's start level where
+        # the band's curve does not cross it inside the window
+        self.op_band = band
+        try:
+            _, self.op_vctrl = operating_point(self.tuning_vctrl, [row], self.low, self.high, TARGET_HZ)
+        except BenchError:
+            self.op_vctrl = vctrl
 
     def operating_point(self):
         self.op_band, self.op_vctrl = operating_point(self.tuning_vctrl, self.tuning_hz, self.low, self.high,
@@ -1100,9 +1124,10 @@ class Blocks:
         self.supply_per_v = (ratios[0] - ratios[1]) / -SUPPLY_STEP
 
 
-def measure(context, beside_gains=None, phase_step=False):
+def measure(context, beside_gains=None, phase_step=False, band=None):
     """Every block figure at one corner, or with phase_step only those of a phase-step model:
-    no divider, standby, supply, preset or PFD flag runs."""
+    no divider, standby, supply, preset or PFD flag runs. band, if given, returns the band code
+    and vctrl of the loop's fit, for which the ring runs wait, and only that band is timed."""
     if isinstance(context, dict):
         context = Context(**context)
     blocks = Blocks(context)
@@ -1113,8 +1138,11 @@ def measure(context, beside_gains=None, phase_step=False):
     # Chains that depend on the tuning curves run in one thread and the rest beside them; the
     # runner keeps at most four simulators going between them
     def ring_chain():
-        blocks.tuning()
-        blocks.operating_point()
+        if band is None:
+            blocks.tuning()
+            blocks.operating_point()
+        else:
+            blocks.band_tuning(*band())
         with ThreadPoolExecutor(max_workers=4) as pool:
             tasks = [blocks.gains, blocks.vbp_pole, blocks.kicks]
             if not phase_step:
@@ -1212,8 +1240,8 @@ def block_figures(blocks):
         side = "up" if pulse < 0 else "dn"
         figures.append((f"kick_{side}{round(abs(pulse) * 1e12)}_ps", delay * 1e12))
     figures += [(f"c1_code{code}_pf", value * 1e12) for code, value in enumerate(blocks.c1_f)]
-    figures.append(("ring_max_mhz", blocks.ring_max["hz"] / 1e6))
     if not blocks.phase_step:
+        figures.append(("ring_max_mhz", blocks.ring_max["hz"] / 1e6))
         figures += [("pfd_wide_late_ps", blocks.pfd_flags[("wide", "late")] * 1e12),
                     ("pfd_wide_early_ps", blocks.pfd_flags[("wide", "early")] * 1e12)]
         if blocks.pfd_window_measured:
@@ -1282,18 +1310,37 @@ def require_fit_blocks(blocks):
 
 
 def loop_bench_main(context, loop):
-    """The loop bench: the block measurements beside the corner's transistor deck, then the model
+    """The loop bench: the block measurements beside the corner's transistor decks, then the model
     run from the same start and the phase-step responses compared."""
     loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
                                     vdd=context.vdd, corner=context.corner, temp=context.temp)
 
     # The blocks and the transistor runs share three simulators. The blocks are only those that
     # the phase-step model needs, because the model bench measures the rest at the same corner.
+    # Those of the ring wait for the fit's band and run beside the decks, the others beside the
+    # fit.
     spice.limit_workers(3)
+    fit_known = Future()
+
+    def transistor_loop():
+        try:
+            return loop.run_transistor_loop(loop_context, fitted=fit_known.set_result)
+        except BaseException as error:
+            if not fit_known.done():
+                fit_known.set_exception(error)
+            raise
+
+    def fitted_band():
+        try:
+            fit = fit_known.result()
+        except loop.LoopError as error:
+            raise BenchError(str(error)) from None
+        return fit["band_code"], fit["start_vctrl_v"]
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        transistor = pool.submit(loop.run_transistor_loop, loop_context)
+        transistor = pool.submit(transistor_loop)
         blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
-                                 context.corner, context.temp), phase_step=True)
+                                 context.corner, context.temp), phase_step=True, band=fitted_band)
         try:
             figures, runs, fit = transistor.result()
         except loop.LoopError as error:
@@ -1306,12 +1353,12 @@ def loop_bench_main(context, loop):
     parameters = Parameters.from_dict(parameter_fields(blocks))
     parameters.save(context.folder / "parameters.json",
                     f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
-                    "noise fields)")
+                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band)")
     for name, value in pump_charge_figures(parameters, fit["band_code"], fit["start_vctrl_v"]):
         print(f"{name} = {value:.6g}", flush=True)
 
     model_lines, trajectories = loop.compare_with_model(runs, parameters, fit)
-    for run, model, (_, _, file_name) in zip(runs, trajectories, loop.STEPS):
+    for run, model, (_, _, file_name) in zip(runs, trajectories, loop.DECKS):
         loop.write_trajectory(run, context.folder / file_name, model)
     for name, value in model_lines:
         print(f"{name} = {value}", flush=True)

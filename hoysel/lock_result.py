@@ -10,11 +10,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 HOLD_FIGURE = "hold_phase_ps"
-HOLD_RUNS = 2                   # the loop bench's two phase-step runs
+HOLD_RUNS = 2                   # the loop bench's stepped deck and its twin
 LOCK_ROWS = ("lock_typical", "lock_corners")
 SHOWN = ("hold_phase_ps", "initial_phase_ps", "settle_cycles", "band_code", "start_vctrl_v",
          "out_mhz", "analog_mw", "step_error_pct", "step_peak_pct", "acquisition_rms_ps",
-         "small_deck_cpu_min", "large_deck_cpu_min", "twin_deck_cpu_min", "fit_cpu_min", "loop_cpu_min")
+         "stepped_deck_cpu_min", "twin_deck_cpu_min", "fit_cpu_min", "loop_cpu_min")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 

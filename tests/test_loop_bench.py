@@ -26,11 +26,26 @@ def test_unknown_port_fails():
         loop.core_instance(["ref", "spare", "vdd", "vss"])
 
 
-def test_reference_step_delays_edges_from_the_step_cycle():
-    edges = loop.reference_edges(1.5e-9)
-    first = loop.CLOSE_EDGE + 1 + loop.STEP_CYCLE
-    assert np.allclose(np.diff(edges)[:first - 1], 10.0)
-    assert edges[first] - edges[first - 1] == pytest.approx(11.5)
+def test_reference_steps_delay_edges_from_their_cycles():
+    steps = loop.DECKS[0][1]
+    edges = loop.reference_edges(steps)
+    gaps = np.diff(edges)
+    first, second = (loop.CLOSE_EDGE + 1 + cycle for _, cycle in steps)
+    assert edges.size == loop.CLOSE_EDGE + 2 + loop.CYCLES
+    assert gaps[first - 1] == pytest.approx(10.2)
+    assert gaps[second - 1] == pytest.approx(11.5)
+    assert np.allclose(np.delete(gaps, [first - 1, second - 1]), 10.0)
+    assert np.allclose(loop.reference_edges(())[:first], edges[:first])
+    assert loop.delay_at(steps, loop.STEP_CYCLE - 1) == 0.0
+    assert loop.delay_at(steps, second - loop.CLOSE_EDGE - 1) == pytest.approx(1.7e-9)
+
+
+def test_each_step_gets_its_own_window_before_the_decks_end():
+    cycles = [cycle for _, _, cycle in loop.STEPS]
+    assert [name for name, _, _ in loop.STEPS] == ["small", "large"]
+    assert cycles == [loop.STEP_CYCLE, loop.STEP_CYCLE + loop.STEP_CYCLES]
+    assert cycles[-1] + loop.STEP_CYCLES == loop.CYCLES
+    assert [name for name, _, _ in loop.DECKS] == ["stepped", "twin"]
 
 
 def test_nearest_pairing_keeps_an_early_feedback_edge_in_its_cycle():
@@ -97,21 +112,19 @@ def test_untimed_point_is_read_only_from_its_own_measure(monkeypatch, tmp_path):
 
 # STEP RESPONSES AND AGREEMENT
 
-def trajectory_with(before, after):
-    return np.concatenate([np.full(loop.STEP_CYCLE, before), np.asarray(after, dtype=float)])
-
-
 def test_step_response_takes_the_twin_off():
-    tail = np.linspace(40e-12, 10e-12, loop.AFTER_STEP)
-    response = -200e-12 * np.exp(-np.arange(loop.AFTER_STEP) / 5)
-    stepped = trajectory_with(30e-12, tail + response)
-    twin = trajectory_with(30e-12, tail)
-    assert np.allclose(loop.step_response(stepped, twin), response, atol=1e-18)
+    cycle = loop.STEP_CYCLE + loop.STEP_CYCLES
+    tail = np.linspace(40e-12, 10e-12, loop.CYCLES - cycle)
+    response = -1500e-12 * np.exp(-np.arange(loop.CYCLES - cycle) / 5)
+    twin = np.concatenate([np.full(cycle, 30e-12), tail])
+    stepped = twin.copy()
+    stepped[cycle:] += response
+    assert np.allclose(loop.step_response(stepped, twin, cycle), response[:loop.STEP_CYCLES], atol=1e-18)
 
 
 def test_step_response_of_a_short_trajectory_fails():
     with pytest.raises(loop.LoopError, match="ends before cycle"):
-        loop.step_response(np.zeros(loop.STEP_CYCLE + 3), np.zeros(loop.STEP_CYCLE + loop.AFTER_STEP))
+        loop.step_response(np.zeros(loop.CYCLES - 3), np.zeros(loop.CYCLES), loop.CYCLES - loop.STEP_CYCLES)
 
 
 def test_step_agreement_known_answers():
@@ -159,39 +172,61 @@ def test_acquisition_difference_of_a_short_trajectory_fails():
 FIT = {"band_code": 2, "start_vctrl_v": 0.9, "timed_vctrl_v": 0.91, "timed_mhz": 799.0}
 
 
-def fake_run(name, step_s, errors):
-    return loop.LoopRun(name=name, step_s=step_s, seconds=0.0, stop_ns=0.0, cycles=np.arange(errors.size),
+def fake_run(name, steps, errors):
+    return loop.LoopRun(name=name, steps=steps, seconds=0.0, stop_ns=0.0, cycles=np.arange(errors.size),
                         ref_edges=np.array([]), fb_edges=np.array([]), divider_release_s=0.0,
                         pfd_release_s=0.0, errors=errors, vctrl=errors, vbp=errors, hold_s=0.0, out_mhz=0.0,
                         analog_mw=0.0, vctrl_locked_v=0.0)
 
 
-def test_comparison_uses_each_twin_and_the_row_name(monkeypatch):
-    size = loop.STEP_CYCLE + loop.AFTER_STEP
-    tail = np.linspace(60e-12, 0.0, size)
-    decay = np.exp(-np.arange(loop.AFTER_STEP) / 6)
-    shapes = {}
-    for name, step_s, _ in loop.STEPS:
-        transistor = tail.copy()
-        transistor[loop.STEP_CYCLE:] -= step_s * decay
-        model = tail - 30e-12                       # a standing offset the twin takes off
-        model[loop.STEP_CYCLE:] -= step_s * decay * (0.9 if name == "small" else 1.0)
-        shapes[name] = (transistor, model)
-    runs = [fake_run(name, step_s, shapes[name][0]) for name, step_s, _ in loop.STEPS]
+def stepped_trajectory(tail, scales):
+    """A trajectory with both steps, each decaying and the small one still present in the
+    large one's window, scaled by step."""
+    errors = tail.copy()
+    for (_, size, cycle), scale in zip(loop.STEPS, scales):
+        errors[cycle:] -= scale * size * np.exp(-np.arange(loop.CYCLES - cycle) / 6)
+    return errors
+
+
+def test_comparison_takes_each_step_in_its_own_window(monkeypatch):
+    tail = np.linspace(60e-12, 0.0, loop.CYCLES)
+    shapes = {"stepped": (stepped_trajectory(tail, (1.0, 1.0)), stepped_trajectory(tail - 30e-12, (0.9, 1.0))),
+              "twin": (tail, tail - 30e-12)}         # a standing offset the twin takes off
+    runs = [fake_run(name, steps, shapes[name][0]) for name, steps, _ in loop.DECKS]
     monkeypatch.setattr(loop, "model_errors", lambda run, *arguments: shapes[run.name][1])
     monkeypatch.setattr(loop, "anchored", lambda parameters, *arguments: parameters)
     figures, _ = loop.compare_with_model(runs, None, FIT)
     values = {}
     for name, value in figures:
         values.setdefault(name, []).append(value)
-    assert values["step_error_pct"] == [pytest.approx(10.0, abs=0.01), pytest.approx(0.0, abs=0.01)]
+    assert [name for name, _ in figures[:4]] == ["step_error_pct"] * 2 + ["step_peak_pct"] * 2
+    assert values["step_error_pct"][0] == pytest.approx(10.0, abs=0.01)
+
+    # The small step's residue in the large window is 10% of what the model misses there
+    small, large = (size * np.exp(-np.arange(loop.STEP_CYCLES) / 6) for _, size, _ in loop.STEPS)
+    residue = np.exp(-loop.STEP_CYCLES / 6) * small
+    transistor = -(large + residue)
+    expected = np.sqrt(np.mean((0.1 * residue) ** 2)) / np.sqrt(np.mean(transistor ** 2)) * 100
+    assert values["step_error_pct"][1] == pytest.approx(expected, abs=0.01)
     assert values["acquisition_rms_ps"] == [pytest.approx(30.0, abs=0.01)]
 
 
 def test_comparison_without_the_twin_fails():
-    runs = [fake_run(name, step_s, np.zeros(100)) for name, step_s, _ in loop.STEPS if step_s > 0]
+    runs = [fake_run(name, steps, np.zeros(100)) for name, steps, _ in loop.DECKS if steps]
     with pytest.raises(loop.LoopError, match="twin"):
         loop.compare_with_model(runs, None, FIT)
+
+
+def test_trajectory_file_carries_the_reference_delay(tmp_path):
+    steps = loop.DECKS[0][1]
+    run = fake_run("stepped", steps, np.zeros(loop.CYCLES))
+    loop.write_trajectory(run, tmp_path / "lock.csv", np.zeros(loop.CYCLES))
+    rows = (tmp_path / "lock.csv").read_text().splitlines()
+    delays = [row.split(",")[5] for row in rows[1:]]
+    assert rows[0].endswith("step_ps,model_phase_error_ps")
+    assert len(delays) == loop.CYCLES
+    assert set(delays[:loop.STEP_CYCLE]) == {"0"}
+    assert delays[loop.STEP_CYCLE] == "200" and delays[-1] == "1700"
 
 
 def test_missing_or_garbled_waveform_fails(tmp_path):
@@ -310,3 +345,37 @@ def test_untimed_band_log_passes_only_with_its_own_measure_tolerated():
     assert len(spice.error_lines(text, ())) == 2
     other = text + "Error: measure  level_0  trig(TARG) : out of interval\n"
     assert len(spice.error_lines(other, (loop.UNTIMED.format(index=r"\d+"), loop.UNTIMED_ECHO))) == 1
+
+
+# TUNING CURVE OF THE FITTED BAND ONLY
+
+def band_blocks(curve):
+    blocks = object.__new__(model_bench.Blocks)
+    blocks.vdd = 1.8
+    blocks.low, blocks.high = model_bench.WINDOW_MARGIN, 1.8 - model_bench.WINDOW_MARGIN
+    blocks.tuning_vctrl = [0.4, 0.55, 0.7833, 1.0167, 1.25]
+    blocks.timed = []
+
+    def run_rings(tag, conditions):
+        for condition in conditions:
+            blocks.timed.append((tag, condition.band))
+            condition.result = {"hz": curve(condition.vctrl)}
+    blocks.run_rings = run_rings
+    return blocks
+
+
+def test_band_tuning_times_only_the_fitted_band():
+    blocks = band_blocks(lambda vctrl: 1.6e9 - 1e9 * vctrl)
+    blocks.band_tuning(3, 0.9)
+    assert sorted(set(blocks.timed)) == [("pilot", 3), ("tune", 3)]
+    assert len(blocks.timed) == 2 * len(blocks.tuning_vctrl)
+    assert len(blocks.tuning_hz) == model_bench.BANDS
+    assert all(row == blocks.tuning_hz[3] for row in blocks.tuning_hz)
+    assert blocks.op_band == 3
+    assert blocks.op_vctrl == pytest.approx(0.8, abs=0.01)
+
+
+def test_band_tuning_without_a_crossing_keeps_the_start_level():
+    blocks = band_blocks(lambda vctrl: 3e9 - 1e9 * vctrl)
+    blocks.band_tuning(0, 0.95)
+    assert blocks.op_band == 0 and blocks.op_vctrl == 0.95
