@@ -620,9 +620,9 @@ def compare_with_model(runs, parameters, fit, prefix=""):
     trajectories = [model_errors(run, parameters, code, start_level) for run in runs]
     (stepped, twin), (model, model_twin) = runs, trajectories
 
-    # The small step has not quite died when the large one comes, so the large step's window
-    # holds its last few picoseconds. The model runs the same reference edges and its own twin,
-    # so that residue is in both responses.
+    # The small step's response has not died when the large step comes (about +23 ps at tt), so
+    # the large step's window holds that residue. The model runs the same reference edges and
+    # its own twin, so the residue is in both responses.
     comparisons = []
     for _, size, cycle in STEPS:
         transistor_response = step_response(stepped.errors, twin.errors, cycle)

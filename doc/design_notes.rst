@@ -430,6 +430,49 @@ Benches
   corners, and the settling run on behavioural oscillator and dividers fitted at the corner
   with ten transistor cycles started in lock, which the specification allows above 30 minutes
   a corner.
+- **The loop bench spent a deck on each step.** Each step had its own 80-cycle deck beside the
+  twin, about 27 CPU minutes each at tt, and the phase-step blocks timed all eight bands (about
+  8.7 CPU minutes with the pilots) although the comparison reads only the fitted band. The
+  bench now runs two decks of 80 cycles. The stepped deck delays the reference by 200 ps from
+  cycle 40 and by a further 1.5 ns from cycle 60, and the twin has no step. Each response is
+  the stepped trajectory less the twin's over the 20 cycles from its own step, and the model
+  runs the same reference edges and its own twin. The hold figure is still taken over cycles
+  20 to 39 and is printed for both decks.
+
+  The blocks that do not depend on the band run beside the fit. The ring runs wait for the fit's
+  band and time its tuning curve alone, and the gains and pump 2 kicks are taken at that band's
+  800 MHz point, which the operating-point search picked anyway at every corner of the
+  clean-clone CI run at commit 3564e5f. The phase-step model reads no other band, so the bench's
+  parameter file holds copies of the fitted band's row in the other rows and says so in its
+  ``generated_by`` entry. The vbp sweep, the pumps' charge deck and all ten kicks stay, because
+  the model's vbp node, pump charge and kick curve read them. One ``signoff sim`` run of the
+  loop bench at tt at commit 0d027ed gave these figures against the same CI run:
+
+  ==========================  ==================  ================
+  Figure                      CI at 3564e5f       Run at 0d027ed
+  ==========================  ==================  ================
+  hold_phase_ps               44.944              44.944, 44.944
+  step_error_pct (%)          2.66, 2.70          2.49, 2.72
+  step_peak_pct (%)           1.55, 1.93          1.55, 1.95
+  acquisition_rms_ps          4.89                4.89
+  Decks (CPU minutes)         27.4, 28.1, 27.0    20.0, 19.3
+  Fit (CPU minutes)           6.27                3.80
+  Blocks (CPU minutes)        17.35               7.10
+  loop_cpu_min                106.18              50.19
+  ==========================  ==================  ================
+
+  The hold and acquisition figures and every block figure of band 0 are unchanged. The bench no
+  longer prints ring_max_mhz, the top of band 0, which only the model bench needs. The small
+  step's figure fell from 2.66 to 2.49% only because its window is now 20 cycles, since the
+  stepped deck matches the old small-step deck up to cycle 59. The bench's replay of the
+  comparison on the CI run's tt waveforms, over 20 cycles, also gives 2.49%. The small step has
+  not died by cycle 60. Its response there is +23.2 ps in the transistors and +22.8 ps in the
+  model, so the large step's window carries that residue in both, and the two differ by 0.4 ps
+  there, small against the 1.5 ns step. Tuning the one band took 56 CPU seconds against 521 for
+  all eight. The machine was lightly loaded during the run (1.44 CPU seconds a simulated ns in
+  the decks, against 1.98 in the CI run), so its CPU minutes are lower than a CI run's would be.
+  At the CI run's load the bench would come to about 69 CPU minutes a corner. The run took 22.5
+  minutes of wall time.
 
 Model bench
 -----------

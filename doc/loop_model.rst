@@ -106,12 +106,16 @@ and 0.2 dB in peaking at the example parameters).
 Comparison with the transistor loop
 -----------------------------------
 
-The loop bench runs the corner's whole core three times from the same band, start level and
-closing sequence: with the reference delayed by 200 ps from cycle 40, by 1.5 ns from cycle 40,
-and without a step. The model runs the same three from the same reference edges, with its
-band's tuning curve scaled to the frequency that the bench's level fit timed near the start
-level, and with its ring's phase set so that its first feedback edge after the PFD's release
-falls on the transistors' own.
+The loop bench runs the corner's whole core twice from the same band, start level and
+closing sequence, for 80 reference cycles each. In the stepped run the reference is delayed by
+200 ps from cycle 40 and by a further 1.5 ns from cycle 60, and its twin runs without a step.
+The model runs both from the same reference edges, with its band's tuning curve scaled to the
+frequency that the bench's level fit timed near the start level, and with its ring's phase set
+so that its first feedback edge after the PFD's release falls on the transistors' own.
+
+The bench measures only the blocks that this comparison reads. The tuning curve is timed for
+the fitted band alone, once the fit has picked it, and the gains and pump 2 kicks are taken at
+that band's 800 MHz point.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +124,11 @@ falls on the transistors' own.
    * - Figure
      - Method
    * - ``step_error_pct`` (model_agreement)
-     - Each step response is the stepped run's phase error less the run without the step, over
-       the 40 cycles from the step. The RMS difference of the model's and the transistors'
-       responses over the RMS of the transistors', one figure for each step.
+     - Each step response is the stepped run's phase error less the twin's, over the 20 cycles
+       from that step. The RMS difference of the model's and the transistors' responses over
+       the RMS of the transistors', one figure for each step, the 200 ps step first. The small
+       step's response has not died by cycle 60 (about +23 ps at tt), so it lies in the large
+       step's window, in the model's response and the transistors' alike.
    * - ``step_peak_pct``
      - The largest difference of the two responses as a share of the step.
    * - ``acquisition_rms_ps``

@@ -46,7 +46,7 @@ Drawn ring (`signoff run signoff/vco.toml` on the layout of commit 8039748): are
 
 <!-- end of results table -->
 
-The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv` and `step_large.csv` (the 200 ps and 1.5 ns reference steps at cycle 50, with the model's trajectories dashed). It comes from `make lock` on a clean clone at commit 747e131 with an empty HOME, which exited 0 with LOCKED at tt, hold_phase_ps 27.358 and model_agreement 17.98% and 2.21%, in 13.5 minutes.
+The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plots/lock_transient.py` from the loop bench's `lock.csv` and `twin.csv` (one run with a 200 ps reference step at cycle 40 and a further 1.5 ns step at cycle 60, and its twin without a step, with each step's response below and the model's dashed). It comes from one `signoff sim` run of the loop bench at tt at commit 0d027ed, which held 44.944 ps and gave model_agreement 2.49% and 2.72% in 50.2 CPU minutes.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -58,7 +58,7 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (both runs' hold phase error within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
+| `make lock` | Runs the closed transistor loop at typical through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (the hold phase error of both decks within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the project's own tests, draws and extracts the ring, runs `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. |
 | `make layout` | Draws the ring (`layout/vco.tcl` in Magic) into `build/layout/vco.gds`. `make extracted` extracts it and joins each transistor's fingers for the loop's benches, and `make plots` draws `doc/plots/vco_layout.png` from the GDS. |
 
