@@ -1227,6 +1227,82 @@ moved, so C1's codes must be derived again from these gains.
   and pair batches took about 20 minutes and its check batch another 25 on four ngspice
   processes, and the bench was stopped before it printed a figure. The ring bench above still
   gives band 0 at ff_cold. The vco bench's rows at ff_cold stay in ``signoff/pending``.
+- **The supply step moved the extracted ring by -1.47% at ss_hot.** The clean-clone CI run at
+  commit 3564e5f read supply_step at -0.481% (tt), -1.471% (ss_hot) and -0.411% (ff_cold),
+  and ``signoff sim`` of the supply bench at ss_hot at commit b36beb0 gave -1.4711% again, in
+  band 0 with vctrl at 0.7306 V. The extracted ring reaches 800 MHz at ss_hot only in band 0,
+  0.18 V from the fast window edge. Hand-run decks (the bench's cells at ss_hot, band 0, vctrl
+  held by a source at vdd - 0.9794 V, the converters on the ring and an ideal vdd) split the
+  step into its parts:
+
+  ==========================================================  ==========  ==========
+  Case                                                        Ring (MHz)  Change (%)
+  ==========================================================  ==========  ==========
+  vdd 1.71 V                                                  801.67
+  vdd 1.66 V                                                  789.91      -1.467
+  Ring and converters at 1.66 V, vbn and vdd - vbp held       790.51      -1.392
+  vdd 1.71 V, vbn moved as bias_gen moves it (+1.8 mV)        802.91      +0.156
+  vdd 1.71 V, vbp moved as bias_gen moves it (+2.0 mV)        800.26      -0.175
+  Ring without converters, 1.71 V to 1.66 V, biases held      822.42      -1.412
+  ==========================================================  ==========  ==========
+
+  The bench's -1.471% against -1.467% here leaves under 0.01% to the 0.5 Ohm source, bias_gen's
+  loop moves the ring by -0.02% in all, and the converters change it by 0.02 points. The ring
+  carries the step itself. With vbn and vdd - vbp held, the five tails' current fell by 1.74%
+  (1.467 to 1.442 mA) and the swing on outp0 by 0.55%, which leaves about 0.2% to the junction
+  capacitances. Each tail node swings between 0.29 and 0.50 V (0.41 V on average) at 1.71 V and
+  follows the ring's common mode down, so the tails spend much of the cycle in triode and lose
+  current as vdd falls. The replica tail sits at 0.51 V, in saturation, and the replica loop
+  raises vbn by only 1.8 mV, where the ring would need about 16 mV (0.085% a mV). Further from
+  the edge the same deck gives -0.65% at vctrl 0.85 V (tail nodes at 0.50 V on average), and the
+  schematic ring, which locked band 1 at 0.922 V, read -0.518% (Benches).
+
+  The lever in bias_gen is the replica pair. A narrower pair drops the replica tail into the
+  ring tails' headroom, so the amplifier makes up the lost current on vbn. Three widths were
+  tried, each a hand-run copy of the supply bench deck with only that device changed, except
+  where noted. The w = 6 row is the CI run. The loop gain is the opened replica loop (hand-run
+  AC deck, broken at the replica tail's gate, with the ring and converters on vbn) at
+  vctrl = 0.55 V.
+
+  =========  ===============  ========  ========  ==============================
+  Pair (um)  ss_hot (%)       tt (%)    ff_cold   Loop gain at 0.55 V (dB),
+                                        (%)       ss_hot / tt / ff_cold
+  =========  ===============  ========  ========  ==============================
+  6          -1.471           -0.481    -0.411    29.0 / 34.0 / 36.1
+  4.5        -1.296
+  4          -1.147           -0.439    -0.375    17.5 / 24.4 / 25.2
+  3.5        -0.837                               5.2 / 17.0 / 8.0
+  3.25       -0.541           -0.404    -0.332    -3.5 / 8.1 / -7.1
+  =========  ===============  ========  ========  ==============================
+
+  1. **w = 3.25.** ``signoff sim`` of the supply bench at ss_hot gave -0.5409% (vctrl 0.7486 V),
+     and the hand-run decks -0.404% at tt and -0.332% at ff_cold. At vctrl = 0.55 V the replica
+     tail sits at 0.15 V, the loop has no gain at ss_hot and ff_cold, and rep_out stays 52 mV
+     above vctrl at ss_hot, so vbn runs to 1.39 V. ``signoff sim`` of the vco bench at ss_hot
+     (HOYSEL_BENCH_WORKERS=2, 20.7 CPU minutes) met every row, with range_high at 1084.1 MHz
+     against 967.9 MHz in the CI run. But K_v at band 0's 800 MHz point rose from 1004 to
+     1346 MHz/V, damping fell from 1.78 to 1.54 and fN/fref rose from 1.29% to 1.49%, and the
+     400 MHz gains of bands 4, 5 and 6 rose from 586, 462 and 415 to 743, 795 and 772 MHz/V,
+     because the fast end of every band is now set by a replica out of regulation. The bias
+     generator drew 1.458 mW against 1.521 mW and the ring 2.506 against 2.500 mW. The loop
+     bandwidth and peaking rows would move with these gains, and bandwidth_ref50 at ss_hot
+     already misses. This trades the failure recorded under Ring and bias generator (replica
+     tail in triode at 0.55 V) for the supply row, so it was not kept.
+  2. **w = 3.5.** -0.837% at ss_hot, inside the limit by 0.36 points, with 5.2 dB of loop gain
+     left at the fast edge at ss_hot. Dropped for the same reason.
+  3. **w = 4.** -1.147%, -0.439% and -0.375%, inside the limit at ss_hot by only 0.05 points and
+     over the 1% aimed for, with 17.5 dB at the fast edge at ss_hot, below the 21 dB recorded
+     as a failure. Dropped.
+
+  A section of the replica pair that a pfet switches in near the fast edge, sensing
+  vdd - vctrl, would keep the loop there. On a hand-run DC deck a pfet_01v8 (w = 1, l = 1) into
+  about 570 kOhm lifted its node to half of vdd at vdd - vctrl near 0.97 V at ss_hot, 1.12 V at
+  tt and 1.22 V at ff_cold. At ss_hot that is the lock point itself (0.98 V), and the spread
+  is wider than the gap from there to the edge (1.16 V), so it was not built.
+  bias_gen keeps its w = 6 pair and supply_step at ss_hot stays in ``signoff/pending``. The row
+  needs headroom in the ring's tails at ss_hot, either a faster band 0 on the drawn ring, so
+  that ss_hot locks further from the fast edge, or tails and pairs sized for more headroom.
+  Both change the drawn ring.
 
 Loop on the model
 -----------------
