@@ -1302,7 +1302,13 @@ moved, so C1's codes must be derived again from these gains.
   bias_gen keeps its w = 6 pair and supply_step at ss_hot stays in ``signoff/pending``. The row
   needs headroom in the ring's tails at ss_hot, either a faster band 0 on the drawn ring, so
   that ss_hot locks further from the fast edge, or tails and pairs sized for more headroom.
-  Both change the drawn ring.
+  Both change the drawn ring. Two such sizes were read on hand-run copies of the bench deck at
+  ss_hot with the extracted netlist edited, the layout unchanged. Ring pairs at w = 6, with the
+  replica and buffer pairs scaled with them, gave -1.139% (vctrl 0.721 V, band 0 at 635.3 MHz
+  at the preset against 652.4 MHz). Tails at l = 0.35 in the ring, the replica, the buffer and
+  the converters gave -1.101% (vctrl 0.730 V). Both together gave -0.867% (vctrl 0.719 V,
+  628.7 MHz at the preset). The shorter tails also move flicker noise and the match to the
+  pump's unit tail, so neither was drawn.
 
 Loop on the model
 -----------------
