@@ -1308,7 +1308,7 @@ moved, so C1's codes must be derived again from these gains.
   at the preset against 652.4 MHz). Tails at l = 0.35 in the ring, the replica, the buffer and
   the converters gave -1.101% (vctrl 0.730 V). Both together gave -0.867% (vctrl 0.719 V,
   628.7 MHz at the preset). The shorter tails also move flicker noise and the match to the
-  pump's unit tail, so neither was drawn.
+  pump's unit tail, so none of these was drawn.
 
 Loop on the model
 -----------------
