@@ -44,7 +44,7 @@ PUMP2_CELLS = 4
 KICK_PULSES_NS = (-2.0, -1.5, -1.0, -0.5, -0.2, 0.2, 0.5, 1.0, 1.5, 2.0)  # up negative
 KICK_EDGE_NS = 0.04
 KICK_START_NS = 8.0
-KICK_STOP_NS = 26.0
+KICK_STOP_NS = 24.0  # the fourth timed edge comes by 22.4 ns at every corner
 KICK_TIMED_NS = 18.0  # ring edges from here on are compared with the run without a pulse
 C1_HZ = 25e6
 DIVIDER_PERIODS = 4  # output periods that must each hold 8 input cycles
@@ -60,6 +60,15 @@ PRESET_DEFAULT_SETTLE = 100e-9
 PRESET_TOLERANCE = 5e-3
 DROOP_SHORT = 10e-6
 SUPPLY_STEP = 0.05
+
+PFD_DRIVERS = [
+    "* CLOCK DRIVERS",
+    ".subckt bench_inverter in out vdd vss",
+    "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ".ends bench_inverter",
+    "",
+]
 
 
 def log(message):
@@ -301,7 +310,7 @@ class Blocks:
             "* Start away from the metastable point",
             f".ic v(p0)={vdd - 0.05:.4g} v(n0)={vdd - 0.45:.4g}",
             ".save v(p0) v(n0) v(p2) v(n2) v(vbp)",
-            ".option method=trap",
+            ".option method=trap klu",
             "",
             ".control",
         ]
@@ -406,8 +415,7 @@ class Blocks:
 
     def gains(self):
         band, vctrl = self.op_band, self.op_vctrl
-        points = [Ring("centre", band, vctrl, guess_hz=TARGET_HZ),
-                  Ring("vctrl_low", band, vctrl - KV_STEP, guess_hz=TARGET_HZ * 1.05),
+        points = [Ring("vctrl_low", band, vctrl - KV_STEP, guess_hz=TARGET_HZ * 1.05),
                   Ring("vctrl_high", band, vctrl + KV_STEP, guess_hz=TARGET_HZ / 1.05),
                   Ring("vbp_up", band, vctrl, VBP_INJECT, guess_hz=TARGET_HZ),
                   Ring("vbp_down", band, vctrl, -VBP_INJECT, guess_hz=TARGET_HZ)]
@@ -418,12 +426,10 @@ class Blocks:
         if vbp_move <= 0:
             raise BenchError("vbp did not follow the injected current")
         self.kp = (point["vbp_down"]["hz"] - point["vbp_up"]["hz"]) / vbp_move
-        self.op_hz = point["centre"]["hz"]
-        self.op_vbp = point["centre"]["vbp"]
 
     # PUMP 2 KICKS
 
-    def kick_deck(self, pulses, tag):
+    def kick_deck(self, pulses, tag, still):
         vdd = self.vdd
         start, edge = KICK_START_NS, KICK_EDGE_NS
 
@@ -453,11 +459,11 @@ class Blocks:
             "",
             f".ic v(p0)={vdd - 0.05:.4g} v(n0)={vdd - 0.45:.4g}",
             ".save v(p0) v(n0)",
-            ".option method=trap",
+            ".option method=trap klu",
             "",
             ".control",
         ]
-        for index, pulse in enumerate((0.0,) + tuple(pulses)):
+        for index, pulse in enumerate(((0.0,) if still else ()) + tuple(pulses)):
             # The run without a pulse keeps a plateau, so its source's times still rise
             plateau = abs(pulse) - edge if pulse else 1.0
             lines += [f"alterparam plateau={plateau * 1e-9:.5g}",
@@ -468,24 +474,35 @@ class Blocks:
         return "\n".join(lines)
 
     def kicks(self):
-        # Every deck carries its own run without a pulse, which its pulses are timed against
+        # The first deck opens with the one run without a pulse, which every pulse is timed
+        # against. The run is the same in either deck, so the second leaves it out.
         pulses = sorted(KICK_PULSES_NS, key=abs)
         groups = [pulses[index::2] for index in range(2)]
-        decks = [(f"kick_{index}", self.kick_deck(group, f"kick_{index}")) for index, group in enumerate(groups)]
+        decks = [(f"kick_{index}", self.kick_deck(group, f"kick_{index}", still=index == 0))
+                 for index, group in enumerate(groups)]
+        runs = self.run(decks)
+
+        def edges(run, index):
+            time_axis, ring = strictly_increasing(*run.data(f"{run.name}_{index}.txt").T)
+            return crossings(time_axis, ring, 0.0)
+
+        # Edges are paired by their count from the start, which the runs share up to the pulse,
+        # because a long up pulse moves the ring by about a whole period
+        reference = edges(runs[0], 0)
+        first = int(np.searchsorted(reference, KICK_TIMED_NS * 1e-9))
+        still = reference[first:first + 4]
+        if still.size < 4:
+            raise BenchError(f"{runs[0].name}: the ring gave too few edges after the pulses")
+
+        # Frequency of the 800 MHz point, from the run without a pulse
+        settled = reference[reference > KICK_START_NS * 1e-9]
+        self.op_hz = (settled.size - 1) / (settled[-1] - settled[0])
+
         delays = {}
-        for run, group in zip(self.run(decks), groups):
-            # Edges are paired by their count from the start, which the runs share up to the
-            # pulse, because a long up pulse moves the ring by about a whole period
-            edges = []
-            for index in range(len(group) + 1):
-                time_axis, ring = strictly_increasing(*run.data(f"{run.name}_{index}.txt").T)
-                edges.append(crossings(time_axis, ring, 0.0))
-            first = int(np.searchsorted(edges[0], KICK_TIMED_NS * 1e-9))
-            still = edges[0][first:first + 4]
-            if still.size < 4:
-                raise BenchError(f"{run.name}: the ring gave too few edges after the pulses")
-            for pulse, timed in zip(group, edges[1:]):
-                timed = timed[first:first + 4]
+        for run, group in zip(runs, groups):
+            offset = 1 if run is runs[0] else 0
+            for index, pulse in enumerate(group):
+                timed = edges(run, index + offset)[first:first + 4]
                 if timed.size < 4:
                     raise BenchError(f"{run.name}: the ring gave too few edges after a {pulse} ns pulse")
                 delays[pulse] = float(np.mean(timed - still))
@@ -616,6 +633,28 @@ class Blocks:
                     run.value(f"pump{pump}_{label}_{index}") for index in range(len(self.pump_vctrl))]
         self.pfd_charge()
 
+    # PFD STIMULUS
+
+    def pfd_reset_release(self):
+        return ["* RESET RELEASED BEFORE THE FIRST EDGE",
+                f"vrst rst_source 0 pwl(0 0 1n 0 1.07n {self.vdd})",
+                "xrst1 rst_source rst_middle vdd vss bench_inverter",
+                "xrst2 rst_middle rst_n vdd vss bench_inverter",
+                ""]
+
+    def pfd_case(self, name, ref_edge, fb_edge):
+        # Reference and feedback, each from a pulse source through two bench inverters, into the PFD
+        period = PFD_REF_NS
+        lines = [f"v{side}_{name} {side}_source_{name} 0 pulse(0 {self.vdd} {edge:.4f}n 70p 70p "
+                 f"{period / 2 - 0.07:.3f}n {period}n)" for side, edge in (("ref", ref_edge), ("fb", fb_edge))]
+        for side in ("ref", "fb"):
+            lines += [f"x{side}1_{name} {side}_source_{name} {side}_middle_{name} vdd vss bench_inverter",
+                      f"x{side}2_{name} {side}_middle_{name} {side}_{name} vdd vss bench_inverter"]
+        nets = {"ref": f"ref_{name}", "fb": f"fb_{name}", "rst_n": "rst_n", "up": f"up_{name}", "upb": f"upb_{name}",
+                "dn": f"dn_{name}", "dnb": f"dnb_{name}", "wide": f"wide_{name}", "outside": f"outside_{name}",
+                "vdd": "vdd", "vss": "vss"}
+        return lines + [self.instance(f"xpfd_{name}", "pfd", nets)]
+
     # PUMP CHARGE FROM THE PFD'S OWN PULSES
 
     def pfd_charge_deck(self):
@@ -624,13 +663,7 @@ class Blocks:
         first_edge = 2.0 + max(0.0, -min(PFD_CHARGE_ERRORS_NS))
         last_edge = first_edge + (PFD_CHARGE_CYCLES - 1) * period
         begin, end = (last_edge + offset for offset in PFD_CHARGE_WINDOW_NS)
-        lines = self.preamble("pump charge from the PFD's pulses") + [
-            "* CLOCK DRIVERS",
-            ".subckt bench_inverter in out vdd vss",
-            "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            ".ends bench_inverter",
-            "",
+        lines = self.preamble("pump charge from the PFD's pulses") + PFD_DRIVERS + [
             "* SUPPLIES AND BIAS",
             f"vdd vdd 0 {vdd}",
             "vss vss 0 0",
@@ -640,28 +673,12 @@ class Blocks:
                                                 "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
             "erest vbp_rest 0 vbp 0 1",
             "",
-            "* RESET RELEASED BEFORE THE FIRST EDGE",
-            f"vrst rst_source 0 pwl(0 0 1n 0 1.07n {vdd})",
-            "xrst1 rst_source rst_middle vdd vss bench_inverter",
-            "xrst2 rst_middle rst_n vdd vss bench_inverter",
-            "",
-        ]
+        ] + self.pfd_reset_release()
         for index, error in enumerate(PFD_CHARGE_ERRORS_NS):
             name = f"e{index}"
-            nets = {"ref": f"ref_{name}", "fb": f"fb_{name}", "rst_n": "rst_n", "up": f"up_{name}",
-                    "upb": f"upb_{name}", "dn": f"dn_{name}", "dnb": f"dnb_{name}", "wide": f"wide_{name}",
-                    "outside": f"outside_{name}", "vdd": "vdd", "vss": "vss"}
             # Pump 1 into vctrl and pump 2 into a copy of the rest level of vbp, each through a
             # meter, so that the PFD drives its five pump cells as in the core
-            lines += [
-                f"* ERROR {error * 1000:g} PS",
-                f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {first_edge:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
-                f"vfb_{name} fb_source_{name} 0 pulse(0 {vdd} {first_edge + error:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
-                f"xref1_{name} ref_source_{name} ref_middle_{name} vdd vss bench_inverter",
-                f"xref2_{name} ref_middle_{name} ref_{name} vdd vss bench_inverter",
-                f"xfb1_{name} fb_source_{name} fb_middle_{name} vdd vss bench_inverter",
-                f"xfb2_{name} fb_middle_{name} fb_{name} vdd vss bench_inverter",
-                self.instance(f"xpfd_{name}", "pfd", nets),
+            lines += [f"* ERROR {error * 1000:g} PS"] + self.pfd_case(name, first_edge, first_edge + error) + [
                 self.pump(f"xcp1_{name}", f"out1_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"),
                 f"vmeter_{name} out1_{name} vctrl 0",
             ] + [self.pump(f"xcp2_{cell}_{name}", f"out2_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}",
@@ -735,13 +752,7 @@ class Blocks:
         period = PFD_REF_NS
         first_edge = 2.0 + max(0.0, -min(delay for _, delay in cases))
         has_outside = "outside" in [port.lower() for port in self.ports["pfd"]]
-        lines = self.preamble("phase detector") + [
-            "* CLOCK DRIVERS",
-            ".subckt bench_inverter in out vdd vss",
-            "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            ".ends bench_inverter",
-            "",
+        lines = self.preamble("phase detector") + PFD_DRIVERS + [
             "* SUPPLIES AND PUMP BIAS",
             f"vdd vdd 0 {vdd}",
             "vss vss 0 0",
@@ -749,27 +760,9 @@ class Blocks:
             self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
                                                 "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
             "",
-            "* RESET RELEASED BEFORE THE FIRST EDGE",
-            f"vrst rst_source 0 pwl(0 0 1n 0 1.07n {vdd})",
-            "xrst1 rst_source rst_middle vdd vss bench_inverter",
-            "xrst2 rst_middle rst_n vdd vss bench_inverter",
-            "",
-        ]
+        ] + self.pfd_reset_release()
         for name, delay in cases:
-            ref_start = first_edge
-            fb_start = first_edge + delay
-            nets = {"ref": f"ref_{name}", "fb": f"fb_{name}", "rst_n": "rst_n", "up": f"up_{name}",
-                    "upb": f"upb_{name}", "dn": f"dn_{name}", "dnb": f"dnb_{name}", "wide": f"wide_{name}",
-                    "outside": f"outside_{name}", "vdd": "vdd", "vss": "vss"}
-            lines += [
-                f"* CASE {name.upper()}",
-                f"vref_{name} ref_source_{name} 0 pulse(0 {vdd} {ref_start:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
-                f"vfb_{name} fb_source_{name} 0 pulse(0 {vdd} {fb_start:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)",
-                f"xref1_{name} ref_source_{name} ref_middle_{name} vdd vss bench_inverter",
-                f"xref2_{name} ref_middle_{name} ref_{name} vdd vss bench_inverter",
-                f"xfb1_{name} fb_source_{name} fb_middle_{name} vdd vss bench_inverter",
-                f"xfb2_{name} fb_middle_{name} fb_{name} vdd vss bench_inverter",
-                self.instance(f"xpfd_{name}", "pfd", nets),
+            lines += [f"* CASE {name.upper()}"] + self.pfd_case(name, first_edge, first_edge + delay) + [
                 self.pump(f"xcp1_{name}", "vctrl", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"),
             ] + [self.pump(f"xcp2_{index}_{name}", "vbp", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}")
                  for index in range(PUMP2_CELLS)] + [""]
@@ -1065,7 +1058,7 @@ class Blocks:
             "",
             f".ic v(vctrl)={self.op_vctrl:.4f} v(p0)={vdd - 0.05:.4g} v(n0)={vdd - 0.45:.4g}",
             ".save v(p0) v(n0) v(vctrl)",
-            ".option method=trap",
+            ".option method=trap klu",
             ".control",
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             "wrdata supply.txt v(p0)-v(n0) v(vctrl)",

@@ -35,7 +35,6 @@ SETTLE_CYCLES = 10
 KICK_SPACING_CYCLES = 3
 KICK_SETTLE_CYCLES = 1.5
 KICK_COUNT = 24                 # kicks of KICK_CHARGE_C, spread evenly over the cycle
-DOUBLE_EVERY = 3                # every third phase is kicked again with twice the charge
 KICK_CHARGE_C = 1e-15
 KICK_WIDTH_CYCLES = 0.02
 HARMONICS = 8
@@ -226,6 +225,7 @@ vb2 band2 0 {{b2}}
 ikick 0 p0 pwl({' '.join(pwl)})
 
 .ic v(p0)={vdd - 0.05:.3f} v(n0)={vdd - 0.45:.3f}
+.option klu
 .control
 set wr_singlescale
 {body}
@@ -316,16 +316,11 @@ class KickRun:
 
 
 def kick_plan(rises, period):
-    """Kicks at KICK_COUNT phases over the cycle, every DOUBLE_EVERY-th followed by twice its charge at its phase."""
-    charges = []
-    for index, phase in enumerate((np.arange(KICK_COUNT) + 0.5) / KICK_COUNT):
-        charges.append((phase, KICK_CHARGE_C))
-        if index % DOUBLE_EVERY == 0:
-            charges.append((phase, 2 * KICK_CHARGE_C))
+    """Kicks at KICK_COUNT phases over the cycle."""
     plan = []
-    for index, (phase, charge) in enumerate(charges):
+    for index, phase in enumerate((np.arange(KICK_COUNT) + 0.5) / KICK_COUNT):
         cycle = 1 + index * KICK_SPACING_CYCLES
-        plan.append((rises[-1] + (cycle + phase) * period, charge, KICK_WIDTH_CYCLES * period))
+        plan.append((rises[-1] + (cycle + phase) * period, KICK_CHARGE_C, KICK_WIDTH_CYCLES * period))
     return plan
 
 
@@ -388,26 +383,12 @@ def kick_ring(folder, header, netlist, vdd, band, vctrl):
 
 
 def sensitivity(kicks, q_max):
-    """ISF fitted to the single kicks, and the rms change of the doubled kicks against their singles over Gamma_rms.
-
-    The single's value is moved along the fit to the doubled kick's phase, which differs by the
-    single's own phase shift.
-    """
-    single = kicks.charges_c == KICK_CHARGE_C
+    """ISF fitted to the kicks."""
     try:
-        isf, _ = fit_isf(kicks.phases[single], kicks.shifts_s[single], kicks.charges_c[single],
-                             kicks.period_s, q_max, HARMONICS)
-        _, every = fit_isf(kicks.phases, kicks.shifts_s, kicks.charges_c, kicks.period_s, q_max,
-                           HARMONICS)
+        isf, _ = fit_isf(kicks.phases, kicks.shifts_s, kicks.charges_c, kicks.period_s, q_max, HARMONICS)
     except MeasurementError as error:
         raise BenchError(f"impulse sensitivity: {error}") from None
-    doubled = np.nonzero(~single)[0]
-    before = doubled - 1
-    if not np.all(single[before]):
-        raise BenchError("a doubled kick does not follow its single kick")
-    expected = every[before] + isf(kicks.phases[doubled]) - isf(kicks.phases[before])
-    linearity = float(np.sqrt(np.mean((every[doubled] - expected) ** 2)) / isf.rms)
-    return isf, linearity
+    return isf
 
 
 # FROZEN STAGE
@@ -514,6 +495,7 @@ vbp vbp 0 {{vbp_level}}
 {ring_lines(netlist)}
 
 .ic v(p0)={vdd - 0.05:.3f} v(n0)={vdd - 0.45:.3f}
+.option klu
 .control
 set wr_singlescale
 {body}
@@ -526,16 +508,13 @@ set wr_singlescale
 class Slopes:
     vbn_hz_per_v: float      # df/dvbn at fixed vbp
     vbp_hz_per_v: float      # df/dvbp at fixed vbn
-    centre_hz: float         # ring at the cycle's mean vbn and vbp, both held
-    asymmetry: float         # largest difference of the two half steps over their mean, of either node
 
 
 def bias_slopes(folder, header, netlist, vdd, band, levels, period):
     """Partial slopes of the ring frequency in vbn and vbp, by central differences about the
     cycle's mean levels, each node stepped with the other held."""
     level_n, level_p = levels
-    runs = [("slope_centre", level_n, level_p),
-            ("slope_vbn_up", level_n + SLOPE_STEP_V, level_p), ("slope_vbn_down", level_n - SLOPE_STEP_V, level_p),
+    runs = [("slope_vbn_up", level_n + SLOPE_STEP_V, level_p), ("slope_vbn_down", level_n - SLOPE_STEP_V, level_p),
             ("slope_vbp_up", level_n, level_p + SLOPE_STEP_V), ("slope_vbp_down", level_n, level_p - SLOPE_STEP_V)]
     step = period / SEARCH_STEPS_PER_CYCLE
     stop = SLOPE_CYCLES * period
@@ -549,16 +528,12 @@ def bias_slopes(folder, header, netlist, vdd, band, levels, period):
         if rises.size < (SLOPE_CYCLES - SLOPE_SETTLE_CYCLES) // 2:
             raise BenchError(f"{name}: the ring with its bias held gave {rises.size} settled cycles")
         hz[name] = (rises.size - 1) / (rises[-1] - rises[0])
-    halves = {}
-    for node in ("vbn", "vbp"):
-        halves[node] = ((hz[f"slope_{node}_up"] - hz["slope_centre"]) / SLOPE_STEP_V,
-                        (hz["slope_centre"] - hz[f"slope_{node}_down"]) / SLOPE_STEP_V)
-    slopes = {node: 0.5 * sum(pair) for node, pair in halves.items()}
+    slopes = {node: (hz[f"slope_{node}_up"] - hz[f"slope_{node}_down"]) / (2 * SLOPE_STEP_V)
+              for node in ("vbn", "vbp")}
     if not slopes["vbn"] > 0 or not slopes["vbp"] < 0:
         raise BenchError(f"the ring must speed up as vbn rises and slow as vbp rises: df/dvbn "
                          f"{slopes['vbn']:.4g} Hz/V, df/dvbp {slopes['vbp']:.4g} Hz/V")
-    asymmetry = max(abs(up - down) / abs(0.5 * (up + down)) for up, down in halves.values())
-    return Slopes(slopes["vbn"], slopes["vbp"], hz["slope_centre"], asymmetry)
+    return Slopes(slopes["vbn"], slopes["vbp"])
 
 
 # PUMP 1 AND THE BIAS NODES
@@ -676,7 +651,6 @@ class Estimate:
     q_max_c: float
     node_cap_f: float
     ring_hz: float
-    linearity: float
     residual_s: float
     pump_duty: float
     feed_balance: float
@@ -712,7 +686,7 @@ def estimate(context):
     frequency_hz, differential, common_mode, node_cap, balance = cell_noise(
         folder, header, netlist, vdd, band, kicks.cycle, ring_hz)
     q_max = node_cap * kicks.swing_v
-    isf, linearity = sensitivity(kicks, q_max)
+    isf = sensitivity(kicks, q_max)
     bias_levels = np.mean(kicks.cycle[:, [FROZEN_NODES.index("vbn"), FROZEN_NODES.index("vbp")]], axis=0)
     slopes = bias_slopes(folder, header, netlist, vdd, band, bias_levels, kicks.period_s)
 
@@ -741,7 +715,7 @@ def estimate(context):
 
     result = Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, bias_nodes["frequency"], bias_nodes["vbn"],
                       bias_nodes["vbp"], slopes, isf.rms, isf.dc, corner, q_max, node_cap,
-                      ring_hz, linearity, kicks.residual_s, duty, balance)
+                      ring_hz, kicks.residual_s, duty, balance)
     (folder / "noise.json").write_text(json.dumps(result.fields(), indent=1) + "\n")
     return result
 
@@ -768,7 +742,6 @@ def estimate_figures(result):
         ("ring_mhz", result.ring_hz / 1e6),
         ("q_max_fc", result.q_max_c * 1e15),
         ("node_cap_ff", result.node_cap_f * 1e15),
-        ("isf_doubling_pct", 100 * result.linearity),
         ("kick_residual_ps", result.residual_s * 1e12),
         ("feed_balance_pct", 100 * result.feed_balance),
         ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
@@ -779,8 +752,6 @@ def estimate_figures(result):
         ("bias_coherence_1mhz", at(1e6, result.coherence())),
         ("slope_vbn_mhz_per_v", result.slopes.vbn_hz_per_v / 1e6),
         ("slope_vbp_mhz_per_v", result.slopes.vbp_hz_per_v / 1e6),
-        ("slope_ring_mhz", result.slopes.centre_hz / 1e6),
-        ("slope_asymmetry_pct", 100 * result.slopes.asymmetry),
     ]
 
 

@@ -18,10 +18,10 @@ WINDOW_MARGIN = 0.55  # control window is 0.55 V to vdd - 0.55 V
 CLAMP_FLOOR = 0.40  # lowest vctrl that loop_cap's clamp allows
 TARGET_MHZ = 800.0
 VCTRL_STEP = 0.025  # half of the K_v step
-VBP_CURRENT = 20e-6  # injected into vbp for K_p and gm_r at the point nearest 800 MHz
 SETTLE_CYCLES = 5
 MEASURED_CYCLES = 5
 STEPS_PER_CYCLE = 50
+RING_MAX_OVER_FAST = 1.06  # ring_max over band 0 at the fast window edge, 1.03 to 1.12 at the corners
 MAX_TRIES = 5  # the guess halves at each try, for a ring far slower than guessed (the slow edge at ss_cold)
 DIVIDER_MARGIN = 1.1  # tspc_div8 must divide up to this multiple of ring_max
 DIVIDER_PERIODS = 3  # output periods counted against the ring
@@ -50,9 +50,11 @@ def has_cell(name, text):
 # RUN CONDITIONS
 
 def predicted_mhz(band, vctrl):
-    # Band 0 against load overdrive at ff_cold, scaled by corner, used only to size the first runs
+    # Band 0 against load overdrive at ff_cold, scaled by corner, used only to size the first runs.
+    # The curve is 0.7 times the schematic ring's, so that each pilot on the extracted ring is timed
+    # in its first run.
     overdrive = VDD - vctrl
-    points = [(0.3, 90.0), (0.55, 500.0), (0.95, 2130.0), (1.34, 3730.0), (1.49, 3870.0)]
+    points = [(0.3, 63.0), (0.55, 350.0), (0.95, 1491.0), (1.34, 2611.0), (1.49, 2709.0)]
     scale = {"ff_cold": 1.0, "tt": 0.68, "ss_hot": 0.5}.get(CORNER, 0.68)
     if overdrive <= points[0][0]:
         band0 = points[0][1]
@@ -67,11 +69,10 @@ def predicted_mhz(band, vctrl):
 
 
 class Condition:
-    def __init__(self, name, band, vctrl, inject=0.0, spread=1.5, guess_mhz=None):
+    def __init__(self, name, band, vctrl, spread=1.5, guess_mhz=None):
         self.name = name
         self.band = band
         self.vctrl = vctrl
-        self.inject = inject
         self.spread = spread  # how far the guess may be off, as a ratio
         self.guess_mhz = guess_mhz if guess_mhz else predicted_mhz(band, vctrl)
         self.count_divider = False
@@ -147,7 +148,7 @@ def write_deck(path, tag, conditions, netlist_text):
         "vpd pd 0 0",
         "",
         "* CONTROL AND BAND",
-        ".param vc=%g b0=0 b1=0 b2=0 iinj=0" % vmid,
+        ".param vc=%g b0=0 b1=0 b2=0" % vmid,
         "vctl vcs 0 {vc}",
         "rctl vcs vctrl 1k",
     ]
@@ -160,7 +161,6 @@ def write_deck(path, tag, conditions, netlist_text):
         "vb0 band0 0 {b0*vdd}",
         "vb1 band1 0 {b1*vdd}",
         "vb2 band2 0 {b2*vdd}",
-        "iinj 0 vbp {iinj}",
         "",
         "* DEVICE UNDER TEST",
         "xbias vctrl pd vbn vbp vbias vss bias_gen",
@@ -186,7 +186,6 @@ def write_deck(path, tag, conditions, netlist_text):
             "alterparam b0=%d" % bits[0],
             "alterparam b1=%d" % bits[1],
             "alterparam b2=%d" % bits[2],
-            "alterparam iinj=%.6g" % condition.inject,
             "reset",
             "tran %.4g %.4g 0 %.4g" % (step, stop, step),
             "let d = v(p0) - v(n0)",
@@ -508,15 +507,13 @@ def main():
     figures = []
 
     # BAND SWEEP
-    # Bands 0 and 7 and ring_max run first on a rough guess. The other bands are then sized from
+    # Bands 0 and 7 run first on a rough guess. The other bands and ring_max are then sized from
     # them, so no condition needs a second run.
     low, high, mid = WINDOW_MARGIN, VDD - WINDOW_MARGIN, VDD / 2
     edges = (("fast", low), ("preset", mid), ("slow", high))
     pilot = [Condition("band%d_%s" % (band, label), band, vctrl) for band in (0, 7) for label, vctrl in edges]
-    pilot.append(Condition("ring_max", 0, CLAMP_FLOOR))
     run_all("pilot", pilot, netlist_text)
     by_name = {condition.name: condition.result for condition in pilot}
-    ring_max = by_name["ring_max"]["mhz"]
 
     sweep = []
     for label, vctrl in edges:
@@ -526,13 +523,15 @@ def main():
         for band in range(1, 7):
             sweep.append(Condition("band%d_%s" % (band, label), band, vctrl, spread=1.05,
                                    guess_mhz=fastest / (1.0 + step * band)))
-    ring_divider = Condition("ring_divider", 0, CLAMP_FLOOR, spread=1.1, guess_mhz=ring_max)
-    ring_divider.count_divider = True
+    # ring_max is timed in the run that counts its divider, about 6% above band 0's fast edge
+    ring_divider = Condition("ring_max", 0, CLAMP_FLOOR, spread=1.1,
+                             guess_mhz=RING_MAX_OVER_FAST * by_name["band0_fast"]["mhz"])
     divider_present = has_cell("d2s", netlist_text) and has_cell("tspc_div8", netlist_text)
-    if divider_present:
-        sweep.append(ring_divider)
+    ring_divider.count_divider = divider_present
+    sweep.append(ring_divider)
     run_all("sweep", sweep, netlist_text, workers=2)
     by_name.update({condition.name: condition.result for condition in sweep})
+    ring_max = by_name["ring_max"]["mhz"]
 
     spans = []
     for band in range(8):
@@ -559,8 +558,7 @@ def main():
 
     # GAINS AT EACH CODE
     # A vctrl pair around each code's 800 MHz (and 400 MHz) point gives K_v and the refined
-    # vctrl, where the divider is counted. vbp is kicked both ways for K_p and gm_r only at the
-    # point nearest 800 MHz, because no row reads them at the other codes.
+    # vctrl, where the divider is counted.
     targets = []
     for code in range(8):
         points = [(low, by_name["band%d_fast" % code]["mhz"]),
@@ -592,11 +590,11 @@ def main():
         centre = Condition(name + "_centre", code, vctrl, spread=1.1, guess_mhz=target)
         centre.count_divider = divider_present
         centre.divider_periods = BAND_DIVIDER_PERIODS
+        # The centre nearest 800 MHz is also the open-ring drift run, a microsecond with vctrl
+        # held, and its divider is counted over the whole run
+        centre.drift = (code, target) == (band, TARGET_MHZ)
         operating.append((code, target, vctrl, (below - above) / (2 * VCTRL_STEP)))
         checks.append(centre)
-        if (code, target) == (band, TARGET_MHZ):
-            checks += [Condition(name + "_vbp_up", code, vctrl, VBP_CURRENT, spread=1.3, guess_mhz=target),
-                       Condition(name + "_vbp_down", code, vctrl, -VBP_CURRENT, spread=1.3, guess_mhz=target)]
     if divider_present:
         floor_step = (by_name["band0_fast"]["mhz"] / by_name["band7_fast"]["mhz"] - 1.0) / 7.0
         for code in range(1, 8):
@@ -606,14 +604,8 @@ def main():
             floor.divider_periods = BAND_DIVIDER_PERIODS
             checks.append(floor)
 
-    # OPEN-RING DRIFT
-    # The ring runs for a microsecond at the operating point nearest 800 MHz, vctrl held.
-    chosen = [entry for entry in operating if entry[0] == band and entry[1] == TARGET_MHZ]
-    if not chosen:
+    if not any(condition.drift for condition in checks):
         raise RuntimeError("no gain point for band %d" % band)
-    drift = Condition("drift", band, chosen[0][2], spread=1.1, guess_mhz=TARGET_MHZ)
-    drift.drift = True
-    checks.append(drift)
     # Four runs side by side, because this stage is the longest of the bench and sets its time in CI
     run_all("check", checks, netlist_text, workers=4)
     by_name.update({condition.name: condition.result for condition in checks})
@@ -626,9 +618,8 @@ def main():
     else:
         log("loop_cap not in the netlist: no loop estimates")
 
-    # LOOP ESTIMATES
-    # Charge-pump form with I_cp1 a sixteenth of a tail, pump 2 as PUMP2_COUNT cells and the
-    # loop's resistor (I_cp2 / I_cp1) (K_p / K_v) / gm_r.
+    # GAINS AND CURRENTS
+    # I_cp1 is a sixteenth of a tail.
     estimates = {}
     for code, target, vctrl, kv in operating:
         name = "band%d_%d" % (code, target)
@@ -643,36 +634,16 @@ def main():
             ("vctrl_band%d%s_v" % (code, suffix), vctrl),
             ("point_band%d%s_mhz" % (code, suffix), centre["mhz"]),
         ]
-        pump = tail / PUMP_SHARE
-        estimates[(code, target)] = pump * kv
-        if (code, target) != (band, TARGET_MHZ):
-            continue
-
-        up, down = by_name[name + "_vbp_up"], by_name[name + "_vbp_down"]
-        vbp_move = up["vbp"] - down["vbp"]
-        if vbp_move <= 0:
-            raise RuntimeError("no gain at %s" % name)
-        kp = (down["mhz"] - up["mhz"]) / vbp_move
-        gmr = 2 * VBP_CURRENT / vbp_move
-        figures += [
-            ("kv_band", band),
-            ("kv_vctrl_v", vctrl),
-            ("kv_point_mhz", centre["mhz"]),
-            ("kv_mhz_per_v", kv),
-            ("kp_mhz_per_v", kp),
-            ("gmr_ms", gmr * 1e3),
-            ("tail_ua", tail * 1e6),
-            ("ring_mw", centre["ring_ma"] * VDD),
-            ("bias_mw", centre["bias_ma"] * VDD),
-        ]
-        if code in c1:
-            kv_hz = kv * 1e6
-            natural = math.sqrt(pump * kv_hz / (DIVIDE_BY * c1[code])) / (2 * math.pi)
-            resistor = PUMP2_COUNT * (kp / kv) / gmr
-            damping = resistor / 2 * math.sqrt(pump * kv_hz * c1[code] / DIVIDE_BY)
+        estimates[(code, target)] = tail / PUMP_SHARE * kv
+        if (code, target) == (band, TARGET_MHZ):
             figures += [
-                ("fn_over_fref_band%d_pct" % code, 100 * natural / (target * 1e6 / DIVIDE_BY)),
-                ("damping_band%d" % code, damping),
+                ("kv_band", band),
+                ("kv_vctrl_v", vctrl),
+                ("kv_point_mhz", centre["mhz"]),
+                ("kv_mhz_per_v", kv),
+                ("tail_ua", tail * 1e6),
+                ("ring_mw", centre["ring_ma"] * VDD),
+                ("bias_mw", centre["bias_ma"] * VDD),
             ]
 
     # C1 AGAINST THE GAIN
@@ -713,7 +684,7 @@ def main():
     figures += [
         ("divider_counts_ok", 1 if every_band_ok else 0),
         ("divider_points", len(divider_points)),
-        ("ring_drift_pct", by_name["drift"]["drift_pct"]),
+        ("ring_drift_pct", by_name["band%d_%d_centre" % (band, TARGET_MHZ)]["drift_pct"]),
     ]
 
     # DIVIDER MARGIN
@@ -722,9 +693,9 @@ def main():
     test_mhz = DIVIDER_MARGIN * ring_max
     ring_ok = source_ok = False
     if divider_present:
-        ring_ok, counted = by_name["ring_divider"]["divides"]
+        ring_ok, counted = by_name["ring_max"]["divides"]
         log("divider on the ring at %.1f MHz: input cycles per output period %s" % (ring_max, counted))
-        levels = by_name["ring_divider"]
+        levels = by_name["ring_max"]
         source_ok, counted = run_divider(test_mhz, levels["high"], levels["low"], netlist_text)
         log("divider on the source at %.1f MHz: input cycles per output period %s" % (test_mhz, counted))
     else:

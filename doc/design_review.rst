@@ -75,7 +75,7 @@ First review
      - medium
      - K_p of 1.5 GHz/V contradicts the band slope, and a 1 pF ripple capacitor puts the vbp pole at 13 to 16 MHz.
      - K_p, K_v, gm_r and C_vbp are measured, no ripple capacitor is added.
-     - ``vco`` bench (kv_mhz_per_v, kp_mhz_per_v, gmr_ms), ``model``
+     - ``vco`` bench (kv_mhz_per_v), ``model`` bench (kp_mhz_per_v, gmr_ms, vbp_cap_ff)
    * - DR12
      - medium
      - 2.5 mV of 100 MHz ripple on vbp at K_p = 1.5 GHz/V gives -34.5 dBc, not -38.

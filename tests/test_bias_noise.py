@@ -104,12 +104,12 @@ def estimate_of(spectra, slopes):
     offsets = np.array([1e4, 1e6])
     return Estimate(offsets, np.zeros(2), np.zeros(2), np.full(2, spectra["frequency"][0]),
                     np.full(2, spectra["vbn"][0]), np.full(2, spectra["vbp"][0]), slopes,
-                    0.3, 0.0, None, 40e-15, 50e-15, 800e6, 0.03, 0.0, 0.02, 0.005)
+                    0.3, 0.0, None, 40e-15, 50e-15, 800e6, 0.0, 0.02, 0.005)
 
 
 def test_coherence_of_the_common_source(tmp_path):
     _, common = run_known(tmp_path / "common")
-    slopes = Slopes(SLOPE_VBN, SLOPE_VBP, 800e6, 0.0)
+    slopes = Slopes(SLOPE_VBN, SLOPE_VBP)
     # x moves vbn by 1 and vbp by -2, y moves vbp by 0.5: -2 / sqrt(4.25)
     assert estimate_of(common, slopes).coherence() == pytest.approx(np.full(2, -2 / math.sqrt(4.25)), rel=1e-3)
     _, apart = run_known(tmp_path / "apart", common=False)
@@ -191,7 +191,7 @@ def test_flat_vco_is_wired_by_port_name():
 
 
 def test_settled_estimate_fields_hold_the_bias_noise():
-    slopes = Slopes(SLOPE_VBN, SLOPE_VBP, 800e6, 0.0)
+    slopes = Slopes(SLOPE_VBN, SLOPE_VBP)
     spectra = {"frequency": [1e3], "vbn": [1e-15], "vbp": [1e-15]}
     fields = estimate_of(spectra, slopes).fields()
     assert fields["bias_noise_hz2_hz"] == [1e3, 1e3]
