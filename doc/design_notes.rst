@@ -430,6 +430,99 @@ Benches
   corners, and the settling run on behavioural oscillator and dividers fitted at the corner
   with ten transistor cycles started in lock, which the specification allows above 30 minutes
   a corner.
+- **The vco bench's pilots ran twice on the extracted ring.** The guesses that size the first runs
+  followed the schematic ring, and the extracted ring runs at 0.56 to 0.78 times them, and up to
+  1.13 times them at the slow window edge at ss_hot. In the clean-clone CI run at commit 3564e5f
+  four of the seven pilots at tt and five at ff_cold found too few cycles in their window and ran
+  again at half the guess, which took 84 and 164 CPU seconds. The guess curve is now 0.7 times the
+  schematic's. Every pilot of that run then lies at 0.80 to 1.61 times its guess, inside the 0.67
+  to 1.87 that the window and the step accept. A schematic ring runs faster than the new guess, so
+  some of its pilots take a second, short run at the step they need.
+- **Runs that no row or parameter reads.** The vco bench's rows read its band edges, divider
+  flags and drift, and the model bench's rows read its parameter file. These runs fed neither,
+  or repeated another run at the same point:
+
+  * The vco bench's vbp kicks at the point nearest 800 MHz gave only ``kp_mhz_per_v``,
+    ``gmr_ms`` and that band's fN/fref and damping, which are no longer printed. The model bench
+    measures K_p and gm_r for the model.
+  * The vco bench timed ring_max in a pilot and again in the run that counts its divider. It is
+    now timed only in the divider run, sized at 1.06 times band 0's fast edge (1.03 to 1.08 at
+    the three corners of the CI run, 1.12 at ss_cold in the crossings table).
+  * The vco bench's drift run and the 800 MHz centre of the same band ran at the same band and
+    vctrl. The drift run now counts the divider over its microsecond and gives that point's
+    frequency and currents. It takes 25 steps a cycle against the centre's 55, so
+    ``point_band0_mhz`` and ``kv_point_mhz`` read the ring 0.47% slower at tt. That step error
+    cancels in the drift.
+  * The model bench's centre point of the gains gave only ``op_mhz``, which now comes from the
+    kick deck's run without a pulse, timed from 8 to 24 ns. It reads 799.32 MHz at tt against
+    797.94 MHz after the centre's two settling cycles.
+  * Each of the two kick decks ran its own run without a pulse, and the two runs were the same.
+    The first deck keeps it, and the second deck's pulses are timed against it. Every kick run
+    now ends at 24 ns instead of 26 ns, because the fourth timed edge comes by 22.4 ns at every
+    corner of the CI run.
+  * The noise estimate's doubled kicks gave only ``isf_doubling_pct`` (2.84% at tt in the CI
+    run), and the centre run of its bias slopes gave only ``slope_ring_mhz`` and
+    ``slope_asymmetry_pct``. None of the three is printed now. The quiet and kicked runs carry
+    24 kicks instead of 32, and the slopes are the same central differences as before.
+
+- **KLU in the model bench.** The model bench's ring decks (pilots, tuning, gains, kicks and
+  supply) and the noise estimate's ring and slope decks now run with KLU, as the vco bench does.
+  The CI run's ``tune0_0`` deck, run by hand, took 60.2 s of CPU with KLU against 66.4 s, with
+  every frequency the same to 0.1 kHz. Its ``kick_0`` deck took 110.4 s with KLU and the 24 ns
+  stop against 123.9 s, with the same delays to 0.1 fs.
+- **CPU minutes after the cuts.** Each bench was run at tt with ``signoff sim
+  signoff/hoysel.toml BENCH --corner tt``, on the tree of commit b36beb0 before the cuts and on
+  the tree with them, each with ``HOYSEL_BENCH_WORKERS`` at 1, and once more after the cuts with
+  it at 3. The runs shared the machine with other benches, and the load moves a deck's CPU time
+  by about a tenth. The vco bench's pair decks, nearly the same in both trees, took 255.7 s
+  before and 226.3 s after. The CI run, with every bench running at once, gave higher figures
+  for the same decks. Figures are CPU minutes at tt.
+
+  ======  =================  ======  =====  ================
+  Bench   CI run at 3564e5f  Before  After  After, 3 workers
+  ======  =================  ======  =====  ================
+  vco     29.74              22.94   19.69  22.57
+  model   32.25              23.25   18.99  19.89
+  ======  =================  ======  =====  ================
+
+  In the vco bench the pilots went from 148.2 to 80.6 s and the check stage from 751.3 to
+  692.7 s. The model bench's block measurements went from 14.59 to 12.66 CPU minutes, with the
+  kick decks from 259.8 to 201.6 s, and the quiet and kicked ISF runs of the noise estimate
+  from 162.5 and 160.8 s of wall time to 103.6 and 101.1 s. The two runs after the cuts gave the
+  same figures.
+
+  The rows at tt against the CI run:
+
+  ==========================  ============  ============
+  Row                         CI run        After
+  ==========================  ============  ============
+  range_low (MHz)             99.404        99.345
+  range_high (MHz)            1389.17       1389.98
+  band_overlap (%)            95.018        95.038
+  ring_drift (%)              -0.00319      -0.00279
+  divider_margin              1             1
+  divider_counts              1             1
+  bandwidth_ref50 (%)         5.919         5.919
+  bandwidth_ref100 (%)        5.727         5.727
+  peaking_ref50 (dB)          0.856         0.856
+  peaking_ref100 (dB)         0.992         0.992
+  jitter_rms (ps)             7.683         7.683
+  reference_spur (dBc)        -65.34        -65.34
+  supply_ripple_jitter (ps)   37.64         37.64
+  cold_lock (cycles)          243, 268      243, 268
+  relock (cycles)             38, 116       38, 116
+  calibration_failure         1             1
+  ==========================  ============  ============
+
+  The before runs of both benches gave the CI run's figures to the last digit. The band points of
+  bands 0 and 7 moved by up to 0.09% and the other bands by up to 0.03%, because their pilots now
+  run at other steps and the other bands are sized from them. ring_max moved from 1468.42 to
+  1467.23 MHz (0.08%), timed at the divider run's step. ring_drift moved by 0.0004%, well inside
+  the 0.01% that its measurement moves between runs. Every field of the model bench's parameter
+  file but the noise estimates is the same as in the CI run to 2e-7, and every block figure but
+  ``op_mhz`` to its printed digits. Of the noise figures, Gamma_dc moved from -0.01495 to -0.01551
+  (0.2% of Gamma_rms), the phase noise at 10 kHz from -51.97 to -51.80 dBc/Hz and the flicker
+  corner from 15.1 to 16.3 kHz, while jitter_rms_ps kept its four digits.
 
 Model bench
 -----------
