@@ -429,7 +429,8 @@ Benches
   compares, a shorter fault on the proportional path than the whole model bench at three
   corners, and the settling run on behavioural oscillator and dividers fitted at the corner
   with ten transistor cycles started in lock, which the specification allows above 30 minutes
-  a corner.
+  a corner. The first two are done (the next two items); the shorter fault and the behavioural
+  settling run are not.
 - **The loop bench spent a deck on each step.** Each step had its own 80-cycle deck beside the
   twin, about 27 CPU minutes each at tt, and the phase-step blocks timed all eight bands (about
   8.7 CPU minutes with the pilots) although the comparison reads only the fitted band. The
