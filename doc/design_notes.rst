@@ -431,6 +431,16 @@ Benches
   with ten transistor cycles started in lock, which the specification allows above 30 minutes
   a corner. The first two are done (the next two items); the shorter fault and the behavioural
   settling run are not.
+- **CI after the loop, vco and model cuts.** The clean-clone CI run at commit ab094e3 took
+  80.9 minutes of wall time and 510 CPU minutes on 8 cores, against 106 minutes at 3564e5f. Its
+  spec stage took 59 minutes and its faults 20. The loop bench took 62.2, 57.9 and 65.3 CPU
+  minutes at tt, ss_hot and ff_cold, the model bench 28.2, 26.9 and 37.4 and the vco bench
+  28.4, 23.6 and 53.2. Under the CI run's load, about 19 on 8 cores at its peak, the same decks
+  took about 1.3 times the CPU of the quiet runs above. Three things still stand between this
+  and 45 minutes. The model bench's fault runs only after the spec stage, and reruns the whole
+  bench at three corners. The drawn ring's configuration runs after the loop's, on an idle
+  machine. The loop bench's two 80-cycle decks are the spec stage's critical path, which only
+  the behavioural settling run with ten transistor cycles would shorten.
 - **The loop bench spent a deck on each step.** Each step had its own 80-cycle deck beside the
   twin, about 27 CPU minutes each at tt, and the phase-step blocks timed all eight bands (about
   8.7 CPU minutes with the pilots) although the comparison reads only the fitted band. The
