@@ -886,7 +886,9 @@ own serves as well as the schematic.
   of Gamma_rms between 2 fC and 4 fC kicks (``signoff sim`` at tt) and 3.3% between 1 fC and
   2 fC (hand-run estimate at the same point), so it is a small nonlinearity that halves with
   the charge. Between 1 fC and 2 fC kicks Gamma_rms moved by 0.15% and the phase noise at 1 MHz
-  by 0.005 dB, so the bench keeps 2 fC.
+  by 0.005 dB, so the bench kept 2 fC. The kicks were later cut to 1 fC (commit 1db1db3), so
+  that no kick moves an edge by a quarter period at ss_hot, and the doubled kicks are no longer
+  run (Benches), so their linearity is no longer printed.
 - **Tail noise counted as independent at each output.** The first sum took the ten ring outputs
   as independent copies of the noise current into outp. The tail and the loads' shared bias
   reach both outputs of a stage together, so the frozen cell is now driven in antiphase and in
