@@ -22,17 +22,26 @@ test: venv unit layout extracted signoff pending
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration takes the machine in turn. signoff counts a command bench as one core, while
-# the vco, model and loop benches run up to four simulators of their own, so -j stays at the
-# machine's core count and is never raised to cover them (HOYSEL_BENCH_WORKERS caps the vco and
-# model benches by hand).
+# The configurations run side by side, each with -j at the machine's core count: the drawn
+# ring's (drc, lvs, pex and the ring bench) is small and ends while the loop's benches run. signoff
+# counts a command bench as one core, while the vco, model and loop benches run up to four
+# simulators of their own, so -j is never raised to cover them (HOYSEL_BENCH_WORKERS caps the vco
+# and model benches by hand). Each configuration's lines carry its name, its whole output is in
+# build/signoff_NAME.log, and its last line, the verdict, is printed again at the end.
 SIGNOFF_CORES ?= 8
 
 signoff: venv layout extracted
-	@status=0; for config in signoff/*.toml; do \
+	@status=0; pids=""; names=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); names="$$names $$name"; \
 	  echo "signoff run $$config -j $(SIGNOFF_CORES)"; \
-	  signoff run $$config -j $(SIGNOFF_CORES) || status=1; \
+	  { signoff run $$config -j $(SIGNOFF_CORES) > build/signoff_$$name.log 2>&1; \
+	    echo $$? > build/signoff_$$name.status; } & pids="$$pids $$!"; \
+	  tail -n +1 --pid=$$! -F build/signoff_$$name.log 2>/dev/null | sed -u "s/^/[$$name] /" & \
+	done; for pid in $$pids; do wait $$pid; done; sleep 2; \
+	for name in $$names; do \
+	  echo "signoff/$$name.toml: $$(tail -n 1 build/signoff_$$name.log) (exit $$(cat build/signoff_$$name.status))"; \
+	  [ "$$(cat build/signoff_$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
@@ -60,6 +69,8 @@ plots: layout
 	$(PYTHON_EXE) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
+# The loop bench in CI runs the settling run on the fitted ring model and ten transistor cycles
+# from lock; HOYSEL_LOOP_FULL=1 makes it run the closed loop on transistors alone, as here.
 # signoff sim exits non-zero while any row of the bench has no value (model_agreement until the
 # model is in), so its status is shown and the lock decision is taken from what the run left.
 LOOP_RUN := build/signoff/hoysel.sim.loop
@@ -67,7 +78,7 @@ LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 
 lock: venv layout extracted
 	@rm -rf $(LOOP_RUN)
-	@signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
+	@HOYSEL_LOOP_FULL=1 signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/twin.csv ]; then \
 	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) $(LOOP_DIR)/twin.csv; \
 	else echo "no trajectories in $(LOOP_DIR), no plot"; fi

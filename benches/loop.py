@@ -89,6 +89,8 @@ class LoopContext:
     corner: str
     temp: float = 25.0
     behavioural: tuple = ()
+    div_release_ns: float = math.nan  # the checked level's divider release (CLOSE_EDGE) and
+    first_fb_ns: float = math.nan     # first feedback rise after it, from the fit
 
 
 @dataclass
@@ -194,23 +196,36 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 """
 
 
-def open_loop(context, cells_file, name, points, settle_ns=0.0, slow_bound=False):
+def open_loop(context, cells_file, name, points, settle_ns=0.0, slow_bound=False, first_fb=None):
     """Output frequency of the open loop at each (code, vctrl) point.
 
     The PFD is held in reset, so the pumps rest and vctrl stays where loop_cap holds it,
     as in the band search of the control logic. With slow_bound, a ring too slow to give its
-    nine rises inside the window reads as None, a frequency below UNTIMED_MHZ.
+    nine rises inside the window reads as None, a frequency below UNTIMED_MHZ. first_fb, a
+    list, if given, collects for each point the divider's release, its first feedback rise and
+    the first feedback rise after IN_LOCK_FROM_NS (ns), with the divider released as the
+    closed-loop decks release it (CLOSE_EDGE).
     """
     vdd = context.vdd
     period = 1e3 / REF_MHZ
     instance, ties = core_instance(core_ports())
+    close_ns = REF_START_NS + CLOSE_EDGE * period + CLOCK_TO_Q_NS
     steps = []
     for index, (code, level) in enumerate(points):
         steps += [f"alterparam code = {code}", f"alterparam level = {level:.4f}", "reset", "run",
                   "let ring = v(xcore.p0) - v(xcore.n0)",
                   f"meas tran period_{index} trig ring val=0 rise=3 td={settle_ns}n"
                   f" targ ring val=0 rise=9 td={settle_ns}n"]
+        if first_fb is not None:
+            steps += [f"meas tran div_release_{index} when v(div_rst_n)={vdd / 2:.4f} rise=1",
+                      f"meas tran fb_first_{index} when v(fb)={vdd / 2:.4f} rise=1 td={close_ns:.4f}n",
+                      f"meas tran fb_settled_{index} when v(fb)={vdd / 2:.4f} rise=1 td={IN_LOCK_FROM_NS}n"]
     control = "\n".join(steps) + "\n"
+    if first_fb is None:
+        divider = f"vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})"
+    else:
+        divider = (f"vdivsrc div_in 0 {pwl([(0, 0), (close_ns, 0), (close_ns + EDGE_NS, vdd)])}\n"
+                   "xdivdrv div_in div_rst_n vdd ref_driver")
     deck = common(context, cells_file) + f"""
 .param code=0 level={vdd / 2}
 vb0 band0 0 {{vdd * (code - 2 * floor(code / 2))}}
@@ -218,13 +233,13 @@ vb1 band1 0 {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
 vb2 band2 0 {{vdd * floor(code / 4)}}
 {ties}
 vrst rst_n 0 0
-vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})
+{divider}
 vsrc ref_in 0 pulse(0 {vdd} 100n 80p 80p {period / 2 - 0.08}n {period}n)
 xdrv ref_in ref vdd ref_driver
 {instance}
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={{level}} v(xcore.p0)={vdd} v(xcore.n0)={{level}}
-.save v(xcore.p0) v(xcore.n0)
+.save v(xcore.p0) v(xcore.n0) v(fb) v(div_rst_n)
 .tran 10p {FIT_NS + settle_ns}n
 
 .control
@@ -242,6 +257,12 @@ cload clk_out 0 50f
             results.append(None)
         else:
             raise LoopError(f"{name}: point {points[index]} gave no output frequency")
+        if first_fb is not None:
+            times = [re.search(rf"^{what}_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
+                     for what in ("div_release", "fb_first", "fb_settled")]
+            if not all(times):
+                raise LoopError(f"{name}: point {points[index]} gave no divider release or feedback edge")
+            first_fb.append(tuple(float(match.group(1)) * 1e9 for match in times))
     return results, elapsed
 
 
@@ -280,7 +301,9 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4f}n {v:.4g}" for t, v in points) + ")"
 
 
-def closed_loop_deck(context, cells_file, start_level, code, steps):
+def closed_loop_deck(context, cells_file, start_level, code, steps, ring_model=False):
+    """The closed loop from the preset, on the transistor core or, with ring_model, on the core
+    whose ring and dividers are the fitted ring model (ring_model_core)."""
     vdd = context.vdd
     period = 1e3 / REF_MHZ
     edges = reference_edges(steps)
@@ -293,7 +316,12 @@ def closed_loop_deck(context, cells_file, start_level, code, steps):
     stop = edges[-1] + period / 2
     bits = [vdd * ((code >> bit) & 1) for bit in range(3)]
     instance, ties = core_instance(core_ports())
-    tran = f".tran {TRAN_STEP_PS}p {stop:.3f}n" + (f" 0 {MAX_STEP_PS}p" if MAX_STEP_PS else "")
+    max_step = RING_MODEL_MAX_STEP_PS if ring_model else MAX_STEP_PS
+    tran = f".tran {TRAN_STEP_PS}p {stop:.3f}n" + (f" 0 {max_step}p" if max_step else "")
+    if ring_model:
+        initial = f".ic v(xcore.vctrl)={start_level:.4f} v(xcore.psi)=0"
+    else:
+        initial = f".ic v(xcore.vctrl)={start_level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={start_level:.4f}"
     deck = common(context, cells_file) + f"""
 * LOOP FROM THE PRESET
 vb0 band0 0 {bits[0]}
@@ -314,7 +342,7 @@ xrstdrv rst_in rst_n vdd ref_driver
 
 {instance}
 cload clk_out 0 50f
-.ic v(xcore.vctrl)={start_level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={start_level:.4f}
+{initial}
 .save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div_rst_n) v(rst_n)
 {tran}
 
@@ -327,14 +355,14 @@ wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div
     return deck, stop
 
 
-def closed_loop(context, cells_file, start_level, code, name, steps):
+def closed_loop(context, cells_file, start_level, code, name, steps, ring_model=False):
     folder = context.folder / f"run_{name}"
-    deck, stop = closed_loop_deck(context, cells_file, start_level, code, steps)
+    deck, stop = closed_loop_deck(context, cells_file, start_level, code, steps, ring_model)
     _, seconds = run_ngspice(folder, "loop.sp", deck)
-    return read_run(folder / "loop" / "loop.dat", context.vdd, name, steps, seconds, stop)
+    return read_run(folder / "loop" / "loop.dat", context.vdd, name, steps, seconds, stop, ring_model)
 
 
-def read_run(data_file, vdd, name, steps, seconds=0.0, stop_ns=0.0):
+def read_run(data_file, vdd, name, steps, seconds=0.0, stop_ns=0.0, ring_model=False):
     if not Path(data_file).exists():
         raise LoopError(f"run {name} wrote no waveform")
     try:
@@ -343,17 +371,20 @@ def read_run(data_file, vdd, name, steps, seconds=0.0, stop_ns=0.0):
         raise LoopError(f"the waveform of run {name} is malformed: {error}") from None
     if data.ndim != 2 or data.shape[1] < 16:
         raise LoopError(f"the waveform of run {name} is malformed")
-    return analyse(data, vdd, name, steps, seconds, stop_ns)
+    return analyse(data, vdd, name, steps, seconds, stop_ns, ring_model)
 
 
-def analyse(data, vdd, name, steps, seconds, stop_ns):
+def analyse(data, vdd, name, steps, seconds, stop_ns, ring_model=False):
+    """A closed-loop run's trajectory and hold figure. A run on the ring model has no clk_out,
+    so its output frequency is eight times the feedback's over the hold window, and its power
+    leaves out the ring and the dividers."""
     t, ref, fb, vctrl, vbp, clk_out, supply, divider, reset = strictly_increasing(
         *(data[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13, 15)))
     period = 1e-6 / REF_MHZ
     try:
         ref_edges = crossings(t, ref, vdd / 2)
         fb_edges = crossings(t, fb, vdd / 2)
-        out_edges = crossings(t, clk_out, vdd / 2)
+        out_edges = None if ring_model else crossings(t, clk_out, vdd / 2)
         divider_release = crossings(t, divider, vdd / 2)
         pfd_release = crossings(t, reset, vdd / 2)
         if divider_release.size != 1 or pfd_release.size != 1:
@@ -370,8 +401,11 @@ def analyse(data, vdd, name, steps, seconds, stop_ns):
         held = hold_phase(phase_errors(window, fb_edges, period), HOLD_CYCLES)
         phase_errors(cycles[STEP_CYCLE:], fb_edges, period)
         errors = nearest_errors(cycles, fb_edges)
-        out_held = out_edges[(out_edges > window[0]) & (out_edges < window[-1])]
-        out_mhz = (out_held.size - 1) / (out_held[-1] - out_held[0]) / 1e6
+        if ring_model:
+            out_mhz = 8 * (in_window.size - 1) / (in_window[-1] - in_window[0]) / 1e6
+        else:
+            out_held = out_edges[(out_edges > window[0]) & (out_edges < window[-1])]
+            out_mhz = (out_held.size - 1) / (out_held[-1] - out_held[0]) / 1e6
     except MeasurementError as error:
         raise LoopError(f"run {name}: {error}") from None
 
@@ -526,26 +560,276 @@ def fit_start(context, cells_file):
         raise LoopError(f"band {code}: frequency does not fall as vctrl rises ({f_low:.1f}, {f_high:.1f} MHz)")
     slope = (f_high - f_low) / (levels[1] - levels[0])
     guess = round(min(max(levels[0] + (TARGET_MHZ - f_low) / slope, WINDOW_V), vdd - WINDOW_V), 4)
+    first_fb = []
     (f_guess,), elapsed = open_loop(context, cells_file, "level_check.sp", [(code, guess)],
-                                    settle_ns=SETTLE_NS)
+                                    settle_ns=SETTLE_NS, first_fb=first_fb)
     seconds += elapsed
     start_level = min(max(guess + (TARGET_MHZ - f_guess) / slope, WINDOW_V), vdd - WINDOW_V)
+    context.div_release_ns, context.first_fb_ns, _ = first_fb[0]
     return code, start_level, measured, seconds, (guess, f_guess)
+
+
+# SETTLING RUN ON THE RING MODEL, AND TEN CYCLES ON TRANSISTORS
+# The transistor loop took 58 to 65 CPU minutes a corner, so the bench runs the two runs that the
+# specification allows in its place: the settling run with the ring and dividers as the model's
+# ring fitted at the corner, and ten reference cycles of the transistor loop from lock.
+# HOYSEL_LOOP_FULL=1 still runs the transistor loop.
+RING_MODEL_REMOVED = ("xvco", "xd2s", "xdiv", "xout", "xdummy")   # pll_core instances replaced
+RING_MODEL_POINTS = 81          # samples of each model curve
+RING_MODEL_MAX_STEP_PS = 10     # as the transistor decks; 20 ps moved the 200 ps step's figure by 1.5 points
+FB_SHARPNESS = 200              # 2% to 98% of the feedback edge in 0.025 ring cycles
+RELEASE_SHARPNESS_PER_V = 40
+LOAD_HZ = 10e6                  # the ring's gate load is read far below its channels' corner
+IN_LOCK_CYCLES = 10
+IN_LOCK_LEAD_NS = 0.08          # the reference trails the feedback edge it should meet
+IN_LOCK_FROM_NS = 35.0          # the open ring runs up to 1% fast for about 25 ns after its start
+
+
+def ring_model_core(parameters, code, loads, vdd, latency_cycles, path=ROOT / "blocks" / "pll_core.spice"):
+    """pll_core with its ring, converters and divider replaced by the fitted ring model.
+
+    The PFD, pumps, loop_cap, preset and bias generator stay transistors. The ring's phase
+    integrates f_band(vctrl) - K_p seen(vbp - vctrl - rest(vctrl)), the model's own frequency,
+    from the divider's release, and the feedback rises latency_cycles (0 to 4) after the release
+    and every eighth cycle after that. The ring's gates stay on vbn and vbp as the capacitance in
+    loads (ring_loads).
+    """
+    if not 0.05 < latency_cycles < 3.95:
+        raise LoopError(f"a divider latency of {latency_cycles:.2f} ring cycles is outside the ring model's 0 to 4")
+    from hoysel.model import Loop
+    low, high = parameters.tuning_vctrl_v[0], parameters.tuning_vctrl_v[-1]
+    loop = Loop(parameters, REF_MHZ * 1e6, code, low)
+    levels = np.linspace(low, high, RING_MODEL_POINTS)
+    offsets = np.linspace(*loop.offset_range, RING_MODEL_POINTS)
+
+    def table(argument, xs, ys):
+        pairs = ", ".join(f"{x:.6g}, {y:.9g}" for x, y in zip(xs, ys))
+        return f"pwl({argument}, {pairs})"
+
+    frequency = table("v(vctrl)", levels, [loop.f_band(v) for v in levels])
+    gain = table("v(vctrl)", levels, [loop.k_p(v) for v in levels])
+    rest = table("v(vctrl)", levels, [loop.bias.rest(v)[0] for v in levels])
+    seen = table(f"v(vbp) - v(vctrl) - {rest}", offsets, [loop._seen(x) for x in offsets])
+    release = f"0.5 * (1 + tanh({RELEASE_SHARPNESS_PER_V} * (v(div_rst_n) - {vdd / 2:.4f})))"
+    model = [
+        "* RING AND DIVIDERS: THE FITTED RING MODEL (written by benches/loop.py)",
+        f"cring_vbn vbn vss {loads['vbn']:.6g}",
+        f"cring_vbp vbp vss {loads['vbp']:.6g}",
+        "* psi counts ring cycles from the divider's release",
+        f"bring vss psi i = ({frequency} - {gain} * {seen}) * {release}",
+        "cpsi psi vss 1",
+        "rpsi psi vss 1e15",
+        f"bfb fb vss v = {vdd / 2:.4f} * (1 - tanh({FB_SHARPNESS} * sin(0.785398163397 * (v(psi) + {4 - latency_cycles:.5f}))))",
+        "rclk clk_out vss 1meg",
+    ]
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(RING_MODEL_REMOVED):
+            continue
+        if words[:2] and words[0].lower() == ".ends":
+            lines += model
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def ring_loads(context, cells_file, code, level):
+    """Capacitance of the extracted ring with its converters and divider on vbn and on vbp, at
+    the level's bias, and the simulator's CPU seconds."""
+    vdd = context.vdd
+    bits = [vdd * ((code >> bit) & 1) for bit in range(3)]
+    deck = common(context, cells_file) + f"""
+* BIAS AT THE LEVEL, COPIED ONTO THE RING'S NODES
+vctl vctrl 0 {level:.4f}
+vb0 band0 0 {bits[0]}
+vb1 band1 0 {bits[1]}
+vb2 band2 0 {bits[2]}
+xbias vctrl 0 bvbn bvbp vdd 0 bias_gen
+evbn svbn 0 bvbn 0 1
+evbp svbp 0 bvbp 0 1
+vsn vbn svbn dc 0 ac 1
+vsp vbp svbp dc 0 ac 0
+
+* RING, CONVERTERS, DIVIDER AND OUTPUT BUFFER AS IN PLL_CORE
+xvco vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vdd 0 vco
+xd2s p2 n2 clk_div vbn vdd 0 d2s
+xdiv clk_div vdd fb vdd 0 tspc_div8
+xout p0 n0 clk_out vbn vdd 0 out_buffer
+cload clk_out 0 50f
+xdummy1 p1 n1 open1 vbn vdd 0 d2s
+xdummy3 p3 n3 open3 vbn vdd 0 d2s
+xdummy4 p4 n4 open4 vbn vdd 0 d2s
+
+.control
+ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
+let c_vbn = abs(imag(i(vsn))) / (2 * pi * {LOAD_HZ:g})
+print c_vbn
+alter vsn acmag = 0
+alter vsp acmag = 1
+ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
+let c_vbp = abs(imag(i(vsp))) / (2 * pi * {LOAD_HZ:g})
+print c_vbp
+.endc
+.end
+"""
+    text, seconds = run_ngspice(context.folder, "ring_loads.sp", deck)
+    loads = {}
+    for node in ("vbn", "vbp"):
+        match = re.search(rf"^c_{node}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match or not float(match.group(1)) > 0:
+            raise LoopError(f"ring_loads: no capacitance on {node}")
+        loads[node] = float(match.group(1))
+    return loads, seconds
+
+
+def settling_runs(context, parameters, fit, loads):
+    """The two settling decks (DECKS) on the ring model fitted to parameters, side by side."""
+    code, start_level = fit["band_code"], fit["start_vctrl_v"]
+    anchored_parameters = anchored(parameters, code, fit["timed_vctrl_v"], fit["timed_mhz"] * 1e6)
+    cells = subcircuits(Path(context.netlist).read_text())
+    missing = [name for name in BLOCKS if name not in cells]
+    if missing:
+        raise LoopError(f"cells missing from the netlist: {', '.join(missing)}")
+    # The divider's latency from its release to the first feedback rise, in ring cycles, as the
+    # fit's open ring gave it at the checked level with the closed-loop decks' release
+    from hoysel.model import Loop
+    ring_hz = Loop(anchored_parameters, REF_MHZ * 1e6, code, fit["timed_vctrl_v"]).f_band()
+    latency = (fit["first_fb_ns"] - fit["div_release_ns"]) * 1e-9 * ring_hz
+    cells_file = context.folder.resolve() / "ring_model_cells.spice"
+    cells_file.write_text("\n".join(cells.values()) + "\n"
+                          + ring_model_core(anchored_parameters, code, loads, context.vdd, latency))
+    with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
+        futures = [pool.submit(closed_loop, context, cells_file, start_level, code, name, steps, True)
+                   for name, steps, _ in DECKS]
+        return [future.result() for future in futures]
+
+
+def in_lock_run(context, cells_file, code, level):
+    """Ten reference cycles of the transistor loop, started at the level of the fit and with the
+    reference placed on the feedback edge that the open ring gives there.
+
+    An open-loop run at the level, with the divider released as in the closed-loop decks, times
+    the first feedback rise after IN_LOCK_FROM_NS, past the open ring's start. The closed run
+    repeats that start, its first compared reference edge trails that feedback rise by
+    IN_LOCK_LEAD_NS, and the PFD is released half a reference period before it. The reference
+    is a source on the PFD's input, so its crossing is known exactly. Figures
+    (name, value) and the simulator's CPU seconds; LoopError if a divider period holds other
+    than eight ring cycles or the phase error does not move towards zero.
+    """
+    vdd = context.vdd
+    period = 1e3 / REF_MHZ
+    close_ns = REF_START_NS + CLOSE_EDGE * period + CLOCK_TO_Q_NS
+    timed = []
+    _, check_seconds = open_loop(context, cells_file, "in_lock_check.sp", [(code, level)],
+                                 settle_ns=SETTLE_NS, first_fb=timed)
+    settled_fb_ns = timed[0][2]
+    first = settled_fb_ns + IN_LOCK_LEAD_NS
+    if first - period / 2 < close_ns + 0.3:
+        raise LoopError(f"the feedback edge at {settled_fb_ns:.2f} ns comes before the divider's release")
+    edges = first - EDGE_NS / 2 + period * np.arange(IN_LOCK_CYCLES + 1)
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE_NS, vdd), (edge + period / 2, vdd),
+                   (edge + period / 2 + EDGE_NS, 0.0)]
+    enable_ns = first - period / 2
+    stop = edges[-1] + period / 2
+    bits = [vdd * ((code >> bit) & 1) for bit in range(3)]
+    instance, ties = core_instance(core_ports())
+    deck = common(context, cells_file) + f"""
+* TEN CYCLES FROM LOCK
+vb0 band0 0 {bits[0]}
+vb1 band1 0 {bits[1]}
+vb2 band2 0 {bits[2]}
+{ties}
+vref ref 0 {pwl(points)}
+vdivsrc div_in 0 {pwl([(0, 0), (close_ns, 0), (close_ns + EDGE_NS, vdd)])}
+xdivdrv div_in div_rst_n vdd ref_driver
+vrst rst_n 0 {pwl([(0, 0), (enable_ns, 0), (enable_ns + EDGE_NS, vdd)])}
+{instance}
+cload clk_out 0 50f
+.ic v(xcore.vctrl)={level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={level:.4f}
+.save v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div_rst_n) v(rst_n)
+.tran {TRAN_STEP_PS}p {stop:.3f}n 0 {MAX_STEP_PS}p
+
+.control
+run
+wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div_rst_n) v(rst_n)
+.endc
+.end
+"""
+    folder = context.folder / "run_in_lock"
+    _, seconds = run_ngspice(folder, "loop.sp", deck)
+    seconds += check_seconds
+    data_file = folder / "loop" / "loop.dat"
+    if not data_file.exists():
+        raise LoopError("the ten-cycle run wrote no waveform")
+    data = np.loadtxt(data_file, ndmin=2)
+    t, ref, fb, vctrl, vbp, clk_out, supply, divider, reset = strictly_increasing(
+        *(data[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13, 15)))
+    try:
+        ref_edges = crossings(t, ref, vdd / 2)
+        fb_edges = crossings(t, fb, vdd / 2)
+        out_edges = crossings(t, clk_out, vdd / 2)
+        release = crossings(t, reset, vdd / 2)
+        if release.size != 1:
+            raise MeasurementError("the PFD was not released exactly once")
+        cycles = ref_edges[ref_edges > release[0]][:IN_LOCK_CYCLES]
+        if cycles.size < IN_LOCK_CYCLES:
+            raise MeasurementError(f"{cycles.size} reference cycles, {IN_LOCK_CYCLES} needed")
+        errors = phase_errors(cycles, fb_edges, period * 1e-9)
+    except MeasurementError as error:
+        raise LoopError(f"ten-cycle run: {error}") from None
+    compared = fb_edges[(fb_edges > cycles[0] - period * 1e-9 / 2) & (fb_edges < cycles[-1] + period * 1e-9 / 2)]
+    counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(compared[:-1], compared[1:])]
+    rows = np.minimum(np.searchsorted(t, cycles), t.size - 1)
+    span = (t >= cycles[0]) & (t <= cycles[-1])
+    analog_mw = -np.trapezoid(supply[span], t[span]) / (t[span][-1] - t[span][0]) * vdd * 1e3
+    last = out_edges[(out_edges > cycles[-3]) & (out_edges < cycles[-1])]
+    out_mhz = (last.size - 1) / (last[-1] - last[0]) / 1e6
+    first_error, last_error = float(errors[0]), float(errors[-1])
+    count_ok = len(counts) == IN_LOCK_CYCLES - 1 and all(count == 8 for count in counts)
+    corrected = abs(last_error) < abs(first_error) and (last_error - first_error) * first_error < 0
+    figures = [
+        ("in_lock_first_phase_ps", round(first_error * 1e12, 2)),
+        ("in_lock_last_phase_ps", round(last_error * 1e12, 2)),
+        ("in_lock_largest_phase_ps", round(float(np.max(np.abs(errors))) * 1e12, 2)),
+        ("in_lock_periods_counted", len(counts)),
+        ("in_lock_count_ok", int(count_ok)),
+        ("in_lock_correction_ok", int(corrected)),
+        ("in_lock_vctrl_move_mv", round(float(vctrl[rows][-1] - vctrl[rows][0]) * 1e3, 3)),
+        ("in_lock_out_mhz", round(out_mhz, 3)),
+        ("in_lock_analog_mw", round(analog_mw, 3)),
+        ("in_lock_cpu_min", round(seconds / 60, 2)),
+    ]
+    trace = ", ".join(f"{value * 1e12:.1f}" for value in errors)
+    if not count_ok:
+        raise LoopError(f"ten-cycle run: ring cycles per divider period {counts}, not all 8")
+    if not corrected:
+        raise LoopError(f"ten-cycle run: the phase error did not move towards zero ({trace} ps)")
+    return figures, seconds, trace
 
 
 # BENCH
 
+def prepare(context):
+    """The cells file and the fit of band and start level: (cells_file, fit, measured, CPU seconds)."""
+    cells_file = context.folder.resolve() / "loop_cells.spice"
+    cells_file.write_text(netlist(context.netlist, context.behavioural))
+    code, start_level, measured, fit_seconds, timed = fit_start(context, cells_file)
+    fit = {"band_code": code, "start_vctrl_v": start_level, "timed_vctrl_v": timed[0], "timed_mhz": timed[1],
+           "div_release_ns": context.div_release_ns, "first_fb_ns": context.first_fb_ns}
+    (context.folder / "fit.json").write_text(json.dumps(fit) + "\n")
+    return cells_file, fit, measured, fit_seconds
+
+
 def run_transistor_loop(context, fitted=None):
-    """Fit and the two closed-loop decks.
+    """Fit and the two closed-loop decks on transistors.
 
     fitted, if given, is called with the fit once both decks are under way. Returns the figures
     as (name, value) pairs in print order, the runs in the order of DECKS and the fit.
     """
-    cells_file = context.folder.resolve() / "loop_cells.spice"
-    cells_file.write_text(netlist(context.netlist, context.behavioural))
-    code, start_level, measured, fit_seconds, timed = fit_start(context, cells_file)
-    fit = {"band_code": code, "start_vctrl_v": start_level, "timed_vctrl_v": timed[0], "timed_mhz": timed[1]}
-    (context.folder / "fit.json").write_text(json.dumps(fit) + "\n")
+    cells_file, fit, measured, fit_seconds = prepare(context)
+    code, start_level = fit["band_code"], fit["start_vctrl_v"]
 
     # The decks start alike and differ from the first step on. Each is one ngspice process with
     # one thread in its own folder.
@@ -557,7 +841,12 @@ def run_transistor_loop(context, fitted=None):
         runs = [future.result() for future in futures]
     for run, (_, _, file_name) in zip(runs, DECKS):
         write_trajectory(run, context.folder / file_name)
+    return loop_figures(runs, fit, measured, fit_seconds), runs, fit
 
+
+def loop_figures(runs, fit, measured, fit_seconds, ring_model=False):
+    """The closed-loop decks' figures as (name, value) pairs in print order. On the ring model
+    the decks' ring power and output are the model's, so analog_mw is left out."""
     first = runs[0]
     settled = settling_cycle(first.errors[:STEP_CYCLE], 150e-12)
     figures = [("hold_phase_ps", round(run.hold_s * 1e12, 3)) for run in runs]
@@ -566,10 +855,13 @@ def run_transistor_loop(context, fitted=None):
     figures += [
         ("initial_phase_ps", round(first.errors[0] * 1e12, 1)),
         ("settle_cycles", settled if settled is not None else -1),
-        ("band_code", code),
-        ("start_vctrl_v", round(start_level, 4)),
+        ("band_code", fit["band_code"]),
+        ("start_vctrl_v", round(fit["start_vctrl_v"], 4)),
         ("out_mhz", round(first.out_mhz, 3)),
-        ("analog_mw", round(first.analog_mw, 3)),
+    ]
+    if not ring_model:
+        figures.append(("analog_mw", round(first.analog_mw, 3)))
+    figures += [
         ("vctrl_locked_v", round(first.vctrl_locked_v, 4)),
         ("cycles_run", first.cycles.size),
     ]
@@ -578,13 +870,14 @@ def run_transistor_loop(context, fitted=None):
     for run in runs:
         figures.append((f"{run.name}_cpu_seconds_per_ns", round(run.seconds / run.stop_ns, 3)))
     figures.append(("fit_cpu_min", round(fit_seconds / 60, 2)))
-    figures.append(("transistor_cpu_min", round((fit_seconds + sum(run.seconds for run in runs)) / 60, 2)))
+    if not ring_model:
+        figures.append(("transistor_cpu_min", round((fit_seconds + sum(run.seconds for run in runs)) / 60, 2)))
     for trial in sorted(measured):
         if measured[trial] is None:
             figures.append((f"band{trial}_preset_below_mhz", round(UNTIMED_MHZ)))
         else:
             figures.append((f"band{trial}_preset_mhz", round(measured[trial], 1)))
-    return figures, runs, fit
+    return figures
 
 
 def anchored(parameters, code, vctrl_v, hz):

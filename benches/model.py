@@ -1303,8 +1303,70 @@ def require_fit_blocks(blocks):
 
 
 def loop_bench_main(context, loop):
-    """The loop bench: the block measurements beside the corner's transistor decks, then the model
-    run from the same start and the phase-step responses compared."""
+    """The loop bench: the fit of band and level on transistors, then the phase-step blocks beside
+    ten transistor cycles from lock, then the settling decks on the ring model fitted to those
+    blocks, the model run from the same start and the phase-step responses compared (the two
+    runs that the specification allows in place of a transistor loop of over 30 minutes)."""
+    if os.environ.get("HOYSEL_LOOP_FULL") == "1":
+        return full_loop_bench_main(context, loop)
+    loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
+                                    vdd=context.vdd, corner=context.corner, temp=context.temp)
+    spice.limit_workers(3)
+    try:
+        cells_file, fit, measured, fit_seconds = loop.prepare(loop_context)
+    except loop.LoopError as error:
+        raise BenchError(str(error)) from None
+    code, level = fit["band_code"], fit["start_vctrl_v"]
+
+    # The ring's loads and the ten transistor cycles run beside the blocks, which time the fitted
+    # band alone
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        loads_job = pool.submit(loop.ring_loads, loop_context, cells_file, code, level)
+        in_lock_job = pool.submit(loop.in_lock_run, loop_context, cells_file, code, level)
+        blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
+                                 context.corner, context.temp), phase_step=True, band=lambda: (code, level))
+        try:
+            loads, loads_seconds = loads_job.result()
+            in_lock_figures, in_lock_seconds, in_lock_trace = in_lock_job.result()
+        except loop.LoopError as error:
+            raise BenchError(str(error)) from None
+    log(f"ten transistor cycles from lock, phase error (ps): {in_lock_trace}")
+
+    parameters = Parameters.from_dict(parameter_fields(blocks))
+    parameters.save(context.folder / "parameters.json",
+                    f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
+                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band)")
+    try:
+        runs = loop.settling_runs(loop_context, parameters, fit, loads)
+        figures = loop.loop_figures(runs, fit, measured, fit_seconds, ring_model=True)
+        model_lines, trajectories = loop.compare_with_model(runs, parameters, fit)
+    except loop.LoopError as error:
+        raise BenchError(str(error)) from None
+    print("# hold_phase_ps, the steps, step_error_pct, step_peak_pct and acquisition_rms_ps are from the "
+          "settling run: PFD, pumps, loop_cap, preset and bias generator as transistors, the ring and "
+          "dividers as the ring model fitted at this corner. The in_lock_ figures are from ten reference "
+          "cycles of the whole transistor loop with the extracted ring, started in lock.", flush=True)
+    for name, value in figures + in_lock_figures:
+        print(f"{name} = {value}", flush=True)
+    print(f"ring_vbn_load_ff = {loads['vbn'] * 1e15:.4g}", flush=True)
+    print(f"ring_vbp_load_ff = {loads['vbp'] * 1e15:.4g}", flush=True)
+    for name, value in block_figures(blocks):
+        print(f"{name} = {value:.6g}", flush=True)
+    for name, value in pump_charge_figures(parameters, code, level):
+        print(f"{name} = {value:.6g}", flush=True)
+    for run, model, (_, _, file_name) in zip(runs, trajectories, loop.DECKS):
+        loop.write_trajectory(run, context.folder / file_name, model)
+    for name, value in model_lines:
+        print(f"{name} = {value}", flush=True)
+    cpu = fit_seconds + loads_seconds + in_lock_seconds + sum(run.seconds for run in runs) + blocks.cpu_seconds
+    print(f"loop_cpu_min = {round(cpu / 60, 2)}", flush=True)
+    return 0
+
+
+def full_loop_bench_main(context, loop):
+    """The loop bench on transistors alone (HOYSEL_LOOP_FULL=1): the block measurements beside
+    the corner's transistor decks, then the model run from the same start and the phase-step
+    responses compared."""
     loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
                                     vdd=context.vdd, corner=context.corner, temp=context.temp)
 

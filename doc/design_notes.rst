@@ -271,6 +271,84 @@ Transistor loop
   at tt at commits 638c6c4 and 641e7fd). The decks stay at 10 ps. Whether 10 ps is itself
   converged is not known, because no 5 ps deck was run.
 
+- **The transistor loop took over 30 minutes a corner.** The loop bench's two 80-cycle decks on
+  the extracted ring took 20 to 27 CPU minutes each, and the bench 62.2, 57.9 and 65.3 CPU
+  minutes at tt, ss_hot and ff_cold in the clean-clone CI run at commit ab094e3, where they set
+  the spec stage's critical path. The machine of the later runs takes about twice the CPU for the
+  same decks (the model bench took 43.8 CPU minutes at tt under ``signoff sim`` against 28.2 in
+  that CI run). The specification lets two runs stand in for such a loop, so the loop bench now
+  runs them:
+
+  * The settling run. The PFD, both pumps, loop_cap, the preset and the bias generator are
+    transistors, and the ring with its converters and divider is a ring model fitted at the
+    corner. Its phase integrates f_band(vctrl) - K_p seen(vbp - vctrl - rest(vctrl)), with the
+    model's curves taken from the bench's own phase-step blocks and anchored on the fit's timed
+    point, and the feedback rises at every eighth ring cycle from the divider's release. The
+    ring's gates stay on the bias nodes as the capacitance of the extracted ring, its converters
+    and divider at the start level (495 fF on vbn and 154.5 fF on vbp at tt, of 214 fF on vbp in
+    all). Both decks (the steps and the twin) and the model comparison run on it as before.
+  * Ten reference cycles of the whole transistor loop with the extracted ring, from the fit's
+    level, with the reference placed on the feedback edge that the open ring gave there. The
+    bench fails unless every divider period holds eight ring cycles and the phase error moves
+    towards zero.
+
+  ``HOYSEL_LOOP_FULL=1`` (``make lock``) still runs the closed loop on transistors alone. The
+  ring model has a known-answer test in ``tests/test_loop_bench.py``: with vbp at rest its first
+  feedback rise comes the set latency after the release, within 3 ps, and its period is eight
+  cycles of f_band, within 0.02%.
+- **The ring model needs the transistor decks' time step.** On the model bench's tt parameter
+  file the settling decks gave these figures at three maximum steps (a trial start level, not the
+  bench's own fit):
+
+  ===================  ======  ======  ======
+  Maximum step (ps)    50      20      10
+  ===================  ======  ======  ======
+  hold_phase_ps        105.9   103.3   104.1
+  200 ps step (%)      8.71    7.54    6.01
+  1.5 ns step (%)      3.29    2.62    2.56
+  acquisition (ps)     8.72    13.8    13.4
+  CPU minutes a deck   0.9     1.9     3.8
+  ===================  ======  ======  ======
+
+  The feedback edge is a steep function of the phase, and a coarse step places it late or early
+  at the PFD. The decks keep 10 ps, as on transistors.
+- **The ring model started a nanosecond off.** Its first latency came from the fit's level check,
+  whose divider is released 2 ns after the ring's start from its initial condition, while the
+  closed-loop decks release it at the second reference edge. The settling run at tt started
+  1033 ps late against 490 ps on transistors and held 121.9 ps. The level check now releases the
+  divider as the closed-loop decks do, and the latency is read there (0.495 ns at tt).
+- **The ten transistor cycles started outside the lock window.** The reference was first placed
+  on the level check's first feedback edge after the release. The open ring runs about 1% fast
+  for its first 25 ns after its initial condition (the first divider period was 9.89 ns at tt),
+  so the first phase error was -250, -265 and -307 ps at tt, ss_hot and ff_cold. The reference is
+  now placed on the first feedback rise after 35 ns of an open-loop run at the ten cycles' own
+  level, 80 ps before the reference, which is a source on the PFD's input. A run at the fit's
+  checked level missed that edge by 220 ps at ss_hot, where the check ran at 794 MHz.
+- **Figures of the pair.** The settling figures are from ``signoff sim`` of the loop bench at
+  each corner, and the ten cycles from the bench's ``in_lock_run`` called by hand on each of
+  those runs' netlists and fits. The bench's CPU minutes are from the same runs, on the slower
+  machine, before the open-loop run at the ten cycles' own level was added to them.
+
+  ================================  ============  ============  ============
+  Figure                            tt            ss_hot        ff_cold
+  ================================  ============  ============  ============
+  hold_phase_ps (settling)          51.27         35.61         50.62
+  initial_phase_ps (settling)       556.2         713.8         454.0
+  200 ps step (%)                   6.19          3.29          3.92
+  1.5 ns step (%)                   2.61          2.85          3.86
+  acquisition_rms_ps                11.66         4.93          7.08
+  Ten cycles: first, last (ps)      -79.1, 15.0   -79.1, 12.5   -79.3, 3.0
+  Ten cycles: ring cycles a period  8             8             8
+  Ten cycles: analog_mw             5.41          5.99          8.24
+  Bench CPU minutes                 33.8          32.2          38.3
+  ================================  ============  ============  ============
+
+  The hold figures lie 6 ps above, 2 ps below and 14 ps above the transistor loop's in the CI run
+  at commit ab094e3 (44.94, 38.02 and 36.12 ps), and model_agreement rose from 1.3 to 2.7% to at
+  most 6.2%, most of it the 200 ps step at tt. The ring model has no creep of its own, so the
+  settling run can't show the open ring's drift (LR3), which the vco bench's ring_drift row
+  bounds.
+
 Benches
 -------
 

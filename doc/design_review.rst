@@ -272,7 +272,7 @@ run on the committed parameters. No extracted layout existed then.
      - medium
      - CI took 56.3 minutes of wall time and 396 CPU minutes on one machine, against 41.0 and 291 on another, and the extracted ring slows every bench that holds the vco.
      - Each bench prints its CPU minutes a corner, work that no row needs is cut, and CI stays under 45 minutes on 8 cores with the extracted ring.
-     - bench_cpu_min printed by every bench at every corner, the CPU table in the design notes (Benches), and the CI run's wall time and CPU minutes in the README. The ring's extraction is simulated with each transistor's fingers joined. CI does not fit 45 minutes with the extracted ring yet (README).
+     - bench_cpu_min printed by every bench at every corner, the CPU table in the design notes (Benches), and the CI run's wall time and CPU minutes in the README. The ring's extraction is simulated with each transistor's fingers joined. The loop bench runs the settling run on a ring model fitted at the corner and ten transistor cycles from lock, as the specification allows above 30 minutes a corner, and the two configurations run side by side. CI's wall time is in the README.
    * - CR8
      - low
      - The shared ngspice runner of LR8 was not done, and the model bench's block measurements were one class of 816 lines.

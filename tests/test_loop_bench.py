@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -57,8 +58,10 @@ def test_nearest_pairing_keeps_an_early_feedback_edge_in_its_cycle():
 # BAND SEARCH WITH A RING TOO SLOW TO TIME
 
 def fake_open_loop(bands):
-    def run(context, cells_file, name, points, settle_ns=0.0, slow_bound=False):
+    def run(context, cells_file, name, points, settle_ns=0.0, slow_bound=False, first_fb=None):
         results = []
+        if first_fb is not None:
+            first_fb += [(15.2, 16.3, 36.3)] * len(points)
         for code, level in points:
             frequency = bands[code]
             if frequency is not None:
@@ -379,3 +382,51 @@ def test_band_tuning_without_a_crossing_keeps_the_start_level():
     blocks = band_blocks(lambda vctrl: 3e9 - 1e9 * vctrl)
     blocks.band_tuning(0, 0.95)
     assert blocks.op_band == 0 and blocks.op_vctrl == 0.95
+
+
+# RING MODEL OF THE SETTLING RUN
+
+def ring_model_parameters():
+    from hoysel.parameters import Parameters
+    return Parameters.load(ROOT / "tb" / "model_tt.json")
+
+
+def test_ring_model_core_replaces_the_ring_and_its_dividers_only():
+    core = loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, 0.8)
+    instances = [line.split()[0].lower() for line in core.splitlines() if line[:1].lower() == "x"]
+    assert not [name for name in instances if name.startswith(loop.RING_MODEL_REMOVED)]
+    for kept in ("xpfd", "xcp1", "xcp2_0", "xcp2_3", "xcap", "xpreset", "xbias"):
+        assert kept in instances
+    assert "cring_vbn vbn vss 5e-13" in core and "cring_vbp vbp vss 1.5e-13" in core
+    assert core.strip().splitlines()[-1].lower().startswith(".ends")
+
+
+@pytest.mark.parametrize("latency", [0.0, 4.0, 6.5])
+def test_ring_model_latency_outside_its_range_fails(latency):
+    with pytest.raises(loop.LoopError):
+        loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, latency)
+
+
+def test_ring_model_runs_at_the_band_frequency_from_its_latency(tmp_path):
+    """Known answer: with vbp held at rest the feedback rises latency cycles of f_band after the
+    divider's release and every eight cycles after that."""
+    from hoysel.model import Loop
+    parameters, vctrl, latency = ring_model_parameters(), 0.9, 0.8
+    probe = Loop(parameters, 100e6, 0, vctrl)
+    f_band, rest = probe.f_band(vctrl), probe.bias.rest(vctrl)[0]
+    core = loop.ring_model_core(parameters, 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, latency)
+    body = [line for line in core.splitlines()
+            if line.split()[:1] and line.split()[0].lower() in ("bring", "cpsi", "rpsi", "bfb")]
+    deck = "\n".join(["ring model known answer", "vss vss 0 0", f"vctl vctrl 0 {vctrl}",
+                      f"vbias vbp 0 {vctrl + rest:.9f}", "vdiv div_rst_n 0 pwl(0 0 2n 0 2.1n 1.8)",
+                      "rfb fb 0 1meg"] + body + [
+        ".ic v(psi)=0", ".tran 10p 60n 0 10p", ".control", "run",
+        "meas tran first when v(fb)=0.9 rise=1", "meas tran fifth when v(fb)=0.9 rise=5", ".endc", ".end", ""])
+    (tmp_path / "known.sp").write_text(deck)
+    import subprocess
+    log = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    values = dict(re.findall(r"^(first|fifth)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    assert set(values) == {"first", "fifth"}, log[-2000:]
+    first, fifth = float(values["first"]), float(values["fifth"])
+    assert first == pytest.approx(2.05e-9 + latency / f_band, abs=3e-12)
+    assert (fifth - first) / 4 == pytest.approx(8 / f_band, rel=2e-4)

@@ -83,3 +83,11 @@ def test_benches_with_the_ring_of_the_project():
     found = results_table.benches_with_ring(results_table.CONFIG)
     assert {"vco", "model", "loop", "supply", "pfd_pump"} <= found
     assert not {"pfd", "buffer", "preset", "standby", "logic"} & found
+
+
+def test_loop_rows_name_the_settling_run():
+    spec = {"name": "lock_corners", "figure": "loop.hold_phase_ps", "max": 150}
+    entries = [(44.9, "layout")]
+    assert results_table.source(spec, entries, {"loop"}) == "settling run (ring model)"
+    other = {"name": "analog", "figure": "loop.analog_mw", "max": 8}
+    assert results_table.source(other, entries, {"loop"}) == "extracted ring"
