@@ -519,6 +519,17 @@ Benches
   bench at three corners. The drawn ring's configuration runs after the loop's, on an idle
   machine. The loop bench's two 80-cycle decks are the spec stage's critical path, which only
   the behavioural settling run with ten transistor cycles would shorten.
+- **CI with the settling run.** The clean-clone CI run at commit 82e1432 took 90.4 minutes of
+  wall time and 569 CPU minutes on 8 cores, on a machine that took about 1.5 times the CPU of the
+  one above for the same benches. Its spec stage took 61 minutes and its faults 28. The loop
+  bench took 33.1, 32.1 and 36.6 CPU minutes at tt, ss_hot and ff_cold, against about 95 that its
+  transistor decks would take there. The vco bench took 42.2, 35.4 and 71.3 and the model bench
+  43.3, 41.5 and 56.3, and they now set the spec stage. signoff starts the benches in the order of
+  the configuration, so the loop bench's corners waited for the 30 pfd_pump samples and started
+  about 35 minutes in. What would win the time back, none of it done yet: the long benches first
+  in the configuration, a fault on the proportional path that does not rerun the whole model
+  bench at three corners, and fewer ring runs in the vco and model benches, whose tuning curves,
+  kicks and supply runs are each about 2 CPU seconds a simulated nanosecond of the extracted ring.
 - **The loop bench spent a deck on each step.** Each step had its own 80-cycle deck beside the
   twin, about 27 CPU minutes each at tt, and the phase-step blocks timed all eight bands (about
   8.7 CPU minutes with the pilots) although the comparison reads only the fitted band. The
