@@ -522,11 +522,11 @@ Benches
 - **CI with the settling run.** The clean-clone CI run at commit 82e1432 took 90.4 minutes of
   wall time and 569 CPU minutes on 8 cores, on a machine that took about 1.5 times the CPU of the
   one above for the same benches. Its spec stage took 61 minutes and its faults 28. The loop
-  bench took 33.1, 32.1 and 36.6 CPU minutes at tt, ss_hot and ff_cold, against about 95 that its
-  transistor decks would take there. The vco bench took 42.2, 35.4 and 71.3 and the model bench
+  bench took 33.1, 32.1 and 36.6 CPU minutes at tt, ss_hot and ff_cold, against 57.9 to 65.3 for
+  the transistor loop on the faster machine. The vco bench took 42.2, 35.4 and 71.3 and the model bench
   43.3, 41.5 and 56.3, and they now set the spec stage. signoff starts the benches in the order of
   the configuration, so the loop bench's corners waited for the 30 pfd_pump samples and started
-  about 35 minutes in. What would win the time back, none of it done yet: the long benches first
+  between 26 and 36 minutes in (its run folders appeared between two looks 10 minutes apart). What would win the time back, none of it done yet: the long benches first
   in the configuration, a fault on the proportional path that does not rerun the whole model
   bench at three corners, and fewer ring runs in the vco and model benches, whose tuning curves,
   kicks and supply runs are each about 2 CPU seconds a simulated nanosecond of the extracted ring.
