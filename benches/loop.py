@@ -209,7 +209,7 @@ def open_loop(context, cells_file, name, points, settle_ns=0.0, slow_bound=False
     vdd = context.vdd
     period = 1e3 / REF_MHZ
     instance, ties = core_instance(core_ports())
-    close_ns = REF_START_NS + CLOSE_EDGE * period + CLOCK_TO_Q_NS
+    close_ns = divider_close_ns()
     steps = []
     for index, (code, level) in enumerate(points):
         steps += [f"alterparam code = {code}", f"alterparam level = {level:.4f}", "reset", "run",
@@ -224,7 +224,7 @@ def open_loop(context, cells_file, name, points, settle_ns=0.0, slow_bound=False
     if first_fb is None:
         divider = f"vdiv div_rst_n 0 pwl(0 0 {DIV_RELEASE_NS}n 0 {DIV_RELEASE_NS + 0.1}n {vdd})"
     else:
-        divider = (f"vdivsrc div_in 0 {pwl([(0, 0), (close_ns, 0), (close_ns + EDGE_NS, vdd)])}\n"
+        divider = (f"vdivsrc div_in 0 {rise_pwl(close_ns, vdd)}\n"
                    "xdivdrv div_in div_rst_n vdd ref_driver")
     deck = common(context, cells_file) + f"""
 .param code=0 level={vdd / 2}
@@ -301,17 +301,31 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.4f}n {v:.4g}" for t, v in points) + ")"
 
 
+def clock_pwl(edges, vdd):
+    """A reference clock rising at each edge (ns), high for half a period."""
+    half = 1e3 / REF_MHZ / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE_NS, vdd), (edge + half, vdd), (edge + half + EDGE_NS, 0.0)]
+    return pwl(points)
+
+
+def rise_pwl(at_ns, vdd):
+    return pwl([(0, 0), (at_ns, 0), (at_ns + EDGE_NS, vdd)])
+
+
+def divider_close_ns():
+    """The divider's release source, a clock-to-q after reference edge CLOSE_EDGE."""
+    return REF_START_NS + CLOSE_EDGE * 1e3 / REF_MHZ + CLOCK_TO_Q_NS
+
+
 def closed_loop_deck(context, cells_file, start_level, code, steps, ring_model=False):
     """The closed loop from the preset, on the transistor core or, with ring_model, on the core
     whose ring and dividers are the fitted ring model (ring_model_core)."""
     vdd = context.vdd
     period = 1e3 / REF_MHZ
     edges = reference_edges(steps)
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + EDGE_NS, vdd), (edge + period / 2, vdd),
-                   (edge + period / 2 + EDGE_NS, 0.0)]
-    close_ns = edges[CLOSE_EDGE] + CLOCK_TO_Q_NS
+    close_ns = divider_close_ns()
     enable_ns = edges[CLOSE_EDGE] + period / 2 + CLOCK_TO_Q_NS
     stop = edges[-1] + period / 2
     bits = [vdd * ((code >> bit) & 1) for bit in range(3)]
@@ -333,11 +347,11 @@ vb2 band2 0 {bits[2]}
 * The logic's release flops are stood in for by sources that switch a clock-to-q after the
 * reference source's edges, through the same inverters as the reference: the divider on a
 * rising edge and the PFD on the falling edge after it.
-vsrc ref_in 0 {pwl(points)}
+vsrc ref_in 0 {clock_pwl(edges, vdd)}
 xdrv ref_in ref vdd ref_driver
-vdivsrc div_in 0 {pwl([(0, 0), (close_ns, 0), (close_ns + EDGE_NS, vdd)])}
+vdivsrc div_in 0 {rise_pwl(close_ns, vdd)}
 xdivdrv div_in div_rst_n vdd ref_driver
-vrstsrc rst_in 0 {pwl([(0, 0), (enable_ns, 0), (enable_ns + EDGE_NS, vdd)])}
+vrstsrc rst_in 0 {rise_pwl(enable_ns, vdd)}
 xrstdrv rst_in rst_n vdd ref_driver
 
 {instance}
@@ -718,7 +732,7 @@ def in_lock_run(context, cells_file, code, level):
     """
     vdd = context.vdd
     period = 1e3 / REF_MHZ
-    close_ns = REF_START_NS + CLOSE_EDGE * period + CLOCK_TO_Q_NS
+    close_ns = divider_close_ns()
     timed = []
     _, check_seconds = open_loop(context, cells_file, "in_lock_check.sp", [(code, level)],
                                  settle_ns=SETTLE_NS, first_fb=timed)
@@ -727,10 +741,6 @@ def in_lock_run(context, cells_file, code, level):
     if first - period / 2 < close_ns + 0.3:
         raise LoopError(f"the feedback edge at {settled_fb_ns:.2f} ns comes before the divider's release")
     edges = first - EDGE_NS / 2 + period * np.arange(IN_LOCK_CYCLES + 1)
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + EDGE_NS, vdd), (edge + period / 2, vdd),
-                   (edge + period / 2 + EDGE_NS, 0.0)]
     enable_ns = first - period / 2
     stop = edges[-1] + period / 2
     bits = [vdd * ((code >> bit) & 1) for bit in range(3)]
@@ -741,10 +751,10 @@ vb0 band0 0 {bits[0]}
 vb1 band1 0 {bits[1]}
 vb2 band2 0 {bits[2]}
 {ties}
-vref ref 0 {pwl(points)}
-vdivsrc div_in 0 {pwl([(0, 0), (close_ns, 0), (close_ns + EDGE_NS, vdd)])}
+vref ref 0 {clock_pwl(edges, vdd)}
+vdivsrc div_in 0 {rise_pwl(close_ns, vdd)}
 xdivdrv div_in div_rst_n vdd ref_driver
-vrst rst_n 0 {pwl([(0, 0), (enable_ns, 0), (enable_ns + EDGE_NS, vdd)])}
+vrst rst_n 0 {rise_pwl(enable_ns, vdd)}
 {instance}
 cload clk_out 0 50f
 .ic v(xcore.vctrl)={level:.4f} v(xcore.p0)={vdd} v(xcore.n0)={level:.4f}
