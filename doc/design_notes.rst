@@ -296,8 +296,8 @@ Transistor loop
   ring model has a known-answer test in ``tests/test_loop_bench.py``: with vbp at rest its first
   feedback rise comes the set latency after the release, within 3 ps, and its period is eight
   cycles of f_band, within 0.02%.
-- **The ring model needs the transistor decks' time step.** On the model bench's tt parameter
-  file the settling decks gave these figures at three maximum steps (a trial start level, not the
+- **The ring model needs the transistor decks' time step.** On the tt parameter file of a
+  ``signoff sim`` model bench run on the tree of commit 05bf94a, the settling decks gave these figures at three maximum steps (a trial start level, not the
   bench's own fit):
 
   ===================  ======  ======  ======
