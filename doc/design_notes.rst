@@ -297,8 +297,8 @@ Transistor loop
   feedback rise comes the set latency after the release, within 3 ps, and its period is eight
   cycles of f_band, within 0.02%.
 - **The ring model needs the transistor decks' time step.** On the tt parameter file of a
-  ``signoff sim`` model bench run on the tree of commit 05bf94a, the settling decks gave these figures at three maximum steps (a trial start level, not the
-  bench's own fit):
+  ``signoff sim`` model bench run on the tree of commit 05bf94a, the settling decks gave these
+  figures at three maximum steps (a trial start level, not the bench's own fit):
 
   ===================  ======  ======  ======
   Maximum step (ps)    50      20      10
