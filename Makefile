@@ -80,7 +80,8 @@ lock: venv layout extracted
 	@rm -rf $(LOOP_RUN)
 	@HOYSEL_LOOP_FULL=1 signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/twin.csv ]; then \
-	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) $(LOOP_DIR)/twin.csv; \
+	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) \
+	    "Transistor loop, extracted ring" $(LOOP_DIR)/twin.csv; \
 	else echo "no trajectories in $(LOOP_DIR), no plot"; fi
 	$(PYTHON) -m hoysel.lock_result $(LOOP_RUN) $(CORNER) signoff/hoysel.limits.toml
 

@@ -278,3 +278,56 @@ run on the committed parameters. No extracted layout existed then.
      - The shared ngspice runner of LR8 was not done, and the model bench's block measurements were one class of 816 lines.
      - One runner in ``hoysel/`` for every command bench, the block measurements one function group a block.
      - not built, ``one_ngspice_runner`` in ``signoff/pending``
+
+Review of the drawn ring
+------------------------
+
+The landing of the drawn ring was read by a reviewer who had not made it: the blocks, the
+layout script, the benches and the notes. Ring transients were run on Magic's netlist and on
+the joined one, the joined extraction was counted by device and capacitor, and the ring bench's
+deck was run at tt on the joined netlist and on a copy with each hold-resistor chain merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR1
+     - high
+     - CI took 85 to 104 minutes on the landings and 90 minutes and 569 CPU minutes in the README's run, against a landing's 120-minute bound, with the load at 16 to 18 on 8 cores. 140 of the 265 devices of the joined extraction are segments of the 30 bent hold resistors, each the kit's nonlinear resistor. Merging each chain cut a ring transient from 99 to 38 CPU seconds but moved band 0 by 4.6%, so only a new drawing can win that time.
+     - Each hold resistor is one straight segment, the slices and the ring's tracks are redrawn, the simulators running at once are bounded by the machine's core count, and runs that no row reads are cut.
+     - ``signoff/vco.toml`` (drc, lvs, ring_reach), ``vco`` bench row ring_drift at every corner, the ring bench's CPU time before and after (design notes, Ring layout), and the CI run's wall time and CPU minutes in the README
+   * - RR2
+     - high
+     - At ss_hot only band 0 reaches 800 MHz, 0.18 V from the fast edge, where K_v/f is 1.34 per volt against 2.05 to 2.13 elsewhere and the ring's tails are in triode. This gives supply_step -1.47% and the 104 ps ripple jitter.
+     - Win back ring speed at ss_hot (less fixed capacitance on each node, or a wider tail and pair at the same current density), so that 800 MHz falls at 0.85 V or more in band 0.
+     - not built, ``ring_speed_ss_hot`` in ``signoff/pending``, and the pending rows ``hoysel:spec:supply_step`` and ``hoysel:spec:bandwidth_ref50`` at ss_hot
+   * - RR3
+     - high
+     - K_p/K_v is measured at one point (the band nearest 800 MHz) and applied to every band and level in the model, so the 50 MHz bandwidth at ss_hot (8.75%) and the pending row's reason rest on an unmeasured ratio.
+     - Measure K_p and K_v at each band's own 400 and 800 MHz points, carry the ratio per band, and add a settling run at a 50 MHz reference.
+     - not built, ``gains_every_band`` in ``signoff/pending``
+   * - RR4
+     - medium
+     - The ten transistor cycles always started at -80 ps and passed when the error shrank towards zero, which an open ring 0.1% slow with the PFD held off also does. model_agreement compares the model with a settling run whose ring is built from the model's own curves, and the bias generator's lag from vctrl to vbn is on neither side.
+     - The ten cycles start once at +80 ps and once at -80 ps and must correct with the right sign from both.
+     - ``loop`` bench at every corner, and a test that feeds the check a drifting open ring's trajectory, which must fail (``tests/test_loop_bench.py``). The ring model driven from vbn and vbp is not built, ``ring_model_both_nodes`` in ``signoff/pending``.
+   * - RR5
+     - medium
+     - The ring's edge tracks have fewer neighbours, so outp0 carries 20.76 fF and outn0 22.87 fF, and the stage that drives out_buffer is 9% unequal. The duty_cycle row drives out_buffer from a pulse source and never sees it.
+     - Every ring track gets the same neighbours, and clk_out's duty cycle is checked on the drawn ring at every corner.
+     - not built, ``equal_ring_loading`` in ``signoff/pending``
+   * - RR6
+     - low
+     - Joining fingers averages ad and as over fingers whose drain and source alternate, so the ring bench at ss_hot reads 0.48% slower than on Magic's netlist.
+     - Keep each finger's orientation when joining.
+     - not built, ``finger_orientation`` in ``signoff/pending``
+   * - RR7
+     - low
+     - Pump 2's current noise into vbp is left out of the jitter estimate, although above about 1 MHz it can equal pump 1's share.
+     - Add pump 2's noise, weighted by its own transfer, to jitter_rms.
+     - not built, ``pump2_noise`` in ``signoff/pending``

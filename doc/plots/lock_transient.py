@@ -24,7 +24,7 @@ def trajectory(source):
     return columns
 
 
-def main(source, target, corner, twin_source=None):
+def main(source, target, corner, origin, twin_source=None):
     stepped = trajectory(source)
     twin = trajectory(twin_source) if twin_source else None
 
@@ -35,7 +35,7 @@ def main(source, target, corner, twin_source=None):
     top.axhspan(-150, 150, color="tab:green", alpha=0.15, label="150 ps lock window")
     top.set_ylabel("fb - ref (ps)")
     top.legend(loc="upper right", fontsize=8)
-    top.set_title(f"Transistor loop at {corner}, 100 MHz in, 800 MHz out (schematic)", fontsize=9)
+    top.set_title(f"{origin} at {corner}, 100 MHz in, 800 MHz out", fontsize=9)
 
     # STEP RESPONSES
     # Stepped less twin, scaled by each step. The reference is delayed at the step, so the
@@ -71,6 +71,6 @@ def main(source, target, corner, twin_source=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (4, 5):
-        raise SystemExit("usage: lock_transient.py LOCK_CSV PNG CORNER [TWIN_CSV]")
+    if len(sys.argv) not in (5, 6):
+        raise SystemExit("usage: lock_transient.py LOCK_CSV PNG CORNER SOURCE [TWIN_CSV]")
     main(*sys.argv[1:])
