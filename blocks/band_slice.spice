@@ -10,11 +10,11 @@ xsw4_p sw4_p band2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 
 * An off switch's drain would float and pump itself through its junction, so the ring crept for
 * microseconds. A resistor and a small pfet hold every off drain at vdd, where the junction stays
 * reverse biased. A long pfet alone would hang its channel capacitance on the off section.
-xhold1_p_r sw1_p hold1_p vss sky130_fd_pr__res_xhigh_po_0p35 l=117 $ 0.67 MOhm, so the off section stays a capacitor at the ring's frequencies and settles in 10 ns
+xhold1_p_r sw1_p hold1_p vss sky130_fd_pr__res_xhigh_po_0p35 l=39 $ 0.67 MOhm, so the off section stays a capacitor at the ring's frequencies and settles in 10 ns
 xhold1_p hold1_p band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, off with the section on so no current flows
-xhold2_p_r sw2_p hold2_p vss sky130_fd_pr__res_xhigh_po_0p35 l=59 $ half of xhold1_p_r for the same time constant
+xhold2_p_r sw2_p hold2_p vss sky130_fd_pr__res_xhigh_po_0p35 l=22 $ half of xhold1_p_r for the same time constant
 xhold2_p hold2_p band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1_p
-xhold4_p_r sw4_p hold4_p vss sky130_fd_pr__res_xhigh_po_0p35 l=29 $ a quarter of xhold1_p_r
+xhold4_p_r sw4_p hold4_p vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ a quarter of xhold1_p_r
 xhold4_p hold4_p band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1_p
 
 * NEGATIVE OUTPUT
@@ -24,10 +24,10 @@ xcap4_n outn sw4_n sky130_fd_pr__cap_mim_m3_1 w=4.88 l=4.88 $ matched to xcap4_p
 xsw1_n sw1_n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.57 l=0.15 ad=0.46 as=0.46 pd=3.72 ps=3.72 $ matched to xsw1_p
 xsw2_n sw2_n band1 vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.15 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ matched to xsw2_p
 xsw4_n sw4_n band2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18 $ matched to xsw4_p
-xhold1_n_r sw1_n hold1_n vss sky130_fd_pr__res_xhigh_po_0p35 l=117 $ matched to xhold1_p_r
+xhold1_n_r sw1_n hold1_n vss sky130_fd_pr__res_xhigh_po_0p35 l=39 $ matched to xhold1_p_r
 xhold1_n hold1_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xhold1_p
-xhold2_n_r sw2_n hold2_n vss sky130_fd_pr__res_xhigh_po_0p35 l=59 $ matched to xhold2_p_r
+xhold2_n_r sw2_n hold2_n vss sky130_fd_pr__res_xhigh_po_0p35 l=22 $ matched to xhold2_p_r
 xhold2_n hold2_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xhold2_p
-xhold4_n_r sw4_n hold4_n vss sky130_fd_pr__res_xhigh_po_0p35 l=29 $ matched to xhold4_p_r
+xhold4_n_r sw4_n hold4_n vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ matched to xhold4_p_r
 xhold4_n hold4_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xhold4_p
 .ends band_slice

@@ -122,7 +122,6 @@ proc delay_cell {stage x} {
 # BAND SLICE
 # coordinates in um on the 5 nm grid
 set band_width 25.2
-set band_height 30.4
 
 proc band_units {value} {
     return [expr {int(round($value * 200.0))}]
@@ -176,9 +175,8 @@ proc band_port {name index layer x1 y1 x2 y2} {
 }
 
 proc draw_band_slice {} {
-    global band_width band_height
+    global band_width
     set w $band_width
-    set h $band_height
 
     cellname create band_slice
     load band_slice
@@ -186,17 +184,22 @@ proc draw_band_slice {} {
     snap internal
 
     # SECTIONS
-    # name, segments, segment length, switch width, switch drain x, first segment x, pfet orientation,
-    # gate strap y. Each resistor is drawn as even series segments so both its ends face the switches.
+    # name, resistor length, switch width, switch drain x, resistor x, hold line x, pfet orientation,
+    # gate strap y. Each resistor is one straight segment, switch end down; its hold end returns
+    # to the pfet on a metal1 line beside it.
     set sections {
-        1 8 14.625 1.57  4.0  3.02 270 7.11
-        4 2 14.5   6.3   1.36 1.36 90  2.38
-        2 4 14.75  3.15  10.2 9.66 270 5.53
+        1 39 1.57  4.0  3.02 8.83  270 7.11
+        4 12 6.3   1.36 1.36 2.19  90  2.38
+        2 22 3.15  10.2 9.66 12.15 270 5.53
     }
-    set pitch 0.83
     set drain_top 9.0
     set pfet_y 1.2
     set res_bottom 10.35
+
+    # outline 1.265 above the longest resistor's top, room for the guard ring
+    set longest 0
+    foreach {name length - - - - - -} $sections { set longest [expr {max($longest, $length)}] }
+    set h [expr {$res_bottom + 4.32 + round(($longest - 0.16) * 100.0) / 100.0 + 1.265}]
     set pfet [band_generate sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 guard 0 topc 1 botc 0]
 
     # N-WELL AND VDD
@@ -225,9 +228,8 @@ proc draw_band_slice {} {
         band_rect metal2 0 [expr {$y - 0.2}] $w [expr {$y + 0.2}]
     }
 
-    foreach {name segments length width drain first orient strap} $sections {
+    foreach {name length width drain first hold orient strap} $sections {
         set source [expr {$drain - 0.44}]
-        set hold [expr {$first + ($segments - 1) * $pitch}]
 
         # SWITCH
         # top-aligned so every drain meets the resistors, gate contact below for the strap
@@ -262,29 +264,20 @@ proc draw_band_slice {} {
         band_via1 $line_x $strap
 
         # RESISTOR
-        set def [band_generate sky130_fd_pr__res_xhigh_po_0p35 l $length nx $segments guard 0]
+        set def [band_generate sky130_fd_pr__res_xhigh_po_0p35 l $length nx 1 guard 0]
         set half [expr {round(($length - 0.16) * 100.0) / 200.0}]
         set centre_y [expr {$res_bottom + 2.16 + $half}]
         set res_top [expr {$centre_y + $half + 2.16}]
-        set centre_x [expr {$first + ($segments - 1) * $pitch / 2.0}]
-        band_place_pair $def xhold${name}_r $centre_x $centre_y 0 0
-        for {set i 0} {$i < $segments - 1} {incr i} {
-            set x1 [expr {$first + $i * $pitch - 0.125}]
-            set x2 [expr {$first + ($i + 1) * $pitch + 0.125}]
-            if {$i % 2 == 0} {
-                band_pair metal1 $x1 [expr {$res_top - 0.35}] $x2 [expr {$res_top - 0.03}]
-            } else {
-                band_pair metal1 $x1 [expr {$res_bottom + 0.03}] $x2 [expr {$res_bottom + 0.35}]
-            }
-        }
+        band_place_pair $def xhold${name}_r $first $centre_y 0 0
 
         # switch node: drain to the first segment, jogging under the resistor row where needed
         band_pair metal1 [expr {$drain - 0.115}] [expr {$drain_top - 0.1}] [expr {$drain + 0.115}] 10.18
         band_pair metal1 [expr {min($drain, $first) - 0.115}] 9.95 [expr {max($drain, $first) + 0.115}] 10.18
         band_pair metal1 [expr {$first - 0.115}] 9.95 [expr {$first + 0.115}] 10.6
 
-        # hold node: last segment down to the pfet drain
-        band_pair metal1 [expr {$hold - 0.115}] 1.4 [expr {$hold + 0.115}] 10.6
+        # hold node: top head across to the hold line, down to the pfet drain
+        band_pair metal1 [expr {min($first, $hold) - 0.125}] [expr {$res_top - 0.35}] [expr {max($first, $hold) + 0.125}] [expr {$res_top - 0.03}]
+        band_pair metal1 [expr {$hold - 0.115}] 1.4 [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
     }
 
     # MIM CAPACITORS
