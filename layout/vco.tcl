@@ -121,7 +121,7 @@ proc delay_cell {stage x} {
 
 # BAND SLICE
 # coordinates in um on the 5 nm grid
-set band_width 25.2
+set band_width 14.6
 
 proc band_units {value} {
     return [expr {int(round($value * 200.0))}]
@@ -184,17 +184,18 @@ proc draw_band_slice {} {
     snap internal
 
     # SECTIONS
-    # name, resistor length, switch width, switch drain x, resistor x, hold line x, pfet orientation,
-    # gate strap y. Each resistor is one straight segment, switch end down; its hold end returns
-    # to the pfet on a metal1 line beside it.
+    # name, resistor length, switch width, switch drain x, gate strap y, MIM side, MIM centre x,
+    # bottom of the MIM's contact strip. The resistor stands straight above its switch's drain,
+    # and its hold end comes back down a metal1 line 0.54 to 0.7 right of it to the pfet.
     set sections {
-        1 39 1.57  4.0  3.02 8.83  270 7.11
-        4 12 6.3   1.36 1.36 2.19  90  2.38
-        2 22 3.15  10.2 9.66 12.15 270 5.53
+        4 12 6.3   1.36 2.38 4.88 3.28  10.5
+        1 39 1.57  3.2  7.11 2.37 3.185 24.83
+        2 22 3.15  5.0  5.53 3.41 4.055 18.4
     }
     set drain_top 9.0
     set pfet_y 1.2
     set res_bottom 10.35
+    set spine {6.25 6.75}
 
     # outline 1.265 above the longest resistor's top, room for the guard ring
     set longest 0
@@ -228,16 +229,20 @@ proc draw_band_slice {} {
         band_rect metal2 0 [expr {$y - 0.2}] $w [expr {$y + 0.2}]
     }
 
-    foreach {name length width drain first hold orient strap} $sections {
+    lassign $spine spine_left spine_right
+    set spine_top 0
+    foreach {name length width drain strap side centre strip} $sections {
         set source [expr {$drain - 0.44}]
+        set gate_x [expr {$drain - 0.22}]
+        set pfet_drain [expr {$gate_x + 0.53}]
+        set hold [expr {$pfet_drain + 0.2}]
 
         # SWITCH
-        # top-aligned so every drain meets the resistors, gate contact below for the strap
+        # top-aligned so every drain meets its resistor, gate contact below on the strap
         set def [band_generate sky130_fd_pr__nfet_01v8 w $width l 0.15 guard 0 topc 0 botc 1]
         set origin_y [expr {$drain_top - $width / 2.0 - 0.155}]
-        band_place_pair $def xsw$name [expr {$drain - 0.22}] $origin_y 0 0
+        band_place_pair $def xsw$name $gate_x $origin_y 0 0
         set pad_top [expr {$drain_top - $width - 0.16}]
-        set gate_x [expr {$drain - 0.22}]
         band_pair metal1 [expr {$gate_x - 0.145}] [expr {$pad_top - 0.32}] [expr {$gate_x + 0.145}] $pad_top
         band_pair via1 [expr {$gate_x - 0.13}] [expr {$strap - 0.13}] [expr {$gate_x + 0.13}] [expr {$strap + 0.13}]
 
@@ -248,62 +253,50 @@ proc draw_band_slice {} {
         band_pair via1 [expr {$source - 0.43}] 9.37 [expr {$source - 0.17}] 9.63
 
         # HOLD PFET
-        # under the hold end of its resistor, source strip down to vdd, gate line up to the strap
-        if {$orient == 90} {
-            set mirror 270
-            set pfet_x [expr {$hold + 0.18}]
-            set line_x [expr {$hold + 0.53}]
-        } else {
-            set mirror 90
-            set pfet_x [expr {$hold - 0.18}]
-            set line_x [expr {$hold - 0.53}]
-        }
-        band_place_pair $pfet xhold$name $pfet_x $pfet_y $orient $mirror
-        band_pair metal1 [expr {$hold - 0.115}] 0.55 [expr {$hold + 0.115}] 0.95
-        band_pair metal1 [expr {$line_x - 0.115}] 1.1 [expr {$line_x + 0.115}] [expr {$strap + 0.13}]
-        band_via1 $line_x $strap
+        # gate contact under the switch's gate, source down to vdd, drain across to the hold line
+        band_place_pair $pfet xhold$name [expr {$pfet_drain - 0.18}] $pfet_y 270 90
+        band_pair metal1 [expr {$pfet_drain - 0.115}] 0.55 [expr {$pfet_drain + 0.115}] 0.95
+        band_pair metal1 [expr {$gate_x - 0.115}] 1.1 [expr {$gate_x + 0.115}] [expr {$pad_top - 0.3}]
+        band_pair metal1 [expr {$pfet_drain - 0.115}] 1.4 [expr {$hold + 0.115}] 1.83
 
         # RESISTOR
         set def [band_generate sky130_fd_pr__res_xhigh_po_0p35 l $length nx 1 guard 0]
         set half [expr {round(($length - 0.16) * 100.0) / 200.0}]
         set centre_y [expr {$res_bottom + 2.16 + $half}]
         set res_top [expr {$centre_y + $half + 2.16}]
-        band_place_pair $def xhold${name}_r $first $centre_y 0 0
+        band_place_pair $def xhold${name}_r $drain $centre_y 0 0
 
-        # switch node: drain to the first segment, jogging under the resistor row where needed
-        band_pair metal1 [expr {$drain - 0.115}] [expr {$drain_top - 0.1}] [expr {$drain + 0.115}] 10.18
-        band_pair metal1 [expr {min($drain, $first) - 0.115}] 9.95 [expr {max($drain, $first) + 0.115}] 10.18
-        band_pair metal1 [expr {$first - 0.115}] 9.95 [expr {$first + 0.115}] 10.6
+        # switch node: drain up to the resistor's bottom head
+        band_pair metal1 [expr {$drain - 0.115}] [expr {$drain_top - 0.1}] [expr {$drain + 0.115}] 10.6
 
-        # hold node: top head across to the hold line, down to the pfet drain
-        band_pair metal1 [expr {min($first, $hold) - 0.125}] [expr {$res_top - 0.35}] [expr {max($first, $hold) + 0.125}] [expr {$res_top - 0.03}]
-        band_pair metal1 [expr {$hold - 0.115}] 1.4 [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
+        # hold node: top head across to the hold line, down to the pfet
+        band_pair metal1 [expr {$drain - 0.125}] [expr {$res_top - 0.35}] [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
+        band_pair metal1 [expr {$hold - 0.115}] 1.6 [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
+
+        # MIM CAPACITOR
+        # turned so the kit's bottom-plate strip lies along its lower edge, over its own riser
+        set def [band_generate sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+        set centre_y [expr {$strip + $side / 2.0 + 0.93}]
+        band_place_pair $def xcap$name $centre $centre_y 90 90
+
+        # bottom plate: riser in metal2 from the resistor's head to the strip
+        set via_y [expr {$strip + 0.83}]
+        band_via1 $drain 11.0
+        band_pair metal2 [expr {$drain - 0.2}] 10.84 [expr {$drain + 0.2}] [expr {$via_y + 0.2}]
+        band_pair via2 [expr {$drain - 0.14}] [expr {$via_y - 0.14}] [expr {$drain + 0.14}] [expr {$via_y + 0.14}]
+
+        # top plate: tab across to the ring node's spine
+        set tab_y [expr {$centre_y + 0.73}]
+        band_pair metal4 [expr {$centre + $side / 2.0 - 0.4}] [expr {$tab_y - 0.25}] $spine_right [expr {$tab_y + 0.25}]
+        set spine_top [expr {max($spine_top, $tab_y + 0.25)}]
     }
 
-    # MIM CAPACITORS
-    # top plates on the ring node, the kit's bottom-plate contacts face away from the top-plate wiring
-    set cap4 [band_generate sky130_fd_pr__cap_mim_m3_1 w 4.88 l 4.88]
-    set cap1 [band_generate sky130_fd_pr__cap_mim_m3_1 w 2.37 l 2.37]
-    set cap2 [band_generate sky130_fd_pr__cap_mim_m3_1 w 3.41 l 3.41]
-    band_place_pair $cap4 xcap4 4.07 3.14 h 0
-    band_place_pair $cap1 xcap1 2.815 8.355 0 h
-    band_place_pair $cap2 xcap2 8.755 8.875 0 h
-
-    # bottom plates: drain, via1, met2, via2 up to the plate beside its capm
-    foreach {x y} {1.36 4.0 4.0 8.0 10.2 8.0} {
-        band_via1 $x $y
-        band_pair metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.56}]
-        band_pair via2 [expr {$x - 0.14}] [expr {$y + 0.22}] [expr {$x + 0.14}] [expr {$y + 0.5}]
-    }
-
-    # ring node: top plates joined in met4 and brought to the bottom edge
-    band_pair metal4 2.56 5.3 3.07 7.45
-    band_pair metal4 6.47 5.3 7.04 7.45
-    band_pair metal4 2.6 0 4.5 1.2
+    # ring node: spine from the top plates down to the pin at the bottom edge
+    band_pair metal4 $spine_left 0 $spine_right $spine_top
 
     # PORTS
-    band_port outp 1 metal4 2.6 0 4.5 1.2
-    band_port outn 2 metal4 [expr {$w - 4.5}] 0 [expr {$w - 2.6}] 1.2
+    band_port outp 1 metal4 $spine_left 0 $spine_right 1.2
+    band_port outn 2 metal4 [expr {$w - $spine_right}] 0 [expr {$w - $spine_left}] 1.2
     band_port band0 3 metal2 0 6.91 $w 7.31
     band_port band1 4 metal2 0 5.33 $w 5.73
     band_port band2 5 metal2 0 2.18 $w 2.58
