@@ -184,22 +184,21 @@ proc draw_band_slice {} {
     snap internal
 
     # SECTIONS
-    # name, resistor length, switch width, switch drain x, gate strap y, MIM side, MIM centre x,
-    # bottom of the MIM's contact strip. The resistor stands straight above its switch's drain,
-    # and its hold end comes back down a metal1 line 0.54 to 0.7 right of it to the pfet.
+    # name, resistor length, switch width, switch drain x, gate strap y. The resistor stands
+    # straight above its switch's drain, and its hold end comes back down a metal1 line 0.7 right
+    # of it to the pfet.
     set sections {
-        4 12 6.3   1.36 2.38 4.88 3.28  10.5
-        1 39 1.57  3.2  7.11 2.37 3.185 24.83
-        2 22 3.15  5.0  5.53 3.41 4.055 18.4
+        4 12 6.3   1.36 2.38
+        1 39 1.57  3.2  7.11
+        2 22 3.15  5.0  5.53
     }
     set drain_top 9.0
     set pfet_y 1.2
     set res_bottom 10.35
-    set spine {6.25 6.75}
 
     # outline 1.265 above the longest resistor's top, room for the guard ring
     set longest 0
-    foreach {name length - - - - - -} $sections { set longest [expr {max($longest, $length)}] }
+    foreach {name length - - -} $sections { set longest [expr {max($longest, $length)}] }
     set h [expr {$res_bottom + 4.32 + round(($longest - 0.16) * 100.0) / 100.0 + 1.265}]
     set pfet [band_generate sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 guard 0 topc 1 botc 0]
 
@@ -229,9 +228,7 @@ proc draw_band_slice {} {
         band_rect metal2 0 [expr {$y - 0.2}] $w [expr {$y + 0.2}]
     }
 
-    lassign $spine spine_left spine_right
-    set spine_top 0
-    foreach {name length width drain strap side centre strip} $sections {
+    foreach {name length width drain strap} $sections {
         set source [expr {$drain - 0.44}]
         set gate_x [expr {$drain - 0.22}]
         set pfet_drain [expr {$gate_x + 0.53}]
@@ -272,31 +269,44 @@ proc draw_band_slice {} {
         # hold node: top head across to the hold line, down to the pfet
         band_pair metal1 [expr {$drain - 0.125}] [expr {$res_top - 0.35}] [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
         band_pair metal1 [expr {$hold - 0.115}] 1.6 [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
-
-        # MIM CAPACITOR
-        # turned so the kit's bottom-plate strip lies along its lower edge, over its own riser
-        set def [band_generate sky130_fd_pr__cap_mim_m3_1 w $side l $side]
-        set centre_y [expr {$strip + $side / 2.0 + 0.93}]
-        band_place_pair $def xcap$name $centre $centre_y 90 90
-
-        # bottom plate: riser in metal2 from the resistor's head to the strip
-        set via_y [expr {$strip + 0.83}]
-        band_via1 $drain 11.0
-        band_pair metal2 [expr {$drain - 0.2}] 10.84 [expr {$drain + 0.2}] [expr {$via_y + 0.2}]
-        band_pair via2 [expr {$drain - 0.14}] [expr {$via_y - 0.14}] [expr {$drain + 0.14}] [expr {$via_y + 0.14}]
-
-        # top plate: tab across to the ring node's spine
-        set tab_y [expr {$centre_y + 0.73}]
-        band_pair metal4 [expr {$centre + $side / 2.0 - 0.4}] [expr {$tab_y - 0.25}] $spine_right [expr {$tab_y + 0.25}]
-        set spine_top [expr {max($spine_top, $tab_y + 0.25)}]
     }
 
-    # ring node: spine from the top plates down to the pin at the bottom edge
-    band_pair metal4 $spine_left 0 $spine_right $spine_top
+    # MIM CAPACITORS
+    # 4C over the switches, turned so that its bottom-plate strip runs along its lower edge. 2C and
+    # 1C above it keep their strips at the slice's outer edge, so one metal4 spine joins the three
+    # top plates and the outp and outn spines run side by side only below 4C.
+    set cap4 [band_generate sky130_fd_pr__cap_mim_m3_1 w 4.88 l 4.88]
+    set cap2 [band_generate sky130_fd_pr__cap_mim_m3_1 w 3.41 l 3.41]
+    set cap1 [band_generate sky130_fd_pr__cap_mim_m3_1 w 2.37 l 2.37]
+    band_place_pair $cap4 xcap4 3.24 7.07 90 90
+    band_place_pair $cap2 xcap2 2.935 13.485 h 0
+    band_place_pair $cap1 xcap1 2.415 17.915 h 0
+
+    # 4C bottom plate: drain, via1, metal2, via2 between the band straps
+    band_via1 1.36 4.0
+    band_pair metal2 1.16 3.84 1.56 4.56
+    band_pair via2 1.22 4.22 1.5 4.5
+
+    # 2C and 1C bottom plates: metal2 from the resistor's head out to the strip
+    band_pair metal1 4.37 10.84 5.0 11.16
+    band_via1 4.5 11.0
+    band_pair metal2 0.7 10.84 4.7 11.16
+    band_pair metal2 0.7 10.84 1.1 12.4
+    band_pair via2 0.76 12.06 1.04 12.34
+    band_pair metal1 2.57 11.54 3.2 11.86
+    band_via1 2.7 11.7
+    band_pair metal2 1.3 11.5 2.9 11.9
+    band_pair metal2 1.3 11.5 1.7 17.4
+    band_pair via2 1.36 17.06 1.64 17.34
+
+    # ring node: a spine through the top plates, a tab from 4C to the pin at the bottom edge
+    band_pair metal4 2.9 7.55 3.4 18.2
+    band_pair metal4 5.28 7.55 6.42 8.05
+    band_pair metal4 6.12 0 6.42 8.05
 
     # PORTS
-    band_port outp 1 metal4 $spine_left 0 $spine_right 1.2
-    band_port outn 2 metal4 [expr {$w - $spine_right}] 0 [expr {$w - $spine_left}] 1.2
+    band_port outp 1 metal4 6.12 0 6.42 1.2
+    band_port outn 2 metal4 [expr {$w - 6.42}] 0 [expr {$w - 6.12}] 1.2
     band_port band0 3 metal2 0 6.91 $w 7.31
     band_port band1 4 metal2 0 5.33 $w 5.73
     band_port band2 5 metal2 0 2.18 $w 2.58
