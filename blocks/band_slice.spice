@@ -10,11 +10,17 @@ xsw4_p sw4_p band2 vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 
 * An off switch's drain would float and pump itself through its junction, so the ring crept for
 * microseconds. A resistor and a small pfet hold every off drain at vdd, where the junction stays
 * reverse biased. A long pfet alone would hang its channel capacitance on the off section.
-xhold1_p_r sw1_p hold1_p vss sky130_fd_pr__res_xhigh_po_0p35 l=39 $ 0.67 MOhm, so the off section stays a capacitor at the ring's frequencies and settles in 10 ns
+* Each resistor puts the off section's pole, 1 / (2 pi R (C_mim + C_node)), at a third of the
+* ring's lowest frequency or below at every corner (range_low, 99 MHz at tt and ss_hot, 134 MHz
+* at ff_cold), so an off section adds at most a tenth of its switched step to the ring node. The
+* poles below come from an AC deck on the extracted slice. Each resistor is one straight segment,
+* because the kit's model is a subcircuit a segment, and the bent ones cost the ring bench
+* several times its CPU time.
+xhold1_p_r sw1_p hold1_p vss sky130_fd_pr__res_xhigh_po_0p35 l=39 $ 287 kOhm, pole 29.8 MHz at tt, 22.4 MHz at ss_hot, 40.7 MHz at ff_cold
 xhold1_p hold1_p band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch, off with the section on so no current flows
-xhold2_p_r sw2_p hold2_p vss sky130_fd_pr__res_xhigh_po_0p35 l=22 $ half of xhold1_p_r for the same time constant
+xhold2_p_r sw2_p hold2_p vss sky130_fd_pr__res_xhigh_po_0p35 l=22 $ 162 kOhm, pole 28.3, 21.5 and 38.4 MHz
 xhold2_p hold2_p band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1_p
-xhold4_p_r sw4_p hold4_p vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ a quarter of xhold1_p_r
+xhold4_p_r sw4_p hold4_p vss sky130_fd_pr__res_xhigh_po_0p35 l=12 $ 88 kOhm, pole 25.4, 19.4 and 34.1 MHz
 xhold4_p hold4_p band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xhold1_p
 
 * NEGATIVE OUTPUT
