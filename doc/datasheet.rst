@@ -93,12 +93,13 @@ Drawn ring
 The ring and its band bank (the vco cell) are drawn by ``layout/vco.tcl`` in Magic from the
 kit's device generators. The five stages sit in one row in the folded order 0 4 1 3 2, so no
 ring node spans more than two stages, with one equal-length metal2 track per ring node above
-them and the five band slices abutted above the tracks. Every bench that holds the vco
-simulates Magic's capacitance extraction of this layout, with each transistor's fingers joined
-into one instance (``make extracted``), which moves the ring by under 0.5% against Magic's
-netlist as it stands. The figures below are from ``signoff run signoff/vco.toml`` on the layout
-of commit 8039748, whose ring bench (band 0, vctrl at 0.55 V, biased and loaded
-as in pll_core).
+them and the five band slices, each as wide as a stage, abutted above the tracks. Every bench
+that holds the vco simulates Magic's capacitance extraction of this layout, with each
+transistor's fingers joined into one instance (``make extracted``), which moves the ring by
+under 0.5% against Magic's netlist as it stands. The figures below are from ``signoff run
+signoff/vco.toml --only drc,lvs,pex`` and ``signoff sim signoff/vco.toml ring`` at each corner
+on the layout of commit c7bc9f4 (the ring bench runs band 0 with vctrl at 0.55 V, biased and
+loaded as in pll_core).
 
 .. list-table::
    :header-rows: 1
@@ -106,15 +107,15 @@ as in pll_core).
    * - Quantity
      - Value
    * - Area of the vco cell
-     - 7025 um^2
+     - 6038 um^2
    * - Wiring capacitance, every net
-     - 701 fF (20.8 to 23.5 fF on each ring node)
+     - 615 fF (19.5 to 21.4 fF on each ring node)
    * - Band 0 at the fast window edge, tt, ss_hot, ff_cold (extracted)
-     - 1356, 948, 2076 MHz
+     - 1372, 958, 2086 MHz
    * - The same on the schematic without wire loads
-     - 2324, 1617, 3566 MHz
+     - 2454, 1718, 3709 MHz
 
-The extracted ring runs at 0.58 of the schematic's speed. Against the schematic with its
+The extracted ring runs at 0.56 of the schematic's speed. Against the schematic with its
 estimated wire loads, fewer bands reach 800 MHz inside the control window: bands 0 to 3 at tt
 (all eight before) and bands 0 and 1 at ss_hot (0 to 4 before). C1's bank was derived again from
 the extracted ring's K_v, from 16 fixed units and 5 a code step to 21 and 6 (design notes, C1 on

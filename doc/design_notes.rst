@@ -1323,14 +1323,93 @@ row. Each stage has its tail (sixteen 1 um fingers) at the bottom, the input pai
 guard ring, the four load pfets above, and a metal3 line for each output and each input. Above
 the stages a channel holds one metal2 track per ring node, every track as long as the longest,
 stacked in phase order (outp0 to outp4, then outn0 to outn4) so that neighbouring tracks are
-36 degrees apart. The band slices sit above the channel at the stage pitch, abutted so that they
-share their band, vdd and vss straps. Metal3 risers at the row's ends join the stages' rails to
-the slices' straps.
+36 degrees apart. The band slices sit above the channel, one a stage and as wide as a stage,
+abutted so that they share their band, vdd and vss straps. Metal3 risers at the row's ends join
+the stages' rails to the slices' straps.
 
 The generated devices keep the schematic's fingers. Magic extracts one transistor a finger
 and netgen adds the widths of parallel fingers, so a tail drawn as ``w 1 nf 16`` matches the
 schematic's w=16 nf=16. The generator rounds the load fingers from 0.625 to 0.63 um, 0.8% over
 the schematic, inside the 1% that LVS allows.
+
+Band slice
+~~~~~~~~~~
+
+Each slice is 14.6 um wide, the delay cell's pitch, and 54.8 um tall. Its lower 9.75 um holds,
+from the bottom, the three hold pfets in an n-well under the vdd strap, the band straps, the
+three switches and the tap row under the vss strap. The switches are top-aligned, each with its
+gate contact on its own strap and its hold pfet's gate line straight below it. Each hold
+resistor is one straight xhigh_po segment standing on its switch's drain. Its far end comes back
+down to the pfet on a metal1 line 0.51 um to its right, a node that the on pfet holds, so that
+line's length costs nothing. 4C lies over the switches, turned so that its bottom-plate strip
+runs along its lower edge and takes its via2 between the band straps. 2C and 1C sit above the
+tap row with their strips at the slice's outer edge, where metal2 from the resistors' heads
+reaches them. One metal4 spine a side then runs through the three top plates, and the outp and
+outn spines lie side by side only for the 8 um from 4C down to the pins. The outn half mirrors
+the outp half, and the 1C resistor (39 um) sets the slice's height.
+
+The resistors follow the rule written beside them in blocks/band_slice.spice: R (C_mim +
+C_node) puts an off section's pole at a third of the ring's lowest frequency or below at every
+corner, so an off section stays within a tenth of its switched step of its off capacitance. The
+kit's model gives 287, 162 and 88 kOhm at l = 39, 22 and 12 um (2000 ohm/sq over an effective
+width of 0.271 um, and 112 ohm a head). A hand-run AC deck on the joined extraction (the ring
+nodes driven, band code 0, each corner's models) put the 1C, 2C and 4C poles at 29.8, 28.3 and
+25.4 MHz at tt, 22.4, 21.5 and 19.4 MHz at ss_hot and 40.7, 38.4 and 34.1 MHz at ff_cold,
+against range_low of 99.8, 99.7 and 134.4 MHz (vco bench below). The 1C pole is the closest, at
+0.30 of range_low at tt and ff_cold.
+
+The bent slice of commit bfc9ebc and the straight one compare as follows. Area and wiring come
+from ``signoff run signoff/vco.toml --only drc,lvs,pex`` on each tree (DRC clean and LVS matched
+on both), band 0 from ``signoff sim signoff/vco.toml ring`` at each corner, and the CPU time
+from ngspice run by hand, one after the other, on the ring bench's tt deck in its run folder
+with signoff's start-up settings (one thread, ngbehavior=hsa). The straight slice's figures are
+from commit c7bc9f4, whose layout and netlist are the ones committed here.
+
+============================================  ================  ==================
+Figure                                        Bent (bfc9ebc)    Straight (c7bc9f4)
+============================================  ================  ==================
+Slice, width by height (um)                   25.2 by 30.4      14.6 by 54.8
+Stage pitch (um)                              25.2              14.6
+vco.area_um2                                  7024.6            6037.6
+vco.wiring_fF, every net                      701.1             614.7
+Wiring on each ring node (fF)                 20.8 to 23.5      19.5 to 21.4
+Wiring on the 1C, 2C and 4C switch nodes (fF) 4.5, 6.1, 9.5     5.3, 6.9, 10.6
+Devices in Magic's netlist (resistors)        480 (140)         370 (30)
+Devices in the joined netlist                 265               155
+Wire capacitors                               1080              829
+ring_reach at tt (MHz)                        1347.9            1372.2
+ring_reach at ss_hot (MHz)                    939.4             958.4
+ring_reach at ff_cold (MHz)                   2052.4            2085.8
+Ring deck CPU at tt, Magic's netlist (s)      107.1             46.8
+Ring deck CPU at tt, joined netlist (s)       87.8              23.2
+============================================  ================  ==================
+
+The machine carried other jobs during the CPU runs (load near 5 on 8 cores), and the same bent
+deck took 77.5 s inside an earlier ``signoff sim`` at a lighter load, so the ratios are firmer
+than the seconds. The ring bench on the schematic (``--schematic``) now reads 2453.7, 1717.9 and
+3709.2 MHz at tt, ss_hot and ff_cold, because the shorter resistors carry less of the kit's
+capacitance.
+
+The hold is the creep's fix, so the vco bench was rerun on the straight slice at each corner
+(``HOYSEL_BENCH_WORKERS=4 signoff sim signoff/hoysel.toml vco --corner C``, tt on commit c7bc9f4,
+ss_hot and ff_cold on 1be22ac, which changes comments only). Every row was met. The earlier
+column is the clean-clone CI run at commit 82e1432 (README):
+
+==============  ==================  ==================  ==================
+Row             tt                  ss_hot              ff_cold
+==============  ==================  ==================  ==================
+range_low       99.35 / 99.83       99.34 / 99.74       133.6 / 134.4
+range_high      1390 / 1415.8       967.5 / 987.4       2120 / 2155.3
+band_overlap    95.04 / 94.20       90.07 / 88.82       96.73 / 96.10
+ring_drift      -0.0028 / -0.0116   +0.0012 / -0.0076   +0.0271 / +0.0131
+divider_margin  1 / 1               1 / 1               1 / 1
+divider_counts  1 / 1               1 / 1               1 / 1
+bench_cpu_min   42.2 / 13.9         35.4 / 12.0         71.3 / 26.7
+==============  ==================  ==================  ==================
+
+The gains at each band's 800 MHz point moved by under 4% at tt (band 0 1796.6 MHz/V against
+1799, band 3 901 against 938 on the layout of commit 8039748). Bands 0 and 1 still reach
+800 MHz at ss_hot, band 1 at 804.8 MHz (803.7 MHz before).
 
 Wiring budget
 ~~~~~~~~~~~~~
@@ -1386,6 +1465,20 @@ Failures met while drawing
 - **The ring bench's window was too short at ss_hot.** Its first deck timed five periods from
   4 ns in a 10 ns run, and the extracted ring at ss_hot gave no value. It now times four periods
   from 5 ns in a 20 ns run, which still reads down to about 330 MHz.
+- **A notch at the hold pfet's drain.** In the narrow slice the first jog from each hold pfet's
+  drain to its hold line started 0.065 um above the contact's metal1, a notch under the 0.14 um
+  spacing (m1.2). The jog is now drawn from the contact up.
+- **Magic keeps a MIM plate 1.34 um from other metal3.** The first stack of capacitors left
+  0.3 um between one row's metal3 and the next, which broke Magic's capm.11 (1.34 um from a capm
+  to unrelated metal3, where the KLayout deck asks 0.5 um) and the 0.4 um spacing of wide metal3
+  (met3.3d). Each row now starts 1.34 um above the capm below it.
+- **The first narrow slice ran band 0 slower.** With all three capacitors turned strip-down
+  above the switches, each side's metal4 spine ran 26 um up the middle of the slice, 1.1 um from
+  the other side's, and outp0 to outn0 read 2.17 fF against 0.51 fF on the bent slice. The 1C
+  riser also ran 0.2 um beside its own hold line (1.06 fF on the switch node). Band 0 at tt fell
+  to 1322.6 MHz against 1347.9 MHz. Spines 0.3 um wide and 1.76 um apart, with the riser moved
+  to the head's far side, gave 1348.3 MHz. With 4C moved over the switches and one spine through
+  the three top plates, outp0 to outn0 reads 1.07 fF and band 0 1372.2 MHz.
 
 Extracted ring
 ~~~~~~~~~~~~~~
@@ -1461,7 +1554,8 @@ moved, so C1's codes must be derived again from these gains.
   faster, but the segments' capacitance then sat on an end node. Half on each end slowed band 0
   at tt by 4.5% (1282.1 MHz), and all of it on the hold end by 2.1% (1313.7 MHz), because the
   resistor field couples to the ring nodes and the middle of a chain follows them. The segments
-  stay as Magic draws them.
+  stayed as Magic drew them, and the slice was later redrawn with one straight segment a
+  resistor (Ring layout, Band slice).
 - **The vco bench ran past its 50 minutes at ff_cold.** On the extracted ring its pilot, sweep
   and pair batches took about 20 minutes and its check batch another 25 on four ngspice
   processes, and the bench was stopped before it printed a figure. The ring bench above still

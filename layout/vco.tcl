@@ -185,8 +185,8 @@ proc draw_band_slice {} {
 
     # SECTIONS
     # name, resistor length, switch width, switch drain x, gate strap y. The resistor stands
-    # straight above its switch's drain, and its hold end comes back down a metal1 line 0.7 right
-    # of it to the pfet.
+    # straight above its switch's drain, and its hold end comes back down to the pfet on a metal1
+    # line 0.51 right of it.
     set sections {
         4 12 6.3   1.36 2.38
         1 39 1.57  3.2  7.11
