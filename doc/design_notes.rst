@@ -1380,13 +1380,13 @@ Wire capacitors                               1080              829
 ring_reach at tt (MHz)                        1347.9            1372.2
 ring_reach at ss_hot (MHz)                    939.4             958.4
 ring_reach at ff_cold (MHz)                   2052.4            2085.8
-Ring deck CPU at tt, Magic's netlist (s)      107.1             46.8
-Ring deck CPU at tt, joined netlist (s)       87.8              23.2
+Ring deck CPU at tt, Magic's netlist (s)      107.1, 105.4      46.8, 43.6
+Ring deck CPU at tt, joined netlist (s)       87.8, 70.1        23.2, 23.0
 ============================================  ================  ==================
 
-The machine carried other jobs during the CPU runs (load near 5 on 8 cores), and the same bent
-deck took 77.5 s inside an earlier ``signoff sim`` at a lighter load, so the ratios are firmer
-than the seconds. The ring bench on the schematic (``--schematic``) now reads 2453.7, 1717.9 and
+The CPU rows give two rounds of the four decks. The machine carried other jobs meanwhile (load
+near 5 on 8 cores), and the bent deck took 77.5 s inside an earlier ``signoff sim`` at a lighter
+load, so the ratios are firmer than the seconds. The ring bench on the schematic (``--schematic``) now reads 2453.7, 1717.9 and
 3709.2 MHz at tt, ss_hot and ff_cold, because the shorter resistors carry less of the kit's
 capacitance.
 
@@ -1410,6 +1410,33 @@ bench_cpu_min   42.2 / 13.9         35.4 / 12.0         71.3 / 26.7
 The gains at each band's 800 MHz point moved by under 4% at tt (band 0 1796.6 MHz/V against
 1799, band 3 901 against 938 on the layout of commit 8039748). Bands 0 and 1 still reach
 800 MHz at ss_hot, band 1 at 804.8 MHz (803.7 MHz before).
+
+The model bench at tt (``HOYSEL_BENCH_WORKERS=4 signoff sim signoff/hoysel.toml model --corner
+tt`` on commit 1be22ac, with build/venv first on the path) was rerun because the ring's gains
+feed the loop. It was not run at ss_hot or ff_cold. Its rows against the same CI run:
+
+====================  ==============  ==============
+Row                   CI at 82e1432   Straight slice
+====================  ==============  ==============
+bandwidth_ref50       5.919 %         5.757 % (band 5)
+bandwidth_ref100      5.727 %         5.473 % (band 0)
+peaking_ref50         0.856 dB        0.888 dB
+peaking_ref100        0.992 dB        1.014 dB
+jitter_rms            7.683 ps        7.973 ps
+reference_spur        -65.34 dBc      -65.18 dBc
+supply_ripple_jitter  37.64 ps        35.7 ps
+cold_lock             243 to 268      229 to 301
+relock                38 to 116       38 to 149
+calibration_failure   1               1
+bench_cpu_min         43.3            17.7
+====================  ==============  ==============
+
+Every row that was met stays met, and supply_ripple_jitter stays the stretch miss it was. Of the
+jitter, 7.34 ps comes from the bias generator (85% of the power), 3.10 ps from the ring and
+0.28 ps from the pumps. Over every band at a 100 MHz reference the bandwidth spans 3.47 to
+5.47% and the peaking reaches 1.43 dB. The 149-cycle relock (limit 200) is the long-standby
+case in band 0 at 100 MHz, and the 301-cycle cold lock is the 100 MHz case. C1 was not derived
+again, because no row that was met misses.
 
 Wiring budget
 ~~~~~~~~~~~~~
