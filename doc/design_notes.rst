@@ -1373,7 +1373,7 @@ Stage pitch (um)                              25.2              14.6
 vco.area_um2                                  7024.6            6037.6
 vco.wiring_fF, every net                      701.1             614.7
 Wiring on each ring node (fF)                 20.8 to 23.5      19.5 to 21.4
-Wiring on the 1C, 2C and 4C switch nodes (fF) 4.5, 6.1, 9.5     5.3, 6.9, 10.6
+Wiring on the 1C, 2C, 4C switch nodes (fF)    4.5, 6.1, 9.5     5.3, 6.9, 10.6
 Devices in Magic's netlist (resistors)        480 (140)         370 (30)
 Devices in the joined netlist                 265               155
 Wire capacitors                               1080              829
@@ -1386,9 +1386,9 @@ Ring deck CPU at tt, joined netlist (s)       87.8, 70.1        23.2, 23.0
 
 The CPU rows give two rounds of the four decks. The machine carried other jobs meanwhile (load
 near 5 on 8 cores), and the bent deck took 77.5 s inside an earlier ``signoff sim`` at a lighter
-load, so the ratios are firmer than the seconds. The ring bench on the schematic (``--schematic``) now reads 2453.7, 1717.9 and
-3709.2 MHz at tt, ss_hot and ff_cold, because the shorter resistors carry less of the kit's
-capacitance.
+load, so the ratios are firmer than the seconds. The ring bench on the schematic
+(``--schematic``) now reads 2453.7, 1717.9 and 3709.2 MHz at tt, ss_hot and ff_cold, because the
+shorter resistors carry less of the kit's capacitance.
 
 The hold is the creep's fix, so the vco bench was rerun on the straight slice at each corner
 (``HOYSEL_BENCH_WORKERS=4 signoff sim signoff/hoysel.toml vco --corner C``, tt on commit c7bc9f4,
