@@ -121,8 +121,7 @@ proc delay_cell {stage x} {
 
 # BAND SLICE
 # coordinates in um on the 5 nm grid
-set band_width 25.2
-set band_height 30.4
+set band_width 14.6
 
 proc band_units {value} {
     return [expr {int(round($value * 200.0))}]
@@ -176,9 +175,8 @@ proc band_port {name index layer x1 y1 x2 y2} {
 }
 
 proc draw_band_slice {} {
-    global band_width band_height
+    global band_width
     set w $band_width
-    set h $band_height
 
     cellname create band_slice
     load band_slice
@@ -186,17 +184,22 @@ proc draw_band_slice {} {
     snap internal
 
     # SECTIONS
-    # name, segments, segment length, switch width, switch drain x, first segment x, pfet orientation,
-    # gate strap y. Each resistor is drawn as even series segments so both its ends face the switches.
+    # name, resistor length, switch width, switch drain x, gate strap y. The resistor stands
+    # straight above its switch's drain, and its hold end comes back down to the pfet on a metal1
+    # line 0.51 right of it.
     set sections {
-        1 8 14.625 1.57  4.0  3.02 270 7.11
-        4 2 14.5   6.3   1.36 1.36 90  2.38
-        2 4 14.75  3.15  10.2 9.66 270 5.53
+        4 12 6.3   1.36 2.38
+        1 39 1.57  3.2  7.11
+        2 22 3.15  5.0  5.53
     }
-    set pitch 0.83
     set drain_top 9.0
     set pfet_y 1.2
     set res_bottom 10.35
+
+    # outline 1.265 above the longest resistor's top, room for the guard ring
+    set longest 0
+    foreach {name length - - -} $sections { set longest [expr {max($longest, $length)}] }
+    set h [expr {$res_bottom + 4.32 + round(($longest - 0.16) * 100.0) / 100.0 + 1.265}]
     set pfet [band_generate sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 guard 0 topc 1 botc 0]
 
     # N-WELL AND VDD
@@ -225,17 +228,18 @@ proc draw_band_slice {} {
         band_rect metal2 0 [expr {$y - 0.2}] $w [expr {$y + 0.2}]
     }
 
-    foreach {name segments length width drain first orient strap} $sections {
+    foreach {name length width drain strap} $sections {
         set source [expr {$drain - 0.44}]
-        set hold [expr {$first + ($segments - 1) * $pitch}]
+        set gate_x [expr {$drain - 0.22}]
+        set pfet_drain [expr {$gate_x + 0.53}]
+        set hold [expr {$pfet_drain + 0.2}]
 
         # SWITCH
-        # top-aligned so every drain meets the resistors, gate contact below for the strap
+        # top-aligned so every drain meets its resistor, gate contact below on the strap
         set def [band_generate sky130_fd_pr__nfet_01v8 w $width l 0.15 guard 0 topc 0 botc 1]
         set origin_y [expr {$drain_top - $width / 2.0 - 0.155}]
-        band_place_pair $def xsw$name [expr {$drain - 0.22}] $origin_y 0 0
+        band_place_pair $def xsw$name $gate_x $origin_y 0 0
         set pad_top [expr {$drain_top - $width - 0.16}]
-        set gate_x [expr {$drain - 0.22}]
         band_pair metal1 [expr {$gate_x - 0.145}] [expr {$pad_top - 0.32}] [expr {$gate_x + 0.145}] $pad_top
         band_pair via1 [expr {$gate_x - 0.13}] [expr {$strap - 0.13}] [expr {$gate_x + 0.13}] [expr {$strap + 0.13}]
 
@@ -246,71 +250,63 @@ proc draw_band_slice {} {
         band_pair via1 [expr {$source - 0.43}] 9.37 [expr {$source - 0.17}] 9.63
 
         # HOLD PFET
-        # under the hold end of its resistor, source strip down to vdd, gate line up to the strap
-        if {$orient == 90} {
-            set mirror 270
-            set pfet_x [expr {$hold + 0.18}]
-            set line_x [expr {$hold + 0.53}]
-        } else {
-            set mirror 90
-            set pfet_x [expr {$hold - 0.18}]
-            set line_x [expr {$hold - 0.53}]
-        }
-        band_place_pair $pfet xhold$name $pfet_x $pfet_y $orient $mirror
-        band_pair metal1 [expr {$hold - 0.115}] 0.55 [expr {$hold + 0.115}] 0.95
-        band_pair metal1 [expr {$line_x - 0.115}] 1.1 [expr {$line_x + 0.115}] [expr {$strap + 0.13}]
-        band_via1 $line_x $strap
+        # gate contact under the switch's gate, source down to vdd, drain across to the hold line
+        band_place_pair $pfet xhold$name [expr {$pfet_drain - 0.18}] $pfet_y 270 90
+        band_pair metal1 [expr {$pfet_drain - 0.115}] 0.55 [expr {$pfet_drain + 0.115}] 0.95
+        band_pair metal1 [expr {$gate_x - 0.115}] 1.1 [expr {$gate_x + 0.115}] [expr {$pad_top - 0.3}]
+        band_pair metal1 [expr {$pfet_drain - 0.115}] 1.4 [expr {$hold + 0.115}] 1.83
 
         # RESISTOR
-        set def [band_generate sky130_fd_pr__res_xhigh_po_0p35 l $length nx $segments guard 0]
+        set def [band_generate sky130_fd_pr__res_xhigh_po_0p35 l $length nx 1 guard 0]
         set half [expr {round(($length - 0.16) * 100.0) / 200.0}]
         set centre_y [expr {$res_bottom + 2.16 + $half}]
         set res_top [expr {$centre_y + $half + 2.16}]
-        set centre_x [expr {$first + ($segments - 1) * $pitch / 2.0}]
-        band_place_pair $def xhold${name}_r $centre_x $centre_y 0 0
-        for {set i 0} {$i < $segments - 1} {incr i} {
-            set x1 [expr {$first + $i * $pitch - 0.125}]
-            set x2 [expr {$first + ($i + 1) * $pitch + 0.125}]
-            if {$i % 2 == 0} {
-                band_pair metal1 $x1 [expr {$res_top - 0.35}] $x2 [expr {$res_top - 0.03}]
-            } else {
-                band_pair metal1 $x1 [expr {$res_bottom + 0.03}] $x2 [expr {$res_bottom + 0.35}]
-            }
-        }
+        band_place_pair $def xhold${name}_r $drain $centre_y 0 0
 
-        # switch node: drain to the first segment, jogging under the resistor row where needed
-        band_pair metal1 [expr {$drain - 0.115}] [expr {$drain_top - 0.1}] [expr {$drain + 0.115}] 10.18
-        band_pair metal1 [expr {min($drain, $first) - 0.115}] 9.95 [expr {max($drain, $first) + 0.115}] 10.18
-        band_pair metal1 [expr {$first - 0.115}] 9.95 [expr {$first + 0.115}] 10.6
+        # switch node: drain up to the resistor's bottom head
+        band_pair metal1 [expr {$drain - 0.115}] [expr {$drain_top - 0.1}] [expr {$drain + 0.115}] 10.6
 
-        # hold node: last segment down to the pfet drain
-        band_pair metal1 [expr {$hold - 0.115}] 1.4 [expr {$hold + 0.115}] 10.6
+        # hold node: top head across to the hold line, down to the pfet
+        band_pair metal1 [expr {$drain - 0.125}] [expr {$res_top - 0.35}] [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
+        band_pair metal1 [expr {$hold - 0.115}] 1.6 [expr {$hold + 0.115}] [expr {$res_top - 0.03}]
     }
 
     # MIM CAPACITORS
-    # top plates on the ring node, the kit's bottom-plate contacts face away from the top-plate wiring
+    # 4C over the switches, turned so that its bottom-plate strip runs along its lower edge. 2C and
+    # 1C above it keep their strips at the slice's outer edge, so one metal4 spine joins the three
+    # top plates and the outp and outn spines run side by side only below 4C.
     set cap4 [band_generate sky130_fd_pr__cap_mim_m3_1 w 4.88 l 4.88]
-    set cap1 [band_generate sky130_fd_pr__cap_mim_m3_1 w 2.37 l 2.37]
     set cap2 [band_generate sky130_fd_pr__cap_mim_m3_1 w 3.41 l 3.41]
-    band_place_pair $cap4 xcap4 4.07 3.14 h 0
-    band_place_pair $cap1 xcap1 2.815 8.355 0 h
-    band_place_pair $cap2 xcap2 8.755 8.875 0 h
+    set cap1 [band_generate sky130_fd_pr__cap_mim_m3_1 w 2.37 l 2.37]
+    band_place_pair $cap4 xcap4 3.24 7.07 90 90
+    band_place_pair $cap2 xcap2 2.935 13.485 h 0
+    band_place_pair $cap1 xcap1 2.415 17.915 h 0
 
-    # bottom plates: drain, via1, met2, via2 up to the plate beside its capm
-    foreach {x y} {1.36 4.0 4.0 8.0 10.2 8.0} {
-        band_via1 $x $y
-        band_pair metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.56}]
-        band_pair via2 [expr {$x - 0.14}] [expr {$y + 0.22}] [expr {$x + 0.14}] [expr {$y + 0.5}]
-    }
+    # 4C bottom plate: drain, via1, metal2, via2 between the band straps
+    band_via1 1.36 4.0
+    band_pair metal2 1.16 3.84 1.56 4.56
+    band_pair via2 1.22 4.22 1.5 4.5
 
-    # ring node: top plates joined in met4 and brought to the bottom edge
-    band_pair metal4 2.56 5.3 3.07 7.45
-    band_pair metal4 6.47 5.3 7.04 7.45
-    band_pair metal4 2.6 0 4.5 1.2
+    # 2C and 1C bottom plates: metal2 from the resistor's head out to the strip
+    band_pair metal1 4.37 10.84 5.0 11.16
+    band_via1 4.5 11.0
+    band_pair metal2 0.7 10.84 4.7 11.16
+    band_pair metal2 0.7 10.84 1.1 12.4
+    band_pair via2 0.76 12.06 1.04 12.34
+    band_pair metal1 2.57 11.54 3.2 11.86
+    band_via1 2.7 11.7
+    band_pair metal2 1.3 11.5 2.9 11.9
+    band_pair metal2 1.3 11.5 1.7 17.4
+    band_pair via2 1.36 17.06 1.64 17.34
+
+    # ring node: a spine through the top plates, a tab from 4C to the pin at the bottom edge
+    band_pair metal4 2.9 7.55 3.4 18.2
+    band_pair metal4 5.28 7.55 6.42 8.05
+    band_pair metal4 6.12 0 6.42 8.05
 
     # PORTS
-    band_port outp 1 metal4 2.6 0 4.5 1.2
-    band_port outn 2 metal4 [expr {$w - 4.5}] 0 [expr {$w - 2.6}] 1.2
+    band_port outp 1 metal4 6.12 0 6.42 1.2
+    band_port outn 2 metal4 [expr {$w - 6.42}] 0 [expr {$w - 6.12}] 1.2
     band_port band0 3 metal2 0 6.91 $w 7.31
     band_port band1 4 metal2 0 5.33 $w 5.73
     band_port band2 5 metal2 0 2.18 $w 2.58
