@@ -595,8 +595,11 @@ FB_SHARPNESS = 200              # 2% to 98% of the feedback edge in 0.025 ring c
 RELEASE_SHARPNESS_PER_V = 40
 LOAD_HZ = 10e6                  # the ring's gate load is read far below its channels' corner
 IN_LOCK_CYCLES = 10
-IN_LOCK_LEAD_NS = 0.08          # the reference trails the feedback edge it should meet
+IN_LOCK_LEAD_NS = 0.08          # the reference's offset from the feedback edge it should meet
 IN_LOCK_FROM_NS = 35.0          # the open ring runs up to 1% fast for about 25 ns after its start
+# Each start with the sign of its first phase error. The late start places the reference before
+# the feedback edge, so the feedback comes late and the error is positive.
+IN_LOCK_STARTS = (("late", 1), ("early", -1))
 
 
 def ring_model_core(parameters, code, loads, vdd, latency_cycles, path=ROOT / "blocks" / "pll_core.spice"):
@@ -718,28 +721,51 @@ def settling_runs(context, parameters, fit, loads):
         return [future.result() for future in futures]
 
 
-def in_lock_run(context, cells_file, code, level):
-    """Ten reference cycles of the transistor loop, started at the level of the fit and with the
-    reference placed on the feedback edge that the open ring gives there.
+def in_lock_verdict(trajectories):
+    """Whether the ten cycles from both starts show the loop correcting: (passed, reason).
 
-    An open-loop run at the level, with the divider released as in the closed-loop decks, times
-    the first feedback rise after IN_LOCK_FROM_NS, past the open ring's start. The closed run
-    repeats that start, its first compared reference edge trails that feedback rise by
-    IN_LOCK_LEAD_NS, and the PFD is released half a reference period before it. The reference
-    is a source on the PFD's input, so its crossing is known exactly. Figures
-    (name, value) and the simulator's CPU seconds; LoopError if a divider period holds other
-    than eight ring cycles or the phase error does not move towards zero.
+    trajectories maps each start of IN_LOCK_STARTS to its phase errors (s) at the IN_LOCK_CYCLES
+    compared reference edges. A start passes when its first error lies on the start's own side of
+    zero by at least half of IN_LOCK_LEAD_NS and its last error is smaller in magnitude than its
+    first, so the error has moved towards zero and has not swung past the start's mirror image.
+    Both starts must pass. A drift of the open ring moves both errors the same way, so it brings
+    one start nearer zero and carries the other away.
     """
+    names = [name for name, _ in IN_LOCK_STARTS]
+    if not hasattr(trajectories, "keys") or sorted(trajectories.keys()) != sorted(names):
+        return False, f"the trajectories are not those of the {' and '.join(names)} starts"
+    verdicts = [start_verdict(name, sign, trajectories[name]) for name, sign in IN_LOCK_STARTS]
+    return all(passed for passed, _ in verdicts), "; ".join(reason for _, reason in verdicts)
+
+
+def start_verdict(name, sign, trajectory):
+    least = IN_LOCK_LEAD_NS * 1e-9 / 2
+    try:
+        errors = np.asarray(trajectory, dtype=float)
+    except (TypeError, ValueError):
+        return False, f"{name} start: the trajectory is not a list of numbers"
+    if errors.ndim != 1 or errors.size != IN_LOCK_CYCLES:
+        return False, f"{name} start: {errors.size} phase errors, {IN_LOCK_CYCLES} needed"
+    if not np.all(np.isfinite(errors)) or np.any(np.abs(errors) >= 0.5e-6 / REF_MHZ):
+        return False, f"{name} start: a phase error is not finite or is over half a reference period"
+    first, last = float(errors[0]), float(errors[-1])
+    path = f"{name} start from {first * 1e12:.1f} to {last * 1e12:.1f} ps"
+    if sign * first < least:
+        return False, f"{path}, not {least * 1e12:.0f} ps or more {name}"
+    if abs(last) >= abs(first):
+        return False, f"{path}, no correction towards zero"
+    return True, f"{path}, corrected"
+
+
+def in_lock_first_ns(settled_fb_ns, sign):
+    """The first compared reference edge for a start of that sign, against the open ring's edge."""
+    return settled_fb_ns - sign * IN_LOCK_LEAD_NS
+
+
+def in_lock_deck(context, cells_file, code, level, first):
+    """The ten-cycle deck whose first compared reference edge is at first (ns)."""
     vdd = context.vdd
     period = 1e3 / REF_MHZ
-    close_ns = divider_close_ns()
-    timed = []
-    _, check_seconds = open_loop(context, cells_file, "in_lock_check.sp", [(code, level)],
-                                 settle_ns=SETTLE_NS, first_fb=timed)
-    settled_fb_ns = timed[0][2]
-    first = settled_fb_ns + IN_LOCK_LEAD_NS
-    if first - period / 2 < close_ns + 0.3:
-        raise LoopError(f"the feedback edge at {settled_fb_ns:.2f} ns comes before the divider's release")
     edges = first - EDGE_NS / 2 + period * np.arange(IN_LOCK_CYCLES + 1)
     enable_ns = first - period / 2
     stop = edges[-1] + period / 2
@@ -752,7 +778,7 @@ vb1 band1 0 {bits[1]}
 vb2 band2 0 {bits[2]}
 {ties}
 vref ref 0 {clock_pwl(edges, vdd)}
-vdivsrc div_in 0 {rise_pwl(close_ns, vdd)}
+vdivsrc div_in 0 {rise_pwl(divider_close_ns(), vdd)}
 xdivdrv div_in div_rst_n vdd ref_driver
 vrst rst_n 0 {rise_pwl(enable_ns, vdd)}
 {instance}
@@ -767,16 +793,21 @@ wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div
 .endc
 .end
 """
-    folder = context.folder / "run_in_lock"
-    _, seconds = run_ngspice(folder, "loop.sp", deck)
-    seconds += check_seconds
-    data_file = folder / "loop" / "loop.dat"
-    if not data_file.exists():
-        raise LoopError("the ten-cycle run wrote no waveform")
-    data = np.loadtxt(data_file, ndmin=2)
-    t, ref, fb, vctrl, vbp, clk_out, supply, divider, reset = strictly_increasing(
-        *(data[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13, 15)))
+    return deck
+
+
+def in_lock_cycles(data_file, vdd, name):
+    """Phase errors (s), ring cycles in each divider period and the other figures of one start."""
+    period = 1e-6 / REF_MHZ
     try:
+        data = np.loadtxt(data_file, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"ten cycles, {name} start: no readable waveform ({error})") from None
+    if data.shape[1] < 16:
+        raise LoopError(f"ten cycles, {name} start: the waveform is malformed")
+    try:
+        t, ref, fb, vctrl, vbp, clk_out, supply, divider, reset = strictly_increasing(
+            *(data[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13, 15)))
         ref_edges = crossings(t, ref, vdd / 2)
         fb_edges = crossings(t, fb, vdd / 2)
         out_edges = crossings(t, clk_out, vdd / 2)
@@ -786,36 +817,88 @@ wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div
         cycles = ref_edges[ref_edges > release[0]][:IN_LOCK_CYCLES]
         if cycles.size < IN_LOCK_CYCLES:
             raise MeasurementError(f"{cycles.size} reference cycles, {IN_LOCK_CYCLES} needed")
-        errors = phase_errors(cycles, fb_edges, period * 1e-9)
+        errors = phase_errors(cycles, fb_edges, period)
     except MeasurementError as error:
-        raise LoopError(f"ten-cycle run: {error}") from None
-    compared = fb_edges[(fb_edges > cycles[0] - period * 1e-9 / 2) & (fb_edges < cycles[-1] + period * 1e-9 / 2)]
+        raise LoopError(f"ten cycles, {name} start: {error}") from None
+    compared = fb_edges[(fb_edges > cycles[0] - period / 2) & (fb_edges < cycles[-1] + period / 2)]
     counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(compared[:-1], compared[1:])]
     rows = np.minimum(np.searchsorted(t, cycles), t.size - 1)
     span = (t >= cycles[0]) & (t <= cycles[-1])
     analog_mw = -np.trapezoid(supply[span], t[span]) / (t[span][-1] - t[span][0]) * vdd * 1e3
     last = out_edges[(out_edges > cycles[-3]) & (out_edges < cycles[-1])]
+    if last.size < 2:
+        raise LoopError(f"ten cycles, {name} start: no output edges over the last two cycles")
     out_mhz = (last.size - 1) / (last[-1] - last[0]) / 1e6
-    first_error, last_error = float(errors[0]), float(errors[-1])
-    count_ok = len(counts) == IN_LOCK_CYCLES - 1 and all(count == 8 for count in counts)
-    corrected = abs(last_error) < abs(first_error) and (last_error - first_error) * first_error < 0
     figures = [
-        ("in_lock_first_phase_ps", round(first_error * 1e12, 2)),
-        ("in_lock_last_phase_ps", round(last_error * 1e12, 2)),
-        ("in_lock_largest_phase_ps", round(float(np.max(np.abs(errors))) * 1e12, 2)),
-        ("in_lock_periods_counted", len(counts)),
+        (f"in_lock_{name}_first_phase_ps", round(float(errors[0]) * 1e12, 2)),
+        (f"in_lock_{name}_last_phase_ps", round(float(errors[-1]) * 1e12, 2)),
+        (f"in_lock_{name}_largest_phase_ps", round(float(np.max(np.abs(errors))) * 1e12, 2)),
+        (f"in_lock_{name}_periods_counted", len(counts)),
+        (f"in_lock_{name}_vctrl_move_mv", round(float(vctrl[rows][-1] - vctrl[rows][0]) * 1e3, 3)),
+        (f"in_lock_{name}_out_mhz", round(out_mhz, 3)),
+        (f"in_lock_{name}_analog_mw", round(analog_mw, 3)),
+    ]
+    return errors, counts, figures
+
+
+def in_lock_start(context, cells_file, code, level, name, first):
+    folder = context.folder / f"run_in_lock_{name}"
+    deck = in_lock_deck(context, cells_file, code, level, first)
+    _, seconds = run_ngspice(folder, "loop.sp", deck)
+    errors, counts, figures = in_lock_cycles(folder / "loop" / "loop.dat", context.vdd, name)
+    return errors, counts, figures, seconds
+
+
+def in_lock_run(context, cells_file, code, level):
+    """Ten reference cycles of the transistor loop from each start of IN_LOCK_STARTS, at the
+    level of the fit and with the reference placed around the feedback edge that the open ring
+    gives there.
+
+    An open-loop run at the level, with the divider released as in the closed-loop decks, times
+    the first feedback rise after IN_LOCK_FROM_NS, past the open ring's start. Each closed run
+    repeats that start, its first compared reference edge comes IN_LOCK_LEAD_NS before that
+    feedback rise (late start) or after it (early start), and the PFD is released half a
+    reference period before that edge. The reference is a source on the PFD's input, so its
+    crossing is known exactly. Figures (name, value), the simulator's CPU seconds and the
+    trajectories as text; LoopError if a divider period holds other than eight ring cycles or
+    in_lock_verdict fails.
+    """
+    period = 1e3 / REF_MHZ
+    timed = []
+    _, seconds = open_loop(context, cells_file, "in_lock_check.sp", [(code, level)],
+                           settle_ns=SETTLE_NS, first_fb=timed)
+    settled_fb_ns = timed[0][2]
+    firsts = {name: in_lock_first_ns(settled_fb_ns, sign) for name, sign in IN_LOCK_STARTS}
+    if min(firsts.values()) - period / 2 < divider_close_ns() + 0.3:
+        raise LoopError(f"the feedback edge at {settled_fb_ns:.2f} ns comes before the divider's release")
+
+    # Both starts side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=len(IN_LOCK_STARTS)) as pool:
+        futures = {name: pool.submit(in_lock_start, context, cells_file, code, level, name, first)
+                   for name, first in firsts.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    trajectories, figures, counts_text = {}, [], []
+    count_ok = True
+    for name, _ in IN_LOCK_STARTS:
+        errors, counts, start_figures, start_seconds = results[name]
+        trajectories[name] = errors
+        figures += start_figures
+        seconds += start_seconds
+        count_ok = count_ok and len(counts) == IN_LOCK_CYCLES - 1 and all(count == 8 for count in counts)
+        counts_text.append(f"{name} {counts}")
+    corrected, reason = in_lock_verdict(trajectories)
+    figures += [
         ("in_lock_count_ok", int(count_ok)),
         ("in_lock_correction_ok", int(corrected)),
-        ("in_lock_vctrl_move_mv", round(float(vctrl[rows][-1] - vctrl[rows][0]) * 1e3, 3)),
-        ("in_lock_out_mhz", round(out_mhz, 3)),
-        ("in_lock_analog_mw", round(analog_mw, 3)),
         ("in_lock_cpu_min", round(seconds / 60, 2)),
     ]
-    trace = ", ".join(f"{value * 1e12:.1f}" for value in errors)
+    trace = "; ".join(f"{name} " + ", ".join(f"{value * 1e12:.1f}" for value in errors)
+                      for name, errors in trajectories.items())
     if not count_ok:
-        raise LoopError(f"ten-cycle run: ring cycles per divider period {counts}, not all 8")
+        raise LoopError(f"ten cycles: ring cycles per divider period {', '.join(counts_text)}, not all 8")
     if not corrected:
-        raise LoopError(f"ten-cycle run: the phase error did not move towards zero ({trace} ps)")
+        raise LoopError(f"ten cycles: {reason} (phase error, ps: {trace})")
     return figures, seconds, trace
 
 

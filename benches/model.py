@@ -1311,7 +1311,7 @@ def loop_bench_main(context, loop):
         return full_loop_bench_main(context, loop)
     loop_context = loop.LoopContext(header=context.header, netlist=context.netlist, folder=context.folder,
                                     vdd=context.vdd, corner=context.corner, temp=context.temp)
-    spice.limit_workers(3)
+    spice.limit_workers(int(os.environ.get("HOYSEL_BENCH_WORKERS", 3)))
     try:
         cells_file, fit, measured, fit_seconds = loop.prepare(loop_context)
     except loop.LoopError as error:
@@ -1345,7 +1345,8 @@ def loop_bench_main(context, loop):
     print("# hold_phase_ps, the steps, step_error_pct, step_peak_pct and acquisition_rms_ps are from the "
           "settling run: PFD, pumps, loop_cap, preset and bias generator as transistors, the ring and "
           "dividers as the ring model fitted at this corner. The in_lock_ figures are from ten reference "
-          "cycles of the whole transistor loop with the extracted ring, started in lock.", flush=True)
+          "cycles of the whole transistor loop with the extracted ring, started in lock with the reference "
+          "80 ps before the feedback edge (late) and 80 ps after it (early).", flush=True)
     for name, value in figures + in_lock_figures:
         print(f"{name} = {value}", flush=True)
     print(f"ring_vbn_load_ff = {loads['vbn'] * 1e15:.4g}", flush=True)

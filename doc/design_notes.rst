@@ -290,7 +290,7 @@ Transistor loop
   * Ten reference cycles of the whole transistor loop with the extracted ring, from the fit's
     level, with the reference placed on the feedback edge that the open ring gave there. The
     bench fails unless every divider period holds eight ring cycles and the phase error moves
-    towards zero.
+    towards zero. Two such runs now start on either side of that edge (Loop on the model).
 
   ``HOYSEL_LOOP_FULL=1`` (``make lock``) still runs the closed loop on transistors alone. The
   ring model has a known-answer test in ``tests/test_loop_bench.py``: with vbp at rest its first

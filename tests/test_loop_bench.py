@@ -430,3 +430,107 @@ def test_ring_model_runs_at_the_band_frequency_from_its_latency(tmp_path):
     first, fifth = float(values["first"]), float(values["fifth"])
     assert first == pytest.approx(2.05e-9 + latency / f_band, abs=3e-12)
     assert (fifth - first) / 4 == pytest.approx(8 / f_band, rel=2e-4)
+
+
+# TEN CYCLES FROM LOCK
+
+REF_PERIOD_S = 1e-6 / loop.REF_MHZ
+LEAD_S = loop.IN_LOCK_LEAD_NS * 1e-9
+
+
+def drifting(start_s, ratio):
+    """The phase error of an open ring whose period is ratio longer than eight ring cycles
+    should be, with the PFD held off, from one start."""
+    return start_s + ratio * REF_PERIOD_S * np.arange(loop.IN_LOCK_CYCLES)
+
+
+def correcting(start_s, time_constant=3.0, drift_s=0.0):
+    """A loop that pulls the error back with some overshoot, on a ring drifting drift_s a cycle."""
+    cycles = np.arange(loop.IN_LOCK_CYCLES)
+    return start_s * np.exp(-cycles / time_constant) * np.cos(cycles / time_constant) + drift_s * cycles
+
+
+def test_open_ring_drift_fails_from_both_starts():
+    for ratio in (1e-3, -1e-3):
+        passed, reason = loop.in_lock_verdict({"late": drifting(LEAD_S, ratio), "early": drifting(-LEAD_S, ratio)})
+        assert not passed
+        assert "no correction towards zero" in reason
+    passed, reason = loop.in_lock_verdict({"late": drifting(LEAD_S, 1e-3), "early": drifting(-LEAD_S, 1e-3)})
+    assert "late start from 80.0 to 170.0 ps, no correction" in reason
+    assert "early start from -80.0 to 10.0 ps, corrected" in reason
+
+
+def test_loop_that_corrects_from_both_starts_passes():
+    for drift in (0.0, 4e-12, -4e-12):
+        passed, reason = loop.in_lock_verdict({"late": correcting(LEAD_S, drift_s=drift),
+                                               "early": correcting(-LEAD_S, drift_s=drift)})
+        assert passed, reason
+    assert reason.count("corrected") == 2
+
+
+def test_overshoot_within_the_start_passes_and_beyond_it_fails():
+    late = correcting(LEAD_S)
+    early = np.linspace(-LEAD_S, 0.9 * LEAD_S, loop.IN_LOCK_CYCLES)
+    assert loop.in_lock_verdict({"late": late, "early": early})[0]
+    early[-1] = 1.1 * LEAD_S
+    passed, reason = loop.in_lock_verdict({"late": late, "early": early})
+    assert not passed and "early start from -80.0 to 88.0 ps, no correction" in reason
+
+
+def test_one_start_corrected_and_the_other_not_fails():
+    passed, reason = loop.in_lock_verdict({"late": correcting(LEAD_S), "early": drifting(-LEAD_S, -5e-4)})
+    assert not passed
+    assert "late start" in reason and "early start from -80.0 to -125.0 ps, no correction" in reason
+    passed, _ = loop.in_lock_verdict({"late": drifting(LEAD_S, 0.0), "early": correcting(-LEAD_S)})
+    assert not passed
+
+
+def test_starts_on_the_wrong_side_fail():
+    late, early = correcting(LEAD_S), correcting(-LEAD_S)
+    passed, reason = loop.in_lock_verdict({"late": early, "early": late})
+    assert not passed and "late start from -80.0" in reason and "not 40 ps or more late" in reason
+    passed, reason = loop.in_lock_verdict({"late": correcting(0.3 * LEAD_S), "early": early})
+    assert not passed and "not 40 ps or more late" in reason
+
+
+def test_late_start_puts_the_reference_before_the_feedback_edge():
+    starts = dict(loop.IN_LOCK_STARTS)
+    assert starts == {"late": 1, "early": -1}
+    assert loop.in_lock_first_ns(40.0, starts["late"]) == pytest.approx(40.0 - loop.IN_LOCK_LEAD_NS)
+    assert loop.in_lock_first_ns(40.0, starts["early"]) == pytest.approx(40.0 + loop.IN_LOCK_LEAD_NS)
+
+
+@pytest.mark.parametrize("late", [
+    correcting(LEAD_S)[:-1],                                   # a cycle short
+    np.append(correcting(LEAD_S), 0.0),                        # a cycle long
+    np.where(np.arange(loop.IN_LOCK_CYCLES) == 4, np.nan, correcting(LEAD_S)),
+    correcting(LEAD_S) * 1e12,                                 # in ps, not s
+    np.vstack([correcting(LEAD_S)] * 2),
+    ["80p"] * loop.IN_LOCK_CYCLES,
+    None,
+    [],
+])
+def test_short_or_garbled_trajectory_fails(late):
+    passed, reason = loop.in_lock_verdict({"late": late, "early": correcting(-LEAD_S)})
+    assert not passed
+    assert reason.startswith("late start:")
+
+
+@pytest.mark.parametrize("trajectories", [
+    {"late": correcting(LEAD_S)},
+    {"late": correcting(LEAD_S), "early": correcting(-LEAD_S), "middle": correcting(LEAD_S)},
+    [correcting(LEAD_S), correcting(-LEAD_S)],
+    None,
+])
+def test_missing_start_fails(trajectories):
+    passed, reason = loop.in_lock_verdict(trajectories)
+    assert not passed and "late and early starts" in reason
+
+
+def test_unreadable_ten_cycle_waveform_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="no readable waveform"):
+        loop.in_lock_cycles(tmp_path / "loop.dat", 1.8, "late")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0 0\n1e-9 0.5 oops\n")
+    with pytest.raises(loop.LoopError, match="no readable waveform"):
+        loop.in_lock_cycles(garbled, 1.8, "late")
