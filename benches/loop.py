@@ -600,6 +600,7 @@ IN_LOCK_FROM_NS = 35.0          # the open ring runs up to 1% fast for about 25 
 # Each start with the sign of its first phase error. The late start places the reference before
 # the feedback edge, so the feedback comes late and the error is positive.
 IN_LOCK_STARTS = (("late", 1), ("early", -1))
+IN_LOCK_KEPT = 0.5              # most of its first error that a start's last error may keep
 
 
 def ring_model_core(parameters, code, loads, vdd, latency_cycles, path=ROOT / "blocks" / "pll_core.spice"):
@@ -726,10 +727,10 @@ def in_lock_verdict(trajectories):
 
     trajectories maps each start of IN_LOCK_STARTS to its phase errors (s) at the IN_LOCK_CYCLES
     compared reference edges. A start passes when its first error lies on the start's own side of
-    zero by at least half of IN_LOCK_LEAD_NS and its last error is smaller in magnitude than its
-    first, so the error has moved towards zero and has not swung past the start's mirror image.
-    Both starts must pass. A drift of the open ring moves both errors the same way, so it brings
-    one start nearer zero and carries the other away.
+    zero by at least half of IN_LOCK_LEAD_NS and its last error is at most IN_LOCK_KEPT of its
+    first in magnitude, so the error has moved towards zero and swung past it by less than that.
+    Both starts must pass. Whatever the open ring does alone moves both errors alike, and no shift
+    common to both brings both within half of their starts.
     """
     names = [name for name, _ in IN_LOCK_STARTS]
     if not hasattr(trajectories, "keys") or sorted(trajectories.keys()) != sorted(names):
@@ -752,8 +753,8 @@ def start_verdict(name, sign, trajectory):
     path = f"{name} start from {first * 1e12:.1f} to {last * 1e12:.1f} ps"
     if sign * first < least:
         return False, f"{path}, not {least * 1e12:.0f} ps or more {name}"
-    if abs(last) >= abs(first):
-        return False, f"{path}, no correction towards zero"
+    if abs(last) > IN_LOCK_KEPT * abs(first):
+        return False, f"{path}, not corrected to {IN_LOCK_KEPT:.0%} of its start or less"
     return True, f"{path}, corrected"
 
 

@@ -454,33 +454,54 @@ def test_open_ring_drift_fails_from_both_starts():
     for ratio in (1e-3, -1e-3):
         passed, reason = loop.in_lock_verdict({"late": drifting(LEAD_S, ratio), "early": drifting(-LEAD_S, ratio)})
         assert not passed
-        assert "no correction towards zero" in reason
+        assert "not corrected" in reason
     passed, reason = loop.in_lock_verdict({"late": drifting(LEAD_S, 1e-3), "early": drifting(-LEAD_S, 1e-3)})
-    assert "late start from 80.0 to 170.0 ps, no correction" in reason
+    assert "late start from 80.0 to 170.0 ps, not corrected" in reason
     assert "early start from -80.0 to 10.0 ps, corrected" in reason
 
 
+def test_open_ring_on_frequency_fails():
+    # Both decks of the tt ten cycles with the PFD held in reset, in ps. Each wanders a little
+    # towards zero, which a check of the last error against the first alone passed.
+    late = [79.8, 80.0, 80.0, 80.0, 79.9, 79.8, 79.7, 79.6, 79.5, 79.4]
+    early = [-80.0, -79.7, -79.6, -79.6, -79.7, -79.7, -79.8, -79.8, -79.9, -79.9]
+    passed, reason = loop.in_lock_verdict({"late": np.array(late) * 1e-12, "early": np.array(early) * 1e-12})
+    assert not passed
+    assert reason.count("not corrected") == 2
+
+
+def test_shift_common_to_both_starts_fails():
+    rng = np.random.default_rng(5)
+    for _ in range(200):
+        shared = np.cumsum(rng.normal(0.0, 15e-12, loop.IN_LOCK_CYCLES))
+        shared -= shared[0]
+        assert not loop.in_lock_verdict({"late": LEAD_S + shared, "early": -LEAD_S + shared})[0]
+
+
 def test_loop_that_corrects_from_both_starts_passes():
-    for drift in (0.0, 4e-12, -4e-12):
+    for drift in (0.0, 3e-12, -3e-12):
         passed, reason = loop.in_lock_verdict({"late": correcting(LEAD_S, drift_s=drift),
                                                "early": correcting(-LEAD_S, drift_s=drift)})
         assert passed, reason
     assert reason.count("corrected") == 2
 
 
-def test_overshoot_within_the_start_passes_and_beyond_it_fails():
+def test_half_the_start_is_the_most_that_may_be_left():
     late = correcting(LEAD_S)
-    early = np.linspace(-LEAD_S, 0.9 * LEAD_S, loop.IN_LOCK_CYCLES)
+    early = np.linspace(-LEAD_S, loop.IN_LOCK_KEPT * LEAD_S, loop.IN_LOCK_CYCLES)
     assert loop.in_lock_verdict({"late": late, "early": early})[0]
-    early[-1] = 1.1 * LEAD_S
-    passed, reason = loop.in_lock_verdict({"late": late, "early": early})
-    assert not passed and "early start from -80.0 to 88.0 ps, no correction" in reason
+    early[-1] = -loop.IN_LOCK_KEPT * LEAD_S
+    assert loop.in_lock_verdict({"late": late, "early": early})[0]
+    for left in (0.55, -0.55, 1.1):
+        early[-1] = left * LEAD_S
+        passed, reason = loop.in_lock_verdict({"late": late, "early": early})
+        assert not passed and f"early start from -80.0 to {left * 80:.1f} ps, not corrected" in reason
 
 
 def test_one_start_corrected_and_the_other_not_fails():
     passed, reason = loop.in_lock_verdict({"late": correcting(LEAD_S), "early": drifting(-LEAD_S, -5e-4)})
     assert not passed
-    assert "late start" in reason and "early start from -80.0 to -125.0 ps, no correction" in reason
+    assert "late start" in reason and "early start from -80.0 to -125.0 ps, not corrected" in reason
     passed, _ = loop.in_lock_verdict({"late": drifting(LEAD_S, 0.0), "early": correcting(-LEAD_S)})
     assert not passed
 
