@@ -1679,6 +1679,76 @@ Loop on the model
 - **The divider bench is gone.** Its fixed count window could straddle an fb edge (see the
   divider notes), and no row used it. The vco bench's divider_counts row drives the divider from
   the ring with each period timed, and the crossings run uses the vco bench for the divider.
+- **The ten transistor cycles could not tell a loop from a drift.** The ten cycles started with
+  the reference 80 ps after the feedback edge and passed when the last phase error was smaller
+  than the first and had moved towards zero. An open ring 0.1% slow with the PFD held off moves
+  the error by 10 ps a cycle, from -80 to +10 ps over the ten cycles, and passed the same check.
+  The bench now runs two decks side by side after one open-loop check at the fit's level. The
+  late start places the reference 80 ps before the feedback edge, so the first error is about
+  +80 ps, and the early start places it 80 ps after, for about -80 ps. The verdict
+  (``in_lock_verdict`` in ``benches/loop.py``) passes a start when:
+
+  * its trajectory holds exactly ten finite phase errors, each within half a reference period
+  * its first error lies on the start's own side of zero by at least 40 ps
+  * its last error is at most half of its first in magnitude
+
+  With the first error on its own side, the last condition means that the error moved towards
+  zero and swung past it by at most half the start. Both starts must pass, and every divider
+  period of both decks must hold eight ring cycles, or the bench exits non-zero. Whatever the
+  ring does without the loop shifts both trajectories alike, and no shift common to both brings
+  +80 and -80 ps each within 40 ps of zero. A twin with the PFD held in reset would measure
+  that shift, but the closed run would then have to beat it by a margin of our choosing, so we
+  kept the two starts.
+- **An open ring on frequency passed the first two-start rule.** The rule first asked only that
+  each start's last error be smaller in magnitude than its first. Both tt decks were rerun by
+  hand with the PFD held in reset (rst_n low, on the netlist and fit of the tt run below). The
+  ring at the fit's level is within a few parts in a million of 800 MHz, so each trajectory
+  wandered by at most 0.6 ps, from 79.8 to 79.4 ps and from -80.0 to -79.9 ps, and both passed.
+  The two decks differ in their reference timing, so their numerical wander differs too. The
+  rule now asks for at most half of the start, which the measured loop meets with margin (at
+  most 19% of its start left at any corner) and no open ring can meet from both sides. This run
+  took 10.75 CPU minutes and 6.3 minutes of wall time.
+
+  ``tests/test_loop_bench.py`` feeds the verdict the trajectories of an open ring 0.1% slow and
+  0.1% fast from both starts, the measured tt trajectories with the PFD held in reset, and 200
+  random shifts common to both starts (all fail), a loop that corrects from both starts with and
+  without a drift of 3 ps a cycle (pass), exactly half of the start left (pass) and 55% either
+  side of zero or 110% (fail), one start corrected and the other not (fail), the two starts
+  swapped or a start of 24 ps (fail), and trajectories that are short, long, not finite, in
+  picoseconds, two-dimensional or not numbers, or a start missing (fail). A test also holds the
+  late start's reference before the feedback edge.
+
+  Both starts corrected at every corner, with eight ring cycles in each of the nine divider
+  periods of every deck. At tt the ten cycles are ``in_lock_run`` called by hand on the netlist
+  and fit of ``signoff sim signoff/hoysel.toml loop --corner tt`` run on the tree of commit
+  bfc9ebc with the bench's simulator count taken from ``HOYSEL_BENCH_WORKERS`` (its own single
+  start gave -79.14 to 15.00 ps), with the ten-cycle code of commit 7857699. At ss_hot and ff_cold they are the bench's own, from ``signoff sim`` of the loop bench
+  at commit 7857699. The rule of half the start came after these runs and was applied to their
+  stored trajectories, and all three pass it. Every run used two simulators at once
+  (``HOYSEL_BENCH_WORKERS=2``).
+
+  ================================  ==============  ==============  ==============
+  Figure                            tt              ss_hot          ff_cold
+  ================================  ==============  ==============  ==============
+  Band, level (V)                   0, 0.9235       0, 0.7331       3, 0.9504
+  Late start: first, last (ps)      79.59, 9.27     80.31, 9.45     79.55, -2.52
+  Late start: largest (ps)          79.59           80.31           79.55
+  Early start: first, last (ps)     -79.14, 15.00   -79.06, 12.53   -79.32, 2.96
+  Early start: largest (ps)         79.14           79.06           79.32
+  Ten cycles, CPU minutes           13.88           12.57           16.06
+  Bench CPU minutes                 30.14           36.91           46.65
+  Bench wall minutes                16.9            20.2            25.4
+  ================================  ==============  ==============  ==============
+
+  The ten cycles' CPU minutes cover the open-loop check and both decks (7.8 minutes of wall time
+  at tt by hand). The tt bench figures are those of the run at bfc9ebc with one start, and the
+  second deck adds about 7 CPU minutes to it. Half the sum of the two trajectories is what the
+  decks share, a drift of the ring at the fit's level and the release, and half their difference
+  is the loop's own correction. At the tenth cycle the shared part is +12.1, +11.0 and +0.2 ps at
+  tt, ss_hot and ff_cold, and the correction has fallen from about 79.5 ps to between -1.5 and
+  -2.9 ps at every corner. The settling figures of these runs (hold_phase_ps 51.265, 35.609 and
+  50.617 ps, model_agreement at most 6.19, 3.29 and 3.92%) are those of the table in Transistor
+  loop.
 
 Crossings
 ---------
