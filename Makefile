@@ -22,22 +22,39 @@ test: venv unit layout extracted signoff pending
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each with -j at the machine's core count: the drawn
-# ring's (drc, lvs, pex and the ring bench) is small and ends while the loop's benches run. signoff
-# counts a command bench as one core, while the vco, model and loop benches run up to four
-# simulators of their own, so -j is never raised to cover them (HOYSEL_BENCH_WORKERS caps the vco
-# and model benches by hand). Each configuration's lines carry its name, its whole output is in
-# build/signoff_NAME.log, and its last line, the verdict, is printed again at the end.
-SIGNOFF_CORES ?= 8
+# SIMULATOR BOUND
+# The simulators running at once never pass the machine's cores (nproc). signoff counts every deck
+# and command bench as one of its -j cores, and a command bench runs its further simulators only
+# with a slot of the pool: a folder of slot files that hoysel/spice.py locks with flock, one
+# file a simulator. The configurations' -j and the pool's slots add up to the cores. The loop's
+# configuration takes half of them and the drawn ring's one (drc, lvs, pex and the ring deck run
+# one after another), the rest are slots, and each configuration hands its cores to the pool when
+# it ends. With one core the configurations run one after the other. Each configuration's lines
+# carry its name, its whole output is in build/signoff_NAME.log, and its last line, the verdict,
+# is printed again at the end.
+CORES ?= $(shell nproc)
+SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
+POOL := build/simulator_pool
+
+# The pool with $(1) slots, for the recipe line that follows
+define pool
+rm -rf $(POOL) && mkdir -p $(POOL) && for slot in $$(seq $(1)); do : > $(POOL)/slot$$slot; done
+endef
 
 signoff: venv layout extracted
-	@status=0; pids=""; names=""; for config in signoff/*.toml; do \
+	@$(call pool,$$(( $(CORES) - $(SIGNOFF_CORES) - 1 )))
+	@status=0; pids=""; names=""; export HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)); \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); names="$$names $$name"; \
-	  echo "signoff run $$config -j $(SIGNOFF_CORES)"; \
-	  { signoff run $$config -j $(SIGNOFF_CORES) > build/signoff_$$name.log 2>&1; \
-	    echo $$? > build/signoff_$$name.status; } & pids="$$pids $$!"; \
-	  tail -n +1 --pid=$$! -F build/signoff_$$name.log 2>/dev/null | sed -u "s/^/[$$name] /" & \
+	  jobs=$(SIGNOFF_CORES); [ $$name = hoysel ] || jobs=1; \
+	  echo "signoff run $$config -j $$jobs"; \
+	  { signoff run $$config -j $$jobs > build/signoff_$$name.log 2>&1; \
+	    echo $$? > build/signoff_$$name.status; \
+	    [ $(CORES) -gt 1 ] && for slot in $$(seq $$jobs); do : > $(POOL)/slot_$${name}_$$slot; done; } & \
+	  pid=$$!; pids="$$pids $$pid"; \
+	  tail -n +1 --pid=$$pid -F build/signoff_$$name.log 2>/dev/null | sed -u "s/^/[$$name] /" & \
+	  [ $(CORES) -gt 1 ] || wait $$pid; \
 	done; for pid in $$pids; do wait $$pid; done; sleep 2; \
 	for name in $$names; do \
 	  echo "signoff/$$name.toml: $$(tail -n 1 build/signoff_$$name.log) (exit $$(cat build/signoff_$$name.status))"; \
@@ -92,7 +109,7 @@ lock: venv layout extracted
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 ALL_CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply vco
 CROSSING_BENCHES ?= $(ALL_CROSSING_BENCHES)
-CROSSING_JOBS ?= 4
+CROSSING_JOBS ?= $(SIGNOFF_CORES)
 
 empty :=
 space := $(empty) $(empty)
@@ -104,7 +121,8 @@ endif
 CROSSING_OUT ?= build/$(CROSSING_NAME)
 
 crossings: venv layout extracted
-	-signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
+	@$(call pool,$$(( $(CORES) - $(CROSSING_JOBS) )))
+	-HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)) signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
 	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
 
 # MODEL PARAMETERS OF THE LOGIC BENCH

@@ -356,8 +356,8 @@ class Blocks:
         for attempt in range(MAX_TRIES):
             if not pending:
                 break
-            groups = [pending[index::spice.WORKERS] for index in range(spice.WORKERS)
-                      if pending[index::spice.WORKERS]]
+            groups = [pending[index::spice.GROUPS] for index in range(spice.GROUPS)
+                      if pending[index::spice.GROUPS]]
             decks = [(f"{tag}{attempt}_{index}", self.ring_deck(group, f"{tag}{attempt}_{index}"))
                      for index, group in enumerate(groups)]
             runs = self.run(decks)
@@ -812,7 +812,7 @@ class Blocks:
         # Thresholds are bracketed to tens of picoseconds, so their decks take 50 ps steps and two
         # reference cycles. The aligned case sets the reset pulse width and gets a deck of its own
         # at 10 ps, timed in its second cycle.
-        workers = spice.WORKERS - 1 if aligned else spice.WORKERS
+        workers = spice.GROUPS - 1 if aligned else spice.GROUPS
         groups = [cases[index::workers] for index in range(workers) if cases[index::workers]]
         decks = [(f"{tag}_{index}", self.pfd_deck(group, "50p", 2)) for index, group in enumerate(groups)]
         if aligned:
@@ -1458,7 +1458,6 @@ def main():
         print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
         return status
     context = Context.from_environment()
-    spice.limit_workers(int(os.environ.get("HOYSEL_BENCH_WORKERS", spice.WORKERS)))
 
     blocks = measure(context)
     fields = parameter_fields(blocks)

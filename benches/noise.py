@@ -5,7 +5,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from hoysel import spice  # noqa: E402
 from hoysel.measure import MeasurementError, crossings, strictly_increasing  # noqa: E402
 from hoysel.phase_noise import (  # noqa: E402
     NoiseSource, edge_shifts, fit_isf, hajimiri_lee, kick_phases, kick_response, log_interpolate,
@@ -77,11 +77,10 @@ def run_ngspice(folder, name, deck):
     log_path = folder / f"{name}.log"
     start = time.time()
     with open(log_path, "w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
+        status, _ = spice.simulate(folder, [f"{name}.sp"], out)
     log(f"{name}: {time.time() - start:.1f} s")
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
+    if status != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {name}.sp, see {log_path}")
     return text
 

@@ -3,10 +3,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from hoysel import spice  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -36,7 +39,7 @@ DRIFT_TO = 1e-6
 DRIFT_CYCLES = 20  # cycles averaged at each end
 DRIFT_STEPS_PER_CYCLE = 25  # both ends share the step, so its error cancels
 LOOP_CAP_HZ = 1e6  # C1 is read well below the switches' corner
-WORKERS = int(os.environ.get("HOYSEL_BENCH_WORKERS", "4"))  # most simulators at once
+WORKERS = spice.WORKERS  # most simulators at once
 
 
 def log(message):
@@ -307,11 +310,10 @@ def write_divider_deck(path, mhz, high, low, netlist_text):
 def run_divider(mhz, high, low, netlist_text):
     start = write_divider_deck(os.path.join(RUN_DIR, "divider.sp"), mhz, high, low, netlist_text)
     begin = time.time()
-    process = subprocess.run(["ngspice", "-b", "-o", "divider.log", "divider.sp"], cwd=RUN_DIR,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, universal_newlines=True)
-    log("divider: %.1f s wall, exit %d" % (time.time() - begin, process.returncode))
-    if process.returncode != 0:
-        raise RuntimeError("ngspice failed on the divider check (exit %d)" % process.returncode)
+    status, _ = spice.simulate(RUN_DIR, ["-o", "divider.log", "divider.sp"])
+    log("divider: %.1f s wall, exit %d" % (time.time() - begin, status))
+    if status != 0:
+        raise RuntimeError("ngspice failed on the divider check (exit %d)" % status)
     return divides_exactly(os.path.join(RUN_DIR, "divider_edges.txt"), start, SOURCE_DIVIDER_PERIODS)
 
 
@@ -347,10 +349,9 @@ def run_loop_cap(levels):
     lines += [".endc", ".end", ""]
     with open(os.path.join(RUN_DIR, "loop_cap.sp"), "w") as handle:
         handle.write("\n".join(lines))
-    process = subprocess.run(["ngspice", "-b", "-o", "loop_cap.log", "loop_cap.sp"], cwd=RUN_DIR,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, universal_newlines=True)
-    if process.returncode != 0:
-        raise RuntimeError("ngspice failed on the loop_cap run (exit %d)" % process.returncode)
+    status, _ = spice.simulate(RUN_DIR, ["-o", "loop_cap.log", "loop_cap.sp"])
+    if status != 0:
+        raise RuntimeError("ngspice failed on the loop_cap run (exit %d)" % status)
     with open(os.path.join(RUN_DIR, "loop_cap.log")) as handle:
         text = handle.read()
     values = {}
@@ -389,21 +390,11 @@ def parse_drift(log_text):
     return drifts
 
 
-def run_ngspice(tag):
-    # Exit status and CPU seconds of one run of RUN_DIR/tag.sp
-    with open(os.devnull, "w") as quiet:
-        process = subprocess.Popen(["ngspice", "-b", "-o", "%s.log" % tag, "%s.sp" % tag], cwd=RUN_DIR,
-                                   stdout=quiet, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def run_batch(tag, conditions, netlist_text):
     deck = os.path.join(RUN_DIR, "%s.sp" % tag)
     write_deck(deck, tag, conditions, netlist_text)
     begin = time.time()
-    status, cpu = run_ngspice(tag)
+    status, cpu = spice.simulate(RUN_DIR, ["-o", "%s.log" % tag, "%s.sp" % tag])
     with open(os.path.join(RUN_DIR, "%s.log" % tag)) as handle:
         text = handle.read()
     log("%s: %d conditions, %.1f s wall, %.1f s CPU, exit %d" % (tag, len(conditions), time.time() - begin,

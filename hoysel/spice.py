@@ -1,27 +1,78 @@
+import fcntl
 import os
 import re
 import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 # Same simulator behaviour as the sign-off tool's own decks, one thread for each run
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-WORKERS = 4
+GROUPS = 4  # decks that a bench splits a stage into, on any machine
+WORKERS = min(GROUPS, int(os.environ.get("HOYSEL_BENCH_WORKERS", len(os.sched_getaffinity(0)))))
+POOL = "HOYSEL_SIMULATOR_POOL"  # folder of slot files shared by every bench of a signoff run
+POLL_SECONDS = 0.2
 
-# Every run of the process takes a slot, so threads of several measurements never start more
-# than WORKERS simulators between them
-_SLOTS = threading.BoundedSemaphore(WORKERS)
+
+# SIMULATOR SLOTS
+# A bench runs its first simulator on the core that signoff counts for it. Every further
+# simulator holds a slot file of the pool under flock while it runs, so the benches of both
+# configurations never run more simulators than the Makefile sized the pool for. Without a pool
+# (a hand run) the further simulators run freely, up to the process's own limit.
+
+class Slots:
+    def __init__(self, count):
+        self.limit = threading.BoundedSemaphore(max(count, 1))
+        self.own = threading.Lock()
+
+    def _take(self):
+        folder = os.environ.get(POOL)
+        while True:
+            if self.own.acquire(blocking=False):
+                return self.own
+            if not folder:
+                return None
+            for path in sorted(Path(folder).glob("slot*")):
+                handle = open(path)
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    return handle
+                except BlockingIOError:
+                    handle.close()
+            time.sleep(POLL_SECONDS)
+
+    @contextmanager
+    def held(self):
+        with self.limit:
+            token = self._take()
+            try:
+                yield
+            finally:
+                if token is self.own:
+                    self.own.release()
+                elif token is not None:
+                    token.close()  # closing the file drops its lock
+
+
+_SLOTS = Slots(WORKERS)
 
 
 def limit_workers(count):
-    """Keeps this process to count simulators at once from here on."""
+    """Keeps this process to count simulators at once from here on, never above WORKERS."""
     global _SLOTS
-    _SLOTS = threading.BoundedSemaphore(count)
+    _SLOTS = Slots(min(count, WORKERS))
+
+
+def simulate(folder, arguments, output=subprocess.DEVNULL):
+    """ngspice -b with arguments in folder, once a slot is free: its exit status and CPU seconds."""
+    with _SLOTS.held():
+        process = subprocess.Popen(["ngspice", "-b", *arguments], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUMBER})(?![\w.])", re.M)
@@ -39,7 +90,7 @@ class Run:
     folder: Path
     log: str
     values: dict = field(default_factory=dict)
-    seconds: float = 0.0  # wall time
+    seconds: float = 0.0  # wall time, the wait for a slot included
     cpu_seconds: float = 0.0
 
     def value(self, name):
@@ -67,6 +118,9 @@ def error_lines(text, allowed=()):
 
 def read_wrdata(path):
     """Columns of a wrdata file: the scale, then one column for each vector written."""
+    # numpy is imported here, because benches/vco.py runs this module on a python without it
+    import numpy as np
+
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"{path} was not written")
@@ -84,17 +138,13 @@ def run(folder, name, deck, allowed=()):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
-    with _SLOTS, open(log_path, "w") as log:
-        begin = time.time()
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    begin = time.time()
+    with open(log_path, "w") as log:
+        status, cpu_seconds = simulate(folder, [f"{name}.sp"], log)
     text = log_path.read_text(errors="replace")
-    result = Run(name, folder, text, parse_values(text), time.time() - begin,
-                 usage.ru_utime + usage.ru_stime)
-    if process.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited with {process.returncode} (see {log_path})")
+    result = Run(name, folder, text, parse_values(text), time.time() - begin, cpu_seconds)
+    if status != 0:
+        raise SpiceError(f"{name}: ngspice exited with {status} (see {log_path})")
     errors = error_lines(text, allowed)
     if errors:
         raise SpiceError(f"{name}: {errors[0]} (see {log_path})")

@@ -1,8 +1,12 @@
+import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from hoysel.spice import SpiceError, error_lines, parse_values, read_wrdata
+from hoysel.spice import POOL, Slots, SpiceError, error_lines, parse_values, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -48,3 +52,56 @@ def test_wrdata_drops_the_repeated_scale():
 def test_missing_wrdata_file_raises(tmp_path):
     with pytest.raises(SpiceError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+# SIMULATOR SLOTS
+
+def most_at_once(slots, threads=6):
+    lock = threading.Lock()
+    count = {"running": 0, "most": 0}
+
+    def job():
+        with slots.held():
+            with lock:
+                count["running"] += 1
+                count["most"] = max(count["most"], count["running"])
+            time.sleep(0.3)
+            with lock:
+                count["running"] -= 1
+
+    workers = [threading.Thread(target=job) for _ in range(threads)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    return count["most"]
+
+
+def test_pool_slot_allows_one_more_simulator(tmp_path, monkeypatch):
+    (tmp_path / "slot1").write_text("")
+    monkeypatch.setenv(POOL, str(tmp_path))
+    assert most_at_once(Slots(4)) == 2
+
+
+def test_empty_pool_leaves_the_own_simulator(tmp_path, monkeypatch):
+    monkeypatch.setenv(POOL, str(tmp_path))
+    assert most_at_once(Slots(4)) == 1
+
+
+def test_slot_held_by_another_process_is_not_taken(tmp_path, monkeypatch):
+    (tmp_path / "slot1").write_text("")
+    monkeypatch.setenv(POOL, str(tmp_path))
+    holder = subprocess.Popen([sys.executable, "-c", "import fcntl, sys, time; handle = open(sys.argv[1]); "
+                               "fcntl.flock(handle, fcntl.LOCK_EX); print(flush=True); time.sleep(30)",
+                               str(tmp_path / "slot1")], stdout=subprocess.PIPE)
+    try:
+        holder.stdout.readline()
+        assert most_at_once(Slots(4)) == 1
+    finally:
+        holder.kill()
+        holder.wait()
+
+
+def test_without_a_pool_the_process_limit_holds(monkeypatch):
+    monkeypatch.delenv(POOL, raising=False)
+    assert most_at_once(Slots(3)) == 3
