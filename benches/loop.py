@@ -513,33 +513,18 @@ def fit_start(context, cells_file):
 
     # BAND SEARCH AT THE PRESET
     # Successive approximation as the control logic does it: the slowest band still at or
-    # above the target, then the nearer of it and the next slower band.
-    # Bands 2, 4 and 6 are timed side by side, so that the search needs only one more band,
-    # which with the nearer-band step is every band it can read. Only one of bands 2 and 6 is
-    # read, and the other may be too slow to time in the window, so its failure is kept until
-    # the search asks for that band.
+    # above the target, then the nearer of it and the next slower band. Each band is timed when
+    # the search first reads it, because timing bands 2 and 6 beside band 4 left one of them
+    # unread.
     measured = {}
-    failed = {}
     seconds = 0.0
 
-    def time_bands(trials):
-        nonlocal seconds
-        trials = [trial for trial in trials if trial not in measured and trial not in failed]
-        with ThreadPoolExecutor(max_workers=max(len(trials), 1)) as pool:
-            futures = [pool.submit(open_loop, context, cells_file, f"band_{trial}.sp", [(trial, preset)],
-                                   slow_bound=True)
-                       for trial in trials]
-            for trial, future in zip(trials, futures):
-                try:
-                    (measured[trial],), elapsed = future.result()
-                    seconds += elapsed
-                except LoopError as error:
-                    failed[trial] = error
-
     def preset_frequency(trial):
-        time_bands([trial])
-        if trial in failed:
-            raise failed[trial]
+        nonlocal seconds
+        if trial not in measured:
+            (measured[trial],), elapsed = open_loop(context, cells_file, f"band_{trial}.sp", [(trial, preset)],
+                                                    slow_bound=True)
+            seconds += elapsed
         return measured[trial]
 
     def distance(trial):
@@ -547,7 +532,6 @@ def fit_start(context, cells_file):
         frequency = preset_frequency(trial)
         return TARGET_MHZ - UNTIMED_MHZ if frequency is None else abs(frequency - TARGET_MHZ)
 
-    time_bands([2, 4, 6])
     code = 0
     for bit in (4, 2, 1):
         frequency = preset_frequency(code | bit)

@@ -57,6 +57,7 @@ PFD_CHARGE_ERRORS_NS = (-0.05, 0.0, 0.05)  # feedback minus reference at the PFD
 PFD_CHARGE_CYCLES = 3
 PFD_CHARGE_WINDOW_NS = (-1.0, 3.0)  # around the last reference edge, holding the whole pulse
 PRESET_DEFAULT_SETTLE = 100e-9
+LEVEL_MARGIN = 0.05  # span either side of the loop's start level that its curves must cover
 PRESET_TOLERANCE = 5e-3
 DROOP_SHORT = 10e-6
 SUPPLY_STEP = 0.05
@@ -164,6 +165,17 @@ def pole(frequency, magnitude):
     return math.exp(f0 + (f1 - f0) * (target - z0) / (z1 - z0))
 
 
+def points_around(points, level, margin=LEVEL_MARGIN):
+    """The rising points that bracket level - margin to level + margin. The model interpolates
+    the pump, charge and vbp curves linearly in vctrl, so a loop whose vctrl stays inside that
+    span reads no other point."""
+    below = [point for point in points if point <= level - margin]
+    above = [point for point in points if point >= level + margin]
+    low = below[-1] if below else points[0]
+    high = above[0] if above else points[-1]
+    return [point for point in points if low <= point <= high]
+
+
 def divides_by_eight(time_axis, source, output, start, threshold):
     """True when every output period after start holds exactly 8 rises of the differential source."""
     output_rises = crossings(time_axis, output, threshold)
@@ -213,6 +225,7 @@ class Blocks:
         self.ports = subcircuit_ports(self.text)
         self.runs = []
         self.phase_step = False
+        self.start_level = None  # set for a phase-step fit, whose curves are read only near it
         self.lock = threading.Lock()
         self.figures = []
         self.low = WINDOW_MARGIN
@@ -274,6 +287,15 @@ class Blocks:
         for index in range(PUMP2_CELLS):
             lines.append(self.pump(f"xcp2_{index}", "vbp", *pump2))
         return lines
+
+    def near_start(self, points):
+        return list(points) if self.start_level is None else points_around(points, self.start_level)
+
+    def check_near_start(self, what, levels):
+        far = max(abs(level - self.start_level) for level in levels)
+        if far > LEVEL_MARGIN:
+            raise BenchError(f"{what} comes {far * 1e3:.1f} mV from the start level {self.start_level:.4f} V, "
+                             f"beyond the {LEVEL_MARGIN * 1e3:.0f} mV that the pump and vbp curves cover")
 
     def loop_cap(self, vctrl="vctrl"):
         return self.instance("xcap", "loop_cap", {"vctrl": vctrl, "band0": "band0", "band1": "band1",
@@ -539,7 +561,8 @@ class Blocks:
         first, last, step = VBP_OFFSETS
         self.vbp_offsets = [round(first + step * index, 4)
                             for index in range(int(round((last - first) / step)) + 1)]
-        self.vbp_vctrl = [round(float(point), 4) for point in np.linspace(self.low, self.high, VBP_POINTS)]
+        self.vbp_vctrl = self.near_start([round(float(point), 4)
+                                          for point in np.linspace(self.low, self.high, VBP_POINTS)])
         lines = self.preamble("vbp curves") + [
             "* SUPPLIES AND CONTROL",
             f"vdd vdd 0 {self.vdd}",
@@ -614,7 +637,7 @@ class Blocks:
     # PUMPS
 
     def pumps(self):
-        self.pump_vctrl = list(self.tuning_vctrl)
+        self.pump_vctrl = self.near_start(self.tuning_vctrl)
         states = (("up", 1, 0), ("dn", 0, 1))
         lines = self.preamble("pump currents") + [
             "* SUPPLIES AND CONTROL",
@@ -1128,8 +1151,8 @@ def measure(context, beside_gains=None, phase_step=False, band=None):
     blocks.folder.mkdir(parents=True, exist_ok=True)
     begin = time.time()
 
-    # Chains that depend on the tuning curves run in one thread and the rest beside them; the
-    # runner keeps at most four simulators going between them
+    # Chains that depend on the tuning curves run in one thread and the rest beside them, and
+    # the runner's slots bound the simulators that they start between them
     def ring_chain():
         if band is None:
             blocks.tuning()
@@ -1147,6 +1170,8 @@ def measure(context, beside_gains=None, phase_step=False, band=None):
                 job.result()
 
     def block_chain():
+        if phase_step and band is not None:
+            blocks.start_level = band()[1]
         tasks = [blocks.pumps, blocks.c1, blocks.vbp_curves]
         tasks += [blocks.pfd_reset_only] if phase_step else [blocks.preset, blocks.pfd]
         for task in tasks:
@@ -1159,6 +1184,8 @@ def measure(context, beside_gains=None, phase_step=False, band=None):
 
     blocks.cpu_seconds = sum(run.cpu_seconds for run in blocks.runs)
     blocks.wall_seconds = time.time() - begin
+    if blocks.start_level is not None:
+        blocks.check_near_start("the kicks' level", [blocks.op_vctrl])
     return blocks
 
 
@@ -1332,12 +1359,10 @@ def loop_bench_main(context, loop):
             raise BenchError(str(error)) from None
     log(f"ten transistor cycles from lock, phase error (ps): {in_lock_trace}")
 
-    parameters = Parameters.from_dict(parameter_fields(blocks))
-    parameters.save(context.folder / "parameters.json",
-                    f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
-                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band)")
+    parameters = save_phase_step_parameters(context, blocks)
     try:
         runs = loop.settling_runs(loop_context, parameters, fit, loads)
+        blocks.check_near_start("vctrl in the settling run", np.concatenate([run.vctrl for run in runs]))
         figures = loop.loop_figures(runs, fit, measured, fit_seconds, ring_model=True)
         model_lines, trajectories = loop.compare_with_model(runs, parameters, fit)
     except loop.LoopError as error:
@@ -1363,6 +1388,16 @@ def loop_bench_main(context, loop):
     return 0
 
 
+def save_phase_step_parameters(context, blocks):
+    parameters = Parameters.from_dict(parameter_fields(blocks))
+    parameters.save(context.folder / "parameters.json",
+                    f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
+                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band, pump "
+                    f"and vbp curves only at the points that bracket {LEVEL_MARGIN * 1e3:.0f} mV either side of "
+                    f"the start level {blocks.start_level:.4f} V)")
+    return parameters
+
+
 def full_loop_bench_main(context, loop):
     """The loop bench on transistors alone (HOYSEL_LOOP_FULL=1): the block measurements beside
     the corner's transistor decks, then the model run from the same start and the phase-step
@@ -1372,8 +1407,8 @@ def full_loop_bench_main(context, loop):
 
     # The blocks and the transistor runs share three simulators. The blocks are only those that
     # the phase-step model needs, because the model bench measures the rest at the same corner.
-    # Those of the ring wait for the fit's band and run beside the decks, the others beside the
-    # fit.
+    # They wait for the fit, the ring's for its band and the pump and vbp curves for its start
+    # level, and run beside the decks.
     spice.limit_workers(3)
     fit_known = Future()
 
@@ -1400,15 +1435,13 @@ def full_loop_bench_main(context, loop):
             figures, runs, fit = transistor.result()
         except loop.LoopError as error:
             raise BenchError(str(error)) from None
+    blocks.check_near_start("vctrl in the transistor loop", np.concatenate([run.vctrl for run in runs]))
     for name, value in figures:
         print(f"{name} = {value}", flush=True)
     for name, value in block_figures(blocks):
         print(f"{name} = {value:.6g}", flush=True)
 
-    parameters = Parameters.from_dict(parameter_fields(blocks))
-    parameters.save(context.folder / "parameters.json",
-                    f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
-                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band)")
+    parameters = save_phase_step_parameters(context, blocks)
     for name, value in pump_charge_figures(parameters, fit["band_code"], fit["start_vctrl_v"]):
         print(f"{name} = {value:.6g}", flush=True)
 

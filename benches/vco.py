@@ -175,6 +175,9 @@ def write_deck(path, tag, conditions, netlist_text):
         "",
         "* Start away from the metastable point",
         ".ic v(p0)=%.4g v(n0)=%.4g" % (VDD - 0.05, VDD - 0.45),
+        "* Only the vectors that the measures and the divider count read",
+        ".save v(p0) v(n0) v(p2) v(n2) v(vbp) v(vbn) i(vring) i(vbias)%s"
+        % (" v(fbout)" if has_cell("d2s", netlist_text) and has_cell("tspc_div8", netlist_text) else ""),
         "* KLU takes 9% off the extracted ring's time at the same time points",
         ".option method=trap klu",
         "",

@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from model import (BenchError, divides_by_eight, operating_point, pole, rest_and_slope,  # noqa: E402
-                   subcircuit_ports)
+from model import (BenchError, divides_by_eight, operating_point, points_around, pole,  # noqa: E402
+                   rest_and_slope, subcircuit_ports)
 
 VCTRL = [0.40, 0.55, 0.725, 0.9, 1.075, 1.25]
 
@@ -81,3 +81,11 @@ def test_ports_of_a_subcircuit():
     ports = subcircuit_ports(text)
     assert ports["pfd"][-3:] == ["outside", "vdd", "vss"]
     assert ports["loop_cap"] == ["vctrl", "band0", "band1", "band2", "vdd", "vss"]
+
+
+def test_points_around_the_start_level():
+    pumps = (0.4, 0.55, 0.7833, 1.0167, 1.25)
+    assert points_around(pumps, 0.9235) == [0.7833, 1.0167]
+    assert points_around((0.55, 0.725, 0.9, 1.075, 1.25), 0.9235) == [0.725, 0.9, 1.075]
+    assert points_around(pumps, 0.58) == [0.4, 0.55, 0.7833]
+    assert points_around(pumps, 1.22) == [1.0167, 1.25]
