@@ -35,6 +35,8 @@ class Slots:
                 return self.own
             if not folder:
                 return None
+            if not Path(folder).is_dir():
+                raise SpiceError(f"{POOL} names {folder}, which is not a folder")
             for path in sorted(Path(folder).glob("slot*")):
                 handle = open(path)
                 try:

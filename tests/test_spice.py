@@ -105,3 +105,12 @@ def test_slot_held_by_another_process_is_not_taken(tmp_path, monkeypatch):
 def test_without_a_pool_the_process_limit_holds(monkeypatch):
     monkeypatch.delenv(POOL, raising=False)
     assert most_at_once(Slots(3)) == 3
+
+
+def test_missing_pool_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(POOL, str(tmp_path / "absent"))
+    slots = Slots(2)
+    with slots.held():
+        with pytest.raises(SpiceError):
+            with slots.held():
+                pass
