@@ -462,7 +462,8 @@ Benches
   instead of 7, because the fault on peaking_ref100 reruns the model bench at three corners on
   two cores. The benches therefore keep their own parallel stages, the Makefile passes -j 8
   and not more, and ``HOYSEL_BENCH_WORKERS`` caps the vco and model benches for a hand run on
-  part of the machine, without changing how their runs are grouped.
+  part of the machine, without changing how their runs are grouped. The simulator slots
+  further down (Simulators beyond the cores in CI) now bound them instead.
 - **The extracted ring takes three to four times the CPU.** The ring's extraction from the
   layout worktree's ``signoff extract`` at 08:05 UTC holds 310 MOSFETs (the 35 ring transistors
   drawn finger by finger, and the band slices), 140 resistors and 1080 wire capacitors. A scratch
@@ -667,6 +668,139 @@ Benches
   ``op_mhz`` to its printed digits. Of the noise figures, Gamma_dc moved from -0.01495 to -0.01551
   (0.2% of Gamma_rms), the phase noise at 10 kHz from -51.97 to -51.80 dBc/Hz and the flicker
   corner from 15.1 to 16.3 kHz, while jitter_rms_ps kept its four digits.
+
+- **Simulators beyond the cores in CI.** The clean-clone CI run at commit 82e1432 ran at a load
+  of 16 to 18 on 8 cores. Each configuration ran at -j 8, and the vco, model and loop benches
+  started up to four simulators each beside the one core that signoff counts for a command bench.
+  The Makefile now takes the core count from ``nproc`` and keeps every simulator of ``make
+  signoff`` within it:
+
+  * The loop's configuration runs at -j of half the cores (at least 1), and the drawn ring's at
+    -j 1, because its drc, lvs, pex and ring deck run one after another.
+  * A command bench runs its first simulator on the core that signoff counts for it. Every
+    further simulator holds a slot of a pool while it runs. The pool is a folder of empty slot
+    files (``build/simulator_pool``, passed to the benches as ``HOYSEL_SIMULATOR_POOL``), and a
+    simulator holds its slot by an ``flock`` on the file, which the kernel drops if the bench
+    dies.
+  * The pool starts with the cores that the two -j leave, and a configuration's cores join the
+    pool when it ends. The -j of the running configurations and the pool's slots therefore never
+    add up to more than ``nproc``.
+  * With one core the two configurations run one after the other.
+
+  =====  ==============  ===========  =====  =========================
+  Cores  hoysel.toml -j  vco.toml -j  Slots  Slots after vco.toml ends
+  =====  ==============  ===========  =====  =========================
+  8      4               1            3      4
+  4      2               1            1      2
+  2      1               1            0      1
+  =====  ==============  ===========  =====  =========================
+
+  Every ngspice that the vco, model, noise and loop code start goes through
+  ``hoysel.spice.simulate``, which takes the slot, so the vco bench's and the noise estimate's
+  own launches and the loop bench's decks share the one bound. A bench keeps its own ceiling as
+  well, the lesser of four and the cores or ``HOYSEL_BENCH_WORKERS`` when it is set, and three
+  in the loop bench. A hand run without a pool folder runs up to that ceiling. A stage is still
+  split into four decks (``spice.GROUPS``) on any machine, so the decks and figures do not
+  depend on the cores. ``make crossings`` gets the same split: -j at half the cores
+  (``CROSSING_JOBS``) and the rest as slots.
+
+  The slots are covered by unit tests (``tests/test_spice.py``, a slot held by another process
+  included). The vco and loop bench runs after the cuts below ran with a pool folder of one slot
+  and ``HOYSEL_BENCH_WORKERS=2``. A one-second sample of this tree's ngspice processes, taken
+  during those two runs and the model bench's run, never saw more than two. ``make signoff``
+  itself was not run, so the wall time that the bound gives in CI is not known yet.
+- **The loop bench started 26 to 36 minutes into CI.** signoff starts the benches in the order of
+  the configuration, and the loop bench came after the 30 pfd_pump samples.
+  ``signoff/hoysel.toml`` now lists the loop, model and vco benches first, then supply, pfd,
+  pfd_pump, logic, preset, standby and buffer. The loop bench leads because its chain (fit, blocks
+  beside the ten transistor cycles, settling decks) is the least parallel of the three. In the
+  runs at tt below, each with two simulators, it took 18.6 minutes of wall time for 31.9 CPU
+  minutes, the vco bench 17.3 for 30.2 and the model bench 20.0 for 34.0. ``signoff/vco.toml`` has
+  one bench.
+- **Runs that no row or parameter reads, at tt.** The loop bench's phase-step blocks already time
+  the fitted band alone (above). In the run before the cuts they took 9.60 of the bench's 31.9
+  CPU minutes: 318 s for the ten kicks, 95 s for the band's pilots and tuning points, 91 s for
+  the pumps' charge deck, 37 s for the gains, 23 s for the vbp sweeps and 14 s for the rest. The
+  fit took 7.43, the ten transistor cycles with their open-loop check 6.87 and the two settling
+  decks 7.83. These runs fed no row:
+
+  * The phase-step model interpolates the pump currents, the pumps' charge and the vbp curves
+    linearly in vctrl, so it reads only the two levels on either side of the loop's vctrl. Both
+    settling decks kept vctrl between 0.9227 and 0.9267 V from its start at 0.9235 V. The loop
+    bench now runs these curves only at the levels that bracket 50 mV either side of the fit's
+    start level, two of the five pump levels (0.7833 and 1.0167 V) and three of the five vbp
+    levels (0.725 to 1.075 V) at tt. It fails if the settling decks' vctrl or the kicks' level
+    leaves that span. The charge deck went from 91.1 to 33.1 s of CPU, the pump currents from 2.1
+    to 1.6 s and the vbp sweeps from 22.5 to 19.3 s, most of which is the operating point that the
+    first sweep solves. The curves wait for the fit now, which in the settling-run bench is done
+    before the blocks start, and in ``HOYSEL_LOOP_FULL=1`` puts them beside the transistor decks
+    instead of the fit.
+  * The band search timed bands 2, 4 and 6 side by side, and the search reads only one of 2
+    and 6. At tt it read 4, 2, 1 and 0, and band 6 took 34 s of wall time in a slot for a
+    figure (band6_preset_below_mhz) that only the log shows. Each band is now timed when the
+    search first reads it, which adds one band run in series to the fit.
+  * The vco bench's ring decks saved every node and device current of the extracted ring, and
+    the measures, the divider count and the drift read nine vectors. A ``.save`` of those
+    nine took 8.5% off the first 150 ns of the drift deck, run by hand side by side with the
+    deck as it was (79.1 against 86.5 s of CPU, the same printed values). After the change the
+    bench printed the same value for every figure but bench_cpu_min. The one-microsecond drift
+    run is the bench's longest deck (478 s of CPU at tt). Its span, from 50 ns to 20 cycles past
+    1 us, is what ring_drift's definition asks, and both ends share its 25 steps a cycle so
+    that the step error cancels, so neither was cut. Counting the divider over the whole run
+    costs no simulation.
+  * In the model bench every run feeds the parameter file or a figure that a row reads, so no
+    run was cut. Three of band 7's pilots (at 0.40, 1.0167 and 1.25 V) found too few cycles in
+    their window and ran again with twice the stop, 44.5 s of CPU at tt. Sizing them right
+    would move the tuning points by their step, so it is left for a change that can take new
+    figures.
+
+  The vco and loop benches ran before and after the cuts with ``HOYSEL_BENCH_WORKERS=2 signoff sim
+  signoff/hoysel.toml BENCH --corner tt``, one bench at a time. Before the cuts the vco bench ran
+  at commit bfc9ebc and the loop bench at commit 04e2100, which holds the slots (without them the
+  loop bench runs three simulators). After the cuts the vco bench ran at commit 0cdb518 and the
+  loop bench at 6a5f5ff. The model bench ran once, at commit 0113a8d with the loop bench's cut in
+  the tree, which leaves the model bench's runs as they were. Other simulations shared
+  the machine, at a load of 4 to 7 on its 8 cores, and the same deck's CPU time moved by up to a
+  third between runs (the kick decks took 318 s in the loop bench and 420 s in the model bench at
+  the same point). The cut runs' own CPU, from the run before, is therefore the firmer figure of
+  what was saved. Figures are CPU minutes at tt, and wall times are in minutes.
+
+  ======  =============  ======  =====  ==================  ==================================
+  Bench   CI at 82e1432  Before  After  Wall before, after  CPU of the cut runs, before
+  ======  =============  ======  =====  ==================  ==================================
+  vco     42.2           30.15   33.47  17.3, 19.4          about 8% of every ring deck
+  model   43.3           34.04          20.0                no cut
+  loop    33.1           31.90   29.21  18.6, 17.5          58 s charge, 3 s vbp, 34 s band 6
+  ======  =============  ======  =====  ==================  ==================================
+
+  The vco bench's after run came out higher because the machine was busier: its pilot deck,
+  the same in both runs but for the ``.save``, took 164.9 s against 110.4 s. In the loop bench
+  the fit went from 7.43 to 6.29 CPU minutes and the blocks from 9.60 to 8.90, while the two
+  settling decks, unchanged, went from 7.83 to 7.38. Both runs printed every other figure with
+  the same value, except that band6_preset_below_mhz is gone and vbp_draw_max_ua and
+  vbp_source_max_ua (printed only) now span the three vbp levels measured (115.2 and 310.9 uA
+  against 180.1 and 459.2 uA over all five). The rows:
+
+  ====================  ======================  ======================
+  Row                   Before                  After
+  ====================  ======================  ======================
+  range_low (MHz)       99.3453                 99.3453
+  range_high (MHz)      1389.98                 1389.98
+  band_overlap (%)      95.0376                 95.0376
+  ring_drift (%)        -0.00279001             -0.00279001
+  divider_margin        1                       1
+  divider_counts        1                       1
+  lock_typical (ps)     51.265                  51.265
+  lock_corners (ps)     51.265                  51.265
+  model_agreement (%)   6.19, 2.61              6.19, 2.61
+  ====================  ======================  ======================
+
+  The model bench's rows in its one run were those of the CI run at 82e1432 to the printed
+  digit (bandwidth_ref50 5.919%, bandwidth_ref100 5.727%, peaking_ref50 0.856 dB,
+  peaking_ref100 0.992 dB, jitter_rms 7.683 ps, reference_spur -65.34 dBc,
+  supply_ripple_jitter 37.64 ps, cold_lock 243 and 268, relock 38 and 116, calibration_failure
+  1). What the whole CI run gains from the bound, the order and the cuts is not known until it
+  runs again.
 
 Model bench
 -----------
