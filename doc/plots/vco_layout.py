@@ -38,9 +38,10 @@ def main(source, target):
     view.max_hier()
     top = layout.top_cell()
     view.zoom_box(top.dbbox().enlarged(db.DVector(1.0, 1.0)))
-    width = 1600
+    # longer side 1100 pixels, which keeps each track and via visible
     box = top.dbbox()
-    height = max(200, int(width * box.height() / box.width()))
+    scale = 1100 / max(box.width(), box.height())
+    width, height = max(200, int(box.width() * scale)), max(200, int(box.height() * scale))
     view.save_image_with_options(target, width, height, 0, 0, 0, db.DBox(), False)
 
 
