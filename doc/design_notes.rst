@@ -711,12 +711,16 @@ Benches
   itself was not run, so the wall time that the bound gives in CI is not known yet.
 - **The loop bench started 26 to 36 minutes into CI.** signoff starts the benches in the order of
   the configuration, and the loop bench came after the 30 pfd_pump samples.
-  ``signoff/hoysel.toml`` now lists the loop, model and vco benches first, then supply, pfd,
-  pfd_pump, logic, preset, standby and buffer. The loop bench leads because its chain (fit, blocks
-  beside the ten transistor cycles, settling decks) is the least parallel of the three. In the
-  runs at tt below, each with two simulators, it took 18.6 minutes of wall time for 31.9 CPU
-  minutes, the vco bench 17.3 for 30.2 and the model bench 20.0 for 34.0. ``signoff/vco.toml`` has
-  one bench.
+  ``signoff/hoysel.toml`` now lists the vco, loop and model benches first, then supply, pfd,
+  pfd_pump, logic, preset, standby and buffer. The loop bench was first put ahead, because its
+  chain (fit, blocks beside the ten transistor cycles, settling decks) is the least parallel of
+  the three. In the runs at tt below, each with two simulators, it took 18.6 minutes of wall time
+  for 31.9 CPU minutes, the vco bench 17.3 for 30.2 and the model bench 20.0 for 34.0. On the
+  ring with straight holds (Ring layout, Band slice) the vco bench at ff_cold took 14.1 minutes
+  of wall time with four simulators, 7.2 of them its one-microsecond drift deck, which waits for
+  the pilots, sweeps and pairs, against 11.5 to 12.0 minutes for the loop bench with two
+  simulators at any corner. The vco bench now leads, so that its ff_cold run, the longest chain,
+  starts first. ``signoff/vco.toml`` has one bench.
 - **Runs that no row or parameter reads, at tt.** The loop bench's phase-step blocks already time
   the fitted band alone (above). In the run before the cuts they took 9.60 of the bench's 31.9
   CPU minutes: 318 s for the ten kicks, 95 s for the band's pilots and tuning points, 91 s for
