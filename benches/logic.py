@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -72,6 +73,8 @@ def main():
     print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
     print(f"cases = {len(outcomes)}")
     print(f"unknown_outputs = {unknown}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_min = {sum(part.ru_utime + part.ru_stime for part in usage) / 60:.4g}")
 
     crashed = [outcome.case for outcome in outcomes if outcome.crashed]
     if crashed:

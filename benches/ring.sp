@@ -57,5 +57,8 @@ let ring = v(p0) - v(n0)
 meas tran ring_period trig ring val=0 td=5n rise=1 targ ring val=0 td=5n rise=5
 let band0_fast_mhz = 4e-6 / ring_period
 print band0_fast_mhz
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end

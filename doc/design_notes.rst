@@ -806,6 +806,38 @@ Benches
   1). What the whole CI run gains from the bound, the order and the cuts is not known until it
   runs again.
 
+- **CI on the straight-hold ring.** The clean-clone CI run at commit a85132e, the first on the
+  ring with straight holds (Ring layout, Band slice) and with the simulator bound, took 46.2
+  minutes of wall time and 225.9 CPU minutes on 8 cores, against 90.4 and 569 at commit 82e1432.
+  Its spec stage took 26.3 minutes and its faults 18.5. The README gives each bench's CPU minutes
+  a corner. Three attempts at the CI bound are recorded in these notes: the vco, model and loop
+  cuts and the settling run with ten transistor cycles (commits 1eaa591, 0d027ed and 82e1432,
+  above), the straight holds, which cut the ring deck at tt from 88 to 23 CPU seconds on the
+  joined netlist, and the simulator bound with the cuts of runs that no row reads. The run still
+  misses the aim of 30 minutes and 200 CPU minutes, and stays under 60 minutes and 400 CPU
+  minutes. What was seen and what would still win time:
+
+  * signoff started the benches in the order of the limits file's rows, not of the
+    configuration: vco and model first, then the 30 pfd_pump and 30 buffer samples, and the loop
+    bench only after them, about 17 minutes in. The configuration's order (vco, loop, model) did
+    not change it. While the samples ran, four of the eight cores were idle, because a deck takes
+    one of signoff's four jobs and can't use the pool's slots.
+  * The fault on the proportional path reruns the whole model bench at three corners (44.6 CPU
+    minutes, most of the 18.5-minute fault stage), because one circuit fault must move a row of
+    the model.
+  * The model and loop benches each measure the same blocks at the same corner (tuning, kicks,
+    pumps' charge), because benches share no results. In the model bench at ff_cold the tuning
+    decks took 310 s and the kicks 146 s of its 14.8 CPU minutes of blocks.
+  * The vco bench's drift deck at ff_cold (7.2 minutes alone) waits for the pilots, sweeps and
+    pairs, and sets that run's 14-minute chain.
+  * On a machine of 2 cores the same work runs one simulator at a time beside the vco
+    configuration, so about 226 CPU minutes would not fit a landing's 120 minutes.
+
+  Every row met at commit 82e1432 was met again. What moved on the new ring: bandwidth_ref50 at
+  ss_hot fell from 8.75 to 7.91% and supply_step at ss_hot from -1.47 to -1.31% (both still
+  pending), jitter_rms at tt rose from 7.68 to 7.97 ps, and relock at ff_cold rose from 121 to 192
+  cycles against 200 (the long standby case), which leaves 4% of margin there.
+
 Model bench
 -----------
 
