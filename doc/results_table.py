@@ -17,6 +17,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hoysel.markers import replace_marked  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "hoysel.toml"
 DRAWN_CONFIG = ROOT / "signoff" / "vco.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -190,9 +194,7 @@ def main(arguments):
     lines = table(specs, values, pending_keys(PENDING), benches_with_ring(CONFIG)) + drawn
     if "--note" in chosen:
         lines += ["", chosen["--note"]]
-    head, _, rest = text.partition(BEGIN)
-    _, _, tail = rest.partition(END)
-    readme.write_text(head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail)
+    readme.write_text(replace_marked(text, BEGIN, END, lines))
 
 
 if __name__ == "__main__":
