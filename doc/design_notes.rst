@@ -2076,3 +2076,28 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   bench runs, ff_passives_high hit the 25-minute limit, and the vco bench at ss_cold gave up on
   band 7 at the slow edge, which runs near 16 MHz there, after halving its frequency guess only
   twice. The crossings now run four benches at a time and the vco bench retries five times.
+
+Power
+-----
+
+The power bench (``benches/power.py``) runs two decks at tt. The analog deck is the loop
+bench's ten-cycle deck with the extracted ring, started in lock at the fitted band and level
+with the reference on the feedback edge and clk_out loaded with 50 fF. The bench rewrites each
+instance of pll_core onto a supply node of its own share, each fed by its own 1.8 V source, and
+averages every share's current over eight whole reference cycles from the second reference
+edge after the PFD's release. It fails unless clk_out rises exactly 64 times in those cycles.
+The logic deck runs the routed gate netlist of pll_ctrl on the kit's standard-cell transistors,
+with every input driven through a kit buffer on a supply of its own. It writes a band override
+with enable low, then sets enable, runs clk_fb in phase with clk_ref and averages the logic's
+current over eight whole cycles once the lock flag of the status register has risen.
+
+- **The logic deck is far too slow.** On a gate netlist of pll_ctrl from yosys alone (593 cells,
+  synthesised outside the repository for development, not the flow's routed netlist) ngspice
+  reached 10.8 ns of the 805 ns deck in 100 CPU seconds at tt, so the deck would take about two
+  CPU hours against the plan's 8 CPU minutes for the whole bench. The run was stopped. No fix is
+  made yet. The deck must start nearer lock or the logic must be simulated for a few cycles
+  only, and both change what the figure means, so the power row stays open.
+
+The analog figures by share against the plan's budget are not yet recorded here, because the
+only run of the bench (``signoff sim signoff/hoysel.toml power --corner tt`` on the tree of
+this commit) had its logic deck stopped and printed no figure.
