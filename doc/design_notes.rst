@@ -2098,6 +2098,26 @@ current over eight whole cycles once the lock flag of the status register has ri
   made yet. The deck must start nearer lock or the logic must be simulated for a few cycles
   only, and both change what the figure means, so the power row stays open.
 
-The analog figures by share against the plan's budget are not yet recorded here, because the
-only run of the bench (``signoff sim signoff/hoysel.toml power --corner tt`` on the tree of
-this commit) had its logic deck stopped and printed no figure.
+The analog shares below come from the one run of
+``signoff sim signoff/hoysel.toml power --corner tt`` at commit 6c8bfad, whose logic deck was
+stopped, so the bench printed nothing. The shares were read from that run's analog waveform
+(``power.dat``) with the bench's own averaging, over reference edges 2 to 10 of band 0 at
+vctrl 0.9375 V, with clk_out at 800.0 MHz. They sum to 5.19 mW of analog supply.
+
+=====================================  ===========  =======
+Share                                  Budget (mW)  tt (mW)
+=====================================  ===========  =======
+Ring                                   2.5          2.07
+Bias generator                         0.9          1.19
+Pumps                                  0.3          0.33
+PFD                                    0.1          0.04
+Divider path (d2s and tspc_div8)       0.5          0.30
+Load converters (three d2s)            no line      0.67
+Output buffer                          0.6          0.58
+loop_cap and preset                    no line      0.003
+Logic                                  0.3          not run
+=====================================  ===========  =======
+
+The bias generator runs 0.29 mW over its budget and the three converters that only balance the
+ring's load draw 0.67 mW that the budget has no line for. With the logic at its budget the total
+would be about 5.5 mW against the specification's 8 mW, but no total is measured yet.
