@@ -2099,8 +2099,9 @@ current over eight whole cycles once the lock flag of the status register has ri
   only, and both change what the figure means, so the power row stays open.
 
 The analog shares below come from the one run of
-``signoff sim signoff/hoysel.toml power --corner tt`` at commit 6c8bfad, whose logic deck was
-stopped, so the bench printed nothing. The shares were read from that run's analog waveform
+``signoff sim signoff/hoysel.toml power --corner tt`` on the tree of commit 6c8bfad, except that
+the bench then printed the analog shares only after the logic deck. The logic deck was stopped,
+so that run printed nothing. The shares were read from that run's analog waveform
 (``power.dat``) with the bench's own averaging, over reference edges 2 to 10 of band 0 at
 vctrl 0.9375 V, with clk_out at 800.0 MHz. They sum to 5.19 mW of analog supply.
 
