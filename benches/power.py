@@ -319,8 +319,12 @@ def main():
     context.folder.mkdir(parents=True, exist_ok=True)
     spice.limit_workers(int(os.environ.get("HOYSEL_BENCH_WORKERS", 2)))
 
+    # The gate-level logic deck takes about two CPU hours through the lock sequence, so it runs
+    # only when HOYSEL_POWER_LOGIC=1 is set, and without it the bench ends as a failure after the
+    # analog shares, because no total was measured.
+    with_logic = os.environ.get("HOYSEL_POWER_LOGIC") == "1"
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logic_job = pool.submit(logic_power, context.header, folder / "logic_run", vdd)
+        logic_job = pool.submit(logic_power, context.header, folder / "logic_run", vdd) if with_logic else None
         analog_job = pool.submit(analog_power, context)
         shares, code, out_mhz, analog_seconds = analog_job.result()
         analog_mw = sum(value for _, value in shares)
@@ -331,6 +335,11 @@ def main():
         print(f"band_code = {code}")
         print(f"out_mhz = {out_mhz:.4g}")
         print(f"analog_cpu_min = {analog_seconds / 60:.3g}", flush=True)
+        if logic_job is None:
+            print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
+            log("power: the logic deck was not run (HOYSEL_POWER_LOGIC=1 runs it, about two CPU hours), "
+                "so no logic share and no total_mw")
+            return 1
         logic_mw, lock_edge, cells, logic_seconds = logic_job.result()
 
     total_mw = checked_total([("analog", analog_mw), ("logic", logic_mw)], analog_mw + logic_mw)
