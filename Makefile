@@ -27,13 +27,13 @@ unit: venv
 # and command bench as one of its -j cores, and a command bench runs its further simulators only
 # with a slot of the pool: a folder of slot files that hoysel/spice.py locks with flock, one
 # file a simulator. The configurations' -j and the pool's slots add up to the cores. The loop's
-# configuration takes half of them and the drawn ring's one (drc, lvs, pex and the ring deck run
+# configuration takes five eighths of them and the drawn ring's one (drc, lvs, pex and the ring deck run
 # one after another), the rest are slots, and each configuration hands its cores to the pool when
 # it ends. With one core the configurations run one after the other. Each configuration's lines
 # carry its name, its whole output is in build/signoff_NAME.log, and its last line, the verdict,
 # is printed again at the end.
 CORES ?= $(shell nproc)
-SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) / 2 : 1 )))
+SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? ($(CORES) * 5 + 4) / 8 : 1 )))
 POOL := build/simulator_pool
 
 # The pool with $(1) slots, for the recipe line that follows
@@ -95,7 +95,11 @@ LOOP_DIR := $(LOOP_RUN)/spec/loop/$(CORNER)
 
 lock: venv layout extracted
 	@rm -rf $(LOOP_RUN)
-	@HOYSEL_LOOP_FULL=1 signoff sim signoff/hoysel.toml loop --corner $(CORNER); echo "signoff sim exited with $$?"
+	@echo "loop bench at $(CORNER): block measurements, fit, transistor deck, comparison (its log follows)"
+	@HOYSEL_LOOP_FULL=1 signoff sim signoff/hoysel.toml loop --corner $(CORNER) > $(LOOP_RUN).log 2>&1 & pid=$$!; \
+	until [ -f $(LOOP_DIR)/command.log ] || ! kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	tail -n +1 --pid=$$pid -F $(LOOP_DIR)/command.log 2>/dev/null; \
+	wait $$pid; status=$$?; cat $(LOOP_RUN).log; echo "signoff sim exited with $$status"
 	@if [ -f $(LOOP_DIR)/lock.csv ] && [ -f $(LOOP_DIR)/twin.csv ]; then \
 	  $(PYTHON) doc/plots/lock_transient.py $(LOOP_DIR)/lock.csv doc/plots/lock_transient.png $(CORNER) \
 	    "Transistor loop, extracted ring" $(LOOP_DIR)/twin.csv; \

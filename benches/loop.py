@@ -906,8 +906,11 @@ def run_transistor_loop(context, fitted=None):
     fitted, if given, is called with the fit once both decks are under way. Returns the figures
     as (name, value) pairs in print order, the runs in the order of DECKS and the fit.
     """
+    print("stage: fit of the start level and band", file=sys.stderr, flush=True)
     cells_file, fit, measured, fit_seconds = prepare(context)
     code, start_level = fit["band_code"], fit["start_vctrl_v"]
+    print(f"stage: transistor decks {', '.join(name for name, _, _ in DECKS)} from band {code}, "
+          f"vctrl {start_level:.3f} V", file=sys.stderr, flush=True)
 
     # The decks start alike and differ from the first step on. Each is one ngspice process with
     # one thread in its own folder.

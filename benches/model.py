@@ -1428,6 +1428,7 @@ def full_loop_bench_main(context, loop):
             raise BenchError(str(error)) from None
         return fit["band_code"], fit["start_vctrl_v"]
 
+    log("stage: block measurements beside the transistor loop")
     with ThreadPoolExecutor(max_workers=1) as pool:
         transistor = pool.submit(transistor_loop)
         blocks = measure(Context(context.header, context.netlist, context.folder / "blocks", context.vdd,
@@ -1446,6 +1447,7 @@ def full_loop_bench_main(context, loop):
     for name, value in pump_charge_figures(parameters, fit["band_code"], fit["start_vctrl_v"]):
         print(f"{name} = {value:.6g}", flush=True)
 
+    log("stage: comparison with the model")
     model_lines, trajectories = loop.compare_with_model(runs, parameters, fit)
     for run, model, (_, _, file_name) in zip(runs, trajectories, loop.DECKS):
         loop.write_trajectory(run, context.folder / file_name, model)
