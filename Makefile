@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit layout extracted signoff pending lock crossings model-fit loop-behavioural plots clean
+.PHONY: all venv test unit driver layout extracted signoff pending lock crossings model-fit loop-behavioural plots clean
 
 all: test
 
@@ -64,6 +64,18 @@ signoff: venv layout extracted
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# DRIVER
+# The driver is C that must also build as C++. The logic bench builds its own copy in its run
+# folder, and this target builds both into build/driver.
+DRIVER_WARNINGS := -Wall -Wextra -Werror -pedantic -O2
+
+driver: build/driver/libhoysel_driver.so
+
+build/driver/libhoysel_driver.so: driver/hoysel_driver.c driver/hoysel_driver.h
+	mkdir -p build/driver
+	gcc -std=c11 $(DRIVER_WARNINGS) -c driver/hoysel_driver.c -o build/driver/hoysel_driver.o
+	g++ -x c++ -std=c++17 $(DRIVER_WARNINGS) -fPIC -shared driver/hoysel_driver.c -o $@
 
 # LAYOUT
 # Magic runs in an empty folder, so no .mag left by an earlier run is loaded in place of a new cell.

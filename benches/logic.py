@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "tb"))
 from simulate import SimulationError, run_cases  # noqa: E402
 
 PARAMETERS = ROOT / "tb" / "model_tt.json"
+DRIVER = ROOT / "driver" / "hoysel_driver.c"
+WARNINGS = ["-Wall", "-Wextra", "-Werror", "-pedantic", "-O2"]
 FIGURES = {
     "cold_lock_50": "cold_lock_cycles",
     "cold_lock_100": "cold_lock_cycles",
@@ -25,7 +27,62 @@ FIGURES = {
     "band_override_cold": "cold_lock_cycles",
     "band_0_fast_edge": "cold_lock_cycles",
     "band_7_slow_edge": "cold_lock_cycles",
+    "override_cleared_50": "cold_lock_cycles",
+    "override_cleared_100": "cold_lock_cycles",
+    "loss_without_slip": "relock_cycles",
+    "driver_lock_50": "driver_cycles",
+    "driver_lock_100": "driver_cycles",
 }
+
+# Cases that fail for a known reason outside the logic. Each is run and printed every time, and
+# one that passes fails the bench, so that the list never outlives its reason.
+MISSES = {}
+
+
+def build_driver(folder):
+    """Compiles the driver as C, and as C++ into the shared library that the driver cases load."""
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / "libhoysel_driver.so"
+    commands = [
+        ["gcc", "-std=c11", *WARNINGS, "-c", str(DRIVER), "-o", str(folder / "hoysel_driver.o")],
+        ["g++", "-x", "c++", "-std=c++17", *WARNINGS, "-fPIC", "-shared", str(DRIVER), "-o", str(library)],
+    ]
+    log = []
+    for command in commands:
+        build = subprocess.run(command, capture_output=True, text=True)
+        log.append(" ".join(command) + "\n" + build.stdout + build.stderr)
+        if build.returncode:
+            (folder / "build.log").write_text("\n".join(log))
+            raise SimulationError(f"the driver did not build:\n{build.stderr}")
+    (folder / "build.log").write_text("\n".join(log))
+    return library
+
+
+def tally(outcomes, misses):
+    """Lines to print, and the count of failures that the row judges.
+
+    A listed miss that fails is printed with its reason and is not a failure. A listed miss that
+    passes, or one that did not run, is a failure.
+    """
+    lines = []
+    failures = 0
+    ran = {outcome.case for outcome in outcomes}
+    for outcome in outcomes:
+        reason = misses.get(outcome.case)
+        if reason is None and outcome.passed:
+            lines.append(f"passed  {outcome.case}")
+        elif reason is None:
+            failures += 1
+            lines.append(f"FAILED  {outcome.case}  {outcome.message.splitlines()[0]}")
+        elif outcome.passed:
+            failures += 1
+            lines.append(f"FAILED  {outcome.case}  passed although listed as a miss ({reason})")
+        else:
+            lines.append(f"missed  {outcome.case}  {outcome.message.splitlines()[0]}  (listed: {reason})")
+    for case in sorted(set(misses) - ran):
+        failures += 1
+        lines.append(f"FAILED  {case}  listed as a miss and not run")
+    return lines, failures
 
 
 def reset_test(folder):
@@ -52,7 +109,8 @@ def main():
     parameters = Path(os.environ.get("HOYSEL_PARAMETERS", PARAMETERS))
     try:
         unknown = reset_test(folder / "reset")
-        outcomes, figures = run_cases(parameters, folder / "cases")
+        driver = build_driver(folder / "driver")
+        outcomes, figures = run_cases(parameters, folder / "cases", driver=driver)
     except SimulationError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -61,16 +119,17 @@ def main():
         return 1
 
     print(f"parameters: {parameters.name}")
-    for outcome in outcomes:
+    lines, failures = tally(outcomes, MISSES)
+    for outcome, line in zip(outcomes, lines):
         cycles = figures.get(outcome.case, {}).get(FIGURES.get(outcome.case))
-        line = f"{'passed' if outcome.passed else 'FAILED'}  {outcome.case}"
-        if cycles is not None:
+        if cycles is not None and outcome.passed:
             line += f"  ({cycles} cycles to the lock flag)"
-        if not outcome.passed:
-            line += f"  {outcome.message.splitlines()[0]}"
+        print(line)
+    for line in lines[len(outcomes):]:
         print(line)
 
-    print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
+    print(f"failures = {failures}")
+    print(f"listed_misses = {sum(outcome.case in MISSES for outcome in outcomes)}")
     print(f"cases = {len(outcomes)}")
     print(f"unknown_outputs = {unknown}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

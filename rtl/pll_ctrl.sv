@@ -149,6 +149,7 @@ module pll_ctrl (
   logic [1:0] select, select_next;          // preset select of the last calibration
   logic       direct, direct_next;          // close right after the preset, no search
   logic       cal_done, cal_done_next;
+  logic       search_done, search_done_next;  // code holds a completed search
   logic       cal_failed, cal_failed_next;
   logic       locked, locked_next;
   logic [1:0] fb_seen, fb_seen_next;        // fb edges since the divider left reset, up to two
@@ -157,10 +158,11 @@ module pll_ctrl (
   logic [2:0] band_next, closed_band, trial_code, searched;
   logic [1:0] preset_next;
   logic       loss_next, failure_next;
-  logic       blanked, quiet_cycle, count_phase;
+  logic       blanked, quiet_cycle, count_phase, band_known, restart;
   logic [8:0] count_extended;
 
   assign closed_band    = override ? override_code : code;
+  assign band_known     = override || search_done;
   assign trial_code     = code | (3'b100 >> window);
   assign count_extended = {1'b0, count} + {3'b000, fb_delta};
   assign count_sum      = count_extended[8] ? 8'hff : count_extended[7:0];
@@ -179,6 +181,7 @@ module pll_ctrl (
     select_next      = select;
     direct_next      = direct;
     cal_done_next    = cal_done;
+    search_done_next = search_done;
     cal_failed_next  = cal_failed;
     locked_next      = locked;
     quiet_next       = 6'd0;
@@ -188,30 +191,34 @@ module pll_ctrl (
     loss_next        = 1'b0;
     failure_next     = 1'b0;
     count_phase      = 1'b0;
+    restart          = 1'b0;
     searched         = code;
 
     case (state)
       OFF: begin
         if (enable) begin
-          state_next      = BIAS;
+          state_next       = BIAS;
           if (standby) state_next = STANDBY;
-          timer_next      = '0;
-          direct_next     = 1'b0;
-          cal_done_next   = 1'b0;
-          cal_failed_next = 1'b0;
+          timer_next       = '0;
+          direct_next      = 1'b0;
+          cal_done_next    = 1'b0;
+          search_done_next = 1'b0;
+          cal_failed_next  = 1'b0;
         end
       end
 
       // After a completed calibration a standby shorter than the timer's 511 cycles closes on
       // the held vctrl, because the standby bench bounds its drift over 10 us (511 cycles at
       // 50 MHz). A longer one presets to the last calibration's level, starting with the bias.
+      // An override cleared during standby leaves no band to close on unless a search had
+      // completed, so the whole cold sequence runs then.
       STANDBY: begin
         if (!standby) begin
           timer_next  = '0;
-          direct_next = cal_done;
-          if (cal_done && timer != 9'h1ff) begin
+          direct_next = cal_done && band_known;
+          if (cal_done && band_known && timer != 9'h1ff) begin
             state_next = BIAS;
-          end else if (cal_done) begin
+          end else if (cal_done && band_known) begin
             state_next  = PRESET;
             preset_next = select;
           end else begin
@@ -221,21 +228,23 @@ module pll_ctrl (
       end
 
       BIAS: begin
-        if (timer == BIAS_CYCLES - 9'd1 && direct) begin
+        if (timer == BIAS_CYCLES - 9'd1 && direct && band_known) begin
           state_next    = CLOSE;
           timer_next    = '0;
           count_next    = '0;
           cal_done_next = 1'b1;
           band_next     = closed_band;
         end else if (timer == BIAS_CYCLES - 9'd1) begin
-          state_next    = PRESET;
-          timer_next    = '0;
-          preset_next   = PRESET_MIDDLE;
-          select_next   = PRESET_MIDDLE;
-          code_next     = 3'd0;
-          window_next   = 2'd0;
-          cal_done_next = 1'b0;
-          band_next     = override ? override_code : 3'b100;
+          state_next       = PRESET;
+          timer_next       = '0;
+          preset_next      = PRESET_MIDDLE;
+          select_next      = PRESET_MIDDLE;
+          direct_next      = 1'b0;
+          code_next        = 3'd0;
+          window_next      = 2'd0;
+          cal_done_next    = 1'b0;
+          search_done_next = 1'b0;
+          band_next        = override ? override_code : 3'b100;
         end
       end
 
@@ -243,12 +252,19 @@ module pll_ctrl (
         if (timer == PRESET_CYCLES - 9'd1) begin
           timer_next = '0;
           count_next = '0;
-          if (direct || override) begin
+          if (override || (direct && search_done)) begin
             state_next    = CLOSE;
             cal_done_next = 1'b1;
             band_next     = closed_band;
           end else begin
-            state_next = SEARCH;
+            // The override may have been cleared during the preset, so the first trial band
+            // is set here rather than trusted from the bias step.
+            state_next       = SEARCH;
+            direct_next      = 1'b0;
+            code_next        = 3'd0;
+            window_next      = 2'd0;
+            search_done_next = 1'b0;
+            band_next        = 3'b100;
           end
         end
       end
@@ -286,15 +302,17 @@ module pll_ctrl (
           end else if (state == RECOUNT && code == 3'd7) begin
             // Band 7 closes from the middle, where the ring runs faster than the target. From the
             // slow edge it would start far too slow, which reads as lost divider edges.
-            state_next  = PRESET;
-            preset_next = PRESET_MIDDLE;
-            select_next = PRESET_MIDDLE;
-            direct_next = 1'b1;
+            state_next       = PRESET;
+            preset_next      = PRESET_MIDDLE;
+            select_next      = PRESET_MIDDLE;
+            direct_next      = 1'b1;
+            search_done_next = 1'b1;
           end else begin
-            state_next    = CLOSE;
-            select_next   = preset_next;
-            cal_done_next = 1'b1;
-            band_next     = closed_band;
+            state_next       = CLOSE;
+            select_next      = preset_next;
+            cal_done_next    = 1'b1;
+            search_done_next = 1'b1;
+            band_next        = closed_band;
           end
         end
       end
@@ -320,17 +338,15 @@ module pll_ctrl (
           slow_before_next = count_sum < SLOW_COUNT;
         end
 
-        if (closed_band != band) begin
-          // A new override code: no loss of lock, because it was asked for.
-          state_next  = LOCKING;
-          band_next   = closed_band;
-          timer_next  = '0;
-          quiet_next  = '0;
-          locked_next = 1'b0;
-        end else if (monitor == 5'd31 && count_sum < SLOW_COUNT && slow_before && !override) begin
-          // The loop always closes with the ring at or above the target, so feedback this slow
-          // means lost divider edges: search again from the preset. An override band is left to
-          // the lock time-out instead, because a new search would only return to it.
+        // An override cleared before any search leaves code at zero, a band that was never
+        // searched, so the search runs from the preset. The loop also always closes with the ring
+        // at or above the target, so feedback this slow means lost divider edges and the search
+        // runs again. An override band is left to the lock time-out instead, because a new
+        // search would only return to it.
+        restart = !band_known || (closed_band == band && monitor == 5'd31 && count_sum < SLOW_COUNT
+                                  && slow_before && !override);
+
+        if (restart) begin
           state_next       = PRESET;
           timer_next       = '0;
           preset_next      = PRESET_MIDDLE;
@@ -340,8 +356,16 @@ module pll_ctrl (
           locked_next      = 1'b0;
           code_next        = 3'd0;
           window_next      = 2'd0;
+          search_done_next = 1'b0;
           slow_before_next = 1'b0;
           band_next        = 3'b100;
+        end else if (closed_band != band) begin
+          // A new override code: no loss of lock, because it was asked for.
+          state_next  = LOCKING;
+          band_next   = closed_band;
+          timer_next  = '0;
+          quiet_next  = '0;
+          locked_next = 1'b0;
         end else if (state == LOCKING) begin
           if (quiet_cycle && quiet == QUIET_CYCLES - 6'd1) begin
             state_next  = LOCKED;
@@ -406,6 +430,7 @@ module pll_ctrl (
       select        <= PRESET_MIDDLE;
       direct        <= 1'b0;
       cal_done      <= 1'b0;
+      search_done   <= 1'b0;
       cal_failed    <= 1'b0;
       locked        <= 1'b0;
       fb_seen       <= '0;
@@ -425,6 +450,7 @@ module pll_ctrl (
       select        <= select_next;
       direct        <= direct_next;
       cal_done      <= cal_done_next;
+      search_done   <= search_done_next;
       cal_failed    <= cal_failed_next;
       locked        <= locked_next;
       fb_seen       <= fb_seen_next;

@@ -17,12 +17,13 @@ class SimulationError(RuntimeError):
     """The bench could not build or run, as opposed to a case that failed."""
 
 
-def run_cases(parameters, folder, cases=None):
+def run_cases(parameters, folder, cases=None, driver=None):
     """Runs the cocotb cases around the model in Icarus.
 
     Returns an Outcome for each case in run order, and the figures that the cases recorded,
     keyed by case. A case that raised anything but an AssertionError crashed: the bench, not
-    the logic, is at fault.
+    the logic, is at fault. driver is the bring-up driver's shared library, which the driver
+    cases load.
     """
     from cocotb_tools.runner import get_runner
 
@@ -48,6 +49,8 @@ def run_cases(parameters, folder, cases=None):
     os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
     os.environ["HOYSEL_PARAMETERS"] = str(parameters)
     os.environ["HOYSEL_RECORD_DIR"] = str(folder)
+    if driver is not None:
+        os.environ["HOYSEL_DRIVER_LIBRARY"] = str(Path(driver).resolve())
 
     runner = get_runner("icarus")
     try:
@@ -58,7 +61,7 @@ def run_cases(parameters, folder, cases=None):
 
     results = folder / "results.xml"
     try:
-        runner.test(hdl_toplevel="pll_ctrl", test_module="test_loop", test_dir=folder,
+        runner.test(hdl_toplevel="pll_ctrl", test_module=["test_loop", "test_driver"], test_dir=folder,
                     build_dir=folder / "sim_build", results_xml=str(results),
                     testcase=cases, log_file=folder / "cases.log", timescale=("1ps", "1ps"))
     except (RuntimeError, SystemExit) as error:

@@ -2,6 +2,7 @@ import dataclasses
 
 import cocotb
 import numpy as np
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from harness import (CAL_DONE, CAL_FAILED, CAL_FAILURE, COLD_BUDGET, COUNT, CTRL, ENABLE, IRQ,
                      IRQ_ENABLE, LOCKED, LOSS_OF_LOCK, OVERRIDE, RELOCK_BUDGET, STANDBY, STATUS,
@@ -15,6 +16,7 @@ SETTLE_ROUNDS = 4               # rounds of three search windows (over three 32-
 
 SHORT_STANDBY_CYCLES = 100
 LONG_STANDBY_CYCLES = 600
+LOSS_STEP = 0.35                # of a period, between 20% that holds the lock and 60% that slips at tt
 
 
 def frequency(parameters, band, vctrl_v):
@@ -163,6 +165,45 @@ async def loss_of_lock(dut):
 
 
 @cocotb.test()
+async def loss_without_slip(dut):
+    """A reference step inside one period loses lock through four wide flags in a row, with every fb edge counted."""
+    case = "loss_without_slip"
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    await harness.cycles(40)
+
+    # The registers show neither a slip nor the wide run, so both are read inside the logic.
+    slips = []
+    wide_runs = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk_ref)
+            await ReadOnly()
+            if int(dut.locked.value) and int(dut.fb_delta.value) != 1:
+                slips.append(int(dut.fb_delta.value))
+            if int(dut.loss_event.value):
+                wide_runs.append(int(dut.wide_run.value))
+
+    watcher = cocotb.start_soon(watch())
+    harness.delay_ps = round(LOSS_STEP * harness.period_ps)
+    raised = await harness.wait_for(lambda status: not status & LOCKED, 50)
+    await harness.cycles(3)
+    flags = await harness.read(IRQ)
+    irq = int(dut.irq.value)
+    relocked = await harness.wait_lock(harness.lock_rises[-1][0], COLD_BUDGET)
+    watcher.cancel()
+    record(case, step=LOSS_STEP, loss_cycles=raised, irq=irq, flags=flags, slips=slips,
+           wide_runs=wide_runs, relock_cycles=relocked)
+    assert raised is not None, f"{case}: the lock flag stayed up after a {LOSS_STEP:.0%} phase step"
+    assert flags & LOSS_OF_LOCK and irq, f"{case}: IRQ reads {flags:#04x}, irq {irq}"
+    assert not slips, f"{case}: the step slipped (fb counts {slips} in a reference cycle)"
+    assert wide_runs == [3], f"{case}: lock lost with the wide run at {wide_runs}, where four flags in a row read 3"
+    assert relocked is not None, f"{case}: no relock after the phase step"
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
 async def injected_slip(dut):
     case = "injected_slip"
     harness = await start(dut, 100e6)
@@ -217,6 +258,44 @@ async def band_override_cold(dut):
     assert status_band(status) == target and harness.loop.band == target, (
         f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, asked {target}")
     check_false_locks(harness, case)
+
+
+async def override_cleared_case(dut, ref_hz, case):
+    """An override written at enable and cleared once locked must start the search it skipped."""
+    harness = await start(dut, ref_hz)
+    await cold_lock(harness, case)
+    searched = harness.loop.band
+    target = searched + 1 if searched < 7 else searched - 1
+
+    harness = await start(dut, ref_hz, harness=harness)
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    first = await harness.wait_lock(taken, COLD_BUDGET)
+    assert first is not None, f"{case}: no lock on override band {target}"
+
+    cleared = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    search = await harness.wait_for(lambda status: status_state(status) == 1 and not status & LOCKED, 4)
+    cycles = await harness.wait_lock(cleared, COLD_BUDGET)
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    record(case, searched_band=searched, override_band=target, first_lock_cycles=first,
+           search_seen=search is not None, cold_lock_cycles=cycles, band=status_band(status),
+           loop_band=harness.loop.band, vctrl_v=harness.loop.vctrl_v, irq=flags)
+    assert search is not None, f"{case}: no search after the override was cleared (STATUS {status:#04x})"
+    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the clear (IRQ {flags:#04x})"
+    assert status_band(status) == searched and harness.loop.band == searched, (
+        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
+    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def override_cleared_50(dut):
+    await override_cleared_case(dut, 50e6, "override_cleared_50")
+
+
+@cocotb.test()
+async def override_cleared_100(dut):
+    await override_cleared_case(dut, 100e6, "override_cleared_100")
 
 
 # INTERRUPT
@@ -371,10 +450,8 @@ async def feedback_jitter(dut):
     check_false_locks(harness, case)
 
 
-@cocotb.test()
-async def divider_drops_edges(dut):
+async def divider_case(dut, case, floor, ring_ratio, ceiling):
     """vctrl is held where the ring runs above a lowered divider limit, until the logic restarts."""
-    case = "divider_drops_edges"
     model = parameters()
     ref_hz = 100e6
     target = 8 * ref_hz
@@ -383,15 +460,13 @@ async def divider_drops_edges(dut):
     band = harness.loop.band
 
     # The limit clears every trial of the search at the middle preset, so the search itself
-    # still counts right, and the ring's overshoot while the loop pulls in after closing, where
-    # a first UP pulse of up to a ring period kicks it about 30% above the target through pump 2.
-    # Above the limit the model's divider passes every other edge, so a ring between the limit
-    # and 1.45 x 8 x ref reads under 3/4 of the target.
+    # still counts right. Above the limit the model's divider passes every other edge, so a ring
+    # between the limit and the ceiling (at most 1.5 x 8 x ref) reads under 3/4 of the target.
     trials = [band] + [(band & ~((2 << bit) - 1)) | 1 << bit for bit in range(3)]
     visited = max(frequency(model, code, model.preset_v[0]) for code in trials)
-    limit = 1.03 * max(visited, 1.3 * target)
-    ring_hz = 1.05 * limit
-    assert ring_hz < 1.45 * target, f"{case}: the trials of band {band} leave no room under the divider's limit"
+    limit = 1.03 * max(visited, floor * target)
+    ring_hz = ring_ratio * limit
+    assert ring_hz < ceiling * target, f"{case}: the trials of band {band} leave no room under the divider's limit"
     points = model.tuning_vctrl_v
     curve = model.tuning_hz[band]
     held_v = float(np.interp(ring_hz, curve[::-1], points[::-1]))
@@ -425,6 +500,21 @@ async def divider_drops_edges(dut):
            restart_cycles=restarted, relock_cycles=cycles, band=status_band(status))
     assert cycles is not None, f"{case}: no lock after the restart"
     check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def divider_drops_edges(dut):
+    # The floor of 1.3 x 8 x ref also clears the ring's overshoot while the loop pulls in after
+    # closing, where a first UP pulse of up to a ring period kicks it about 30% above the
+    # target through pump 2.
+    await divider_case(dut, "divider_drops_edges", floor=1.3, ring_ratio=1.05, ceiling=1.45)
+
+
+# The case's first stimulus, kept beside the one above. Its limit lies inside the pull-in
+# overshoot that the later floor clears.
+@cocotb.test()
+async def divider_drops_edges_original(dut):
+    await divider_case(dut, "divider_drops_edges_original", floor=1.15, ring_ratio=1.08, ceiling=1.4)
 
 
 # REGISTERS
