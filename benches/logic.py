@@ -29,6 +29,8 @@ FIGURES = {
     "band_7_slow_edge": "cold_lock_cycles",
     "override_cleared_50": "cold_lock_cycles",
     "override_cleared_100": "cold_lock_cycles",
+    "override_cleared_in_standby": "cold_lock_cycles",
+    "override_cleared_in_preset": "cold_lock_cycles",
     "loss_without_slip": "relock_cycles",
     "driver_lock_50": "driver_cycles",
     "driver_lock_100": "driver_cycles",

@@ -3,6 +3,7 @@ import dataclasses
 import cocotb
 import numpy as np
 from cocotb.triggers import ReadOnly, RisingEdge
+from cocotb.utils import get_sim_time
 
 from harness import (CAL_DONE, CAL_FAILED, CAL_FAILURE, COLD_BUDGET, COUNT, CTRL, ENABLE, IRQ,
                      IRQ_ENABLE, LOCKED, LOSS_OF_LOCK, OVERRIDE, RELOCK_BUDGET, STANDBY, STATUS,
@@ -186,12 +187,13 @@ async def loss_without_slip(dut):
                 wide_runs.append(int(dut.wide_run.value))
 
     watcher = cocotb.start_soon(watch())
+    stepped = round(get_sim_time("ps"))
     harness.delay_ps = round(LOSS_STEP * harness.period_ps)
     raised = await harness.wait_for(lambda status: not status & LOCKED, 50)
     await harness.cycles(3)
     flags = await harness.read(IRQ)
     irq = int(dut.irq.value)
-    relocked = await harness.wait_lock(harness.lock_rises[-1][0], COLD_BUDGET)
+    relocked = await harness.wait_lock(stepped, RELOCK_BUDGET)
     watcher.cancel()
     record(case, step=LOSS_STEP, loss_cycles=raised, irq=irq, flags=flags, slips=slips,
            wide_runs=wide_runs, relock_cycles=relocked)
@@ -199,7 +201,7 @@ async def loss_without_slip(dut):
     assert flags & LOSS_OF_LOCK and irq, f"{case}: IRQ reads {flags:#04x}, irq {irq}"
     assert not slips, f"{case}: the step slipped (fb counts {slips} in a reference cycle)"
     assert wide_runs == [3], f"{case}: lock lost with the wide run at {wide_runs}, where four flags in a row read 3"
-    assert relocked is not None, f"{case}: no relock after the phase step"
+    assert relocked is not None, f"{case}: no relock within {RELOCK_BUDGET} cycles of the phase step"
     check_false_locks(harness, case)
 
 
@@ -296,6 +298,65 @@ async def override_cleared_50(dut):
 @cocotb.test()
 async def override_cleared_100(dut):
     await override_cleared_case(dut, 100e6, "override_cleared_100")
+
+
+@cocotb.test()
+async def override_cleared_in_standby(dut):
+    """An override cleared during standby leaves no band to close on, so the cold sequence runs."""
+    case = "override_cleared_in_standby"
+    harness = await start(dut, 50e6)
+    await cold_lock(harness, case)
+    searched = harness.loop.band
+    target = searched + 1 if searched < 7 else searched - 1
+
+    harness = await start(dut, 50e6, harness=harness)
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    first = await harness.wait_lock(taken, COLD_BUDGET)
+    assert first is not None, f"{case}: no lock on override band {target}"
+
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | STANDBY | target << 3)
+    await harness.cycles(SHORT_STANDBY_CYCLES)
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE | STANDBY)
+    await harness.cycles(4)
+    woken = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    await harness.cycles(BIAS_CYCLES + 4)
+    preset = await harness.read(STATUS)
+    cycles = await harness.wait_lock(woken, COLD_BUDGET)
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    record(case, searched_band=searched, override_band=target, first_lock_cycles=first,
+           status_after_bias=preset, cold_lock_cycles=cycles, band=status_band(status), irq=flags)
+    assert status_state(preset) == 1, f"{case}: STATUS reads {preset:#04x} after the bias, not calibrating"
+    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the standby exit"
+    assert status_band(status) == searched and harness.loop.band == searched, (
+        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
+    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def override_cleared_in_preset(dut):
+    """An override cleared during the preset must leave the search to start on its own first trial."""
+    case = "override_cleared_in_preset"
+    harness = await start(dut, 50e6)
+    await cold_lock(harness, case)
+    searched = harness.loop.band
+    target = searched + 1 if searched < 7 else searched - 1
+
+    harness = await start(dut, 50e6, harness=harness)
+    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    await harness.cycles(BIAS_CYCLES + PRESET_CYCLES // 2)
+    await harness.write(CTRL, ENABLE | IRQ_ENABLE)
+    cycles = await harness.wait_lock(taken, COLD_BUDGET)
+    status = await harness.read(STATUS)
+    flags = await harness.read(IRQ)
+    record(case, searched_band=searched, override_band=target, cold_lock_cycles=cycles,
+           band=status_band(status), irq=flags)
+    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the enable"
+    assert status_band(status) == searched and harness.loop.band == searched, (
+        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
+    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
+    check_false_locks(harness, case)
 
 
 # INTERRUPT
