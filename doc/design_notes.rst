@@ -1106,6 +1106,54 @@ parameters (``tests/cases/model_parameters.json``) in place of the tt parameter 
   file of that commit's model bench the case restarted 179 cycles after the hold began and
   locked again 419 cycles later.
 
+The items below use the tt parameter file (``tb/model_tt.json``). Figures after each change are
+from ``signoff sim signoff/hoysel.toml logic --corner tt`` at commit a5f0bd4 unless named
+otherwise, and figures before it from scratch runs of the same cases on the RTL before that
+commit.
+
+- **Clearing an override written before enable closed on a band that was never searched.** With
+  an override at enable the bias step leaves the search code at zero, and clearing the override
+  once locked was taken as a band change onto that code. At 50 MHz, where the search gives
+  band 5, the loop locked on band 6 written at enable after 166 cycles, and after the clear it
+  relocked on band 0 at 1.146 V within 135 cycles, with no search. At 100 MHz the search gives
+  band 0, the very code that the bias step leaves, so the loop closed on the right band by
+  chance and only the missing search showed the fault. pll_ctrl now keeps a flag for a
+  completed search (``search_done``), cleared whenever the code is reset. Without it and without
+  an override, the closed loop runs the preset and the search, a standby exit runs the whole
+  cold sequence, and a preset ends in the search instead of a close. The cases
+  override_cleared_50 and override_cleared_100 now see the search and lock on bands 5 and 0,
+  235 and 262 cycles after the clear.
+- **An override cleared in standby or during the preset also missed the search.** Two more
+  cases at 50 MHz write band 6 at enable. One clears it during a 100-cycle standby after lock,
+  and before the change the exit closed on band 0 after the bias, locked 155 cycles after the
+  exit. The other clears it halfway through the first preset, and the search then counted its
+  first window on band 6, which the bias step had put on the ring, and locked on band 3 after
+  342 cycles. The standby exit now runs the whole cold sequence when no search has completed,
+  and the search sets its first trial band itself. Both cases now lock on band 5, 240 cycles
+  after the exit and 244 cycles after the enable.
+- **Loss of lock through the wide flags had no case.** The loss case steps the reference by 60%
+  of a period, which always slips, so the rule of four wide flags in a row never fired. The
+  case loss_without_slip steps the reference by 35% at 100 MHz and reads the logic's fb count
+  and wide run, which no register shows. The lock dropped 6 cycles after the step with the wide
+  run at its limit and exactly one fb edge in every locked cycle, the interrupt was raised,
+  and the loop relocked 86 cycles after the step (scratch run of the case after commit
+  a5f0bd4, where it measures from the step). In scratch runs of the case with other steps, 20%
+  kept the lock, 30 to 45% lost it without a slip, and 60% slipped.
+- **The divider case's first stimulus passes on today's model.** The first divider case, with
+  the limit at 1.03 times 1.15 times the target (947.6 MHz) and the ring held at 1.08 times
+  the limit, failed at commit a59d6f6 as described above. It runs again as
+  divider_drops_edges_original beside the case with the 1.3 floor. With today's tt parameter
+  file the search gives band 0 at 100 MHz, and the case restarted 125 cycles after the hold
+  began and locked again 385 cycles later, so it is a passing case and not a listed miss. A
+  scratch run of both cases with the parameter file of commit b18e1ec (band 2 at 100 MHz)
+  passed the first stimulus as well, while divider_drops_edges failed there with no restart
+  and vctrl held at the clamp (0.400 V). We have not traced that failure, because that
+  parameter file is no longer the bench's.
+- **Listed misses.** A logic case that fails for a known reason outside the logic is kept in
+  ``MISSES`` in ``benches/logic.py`` with its reason. It is run and printed every time with the
+  reason and does not count in failures. One that passes or does not run counts as a failure,
+  and the bench prints listed_misses. The list is empty at commit a5f0bd4.
+
 Noise estimate
 --------------
 

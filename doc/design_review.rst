@@ -252,12 +252,12 @@ run on the committed parameters. No extracted layout existed then.
      - medium
      - A band override written before enable and then cleared closes the loop on band 0, which was never searched.
      - A flag for a completed search, so clearing the override without one runs the preset and the search.
-     - not built, ``override_search_flag`` in ``signoff/pending``
+     - ``logic`` cases override_cleared_50 and override_cleared_100 (override at enable, lock, clear, then the search and lock on the searched band), override_cleared_in_standby and override_cleared_in_preset (design notes, Control logic)
    * - CR4
      - medium
      - Loss of lock by four wide flags in a row is never exercised, because the loss case steps the reference by 60%, which always slips.
      - A case whose reference step loses lock without a slip, asserting the interrupt.
-     - not built, ``loss_without_slip`` in ``signoff/pending``
+     - ``logic`` case loss_without_slip (a 35% reference step, the interrupt raised with the wide run at its limit and no slip counted)
    * - CR5
      - medium
      - spur_dbc takes the model's own vbp ripple (0.10 mV at tt), while its row names the pump bench's control ripple (0.29 to 1.41 mV at the crossings).
@@ -267,7 +267,7 @@ run on the committed parameters. No extracted layout existed then.
      - medium
      - The divider-drop case was changed so that it passes. With the original limit (1.03 times the highest searched trial) the loop's own close transient crosses it and calibration fails.
      - The original stimulus stays as a listed miss with its reason, beside the changed case.
-     - not built, ``divider_case_original`` in ``signoff/pending``
+     - ``logic`` case divider_drops_edges_original beside divider_drops_edges. With the tt parameter file of the bench it passes, so it is not a listed miss (design notes, Control logic).
    * - CR7
      - medium
      - CI took 56.3 minutes of wall time and 396 CPU minutes on one machine, against 41.0 and 291 on another, and the extracted ring slows every bench that holds the vco.

@@ -131,12 +131,13 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | `blocks/` | One SPICE subcircuit a file on kit devices, with the reason for each size beside it. `pll_core.spice` is the parent that the decks include. |
 | `benches/` | ngspice decks and command benches (Python) that `signoff` runs. |
 | `rtl/` | The control logic, `pll_ctrl.sv` (SystemVerilog). |
-| `tb/` | The cocotb bench that closes the logic's loop around the loop model, the Icarus reset test, and `acquire.py`, which the model bench runs for lock and relock times. |
+| `driver/` | The bring-up driver in C, which also builds as C++ (`doc/driver.rst`). `make driver` builds it into `build/driver`. |
+| `tb/` | The cocotb bench that closes the logic's loop around the loop model, with the driver's cases, the Icarus reset test, and `acquire.py`, which the model bench runs for lock and relock times. |
 | `hoysel/` | The loop model and the reader of its parameter file, the figures that the model bench takes from it, the measurement code (bandwidth fit, peaking, duty cycle, spur, phase noise and jitter integration, edge times, phase error), the lock decision of `make lock`, the ngspice runner, plot helpers and the block netlist check. |
 | `tests/` | Tests of that code, with their inputs in `tests/cases/`. |
 | `layout/` | `vco.tcl`, the Magic script that draws the ring and its band bank from the kit's device generators. |
 | `signoff/` | The configurations (`hoysel.toml` for the whole PLL, `vco.toml` for the drawn ring), the copied limits and the pending list. |
-| `doc/` | Datasheet, design review table, design notes, plots and their scripts. |
+| `doc/` | Datasheet, design review table, design notes, the driver's API, plots and their scripts. |
 
 ## Blocks
 
@@ -152,6 +153,6 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | out_buffer | Converter with the d2s input pair, inverter chain into 50 fF, and a duty loop that averages the output and its complement and trims the converter |
 | preset | Ladder of four kit poly resistor arms switched at the rails, which drives vctrl to vdd/2, vdd/3 (fast window edge) or 2 vdd/3 (slow window edge) while selected and leaves it alone when off |
 
-The vco is drawn (`doc/plots/vco_layout.png`, drawn by `doc/plots/vco_layout.py` from the GDS) and every bench that holds it simulates its extraction. The specification's parts still to be built (the bring-up driver, the logic's flow, the power bench and the logic's repairs) are listed in `signoff/pending`.
+The vco is drawn (`doc/plots/vco_layout.png`, drawn by `doc/plots/vco_layout.py` from the GDS) and every bench that holds it simulates its extraction. The specification's parts still to be built (the logic's flow and the power bench) are listed in `signoff/pending`.
 
 ![Layout of the ring](doc/plots/vco_layout.png)
