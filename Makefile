@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit layout extracted signoff pending lock crossings model-fit loop-behavioural plots clean
+.PHONY: all venv test unit flow layout extracted signoff pending lock crossings model-fit loop-behavioural plots clean
 
 all: test
 
@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-test: venv unit layout extracted signoff pending
+test: venv unit layout extracted flow signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -64,6 +64,11 @@ signoff: venv layout extracted
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# CONTROL LOGIC FLOW
+# The stock OpenROAD flow on sky130hd, in build/flow. The flow bench reads its reports.
+flow:
+	bash flow/run.sh
 
 # LAYOUT
 # Magic runs in an empty folder, so no .mag left by an earlier run is loaded in place of a new cell.
