@@ -13,11 +13,13 @@ python3 -c 'import sys; sys.path.insert(0, "."); from hoysel.flow_reports import
   > "$WORK/sources.sha256"
 
 # STAGES
+# The flow's make runs without the calling make's flags, because a -j handed down from make test
+# stopped it silently after the first floorplan step.
 # The flow's own output goes to the log, and its tail is shown when a stage fails.
 run_stages() {
   for stage in $STAGES; do
     echo "flow: $stage"
-    if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$PWD/$WORK" \
+    if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$PWD/$WORK" \
          NUM_CORES=2 "$stage" >> "$LOG" 2>&1; then
       tail -n 40 "$LOG" >&3
       echo "flow: $stage failed, the whole output is in $LOG" >&3

@@ -114,8 +114,9 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the closed loop on transistors alone at typical (the loop bench with `HOYSEL_LOOP_FULL=1`) through `signoff sim`, prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (the hold phase error of both decks within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
+| `make lock` | Runs the closed loop on transistors alone at typical (the loop bench with `HOYSEL_LOOP_FULL=1`) through `signoff sim`, follows the bench's log (each stage is named as it starts: fit, transistor decks, block measurements, comparison with the model), prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (the hold phase error of both decks within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the project's own tests, draws and extracts the ring, runs `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. Its parallel work is sized by `nproc`: signoff's -j of both configurations and the benches' further simulators, which take slots of one pool, never add up to more than the cores. |
+| `make flow` | Takes `rtl/pll_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, slow and fast corners with a 5% derate) into `build/flow`, naming each stage as it starts. The flow bench reads its reports, and the routed netlist is the logic's gate netlist. |
 | `make layout` | Draws the ring (`layout/vco.tcl` in Magic) into `build/layout/vco.gds`. `make extracted` extracts it and joins each transistor's fingers for the loop's benches, and `make plots` draws `doc/plots/vco_layout.png` from the GDS. |
 
 CI runs `bash .ci/run`, which installs the Debian packages and calls `make test`.
