@@ -17,10 +17,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-# The unit tests, the drawn ring and the logic's flow are independent, so they run side by side.
-test: venv
-	$(MAKE) --no-print-directory -j 3 unit extracted flow
-	$(MAKE) --no-print-directory signoff pending
+test: venv unit layout extracted flow signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
