@@ -106,7 +106,7 @@ The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plo
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-A release run (`signoff run CONFIG --release`) holds every check to the release bars, and nothing may be open. `signoff run signoff/vco.toml --release` ended SIGNOFF PASS at commit 2eb8f04 (drc, lvs, pex, ring_reach, ring_drift and the layout fault, 122 s). `signoff run signoff/hoysel.toml --release` has not been run whole yet. It refuses `--only`, so it takes as long as the configuration's CI run, and it can't pass while `signoff/pending` lists open rows (power, setup_slack, bandwidth_ref50 and supply_step) and parts not built.
+A release run (`signoff run CONFIG --release`) holds every check to the release bars, and nothing may be open. `signoff run signoff/vco.toml --release` ended SIGNOFF PASS at commit 2eb8f04 (drc, lvs, pex, both of its spec rows and the layout fault, 122 s). `signoff run signoff/hoysel.toml --release` has not been run whole yet. It refuses `--only`, so it takes as long as the configuration's CI run, and it can't pass while `signoff/pending` lists open rows (power, setup_slack, bandwidth_ref50 and supply_step) and parts not built.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: every row that is not met yet, and every part not built yet, stands in `signoff/pending` with its reason.
 
