@@ -1154,6 +1154,61 @@ commit.
   reason and does not count in failures. One that passes or does not run counts as a failure,
   and the bench prints listed_misses. The list is empty at commit a5f0bd4.
 
+Flow
+~~~~
+
+``make flow`` takes ``rtl/pll_ctrl.sv`` through the kit's stock OpenROAD flow on sky130hd
+(``flow/run.sh`` with ``flow/config.mk`` and ``flow/pll_ctrl.sdc``), and the flow bench reads its
+reports. The flow repairs and reports at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) libraries, and the SDC puts a 5% derate, early and late, on cells and nets. clk_ref is
+timed at 100 MHz. clk_fb is timed at 333 MHz, because the logic must count it when the ring runs
+away to the clamp floor. The divider works to 1.1 times the ring's highest reachable frequency,
+2.2 GHz at ff_cold (ring_max of the model bench), which puts fb at up to 304 MHz. The Gray count
+into clk_ref and the internal reset into the Gray counter are bounded at one fb period with
+``set_max_delay -ignore_clock_latency`` and have no hold check. The PFD flags and rst_n are bounded
+at 2 ns into their synchronisers in the same way. Port delays count from clk_ref's mean arrival
+at the registers, with 3 ns of the cycle outside the block on every register input and output.
+
+The figures below come from ``make flow`` on the tree of this change, followed by
+``signoff sim signoff/hoysel.toml flow --corner tt``. The flow ran on 2 threads in 3.37 minutes of
+wall time and 4.82 CPU minutes. No signoff timing check was run on the layout, because the
+logic has no configuration of kind block.
+
+=====================================  ===========================
+Figure                                 Value
+=====================================  ===========================
+Standard cells, without fill and taps  847 (109 flip-flops)
+Die                                    127.04 um by 127.04 um
+Cell area                              7898 um^2, 54% of the core
+Routing, antenna, placement            0 violations
+Setup slack, slow and fast             0.10 ns and 1.37 ns
+Hold slack, slow and fast              0.36 ns and 0.13 ns
+Shortest period, slow                  clk_ref 9.53 ns, clk_fb 2.90 ns
+=====================================  ===========================
+
+The worst setup path is the Gray counter's own increment at the slow corner (``fb_gray[5]``).
+Its shortest period there is 2.90 ns (345 MHz), so a divider clocked faster than that at ss would
+miscount, but the ring reaches only about 1.06 GHz at ss_hot. The reference domain's worst endpoint at
+the slow corner (``div_rst_n``) has 0.47 ns left.
+
+The clean-clone CI at f0952dc ran ``make flow`` on the RTL with the completed-search flag. It gave
+no violation, setup slack 0.16 ns at slow and 1.36 ns at fast, and hold slack 0.33 ns at slow and
+0.11 ns at fast, in 3.08 minutes of wall time (benches/flow.py read on that clone's reports).
+
+- **The count path missed the reference period by 2.3 ns.** With the flow's default adder
+  mapping, yosys built the count and sum adders from the kit's full-adder cells as ripple
+  chains, and the reference domain needed 12.3 ns at the slow corner after routing. Repair after
+  the tree brought it only to -2.1 ns. With ``ADDER_MAP_FILE`` left empty, ABC maps the same
+  adders for speed, and the path needs 9.53 ns.
+- **pump_enable missed its output budget by 0.11 ns.** It leaves a falling-edge flop, so it has
+  half a cycle, and with its delay counted from clk_ref's ideal edge at the port, the 0.85 ns of
+  clock tree ahead of the flop came out of its 2 ns. The SDC now counts port delays from the
+  clock's mean arrival at the registers (``at_mean_arrival`` of signoff's SDC helper), which is
+  how the flow's post-tree step sources it again, and pump_enable keeps 3 ns outside the block.
+- **The SDC's period was not seen by synthesis.** ORFS reads ABC's target from the first
+  ``-period`` in the SDC, which here is a Tcl variable, so ABC ran with no delay target. It maps
+  for speed all the same, and the change above closed the path without a target.
+
 Noise estimate
 --------------
 
