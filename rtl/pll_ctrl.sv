@@ -158,7 +158,7 @@ module pll_ctrl (
   logic [2:0] band_next, closed_band, trial_code, searched;
   logic [1:0] preset_next;
   logic       loss_next, failure_next;
-  logic       blanked, quiet_cycle, count_phase, band_known, restart;
+  logic       blanked, quiet_cycle, count_phase, band_known, restart, search_start;
   logic [8:0] count_extended;
 
   assign closed_band    = override ? override_code : code;
@@ -192,6 +192,7 @@ module pll_ctrl (
     failure_next     = 1'b0;
     count_phase      = 1'b0;
     restart          = 1'b0;
+    search_start     = 1'b0;
     searched         = code;
 
     case (state)
@@ -235,16 +236,8 @@ module pll_ctrl (
           cal_done_next = 1'b1;
           band_next     = closed_band;
         end else if (timer == BIAS_CYCLES - 9'd1) begin
-          state_next       = PRESET;
-          timer_next       = '0;
-          preset_next      = PRESET_MIDDLE;
-          select_next      = PRESET_MIDDLE;
-          direct_next      = 1'b0;
-          code_next        = 3'd0;
-          window_next      = 2'd0;
-          cal_done_next    = 1'b0;
-          search_done_next = 1'b0;
-          band_next        = override ? override_code : 3'b100;
+          search_start = 1'b1;
+          band_next    = override ? override_code : 3'b100;
         end
       end
 
@@ -347,16 +340,8 @@ module pll_ctrl (
                                   && slow_before && !override);
 
         if (restart) begin
-          state_next       = PRESET;
-          timer_next       = '0;
-          preset_next      = PRESET_MIDDLE;
-          select_next      = PRESET_MIDDLE;
-          direct_next      = 1'b0;
-          cal_done_next    = 1'b0;
+          search_start     = 1'b1;
           locked_next      = 1'b0;
-          code_next        = 3'd0;
-          window_next      = 2'd0;
-          search_done_next = 1'b0;
           slow_before_next = 1'b0;
           band_next        = 3'b100;
         end else if (closed_band != band) begin
@@ -388,6 +373,19 @@ module pll_ctrl (
 
       default: state_next = OFF;
     endcase
+
+    // SEARCH FROM THE MIDDLE PRESET
+    if (search_start) begin
+      state_next       = PRESET;
+      timer_next       = '0;
+      preset_next      = PRESET_MIDDLE;
+      select_next      = PRESET_MIDDLE;
+      direct_next      = 1'b0;
+      code_next        = 3'd0;
+      window_next      = 2'd0;
+      cal_done_next    = 1'b0;
+      search_done_next = 1'b0;
+    end
 
     // Enable and standby override every step.
     if (!enable && state != OFF) begin

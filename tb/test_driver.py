@@ -146,22 +146,22 @@ async def bring_up(dut, ref_hz, case):
     return harness, driver
 
 
-@cocotb.test()
-async def driver_lock_50(dut):
-    harness, _ = await bring_up(dut, 50e6, "driver_lock_50")
+async def lock_and_hold(dut, ref_hz, case):
+    harness, _ = await bring_up(dut, ref_hz, case)
     await harness.cycles(100)
     status = await harness.read(STATUS)
-    assert status & LOCKED, "driver_lock_50: lock lost while nothing disturbed the loop"
-    check_false_locks(harness, "driver_lock_50")
+    assert status & LOCKED, f"{case}: lock lost while nothing disturbed the loop"
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def driver_lock_50(dut):
+    await lock_and_hold(dut, 50e6, "driver_lock_50")
 
 
 @cocotb.test()
 async def driver_lock_100(dut):
-    harness, _ = await bring_up(dut, 100e6, "driver_lock_100")
-    await harness.cycles(100)
-    status = await harness.read(STATUS)
-    assert status & LOCKED, "driver_lock_100: lock lost while nothing disturbed the loop"
-    check_false_locks(harness, "driver_lock_100")
+    await lock_and_hold(dut, 100e6, "driver_lock_100")
 
 
 @cocotb.test()

@@ -243,16 +243,40 @@ async def band_override_locked(dut):
     check_false_locks(harness, case)
 
 
-@cocotb.test()
-async def band_override_cold(dut):
-    case = "band_override_cold"
-    harness = await start(dut, 100e6)
+async def override_at_enable(dut, ref_hz, case):
+    """Finds the searched band, then enables afresh with the band next to it as an override.
+
+    Returns the harness, both bands and the time of the enable. Nothing waits for the lock.
+    """
+    harness = await start(dut, ref_hz)
     await cold_lock(harness, case)
     searched = harness.loop.band
     target = searched + 1 if searched < 7 else searched - 1
 
-    harness = await start(dut, 100e6, harness=harness)
+    harness = await start(dut, ref_hz, harness=harness)
     taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    return harness, searched, target, taken
+
+
+async def locked_on_override(dut, ref_hz, case):
+    harness, searched, target, taken = await override_at_enable(dut, ref_hz, case)
+    first = await harness.wait_lock(taken, COLD_BUDGET)
+    assert first is not None, f"{case}: no lock on override band {target}"
+    return harness, searched, target, first
+
+
+def check_searched_lock(harness, case, searched, cycles, status, flags):
+    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles (IRQ {flags:#04x})"
+    assert status_band(status) == searched and harness.loop.band == searched, (
+        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
+    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def band_override_cold(dut):
+    case = "band_override_cold"
+    harness, searched, target, taken = await override_at_enable(dut, 100e6, case)
     cycles = await harness.wait_lock(taken, COLD_BUDGET)
     status = await harness.read(STATUS)
     record(case, searched_band=searched, band=status_band(status), cold_lock_cycles=cycles)
@@ -264,15 +288,7 @@ async def band_override_cold(dut):
 
 async def override_cleared_case(dut, ref_hz, case):
     """An override written at enable and cleared once locked must start the search it skipped."""
-    harness = await start(dut, ref_hz)
-    await cold_lock(harness, case)
-    searched = harness.loop.band
-    target = searched + 1 if searched < 7 else searched - 1
-
-    harness = await start(dut, ref_hz, harness=harness)
-    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
-    first = await harness.wait_lock(taken, COLD_BUDGET)
-    assert first is not None, f"{case}: no lock on override band {target}"
+    harness, searched, target, first = await locked_on_override(dut, ref_hz, case)
 
     cleared = await harness.write(CTRL, ENABLE | IRQ_ENABLE)
     search = await harness.wait_for(lambda status: status_state(status) == 1 and not status & LOCKED, 4)
@@ -283,11 +299,7 @@ async def override_cleared_case(dut, ref_hz, case):
            search_seen=search is not None, cold_lock_cycles=cycles, band=status_band(status),
            loop_band=harness.loop.band, vctrl_v=harness.loop.vctrl_v, irq=flags)
     assert search is not None, f"{case}: no search after the override was cleared (STATUS {status:#04x})"
-    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the clear (IRQ {flags:#04x})"
-    assert status_band(status) == searched and harness.loop.band == searched, (
-        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
-    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
-    check_false_locks(harness, case)
+    check_searched_lock(harness, case, searched, cycles, status, flags)
 
 
 @cocotb.test()
@@ -304,15 +316,7 @@ async def override_cleared_100(dut):
 async def override_cleared_in_standby(dut):
     """An override cleared during standby leaves no band to close on, so the cold sequence runs."""
     case = "override_cleared_in_standby"
-    harness = await start(dut, 50e6)
-    await cold_lock(harness, case)
-    searched = harness.loop.band
-    target = searched + 1 if searched < 7 else searched - 1
-
-    harness = await start(dut, 50e6, harness=harness)
-    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
-    first = await harness.wait_lock(taken, COLD_BUDGET)
-    assert first is not None, f"{case}: no lock on override band {target}"
+    harness, searched, target, first = await locked_on_override(dut, 50e6, case)
 
     await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | STANDBY | target << 3)
     await harness.cycles(SHORT_STANDBY_CYCLES)
@@ -327,24 +331,14 @@ async def override_cleared_in_standby(dut):
     record(case, searched_band=searched, override_band=target, first_lock_cycles=first,
            status_after_bias=preset, cold_lock_cycles=cycles, band=status_band(status), irq=flags)
     assert status_state(preset) == 1, f"{case}: STATUS reads {preset:#04x} after the bias, not calibrating"
-    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the standby exit"
-    assert status_band(status) == searched and harness.loop.band == searched, (
-        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
-    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
-    check_false_locks(harness, case)
+    check_searched_lock(harness, case, searched, cycles, status, flags)
 
 
 @cocotb.test()
 async def override_cleared_in_preset(dut):
     """An override cleared during the preset must leave the search to start on its own first trial."""
     case = "override_cleared_in_preset"
-    harness = await start(dut, 50e6)
-    await cold_lock(harness, case)
-    searched = harness.loop.band
-    target = searched + 1 if searched < 7 else searched - 1
-
-    harness = await start(dut, 50e6, harness=harness)
-    taken = await harness.write(CTRL, ENABLE | IRQ_ENABLE | OVERRIDE | target << 3)
+    harness, searched, target, taken = await override_at_enable(dut, 50e6, case)
     await harness.cycles(BIAS_CYCLES + PRESET_CYCLES // 2)
     await harness.write(CTRL, ENABLE | IRQ_ENABLE)
     cycles = await harness.wait_lock(taken, COLD_BUDGET)
@@ -352,11 +346,7 @@ async def override_cleared_in_preset(dut):
     flags = await harness.read(IRQ)
     record(case, searched_band=searched, override_band=target, cold_lock_cycles=cycles,
            band=status_band(status), irq=flags)
-    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the enable"
-    assert status_band(status) == searched and harness.loop.band == searched, (
-        f"{case}: STATUS band {status_band(status)}, loop band {harness.loop.band}, the search gives {searched}")
-    assert flags == 0, f"{case}: IRQ reads {flags:#04x}"
-    check_false_locks(harness, case)
+    check_searched_lock(harness, case, searched, cycles, status, flags)
 
 
 # INTERRUPT
