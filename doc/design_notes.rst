@@ -1107,16 +1107,15 @@ parameters (``tests/cases/model_parameters.json``) in place of the tt parameter 
   locked again 419 cycles later.
 
 The items below use the tt parameter file (``tb/model_tt.json``). Figures after each change are
-from ``signoff sim signoff/hoysel.toml logic --corner tt`` at commit a5f0bd4 unless named
-otherwise, and figures before it from scratch runs of the same cases on the RTL before that
-commit.
+from ``signoff sim signoff/hoysel.toml logic --corner tt`` at commit f44f446, and figures before
+it from scratch runs of the same cases with the RTL of commit 2eb8f04.
 
 - **Clearing an override written before enable closed on a band that was never searched.** With
   an override at enable the bias step leaves the search code at zero, and clearing the override
   once locked was taken as a band change onto that code. At 50 MHz, where the search gives
   band 5, the loop locked on band 6 written at enable after 166 cycles, and after the clear it
   relocked on band 0 at 1.146 V within 135 cycles, with no search. At 100 MHz the search gives
-  band 0, the very code that the bias step leaves, so the loop closed on the right band by
+  band 0, the same code that the bias step leaves, so the loop closed on the right band by
   chance and only the missing search showed the fault. pll_ctrl now keeps a flag for a
   completed search (``search_done``), cleared whenever the code is reset. Without it and without
   an override, the closed loop runs the preset and the search, a standby exit runs the whole
@@ -1136,9 +1135,8 @@ commit.
   case loss_without_slip steps the reference by 35% at 100 MHz and reads the logic's fb count
   and wide run, which no register shows. The lock dropped 6 cycles after the step with the wide
   run at its limit and exactly one fb edge in every locked cycle, the interrupt was raised,
-  and the loop relocked 86 cycles after the step (scratch run of the case after commit
-  a5f0bd4, where it measures from the step). In scratch runs of the case with other steps, 20%
-  kept the lock, 30 to 45% lost it without a slip, and 60% slipped.
+  and the loop relocked 86 cycles after the step. In scratch runs of the case with other steps,
+  20% kept the lock, 30 to 45% lost it without a slip, and 60% slipped.
 - **The divider case's first stimulus passes on today's model.** The first divider case, with
   the limit at 1.03 times 1.15 times the target (947.6 MHz) and the ring held at 1.08 times
   the limit, failed at commit a59d6f6 as described above. It runs again as
@@ -1152,7 +1150,7 @@ commit.
 - **Listed misses.** A logic case that fails for a known reason outside the logic is kept in
   ``MISSES`` in ``benches/logic.py`` with its reason. It is run and printed every time with the
   reason and does not count in failures. One that passes or does not run counts as a failure,
-  and the bench prints listed_misses. The list is empty at commit a5f0bd4.
+  and the bench prints listed_misses. The list is empty at commit f44f446.
 
 Noise estimate
 --------------

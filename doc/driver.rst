@@ -111,6 +111,6 @@ resume function.
      - hoysel_set_band refuses band 8, sets the band next to the searched one and locks on it,
        and hoysel_clear_band returns to the searched band
 
-With the tt parameter file, ``signoff sim signoff/hoysel.toml logic --corner tt`` passed all
-six cases. The driver saw the lock 243 cycles after the enable at 50 MHz and 268 cycles after
+With the tt parameter file, ``signoff sim signoff/hoysel.toml logic --corner tt`` at commit
+f44f446 passed all six cases. The driver saw the lock 243 cycles after the enable at 50 MHz and 268 cycles after
 it at 100 MHz, the same cycles as the bench's own cold-lock cases.
