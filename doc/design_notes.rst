@@ -1206,6 +1206,16 @@ no violation, setup slack 0.16 ns at slow and 1.36 ns at fast, and hold slack 0.
 - **The SDC's period was not seen by synthesis.** ORFS reads ABC's target from the first
   ``-period`` in the SDC, which here is a Tcl variable, so ABC ran with no delay target. It maps
   for speed all the same, and the change above closed the path without a target.
+- **The search-start block cost the reference domain its margin.** Folding the two search
+  starts into one block moved the reference domain's worst endpoint to ``direct``, through the
+  synchronised Gray count, its decode, the feedback delta and the sequencer's next state. ``make
+  flow`` on that RTL gave -0.06 ns at the slow corner. A repair margin of 0.3 ns
+  (``SETUP_SLACK_MARGIN``) left it at -0.06 ns, because the path is logic depth rather than drive.
+  The decoded count now has its own register, and the wide and outside flags a third
+  synchroniser stage, so every feedback decision is one reference cycle later and the flags stay
+  in step with the count. ``make flow`` on that tree gave 0.51 ns in the reference domain and
+  0.10 ns overall (the clk_fb Gray increment), hold 0.11 ns at the fast corner and no violation,
+  and ``signoff sim signoff/hoysel.toml logic --corner tt`` passed its 30 cases.
 
 Noise estimate
 --------------

@@ -78,7 +78,7 @@ module pll_ctrl (
 
   // SYNCHRONISERS
   logic [5:0] fb_gray_meta, fb_gray_sync;
-  logic [1:0] wide_sync, outside_sync;
+  logic [2:0] wide_sync, outside_sync;      // third stage keeps the flags in step with fb_count
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
@@ -89,21 +89,27 @@ module pll_ctrl (
     end else begin
       fb_gray_meta <= fb_gray;
       fb_gray_sync <= fb_gray_meta;
-      wide_sync    <= {wide_sync[0], pfd_wide};
-      outside_sync <= {outside_sync[0], pfd_outside};
+      wide_sync    <= {wide_sync[1:0], pfd_wide};
+      outside_sync <= {outside_sync[1:0], pfd_outside};
     end
 
   logic       wide, outside;
   logic [5:0] fb_count, fb_last, fb_delta;
 
-  assign wide     = wide_sync[1];
-  assign outside  = outside_sync[1];
-  assign fb_count = gray_to_binary(fb_gray_sync);
+  assign wide     = wide_sync[2];
+  assign outside  = outside_sync[2];
   assign fb_delta = fb_count - fb_last;
 
+  // The count is decoded into a register of its own, so the Gray decode stays out of the
+  // sequencer's path, which otherwise missed the reference period at the slow corner.
   always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n) fb_last <= '0;
-    else          fb_last <= fb_count;
+    if (!reset_n) begin
+      fb_count <= '0;
+      fb_last  <= '0;
+    end else begin
+      fb_count <= gray_to_binary(fb_gray_sync);
+      fb_last  <= fb_count;
+    end
 
   // REGISTERS
   logic [7:0] ctrl;
