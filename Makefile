@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit driver flow layout extracted signoff pending lock crossings model-fit loop-behavioural plots clean
+.PHONY: all venv test unit driver flow layout extracted signoff pending lock crossings model-fit loop-behavioural plots tuning clean
 
 all: test
 
@@ -99,8 +99,36 @@ extracted: venv layout
 	$(PYTHON) -m hoysel.fingers build/extracted/vco.spice build/extracted/vco_fingers.spice
 
 # PLOTS
-plots: layout
-	$(PYTHON_EXE) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+# The tuning plot is drawn from doc/plots/tuning.txt, which make tuning writes. The phase noise
+# plot needs a model bench run at tt (make model-fit leaves one): its parameter file gives the
+# noise profiles and the transfer, and the figures that its log printed are checked against them.
+MODEL_RUN ?= build/model-fit/spec/model/tt
+PHASE_NOISE_LOG ?= $(MODEL_RUN)/command.log
+
+plots: venv layout
+	$(PYTHON) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+	$(PYTHON) doc/plots/tuning.py doc/plots/tuning.txt doc/plots/tuning.png
+	$(PYTHON) doc/plots/phase_noise.py $(PHASE_NOISE_LOG) $(MODEL_RUN)/parameters.json doc/plots/phase_noise.png
+
+# TUNING CURVES OUTSIDE CI
+# Every band over a vctrl grid at each corner on the extracted ring, one corner after another
+# with two simulators, into doc/plots/tuning.txt. A failed point stays in the table as failed.
+TUNING_CORNERS := tt ss_hot ff_cold
+TUNING_RUN := build/tuning
+
+tuning: venv layout extracted
+	@rm -rf $(TUNING_RUN) && mkdir -p $(TUNING_RUN)
+	@status=0; for corner in $(TUNING_CORNERS); do \
+	  out=$(TUNING_RUN)/$$corner; log=$$out/spec/tuning/$$corner/command.log; \
+	  echo "tuning sweep at $$corner (its log follows)"; \
+	  HOYSEL_BENCH_WORKERS=2 signoff sim doc/plots/tuning.toml tuning --corner $$corner --out $$out > $$out.log 2>&1 & pid=$$!; \
+	  until [ -f $$log ] || ! kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	  tail -n +1 --pid=$$pid -F $$log 2>/dev/null; \
+	  wait $$pid || { status=1; cat $$out.log; echo "signoff sim at $$corner failed"; }; \
+	done; \
+	$(PYTHON) doc/plots/tuning_table.py $(TUNING_RUN) doc/plots/tuning.txt || status=1; \
+	$(PYTHON) doc/plots/tuning.py doc/plots/tuning.txt doc/plots/tuning.png || status=1; \
+	exit $$status
 
 # MAIN JOB: TRANSISTOR LOOP AT ONE CORNER
 # The loop bench in CI runs the settling run on the fitted ring model and ten transistor cycles

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from hoysel.measure import MeasurementError
+from hoysel.measure import MeasurementError, integrate_power_law
 
 
 def _finite_array(name, values, dimensions=1):
@@ -273,3 +273,12 @@ def log_interpolate(frequency_hz, density, offsets_hz):
     if offsets_hz[0] < frequency_hz[0] * 0.999 or offsets_hz[-1] > frequency_hz[-1] * 1.001:
         raise MeasurementError("an offset lies outside the simulated frequencies")
     return np.exp(np.interp(np.log(offsets_hz), np.log(frequency_hz), np.log(density)))
+
+
+def rms_jitter_ps(offsets_hz, s_phi_rad2_hz, carrier_hz, low_hz, high_hz):
+    """rms jitter in ps of a single-sided phase noise S_phi (rad^2/Hz) integrated from low_hz to high_hz."""
+    if carrier_hz <= 0:
+        raise MeasurementError("the carrier must be positive")
+    density = np.maximum(_finite_array("phase noise", s_phi_rad2_hz), 1e-300)
+    variance = integrate_power_law(offsets_hz, density, low_hz, high_hz)
+    return math.sqrt(variance) * 1e12 / (2 * np.pi * carrier_hz)

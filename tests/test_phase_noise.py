@@ -5,7 +5,8 @@ import pytest
 
 from hoysel.measure import MeasurementError
 from hoysel.phase_noise import (Isf, NoiseSource, corner_hz, edge_shifts, fit_isf, hajimiri_lee, kick_phases,
-                                kick_response, log_interpolate, switched_noise)
+                                kick_response, log_interpolate, rms_jitter_ps,
+                                switched_noise)
 
 PERIOD = 1.25e-9
 Q_MAX = 40e-15
@@ -233,3 +234,23 @@ def test_log_interpolation_of_a_flicker_slope():
         log_interpolate(frequency[::-1], density, [1e5])
     with pytest.raises(MeasurementError):
         log_interpolate(frequency, -density, [1e5])
+
+
+def test_rms_jitter_of_a_flat_phase_noise():
+    # -100 dBc/Hz over 1 MHz is 2e-10 rad^2/Hz times 1e6 Hz, 14.1 mrad rms, 2.81 ps at 800 MHz
+    offsets = np.geomspace(1e3, 1e7, 50)
+    s_phi = np.full(offsets.size, 2e-10)
+    expected = math.sqrt(2e-10 * (2e6 - 1e6)) / (2 * np.pi * 800e6) * 1e12
+    assert rms_jitter_ps(offsets, s_phi, 800e6, 1e6, 2e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rms_jitter_follows_a_power_law_between_points():
+    offsets = np.array([1e4, 1e5, 1e6])
+    s_phi = 1e-6 / offsets ** 2
+    exact = 1e-6 * (1 / 1e4 - 1 / 1e6)
+    assert rms_jitter_ps(offsets, s_phi, 1e9, 1e4, 1e6) == pytest.approx(
+        math.sqrt(exact) / (2 * np.pi * 1e9) * 1e12, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        rms_jitter_ps(offsets, s_phi, 0.0, 1e4, 1e6)
+    with pytest.raises(MeasurementError):
+        rms_jitter_ps(offsets, s_phi, 1e9, 1e3, 1e6)
