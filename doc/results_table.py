@@ -127,9 +127,9 @@ def pending_key(spec):
     return f"{spec.get('config', 'hoysel')}:spec:{spec['name']}"
 
 
-def table(specs, values, pending, ring_benches=frozenset()):
-    lines = ["| Row | Specification's limit | tt | ss_hot | ff_cold | Source | Status |",
-             "|---|---|---|---|---|---|---|"]
+def table_rows(specs, values, pending, ring_benches=frozenset()):
+    """Cells of each row: name, limit, the three corners, source and status."""
+    rows = []
     for spec in specs:
         by_corner = values.get(spec["name"], {})
         entries = [entry for corner in CORNERS for entry in by_corner.get(corner, [])]
@@ -141,24 +141,44 @@ def table(specs, values, pending, ring_benches=frozenset()):
             status = "unmet, pending" if pending_key(spec) in pending else "unmet"
         if spec.get("stretch"):
             status += " (stretch)"
-        lines.append("| " + " | ".join([spec["name"], limit_text(spec)]
-                                        + [cell(by_corner.get(corner, [])) for corner in CORNERS]
-                                        + [source(spec, entries, ring_benches), status]) + " |")
-    return lines
+        rows.append([spec["name"], limit_text(spec)] + [cell(by_corner.get(corner, [])) for corner in CORNERS]
+                    + [source(spec, entries, ring_benches), status])
+    return rows
 
 
-def drawn_figures(report_path):
+def table(specs, values, pending, ring_benches=frozenset()):
+    lines = ["| Row | Specification's limit | tt | ss_hot | ff_cold | Source | Status |",
+             "|---|---|---|---|---|---|---|"]
+    return lines + ["| " + " | ".join(row) + " |" for row in table_rows(specs, values, pending, ring_benches)]
+
+
+def drawn_values(report_path):
+    """(words, value, unit) of each drawn-ring figure in a vco run's report."""
     try:
         figures = json.loads(Path(report_path).read_text())["figures"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{report_path} gives no figures ({error})") from None
-    lines = ["| Drawn ring | Value | Unit | Source |", "|---|---|---|---|"]
+    found = []
     for name, words, unit in DRAWN_FIGURES:
         number = figures.get(name)
         if not isinstance(number, (int, float)) or not math.isfinite(number):
             raise TableError(f"{report_path} has no finite {name}")
-        lines.append(f"| {words} | {number:.4g} | {unit} | extracted |")
-    return lines
+        found.append((words, number, unit))
+    return found
+
+
+def drawn_figures(report_path):
+    lines = ["| Drawn ring | Value | Unit | Source |", "|---|---|---|---|"]
+    return lines + [f"| {words} | {number:.4g} | {unit} | extracted |" for words, number, unit in drawn_values(report_path)]
+
+
+def with_drawn_run(specs, values, folder):
+    """Rows and values of the hoysel run joined by those of the vco run in folder."""
+    for row, corners in read_values(Path(folder) / "spec" / "values.csv").items():
+        if row in values:
+            raise TableError(f"row {row} is in both runs")
+        values[row] = corners
+    return specs + rows_of(DRAWN_CONFIG), values
 
 
 def options(arguments):
@@ -185,11 +205,7 @@ def main(arguments):
     drawn = []
     if "--drawn" in chosen:
         folder = Path(chosen["--drawn"])
-        for row, corners in read_values(folder / "spec" / "values.csv").items():
-            if row in values:
-                raise TableError(f"row {row} is in both runs")
-            values[row] = corners
-        specs += rows_of(DRAWN_CONFIG)
+        specs, values = with_drawn_run(specs, values, folder)
         drawn = [""] + drawn_figures(folder / "report.json")
     lines = table(specs, values, pending_keys(PENDING), benches_with_ring(CONFIG)) + drawn
     if "--note" in chosen:
