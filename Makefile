@@ -105,8 +105,9 @@ extracted: venv layout
 MODEL_RUN ?= build/model-fit/spec/model/tt
 PHASE_NOISE_LOG ?= $(MODEL_RUN)/command.log
 
+# KLayout's module is installed for the system's python only, so the layout plot runs there.
 plots: venv layout
-	$(PYTHON) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+	$(PYTHON_SYSTEM) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
 	$(PYTHON) doc/plots/tuning.py doc/plots/tuning.txt doc/plots/tuning.png
 	$(PYTHON) doc/plots/phase_noise.py $(PHASE_NOISE_LOG) $(MODEL_RUN)/parameters.json doc/plots/phase_noise.png
 
@@ -118,6 +119,8 @@ TUNING_RUN := build/tuning
 
 tuning: venv layout extracted
 	@rm -rf $(TUNING_RUN) && mkdir -p $(TUNING_RUN)
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes"; } \
+	  | paste -sd ' ' > $(TUNING_RUN)/commit.txt
 	@status=0; for corner in $(TUNING_CORNERS); do \
 	  out=$(TUNING_RUN)/$$corner; log=$$out/spec/tuning/$$corner/command.log; \
 	  echo "tuning sweep at $$corner (its log follows)"; \

@@ -75,8 +75,8 @@ def power(log_path, run_text):
             for name, words in POWER_SHARES]
     rows += [["Analog sum", f"{figures['analog_mw']:.3g}"], ["Logic (pll_ctrl)", "not measured in that run"]]
     return ([f"The power bench at tt in {run_text} locked band {figures['band_code']:.0f} with clk_out at "
-             f"{figures['out_mhz']:.0f} MHz into 50 fF. Each share has its own 1.8 V supply, averaged over "
-             "eight reference cycles in lock.", ""]
+             f"{figures['out_mhz']:.0f} MHz into 50 fF. The bench feeds each share from a 1.8 V source of its "
+             "own and averages its current over eight reference cycles in lock.", ""]
             + list_table(["Share", "tt (mW)"], rows))
 
 

@@ -838,6 +838,13 @@ Benches
   pending), jitter_rms at tt rose from 7.68 to 7.97 ps, and relock at ff_cold rose from 121 to 192
   cycles against 200 (the long standby case), which leaves 4% of margin there.
 
+- **The tuning table named a tree it was not run on.** ``doc/plots/tuning_table.py`` first read
+  the commit when it wrote ``doc/plots/tuning.txt``, after the three corners, so documents edited
+  during the 14-minute sweep marked the table as made from uncommitted changes. ``make tuning``
+  now records the commit and the tree's state in ``build/tuning/commit.txt`` before the first
+  corner, and the table takes it from there. The committed table's run started on a clean tree
+  at b9768c2, whose commit file was written by hand from that state.
+
 Model bench
 -----------
 
