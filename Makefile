@@ -105,9 +105,11 @@ extracted: venv layout
 MODEL_RUN ?= build/model-fit/spec/model/tt
 PHASE_NOISE_LOG ?= $(MODEL_RUN)/command.log
 
-# KLayout's module is installed for the system's python only, so the layout plot runs there.
+# The layout plot needs KLayout's python module, which the venv does not hold.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON_SYSTEM))
+
 plots: venv layout
-	$(PYTHON_SYSTEM) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+	$(KLAYOUT_PYTHON) doc/plots/vco_layout.py build/layout/vco.gds doc/plots/vco_layout.png
 	$(PYTHON) doc/plots/tuning.py doc/plots/tuning.txt doc/plots/tuning.png
 	$(PYTHON) doc/plots/phase_noise.py $(PHASE_NOISE_LOG) $(MODEL_RUN)/parameters.json doc/plots/phase_noise.png
 
