@@ -160,24 +160,6 @@ def core_instance(ports):
     return "xcore " + " ".join(nodes) + " pll_core", "\n".join(ties)
 
 
-# NGSPICE
-
-def run_ngspice(folder, deck_name, deck, tolerated=None):
-    """Run one deck in a folder of its own and return its log and the simulator's CPU seconds.
-
-    Error lines matching tolerated (a regex, with ngspice's echo of a failed period measure) are
-    left for the caller to read. Every run takes a slot of hoysel.spice, so the bench's decks and
-    block measurements share one limit.
-    """
-    stem = Path(deck_name).stem
-    try:
-        run = spice.run(Path(folder) / stem, stem, deck,
-                        allowed=(tolerated, UNTIMED_ECHO) if tolerated else ())
-    except spice.SpiceError as error:
-        raise LoopError(f"ngspice failed on {deck_name}: {error}") from None
-    return run.log, run.cpu_seconds
-
-
 def common(context, cells_file):
     vdd = context.vdd
     return f"""* header and cells
@@ -246,8 +228,10 @@ cload clk_out 0 50f
 {control}.endc
 .end
 """
-    tolerated = UNTIMED.format(index=r"\d+") if slow_bound else None
-    text, elapsed = run_ngspice(context.folder, name, deck, tolerated)
+    stem = Path(name).stem
+    allowed = (UNTIMED.format(index=r"\d+"), UNTIMED_ECHO) if slow_bound else ()
+    run = spice.run(context.folder / stem, stem, deck, allowed)
+    text, elapsed = run.log, run.cpu_seconds
     results = []
     for index in range(len(points)):
         match = re.search(rf"^period_{index}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -372,8 +356,8 @@ wrdata loop.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.vbp) v(clk_out) i(vdd) v(div
 def closed_loop(context, cells_file, start_level, code, name, steps, ring_model=False):
     folder = context.folder / f"run_{name}"
     deck, stop = closed_loop_deck(context, cells_file, start_level, code, steps, ring_model)
-    _, seconds = run_ngspice(folder, "loop.sp", deck)
-    return read_run(folder / "loop" / "loop.dat", context.vdd, name, steps, seconds, stop, ring_model)
+    run = spice.run(folder / "loop", "loop", deck)
+    return read_run(folder / "loop" / "loop.dat", context.vdd, name, steps, run.cpu_seconds, stop, ring_model)
 
 
 def read_run(data_file, vdd, name, steps, seconds=0.0, stop_ns=0.0, ring_model=False):
@@ -674,7 +658,8 @@ print c_vbp
 .endc
 .end
 """
-    text, seconds = run_ngspice(context.folder, "ring_loads.sp", deck)
+    run = spice.run(context.folder / "ring_loads", "ring_loads", deck)
+    text, seconds = run.log, run.cpu_seconds
     loads = {}
     for node in ("vbn", "vbp"):
         match = re.search(rf"^c_{node}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -829,9 +814,9 @@ def in_lock_cycles(data_file, vdd, name):
 def in_lock_start(context, cells_file, code, level, name, first):
     folder = context.folder / f"run_in_lock_{name}"
     deck = in_lock_deck(context, cells_file, code, level, first)
-    _, seconds = run_ngspice(folder, "loop.sp", deck)
+    run = spice.run(folder / "loop", "loop", deck)
     errors, counts, figures = in_lock_cycles(folder / "loop" / "loop.dat", context.vdd, name)
-    return errors, counts, figures, seconds
+    return errors, counts, figures, run.cpu_seconds
 
 
 def in_lock_run(context, cells_file, code, level):
@@ -1033,7 +1018,7 @@ def main():
             return 1
         try:
             figures = replay(sys.argv[2])
-        except (LoopError, OSError, ValueError, KeyError) as error:
+        except (LoopError, spice.SpiceError, OSError, ValueError, KeyError) as error:
             print(f"loop: {error}", file=sys.stderr)
             return 1
         for name, value in figures:
@@ -1064,7 +1049,7 @@ def main():
     lead = "behavioural_" if behavioural else ""
     try:
         figures, _, _ = run_transistor_loop(context)
-    except LoopError as error:
+    except (LoopError, spice.SpiceError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -103,7 +103,7 @@ def test_untimed_point_is_read_only_from_its_own_measure(monkeypatch, tmp_path):
     text = ("Error: measure  period_0  trig(TARG) : out of interval\n"
             "period_1 = 7.5e-09\n"
             "Error: measure  period_2  trig(TRIG) : out of interval\n")
-    monkeypatch.setattr(loop, "run_ngspice", lambda folder, name, deck, tolerated=None: (text, 1.0))
+    monkeypatch.setattr(loop.spice, "run", lambda folder, name, deck, allowed=(): FakeLog(text, 1.0))
     context = loop.LoopContext(header="header.spice", netlist="cells.spice", folder=tmp_path,
                                vdd=1.8, corner="tt")
     results, _ = loop.open_loop(context, tmp_path / "cells.spice", "band.sp", [(4, 0.9), (1, 0.9), (7, 0.9)],
@@ -251,6 +251,12 @@ def test_replay_without_its_fit_fails(tmp_path):
 model_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 model_bench = importlib.util.module_from_spec(model_spec)
 model_spec.loader.exec_module(model_bench)
+
+
+class FakeLog:
+    def __init__(self, log, cpu_seconds):
+        self.log = log
+        self.cpu_seconds = cpu_seconds
 
 
 class FakeRun:
