@@ -6,7 +6,6 @@ import os
 import re
 import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,8 +58,6 @@ SLOPE_STEP_V = 0.01             # each bias node, both ways
 SLOPE_CYCLES = 30
 SLOPE_SETTLE_CYCLES = 10
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
 
 class BenchError(RuntimeError):
     """A simulation or a measurement of the noise bench that failed."""
@@ -72,17 +69,10 @@ def log(message):
 
 # NGSPICE
 
-def run_ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    log_path = folder / f"{name}.log"
-    start = time.time()
-    with open(log_path, "w") as out:
-        status, _ = spice.simulate(folder, [f"{name}.sp"], out)
-    log(f"{name}: {time.time() - start:.1f} s")
-    text = log_path.read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*(Error|fatal)", text, re.M | re.I):
-        raise BenchError(f"ngspice failed on {name}.sp, see {log_path}")
-    return text
+def run_deck(folder, name, deck, outputs=()):
+    run = spice.run(folder, name, deck, outputs=outputs)
+    log(f"{name}: {run.seconds:.1f} s")
+    return run.log
 
 
 def read_columns(path, count):
@@ -265,7 +255,8 @@ def ring_frequency(folder, header, netlist, vdd, band, vctrl, name):
     period = 1 / TARGET_HZ
     stop = SEARCH_CYCLES * period
     step = period / SEARCH_STEPS_PER_CYCLE
-    run_ngspice(folder, name, ring_deck("search", header, netlist, vdd, [(name, stop, step, 0, band, vctrl)]))
+    run_deck(folder, name, ring_deck("search", header, netlist, vdd, [(name, stop, step, 0, band, vctrl)]),
+             [f"{name}.dat"])
     rises = load_waveform(folder / f"{name}.dat").rises()
     late = rises[rises > stop / 2]
     if late.size < 3:
@@ -349,8 +340,8 @@ def kick_ring(folder, header, netlist, vdd, band, vctrl):
     # PILOT
     # The pilot is the same deck up to the first kick, so its edges place every kick.
     pilot_stop = SETTLE_CYCLES * period
-    run_ngspice(folder, "isf_pilot", ring_deck("pilot", header, netlist, vdd,
-                                               [("isf_pilot", pilot_stop, step, 0, band, vctrl)]))
+    run_deck(folder, "isf_pilot", ring_deck("pilot", header, netlist, vdd,
+                                            [("isf_pilot", pilot_stop, step, 0, band, vctrl)]), ["isf_pilot.dat"])
     rises = load_waveform(folder / "isf_pilot.dat").rises()
     rises = rises[rises > pilot_stop / 2]
     if rises.size < 3:
@@ -364,9 +355,10 @@ def kick_ring(folder, header, netlist, vdd, band, vctrl):
     # differ only where the kicks act.
     # The two run side by side, because the kicked transient is the longest run of the model bench.
     runs = [("isf_quiet", stop, step, 0, band, vctrl), ("isf_kicked", stop, step, 1, band, vctrl)]
-    decks = [(f"{run[0]}_run", ring_deck("impulse sensitivity", header, netlist, vdd, [run], plan)) for run in runs]
+    decks = [(f"{run[0]}_run", ring_deck("impulse sensitivity", header, netlist, vdd, [run], plan),
+              [f"{run[0]}.dat"]) for run in runs]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_ngspice, folder, name, deck) for name, deck in decks]
+        jobs = [pool.submit(run_deck, folder, name, deck, outputs) for name, deck, outputs in decks]
         for job in jobs:
             job.result()
     quiet = load_waveform(folder / "isf_quiet.dat")
@@ -460,7 +452,8 @@ def cell_noise(folder, header, netlist, vdd, band, cycle, frequency):
     The feeds carry the cycle's capacitive current, which averages to zero over a cycle when
     the frozen points are true to the ring.
     """
-    text = run_ngspice(folder, "cell", cell_deck(header, netlist, vdd, band, cycle, frequency))
+    outputs = [f"cell_{mode}_{index}.dat" for index in range(len(cycle)) for mode in ("differential", "common")]
+    text = run_deck(folder, "cell", cell_deck(header, netlist, vdd, band, cycle, frequency), outputs)
     capacitance, feeds = [], []
     spectra = {"differential": [], "common": []}
     for index in range(len(cycle)):
@@ -514,7 +507,8 @@ def bias_slopes(folder, header, netlist, vdd, band, levels, period):
             ("slope_vbp_up", level_n, level_p + SLOPE_STEP_V), ("slope_vbp_down", level_n, level_p - SLOPE_STEP_V)]
     step = period / SEARCH_STEPS_PER_CYCLE
     stop = SLOPE_CYCLES * period
-    run_ngspice(folder, "slopes", slope_deck(header, netlist, vdd, band, runs, stop, step))
+    run_deck(folder, "slopes", slope_deck(header, netlist, vdd, band, runs, stop, step),
+             [f"{name}.dat" for name, _, _ in runs])
     hz = {}
     for name, _, _ in runs:
         data = read_columns(folder / f"{name}.dat", 2)
@@ -623,9 +617,10 @@ set wr_singlescale
 
 
 def pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl, slopes):
-    run_ngspice(folder, "pump", pump_deck(header, netlist, vdd, vctrl))
+    run_deck(folder, "pump", pump_deck(header, netlist, vdd, vctrl), ["pump_noise.dat"])
     pump = read_columns(folder / "pump_noise.dat", 2)
-    run_ngspice(folder, "bias", bias_deck(header, netlist, vdd, band, vctrl, slopes))
+    run_deck(folder, "bias", bias_deck(header, netlist, vdd, band, vctrl, slopes),
+             [f"{name}_noise.dat" for name, _ in BIAS_OUTPUTS])
     bias_hz, bias = read_bias_noise(folder)
     return pump[:, 0], pump[:, 1] ** 2, bias_hz, bias
 
@@ -671,7 +666,6 @@ class Estimate:
 def estimate(context):
     folder = Path(context["folder"]) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     header, netlist = context["header"], context["netlist"]
     vdd, band, vctrl = float(context["vdd"]), int(context["band"]), float(context["vctrl_v"])
     ref_hz = float(context["ref_hz"])
@@ -765,7 +759,6 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     search = folder / "search"
     search.mkdir(exist_ok=True)
-    (search / ".spiceinit").write_text(SPICEINIT)
     try:
         band, vctrl = find_point(search, header, netlist, vdd)
         log(f"800 MHz point: band {band}, vctrl {vctrl:.4f} V")
@@ -773,7 +766,7 @@ def main():
         result = estimate({"header": header, "netlist": netlist, "folder": str(folder), "vdd": vdd,
                            "corner": os.environ.get("SIGNOFF_CORNER", ""), "band": band,
                            "vctrl_v": vctrl, "ref_hz": REF_HZ})
-    except (BenchError, MeasurementError, OSError) as error:
+    except (BenchError, spice.SpiceError, MeasurementError, OSError) as error:
         log(str(error))
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -40,6 +39,11 @@ DRIFT_CYCLES = 20  # cycles averaged at each end
 DRIFT_STEPS_PER_CYCLE = 25  # both ends share the step, so its error cancels
 LOOP_CAP_HZ = 1e6  # C1 is read well below the switches' corner
 WORKERS = spice.WORKERS  # most simulators at once
+# A ring slower than its guess gives too few edges for its period or drift measure. The failed
+# measure only marks the condition for a longer run, so its error lines are expected.
+UNTIMED = (r"measure\s+(?:period|early|late)_\d+\s+trig\((?:TRIG|TARG)\)\s*:\s*out of interval",
+           r"^\s*meas tran (?:period|early|late)_\d+ .* failed!",
+           r"&(?:period|early|late)_\d+: no such variable")
 
 
 def log(message):
@@ -136,7 +140,7 @@ def loads(text):
     return lines
 
 
-def write_deck(path, tag, conditions, netlist_text):
+def batch_deck(tag, conditions, netlist_text):
     vmid = VDD / 2
     lines = [
         "* Hoysel vco bench, corner %s" % CORNER,
@@ -218,8 +222,7 @@ def write_deck(path, tag, conditions, netlist_text):
             lines.append("wrdata edges_%s_%d.txt v(p2)-v(n2) v(fbout)" % (tag, index))
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
+    return "\n".join(lines)
 
 
 def start_time(condition):
@@ -262,7 +265,7 @@ def divides_exactly(path, start, periods):
     return all(abs(count - DIVIDE_BY) < 0.25 for count in counted), [round(count, 2) for count in counted]
 
 
-def write_divider_deck(path, mhz, high, low, netlist_text):
+def divider_deck(mhz, high, low, netlist_text):
     period = 1e-6 / mhz
     start = 10 * period
     stop = start + (8 * 8 + 10) * period
@@ -305,18 +308,13 @@ def write_divider_deck(path, mhz, high, low, netlist_text):
         ".end",
         "",
     ]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-    return start
+    return "\n".join(lines), start
 
 
 def run_divider(mhz, high, low, netlist_text):
-    start = write_divider_deck(os.path.join(RUN_DIR, "divider.sp"), mhz, high, low, netlist_text)
-    begin = time.time()
-    status, _ = spice.simulate(RUN_DIR, ["-o", "divider.log", "divider.sp"])
-    log("divider: %.1f s wall, exit %d" % (time.time() - begin, status))
-    if status != 0:
-        raise RuntimeError("ngspice failed on the divider check (exit %d)" % status)
+    deck, start = divider_deck(mhz, high, low, netlist_text)
+    run = spice.run(RUN_DIR, "divider", deck, outputs=["divider_edges.txt"])
+    log("divider: %.1f s wall, %.1f s CPU" % (run.seconds, run.cpu_seconds))
     return divides_exactly(os.path.join(RUN_DIR, "divider_edges.txt"), start, SOURCE_DIVIDER_PERIODS)
 
 
@@ -350,15 +348,9 @@ def run_loop_cap(levels):
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
-    with open(os.path.join(RUN_DIR, "loop_cap.sp"), "w") as handle:
-        handle.write("\n".join(lines))
-    status, _ = spice.simulate(RUN_DIR, ["-o", "loop_cap.log", "loop_cap.sp"])
-    if status != 0:
-        raise RuntimeError("ngspice failed on the loop_cap run (exit %d)" % status)
-    with open(os.path.join(RUN_DIR, "loop_cap.log")) as handle:
-        text = handle.read()
+    run = spice.run(RUN_DIR, "loop_cap", "\n".join(lines))
     values = {}
-    for match in re.finditer(r"^C1 (\d) (\S+)$", text, re.M):
+    for match in re.finditer(r"^C1 (\d) (\S+)$", run.log, re.M):
         try:
             values[int(match.group(1))] = float(match.group(2))
         except ValueError:
@@ -394,16 +386,11 @@ def parse_drift(log_text):
 
 
 def run_batch(tag, conditions, netlist_text):
-    deck = os.path.join(RUN_DIR, "%s.sp" % tag)
-    write_deck(deck, tag, conditions, netlist_text)
-    begin = time.time()
-    status, cpu = spice.simulate(RUN_DIR, ["-o", "%s.log" % tag, "%s.sp" % tag])
-    with open(os.path.join(RUN_DIR, "%s.log" % tag)) as handle:
-        text = handle.read()
-    log("%s: %d conditions, %.1f s wall, %.1f s CPU, exit %d" % (tag, len(conditions), time.time() - begin,
-                                                               cpu, status))
-    if status != 0:
-        raise RuntimeError("ngspice failed on %s (exit %d)" % (tag, status))
+    edges = ["edges_%s_%d.txt" % (tag, index) for index, condition in enumerate(conditions)
+             if condition.count_divider]
+    run = spice.run(RUN_DIR, tag, batch_deck(tag, conditions, netlist_text), UNTIMED, edges)
+    text = run.log
+    log("%s: %d conditions, %.1f s wall, %.1f s CPU" % (tag, len(conditions), run.seconds, run.cpu_seconds))
     for index, values in parse(text, len(conditions)).items():
         period, iring, ibias, vbp, vbn, high, low = values
         _, _, step = conditions[index].timing()
@@ -487,14 +474,7 @@ def overlap_pct(spans):
     return worst
 
 
-def write_spiceinit():
-    # Same simulator behaviour as the tool's own decks, one thread for each run
-    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-
-
 def main():
-    write_spiceinit()
     with open(NETLIST) as handle:
         netlist_text = handle.read()
     os.makedirs(RUN_DIR, exist_ok=True)

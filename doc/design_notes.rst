@@ -838,6 +838,16 @@ Benches
   pending), jitter_rms at tt rose from 7.68 to 7.97 ps, and relock at ff_cold rose from 121 to 192
   cycles against 200 (the long standby case), which leaves 4% of margin there.
 
+- **Error lines out of place in the runner's logs.** ``hoysel.spice.run`` sent ngspice's stdout
+  and stderr into one file. ngspice writes its error lines to stderr at once, while a redirected
+  stdout is written in blocks, so on a small deck with a failed measure every ``Error:`` line
+  came at the top of the log, ahead of the echoes printed before it. On a long log a block
+  boundary can also fall inside a value line, and the error line then lands in the middle of
+  it, where neither ``error_lines`` nor ``parse_values`` reads it. The vco bench did not have
+  this, because it started ngspice with ``-o``. The runner now does the same, so ngspice writes
+  the log itself in order, and a unit test checks that a failed measure's error line falls
+  between the echoes around it.
+
 Model bench
 -----------
 

@@ -133,23 +133,53 @@ def read_wrdata(path):
     return np.column_stack([table[:, 0]] + [table[:, index] for index in range(1, table.shape[1], 2)])
 
 
-def run(folder, name, deck, allowed=()):
-    """Run one deck in its own folder and return its log and values."""
+def write_spiceinit(folder):
+    """The init file of folder, left alone when it already holds SPICEINIT."""
+    path = Path(folder) / ".spiceinit"
+    try:
+        if path.read_text() == SPICEINIT:
+            return
+    except OSError:
+        pass
+    # Decks that share a folder start side by side, so the file is replaced whole and never
+    # rewritten in place, where a starting ngspice could read it half written.
+    scratch = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(SPICEINIT)
+    os.replace(scratch, path)
+
+
+def run(folder, name, deck, allowed=(), outputs=()):
+    """Run one deck in folder and return its log and values.
+
+    outputs are files that the deck must write in folder. Copies left by an earlier run are removed
+    first, so that a file the deck did not write fails the run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     log_path = folder / f"{name}.log"
+    for stale in (log_path, *(folder / output for output in outputs)):
+        stale.unlink(missing_ok=True)
+
+    # ngspice writes the log itself (-o), because its errors go to stderr unbuffered while a
+    # redirected stdout is written in blocks, which moves error lines away from their place and
+    # can split a value line.
     begin = time.time()
-    with open(log_path, "w") as log:
-        status, cpu_seconds = simulate(folder, [f"{name}.sp"], log)
-    text = log_path.read_text(errors="replace")
-    result = Run(name, folder, text, parse_values(text), time.time() - begin, cpu_seconds)
+    status, cpu_seconds = simulate(folder, ["-o", log_path.name, f"{name}.sp"])
     if status != 0:
         raise SpiceError(f"{name}: ngspice exited with {status} (see {log_path})")
+    if not log_path.exists():
+        raise SpiceError(f"{name}: ngspice wrote no log {log_path}")
+    text = log_path.read_text(errors="replace")
+    result = Run(name, folder, text, parse_values(text), time.time() - begin, cpu_seconds)
+
     errors = error_lines(text, allowed)
     if errors:
         raise SpiceError(f"{name}: {errors[0]} (see {log_path})")
+    missing = [output for output in outputs if not (folder / output).exists()]
+    if missing:
+        raise SpiceError(f"{name}: {', '.join(missing)} not written (see {log_path})")
     return result
 
 

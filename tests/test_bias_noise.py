@@ -7,11 +7,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import noise  # noqa: E402
 from noise import (BenchError, Estimate, Slopes, bias_noise_control, frequency_output, instance,  # noqa: E402
-                   read_bias_noise, ring_lines, run_ngspice)
+                   read_bias_noise, ring_lines, run_deck)
 
 from hoysel.parameters import ParameterError, Parameters  # noqa: E402
+from hoysel.spice import SpiceError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -51,9 +51,7 @@ set wr_singlescale
 
 
 def run_known(folder, slope_vbn=SLOPE_VBN, slope_vbp=SLOPE_VBP, common=True):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(noise.SPICEINIT)
-    run_ngspice(folder, "known", known_deck(slope_vbn, slope_vbp, common))
+    run_deck(folder, "known", known_deck(slope_vbn, slope_vbp, common))
     return read_bias_noise(folder)
 
 
@@ -152,10 +150,9 @@ def test_missing_or_garbled_spectra_fail(tmp_path):
 
 
 def test_a_deck_that_fails_raises(tmp_path):
-    (tmp_path / ".spiceinit").write_text(noise.SPICEINIT)
     deck = known_deck(SLOPE_VBN, SLOPE_VBP).replace("rx2 x 0 2k", "rx2 x 0 nokit_resistor")
-    with pytest.raises(BenchError):
-        run_ngspice(tmp_path, "broken", deck)
+    with pytest.raises(SpiceError):
+        run_deck(tmp_path, "broken", deck)
 
 
 def test_parameters_without_the_bias_noise_fail():

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from hoysel.spice import POOL, Slots, SpiceError, error_lines, parse_values, read_wrdata
+from hoysel.spice import (POOL, SPICEINIT, Slots, SpiceError, error_lines, parse_values, read_wrdata, run,
+                          write_spiceinit)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -52,6 +53,81 @@ def test_wrdata_drops_the_repeated_scale():
 def test_missing_wrdata_file_raises(tmp_path):
     with pytest.raises(SpiceError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+# RUNNER
+
+def divider_deck(measure_rise=3, output="out.txt"):
+    return f"""* divider under a runner test
+v1 a 0 pulse(0 1 0 1n 1n 8n 20n)
+r1 a b 1k
+r2 b 0 1k
+.control
+tran 0.1n 100n
+echo FIRST
+meas tran rise_time trig v(b) val=0.1 rise=1 targ v(b) val=0.4 rise=1
+meas tran later when v(b)=0.25 rise={measure_rise}
+echo LAST
+wrdata {output} v(b)
+.endc
+.end
+"""
+
+
+def test_clean_deck_gives_its_values(tmp_path):
+    result = run(tmp_path / "clean", "divider", divider_deck())
+    assert result.value("rise_time") == pytest.approx(0.6e-9, rel=0.05)
+    assert result.value("later") == pytest.approx(40.5e-9, rel=0.01)
+    assert result.cpu_seconds > 0
+    assert (tmp_path / "clean" / ".spiceinit").read_text() == SPICEINIT
+    with pytest.raises(SpiceError):
+        result.value("absent")
+
+
+def test_failing_deck_raises(tmp_path):
+    deck = divider_deck().replace("r2 b 0 1k", "r2 b 0 nokit_resistor")
+    with pytest.raises(SpiceError):
+        run(tmp_path, "broken", deck)
+
+
+def test_error_line_is_caught(tmp_path):
+    with pytest.raises(SpiceError, match="later"):
+        run(tmp_path, "late", divider_deck(measure_rise=9))
+
+
+def test_allowed_error_line_passes(tmp_path):
+    result = run(tmp_path, "late", divider_deck(measure_rise=9), allowed=(r"\blater\b",))
+    assert "later" not in result.values
+
+
+def test_error_line_stays_in_place(tmp_path):
+    lines = run(tmp_path, "late", divider_deck(measure_rise=9), allowed=(r"\blater\b",)).log.splitlines()
+    first = lines.index("FIRST")
+    error = next(index for index, line in enumerate(lines) if line.startswith("Error") and "later" in line)
+    assert first < error < lines.index("LAST")
+
+
+def test_missing_output_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="other.txt"):
+        run(tmp_path, "divider", divider_deck(), outputs=["out.txt", "other.txt"])
+
+
+def test_output_left_by_an_earlier_run_is_no_output(tmp_path):
+    (tmp_path / "old.txt").write_text("1 2\n")
+    with pytest.raises(SpiceError, match="old.txt"):
+        run(tmp_path, "divider", divider_deck(), outputs=["old.txt"])
+    assert not (tmp_path / "old.txt").exists()
+
+
+def test_spiceinit_is_replaced_only_when_it_differs(tmp_path):
+    path = tmp_path / ".spiceinit"
+    path.write_text("set num_threads=8\n")
+    write_spiceinit(tmp_path)
+    assert path.read_text() == SPICEINIT
+    inode = path.stat().st_ino
+    write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]
 
 
 # SIMULATOR SLOTS
