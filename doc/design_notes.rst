@@ -840,13 +840,13 @@ Benches
 
 - **Error lines out of place in the runner's logs.** ``hoysel.spice.run`` sent ngspice's stdout
   and stderr into one file. ngspice writes its error lines to stderr at once, while a redirected
-  stdout is written in blocks, so on a small deck with a failed measure every ``Error:`` line
-  came at the top of the log, ahead of the echoes printed before it. On a long log a block
-  boundary can also fall inside a value line, and the error line then lands in the middle of
-  it, where neither ``error_lines`` nor ``parse_values`` reads it. The vco bench did not have
-  this, because it started ngspice with ``-o``. The runner now does the same, so ngspice writes
-  the log itself in order, and a unit test checks that a failed measure's error line falls
-  between the echoes around it.
+  stdout is written in blocks. On a small deck with two failed measures, each followed by an
+  ``echo`` of its value, all four error lines came ahead of the measures' own ``failed!`` lines
+  and of the values printed between them. On a long log a block boundary can also fall inside a
+  value line, and an error line then lands in the middle of it, where neither ``error_lines``
+  nor ``parse_values`` reads it. The vco bench did not have this, because it started ngspice
+  with ``-o``. The runner now does the same, so ngspice writes the log itself in order, and a
+  unit test checks the order of a failed measure's lines and the echo after it.
 
 Model bench
 -----------

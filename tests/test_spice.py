@@ -67,7 +67,7 @@ tran 0.1n 100n
 echo FIRST
 meas tran rise_time trig v(b) val=0.1 rise=1 targ v(b) val=0.4 rise=1
 meas tran later when v(b)=0.25 rise={measure_rise}
-echo LAST
+echo LAST $&later
 wrdata {output} v(b)
 .endc
 .end
@@ -102,9 +102,13 @@ def test_allowed_error_line_passes(tmp_path):
 
 def test_error_line_stays_in_place(tmp_path):
     lines = run(tmp_path, "late", divider_deck(measure_rise=9), allowed=(r"\blater\b",)).log.splitlines()
-    first = lines.index("FIRST")
-    error = next(index for index, line in enumerate(lines) if line.startswith("Error") and "later" in line)
-    assert first < error < lines.index("LAST")
+
+    def first(*parts):
+        return next(index for index, line in enumerate(lines) if all(part in line for part in parts))
+
+    # The measure's own failed line goes to stdout, the echo's error after it to stderr
+    assert first("FIRST") < first("Error", "measure", "later") < first("later", "failed!")
+    assert first("later", "failed!") < first("Error", "&later") < first("LAST")
 
 
 def test_missing_output_file_fails(tmp_path):
