@@ -844,6 +844,15 @@ Benches
   now records the commit and the tree's state in ``build/tuning/commit.txt`` before the first
   corner, and the table takes it from there. The committed table's run started on a clean tree
   at b9768c2, whose commit file was written by hand from that state.
+- **Error lines out of place in the runner's logs.** ``hoysel.spice.run`` sent ngspice's stdout
+  and stderr into one file. ngspice writes its error lines to stderr at once, while a redirected
+  stdout is written in blocks. On a small deck with two failed measures, each followed by an
+  ``echo`` of its value, all four error lines came ahead of the measures' own ``failed!`` lines
+  and of the values printed between them. On a long log a block boundary can also fall inside a
+  value line, and an error line then lands in the middle of it, where neither ``error_lines``
+  nor ``parse_values`` reads it. The vco bench did not have this, because it started ngspice
+  with ``-o``. The runner now does the same, so ngspice writes the log itself in order, and a
+  unit test checks the order of a failed measure's lines and the echo after it.
 
 Model bench
 -----------
