@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,11 +15,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from hoysel import spice  # noqa: E402
 from hoysel.measure import MeasurementError, crossings, strictly_increasing  # noqa: E402
-from hoysel.power import checked_total, cycle_average  # noqa: E402
+from hoysel.power import checked_total, cycle_average, held_level  # noqa: E402
 from model import cpu_minutes, subcircuit_ports  # noqa: E402
 
 GATES = ROOT / "build" / "flow" / "results" / "sky130hd" / "pll_ctrl" / "base" / "6_final.v"
 CELL_LIBRARY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+CELL_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 POWER_PINS = {"vpwr": "vdd", "vpb": "vdd", "vgnd": "vss", "vnb": "vss"}
 
 # SHARES OF THE CORE'S SUPPLY
@@ -34,12 +36,29 @@ ANALOG_CYCLES = 8
 REF_NS = 1e3 / loop.REF_MHZ
 LOGIC_EDGE_NS = 0.1
 RESET_RELEASE_CYCLE = 1
-OVERRIDE_CYCLE = 4      # the reset synchroniser needs two edges after the release
-ENABLE_CYCLE = 5
+OVERRIDE_CYCLE = 3      # first edge after the reset synchroniser's two
+ENABLE_CYCLE = 4
 OVERRIDE_CODE = 4
-LOGIC_CYCLES = 80       # edges simulated; lock is expected near edge 60
-LOGIC_AVERAGED = 8      # whole cycles averaged once the lock flag is up
-LOGIC_OPTIONS = "method=gear reltol=1e-3"
+START_CYCLE = 60        # four edges after the lock flag rose at edge 56
+LOGIC_AVERAGED = 8      # whole cycles averaged in lock
+LOGIC_CYCLES = START_CYCLE + LOGIC_AVERAGED + 1
+
+# The step may grow to 1 ns while the logic is quiet, and bypass skips devices whose terminals
+# did not move. On a five-cycle deck from reset this cut the transient from about 420 to 43 CPU
+# seconds and moved the averaged current by 0.5% against 20 ps steps without bypass.
+LOGIC_OPTIONS = "klu bypass=1 method=gear reltol=1e-3"
+LOGIC_MAX_STEP_NS = 1.0
+
+# Nodes that hold each flop's state while clk_ref is low, and whether each carries Q or its
+# complement. The posedge flops hold in the slave latch then, the negedge ones in the master.
+SLAVE = {"a_1108_47#": True, "a_1283_21#": False}
+HELD_NODES = {
+    "sky130_fd_sc_hd__dfrtp_1": SLAVE,
+    "sky130_fd_sc_hd__dfrtp_4": SLAVE,
+    "sky130_fd_sc_hd__dfstp_1": {"a_1032_413#": True, "a_1182_261#": False},
+    "sky130_fd_sc_hd__dfrtn_1": {"a_543_47#": False, "a_761_289#": True},
+}
+SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(df|dl|sdf|edf|sdl|sed)")
 
 
 class PowerError(RuntimeError):
@@ -150,9 +169,24 @@ def net_name(name):
     return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
 
 
+def port_bits(name, width):
+    """The single-bit names of a declared port, most significant first."""
+    if not re.fullmatch(r"[A-Za-z_]\w*", name):
+        raise PowerError(f"port name {name!r} in the gate netlist")
+    if not width:
+        return [name]
+    bounds = re.fullmatch(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]", width)
+    if not bounds:
+        raise PowerError(f"port {name}: range {width} in the gate netlist")
+    high, low = int(bounds.group(1)), int(bounds.group(2))
+    step = -1 if high >= low else 1
+    return [f"{name}[{index}]" for index in range(high, low + step, step)]
+
+
 def gate_subcircuit(verilog, cell_ports):
-    """The gate netlist as a subcircuit pll_ctrl_gates (its ports, then vdd and vss), and its
-    ports as (name, direction) in order."""
+    """The gate netlist as a subcircuit pll_ctrl_gates (its port bits, then vdd and vss), the
+    port bits as (name, direction) in order, the number of cells and the flops as (instance,
+    cell, Verilog name)."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", verilog, flags=re.S)
     module = re.search(r"\bmodule\s+pll_ctrl\s*\((.*?)\);(.*?)\bendmodule", text, re.S)
     if not module:
@@ -160,12 +194,13 @@ def gate_subcircuit(verilog, cell_ports):
     order = [word.strip() for word in module.group(1).split(",")]
     body = module.group(2)
     directions = {}
-    for kind, names in re.findall(r"^\s*(input|output)\s+(?:wire\s+)?(?:\[[^\]]*\]\s*)?([^;]+);", body, re.M):
+    for kind, width, names in re.findall(r"^\s*(input|output)\s+(?:wire\s+)?(\[[^\]]*\])?\s*([^;]+);",
+                                         body, re.M):
         for name in names.split(","):
-            directions[name.strip()] = kind
-    if any(name not in directions for name in order) or any(re.search(r"\[\d+:\d+\]", line) for line in
-                                                            re.findall(r"^\s*(?:input|output)[^;]*;", body, re.M)):
-        raise PowerError("the gate netlist's ports must be single bits, each declared")
+            directions[name.strip()] = (kind, port_bits(name.strip(), width))
+    if any(name not in directions for name in order):
+        raise PowerError("a port of the gate netlist's module is not declared input or output")
+    bits = [(bit, directions[name][0]) for name in order for bit in directions[name][1]]
 
     aliases = {}
     for left, right in re.findall(r"^\s*assign\s+(\S+(?:\s\])?)\s*=\s*([^;]+);", body, re.M):
@@ -178,12 +213,12 @@ def gate_subcircuit(verilog, cell_ports):
             net = aliases[net]
         return net
 
-    lines = [".subckt pll_ctrl_gates " + " ".join(net_name(name) for name in order) + " vdd vss"]
+    lines = [".subckt pll_ctrl_gates " + " ".join(net_name(name) for name, _ in bits) + " vdd vss"]
     for source, target in aliases.items():
         # An assign joins two nets, one of which may be a port, so a port is tied to its net
         # through a zero-volt source rather than renamed.
         lines.append(f"vassign_{len(lines)} {source} {resolved(target)} 0")
-    count = 0
+    count, flops = 0, []
     for cell, name, pins in re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, re.M | re.S):
         if cell.lower() not in cell_ports:
             raise PowerError(f"{name}: cell {cell} is not in the kit's cell library")
@@ -198,6 +233,10 @@ def gate_subcircuit(verilog, cell_ports):
             else:
                 nodes.append(f"open_{count}_{key}")
         lines.append(f"x{count} " + " ".join(nodes) + f" {cell.lower()}")
+        if cell.lower() in HELD_NODES:
+            flops.append((f"x{count}", cell.lower(), name))
+        elif SEQUENTIAL.match(cell.lower()):
+            raise PowerError(f"{name}: the bench does not know which nodes of {cell} hold its state")
         count += 1
     if count == 0:
         raise PowerError("the gate netlist holds no kit cell")
@@ -205,18 +244,19 @@ def gate_subcircuit(verilog, cell_ports):
     if unknown:
         raise PowerError(f"the gate netlist holds cells outside the kit's library: {', '.join(sorted(set(unknown)))}")
     lines.append(".ends pll_ctrl_gates")
-    return "\n".join(lines) + "\n", [(name, directions[name]) for name in order], count
+    return "\n".join(lines) + "\n", bits, count, flops
 
 
 def logic_inputs(vdd):
-    """Waveform of each input (name, list of (ns, level)) for the shortest way into lock.
+    """Waveform of each input (name, list of (ns, level)) for a short way into lock.
 
     The reset is released, the band override (ctrl bits 2 to 5) is written with enable low and
     then written again with enable set, so the sequencer runs its bias and preset steps and
     closes on the override band without a search. clk_fb runs in phase with clk_ref, so every
     cycle counts one feedback edge and the lock flag rises after the quiet cycles. The status
     register is then read, so its bit 0 is the lock flag. Data change on the falling reference
-    edge, half a cycle from the edge that samples them.
+    edge, half a cycle from the edge that samples them. Writing enable with the override in one
+    write would also be a real sequence and would reach lock one cycle sooner.
     """
     def steps(changes):
         points, level = [(0.0, changes[0][1])], changes[0][1]
@@ -245,7 +285,101 @@ def logic_inputs(vdd):
     return waves
 
 
-def logic_deck(header, cells_file, gates_file, ports, vdd):
+def digital_events(points, vdd):
+    """A waveform (list of (ns, level)) as its level at the start, 0 or 1, and the (ns, bit) at
+    which it crosses vdd/2."""
+    first = int(points[0][1] > vdd / 2)
+    events = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 > vdd / 2) != (v1 > vdd / 2):
+            events.append((t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0), int(v1 > vdd / 2)))
+    return first, events
+
+
+def from_time(points, start):
+    """A waveform from start on, with start as its time zero."""
+    times = [t for t, _ in points]
+    level = float(np.interp(start, times, [v for _, v in points]))
+    return [(0.0, level)] + [(t - start, v) for t, v in points if t > start]
+
+
+def state_testbench(ports, waves, vdd, stop_ns, flops):
+    """Verilog bench that drives pll_ctrl's gate netlist with the deck's inputs and prints, at
+    stop_ns, the status read and the Q of each flop."""
+    buses = {}
+    for name, direction in ports:
+        bus = re.fullmatch(r"(\w+)\[(\d+)\]", name)
+        base, index = (bus.group(1), int(bus.group(2))) if bus else (name, None)
+        buses.setdefault(base, (direction, []))[1].append(index)
+    lines = ["`timescale 1ns/1ps", "module power_state;"]
+    for base, (direction, indices) in buses.items():
+        width = f"[{indices[0]}:{indices[-1]}] " if indices[0] is not None else ""
+        lines.append(f"  {'reg' if direction == 'input' else 'wire'} {width}{base};")
+    lines.append("  pll_ctrl dut (" + ", ".join(f".{base}({base})" for base in buses) + ");")
+    lines.append("  initial begin")
+    events = []
+    for name, direction in ports:
+        if direction != "input":
+            continue
+        first, changes = digital_events(waves.get(name, [(0.0, 0.0)]), vdd)
+        lines.append(f"    {name} = 1'b{first};")
+        events += [(at, name, bit) for at, bit in changes if at < stop_ns]
+    now = 0.0
+    for at, name, bit in sorted(events):
+        lines.append(f"    #{at - now:.4f} {name} = 1'b{bit};")
+        now = at
+    lines.append(f"    #{stop_ns - now:.4f};")
+    lines.append('    $display("status %b", reg_rdata);')
+    for instance, _, name in flops:
+        lines.append(f'    $display("flop {instance} %b", dut.{name} .Q);')
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def read_states(text, flops):
+    """The status byte and the state of each flop (instance: 0 or 1) from the bench's output."""
+    status = re.findall(r"^status ([01]{8})$", text, re.M)
+    states = dict(re.findall(r"^flop (x\d+) ([01xz])$", text, re.M))
+    if len(status) != 1:
+        raise PowerError("the Icarus bench printed no status byte, or an unknown bit in it")
+    missing = [instance for instance, _, _ in flops if states.get(instance) not in ("0", "1")]
+    if missing:
+        raise PowerError(f"Icarus gave no state or an unknown one for {len(missing)} flops ({missing[0]} first)")
+    return int(status[0], 2), {instance: int(states[instance]) for instance, _, _ in flops}
+
+
+def initial_conditions(flops, states, vdd):
+    """.ic lines that set each flop's holding nodes to its state."""
+    lines = []
+    for instance, cell, _ in flops:
+        for node, carries_q in HELD_NODES[cell].items():
+            high = states[instance] == carries_q
+            lines.append(f".ic v(xlogic.{instance}.{node})={vdd if high else 0}")
+    return lines
+
+
+def logic_state(folder, ports, flops, waves, vdd, stop_ns):
+    """The status byte, the flop states at stop_ns from Icarus, and the CPU seconds."""
+    pdk = os.environ.get("PDK_ROOT")
+    models = [Path(pdk) / CELL_VERILOG / name for name in ("primitives.v", "sky130_fd_sc_hd.v")] if pdk else []
+    if not models or not all(path.is_file() for path in models):
+        raise PowerError("the kit's standard-cell Verilog models are missing (PDK_ROOT)")
+    (folder / "state.v").write_text(state_testbench(ports, waves, vdd, stop_ns, flops))
+    seconds = 0.0
+    for step, command in (("iverilog", ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "state.vvp",
+                                        "state.v", str(GATES), *map(str, models)]),
+                          ("vvp", ["vvp", "-n", "state.vvp"])):
+        with open(folder / f"{step}.log", "w") as output:
+            process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        seconds += usage.ru_utime + usage.ru_stime
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise PowerError(f"{step} failed (see {folder / (step + '.log')})")
+    status, states = read_states((folder / "vvp.log").read_text(), flops)
+    return status, states, seconds
+
+
+def logic_deck(header, cells_file, gates_file, ports, vdd, start_ns, conditions):
     waves = logic_inputs(vdd)
     lines = ["Hoysel power bench: pll_ctrl gate netlist", f".include {header}", f".include {cells_file}",
              f".include {gates_file}", f".option {LOGIC_OPTIONS}", "", "* SUPPLIES",
@@ -258,21 +392,29 @@ def logic_deck(header, cells_file, gates_file, ports, vdd):
         nodes.append(node)
         if direction != "input":
             continue
-        wave = waves.get(name.replace("\\", ""), [(0.0, 0.0)])
+        wave = from_time(waves.get(name.replace("\\", ""), [(0.0, 0.0)]), start_ns)
         points = " ".join(f"{t:.4f}n {v:.4g}" for t, v in wave)
         lines.append(f"vsrc_{node} src_{node} 0 pwl({points})")
         lines.append(f"xdrive_{node} src_{node} 0 0 vdd_drive vdd_drive {node} sky130_fd_sc_hd__buf_2")
-    stop = (LOGIC_CYCLES + 0.5) * REF_NS
-    lines += ["", "* GATES", "xlogic " + " ".join(nodes) + " vdd_logic 0 pll_ctrl_gates",
-              f".save v({net_name('clk_ref')}) v({net_name('reg_rdata[0]')}) i(vlogic)",
-              f".tran 20p {stop:.2f}n", "", ".control", "run",
-              f"wrdata logic.dat v({net_name('clk_ref')}) v({net_name('reg_rdata[0]')}) i(vlogic)",
+    status = " ".join(f"v({net_name(f'reg_rdata[{bit}]')})" for bit in range(8))
+    stop = (LOGIC_AVERAGED + 0.5) * REF_NS
+    lines += ["", "* STATE IN LOCK", *conditions,
+              "", "* GATES", "xlogic " + " ".join(nodes) + " vdd_logic 0 pll_ctrl_gates",
+              f".save v({net_name('clk_ref')}) i(vlogic) {status}",
+              f".tran 20p {stop:.2f}n 0 {LOGIC_MAX_STEP_NS}n", "", ".control", "run",
+              f"wrdata logic.dat v({net_name('clk_ref')}) i(vlogic) {status}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def logic_power(header, folder, vdd):
-    """The logic's supply in lock (mW), the edge at which the lock flag rose and the CPU seconds."""
+    """The logic's supply in lock (mW), the number of cells and flops, and the CPU seconds.
+
+    The lock sequence on transistors took about 14 CPU minutes, so Icarus runs it on the kit's
+    cell models instead, and the transistor deck starts from each flop's state a quarter cycle
+    before edge START_CYCLE + 1, with clk_ref low. The average runs over the whole cycles from
+    the deck's first edge, and the status byte must read as in Icarus, locked, through them.
+    """
     if not GATES.is_file():
         raise PowerError(f"the routed gate netlist {GATES.relative_to(ROOT)} is missing; build the flow first")
     pdk = os.environ.get("PDK_ROOT")
@@ -282,24 +424,30 @@ def logic_power(header, folder, vdd):
     ports = {cell: words for cell, words in subcircuit_ports(library.read_text()).items()}
     if "sky130_fd_sc_hd__buf_2" not in ports or ports["sky130_fd_sc_hd__buf_2"] != ["A", "VGND", "VNB", "VPB", "VPWR", "X"]:
         raise PowerError("the kit's buf_2 does not have the port order the drivers use")
-    subcircuit, module_ports, count = gate_subcircuit(GATES.read_text(), ports)
+    subcircuit, module_ports, count, flops = gate_subcircuit(GATES.read_text(), ports)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     gates_file = folder / "pll_ctrl_gates.spice"
     gates_file.write_text(subcircuit)
-    run = spice.run(folder, "logic", logic_deck(header, library, gates_file, module_ports, vdd))
+
+    start_ns = (START_CYCLE + 0.75) * REF_NS
+    status, states, seconds = logic_state(folder, module_ports, flops, logic_inputs(vdd), vdd, start_ns)
+    if not status & 1:
+        raise PowerError(f"the lock flag is low in Icarus at {start_ns:.1f} ns (status {status:08b})")
+    deck = logic_deck(header, library, gates_file, module_ports, vdd, start_ns,
+                      initial_conditions(flops, states, vdd))
+    run = spice.run(folder, "logic", deck)
+    seconds += run.cpu_seconds
 
     data = run.data("logic.dat")
-    t, clock, locked, current = strictly_increasing(*data.T)
+    t, clock, current, *bits = strictly_increasing(*data.T)
     edges = crossings(t, clock, vdd / 2)
-    flag = crossings(t, locked, vdd / 2)
-    if flag.size != 1:
-        raise PowerError(f"the lock flag rose {flag.size} times in the logic deck, not once")
-    first = int(np.searchsorted(edges, flag[0]))
-    if first + LOGIC_AVERAGED >= edges.size:
-        raise PowerError(f"the lock flag rose at {flag[0] * 1e9:.1f} ns, too late for {LOGIC_AVERAGED} cycles")
-    milliwatts = -cycle_average(t, current, edges, first, LOGIC_AVERAGED) * vdd * 1e3
-    return milliwatts, first, count, run.cpu_seconds
+    if edges.size != LOGIC_AVERAGED + 1:
+        raise PowerError(f"{edges.size} reference edges in the logic deck, not {LOGIC_AVERAGED + 1}")
+    for bit, wave in enumerate(bits):
+        held_level(t, wave, edges[0], edges[-1], vdd / 2, (status >> bit) & 1, f"status bit {bit}")
+    milliwatts = -cycle_average(t, current, edges, 0, LOGIC_AVERAGED) * vdd * 1e3
+    return milliwatts, count, len(flops), seconds
 
 
 # BENCH
@@ -319,12 +467,8 @@ def main():
     context.folder.mkdir(parents=True, exist_ok=True)
     spice.limit_workers(int(os.environ.get("HOYSEL_BENCH_WORKERS", 2)))
 
-    # The gate-level logic deck takes about two CPU hours through the lock sequence, so it runs
-    # only when HOYSEL_POWER_LOGIC=1 is set, and without it the bench ends as a failure after the
-    # analog shares, because no total was measured.
-    with_logic = os.environ.get("HOYSEL_POWER_LOGIC") == "1"
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logic_job = pool.submit(logic_power, context.header, folder / "logic_run", vdd) if with_logic else None
+        logic_job = pool.submit(logic_power, context.header, folder / "logic_run", vdd)
         analog_job = pool.submit(analog_power, context)
         shares, code, out_mhz, analog_seconds = analog_job.result()
         analog_mw = sum(value for _, value in shares)
@@ -335,18 +479,13 @@ def main():
         print(f"band_code = {code}")
         print(f"out_mhz = {out_mhz:.4g}")
         print(f"analog_cpu_min = {analog_seconds / 60:.3g}", flush=True)
-        if logic_job is None:
-            print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
-            log("power: the logic deck was not run (HOYSEL_POWER_LOGIC=1 runs it, about two CPU hours), "
-                "so no logic share and no total_mw")
-            return 1
-        logic_mw, lock_edge, cells, logic_seconds = logic_job.result()
+        logic_mw, cells, flop_count, logic_seconds = logic_job.result()
 
     total_mw = checked_total([("analog", analog_mw), ("logic", logic_mw)], analog_mw + logic_mw)
     print(f"logic_mw = {logic_mw:.4g}")
     print(f"total_mw = {total_mw:.4g}")
     print(f"logic_cells = {cells}")
-    print(f"logic_lock_edge = {lock_edge}")
+    print(f"logic_flops = {flop_count}")
     print(f"logic_cpu_min = {logic_seconds / 60:.3g}")
     print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
     return 0

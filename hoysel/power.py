@@ -38,3 +38,19 @@ def checked_total(shares, total, tolerance=1e-3):
     if abs(summed - total) > tolerance * total:
         raise MeasurementError(f"the shares sum to {summed:.6g}, not the total {total:.6g}")
     return summed
+
+
+def held_level(time, wave, start, stop, level, expected, name):
+    """Fails unless wave stays above level (expected 1) or below it (expected 0) at every sample
+    from start to stop."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasurementError(f"{name}: time and wave must be equal 1-D arrays of numbers")
+    if expected not in (0, 1) or not start < stop:
+        raise MeasurementError(f"{name}: expected level {expected} from {start} to {stop}")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasurementError(f"{name}: no sample from {start:.4g} to {stop:.4g}")
+    if np.any((wave[inside] > level) != bool(expected)):
+        raise MeasurementError(f"{name}: left level {expected} between {start:.4g} and {stop:.4g}")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hoysel.measure import MeasurementError
-from hoysel.power import checked_total, cycle_average
+from hoysel.power import checked_total, cycle_average, held_level
 
 
 def test_whole_cycles_of_a_sine_average_to_its_offset():
@@ -38,3 +38,35 @@ def test_shares_sum_to_the_total():
 def test_shares_that_miss_the_total_fail(shares, total):
     with pytest.raises(MeasurementError):
         checked_total(shares, total)
+
+
+
+# HELD LEVEL
+
+def status_wave(fall=None):
+    time = np.linspace(0, 100e-9, 1001)
+    wave = np.full(time.shape, 1.8)
+    if fall is not None:
+        wave[time >= fall] = 0.0
+    return time, wave
+
+
+def test_level_held_through_the_window_passes():
+    time, wave = status_wave(fall=90e-9)
+    held_level(time, wave, 10e-9, 80e-9, 0.9, 1, "locked")
+    held_level(time, wave, 91e-9, 99e-9, 0.9, 0, "locked")
+
+
+@pytest.mark.parametrize("start, stop, expected", [(10e-9, 95e-9, 1), (10e-9, 80e-9, 0), (101e-9, 120e-9, 1),
+                                                   (80e-9, 10e-9, 1), (10e-9, 80e-9, 2)])
+def test_level_left_or_window_wrong_fails(start, stop, expected):
+    time, wave = status_wave(fall=90e-9)
+    with pytest.raises(MeasurementError):
+        held_level(time, wave, start, stop, 0.9, expected, "locked")
+
+
+def test_garbled_wave_fails():
+    time, wave = status_wave()
+    wave[500] = float("nan")
+    with pytest.raises(MeasurementError, match="locked"):
+        held_level(time, wave, 10e-9, 80e-9, 0.9, 1, "locked")
