@@ -2189,39 +2189,106 @@ with the reference on the feedback edge and clk_out loaded with 50 fF. The bench
 instance of pll_core onto a supply node of its own share, each fed by its own 1.8 V source, and
 averages every share's current over eight whole reference cycles from the second reference
 edge after the PFD's release. It fails unless clk_out rises exactly 64 times in those cycles.
-The logic deck runs the routed gate netlist of pll_ctrl on the kit's standard-cell transistors,
-with every input driven through a kit buffer on a supply of its own. It writes a band override
-with enable low, then sets enable, runs clk_fb in phase with clk_ref and averages the logic's
-current over eight whole cycles once the lock flag of the status register has risen.
+The logic deck runs the routed gate netlist of pll_ctrl (838 cells, 110 of them flops) on the
+kit's standard-cell transistors, with every input driven through a kit buffer on a supply of
+its own. The lock sequence runs first in Icarus on the kit's cell Verilog models: the reset is
+released, a band override is written with enable low and then with enable set, clk_fb runs in
+phase with clk_ref, and the status register is read. The lock flag rises at edge 56. At a
+quarter cycle before edge 61, with clk_ref low, Icarus prints the status byte and every flop's
+Q. The transistor deck starts there. Each flop's holding latch is set with ``.ic`` (the slave
+of a posedge flop, the master of a negedge one), so the operating point is the locked state,
+and the deck runs the inputs on from that time. The logic's current is averaged over the eight
+whole cycles from the deck's first reference edge. The bench fails unless the deck has exactly
+nine edges and every bit of the status byte holds its Icarus value (0xA3, locked) from the first
+to the last of them.
 
-- **The logic deck is far too slow.** On a gate netlist of pll_ctrl from yosys alone (593 cells,
-  synthesised outside the repository for development, not the flow's routed netlist) ngspice
-  reached 10.8 ns of the 805 ns deck in 100 CPU seconds at tt, so the deck would take about two
-  CPU hours against the plan's 8 CPU minutes for the whole bench. The run was stopped. No fix is
-  made yet. The deck must start nearer lock or the logic must be simulated for a few cycles
-  only, and both change what the figure means, so the power row stays open.
+The deck runs with KLU, ``bypass=1``, gear at reltol 1e-3 and a maximum step of 1 ns, with the
+20 ps print step kept. Before this change the deck ran the whole sequence from reset at a fixed
+20 ps step.
 
-The analog shares below come from the one run of
-``signoff sim signoff/hoysel.toml power --corner tt`` on the tree of commit 6c8bfad, except that
-the bench then printed the analog shares only after the logic deck. The logic deck was stopped,
-so that run printed nothing. The shares were read from that run's analog waveform
-(``power.dat``) with the bench's own averaging, over reference edges 2 to 10 of band 0 at
-vctrl 0.9375 V, with clk_out at 800.0 MHz. They sum to 5.19 mW of analog supply.
+- **The logic deck was far too slow.** On a gate netlist of pll_ctrl from yosys alone (593
+  cells, synthesised outside the repository) ngspice reached 10.8 ns of the 805 ns deck in 100
+  CPU seconds, about two CPU hours for the deck. We measured the flow's routed netlist on short
+  decks from reset (table below). At 20 ps the step never grows, so 55 ns take 2800 points at
+  about 0.15 CPU seconds each. Letting the step grow to 1 ns and bypassing devices whose
+  terminals did not move cut the transient about tenfold, and ngspice then spends about 110
+  CPU seconds of every run on expanding the kit's transistor subcircuits. The whole sequence
+  from reset (67 cycles) with these options still took 14 to 15 CPU minutes. A cycle in lock
+  costs about 40 CPU seconds (from the deck started in lock), and the cycles before it about 6
+  each (the rest of the whole deck's time). Both take about 75 time points a cycle, so a point
+  in lock costs more, most likely because more of the logic switches and bypass skips fewer
+  devices. The fix is the start in lock from Icarus, which leaves eight cycles of transistor
+  simulation after the fixed expansion.
+- **The bench could not read the routed netlist.** Its parser rejected every vector port, and
+  the flow's netlist declares ``band``, ``reg_addr``, ``reg_rdata``, ``reg_wdata`` and
+  ``vctrl_preset`` as vectors, so the bench had never run on it. Each vector port is now split
+  into single bits, most significant first, as the subcircuit's ports.
+- **The enable write read as a lock flag.** The run of the whole sequence from reset
+  (``signoff sim signoff/hoysel.toml power --corner tt`` on commit fcacdf5 with the bus-port fix,
+  the options above and 67 cycles) failed with the lock flag rising twice. Bit 0 of the read
+  data showed ctrl's enable bit for the half cycle between the enable write and the switch of
+  reg_addr to the status register. The deck now starts with the status register read, and the
+  check covers the whole status byte.
+- **A coarser print step alone was slower.** ``.tran 0.1n`` (maximum step 100 ps) without
+  KLU or bypass had not finished the five-cycle deck after 20 CPU minutes and was stopped. We
+  did not find out why. The explicit maximum step with the 20 ps print step kept did pay off.
+
+Five-cycle deck from reset (55 ns, reset release and both register writes), run from a script
+outside the repository with the kit's ``sky130.lib.spice`` at tt in place of the sign-off header.
+The average is over the four whole cycles of the deck, and each run is compared with the first:
+
+=========================================  =========  =========  ==========
+Options                                    CPU (s)    Avg (mW)   Difference
+=========================================  =========  =========  ==========
+Sparse, gear, 20 ps step                   537        0.5251     reference
+KLU, gear, 20 ps step                      419        0.5251     0.0%
+KLU, bypass, gear, 1 ns step (the bench)   151        0.5224     -0.5%
+KLU, bypass, gear, 2.5 ns step             155        0.5215     -0.7%
+KLU, bypass, gear reltol 2e-3, 1 ns step   153        0.5262     +0.2%
+KLU, bypass, trap, 1 ns step               151        0.5379     +2.4%
+=========================================  =========  =========  ==========
+
+Over the last two of those cycles the bench's options moved the average by -1.3%. On three-cycle
+decks ngspice's own accounting gave 267 CPU seconds of transient at 20 ps (1800 points), 57 at
+1 ns (199 points) and 24 with bypass added, and 103 seconds of subcircuit and parameter
+expansion in each. Trap was no faster than gear with bypass and moved the average by more
+than 2%, so the bench keeps gear.
+
+To check the start in lock we compared each cycle of a deck started from Icarus's state (run
+from a script with that run's sign-off header) with the same cycle of the whole sequence from
+reset in the failed run above. Over the six cycles that both decks hold (those starting at edges
+61 to 66) the two agree within 2.3% in every cycle and within 0.2% on average. The logic's
+power changes from cycle to cycle in lock by 0.58 to 0.84 mW, with the counters' state.
+
+The figures below come from ``signoff sim signoff/hoysel.toml power --corner tt`` on commit
+1847573, which ended with exit 0:
 
 =====================================  ===========  =======
 Share                                  Budget (mW)  tt (mW)
 =====================================  ===========  =======
-Ring                                   2.5          2.07
-Bias generator                         0.9          1.19
-Pumps                                  0.3          0.33
-PFD                                    0.1          0.04
-Divider path (d2s and tspc_div8)       0.5          0.30
-Load converters (three d2s)            no line      0.67
-Output buffer                          0.6          0.58
+Ring                                   2.5          2.075
+Bias generator                         0.9          1.192
+Pumps                                  0.3          0.329
+PFD                                    0.1          0.042
+Divider path (d2s and tspc_div8)       0.5          0.297
+Load converters (three d2s)            no line      0.669
+Output buffer                          0.6          0.581
 loop_cap and preset                    no line      0.003
-Logic                                  0.3          not run
+Logic                                  0.3          0.681
+Total                                  8 (limit)    5.869
 =====================================  ===========  =======
 
-The bias generator runs 0.29 mW over its budget and the three converters that only balance the
-ring's load draw 0.67 mW that the budget has no line for. With the logic at its budget the total
-would be about 5.5 mW against the specification's 8 mW, but no total is measured yet.
+The bench took 14.83 CPU minutes (analog decks 7.11, logic deck 7.70 with Icarus) and 7.8
+minutes of wall time with two simulators. The analog decks took 5.54 CPU minutes in the failed
+run above and 7.43 in the next, so their share moves with the machine's load and the whole
+bench is only just under 15 CPU minutes. That next run, on the tree before commit 1847573 with
+one more cycle before the average, gave 0.671 mW for the logic, 8.53 CPU minutes for the logic
+deck and 15.97 for the bench.
+
+The total meets the specification's 8 mW with 2.1 mW to spare. Three shares miss their budget.
+The bias generator runs 0.29 mW over, the three converters that only balance the ring's load
+draw 0.67 mW that the budget has no line for, and the logic draws more than twice its 0.3 mW.
+Most of the logic's power does not come from its state changes. In the five-cycle deck, before
+enable, where only the reset synchroniser and one register write change state, it already drew
+0.52 mW, so the clock tree and the flops' clock pins most likely set most of it. The power row
+is met at tt only, and no other corner was run.
