@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from hoysel import spice  # noqa: E402
-from hoysel.measure import MeasurementError, crossings, strictly_increasing  # noqa: E402
+from hoysel.measure import MeasurementError, crossings, ripple_amplitude, strictly_increasing  # noqa: E402
 from hoysel.figures import figure_lines, model_figures  # noqa: E402
 from hoysel.parameters import BANDS, ParameterError, Parameters  # noqa: E402
 
@@ -61,6 +61,13 @@ LEVEL_MARGIN = 0.05  # span either side of the loop's start level that its curve
 PRESET_TOLERANCE = 5e-3
 DROOP_SHORT = 10e-6
 SUPPLY_STEP = 0.05
+RIPPLE_SEEDS = tuple(range(1, 11))  # the pump bench's ten samples
+RIPPLE_REF_NS = 10.0
+RIPPLE_FIRST_EDGE_NS = 2.0
+RIPPLE_OFFSETS_NS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # feedback minus reference, one cycle each
+RIPPLE_LOCK_CYCLES = 4
+RIPPLE_MEASURED_CYCLES = 2  # the last ones of the lock run
+RIPPLE_LOCK_TOLERANCE = 0.02  # pump 1's charge a cycle in lock, as a share of its charge across 100 ps
 
 PFD_DRIVERS = [
     "* CLOCK DRIVERS",
@@ -188,6 +195,74 @@ def divides_by_eight(time_axis, source, output, start, threshold):
     return all(count == 8 for count in counts)
 
 
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch switched on and its draw fixed by seed."""
+    switch = re.compile(r"^(\s*\.param\s+mc_mm_switch\s*=\s*)\S+[ \t]*$", re.I | re.M)
+    if len(switch.findall(text)) != 1:
+        raise BenchError("the header does not set MC_MM_SWITCH once on a line of its own")
+    seed_line = re.compile(r"^[ \t]*\.options?[ \t]+seed[ \t]*=[ \t]*\S+[ \t]*$\n?", re.I | re.M)
+    text = seed_line.sub("", switch.sub(r"\g<1>1", text))
+    if re.search(r"\bseed\b", text, re.I):
+        raise BenchError("the header sets the seed on a line that can't be replaced")
+    return text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
+
+
+def clock_pwl(edges_ns, period_ns, vdd, edge_ns=0.07):
+    """PWL source of a clock that rises at each edge and stays high for half a period."""
+    edges = [float(edge) for edge in edges_ns]
+    if not edges or not all(math.isfinite(edge) for edge in edges) or edges[0] <= 0:
+        raise BenchError(f"clock edges {edges_ns} must be finite and after time zero")
+    if any(later - earlier <= period_ns / 2 + 2 * edge_ns for earlier, later in zip(edges, edges[1:])):
+        raise BenchError(f"clock edges {edges_ns} overlap their own high phase")
+    points = ["0 0"]
+    for edge in edges:
+        fall = edge + period_ns / 2
+        points += [f"{edge:.4f}n 0", f"{edge + edge_ns:.4f}n {vdd}", f"{fall:.4f}n {vdd}", f"{fall + edge_ns:.4f}n 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def zero_charge_offset(offsets, charges):
+    """Feedback offset at which a cycle's net pump charge is zero, from cycles at rising offsets.
+
+    The charge bends with the offset, so the zero comes from a quadratic through the two points
+    that bracket it and the nearer neighbour of the pair.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(offsets)) \
+            or not np.all(np.isfinite(charges)) or np.any(np.diff(offsets) <= 0):
+        raise BenchError(f"no zero-charge offset from offsets {offsets} and charges {charges}")
+    changes = np.nonzero(np.sign(charges[:-1]) * np.sign(charges[1:]) <= 0)[0]
+    if changes.size != 1:
+        raise BenchError(f"the pump charge changes sign {changes.size} times over offsets {offsets}")
+    index = int(changes[0])
+    low, high = offsets[index], offsets[index + 1]
+    if offsets.size == 2:
+        return float(low + (high - low) * charges[index] / (charges[index] - charges[index + 1]))
+    if index == 0:
+        chosen = [0, 1, 2]
+    elif index + 2 >= offsets.size:
+        chosen = [index - 1, index, index + 1]
+    else:
+        near = abs(offsets[index - 1] - low) <= abs(offsets[index + 2] - high)
+        chosen = [index - 1, index, index + 1] if near else [index, index + 1, index + 2]
+    curve = np.polynomial.Polynomial.fit(offsets[chosen], charges[chosen], 2)
+    roots = [root.real for root in curve.roots() if abs(root.imag) < 1e-12 and low <= root.real <= high]
+    if len(roots) != 1:
+        raise BenchError(f"the pump charge has no single zero between {low:g} and {high:g}")
+    return float(roots[0])
+
+
+def worst_ripple(samples):
+    """The mismatch sample with the largest vbp ripple."""
+    if not samples:
+        raise BenchError("no ripple sample")
+    for sample in samples:
+        if not (math.isfinite(sample["ripple_v"]) and sample["ripple_v"] > 0):
+            raise BenchError(f"seed {sample['seed']} gave a ripple of {sample['ripple_v']} V")
+    return max(samples, key=lambda sample: sample["ripple_v"])
+
+
 class Ring:
     """One free-running point of the loaded ring: band, vctrl and a current into vbp."""
 
@@ -246,9 +321,9 @@ class Blocks:
             raise BenchError(f"{name}: no net for port {', '.join(unknown)} of {cell}")
         return f"{name} {' '.join(nets[port.lower()] for port in ports)} {cell}"
 
-    def preamble(self, title):
+    def preamble(self, title, header=None):
         return [f"Hoysel model bench: {title}, corner {self.context.corner}",
-                f".include {self.context.header}", f".include {self.context.netlist}", ""]
+                f".include {header or self.context.header}", f".include {self.context.netlist}", ""]
 
     def pump(self, name, out, up="vss", upb="vdd", dn="vss", dnb="vdd", hold="vss", vctrl="vctrl",
              vbn="vbn"):
@@ -690,10 +765,16 @@ class Blocks:
                 ""]
 
     def pfd_case(self, name, ref_edge, fb_edge):
-        # Reference and feedback, each from a pulse source through two bench inverters, into the PFD
+        # Reference and feedback, each from a pulse source through two bench inverters, into the PFD.
+        # A list of feedback edges gives a PWL source instead.
         period = PFD_REF_NS
-        lines = [f"v{side}_{name} {side}_source_{name} 0 pulse(0 {self.vdd} {edge:.4f}n 70p 70p "
-                 f"{period / 2 - 0.07:.3f}n {period}n)" for side, edge in (("ref", ref_edge), ("fb", fb_edge))]
+        lines = []
+        for side, edge in (("ref", ref_edge), ("fb", fb_edge)):
+            if isinstance(edge, (list, tuple)):
+                shape = clock_pwl(edge, period, self.vdd)
+            else:
+                shape = f"pulse(0 {self.vdd} {edge:.4f}n 70p 70p {period / 2 - 0.07:.3f}n {period}n)"
+            lines.append(f"v{side}_{name} {side}_source_{name} 0 {shape}")
         for side in ("ref", "fb"):
             lines += [f"x{side}1_{name} {side}_source_{name} {side}_middle_{name} vdd vss bench_inverter",
                       f"x{side}2_{name} {side}_middle_{name} {side}_{name} vdd vss bench_inverter"]
@@ -1139,6 +1220,103 @@ class Blocks:
         self.supply_drift = ratios[1] - 1.0
         self.supply_per_v = (ratios[0] - ratios[1]) / -SUPPLY_STEP
 
+    # VBP RIPPLE IN LOCK UNDER MISMATCH
+
+    def ripple_deck(self, seed, fb_edges, band, vctrl):
+        vdd = self.vdd
+        period = RIPPLE_REF_NS
+        cycles = len(fb_edges)
+        stop = RIPPLE_FIRST_EDGE_NS - 1.0 + cycles * period
+        header = self.folder / f"mismatch_seed{seed}.spice"
+        header.write_text(mismatch_header(Path(self.context.header).read_text(), seed))
+        pulses = ("up_loop", "upb_loop", "dn_loop", "dnb_loop")
+        lines = self.preamble(f"vbp ripple in lock, mismatch seed {seed}", header) + PFD_DRIVERS + [
+            "* SUPPLIES AND BAND",
+            f"vdd vdd 0 {vdd}",
+            "vss vss 0 0",
+        ] + [f"vb{bit} band{bit} 0 {level:g}" for bit, level in enumerate(band_bits(band, vdd))] + [
+            "",
+        ] + self.pfd_reset_release() + [
+            "* LOOP WITHOUT THE RING",
+        ] + self.pfd_case("loop", RIPPLE_FIRST_EDGE_NS, list(fb_edges)) + [
+            self.pump("xcp1", "pump1", *pulses),
+            "vmeter pump1 vctrl 0",
+        ] + [self.pump(f"xcp2_{index}", "vbp", *pulses) for index in range(PUMP2_CELLS)] + [
+            self.loop_cap(),
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            "",
+            f".ic v(vctrl)={vctrl:.4f}",
+            ".option method=trap reltol=1e-4",
+            ".control",
+            f"tran 20p {stop:.3f}n 0 25p",
+            "",
+            "* DRAW CHECK",
+            "* The offset and lock runs of a seed must start from the same operating point.",
+            "let start_vbp = v(vbp)[0]",
+            "let start_rest = i(vmeter)[0]",
+            'echo "start_vbp = $&start_vbp"',
+            'echo "start_rest = $&start_rest"',
+            "",
+            "* CHARGE OF EACH CYCLE",
+        ]
+        for cycle in range(cycles):
+            begin = RIPPLE_FIRST_EDGE_NS - 1.0 + cycle * period
+            lines.append(f"meas tran charge_{cycle} integ i(vmeter) from={begin:.3f}n to={begin + period:.3f}n")
+        lines += ["wrdata ripple.txt v(vbp) v(vctrl)", ".endc", ".end", ""]
+        return "\n".join(lines), stop * 1e-9
+
+    def pump_ripple(self, band, vctrl):
+        # Each seed runs twice with the same draw: one early and one late cycle give pump 1's
+        # zero-charge offset, and the lock run holds the feedback there
+        period = RIPPLE_REF_NS
+        first = RIPPLE_FIRST_EDGE_NS
+        trial = [first + cycle * period + offset for cycle, offset in enumerate(RIPPLE_OFFSETS_NS)]
+        offset_runs = self.run([(f"ripple_offset{seed}", self.ripple_deck(seed, trial, band, vctrl)[0])
+                                for seed in RIPPLE_SEEDS])
+        offsets = {}
+        swings = {}
+        for seed, run in zip(RIPPLE_SEEDS, offset_runs):
+            charges = [run.value(f"charge_{cycle}") for cycle in range(len(RIPPLE_OFFSETS_NS))]
+            offsets[seed] = zero_charge_offset(RIPPLE_OFFSETS_NS, charges)
+            swings[seed] = abs(charges[-1] - charges[0]) * 0.1 / (RIPPLE_OFFSETS_NS[-1] - RIPPLE_OFFSETS_NS[0])
+
+        lock_decks, stop = [], None
+        for seed in RIPPLE_SEEDS:
+            edges = [first + cycle * period + offsets[seed] for cycle in range(RIPPLE_LOCK_CYCLES)]
+            deck, stop = self.ripple_deck(seed, edges, band, vctrl)
+            lock_decks.append((f"ripple_lock{seed}", deck))
+        lock_runs = self.run(lock_decks)
+
+        samples = []
+        measured = range(RIPPLE_LOCK_CYCLES - RIPPLE_MEASURED_CYCLES, RIPPLE_LOCK_CYCLES)
+        for seed, offset_run, lock_run in zip(RIPPLE_SEEDS, offset_runs, lock_runs):
+            if (abs(offset_run.value("start_vbp") - lock_run.value("start_vbp")) > 1e-6
+                    or abs(offset_run.value("start_rest") - lock_run.value("start_rest")) > 1e-12):
+                raise BenchError(f"seed {seed}: the lock run did not draw the same mismatch as the offset run")
+            swing = swings[seed]
+            residual = float(np.mean([lock_run.value(f"charge_{cycle}") for cycle in measured]))
+            if abs(residual) > RIPPLE_LOCK_TOLERANCE * swing:
+                raise BenchError(f"seed {seed}: pump 1 still moves {residual:.3g} C a cycle at the "
+                                 f"zero-charge offset, against {swing:.3g} C across 100 ps")
+            time_axis, vbp, vctrl_trace = strictly_increasing(*lock_run.data("ripple.txt").T)
+            window = time_axis >= stop - RIPPLE_MEASURED_CYCLES * period * 1e-9 - 1e-13
+            samples.append({
+                "seed": seed,
+                "offset_s": offsets[seed] * 1e-9,
+                "residual_c": residual,
+                "start_vbp_v": lock_run.value("start_vbp"),
+                "ripple_v": ripple_amplitude(time_axis[window], vbp[window], 1e9 / period),
+                "vctrl_ripple_v": ripple_amplitude(time_axis[window], vctrl_trace[window], 1e9 / period),
+            })
+            log(f"ripple seed {seed}: offset {offsets[seed] * 1e3:.2f} ps, residual {residual * 1e15:.4f} fC, "
+                f"vbp {samples[-1]['ripple_v'] * 1e6:.1f} uV, vctrl {samples[-1]['vctrl_ripple_v'] * 1e6:.2f} uV")
+        if len(samples) > 1 and np.ptp([sample["start_vbp_v"] for sample in samples]) < 1e-6:
+            raise BenchError("every seed gave the same vbp, so the kit's mismatch is not switched on")
+        self.ripple_samples = samples
+        self.ripple_cpu_seconds = sum(run.cpu_seconds for run in offset_runs + lock_runs)
+        return samples
+
 
 def measure(context, beside_gains=None, phase_step=False, band=None):
     """Every block figure at one corner, or with phase_step only those of a phase-step model:
@@ -1285,10 +1463,8 @@ def block_figures(blocks):
     return figures
 
 
-def noise_estimate(blocks, fields):
-    """The noise fields at the 800 MHz point of the band that pll_ctrl's search picks on the model
-    fitted to these blocks, with their printed figures (estimates)."""
-    import noise
+def searched_point(fields):
+    """Band that pll_ctrl's search picks for 800 MHz on the model fitted to these blocks, and its vctrl."""
     from hoysel.figures import operating_vctrl, searched_band
 
     parameters = Parameters.from_dict(fields)
@@ -1296,6 +1472,13 @@ def noise_estimate(blocks, fields):
     vctrl = operating_vctrl(parameters, band, TARGET_HZ)
     if vctrl is None:
         raise BenchError(f"band {band}, which the search picks, does not reach 800 MHz inside the window")
+    return band, vctrl
+
+
+def noise_estimate(blocks, band, vctrl):
+    """The noise fields at the searched band's 800 MHz point, with their printed figures (estimates)."""
+    import noise
+
     log(f"noise: band {band} at {vctrl:.4f} V, where the search leaves the loop")
     result = noise.estimate({"header": blocks.context.header, "netlist": blocks.context.netlist,
                              "folder": str(blocks.context.folder), "vdd": blocks.context.vdd,
@@ -1303,6 +1486,16 @@ def noise_estimate(blocks, fields):
                              "vctrl_v": vctrl, "ref_hz": TARGET_HZ / 8})
     figures = noise.estimate_figures(result) + [("noise_band", band), ("noise_vctrl_v", vctrl)]
     return result.fields(), figures
+
+
+def ripple_figures(blocks, worst):
+    ripples = [sample["ripple_v"] for sample in blocks.ripple_samples]
+    return [("spur_samples", len(ripples)),
+            ("spur_worst_seed", worst["seed"]),
+            ("spur_worst_offset_ps", worst["offset_s"] * 1e12),
+            ("spur_worst_vctrl_ripple_uv", worst["vctrl_ripple_v"] * 1e6),
+            ("spur_ripple_least_uv", min(ripples) * 1e6),
+            ("spur_cpu_min", blocks.ripple_cpu_seconds / 60)]
 
 
 def acquisition(parameters_file, folder):
@@ -1513,10 +1706,15 @@ def main():
 
     require_fit_blocks(blocks)
 
-    # NOISE AT THE SEARCHED BAND
-    # The noise runs after the fit, because the jitter row is judged on the band that the search
-    # picks, which at a corner can be another than the one whose crossing lies nearest mid-window.
-    noise_fields, noise_figures = noise_estimate(blocks, fields)
+    # NOISE AND RIPPLE AT THE SEARCHED BAND
+    # Both run after the fit, because the jitter and spur rows are judged on the band that the
+    # search picks, which at a corner can be another than the one whose crossing lies nearest
+    # mid-window.
+    band, vctrl = searched_point(fields)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ripple_job = pool.submit(blocks.pump_ripple, band, vctrl)
+        noise_fields, noise_figures = noise_estimate(blocks, band, vctrl)
+        ripple = worst_ripple(ripple_job.result())
 
     print("# The noise figures and jitter_rms_ps are estimates: ngspice has no periodic noise analysis and its "
           "devices are silent in a transient, so device noise from .noise at frozen points of the cycle is "
@@ -1531,8 +1729,13 @@ def main():
     parameters.save(parameters_file, f"benches/model.py at {context.corner} (block measurements and noise estimate)")
 
     # MODEL FIGURES
-    figures = model_figures(parameters)
-    for name, value in figure_lines(figures):
+    figures = model_figures(parameters, spur_ripple_v=ripple["ripple_v"])
+    if figures["band_ref100"] != band:
+        raise BenchError(f"the spur is judged on band {figures['band_ref100']}, but the ripple ran on band {band}")
+    print(f"# spur_dbc and spur_ripple_uv are from the worst of {len(blocks.ripple_samples)} mismatch samples of a "
+          "transistor deck of the loop without the ring, held in lock at 100 MHz at pump 1's zero-charge offset. "
+          "spur_model_dbc and spur_model_ripple_uv are from the model's own vbp ripple.")
+    for name, value in figure_lines(figures) + ripple_figures(blocks, ripple):
         if value is None or not math.isfinite(value):
             raise BenchError(f"model figure {name} is missing")
         print(f"{name} = {value:.6g}")

@@ -376,8 +376,12 @@ def jitter_rms_ps(parameters, band=None, ref_hz=100e6, transfer=None, points=400
 
 # EVERY FIGURE OF A CORNER
 
-def model_figures(parameters):
-    """Every model figure of one parameter set, with the transfers kept for plots."""
+def model_figures(parameters, spur_ripple_v=None):
+    """Every model figure of one parameter set, with the transfers kept for plots.
+
+    spur_dbc is given only with a measured vbp ripple (spur_ripple_v). The spur from the model's
+    own ripple is always given, under spur_model_dbc.
+    """
     parameters.require_acquisition("the model figures")
     started = time.process_time()
     figures = {"transfers": {}}
@@ -405,8 +409,12 @@ def model_figures(parameters):
     figures["jitter_share"] = jitter["share"]
     figures["jitter_source_ps"] = jitter["rms_ps"]
     spur = spur_dbc(parameters, band=chosen)
-    figures["spur_dbc"] = spur["spur_dbc"]
-    figures["spur_ripple_v"] = spur["ripple_v"]
+    figures["spur_model_dbc"] = spur["spur_dbc"]
+    figures["spur_model_ripple_v"] = spur["ripple_v"]
+    if spur_ripple_v is not None:
+        spur = spur_dbc(parameters, ripple_v=spur_ripple_v, band=chosen)
+        figures["spur_dbc"] = spur["spur_dbc"]
+        figures["spur_ripple_v"] = spur["ripple_v"]
     figures["ripple_jitter_pp_ps"] = ripple_jitter_pp_ps(parameters, chosen)
     figures["cpu_seconds"] = time.process_time() - started
     return figures
@@ -447,8 +455,11 @@ def figure_lines(figures):
     for name, value in figures["jitter_source_ps"].items():
         lines += [(f"jitter_{name}_ps", round(value, 3)),
                   (f"jitter_{name}_share_pct", round(100 * figures["jitter_share"][name], 2))]
-    lines += [("spur_dbc", round(figures["spur_dbc"], 2)),
-              ("spur_ripple_uv", round(figures["spur_ripple_v"] * 1e6, 3)),
+    if "spur_dbc" in figures:
+        lines += [("spur_dbc", round(figures["spur_dbc"], 2)),
+                  ("spur_ripple_uv", round(figures["spur_ripple_v"] * 1e6, 3))]
+    lines += [("spur_model_dbc", round(figures["spur_model_dbc"], 2)),
+              ("spur_model_ripple_uv", round(figures["spur_model_ripple_v"] * 1e6, 3)),
               ("ripple_jitter_pp_ps", round(figures["ripple_jitter_pp_ps"], 2)),
               ("model_cpu_seconds", round(figures["cpu_seconds"], 1))]
     return lines

@@ -244,15 +244,20 @@ def test_plots_are_written(parameters, transfer, tmp_path):
 # EVERY FIGURE
 
 def test_every_figure_of_a_corner(parameters):
-    result = figures.model_figures(parameters)
+    result = figures.model_figures(parameters, spur_ripple_v=1e-3)
     lines = figures.figure_lines(result)
     names = [name for name, _ in lines]
     for name in ("bandwidth_ref50_pct", "bandwidth_ref100_pct", "peaking_ref50_db", "peaking_ref100_db",
-                 "jitter_rms_ps", "spur_dbc", "ripple_jitter_pp_ps"):
+                 "jitter_rms_ps", "spur_dbc", "spur_model_dbc", "ripple_jitter_pp_ps"):
         assert names.count(name) == 1
     assert all(np.isfinite(value) for _, value in lines)
     value = dict(lines)
     searched = value["searched_band_ref100"]
+    k_p = figures.loop_numbers(parameters, 100e6, searched)["k_p_hz_per_v"]
+    assert value["spur_dbc"] == pytest.approx(narrowband_spur_dbc(1e-3, k_p, 100e6), abs=0.01)
+    assert value["spur_ripple_uv"] == pytest.approx(1000)
+    model = figures.spur_dbc(parameters, band=searched)
+    assert value["spur_model_dbc"] == pytest.approx(model["spur_dbc"], abs=0.01)
     assert searched == figures.searched_band(parameters, 800e6)
     assert value["bandwidth_ref100_pct"] == value[f"band{searched}_ref100_bandwidth_pct"]
     each = [value for name, value in lines if name.endswith("_ref100_bandwidth_pct")]
@@ -260,3 +265,6 @@ def test_every_figure_of_a_corner(parameters):
     assert value["bandwidth_ref100_every_band_highest_pct"] == max(each)
     assert len(each) == 8 and len([name for name in names if name.endswith("_ref50_bandwidth_pct")]) == 5
     assert result["cpu_seconds"] < 60
+    del result["spur_dbc"], result["spur_ripple_v"]
+    left = [name for name, _ in figures.figure_lines(result)]
+    assert "spur_dbc" not in left and "spur_ripple_uv" not in left and "spur_model_dbc" in left

@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from model import (BenchError, divides_by_eight, operating_point, points_around, pole,  # noqa: E402
-                   rest_and_slope, subcircuit_ports)
+from model import (BenchError, clock_pwl, divides_by_eight, mismatch_header, operating_point,  # noqa: E402
+                   points_around, pole, rest_and_slope, subcircuit_ports, worst_ripple, zero_charge_offset)
 
 VCTRL = [0.40, 0.55, 0.725, 0.9, 1.075, 1.25]
 
@@ -89,3 +89,75 @@ def test_points_around_the_start_level():
     assert points_around((0.55, 0.725, 0.9, 1.075, 1.25), 0.9235) == [0.725, 0.9, 1.075]
     assert points_around(pumps, 0.58) == [0.4, 0.55, 0.7833]
     assert points_around(pumps, 1.22) == [1.0167, 1.25]
+
+
+# VBP RIPPLE UNDER MISMATCH
+
+HEADER = """* run at tt, 1.8 V, 25 C
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include models_fet.spice
+.option seed=4
+.temp 25
+"""
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_seed():
+    text = mismatch_header(HEADER, 7)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert text.count("seed") == 1 and text.endswith(".option seed=7\n")
+    assert ".include models_fet.spice" in text and ".temp 25" in text
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+    HEADER + ".param MC_MM_SWITCH=0\n",
+    HEADER.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0"),
+    HEADER.replace(".option seed=4", ".option seed=4 reltol=1e-4"),
+])
+def test_mismatch_header_that_cant_be_edited_fails(header):
+    with pytest.raises(BenchError):
+        mismatch_header(header, 1)
+
+
+def test_clock_pwl_matches_the_pulse_of_the_other_cases():
+    shape = clock_pwl([2.0, 12.05], 10.0, 1.8)
+    assert shape == ("pwl(0 0 2.0000n 0 2.0700n 1.8 7.0000n 1.8 7.0700n 0 "
+                     "12.0500n 0 12.1200n 1.8 17.0500n 1.8 17.1200n 0)")
+
+
+@pytest.mark.parametrize("edges", [[], [0.0, 10.0], [2.0, 7.0], [12.0, 2.0], [2.0, float("nan")]])
+def test_clock_pwl_with_garbled_edges_fails(edges):
+    with pytest.raises(BenchError):
+        clock_pwl(edges, 10.0, 1.8)
+
+
+def test_zero_charge_offset_of_a_bent_curve():
+    offsets = [-0.1, -0.05, 0.0, 0.05, 0.1]
+    charges = [2e-15 * (0.013 - offset) + 5e-15 * (offset - 0.013) ** 2 for offset in offsets]
+    assert zero_charge_offset(offsets, charges) == pytest.approx(0.013, abs=1e-9)
+    assert zero_charge_offset([-0.1, 0.1], [1e-15, -3e-15]) == pytest.approx(-0.05)
+    late = [2e-15 * (0.08 - offset) for offset in offsets]
+    assert zero_charge_offset(offsets, late) == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([-0.1, 0.1], [1e-15, 2e-15]),
+    ([-0.1, 0.0, 0.1], [1e-15, -1e-15, 1e-15]),
+    ([0.1, -0.1], [1e-15, -1e-15]),
+    ([-0.1, 0.1], [1e-15, float("nan")]),
+    ([-0.1, 0.0, 0.1], [1e-15, -1e-15]),
+])
+def test_zero_charge_offset_without_a_single_zero_fails(offsets, charges):
+    with pytest.raises(BenchError):
+        zero_charge_offset(offsets, charges)
+
+
+def test_worst_ripple_is_the_largest_sample():
+    samples = [{"seed": seed, "ripple_v": ripple} for seed, ripple in ((1, 6e-4), (2, 9e-4), (3, 7e-4))]
+    assert worst_ripple(samples)["seed"] == 2
+    with pytest.raises(BenchError):
+        worst_ripple([])
+    with pytest.raises(BenchError):
+        worst_ripple(samples + [{"seed": 4, "ripple_v": float("nan")}])
