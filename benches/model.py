@@ -1222,15 +1222,10 @@ class Blocks:
 
     # VBP RIPPLE IN LOCK UNDER MISMATCH
 
-    def ripple_deck(self, seed, fb_edges, band, vctrl):
+    def ripple_circuit(self, title, header, fb_edges, band):
         vdd = self.vdd
-        period = RIPPLE_REF_NS
-        cycles = len(fb_edges)
-        stop = RIPPLE_FIRST_EDGE_NS - 1.0 + cycles * period
-        header = self.folder / f"mismatch_seed{seed}.spice"
-        header.write_text(mismatch_header(Path(self.context.header).read_text(), seed))
         pulses = ("up_loop", "upb_loop", "dn_loop", "dnb_loop")
-        lines = self.preamble(f"vbp ripple in lock, mismatch seed {seed}", header) + PFD_DRIVERS + [
+        return self.preamble(title, header) + PFD_DRIVERS + [
             "* SUPPLIES AND BAND",
             f"vdd vdd 0 {vdd}",
             "vss vss 0 0",
@@ -1246,7 +1241,36 @@ class Blocks:
             self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
                                                 "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
             "",
+        ]
+
+    def ripple_nominal(self, fb_edges, band, vctrl):
+        # Every mismatch deck starts its operating point from the nominal one. Left alone, seed 9
+        # at ss_hot settled on a false solution with 9 kV across the PFD's xhigh_po watch
+        # resistor, and its transient stopped on a time step too small.
+        lines = self.ripple_circuit("vbp ripple, nominal operating point", self.context.header, fb_edges, band) + [
+            f"vhold vctrl 0 {vctrl:.4f}",
+            ".control",
+            "op",
+            "print all",
+            ".endc",
+            ".end",
+            "",
+        ]
+        run, = self.run([("ripple_nominal", "\n".join(lines))])
+        nodes = {name: value for name, value in run.values.items() if name != "vctrl"}
+        if "vbp" not in nodes or "xpfd_loop.up_long_b" not in nodes:
+            raise BenchError("the nominal operating point of the ripple deck printed no node voltages")
+        return nodes, run
+
+    def ripple_deck(self, seed, fb_edges, band, vctrl, nodes):
+        period = RIPPLE_REF_NS
+        cycles = len(fb_edges)
+        stop = RIPPLE_FIRST_EDGE_NS - 1.0 + cycles * period
+        header = self.folder / f"mismatch_seed{seed}.spice"
+        header.write_text(mismatch_header(Path(self.context.header).read_text(), seed))
+        lines = self.ripple_circuit(f"vbp ripple in lock, mismatch seed {seed}", header, fb_edges, band) + [
             f".ic v(vctrl)={vctrl:.4f}",
+        ] + [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())] + [
             ".option method=trap reltol=1e-4",
             ".control",
             f"tran 20p {stop:.3f}n 0 25p",
@@ -1267,12 +1291,13 @@ class Blocks:
         return "\n".join(lines), stop * 1e-9
 
     def pump_ripple(self, band, vctrl):
-        # Each seed runs twice with the same draw: one early and one late cycle give pump 1's
-        # zero-charge offset, and the lock run holds the feedback there
+        # Each seed runs twice with the same draw: five cycles at rising feedback offsets give
+        # pump 1's zero-charge offset, and the lock run holds the feedback there
         period = RIPPLE_REF_NS
         first = RIPPLE_FIRST_EDGE_NS
         trial = [first + cycle * period + offset for cycle, offset in enumerate(RIPPLE_OFFSETS_NS)]
-        offset_runs = self.run([(f"ripple_offset{seed}", self.ripple_deck(seed, trial, band, vctrl)[0])
+        nodes, nominal_run = self.ripple_nominal(trial, band, vctrl)
+        offset_runs = self.run([(f"ripple_offset{seed}", self.ripple_deck(seed, trial, band, vctrl, nodes)[0])
                                 for seed in RIPPLE_SEEDS])
         offsets = {}
         swings = {}
@@ -1284,7 +1309,7 @@ class Blocks:
         lock_decks, stop = [], None
         for seed in RIPPLE_SEEDS:
             edges = [first + cycle * period + offsets[seed] for cycle in range(RIPPLE_LOCK_CYCLES)]
-            deck, stop = self.ripple_deck(seed, edges, band, vctrl)
+            deck, stop = self.ripple_deck(seed, edges, band, vctrl, nodes)
             lock_decks.append((f"ripple_lock{seed}", deck))
         lock_runs = self.run(lock_decks)
 
@@ -1314,7 +1339,7 @@ class Blocks:
         if len(samples) > 1 and np.ptp([sample["start_vbp_v"] for sample in samples]) < 1e-6:
             raise BenchError("every seed gave the same vbp, so the kit's mismatch is not switched on")
         self.ripple_samples = samples
-        self.ripple_cpu_seconds = sum(run.cpu_seconds for run in offset_runs + lock_runs)
+        self.ripple_cpu_seconds = sum(run.cpu_seconds for run in [nominal_run] + offset_runs + lock_runs)
         return samples
 
 
