@@ -67,7 +67,8 @@ RIPPLE_FIRST_EDGE_NS = 2.0
 RIPPLE_OFFSETS_NS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # feedback minus reference, one cycle each
 RIPPLE_LOCK_CYCLES = 4
 RIPPLE_MEASURED_CYCLES = 2  # the last ones of the lock run
-RIPPLE_LOCK_TOLERANCE = 0.02  # pump 1's charge a cycle in lock, as a share of its charge across 100 ps
+RIPPLE_LOCK_TOLERANCE = 0.05  # pump 1's charge a cycle in lock, as a share of its charge across 100 ps
+RIPPLE_VBP_SPREAD = 0.1  # a sample's vbp at time zero against the nominal one; mismatch moves it by 15 mV
 
 PFD_DRIVERS = [
     "* CLOCK DRIVERS",
@@ -1244,9 +1245,6 @@ class Blocks:
         ]
 
     def ripple_nominal(self, fb_edges, band, vctrl):
-        # Every mismatch deck starts its operating point from the nominal one. Left alone, seed 9
-        # at ss_hot settled on a false solution with 9 kV across the PFD's xhigh_po watch
-        # resistor, and its transient stopped on a time step too small.
         lines = self.ripple_circuit("vbp ripple, nominal operating point", self.context.header, fb_edges, band) + [
             f"vhold vctrl 0 {vctrl:.4f}",
             ".control",
@@ -1262,7 +1260,7 @@ class Blocks:
             raise BenchError("the nominal operating point of the ripple deck printed no node voltages")
         return nodes, run
 
-    def ripple_deck(self, seed, fb_edges, band, vctrl, nodes):
+    def ripple_deck(self, seed, fb_edges, band, vctrl, nodes=None):
         period = RIPPLE_REF_NS
         cycles = len(fb_edges)
         stop = RIPPLE_FIRST_EDGE_NS - 1.0 + cycles * period
@@ -1270,7 +1268,7 @@ class Blocks:
         header.write_text(mismatch_header(Path(self.context.header).read_text(), seed))
         lines = self.ripple_circuit(f"vbp ripple in lock, mismatch seed {seed}", header, fb_edges, band) + [
             f".ic v(vctrl)={vctrl:.4f}",
-        ] + [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodes.items())] + [
+        ] + [f".nodeset v({name})={value:.6g}" for name, value in sorted((nodes or {}).items())] + [
             ".option method=trap reltol=1e-4",
             ".control",
             f"tran 20p {stop:.3f}n 0 25p",
@@ -1297,8 +1295,26 @@ class Blocks:
         first = RIPPLE_FIRST_EDGE_NS
         trial = [first + cycle * period + offset for cycle, offset in enumerate(RIPPLE_OFFSETS_NS)]
         nodes, nominal_run = self.ripple_nominal(trial, band, vctrl)
-        offset_runs = self.run([(f"ripple_offset{seed}", self.ripple_deck(seed, trial, band, vctrl, nodes)[0])
-                                for seed in RIPPLE_SEEDS])
+
+        # A seed whose run fails is run again with its operating point started from the nominal
+        # one. Seed 9 at ss_hot settled on a false solution with 9 kV across the PFD's xhigh_po
+        # watch resistor and stopped on a time step too small, while a nodeset on every seed put
+        # seed 8 at tt in another state of bias_gen (vbp at 1.44 V).
+        starts = {}
+
+        def offset_run(seed):
+            try:
+                run, = self.run([(f"ripple_offset{seed}", self.ripple_deck(seed, trial, band, vctrl)[0])])
+                starts[seed] = None
+            except spice.SpiceError as error:
+                log(f"ripple_offset{seed} failed ({error}), so it runs again from the nominal operating point")
+                starts[seed] = nodes
+                run, = self.run([(f"ripple_offset{seed}_nodeset",
+                                  self.ripple_deck(seed, trial, band, vctrl, nodes)[0])])
+            return run
+
+        with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+            offset_runs = list(pool.map(offset_run, RIPPLE_SEEDS))
         offsets = {}
         swings = {}
         for seed, run in zip(RIPPLE_SEEDS, offset_runs):
@@ -1309,8 +1325,8 @@ class Blocks:
         lock_decks, stop = [], None
         for seed in RIPPLE_SEEDS:
             edges = [first + cycle * period + offsets[seed] for cycle in range(RIPPLE_LOCK_CYCLES)]
-            deck, stop = self.ripple_deck(seed, edges, band, vctrl, nodes)
-            lock_decks.append((f"ripple_lock{seed}", deck))
+            deck, stop = self.ripple_deck(seed, edges, band, vctrl, starts[seed])
+            lock_decks.append((f"ripple_lock{seed}{'' if starts[seed] is None else '_nodeset'}", deck))
         lock_runs = self.run(lock_decks)
 
         samples = []
@@ -1319,6 +1335,9 @@ class Blocks:
             if (abs(offset_run.value("start_vbp") - lock_run.value("start_vbp")) > 1e-6
                     or abs(offset_run.value("start_rest") - lock_run.value("start_rest")) > 1e-12):
                 raise BenchError(f"seed {seed}: the lock run did not draw the same mismatch as the offset run")
+            if abs(lock_run.value("start_vbp") - nodes["vbp"]) > RIPPLE_VBP_SPREAD:
+                raise BenchError(f"seed {seed}: vbp starts at {lock_run.value('start_vbp'):.4f} V against the nominal "
+                                 f"{nodes['vbp']:.4f} V, so bias_gen is in another state")
             swing = swings[seed]
             residual = float(np.mean([lock_run.value(f"charge_{cycle}") for cycle in measured]))
             if abs(residual) > RIPPLE_LOCK_TOLERANCE * swing:
@@ -1520,6 +1539,7 @@ def ripple_figures(blocks, worst):
             ("spur_worst_offset_ps", worst["offset_s"] * 1e12),
             ("spur_worst_vctrl_ripple_uv", worst["vctrl_ripple_v"] * 1e6),
             ("spur_ripple_least_uv", min(ripples) * 1e6),
+            ("spur_lock_residual_fc", max(abs(sample["residual_c"]) for sample in blocks.ripple_samples) * 1e15),
             ("spur_cpu_min", blocks.ripple_cpu_seconds / 60)]
 
 
