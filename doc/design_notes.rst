@@ -1022,6 +1022,58 @@ Loop model
   Pump 2's measured charge              2.0, 2.6%, 7 ps     2.2, 2.1%, 9 ps     2.9, 3.7%, 7 ps
   ====================================  ==================  ==================  ==================
 
+- **The spur row took the model's own ripple.** spur_dbc read the fundamental of the model's vbp
+  offset in lock (155 uV at tt), while vbp on the pump bench reads several times that under
+  mismatch (0.33 to 0.71 mV at tt with aligned edges, ``signoff sim signoff/hoysel.toml pfd_pump
+  --corner tt`` at fcacdf5). The model bench now takes the ripple from transistors. A deck of the
+  loop without the ring (PFD, pump 1 into C1 through a meter, the four pump-2 cells into vbp,
+  loop_cap and bias_gen) runs at the searched band and its 800 MHz vctrl, on the corner's header
+  with the kit's mismatch switched on, for seeds 1 to 10. Each seed runs twice with the same draw:
+
+  * five cycles with the feedback 100 and 50 ps early, aligned, and 50 and 100 ps late give pump
+    1's charge a cycle, and a quadratic through the points around its sign change gives the
+    zero-charge offset,
+  * four cycles at that offset follow, and vbp's fundamental over the last two, with a straight
+    drift fitted beside it, is the sample's ripple.
+
+  spur_dbc takes the worst sample with the fitted K_p, and the model's own figure stays beside it
+  as spur_model_dbc. The ripple samples cost 2.3 to 3.0 CPU minutes a corner (spur_cpu_min)
+  with the machine under load.
+- **The ripple follows the lock offset steeply.** Pump 2's net charge a cycle sets nearly all of
+  vbp's fundamental, and pump 2 is four cells, so 0.1 fC of pump 1 charge left in each lock cycle
+  moves the ripple by about 0.2 mV. A straight line between the two cycles at 100 ps left up to
+  0.11 fC and put seed 9 at tt at 1136 uV against 896 uV with the quadratic (hand runs of the
+  deck). The quadratic leaves at most 0.022 fC (spur_lock_residual_fc), and the bench fails a seed
+  above 5% of pump 1's charge across 100 ps.
+- **A mismatch sample stopped on a false operating point.** Seed 9 at ss_hot settled with
+  up_long_b at -245 V and up_drain at 9.2 kV across the PFD's xhigh_po watch resistor, and its
+  transient stopped on a time step too small (at 21fee12 it is still the one seed that fails its
+  first run). A ``.nodeset`` of every node from the nominal
+  operating point cured it, but on every seed it put seed 8 at tt in another state of bias_gen
+  (vbp at 1.44 V against 0.94 V), whose pump charge never crossed zero. Whether bias_gen can hold
+  that state without the nodeset is not known yet. A seed now runs as it is and, only when its
+  run fails, again from the nominal point. The bench fails when a sample's vbp at time zero lies
+  more than 0.1 V from the nominal one (mismatch moves it by about 15 mV) or when the two runs of
+  a seed start from different points.
+- **The deck leaves the ring out.** vbp then carries about 60 fF against 209 fF in the core
+  (the model bench's vbp_cap_ff less the loop bench's ring_vbp_load_ff at tt, CI run at
+  f0952dc). With gm_r at 0.22 mS the node's impedance at 100 MHz is then about 15% higher than in
+  the core, and the ripple reads high by about as much. This is an estimate from those figures,
+  not a run.
+
+  The table gives the row before (the model's own ripple, clean-clone CI at f0952dc) and after
+  (``signoff sim signoff/hoysel.toml model --corner CORNER`` at 21fee12, one corner at a time,
+  two simulators). Every other figure of the bench, apart from its CPU and wall times, printed
+  the same values as in that CI run.
+
+  ========  =====================  =======================  ==================  ==========
+  Corner    Before (dBc, ripple)   Worst sample (seed)      Least sample        spur_dbc
+  ========  =====================  =======================  ==================  ==========
+  tt        -65.18, 155 uV         996 uV (2)               638 uV              -49.05
+  ss_hot    -64.99, 176 uV         1839 uV (9)              1251 uV             -44.59
+  ff_cold   -67.91, 123 uV         1029 uV (2)              762 uV              -49.48
+  ========  =====================  =======================  ==================  ==========
+
 Preset and standby
 ------------------
 

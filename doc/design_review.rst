@@ -262,7 +262,7 @@ run on the committed parameters. No extracted layout existed then.
      - medium
      - spur_dbc takes the model's own vbp ripple (0.10 mV at tt), while its row names the pump bench's control ripple (0.29 to 1.41 mV at the crossings).
      - The model bench takes the ripple from a transistor pump deck at the corner, worst mismatch sample.
-     - not built, ``spur_from_pump_deck`` in ``signoff/pending``
+     - ``model`` bench: spur_dbc from the worst of ten mismatch samples of a transistor deck of the loop in lock, with spur_model_dbc beside it (design notes, Loop model)
    * - CR6
      - medium
      - The divider-drop case was changed so that it passes. With the original limit (1.03 times the highest searched trial) the loop's own close transient crosses it and calibration fails.

@@ -88,8 +88,10 @@ Figures
      - Continuous-time estimates with R = K_p I2 / (gm_r K_v I1), at the band's operating vctrl
        for N times fref.
    * - Reference spur
-     - The fundamental at fref of the vbp offset in lock at 800 MHz, over 10 whole periods,
-       through 20 log10(K_p A / (2 fref)).
+     - The amplitude A of vbp's fundamental at fref in lock at 800 MHz, through
+       20 log10(K_p A / (2 fref)). The row takes A from the model bench's transistor deck
+       (the worst of ten mismatch samples), and spur_model_dbc takes it from the model's own
+       vbp offset over 10 whole periods.
    * - Supply ripple
      - A 50 mV peak-to-peak, 1 MHz square wave on the supply in lock at 800 MHz. The ring's
        periods are compared edge by edge with a copy under a flat supply.
