@@ -277,7 +277,7 @@ run on the committed parameters. No extracted layout existed then.
      - low
      - The shared ngspice runner of LR8 was not done, and the model bench's block measurements were one class of 816 lines.
      - One runner in ``hoysel/`` for every command bench, the block measurements one function group a block.
-     - not built, ``one_ngspice_runner`` in ``signoff/pending``
+     - The block measurements are one module a block in ``benches/blocks/``. The shared runner is not built, ``one_ngspice_runner`` in ``signoff/pending``
 
 Review of the drawn ring
 ------------------------

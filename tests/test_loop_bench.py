@@ -252,6 +252,10 @@ model_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench
 model_bench = importlib.util.module_from_spec(model_spec)
 model_spec.loader.exec_module(model_bench)
 
+from blocks.base import WINDOW_MARGIN  # noqa: E402
+from blocks.pumps import PFD_CHARGE_ERRORS_NS  # noqa: E402
+from hoysel.parameters import BANDS  # noqa: E402
+
 
 class FakeRun:
     def __init__(self, values):
@@ -277,7 +281,7 @@ def charge_blocks(values, decks):
 
 
 def test_pump_charge_takes_the_rest_current_off_each_window():
-    errors = model_bench.PFD_CHARGE_ERRORS_NS
+    errors = PFD_CHARGE_ERRORS_NS
     values = {}
     for pump, scale in ((1, 1.0), (2, 4.0)):
         for point, rest in enumerate((30e-9, -10e-9)):
@@ -316,13 +320,13 @@ def test_pump_charge_deck_delays_feedback_by_the_error():
     assert window == pytest.approx(4e-9)
     starts = {}
     for side in ("ref", "fb"):
-        for index in range(len(model_bench.PFD_CHARGE_ERRORS_NS)):
+        for index in range(len(PFD_CHARGE_ERRORS_NS)):
             line = next(line for line in deck.splitlines() if line.startswith(f"v{side}_e{index} "))
             starts[(side, index)] = float(line.split("pulse(")[1].split()[2].rstrip("n"))
-    for index, error in enumerate(model_bench.PFD_CHARGE_ERRORS_NS):
+    for index, error in enumerate(PFD_CHARGE_ERRORS_NS):
         assert starts[("fb", index)] - starts[("ref", index)] == pytest.approx(error)
     for pump in (1, 2):
-        assert deck.count(f"meas tran q{pump}_e") == len(model_bench.PFD_CHARGE_ERRORS_NS) * 2
+        assert deck.count(f"meas tran q{pump}_e") == len(PFD_CHARGE_ERRORS_NS) * 2
     assert "xcp1_e1 up_e1 upb_e1 dn_e1 dnb_e1 out1_e1" in deck
     assert "xcp2_3_e1 up_e1 upb_e1 dn_e1 dnb_e1 out2_e1" in deck
 
@@ -355,7 +359,7 @@ def test_untimed_band_log_passes_only_with_its_own_measure_tolerated():
 def band_blocks(curve):
     blocks = object.__new__(model_bench.Blocks)
     blocks.vdd = 1.8
-    blocks.low, blocks.high = model_bench.WINDOW_MARGIN, 1.8 - model_bench.WINDOW_MARGIN
+    blocks.low, blocks.high = WINDOW_MARGIN, 1.8 - WINDOW_MARGIN
     blocks.tuning_vctrl = [0.4, 0.55, 0.7833, 1.0167, 1.25]
     blocks.timed = []
 
@@ -372,7 +376,7 @@ def test_band_tuning_times_only_the_fitted_band():
     blocks.band_tuning(3, 0.9)
     assert sorted(set(blocks.timed)) == [("pilot", 3), ("tune", 3)]
     assert len(blocks.timed) == 2 * len(blocks.tuning_vctrl)
-    assert len(blocks.tuning_hz) == model_bench.BANDS
+    assert len(blocks.tuning_hz) == BANDS
     assert all(row == blocks.tuning_hz[3] for row in blocks.tuning_hz)
     assert blocks.op_band == 3
     assert blocks.op_vctrl == pytest.approx(0.8, abs=0.01)

@@ -7,8 +7,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from model import (BenchError, clock_pwl, divides_by_eight, mismatch_header, operating_point,  # noqa: E402
-                   points_around, pole, rest_and_slope, subcircuit_ports, worst_ripple, zero_charge_offset)
+from blocks.base import BenchError, clock_pwl, points_around, subcircuit_ports  # noqa: E402
+from blocks.divider import divides_by_eight  # noqa: E402
+from blocks.ring import operating_point  # noqa: E402
+from blocks.ripple import mismatch_header, worst_ripple, zero_charge_offset  # noqa: E402
+from blocks.vbp import pole, rest_and_slope  # noqa: E402
 
 VCTRL = [0.40, 0.55, 0.725, 0.9, 1.075, 1.25]
 
