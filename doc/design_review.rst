@@ -262,7 +262,7 @@ run on the committed parameters. No extracted layout existed then.
      - medium
      - spur_dbc takes the model's own vbp ripple (0.10 mV at tt), while its row names the pump bench's control ripple (0.29 to 1.41 mV at the crossings).
      - The model bench takes the ripple from a transistor pump deck at the corner, worst mismatch sample.
-     - not built, ``spur_from_pump_deck`` in ``signoff/pending``
+     - ``model`` bench: spur_dbc from the worst of ten mismatch samples of a transistor deck of the loop in lock, with spur_model_dbc beside it (design notes, Loop model)
    * - CR6
      - medium
      - The divider-drop case was changed so that it passes. With the original limit (1.03 times the highest searched trial) the loop's own close transient crosses it and calibration fails.
@@ -277,7 +277,7 @@ run on the committed parameters. No extracted layout existed then.
      - low
      - The shared ngspice runner of LR8 was not done, and the model bench's block measurements were one class of 816 lines.
      - One runner in ``hoysel/`` for every command bench, the block measurements one function group a block.
-     - not built, ``one_ngspice_runner`` in ``signoff/pending``
+     - Every command bench (vco, model with its noise stage, loop, power) starts ngspice through ``hoysel.spice.run``, which writes the deck and the log, checks the exit status, error lines and output files and counts CPU seconds (``tests/test_spice.py``). The block measurements are one module a block in ``benches/blocks/``.
 
 Review of the drawn ring
 ------------------------
