@@ -106,6 +106,8 @@ The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plo
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
+The datasheet (`doc/datasheet.rst`) gives the ports, the register map, the operating conditions, every figure with its source and run, power by block, the drawn ring and the integration notes, with the tuning curves of every band at each corner and the closed-loop phase noise by source.
+
 A release run (`signoff run CONFIG --release`) holds every check to the release bars, and nothing may be open. `signoff run signoff/vco.toml --release` ended SIGNOFF PASS at commit 2eb8f04 (drc, lvs, pex, both of its spec rows and the layout fault, 122 s). `signoff run signoff/hoysel.toml --release` has not been run whole yet. It refuses `--only`, so it takes as long as the configuration's CI run, and it can't pass while `signoff/pending` lists open rows (power, setup_slack, bandwidth_ref50 and supply_step) and parts not built.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: every row that is not met yet, and every part not built yet, stands in `signoff/pending` with its reason.
@@ -119,7 +121,9 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 | `make lock` | Runs the closed loop on transistors alone at typical (the loop bench with `HOYSEL_LOOP_FULL=1`) through `signoff sim`, follows the bench's log (each stage is named as it starts: fit, transistor decks, block measurements, comparison with the model), prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (the hold phase error of both decks within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the project's own tests, draws and extracts the ring, runs `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. Its parallel work is sized by `nproc`: signoff's -j of both configurations and the benches' further simulators, which take slots of one pool, never add up to more than the cores. |
 | `make flow` | Takes `rtl/pll_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, slow and fast corners with a 5% derate) into `build/flow`, naming each stage as it starts. The flow bench reads its reports, and the routed netlist is the logic's gate netlist. |
-| `make layout` | Draws the ring (`layout/vco.tcl` in Magic) into `build/layout/vco.gds`. `make extracted` extracts it and joins each transistor's fingers for the loop's benches, and `make plots` draws `doc/plots/vco_layout.png` from the GDS. |
+| `make layout` | Draws the ring (`layout/vco.tcl` in Magic) into `build/layout/vco.gds`. `make extracted` extracts it and joins each transistor's fingers for the loop's benches. |
+| `make tuning` | Sweeps vctrl over every band at tt, ss_hot and ff_cold on the extracted ring (about 23 CPU minutes, two simulators) into `doc/plots/tuning.txt`, failed points included, and draws `doc/plots/tuning.png`. |
+| `make plots` | Draws the ring's layout from the GDS, the tuning curves from `doc/plots/tuning.txt` and the phase noise by source from a model bench run at tt (`MODEL_RUN`, by default the one `make model-fit` leaves). |
 
 CI runs `bash .ci/run`, which installs the Debian packages and calls `make test`.
 
