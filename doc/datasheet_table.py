@@ -73,7 +73,14 @@ def power(log_path, run_text):
             raise TableError(f"{log_path}: {name} is not finite")
     rows = [[words, f"{figures[name]:.3g}" if figures[name] >= 1e-3 else "under 0.001"]
             for name, words in POWER_SHARES]
-    rows += [["Analog sum", f"{figures['analog_mw']:.3g}"], ["Logic (pll_ctrl)", "not measured in that run"]]
+    rows.append(["Analog sum", f"{figures['analog_mw']:.3g}"])
+    if "logic_mw" in figures and "total_mw" in figures:
+        rows += [["Logic (pll_ctrl, gate netlist on kit transistors)", f"{figures['logic_mw']:.3g}"],
+                 ["Total", f"{figures['total_mw']:.3g}"]]
+    elif "logic_mw" in figures or "total_mw" in figures:
+        raise TableError(f"{log_path} printed only one of logic_mw and total_mw")
+    else:
+        rows.append(["Logic (pll_ctrl)", "not measured in that run"])
     return ([f"The power bench at tt in {run_text} locked band {figures['band_code']:.0f} with clk_out at "
              f"{figures['out_mhz']:.0f} MHz into 50 fF. The bench feeds each share from a 1.8 V source of its "
              "own and averages its current over eight reference cycles in lock.", ""]

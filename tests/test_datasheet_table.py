@@ -43,3 +43,18 @@ def test_power_log_without_a_share_fails(tmp_path):
     log.write_text(POWER.replace("bias_mw = 1.192\n", ""))
     with pytest.raises(datasheet_table.TableError, match="bias_mw"):
         datasheet_table.power(log, "a run")
+
+
+def test_power_with_the_logic_gives_the_total(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(POWER + "logic_mw = 0.6955\ntotal_mw = 5.884\n")
+    lines = datasheet_table.power(log, "a run")
+    assert lines[lines.index("   * - Total") + 1] == "     - 5.88"
+    assert "not measured in that run" not in "\n".join(lines)
+
+
+def test_power_log_with_logic_but_no_total_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(POWER + "logic_mw = 0.6955\n")
+    with pytest.raises(datasheet_table.TableError, match="only one"):
+        datasheet_table.power(log, "a run")
