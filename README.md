@@ -111,7 +111,7 @@ The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plo
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the register map, the operating conditions, every figure with its source and run, power by block, the drawn ring and the integration notes, with the tuning curves of every band at each corner and the closed-loop phase noise by source.
 
-A release run (`signoff run CONFIG --release`) holds every check to the release bars, and nothing may be open. `signoff run signoff/vco.toml --release` ended SIGNOFF PASS at commit 2eb8f04 (drc, lvs, pex, both of its spec rows and the layout fault, 122 s). `signoff run signoff/hoysel.toml --release` has not been run whole yet. It refuses `--only`, so it takes as long as the configuration's CI run, and it can't pass while `signoff/pending` lists open rows (power, setup_slack, bandwidth_ref50 and supply_step) and parts not built.
+A release run (`signoff run CONFIG --release`) holds every check to the release bars, and nothing may be open. Both configurations were run with `--release` on the clean clone of commit 375f0c2 after its CI run. `signoff run signoff/vco.toml --release` ended SIGNOFF PASS (drc, lvs, pex, both of its spec rows and the layout fault). `signoff run signoff/hoysel.toml --release -j 6` ended SIGNOFF FAIL (exit 1): the spec check passed 43 of 45 items in 1733 s and failed on the two rows that stand open in `signoff/pending`, bandwidth_ref50 (7.913% against 6%) and supply_step (-1.308% against 1.2%), both at ss_hot. The lock check passed, and the faults passed 3 of 3 in 1234 s. A release can't pass until those rows are met.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: every row that is not met yet, and every part not built yet, stands in `signoff/pending` with its reason.
 
