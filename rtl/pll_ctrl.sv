@@ -10,7 +10,7 @@ module pll_ctrl (
   input  logic       reg_write,
   output logic [7:0] reg_rdata,
   output logic       irq,
-  output logic       pll_enable,
+  output logic       pd,            // pll_core's power-down, high while the bias is off
   output logic [1:0] vctrl_preset,
   output logic       pump_enable,
   output logic       pump_hold,
@@ -470,14 +470,14 @@ module pll_ctrl (
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      pll_enable   <= 1'b0;
+      pd           <= 1'b1;
       vctrl_preset <= PRESET_OFF;
       pump_armed   <= 1'b0;
       pump_hold    <= 1'b0;
       div_rst_n    <= 1'b0;
       band         <= '0;
     end else begin
-      pll_enable   <= state_next != OFF && state_next != STANDBY && state_next != FAILED;
+      pd           <= state_next == OFF || state_next == STANDBY || state_next == FAILED;
       vctrl_preset <= preset_next;
       pump_armed   <= state_next == LOCKING || state_next == LOCKED;
       pump_hold    <= state_next == STANDBY;

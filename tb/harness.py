@@ -80,7 +80,7 @@ class Harness:
     def outputs(self):
         dut = self.dut
         return {
-            "enable": bool(dut.pll_enable.value),
+            "enable": not int(dut.pd.value),
             "band": int(dut.band.value),
             "preset": int(dut.vctrl_preset.value),
             "pfd_enable": bool(dut.pump_enable.value),

@@ -11,7 +11,7 @@ module pll_ctrl_reset;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_write = 1'b0;
   logic [7:0] reg_rdata;
-  logic       irq, pll_enable, pump_enable, pump_hold, div_rst_n;
+  logic       irq, pd, pump_enable, pump_hold, div_rst_n;
   logic [1:0] vctrl_preset;
   logic [2:0] band;
 
@@ -24,7 +24,7 @@ module pll_ctrl_reset;
 
   task automatic check();
     logic [19:0] outputs;
-    outputs = {reg_rdata, irq, pll_enable, vctrl_preset, pump_enable, pump_hold, div_rst_n, band};
+    outputs = {reg_rdata, irq, pd, vctrl_preset, pump_enable, pump_hold, div_rst_n, band};
     foreach (outputs[i]) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
   endtask
 
