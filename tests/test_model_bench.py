@@ -136,21 +136,59 @@ def test_clock_pwl_with_garbled_edges_fails(edges):
         clock_pwl(edges, 10.0, 1.8)
 
 
+RIPPLE_GRID_NS = [-0.1, -0.05, 0.0, 0.05, 0.1]
+
+
 def test_zero_charge_offset_of_a_bent_curve():
-    offsets = [-0.1, -0.05, 0.0, 0.05, 0.1]
-    charges = [2e-15 * (0.013 - offset) + 5e-15 * (offset - 0.013) ** 2 for offset in offsets]
-    assert zero_charge_offset(offsets, charges) == pytest.approx(0.013, abs=1e-9)
+    charges = [2e-15 * (0.013 - offset) + 5e-15 * (offset - 0.013) ** 2 for offset in RIPPLE_GRID_NS]
+    assert zero_charge_offset(RIPPLE_GRID_NS, charges) == pytest.approx(0.013, abs=1e-9)
     assert zero_charge_offset([-0.1, 0.1], [1e-15, -3e-15]) == pytest.approx(-0.05)
-    late = [2e-15 * (0.08 - offset) for offset in offsets]
-    assert zero_charge_offset(offsets, late) == pytest.approx(0.08)
+    late = [2e-15 * (0.08 - offset) for offset in RIPPLE_GRID_NS]
+    assert zero_charge_offset(RIPPLE_GRID_NS, late) == pytest.approx(0.08)
+
+
+def test_zero_charge_offset_of_a_strongly_bent_curve():
+    # The straight line through the bracket's points misses this zero by about 5 ps
+    charges = [-2e-15 * (offset + 0.032) + 15e-15 * (offset + 0.032) ** 2 for offset in RIPPLE_GRID_NS]
+    assert zero_charge_offset(RIPPLE_GRID_NS, charges) == pytest.approx(-0.032, abs=1e-9)
+    assert zero_charge_offset(RIPPLE_GRID_NS, [-charge for charge in charges]) == pytest.approx(-0.032, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope", [2e-15, -2e-15, 3.7e-14, -3.7e-14])
+def test_zero_charge_offset_of_a_straight_curve_with_rounding(slope):
+    # Charges a few ulps off a straight line once gave roots anywhere in the bracket
+    generator = np.random.default_rng(4)
+    grid = np.array(RIPPLE_GRID_NS)
+    misses = []
+    for zero in np.linspace(-0.1, 0.1, 161)[1:-1]:
+        for _ in range(6):
+            exact = slope * (zero - grid)
+            charges = exact + generator.integers(-4, 5, grid.size) * np.spacing(exact)
+            found = zero_charge_offset(grid, charges)
+            if abs(found - zero) > 1e-9:
+                misses.append((zero, found))
+    assert not misses, f"{len(misses)} zeros missed, first {misses[:3]}"
+
+
+def test_zero_charge_offset_on_a_grid_point():
+    assert zero_charge_offset(RIPPLE_GRID_NS, [2e-16, 1e-16, 0.0, -1e-16, -2e-16]) == 0.0
+    assert zero_charge_offset(RIPPLE_GRID_NS, [0.0, -1e-16, -2e-16, -3e-16, -4e-16]) == -0.1
+    assert zero_charge_offset(RIPPLE_GRID_NS, [4e-16, 3e-16, 2e-16, 1e-16, 0.0]) == 0.1
 
 
 @pytest.mark.parametrize("offsets, charges", [
     ([-0.1, 0.1], [1e-15, 2e-15]),
     ([-0.1, 0.0, 0.1], [1e-15, -1e-15, 1e-15]),
+    ([-0.1, 0.0, 0.1], [1e-15, 0.0, 1e-15]),
     ([0.1, -0.1], [1e-15, -1e-15]),
     ([-0.1, 0.1], [1e-15, float("nan")]),
+    ([-0.1, 0.1], [float("inf"), -1e-15]),
     ([-0.1, 0.0, 0.1], [1e-15, -1e-15]),
+    ([-0.1, 0.0, 0.1], ["1e-15", "garbled", "-1e-15"]),
+    ([-0.1, 0.0, 0.1], None),
+    ([[-0.1, 0.1], [0.0, 0.2]], [[1e-15, -1e-15], [1e-15, -1e-15]]),
+    ([0.0], [0.0]),
+    ([], []),
 ])
 def test_zero_charge_offset_without_a_single_zero_fails(offsets, charges):
     with pytest.raises(BenchError):

@@ -38,30 +38,65 @@ def zero_charge_offset(offsets, charges):
     The charge bends with the offset, so the zero comes from a quadratic through the two points
     that bracket it and the nearer neighbour of the pair.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(offsets)) \
+    try:
+        offsets = np.asarray(offsets, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"no zero-charge offset from offsets {offsets} and charges {charges}") from error
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.shape != charges.shape or not np.all(np.isfinite(offsets)) \
             or not np.all(np.isfinite(charges)) or np.any(np.diff(offsets) <= 0):
         raise BenchError(f"no zero-charge offset from offsets {offsets} and charges {charges}")
     changes = np.nonzero(np.sign(charges[:-1]) * np.sign(charges[1:]) <= 0)[0]
+
+    # ZERO ON A POINT
+    if changes.size == 2 and changes[1] == changes[0] + 1 and charges[changes[1]] == 0.0 \
+            and charges[changes[0]] * charges[changes[1] + 1] < 0.0:
+        return float(offsets[changes[1]])
+
     if changes.size != 1:
         raise BenchError(f"the pump charge changes sign {changes.size} times over offsets {offsets}")
     index = int(changes[0])
-    low, high = offsets[index], offsets[index + 1]
+    low, high = float(offsets[index]), float(offsets[index + 1])
+    first, last = float(charges[index]), float(charges[index + 1])
+    if first == 0.0:
+        return low
+    if last == 0.0:
+        return high
     if offsets.size == 2:
-        return float(low + (high - low) * charges[index] / (charges[index] - charges[index + 1]))
+        return low + (high - low) * first / (first - last)
+
+    # NEIGHBOUR FOR THE CURVATURE
     if index == 0:
-        chosen = [0, 1, 2]
+        neighbour = index + 2
     elif index + 2 >= offsets.size:
-        chosen = [index - 1, index, index + 1]
+        neighbour = index - 1
     else:
         near = abs(offsets[index - 1] - low) <= abs(offsets[index + 2] - high)
-        chosen = [index - 1, index, index + 1] if near else [index, index + 1, index + 2]
-    curve = np.polynomial.Polynomial.fit(offsets[chosen], charges[chosen], 2)
-    roots = [root.real for root in curve.roots() if abs(root.imag) < 1e-12 and low <= root.real <= high]
-    if len(roots) != 1:
-        raise BenchError(f"the pump charge has no single zero between {low:g} and {high:g}")
-    return float(roots[0])
+        neighbour = index - 1 if near else index + 2
+    other, charge = float(offsets[neighbour]), float(charges[neighbour])
+    slope = (last - first) / (high - low)
+    curvature = ((charge - last) / (other - high) - slope) / (other - low)
+
+    # BISECTION OF THE FITTED CURVE
+    # The ends keep the measured signs, and the curve is evaluated in Newton form from the
+    # bracket's own points. A root taken from the quadratic's coefficients moved anywhere in
+    # the bracket when the curvature was a rounding residue.
+    def fitted(offset):
+        return first + (offset - low) * (slope + curvature * (offset - high))
+
+    below, above = low, high
+    for _ in range(200):
+        middle = 0.5 * (below + above)
+        if middle <= below or middle >= above:
+            break
+        value = fitted(middle)
+        if value == 0.0:
+            return middle
+        if (value > 0.0) == (first > 0.0):
+            below = middle
+        else:
+            above = middle
+    return 0.5 * (below + above)
 
 
 def worst_ripple(samples):
