@@ -1064,10 +1064,14 @@ Loop model
 - **A mismatch sample stopped on a false operating point.** Seed 9 at ss_hot settled with
   up_long_b at -245 V and up_drain at 9.2 kV across the PFD's xhigh_po watch resistor, and its
   transient stopped on a time step too small (at 21fee12 it is still the one seed that fails its
-  first run). A ``.nodeset`` of every node from the nominal
-  operating point cured it, but on every seed it put seed 8 at tt in another state of bias_gen
-  (vbp at 1.44 V against 0.94 V), whose pump charge never crossed zero. Whether bias_gen can hold
-  that state without the nodeset is not known yet. A seed now runs as it is and, only when its
+  first run). A ``.nodeset`` of every node from the nominal operating point cured it. Given to
+  every seed, it left seed 8 at tt with vbp at 1.44 V against 0.94 V and a pump charge that never
+  crossed zero, which we took at first for a second state of bias_gen. It was not one. The design
+  review's rerun of that deck (Review of the specification's last parts) found that the
+  operating point had failed and that ngspice's transient fallback had dropped the ``.ic`` on
+  vctrl, so vctrl started at 1.764 V and vbp followed it. Its DC sweeps of vctrl up and down at
+  the three corners, with pump 2 attached, show one state and no hysteresis. Those are the
+  review's runs, and we have not repeated them. A seed now runs as it is and, only when its
   run fails, again from the nominal point. The bench fails when a sample's vbp at time zero lies
   more than 0.1 V from the nominal one (mismatch moves it by about 15 mV) or when the two runs of
   a seed start from different points.

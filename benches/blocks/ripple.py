@@ -187,8 +187,9 @@ class Ripple:
 
         # A seed whose run fails is run again with its operating point started from the nominal
         # one. Seed 9 at ss_hot settled on a false solution with 9 kV across the PFD's xhigh_po
-        # watch resistor and stopped on a time step too small, while a nodeset on every seed put
-        # seed 8 at tt in another state of bias_gen (vbp at 1.44 V).
+        # watch resistor and stopped on a time step too small. A nodeset is not given to every
+        # seed, because with one the operating point of seed 8 at tt failed and ngspice's
+        # transient fallback dropped the .ic on vctrl, which then started at 1.764 V.
         starts = {}
 
         def offset_run(seed):
@@ -226,7 +227,7 @@ class Ripple:
                 raise BenchError(f"seed {seed}: the lock run did not draw the same mismatch as the offset run")
             if abs(lock_run.value("start_vbp") - nodes["vbp"]) > RIPPLE_VBP_SPREAD:
                 raise BenchError(f"seed {seed}: vbp starts at {lock_run.value('start_vbp'):.4f} V against the nominal "
-                                 f"{nodes['vbp']:.4f} V, so bias_gen is in another state")
+                                 f"{nodes['vbp']:.4f} V, so the run left its operating point (a failed op drops the .ic)")
             swing = swings[seed]
             residual = float(np.mean([lock_run.value(f"charge_{cycle}") for cycle in measured]))
             if abs(residual) > RIPPLE_LOCK_TOLERANCE * swing:
