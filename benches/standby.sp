@@ -14,6 +14,20 @@ xbias vctrl vdd vbn vbp vdd vss bias_gen
 xpreset vss vss vctrl vdd vss preset
 .ends bench_standby
 
+* VCTRL NODE OF PLL_CORE HOLDING ON A LOST REFERENCE
+* A stopped reference leaves the PFD with DN high and UP low. The logic holds every pump, the
+* bias keeps running and the preset is off, as in pll_core after lock.
+.subckt bench_hold vctrl band0 band1 band2 vdd vss
+xpump1 vss vdd vdd vss vctrl vctrl vbn vdd vdd vss charge_pump
+xpump2_0 vss vdd vdd vss vbp vctrl vbn vdd vdd vss charge_pump
+xpump2_1 vss vdd vdd vss vbp vctrl vbn vdd vdd vss charge_pump
+xpump2_2 vss vdd vdd vss vbp vctrl vbn vdd vdd vss charge_pump
+xpump2_3 vss vdd vdd vss vbp vctrl vbn vdd vdd vss charge_pump
+xcap vctrl band0 band1 band2 vdd vss loop_cap
+xbias vctrl vss vbn vbp vdd vss bias_gen
+xpreset vss vss vctrl vdd vss preset
+.ends bench_hold
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -22,6 +36,15 @@ vss vss 0 0
 xcode7 code7 vdd vdd vdd vdd vss bench_standby
 xcode0 code0 vss vss vss vdd vss bench_standby
 .ic v(code7)={vdd/2} v(code0)={vdd/2}
+
+* HOLD FROM THE LOCKED LEVEL, CODE 0 AND CODE 7
+* The drift is taken from the .ic level, not from the first point, so a failed operating point
+* whose fallback drops the .ic shows as a large drift.
+.param hold_start = 0.94
+.csparam hold_level = {hold_start}
+xhold0 hold0 vss vss vss vdd vss bench_hold
+xhold7 hold7 vdd vdd vdd vdd vss bench_hold
+.ic v(hold0)={hold_start} v(hold7)={hold_start}
 
 * CLOSE ONE BAND STEP SLOWER THAN THE PRESET
 * The search leaves code 7's plates at vdd, the loop closes at code 0 and settles 0.15 V above the
@@ -69,6 +92,20 @@ echo "close_up_leak_1us_na = $&up_leak"
 echo "close_down_leak_1us_na = $&down_leak"
 echo "close_leak_1us_na = $&close_leak"
 echo "close_leak_4us_na = $&close_leak_4us"
+
+* Hold on a lost reference, in mV over the first 3 us of the same run
+foreach code hold0 hold7
+  meas tran at3us_$code find v($code) at=3u
+  meas tran high_$code max v($code) from=0 to=3u
+  meas tran low_$code min v($code) from=0 to=3u
+  let drift_$code = (at3us_$code - hold_level)*1e3
+  let rise_$code = (high_$code - hold_level)*1e3
+  let fall_$code = (low_$code - hold_level)*1e3
+end
+echo "ref_loss_hold_drift_mv = $&drift_hold0"
+echo "ref_loss_hold_rise_mv = $&rise_hold0"
+echo "ref_loss_hold_fall_mv = $&fall_hold0"
+echo "ref_loss_hold_drift_code7_mv = $&drift_hold7"
 
 * CPU TIME OF THIS RUN
 shell python3 $ROOT/benches/cpu_minutes.py
