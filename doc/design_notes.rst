@@ -1125,6 +1125,28 @@ Preset and standby
   of magnitude below the 0.5 to 1 mV/us that the plan expected for an unisolated C1. Stacked
   pull-down nfets of the same resistance, four times the area, leaked more (886 pA), so the nfets
   are left single. The drift stays far inside the 10 us row.
+- **A stopped reference let vctrl climb.** With the reference stopped in lock the PFD is left
+  with DN high and UP low, and without hold pump 1 and pump 2 charged vctrl from 0.940 to
+  1.346 V in 3 us at tt (a hand-run copy of the hold deck below with hold low, bias running).
+  The logic now holds both pumps once the reference is lost. The standby bench runs the same
+  blocks as pll_core joins them (pump 1, the four pump-2 cells, loop_cap, bias_gen with pd low
+  and the preset off) with hold high, from vctrl at 0.94 V. Row ref_loss_hold_drift takes code 0,
+  which has a third of code 7's capacitance on vctrl. The drift is taken against the ``.ic``
+  level, so a failed operating point whose fallback drops the ``.ic`` would show as a large
+  drift. The figures come from ``signoff sim signoff/hoysel.toml standby --corner CORNER`` at
+  0ac3175, and every other row of the bench printed the values of the README's results table.
+
+  ========  ===================  ===================  ===============
+  Corner    Code 0, 3 us (mV)    Code 7, 3 us (mV)    bench_cpu_min
+  ========  ===================  ===================  ===============
+  tt        +0.0025              +0.0009              0.27
+  ss_hot    +0.121               +0.041               0.24
+  ff_cold   +0.0001              0.0000               0.20
+  ========  ===================  ===================  ===============
+
+  The held vctrl only rises at every corner (it never falls below 0.94 V in the run). We take
+  the cause to be each pump's off hold pfet, which has vdd less vctrl across it while DN keeps
+  the source switch on, but have not run it apart.
 
 Control logic
 -------------
