@@ -38,7 +38,9 @@ FIGURES = {
 
 # Cases that fail for a known reason outside the logic. Each is run and printed every time, and
 # one that passes fails the bench, so that the list never outlives its reason.
-MISSES = {}
+MISSES = {
+    "driver_reference_lost": "needs the REF_LOST flag in pll_ctrl and the harness's stop_reference and restart_reference",
+}
 
 
 def build_driver(folder):

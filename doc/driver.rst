@@ -6,8 +6,9 @@ C that also builds as C++. It reaches pll_ctrl's registers only through the bus 
 hands it, so the same file runs on a SoC and in the logic bench. The header holds the register
 map and the status codes.
 
-The bus is a ``hoysel_bus`` of three callbacks and a context pointer that the driver passes back
-to each of them:
+The caller keeps one ``hoysel_device`` for the PLL and passes it to every call. It holds the bus
+and the interrupt record. The bus is a ``hoysel_bus`` of three callbacks and a context pointer
+that the driver passes back to each of them:
 
 .. list-table::
    :header-rows: 1
@@ -35,26 +36,34 @@ Functions
    * - Function
      - Does
      - Returns
-   * - ``hoysel_start(bus, timeout, elapsed)``
-     - Turns the loop off, clears both interrupt flags, enables the loop with the interrupt and
-       waits for lock. elapsed, if not null, gets the cycles from the enable to the lock.
+   * - ``hoysel_start(device, timeout, elapsed)``
+     - Turns the loop off, clears the interrupt flags and the record, enables the loop with the
+       interrupt and waits for lock. elapsed, if not null, gets the cycles from the enable to
+       the lock.
      - OK, TIMEOUT, CALIBRATION_FAILED
-   * - ``hoysel_wait_lock(bus, timeout, elapsed)``
+   * - ``hoysel_wait_lock(device, timeout, elapsed)``
      - Waits for the lock flag.
      - OK, TIMEOUT, CALIBRATION_FAILED
-   * - ``hoysel_service_interrupt(bus, timeout, flags)``
-     - Reads IRQ, clears what it read by writing it back, and after a loss of lock waits for
-       the logic's relock. flags, if not null, gets the IRQ bits read.
-     - OK (no flag), RELOCKED, TIMEOUT, CALIBRATION_FAILED
-   * - ``hoysel_set_band(bus, band, timeout)``
+   * - ``hoysel_service_interrupt(device, flags)``
+     - The interrupt routine. Reads IRQ, clears what it read by writing it back, counts each
+       flag in the record and returns without waiting. flags, if not null, gets the IRQ bits
+       read.
+     - OK
+   * - ``hoysel_check_events(device, timeout, events)``
+     - Called by the application after an interrupt. Takes what the routine recorded and
+       returns a calibration failure not yet returned, then a lost reference, then a loss of
+       lock, after which it waits for the logic's relock. events, if not null, gets the IRQ bits
+       of what it returns.
+     - OK (nothing new), RELOCKED, TIMEOUT, CALIBRATION_FAILED, REFERENCE_LOST
+   * - ``hoysel_set_band(device, band, timeout)``
      - Writes a band override (0 to 7) and waits for lock on it.
      - OK, TIMEOUT, CALIBRATION_FAILED, INVALID_ARGUMENT
-   * - ``hoysel_clear_band(bus, timeout)``
+   * - ``hoysel_clear_band(device, timeout)``
      - Clears the override and waits for lock. Without a completed search the logic first runs
        the preset and the search.
      - OK, TIMEOUT, CALIBRATION_FAILED
 
-Every function returns INVALID_ARGUMENT when the bus or one of its callbacks is null.
+Every function returns INVALID_ARGUMENT when the device is null or one of its callbacks is null.
 
 .. list-table::
    :header-rows: 1
@@ -64,22 +73,60 @@ Every function returns INVALID_ARGUMENT when the bus or one of its callbacks is 
      - Meaning
    * - ``HOYSEL_OK``
      - 0
-     - Locked, or no interrupt flag was set
+     - Locked, or nothing new was recorded
    * - ``HOYSEL_RELOCKED``
      - 1
-     - A loss of lock was cleared and the loop locked again
+     - A loss of lock was recorded and the loop locked again
    * - ``HOYSEL_TIMEOUT``
      - -1
      - No lock within the time-out
    * - ``HOYSEL_CALIBRATION_FAILED``
      - -2
-     - STATUS or IRQ reports a calibration failure
+     - STATUS reports a calibration failure
    * - ``HOYSEL_INVALID_ARGUMENT``
      - -3
-     - A band above 7, or a bus with a null callback
+     - A band above 7, or a device or callback that is null
+   * - ``HOYSEL_REFERENCE_LOST``
+     - -4
+     - The reference stopped, and the loop is held until it returns
 
 A failed calibration holds until the loop is turned off, so we recover from it with
 ``hoysel_start``, which passes through the off state.
+
+Interrupts
+----------
+
+pll_ctrl raises irq, when CTRL enables it, for any of three IRQ flags. Each is cleared by
+writing 1 to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Flag
+     - Set when
+   * - 0 (0x01)
+     - LOSS_OF_LOCK
+     - The lock is lost. The logic relocks by itself.
+   * - 1 (0x02)
+     - CAL_FAILURE
+     - The search or the lock time-out fails, and the loop stays failed until it is turned off.
+   * - 2 (0x04)
+     - REF_LOST
+     - The reference stops. The locked bit then reads 0 and both pumps hold. The flag stays set
+       after the reference returns, and the logic relocks by itself.
+
+The interrupt routine never waits. It only counts the flags that it clears, and the application
+calls ``hoysel_check_events`` from its own context to learn what happened and to wait for a
+relock. The routine writes only the counts and the application's calls write only the rest of
+the record, so the two sides need no lock between them.
+
+A calibration failure is returned exactly once a start, by the first call that meets it. When
+the failure is raised while ``hoysel_check_events`` waits for a relock, that call returns it,
+and the CAL_FAILURE flag that the routine records afterwards gives nothing more. The same holds
+for a failure that ``hoysel_start`` or another waiting call has returned. After
+REFERENCE_LOST the application waits for lock with ``hoysel_wait_lock`` once it knows the
+reference is back.
 
 Build and bench
 ---------------
@@ -102,11 +149,21 @@ resume function.
      - hoysel_start with a 50-cycle time-out returns TIMEOUT after exactly 50 cycles during the
        search, and hoysel_wait_lock then locks
    * - driver_loss_serviced
-     - After two dropped fb edges the interrupt is serviced, IRQ and irq read zero and the loop
-       is locked again
+     - After two dropped fb edges the routine records the loss, hoysel_check_events returns
+       RELOCKED, and IRQ and irq read zero
    * - driver_calibration_failure
-     - A reference below band 7's reach makes hoysel_start and the service report the failure,
-       and the service clears the flag
+     - A reference below band 7's reach makes hoysel_start return the failure, the routine
+       clears the flag, and hoysel_check_events returns nothing more
+   * - driver_failure_during_relock
+     - With vctrl held where the ring runs fastest the lock is lost and the lock time-out fails
+       while hoysel_check_events waits for the relock. That call returns the failure, the
+       routine then records CAL_FAILURE, and the next check returns OK, so the failure is
+       returned once
+   * - driver_reference_lost
+     - With the reference stopped after lock, irq rises within 16 fb edges. Once it is back the
+       routine records REF_LOST, hoysel_check_events returns REFERENCE_LOST once, and
+       hoysel_wait_lock locks within 200 cycles. It needs the REF_LOST flag in pll_ctrl and
+       the harness's reference stop, and is a listed miss of the logic bench until both exist
    * - driver_band_override
      - hoysel_set_band refuses band 8, sets the band next to the searched one and locks on it,
        and hoysel_clear_band returns to the searched band

@@ -39,6 +39,8 @@ extern "C" {
 /* IRQ BITS, WRITE 1 TO CLEAR */
 #define HOYSEL_IRQ_LOSS_OF_LOCK   0x01u
 #define HOYSEL_IRQ_CAL_FAILURE    0x02u
+#define HOYSEL_IRQ_REF_LOST       0x04u
+#define HOYSEL_IRQ_ALL            0x07u
 
 #define HOYSEL_BANDS              8u
 
@@ -48,7 +50,8 @@ typedef enum {
     HOYSEL_RELOCKED = 1,
     HOYSEL_TIMEOUT = -1,
     HOYSEL_CALIBRATION_FAILED = -2,
-    HOYSEL_INVALID_ARGUMENT = -3
+    HOYSEL_INVALID_ARGUMENT = -3,
+    HOYSEL_REFERENCE_LOST = -4
 } hoysel_status;
 
 /* BUS */
@@ -63,12 +66,27 @@ typedef struct {
     void *context;
 } hoysel_bus;
 
+/* DEVICE
+   The interrupt routine writes only the event counts, and the application's calls write only
+   the rest, so the two never write the same field and need no lock. */
+typedef struct {
+    hoysel_bus bus;
+    volatile uint8_t losses;            /* flags cleared by the interrupt routine */
+    volatile uint8_t failures;
+    volatile uint8_t reference_losses;
+    uint8_t losses_taken;               /* counts already taken by hoysel_check_events */
+    uint8_t failures_taken;
+    uint8_t reference_losses_taken;
+    uint8_t failure_returned;           /* this start's failure has been returned */
+} hoysel_device;
+
 /* API */
-hoysel_status hoysel_start(const hoysel_bus *bus, uint32_t timeout_cycles, uint32_t *elapsed_cycles);
-hoysel_status hoysel_wait_lock(const hoysel_bus *bus, uint32_t timeout_cycles, uint32_t *elapsed_cycles);
-hoysel_status hoysel_service_interrupt(const hoysel_bus *bus, uint32_t timeout_cycles, uint8_t *flags);
-hoysel_status hoysel_set_band(const hoysel_bus *bus, uint8_t band, uint32_t timeout_cycles);
-hoysel_status hoysel_clear_band(const hoysel_bus *bus, uint32_t timeout_cycles);
+hoysel_status hoysel_start(hoysel_device *device, uint32_t timeout_cycles, uint32_t *elapsed_cycles);
+hoysel_status hoysel_wait_lock(hoysel_device *device, uint32_t timeout_cycles, uint32_t *elapsed_cycles);
+hoysel_status hoysel_service_interrupt(hoysel_device *device, uint8_t *flags);
+hoysel_status hoysel_check_events(hoysel_device *device, uint32_t timeout_cycles, uint8_t *events);
+hoysel_status hoysel_set_band(hoysel_device *device, uint8_t band, uint32_t timeout_cycles);
+hoysel_status hoysel_clear_band(hoysel_device *device, uint32_t timeout_cycles);
 
 #ifdef __cplusplus
 }

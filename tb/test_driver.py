@@ -5,14 +5,15 @@ import cocotb
 from cocotb.task import bridge, resume
 from cocotb.triggers import ReadOnly, RisingEdge
 
-from harness import (CAL_FAILED, CAL_FAILURE, COLD_BUDGET, IRQ, LOCKED, LOSS_OF_LOCK, STATUS,
-                     parameters, record, status_band, status_state)
+from harness import (CAL_FAILED, CAL_FAILURE, COLD_BUDGET, IRQ, LOCKED, LOSS_OF_LOCK, RELOCK_BUDGET,
+                     STATUS, parameters, record, status_band, status_state)
 from test_loop import check_false_locks, frequency, start
 
-# STATUS CODES OF hoysel_driver.h
-OK, RELOCKED, TIMEOUT, CALIBRATION_FAILED, INVALID_ARGUMENT = 0, 1, -1, -2, -3
-NAMES = {OK: "OK", RELOCKED: "RELOCKED", TIMEOUT: "TIMEOUT",
-         CALIBRATION_FAILED: "CALIBRATION_FAILED", INVALID_ARGUMENT: "INVALID_ARGUMENT"}
+# STATUS CODES AND IRQ BITS OF hoysel_driver.h
+OK, RELOCKED, TIMEOUT, CALIBRATION_FAILED, INVALID_ARGUMENT, REFERENCE_LOST = 0, 1, -1, -2, -3, -4
+NAMES = {OK: "OK", RELOCKED: "RELOCKED", TIMEOUT: "TIMEOUT", CALIBRATION_FAILED: "CALIBRATION_FAILED",
+         INVALID_ARGUMENT: "INVALID_ARGUMENT", REFERENCE_LOST: "REFERENCE_LOST"}
+REF_LOST = 0x04
 
 SHORT_TIMEOUT = 50
 
@@ -25,17 +26,25 @@ class Bus(ctypes.Structure):
     _fields_ = [("read", READ), ("write", WRITE), ("wait", WAIT), ("context", ctypes.c_void_p)]
 
 
+class Device(ctypes.Structure):
+    _fields_ = [("bus", Bus)] + [(name, ctypes.c_uint8) for name in (
+        "losses", "failures", "reference_losses", "losses_taken", "failures_taken",
+        "reference_losses_taken", "failure_returned")]
+
+
 def library():
     path = os.environ.get("HOYSEL_DRIVER_LIBRARY")
     if not path or not os.path.isfile(path):
         raise RuntimeError(f"HOYSEL_DRIVER_LIBRARY names no driver library ({path})")
     driver = ctypes.CDLL(path)
-    pointer = ctypes.POINTER(Bus)
+    pointer = ctypes.POINTER(Device)
     cycles = ctypes.POINTER(ctypes.c_uint32)
+    flags = ctypes.POINTER(ctypes.c_uint8)
     signatures = {
         "hoysel_start": [pointer, ctypes.c_uint32, cycles],
         "hoysel_wait_lock": [pointer, ctypes.c_uint32, cycles],
-        "hoysel_service_interrupt": [pointer, ctypes.c_uint32, ctypes.POINTER(ctypes.c_uint8)],
+        "hoysel_service_interrupt": [pointer, flags],
+        "hoysel_check_events": [pointer, ctypes.c_uint32, flags],
         "hoysel_set_band": [pointer, ctypes.c_uint8, ctypes.c_uint32],
         "hoysel_clear_band": [pointer, ctypes.c_uint32],
     }
@@ -77,18 +86,21 @@ class Driver:
                     return fallback
             return call
 
-        self.bus = Bus(READ(guarded(read, 0)), WRITE(guarded(write, None)),
-                       WAIT(guarded(wait, None)), None)
+        self.device = Device(Bus(READ(guarded(read, 0)), WRITE(guarded(write, None)),
+                                 WAIT(guarded(wait, None)), None))
+        self.failures_returned = 0
 
     async def call(self, name, *arguments):
         function = getattr(self.library, name)
 
         def blocking():
-            return function(ctypes.byref(self.bus), *arguments)
+            return function(ctypes.byref(self.device), *arguments)
 
         result = await bridge(blocking)()
         if self.errors:
             raise self.errors[0]
+        if result == CALIBRATION_FAILED:
+            self.failures_returned += 1
         return result
 
     async def start(self, timeout):
@@ -101,10 +113,15 @@ class Driver:
         result = await self.call("hoysel_wait_lock", timeout, ctypes.byref(elapsed))
         return result, elapsed.value
 
-    async def service_interrupt(self, timeout):
+    async def service_interrupt(self):
         flags = ctypes.c_uint8(0)
-        result = await self.call("hoysel_service_interrupt", timeout, ctypes.byref(flags))
+        result = await self.call("hoysel_service_interrupt", ctypes.byref(flags))
         return result, flags.value
+
+    async def check_events(self, timeout):
+        events = ctypes.c_uint8(0)
+        result = await self.call("hoysel_check_events", timeout, ctypes.byref(events))
+        return result, events.value
 
     async def set_band(self, band, timeout):
         return await self.call("hoysel_set_band", band, timeout)
@@ -191,12 +208,15 @@ async def driver_loss_serviced(dut):
     harness.drop_fb = 2
     raised = await wait_irq(harness, 20)
     assert raised is not None, f"{case}: no interrupt after a missing fb edge"
-    result, flags = await driver.service_interrupt(COLD_BUDGET)
+    serviced, flags = await driver.service_interrupt()
+    result, events = await driver.check_events(COLD_BUDGET)
     status = await harness.read(STATUS)
-    record(case, irq_cycles=raised, result=NAMES.get(result, result), flags=flags, status=status)
-    expect(case, "hoysel_service_interrupt", result, RELOCKED)
-    assert flags == LOSS_OF_LOCK, f"{case}: the driver read IRQ as {flags:#04x}"
-    assert status & LOCKED, f"{case}: STATUS reads {status:#04x} after the service"
+    record(case, irq_cycles=raised, result=NAMES.get(result, result), flags=flags, events=events, status=status)
+    expect(case, "hoysel_service_interrupt", serviced, OK)
+    assert flags == LOSS_OF_LOCK, f"{case}: the interrupt routine read IRQ as {flags:#04x}"
+    expect(case, "hoysel_check_events", result, RELOCKED)
+    assert events == LOSS_OF_LOCK, f"{case}: events {events:#04x} returned"
+    assert status & LOCKED, f"{case}: STATUS reads {status:#04x} after the check"
     await check_quiet(harness, case)
     check_false_locks(harness, case)
 
@@ -211,15 +231,106 @@ async def driver_calibration_failure(dut):
     result, elapsed = await driver.start(2 * COLD_BUDGET)
     expect(case, "hoysel_start", result, CALIBRATION_FAILED)
     raised = await wait_irq(harness, 4)
-    serviced, flags = await driver.service_interrupt(COLD_BUDGET)
+    serviced, flags = await driver.service_interrupt()
+    checked, events = await driver.check_events(COLD_BUDGET)
     status = await harness.read(STATUS)
     record(case, ref_hz=harness.ref_hz, driver_cycles=elapsed, irq_cycles=raised,
-           result=NAMES.get(serviced, serviced), flags=flags)
+           result=NAMES.get(checked, checked), flags=flags, events=events)
     assert raised is not None, f"{case}: no interrupt with the failure"
-    expect(case, "hoysel_service_interrupt", serviced, CALIBRATION_FAILED)
+    expect(case, "hoysel_service_interrupt", serviced, OK)
     assert flags == CAL_FAILURE and status & CAL_FAILED, f"{case}: IRQ {flags:#04x}, STATUS {status:#04x}"
+    expect(case, "hoysel_check_events after hoysel_start returned the failure", checked, OK)
+    assert events == 0, f"{case}: events {events:#04x} returned for a failure already returned"
+    assert driver.failures_returned == 1, f"{case}: the failure was returned {driver.failures_returned} times"
     assert not harness.lock_rises, f"{case}: lock flagged before the failure"
     await check_quiet(harness, case)
+
+
+@cocotb.test()
+async def driver_failure_during_relock(dut):
+    case = "driver_failure_during_relock"
+    model = parameters()
+    harness, driver = await bring_up(dut, 100e6, case)
+    await harness.cycles(40)
+
+    # vctrl is held where the ring runs fastest, so feedback edges come two in a cycle, the
+    # lock is lost and never comes back, and the logic fails when its lock time-out runs out.
+    band = harness.loop.band
+    fast_v = max(model.tuning_vctrl_v, key=lambda vctrl: frequency(model, band, vctrl))
+    assert frequency(model, band, fast_v) > 1.1 * 8 * harness.ref_hz, f"{case}: band {band} has no fast point"
+    harness.force_vctrl_v = fast_v
+    raised = await wait_irq(harness, 20)
+    assert raised is not None, f"{case}: no interrupt after the lock was lost"
+    loss_serviced, loss_flags = await driver.service_interrupt()
+    waited, waited_events = await driver.check_events(COLD_BUDGET)
+
+    failure_raised = await wait_irq(harness, 4)
+    failure_serviced, failure_flags = await driver.service_interrupt()
+    checked, checked_events = await driver.check_events(COLD_BUDGET)
+    harness.force_vctrl_v = None
+    status = await harness.read(STATUS)
+    record(case, held_vctrl_v=fast_v, irq_cycles=raised, loss_flags=loss_flags,
+           wait_result=NAMES.get(waited, waited), wait_events=waited_events, failure_irq_cycles=failure_raised,
+           failure_flags=failure_flags, check_result=NAMES.get(checked, checked), check_events=checked_events,
+           failures_returned=driver.failures_returned)
+    expect(case, "hoysel_service_interrupt on the loss", loss_serviced, OK)
+    assert loss_flags == LOSS_OF_LOCK, f"{case}: the interrupt routine read IRQ as {loss_flags:#04x} on the loss"
+    expect(case, "hoysel_check_events waiting for relock", waited, CALIBRATION_FAILED)
+    assert waited_events == LOSS_OF_LOCK | CAL_FAILURE, f"{case}: events {waited_events:#04x} after the wait"
+    assert failure_raised is not None, f"{case}: no interrupt with the failure"
+    expect(case, "hoysel_service_interrupt on the failure", failure_serviced, OK)
+    assert failure_flags == CAL_FAILURE, f"{case}: the interrupt routine read IRQ as {failure_flags:#04x}"
+    expect(case, "hoysel_check_events after the failure was returned", checked, OK)
+    assert checked_events == 0, f"{case}: events {checked_events:#04x} returned for a failure already returned"
+    assert driver.failures_returned == 1, f"{case}: the failure was returned {driver.failures_returned} times"
+    assert status & CAL_FAILED and not status & LOCKED, f"{case}: STATUS reads {status:#04x}"
+    await check_quiet(harness, case)
+    check_false_locks(harness, case)
+
+
+@cocotb.test()
+async def driver_reference_lost(dut):
+    case = "driver_reference_lost"
+    harness, driver = await bring_up(dut, 100e6, case)
+    assert hasattr(harness, "stop_reference") and hasattr(harness, "restart_reference"), (
+        f"{case}: the harness can't stop the reference")
+    await harness.cycles(40)
+
+    # The bus runs on the reference, so the driver is called once the reference is back.
+    harness.stop_reference()
+    raised = None
+    for edge in range(16):
+        await RisingEdge(dut.clk_fb)
+        await ReadOnly()
+        if int(dut.irq.value):
+            raised = edge
+            break
+    harness.restart_reference()
+    serviced, flags = await driver.service_interrupt()
+    result, events = await driver.check_events(RELOCK_BUDGET)
+    relocked, cycles = await driver.wait_lock(RELOCK_BUDGET)
+
+    # A loss of lock that the logic raised beside the lost reference is serviced too, and the
+    # lost reference must not be returned again.
+    later = []
+    for _ in range(2):
+        if not int(dut.irq.value):
+            break
+        await driver.service_interrupt()
+        later.append(await driver.check_events(RELOCK_BUDGET))
+    record(case, fb_edges_to_irq=raised, flags=flags, result=NAMES.get(result, result), events=events,
+           relock_cycles=cycles, later=[(NAMES.get(code, code), bits) for code, bits in later])
+    assert raised is not None, f"{case}: no interrupt within 16 fb edges of the stopped reference"
+    expect(case, "hoysel_service_interrupt", serviced, OK)
+    assert flags & REF_LOST, f"{case}: the interrupt routine read IRQ as {flags:#04x}"
+    expect(case, "hoysel_check_events", result, REFERENCE_LOST)
+    assert events & REF_LOST, f"{case}: events {events:#04x} returned"
+    expect(case, "hoysel_wait_lock after the reference returned", relocked, OK)
+    for code, bits in later:
+        assert code in (OK, RELOCKED) and not bits & REF_LOST, (
+            f"{case}: a later check returned {NAMES.get(code, code)} with events {bits:#04x}")
+    await check_quiet(harness, case)
+    check_false_locks(harness, case)
 
 
 # BAND OVERRIDE
