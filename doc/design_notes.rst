@@ -1061,6 +1061,16 @@ Loop model
   0.11 fC and put seed 9 at tt at 1136 uV against 896 uV with the quadratic (hand runs of the
   deck). The quadratic leaves at most 0.022 fC (spur_lock_residual_fc), and the bench fails a seed
   above 5% of pump 1's charge across 100 ps.
+- **The zero-charge offset moved with the BLAS kernels.** The quadratic's zero was first taken
+  from its fitted coefficients (numpy's least-squares fit and the companion matrix's roots).
+  Where pump 1's charge is nearly straight in the offset, the leading coefficient is a rounding
+  residue and the root can land anywhere in the bracket. The unit test failed that way in the
+  design review's runs with OPENBLAS_CORETYPE and OPENBLAS_L2_SIZE unset. The zero now comes
+  from bisecting the same quadratic, written in Newton form on the bracket's own points, between
+  the measured signs. The unit tests hold straight curves perturbed by a few ulps, of both slopes
+  and with the zero at 159 places across the grid, to 1e-9 ns, where the old code missed them.
+  ``make unit`` at 8bbba63 passed its 406 tests both with the two variables unset and as the
+  machine sets them.
 - **A mismatch sample stopped on a false operating point.** Seed 9 at ss_hot settled with
   up_long_b at -245 V and up_drain at 9.2 kV across the PFD's xhigh_po watch resistor, and its
   transient stopped on a time step too small (at 21fee12 it is still the one seed that fails its

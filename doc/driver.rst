@@ -128,6 +128,10 @@ for a failure that ``hoysel_start`` or another waiting call has returned. After
 REFERENCE_LOST the application waits for lock with ``hoysel_wait_lock`` once it knows the
 reference is back.
 
+The first interrupt routine waited for the relock itself. A failure raised during that wait
+came back twice, once from the wait and once from the CAL_FAILURE flag at the next interrupt,
+and the routine held the processor for up to the whole time-out.
+
 Build and bench
 ---------------
 
@@ -169,5 +173,6 @@ resume function.
        and hoysel_clear_band returns to the searched band
 
 With the tt parameter file, ``signoff sim signoff/hoysel.toml logic --corner tt`` at commit
-f44f446 passed all six cases. The driver saw the lock 243 cycles after the enable at 50 MHz and 268 cycles after
-it at 100 MHz, the same cycles as the bench's own cold-lock cases.
+8bbba63 passed seven of the eight driver cases, and driver_reference_lost failed as its listed
+miss. The driver saw the lock 244 cycles after the enable at 50 MHz and 269 cycles after it at
+100 MHz, the same cycles as the bench's own cold-lock cases.
