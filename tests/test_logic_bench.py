@@ -62,3 +62,11 @@ def test_driver_status_codes_match_the_bench():
     names = re.search(r"^(OK, .*) = (.*)$", source, re.MULTILINE)
     bench = dict(zip(names.group(1).split(", "), (int(value) for value in names.group(2).split(", "))))
     assert {f"HOYSEL_{name}": value for name, value in bench.items()} == codes
+
+
+def test_driver_irq_bits_match_the_driver_cases():
+    values = header_values()
+    source = (ROOT / "tb" / "test_driver.py").read_text()
+    bench = int(re.search(r"^REF_LOST = (0x[0-9a-f]+)$", source, re.MULTILINE).group(1), 16)
+    assert values["IRQ_REF_LOST"] == bench == 0x04
+    assert values["IRQ_ALL"] == values["IRQ_LOSS_OF_LOCK"] | values["IRQ_CAL_FAILURE"] | values["IRQ_REF_LOST"]
