@@ -121,12 +121,13 @@ calls ``hoysel_check_events`` from its own context to learn what happened and to
 relock. The routine writes only the counts and the application's calls write only the rest of
 the record, so the two sides need no lock between them.
 
-A calibration failure is returned exactly once a start, by the first call that meets it. When
-the failure is raised while ``hoysel_check_events`` waits for a relock, that call returns it,
+``hoysel_check_events`` returns a calibration failure only when no call has returned it since
+the last start. When the failure is raised while it waits for a relock, that call returns it,
 and the CAL_FAILURE flag that the routine records afterwards gives nothing more. The same holds
-for a failure that ``hoysel_start`` or another waiting call has returned. After
-REFERENCE_LOST the application waits for lock with ``hoysel_wait_lock`` once it knows the
-reference is back.
+for a failure that ``hoysel_start`` or another waiting call has returned, and a loss of lock
+recorded on a failed loop is dropped. A call that waits for lock on a failed loop still returns
+CALIBRATION_FAILED as its own result. After REFERENCE_LOST the application waits for lock with
+``hoysel_wait_lock`` once it knows the reference is back.
 
 The first interrupt routine waited for the relock itself. A failure raised during that wait
 came back twice, once from the wait and once from the CAL_FAILURE flag at the next interrupt,

@@ -141,7 +141,7 @@ hoysel_status hoysel_service_interrupt(hoysel_device *device, uint8_t *flags)
 hoysel_status hoysel_check_events(hoysel_device *device, uint32_t timeout_cycles, uint8_t *events)
 {
     uint8_t found = 0;
-    uint8_t status;
+    uint8_t failed;
     hoysel_status result = HOYSEL_OK;
 
     if (!device_valid(device)) {
@@ -158,8 +158,8 @@ hoysel_status hoysel_check_events(hoysel_device *device, uint32_t timeout_cycles
 
     /* A failure is returned once a start, by whichever call meets it first. The flag that the
        interrupt routine counts for it only tells this call to look. */
-    status = read_register(device, HOYSEL_STATUS);
-    if ((status & HOYSEL_STATUS_CAL_FAILED) && !device->failure_returned) {
+    failed = read_register(device, HOYSEL_STATUS) & HOYSEL_STATUS_CAL_FAILED;
+    if (failed && !device->failure_returned) {
         device->failure_returned = 1u;
         found |= HOYSEL_IRQ_CAL_FAILURE;
         result = HOYSEL_CALIBRATION_FAILED;
@@ -167,6 +167,9 @@ hoysel_status hoysel_check_events(hoysel_device *device, uint32_t timeout_cycles
         /* The logic relocks by itself once the reference is back, which the caller has to
            judge, so the wait for lock is left to it. */
         result = HOYSEL_REFERENCE_LOST;
+    } else if (failed) {
+        /* A failed loop never relocks, and its failure has been returned already. */
+        found = 0u;
     } else if (found & HOYSEL_IRQ_LOSS_OF_LOCK) {
         result = hoysel_wait_lock(device, timeout_cycles, NULL);
         if (result == HOYSEL_OK) {
