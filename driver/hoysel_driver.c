@@ -156,8 +156,8 @@ hoysel_status hoysel_check_events(hoysel_device *device, uint32_t timeout_cycles
         found |= HOYSEL_IRQ_REF_LOST;
     }
 
-    /* A failure is returned once a start, by whichever call meets it first. The flag that the
-       interrupt routine counts for it only tells this call to look. */
+    /* A failure is returned here only if no call has returned it since the start. STATUS
+       decides, because the interrupt routine may not have run yet. */
     failed = read_register(device, HOYSEL_STATUS) & HOYSEL_STATUS_CAL_FAILED;
     if (failed && !device->failure_returned) {
         device->failure_returned = 1u;

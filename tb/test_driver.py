@@ -3,7 +3,8 @@ import os
 
 import cocotb
 from cocotb.task import bridge, resume
-from cocotb.triggers import ReadOnly, RisingEdge
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from harness import (CAL_FAILED, CAL_FAILURE, COLD_BUDGET, IRQ, LOCKED, LOSS_OF_LOCK, RELOCK_BUDGET,
                      STATUS, parameters, record, status_band, status_state)
@@ -296,11 +297,17 @@ async def driver_reference_lost(dut):
         f"{case}: the harness can't stop the reference")
     await harness.cycles(40)
 
-    # The bus runs on the reference, so the driver is called once the reference is back.
+    # The bus runs on the reference, so the driver is called once the reference is back. The
+    # fb edges are awaited against a deadline, so that a loop that stops with the reference
+    # fails the case instead of hanging the bench.
     harness.stop_reference()
     raised = None
+    deadline_ps = get_sim_time("ps") + 40 * harness.period_ps
+    fb_edge = RisingEdge(dut.clk_fb)
     for edge in range(16):
-        await RisingEdge(dut.clk_fb)
+        left_ps = round(deadline_ps - get_sim_time("ps"))
+        if left_ps <= 0 or await First(fb_edge, Timer(left_ps, "ps")) is not fb_edge:
+            break
         await ReadOnly()
         if int(dut.irq.value):
             raised = edge
