@@ -1069,7 +1069,7 @@ Loop model
   from bisecting the same quadratic, written in Newton form on the bracket's own points, between
   the measured signs. The unit tests hold straight curves perturbed by a few ulps, of both slopes
   and with the zero at 159 places across the grid, to 1e-9 ns, where the old code missed them.
-  ``make unit`` at 8bbba63 passed its 406 tests both with the two variables unset and as the
+  ``make unit`` at 7d4918c passed its 407 tests both with the two variables unset and as the
   machine sets them.
 - **A mismatch sample stopped on a false operating point.** Seed 9 at ss_hot settled with
   up_long_b at -245 V and up_drain at 9.2 kV across the PFD's xhigh_po watch resistor, and its

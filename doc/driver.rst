@@ -174,6 +174,6 @@ resume function.
        and hoysel_clear_band returns to the searched band
 
 With the tt parameter file, ``signoff sim signoff/hoysel.toml logic --corner tt`` at commit
-8bbba63 passed seven of the eight driver cases, and driver_reference_lost failed as its listed
+7d4918c passed seven of the eight driver cases, and driver_reference_lost failed as its listed
 miss. The driver saw the lock 244 cycles after the enable at 50 MHz and 269 cycles after it at
 100 MHz, the same cycles as the bench's own cold-lock cases.
