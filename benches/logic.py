@@ -32,6 +32,9 @@ FIGURES = {
     "override_cleared_in_standby": "cold_lock_cycles",
     "override_cleared_in_preset": "cold_lock_cycles",
     "loss_without_slip": "relock_cycles",
+    "reference_short_loss": "relock_cycles",
+    "reference_long_loss": "cold_lock_cycles",
+    "reference_lost_in_search": "cold_lock_cycles",
     "driver_lock_50": "driver_cycles",
     "driver_lock_100": "driver_cycles",
 }

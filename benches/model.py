@@ -216,8 +216,8 @@ def acquisition(parameters_file, folder):
     if process.returncode != 0:
         raise BenchError(f"the logic's acquisition cases did not run (exit {process.returncode})")
     lines = [line for line in process.stdout.splitlines() if re.match(r"^\w+ = [-+0-9.eE]+$", line)]
-    if len(lines) != 5:
-        raise BenchError(f"the acquisition cases gave {len(lines)} figures, not 5")
+    if len(lines) != 6:
+        raise BenchError(f"the acquisition cases gave {len(lines)} figures, not 6")
     return lines
 
 

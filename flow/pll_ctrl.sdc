@@ -35,11 +35,12 @@ set_load 0.02 [all_outputs]
 # mean arrival at the registers instead of its ideal edge at the port.
 source $::env(SIGNOFF_SDC_TCL)
 set reference [at_mean_arrival clk_ref]
+set outside_delay 3.0
 
-set_input_delay {*}$reference -max 3.0 $register_inputs
+set_input_delay {*}$reference -max $outside_delay $register_inputs
 set_input_delay {*}$reference -min 0.5 $register_inputs
 set_input_delay {*}$reference 0.0 $asynchronous_inputs
-set_output_delay {*}$reference -max 3.0 [all_outputs]
+set_output_delay {*}$reference -max $outside_delay [all_outputs]
 set_output_delay {*}$reference -min 0.0 [all_outputs]
 
 # CROSSINGS
@@ -49,11 +50,21 @@ set_max_delay -ignore_clock_latency $feedback_period -from [get_clocks clk_fb] -
 # Hold is meaningless between unrelated clocks
 set_false_path -hold -from [get_clocks clk_fb] -to [get_clocks clk_ref]
 
-# The internal reset clears the Gray counter while div_rst_n holds the divider, so clk_fb is
-# stopped whenever the reset is released.
+# The reference's Gray count into the feedback watch, bounded as above. The internal reset clears
+# the Gray counter, and div_rst_n the watch, while the divider is held, so clk_fb is stopped
+# whenever either reset is released. The loss acknowledge and irq enable have two-flop
+# synchronisers.
 set_max_delay -ignore_clock_latency $feedback_period -from [get_clocks clk_ref] -to [get_clocks clk_fb]
 # Removal check against a stopped clock
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks clk_fb]
+
+# The feedback side's loss flags reach irq, pump_hold and reg_rdata with no reference edge.
+# They get one feedback period beyond the delay outside the block.
+set feedback_outputs [get_ports {irq pump_hold reg_rdata[*]}]
+set_max_delay -ignore_clock_latency [expr {$feedback_period + $outside_delay}] \
+  -from [get_clocks clk_fb] -to $feedback_outputs
+# Read asynchronously outside the block
+set_false_path -hold -from [get_clocks clk_fb] -to $feedback_outputs
 
 # PFD flags into their two-flop synchronisers, bounded to leave the first stage most of a cycle
 # to settle

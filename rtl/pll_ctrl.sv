@@ -29,6 +29,12 @@ module pll_ctrl (
   localparam logic [7:0] SLOW_COUNT     = 8'd24;  // three quarters of the target
   localparam logic [1:0] WIDE_LIMIT     = 2'd3;   // four flags in a row, counted from zero
 
+  // REFERENCE WATCH, IN FEEDBACK EDGES
+  // fb runs at most 6.1 edges a reference cycle (304 MHz against 50 MHz), and the synchroniser
+  // adds at most one more, so the count never passes 7 while the reference runs.
+  localparam logic [8:0] LOST_EDGES     = 9'd10;
+  localparam logic [8:0] LONG_EDGES     = 9'h1ff; // as standby's 511 cycles, fb near ref in lock
+
   // PRESET SELECT
   localparam logic [1:0] PRESET_OFF    = 2'd0;
   localparam logic [1:0] PRESET_MIDDLE = 2'd1;
@@ -65,6 +71,20 @@ module pll_ctrl (
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // REFERENCE EDGE COUNT
+  // A Gray count of three bits instead of a toggle, because a toggle sampled by fb near half the
+  // reference rate reads as stopped. Three bits alias only below an eighth of the rate.
+  logic [2:0] ref_edges, ref_gray;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      ref_edges <= '0;
+      ref_gray  <= '0;
+    end else begin
+      ref_edges <= ref_edges + 3'd1;
+      ref_gray  <= (ref_edges + 3'd1) ^ ((ref_edges + 3'd1) >> 1);
+    end
 
   // FEEDBACK COUNTER, clk_fb DOMAIN
   // The count advances on the falling edge of clk_fb. In lock the rising fb edge sits on the
@@ -113,7 +133,8 @@ module pll_ctrl (
 
   // REGISTERS
   logic [7:0] ctrl;
-  logic [1:0] irq_flags;
+  logic [2:0] irq_flags;
+  logic       irq_reference;
   logic       loss_event, failure_event;
   logic       enable, standby, override, irq_enable;
   logic [2:0] override_code;
@@ -124,23 +145,111 @@ module pll_ctrl (
   assign override_code = ctrl[5:3];
   assign irq_enable    = ctrl[6];
 
+  // REFERENCE WATCH, clk_fb DOMAIN
+  // Like the Gray count, it runs on the falling fb edge, half a cycle from the reference edges in
+  // lock. The divider's reset clears it, so a stale count can't flag a loss when the divider
+  // starts again. clk_fb is stopped whenever that reset is released.
+  logic [2:0] ref_gray_meta, ref_gray_sync, ref_gray_last;
+  logic [8:0] quiet_edges;                  // fb edges since the reference count last moved
+  logic       ref_moved, lost, lost_next;
+
+  assign ref_moved = ref_gray_sync != ref_gray_last;
+  assign lost_next = !ref_moved && (lost || quiet_edges >= LOST_EDGES - 9'd1);
+
+  always_ff @(negedge clk_fb or negedge div_rst_n)
+    if (!div_rst_n) begin
+      ref_gray_meta <= '0;
+      ref_gray_sync <= '0;
+      ref_gray_last <= '0;
+      quiet_edges   <= '0;
+      lost          <= 1'b0;
+    end else begin
+      ref_gray_meta <= ref_gray;
+      ref_gray_sync <= ref_gray_meta;
+      ref_gray_last <= ref_gray_sync;
+      lost          <= lost_next;
+      if (ref_moved)                      quiet_edges <= '0;
+      else if (quiet_edges != LONG_EDGES) quiet_edges <= quiet_edges + 9'd1;
+    end
+
+  // LOSS HANDSHAKE, clk_fb SIDE
+  // The request stays up until the reference side acknowledges it, and a loss met while the
+  // last acknowledge is still up waits as pending, so no loss is dropped.
+  logic [1:0] loss_ack_sync, irq_enable_sync;
+  logic       loss_ack, handshake_reset_n;
+  logic       loss_pending, loss_request, loss_long, ref_alarm, irq_alarm;
+  logic       lost_rise, request_start, pending_next, request_next, long_next, alarm_next;
+
+  assign lost_rise     = lost_next && !lost;
+  assign request_start = !loss_request && (loss_pending || lost_rise) && !loss_ack_sync[1];
+  assign pending_next  = (loss_pending || lost_rise) && !request_start;
+  assign request_next  = loss_request ? !loss_ack_sync[1] : request_start;
+  assign long_next     = (loss_long && !(loss_request && !request_next))
+                      || (lost_next && quiet_edges == LONG_EDGES);
+  assign alarm_next    = lost_next || pending_next || request_next;
+
+  always_ff @(negedge clk_fb or negedge handshake_reset_n)
+    if (!handshake_reset_n) begin
+      loss_ack_sync   <= '0;
+      irq_enable_sync <= '0;
+      loss_pending    <= 1'b0;
+      loss_request    <= 1'b0;
+      loss_long       <= 1'b0;
+      ref_alarm       <= 1'b0;
+      irq_alarm       <= 1'b0;
+    end else begin
+      loss_ack_sync   <= {loss_ack_sync[0], loss_ack};
+      irq_enable_sync <= {irq_enable_sync[0], irq_enable};
+      loss_pending    <= pending_next;
+      loss_request    <= request_next;
+      loss_long       <= long_next;
+      ref_alarm       <= alarm_next;
+      irq_alarm       <= alarm_next && irq_enable_sync[1];
+    end
+
+  // LOSS HANDSHAKE, clk_ref SIDE
+  // The acknowledge rises with irq_reference, so irq can't dip between the two halves.
+  logic [1:0] request_sync, long_sync;
+  logic       loss_taken, loss_new, loss_was_long;
+
+  assign loss_new      = request_sync[1] && !loss_taken;
+  assign loss_was_long = long_sync[1];
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      ctrl      <= '0;
-      irq_flags <= '0;
-      irq       <= 1'b0;
+      request_sync <= '0;
+      long_sync    <= '0;
+      loss_taken   <= 1'b0;
+      loss_ack     <= 1'b0;
+    end else begin
+      request_sync <= {request_sync[0], loss_request};
+      long_sync    <= {long_sync[0], loss_long};
+      loss_taken   <= request_sync[1];
+      loss_ack     <= loss_taken;
+    end
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      ctrl          <= '0;
+      irq_flags     <= '0;
+      irq_reference <= 1'b0;
     end else begin
       if (reg_write && reg_addr == ADDR_CTRL) ctrl <= reg_wdata;
 
       // Write 1 to clear, and a new event wins over a clear in the same cycle.
-      for (int i = 0; i < 2; i++) begin
+      for (int i = 0; i < 3; i++) begin
         if (reg_write && reg_addr == ADDR_IRQ && reg_wdata[i]) irq_flags[i] <= 1'b0;
       end
       if (loss_event)    irq_flags[0] <= 1'b1;
       if (failure_event) irq_flags[1] <= 1'b1;
+      if (loss_new)      irq_flags[2] <= 1'b1;
 
-      irq <= irq_enable && (irq_flags != 2'b00);
+      irq_reference <= irq_enable && (irq_flags != 3'b000);
     end
+
+  // An OR of two flops, so no decode can glitch it. irq_alarm falls only after the acknowledge,
+  // by which time irq_reference is up.
+  assign irq = irq_reference | irq_alarm;
 
   // SEQUENCER STATE
   state_t     state, state_next;
@@ -380,6 +489,37 @@ module pll_ctrl (
       default: state_next = OFF;
     endcase
 
+    // REFERENCE BACK AFTER A LOSS
+    // The feedback count shows the stopped stretch from the next cycle on, so the step is left
+    // now and its decisions in this cycle are dropped. A short loss closes on the held vctrl. A
+    // long one, or one before the band is known, runs the preset and the search.
+    if (loss_new) begin
+      locked_next     = 1'b0;
+      loss_next       = 1'b0;
+      failure_next    = 1'b0;
+      cal_failed_next = cal_failed;
+      case (state)
+        PRESET, SEARCH, RECOUNT: begin
+          search_start = 1'b1;
+          band_next    = 3'b100;
+        end
+        CLOSE, LOCKING, LOCKED: begin
+          cal_done_next = cal_done;
+          if (loss_was_long || !band_known) begin
+            search_start = 1'b1;
+            band_next    = 3'b100;
+          end else begin
+            state_next  = CLOSE;
+            timer_next  = '0;
+            count_next  = '0;
+            band_next   = closed_band;
+            preset_next = PRESET_OFF;
+          end
+        end
+        default: ;
+      endcase
+    end
+
     // SEARCH FROM THE MIDDLE PRESET
     if (search_start) begin
       state_next       = PRESET;
@@ -465,26 +605,39 @@ module pll_ctrl (
     end
 
   // OUTPUTS
-  // Every output comes straight from a flop decoded from the next state.
-  logic pump_armed;
+  // Every output comes from a flop decoded from the next state, or from an OR of flops.
+  logic pump_armed, standby_hold, divider_next;
+
+  assign divider_next = state_next == SEARCH || state_next == RECOUNT
+                     || state_next == LOCKING || state_next == LOCKED;
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       pd           <= 1'b1;
       vctrl_preset <= PRESET_OFF;
       pump_armed   <= 1'b0;
-      pump_hold    <= 1'b0;
+      standby_hold <= 1'b0;
       div_rst_n    <= 1'b0;
       band         <= '0;
     end else begin
       pd           <= state_next == OFF || state_next == STANDBY || state_next == FAILED;
       vctrl_preset <= preset_next;
       pump_armed   <= state_next == LOCKING || state_next == LOCKED;
-      pump_hold    <= state_next == STANDBY;
-      div_rst_n    <= state_next == SEARCH || state_next == RECOUNT
-                   || state_next == LOCKING || state_next == LOCKED;
+      standby_hold <= state_next == STANDBY;
+      div_rst_n    <= divider_next;
       band         <= band_next;
     end
+
+  // Once the loss is acknowledged, the reference side clears the feedback side's flags itself
+  // while the divider is held, because clk_fb is stopped then and would leave them standing. It
+  // follows the acknowledge by a cycle, so irq_reference is up first, and it is released no later
+  // than the divider.
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) handshake_reset_n <= 1'b0;
+    else          handshake_reset_n <= divider_next || !loss_ack;
+
+  // An OR of two flops, so no decode can glitch it. C1 keeps vctrl while the reference is lost.
+  assign pump_hold = standby_hold | ref_alarm;
 
   // The PFD leaves reset on a falling reference edge, half a cycle after the divider, so that
   // its first decision pairs a whole reference edge with the divider's first edge.
@@ -505,8 +658,8 @@ module pll_ctrl (
 
     case (reg_addr)
       ADDR_CTRL:   reg_rdata = ctrl;
-      ADDR_STATUS: reg_rdata = {state_code, band, cal_failed, cal_done, locked};
-      ADDR_IRQ:    reg_rdata = {6'd0, irq_flags};
+      ADDR_STATUS: reg_rdata = {state_code, band, cal_failed, cal_done, locked && !ref_alarm};
+      ADDR_IRQ:    reg_rdata = {5'd0, irq_flags | {ref_alarm, 2'b00}};
       ADDR_COUNT:  reg_rdata = last_count;
       default:     reg_rdata = '0;
     endcase

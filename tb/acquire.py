@@ -18,6 +18,19 @@ CASES = [
     ("relock_short_standby", "relock_cycles", RELOCK_BUDGET),
     ("relock_long_standby", "relock_cycles", RELOCK_BUDGET),
 ]
+REFERENCE_CASES = ["reference_stopped", "reference_short_loss", "reference_long_loss", "reference_lost_in_search"]
+
+
+def reference_loss_failures(outcomes):
+    """The lost-reference cases that failed. One that crashed or did not run is an error."""
+    ran = {outcome.case: outcome for outcome in outcomes}
+    missing = [name for name in REFERENCE_CASES if name not in ran]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} did not run")
+    crashed = [name for name in REFERENCE_CASES if ran[name].crashed]
+    if crashed:
+        raise SimulationError(f"the bench crashed in {', '.join(crashed)}")
+    return [ran[name] for name in REFERENCE_CASES if not ran[name].passed]
 
 
 def main():
@@ -26,7 +39,7 @@ def main():
     parser.add_argument("--folder", required=True, help="folder for the simulation")
     arguments = parser.parse_args()
 
-    names = [name for name, _, _ in CASES] + ["slow_reference"]
+    names = [name for name, _, _ in CASES] + ["slow_reference"] + REFERENCE_CASES
     try:
         outcomes, figures = run_cases(arguments.parameters, arguments.folder, names)
     except SimulationError as error:
@@ -53,6 +66,15 @@ def main():
     if crashed:
         print(f"acquire: the bench crashed in {', '.join(crashed)}", file=sys.stderr)
         return 1
+
+    try:
+        failed = reference_loss_failures(outcomes)
+    except SimulationError as error:
+        print(f"acquire: {error}", file=sys.stderr)
+        return 1
+    for outcome in failed:
+        print(f"acquire: {outcome.case} failed: {outcome.message.splitlines()[0]}", file=sys.stderr)
+    print(f"reference_loss_failures = {len(failed)}")
     return 0
 
 

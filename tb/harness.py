@@ -3,7 +3,7 @@ import os
 import random
 from pathlib import Path
 
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from hoysel.model import Loop
@@ -13,7 +13,7 @@ from hoysel.parameters import Parameters
 CTRL, STATUS, IRQ, COUNT = range(4)
 ENABLE, STANDBY, OVERRIDE, IRQ_ENABLE = 0x01, 0x02, 0x04, 0x40
 LOCKED, CAL_DONE, CAL_FAILED = 0x01, 0x02, 0x04
-LOSS_OF_LOCK, CAL_FAILURE = 0x01, 0x02
+LOSS_OF_LOCK, CAL_FAILURE, REF_LOST = 0x01, 0x02, 0x04
 
 # LIMITS
 COLD_BUDGET = 600
@@ -68,11 +68,21 @@ class Harness:
         self.delay_ps = 0                   # extra length of the next half period
         self.skip_next_s = 0.0
         self.force_vctrl_v = None           # vctrl held by the bench
+        self.reference_running = True
+        self.last_reference_ps = None       # time of the last rising reference edge
         self.task = None
 
     # CLOCK AND MODEL
     def stop(self):
         self.task.cancel()
+
+    def stop_reference(self):
+        """Holds clk_ref low from its next fall. The model gets no reference edges and runs on."""
+        self.reference_running = False
+
+    def restart_reference(self):
+        """Starts clk_ref again with a rise at the next half period."""
+        self.reference_running = True
 
     def model_time(self, ps):
         return (ps - self.start_ps) * 1e-12 + self.skip_s
@@ -93,7 +103,10 @@ class Harness:
         level = 0
         now_ps = round(get_sim_time("ps"))
         while True:
-            level ^= 1
+            # A stop takes effect on the next fall, so clk_ref rests low.
+            rising = not level and self.reference_running
+            if self.reference_running or level:
+                level ^= 1
             dut.clk_ref.value = level
             await ReadOnly()
 
@@ -108,8 +121,9 @@ class Harness:
             if changed:
                 self.loop.apply(time_s, **changed)
                 self.applied.update(changed)
-            if level:
+            if rising:
                 self.loop.reference_edge(time_s)
+                self.last_reference_ps = now_ps
                 self.watch_status(now_ps)
 
             end_ps = now_ps + self.half_ps + self.delay_ps
@@ -225,3 +239,25 @@ class Harness:
 
     async def cycles(self, count):
         await ClockCycles(self.dut.clk_ref, count)
+
+    async def feedback_edges(self, count, limit_cycles=100):
+        """Waits for count rising edges of clk_fb and returns the time of the last one, in ps.
+
+        Each edge must come within limit_cycles reference periods, because a stopped fb would
+        otherwise hang the case.
+        """
+        for _ in range(count):
+            edge = RisingEdge(self.dut.clk_fb)
+            fired = await First(edge, Timer(limit_cycles * self.period_ps, "ps"))
+            if fired is not edge:
+                raise AssertionError(f"no fb edge within {limit_cycles} reference periods")
+        return round(get_sim_time("ps"))
+
+    async def peek(self, address):
+        """Reads a register without waiting for the reference, through the combinational read mux."""
+        await Timer(1, "ps")
+        self.dut.reg_addr.value = address
+        await Timer(1, "ps")
+        value = int(self.dut.reg_rdata.value)
+        self.dut.reg_addr.value = STATUS
+        return value

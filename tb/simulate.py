@@ -61,7 +61,7 @@ def run_cases(parameters, folder, cases=None, driver=None):
 
     results = folder / "results.xml"
     try:
-        runner.test(hdl_toplevel="pll_ctrl", test_module=["test_loop", "test_driver"], test_dir=folder,
+        runner.test(hdl_toplevel="pll_ctrl", test_module=["test_loop", "test_driver", "test_reference"], test_dir=folder,
                     build_dir=folder / "sim_build", results_xml=str(results),
                     testcase=cases, log_file=folder / "cases.log", timescale=("1ps", "1ps"))
     except (RuntimeError, SystemExit) as error:
