@@ -32,8 +32,11 @@ module pll_ctrl (
   // REFERENCE WATCH, IN FEEDBACK EDGES
   // fb runs at most 6.1 edges a reference cycle (304 MHz against 50 MHz), and the synchroniser
   // adds at most one more, so the count never passes 7 while the reference runs.
-  localparam logic [8:0] LOST_EDGES     = 9'd10;
-  localparam logic [8:0] LONG_EDGES     = 9'h1ff; // as standby's 511 cycles, fb near ref in lock
+  localparam int         LOST_EDGES     = 10;
+  // The long count is an LFSR that starts from zero and reaches this state after 510 edges, so
+  // a loss is long from 511 edges on, as standby's 511 cycles with fb near ref in lock. A binary
+  // count missed the fb period at the slow corner.
+  localparam logic [8:0] LONG_STATE     = 9'h100;
 
   // PRESET SELECT
   localparam logic [1:0] PRESET_OFF    = 2'd0;
@@ -149,27 +152,31 @@ module pll_ctrl (
   // Like the Gray count, it runs on the falling fb edge, half a cycle from the reference edges in
   // lock. The divider's reset clears it, so a stale count can't flag a loss when the divider
   // starts again. clk_fb is stopped whenever that reset is released.
-  logic [2:0] ref_gray_meta, ref_gray_sync, ref_gray_last;
-  logic [8:0] quiet_edges;                  // fb edges since the reference count last moved
-  logic       ref_moved, lost, lost_next;
+  logic [2:0]            ref_gray_meta, ref_gray_sync, ref_gray_last;
+  logic [LOST_EDGES-2:0] ref_quiet;         // one more bit set at each fb edge with no reference
+  logic [8:0]            long_count;
+  logic                  ref_moved, lost, lost_next, long_reached;
 
   assign ref_moved = ref_gray_sync != ref_gray_last;
-  assign lost_next = !ref_moved && (lost || quiet_edges >= LOST_EDGES - 9'd1);
+  assign lost_next = !ref_moved && ref_quiet[LOST_EDGES-2];
 
   always_ff @(negedge clk_fb or negedge div_rst_n)
     if (!div_rst_n) begin
       ref_gray_meta <= '0;
       ref_gray_sync <= '0;
       ref_gray_last <= '0;
-      quiet_edges   <= '0;
+      ref_quiet     <= '0;
       lost          <= 1'b0;
+      long_count    <= '0;
+      long_reached  <= 1'b0;
     end else begin
       ref_gray_meta <= ref_gray;
       ref_gray_sync <= ref_gray_meta;
       ref_gray_last <= ref_gray_sync;
+      ref_quiet     <= ref_moved ? '0 : {ref_quiet[LOST_EDGES-3:0], 1'b1};
       lost          <= lost_next;
-      if (ref_moved)                      quiet_edges <= '0;
-      else if (quiet_edges != LONG_EDGES) quiet_edges <= quiet_edges + 9'd1;
+      long_count    <= ref_moved ? '0 : {long_count[7:0], !(long_count[8] ^ long_count[4])};
+      long_reached  <= !ref_moved && (long_reached || long_count == LONG_STATE);
     end
 
   // LOSS HANDSHAKE, clk_fb SIDE
@@ -184,9 +191,8 @@ module pll_ctrl (
   assign request_start = !loss_request && (loss_pending || lost_rise) && !loss_ack_sync[1];
   assign pending_next  = (loss_pending || lost_rise) && !request_start;
   assign request_next  = loss_request ? !loss_ack_sync[1] : request_start;
-  assign long_next     = (loss_long && !(loss_request && !request_next))
-                      || (lost_next && quiet_edges == LONG_EDGES);
-  assign alarm_next    = lost_next || pending_next || request_next;
+  assign long_next     = (loss_long && !(loss_request && !request_next)) || long_reached;
+  assign alarm_next    = lost_next || loss_pending || (loss_request && !loss_ack_sync[1]);
 
   always_ff @(negedge clk_fb or negedge handshake_reset_n)
     if (!handshake_reset_n) begin

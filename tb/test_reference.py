@@ -153,7 +153,7 @@ async def reference_long_loss(dut):
     status = await harness.read(STATUS)
     record(case, loss_edges=LONG_LOSS_STOP_EDGES, cold_lock_cycles=cycles, band=status_band(status),
            searched=searched_again(seen))
-    assert LONG_LOSS_STOP_EDGES > LONG_LOSS_EDGES
+    assert LONG_LOSS_STOP_EDGES > LONG_LOSS_EDGES, f"{case}: the stop is not longer than the logic's limit"
     assert searched_again(seen), f"{case}: a loss of {LONG_LOSS_STOP_EDGES} fb edges closed without a search"
     assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the return"
     assert status_band(status) == band, f"{case}: the search gave band {status_band(status)}, before {band}"
