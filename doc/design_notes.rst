@@ -1220,6 +1220,82 @@ it from scratch runs of the same cases with the RTL of commit 2eb8f04.
   reason and does not count in failures. One that passes or does not run counts as a failure,
   and the bench prints listed_misses. The list is empty at commit f44f446.
 
+The items below concern a lost reference. Figures are from commit c06f7d5. The lost-reference
+cases (``tb/test_reference.py``) were run alone through ``run_cases`` of ``tb/simulate.py`` with
+the parameter files that ``signoff sim signoff/hoysel.toml model`` wrote at tt, ss_hot and
+ff_cold for the tree this work started from (commit baff1c5, blocks on the schematic), and the
+whole set through ``tb/acquire.py`` with the same files.
+
+- **A stopped reference was never reported.** Every flop of pll_ctrl but the feedback Gray count
+  runs on clk_ref, so with the reference stopped in lock STATUS kept reading locked, no interrupt
+  was raised and DN stayed up while the ring ran on. The design review (Review of the
+  specification's last parts) found vctrl climbing from 0.940 to 1.346 V in 3 us on transistors
+  at tt, with clk_out at 249 MHz. pll_ctrl now watches the reference from the clk_fb domain. A
+  three-bit Gray count of reference edges is synchronised on the falling fb edge, and a shift
+  register counts the fb edges since it last moved. After 10 such edges a flag reads the locked
+  bit as 0, sets REF_LOST as read, raises irq through a flop of its own when enabled, and holds
+  both pumps. None of this needs a reference edge. The flag reaches the reference side as a
+  request that stays up until that side acknowledges it. On the return a loss of under 511 fb
+  edges closes on the held vctrl, and a longer one or one during the search runs the preset and
+  the search.
+- **The limit of 10 fb edges.** The divider gives at most 6.1 fb edges in a reference cycle
+  (304 MHz against 50 MHz) and the synchroniser can add one, so the count reaches at most 7 while
+  the reference runs. The flag then comes at most 14 fb edges after the last reference edge, or
+  15 with a metastable first stage. DN pumps until the hold, so on the model vctrl climbs 45 to 64 mV before
+  C1 is held (table below), and the loop closes from there. The slow_reference case runs the
+  search at about 10 MHz, where its fastest trial (band 4 at the middle preset) gives 5.7 fb edges
+  a reference cycle at tt and 6.7 at ff_cold. The watch stays quiet there and the case still ends
+  in a calibration failure, but a trial band with more than nine fb edges a reference cycle would
+  read as a lost reference and restart the search.
+- **A toggle can read as stopped.** We first meant to synchronise a toggle of clk_ref. With fb
+  near half the reference rate, every fb edge samples the toggle at the same level, so a trial
+  band near half the target would read as a lost reference. No run showed this, because it
+  follows from the sampling alone. The Gray count of three bits reads as stopped only when every
+  fb period holds a multiple of eight reference edges, which needs the ring below an eighth of
+  the target.
+- **A binary count of 511 fb edges missed the fb period.** At commit 7114ccd the watch counted
+  fb edges in one saturating 9-bit counter, and ``make flow`` gave -0.89 ns at the slow corner on
+  its own increment (``quiet_edges[2]``, 5.50 ns arrival against 4.61 ns required). The 10-edge
+  limit is now a shift register, and the long count a 9-bit LFSR from zero, which reaches 9'h100
+  after 510 edges, with its compare registered. ``make flow`` at c06f7d5 met every path (Flow).
+- **The feedback side could keep its flags after the return.** The feedback side drops its
+  request when it sees the acknowledge, but the reference side may hold the divider at once (the
+  preset after a loss in the search, FAILED, OFF or standby), which stops clk_fb. The hold, irq and
+  REF_LOST then stayed up until the divider ran again, and a write to clear REF_LOST did nothing.
+  We found this while reading the design, not in a run. The reference side now resets the
+  feedback side's handshake one cycle after its acknowledge while the divider is held, and
+  releases that reset no later than the divider, while clk_fb is still stopped. The case with a
+  loss in the search goes through this reset (the preset holds the divider for 16 cycles after the
+  return), but no case stops the divider for good after a loss.
+
+The four cases at each corner, all at a 100 MHz reference, are below. The vctrl rise is the
+model's climb from the last reference edge to the hold.
+
+=======  ==========  ==========  ===============  ==============  ===============  =======
+Corner   Flag after  vctrl rise  200-edge loss,   600-edge loss,  Loss in search,  CPU (s)
+         (fb edges)  (mV)        relock (cycles)  lock (cycles)   lock (cycles)
+=======  ==========  ==========  ===============  ==============  ===============  =======
+tt       14          51.2        118              295             295              12.4
+ss_hot   13          64.2        161              370             369              16.4
+ff_cold  14          44.9        132              334             332              10.7
+=======  ==========  ==========  ===============  ==============  ===============  =======
+
+The flag, the cleared locked bit, irq and the hold came on the same fb edge at every corner,
+and vctrl did not move while held (the model holds C1 exactly). Every loss after lock kept the
+band that the search had given. ``tb/acquire.py`` printed ``reference_loss_failures = 0`` at each
+corner, and its other figures matched those of the model bench runs that wrote the parameter
+files (cold lock 230 and 302 cycles at tt, 335 and 376 at ss_hot, 344 and 399 at ff_cold). The
+four cases add the CPU seconds in the table, Icarus's build included, to each corner's model
+bench. ``signoff sim signoff/hoysel.toml logic --corner tt`` passed
+its 34 cases with 0 unknown outputs in the reset test (1.27 CPU minutes). With
+``tests/faults/gray_count_rising_edge.patch`` applied to a copy of the tree, ``benches/logic.py``
+failed 3 of its 34 cases (cold_lock_50, loss_without_slip and band_0_fast_edge).
+
+Scratch copies of the RTL of commit 7114ccd showed that the cases catch the faults they are
+aimed at. With a limit of 13 edges all four failed at the 16-edge check. With the long flag tied
+low the long loss closed without a search, and without the restart in the search that case
+failed too. With the LFSR of c06f7d5 a stop of 505 fb edges read as short and one of 520 as long.
+
 Flow
 ~~~~
 
@@ -1230,32 +1306,39 @@ reports. The flow repairs and reports at the slow (ss, 100 C, 1.60 V) and fast (
 timed at 100 MHz. clk_fb is timed at 333 MHz, because the logic must count it when the ring runs
 away to the clamp floor. The divider works to 1.1 times the ring's highest reachable frequency,
 2.2 GHz at ff_cold (ring_max of the model bench), which puts fb at up to 304 MHz. The Gray count
-into clk_ref and the internal reset into the Gray counter are bounded at one fb period with
-``set_max_delay -ignore_clock_latency`` and have no hold check. The PFD flags and rst_n are bounded
+into clk_ref, the reference's Gray count into the fb watch, the loss handshake and the internal
+resets into the fb flops are bounded at one fb period with ``set_max_delay
+-ignore_clock_latency`` and have no hold check. The fb flags that reach irq, pump_hold and
+reg_rdata without a reference edge get one fb period beyond the port's output delay, also with
+no hold check. The PFD flags and rst_n are bounded
 at 2 ns into their synchronisers in the same way. Port delays count from clk_ref's mean arrival
 at the registers, with 3 ns of the cycle outside the block on every register input and output.
 
-The figures below come from ``make flow`` on the tree of this change, followed by
-``signoff sim signoff/hoysel.toml flow --corner tt``. The flow ran on 2 threads in 3.37 minutes of
-wall time and 4.82 CPU minutes. No signoff timing check was run on the layout, because the
-logic has no configuration of kind block.
+The figures below come from ``make flow`` at commit c06f7d5, with the reference watch,
+followed by ``signoff sim signoff/hoysel.toml flow --corner tt``. The flow ran on 2 threads in
+3.16 minutes of wall time and 4.42 CPU minutes. No signoff timing check was run on the layout,
+because the logic has no configuration of kind block. Cells are counted in the final netlist,
+which holds no fill or tap cells.
 
 =====================================  ===========================
 Figure                                 Value
 =====================================  ===========================
-Standard cells, without fill and taps  847 (109 flip-flops)
-Die                                    127.04 um by 127.04 um
-Cell area                              7898 um^2, 54% of the core
+Standard cells, without fill and taps  993 (169 flip-flops)
+Die                                    143.28 um by 143.28 um
+Cell area                              10250 um^2, 54% of the core
 Routing, antenna, placement            0 violations
-Setup slack, slow and fast             0.10 ns and 1.37 ns
-Hold slack, slow and fast              0.36 ns and 0.13 ns
-Shortest period, slow                  clk_ref 9.53 ns, clk_fb 2.90 ns
+Setup slack, slow and fast             0.11 ns and 1.38 ns
+Hold slack, slow and fast              0.36 ns and 0.11 ns
+Shortest period, slow                  clk_ref 9.12 ns, clk_fb 2.81 ns
 =====================================  ===========================
 
-The worst setup path is the Gray counter's own increment at the slow corner (``fb_gray[5]``).
-Its shortest period there is 2.90 ns (345 MHz), so a divider clocked faster than that at ss would
-miscount, but the ring reaches only about 1.06 GHz at ss_hot. The reference domain's worst endpoint at
-the slow corner (``div_rst_n``) has 0.47 ns left.
+The worst setup path at the slow corner runs from the fb domain's loss flag (``ref_alarm``)
+through the read mux to ``reg_rdata[0]``, with 0.11 ns left of its bound. In the fb domain the
+Gray counter's own increment is worst (``fb_gray[0]``, 0.19 ns). fb's shortest period there is
+2.81 ns (356 MHz), so a divider clocked faster than that at ss would miscount, but the ring
+reaches only about 1.06 GHz at ss_hot. Before the reference watch the flow gave 847 cells (109
+flip-flops) on a die of 127.04 um, setup slack 0.10 ns and hold slack 0.13 ns at the fast
+corner.
 
 The clean-clone CI at f0952dc ran ``make flow`` on the RTL with the completed-search flag. It gave
 no violation, setup slack 0.16 ns at slow and 1.36 ns at fast, and hold slack 0.33 ns at slow and
