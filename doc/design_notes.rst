@@ -1291,6 +1291,12 @@ its 34 cases with 0 unknown outputs in the reset test (1.27 CPU minutes). With
 ``tests/faults/gray_count_rising_edge.patch`` applied to a copy of the tree, ``benches/logic.py``
 failed 3 of its 34 cases (cold_lock_50, loss_without_slip and band_0_fast_edge).
 
+We also ran ``benches/logic.py`` with the ss_hot and ff_cold parameter files, which CI doesn't
+do. All four lost-reference cases passed. At ss_hot loss_without_slip, divider_drops_edges and
+divider_drops_edges_original failed, and at ff_cold divider_drops_edges_original failed. The
+same cases fail in the same way with the RTL and cases of commit baff1c5 and these parameter
+files, so the watch did not cause them. We have not traced them.
+
 Scratch copies of the RTL of commit 7114ccd showed that the cases catch the faults they are
 aimed at. With a limit of 13 edges all four failed at the 16-edge check. With the long flag tied
 low the long loss closed without a search, and without the restart in the search that case
