@@ -32,15 +32,16 @@ FIGURES = {
     "override_cleared_in_standby": "cold_lock_cycles",
     "override_cleared_in_preset": "cold_lock_cycles",
     "loss_without_slip": "relock_cycles",
+    "reference_short_loss": "relock_cycles",
+    "reference_long_loss": "cold_lock_cycles",
+    "reference_lost_in_search": "cold_lock_cycles",
     "driver_lock_50": "driver_cycles",
     "driver_lock_100": "driver_cycles",
 }
 
 # Cases that fail for a known reason outside the logic. Each is run and printed every time, and
 # one that passes fails the bench, so that the list never outlives its reason.
-MISSES = {
-    "driver_reference_lost": "needs the REF_LOST flag in pll_ctrl and the harness's stop_reference and restart_reference",
-}
+MISSES = {}
 
 
 def build_driver(folder):
