@@ -23,6 +23,8 @@ FIGURES = {
     "cold_lock_100": "cold_lock_cycles",
     "relock_short_standby": "relock_cycles",
     "relock_long_standby": "relock_cycles",
+    "relock_short_standby_50": "relock_cycles",
+    "relock_long_standby_50": "relock_cycles",
     "band_override_locked": "relock_cycles",
     "band_override_cold": "cold_lock_cycles",
     "band_0_fast_edge": "cold_lock_cycles",

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from hoysel import spice  # noqa: E402
 from hoysel.measure import MeasurementError  # noqa: E402
 from hoysel.figures import figure_lines, model_figures  # noqa: E402
-from hoysel.parameters import ParameterError, Parameters  # noqa: E402
+from hoysel.parameters import RELEASE_CODES, ParameterError, Parameters  # noqa: E402
 from blocks import Blocks  # noqa: E402
 from blocks.base import CLAMP_FLOOR, LEVEL_MARGIN, TARGET_HZ, BenchError, Context, log  # noqa: E402
 from blocks.base import subcircuit_ports  # noqa: E402,F401  (benches/power.py takes it from here)
@@ -115,6 +115,7 @@ def parameter_fields(blocks):
         "divider_max_hz": blocks.divider_max,
         "preset_v": blocks.preset_levels,
         "preset_settle_s": blocks.preset_settle,
+        "preset_release_v": blocks.preset_release,
         "droop_v_per_s": blocks.droop_rate,
         "droop_rest_v": blocks.droop_rest,
     }
@@ -158,6 +159,9 @@ def block_figures(blocks):
             figures += [(f"preset_{name}_v", level) for name, level in
                         zip(("middle", "fast", "slow"), blocks.preset_levels)]
             figures.append(("preset_settle_ns", blocks.preset_settle * 1e9))
+            for code, row in zip(RELEASE_CODES, blocks.preset_release):
+                figures += [(f"preset_{name}_code{code}_release_v", level) for name, level in
+                            zip(("middle", "fast", "slow"), row)]
         figures += [
             ("droop_mv_per_us", blocks.droop_rate * 1e-3),
             ("droop_rest_v", blocks.droop_rest),
@@ -207,17 +211,23 @@ def ripple_figures(blocks, worst):
             ("spur_cpu_min", blocks.ripple_cpu_seconds / 60)]
 
 
+ACQUISITION_FIGURES = 7   # cold lock at 50 and 100 MHz, four relocks, the slow reference
+
+
 def acquisition(parameters_file, folder):
-    """Lock, relock and calibration failure of pll_ctrl around the model, as name = value lines."""
+    """Lock, relock and calibration failure of pll_ctrl around the model, as name = value lines,
+    each cycle count after a comment line naming its case and reference."""
     folder.mkdir(parents=True, exist_ok=True)
     process = subprocess.run([sys.executable, str(ROOT / "tb" / "acquire.py"), "--parameters", str(parameters_file),
                               "--folder", str(folder)], capture_output=True, text=True)
     sys.stderr.write(process.stderr)
     if process.returncode != 0:
         raise BenchError(f"the logic's acquisition cases did not run (exit {process.returncode})")
-    lines = [line for line in process.stdout.splitlines() if re.match(r"^\w+ = [-+0-9.eE]+$", line)]
-    if len(lines) != 5:
-        raise BenchError(f"the acquisition cases gave {len(lines)} figures, not 5")
+    lines = [line for line in process.stdout.splitlines()
+             if re.match(r"^\w+ = [-+0-9.eE]+$", line) or line.startswith("# ")]
+    count = sum(not line.startswith("#") for line in lines)
+    if count != ACQUISITION_FIGURES:
+        raise BenchError(f"the acquisition cases gave {count} figures, not {ACQUISITION_FIGURES}")
     return lines
 
 

@@ -19,8 +19,8 @@ xup_far_nand_d up_far_b sel0_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.1
 * FAR PULL-DOWN GATE, ON FOR 11
 xdn_far_nor_a dn_far_mid sel0_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, twice the driver pfet
 xdn_far_nor_b dn_far sel1_b dn_far_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, twice the driver pfet
-xdn_far_nor_c dn_far sel0_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the driver nfet
-xdn_far_nor_d dn_far sel1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the driver nfet
+xdn_far_nor_c dn_far sel0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so that the far switch opens with the near pull-up when both selects fall
+xdn_far_nor_d dn_far sel1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xdn_far_nor_c
 
 * NEAR PULL-DOWN GATE, ON FOR 01 AND 10
 * An AOI22 gives the exclusive NOR of the selects, and the driver inverts it.
@@ -32,10 +32,13 @@ xsame_p_a same_top sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 a
 xsame_p_b same_top sel1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
 xsame_p_c same sel1 same_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
 xsame_p_d same sel0_b same_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series, static logic
-xdn_near_drv_n dn_near same vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch gate within a nanosecond
-xdn_near_drv_p dn_near same vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+xdn_near_drv_n dn_near same vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak, so that the switch opens with the pull-up pfet's larger gate
+xdn_near_drv_p dn_near same vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the switch on within a nanosecond
 
 * SWITCHES AT THE RAILS
+* At release the pull-up and pull-down switches must open together. A pull-down that opened 0.4 ns
+* before its pull-up left vctrl tied to vdd through one arm, and C1 at code 0 rose by about 25 mV,
+* so the nfet gates are pulled off by weak or long devices that match the pfet gates' rise.
 * The switches sit at the rails, where they get the whole supply as gate drive. Each far switch is
 * half its near one, so the switches scale with the arms that they end and the levels stay ratios.
 xup_near tap_up_near up_near_b vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=59.45 as=59.45 pd=421.89 ps=421.89 $ 13 Ohm at tt, l = 0.25 leaks a fiftieth of l = 0.15 at ss_hot for 1.6 times the resistance

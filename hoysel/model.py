@@ -8,7 +8,7 @@ from collections import namedtuple
 import numpy as np
 
 from hoysel.measure import phase_errors as paired_phase_errors
-from hoysel.parameters import KICK_FIELDS
+from hoysel.parameters import KICK_FIELDS, RELEASE_CODES
 
 N = 8
 PRESET_SPAN_V = 0.35      # preset_settle_s is the time to settle from this far away
@@ -312,6 +312,21 @@ class Loop:
         frequency = self.f_band() - self.k_p() * shift
         return max(frequency * self._supply_factor(self.time_s), 0.0)
 
+    def release_step(self, preset, band=None):
+        """Step that releasing preset (1 to 3) leaves on vctrl in the band's C1.
+
+        The preset's switches dump a charge into C1 as they turn off, so the step goes as 1/C1. It
+        is interpolated in 1/C1 between the released levels measured at codes 0 and 7, and added
+        to vctrl, which puts a settled preset exactly on the measured released level.
+        """
+        p = self.parameters
+        band = self.band if band is None else band
+        level = p.preset_v[preset - 1]
+        low, high = (1.0 / p.c1_f[code] for code in RELEASE_CODES)
+        steps = [row[preset - 1] - level for row in p.preset_release_v]
+        weight = (1.0 / p.c1_f[band] - low) / (high - low)
+        return steps[0] + weight * (steps[1] - steps[0])
+
     # CONTROLS AND EDGES
 
     def apply(self, time_s, **controls):
@@ -330,6 +345,8 @@ class Loop:
                 raise ModelError(f"preset select {controls['preset']} outside 0 to 3")
             if controls["preset"]:
                 self._require_acquisition("a preset")
+            elif self.preset:
+                self.vctrl_v = max(self.vctrl_v + self.release_step(self.preset), self.parameters.clamp_v)
             self.preset = int(controls["preset"])
         if "enable" in controls:
             self.enable = bool(controls["enable"])

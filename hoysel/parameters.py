@@ -9,6 +9,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 BANDS = 8
+RELEASE_CODES = (0, 7)          # band codes of the rows of preset_release_v
+RELEASE_STEP_V = 0.2            # largest step that a release may leave against the level while on
 NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "bias_noise_hz2_hz")
 KICK_FIELDS = ("kick_band", "kick_vctrl_v", "kick_pulse_s", "kick_delay_s")
 CHARGE_FIELDS = ("pump_charge_error_s", "pump1_charge_c", "pump1_rest_a", "pump2_charge_c")
@@ -16,7 +18,7 @@ CHARGE_FIELDS = ("pump_charge_error_s", "pump1_charge_c", "pump1_rest_a", "pump2
 # Figures that only acquisition, standby and the supply need. The loop bench fits its phase-step
 # model without them, so they come together or not at all.
 ACQUISITION_FIELDS = ("supply_per_v", "pfd_wide_s", "pfd_window_s", "divider_max_hz", "preset_v",
-                      "preset_settle_s", "droop_v_per_s", "droop_rest_v")
+                      "preset_settle_s", "preset_release_v", "droop_v_per_s", "droop_rest_v")
 OPTIONAL_GROUPS = (("noise", NOISE_FIELDS), ("kick", KICK_FIELDS), ("acquisition", ACQUISITION_FIELDS),
                    ("charge", CHARGE_FIELDS))
 
@@ -61,6 +63,7 @@ class Parameters:
     divider_max_hz: float = None     # highest ring frequency that tspc_div8 divides by exactly 8
     preset_v: tuple = None           # levels for the select codes middle, fast edge, slow edge
     preset_settle_s: float = None    # time for the preset to bring C1 at code 7 within 5 mV of its level
+    preset_release_v: tuple = None   # level 50 to 100 ns after each preset is released, one row for codes 0 and 7
     droop_v_per_s: float = None      # vctrl drift while the pumps hold (positive rises)
     droop_rest_v: float = None       # level a held vctrl ends at after a long standby
 
@@ -178,6 +181,12 @@ class Parameters:
             for level in _vector("preset_v", self.preset_v, 3):
                 _positive("preset_v", level, 0.0, self.vdd_v)
             _positive("preset_settle_s", self.preset_settle_s, 0.0, 1e-5)
+            _table("preset_release_v", self.preset_release_v, len(RELEASE_CODES), 3, 0.0, self.vdd_v)
+            for row in self.preset_release_v:
+                for level, released in zip(self.preset_v, row):
+                    if abs(released - level) > RELEASE_STEP_V:
+                        raise ParameterError(f"preset_release_v: {released:g} V lies over "
+                                             f"{RELEASE_STEP_V * 1e3:.0f} mV from its preset level {level:g} V")
             _finite("droop_v_per_s", self.droop_v_per_s)
             _positive("droop_rest_v", self.droop_rest_v, -0.1, self.vdd_v + 0.1)
 

@@ -13,10 +13,12 @@ from simulate import SimulationError, run_cases  # noqa: E402
 COLD_BUDGET = 600
 RELOCK_BUDGET = 200
 CASES = [
-    ("cold_lock_50", "cold_lock_cycles", COLD_BUDGET),
-    ("cold_lock_100", "cold_lock_cycles", COLD_BUDGET),
-    ("relock_short_standby", "relock_cycles", RELOCK_BUDGET),
-    ("relock_long_standby", "relock_cycles", RELOCK_BUDGET),
+    ("cold_lock_50", "cold_lock_cycles", COLD_BUDGET, 50),
+    ("cold_lock_100", "cold_lock_cycles", COLD_BUDGET, 100),
+    ("relock_short_standby", "relock_cycles", RELOCK_BUDGET, 100),
+    ("relock_long_standby", "relock_cycles", RELOCK_BUDGET, 100),
+    ("relock_short_standby_50", "relock_cycles", RELOCK_BUDGET, 50),
+    ("relock_long_standby_50", "relock_cycles", RELOCK_BUDGET, 50),
 ]
 
 
@@ -26,7 +28,7 @@ def main():
     parser.add_argument("--folder", required=True, help="folder for the simulation")
     arguments = parser.parse_args()
 
-    names = [name for name, _, _ in CASES] + ["slow_reference"]
+    names = [name for name, _, _, _ in CASES] + ["slow_reference"]
     try:
         outcomes, figures = run_cases(arguments.parameters, arguments.folder, names)
     except SimulationError as error:
@@ -34,9 +36,10 @@ def main():
         return 1
     results = {outcome.case: (outcome.passed, outcome.message) for outcome in outcomes}
 
-    for name, figure, budget in CASES:
+    for name, figure, budget, reference_mhz in CASES:
         passed, message = results[name]
         cycles = figures.get(name, {}).get(figure)
+        print(f"# {figure} below is from {name} at a {reference_mhz} MHz reference")
         if passed and cycles is not None:
             print(f"{figure} = {cycles}")
         else:
@@ -46,6 +49,9 @@ def main():
                   file=sys.stderr)
 
     passed, message = results["slow_reference"]
+    reference = figures.get("slow_reference", {}).get("ref_hz")
+    named = f"{reference / 1e6:.2f} MHz" if reference else "unrecorded"
+    print(f"# slow_reference_failure below is from slow_reference at a {named} reference")
     print(f"slow_reference_failure = {int(passed)}")
     if not passed:
         print(f"acquire: slow_reference failed: {message.splitlines()[0]}", file=sys.stderr)

@@ -98,8 +98,8 @@ async def cold_lock_100(dut):
 
 
 # RELOCK FROM STANDBY
-async def relock_case(dut, case, long_standby):
-    harness = await start(dut, 100e6)
+async def relock_case(dut, case, long_standby, ref_hz=100e6):
+    harness = await start(dut, ref_hz)
     await cold_lock(harness, case)
     band = harness.loop.band
 
@@ -135,6 +135,16 @@ async def relock_short_standby(dut):
 @cocotb.test()
 async def relock_long_standby(dut):
     await relock_case(dut, "relock_long_standby", long_standby=True)
+
+
+@cocotb.test()
+async def relock_short_standby_50(dut):
+    await relock_case(dut, "relock_short_standby_50", long_standby=False, ref_hz=50e6)
+
+
+@cocotb.test()
+async def relock_long_standby_50(dut):
+    await relock_case(dut, "relock_long_standby_50", long_standby=True, ref_hz=50e6)
 
 
 # LOSS OF LOCK

@@ -263,6 +263,46 @@ def test_preset_settles_in_its_time(parameters, enable):
     assert loop.vctrl_v - target == pytest.approx(5e-3, abs=2e-5)
 
 
+def test_release_steps_by_the_charge_over_c1(parameters):
+    # The example's released levels are a fixed charge over C1 at codes 0 and 7, 0.725 pC for the
+    # middle preset, so band 3 (41.52 pF) steps by 17.46 mV.
+    loop = Loop(parameters, REF, BAND, parameters.preset_v[0])
+    assert loop.release_step(1) == pytest.approx(17.46e-3, abs=0.02e-3)
+    assert loop.release_step(1, band=0) == pytest.approx(25.0e-3, abs=0.02e-3)
+    assert loop.release_step(1, band=7) == pytest.approx(10.82e-3, abs=0.02e-3)
+
+
+@pytest.mark.parametrize("band, preset", [(0, 1), (7, 1), (0, 2), (7, 3)])
+def test_settled_preset_releases_to_the_measured_level(parameters, band, preset):
+    loop = Loop(parameters, REF, band, 0.6)
+    loop.apply(0.0, preset=preset)
+    loop.advance(20 * parameters.preset_settle_s)
+    loop.apply(20 * parameters.preset_settle_s, preset=0)
+    released = parameters.preset_release_v[0 if band == 0 else 1][preset - 1]
+    assert loop.vctrl_v == pytest.approx(released, abs=1e-6)
+
+
+def test_release_step_keeps_its_sign(parameters):
+    levels = parameters.preset_v
+    lower = dataclasses.replace(parameters, preset_release_v=(tuple(level - 0.02 for level in levels),
+                                                              tuple(level - 0.01 for level in levels)))
+    loop = Loop(lower, REF, 0, 0.6)
+    loop.apply(0.0, preset=1)
+    loop.advance(20 * parameters.preset_settle_s)
+    loop.apply(20 * parameters.preset_settle_s, preset=0)
+    assert loop.vctrl_v == pytest.approx(levels[0] - 0.02, abs=1e-6)
+
+
+def test_changing_presets_leaves_no_step(parameters):
+    loop = Loop(parameters, REF, 0, 0.6)
+    loop.apply(0.0, preset=1)
+    loop.advance(20 * parameters.preset_settle_s)
+    loop.apply(20 * parameters.preset_settle_s, preset=2)
+    assert loop.vctrl_v == pytest.approx(parameters.preset_v[0], abs=1e-6)
+    loop.apply(20 * parameters.preset_settle_s, preset=0)
+    assert loop.vctrl_v - parameters.preset_v[0] == pytest.approx(loop.release_step(2), abs=1e-6)
+
+
 def test_clamp_holds_vctrl(parameters):
     loop = Loop(parameters, REF, BAND, 0.5)
     loop.apply(0.0, enable=False, pfd_enable=True)

@@ -115,3 +115,30 @@ def test_charge_table_of_the_wrong_shape_fails():
 def test_charge_in_the_wrong_unit_fails(field, value):
     with pytest.raises(ParameterError, match=field):
         Parameters.from_dict(example() | charge() | {field: value})
+
+
+def test_release_field_is_read_by_code():
+    parameters = Parameters.from_dict(example())
+    assert len(parameters.preset_release_v) == 2
+    assert parameters.preset_release_v[1][0] == pytest.approx(0.76082)
+
+
+def test_missing_release_field_fails():
+    data = example()
+    del data["preset_release_v"]
+    with pytest.raises(ParameterError, match="acquisition"):
+        Parameters.from_dict(data)
+
+
+@pytest.mark.parametrize("value", [
+    [[0.775, 0.469, 1.118]],                                   # code 0 alone
+    [[0.775, 0.469], [0.76082, 0.45822]],                      # no slow edge
+    [[775.0, 469.0, 1118.0], [760.82, 458.22, 1107.79]],      # millivolts
+    [[0.775, 0.469, "1.118"], [0.76082, 0.45822, 1.10779]],   # text
+    [[0.775, 0.469, float("nan")], [0.76082, 0.45822, 1.10779]],
+    [[0.025, 0.019, 0.018], [0.0108, 0.0082, 0.0078]],        # steps in place of levels
+    0.775,
+])
+def test_garbled_release_field_fails(value):
+    with pytest.raises(ParameterError, match="preset_release_v"):
+        Parameters.from_dict(example() | {"preset_release_v": value})

@@ -48,6 +48,12 @@ vbp_current = [[round(drawn(v, offset), 11) for offset in offsets] for v in vbp_
 # NOISE
 noise_offsets = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
 
+# C1 AND PRESET
+# The release steps are hand-made charges of the order of the tt release at code 0.
+c1 = [round(29e-12 * (67 / 29) ** (code / 7), 14) for code in range(8)]
+preset = [0.75, 0.45, 1.10]
+release_charge = [0.725e-12, 0.551e-12, 0.522e-12]
+
 parameters = Parameters.from_dict({
     "corner": "example",
     "vdd_v": 1.8,
@@ -69,10 +75,12 @@ parameters = Parameters.from_dict({
     "pfd_reset_s": 200e-12,
     "pfd_wide_s": 1e-9,
     "pfd_window_s": 100e-12,
-    "c1_f": [round(29e-12 * (67 / 29) ** (code / 7), 14) for code in range(8)],
+    "c1_f": c1,
     "divider_max_hz": 3.5e9,
-    "preset_v": [0.75, 0.45, 1.10],
+    "preset_v": preset,
     "preset_settle_s": 120e-9,
+    "preset_release_v": [[round(level + charge / c1[code], 5) for level, charge in zip(preset, release_charge)]
+                         for code in (0, 7)],
     "droop_v_per_s": 20.0,
     "droop_rest_v": 1.8,
     "noise_offset_hz": noise_offsets,
