@@ -1121,6 +1121,43 @@ Preset and standby
   of magnitude below the 0.5 to 1 mV/us that the plan expected for an unisolated C1. Stacked
   pull-down nfets of the same resistance, four times the area, leaked more (886 pA), so the nfets
   are left single. The drift stays far inside the 10 us row.
+- **Releasing the preset stepped vctrl by up to 25 mV.** The preset turns off on the edge that
+  releases the divider, and at tt the middle preset at code 0 left vctrl 24.6 mV above its level
+  50 to 100 ns later. The step was not charge injection. The nfet switch opened 0.43 ns before the
+  pfet switch for the middle preset and 0.50 ns before it for the fast edge (gates crossing 0.45 V
+  from their rails, hand-run deck of the preset at code 0), because the pfet gates carry about ten
+  times the nfet gate area. Meanwhile vctrl was tied to vdd through one arm, about 86 mV/ns on C1
+  at code 0. Weaker drivers on every turn-off edge made it far worse (+499 mV), because the pfet
+  gates then opened last by several nanoseconds. Now only the nfet gates are pulled off slowly, by
+  a 0.55 um driver for the near switch and 0.6 um long NOR pull-downs for the far one, and the
+  switches open together within the corners' spread. The turn-on edges are unchanged.
+
+  The table gives the step (released level less the level before release) from the preset bench.
+  The tt column before the change is a hand run of this bench's deck on the old switch drivers.
+  The others are ``signoff sim signoff/hoysel.toml preset --corner CORNER`` on the tree of commit
+  045741e. The rows hold each step within 5 mV.
+
+  ========================  ==========  ========  ========  ========
+  Step (mV)                 tt before   tt        ss_hot    ff_cold
+  ========================  ==========  ========  ========  ========
+  Middle preset, code 0     +24.60      -0.66     -2.87     +1.95
+  Middle preset, code 7     +8.42       -0.24     -1.08     +0.67
+  Fast edge, code 0         +18.65      +1.75     -0.03     +4.09
+  Fast edge, code 7         +6.20       +0.41     -1.05     +1.39
+  Slow edge, code 0         +20.37      -0.70     -4.47     +1.31
+  Slow edge, code 7         +7.18       -0.05     -0.48     +0.46
+  ========================  ==========  ========  ========  ========
+
+  The nfets open last at ss_hot and first at ff_cold, so the steps change sign between them. The
+  slow edge at code 0 and ss_hot lies 0.53 mV inside its bound. Settling is unchanged within
+  0.03 cycles at tt (6.85, 10.40 and 10.50 cycles for the middle, fast and slow levels), and reads
+  9.61, 13.71 and 14.26 cycles at ss_hot and 5.14, 7.79 and 7.79 at ff_cold.
+- **The preset bench's operating point failed once the code-0 starts were added.** ngspice then
+  fell back to a transient start and dropped every ``.ic``, so the settling counts at tt read
+  8.24, 11.64 and 9.69 cycles from wrong starts, and the bench still printed them. The floating
+  plates of C1 at code 0 now get a ``.nodeset``, the operating point may take 500 iterations, and
+  the deck stops without figures when any start was not kept. The bench takes 0.42 to 0.48 CPU
+  minutes a corner, against 0.15 before (hand run at tt).
 
 Control logic
 -------------

@@ -27,6 +27,10 @@ Equations
 - vctrl stays at or above ``clamp_v``. A preset pulls vctrl to its level with the time constant
   that brings it from 0.35 V to within 5 mV in ``preset_settle_s``. In standby (hold with the
   ring off) vctrl drifts at ``droop_v_per_s`` towards ``droop_rest_v``.
+- Preset release: when the select returns to off, vctrl steps by the released level less the
+  preset's level. ``preset_release_v`` holds the released levels at codes 0 and 7, and the step
+  for the band is interpolated between them linearly in 1/C1. A change from one preset to another
+  leaves no step, because the new preset drives vctrl at once.
 
 The ring's tuning curves are monotone cubics through the logarithm of the frequency, and K_v is
 their slope. The other tables are linear in vctrl. The bias current is a monotone cubic in the
@@ -47,6 +51,14 @@ held at its value at 50 ps beyond that range. Pump 1's part sets the standing ph
 and pump 2's moves vbp's mean by about 1 mV at tt, 0.08% of the ring's frequency. Pump 2's
 current between pulses is not modelled. Without these fields the pumps carry their DC
 currents only.
+
+The preset's switches leave a charge on C1 as they open, from their own channels and from the
+time that one rail's switch stays on after the other's has opened. The step is therefore a
+charge over C1, and interpolation in 1/C1 puts a band between codes 0 and 7 where that charge
+puts it. The model bench releases each preset from its level at both codes through the bench's
+select drivers and takes the mean of vctrl from 50 to 100 ns after the release edge. A settled
+preset is then released exactly onto the measured level, and an unsettled one moves by the same
+step from where it stands.
 
 The ring does not answer to vbp with one gain. With vbp forced against vctrl at the tt 800 MHz
 point, its frequency falls by 46 MHz from rest to +0.1 V and then rises again, to 884 MHz at
