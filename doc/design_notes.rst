@@ -1090,6 +1090,42 @@ Loop model
   ff_cold   -67.91, 123 uV         1029 uV (2)              762 uV              -49.48
   ========  =====================  =======================  ==================  ==========
 
+- **The model closed from the preset's level, not from where the release left vctrl.** The
+  preset's switches stepped vctrl by 5 to 28 mV as they opened (Preset and standby), and the
+  model ignored it. The model bench now releases each preset from its level at codes 0 and 7
+  (``preset_release_v``), and the model steps vctrl by the released level less the preset's level
+  when the select returns to off. A band between the codes takes the step interpolated in 1/C1,
+  because the old drivers' steps at tt were a fixed charge within 4% (0.77 pC for the middle
+  preset, 0.57 to 0.58 pC for the fast edge and 0.64 to 0.66 pC for the slow edge at codes 0 and
+  7, with C1 at 31.2 and 91.6 pF). relock is now also printed at 50 MHz, after a short and a
+  long standby, and each cycle count follows a comment line that names its case and reference.
+
+  The matched switches' column is ``signoff sim signoff/hoysel.toml model --corner CORNER`` on
+  the tree of commit 045741e, one corner at a time with two simulators. The other columns are
+  hand runs of ``tb/acquire.py`` on the parameter files of those runs, with the step set to zero
+  (the model before this change) and with the steps of the old drivers from the preset bench.
+  Every other figure of the model bench printed the same values as the model bench of the tree
+  before this change, apart from CPU times and the released levels, which are new.
+
+  ===============================  =================  =================  =================
+  Cycles at tt, ss_hot, ff_cold    Zero step          Matched switches   Old steps
+  ===============================  =================  =================  =================
+  cold_lock_50                     230, 335, 399      250, 336, 427      238, 323, 322
+  cold_lock_100                    302, 376, 344      303, 376, 331      235, 367, 237
+  relock_short_standby             39, 44, 39         39, 44, 39         39, 44, 72
+  relock_long_standby              150, 177, 193      151, 177, 180      82, 168, 85
+  relock_short_standby_50          40, 57, 39         39, 57, 39         39, 57, 39
+  relock_long_standby_50           79, 184, 188       98, 185, 170       84, 172, failed
+  ===============================  =================  =================  =================
+
+  The old steps would have failed relock at ff_cold, where the long standby at 50 MHz found no
+  relock within 200 cycles. With the matched switches the step is at most 4.5 mV, yet the lock
+  times still move by up to 28 cycles against a zero step. Lock needs 24 quiet cycles in a row,
+  so a step that breaks one run of quiet cycles late adds nearly a whole run, and the times move
+  in either direction. The largest is cold_lock_50 at ff_cold (427 against 399, 173 cycles
+  inside the specification's 600). relock after the long standby at 50 MHz reads 185 at ss_hot
+  and 170 at ff_cold, 15 and 30 cycles inside the specification's 200.
+
 Preset and standby
 ------------------
 
@@ -1133,20 +1169,22 @@ Preset and standby
   switches open together within the corners' spread. The turn-on edges are unchanged.
 
   The table gives the step (released level less the level before release) from the preset bench.
-  The tt column before the change is a hand run of this bench's deck on the old switch drivers.
-  The others are ``signoff sim signoff/hoysel.toml preset --corner CORNER`` on the tree of commit
-  045741e. The rows hold each step within 5 mV.
+  The columns before the change are hand runs of this bench's deck, on the netlists of the runs
+  after it with the old switch drivers put back. The others are ``signoff sim signoff/hoysel.toml
+  preset --corner CORNER`` on the tree of commit 045741e. The rows hold each step within 5 mV.
 
-  ========================  ==========  ========  ========  ========
-  Step (mV)                 tt before   tt        ss_hot    ff_cold
-  ========================  ==========  ========  ========  ========
-  Middle preset, code 0     +24.60      -0.66     -2.87     +1.95
-  Middle preset, code 7     +8.42       -0.24     -1.08     +0.67
-  Fast edge, code 0         +18.65      +1.75     -0.03     +4.09
-  Fast edge, code 7         +6.20       +0.41     -1.05     +1.39
-  Slow edge, code 0         +20.37      -0.70     -4.47     +1.31
-  Slow edge, code 7         +7.18       -0.05     -0.48     +0.46
-  ========================  ==========  ========  ========  ========
+  ======================  ========  ========  ========  ========  ========  ========
+  Step (mV)               Before                        After
+  ----------------------  ----------------------------  ----------------------------
+  Preset and code         tt        ss_hot    ff_cold   tt        ss_hot    ff_cold
+  ======================  ========  ========  ========  ========  ========  ========
+  Middle, code 0          +24.60    +23.12    +27.72    -0.66     -2.87     +1.95
+  Middle, code 7          +8.42     +7.83     +9.52     -0.24     -1.08     +0.67
+  Fast edge, code 0       +18.65    +17.51    +20.86    +1.75     -0.03     +4.09
+  Fast edge, code 7       +6.20     +4.96     +7.14     +0.41     -1.05     +1.39
+  Slow edge, code 0       +20.37    +19.13    +22.77    -0.70     -4.47     +1.31
+  Slow edge, code 7       +7.18     +7.60     +7.84     -0.05     -0.48     +0.46
+  ======================  ========  ========  ========  ========  ========  ========
 
   The nfets open last at ss_hot and first at ff_cold, so the steps change sign between them. The
   slow edge at code 0 and ss_hot lies 0.53 mV inside its bound. Settling is unchanged within
