@@ -587,6 +587,11 @@ def ring_model_core(parameters, code, loads, vdd, latency_cycles, path=ROOT / "b
     loop = Loop(parameters, REF_MHZ * 1e6, code, low)
     levels = np.linspace(low, high, RING_MODEL_POINTS)
     offsets = np.linspace(*loop.offset_range, RING_MODEL_POINTS)
+    if loop.equivalent is not None:
+        # The table takes the curve's own bends as points. A chord across the bends 10 mV either
+        # side of rest put the table 0.24 mV off at rest, 0.02% of the ring's frequency at tt.
+        bends = [x for x in loop.equivalent.x if offsets[0] < x < offsets[-1]]
+        offsets = np.unique(np.concatenate([offsets, bends]))
 
     def table(argument, xs, ys):
         pairs = ", ".join(f"{x:.6g}, {y:.9g}" for x, y in zip(xs, ys))

@@ -1125,6 +1125,13 @@ Loop model
   in either direction. The largest is cold_lock_50 at ff_cold (427 against 399, 173 cycles
   inside the specification's 600). relock after the long standby at 50 MHz reads 185 at ss_hot
   and 170 at ff_cold, 15 and 30 cycles inside the specification's 200.
+- **The ring model's table of the vbp curve missed it at rest by 0.24 mV.** The loop bench's
+  ring model reads the curve g from a table of 81 even points across the offset range, and the
+  chords across g's bends 10 mV either side of rest passed 0.24 mV below zero at rest with the
+  tt parameter file regenerated for this change. The ring model then ran 0.021% slow at rest,
+  and its known-answer test (0.02%) failed, where the earlier tt file had left 0.018%. The table
+  now takes g's own points as well, and the same test reads 0.003% (``pytest
+  tests/test_loop_bench.py``). The loop bench was not rerun on it.
 
 Preset and standby
 ------------------
