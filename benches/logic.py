@@ -40,7 +40,11 @@ FIGURES = {
 
 # Cases that fail for a known reason outside the logic. Each is run and printed every time, and
 # one that passes fails the bench, so that the list never outlives its reason.
-MISSES = {}
+MISSES = {
+    "divider_drops_edges_original": "on the tt parameter file regenerated at 045741e its divider limit, 948 MHz, lies "
+                                    "inside the ring's pull-in overshoot, so the first lock is never flagged within "
+                                    "600 cycles (with or without the preset's release step)",
+}
 
 
 def build_driver(folder):

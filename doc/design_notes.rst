@@ -1132,6 +1132,13 @@ Loop model
   and its known-answer test (0.02%) failed, where the earlier tt file had left 0.018%. The table
   now takes g's own points as well, and the same test reads 0.003% (``pytest
   tests/test_loop_bench.py``). The loop bench was not rerun on it.
+- **divider_drops_edges_original no longer locks on the regenerated tt file.** Its divider limit
+  (1.15 times 8 x ref and 3% more, 948 MHz) lies inside the ring's pull-in overshoot, as the case's
+  comment says, and on the tt parameter file from the model bench at 045741e the first lock with
+  that limit is never flagged within 600 cycles. A zero release step fails the same way, and the
+  earlier tt file passes (hand runs of the two divider cases). divider_drops_edges, whose floor
+  clears the overshoot, passes, so the original case is listed as a miss in the logic bench
+  (``signoff sim signoff/hoysel.toml logic``: 32 cases, no failure, one listed miss).
 
 Preset and standby
 ------------------
