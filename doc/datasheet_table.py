@@ -57,7 +57,7 @@ def results(values_path, vco_run, run_text):
     drawn = [[words, f"{number:.4g} {unit}"] for words, number, unit in
              results_table.drawn_values(Path(vco_run) / "report.json")]
     return ([f"Every figure below is from {run_text}. A range in a cell spans the values printed at that "
-             "corner (mismatch samples, both phase steps or both lock times).", ""]
+             "corner (mismatch samples, both phase steps or every lock time).", ""]
             + list_table(RESULTS_HEADER, [[f"``{row[0]}``"] + row[1:] for row in rows], [18, 16, 12, 12, 12, 14, 12])
             + [""] + list_table(["Drawn ring (extracted)", "Value"], drawn))
 
