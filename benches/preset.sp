@@ -62,7 +62,7 @@ vleak_supply vdd leak_vdd 0
 vleak_meter leak_held leak_pin 0
 vleak_held leak_held 0 {vdd/2}
 
-* The operating point needs more than the default 100 iterations since the code-0 starts were added.
+* The operating point needs more than the default 100 iterations with the code-0 starts.
 .option method=trap reltol=1e-4 itl1=500
 .tran 0.1n 300n 0 0.5n
 
