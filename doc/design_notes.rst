@@ -1208,7 +1208,7 @@ Preset and standby
   fell back to a transient start and dropped every ``.ic``, so the settling counts at tt read
   8.24, 11.64 and 9.69 cycles from wrong starts, and the bench still printed them. The floating
   plates of C1 at code 0 now get a ``.nodeset``, the operating point may take 500 iterations, and
-  the deck stops without figures when any start was not kept. The bench takes 0.42 to 0.48 CPU
+  the deck stops without figures when any start was not kept. The bench takes 0.31 to 0.48 CPU
   minutes a corner, against 0.15 before (hand run at tt).
 
 Control logic
