@@ -23,6 +23,8 @@ FIGURES = {
     "cold_lock_100": "cold_lock_cycles",
     "relock_short_standby": "relock_cycles",
     "relock_long_standby": "relock_cycles",
+    "relock_short_standby_50": "relock_cycles",
+    "relock_long_standby_50": "relock_cycles",
     "band_override_locked": "relock_cycles",
     "band_override_cold": "cold_lock_cycles",
     "band_0_fast_edge": "cold_lock_cycles",
@@ -41,7 +43,11 @@ FIGURES = {
 
 # Cases that fail for a known reason outside the logic. Each is run and printed every time, and
 # one that passes fails the bench, so that the list never outlives its reason.
-MISSES = {}
+MISSES = {
+    "divider_drops_edges_original": "on the tt parameter file regenerated at 045741e its divider limit, 948 MHz, lies "
+                                    "inside the ring's pull-in overshoot, so the first lock is never flagged within "
+                                    "600 cycles (with or without the preset's release step)",
+}
 
 
 def build_driver(folder):

@@ -1104,6 +1104,56 @@ Loop model
   ff_cold   -67.91, 123 uV         1029 uV (2)              762 uV              -49.48
   ========  =====================  =======================  ==================  ==========
 
+- **The model closed from the preset's level, not from where the release left vctrl.** The
+  preset's switches stepped vctrl by 5 to 28 mV as they opened (Preset and standby), and the
+  model ignored it. The model bench now releases each preset from its level at codes 0 and 7
+  (``preset_release_v``), and the model steps vctrl by the released level less the preset's level
+  when the select returns to off. A band between the codes takes the step interpolated in 1/C1,
+  because the old drivers' steps at tt were a fixed charge within 4% (0.77 pC for the middle
+  preset, 0.57 to 0.58 pC for the fast edge and 0.64 to 0.66 pC for the slow edge at codes 0 and
+  7, with C1 at 31.2 and 91.6 pF). relock is now also printed at 50 MHz, after a short and a
+  long standby, and each cycle count follows a comment line that names its case and reference.
+
+  The matched switches' column is ``signoff sim signoff/hoysel.toml model --corner CORNER`` on
+  the tree of commit 045741e, one corner at a time with two simulators. The other columns are
+  hand runs of ``tb/acquire.py`` on the parameter files of those runs, with the step set to zero
+  (the model before this change) and with the steps of the old drivers from the preset bench.
+  Every other figure of the model bench printed the same values as the model bench of the tree
+  before this change, apart from CPU times and the released levels, which are new.
+
+  ===============================  =================  =================  =================
+  Cycles at tt, ss_hot, ff_cold    Zero step          Matched switches   Old steps
+  ===============================  =================  =================  =================
+  cold_lock_50                     230, 335, 399      250, 336, 427      238, 323, 322
+  cold_lock_100                    302, 376, 344      303, 376, 331      235, 367, 237
+  relock_short_standby             39, 44, 39         39, 44, 39         39, 44, 72
+  relock_long_standby              150, 177, 193      151, 177, 180      82, 168, 85
+  relock_short_standby_50          40, 57, 39         39, 57, 39         39, 57, 39
+  relock_long_standby_50           79, 184, 188       98, 185, 170       84, 172, failed
+  ===============================  =================  =================  =================
+
+  The old steps would have failed relock at ff_cold, where the long standby at 50 MHz found no
+  relock within 200 cycles. With the matched switches the step is at most 4.5 mV, yet the lock
+  times still move by up to 28 cycles against a zero step. Lock needs 24 quiet cycles in a row,
+  so a step that breaks one run of quiet cycles late adds nearly a whole run, and the times move
+  in either direction. The largest is cold_lock_50 at ff_cold (427 against 399, 173 cycles
+  inside the specification's 600). relock after the long standby at 50 MHz reads 185 at ss_hot
+  and 170 at ff_cold, 15 and 30 cycles inside the specification's 200.
+- **The ring model's table of the vbp curve missed it at rest by 0.24 mV.** The loop bench's
+  ring model reads the curve g from a table of 81 even points across the offset range, and the
+  chords across g's bends 10 mV either side of rest passed 0.24 mV below zero at rest with the
+  tt parameter file regenerated for this change. The ring model then ran 0.021% slow at rest,
+  and its known-answer test (0.02%) failed, where the earlier tt file had left 0.018%. The table
+  now takes g's own points as well, and the same test reads 0.003% (``pytest
+  tests/test_loop_bench.py``). The loop bench was not rerun on it.
+- **divider_drops_edges_original no longer locks on the regenerated tt file.** Its divider limit
+  (1.15 times 8 x ref and 3% more, 948 MHz) lies inside the ring's pull-in overshoot, as the case's
+  comment says, and on the tt parameter file from the model bench at 045741e the first lock with
+  that limit is never flagged within 600 cycles. A zero release step fails the same way, and the
+  earlier tt file passes (hand runs of the two divider cases). divider_drops_edges, whose floor
+  clears the overshoot, passes, so the original case is listed as a miss in the logic bench
+  (``signoff sim signoff/hoysel.toml logic``: 32 cases, no failure, one listed miss).
+
 Preset and standby
 ------------------
 
@@ -1146,8 +1196,7 @@ Preset and standby
   drift. The figures come from ``signoff sim signoff/hoysel.toml standby --corner CORNER`` at
   0ac3175, and every other row of the bench printed the values of the README's results table.
 
-  ========  ===================  ===================  ===============
-  Corner    Code 0, 3 us (mV)    Code 7, 3 us (mV)    bench_cpu_min
+  ========  ===================  ===================  ========  Corner    Code 0, 3 us (mV)    Code 7, 3 us (mV)    bench_cpu_min
   ========  ===================  ===================  ===============
   tt        +0.0025              +0.0009              0.27
   ss_hot    +0.121               +0.041               0.24
@@ -1157,6 +1206,46 @@ Preset and standby
   The held vctrl only rises at every corner (it never falls below 0.94 V in the run). We take
   the cause to be each pump's off hold pfet, which has vdd less vctrl across it while DN keeps
   the source switch on, but have not run it apart.
+=======
+- **Releasing the preset stepped vctrl by up to 25 mV.** The preset turns off on the edge that
+  releases the divider, and at tt the middle preset at code 0 left vctrl 24.6 mV above its level
+  50 to 100 ns later. The step was not charge injection. The nfet switch opened 0.43 ns before the
+  pfet switch for the middle preset and 0.50 ns before it for the fast edge (gates crossing 0.45 V
+  from their rails, hand-run deck of the preset at code 0), because the pfet gates carry about ten
+  times the nfet gate area. Meanwhile vctrl was tied to vdd through one arm, about 86 mV/ns on C1
+  at code 0. Weaker drivers on every turn-off edge made it far worse (+499 mV), because the pfet
+  gates then opened last by several nanoseconds. Now only the nfet gates are pulled off slowly, by
+  a 0.55 um driver for the near switch and 0.6 um long NOR pull-downs for the far one, and the
+  switches open together within the corners' spread. The turn-on edges are unchanged.
+
+  The table gives the step (released level less the level before release) from the preset bench.
+  The columns before the change are hand runs of this bench's deck, on the netlists of the runs
+  after it with the old switch drivers put back. The others are ``signoff sim signoff/hoysel.toml
+  preset --corner CORNER`` on the tree of commit 045741e. The rows hold each step within 5 mV.
+
+  ======================  ========  ========  ========  ========  ========  ========
+  Step (mV)               Before                        After
+  ----------------------  ----------------------------  ----------------------------
+  Preset and code         tt        ss_hot    ff_cold   tt        ss_hot    ff_cold
+  ======================  ========  ========  ========  ========  ========  ========
+  Middle, code 0          +24.60    +23.12    +27.72    -0.66     -2.87     +1.95
+  Middle, code 7          +8.42     +7.83     +9.52     -0.24     -1.08     +0.67
+  Fast edge, code 0       +18.65    +17.51    +20.86    +1.75     -0.03     +4.09
+  Fast edge, code 7       +6.20     +4.96     +7.14     +0.41     -1.05     +1.39
+  Slow edge, code 0       +20.37    +19.13    +22.77    -0.70     -4.47     +1.31
+  Slow edge, code 7       +7.18     +7.60     +7.84     -0.05     -0.48     +0.46
+  ======================  ========  ========  ========  ========  ========  ========
+
+  The nfets open last at ss_hot and first at ff_cold, so the steps change sign between them. The
+  slow edge at code 0 and ss_hot lies 0.53 mV inside its bound. Settling is unchanged within
+  0.03 cycles at tt (6.85, 10.40 and 10.50 cycles for the middle, fast and slow levels), and reads
+  9.61, 13.71 and 14.26 cycles at ss_hot and 5.14, 7.79 and 7.79 at ff_cold.
+- **The preset bench's operating point failed once the code-0 starts were added.** ngspice then
+  fell back to a transient start and dropped every ``.ic``, so the settling counts at tt read
+  8.24, 11.64 and 9.69 cycles from wrong starts, and the bench still printed them. The floating
+  plates of C1 at code 0 now get a ``.nodeset``, the operating point may take 500 iterations, and
+  the deck stops without figures when any start was not kept. The bench takes 0.31 to 0.48 CPU
+  minutes a corner, against 0.15 before (hand run at tt).
 
 Control logic
 -------------
