@@ -1393,6 +1393,19 @@ whole set through ``tb/acquire.py`` with the same files.
   loss in the search goes through this reset (the preset holds the divider for 16 cycles after the
   return), but no case stops the divider for good after a loss.
 
+- **One lost reference was reported twice.** The driver's case that stops the reference
+  (``driver_reference_lost``) failed once the watch and the driver were joined (logic bench at
+  tt, commit 89b2f37 before this fix). The register bus runs on the reference, so the interrupt
+  routine's clear of REF_LOST is taken on one of the first reference edges back, while the live
+  flag still reads 1. The reference side learns of the loss two edges later through its
+  synchroniser and set the sticky bit again, and irq rose a second time. A clear of REF_LOST
+  written while the sticky bit is still 0 now takes the loss that is on its way (``loss_cleared``),
+  masks the live flag in the read and in irq, and stands until the request has gone. A clear
+  written with no loss in flight drops on the next edge. With it every one of the 36 cases of
+  the logic bench passed at tt. ``make flow`` on that RTL gave no violation, setup slack 0.13 ns
+  at slow and 1.39 ns at fast, and hold slack 0.28 ns at slow and 0.09 ns at fast (3.69 minutes
+  of wall time, 5.03 CPU minutes, flow bench on the run's reports).
+
 The four cases at each corner, all at a 100 MHz reference, are below. The vctrl rise is the
 model's climb from the last reference edge to the hold.
 
