@@ -331,3 +331,45 @@ deck was run at tt on the joined netlist and on a copy with each hold-resistor c
      - Pump 2's current noise into vbp is left out of the jitter estimate, although above about 1 MHz it can equal pump 1's share.
      - Add pump 2's noise, weighted by its own transfer, to jitter_rms.
      - not built, ``pump2_noise`` in ``signoff/pending``
+
+Review of the last parts
+------------------------
+
+The landings of the flow, the power row and the driver were read by a reviewer who had not made
+them: the RTL, the SDC, the driver, the cocotb harness and its cases, the power, loop, ripple, PFD
+and buffer benches and the netlists. Short decks and cocotb cases were run at the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FR1
+     - high
+     - A lost reference is never reported. Every flop of pll_ctrl but the feedback count runs on clk_ref, so with the reference stopped in lock STATUS stays locked, no interrupt is raised, DN stays high and vctrl climbs from 0.940 to 1.346 V in 3 us, and clk_out falls to 249 MHz.
+     - A watch in the clk_fb domain (a Gray count of reference edges, and the fb edges since it last moved). After 10 quiet fb edges the locked bit reads 0, REF_LOST (IRQ bit 2) and irq rise and both pumps hold. A handshake tells the reference side on its return, which closes on the held vctrl after a short loss and runs the preset and the search after a long one or a loss in the search. A clear written before the reference side has learned of the loss takes it, so one loss is reported once. The driver's interrupt routine services REF_LOST.
+     - ``model`` bench row ``reference_loss`` at every corner (``tb/test_reference.py``: stopped in lock, back after 200 and after 600 fb edges, stopped in the search), ``logic`` case ``driver_reference_lost``, ``standby`` bench row ``ref_loss_hold_drift`` at every corner (vctrl held within 10 mV over 3 us on transistors), ``flow`` rows with the new crossings in the SDC (design notes, Control logic and Flow)
+   * - FR2
+     - high
+     - Nothing joins pll_ctrl to pll_core, and the join that the datasheet described powered the core down while it ran: pll_ctrl drove pll_enable, high while the bias runs, into a pin that is an active-high power-down, and the other names differ.
+     - pll_ctrl drives ``pd`` from a flop (high in reset, OFF, STANDBY and FAILED). The top cell ``hoysel`` (``blocks/hoysel.spice``) joins pll_ctrl to pll_core with every name mapped, and the datasheet describes that cell.
+     - ``tests/test_top.py`` (every pll_ctrl output on a core pin or a top port, with its polarity from the RTL in Icarus, and swapped joins that must fail), ``top`` bench rows at tt in CI (the top from reset and enable through BIAS and PRESET into the first search count, the logic through d_cosim), ``make top`` from enable to lock on transistors (design notes, Top cell)
+   * - FR3
+     - medium
+     - Releasing the preset stepped vctrl by up to 24.6 mV at tt (middle preset, code 0), about 44 MHz in band 0, while the model closed from the preset's on-level, and relock was printed at 100 MHz alone.
+     - The step came from the nfet switch opening about 0.5 ns before the pfet switch, not from charge injection. Only the nfet gates are now pulled off slowly, which left steps under 5 mV. The model closes from the released level that the model bench measures at the corner.
+     - ``preset`` bench rows under PRESET RELEASE (released level and step at codes 0 and 7, middle and both edges, every corner), ``model`` bench cold_lock and relock at 50 and 100 MHz at every corner, each figure named by its case and reference (design notes, Preset and standby)
+   * - FR4
+     - medium
+     - The spur's zero-charge offset was the root of a quadratic through three points, which rounding moves anywhere in the bracket when the charge is nearly linear, and its unit test failed with the machine's OpenBLAS core setting absent.
+     - The zero is found by bisection of the three-point curve between the measured signs, with no root of fitted coefficients.
+     - ``tests/test_model_bench.py`` (straight curves a few ulps off, both slopes, the zero across the bracket, a curved known answer, garbled inputs), ``make unit`` run once with OPENBLAS_CORETYPE and OPENBLAS_L2_SIZE unset
+   * - FR5
+     - low
+     - The design notes and a comment said that bias_gen held a second state at tt under mismatch seed 8, which came from a failed operating point whose fallback dropped the ``.ic`` on vctrl. The driver's interrupt routine waited for relock inside the routine and reported a failure raised during that wait twice.
+     - Both texts now say what was run. The interrupt routine records and returns, and ``hoysel_check_events`` waits for relock in the caller and returns a failure once.
+     - ``logic`` case ``driver_failure_during_relock`` (doc/driver.rst)
