@@ -372,4 +372,4 @@ and buffer benches and the netlists. Short decks and cocotb cases were run at th
      - low
      - The design notes and a comment said that bias_gen held a second state at tt under mismatch seed 8, which came from a failed operating point whose fallback dropped the ``.ic`` on vctrl. The driver's interrupt routine waited for relock inside the routine and reported a failure raised during that wait twice.
      - Both texts now say what was run. The interrupt routine records and returns, and ``hoysel_check_events`` waits for relock in the caller and returns a failure once.
-     - ``logic`` case ``driver_failure_during_relock`` (doc/driver.rst)
+     - ``logic`` case ``driver_failure_during_relock`` (Bring-up driver)
