@@ -33,6 +33,15 @@ def defined_subcircuits(paths):
     return names
 
 
+def logic_modules(folder=Path("rtl")):
+    """Modules of the RTL. A top cell instantiates the logic under its module's name, and each
+    deck fills that subcircuit with the routed gate netlist or a co-simulation wrapper."""
+    names = set()
+    for path in sorted(Path(folder).glob("*.sv")):
+        names.update(name.lower() for name in re.findall(r"^\s*module\s+(\w+)", path.read_text(), re.M))
+    return names
+
+
 def instance_model(words):
     """Subcircuit name of an X line: the last word before the first parameter."""
     positional = [word for word in words[1:] if "=" not in word]
@@ -79,7 +88,7 @@ def main(arguments):
         print("usage: python -m hoysel.netlist_check BLOCK.spice ...", file=sys.stderr)
         return 2
     blocks = sorted(Path("blocks").glob("*.spice"))
-    project = defined_subcircuits(blocks + [Path(name) for name in arguments])
+    project = defined_subcircuits(blocks + [Path(name) for name in arguments]) | logic_modules()
     problems = []
     for name in arguments:
         problems += violations(name, project)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hoysel.netlist_check import defined_subcircuits, logical_lines, main, violations
+from hoysel.netlist_check import defined_subcircuits, logic_modules, logical_lines, main, violations
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -49,7 +49,7 @@ def test_orphan_continuation_fails():
 
 def test_every_block_is_transistors():
     assert BLOCKS, "no block files"
-    project = defined_subcircuits(BLOCKS)
+    project = defined_subcircuits(BLOCKS) | logic_modules(ROOT / "rtl")
     problems = [line for path in BLOCKS for line in violations(path, project)]
     assert problems == []
 
@@ -67,3 +67,10 @@ def test_command_line_exit_codes(monkeypatch, capsys):
     assert main([str(CASES / "block_good.spice")]) == 0
     assert main([str(CASES / "block_with_ideal_source.spice")]) == 1
     assert main([]) == 2
+
+
+def test_top_cell_logic_instance_is_known_from_the_rtl():
+    assert "pll_ctrl" in logic_modules(ROOT / "rtl")
+    top = ROOT / "blocks" / "hoysel.spice"
+    assert any("pll_ctrl" in line for line in violations(top, defined_subcircuits(BLOCKS)))
+    assert violations(top, defined_subcircuits(BLOCKS) | logic_modules(ROOT / "rtl")) == []

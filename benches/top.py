@@ -1,0 +1,486 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from hoysel import spice  # noqa: E402
+from hoysel import top  # noqa: E402
+from hoysel.measure import MeasurementError, crossings, hold_phase, phase_errors, strictly_increasing  # noqa: E402
+from model import cpu_minutes  # noqa: E402
+
+GATES = ROOT / "build" / "flow" / "results" / "sky130hd" / "pll_ctrl" / "base" / "6_final.v"
+CELL_LIBRARY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+CELL_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+
+# SEQUENCE, IN REFERENCE EDGES FROM THE FIRST
+REF_NS = 1e3 / loop.REF_MHZ
+RESET_EDGE = 0          # rst_n rises half a cycle after this edge
+WRITE_EDGE = 3          # first edge after the reset synchroniser's two, samples the CTRL write
+ENABLE = 0x01
+ADDR_CTRL, ADDR_STATUS = 0, 1
+BIAS_CYCLES, PRESET_CYCLES, SETTLE_CYCLES = 8, 16, 4
+SEARCH_EDGE = WRITE_EDGE + 1 + BIAS_CYCLES + PRESET_CYCLES   # the edge that releases the divider
+PRESET_TAIL = 3         # reference cycles before the divider's release that the PRESET figures average
+FB_PERIODS = 4          # feedback periods compared with the ring in the first search count
+BENCH_EDGES = SEARCH_EDGE + SETTLE_CYCLES + FB_PERIODS + 2
+
+# LOGIC MODEL
+# The flops' clock-to-q is 300 ps, near the kit's dfrtp_1 at a light load, in place of the kit
+# models' unit delay of 1 ns, which took a tenth of the reference period on every flop.
+CLOCK_TO_Q = "#0.3"
+BRIDGE_EDGE_PS = 100
+EVENTS = "logic_events.txt"
+
+# SIMULATOR SETTINGS
+# 25 ps is 50 steps a cycle of an 800 MHz ring. The lock run may take 10 ps, as the loop bench.
+SIM_OPTIONS = "method=trap reltol=1e-3"
+MAX_STEP_PS = int(os.environ.get("HOYSEL_TOP_MAX_STEP_PS", "25"))
+START_VCTRL_V = 0.40    # the clamp floor, the preset bench's own start
+
+
+class TopError(RuntimeError):
+    """A top-cell run that can't give its figures."""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# LOGIC THROUGH D_COSIM
+
+def logic_bits():
+    return top.rtl_ports(top.RTL.read_text())
+
+
+def cosim_verilog(bits):
+    """Wrapper that gives pll_ctrl one input vector and one output vector, in the SPICE port
+    order, and writes every change of the outputs to EVENTS."""
+    inputs = [bit for bit in bits if bit[1] == "input"]
+    outputs = [bit for bit in bits if bit[1] == "output"]
+    position = {bit[0]: (f"inputs[{index}]" if bit[1] == "input" else f"outputs[{index}]")
+                for group in (inputs, outputs) for index, bit in enumerate(group)}
+    connections = {}
+    for name, _, verilog in bits:
+        connections.setdefault(verilog.split("[")[0], []).append(position[name])
+    pins = [f".{port}({wires[0]})" if len(wires) == 1 else f".{port}({{{', '.join(wires)}}})"
+            for port, wires in connections.items()]
+    return "\n".join([
+        "`timescale 1ps/1ps",
+        f"module pll_ctrl_cosim (input [0:{len(inputs) - 1}] inputs, output [0:{len(outputs) - 1}] outputs);",
+        "  pll_ctrl control (" + ", ".join(pins) + ");",
+        "",
+        "  integer events;",
+        f'  initial events = $fopen("{EVENTS}");',
+        "  always @(outputs) begin",
+        '    $fdisplay(events, "%0t %b", $time, outputs);',
+        "    $fflush(events);",
+        "  end",
+        "endmodule",
+        "",
+    ])
+
+
+def build_logic(folder, source):
+    """Compiles the wrapper around the gate netlist (source "gates") or the RTL into
+    folder/pll_ctrl.vvp, and returns its CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pll_ctrl_cosim.v").write_text(cosim_verilog(logic_bits()))
+    if source == "gates":
+        pdk = os.environ.get("PDK_ROOT")
+        models = [Path(pdk) / CELL_VERILOG / name for name in ("primitives.v", "sky130_fd_sc_hd.v")] if pdk else []
+        if not GATES.is_file():
+            raise TopError(f"the routed gate netlist {GATES.relative_to(ROOT)} is missing; run make flow")
+        if not models or not all(path.is_file() for path in models):
+            raise TopError("the kit's standard-cell Verilog models are missing (PDK_ROOT)")
+        files = [str(GATES), *map(str, models)]
+        flags = ["-DFUNCTIONAL", f"-DUNIT_DELAY={CLOCK_TO_Q}"]
+    elif source == "rtl":
+        files, flags = [str(top.RTL)], []
+    else:
+        raise TopError(f"unknown logic source {source}")
+    command = ["iverilog", "-g2012", *flags, "-s", "pll_ctrl_cosim", "-o", "pll_ctrl.vvp", "pll_ctrl_cosim.v", *files]
+    with open(folder / "iverilog.log", "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise TopError(f"iverilog failed (see {folder / 'iverilog.log'})")
+    return usage.ru_utime + usage.ru_stime
+
+
+def logic_subcircuit(bits, vvp, vdd):
+    """pll_ctrl as bridges around the co-simulation. Each output leaves through a kit buffer on
+    transistors, as a flop's output cell would, so the core never sees a bridge's ideal edge."""
+    inputs = [name for name, direction, _ in bits if direction == "input"]
+    outputs = [name for name, direction, _ in bits if direction == "output"]
+    lines = [".subckt pll_ctrl " + " ".join(name for name, _, _ in bits) + " vdd vss",
+             f"aadc [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] logic_adc",
+             f"alogic [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] logic_cosim",
+             f"adac [{' '.join('q_' + name for name in outputs)}] [{' '.join('b_' + name for name in outputs)}] logic_dac"]
+    lines += [f"xout_{name} b_{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in outputs]
+    lines += [".ends pll_ctrl", "",
+              f".model logic_adc adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+              f'.model logic_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+              f".model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.4f}"
+              f" t_rise={BRIDGE_EDGE_PS}p t_fall={BRIDGE_EDGE_PS}p", ""]
+    return "\n".join(lines)
+
+
+# STIMULUS
+
+def edge_ns(edge):
+    return loop.REF_START_NS + edge * REF_NS
+
+
+def steps(changes, vdd):
+    """PWL of a logic level that changes at each (ns, bit), with the reference's edge time."""
+    points, level = [(0.0, vdd * changes[0][1])], changes[0][1]
+    for at, bit in changes[1:]:
+        points += [(at, vdd * level), (at + loop.EDGE_NS, vdd * bit)]
+        level = bit
+    return loop.pwl(points)
+
+
+def bus_waves(status_after_write):
+    """The register bus as (top port, changes), data changing on falling reference edges. CTRL
+    is written with enable across edge WRITE_EDGE, and the address then moves to STATUS when
+    status_after_write is set, so reg_rdata carries the lock flag and the state code."""
+    before, after = edge_ns(WRITE_EDGE - 1) + REF_NS / 2, edge_ns(WRITE_EDGE) + REF_NS / 2
+    address = ADDR_STATUS if status_after_write else ADDR_CTRL
+    waves = [("reg_write", [(0, 0), (before, 1), (after, 0)])]
+    for bit in range(2):
+        waves.append((f"reg_addr{bit}", [(0, (ADDR_CTRL >> bit) & 1), (after, (address >> bit) & 1)]))
+    for bit in range(8):
+        waves.append((f"reg_wdata{bit}", [(0, 0), (before, (ENABLE >> bit) & 1), (after, 0)]))
+    return waves
+
+
+def top_deck(context, cells_file, logic_file, library, edges, status_after_write, max_step_ps):
+    vdd = context.vdd
+    stop = edge_ns(edges) + REF_NS / 2
+    top_ports, _ = top.subcircuit(top.TOP.read_text(), "hoysel")
+    nodes = {port: port for port in top_ports}
+    nodes["vss"] = "0"
+    clock = loop.clock_pwl(edge_ns(np.arange(edges + 1)), vdd)
+    drivers = []
+    for port, changes in bus_waves(status_after_write):
+        drivers += [f"vsrc_{port} src_{port} 0 {steps(changes, vdd)}",
+                    f"xdrive_{port} src_{port} 0 0 vdd vdd {port} sky130_fd_sc_hd__buf_2"]
+    core = "xtop.xcore"
+    saved = ["v(ref)", "v(xtop.clk_fb)", f"v({core}.vctrl)", f"v({core}.vbn)", f"v({core}.p0)", f"v({core}.n0)",
+             "v(xtop.pd)", "v(xtop.vctrl_preset0)", "v(xtop.vctrl_preset1)", "v(xtop.div_rst_n)",
+             "v(xtop.pump_enable)", "v(xtop.band0)", "v(xtop.band1)", "v(xtop.band2)", "v(clk_out)"]
+    common = loop.common(context, cells_file).replace(f".option {loop.SIM_OPTIONS}", f".option {SIM_OPTIONS}")
+    return "Hoysel top bench: pll_core and pll_ctrl from reset\n" + common + f"""
+.include {library}
+.include {top.TOP}
+.include {logic_file}
+
+* REFERENCE, RESET AND REGISTER BUS
+vsrc ref_in 0 {clock}
+xdrv ref_in ref vdd ref_driver
+vrstsrc rst_in 0 {loop.rise_pwl(edge_ns(RESET_EDGE) + REF_NS / 2, vdd)}
+xrstdrv rst_in rst_n vdd ref_driver
+{chr(10).join(drivers)}
+
+* TOP CELL
+xtop {' '.join(nodes[port] for port in top_ports)} hoysel
+cload clk_out 0 50f
+.ic v({core}.vctrl)={START_VCTRL_V}
+.save {' '.join(saved)}
+.tran 10p {stop:.3f}n 0 {max_step_ps}p
+
+.control
+run
+wrdata top.dat {' '.join(saved)}
+.endc
+.end
+"""
+
+
+def bias_deck(context, cells_file, vctrl_v):
+    return f"""Hoysel top bench: bias generator alone
+.include {context.header}
+.include {cells_file}
+.option {SIM_OPTIONS}
+vdd vdd 0 {context.vdd}
+vctrl vctrl 0 {vctrl_v:.5f}
+xbias vctrl 0 vbn vbp vdd 0 bias_gen
+.control
+op
+let vbn_alone = v(vbn)
+print vbn_alone
+.endc
+.end
+"""
+
+
+# FIGURES
+
+COLUMNS = ["ref", "fb", "vctrl", "vbn", "p0", "n0", "pd", "preset0", "preset1", "div_rst_n",
+           "pump_enable", "band0", "band1", "band2", "clk_out"]
+
+
+def waves(data):
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1:
+        raise TopError("the top deck's waveform is malformed")
+    columns = strictly_increasing(*data.T)
+    return dict(zip(["t"] + COLUMNS, columns))
+
+
+def level_at(wave, t, at):
+    return float(np.interp(at, t, wave))
+
+
+def window_average(t, wave, begin, end):
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("too few points to average over the window")
+    return float(np.trapezoid(wave[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def ring_mhz(t, ring, begin, end, least=4):
+    rises = crossings(t, ring, 0.0)
+    rises = rises[(rises >= begin) & (rises <= end)]
+    if rises.size < least:
+        raise MeasurementError(f"the ring rose {rises.size} times between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    return (rises.size - 1) / (rises[-1] - rises[0]) / 1e6
+
+
+def bench_figures(w, vdd):
+    """Figures of the short deck and the vctrl level at which the bias generator alone is run."""
+    t, half = w["t"], vdd / 2
+    ref = crossings(t, w["ref"], half)
+    releases = crossings(t, w["div_rst_n"], half)
+    presets = crossings(t, w["preset0"], half)
+    if releases.size != 1 or presets.size != 1:
+        raise MeasurementError(f"the divider was released {releases.size} times and the middle preset "
+                               f"selected {presets.size} times, not once each")
+    release, preset = releases[0], presets[0]
+    if ref.size < BENCH_EDGES or abs(release - ref[SEARCH_EDGE]) > REF_NS / 2:
+        raise MeasurementError(f"the divider was released at {release * 1e9:.2f} ns, not after reference edge {SEARCH_EDGE}")
+
+    # End of PRESET
+    tail = (ref[SEARCH_EDGE - PRESET_TAIL], ref[SEARCH_EDGE])
+    band = sum(int(level_at(w[f"band{bit}"], t, tail[1]) > half) << bit for bit in range(3))
+    selects = [int(level_at(w[f"preset{bit}"], t, tail[1]) > half) for bit in range(2)]
+    vctrl = window_average(t, w["vctrl"], *tail)
+    vbn = window_average(t, w["vbn"], *tail)
+    ring = ring_mhz(t, w["p0"] - w["n0"], *tail)
+
+    # First search count
+    count_start = ref[SEARCH_EDGE + SETTLE_CYCLES]
+    fb = crossings(t, w["fb"], half)
+    fb = fb[fb > count_start]
+    if fb.size < FB_PERIODS + 1:
+        raise MeasurementError(f"{fb.size} feedback rises at the logic's input in the first search count")
+    span = fb[:FB_PERIODS + 1]
+    fb_mhz = FB_PERIODS / (span[-1] - span[0]) / 1e6
+    ring_rises = crossings(t, w["p0"] - w["n0"], 0.0)
+    counted = np.count_nonzero((ring_rises >= span[0]) & (ring_rises < span[-1]))
+    ring_in_count = ring_mhz(t, w["p0"] - w["n0"], span[0], span[-1])
+
+    figures = [
+        ("preset_start_ns", round((preset - ref[0]) * 1e9, 2)),
+        ("divider_release_ns", round((release - ref[0]) * 1e9, 2)),
+        ("preset_band", band),
+        ("preset_select", selects[0] + 2 * selects[1]),
+        ("preset_vctrl_v", round(vctrl, 4)),
+        ("preset_vbn_v", round(vbn, 4)),
+        ("preset_ring_mhz", round(ring, 2)),
+        ("search_fb_mhz", round(fb_mhz, 3)),
+        ("search_ring_mhz", round(ring_in_count, 2)),
+        ("search_ring_rises", int(counted)),
+        ("fb_ratio_error_pct", round((8 * fb_mhz / ring_in_count - 1) * 100, 4)),
+    ]
+    return figures, vctrl, vbn
+
+
+# SHORT BENCH
+
+def prepare(context, source):
+    log("stage: cells and logic")
+    cells_file = context.folder.resolve() / "top_cells.spice"
+    cells_file.write_text(loop.netlist(context.netlist, ()))
+    pdk = os.environ.get("PDK_ROOT")
+    library = Path(pdk) / CELL_LIBRARY if pdk else None
+    if library is None or not library.is_file():
+        raise TopError("the kit's standard-cell SPICE library is missing (PDK_ROOT)")
+    logic_folder = context.folder.resolve() / "logic"
+    seconds = build_logic(logic_folder, source)
+    logic_file = logic_folder / "pll_ctrl_cosim.spice"
+    logic_file.write_text(logic_subcircuit(logic_bits(), logic_folder / "pll_ctrl.vvp", context.vdd))
+    return cells_file, logic_file, library, seconds
+
+
+def run_top(context, name, edges, status_after_write, max_step_ps, source, watch=None):
+    cells_file, logic_file, library, _ = prepare(context, source)
+    deck = top_deck(context, cells_file, logic_file, library, edges, status_after_write, max_step_ps)
+    folder = context.folder / name
+    # d_cosim opens EVENTS in ngspice's folder, so that folder is the logic's own.
+    events = folder / EVENTS
+    events.unlink(missing_ok=True)
+    stop = threading.Event()
+    watcher = None
+    if watch is not None:
+        watcher = threading.Thread(target=watch, args=(events, stop), daemon=True)
+        watcher.start()
+    try:
+        run = spice.run(folder, name, deck, outputs=("top.dat",))
+    finally:
+        stop.set()
+        if watcher is not None:
+            watcher.join()
+    return run, cells_file
+
+
+def bench(context, source):
+    log(f"stage: top deck from reset to the first search count, {BENCH_EDGES} reference cycles "
+        f"(logic from the {'routed gate netlist' if source == 'gates' else 'RTL'})")
+    run, cells_file = run_top(context, "top", BENCH_EDGES, False, MAX_STEP_PS, source)
+    log("stage: figures of the top deck")
+    figures, vctrl, vbn = bench_figures(waves(run.data("top.dat")), context.vdd)
+    log(f"stage: bias generator alone at vctrl {vctrl:.4f} V")
+    alone = spice.run(context.folder / "bias_alone", "bias_alone", bias_deck(context, cells_file, vctrl))
+    vbn_alone = alone.value("vbn_alone")
+    figures += [("bias_alone_vbn_v", round(vbn_alone, 4)),
+                ("vbn_error_mv", round((vbn - vbn_alone) * 1e3, 2)),
+                ("top_deck_cpu_min", round(run.cpu_seconds / 60, 2))]
+    return figures
+
+
+# LOCK RUN (make top)
+
+STATE_CODES = {0: "off", 1: "sequencing", 2: "locking", 3: "standby"}
+
+
+def decode(bits_text, outputs):
+    """Output levels by SPICE name from one line of EVENTS."""
+    if len(bits_text) != len(outputs):
+        raise TopError(f"logic event {bits_text!r} does not have {len(outputs)} bits")
+    return {name: bits_text[index] for index, name in enumerate(outputs)}
+
+
+def stage_of(levels, previous):
+    """The sequencer step that a set of output levels shows, named as make top prints it."""
+    def bit(name):
+        return levels.get(name) == "1"
+
+    band = sum(int(bit(f"band{index}")) << index for index in range(3))
+    select = int(bit("vctrl_preset0")) + 2 * int(bit("vctrl_preset1"))
+    if bit("pd"):
+        return "off or standby"
+    if bit("reg_rdata0"):
+        return "locked"
+    if bit("pump_enable"):
+        return f"locking in band {band}"
+    if bit("div_rst_n") and select in (2, 3):
+        return f"recount in band {band} from the {'fast' if select == 2 else 'slow'} edge"
+    if bit("div_rst_n"):
+        return f"search window in band {band}"
+    if select == 1:
+        return "preset"
+    if select == 0 and previous and previous.startswith("search"):
+        return "close"
+    return "bias"
+
+
+def watch_stages(outputs, seen):
+    def watch(events, stop):
+        offset, stage, pending = 0, None, ""
+        while True:
+            done = stop.is_set()
+            if events.exists():
+                with open(events) as handle:
+                    handle.seek(offset)
+                    pending += handle.read()
+                    offset = handle.tell()
+                *lines, pending = pending.split("\n")
+                for line in lines:
+                    words = line.split()
+                    if len(words) != 2:
+                        continue
+                    now = stage_of(decode(words[1], outputs), stage)
+                    if now != stage:
+                        stage = now
+                        at_ns = int(words[0]) / 1e3
+                        seen.append((at_ns, stage))
+                        log(f"stage: {stage} at {at_ns:.1f} ns")
+            if done:
+                return
+            time.sleep(1.0)
+    return watch
+
+
+def lock_run(context, edges, max_step_ps, source):
+    outputs = [name for name, direction, _ in logic_bits() if direction == "output"]
+    seen = []
+    log(f"stage: top from reset, {edges} reference cycles at most, max step {max_step_ps} ps")
+    run, _ = run_top(context, "lock", edges, True, max_step_ps, source, watch_stages(outputs, seen))
+    w = waves(run.data("top.dat"))
+    t, half = w["t"], context.vdd / 2
+    ref = crossings(t, w["ref"], half)
+    figures = [("reference_cycles_run", int(ref.size)), ("top_deck_cpu_min", round(run.cpu_seconds / 60, 2))]
+    locked = [at for at, stage in seen if stage == "locked"]
+    locking = [stage for _, stage in seen if stage.startswith("locking")]
+    if locking:
+        figures.append(("searched_band", int(locking[-1].split()[-1])))
+    if not locked:
+        last = seen[-1][1] if seen else "none"
+        figures.append(("locked", 0))
+        log(f"top: not locked after {ref.size} reference cycles, last stage {last}")
+        return figures
+    # Cycles from the edge that samples the enable write to the edge that raised the lock flag
+    write_s, locked_s = edge_ns(WRITE_EDGE) * 1e-9, locked[0] * 1e-9
+    cycles = int(np.count_nonzero((ref > write_s + REF_NS * 0.5e-9) & (ref <= locked_s)))
+    fb = crossings(t, w["fb"], half)
+    errors = phase_errors(ref[-loop.HOLD_CYCLES - 1:-1], fb, REF_NS * 1e-9)
+    figures += [("locked", 1), ("cycles_to_lock", cycles),
+                ("hold_phase_ps", round(hold_phase(errors, loop.HOLD_CYCLES) * 1e12, 2))]
+    return figures
+
+
+# BENCH
+
+def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--lock"]):
+        log("usage: top.py [--lock]")
+        return 1
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        log(f"top: run under the sign-off tool: {', '.join(missing)} not set")
+        return 1
+    context = loop.LoopContext(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                               folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
+                               corner=os.environ.get("SIGNOFF_CORNER", "tt"),
+                               temp=float(os.environ.get("SIGNOFF_TEMP", "25")))
+    context.folder.mkdir(parents=True, exist_ok=True)
+    source = os.environ.get("HOYSEL_TOP_LOGIC", "gates")
+    if arguments == ["--lock"]:
+        figures = lock_run(context, int(os.environ.get("HOYSEL_TOP_CYCLES", "330")), MAX_STEP_PS, source)
+    else:
+        figures = bench(context, source)
+    for name, value in figures:
+        print(f"{name} = {value}", flush=True)
+    print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TopError, top.JoinError, loop.LoopError, spice.SpiceError, MeasurementError, OSError, ValueError) as error:
+        log(f"top bench failed: {error}")
+        sys.exit(1)
