@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit driver flow layout extracted signoff pending lock crossings model-fit loop-behavioural plots tuning clean
+.PHONY: all venv test unit driver flow layout extracted signoff pending lock top crossings model-fit loop-behavioural plots tuning clean
 
 all: test
 
@@ -155,6 +155,28 @@ lock: venv layout extracted
 	    "Transistor loop, extracted ring" $(LOOP_DIR)/twin.csv; \
 	else echo "no trajectories in $(LOOP_DIR), no plot"; fi
 	$(PYTHON) -m hoysel.lock_result $(LOOP_RUN) $(CORNER) signoff/hoysel.limits.toml
+
+# TOP CELL FROM RESET TO LOCK AT ONE CORNER
+# The top bench's deck run on to LOCKED (HOYSEL_TOP_LOCK=1): the core on transistors with the
+# extracted ring, the logic's routed gate netlist in Icarus through d_cosim. Each stage is named
+# as the logic enters it, and the run prints the cycles to lock, the searched band and the hold
+# phase error. It takes tens of CPU minutes on one core. TOP_CYCLES bounds the run in reference
+# cycles, and TOP_MAX_STEP_PS is the simulator's largest step. signoff sim's status is shown, and
+# the figures are in the command log that follows.
+TOP_CYCLES ?= 350
+TOP_MAX_STEP_PS ?= 15
+TOP_RUN := build/top
+TOP_DIR := $(TOP_RUN)/spec/top/$(CORNER)
+TOP_GATES := build/flow/results/sky130hd/pll_ctrl/base/6_final.v
+
+top: venv layout extracted
+	@[ -f $(TOP_GATES) ] || $(MAKE) flow
+	@rm -rf $(TOP_RUN) && mkdir -p $(TOP_RUN)
+	@echo "top cell at $(CORNER) from reset to lock (its log follows)"
+	@HOYSEL_TOP_LOCK=1 HOYSEL_TOP_CYCLES=$(TOP_CYCLES) HOYSEL_TOP_MAX_STEP_PS=$(TOP_MAX_STEP_PS) HOYSEL_BENCH_WORKERS=1 signoff sim signoff/hoysel.toml top --corner $(CORNER) --out $(TOP_RUN) > $(TOP_RUN).log 2>&1 & pid=$$!; \
+	until [ -f $(TOP_DIR)/command.log ] || ! kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	tail -n +1 --pid=$$pid -F $(TOP_DIR)/command.log 2>/dev/null; \
+	wait $$pid; status=$$?; cat $(TOP_RUN).log; echo "signoff sim exited with $$status"; exit $$status
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench once at the crossings of the specification's ranges; the table,

@@ -33,7 +33,8 @@ BIAS_CYCLES, PRESET_CYCLES, SETTLE_CYCLES = 8, 16, 4
 SEARCH_EDGE = WRITE_EDGE + 1 + BIAS_CYCLES + PRESET_CYCLES   # the edge that releases the divider
 PRESET_TAIL = 3         # reference cycles before the divider's release that the PRESET figures average
 FB_PERIODS = 4          # feedback periods compared with the ring in the first search count
-BENCH_EDGES = SEARCH_EDGE + SETTLE_CYCLES + FB_PERIODS + 2
+COUNT_EDGES = 8         # four feedback periods of a ring down to 400 MHz
+BENCH_EDGES = SEARCH_EDGE + SETTLE_CYCLES + COUNT_EDGES
 
 # LOGIC MODEL
 # The flops' clock-to-q is 300 ps, near the kit's dfrtp_1 at a light load, in place of the kit
@@ -43,9 +44,10 @@ BRIDGE_EDGE_PS = 100
 EVENTS = "logic_events.txt"
 
 # SIMULATOR SETTINGS
-# 25 ps is 50 steps a cycle of an 800 MHz ring. The lock run may take 10 ps, as the loop bench.
+# 25 ps is 50 steps a cycle of an 800 MHz ring. The lock run (make top) takes 15 ps by default,
+# because the loop bench's 10 ps would take it past an hour of CPU.
 SIM_OPTIONS = "method=trap reltol=1e-3"
-MAX_STEP_PS = int(os.environ.get("HOYSEL_TOP_MAX_STEP_PS", "25"))
+MAX_STEP_PS = 25
 START_VCTRL_V = 0.40    # the clamp floor, the preset bench's own start
 
 
@@ -151,21 +153,20 @@ def steps(changes, vdd):
     return loop.pwl(points)
 
 
-def bus_waves(status_after_write):
+def bus_waves():
     """The register bus as (top port, changes), data changing on falling reference edges. CTRL
-    is written with enable across edge WRITE_EDGE, and the address then moves to STATUS when
-    status_after_write is set, so reg_rdata carries the lock flag and the state code."""
+    is written with enable across edge WRITE_EDGE, and the address then moves to STATUS, so
+    that reg_rdata carries the lock flag and the state code."""
     before, after = edge_ns(WRITE_EDGE - 1) + REF_NS / 2, edge_ns(WRITE_EDGE) + REF_NS / 2
-    address = ADDR_STATUS if status_after_write else ADDR_CTRL
     waves = [("reg_write", [(0, 0), (before, 1), (after, 0)])]
     for bit in range(2):
-        waves.append((f"reg_addr{bit}", [(0, (ADDR_CTRL >> bit) & 1), (after, (address >> bit) & 1)]))
+        waves.append((f"reg_addr{bit}", [(0, (ADDR_CTRL >> bit) & 1), (after, (ADDR_STATUS >> bit) & 1)]))
     for bit in range(8):
         waves.append((f"reg_wdata{bit}", [(0, 0), (before, (ENABLE >> bit) & 1), (after, 0)]))
     return waves
 
 
-def top_deck(context, cells_file, logic_file, library, edges, status_after_write, max_step_ps):
+def top_deck(context, cells_file, logic_file, library, edges, max_step_ps):
     vdd = context.vdd
     stop = edge_ns(edges) + REF_NS / 2
     top_ports, _ = top.subcircuit(top.TOP.read_text(), "hoysel")
@@ -173,7 +174,7 @@ def top_deck(context, cells_file, logic_file, library, edges, status_after_write
     nodes["vss"] = "0"
     clock = loop.clock_pwl(edge_ns(np.arange(edges + 1)), vdd)
     drivers = []
-    for port, changes in bus_waves(status_after_write):
+    for port, changes in bus_waves():
         drivers += [f"vsrc_{port} src_{port} 0 {steps(changes, vdd)}",
                     f"xdrive_{port} src_{port} 0 0 vdd vdd {port} sky130_fd_sc_hd__buf_2"]
     core = "xtop.xcore"
@@ -274,6 +275,9 @@ def bench_figures(w, vdd):
     tail = (ref[SEARCH_EDGE - PRESET_TAIL], ref[SEARCH_EDGE])
     band = sum(int(level_at(w[f"band{bit}"], t, tail[1]) > half) << bit for bit in range(3))
     selects = [int(level_at(w[f"preset{bit}"], t, tail[1]) > half) for bit in range(2)]
+    if band != 4 or selects != [1, 0]:
+        raise MeasurementError(f"band {band} and preset select {selects} at the core's pins at the end of PRESET, "
+                               "not band 4 and the middle preset")
     vctrl = window_average(t, w["vctrl"], *tail)
     vbn = window_average(t, w["vbn"], *tail)
     ring = ring_mhz(t, w["p0"] - w["n0"], *tail)
@@ -291,22 +295,22 @@ def bench_figures(w, vdd):
     ring_in_count = ring_mhz(t, w["p0"] - w["n0"], span[0], span[-1])
 
     figures = [
-        ("preset_start_ns", round((preset - ref[0]) * 1e9, 2)),
-        ("divider_release_ns", round((release - ref[0]) * 1e9, 2)),
+        ("preset_start_ns", round(float(preset - ref[0]) * 1e9, 2)),
+        ("divider_release_ns", round(float(release - ref[0]) * 1e9, 2)),
         ("preset_band", band),
         ("preset_select", selects[0] + 2 * selects[1]),
         ("preset_vctrl_v", round(vctrl, 4)),
         ("preset_vbn_v", round(vbn, 4)),
-        ("preset_ring_mhz", round(ring, 2)),
-        ("search_fb_mhz", round(fb_mhz, 3)),
-        ("search_ring_mhz", round(ring_in_count, 2)),
+        ("preset_ring_mhz", round(float(ring), 2)),
+        ("search_fb_mhz", round(float(fb_mhz), 3)),
+        ("search_ring_mhz", round(float(ring_in_count), 2)),
         ("search_ring_rises", int(counted)),
-        ("fb_ratio_error_pct", round((8 * fb_mhz / ring_in_count - 1) * 100, 4)),
+        ("fb_ratio_error_pct", round(float(8 * fb_mhz / ring_in_count - 1) * 100, 4)),
     ]
     return figures, vctrl, vbn
 
 
-# SHORT BENCH
+# RUNS
 
 def prepare(context, source):
     log("stage: cells and logic")
@@ -317,69 +321,22 @@ def prepare(context, source):
     if library is None or not library.is_file():
         raise TopError("the kit's standard-cell SPICE library is missing (PDK_ROOT)")
     logic_folder = context.folder.resolve() / "logic"
-    seconds = build_logic(logic_folder, source)
+    build_logic(logic_folder, source)
     logic_file = logic_folder / "pll_ctrl_cosim.spice"
     logic_file.write_text(logic_subcircuit(logic_bits(), logic_folder / "pll_ctrl.vvp", context.vdd))
-    return cells_file, logic_file, library, seconds
-
-
-def run_top(context, name, edges, status_after_write, max_step_ps, source, watch=None):
-    cells_file, logic_file, library, _ = prepare(context, source)
-    deck = top_deck(context, cells_file, logic_file, library, edges, status_after_write, max_step_ps)
-    folder = context.folder / name
-    # d_cosim opens EVENTS in ngspice's folder, so that folder is the logic's own.
-    events = folder / EVENTS
-    events.unlink(missing_ok=True)
-    stop = threading.Event()
-    watcher = None
-    if watch is not None:
-        watcher = threading.Thread(target=watch, args=(events, stop), daemon=True)
-        watcher.start()
-    try:
-        run = spice.run(folder, name, deck, outputs=("top.dat",))
-    finally:
-        stop.set()
-        if watcher is not None:
-            watcher.join()
-    return run, cells_file
-
-
-def bench(context, source):
-    log(f"stage: top deck from reset to the first search count, {BENCH_EDGES} reference cycles "
-        f"(logic from the {'routed gate netlist' if source == 'gates' else 'RTL'})")
-    run, cells_file = run_top(context, "top", BENCH_EDGES, False, MAX_STEP_PS, source)
-    log("stage: figures of the top deck")
-    figures, vctrl, vbn = bench_figures(waves(run.data("top.dat")), context.vdd)
-    log(f"stage: bias generator alone at vctrl {vctrl:.4f} V")
-    alone = spice.run(context.folder / "bias_alone", "bias_alone", bias_deck(context, cells_file, vctrl))
-    vbn_alone = alone.value("vbn_alone")
-    figures += [("bias_alone_vbn_v", round(vbn_alone, 4)),
-                ("vbn_error_mv", round((vbn - vbn_alone) * 1e3, 2)),
-                ("top_deck_cpu_min", round(run.cpu_seconds / 60, 2))]
-    return figures
-
-
-# LOCK RUN (make top)
-
-STATE_CODES = {0: "off", 1: "sequencing", 2: "locking", 3: "standby"}
-
-
-def decode(bits_text, outputs):
-    """Output levels by SPICE name from one line of EVENTS."""
-    if len(bits_text) != len(outputs):
-        raise TopError(f"logic event {bits_text!r} does not have {len(outputs)} bits")
-    return {name: bits_text[index] for index, name in enumerate(outputs)}
+    return cells_file, logic_file, library
 
 
 def stage_of(levels, previous):
-    """The sequencer step that a set of output levels shows, named as make top prints it."""
+    """The sequencer step that the logic's outputs show (SPICE name: "0" or "1"), with the
+    status register on reg_rdata."""
     def bit(name):
         return levels.get(name) == "1"
 
     band = sum(int(bit(f"band{index}")) << index for index in range(3))
     select = int(bit("vctrl_preset0")) + 2 * int(bit("vctrl_preset1"))
     if bit("pd"):
-        return "off or standby"
+        return "off"
     if bit("reg_rdata0"):
         return "locked"
     if bit("pump_enable"):
@@ -390,14 +347,26 @@ def stage_of(levels, previous):
         return f"search window in band {band}"
     if select == 1:
         return "preset"
-    if select == 0 and previous and previous.startswith("search"):
+    if previous and previous.startswith(("search", "recount")):
         return "close"
     return "bias"
 
 
-def watch_stages(outputs, seen):
+def read_events(text, outputs):
+    """(ns, output levels by SPICE name) for each whole line of the logic's event file."""
+    events = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 2 or not words[0].isdigit() or len(words[1]) != len(outputs):
+            raise TopError(f"logic event line {line!r} is not a time and {len(outputs)} bits")
+        events.append((int(words[0]) / 1e3, dict(zip(outputs, words[1]))))
+    return events
+
+
+def stage_watcher(outputs, seen):
+    """A thread body that names each stage as the logic enters it, from the event file."""
     def watch(events, stop):
-        offset, stage, pending = 0, None, ""
+        offset, pending = 0, ""
         while True:
             done = stop.is_set()
             if events.exists():
@@ -406,14 +375,9 @@ def watch_stages(outputs, seen):
                     pending += handle.read()
                     offset = handle.tell()
                 *lines, pending = pending.split("\n")
-                for line in lines:
-                    words = line.split()
-                    if len(words) != 2:
-                        continue
-                    now = stage_of(decode(words[1], outputs), stage)
-                    if now != stage:
-                        stage = now
-                        at_ns = int(words[0]) / 1e3
+                for at_ns, levels in read_events("\n".join(lines), outputs):
+                    stage = stage_of(levels, seen[-1][1] if seen else None)
+                    if not seen or stage != seen[-1][1]:
                         seen.append((at_ns, stage))
                         log(f"stage: {stage} at {at_ns:.1f} ns")
             if done:
@@ -422,31 +386,75 @@ def watch_stages(outputs, seen):
     return watch
 
 
-def lock_run(context, edges, max_step_ps, source):
-    outputs = [name for name, direction, _ in logic_bits() if direction == "output"]
-    seen = []
-    log(f"stage: top from reset, {edges} reference cycles at most, max step {max_step_ps} ps")
-    run, _ = run_top(context, "lock", edges, True, max_step_ps, source, watch_stages(outputs, seen))
-    w = waves(run.data("top.dat"))
-    t, half = w["t"], context.vdd / 2
+def run_top(context, name, edges, max_step_ps, source):
+    """The top deck from reset over edges reference cycles: its run, the cells file and the
+    stages as (ns, name)."""
+    cells_file, logic_file, library = prepare(context, source)
+    deck = top_deck(context, cells_file, logic_file, library, edges, max_step_ps)
+    folder = context.folder / name
+    # d_cosim opens its event file in ngspice's own folder.
+    events = folder / EVENTS
+    events.unlink(missing_ok=True)
+    outputs = [bit[0] for bit in logic_bits() if bit[1] == "output"]
+    seen, stop = [], threading.Event()
+    watcher = threading.Thread(target=stage_watcher(outputs, seen), args=(events, stop), daemon=True)
+    watcher.start()
+    try:
+        run = spice.run(folder, name, deck, outputs=("top.dat",))
+    finally:
+        stop.set()
+        watcher.join()
+    return run, cells_file, seen
+
+
+def bias_alone(context, cells_file, vctrl, vbn):
+    log(f"stage: bias generator alone at vctrl {vctrl:.4f} V")
+    alone = spice.run(context.folder / "bias_alone", "bias_alone", bias_deck(context, cells_file, vctrl))
+    vbn_alone = alone.value("vbn_alone")
+    return [("bias_alone_vbn_v", round(vbn_alone, 4)), ("vbn_error_mv", round((vbn - vbn_alone) * 1e3, 2))]
+
+
+def lock_figures(w, seen, vdd):
+    """Cycles to lock from the enable write, the band the loop closed in and the hold phase
+    error over the last HOLD_CYCLES reference cycles, or how far the run got."""
+    t, half = w["t"], vdd / 2
     ref = crossings(t, w["ref"], half)
-    figures = [("reference_cycles_run", int(ref.size)), ("top_deck_cpu_min", round(run.cpu_seconds / 60, 2))]
-    locked = [at for at, stage in seen if stage == "locked"]
+    figures = [("reference_cycles_run", int(ref.size))]
     locking = [stage for _, stage in seen if stage.startswith("locking")]
     if locking:
         figures.append(("searched_band", int(locking[-1].split()[-1])))
+    locked = [at for at, stage in seen if stage == "locked"]
     if not locked:
-        last = seen[-1][1] if seen else "none"
-        figures.append(("locked", 0))
-        log(f"top: not locked after {ref.size} reference cycles, last stage {last}")
-        return figures
-    # Cycles from the edge that samples the enable write to the edge that raised the lock flag
+        raise TopError(f"not locked after {ref.size} reference cycles, last stage {seen[-1][1] if seen else 'none'}")
+
+    # The count runs from the edge that samples the enable write to the edge that raised the flag.
     write_s, locked_s = edge_ns(WRITE_EDGE) * 1e-9, locked[0] * 1e-9
     cycles = int(np.count_nonzero((ref > write_s + REF_NS * 0.5e-9) & (ref <= locked_s)))
+    held = ref[ref > locked_s][:-1]
+    if held.size < loop.HOLD_CYCLES:
+        raise TopError(f"{held.size} reference cycles after the lock flag, {loop.HOLD_CYCLES} needed")
     fb = crossings(t, w["fb"], half)
-    errors = phase_errors(ref[-loop.HOLD_CYCLES - 1:-1], fb, REF_NS * 1e-9)
-    figures += [("locked", 1), ("cycles_to_lock", cycles),
-                ("hold_phase_ps", round(hold_phase(errors, loop.HOLD_CYCLES) * 1e12, 2))]
+    errors = phase_errors(held[-loop.HOLD_CYCLES:], fb, REF_NS * 1e-9)
+    figures += [("cycles_to_lock", cycles), ("hold_phase_ps", round(hold_phase(errors, loop.HOLD_CYCLES) * 1e12, 2))]
+    return figures
+
+
+def bench(context, source, lock):
+    edges = int(os.environ.get("HOYSEL_TOP_CYCLES", "350")) if lock else BENCH_EDGES
+    max_step = int(os.environ.get("HOYSEL_TOP_MAX_STEP_PS", "15")) if lock else MAX_STEP_PS
+    origin = "routed gate netlist" if source == "gates" else "RTL"
+    log(f"stage: top deck from reset, {edges} reference cycles, {max_step} ps steps at most, logic from the {origin}")
+    run, cells_file, seen = run_top(context, "top", edges, max_step, source)
+    w = waves(run.data("top.dat"))
+    figures, vctrl, vbn = bench_figures(w, context.vdd)
+    figures += bias_alone(context, cells_file, vctrl, vbn)
+    figures.append(("top_deck_cpu_min", round(run.cpu_seconds / 60, 2)))
+    if lock:
+        try:
+            figures += lock_figures(w, seen, context.vdd)
+        except (TopError, MeasurementError) as error:
+            log(f"top: {error}")
+            figures.append(("locked", 0))
     return figures
 
 
@@ -468,10 +476,7 @@ def main():
                                temp=float(os.environ.get("SIGNOFF_TEMP", "25")))
     context.folder.mkdir(parents=True, exist_ok=True)
     source = os.environ.get("HOYSEL_TOP_LOGIC", "gates")
-    if arguments == ["--lock"]:
-        figures = lock_run(context, int(os.environ.get("HOYSEL_TOP_CYCLES", "330")), MAX_STEP_PS, source)
-    else:
-        figures = bench(context, source)
+    figures = bench(context, source, arguments == ["--lock"] or os.environ.get("HOYSEL_TOP_LOCK") == "1")
     for name, value in figures:
         print(f"{name} = {value}", flush=True)
     print(f"bench_cpu_min = {cpu_minutes():.4g}", flush=True)
