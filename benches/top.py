@@ -43,6 +43,12 @@ CLOCK_TO_Q = "#0.3"
 BRIDGE_EDGE_PS = 100
 EVENTS = "logic_events.txt"
 
+# Icarus can't step back when ngspice rejects a time step after a flop's delayed output, and the
+# shim then reports how far Icarus is ahead. It stays within one step, so such lines are allowed
+# and their size is checked.
+REVERSAL = r"time reversal \(.*\) in Icarus Shim VPI"
+REVERSAL_TIMES = r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI"
+
 # SIMULATOR SETTINGS
 # 25 ps is 50 steps a cycle of an 800 MHz ring. The lock run (make top) takes 15 ps by default,
 # because the loop bench's 10 ps would take it past an hour of CPU.
@@ -386,6 +392,18 @@ def stage_watcher(outputs, seen):
     return watch
 
 
+def reversals(text, max_step_ps):
+    """Count and largest size (ps) of the shim's time reversals in an ngspice log. A reversal
+    within one step is allowed, and a larger one fails the run."""
+    found = [(float(ahead) - float(back)) * 1e12 for ahead, back in re.findall(REVERSAL_TIMES, text)]
+    if len(found) != len(re.findall(REVERSAL, text)):
+        raise TopError("a time reversal line of the co-simulation can't be read")
+    largest = max(found, default=0.0)
+    if largest > max_step_ps:
+        raise TopError(f"the co-simulation ran {largest:.1f} ps ahead of ngspice, more than one {max_step_ps} ps step")
+    return len(found), largest
+
+
 def run_top(context, name, edges, max_step_ps, source):
     """The top deck from reset over edges reference cycles: its run, the cells file and the
     stages as (ns, name)."""
@@ -400,11 +418,11 @@ def run_top(context, name, edges, max_step_ps, source):
     watcher = threading.Thread(target=stage_watcher(outputs, seen), args=(events, stop), daemon=True)
     watcher.start()
     try:
-        run = spice.run(folder, name, deck, outputs=("top.dat",))
+        run = spice.run(folder, name, deck, allowed=(REVERSAL,), outputs=("top.dat",))
     finally:
         stop.set()
         watcher.join()
-    return run, cells_file, seen
+    return run, cells_file, seen, reversals(run.log, max_step_ps)
 
 
 def bias_alone(context, cells_file, vctrl, vbn):
@@ -444,11 +462,12 @@ def bench(context, source, lock):
     max_step = int(os.environ.get("HOYSEL_TOP_MAX_STEP_PS", "15")) if lock else MAX_STEP_PS
     origin = "routed gate netlist" if source == "gates" else "RTL"
     log(f"stage: top deck from reset, {edges} reference cycles, {max_step} ps steps at most, logic from the {origin}")
-    run, cells_file, seen = run_top(context, "top", edges, max_step, source)
+    run, cells_file, seen, (count, largest) = run_top(context, "top", edges, max_step, source)
     w = waves(run.data("top.dat"))
     figures, vctrl, vbn = bench_figures(w, context.vdd)
     figures += bias_alone(context, cells_file, vctrl, vbn)
-    figures.append(("top_deck_cpu_min", round(run.cpu_seconds / 60, 2)))
+    figures += [("cosim_reversals", count), ("cosim_reversal_max_ps", round(largest, 2)),
+                ("top_deck_cpu_min", round(run.cpu_seconds / 60, 2))]
     if lock:
         try:
             figures += lock_figures(w, seen, context.vdd)
