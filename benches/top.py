@@ -33,7 +33,7 @@ BIAS_CYCLES, PRESET_CYCLES, SETTLE_CYCLES = 8, 16, 4
 SEARCH_EDGE = WRITE_EDGE + 1 + BIAS_CYCLES + PRESET_CYCLES   # the edge that releases the divider
 PRESET_TAIL = 3         # reference cycles before the divider's release that the PRESET figures average
 FB_PERIODS = 4          # feedback periods compared with the ring in the first search count
-COUNT_EDGES = 8         # four feedback periods of a ring down to 400 MHz
+COUNT_EDGES = 10        # four feedback periods of a ring down to 400 MHz, from any phase
 BENCH_EDGES = SEARCH_EDGE + SETTLE_CYCLES + COUNT_EDGES
 
 # LOGIC MODEL
