@@ -429,7 +429,7 @@ def bias_alone(context, cells_file, vctrl, vbn):
     log(f"stage: bias generator alone at vctrl {vctrl:.4f} V")
     alone = spice.run(context.folder / "bias_alone", "bias_alone", bias_deck(context, cells_file, vctrl))
     vbn_alone = alone.value("vbn_alone")
-    return [("bias_alone_vbn_v", round(vbn_alone, 4)), ("vbn_error_mv", round((vbn - vbn_alone) * 1e3, 2))]
+    return [("bias_alone_vbn_v", round(vbn_alone, 4)), ("vbn_error_mv", round((vbn - vbn_alone) * 1e3, 2) + 0.0)]
 
 
 def lock_figures(w, seen, vdd):
