@@ -349,6 +349,74 @@ Transistor loop
   settling run can't show the open ring's drift (LR3), which the vco bench's ring_drift row
   bounds.
 
+Top cell
+--------
+
+The top cell hoysel is what an integrator instantiates: pll_core and pll_ctrl joined, with the
+reference, the logic's reset, the register bus, irq, clk_out and one supply pair as its pins.
+The nets carry the logic's names, and four core pins differ only in name: pump_enable is the
+PFD's active-low reset rst_n, pump_hold is hold, and vctrl_preset[0] and [1] are the preset
+cell's sel0 and sel1 (preset0, preset1). The divided clock and the PFD's flags return as clk_fb,
+pfd_wide and pfd_outside.
+
+The logic instance is a subcircuit named pll_ctrl whose ports follow the RTL module's header,
+each bus most significant bit first, then vdd and vss. That is the gate netlist's own order, so
+a deck can fill it with the routed gate netlist on kit cells or with the top bench's d_cosim
+wrapper without touching the top. The netlist check takes the RTL's module names as known
+subcircuits, and the join test (tests/test_top.py) runs the RTL in Icarus from reset through
+BIAS, PRESET, the search, LOCKING, LOCKED and STANDBY and checks each core pin's level in each
+state. Seven wrong joins in tests/cases/ (swapped preset selects, swapped resets, a reversed
+band code, swapped flags, an open pd, a short instance and two outputs on one net) must fail it.
+
+The top bench runs hoysel from reset on the extracted ring and the other blocks' schematics,
+with the logic's routed gate netlist (``make flow`` in this worktree) in Icarus through ngspice's
+d_cosim. The kit's Verilog cell models run with FUNCTIONAL set and a flop delay of 300 ps in
+place of their unit delay of 1 ns. Each input passes an adc_bridge at vdd/2, and each output a
+dac_bridge with 100 ps edges followed by a kit buf_2 on transistors, so the core sees a gate's
+edges and never a bridge's source. The bench writes CTRL with enable on the fourth reference
+edge and then reads STATUS, so reg_rdata carries the lock flag. It runs 42 reference cycles at
+100 MHz with 25 ps steps at most, into the first search count.
+
+Figures from ``signoff sim signoff/hoysel.toml top --corner tt --out /work/runs/top_tt`` at
+commit 8f5cad2 (tt, 1.8 V, 25 C):
+
+==============================================  ========================================
+Figure                                          tt
+==============================================  ========================================
+Middle preset at the core's pins                120.5 ns after the first reference edge
+Divider released                                280.46 ns
+Band at the core's pins in PRESET               4
+vctrl, last 3 cycles of PRESET                  0.8996 V
+vbn in the top, and the bias generator alone    0.9036 V and 0.9036 V (under 0.01 mV apart)
+Ring in band 4, last 3 cycles of PRESET         453.41 MHz
+Feedback at clk_fb, first search count          56.678 MHz over 4 periods
+Ring over those 4 periods                       453.42 MHz, 32 rises
+Eight times the feedback over the ring, less 1  0.0008%
+Co-simulation time reversals                    2, the larger 3.32 ps
+Bench CPU                                       4.39 minutes (4.38 the deck)
+==============================================  ========================================
+
+The ring's 453.41 MHz at 0.8996 V agrees with band 4 in the tuning table (453.2 MHz by
+interpolation between 0.85 and 0.95 V, make tuning at b9768c2), and the preset's level with the
+preset bench's 0.8997 V at tt. The bridges start low at the operating point, so the core starts
+with pd low until the logic's reset reaches its pins at 0.26 ns. While pd is high, vctrl moves
+from its start at the clamp floor (0.40 V) to 0.69 V within about 20 ns, and the ring runs in
+band 0 near 1.2 GHz through BIAS. The preset then brings vctrl to its level within PRESET.
+
+- **d_cosim reversed a bus.** A trial deck with a two-bit counter showed the output vector's
+  first element on the Verilog port's leftmost bit. The wrapper now declares both vectors as
+  [0:N-1] and joins each pll_ctrl bit to its element by name, in the SPICE port order.
+- **The gate-level deck failed on the shim's time reversal.** With the flops' delay in the
+  cell models, ngspice rejected a step after Icarus had moved on, and the shim printed an error
+  line (Icarus 3.3 ps ahead, twice, when the preset and band flops switch at 125.4 ns), which
+  the project's ngspice runner treats as a failed run. The RTL, whose flops have no delay, gave
+  none. The bench now allows those lines, reads the size of each, and fails when Icarus runs
+  ahead by more than one step.
+- **The first search count held three feedback edges.** The deck was sized for a feedback clock
+  near the reference, but in band 4 at the middle preset the ring runs at 453 MHz, so fb comes
+  at 56.7 MHz. The count now spans ten reference cycles, which hold four feedback periods of a
+  ring down to 400 MHz from any phase.
+
 Benches
 -------
 
