@@ -144,6 +144,17 @@ def logic_subcircuit(bits, vvp, vdd):
     return "\n".join(lines)
 
 
+def gate_cells(library):
+    """pll_ctrl as the routed gate netlist on the kit's transistor-level cells, wrapped into the
+    top's port order. No event file is written, so no stage is named."""
+    import power
+    if not GATES.is_file():
+        raise TopError(f"the routed gate netlist {GATES.relative_to(ROOT)} is missing; run make flow")
+    ports = power.subcircuit_ports(library.read_text())
+    subcircuit, gate_bits, _, _ = power.gate_subcircuit(GATES.read_text(), ports)
+    return subcircuit + top.gate_wrapper(logic_bits(), gate_bits)
+
+
 # STIMULUS
 
 def edge_ns(edge):
@@ -327,9 +338,14 @@ def prepare(context, source):
     if library is None or not library.is_file():
         raise TopError("the kit's standard-cell SPICE library is missing (PDK_ROOT)")
     logic_folder = context.folder.resolve() / "logic"
-    build_logic(logic_folder, source)
-    logic_file = logic_folder / "pll_ctrl_cosim.spice"
-    logic_file.write_text(logic_subcircuit(logic_bits(), logic_folder / "pll_ctrl.vvp", context.vdd))
+    logic_folder.mkdir(parents=True, exist_ok=True)
+    if source == "cells":
+        logic_file = logic_folder / "pll_ctrl_cells.spice"
+        logic_file.write_text(gate_cells(library))
+    else:
+        build_logic(logic_folder, source)
+        logic_file = logic_folder / "pll_ctrl_cosim.spice"
+        logic_file.write_text(logic_subcircuit(logic_bits(), logic_folder / "pll_ctrl.vvp", context.vdd))
     return cells_file, logic_file, library
 
 

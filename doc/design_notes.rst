@@ -360,9 +360,10 @@ cell's sel0 and sel1 (preset0, preset1). The divided clock and the PFD's flags r
 pfd_wide and pfd_outside.
 
 The logic instance is a subcircuit named pll_ctrl whose ports follow the RTL module's header,
-each bus most significant bit first, then vdd and vss. That is the gate netlist's own order, so
-a deck can fill it with the routed gate netlist on kit cells or with the top bench's d_cosim
-wrapper without touching the top. The netlist check takes the RTL's module names as known
+each bus most significant bit first, then vdd and vss. A deck fills it with the top bench's
+d_cosim wrapper or with the routed gate netlist on kit cells (``HOYSEL_TOP_LOGIC=cells``), which
+lists its ports in another order and is wrapped by name into this one. The top bench with the
+gate netlist on kit cells was not run. The netlist check takes the RTL's module names as known
 subcircuits, and the join test (tests/test_top.py) runs the RTL in Icarus from reset through
 BIAS, PRESET, the search, LOCKING, LOCKED and STANDBY and checks each core pin's level in each
 state. Seven wrong joins in tests/cases/ (swapped preset selects, swapped resets, a reversed

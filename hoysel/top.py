@@ -133,3 +133,21 @@ def check_joins(on_logic, on_core, logic_bits):
 def core_sources(on_core):
     """The logic port that drives each core pin, for the pins that one drives."""
     return {pin: port for pin, places in on_core.items() for kind, port in places if kind == "logic"}
+
+
+# LOGIC FROM THE GATE NETLIST
+
+def gate_wrapper(logic_bits, gate_bits, gates="pll_ctrl_gates"):
+    """pll_ctrl in the top's port order around a gate-netlist subcircuit whose ports are
+    gate_bits ((Verilog bit, direction) in the netlist's own order) and then vdd and vss."""
+    wanted = {verilog: (name, direction) for name, direction, verilog in logic_bits}
+    given = {verilog: direction for verilog, direction in gate_bits}
+    if len(given) != len(gate_bits) or set(given) != set(wanted):
+        raise JoinError("the gate netlist's ports are not the RTL's")
+    for verilog, direction in gate_bits:
+        if wanted[verilog][1] != direction:
+            raise JoinError(f"{verilog} is an {direction} of the gate netlist and an {wanted[verilog][1]} of the RTL")
+    nodes = [wanted[verilog][0] for verilog, _ in gate_bits]
+    return "\n".join([".subckt pll_ctrl " + " ".join(name for name, _, _ in logic_bits) + " vdd vss",
+                      "xgates " + " ".join(nodes) + f" vdd vss {gates}",
+                      ".ends pll_ctrl", ""])

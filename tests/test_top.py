@@ -176,3 +176,24 @@ def test_top_instance_matches_the_cosim_wrapper_order():
     _, instances = top.subcircuit(top.TOP.read_text(), "hoysel")
     logic = [nodes for _, nodes, cell in instances if cell == "pll_ctrl"][0]
     assert len(logic) == len(bits) + 2 and logic[-2:] == ["vdd", "vss"]
+
+
+def test_gate_netlist_is_wrapped_into_the_top_order():
+    bits = [("clk_ref", "input", "clk_ref"), ("band1", "output", "band[1]"), ("band0", "output", "band[0]")]
+    gates = [("band[0]", "output"), ("clk_ref", "input"), ("band[1]", "output")]
+    text = top.gate_wrapper(bits, gates)
+    ports, instances = top.subcircuit(text, "pll_ctrl")
+    assert ports == ["clk_ref", "band1", "band0", "vdd", "vss"]
+    assert instances == [("xgates", ["band0", "clk_ref", "band1", "vdd", "vss"], "pll_ctrl_gates")]
+
+
+@pytest.mark.parametrize("gates", [
+    [("band[0]", "output"), ("clk_ref", "input")],                          # a port missing
+    [("band[0]", "output"), ("clk_ref", "output"), ("band[1]", "output")],  # a direction changed
+    [("band[0]", "output"), ("clk_ref", "input"), ("band[0]", "output")],   # a port twice
+])
+def test_gate_netlist_that_differs_from_the_rtl_fails(gates):
+    bits = [("clk_ref", "input", "clk_ref"), ("band1", "output", "band[1]"), ("band0", "output", "band[0]")]
+    with pytest.raises(top.JoinError):
+        top.gate_wrapper(bits, gates)
+
