@@ -161,8 +161,8 @@ lock: venv layout extracted
 # extracted ring, the logic's routed gate netlist in Icarus through d_cosim. Each stage is named
 # as the logic enters it, and the run prints the cycles to lock, the searched band and the hold
 # phase error. It takes tens of CPU minutes on one core. TOP_CYCLES bounds the run in reference
-# cycles, and TOP_MAX_STEP_PS is the simulator's largest step. signoff sim's status is shown, and
-# the figures are in the command log that follows.
+# cycles, and TOP_MAX_STEP_PS is the simulator's largest step. signoff sim's status is shown, the
+# figures are in the command log that follows, and the target fails unless the loop locked.
 TOP_CYCLES ?= 350
 TOP_MAX_STEP_PS ?= 15
 TOP_RUN := build/top
@@ -176,7 +176,8 @@ top: venv layout extracted
 	@HOYSEL_TOP_LOCK=1 HOYSEL_TOP_CYCLES=$(TOP_CYCLES) HOYSEL_TOP_MAX_STEP_PS=$(TOP_MAX_STEP_PS) HOYSEL_BENCH_WORKERS=1 signoff sim signoff/hoysel.toml top --corner $(CORNER) --out $(TOP_RUN) > $(TOP_RUN).log 2>&1 & pid=$$!; \
 	until [ -f $(TOP_DIR)/command.log ] || ! kill -0 $$pid 2>/dev/null; do sleep 1; done; \
 	tail -n +1 --pid=$$pid -F $(TOP_DIR)/command.log 2>/dev/null; \
-	wait $$pid; status=$$?; cat $(TOP_RUN).log; echo "signoff sim exited with $$status"; exit $$status
+	wait $$pid; status=$$?; cat $(TOP_RUN).log; echo "signoff sim exited with $$status"; \
+	grep -qx "locked = 1" $(TOP_DIR)/command.log || { echo "not locked at $(CORNER)"; exit 1; }; exit $$status
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench once at the crossings of the specification's ranges; the table,
