@@ -379,7 +379,7 @@ edge and then reads STATUS, so reg_rdata carries the lock flag. It runs 42 refer
 100 MHz with 25 ps steps at most, into the first search count.
 
 Figures from ``signoff sim signoff/hoysel.toml top --corner tt --out /work/runs/top_tt`` at
-commit 8f5cad2 (tt, 1.8 V, 25 C):
+commit 277b462 (tt, 1.8 V, 25 C):
 
 ==============================================  ========================================
 Figure                                          tt
@@ -394,13 +394,14 @@ Feedback at clk_fb, first search count          56.678 MHz over 4 periods
 Ring over those 4 periods                       453.42 MHz, 32 rises
 Eight times the feedback over the ring, less 1  0.0008%
 Co-simulation time reversals                    2, the larger 3.32 ps
-Bench CPU                                       4.39 minutes (4.38 the deck)
+Bench CPU                                       5.87 minutes (5.85 the deck)
 ==============================================  ========================================
 
-The ring's 453.41 MHz at 0.8996 V agrees with band 4 in the tuning table (453.2 MHz by
+An earlier run of the same deck at commit 8f5cad2 gave the same figures in 4.39 CPU minutes on
+the shared machine. The ring's 453.41 MHz at 0.8996 V agrees with band 4 in the tuning table (453.2 MHz by
 interpolation between 0.85 and 0.95 V, make tuning at b9768c2), and the preset's level with the
 preset bench's 0.8997 V at tt. The bridges start low at the operating point, so the core starts
-with pd low until the logic's reset reaches its pins at 0.26 ns. While pd is high, vctrl moves
+with pd low until the logic's reset reaches its pin at 0.86 ns. While pd is high, vctrl moves
 from its start at the clamp floor (0.40 V) to 0.69 V within about 20 ns, and the ring runs in
 band 0 near 1.2 GHz through BIAS. The preset then brings vctrl to its level within PRESET.
 
