@@ -363,14 +363,17 @@ def stage_of(levels, previous):
         return "locked"
     if bit("pump_enable"):
         return f"locking in band {band}"
+    # CLOSE keeps the search's preset with the divider in reset, and the divider leaves reset half
+    # a cycle before the PFD, so both read as close after a search.
+    after_search = bool(previous) and previous.startswith(("search", "recount", "close"))
     if bit("div_rst_n") and select in (2, 3):
         return f"recount in band {band} from the {'fast' if select == 2 else 'slow'} edge"
-    if bit("div_rst_n"):
+    if bit("div_rst_n") and select == 1:
         return f"search window in band {band}"
+    if bit("div_rst_n") or (select == 1 and after_search):
+        return "close"
     if select == 1:
         return "preset"
-    if previous and previous.startswith(("search", "recount")):
-        return "close"
     return "bias"
 
 
@@ -385,10 +388,23 @@ def read_events(text, outputs):
     return events
 
 
+def name_stages(events, seen):
+    """Appends to seen the (ns, stage) of each stage entered, from events in time order. Only
+    the last event at each time counts, because one edge moves several outputs one by one."""
+    for index, (at_ns, levels) in enumerate(events):
+        if index + 1 < len(events) and events[index + 1][0] == at_ns:
+            continue
+        stage = stage_of(levels, seen[-1][1] if seen else None)
+        if not seen or stage != seen[-1][1]:
+            seen.append((at_ns, stage))
+            log(f"stage: {stage} at {at_ns:.1f} ns")
+
+
 def stage_watcher(outputs, seen):
-    """A thread body that names each stage as the logic enters it, from the event file."""
+    """A thread body that names each stage as the logic enters it, from the event file. Events
+    at the latest time are held back until a later one shows that the time is complete."""
     def watch(events, stop):
-        offset, pending = 0, ""
+        offset, pending, held = 0, "", []
         while True:
             done = stop.is_set()
             if events.exists():
@@ -397,11 +413,13 @@ def stage_watcher(outputs, seen):
                     pending += handle.read()
                     offset = handle.tell()
                 *lines, pending = pending.split("\n")
-                for at_ns, levels in read_events("\n".join(lines), outputs):
-                    stage = stage_of(levels, seen[-1][1] if seen else None)
-                    if not seen or stage != seen[-1][1]:
-                        seen.append((at_ns, stage))
-                        log(f"stage: {stage} at {at_ns:.1f} ns")
+                held += read_events("\n".join(lines), outputs)
+                if done or not held:
+                    ready = held
+                else:
+                    ready = [event for event in held if event[0] < held[-1][0]]
+                name_stages(ready, seen)
+                held = held[len(ready):]
             if done:
                 return
             time.sleep(1.0)

@@ -81,8 +81,10 @@ def test_stages_from_the_outputs():
     assert bench.stage_of(levels(vctrl_preset1=1, div_rst_n=1), None) == "recount in band 0 from the fast edge"
     assert bench.stage_of(levels(vctrl_preset0=1, vctrl_preset1=1, div_rst_n=1, band0=1, band1=1, band2=1), None) \
         == "recount in band 7 from the slow edge"
-    assert bench.stage_of(levels(band1=1), "search window in band 2") == "close"
+    assert bench.stage_of(levels(vctrl_preset0=1, band1=1), "search window in band 2") == "close"
+    assert bench.stage_of(levels(band1=1, div_rst_n=1), "close") == "close"
     assert bench.stage_of(levels(band1=1, div_rst_n=1, pump_enable=1), "close") == "locking in band 2"
+    assert bench.stage_of(levels(vctrl_preset0=1, band2=1), "locking in band 2") == "preset"
     assert bench.stage_of(levels(band1=1, div_rst_n=1, pump_enable=1, reg_rdata0=1), None) == "locked"
 
 
@@ -137,3 +139,14 @@ def test_lock_figures_fail_without_lock_or_hold_cycles():
         bench.lock_figures(w, seen[:2], VDD)
     with pytest.raises(bench.TopError):
         bench.lock_figures(w, seen[:2] + [(2900.3, "locked")], VDD)
+
+
+def test_stages_count_only_the_last_event_of_each_time():
+    def levels(**high):
+        return {name: "1" if name in high else "0" for name in OUTPUTS}
+
+    events = [(1725.4, levels(vctrl_preset0=1)), (1735.4, levels(vctrl_preset0=1, div_rst_n=1)),
+              (1735.4, levels(div_rst_n=1)), (1740.4, levels(div_rst_n=1, pump_enable=1))]
+    seen = [(1365.4, "search window in band 0")]
+    bench.name_stages(events, seen)
+    assert [stage for _, stage in seen] == ["search window in band 0", "close", "locking in band 0"]
