@@ -279,11 +279,12 @@ def bench_figures(w, vdd):
     """Figures of the short deck and the vctrl level at which the bias generator alone is run."""
     t, half = w["t"], vdd / 2
     ref = crossings(t, w["ref"], half)
+    # The lock run resets the divider again in CLOSE, so the first release and preset count.
     releases = crossings(t, w["div_rst_n"], half)
     presets = crossings(t, w["preset0"], half)
-    if releases.size != 1 or presets.size != 1:
+    if releases.size == 0 or presets.size == 0:
         raise MeasurementError(f"the divider was released {releases.size} times and the middle preset "
-                               f"selected {presets.size} times, not once each")
+                               f"selected {presets.size} times")
     release, preset = releases[0], presets[0]
     if ref.size < BENCH_EDGES or abs(release - ref[SEARCH_EDGE]) > REF_NS / 2:
         raise MeasurementError(f"the divider was released at {release * 1e9:.2f} ns, not after reference edge {SEARCH_EDGE}")

@@ -55,6 +55,14 @@ def test_known_ring_and_feedback():
     assert values["preset_band"] == 4 and values["preset_select"] == 1
 
 
+def test_second_divider_release_is_left_to_the_lock_run():
+    w = waveforms()
+    again = (w["t"] > 395e-9) & (w["t"] < 396e-9)
+    w["div_rst_n"] = np.where(again, 0.0, w["div_rst_n"])
+    values = dict(bench.bench_figures(w, VDD)[0])
+    assert values["divider_release_ns"] == pytest.approx(bench.edge_ns(bench.SEARCH_EDGE) + 0.3 - bench.edge_ns(0), abs=0.01)
+
+
 def test_divider_by_nine_reads_eleven_percent_low():
     values = dict(bench.bench_figures(waveforms(divide=9), VDD)[0])
     assert values["fb_ratio_error_pct"] == pytest.approx(-100 / 9, abs=0.05)
