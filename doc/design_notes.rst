@@ -405,6 +405,18 @@ with pd low until the logic's reset reaches its pin at 0.86 ns. While pd is high
 from its start at the clamp floor (0.40 V) to 0.69 V within about 20 ns, and the ring runs in
 band 0 near 1.2 GHz through BIAS. The preset then brings vctrl to its level within PRESET.
 
+``make top`` runs the same deck from reset to lock with 15 ps steps at most. The first run, at
+commit 2af173e with 350 reference cycles, searched bands 4, 2, 1 and 0 (windows from 285.4,
+645.4, 1005.4 and 1365.4 ns), closed at 1725.4 ns, released the PFD at 1740.4 ns and raised the
+lock flag at 2395.4 ns. That is 236 reference cycles from the edge that sampled the enable
+write, in band 0. Over the last 20 reference cycles the feedback edge came 8.8 ps after the
+reference every cycle (hold phase error 8.81 ps), with the ring at 800.0005 MHz and vctrl at
+0.9373 V. The co-simulation ran ahead of ngspice 12 times, by 11.0 ps at most. The simulator
+took about 48 CPU minutes. The bench then failed on its PRESET figures (below), so these figures
+were read from that run's waveform and event file with the corrected bench. Note that the loop
+bench found 25 ps steps moved the held error by 19 ps against 10 ps, so the 8.8 ps is a 15 ps
+figure and not the loop bench's.
+
 - **d_cosim reversed a bus.** A trial deck with a two-bit counter showed the output vector's
   first element on the Verilog port's leftmost bit. The wrapper now declares both vectors as
   [0:N-1] and joins each pll_ctrl bit to its element by name, in the SPICE port order.
@@ -418,6 +430,13 @@ band 0 near 1.2 GHz through BIAS. The preset then brings vctrl to its level with
   near the reference, but in band 4 at the middle preset the ring runs at 453 MHz, so fb comes
   at 56.7 MHz. The count now spans ten reference cycles, which hold four feedback periods of a
   ring down to 400 MHz from any phase.
+- **make top named CLOSE as preset.** In CLOSE the logic keeps the middle preset with the
+  divider in reset, and the divider leaves reset half a cycle before the PFD, so the stage names
+  read preset and then a search window in band 0 before locking. Several outputs also change one
+  by one at the same time. Stages are now named from the last event at each time, and both steps
+  read as close after a search.
+- **make top's first run ended without figures.** The PRESET figures required exactly one
+  divider release, and CLOSE resets the divider a second time. The bench now takes the first.
 
 Benches
 -------
