@@ -18,10 +18,8 @@ from hoysel import spice  # noqa: E402
 from hoysel import top  # noqa: E402
 from hoysel.measure import MeasurementError, crossings, hold_phase, phase_errors, strictly_increasing  # noqa: E402
 from model import cpu_minutes  # noqa: E402
-
-GATES = ROOT / "build" / "flow" / "results" / "sky130hd" / "pll_ctrl" / "base" / "6_final.v"
-CELL_LIBRARY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-CELL_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+import power  # noqa: E402
+from power import CELL_LIBRARY, CELL_VERILOG, GATES  # noqa: E402
 
 # SEQUENCE, IN REFERENCE EDGES FROM THE FIRST
 REF_NS = 1e3 / loop.REF_MHZ
@@ -147,7 +145,6 @@ def logic_subcircuit(bits, vvp, vdd):
 def gate_cells(library):
     """pll_ctrl as the routed gate netlist on the kit's transistor-level cells, wrapped into the
     top's port order. No event file is written, so no stage is named."""
-    import power
     if not GATES.is_file():
         raise TopError(f"the routed gate netlist {GATES.relative_to(ROOT)} is missing; run make flow")
     ports = power.subcircuit_ports(library.read_text())

@@ -104,61 +104,50 @@ async def reference_stopped(dut):
         f"{case}: vctrl moved {(vctrl_after - vctrl_held) * 1e3:+.2f} mV in {HELD_EDGES} fb edges of hold")
 
 
-# RETURN AFTER A SHORT LOSS
+# RETURN AFTER A LOSS IN LOCK
+async def loss_in_lock(dut, case, loss_edges, budget, figure):
+    """Stops the reference in lock for loss_edges fb edges, starts it again and waits for lock.
+
+    Returns the cycles from the return to the lock flag, the band after it and whether the preset
+    and the search ran again.
+    """
+    harness = await start(dut, 100e6)
+    await cold_lock(harness, case)
+    band = harness.loop.band
+    await harness.cycles(40)
+
+    await stop_after_edge(harness)
+    await watch_alarm(harness, case)
+    await harness.feedback_edges(loss_edges - ALARM_EDGES)
+    seen = set()
+    watcher = cocotb.start_soon(watch_sequence(harness, seen))
+    harness.restart_reference()
+    returned = round(get_sim_time("ps"))
+    cycles = await harness.wait_lock(returned, budget)
+    watcher.cancel()
+    status = await harness.read(STATUS)
+    record(case, loss_edges=loss_edges, band=status_band(status), searched=searched_again(seen),
+           **{figure: cycles})
+    assert cycles is not None, f"{case}: no lock within {budget} cycles of the return"
+    assert status_band(status) == band, f"{case}: the band moved from {band} to {status_band(status)}"
+    await sticky_flag(harness, case)
+    check_false_locks(harness, case)
+    return searched_again(seen)
+
+
 @cocotb.test()
 async def reference_short_loss(dut):
     case = "reference_short_loss"
-    harness = await start(dut, 100e6)
-    await cold_lock(harness, case)
-    band = harness.loop.band
-    await harness.cycles(40)
-
-    await stop_after_edge(harness)
-    await watch_alarm(harness, case)
-    await harness.feedback_edges(SHORT_LOSS_EDGES - ALARM_EDGES)
-    seen = set()
-    watcher = cocotb.start_soon(watch_sequence(harness, seen))
-    harness.restart_reference()
-    returned = round(get_sim_time("ps"))
-    cycles = await harness.wait_lock(returned, RELOCK_BUDGET)
-    watcher.cancel()
-    status = await harness.read(STATUS)
-    record(case, loss_edges=SHORT_LOSS_EDGES, relock_cycles=cycles, band=status_band(status),
-           searched=searched_again(seen))
-    assert cycles is not None, f"{case}: no relock within {RELOCK_BUDGET} cycles of the return"
-    assert not searched_again(seen), f"{case}: a short loss ran the preset and the search"
-    assert status_band(status) == band, f"{case}: band moved from {band} to {status_band(status)}"
-    await sticky_flag(harness, case)
-    check_false_locks(harness, case)
+    searched = await loss_in_lock(dut, case, SHORT_LOSS_EDGES, RELOCK_BUDGET, "relock_cycles")
+    assert not searched, f"{case}: a short loss ran the preset and the search"
 
 
-# RETURN AFTER A LONG LOSS
 @cocotb.test()
 async def reference_long_loss(dut):
     case = "reference_long_loss"
-    harness = await start(dut, 100e6)
-    await cold_lock(harness, case)
-    band = harness.loop.band
-    await harness.cycles(40)
-
-    await stop_after_edge(harness)
-    await watch_alarm(harness, case)
-    await harness.feedback_edges(LONG_LOSS_STOP_EDGES - ALARM_EDGES)
-    seen = set()
-    watcher = cocotb.start_soon(watch_sequence(harness, seen))
-    harness.restart_reference()
-    returned = round(get_sim_time("ps"))
-    cycles = await harness.wait_lock(returned, COLD_BUDGET)
-    watcher.cancel()
-    status = await harness.read(STATUS)
-    record(case, loss_edges=LONG_LOSS_STOP_EDGES, cold_lock_cycles=cycles, band=status_band(status),
-           searched=searched_again(seen))
     assert LONG_LOSS_STOP_EDGES > LONG_LOSS_EDGES, f"{case}: the stop is not longer than the logic's limit"
-    assert searched_again(seen), f"{case}: a loss of {LONG_LOSS_STOP_EDGES} fb edges closed without a search"
-    assert cycles is not None, f"{case}: no lock within {COLD_BUDGET} cycles of the return"
-    assert status_band(status) == band, f"{case}: the search gave band {status_band(status)}, before {band}"
-    await sticky_flag(harness, case)
-    check_false_locks(harness, case)
+    searched = await loss_in_lock(dut, case, LONG_LOSS_STOP_EDGES, COLD_BUDGET, "cold_lock_cycles")
+    assert searched, f"{case}: a loss of {LONG_LOSS_STOP_EDGES} fb edges closed without a search"
 
 
 # STOPPED DURING THE SEARCH

@@ -36,18 +36,8 @@ class Preset:
             ".param s0=0 s1=0 start=0.4",
             "vsel0 sel0 0 {s0*vdd}",
             "vsel1 sel1 0 {s1*vdd}",
-            self.instance("xpreset", "preset", {"sel0": "sel0", "sel1": "sel1", "vctrl": "vctrl",
-                                                "vdd": "vdd", "vss": "vss"}),
-            self.loop_cap(),
             "vpd pd 0 0",
-            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
-                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
-            self.pump("xcp1", "vctrl"),
-            ".ic v(vctrl)={start}",
-            ".option method=trap",
-            "",
-            ".control",
-        ]
+        ] + self.preset_load()
         for index, (sel0, sel1, start) in enumerate(codes):
             lines += [f"alterparam s0={sel0}", f"alterparam s1={sel1}", f"alterparam start={start}", "reset",
                       "op", f"let level_{index} = v(vctrl)", f'echo "preset_level_{index} = $&level_{index}"',
@@ -76,6 +66,22 @@ class Preset:
                                      f"release, not its level {level:.4f} V")
         self.preset_measured = True
 
+    def preset_load(self):
+        """The preset on vctrl with C1, the bias generator and pump 1 as pll_core joins them, and
+        the start of the control block."""
+        return [
+            self.instance("xpreset", "preset", {"sel0": "sel0", "sel1": "sel1", "vctrl": "vctrl",
+                                                "vdd": "vdd", "vss": "vss"}),
+            self.loop_cap(),
+            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
+                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
+            self.pump("xcp1", "vctrl"),
+            ".ic v(vctrl)={start}",
+            ".option method=trap",
+            "",
+            ".control",
+        ]
+
     def release_deck(self, codes):
         """Each preset on from a start at its nominal level, then released at 150 ns through the
         bench's select drivers, at band codes 0 and 7."""
@@ -92,17 +98,7 @@ class Preset:
             f"vsource1 source1 0 pwl(0 {{(1-s1)*{vdd}}} {RELEASE_NS}n {{(1-s1)*{vdd}}} {RELEASE_NS + 0.1}n {vdd})",
             "xsource0 source0 sel0 vdd vss bench_inverter",
             "xsource1 source1 sel1 vdd vss bench_inverter",
-            self.instance("xpreset", "preset", {"sel0": "sel0", "sel1": "sel1", "vctrl": "vctrl",
-                                                "vdd": "vdd", "vss": "vss"}),
-            self.loop_cap(),
-            self.instance("xbias", "bias_gen", {"vctrl": "vctrl", "pd": "vss", "vbn": "vbn",
-                                                "vbp": "vbp", "vdd": "vdd", "vss": "vss"}),
-            self.pump("xcp1", "vctrl"),
-            ".ic v(vctrl)={start}",
-            ".option method=trap",
-            "",
-            ".control",
-        ]
+        ] + self.preset_load()
         for band in RELEASE_CODES:
             for index, ((sel0, sel1, _), start) in enumerate(zip(codes, nominal)):
                 on, off = f"on_{band}_{index}", f"release_{band}_{index}"
