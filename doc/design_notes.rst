@@ -414,8 +414,8 @@ reference every cycle (hold phase error 8.81 ps), with the ring at 800.0005 MHz 
 0.9373 V. The co-simulation ran ahead of ngspice 12 times, by 11.0 ps at most. The simulator
 took about 48 CPU minutes. The bench then failed on its PRESET figures (below), so these figures
 were read from that run's waveform and event file with the corrected bench (commit 62acbb8),
-which gives the same PRESET figures as the short run except the ring, 453.68 MHz at 15 ps steps
-against 453.41 MHz at 25 ps. Note that the loop
+which gives the same PRESET figures as the short run except the ring and its feedback (453.68 MHz at 15 ps steps
+against 453.41 MHz at 25 ps). Note that the loop
 bench found 25 ps steps moved the held error by 19 ps against 10 ps, so the 8.8 ps is a 15 ps
 figure and not the loop bench's.
 
