@@ -403,7 +403,8 @@ def name_stages(events, seen):
 
 def stage_watcher(outputs, seen):
     """A thread body that names each stage as the logic enters it, from the event file. Events
-    at the latest time are held back until a later one shows that the time is complete."""
+    at the latest time are held back until a later one or a quiet poll shows that the time is
+    complete."""
     def watch(events, stop):
         offset, pending, held = 0, "", []
         while True:
@@ -414,8 +415,9 @@ def stage_watcher(outputs, seen):
                     pending += handle.read()
                     offset = handle.tell()
                 *lines, pending = pending.split("\n")
-                held += read_events("\n".join(lines), outputs)
-                if done or not held:
+                fresh = read_events("\n".join(lines), outputs)
+                held += fresh
+                if done or not fresh:
                     ready = held
                 else:
                     ready = [event for event in held if event[0] < held[-1][0]]
