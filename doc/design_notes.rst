@@ -436,7 +436,9 @@ figure and not the loop bench's.
   divider in reset, and the divider leaves reset half a cycle before the PFD, so the stage names
   read preset and then a search window in band 0 before locking. Several outputs also change one
   by one at the same time. Stages are now named from the last event at each time, and both steps
-  read as close after a search.
+  read as close after a search. The second run (commit 62acbb8) held the latest time's events
+  back until a later one came, so the lock flag, the last event, went unnamed until the run's
+  end. One quiet poll of the event file now releases them.
 - **make top's first run ended without figures.** The PRESET figures required exactly one
   divider release, and CLOSE resets the divider a second time. The bench now takes the first.
 
