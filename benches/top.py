@@ -490,7 +490,8 @@ def lock_figures(w, seen, vdd):
         raise TopError(f"{held.size} reference cycles after the lock flag, {loop.HOLD_CYCLES} needed")
     fb = crossings(t, w["fb"], half)
     errors = phase_errors(held[-loop.HOLD_CYCLES:], fb, REF_NS * 1e-9)
-    figures += [("cycles_to_lock", cycles), ("hold_phase_ps", round(hold_phase(errors, loop.HOLD_CYCLES) * 1e12, 2))]
+    figures += [("locked", 1), ("cycles_to_lock", cycles),
+                ("hold_phase_ps", round(hold_phase(errors, loop.HOLD_CYCLES) * 1e12, 2))]
     return figures
 
 

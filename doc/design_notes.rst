@@ -419,6 +419,12 @@ against 453.41 MHz at 25 ps). Note that the loop
 bench found 25 ps steps moved the held error by 19 ps against 10 ps, so the 8.8 ps is a 15 ps
 figure and not the loop bench's.
 
+The second run, at commit 62acbb8 with 280 reference cycles (``make top TOP_CYCLES=280``), gave
+the same stages and times, locked after 236 cycles in band 0 with a hold phase error of
+8.66 ps, met the four top rows and took 43.31 CPU minutes (bench_cpu_min). make top still
+exited 1 with "not locked at tt", because the bench printed no locked figure on a lock. It now
+prints locked = 1.
+
 - **d_cosim reversed a bus.** A trial deck with a two-bit counter showed the output vector's
   first element on the Verilog port's leftmost bit. The wrapper now declares both vectors as
   [0:N-1] and joins each pll_ctrl bit to its element by name, in the SPICE port order.

@@ -136,7 +136,7 @@ def test_lock_figures_known_offset(offset_ps):
     w, seen = lock_waves(offset_ps, 2400.3)
     values = dict(bench.lock_figures(w, seen, VDD))
     assert values["hold_phase_ps"] == pytest.approx(abs(offset_ps), abs=6)
-    assert values["searched_band"] == 0
+    assert values["searched_band"] == 0 and values["locked"] == 1
     # edges 4 (the first after the write) to 239 (at 2395 ns)
     assert values["cycles_to_lock"] == 236
 
