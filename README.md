@@ -138,7 +138,7 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 
 | Command | What it does |
 |---|---|
-| `make top` | Runs the top cell hoysel from reset to lock at typical (the top bench with `HOYSEL_TOP_LOCK=1`, about 45 CPU minutes at tt on one core for 280 reference cycles, 15 ps steps at most): the core on transistors with the extracted ring and the logic's routed gate netlist through d_cosim. Each stage is named as the logic enters it (bias, preset, each search window, locking, locked), and it prints the cycles to lock, the searched band and the hold phase error. `make top CORNER=ss_hot` runs another corner. |
+| `make top` | Runs the top cell hoysel from reset to lock at typical (the top bench with `HOYSEL_TOP_LOCK=1`, 15 ps steps at most, 43 CPU minutes at tt on one core for 280 reference cycles; `TOP_CYCLES` is 350 by default): the core on transistors with the extracted ring and the logic's routed gate netlist through d_cosim. Each stage is named as the logic enters it (bias, preset, each search window, locking, locked), and it prints the cycles to lock, the searched band and the hold phase error. `make top CORNER=ss_hot` runs another corner. |
 | `make lock` | Runs the closed loop on transistors alone at typical (the loop bench with `HOYSEL_LOOP_FULL=1`) through `signoff sim`, follows the bench's log (each stage is named as it starts: fit, transistor decks, block measurements, comparison with the model), prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (the hold phase error of both decks within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the project's own tests, draws and extracts the ring, runs `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. Its parallel work is sized by `nproc`: signoff's -j of both configurations and the benches' further simulators, which take slots of one pool, never add up to more than the cores. |
 | `make flow` | Takes `rtl/pll_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, slow and fast corners with a 5% derate) into `build/flow`, naming each stage as it starts. The flow bench reads its reports, and the routed netlist is the logic's gate netlist. |
