@@ -413,9 +413,17 @@ write, in band 0. Over the last 20 reference cycles the feedback edge came 8.8 p
 reference every cycle (hold phase error 8.81 ps), with the ring at 800.0005 MHz and vctrl at
 0.9373 V. The co-simulation ran ahead of ngspice 12 times, by 11.0 ps at most. The simulator
 took about 48 CPU minutes. The bench then failed on its PRESET figures (below), so these figures
-were read from that run's waveform and event file with the corrected bench. Note that the loop
+were read from that run's waveform and event file with the corrected bench (commit 62acbb8),
+which gives the same PRESET figures as the short run except the ring and its feedback (453.68 MHz at 15 ps steps
+against 453.41 MHz at 25 ps). Note that the loop
 bench found 25 ps steps moved the held error by 19 ps against 10 ps, so the 8.8 ps is a 15 ps
 figure and not the loop bench's.
+
+The second run, at commit 62acbb8 with 280 reference cycles (``make top TOP_CYCLES=280``), gave
+the same stages and times, locked after 236 cycles in band 0 with a hold phase error of
+8.66 ps, met the four top rows and took 43.31 CPU minutes (bench_cpu_min). make top still
+exited 1 with "not locked at tt", because the bench printed no locked figure on a lock. It now
+prints locked = 1.
 
 - **d_cosim reversed a bus.** A trial deck with a two-bit counter showed the output vector's
   first element on the Verilog port's leftmost bit. The wrapper now declares both vectors as
@@ -434,7 +442,9 @@ figure and not the loop bench's.
   divider in reset, and the divider leaves reset half a cycle before the PFD, so the stage names
   read preset and then a search window in band 0 before locking. Several outputs also change one
   by one at the same time. Stages are now named from the last event at each time, and both steps
-  read as close after a search.
+  read as close after a search. The second run (commit 62acbb8) held the latest time's events
+  back until a later one came, so the lock flag, the last event, went unnamed until the run's
+  end. One quiet poll of the event file now releases them.
 - **make top's first run ended without figures.** The PRESET figures required exactly one
   divider release, and CLOSE resets the divider a second time. The bench now takes the first.
 
