@@ -370,7 +370,7 @@ state. Seven wrong joins in tests/cases/ (swapped preset selects, swapped resets
 band code, swapped flags, an open pd, a short instance and two outputs on one net) must fail it.
 
 The top bench runs hoysel from reset on the extracted ring and the other blocks' schematics,
-with the logic's routed gate netlist (``make flow`` in this worktree) in Icarus through ngspice's
+with the logic's routed gate netlist (from ``make flow``) in Icarus through ngspice's
 d_cosim. The kit's Verilog cell models run with FUNCTIONAL set and a flop delay of 300 ps in
 place of their unit delay of 1 ns. Each input passes an adc_bridge at vdd/2, and each output a
 dac_bridge with 100 ps edges followed by a kit buf_2 on transistors, so the core sees a gate's
@@ -378,7 +378,7 @@ edges and never a bridge's source. The bench writes CTRL with enable on the four
 edge and then reads STATUS, so reg_rdata carries the lock flag. It runs 42 reference cycles at
 100 MHz with 25 ps steps at most, into the first search count.
 
-Figures from ``signoff sim signoff/hoysel.toml top --corner tt --out /work/runs/top_tt`` at
+Figures from ``signoff sim signoff/hoysel.toml top --corner tt`` at
 commit 277b462 (tt, 1.8 V, 25 C):
 
 ==============================================  ========================================
