@@ -54,6 +54,7 @@ LOGIC_MAX_STEP_NS = 1.0
 SLAVE = {"a_1108_47#": True, "a_1283_21#": False}
 HELD_NODES = {
     "sky130_fd_sc_hd__dfrtp_1": SLAVE,
+    "sky130_fd_sc_hd__dfrtp_2": SLAVE,
     "sky130_fd_sc_hd__dfrtp_4": SLAVE,
     "sky130_fd_sc_hd__dfstp_1": {"a_1032_413#": True, "a_1182_261#": False},
     "sky130_fd_sc_hd__dfrtn_1": {"a_543_47#": False, "a_761_289#": True},

@@ -2662,6 +2662,14 @@ reset in the failed run above. Over the six cycles that both decks hold (those s
 61 to 66) the two agree within 2.3% in every cycle and within 0.2% on average. The logic's
 power changes from cycle to cycle in lock by 0.58 to 0.84 mW, with the counters' state.
 
+- **The power bench stopped on a flop it did not know.** With the reference watch the flow maps
+  div_rst_n's flop to sky130_fd_sc_hd__dfrtp_2, and the logic deck, which starts every flop from
+  Icarus's state through the nodes that hold it, had no entry for that cell (clean-clone CI at
+  946a039's parent a0797ba, power gave no value). The cell has dfrtp_1's latch nodes with a wider
+  output stage, so it takes the same entry. ``signoff sim signoff/hoysel.toml power --corner tt``
+  then gave 6.195 mW in total, 1.007 mW of it the logic (1011 cells, 170 flops), and the logic
+  deck took 18.4 CPU minutes against 5.57 before the watch, 22.4 for the bench.
+
 The figures below come from ``signoff sim signoff/hoysel.toml power --corner tt`` on commit
 1847573, which ended with exit 0:
 
