@@ -2665,7 +2665,7 @@ power changes from cycle to cycle in lock by 0.58 to 0.84 mW, with the counters'
 - **The power bench stopped on a flop it did not know.** With the reference watch the flow maps
   div_rst_n's flop to sky130_fd_sc_hd__dfrtp_2, and the logic deck, which starts every flop from
   Icarus's state through the nodes that hold it, had no entry for that cell (clean-clone CI at
-  946a039's parent a0797ba, power gave no value). The cell has dfrtp_1's latch nodes with a wider
+  a0797ba, power gave no value). The cell has dfrtp_1's latch nodes with a wider
   output stage, so it takes the same entry. ``signoff sim signoff/hoysel.toml power --corner tt``
   then gave 6.195 mW in total, 1.007 mW of it the logic (1011 cells, 170 flops), and the logic
   deck took 18.4 CPU minutes against 5.57 before the watch, 22.4 for the bench.
