@@ -425,6 +425,14 @@ the same stages and times, locked after 236 cycles in band 0 with a hold phase e
 exited 1 with "not locked at tt", because the bench printed no locked figure on a lock. It now
 prints locked = 1.
 
+Both runs above used a gate netlist routed from the RTL before the reference watch. ``make top``
+at commit 946a039, with the gate netlist of ``make flow`` on the watch's RTL, searched the same
+bands at the same times, closed at 1725.4 ns and raised the lock flag at 2555.4 ns, 252 reference
+cycles from the enable write, in band 0. The hold phase error over the last 20 of 351 reference
+cycles was 8.78 ps, the four top rows were met, the co-simulation ran ahead 11 times by 12.03 ps at
+most, and the bench took 58.21 CPU minutes on a machine shared with a clean-clone CI run. make top
+exited 0. We have not traced why the lock flag came 16 cycles later than on the earlier netlist.
+
 - **d_cosim reversed a bus.** A trial deck with a two-bit counter showed the output vector's
   first element on the Verilog port's leftmost bit. The wrapper now declares both vectors as
   [0:N-1] and joins each pll_ctrl bit to its element by name, in the SPICE port order.
