@@ -265,8 +265,9 @@ module pll_ctrl (
       irq_reference <= irq_enable && (irq_flags != 3'b000);
     end
 
-  // irq_reference and irq_alarm are flops, and loss_cleared rises only while irq_alarm is high
-  // and falls only after it has fallen, so no edge of this gate can glitch.
+  // irq_reference, irq_alarm and loss_cleared are flops. loss_cleared falls only after the request,
+  // and so irq_alarm, has fallen, and irq_alarm can rise again only with the reference stopped,
+  // when loss_cleared can't move, so the AND never sees its inputs move apart and can't glitch.
   assign irq = irq_reference | (irq_alarm && !loss_cleared);
 
   // SEQUENCER STATE
