@@ -49,6 +49,14 @@ LOGIC_CYCLES = START_CYCLE + LOGIC_AVERAGED + 1
 LOGIC_OPTIONS = "klu bypass=1 method=gear reltol=1e-3"
 LOGIC_MAX_STEP_NS = 1.0
 
+# The deck starts without an operating point (uic), from each net's level and each flop's state
+# in Icarus; the cells' inner nodes charge from 0 V within the first nanosecond. The operating
+# point of the 1011 cells with their flops held took about 15 of the deck's 18 to 20 CPU minutes
+# in the clean-clone CI runs at 125e190 and a5ca856; from uic the same deck took 3.3 CPU minutes,
+# most of it ngspice reading the netlist, and averaged 1.0073 mW against 1.0066 mW (hand runs of
+# the deck of the run at a5ca856). The flops must hold their states until the first edge.
+LOGIC_SETTLED_NS = 1.5  # from the deck's start to the check of the flops' states
+
 # Nodes that hold each flop's state while clk_ref is low, and whether each carries Q or its
 # complement. The posedge flops hold in the slave latch then, the negedge ones in the master.
 SLAVE = {"a_1108_47#": True, "a_1283_21#": False}
@@ -186,8 +194,8 @@ def port_bits(name, width):
 
 def gate_subcircuit(verilog, cell_ports):
     """The gate netlist as a subcircuit pll_ctrl_gates (its port bits, then vdd and vss), the
-    port bits as (name, direction) in order, the number of cells and the flops as (instance,
-    cell, Verilog name)."""
+    port bits as (name, direction) in order, the number of cells, the flops as (instance, cell,
+    Verilog name) and the nets that cell pins join as (node, Verilog name), one name a node."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", verilog, flags=re.S)
     module = re.search(r"\bmodule\s+pll_ctrl\s*\((.*?)\);(.*?)\bendmodule", text, re.S)
     if not module:
@@ -219,7 +227,7 @@ def gate_subcircuit(verilog, cell_ports):
         # An assign joins two nets, one of which may be a port, so a port is tied to its net
         # through a zero-volt source rather than renamed.
         lines.append(f"vassign_{len(lines)} {source} {resolved(target)} 0")
-    count, flops = 0, []
+    count, flops, nets = 0, [], {}
     for cell, name, pins in re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, re.M | re.S):
         if cell.lower() not in cell_ports:
             raise PowerError(f"{name}: cell {cell} is not in the kit's cell library")
@@ -230,7 +238,10 @@ def gate_subcircuit(verilog, cell_ports):
             if key in POWER_PINS:
                 nodes.append(POWER_PINS[key])
             elif connected.get(key):
-                nodes.append(resolved(net_name(connected[key])))
+                node = resolved(net_name(connected[key]))
+                nodes.append(node)
+                if node not in ("vdd", "vss"):
+                    nets.setdefault(node, connected[key])
             else:
                 nodes.append(f"open_{count}_{key}")
         lines.append(f"x{count} " + " ".join(nodes) + f" {cell.lower()}")
@@ -245,7 +256,7 @@ def gate_subcircuit(verilog, cell_ports):
     if unknown:
         raise PowerError(f"the gate netlist holds cells outside the kit's library: {', '.join(sorted(set(unknown)))}")
     lines.append(".ends pll_ctrl_gates")
-    return "\n".join(lines) + "\n", bits, count, flops
+    return "\n".join(lines) + "\n", bits, count, flops, sorted(nets.items())
 
 
 def logic_inputs(vdd):
@@ -304,9 +315,14 @@ def from_time(points, start):
     return [(0.0, level)] + [(t - start, v) for t, v in points if t > start]
 
 
-def state_testbench(ports, waves, vdd, stop_ns, flops):
+def hierarchical(name):
+    """A Verilog net name as the bench reaches it inside dut; an escaped name ends at a space."""
+    return f"dut.{name} " if name.startswith("\\") else f"dut.{name}"
+
+
+def state_testbench(ports, waves, vdd, stop_ns, flops, nets=()):
     """Verilog bench that drives pll_ctrl's gate netlist with the deck's inputs and prints, at
-    stop_ns, the status read and the Q of each flop."""
+    stop_ns, the status read, the Q of each flop and the level of each net."""
     buses = {}
     for name, direction in ports:
         bus = re.fullmatch(r"(\w+)\[(\d+)\]", name)
@@ -333,20 +349,28 @@ def state_testbench(ports, waves, vdd, stop_ns, flops):
     lines.append('    $display("status %b", reg_rdata);')
     for instance, _, name in flops:
         lines.append(f'    $display("flop {instance} %b", dut.{name} .Q);')
+    for node, name in nets:
+        lines.append(f'    $display("net {node} %b", {hierarchical(name)});')
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
-def read_states(text, flops):
-    """The status byte and the state of each flop (instance: 0 or 1) from the bench's output."""
+def read_states(text, flops, nets=()):
+    """The status byte, the state of each flop (instance: 0 or 1) and the level of each net
+    (node: 0 or 1) from the bench's output."""
     status = re.findall(r"^status ([01]{8})$", text, re.M)
     states = dict(re.findall(r"^flop (x\d+) ([01xz])$", text, re.M))
+    levels = dict(re.findall(r"^net (\S+) ([01xz])$", text, re.M))
     if len(status) != 1:
         raise PowerError("the Icarus bench printed no status byte, or an unknown bit in it")
     missing = [instance for instance, _, _ in flops if states.get(instance) not in ("0", "1")]
     if missing:
         raise PowerError(f"Icarus gave no state or an unknown one for {len(missing)} flops ({missing[0]} first)")
-    return int(status[0], 2), {instance: int(states[instance]) for instance, _, _ in flops}
+    missing = [node for node, _ in nets if levels.get(node) not in ("0", "1")]
+    if missing:
+        raise PowerError(f"Icarus gave no level or an unknown one for {len(missing)} nets ({missing[0]} first)")
+    return (int(status[0], 2), {instance: int(states[instance]) for instance, _, _ in flops},
+            {node: int(levels[node]) for node, _ in nets})
 
 
 def initial_conditions(flops, states, vdd):
@@ -359,13 +383,30 @@ def initial_conditions(flops, states, vdd):
     return lines
 
 
-def logic_state(folder, ports, flops, waves, vdd, stop_ns):
-    """The status byte, the flop states at stop_ns from Icarus, and the CPU seconds."""
+def net_conditions(nets, levels, ports, vdd):
+    """.ic lines that start each net at its logic level; the ports are nodes of the deck's top
+    level, the other nets nodes of xlogic."""
+    top = {net_name(name) for name, _ in ports}
+    return [f".ic v({node if node in top else 'xlogic.' + node})={vdd if levels[node] else 0}"
+            for node, _ in nets]
+
+
+def held_q_nodes(flops):
+    """Each flop's holding node that carries Q, as the deck's vector name."""
+    nodes = []
+    for instance, cell, _ in flops:
+        node = next(node for node, carries_q in HELD_NODES[cell].items() if carries_q)
+        nodes.append(f"v(xlogic.{instance}.{node})")
+    return nodes
+
+
+def logic_state(folder, ports, flops, nets, waves, vdd, stop_ns):
+    """The status byte, the flop states and net levels at stop_ns from Icarus, and the CPU seconds."""
     pdk = os.environ.get("PDK_ROOT")
     models = [Path(pdk) / CELL_VERILOG / name for name in ("primitives.v", "sky130_fd_sc_hd.v")] if pdk else []
     if not models or not all(path.is_file() for path in models):
         raise PowerError("the kit's standard-cell Verilog models are missing (PDK_ROOT)")
-    (folder / "state.v").write_text(state_testbench(ports, waves, vdd, stop_ns, flops))
+    (folder / "state.v").write_text(state_testbench(ports, waves, vdd, stop_ns, flops, nets))
     seconds = 0.0
     for step, command in (("iverilog", ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "state.vvp",
                                         "state.v", str(GATES), *map(str, models)]),
@@ -376,11 +417,11 @@ def logic_state(folder, ports, flops, waves, vdd, stop_ns):
         seconds += usage.ru_utime + usage.ru_stime
         if os.waitstatus_to_exitcode(status) != 0:
             raise PowerError(f"{step} failed (see {folder / (step + '.log')})")
-    status, states = read_states((folder / "vvp.log").read_text(), flops)
-    return status, states, seconds
+    status, states, levels = read_states((folder / "vvp.log").read_text(), flops, nets)
+    return status, states, levels, seconds
 
 
-def logic_deck(header, cells_file, gates_file, ports, vdd, start_ns, conditions):
+def logic_deck(header, cells_file, gates_file, ports, vdd, start_ns, conditions, flops):
     waves = logic_inputs(vdd)
     lines = ["Hoysel power bench: pll_ctrl gate netlist", f".include {header}", f".include {cells_file}",
              f".include {gates_file}", f".option {LOGIC_OPTIONS}", "", "* SUPPLIES",
@@ -398,12 +439,14 @@ def logic_deck(header, cells_file, gates_file, ports, vdd, start_ns, conditions)
         lines.append(f"vsrc_{node} src_{node} 0 pwl({points})")
         lines.append(f"xdrive_{node} src_{node} 0 0 vdd_drive vdd_drive {node} sky130_fd_sc_hd__buf_2")
     status = " ".join(f"v({net_name(f'reg_rdata[{bit}]')})" for bit in range(8))
+    held = " ".join(held_q_nodes(flops))
     stop = (LOGIC_AVERAGED + 0.5) * REF_NS
     lines += ["", "* STATE IN LOCK", *conditions,
               "", "* GATES", "xlogic " + " ".join(nodes) + " vdd_logic 0 pll_ctrl_gates",
-              f".save v({net_name('clk_ref')}) i(vlogic) {status}",
-              f".tran 20p {stop:.2f}n 0 {LOGIC_MAX_STEP_NS}n", "", ".control", "run",
+              f".save v({net_name('clk_ref')}) i(vlogic) {status} {held}",
+              f".tran 20p {stop:.2f}n 0 {LOGIC_MAX_STEP_NS}n uic", "", ".control", "run",
               f"wrdata logic.dat v({net_name('clk_ref')}) i(vlogic) {status}",
+              f"wrdata held.dat {held}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -412,9 +455,10 @@ def logic_power(header, folder, vdd):
     """The logic's supply in lock (mW), the number of cells and flops, and the CPU seconds.
 
     The lock sequence on transistors took about 14 CPU minutes, so Icarus runs it on the kit's
-    cell models instead, and the transistor deck starts from each flop's state a quarter cycle
-    before edge START_CYCLE + 1, with clk_ref low. The average runs over the whole cycles from
-    the deck's first edge, and the status byte must read as in Icarus, locked, through them.
+    cell models instead, and the transistor deck starts from each flop's state and each net's
+    level a quarter cycle before edge START_CYCLE + 1, with clk_ref low. Every flop must hold
+    its state from LOGIC_SETTLED_NS to the deck's first edge. The average runs over the whole
+    cycles from that edge, and the status byte must read as in Icarus, locked, through them.
     """
     if not GATES.is_file():
         raise PowerError(f"the routed gate netlist {GATES.relative_to(ROOT)} is missing; build the flow first")
@@ -425,18 +469,20 @@ def logic_power(header, folder, vdd):
     ports = {cell: words for cell, words in subcircuit_ports(library.read_text()).items()}
     if "sky130_fd_sc_hd__buf_2" not in ports or ports["sky130_fd_sc_hd__buf_2"] != ["A", "VGND", "VNB", "VPB", "VPWR", "X"]:
         raise PowerError("the kit's buf_2 does not have the port order the drivers use")
-    subcircuit, module_ports, count, flops = gate_subcircuit(GATES.read_text(), ports)
+    subcircuit, module_ports, count, flops, nets = gate_subcircuit(GATES.read_text(), ports)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     gates_file = folder / "pll_ctrl_gates.spice"
     gates_file.write_text(subcircuit)
 
     start_ns = (START_CYCLE + 0.75) * REF_NS
-    status, states, seconds = logic_state(folder, module_ports, flops, logic_inputs(vdd), vdd, start_ns)
+    status, states, levels, seconds = logic_state(folder, module_ports, flops, nets, logic_inputs(vdd), vdd,
+                                                  start_ns)
     if not status & 1:
         raise PowerError(f"the lock flag is low in Icarus at {start_ns:.1f} ns (status {status:08b})")
     deck = logic_deck(header, library, gates_file, module_ports, vdd, start_ns,
-                      initial_conditions(flops, states, vdd))
+                      initial_conditions(flops, states, vdd) + net_conditions(nets, levels, module_ports, vdd),
+                      flops)
     run = spice.run(folder, "logic", deck)
     seconds += run.cpu_seconds
 
@@ -447,6 +493,13 @@ def logic_power(header, folder, vdd):
         raise PowerError(f"{edges.size} reference edges in the logic deck, not {LOGIC_AVERAGED + 1}")
     for bit, wave in enumerate(bits):
         held_level(t, wave, edges[0], edges[-1], vdd / 2, (status >> bit) & 1, f"status bit {bit}")
+    held = run.data("held.dat")
+    if held.shape[1] != len(flops) + 1:
+        raise PowerError(f"held.dat has {held.shape[1] - 1} flop columns, not {len(flops)}")
+    t_held, *waves = strictly_increasing(*held.T)
+    for (instance, _, name), wave in zip(flops, waves):
+        held_level(t_held, wave, LOGIC_SETTLED_NS * 1e-9, edges[0], vdd / 2, states[instance],
+                   f"flop {instance} ({name}) before the first edge")
     milliwatts = -cycle_average(t, current, edges, 0, LOGIC_AVERAGED) * vdd * 1e3
     return milliwatts, count, len(flops), seconds
 

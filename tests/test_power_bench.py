@@ -43,7 +43,7 @@ def test_garbled_port_fails(name, width):
 
 
 def test_gate_netlist_with_a_bus_port():
-    subcircuit, ports, count, flops = power.gate_subcircuit(NETLIST, LOWER)
+    subcircuit, ports, count, flops, nets = power.gate_subcircuit(NETLIST, LOWER)
     assert ports == [("clk", "input"), ("data[1]", "input"), ("data[0]", "input"), ("flag", "output")]
     assert count == 2
     lines = subcircuit.splitlines()
@@ -51,6 +51,8 @@ def test_gate_netlist_with_a_bus_port():
     assert lines[1] == "x0 n_data_1_ vss vss vdd vdd n__0_ sky130_fd_sc_hd__inv_1"
     assert lines[2] == "x1 n_clk n__0_ n_data_0_ vss vss vdd vdd n_flag sky130_fd_sc_hd__dfrtp_1"
     assert flops == [("x1", "sky130_fd_sc_hd__dfrtp_1", "\\flag$_DFF_")]
+    assert nets == [("n__0_", "_0_"), ("n_clk", "clk"), ("n_data_0_", "data[0]"), ("n_data_1_", "data[1]"),
+                    ("n_flag", "flag")]
 
 
 def test_undeclared_port_fails():
@@ -89,10 +91,20 @@ def test_testbench_drives_bits_and_prints_each_flop():
     assert '    $display("flop x1 %b", dut.\\flag$_DFF_ .Q);' in text
 
 
+def test_testbench_prints_each_net_escaped_names_ending_at_a_space():
+    ports = [("clk", "input"), ("flag", "output")]
+    nets = [("n__0_", "_0_"), ("n_data_1_", "data[1]"), ("n_count_3_", "\\count[3]")]
+    text = power.state_testbench(ports, {}, 1.8, 8.0, [], nets)
+    assert '    $display("net n__0_ %b", dut._0_);' in text
+    assert '    $display("net n_data_1_ %b", dut.data[1]);' in text
+    assert '    $display("net n_count_3_ %b", dut.\\count[3] );' in text
+
+
 def test_states_are_read_back():
     flops = [("x1", "sky130_fd_sc_hd__dfrtp_1", "a"), ("x2", "sky130_fd_sc_hd__dfrtn_1", "b")]
-    status, states = power.read_states("status 10100011\nflop x1 1\nflop x2 0\n", flops)
-    assert status == 0xA3 and states == {"x1": 1, "x2": 0}
+    status, states, levels = power.read_states("status 10100011\nflop x1 1\nflop x2 0\nnet n_a 1\nnet n_b 0\n", flops,
+                                               [("n_a", "a"), ("n_b", "b")])
+    assert status == 0xA3 and states == {"x1": 1, "x2": 0} and levels == {"n_a": 1, "n_b": 0}
     assert power.initial_conditions(flops, states, 1.8) == [
         ".ic v(xlogic.x1.a_1108_47#)=1.8", ".ic v(xlogic.x1.a_1283_21#)=0",
         ".ic v(xlogic.x2.a_543_47#)=1.8", ".ic v(xlogic.x2.a_761_289#)=0"]
@@ -104,3 +116,34 @@ def test_unknown_or_missing_state_fails(text):
     flops = [("x1", "sky130_fd_sc_hd__dfrtp_1", "a"), ("x2", "sky130_fd_sc_hd__dfrtn_1", "b")]
     with pytest.raises(power.PowerError):
         power.read_states(text, flops)
+
+
+@pytest.mark.parametrize("text", ["status 10100011\nnet n_a 1\n", "status 10100011\nnet n_a 1\nnet n_b x\n",
+                                  "status 10100011\nnet n_a 1\nnet n_b z\n"])
+def test_unknown_or_missing_net_level_fails(text):
+    with pytest.raises(power.PowerError, match="nets"):
+        power.read_states(text, [], [("n_a", "a"), ("n_b", "b")])
+
+
+def test_net_conditions_name_ports_at_the_top_and_other_nets_inside_the_logic():
+    ports = [("clk", "input"), ("flag", "output")]
+    nets = [("n__0_", "_0_"), ("n_clk", "clk"), ("n_flag", "flag")]
+    lines = power.net_conditions(nets, {"n__0_": 1, "n_clk": 0, "n_flag": 1}, ports, 1.8)
+    assert lines == [".ic v(xlogic.n__0_)=1.8", ".ic v(n_clk)=0", ".ic v(n_flag)=1.8"]
+
+
+def test_held_q_nodes_take_the_node_that_carries_q():
+    flops = [("x1", "sky130_fd_sc_hd__dfrtp_1", "a"), ("x2", "sky130_fd_sc_hd__dfrtn_1", "b"),
+             ("x3", "sky130_fd_sc_hd__dfstp_1", "c")]
+    assert power.held_q_nodes(flops) == ["v(xlogic.x1.a_1108_47#)", "v(xlogic.x2.a_761_289#)",
+                                         "v(xlogic.x3.a_1032_413#)"]
+
+
+def test_logic_deck_starts_from_its_conditions_without_an_operating_point():
+    ports = [("clk_ref", "input"), ("flag", "output")]
+    flops = [("x1", "sky130_fd_sc_hd__dfrtp_1", "a")]
+    deck = power.logic_deck("header.spice", "cells.spice", "gates.spice", ports, 1.8, 607.5,
+                            [".ic v(n_flag)=0"], flops)
+    assert ".ic v(n_flag)=0" in deck.splitlines()
+    assert any(line.startswith(".tran ") and line.endswith(" uic") for line in deck.splitlines())
+    assert "wrdata held.dat v(xlogic.x1.a_1108_47#)" in deck.splitlines()
