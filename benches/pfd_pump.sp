@@ -42,19 +42,19 @@ xref50 ref50_source ref50 vdd vss bench_clock
 xfb50 fb50_source fb50 vdd vss bench_clock
 xloop50 ref50 fb50 rst_n vctrl50 vbn50 vbp50 vdd vss bench_loop
 
-* 100 MHZ LOOP WITH THE RING
-* Early and late edges come first, then two cycles in lock for the ripple.
+* 100 MHZ LOOP
+* Early and late edges come first, then two cycles with aligned edges.
 vref100 ref100_source 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
 vfb100 fb100_source 0 pwl(0 0 1.9n 0 1.97n {vdd} 6.9n {vdd} 6.97n 0 12.1n 0 12.17n {vdd} 17.1n {vdd} 17.17n 0
 + 22n 0 22.07n {vdd} 27n {vdd} 27.07n 0 32n 0 32.07n {vdd} 37n {vdd} 37.07n 0)
 xref100 ref100_source ref100 vdd vss bench_clock
 xfb100 fb100_source fb100 vdd vss bench_clock
 xloop100 ref100 fb100 rst_n vctrl100 vbn100 vbp100 vdd vss bench_loop
-* The ring runs without converter loads because they moved the ripple by less than 2% at tt.
-xring vbn100 vbp100 vdd vdd vss ring_p0 ring_p1 ring_p2 ring_p3 ring_p4 ring_n0 ring_n1 ring_n2 ring_n3 ring_n4 vdd vss vco
-
-* The ring is started off balance because its symmetric operating point never leaves in simulation.
-.ic v(vctrl50)={vdd/2} v(vctrl100)={vdd/2} v(ring_p0)={vdd/2+0.1} v(ring_n0)={vdd/2-0.1}
+* No ring: the static phase error is the pumps' and the PFD's, and the vbp ripple in lock, for
+* which the ring once ran here, is the model bench's spur row. Without it a run takes about half
+* the CPU, and the error at 100 MHz moved by 0.3 ps at tt (sample 1: 18.31 ps with the ring,
+* 18.59 ps without, hand runs of the same deck).
+.ic v(vctrl50)={vdd/2} v(vctrl100)={vdd/2}
 
 * At tt, reltol 1e-4 gives the static phase error within 0.4 ps of 1e-5 in half the time, while 1e-3 moves it by 3 to 4 ps.
 .option method=trap reltol=1e-4
@@ -86,18 +86,6 @@ echo "static_phase_error_ps = $&spe50"
 echo "rest_current_50_na = $&rest50"
 echo "static_phase_error_ps = $&spe100"
 echo "rest_current_100_na = $&rest100"
-
-* VBP FUNDAMENTAL AT 100 MHZ
-* The slow settling of vbp is removed first, from the means of two halves of the window, because a ramp leaks into the fundamental.
-meas tran vbp_first avg v(vbp100) from=30n to=35n
-meas tran vbp_second avg v(vbp100) from=35n to=40n
-let vbp_flat = v(vbp100) - vbp_first - (vbp_second - vbp_first)*(time - 32.5e-9)/5e-9
-let vbp_cos = vbp_flat*cos(2*pi*1e8*time)
-let vbp_sin = vbp_flat*sin(2*pi*1e8*time)
-meas tran vbp_c integ vbp_cos from=30n to=40n
-meas tran vbp_s integ vbp_sin from=30n to=40n
-let ripple = 2e8*sqrt(vbp_c^2 + vbp_s^2)*1e3
-echo "vbp_ripple_mv = $&ripple"
 
 * CPU TIME OF THIS RUN
 shell python3 $ROOT/benches/cpu_minutes.py

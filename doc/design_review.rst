@@ -80,7 +80,7 @@ First review
      - medium
      - 2.5 mV of 100 MHz ripple on vbp at K_p = 1.5 GHz/V gives -34.5 dBc, not -38.
      - The 100 MHz fundamental on vbp is budgeted at 1.2 mV.
-     - ``pfd_pump`` bench vbp ripple, ``model`` (spur known-answer test), row ``hoysel:spec:reference_spur``
+     - ``model`` bench spur_ripple_uv (the vbp fundamental of a transistor deck of the loop in lock, worst of 10 mismatch samples), spur known-answer test, row ``hoysel:spec:reference_spur``
    * - DR13
      - medium
      - The loop bench repeating a six-minute fit before its deck takes 18 minutes a corner, close to the tool's default time-out.

@@ -81,8 +81,8 @@ def test_rows_of_benches_with_the_ring_read_extracted(tmp_path):
 
 def test_benches_with_the_ring_of_the_project():
     found = results_table.benches_with_ring(results_table.CONFIG)
-    assert {"vco", "model", "loop", "supply", "pfd_pump"} <= found
-    assert not {"pfd", "buffer", "preset", "standby", "logic"} & found
+    assert {"vco", "model", "loop", "supply"} <= found
+    assert not {"pfd", "pfd_pump", "buffer", "preset", "standby", "logic"} & found
 
 
 def test_loop_rows_name_the_settling_run():
