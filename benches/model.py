@@ -218,8 +218,11 @@ def acquisition(parameters_file, folder):
     """Lock, relock and calibration failure of pll_ctrl around the model, as name = value lines,
     each cycle count after a comment line naming its case and reference."""
     folder.mkdir(parents=True, exist_ok=True)
-    process = subprocess.run([sys.executable, str(ROOT / "tb" / "acquire.py"), "--parameters", str(parameters_file),
-                              "--folder", str(folder)], capture_output=True, text=True)
+    # Icarus and the model take a core of their own beside the noise and ripple decks, so they
+    # hold a simulator slot as an ngspice run does.
+    with spice.slot():
+        process = subprocess.run([sys.executable, str(ROOT / "tb" / "acquire.py"), "--parameters",
+                                  str(parameters_file), "--folder", str(folder)], capture_output=True, text=True)
     sys.stderr.write(process.stderr)
     if process.returncode != 0:
         raise BenchError(f"the logic's acquisition cases did not run (exit {process.returncode})")
@@ -429,11 +432,17 @@ def main():
     # Both run after the fit, because the jitter and spur rows are judged on the band that the
     # search picks, which at a corner can be another than the one whose crossing lies nearest
     # mid-window.
+    # The acquisition cases read no noise field, so they run on the block parameters beside both.
     band, vctrl = searched_point(fields)
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    block_file = context.folder / "parameters_blocks.json"
+    Parameters.from_dict(fields).save(block_file, f"benches/model.py at {context.corner} (block measurements, "
+                                      "no noise fields; the acquisition cases read it)")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        acquire_job = pool.submit(acquisition, block_file, context.folder / "acquire")
         ripple_job = pool.submit(blocks.pump_ripple, band, vctrl)
         noise_fields, noise_figures = noise_estimate(blocks, band, vctrl)
         ripple = worst_ripple(ripple_job.result())
+        acquisition_lines = acquire_job.result()
 
     print("# The noise figures and jitter_rms_ps are estimates: ngspice has no periodic noise analysis and its "
           "devices are silent in a transient, so device noise from .noise at frozen points of the cycle is "
@@ -460,7 +469,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
     # LOGIC AROUND THE MODEL
-    for line in acquisition(parameters_file, context.folder / "acquire"):
+    for line in acquisition_lines:
         print(line)
     print(f"bench_cpu_min = {cpu_minutes():.4g}")
     return 0

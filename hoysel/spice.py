@@ -68,6 +68,13 @@ def limit_workers(count):
     _SLOTS = Slots(min(count, WORKERS))
 
 
+@contextmanager
+def slot():
+    """Holds a simulator slot while a run that is not ngspice (Icarus with the loop model) runs."""
+    with _SLOTS.held():
+        yield
+
+
 def simulate(folder, arguments, output=subprocess.DEVNULL):
     """ngspice -b with arguments in folder, once a slot is free: its exit status and CPU seconds."""
     with _SLOTS.held():
