@@ -17,7 +17,13 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-test: venv unit layout extracted flow signoff pending
+# The unit tests, the ring's layout and extraction, and the logic's flow run side by side, as
+# many at once as there are cores up to three, before the sign-off runs that need all of them.
+PREPARE_JOBS = $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+
+test: venv
+	$(MAKE) --no-print-directory -j$(PREPARE_JOBS) unit extracted flow
+	$(MAKE) --no-print-directory signoff pending SIGNOFF_NEEDS=venv
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -27,13 +33,16 @@ unit: venv
 # and command bench as one of its -j cores, and a command bench runs its further simulators only
 # with a slot of the pool: a folder of slot files that hoysel/spice.py locks with flock, one
 # file a simulator. The configurations' -j and the pool's slots add up to the cores. The loop's
-# configuration takes five eighths of them and the drawn ring's one (drc, lvs, pex and the ring deck run
-# one after another), the rest are slots, and each configuration hands its cores to the pool when
-# it ends. With one core the configurations run one after the other. Each configuration's lines
+# configuration takes three quarters of them and the drawn ring's one (drc, lvs, pex and the ring deck
+# run one after another), the rest are slots, and each configuration hands its cores to the pool when
+# it ends. signoff shares its -j among the faults, and each fault runs its corners one at a time
+# when its share is one: in the clean-clone CI run at a5ca856 (-j 5, three faults) the model
+# bench's three corners under the VBP-buffer fault ran one after another for 14.1 minutes. Six of
+# eight cores give each fault two. With one core the configurations run one after the other. Each configuration's lines
 # carry its name, its whole output is in build/signoff_NAME.log, and its last line, the verdict,
 # is printed again at the end.
 CORES ?= $(shell nproc)
-SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? ($(CORES) * 5 + 4) / 8 : 1 )))
+SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) * 3 / 4 : 1 )))
 POOL := build/simulator_pool
 
 # The pool with $(1) slots, for the recipe line that follows
@@ -41,7 +50,10 @@ define pool
 rm -rf $(POOL) && mkdir -p $(POOL) && for slot in $$(seq $(1)); do : > $(POOL)/slot$$slot; done
 endef
 
-signoff: venv layout extracted
+# What signoff needs built first; make test has built the layout and its extraction already.
+SIGNOFF_NEEDS ?= venv layout extracted
+
+signoff: $(SIGNOFF_NEEDS)
 	@$(call pool,$$(( $(CORES) - $(SIGNOFF_CORES) - 1 )))
 	@status=0; pids=""; names=""; export HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)); \
 	for config in signoff/*.toml; do \

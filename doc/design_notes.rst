@@ -961,6 +961,18 @@ Benches
   with ``-o``. The runner now does the same, so ngspice writes the log itself in order, and a
   unit test checks the order of a failed measure's lines and the echo after it.
 
+- **The pfd_pump deck ran the ring for a figure that no row reads.** Its 100 MHz loop drove the
+  extracted ring from vbn and vbp for the vbp ripple in lock, which the model bench's spur row
+  has since taken over. The ring took about half of each run, and the bench's 30 samples took
+  19.9 of the 263 bench CPU minutes in the clean-clone CI run at a5ca856. The ring and the ripple
+  measure are gone. On sample 1 at tt (hand runs of that run's deck) the run took 8.1 against
+  15.0 CPU seconds, and the static phase error moved from 18.31 to 18.59 ps at 100 MHz and from
+  29.81 to 29.34 ps at 50 MHz, where no ring ran, so part of the move is the step control's.
+  ``signoff sim signoff/hoysel.toml pfd_pump --corner tt`` on the changed deck gave 0.21 to 0.33
+  CPU minutes a sample against 0.6 to 0.8, and its 20 figures moved by -2.63 to +0.29 ps from
+  the CI run's. The worst stayed sample 5 at 50 MHz, 40.41 against 40.59 ps, with a limit of
+  150 ps.
+
 Model bench
 -----------
 
@@ -2677,6 +2689,22 @@ power changes from cycle to cycle in lock by 0.58 to 0.84 mW, with the counters'
   output stage, so it takes the same entry. ``signoff sim signoff/hoysel.toml power --corner tt``
   then gave 6.195 mW in total, 1.007 mW of it the logic (1011 cells, 170 flops), and the logic
   deck took 18.4 CPU minutes against 5.57 before the watch, 22.4 for the bench.
+
+- **The logic deck spent most of its time on the operating point.** With the watch's flops the
+  deck took 18 to 20 CPU minutes and its 7.2 GB set the CI run's peak memory. Hand runs of the
+  deck of the clean-clone CI run at a5ca856 split that time. ngspice took about 2.7 CPU minutes
+  to read the netlist, because it copies the kit's binned models into every transistor
+  subcircuit (400 flops of 28 transistors alone took 41 s and 6.2 GB, 200 took 10.5 s). The
+  operating point with the flops held by ``.ic`` took most of the rest, in dynamic gmin
+  stepping. A 2 ns deck was still in it after 5 CPU minutes and was stopped. ``.nodeset`` on
+  every net, from its level in Icarus, did not help: that deck was still in its operating point
+  after 11 CPU minutes and was stopped. The deck now starts without an operating point
+  (``uic``). Every net starts at its level in Icarus, every flop's holding latch at its state,
+  and the cells' inner nodes charge from 0 V in the first nanosecond. On the same deck this took
+  3.3 CPU minutes with Icarus. The average was 1.0073 mW against 1.0066 mW from the operating
+  point, and each cycle agreed within 0.4%. The status byte held 0xA3. The bench now also fails
+  unless every flop's Q node holds its Icarus state from 1.5 ns to the first edge, so a start
+  that upset a flop can't pass.
 
 The figures below come from ``signoff sim signoff/hoysel.toml power --corner tt`` on commit
 1847573, which ended with exit 0:
