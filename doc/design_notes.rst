@@ -973,6 +973,24 @@ Benches
   the CI run's. The worst stayed sample 5 at 50 MHz, 40.41 against 40.59 ps, with a limit of
   150 ps.
 
+- **CI time.** The clean-clone CI run at a5ca856 took 55.0 minutes and 272.7 CPU minutes: 36.1
+  minutes of spec stage and 14.2 of faults. Its bench folders showed where the time went. signoff
+  started the benches in the order in which their figures first appear in the rows, so the power
+  bench started 15.5 minutes in, after the 60 sampled runs, and its logic deck (20.5 CPU minutes,
+  one simulator) ended the spec stage at 36.1 minutes. In the fault stage signoff shared its -j 5
+  among the three faults, one job each. The VBP-buffer fault's model bench therefore ran its
+  three corners one after another, for 14.1 minutes. Four changes followed: the logic deck's start
+  without an operating point (Power), pfd_pump without the ring (above), the model bench's
+  acquisition cases beside its noise and ripple decks (they took 27 to 30 s of wall time a
+  corner after them at a5ca856), and
+  signoff's -j at three quarters of the cores (6 of 8), which gives each fault two jobs. ``make
+  test`` also runs the unit tests, the extraction and the flow side by side. The clean-clone CI
+  run at b544bd4 took 38.0 minutes and 201.1 CPU minutes, exit 0: 23.0 minutes of spec stage and
+  11.1 of faults. Of the 265 values of the specification's rows only the power (6.196 against
+  6.195 mW) and the 60 static phase errors differ from a5ca856's. In that run the other benches did the same work in 5 to 28% less CPU time
+  than at a5ca856, so part of every CPU figure is the machine's load. The run still misses the
+  specification's aim of 30 minutes and 200 CPU minutes.
+
 Model bench
 -----------
 
