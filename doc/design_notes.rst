@@ -1343,7 +1343,7 @@ Preset and standby
   The held vctrl only rises at every corner (it never falls below 0.94 V in the run). We take
   the cause to be each pump's off hold pfet, which has vdd less vctrl across it while DN keeps
   the source switch on, but have not run it apart.
-=======
+
 - **Releasing the preset stepped vctrl by up to 25 mV.** The preset turns off on the edge that
   releases the divider, and at tt the middle preset at code 0 left vctrl 24.6 mV above its level
   50 to 100 ns later. The step was not charge injection. The nfet switch opened 0.43 ns before the
