@@ -19,7 +19,7 @@ $(VENV)/.installed: requirements.txt
 # TESTS
 # The unit tests, the ring's layout and extraction, and the logic's flow run side by side, as
 # many at once as there are cores up to three, before the sign-off runs that need all of them.
-PREPARE_JOBS = $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+PREPARE_JOBS = $(shell echo $$(( $(CORES) < 3 ? $(CORES) : 3 )))
 
 test: venv
 	$(MAKE) --no-print-directory -j$(PREPARE_JOBS) unit extracted flow
@@ -38,9 +38,9 @@ unit: venv
 # it ends. signoff shares its -j among the faults, and each fault runs its corners one at a time
 # when its share is one: in the clean-clone CI run at a5ca856 (-j 5, three faults) the model
 # bench's three corners under the VBP-buffer fault ran one after another for 14.1 minutes. Six of
-# eight cores give each fault two. With one core the configurations run one after the other. Each configuration's lines
-# carry its name, its whole output is in build/signoff_NAME.log, and its last line, the verdict,
-# is printed again at the end.
+# eight cores give each fault two. With one core the configurations run one after the other.
+# Each configuration's lines carry its name, its whole output is in build/signoff_NAME.log, and
+# its last line, the verdict, is printed again at the end.
 CORES ?= $(shell nproc)
 SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) * 3 / 4 : 1 )))
 POOL := build/simulator_pool
