@@ -562,6 +562,8 @@ RING_MODEL_MAX_STEP_PS = 10     # as the transistor decks; 20 ps moved the 200 p
 FB_SHARPNESS = 200              # 2% to 98% of the feedback edge in 0.025 ring cycles
 RELEASE_SHARPNESS_PER_V = 40
 LOAD_HZ = 10e6                  # the ring's gate load is read far below its channels' corner
+BIAS_MAP_STEP_V = 0.01          # vctrl step of the bias generator's static map
+BIAS_MAP_FROM_V = 0.35          # below the clamp floor (0.40 V), where the model's curves begin
 IN_LOCK_CYCLES = 10
 IN_LOCK_LEAD_NS = 0.08          # the reference's offset from the feedback edge it should meet
 IN_LOCK_FROM_NS = 35.0          # the open ring runs up to 1% fast for about 25 ns after its start
@@ -571,19 +573,31 @@ IN_LOCK_STARTS = (("late", 1), ("early", -1))
 IN_LOCK_KEPT = 0.5              # most of its first error that a start's last error may keep
 
 
-def ring_model_core(parameters, code, loads, vdd, latency_cycles, path=ROOT / "blocks" / "pll_core.spice"):
+def ring_model_core(parameters, code, loads, vdd, latency_cycles, bias_map, path=ROOT / "blocks" / "pll_core.spice"):
     """pll_core with its ring, converters and divider replaced by the fitted ring model.
 
-    The PFD, pumps, loop_cap, preset and bias generator stay transistors. The ring's phase
-    integrates f_band(vctrl) - K_p seen(vbp - vctrl - rest(vctrl)), the model's own frequency,
-    from the divider's release, and the feedback rises latency_cycles (0 to 4) after the release
-    and every eighth cycle after that. The ring's gates stay on vbn and vbp as the capacitance in
-    loads (ring_loads).
+    The PFD, pumps, loop_cap, preset and bias generator stay transistors. The ring reads its
+    control from vbn, as the transistor ring does: u is the vctrl at which the bias generator's
+    static map (bias_map, pairs of vctrl and vbn at the corner) gives the present vbn, so the
+    generator's lag from vctrl to vbn stays on the transistor side. The ring's phase integrates
+    f_band(u) - K_p seen(vbp - u - rest(u)), the model's own frequency with u for vctrl, from the
+    divider's release, and the feedback rises latency_cycles (0 to 4) after the release and
+    every eighth cycle after that. With vbn at its static level u is vctrl and the frequency is
+    the model's. The ring's gates stay on vbn and vbp as the capacitance in loads (ring_loads).
     """
     if not 0.05 < latency_cycles < 3.95:
         raise LoopError(f"a divider latency of {latency_cycles:.2f} ring cycles is outside the ring model's 0 to 4")
-    from hoysel.model import Loop
     low, high = parameters.tuning_vctrl_v[0], parameters.tuning_vctrl_v[-1]
+    pairs = sorted((float(vbn), float(vctrl)) for vctrl, vbn in bias_map
+                   if low - 2 * BIAS_MAP_STEP_V <= float(vctrl) <= high + 2 * BIAS_MAP_STEP_V)
+    if len(pairs) < 2 or not all(math.isfinite(value) for pair in pairs for value in pair):
+        raise LoopError("the bias map needs two or more finite points")
+    if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])) or any(b[1] >= a[1] for a, b in zip(pairs, pairs[1:])):
+        raise LoopError("vbn must fall strictly as vctrl rises over the bias map")
+    if pairs[-1][1] > low or pairs[0][1] < high:
+        raise LoopError(f"the bias map spans vctrl {pairs[-1][1]:.3f} to {pairs[0][1]:.3f} V, not the model's "
+                        f"{low:.3f} to {high:.3f} V")
+    from hoysel.model import Loop
     loop = Loop(parameters, REF_MHZ * 1e6, code, low)
     levels = np.linspace(low, high, RING_MODEL_POINTS)
     offsets = np.linspace(*loop.offset_range, RING_MODEL_POINTS)
@@ -597,15 +611,18 @@ def ring_model_core(parameters, code, loads, vdd, latency_cycles, path=ROOT / "b
         pairs = ", ".join(f"{x:.6g}, {y:.9g}" for x, y in zip(xs, ys))
         return f"pwl({argument}, {pairs})"
 
-    frequency = table("v(vctrl)", levels, [loop.f_band(v) for v in levels])
-    gain = table("v(vctrl)", levels, [loop.k_p(v) for v in levels])
-    rest = table("v(vctrl)", levels, [loop.bias.rest(v)[0] for v in levels])
-    seen = table(f"v(vbp) - v(vctrl) - {rest}", offsets, [loop._seen(x) for x in offsets])
+    frequency = table("v(ucontrol)", levels, [loop.f_band(v) for v in levels])
+    gain = table("v(ucontrol)", levels, [loop.k_p(v) for v in levels])
+    rest = table("v(ucontrol)", levels, [loop.bias.rest(v)[0] for v in levels])
+    seen = table(f"v(vbp) - v(ucontrol) - {rest}", offsets, [loop._seen(x) for x in offsets])
+    control = table("v(vbn)", [vbn for vbn, _ in pairs], [vctrl for _, vctrl in pairs])
     release = f"0.5 * (1 + tanh({RELEASE_SHARPNESS_PER_V} * (v(div_rst_n) - {vdd / 2:.4f})))"
     model = [
         "* RING AND DIVIDERS: THE FITTED RING MODEL (written by benches/loop.py)",
         f"cring_vbn vbn vss {loads['vbn']:.6g}",
         f"cring_vbp vbp vss {loads['vbp']:.6g}",
+        "* ucontrol is the vctrl that the bias generator's static map gives for the present vbn",
+        f"bucontrol ucontrol vss v = {control}",
         "* psi counts ring cycles from the divider's release",
         f"bring vss psi i = ({frequency} - {gain} * {seen}) * {release}",
         "cpsi psi vss 1",
@@ -660,10 +677,13 @@ alter vsp acmag = 1
 ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}
 let c_vbp = abs(imag(i(vsp))) / (2 * pi * {LOAD_HZ:g})
 print c_vbp
+set wr_singlescale
+dc vctl {BIAS_MAP_FROM_V:.3f} {vdd - WINDOW_V + 2 * BIAS_MAP_STEP_V:.3f} {BIAS_MAP_STEP_V:g}
+wrdata bias_map.dat v(bvbn)
 .endc
 .end
 """
-    run = spice.run(context.folder / "ring_loads", "ring_loads", deck)
+    run = spice.run(context.folder / "ring_loads", "ring_loads", deck, outputs=("bias_map.dat",))
     text, seconds = run.log, run.cpu_seconds
     loads = {}
     for node in ("vbn", "vbp"):
@@ -671,6 +691,13 @@ print c_vbp
         if not match or not float(match.group(1)) > 0:
             raise LoopError(f"ring_loads: no capacitance on {node}")
         loads[node] = float(match.group(1))
+    try:
+        table = np.loadtxt(context.folder / "ring_loads" / "bias_map.dat", ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"ring_loads: bias_map.dat: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise LoopError(f"ring_loads: bias_map.dat holds {table.shape} values, not a column of vctrl and vbn")
+    loads["vbn_map"] = [(float(vctrl), float(vbn)) for vctrl, vbn in table]
     return loads, seconds
 
 
@@ -689,7 +716,7 @@ def settling_runs(context, parameters, fit, loads):
     latency = (fit["first_fb_ns"] - fit["div_release_ns"]) * 1e-9 * ring_hz
     cells_file = context.folder.resolve() / "ring_model_cells.spice"
     cells_file.write_text("\n".join(cells.values()) + "\n"
-                          + ring_model_core(anchored_parameters, code, loads, context.vdd, latency))
+                          + ring_model_core(anchored_parameters, code, loads, context.vdd, latency, loads["vbn_map"]))
     with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
         futures = [pool.submit(closed_loop, context, cells_file, start_level, code, name, steps, True)
                    for name, steps, _ in DECKS]

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from hoysel import spice  # noqa: E402
 from hoysel.measure import MeasurementError  # noqa: E402
 from hoysel.figures import figure_lines, model_figures  # noqa: E402
-from hoysel.parameters import RELEASE_CODES, ParameterError, Parameters  # noqa: E402
+from hoysel.parameters import GAIN_POINTS_HZ, RELEASE_CODES, ParameterError, Parameters  # noqa: E402
 from blocks import Blocks  # noqa: E402
 from blocks.base import CLAMP_FLOOR, LEVEL_MARGIN, TARGET_HZ, BenchError, Context, log  # noqa: E402
 from blocks.base import subcircuit_ports  # noqa: E402,F401  (benches/power.py takes it from here)
@@ -89,7 +89,8 @@ def parameter_fields(blocks):
         "clamp_v": CLAMP_FLOOR,
         "tuning_vctrl_v": blocks.tuning_vctrl,
         "tuning_hz": blocks.tuning_hz,
-        "kp_over_kv": blocks.kp / blocks.kv,
+        "kp_over_kv_hz": list(GAIN_POINTS_HZ),
+        "kp_over_kv": blocks.kp_over_kv_table(),
         "vbp_vctrl_v": blocks.vbp_vctrl,
         "vbp_offset_v": blocks.vbp_offsets,
         "vbp_current_a": blocks.vbp_current,
@@ -133,6 +134,14 @@ def block_figures(blocks):
         ("kv_mhz_per_v", blocks.kv / 1e6),
         ("kp_mhz_per_v", blocks.kp / 1e6),
         ("kp_over_kv", blocks.kp / blocks.kv),
+    ]
+    for (band, target), point in sorted(blocks.gain_table.items()):
+        name = f"band{band}_{target / 1e6:.0f}"
+        figures += [(f"{name}_vctrl_v", point["vctrl"]),
+                    (f"{name}_kv_mhz_per_v", point["kv"] / 1e6),
+                    (f"{name}_kp_mhz_per_v", point["kp"] / 1e6),
+                    (f"{name}_kp_over_kv", point["kp"] / point["kv"])]
+    figures += [
         ("gmr_ms", gm * 1e3),
         ("vbp_rest_offset_mv", at_operating_point(blocks.vbp_vctrl, blocks.vbp_rest) * 1e3),
         ("vbp_pole_mhz", blocks.vbp_pole_hz / 1e6),
@@ -308,7 +317,8 @@ def save_phase_step_parameters(context, blocks):
     parameters = Parameters.from_dict(parameter_fields(blocks))
     parameters.save(context.folder / "parameters.json",
                     f"benches/model.py --loop at {context.corner} (phase-step blocks only, no acquisition or "
-                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band, pump "
+                    f"noise fields, tuning curve of band {blocks.op_band} only and copied to every band, K_p/K_v at "
+                    f"its 800 MHz point only, pump "
                     f"and vbp curves only at the points that bracket {LEVEL_MARGIN * 1e3:.0f} mV either side of "
                     f"the start level {blocks.start_level:.4f} V)")
     return parameters

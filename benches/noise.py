@@ -48,8 +48,9 @@ FED_NODES = ("p0", "n0", "p1", "n1")  # stage 0 and the stage it drives
 OFFSETS_HZ = tuple(sorted({round(10 ** (4 + step / 4), 1) for step in range(15)} | {5e7}))
 NOISE_SWEEP = "dec 10 1e3 1e10"
 
-# PUMP IN LOCK
-# Both pulses of pump 1 last about the PFD's reset delay in lock, 200 ps in each reference cycle.
+# PUMPS IN LOCK
+# Both pulses of each pump last about the PFD's reset delay in lock, 200 ps in each reference
+# cycle. Pump 2's cells all switch with pump 1.
 PUMP_ON_S = 200e-12
 PUMP2_CELLS = 4
 
@@ -528,20 +529,25 @@ def bias_slopes(folder, header, netlist, vdd, band, levels, period):
 
 # PUMP 1 AND THE BIAS NODES
 
-def pump_deck(header, netlist, vdd, vctrl):
-    return common(header, netlist) + f"""* pump 1 in lock
+def pump_deck(header, netlist, vdd, vctrl, cells=(("xcp1", "pump 1"),), level=None, output="pump_noise.dat"):
+    """Pump cells with both halves on, their outputs joined and held at level (vctrl unless
+    given), the bias from vctrl. The noise is that of the current into the held node, all cells
+    together. cells names each instance and says whose it is."""
+    level = vctrl if level is None else level
+    pumps = "\n".join(pump_line(netlist, name, "out", up="up", upb="upb", dn="dn", dnb="dnb") for name, _ in cells)
+    return common(header, netlist) + f"""* {cells[0][1]} in lock
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vctrl vctrl 0 {vctrl:.5f}
 {bias_lines(netlist)}
 
-* BOTH HALVES ON, OUTPUT HELD AT VCTRL
+* BOTH HALVES OF EVERY CELL ON, OUTPUT HELD
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 {vdd}
 vdnb dnb 0 0
-{pump_line(netlist, "xcp1", "out", up="up", upb="upb", dn="dn", dnb="dnb")}
-vout held 0 dc {vctrl:.5f} ac 1
+{pumps}
+vout held 0 dc {level:.5f} ac 1
 vsense out held 0
 hsense sense 0 vsense 1
 
@@ -549,10 +555,16 @@ hsense sense 0 vsense 1
 set wr_singlescale
 noise v(sense) vout {NOISE_SWEEP}
 setplot noise1
-wrdata pump_noise.dat onoise_spectrum
+wrdata {output} onoise_spectrum
 .endc
 .end
 """
+
+
+def pump2_deck(header, netlist, vdd, vctrl, vbp):
+    """Pump 2's cells, held at vbp's level in lock."""
+    cells = tuple((f"xcp2_{index}", "pump 2") for index in range(PUMP2_CELLS))
+    return pump_deck(header, netlist, vdd, vctrl, cells, vbp, "pump2_noise.dat")
 
 
 BIAS_OUTPUTS = (("frequency", "v(frequency)"), ("vbn", "v(vbn)"), ("vbp", "v(vbp)"))
@@ -616,13 +628,19 @@ set wr_singlescale
 """
 
 
-def pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl, slopes):
+def pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl, vbp, slopes):
+    """Pump 1's and pump 2's noise with both halves on (frequency, A^2/Hz each) and the bias
+    nodes' noise as read_bias_noise gives it."""
     run_deck(folder, "pump", pump_deck(header, netlist, vdd, vctrl), ["pump_noise.dat"])
     pump = read_columns(folder / "pump_noise.dat", 2)
+    run_deck(folder, "pump2", pump2_deck(header, netlist, vdd, vctrl, vbp), ["pump2_noise.dat"])
+    pump2 = read_columns(folder / "pump2_noise.dat", 2)
+    if pump2.shape != pump.shape or not np.allclose(pump2[:, 0], pump[:, 0], rtol=1e-9):
+        raise BenchError("pump2_noise.dat is not on the frequency axis of pump_noise.dat")
     run_deck(folder, "bias", bias_deck(header, netlist, vdd, band, vctrl, slopes),
              [f"{name}_noise.dat" for name, _ in BIAS_OUTPUTS])
     bias_hz, bias = read_bias_noise(folder)
-    return pump[:, 0], pump[:, 1] ** 2, bias_hz, bias
+    return pump[:, 0], pump[:, 1] ** 2, pump2[:, 1] ** 2, bias_hz, bias
 
 
 # ESTIMATE
@@ -632,6 +650,7 @@ class Estimate:
     offsets_hz: tuple
     vco_dbc_hz: np.ndarray
     pump_a2_hz: np.ndarray
+    pump2_a2_hz: np.ndarray
     bias_hz2_hz: np.ndarray      # frequency noise from both bias nodes, correlated parts with their sign
     vbn_v2_hz: np.ndarray
     vbp_v2_hz: np.ndarray
@@ -651,6 +670,7 @@ class Estimate:
             "noise_offset_hz": [float(value) for value in self.offsets_hz],
             "vco_phase_noise_dbc_hz": [float(value) for value in self.vco_dbc_hz],
             "pump_noise_a2_hz": [float(value) for value in self.pump_a2_hz],
+            "pump2_noise_a2_hz": [float(value) for value in self.pump2_a2_hz],
             "bias_noise_hz2_hz": [float(value) for value in self.bias_hz2_hz],
         }
 
@@ -695,15 +715,18 @@ def estimate(context):
         phase_noise = hajimiri_lee(offsets, q_max, ring)
         corner = hajimiri_lee(dense, q_max, wide).corner_hz(dense)
 
-        pump_hz, pump_on, bias_hz, bias = pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl, slopes)
+        pump_hz, pump_on, pump2_on, bias_hz, bias = pump_and_bias_noise(folder, header, netlist, vdd, band, vctrl,
+                                                                        bias_levels[1], slopes)
         duty = PUMP_ON_S * ref_hz
-        pump_white = float(np.min(pump_on[(pump_hz >= 1e6) & (pump_hz <= 1e9)]))
-        pump = switched_noise(log_interpolate(pump_hz, pump_on, offsets), pump_white, duty)
+        white_band = (pump_hz >= 1e6) & (pump_hz <= 1e9)
+        pump = switched_noise(log_interpolate(pump_hz, pump_on, offsets), float(np.min(pump_on[white_band])), duty)
+        pump2 = switched_noise(log_interpolate(pump_hz, pump2_on, offsets), float(np.min(pump2_on[white_band])),
+                               duty)
         bias_nodes = {name: log_interpolate(bias_hz, density, offsets) for name, density in bias.items()}
     except MeasurementError as error:
         raise BenchError(str(error)) from None
 
-    result = Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, bias_nodes["frequency"], bias_nodes["vbn"],
+    result = Estimate(OFFSETS_HZ, phase_noise.dbc_hz, pump, pump2, bias_nodes["frequency"], bias_nodes["vbn"],
                       bias_nodes["vbp"], slopes, isf.rms, isf.dc, corner, q_max, node_cap,
                       ring_hz, kicks.residual_s, duty, balance)
     (folder / "noise.json").write_text(json.dumps(result.fields(), indent=1) + "\n")
@@ -735,6 +758,7 @@ def estimate_figures(result):
         ("kick_residual_ps", result.residual_s * 1e12),
         ("feed_balance_pct", 100 * result.feed_balance),
         ("pump_noise_1mhz_a2_hz", at(1e6, result.pump_a2_hz, True)),
+        ("pump2_noise_1mhz_a2_hz", at(1e6, result.pump2_a2_hz, True)),
         ("bias_noise_1mhz_hz2_hz", at(1e6, result.bias_hz2_hz, True)),
         ("vbn_noise_1mhz_v2_hz", at(1e6, result.vbn_v2_hz, True)),
         ("vbp_noise_1mhz_v2_hz", at(1e6, result.vbp_v2_hz, True)),

@@ -30,7 +30,7 @@ DIVIDER_PERIODS = 3  # output periods counted against the ring
 SOURCE_DIVIDER_PERIODS = 8  # output periods timed against the source at 1.1 times ring_max
 BAND_DIVIDER_PERIODS = 2  # output periods counted at each band's operating points
 PUMP2_COUNT = 4  # pump-2 cells on vbp in pll_core
-PUMP_SHARE = 16  # a pump cell carries a sixteenth of a stage's tail
+PUMP_SHARE = 20.8  # a pump cell's 1 um finger against a tail of sixteen 1.3 um fingers
 DIVIDE_BY = 8
 SLOW_TARGET_MHZ = 400.0
 DRIFT_FROM = 50e-9  # open-ring drift is timed from here to DRIFT_TO
@@ -52,6 +52,107 @@ def log(message):
 
 def has_cell(name, text):
     return re.search(r"^\s*\.subckt\s+%s\s" % name, text, re.I | re.M) is not None
+
+
+# TAIL DEVICES
+
+VCO_NETS = "vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vring vss".split()
+TAIL_MODEL = "sky130_fd_pr__nfet_01v8"
+
+
+def subcircuits(text):
+    # Continuation lines joined, comments and parameters dropped
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {}
+    current = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append([word for word in words if "=" not in word])
+    return found
+
+
+def tail_devices(text, top="vco", instance="xvco", nets=VCO_NETS, gate="vbn"):
+    """Every ring tail under the vco instance: (device path, drain net, source net) for ngspice.
+
+    A tail is a kit nfet whose gate is the bench's vbn. Fingers that share both their drain and
+    their source nets are one tail.
+    """
+    cells = subcircuits(text)
+    if top not in cells:
+        raise RuntimeError("no %s subcircuit in the netlist" % top)
+    ports = cells[top][0]
+    if len(ports) != len(nets):
+        raise RuntimeError("%s has %d ports, the bench wires %d" % (top, len(ports), len(nets)))
+    found = {}
+
+    def walk(cell, path, mapping, depth):
+        if depth > 8:
+            raise RuntimeError("subcircuits nest too deep under %s" % top)
+        for words in cells[cell][1]:
+            if not words[0].startswith("x"):
+                continue
+            name, terminals = words[-1], words[1:-1]
+            here = "%s.%s" % (path, words[0])
+            local = [mapping.get(net, "%s.%s" % (path, net)) for net in terminals]
+            if name == TAIL_MODEL and len(local) == 4 and local[1] == gate:
+                found.setdefault(frozenset((local[0], local[2])), (here, local[0], local[2]))
+            elif name in cells:
+                inner = cells[name][0]
+                if len(inner) != len(local):
+                    raise RuntimeError("%s has %d ports, %s wires %d" % (name, len(inner), here, len(local)))
+                walk(name, here, dict(zip(inner, local)), depth + 1)
+
+    walk(top, instance, dict(zip(ports, nets)), 0)
+    if not found:
+        raise RuntimeError("no tail device (a kit nfet gated by %s) under %s" % (gate, top))
+    return sorted(found.values())
+
+
+def tail_vectors(tails):
+    # One margin vector a tail: |vds| less vdsat, from the device's own output
+    lines = []
+    for number, (device, drain, source) in enumerate(tails):
+        lines.append("let tail_margin%d = abs(v(%s) - v(%s)) - @m.%s.m%s[vdsat]"
+                     % (number, drain, source, device, TAIL_MODEL))
+    return lines
+
+
+def tail_saves(tails):
+    saves = []
+    for device, drain, source in tails:
+        saves += ["v(%s)" % drain, "v(%s)" % source, "@m.%s.m%s[vdsat]" % (device, TAIL_MODEL)]
+    return sorted(set(saves))
+
+
+def worst_tail_margin(log_text, index, count):
+    """Smallest tail margin of condition index over its count tails, from its TAIL line."""
+    lines = re.findall(r"^TAIL %d (.*)$" % index, log_text, re.M)
+    if len(lines) != 1:
+        raise RuntimeError("condition %d printed %d tail lines" % (index, len(lines)))
+    fields = lines[0].split()
+    if len(fields) != count:
+        raise RuntimeError("condition %d printed %d tail margins for %d tails" % (index, len(fields), count))
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise RuntimeError("condition %d printed an unreadable tail margin: %s" % (index, lines[0]))
+    if not all(math.isfinite(value) for value in values):
+        raise RuntimeError("condition %d printed a tail margin that is not a number" % index)
+    return min(values)
 
 
 # RUN CONDITIONS
@@ -140,8 +241,10 @@ def loads(text):
     return lines
 
 
-def batch_deck(tag, conditions, netlist_text):
+def batch_deck(tag, conditions, netlist_text, tails=()):
     vmid = VDD / 2
+    # The drift run is the searched point, where the tails and clk_out are also read
+    searched = any(condition.drift for condition in conditions)
     lines = [
         "* Hoysel vco bench, corner %s" % CORNER,
         ".include %s" % HEADER,
@@ -171,7 +274,7 @@ def batch_deck(tag, conditions, netlist_text):
         "",
         "* DEVICE UNDER TEST",
         "xbias vctrl pd vbn vbp vbias vss bias_gen",
-        "xvco vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 n0 n1 n2 n3 n4 vring vss vco",
+        "xvco %s vco" % " ".join(VCO_NETS),
         "",
     ]
     lines += loads(netlist_text)
@@ -180,8 +283,9 @@ def batch_deck(tag, conditions, netlist_text):
         "* Start away from the metastable point",
         ".ic v(p0)=%.4g v(n0)=%.4g" % (VDD - 0.05, VDD - 0.45),
         "* Only the vectors that the measures and the divider count read",
-        ".save v(p0) v(n0) v(p2) v(n2) v(vbp) v(vbn) i(vring) i(vbias)%s"
-        % (" v(fbout)" if has_cell("d2s", netlist_text) and has_cell("tspc_div8", netlist_text) else ""),
+        ".save v(p0) v(n0) v(p2) v(n2) v(vbp) v(vbn) i(vring) i(vbias)%s%s"
+        % (" v(fbout)" if has_cell("d2s", netlist_text) and has_cell("tspc_div8", netlist_text) else "",
+           " v(clk_out) " + " ".join(tail_saves(tails)) if searched else ""),
         "* KLU takes 9% off the extracted ring's time at the same time points",
         ".option method=trap klu",
         "",
@@ -218,6 +322,13 @@ def batch_deck(tag, conditions, netlist_text):
                 % (index, DRIFT_TO, DRIFT_TO, DRIFT_CYCLES + 1),
                 "echo DRIFT %d $&early_%d $&late_%d" % ((index,) * 3),
             ]
+            lines += tail_vectors(tails)
+            for number in range(len(tails)):
+                lines.append("meas tran tail%d_%d min tail_margin%d from=%.4g to=%.4g"
+                             % (number, index, number, start, stop))
+            lines.append("echo TAIL %d %s" % (index, " ".join("$&tail%d_%d" % (number, index)
+                                                              for number in range(len(tails)))))
+            lines.append("wrdata clock_%s_%d.txt v(clk_out)" % (tag, index))
         if condition.count_divider:
             lines.append("wrdata edges_%s_%d.txt v(p2)-v(n2) v(fbout)" % (tag, index))
         lines.append("destroy all")
@@ -244,6 +355,22 @@ def crossings(times, values, threshold, start):
             share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def clock_duty_pct(path, start):
+    # clk_out's share of time above vdd / 2, over whole periods from start
+    from hoysel import measure
+
+    try:
+        table = spice.read_wrdata(path)
+    except ValueError as error:
+        raise RuntimeError("clk_out in %s is unreadable: %s" % (path, error))
+    keep = table[:, 0] >= start
+    time, value = measure.strictly_increasing(table[keep, 0], table[keep, 1])
+    try:
+        return 100.0 * measure.duty_cycle(time, value, VDD / 2)
+    except measure.MeasurementError as error:
+        raise RuntimeError("clk_out in %s: %s" % (path, error))
 
 
 def divides_exactly(path, start, periods):
@@ -385,10 +512,12 @@ def parse_drift(log_text):
     return drifts
 
 
-def run_batch(tag, conditions, netlist_text):
+def run_batch(tag, conditions, netlist_text, tails=()):
     edges = ["edges_%s_%d.txt" % (tag, index) for index, condition in enumerate(conditions)
              if condition.count_divider]
-    run = spice.run(RUN_DIR, tag, batch_deck(tag, conditions, netlist_text), UNTIMED, edges)
+    edges += ["clock_%s_%d.txt" % (tag, index) for index, condition in enumerate(conditions)
+              if condition.drift]
+    run = spice.run(RUN_DIR, tag, batch_deck(tag, conditions, netlist_text, tails), UNTIMED, edges)
     text = run.log
     log("%s: %d conditions, %.1f s wall, %.1f s CPU" % (tag, len(conditions), run.seconds, run.cpu_seconds))
     for index, values in parse(text, len(conditions)).items():
@@ -411,6 +540,9 @@ def run_batch(tag, conditions, netlist_text):
     for index, (early, late) in parse_drift(text).items():
         if conditions[index].result is not None:
             conditions[index].result["drift_pct"] = 100.0 * (early / late - 1.0)
+            conditions[index].result["tail_margin_v"] = worst_tail_margin(text, index, len(tails))
+            conditions[index].result["duty_pct"] = clock_duty_pct(
+                os.path.join(RUN_DIR, "clock_%s_%d.txt" % (tag, index)), start_time(conditions[index]))
     for index, condition in enumerate(conditions):
         if condition.drift and condition.result is not None and "drift_pct" not in condition.result:
             condition.result = None
@@ -427,7 +559,7 @@ def balanced(conditions, workers):
     return [group for group in groups if group]
 
 
-def run_all(tag, conditions, netlist_text, workers=1):
+def run_all(tag, conditions, netlist_text, workers=1, tails=()):
     # Retry a condition whose run was too short or too coarse
     pending = list(conditions)
     for attempt in range(MAX_TRIES):
@@ -436,7 +568,7 @@ def run_all(tag, conditions, netlist_text, workers=1):
         groups = balanced(pending, workers)
         with ThreadPoolExecutor(max_workers=min(workers, WORKERS)) as pool:
             list(pool.map(lambda item: run_batch("%s_%d_%d" % (tag, attempt, item[0]), item[1],
-                                                 netlist_text), enumerate(groups)))
+                                                 netlist_text, tails), enumerate(groups)))
         retry = []
         for condition in pending:
             if condition.result is None:
@@ -581,7 +713,7 @@ def main():
     if not any(condition.drift for condition in checks):
         raise RuntimeError("no gain point for band %d" % band)
     # Four runs side by side, because this stage is the longest of the bench and sets its time in CI
-    run_all("check", checks, netlist_text, workers=4)
+    run_all("check", checks, netlist_text, workers=4, tails=tail_devices(netlist_text))
     by_name.update({condition.name: condition.result for condition in checks})
 
     # LOOP CAPACITOR AT EACH CODE
@@ -593,7 +725,7 @@ def main():
         log("loop_cap not in the netlist: no loop estimates")
 
     # GAINS AND CURRENTS
-    # I_cp1 is a sixteenth of a tail.
+    # I_cp1 is about a 21st of a tail.
     estimates = {}
     for code, target, vctrl, kv in operating:
         name = "band%d_%d" % (code, target)
@@ -615,6 +747,9 @@ def main():
                 ("kv_vctrl_v", vctrl),
                 ("kv_point_mhz", centre["mhz"]),
                 ("kv_mhz_per_v", kv),
+                ("kv_over_f_per_v", kv / centre["mhz"]),
+                ("tail_vds_margin_v", centre["tail_margin_v"]),
+                ("duty_pct", centre["duty_pct"]),
                 ("tail_ua", tail * 1e6),
                 ("ring_mw", centre["ring_ma"] * VDD),
                 ("bias_mw", centre["bias_ma"] * VDD),

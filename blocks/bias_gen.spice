@@ -5,10 +5,10 @@ xpdinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpdinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ logic only
 
 * REPLICA HALF-BUFFER
-xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.5 ring tails in the same 1 um fingers: three times the area of a half tail cuts its noise on vbn threefold, and l stays the ring's so it tracks
-xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 devices of the ring pair, gate at vdd like the on side at full swing
-xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1.5 ring load diodes
-xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1.5 ring load bias devices, gate at vctrl
+xrep_tail rep_src vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 15/13 of a ring tail in 1 um fingers: over twice the area of a half tail about halves its noise on vbn, and l stays the ring's so it tracks
+xrep_pair rep_out vdd rep_src vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15/13 of a ring pair device, gate at vdd like the on side at full swing
+xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15/13 of a ring load diode
+xrep_bias rep_out vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=12 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15/13 of a ring load bias device, gate at vctrl
 
 * REPLICA AMPLIFIER
 * Every device is three times the width of a design at 1.5 times the first tail current, so the
@@ -28,9 +28,9 @@ xamp_src_o vbn turn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 p
 xcomp vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF brings the wider amplifier's unity gain back near 110 MHz at ss_hot, with 60 degrees of margin
 
 * VBP BUFFER
-xbuf_tail buf_src vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ring tail, sets gm_r near 0.25 mS
-xbuf_pair vbp vdd buf_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the ring pair
-xbuf_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=2 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ quarter of the ring load diode
+xbuf_tail buf_src vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5/26 of the ring tail, sets gm_r near 0.25 mS
+xbuf_pair vbp vdd buf_src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5/26 of the ring pair
+xbuf_diode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=2 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 5/26 of the ring load diode
 xbuf_bias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=2 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ control gate on its own output, so vbp equals vctrl
 
 * START-UP

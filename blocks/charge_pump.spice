@@ -1,13 +1,13 @@
 .subckt charge_pump up upb dn dnb out vctrl vbn hold vdd vss
 
 * SINK HALF
-xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the ring tail, a sixteenth of it
+xtail sink vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a unit finger, about a 21st of the ring tail (sixteen 1.3 um fingers)
 xsink_out sink_switch up sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers the unit to out, small drop at pump current
 xsink_dummy dummy upb sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xsink_out
 xsink_hold out hold_b sink_switch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens out in hold, wide for a small drop
 
 * SOURCE HALF
-xsource source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.625 l=0.35 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ one finger of the ring load, an eighth of it, so it matches the unit tail
+xsource source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.625 l=0.35 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ 1/1.3 of a ring load finger, about a tenth of the load, so it matches the unit tail
 xsource_out source_switch dnb source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xsink_out for the pfet mobility
 xsource_dummy dummy dn source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xsource_out
 xsource_hold out hold source_switch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens out in hold, wide for a small drop

@@ -2,7 +2,7 @@
 
 * FIXED PART
 * Bottom plates return to vdd because the loads see vdd - vctrl, so a supply step does not move the control.
-xfixed_01 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of 1.45 pF, 21 fixed and 6 a code step from the extracted ring's K_v, so that damping holds 1.1 in every band the search picks
+xfixed_01 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of 1.45 pF, 23 fixed and 4 a code step, the bank whose relocks stayed within 200 cycles in the model on ff_cold's tuning curves moved by up to 2e-4 either way (design notes, C1 on the wider ring); 23 keep the preset's kick at code 0 under 5 mV
 xfixed_02 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 xfixed_03 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 xfixed_04 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
@@ -23,6 +23,8 @@ xfixed_18 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed par
 xfixed_19 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 xfixed_20 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 xfixed_21 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
+xfixed_22 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
+xfixed_23 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed part
 
 * An off section's plate follows vctrl above vdd when the loop settles above the level it closed
 * from, and a standard pfet switch then leaks the plate back into vctrl through subthreshold
@@ -30,59 +32,45 @@ xfixed_21 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit of the fixed par
 * phase offset beyond the lock window. The hvt switch leaks about fifty times less, and at twice
 * the minimum length ten times less again at ff and 125 C, where short-channel leakage dominates.
 * SECTION 1
-xsection1_01 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection1_02 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection1_03 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection1_04 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection1_05 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection1_06 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=192 l=0.3 nf=32 ad=28.71 as=28.71 pd=207.57 ps=207.57 $ hvt at twice the minimum length, wide enough for 0.07 of the section impedance at 25 MHz and ss_hot, under the tenth that the bank allows
+xsection1_01 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection1_02 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection1_03 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection1_04 vctrl plate0 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xswitch0 plate0 band0_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=192 l=0.3 nf=32 ad=28.71 as=28.71 pd=207.57 ps=207.57 $ hvt at twice the minimum length, sized at 0.07 of a six-unit section's impedance at 25 MHz and ss_hot, so 0.05 of the four-unit section by scaling, under the tenth that the bank allows
 xband0_inv_n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband0_inv_p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
 * SECTION 2
-xsection2_01 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_02 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_03 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_04 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_05 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_06 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_07 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_08 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_09 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_10 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_11 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection2_12 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=384 l=0.3 nf=64 ad=56.55 as=56.55 pd=408.85 ps=408.85 $ hvt at twice the minimum length, wide enough for 0.07 of the section impedance at 25 MHz and ss_hot, under the tenth that the bank allows
+xsection2_01 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_02 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_03 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_04 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_05 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_06 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_07 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection2_08 vctrl plate1 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xswitch1 plate1 band1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=384 l=0.3 nf=64 ad=56.55 as=56.55 pd=408.85 ps=408.85 $ hvt at twice the minimum length, sized at 0.07 of a six-unit section's impedance at 25 MHz and ss_hot, so 0.05 of the four-unit section by scaling, under the tenth that the bank allows
 xband1_inv_n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband1_inv_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 
 * SECTION 4
-xsection4_01 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_02 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_03 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_04 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_05 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_06 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_07 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_08 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_09 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_10 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_11 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_12 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_13 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_14 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_15 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_16 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_17 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_18 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_19 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_20 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_21 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_22 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_23 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xsection4_24 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 6 per code step
-xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=768 l=0.3 nf=128 ad=112.23 as=112.23 pd=811.41 ps=811.41 $ hvt at twice the minimum length, wide enough for 0.07 of the section impedance at 25 MHz and ss_hot, under the tenth that the bank allows
+xsection4_01 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_02 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_03 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_04 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_05 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_06 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_07 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_08 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_09 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_10 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_11 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_12 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_13 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_14 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_15 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xsection4_16 vctrl plate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=24 $ unit, 4 per code step
+xswitch2 plate2 band2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=768 l=0.3 nf=128 ad=112.23 as=112.23 pd=811.41 ps=811.41 $ hvt at twice the minimum length, sized at 0.07 of a six-unit section's impedance at 25 MHz and ss_hot, so 0.05 of the four-unit section by scaling, under the tenth that the bank allows
 xband2_inv_n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static gate drive
 xband2_inv_p band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet
 

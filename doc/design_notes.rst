@@ -3,6 +3,12 @@ Design notes
 
 Each entry is a failure met while building the loop, with its cause and the fix that was made.
 
+Entries on the wider ring, C1 on the wider ring, pump 2's noise, the ring model from vbn and CI on
+the wider ring name commits of a working history that did not land: 7e40dc9, d0bbee3, f79d7ee,
+f97655a, ef67258, cff6f56, 7bcf193, 827596b, 15ec0dc, f4d1606 and 183d3ef. Its last tree, that of
+183d3ef, landed as one commit, ``Wider ring, per-band gains, C1 refit, pump 2's noise and the
+ring model from vbn``. Each figure still names the commit that it was run on.
+
 Behavioural loop
 ----------------
 
@@ -281,8 +287,10 @@ Transistor loop
 
   * The settling run. The PFD, both pumps, loop_cap, the preset and the bias generator are
     transistors, and the ring with its converters and divider is a ring model fitted at the
-    corner. Its phase integrates f_band(vctrl) - K_p seen(vbp - vctrl - rest(vctrl)), with the
-    model's curves taken from the bench's own phase-step blocks and anchored on the fit's timed
+    corner. Its phase integrates f_band(u) - K_p seen(vbp - u - rest(u)), where u is the vctrl
+    that the bias generator's static map gives for the present vbn (The ring model read vctrl,
+    below), with the model's curves taken from the bench's own phase-step blocks and anchored
+    on the fit's timed
     point, and the feedback rises at every eighth ring cycle from the divider's release. The
     ring's gates stay on the bias nodes as the capacitance of the extracted ring, its converters
     and divider at the start level (495 fF on vbn and 154.5 fF on vbp at tt, of 214 fF on vbp in
@@ -296,6 +304,46 @@ Transistor loop
   ring model has a known-answer test in ``tests/test_loop_bench.py``: with vbp at rest its first
   feedback rise comes the set latency after the release, within 3 ps, and its period is eight
   cycles of f_band, within 0.02%.
+- **The ring model read vctrl, not vbn.** The settling run's ring took its frequency from
+  f_band(vctrl), so the bias generator's lag from vctrl to vbn, which the transistor ring sees,
+  was on neither side of model_agreement (RR4). The loads deck now also sweeps the bias
+  generator alone from 0.35 V to 0.02 V past the slow window edge in 10 mV steps, and the ring
+  model reads u, the vctrl of that static map at the present vbn, in place of vctrl, so a vbn
+  that lags vctrl slows or speeds the model ring as it does the transistor one. With vbn at its
+  static level u equals vctrl and the model's frequency is unchanged. The map must fall strictly
+  over the model's curves, or the bench fails, and a known-answer test holds vbn at the level of
+  another vctrl and finds the ring at that vctrl's f_band. ``signoff sim signoff/hoysel.toml
+  loop`` at the three corners on the tree of commit 046b71a, beside three ``make lock`` runs:
+
+  ===================  =====================  =====================  =====================
+  Figure               tt                     ss_hot                 ff_cold
+  ===================  =====================  =====================  =====================
+  hold_phase_ps        37.778 (37.74)         27.161 (27.147)        55.147 (55.208)
+  model_agreement (%)  4.34, 2.08             4.89, 4.43             2.59, 5.31
+                       (4.16, 1.92)           (4.73, 4.24)           (2.47, 5.59)
+  bench_cpu_min        18.52 (12.99)          18.09 (12.73)          20.34 (13.94)
+  ===================  =====================  =====================  =====================
+
+  The figures in brackets are the clean-clone CI run at 15ec0dc, whose ring model read vctrl.
+  The agreement moved by at most 0.28 points. The CPU minutes rose with the machine's load (up
+  to twelve simulators at once), and were not measured alone.
+
+  ``make lock`` (the closed loop on transistors alone, the extracted ring included) ran at the
+  three corners on the same tree, one corner a worktree, side by side with those benches. Every
+  corner locked:
+
+  =========================  ===============  ===============  ===============
+  Figure                     tt               ss_hot           ff_cold
+  =========================  ===============  ===============  ===============
+  Band, start level (V)      1, 0.929         0, 0.859         5, 0.934
+  hold_phase_ps              41.63            48.249           42.759
+  model_agreement (%)        2.54, 2.49       2.60, 2.01       1.97, 2.48
+  Transistor decks, CPU min  26.38            25.89            27.75
+  Wall, CPU min (make)       20.1, 29.2       19.6, 28.7       20.6, 31.1
+  =========================  ===============  ===============  ===============
+
+  model_agreement here compares the model with the transistor loop itself, so the ring model
+  is on neither side.
 - **The ring model needs the transistor decks' time step.** On the tt parameter file of a
   ``signoff sim`` model bench run on the tree of commit 05bf94a, the settling decks gave these
   figures at three maximum steps (a trial start level, not the bench's own fit):
@@ -990,6 +1038,22 @@ Benches
   6.195 mW) and the 60 static phase errors differ from a5ca856's. In that run the other benches did the same work in 5 to 28% less CPU time
   than at a5ca856, so part of every CPU figure is the machine's load. The run still misses the
   specification's aim of 30 minutes and 200 CPU minutes.
+- **CI on the wider ring.** The clean-clone CI runs of this landing took 38.6 minutes and 203.3
+  CPU minutes at 827596b (exit 2, the VBP-buffer fault's patch did not apply), 41.1 and 220.5 at
+  15ec0dc and 41.4 and 223.8 at f4d1606 (both exit 0, SIGNOFF PASS on both configurations). The
+  spec stage took 24.1 minutes at f4d1606 and the faults 13.8, against 23.0 and 11.1 at b544bd4.
+  The model, loop and vco benches hold the wider cell at every corner, and the VBP-buffer fault's
+  model bench at ff_cold alone took 19.3 CPU minutes.
+- **The fingers bench printed no CPU minutes.** ``doc/cpu_table.py`` stopped on the clean-clone
+  CI run at 15ec0dc, because benches/fingers.py printed its two frequencies and their error but no
+  bench_cpu_min. It now prints its own and both simulators' CPU minutes (1.216 at tt in
+  ``signoff sim`` on this branch).
+- **make tuning had stopped on an import.** ``doc/plots/tuning_sweep.py`` still took the ring
+  points and the block context from ``benches/model.py``, which no longer holds them since the
+  block measurements moved to ``benches/blocks/``, so every corner stopped at its first line and
+  the plot kept the curves of commit b9768c2. It now imports them from ``benches/blocks``. The
+  sweep of the wider ring at the three corners took 8.5 minutes of wall time and 15.1 CPU
+  minutes, with no failed point.
 
 Model bench
 -----------
@@ -1094,6 +1158,73 @@ Model bench
   0.38 fC from its DC currents, worth about 7 ps of static error, so most of the offset is not
   found yet.
 
+- **The gains were measured at one point.** The bench timed K_v and K_p at the operating point
+  alone (the band whose 800 MHz crossing lies nearest mid-window) and the parameter file carried
+  that one ratio. It now times both gains at each band's own 400 MHz and 800 MHz points inside
+  the window, four ring runs a point as before (vctrl 25 mV either side, 5 uA into and out of
+  vbp), and prints each as ``bandN_400_kp_over_kv`` or ``bandN_800_kp_over_kv`` beside its vctrl,
+  K_v and K_p. The operating point is one of them, so its own figures are unchanged. The ring
+  runs cost 154 s of CPU at tt (12 points) and 102 s at ss_hot (9 points) against about 10 s
+  for the one point, and the bench took 15.1 CPU minutes at tt and 13.8 at ss_hot
+  (``HOYSEL_BENCH_WORKERS=2 signoff sim signoff/hoysel.toml model --corner CORNER`` at commit
+  9bcb85c, one corner at a time). K_p/K_v and the vctrl of each point:
+
+  ====  ===============  ===============  ===============  ===============
+  Band  tt 400 MHz       tt 800 MHz       ss_hot 400 MHz   ss_hot 800 MHz
+  ====  ===============  ===============  ===============  ===============
+  0     0.268, 1.168 V   0.385, 0.940 V   0.335, 1.073 V   0.591, 0.754 V
+  1     0.300, 1.111 V   0.429, 0.848 V   0.374, 0.991 V   0.930, 0.564 V
+  2     0.327, 1.054 V   0.534, 0.741 V   0.418, 0.906 V
+  3     0.346, 1.010 V   0.702, 0.659 V   0.465, 0.837 V
+  4     0.370, 0.954 V                    0.572, 0.753 V
+  5     0.391, 0.908 V                    0.755, 0.670 V
+  6     0.417, 0.859 V                    0.864, 0.572 V
+  7     0.442, 0.820 V
+  ====  ===============  ===============  ===============  ===============
+
+  An empty cell is a point that the band misses inside the window. The ratio follows vctrl far
+  more than the band. At ss_hot band 4 at 400 MHz and band 0 at 800 MHz sit 0.6 mV apart and
+  read 0.572 and 0.591, while band 0 alone runs from 0.335 to 0.591 between its two points. The
+  ratio rises towards the fast window edge at both corners.
+
+  The rows at both corners, beside the clean-clone CI at b544bd4 and the same parameter files
+  with every cell of the table set to the operating point's ratio (the model before this change
+  on the same blocks, a hand run of ``closed_loop_transfer`` and ``loop_numbers``):
+
+  ===================  ==========  ==========  ==========  ==========  ==========  ==========
+  Row                  tt CI       tt, one     tt, table   ss_hot CI   ss_hot,     ss_hot,
+                                   ratio                               one ratio   table
+  ===================  ==========  ==========  ==========  ==========  ==========  ==========
+  bandwidth_ref50 (%)  5.757       5.741       5.833       7.913       7.802       5.444
+  bandwidth_ref100     5.473       5.456       5.456                   5.289       5.289
+  peaking_ref50 (dB)   0.888       0.890       0.866                   0.456       0.809
+  peaking_ref100       1.014       1.016       1.016                   0.623       0.623
+  ===================  ==========  ==========  ==========  ==========  ==========  ==========
+
+  The searched band at 100 MHz is band 0 at both corners, whose 800 MHz point is the operating
+  point, so the 100 MHz rows do not move. At 50 MHz the search picks band 5 at tt and band 2 at
+  ss_hot. Band 2's ratio at 400 MHz is 0.418 against 0.591, and its damping falls from 1.90 to
+  1.34, so bandwidth_ref50 at ss_hot now reads 5.444%, inside the specification's 4 to 6%. No
+  settling run at a 50 MHz reference was made, on transistors or on the ring model, so this is
+  a model figure only.
+
+  A loop bench at a 50 MHz reference was tried by hand on the wider ring at ss_hot, with the
+  reference taken from an environment variable and the fit's window scaled to the same number
+  of ring cycles. It stopped in its block measurements: the phase-step blocks time the band at
+  its 800 MHz point, and the kick deck, made for that point, found too few ring edges after the
+  pulses in the band that the search picks for 400 MHz. The change was not kept, and the settling
+  run at 50 MHz stays open (``gains_every_band`` in ``signoff/pending``).
+
+  The planted fault tests/faults/vbp_buffer_full_size.patch still applies. On a copy of the tree
+  at b8feec2 with it applied, the same bench at tt read peaking_ref100 at 6.065 dB against the
+  specification's 1.5 dB (13.8 CPU minutes), so the fault's row still fails.
+
+  On the wider ring the patch no longer applied. The buffer's comments now give its devices as
+  5/26 of the ring's, so in the clean-clone CI run at 827596b the patch stopped on its context
+  ("1 out of 1 hunk FAILED") and the faults stage failed with 2 of 3 faults run. The patch now
+  takes the buffer's lines as they stand and puts in a full-size copy of the wider cell's half
+  (the tail's sixteen 1.3 um fingers, the 5.2 um pair and 6.5 um loads), about five times gm_r.
+
 Output buffer
 -------------
 
@@ -1115,6 +1246,19 @@ Output buffer
   resistor group at a time showed the duty loop's pair alone to be the cause. They are now
   res_high_po of the same value, whose model has no voltage coefficient, and the buffer bench
   gives 47.44 to 50.16% over 10 samples at each corner.
+
+- **The wider ring with the gain table, before the refit.** On the wider cell (Ring layout, Wider
+  cell) with K_p/K_v per band and point and C1 and the pumps unchanged, ``signoff sim
+  signoff/hoysel.toml model`` at 47b1ba0 gave at tt (band 1, 0.930 V) bandwidth_ref50 5.137%,
+  bandwidth_ref100 4.984%, peaking 0.841 and 0.941 dB, cold lock 313 and 415 cycles and relock
+  up to 197 cycles against the specification's 200, and at ss_hot (band 0, 0.858 V)
+  bandwidth_ref50 5.061%, bandwidth_ref100 4.869%, peaking 0.679 and 0.722 dB, relock up to 130
+  cycles and supply_ripple_jitter 41.52 ps (92.0 ps at b544bd4). At ff_cold (band 5, 0.935 V)
+  two rows missed: relock 201 cycles against 200 (relock_long_standby_50, no relock within 200
+  cycles) and reference_loss 1 case (reference_long_loss, the band moved from 5 to 4), with
+  bandwidth_ref50 5.29%, bandwidth_ref100 5.027%, peaking 1.141 and 0.991 dB and cold lock up to
+  452 cycles. The relock at tt has 1.5% of margin. C1's refit brought both back (Open ring,
+  divider and C1 bank, C1 on the wider ring).
 
 Loop model
 ----------
@@ -1290,6 +1434,44 @@ Loop model
   earlier tt file passes (hand runs of the two divider cases). divider_drops_edges, whose floor
   clears the overshoot, passes, so the original case is listed as a miss in the logic bench
   (``signoff sim signoff/hoysel.toml logic``: 32 cases, no failure, one listed miss).
+
+- **One gain ratio set the 50 MHz loop at ss_hot.** The model took K_p as the operating point's
+  K_p/K_v times each band's K_v, in every band and at every level. At ss_hot that point is band
+  0 at 0.754 V, near the fast window edge, where the ratio is 0.591, and band 2, which the
+  search picks at 50 MHz, locks at 0.906 V, where its own ratio is 0.418 (Model bench). With the
+  borrowed ratio the model gave band 2 damping near 1.9 and 7.80% of bandwidth, and the notes on
+  C1 (C1 on the extracted ring) put the miss on the proportional path. The parameter file now
+  carries ``kp_over_kv`` as a table over bands and the two frequencies, and the model
+  interpolates it linearly in each band's frequency (Loop model, Equations). The reader fails a
+  scalar, a short or garbled table and garbled columns (``tests/test_parameters.py``).
+- **The measured ratios move bands that the search does not pick.** Bands near the slow window
+  edge now take a smaller ratio and bands near the fast edge a larger one. At 100 MHz bands 2
+  and 3 at tt, at damping 1.09 and 1.01 with one ratio, now read 1.52 and 1.85. At 50 MHz band 0
+  at tt drops from damping 1.21 to 0.84 with 1.65 dB of peaking, and bands 1 to 3 there read
+  1.01 to 1.10. At ss_hot band 5 at 50 MHz reads 6.44% of bandwidth. None of these is the
+  searched band, so no row reads them, but ``peaking_ref50_every_band_highest_db`` (1.653 at tt)
+  and ``bandwidth_ref50_every_band_highest_pct`` (6.441 at ss_hot) print them.
+- **The ripple stretch misses at ss_hot with any vbp capacitance that the pole rule allows.**
+  On the wider ring supply_ripple_jitter reads 32.29, 40.96 and 33.96 ps at tt, ss_hot and
+  ff_cold against the specification's 15 ps (model bench at the three corners on 7bcf193). Pump
+  2's kick each cycle moves vbp at its pole, and more capacitance on vbp spreads it. Three
+  attempts were run on the model alone (``ripple_jitter_pp_ps`` on those parameter files with
+  vbp_cap_f raised, 0.24 pF as measured):
+
+  ===========  ===========================  ===========================
+  Added (pF)   Ripple jitter (ps), tt,      vbp pole (MHz), tt,
+               ss_hot, ff_cold              ss_hot, ff_cold
+  ===========  ===========================  ===========================
+  0.3          16.49, 26.21, 19.61          65, 51, 90
+  0.4          14.90, 24.87, 17.02          55, 43, 76
+  0.5          14.20, 23.77, 15.10          48, 38, 66
+  ===========  ===========================  ===========================
+
+  The pole rule of the plan review (DR11) keeps the vbp pole at ten times the loop bandwidth,
+  about 48 MHz at ss_hot, and 0.3 pF already takes ss_hot to 51 MHz while its ripple stays at
+  26 ps. Even 4 pF more, far past the rule, leaves 20.13 ps at ss_hot (12.08 ps at tt), so the
+  rest there comes from the ring's own answer to the supply and not from the kick. No capacitor
+  was added, and the row stays the stretch miss that it was.
 
 Preset and standby
 ------------------
@@ -1668,6 +1850,16 @@ also runs .noise of v(vbn) and v(vbp) alone, and the bench prints the coherence 
 that follows from the three spectra. Pump 1's current noise into C1 stays weighted by K_v,
 because a charge on C1 moves vctrl, and the bias generator carries that to both nodes.
 
+Pump 2's four cells switch with pump 1 for about 200 ps each cycle and drive vbp. Its deck holds
+every cell with both halves on and their output at vbp's mean level in lock, runs .noise of the
+current into that node, and weights the result by the same duty as pump 1's (white part by the
+duty, flicker part by its square). The model turns the current noise into a frequency noise
+through vbp's own impedance, 1 / (gm_r + s C_vbp), and K_p, and shapes it as the bias nodes'
+noise. ``signoff sim signoff/hoysel.toml model --corner tt`` on the tree of commit 5e314c6 (the
+pump-2 deck's first run) gave 4.95e-25 A^2/Hz at 1 MHz against pump 1's 1.17e-25, and a jitter
+share of 0.256 ps, 0.10% of the variance, against pump 1's 0.260 ps. jitter_rms moved from 7.996
+to 8.000 ps, and the bias generator keeps 87.9% of the variance.
+
 The frozen stage for the ring's own noise is stage 0 of the whole vco. The bias nodes and the
 outputs of stages 2 to 4 are held by sources at the cycle's levels, and the outputs of stages 0
 and 1 are fed their levels through inductors. Every cell is instanced by port name, read from the
@@ -1936,6 +2128,53 @@ Open ring, divider and C1 bank
   at most 26.1 nA and preset settling at most 10.5 cycles. The vco bench's rows do not depend
   on C1's switches and were not rerun there.
 
+- **The searched point at ss_hot sat 0.20 V from the fast edge.** The vco bench now prints,
+  at the band and vctrl nearest 800 MHz that it already searches, K_v over the frequency
+  there (kv_over_f_per_v, from the same pair of runs 25 mV either side), the tails' headroom
+  and clk_out's duty. The headroom (tail_vds_margin_v) is the smallest |vds| - vdsat of the five
+  ring tails over the drift run, with vdsat read at every time point from ngspice's own output
+  for the kit's BSIM4 instance (``@m...[vdsat]``), so a value below zero means a tail in triode
+  for part of the cycle. The duty (duty_pct) is clk_out's share of time above vdd / 2 over whole
+  periods of the same run, with out_buffer driven by the ring and loaded with 50 fF as in
+  pll_core. The tails are found in the netlist by their gate on vbn, so the same code reads the
+  schematic's hierarchy and the flat extraction. Three new rows hold the searched vctrl, the
+  headroom and the duty at every corner: ring_point_vctrl (kv_vctrl_v, at least 0.85 V),
+  ring_tail_headroom (at least 0) and ring_duty (45 to 55%). K_v/f has no row, because its aim
+  is set against tt's own figure.
+
+  On the 1.3 wider cell (Ring layout, Wider cell) the bench gave the figures below
+  (``HOYSEL_BENCH_WORKERS=2 signoff sim signoff/hoysel.toml vco --corner C`` at commit 7e40dc9,
+  one worker at ff_cold). The bracketed figures are the clean-clone CI at b544bd4 (README), and
+  for the new figures a run of the same bench code on the tree of commit d0bbee3 at ss_hot.
+
+  =======================  ==================  ==================  ==================
+  Figure                   tt                  ss_hot              ff_cold
+  =======================  ==================  ==================  ==================
+  range_low (MHz)          127.1 (99.83)       131.7 (99.74)       163.2 (134.4)
+  range_high (MHz)         1619 (1416)         1149 (987.4)        2477 (2155)
+  band_overlap (%)         94.61 (94.2)        89.30 (88.82)       96.56 (96.1)
+  ring_max (MHz)           1705.4              1235.6              2542.9
+  Divider test (MHz)       1875.9              1359.1              2797.2
+  ring_drift (%)           -0.0131 (-0.0116)   +0.0020 (-0.0076)   -0.0303 (+0.0131)
+  Searched band, vctrl     1, 0.928 V          0, 0.857 V          5, 0.932 V
+  K_v (MHz/V)              1775                1420                1718
+  kv_over_f_per_v          2.228               1.782 (1.336)       2.156
+  tail_vds_margin_v        0.205               0.077 (0.001)       0.267
+  duty_pct                 49.09               49.02 (49.04)       49.21
+  ring_mw, bias_mw         2.89, 1.24          2.40, 1.06          4.94, 2.07
+  bench_cpu_min            8.54                7.03                14.86
+  =======================  ==================  ==================  ==================
+
+  Every row of the bench was met at the three corners, divider_margin and divider_counts
+  included. Band 0 now reaches 800 MHz at ss_hot at 0.857 V against 0.754 V, and the tails keep
+  77 mV of headroom there against 1 mV. K_v/f at ss_hot is 1.782 per volt against tt's 2.228,
+  20.04% under it, which misses the aim of 20% by 0.04 points. Both points move up the window
+  together as the ring gets faster, so a wider cell does not close that gap while tt stays in
+  band 1. It closes once tt's searched point falls in band 2 (1.5 cell, commit f79d7ee: 1.936
+  against 2.093 per volt, 7.5% under), but then the loop at tt also locks in band 2, below the
+  preset, and the power passes 8 mW (Ring layout, Wider cell). The ring's power at the searched
+  point at tt is 2.89 mW (5 x 321.6 uA x 1.8 V), and the power bench read 2.882 mW in lock.
+
 
 C1 on the extracted ring
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2026,24 +2265,109 @@ Still open:
   ``delay_cell``, which the extracted vco does not hold, so the bench printed no model row on
   these runs. The jitter, spur and ripple rows were not computed for the new bank.
 
+C1 on the wider ring
+~~~~~~~~~~~~~~~~~~~~
+
+On the wider cell (Ring layout, Wider cell) with the bank above (21 fixed units and 6 a code
+step), the model bench at ff_cold missed relock (201 cycles, the long standby at 50 MHz) and
+reference_loss (one case, the band moved from 5 to 4 after a long loss). Two causes were found
+by running ``tb/acquire.py`` with a 600-cycle relock budget, in a scratch copy, on that run's
+parameter files:
+
+- **The long-standby relock at 50 MHz pulls a large gap.** It closes band 7 from the middle
+  preset, where band 7 runs at 423 MHz at tt and 675 MHz at ff_cold against the 400 MHz target.
+  At tt the relock grows with code 7's C1, from 155 cycles at 45 units to 231 at 77, and passes
+  200 from 65 units. At ff_cold the pull-in slips cycles for about 85 reference cycles, and the
+  relock moves between 140 and 265 cycles with no order in C1.
+- **The search can't tell band 5 from band 4 at ff_cold.** Band 5 runs at 794 MHz at the middle
+  preset, 0.75% under 800 MHz, inside the search's resolution of one count in 32 (3%). The
+  divider runs through the search, so the count is 31 or 32 by its phase, and the cold search
+  and the search after a long loss can pick different bands.
+
+Both outcomes at ff_cold moved with changes far below any modelling error, so each candidate bank
+was run on seven copies of ff_cold's parameter file, its tuning curves scaled by 1, 1 plus or
+minus 5e-5, 1e-4 and 2e-4, and on tt's and ss_hot's. A candidate's files were made from the two
+banks that the bench had measured (21 and 6, and 19 and 5): C1 at each code linear in its units,
+the released preset levels linear in 1/C1 and the droop in 1/C1. Worst damping is that of the band
+that the search picks over references from 50 to 100 MHz in 2 MHz steps, on the bench's files with
+C1 scaled by the units. Relock is the worst long-standby relock in cycles, and a run passes when
+every relock is within 200 cycles and no case of reference_loss fails:
+
+=========  ==========  ==========  ====================  ===========================
+Bank       tt relock   ss_hot      ff_cold: runs passed  Worst damping
+                       relock      (relock range)        (tt, ss_hot, ff_cold)
+=========  ==========  ==========  ====================  ===========================
+21 and 6   197         130         1 of 7 (146 to 263)   1.136, 1.275, 1.060
+21 and 5   181         121         5 of 7 (136 to 241)   1.114, 1.274, 1.000
+19 and 5   176         117         3 of 7 (165 to 213)   1.071, 1.213, 0.982
+23 and 5   186         127         4 of 7 (164 to 190)   1.157, 1.309, 1.017
+19 and 4   160         107         2 of 7 (140 to 173)   1.048, 1.182, 0.916
+21 and 4   165         112         1 of 7 (137 to 205)   1.088, 1.220, 0.935
+22 and 4   167         114         6 of 7 (155 to 205)   1.100, 1.238, 0.945
+23 and 4   169         116         7 of 7 (150 to 179)   1.112, 1.256, 0.954
+24 and 4   172         120         6 of 7 (158 to 170)   1.123, 1.274, 0.963
+17 and 4   155         103         7 of 7 (148 to 164)   1.002, 1.143, 0.896
+19 and 7   209         135         1 of 7 (159 to 224)   1.114, 1.213, 1.102
+=========  ==========  ==========  ====================  ===========================
+
+The runs that passed their relocks but not reference_loss are those where the band moved between
+4 and 5. At 17 fixed units the preset's kick at code 0 would pass 5 mV at ss_hot (it goes as
+1/C1, and 19 units gave -4.927 mV, below).
+
+- **First measured bank, 19 and 5.** ``signoff sim`` of the model bench at the three corners
+  gave relock up to 176 cycles at tt and 117 at ss_hot, but 201 at ff_cold (the long standby at
+  50 MHz), and the preset bench at ss_hot gave preset_slow_kick_code0 -4.927 mV against the
+  specification's 5 mV.
+- **The bank is now 23 fixed units and 4 a code step** (23 to 51 units, 0.037 mm^2 of MIM against
+  0.045 mm^2). ``signoff sim`` of the model bench at the three corners on the tree of commit
+  7bcf193 met every row but supply_ripple_jitter, the specification's stretch row:
+
+  ===================  ===============  ===============  ===============
+  Figure               tt               ss_hot           ff_cold
+  ===================  ===============  ===============  ===============
+  C1 (pF)              34.1 to 74.3     38.3 to 83.3     30.2 to 65.6
+  Bandwidth 50, 100    5.298, 4.984%    5.145, 4.823%    5.505, 5.144%
+  Peaking 50, 100      1.000, 0.941 dB  0.766, 0.671 dB  1.346, 1.111 dB
+  Cold lock 100, 50    311, 387         234, 270         234, 376
+  Relock               39 to 169        45 to 116        39 to 183
+  Worst damping        1.112            1.257            0.955
+  jitter_rms (ps)      7.996            7.738            7.105
+  Ripple jitter (ps)   32.29            40.96            33.96
+  ===================  ===============  ===============  ===============
+
+  Lock and relock are in reference cycles. The worst damping is band 6 at 56 MHz at tt, band 3
+  at 58 MHz at ss_hot and band 7 at 58 MHz at ff_cold. At ff_cold the logic picked band 5 at
+  100 MHz, where the model's rule picks band 4, and kept it after the long loss.
+
+Still open:
+
+- Damping under 1.1 at ff_cold: band 7 from 50 to 76 MHz (0.955 at worst, at 58 MHz), band 5
+  from 92 to 96 MHz (1.078 to 1.098) and band 4 at 100 MHz (1.072), each in the band that the
+  model's rule picks. A bank that holds 1.1 in band 7 needs about 68 units at code 7, which takes
+  tt's long-standby relock at 50 MHz past 200 cycles (209 cycles at 19 and 7).
+- The relock after a long standby has about one band step to pull in, and the margin at ff_cold
+  rests on seven runs of the model, not on a bound. The two fixes are a search count that does not
+  depend on the divider's phase, and a faster pull-in after a long standby. Neither is built.
+
 Ring layout
 -----------
 
 The vco cell is drawn by ``layout/vco.tcl`` (``make layout``, which writes build/layout/vco.gds)
 from the kit's generated devices. The five stages sit in one row in the folded order 0 4 1 3 2,
 so no ring node spans more than two stages and the last stage needs no wire back across the
-row. Each stage has its tail (sixteen 1 um fingers) at the bottom, the input pair on the tail's
+row. Each stage has its tail (sixteen 1.3 um fingers) at the bottom, the input pair on the tail's
 guard ring, the four load pfets above, and a metal3 line for each output and each input. Above
 the stages a channel holds one metal2 track per ring node, every track as long as the longest,
 stacked in phase order (outp0 to outp4, then outn0 to outn4) so that neighbouring tracks are
-36 degrees apart. The band slices sit above the channel, one a stage and as wide as a stage,
+36 degrees apart. A grounded metal2 track lies at each edge of the stack (Edge tracks, below).
+The band slices sit above the channel, one a stage and as wide as a stage,
 abutted so that they share their band, vdd and vss straps. Metal3 risers at the row's ends join
 the stages' rails to the slices' straps.
 
 The generated devices keep the schematic's fingers. Magic extracts one transistor a finger
-and netgen adds the widths of parallel fingers, so a tail drawn as ``w 1 nf 16`` matches the
-schematic's w=16 nf=16. The generator rounds the load fingers from 0.625 to 0.63 um, 0.8% over
-the schematic, inside the 1% that LVS allows.
+and netgen adds the widths of parallel fingers, so a tail drawn as ``w 1.3 nf 16`` matches the
+schematic's w=20.8 nf=16. The load fingers are drawn 0.81 um wide against the schematic's
+0.8125 um, 0.31% under, inside the 1% that LVS allows.
 
 Band slice
 ~~~~~~~~~~
@@ -2382,6 +2706,155 @@ moved, so C1's codes must be derived again from these gains.
   the converters gave -1.101% (vctrl 0.730 V). Both together gave -0.867% (vctrl 0.719 V,
   628.7 MHz at the preset). The shorter tails also move flicker noise and the match to the
   pump's unit tail, so none of these was drawn.
+
+- **Joined fingers moved junctions between nets.** hoysel/fingers.py averaged ad and as over the
+  fingers of a group, whose drain and source alternate, so a finger drawn the other way round put
+  its drain junction on the group's source net. On the ring that moved junction area from vdd onto
+  each ring output. The ring deck of the drawn ring's configuration (band 0 at the fast window edge)
+  at ss_hot gave 953.84 MHz on the joined netlist against 958.44 MHz on Magic's extraction
+  (-0.48%). Each finger's junctions now stay on the net they touch: the joined device's drain area
+  and perimeter are the mean of those on its drain net, whichever side of a finger that net is.
+  The new fingers bench runs that deck on both netlists, and row finger_orientation holds the
+  difference within 0.1%. ``signoff sim signoff/hoysel.toml fingers`` gave 0% at tt (1372.2 MHz),
+  ss_hot (958.44 MHz) and ff_cold (2085.8 MHz), with 30 and 17 CPU seconds for the two decks at
+  ss_hot.
+
+Wider cell
+~~~~~~~~~~
+
+On the drawn ring of commit d0bbee3 band 0 reached 800 MHz at ss_hot only at vctrl 0.750 V,
+0.20 V from the fast window edge, where the tails fall into triode as vdd drops (supply_step,
+Extracted ring above) and K_v/f was 1.40 per volt against 2.25 at tt (model bench, clean-clone
+CI at b544bd4). The cell is now 1.3 times as wide at the same current density. The tail has
+sixteen 1.3 um fingers (w = 20.8), each input pair device w = 5.2 and each load eight 0.81 um
+fingers (w = 6.5 in the schematic, drawn 0.31% under). The bias generator is unchanged. Every
+device of its replica half-buffer is now 15/13 of the ring's, so vbn and vbp set the same
+densities as before, and a stage draws 1.3 times its current at a given vctrl. A pump's 1 um
+finger now carries about a 21st of a stage's tail where it carried a sixteenth.
+
+The wiring that the extraction puts on a ring node splits as below (outn0, an inner track, on
+the joined extraction of commit d0bbee3, every capacitor summed by the net at its other end).
+Only the load pfets' and the pair's own wiring grows with the cell. The rest stays, and so do the
+converters' input gates and the off bank's junctions, which sit in the device models and not in
+this list.
+
+=======================================================  ====
+Other end                                                fF
+=======================================================  ====
+vdd (4.0 fF of it inside the load pfets)                 4.32
+vss                                                      3.25
+Other ring nodes                                         7.00
+Band slice switch nodes (MIM plates outside the capm)    5.28
+Tail node                                                0.79
+vbn and vbp                                              0.53
+Band straps                                              0.10
+Total                                                    21.33
+=======================================================  ====
+
+The width was chosen on the ring bench's deck (``benches/ring.sp``, band 0, biased and loaded as
+in pll_core), run by hand in the folders of ``signoff sim signoff/vco.toml ring --corner C`` with
+vctrl moved and the joined extraction of commit d0bbee3 edited: w of every tail, pair and load
+scaled, junction areas and perimeters with it, the wiring unchanged. Band 0 (MHz):
+
+=====  ==============================  ====================================
+Scale  ss_hot at 0.75 / 0.85 / 0.90 V  tt at 0.90 / 0.95 / 1.00 / 1.05 V
+=====  ==============================  ====================================
+1      776.4 / 659.5 / 598.2           839.1 / 751.5 / 664.9 / 579.9
+1.25   913.8 / 782.6 / 712.2           978.4 / 877.7 / 777.6 / 679.2
+1.5    1024.2 / 882.1 / 805.0          1087.3 / 976.9 / 867.0 / 758.4
+=====  ==============================  ====================================
+
+A 1.25 wider cell puts 800 MHz at ss_hot near 0.84 V on this deck, with no margin for the
+drawn cell's own wiring. K_v/f at a given vctrl does not rise with the width (1.63 and 1.49 per
+volt from 0.75 to 0.85 V at ss_hot for 1 and 1.5), so it rises only as the point moves up the
+window. The 1.5 wider cell, run through the vco bench at ss_hot as an edited netlist, put band
+0's 800 MHz point at 0.917 V with K_v/f at 2.00 per volt. It was drawn first and took tt past
+the power limit, and so did 1.4 (below), so the cell is drawn at 1.3.
+
+Drawn, the stage grows 1.9 um taller and keeps its 14.6 um pitch, so the tracks and slices keep
+their lengths. ``layout/vco.tcl`` now derives every height in the stage from the drawn finger
+widths (tail_w, pair_w and load_w), which gave the same extraction as the hand-placed 1.5 cell
+before the width was changed. The extraction puts 1.0 to 1.2 fF more on each inner node than on
+commit d0bbee3 (2.3 fF on the edge nodes, with their grounded tracks), most of it inside the
+load pfets (vdd) and on the pair's drains (tail node). ``signoff run signoff/vco.toml --only
+drc,lvs,pex`` passed drc and lvs at each width, and vco.area_um2 rose from 6037.6 to 6304.0 um2
+at 1.3. ``signoff run signoff/vco.toml -j 1`` at commit 7e40dc9 ended SIGNOFF PASS (drc, lvs, pex,
+the ring deck and the layout fault, 97 s), with ring_reach at 1114.6 MHz at ss_hot against
+958.4 MHz before.
+
+The searched point at ss_hot now lies at 0.857 V (Open ring, divider and C1 bank). The supply
+bench there (``signoff sim signoff/hoysel.toml supply --corner ss_hot``, commit 7e40dc9) closed
+band 0 at 0.858 V and read supply_step at -0.765% against -1.308% in the clean-clone CI, inside
+the specification's 1.2%. At tt it closed band 1 at 0.928 V and read -0.483% (CI -0.464%), and at
+ff_cold band 4 at 0.972 V and -0.389% (CI -0.410%).
+
+- **The 1.5 wider cell took tt past 8 mW.** On the drawn 1.5 cell (commit f79d7ee) the power
+  bench at tt (``HOYSEL_BENCH_WORKERS=1 signoff sim signoff/hoysel.toml power --corner tt``)
+  closed the loop in band 2 at 0.896 V and read 7.251 mW for the analog core, 3.785 mW of it in
+  the ring and 1.379 mW in the bias generator, against 5.143 and 2.075 mW in the clean-clone CI.
+  With the logic's 1.007 mW that is 8.26 mW against the specification's 8 mW. The bench then
+  stopped, because no routed gate netlist was built in this tree, so the logic figure is the
+  CI's. The search takes the slowest band still at or above 800 MHz at the middle preset and
+  then the nearer of it and the next slower band, so the lock at tt stays within about half a
+  band step of the preset and the ring's current there grows with the width. Below the preset
+  the bias generator and the converters draw more as well.
+- **The 1.4 wider cell locked lower.** On the drawn 1.4 cell (commit f97655a) the same bench
+  closed in band 2 at 0.875 V and read 7.427 mW for the analog core (ring 3.767 mW, bias
+  generator 1.482 mW, converters 0.777 mW), 8.43 mW with the logic. At 1.3 (commit 7e40dc9) the
+  search closes in band 1 at 0.929 V, and the analog core reads 6.064 mW (ring 2.882 mW, bias
+  generator 1.229 mW, converters 0.681 mW, output 0.586 mW, divider 0.301 mW, pumps 0.339 mW),
+  7.07 mW with the logic. The pick between band 1 and band 2 rests on their distances from
+  800 MHz at the preset. The bench's search decks at 1.3 read 852.4 and 720.7 MHz, so band 1
+  is the nearer by 27 MHz, and a ring about 1.7% faster at tt would lock in band 2 near 0.87 V
+  and draw about 1.3 mW more.
+- **signoff refused the edited netlist.** The first vco bench run on the scaled extraction
+  stopped before any deck with "not an extraction of this cell", because the schematic still
+  held the narrow devices. The schematic was widened before the study's bench run.
+- **The layout fault's patch stopped applying.** Its context held the pair's gate contact, which
+  moved up with the taller pair. The patch was made again from the current script with the same
+  via2 left out, and ``git apply --check`` passes on it.
+
+Edge tracks
+~~~~~~~~~~~
+
+In the channel outp0 and outn4 lay at the edges of the stack with one neighbour each, so their
+summed capacitance was the lowest (outp0 19.52 fF against 21.33 fF on outn0, the other side of
+the stage that drives out_buffer). A grounded metal2 track now lies one pitch outside each edge
+track, along its whole length. Each runs from the vss riser, where it takes its via2, to the end
+of the track it guards, so that it crosses no more output and input lines than it must. The
+table gives each node's sum on the joined extraction of commit d0bbee3 and of the drawn 1.3
+cell, and beside it a phase-weighted load, in which a capacitor to another ring node counts
+1 - cos of the two nodes' phase difference (0.19 for a neighbour 36 degrees away, 2 for the
+stage's other output).
+
+======  =================  =================  ==========================
+Node    Sum, d0bbee3 (fF)  Sum, now (fF)      Weighted, d0bbee3 / now
+======  =================  =================  ==========================
+outp0   19.52              21.84              21.12 / 23.53
+outp1   20.87              22.00              20.78 / 22.14
+outp2   21.37              22.41              20.42 / 21.64
+outp3   21.20              22.29              20.96 / 22.20
+outp4   21.13              22.32              20.88 / 22.05
+outn0   21.33              22.54              20.84 / 22.01
+outn1   21.38              22.48              21.15 / 22.36
+outn2   21.14              22.24              20.46 / 21.69
+outn3   21.39              22.47              21.41 / 22.65
+outn4   20.78              23.10              21.55 / 24.08
+======  =================  =================  ==========================
+
+The sums now lie within 1.26 fF (5.8%) where they spread over 1.87 fF, and outp0 and outn0
+within 3.1% where they differed by 9%. The weighted load tells another story. A grounded
+neighbour loads a track fully, where a neighbour 36 degrees away loads it by a fifth of its
+coupling, so the edge tracks now carry about 1.5 fF more than the inner ones (outp0 6.9% over
+outn0). On the 1.5 cell without the grounded tracks the weighted loads lay within 1.05 fF
+(22.34 to 23.39 fF, outp0 1.2% over outn0). clk_out's duty did not move either way. Hand-run
+copies of the ring bench's deck on the 1.5 cell with clk_out written out (40 ns, duty over whole
+periods from 10 ns, grounded tracks then as long as the channel) read 48.99% without and 49.00%
+with them at ss_hot and 0.90 V, and 49.03% and 49.04% at tt and 1.00 V, and the grounded tracks
+cost 0.65% of band 0's speed there. The grounded tracks stay, because they give every track the
+same neighbours and guard the edge tracks against whatever is routed beside the cell. A track
+carrying the next phase at each edge (outn4 below outp0, outp0 above outn4) would even out the
+weighted load instead, at the cost of a second track on those two nodes, and was not tried.
 
 Loop on the model
 -----------------

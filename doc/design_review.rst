@@ -305,32 +305,32 @@ deck was run at tt on the joined netlist and on a copy with each hold-resistor c
      - high
      - At ss_hot only band 0 reaches 800 MHz, 0.18 V from the fast edge, where K_v/f is 1.34 per volt against 2.05 to 2.13 elsewhere and the ring's tails are in triode. This gives supply_step -1.47% and the 104 ps ripple jitter.
      - Win back ring speed at ss_hot (less fixed capacitance on each node, or a wider tail and pair at the same current density), so that 800 MHz falls at 0.85 V or more in band 0.
-     - not built, ``ring_speed_ss_hot`` in ``signoff/pending``, and the pending rows ``hoysel:spec:supply_step`` and ``hoysel:spec:bandwidth_ref50`` at ss_hot
+     - The cell is 1.3 times as wide at the same current density (design notes, Ring layout, Wider cell). ``vco`` bench rows ring_point_vctrl (band 0 at ss_hot at 0.857 V) and ring_tail_headroom at every corner, with K_v/f printed, and the rows supply_step and bandwidth_ref50 at ss_hot, met in the clean-clone CI (-0.764% and 5.145%). K_v/f at ss_hot is 20.04% under tt's against the aim of 20%, ``ring_speed_ss_hot`` in ``signoff/pending`` with its three recorded attempts.
    * - RR3
      - high
      - K_p/K_v is measured at one point (the band nearest 800 MHz) and applied to every band and level in the model, so the 50 MHz bandwidth at ss_hot (8.75%) and the pending row's reason rest on an unmeasured ratio.
      - Measure K_p and K_v at each band's own 400 and 800 MHz points, carry the ratio per band, and add a settling run at a 50 MHz reference.
-     - not built, ``gains_every_band`` in ``signoff/pending``
+     - The model bench measures K_p and K_v at each band's 400 and 800 MHz points and the parameter file carries the table (``kp_over_kv``), with tests of its reader and of the model's interpolation; the bandwidth, peaking and damping at both references come from it, and C1 is refitted on it (design notes, C1 on the wider ring). The settling run at a 50 MHz reference is not built, ``gains_every_band`` in ``signoff/pending``.
    * - RR4
      - medium
      - The ten transistor cycles always started at -80 ps and passed when the error shrank towards zero, which an open ring 0.1% slow with the PFD held off also does. model_agreement compares the model with a settling run whose ring is built from the model's own curves, and the bias generator's lag from vctrl to vbn is on neither side.
      - The ten cycles start once at +80 ps and once at -80 ps and must correct with the right sign from both.
-     - ``loop`` bench at every corner, and a test that feeds the check a drifting open ring's trajectory, which must fail (``tests/test_loop_bench.py``). The ring model driven from vbn and vbp is not built, ``ring_model_both_nodes`` in ``signoff/pending``.
+     - ``loop`` bench at every corner, and a test that feeds the check a drifting open ring's trajectory, which must fail (``tests/test_loop_bench.py``). The settling run's ring model reads its control from vbn through the bias generator's static map at the corner, and vbp as before, with a known-answer test of a ring that follows vbn and not vctrl (design notes, The ring model read vctrl); ``make lock`` at tt, ss_hot and ff_cold is recorded in the design notes.
    * - RR5
      - medium
      - The ring's edge tracks have fewer neighbours, so outp0 carries 20.76 fF and outn0 22.87 fF, and the stage that drives out_buffer is 9% unequal. The duty_cycle row drives out_buffer from a pulse source and never sees it.
      - Every ring track gets the same neighbours, and clk_out's duty cycle is checked on the drawn ring at every corner.
-     - not built, ``equal_ring_loading`` in ``signoff/pending``
+     - A grounded metal2 track at each edge of the channel (``layout/vco.tcl``), and the ``vco`` bench row ring_duty, clk_out's duty cycle on the drawn ring at every corner.
    * - RR6
      - low
      - Joining fingers averages ad and as over fingers whose drain and source alternate, so the ring bench at ss_hot reads 0.48% slower than on Magic's netlist.
      - Keep each finger's orientation when joining.
-     - not built, ``finger_orientation`` in ``signoff/pending``
+     - ``fingers`` bench, row ``finger_orientation`` at every corner (the ring deck on Magic's netlist and on the joined one, within 0.1%); unit test of alternating fingers
    * - RR7
      - low
      - Pump 2's current noise into vbp is left out of the jitter estimate, although above about 1 MHz it can equal pump 1's share.
      - Add pump 2's noise, weighted by its own transfer, to jitter_rms.
-     - not built, ``pump2_noise`` in ``signoff/pending``
+     - The noise bench's pump-2 deck (all four cells on, output at vbp's level) and the model's shaping through vbp's impedance and K_p; ``model`` bench prints jitter_pump2_ps and its share at every corner, with tests of the shaping (``tests/test_figures.py``) and the phase-noise plot.
 
 Review of the last parts
 ------------------------

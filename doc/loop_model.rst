@@ -19,8 +19,8 @@ Equations
   where v = vbp - vctrl and I_bias is ``vbp_current_a``. vbp takes its measured charge of each
   decision as C1 does.
 - Ring: f = (f_band(vctrl) - K_p (g(v) - g(v_rest))) (1 + ``supply_per_v`` dvdd(t)), where
-  K_v = -df_band/dvctrl, K_p = ``kp_over_kv`` K_v and v_rest is the offset at which
-  I_bias is zero. g is the offset that the ring answers to (below), and g(v) = v without the
+  K_v = -df_band/dvctrl, K_p = r_band(f_band(vctrl)) K_v and v_rest is the offset at which
+  I_bias is zero. r_band is the band's K_p/K_v from ``kp_over_kv`` (below). g is the offset that the ring answers to (below), and g(v) = v without the
   kick fields.
 - Divider: rising at the ring's first rising edge after release, then every 8 ring cycles,
   high for 4. Above ``divider_max_hz`` it counts every other ring edge.
@@ -35,6 +35,17 @@ Equations
 The ring's tuning curves are monotone cubics through the logarithm of the frequency, and K_v is
 their slope. The other tables are linear in vctrl. The bias current is a monotone cubic in the
 offset, so that the node's conductance gm_r is continuous through rest.
+
+K_p/K_v is measured for each band where it reaches 400 MHz and 800 MHz inside the control
+window. ``kp_over_kv`` holds one row a band and one column for each frequency of
+``kp_over_kv_hz``, with null where the band misses that frequency. The model joins a band's
+measured points linearly in frequency and holds the ratio flat beyond them, so a band with one
+point takes that ratio at every level. A band that reaches neither frequency inside the window
+can't close the loop at either reference, and it takes the row of the nearest band that does
+(the faster on a tie). Such a band is the slowest one at ss_hot, which misses 400 MHz at the
+fast window edge, where the next faster band measures near the same vctrl. The ratio is read at
+the ring's frequency, so the model's own 400 and 800 MHz points take the measured ratios
+exactly, although its cubic puts them a few millivolts from the bench's crossings.
 
 The pumps do not deliver their DC currents times the pulse widths. Their switches inject
 charge and their outputs take time to settle at each edge. At tt the charge of an aligned
@@ -157,9 +168,9 @@ Example parameters
 
 ``tests/cases/model_parameters.json`` is a hand-made test input written by
 ``tests/cases/make_model_parameters.py``. Its curves are simple shapes scaled to the order of
-the tt figures (K_v 1.8 GHz/V and K_p 0.65 GHz/V at 800 MHz, 13.4 uA a pump cell, four cells in
-pump 2, gm_r 0.22 mS, a 215 MHz vbp pole, C1 from 29 to 67 pF). Its figures are not results of
-the design. ``model_figures`` gives the whole set for one parameter file in about 10 CPU
+the tt figures (K_v 1.8 GHz/V and K_p 0.65 GHz/V at 800 MHz, 13.4 uA a pump cell, four cells
+in pump 2, gm_r 0.22 mS, a 215 MHz vbp pole, C1 from 29 to 67 pF). K_p/K_v is 0.36 at 800 MHz
+and a chosen 0.30 at 400 MHz. Its figures are not results of the design. ``model_figures`` gives the whole set for one parameter file in about 10 CPU
 seconds, and ``figure_lines`` names them for a bench. Every band that reaches the output inside
 the window is judged, with the lowest and highest bandwidth and the highest peaking printed
 under the row's name.

@@ -333,8 +333,10 @@ def output_phase_noise(parameters, band, transfer, frequency_hz):
 
     The ring's free-running phase noise is shaped by |1 - H|^2, pump 1's current noise into C1
     by (2 pi K_v / (s^2 C1))^2 |1 - H|^2, and the ring's frequency noise from the bias nodes,
-    S_f in Hz^2/Hz, by (2 pi / s)^2 |1 - H|^2, that is S_f / f^2 |1 - H|^2. K_v and C1 are
-    taken at the operating point and H is the transfer that the model itself measures.
+    S_f in Hz^2/Hz, by (2 pi / s)^2 |1 - H|^2, that is S_f / f^2 |1 - H|^2. Pump 2's current
+    noise into vbp becomes a frequency noise through vbp's own impedance, 1 / (gm_r + s C_vbp),
+    and K_p, and is then shaped as the bias nodes' noise. K_v, K_p, gm_r and C1 are taken at the
+    operating point and H is the transfer that the model itself measures.
     """
     frequency = np.asarray(frequency_hz, dtype=float)
     numbers = loop_numbers(parameters, transfer.ref_hz, band)
@@ -344,6 +346,9 @@ def output_phase_noise(parameters, band, transfer, frequency_hz):
         "vco": _profile(parameters, "vco_phase_noise_dbc_hz", frequency) * error,
         "pump": (_profile(parameters, "pump_noise_a2_hz", frequency)
                  * (2 * np.pi * numbers["k_v_hz_per_v"] / numbers["c1_f"]) ** 2 / s ** 4 * error),
+        "pump2": (_profile(parameters, "pump2_noise_a2_hz", frequency)
+                  * numbers["k_p_hz_per_v"] ** 2 / (numbers["gm_r_s"] ** 2 + (s * parameters.vbp_cap_f) ** 2)
+                  * (2 * np.pi / s) ** 2 * error),
         "bias": _profile(parameters, "bias_noise_hz2_hz", frequency) * (2 * np.pi / s) ** 2 * error,
     }
 

@@ -6,9 +6,11 @@ Magic extracts a generated transistor finger by finger, so the drawn ring holds 
 where its schematic has 35 multi-finger devices, and every bench that holds it runs three to
 four times slower. Fingers that share gate, bulk, model, length and width and whose source and
 drain nets are the same pair (in either order, because neighbouring fingers alternate) become one
-instance of one finger with m the finger count and the junction areas and perimeters averaged, so
-the instance carries exactly the fingers' currents and junctions. Capacitors, resistors, MIM
-capacitors and every net are kept.
+instance of one finger with m the finger count. Each finger's junctions stay on the net they
+touch: the instance's drain area and perimeter are the mean, over the fingers, of those on the
+instance's drain net, whichever side of a finger that net is, and the same for its source. So the
+instance carries exactly the fingers' currents and the junctions of each net. Capacitors,
+resistors, MIM capacitors and every net are kept.
 """
 
 import re
@@ -73,6 +75,9 @@ def joined(lines):
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "fingers": []}
             order.append(("device", key))
+        # A finger drawn the other way round has its drain on the group's source net
+        if drain != groups[key]["drain"]:
+            values = values | {"ad": values["as"], "as": values["ad"], "pd": values["ps"], "ps": values["pd"]}
         groups[key]["fingers"].append(values)
     if inside:
         raise FingerError("the last subcircuit has no .ends")

@@ -189,6 +189,34 @@ class Surface:
         raise ModelError(f"vbp_current_a has no rising zero at vctrl {vctrl:.3f} V")
 
 
+class GainRatio:
+    """K_p over K_v of each band against the ring's frequency with vbp at rest.
+
+    Each band's measured points are joined linearly in frequency and held flat beyond them. A
+    band that reaches none of the measured frequencies inside the window takes the row of the
+    nearest band that does (the faster on a tie), which is measured near the same vctrl.
+    """
+
+    def __init__(self, frequencies, table):
+        rows = [[(float(hz), float(ratio)) for hz, ratio in zip(frequencies, row) if ratio is not None]
+                for row in table]
+        measured = [band for band, row in enumerate(rows) if row]
+        if not measured:
+            raise ModelError("kp_over_kv holds no measured ratio")
+        self.rows = [row or rows[min(measured, key=lambda other: (abs(other - band), other))]
+                     for band, row in enumerate(rows)]
+
+    def __call__(self, band, frequency_hz):
+        row = self.rows[band]
+        if frequency_hz <= row[0][0]:
+            return row[0][1]
+        if frequency_hz >= row[-1][0]:
+            return row[-1][1]
+        j = bisect.bisect_right([hz for hz, _ in row], frequency_hz) - 1
+        (f0, r0), (f1, r1) = row[j], row[j + 1]
+        return r0 + (frequency_hz - f0) / (f1 - f0) * (r1 - r0)
+
+
 def _phi(a):
     """(1 - exp(-a)) / a and (a - 1 + exp(-a)) / a^2, safe near a = 0."""
     if abs(a) < 1e-4:
@@ -209,7 +237,8 @@ class Loop:
 
     The ring runs at f_band(vctrl) - K_p (v - v_rest), where v is the vbp offset and v_rest the
     offset at which the bias generator draws no current (zero for a table that passes through
-    the origin). The ring phase is counted in cycles, with a rising edge at every whole number.
+    the origin), and K_p is the band's measured K_p/K_v at f_band(vctrl) times K_v. The ring
+    phase is counted in cycles, with a rising edge at every whole number.
 
     Parameters without the acquisition fields (the loop bench's phase-step fit) give a loop whose
     divider never drops edges and whose PFD raises no flags; a preset, a hold, a supply waveform
@@ -235,6 +264,7 @@ class Loop:
 
         # curves
         self.tuning = [TuningCurve(p.tuning_vctrl_v, row) for row in p.tuning_hz]
+        self.gain_ratio = GainRatio(p.kp_over_kv_hz, p.kp_over_kv)
         self.bias = Surface(p.vbp_vctrl_v, p.vbp_offset_v, p.vbp_current_a)
         self.pump1_up = Curve(p.pump_vctrl_v, p.pump1_up_a)
         self.pump1_dn = Curve(p.pump_vctrl_v, p.pump1_dn_a)
@@ -299,9 +329,11 @@ class Loop:
         """Gain from vctrl with vbp following, in Hz/V, positive."""
         return self.tuning[self.band].gain(self.vctrl_v if vctrl_v is None else vctrl_v)
 
-    def k_p(self, vctrl_v=None):
-        """Gain from the vbp offset alone, in Hz/V, positive."""
-        return self.parameters.kp_over_kv * self.k_v(vctrl_v)
+    def k_p(self, vctrl_v=None, frequency_hz=None):
+        """Gain from the vbp offset alone, in Hz/V, positive. frequency_hz, if given, is f_band at vctrl_v."""
+        vctrl = self.vctrl_v if vctrl_v is None else vctrl_v
+        frequency = self.f_band(vctrl) if frequency_hz is None else frequency_hz
+        return self.gain_ratio(self.band, frequency) * self.k_v(vctrl)
 
     @property
     def frequency_hz(self):
@@ -309,7 +341,8 @@ class Loop:
             return 0.0
         rest = self.bias.rest(self.vctrl_v)[0]
         shift = self._seen(self.vbp_offset_v - rest)
-        frequency = self.f_band() - self.k_p() * shift
+        band_hz = self.f_band()
+        frequency = band_hz - self.k_p(frequency_hz=band_hz) * shift
         return max(frequency * self._supply_factor(self.time_s), 0.0)
 
     def release_step(self, preset, band=None):
@@ -502,7 +535,7 @@ class Loop:
         toggled = False
         if self.enable:
             frequency = self.f_band()
-            kp = self.k_p()
+            kp = self.k_p(frequency_hz=frequency)
 
             def phase(t):
                 return frequency * t - kp * offset * tau * -math.expm1(-t / tau)
@@ -614,7 +647,8 @@ class Loop:
                 midway = offset + net * dt / 2 * half
                 bend = [self.equivalent(x - rest) - (x - rest) for x in (offset, midway, new_offset)]
                 area += dt * (bend[0] + 4 * bend[1] + bend[2]) / 6
-            cycles = self.f_band(middle) * dt - self.k_p(middle) * area
+            band_hz = self.f_band(middle)
+            cycles = band_hz * dt - self.k_p(middle, band_hz) * area
             cycles *= self._supply_factor(self.time_s + dt / 2)
             self.ring_phase_cycles += max(cycles, 0.0)
 

@@ -11,7 +11,9 @@ from pathlib import Path
 BANDS = 8
 RELEASE_CODES = (0, 7)          # band codes of the rows of preset_release_v
 RELEASE_STEP_V = 0.2            # largest step that a release may leave against the level while on
-NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "bias_noise_hz2_hz")
+GAIN_POINTS_HZ = (400e6, 800e6)  # ring frequencies at which each band's K_p and K_v are measured
+NOISE_FIELDS = ("noise_offset_hz", "vco_phase_noise_dbc_hz", "pump_noise_a2_hz", "pump2_noise_a2_hz",
+                "bias_noise_hz2_hz")
 KICK_FIELDS = ("kick_band", "kick_vctrl_v", "kick_pulse_s", "kick_delay_s")
 CHARGE_FIELDS = ("pump_charge_error_s", "pump1_charge_c", "pump1_rest_a", "pump2_charge_c")
 
@@ -37,7 +39,8 @@ class Parameters:
     # RING
     tuning_vctrl_v: tuple            # rising vctrl points of the tuning curves
     tuning_hz: tuple                 # ring frequency at each point, one row a band, vbp following vctrl (K_v)
-    kp_over_kv: float                # gain from vbp alone over the gain from vctrl, measured at one point
+    kp_over_kv_hz: tuple             # ring frequencies of the columns of kp_over_kv, rising
+    kp_over_kv: tuple                # gain from vbp alone over the gain from vctrl, one row a band, None where not reached
 
     # VBP NODE
     vbp_vctrl_v: tuple               # vctrl points of the vbp curves
@@ -83,7 +86,8 @@ class Parameters:
     noise_offset_hz: tuple = None    # offsets of the noise profiles, rising
     vco_phase_noise_dbc_hz: tuple = None  # free-running ring phase noise at the 800 MHz point
     pump_noise_a2_hz: tuple = None   # pump 1 current noise into C1 in lock, averaged over a cycle
-    bias_noise_hz2_hz: tuple = None  # ring frequency noise from vbn and vbp together (bias generator, pump 2)
+    pump2_noise_a2_hz: tuple = None  # pump 2's current noise into vbp in lock, all its cells, averaged over a cycle
+    bias_noise_hz2_hz: tuple = None  # ring frequency noise from vbn and vbp together (bias generator, pumps at rest)
 
     @classmethod
     def from_dict(cls, data):
@@ -157,7 +161,10 @@ class Parameters:
 
         points = _rising("tuning_vctrl_v", self.tuning_vctrl_v)
         _table("tuning_hz", self.tuning_hz, BANDS, len(points), 1e6, 2e10)
-        _positive("kp_over_kv", self.kp_over_kv, 0.0, 2.0)
+        columns = _rising("kp_over_kv_hz", self.kp_over_kv_hz)
+        for frequency in columns:
+            _positive("kp_over_kv_hz", frequency, 1e6, 2e10)
+        _sparse_table("kp_over_kv", self.kp_over_kv, BANDS, len(columns), 0.0, 2.0)
 
         vbp_points = _rising("vbp_vctrl_v", self.vbp_vctrl_v)
         offsets = _rising("vbp_offset_v", self.vbp_offset_v)
@@ -218,6 +225,7 @@ class Parameters:
             raise ParameterError("noise_offset_hz must be positive")
         _table("vco_phase_noise_dbc_hz", (self.vco_phase_noise_dbc_hz,), 1, len(offsets), -250.0, 0.0)
         _table("pump_noise_a2_hz", (self.pump_noise_a2_hz,), 1, len(offsets), 0.0, 1e-10)
+        _table("pump2_noise_a2_hz", (self.pump2_noise_a2_hz,), 1, len(offsets), 0.0, 1e-10)
         _table("bias_noise_hz2_hz", (self.bias_noise_hz2_hz,), 1, len(offsets), 0.0, 1e12)
 
 
@@ -255,6 +263,20 @@ def _rising(name, value):
     if any(b <= a for a, b in zip(items, items[1:])):
         raise ParameterError(f"{name} must rise")
     return items
+
+
+def _sparse_table(name, value, rows, columns, low, high):
+    """A table whose cells are numbers or None (not measured), with at least one number."""
+    if not isinstance(value, tuple) or len(value) != rows:
+        raise ParameterError(f"{name} must hold {rows} rows")
+    for row in value:
+        if not isinstance(row, tuple) or len(row) != columns:
+            raise ParameterError(f"each row of {name} must hold {columns} cells")
+        for item in row:
+            if item is not None:
+                _positive(name, item, low, high)
+    if all(item is None for row in value for item in row):
+        raise ParameterError(f"{name} holds no measured value")
 
 
 def _table(name, value, rows, columns, low, high):

@@ -37,7 +37,7 @@ proc device {kind name x y args} {
 }
 
 # Sources down to the guard ring's bottom metal, drains up to a metal2 bar through via1.
-proc fingers {x y nf pitch strip_bottom strip_top rail_top} {
+proc fingers {x y nf pitch strip_bottom rail_top} {
     set first [expr {$x - $nf * $pitch / 2.0}]
     set via_y [expr {$y - 0.18}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -53,31 +53,40 @@ proc fingers {x y nf pitch strip_bottom strip_top rail_top} {
 
 # DELAY CELL GEOMETRY
 # Tail at the bottom, the pair on the tail's guard ring, bias loads then diode loads above.
-set tail_y 1.4
-set pair_y 5.16
+# Finger widths as drawn; every height below follows from them. The pair's source and drain vias
+# sit 1.8 below and 1.3 above its middle, so pair_w must stay 4 or more.
+set tail_w 1.3
+set pair_w 5.2
+set load_w 0.81
+set tail_half [expr {$tail_w / 2.0}]
+set pair_half [expr {$pair_w / 2.0}]
+set load_half [expr {$load_w / 2.0}]
+set tail_y [expr {0.9 + $tail_half}]
+set pair_y [expr {$tail_y + $tail_half + 1.26 + $pair_half}]
+set bias_y [expr {$pair_y + $pair_half + 2.315 + $load_half}]
+set diode_y [expr {$bias_y + 1.84 + 2 * $load_half}]
+set cell_top [expr {$diode_y + 0.92 + $load_half}]
 set pair_dx 1.5
-set bias_y 9.79
-set diode_y 12.26
 set load_dx 3.395
 set out_dx 4.0
-set cell_top 13.495
 
 set tail_pitch 0.79
 set load_pitch 0.64
 
 proc delay_cell {stage x} {
     global tail_y pair_y pair_dx bias_y diode_y load_dx out_dx tail_pitch load_pitch
+    global tail_w pair_w load_w tail_half pair_half load_half
 
-    # Tail, sixteen 1 um fingers
-    device nfet_01v8 tail_$stage $x $tail_y w 1 l 0.5 nf 16 botc 0 viagb 100
-    fingers $x $tail_y 16 $tail_pitch -0.655 0.345 -1.015
+    # Tail, sixteen fingers
+    device nfet_01v8 tail_$stage $x $tail_y w $tail_w l 0.5 nf 16 botc 0 viagb 100
+    fingers $x $tail_y 16 $tail_pitch [expr {-0.155 - $tail_half}] [expr {-0.515 - $tail_half}]
     set bar_top [expr {$tail_y - 0.18 + 0.185}]
 
     # Input pair on the tail's ring
     # The pair's ring shares its bottom side with the tail's top side, which alone is contacted.
     foreach side {n p} sign {1 -1} {
         set xp [expr {$x + $sign * $pair_dx}]
-        device nfet_01v8 pair_${side}_$stage $xp $pair_y w 4 l 0.15 nf 1 botc 0 gbc 0
+        device nfet_01v8 pair_${side}_$stage $xp $pair_y w $pair_w l 0.15 nf 1 botc 0 gbc 0
         set xs [expr {$xp - $sign * 0.22}]
         set xd [expr {$xp + $sign * 0.22}]
         set xo [expr {$x + $sign * $out_dx}]
@@ -93,29 +102,31 @@ proc delay_cell {stage x} {
         via2 $xo $yd
 
         # gate up to the input line
-        rect metal1 [expr {$xp - 0.145}] [expr {$pair_y + 2.005}] [expr {$xp + 0.145}] [expr {$pair_y + 2.54}]
-        via1 $xp [expr {$pair_y + 2.35}]
-        rect metal2 [expr {$xp - 0.185}] [expr {$pair_y + 2.19}] [expr {$xp + 0.185}] [expr {$pair_y + 3.04}]
-        via2 $xp [expr {$pair_y + 2.855}]
+        set yg [expr {$pair_y + $pair_half}]
+        rect metal1 [expr {$xp - 0.145}] [expr {$yg + 0.005}] [expr {$xp + 0.145}] [expr {$yg + 0.54}]
+        via1 $xp [expr {$yg + 0.35}]
+        rect metal2 [expr {$xp - 0.185}] [expr {$yg + 0.19}] [expr {$xp + 0.185}] [expr {$yg + 1.04}]
+        via2 $xp [expr {$yg + 0.855}]
     }
 
     # Symmetric loads
     foreach side {n p} sign {1 -1} {
         set xl [expr {$x + $sign * $load_dx}]
         set xo [expr {$x + $sign * $out_dx}]
-        device pfet_01v8_lvt bias_${side}_$stage $xl $bias_y w 0.625 l 0.35 nf 8 botc 0 viagb 100
-        fingers $xl $bias_y 8 $load_pitch -0.495 0.135 -0.855
+        device pfet_01v8_lvt bias_${side}_$stage $xl $bias_y w $load_w l 0.35 nf 8 botc 0 viagb 100
+        fingers $xl $bias_y 8 $load_pitch [expr {-0.18 - $load_half}] [expr {-0.54 - $load_half}]
         via2 $xo [expr {$bias_y - 0.18}]
 
-        device pfet_01v8_lvt diode_${side}_$stage $xl $diode_y w 0.625 l 0.35 nf 8 botc 0 viagb 100
-        fingers $xl $diode_y 8 $load_pitch -0.495 0.135 -0.855
+        device pfet_01v8_lvt diode_${side}_$stage $xl $diode_y w $load_w l 0.35 nf 8 botc 0 viagb 100
+        fingers $xl $diode_y 8 $load_pitch [expr {-0.18 - $load_half}] [expr {-0.54 - $load_half}]
         via2 $xo [expr {$diode_y - 0.18}]
 
         # diode gate bar down to its own drains
-        rect metal1 [expr {$xl - 2.395}] [expr {$diode_y + 0.31}] [expr {$xl + 2.395}] [expr {$diode_y + 0.57}]
+        set yb [expr {$diode_y + $load_half}]
+        rect metal1 [expr {$xl - 2.395}] [expr {$yb - 0.005}] [expr {$xl + 2.395}] [expr {$yb + 0.255}]
         set xg [expr {$xl - 1.6}]
-        via1_flat $xg [expr {$diode_y + 0.44}]
-        rect metal2 [expr {$xg - 0.16}] [expr {$diode_y - 0.365}] [expr {$xg + 0.16}] [expr {$diode_y + 0.57}]
+        via1_flat $xg [expr {$yb + 0.125}]
+        rect metal2 [expr {$xg - 0.16}] [expr {$diode_y - 0.365}] [expr {$xg + 0.16}] [expr {$yb + 0.255}]
     }
 }
 
@@ -363,18 +374,20 @@ foreach stage {0 1 2 3 4} {
 }
 
 # BIAS AND SUPPLY LINES
-set vss_rail [list [expr {$tail_y - 1.245}] [expr {$tail_y - 1.015}]]
-set vbn_line [list [expr {$tail_y + 0.505}] [expr {$tail_y + 0.735}]]
-set vbp_line [list [expr {$bias_y + 0.34}] [expr {$bias_y + 0.57}]]
-set vdd_rails [list [list [expr {$bias_y - 1.085}] [expr {$bias_y - 0.855}]] \
-                    [list [expr {$diode_y - 1.085}] [expr {$diode_y - 0.855}]]]
+set vss_rail [list [expr {$tail_y - 0.745 - $tail_half}] [expr {$tail_y - 0.515 - $tail_half}]]
+set vbn_line [list [expr {$tail_y + 0.005 + $tail_half}] [expr {$tail_y + 0.235 + $tail_half}]]
+set vbp_line [list [expr {$bias_y + 0.025 + $load_half}] [expr {$bias_y + 0.255 + $load_half}]]
+set vdd_rails {}
+foreach y [list $bias_y $diode_y] {
+    lappend vdd_rails [list [expr {$y - 0.77 - $load_half}] [expr {$y - 0.54 - $load_half}]]
+}
 rect metal1 $row_left [lindex $vss_rail 0] $row_right [lindex $vss_rail 1]
 rect metal1 [expr {$row_left + 1.0}] [lindex $vbn_line 0] [expr {$row_right - 1.0}] [lindex $vbn_line 1]
 rect metal1 [expr {$row_left + 1.0}] [lindex $vbp_line 0] [expr {$row_right - 1.0}] [lindex $vbp_line 1]
 foreach rail $vdd_rails {
     rect metal1 $row_left [lindex $rail 0] $row_right [lindex $rail 1]
 }
-rect nwell [expr {$stage_x(0) - 7.0}] [expr {$bias_y - 1.235}] [expr {$stage_x(2) + 7.0}] [expr {$diode_y + 1.235}]
+rect nwell [expr {$stage_x(0) - 7.0}] [expr {$bias_y - 0.92 - $load_half}] [expr {$stage_x(2) + 7.0}] [expr {$cell_top}]
 
 # RING NODES
 # One metal2 track per node above the stages, every track as long as the longest, so every
@@ -395,11 +408,12 @@ foreach node $nodes {
 }
 
 # Tracks are stacked in phase order, so neighbours are 36 degrees apart and never a stage's
-# two outputs.
+# two outputs. A grounded track at each edge of the stack gives outp0 and outn4 a second
+# neighbour, as every other track has.
 set phase_order {outp0 outp1 outp2 outp3 outp4 outn0 outn1 outn2 outn3 outn4}
-set track_y0 [expr {$cell_top + 0.8}]
 set track_pitch 0.8
-set slice_y [expr {$track_y0 + 10 * $track_pitch + 1.4}]
+set track_y0 [expr {$cell_top + 0.8 + $track_pitch}]
+set slice_y [expr {$track_y0 + 11 * $track_pitch + 1.4}]
 foreach node $nodes {
     lassign $node net from to
     set y [expr {$track_y0 + [lsearch $phase_order $net] * $track_pitch}]
@@ -411,11 +425,21 @@ foreach node $nodes {
     }
     rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     pin $net metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    set track_end($net) $x2
     via2_track $from $y
     via2_track $to $y
 
     # input line down to the pair's gate
-    rect metal3 [expr {$to - 0.185}] [expr {$pair_y + 2.67}] [expr {$to + 0.185}] [expr {$y + 0.17}]
+    rect metal3 [expr {$to - 0.185}] [expr {$pair_y + $pair_half + 0.67}] [expr {$to + 0.185}] [expr {$y + 0.17}]
+}
+
+# EDGE SHIELDS
+# Each runs from the vss riser, where it takes its via2, to the end of the track it guards, so
+# that it crosses no more output and input lines than it must.
+set vss_riser_x [expr {$row_left + 0.6}]
+foreach y [list [expr {$track_y0 - $track_pitch}] [expr {$track_y0 + 10 * $track_pitch}]] net {outp0 outn4} {
+    rect metal2 [expr {$vss_riser_x - 0.185}] [expr {$y - 0.15}] [expr {$track_end($net) + 0.5}] [expr {$y + 0.15}]
+    via2_track $vss_riser_x $y
 }
 
 # BAND SLICES
@@ -491,7 +515,7 @@ proc riser {x rails strap} {
     strap_tap $x $top $layer
 }
 
-riser [expr {$row_left + 0.6}] [list $vss_rail] $strap(vss)
+riser $vss_riser_x [list $vss_rail] $strap(vss)
 riser [expr {$row_right - 0.6}] $vdd_rails $strap(vdd)
 
 # PORTS

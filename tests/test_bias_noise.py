@@ -100,7 +100,7 @@ def test_dropping_the_correlation_changes_the_sum_as_expected(tmp_path):
 
 def estimate_of(spectra, slopes):
     offsets = np.array([1e4, 1e6])
-    return Estimate(offsets, np.zeros(2), np.zeros(2), np.full(2, spectra["frequency"][0]),
+    return Estimate(offsets, np.zeros(2), np.zeros(2), np.zeros(2), np.full(2, spectra["frequency"][0]),
                     np.full(2, spectra["vbn"][0]), np.full(2, spectra["vbp"][0]), slopes,
                     0.3, 0.0, None, 40e-15, 50e-15, 800e6, 0.0, 0.02, 0.005)
 

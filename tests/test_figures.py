@@ -78,9 +78,21 @@ def test_continuous_estimates_from_their_formula(parameters):
     resistance = (numbers["k_p_hz_per_v"] * numbers["pump2_a"]
                   / (numbers["gm_r_s"] * numbers["k_v_hz_per_v"] * numbers["pump1_a"]))
     assert numbers["damping"] == pytest.approx(resistance * numbers["c1_f"] * omega / 2, rel=1e-12)
-    assert numbers["k_p_hz_per_v"] == pytest.approx(parameters.kp_over_kv * numbers["k_v_hz_per_v"])
+    assert numbers["k_p_hz_per_v"] == pytest.approx(parameters.kp_over_kv[BAND][1] * numbers["k_v_hz_per_v"])
     assert 0.01 < numbers["fn_over_fref"] < 0.02
     assert 1.5e9 < numbers["k_v_hz_per_v"] < 2.2e9
+
+
+def test_each_reference_takes_its_own_gain_ratio(parameters):
+    # Doubling the 400 MHz column doubles the damping at 50 MHz and leaves 100 MHz alone
+    table = tuple((None if low is None else 2 * low, high) for low, high in parameters.kp_over_kv)
+    doubled = dataclasses.replace(parameters, kp_over_kv=table)
+    for ref_hz, column, scale in ((50e6, 0, 2.0), (100e6, 1, 1.0)):
+        base = figures.loop_numbers(parameters, ref_hz, BAND)
+        moved = figures.loop_numbers(doubled, ref_hz, BAND)
+        assert base["k_p_hz_per_v"] == pytest.approx(parameters.kp_over_kv[BAND][column] * base["k_v_hz_per_v"])
+        assert moved["damping"] == pytest.approx(scale * base["damping"], rel=1e-9)
+        assert moved["fn_over_fref"] == pytest.approx(base["fn_over_fref"], rel=1e-12)
 
 
 def test_every_band_has_an_estimate_or_none(parameters):
@@ -189,7 +201,8 @@ def open_transfer(transfer):
 
 
 def test_unshaped_vco_jitter_is_the_plain_integral(parameters, transfer):
-    quiet = dataclasses.replace(parameters, pump_noise_a2_hz=(1e-40,) * 6, bias_noise_hz2_hz=(1e-40,) * 6)
+    quiet = dataclasses.replace(parameters, pump_noise_a2_hz=(1e-40,) * 6, pump2_noise_a2_hz=(1e-40,) * 6,
+                                bias_noise_hz2_hz=(1e-40,) * 6)
     result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
     expected = jitter_from_phase_noise(parameters.noise_offset_hz, parameters.vco_phase_noise_dbc_hz, 800e6)
     assert result["jitter_rms_ps"] == pytest.approx(expected * 1e12, rel=1e-3)
@@ -197,7 +210,8 @@ def test_unshaped_vco_jitter_is_the_plain_integral(parameters, transfer):
 
 def test_unshaped_pump_jitter_from_its_integral(parameters, transfer):
     quiet = dataclasses.replace(parameters, vco_phase_noise_dbc_hz=(-250.0,) * 6,
-                                pump_noise_a2_hz=(1e-24,) * 6, bias_noise_hz2_hz=(1e-40,) * 6)
+                                pump_noise_a2_hz=(1e-24,) * 6, pump2_noise_a2_hz=(1e-40,) * 6,
+                                bias_noise_hz2_hz=(1e-40,) * 6)
     result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
     numbers = figures.loop_numbers(parameters, 100e6, BAND)
     low, high = figures.JITTER_BAND_HZ
@@ -209,7 +223,8 @@ def test_unshaped_pump_jitter_from_its_integral(parameters, transfer):
 def test_unshaped_bias_jitter_from_its_integral(parameters, transfer):
     # White frequency noise S_f gives S_phi = S_f / f^2, whatever the loop's own gains
     quiet = dataclasses.replace(parameters, vco_phase_noise_dbc_hz=(-250.0,) * 6,
-                                pump_noise_a2_hz=(1e-40,) * 6, bias_noise_hz2_hz=(400.0,) * 6)
+                                pump_noise_a2_hz=(1e-40,) * 6, pump2_noise_a2_hz=(1e-40,) * 6,
+                                bias_noise_hz2_hz=(400.0,) * 6)
     result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
     low, high = figures.JITTER_BAND_HZ
     variance = 400.0 * (1 / low - 1 / high)
@@ -217,6 +232,38 @@ def test_unshaped_bias_jitter_from_its_integral(parameters, transfer):
     doubled = figures.jitter_rms_ps(dataclasses.replace(quiet, bias_noise_hz2_hz=(800.0,) * 6), BAND,
                                     transfer=open_transfer(transfer))
     assert doubled["rms_ps"]["bias"] == pytest.approx(math.sqrt(2) * result["rms_ps"]["bias"], rel=1e-6)
+
+
+def test_unshaped_pump2_jitter_from_its_integral(parameters, transfer):
+    # With vbp's capacitance gone the node is the resistance 1/gm_r, so a white current S_i gives
+    # S_f = (K_p / gm_r)^2 S_i and S_phi = S_f / f^2
+    quiet = dataclasses.replace(parameters, vco_phase_noise_dbc_hz=(-250.0,) * 6, pump_noise_a2_hz=(1e-40,) * 6,
+                                pump2_noise_a2_hz=(1e-22,) * 6, bias_noise_hz2_hz=(1e-40,) * 6, vbp_cap_f=1e-30)
+    result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
+    numbers = figures.loop_numbers(quiet, 100e6, BAND)
+    low, high = figures.JITTER_BAND_HZ
+    variance = (numbers["k_p_hz_per_v"] / numbers["gm_r_s"]) ** 2 * 1e-22 * (1 / low - 1 / high)
+    assert result["rms_ps"]["pump2"] == pytest.approx(math.sqrt(variance) / (2 * np.pi * 800e6) * 1e12, rel=1e-3)
+    assert result["share"]["pump2"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_vbp_capacitance_filters_pump2_noise(parameters, transfer):
+    # S_phi = K_p^2 S_i / (f^2 (gm^2 + (2 pi f C)^2)), whose integral is
+    # [-1 / (gm^2 f) - (2 pi C / gm^3) atan(2 pi f C / gm)] between the band's ends
+    quiet = dataclasses.replace(parameters, vco_phase_noise_dbc_hz=(-250.0,) * 6, pump_noise_a2_hz=(1e-40,) * 6,
+                                pump2_noise_a2_hz=(1e-22,) * 6, bias_noise_hz2_hz=(1e-40,) * 6, vbp_cap_f=2e-9)
+    result = figures.jitter_rms_ps(quiet, BAND, transfer=open_transfer(transfer))
+    numbers = figures.loop_numbers(quiet, 100e6, BAND)
+    gm, b = numbers["gm_r_s"], 2 * np.pi * 2e-9
+
+    def primitive(f):
+        return -1 / (gm ** 2 * f) - b / gm ** 3 * math.atan(b * f / gm)
+
+    low, high = figures.JITTER_BAND_HZ
+    variance = numbers["k_p_hz_per_v"] ** 2 * 1e-22 * (primitive(high) - primitive(low))
+    assert result["rms_ps"]["pump2"] == pytest.approx(math.sqrt(variance) / (2 * np.pi * 800e6) * 1e12, rel=2e-3)
+    plain = figures.jitter_rms_ps(dataclasses.replace(quiet, vbp_cap_f=1e-30), BAND, transfer=open_transfer(transfer))
+    assert result["rms_ps"]["pump2"] < plain["rms_ps"]["pump2"]
 
 
 def test_loop_suppresses_vco_noise(parameters, transfer):

@@ -17,6 +17,22 @@ def test_parallel_fingers_become_one_device():
     assert out["X0"][6:] == ["w=1", "l=0.5", "ad=0.193333", "as=0.193333", "pd=1.72", "ps=1.72", "m=3"]
 
 
+ALTERNATING = ["X0 a g m vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.145 ps=1.29 w=1 l=0.5",
+               "X1 m g a vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.145 ps=1.29 w=1 l=0.5",
+               "X2 a g m vss sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.29 ps=2.58 w=1 l=0.5"]
+
+
+def test_each_finger_keeps_its_junctions_on_its_own_nets():
+    # net a touches 0.29 + 0.145 + 0.145 um^2, net m 0.145 + 0.29 + 0.29
+    out = devices(fingers.joined([".subckt c a m g vss"] + ALTERNATING + [".ends c"]))
+    assert out["X0"][1:4] == ["a", "g", "m"]
+    assert out["X0"][6:] == ["w=1", "l=0.5", "ad=0.193333", "as=0.241667", "pd=1.72", "ps=2.15", "m=3"]
+    first_reversed = [ALTERNATING[1], ALTERNATING[0], ALTERNATING[2]]
+    out = devices(fingers.joined([".subckt c a m g vss"] + first_reversed + [".ends c"]))
+    assert out["X1"][1:4] == ["m", "g", "a"]
+    assert out["X1"][6:] == ["w=1", "l=0.5", "ad=0.241667", "as=0.193333", "pd=2.15", "ps=1.72", "m=3"]
+
+
 def test_other_pairs_and_other_devices_stay():
     out = devices(fingers.joined(open(CASE).read().splitlines()))
     assert out["X4"][1:4] == ["m", "g", "b"] and not any(word.startswith("m=") for word in out["X4"])

@@ -401,8 +401,16 @@ def ring_model_parameters():
     return Parameters.load(ROOT / "tb" / "model_tt.json")
 
 
+def vbn_of(vctrl):
+    """A made-up static map of the bias generator: vbn falls as vctrl rises."""
+    return 1.2 - 0.5 * vctrl
+
+
+BIAS_MAP = [(round(0.35 + 0.01 * step, 2), vbn_of(0.35 + 0.01 * step)) for step in range(100)]
+
+
 def test_ring_model_core_replaces_the_ring_and_its_dividers_only():
-    core = loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, 0.8)
+    core = loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, 0.8, BIAS_MAP)
     instances = [line.split()[0].lower() for line in core.splitlines() if line[:1].lower() == "x"]
     assert not [name for name in instances if name.startswith(loop.RING_MODEL_REMOVED)]
     for kept in ("xpfd", "xcp1", "xcp2_0", "xcp2_3", "xcap", "xpreset", "xbias"):
@@ -414,21 +422,37 @@ def test_ring_model_core_replaces_the_ring_and_its_dividers_only():
 @pytest.mark.parametrize("latency", [0.0, 4.0, 6.5])
 def test_ring_model_latency_outside_its_range_fails(latency):
     with pytest.raises(loop.LoopError):
-        loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, latency)
+        loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, latency, BIAS_MAP)
 
 
-def test_ring_model_runs_at_the_band_frequency_from_its_latency(tmp_path):
-    """Known answer: with vbp held at rest the feedback rises latency cycles of f_band after the
-    divider's release and every eight cycles after that."""
+@pytest.mark.parametrize("bias_map", [
+    [(0.35 + 0.01 * step, 0.7) for step in range(100)],                      # vbn flat
+    [(0.35 + 0.01 * step, vbn_of(1.7 - 0.01 * step)) for step in range(100)],  # vbn rising with vctrl
+    [(0.35 + 0.01 * step, vbn_of(0.35 + 0.01 * step)) for step in range(40)],  # short of the model's curves
+    [(0.9, 0.75)],
+    [(0.35 + 0.01 * step, float("nan")) for step in range(100)],
+])
+def test_ring_model_refuses_a_bias_map_it_cannot_invert(bias_map):
+    with pytest.raises(loop.LoopError):
+        loop.ring_model_core(ring_model_parameters(), 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, 0.8, bias_map)
+
+
+@pytest.mark.parametrize("vctrl, control", [(0.9, 0.9), (0.9, 0.95), (1.0, 0.85)])
+def test_ring_model_runs_at_the_band_frequency_from_its_latency(tmp_path, vctrl, control):
+    """Known answer: with vbn held at the map's level for control and vbp at rest there, the
+    feedback rises latency cycles of f_band(control) after the divider's release and every eight
+    cycles after that, whatever vctrl is."""
     from hoysel.model import Loop
-    parameters, vctrl, latency = ring_model_parameters(), 0.9, 0.8
-    probe = Loop(parameters, 100e6, 0, vctrl)
-    f_band, rest = probe.f_band(vctrl), probe.bias.rest(vctrl)[0]
-    core = loop.ring_model_core(parameters, 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, latency)
+    parameters, latency = ring_model_parameters(), 0.8
+    probe = Loop(parameters, 100e6, 0, control)
+    f_band, rest = probe.f_band(control), probe.bias.rest(control)[0]
+    core = loop.ring_model_core(parameters, 0, {"vbn": 5e-13, "vbp": 1.5e-13}, 1.8, latency, BIAS_MAP)
     body = [line for line in core.splitlines()
-            if line.split()[:1] and line.split()[0].lower() in ("bring", "cpsi", "rpsi", "bfb")]
+            if line.split()[:1] and line.split()[0].lower() in ("bring", "cpsi", "rpsi", "bfb", "bucontrol")]
+    assert len(body) == 5
     deck = "\n".join(["ring model known answer", "vss vss 0 0", f"vctl vctrl 0 {vctrl}",
-                      f"vbias vbp 0 {vctrl + rest:.9f}", "vdiv div_rst_n 0 pwl(0 0 2n 0 2.1n 1.8)",
+                      f"vbiasn vbn 0 {vbn_of(control):.9f}",
+                      f"vbias vbp 0 {control + rest:.9f}", "vdiv div_rst_n 0 pwl(0 0 2n 0 2.1n 1.8)",
                       "rfb fb 0 1meg"] + body + [
         ".ic v(psi)=0", ".tran 10p 60n 0 10p", ".control", "run",
         "meas tran first when v(fb)=0.9 rise=1", "meas tran fifth when v(fb)=0.9 rise=5", ".endc", ".end", ""])

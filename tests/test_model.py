@@ -529,3 +529,41 @@ def test_tuning_curve_bends_between_points_and_passes_through_them():
     line = np.interp(middle, vctrl, frequency)
     assert curve(middle) != pytest.approx(line, rel=1e-4)
     assert 1.6e9 < curve.gain(middle) < 1.9e9
+
+
+# GAIN RATIO
+
+@pytest.mark.parametrize("low, high", [(0.30, 0.36), (0.50, 0.20)])
+def test_gain_ratio_is_linear_in_frequency_and_flat_beyond(low, high):
+    from hoysel.model import GainRatio
+    ratio = GainRatio((400e6, 800e6), [(low, high)] * 8)
+    assert ratio(2, 500e6) == pytest.approx(low + 0.25 * (high - low), rel=1e-12)
+    assert ratio(2, 700e6) == pytest.approx(low + 0.75 * (high - low), rel=1e-12)
+    assert ratio(2, 250e6) == low and ratio(2, 1.2e9) == high
+
+
+def test_gain_ratio_of_a_band_with_one_point_is_flat():
+    from hoysel.model import GainRatio
+    ratio = GainRatio((400e6, 800e6), [(None, 0.41)] + [(0.30, 0.36)] * 7)
+    assert ratio(0, 300e6) == ratio(0, 600e6) == ratio(0, 1e9) == 0.41
+
+
+def test_band_without_a_point_takes_its_nearest_band():
+    # Band 5 lies as near band 4 as band 6 and takes the faster one
+    from hoysel.model import GainRatio
+    table = [(0.20, 0.25), (0.21, 0.26), (0.22, None), (0.23, None), (0.24, None), (None, None),
+             (0.26, None), (None, None)]
+    ratio = GainRatio((400e6, 800e6), table)
+    assert ratio(5, 400e6) == 0.24
+    assert ratio(7, 400e6) == 0.26
+    assert ratio(2, 800e6) == 0.22
+
+
+def test_loop_takes_the_band_ratio_at_its_own_frequency(parameters):
+    # Band 3 of the example runs at 600 MHz between its 400 and 800 MHz points
+    vctrl = operating_vctrl(parameters, BAND, 600e6)
+    loop = Loop(parameters, REF, BAND, vctrl)
+    assert loop.k_p() == pytest.approx(0.33 * loop.k_v(), rel=1e-9)
+    for target, expected in ((400e6, 0.30), (800e6, 0.36)):
+        level = operating_vctrl(parameters, BAND, target)
+        assert loop.k_p(level) == pytest.approx(expected * loop.k_v(level), rel=1e-9)

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from blocks.base import BenchError, clock_pwl, points_around, subcircuit_ports  # noqa: E402
 from blocks.divider import divides_by_eight  # noqa: E402
-from blocks.ring import operating_point  # noqa: E402
+from blocks.gains import GainsAndKicks  # noqa: E402
+from blocks.ring import band_crossing, operating_point  # noqa: E402
 from blocks.ripple import mismatch_header, worst_ripple, zero_charge_offset  # noqa: E402
 from blocks.vbp import pole, rest_and_slope  # noqa: E402
 
@@ -32,6 +33,72 @@ def test_operating_point_ignores_the_clamp_segment():
     rows = [[0.9e9, 0.7e9, 0.6e9, 0.5e9, 0.4e9, 0.3e9]]
     with pytest.raises(BenchError):
         operating_point(VCTRL, rows, 0.55, 1.25, 800e6)
+
+
+def test_band_crossing_inside_the_window_or_none():
+    row = [2e9, 1.8e9, 1.2e9, 0.8e9, 0.6e9, 0.4e9]
+    assert band_crossing(VCTRL, row, 0.55, 1.25, 800e6) == pytest.approx(0.9)
+    assert band_crossing(VCTRL, row, 0.55, 1.25, 0.4e9) == pytest.approx(1.25)
+    assert band_crossing(VCTRL, row, 0.55, 1.25, 1.9e9) is None     # only on the clamp segment
+    assert band_crossing(VCTRL, row, 0.55, 1.25, 0.3e9) is None
+
+
+class FakeRings(GainsAndKicks):
+    """Gain points on straight tuning curves, timed by a ring whose gains are known exactly."""
+
+    def __init__(self, rows, kp, gm=0.2e-3, phase_step=False):
+        self.tuning_vctrl, self.tuning_hz = VCTRL, rows
+        self.low, self.high = 0.55, 1.25
+        self.phase_step = phase_step
+        self.known_kp, self.gm = kp, gm
+        self.op_band, self.op_vctrl = operating_point(VCTRL, rows, self.low, self.high, 800e6)
+
+    def run_rings(self, tag, conditions):
+        for ring in conditions:
+            base = float(np.interp(ring.vctrl, VCTRL, self.tuning_hz[ring.band]))
+            vbp = ring.vctrl + ring.inject / self.gm
+            shift = self.known_kp[ring.band] * (vbp - ring.vctrl)
+            # vctrl moves vbp with it, so K_v comes from the curve's own slope
+            ring.result = {"hz": base - shift, "vbp": vbp}
+
+
+def straight(fast, slow):
+    return [float(value) for value in np.interp(VCTRL, [VCTRL[0], VCTRL[-1]], [fast, slow])]
+
+
+def test_gains_at_each_band_point_recover_known_ratios():
+    # Band 0 reaches 800 MHz alone, band 1 both, band 2 400 MHz alone, band 3 neither
+    rows = [straight(1.6e9, 0.7e9), straight(1.2e9, 0.35e9), straight(0.7e9, 0.3e9), straight(0.35e9, 0.1e9)]
+    rows += [rows[-1]] * 4
+    kp = [0.7e9, 0.4e9, 0.25e9, 0.1e9] + [0.1e9] * 4
+    rings = FakeRings(rows, kp)
+    rings.gains()
+    assert sorted(rings.gain_table) == [(0, 800e6), (1, 400e6), (1, 800e6), (2, 400e6)]
+    table = rings.kp_over_kv_table()
+    for band, target in rings.gain_table:
+        kv = (rows[band][0] - rows[band][-1]) / (VCTRL[-1] - VCTRL[0])
+        column = (400e6, 800e6).index(target)
+        assert rings.gain_table[(band, target)]["kv"] == pytest.approx(kv, rel=1e-9)
+        assert rings.gain_table[(band, target)]["kp"] == pytest.approx(kp[band], rel=1e-9)
+        assert table[band][column] == pytest.approx(kp[band] / kv, rel=1e-9)
+    assert table[0][0] is None and table[2][1] is None and table[3] == [None, None]
+    assert (rings.op_band, rings.kp) == (1, pytest.approx(kp[1], rel=1e-9))
+
+
+def test_gains_of_a_phase_step_fit_take_its_point_alone():
+    rows = [straight(1.6e9, 0.7e9)] * 8
+    rings = FakeRings(rows, [0.7e9] * 8, phase_step=True)
+    rings.op_band, rings.op_vctrl = 5, 0.8
+    rings.gains()
+    assert list(rings.gain_table) == [(5, 800e6)]
+    assert rings.kp_over_kv_table()[5][0] is None and rings.kp_over_kv_table()[5][1] is not None
+
+
+def test_gains_fail_when_vbp_does_not_follow_the_injection():
+    rows = [straight(1.6e9, 0.7e9)] * 8
+    rings = FakeRings(rows, [0.7e9] * 8, gm=-0.2e-3)
+    with pytest.raises(BenchError, match="vbp did not follow"):
+        rings.gains()
 
 
 def test_rest_and_slope_of_a_known_curve():

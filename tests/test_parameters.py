@@ -142,3 +142,42 @@ def test_missing_release_field_fails():
 def test_garbled_release_field_fails(value):
     with pytest.raises(ParameterError, match="preset_release_v"):
         Parameters.from_dict(example() | {"preset_release_v": value})
+
+
+def test_gain_ratio_table_is_read_by_band_and_frequency():
+    parameters = Parameters.from_dict(example())
+    assert parameters.kp_over_kv_hz == (400e6, 800e6)
+    assert parameters.kp_over_kv[0] == (None, 0.36)
+    assert parameters.kp_over_kv[7] == (0.30, 0.36)
+
+
+@pytest.mark.parametrize("field", ["kp_over_kv", "kp_over_kv_hz"])
+def test_missing_gain_ratio_field_fails(field):
+    data = example()
+    del data[field]
+    with pytest.raises(ParameterError, match=field):
+        Parameters.from_dict(data)
+
+
+ROWS = [[None, 0.36]] * 3 + [[0.30, 0.36]] * 5
+
+
+@pytest.mark.parametrize("value", [
+    0.36,                                                      # one ratio for every band
+    ROWS[:7],                                                  # a band short
+    [row + [0.4] for row in ROWS],                             # a third column
+    [[None, 36.0]] * 3 + [[30.0, 36.0]] * 5,                   # percent
+    [[None, "0.36"]] * 3 + [[0.30, 0.36]] * 5,                 # text
+    [[None, float("nan")]] * 3 + [[0.30, 0.36]] * 5,
+    [[None, -0.36]] * 3 + [[0.30, 0.36]] * 5,
+    [[None, None]] * 8,                                        # nothing measured
+])
+def test_garbled_gain_ratio_table_fails(value):
+    with pytest.raises(ParameterError, match="kp_over_kv"):
+        Parameters.from_dict(example() | {"kp_over_kv": value})
+
+
+@pytest.mark.parametrize("value", [[800e6, 400e6], [400.0, 800.0], [800e6], 800e6, [400e6, "800e6"]])
+def test_garbled_gain_ratio_columns_fail(value):
+    with pytest.raises(ParameterError, match="kp_over_kv_hz"):
+        Parameters.from_dict(example() | {"kp_over_kv_hz": value})

@@ -1,9 +1,10 @@
 import numpy as np
 
 from hoysel.measure import crossings, strictly_increasing
+from hoysel.parameters import BANDS, GAIN_POINTS_HZ
 
 from .base import TARGET_HZ, BenchError, band_bits
-from .ring import Ring
+from .ring import Ring, band_crossing
 
 KV_STEP = 0.025  # half of the local K_v step
 VBP_INJECT = 5e-6  # into vbp, both ways, for K_p
@@ -15,23 +16,55 @@ KICK_TIMED_NS = 18.0  # ring edges from here on are compared with the run withou
 
 
 class GainsAndKicks:
-    """K_v and K_p at the 800 MHz point, and the ring's answer to pump 2's pulses."""
+    """K_v and K_p at each band's 400 and 800 MHz points, and the ring's answer to pump 2's pulses."""
 
     # GAINS
 
+    def gain_points(self):
+        """(band, frequency, vctrl) of every point at which the gains are measured.
+
+        A phase-step fit times one band only, so it takes that band's 800 MHz point alone.
+        """
+        if self.phase_step:
+            return [(self.op_band, TARGET_HZ, self.op_vctrl)]
+        points = []
+        for band, row in enumerate(self.tuning_hz):
+            for target in GAIN_POINTS_HZ:
+                vctrl = band_crossing(self.tuning_vctrl, row, self.low, self.high, target)
+                if vctrl is not None:
+                    points.append((band, target, vctrl))
+        return points
+
     def gains(self):
-        band, vctrl = self.op_band, self.op_vctrl
-        points = [Ring("vctrl_low", band, vctrl - KV_STEP, guess_hz=TARGET_HZ * 1.05),
-                  Ring("vctrl_high", band, vctrl + KV_STEP, guess_hz=TARGET_HZ / 1.05),
-                  Ring("vbp_up", band, vctrl, VBP_INJECT, guess_hz=TARGET_HZ),
-                  Ring("vbp_down", band, vctrl, -VBP_INJECT, guess_hz=TARGET_HZ)]
-        self.run_rings("gain", points)
-        point = {condition.name: condition.result for condition in points}
-        self.kv = (point["vctrl_low"]["hz"] - point["vctrl_high"]["hz"]) / (2 * KV_STEP)
-        vbp_move = point["vbp_up"]["vbp"] - point["vbp_down"]["vbp"]
-        if vbp_move <= 0:
-            raise BenchError("vbp did not follow the injected current")
-        self.kp = (point["vbp_down"]["hz"] - point["vbp_up"]["hz"]) / vbp_move
+        points = self.gain_points()
+        groups = []
+        for band, target, vctrl in points:
+            name = f"b{band}_{target / 1e6:.0f}"
+            groups.append([Ring(f"{name}_vctrl_low", band, vctrl - KV_STEP, guess_hz=target * 1.05),
+                           Ring(f"{name}_vctrl_high", band, vctrl + KV_STEP, guess_hz=target / 1.05),
+                           Ring(f"{name}_vbp_up", band, vctrl, VBP_INJECT, guess_hz=target),
+                           Ring(f"{name}_vbp_down", band, vctrl, -VBP_INJECT, guess_hz=target)])
+        self.run_rings("gain", [ring for group in groups for ring in group])
+
+        self.gain_table = {}
+        for (band, target, vctrl), group in zip(points, groups):
+            low, high, up, down = (ring.result for ring in group)
+            vbp_move = up["vbp"] - down["vbp"]
+            if vbp_move <= 0:
+                raise BenchError(f"band {band} at {target / 1e6:g} MHz: vbp did not follow the injected current")
+            self.gain_table[(band, target)] = {"vctrl": vctrl,
+                                               "kv": (low["hz"] - high["hz"]) / (2 * KV_STEP),
+                                               "kp": (down["hz"] - up["hz"]) / vbp_move}
+        point = self.gain_table.get((self.op_band, TARGET_HZ))
+        if point is None or abs(point["vctrl"] - self.op_vctrl) > 1e-6:
+            raise BenchError(f"the gains missed band {self.op_band}'s 800 MHz point at {self.op_vctrl:.4f} V")
+        self.kv, self.kp = point["kv"], point["kp"]
+
+    def kp_over_kv_table(self):
+        """K_p/K_v, one row a band and one column a frequency of GAIN_POINTS_HZ, None where not measured."""
+        return [[self.gain_table[(band, target)]["kp"] / self.gain_table[(band, target)]["kv"]
+                 if (band, target) in self.gain_table else None for target in GAIN_POINTS_HZ]
+                for band in range(BANDS)]
 
     # PUMP 2 KICKS
 

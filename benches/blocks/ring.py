@@ -17,24 +17,34 @@ PILOT_STEP = 40e-12
 PILOT_STOP = {0: 2.5e-9, 7: 4e-9}  # at the clamp floor, stretched as the loads' overdrive falls
 
 
+def band_crossing(vctrl_points, row, low, high, target):
+    """vctrl at which one band's curve crosses target inside the window, or None."""
+    # A monotone cubic through the log frequencies follows the bend of the curve between
+    # points, which a straight line misses by a few percent
+    curve = PchipInterpolator(vctrl_points, np.log(row))
+    found = []
+    for (v0, f0), (v1, f1) in zip(zip(vctrl_points, row), zip(vctrl_points[1:], row[1:])):
+        if v0 < low - 1e-9 or v1 > high + 1e-9:
+            continue
+        if min(f0, f1) <= target <= max(f0, f1):
+            if f0 == target or f1 == target:
+                found.append(v0 if f0 == target else v1)
+            else:
+                found.append(brentq(lambda v: curve(v) - math.log(target), v0, v1))
+    if not found:
+        return None
+    middle = (low + high) / 2
+    return float(min(found, key=lambda vctrl: abs(vctrl - middle)))
+
+
 def operating_point(vctrl_points, tuning_hz, low, high, target):
     """Band whose target crossing inside the window lies nearest mid-window, and its vctrl there."""
     middle = (low + high) / 2
     best = None
     for band, row in enumerate(tuning_hz):
-        # A monotone cubic through the log frequencies follows the bend of the curve between
-        # points, which a straight line misses by a few percent
-        curve = PchipInterpolator(vctrl_points, np.log(row))
-        for (v0, f0), (v1, f1) in zip(zip(vctrl_points, row), zip(vctrl_points[1:], row[1:])):
-            if v0 < low - 1e-9 or v1 > high + 1e-9:
-                continue
-            if min(f0, f1) <= target <= max(f0, f1):
-                if f0 == target or f1 == target:
-                    vctrl = v0 if f0 == target else v1
-                else:
-                    vctrl = brentq(lambda v: curve(v) - math.log(target), v0, v1)
-                if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-                    best = (band, float(vctrl))
+        vctrl = band_crossing(vctrl_points, row, low, high, target)
+        if vctrl is not None and (best is None or abs(vctrl - middle) < abs(best[1] - middle)):
+            best = (band, vctrl)
     if best is None:
         raise BenchError(f"no band reaches {target / 1e6:g} MHz inside the window")
     return best

@@ -20,7 +20,7 @@ REF_HZ = 100e6
 TOLERANCE = 0.02  # plotted total against the printed jitter_rms_ps
 FREE_RUNNING_DB = 0.1  # parameter file against the printed free-running points
 POINTS = 400
-SOURCES = {"vco": "ring", "pump": "pump 1 into C1", "bias": "bias generator (vbn, vbp)"}
+SOURCES = {"vco": "ring", "pump": "pump 1 into C1", "pump2": "pump 2 into vbp", "bias": "bias generator (vbn, vbp)"}
 PRINTED_POINTS = {"vco_pn_10khz_dbc_hz": 1e4, "vco_pn_1mhz_dbc_hz": 1e6, "vco_pn_10mhz_dbc_hz": 1e7}
 
 

@@ -13,8 +13,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from hoysel import spice  # noqa: E402
 from hoysel.measure import MeasurementError  # noqa: E402
-from model import (CLAMP_FLOOR, WINDOW_MARGIN, BenchError, Blocks, Context, Ring, cpu_minutes, log,  # noqa: E402
-                   pilot_stop)
+from model import cpu_minutes  # noqa: E402
+from blocks import Blocks  # noqa: E402
+from blocks.base import CLAMP_FLOOR, WINDOW_MARGIN, BenchError, Context, log  # noqa: E402
+from blocks.ring import Ring, pilot_stop  # noqa: E402
 from hoysel.parameters import BANDS  # noqa: E402
 
 WINDOW_LEVELS = 8  # from the fast window edge to the slow one, the clamp floor added below them

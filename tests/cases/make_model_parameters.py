@@ -2,8 +2,9 @@
 
 Its curves are simple shapes scaled to the order of the tt corner's figures in the design
 notes (K_v near 1.8 GHz/V and K_p near 0.65 GHz/V at 800 MHz, 13.4 uA a pump cell, four cells
-in pump 2, gm_r near 0.22 mS, a 215 MHz vbp pole, C1 from 29 to 67 pF). It is a test input and
-not a measured result.
+in pump 2, gm_r near 0.22 mS, a 215 MHz vbp pole, C1 from 29 to 67 pF). K_p/K_v is 0.36 at
+800 MHz and a chosen 0.30 at 400 MHz, so that the table's two columns differ. It is a test
+input and not a measured result.
 """
 
 import math
@@ -20,6 +21,20 @@ slope_per_v = 2.25                       # K_v / f, so 1.8 GHz/V at 800 MHz
 bank_ratio = 2.3                         # code 0 over code 7 at a fixed vctrl
 scales = [0.8e9 * bank_ratio ** ((3.5 - band) / 7) for band in range(8)]
 tuning = [[round(scale * math.exp(-slope_per_v * (v - 0.75)), -3) for v in vctrl] for scale in scales]
+
+# K_P OVER K_V: measured only where a band reaches the frequency inside the window
+window = (0.45, 1.10)
+gain_points_hz = (400e6, 800e6)
+ratio_at = {400e6: 0.30, 800e6: 0.36}
+
+
+def reaches(scale, target):
+    slowest, fastest = (scale * math.exp(-slope_per_v * (v - 0.75)) for v in reversed(window))
+    return slowest <= target <= fastest
+
+
+kp_over_kv = [[ratio_at[target] if reaches(scale, target) else None for target in gain_points_hz]
+              for scale in scales]
 
 
 # PUMPS: one cell's current follows the ring's tail, 13.4 uA at vctrl = 0.75 V
@@ -57,11 +72,12 @@ release_charge = [0.725e-12, 0.551e-12, 0.522e-12]
 parameters = Parameters.from_dict({
     "corner": "example",
     "vdd_v": 1.8,
-    "window_v": [0.45, 1.10],
+    "window_v": list(window),
     "clamp_v": 0.40,
     "tuning_vctrl_v": vctrl,
     "tuning_hz": tuning,
-    "kp_over_kv": 0.36,
+    "kp_over_kv_hz": list(gain_points_hz),
+    "kp_over_kv": kp_over_kv,
     "supply_per_v": -0.096,
     "vbp_vctrl_v": vbp_vctrl,
     "vbp_offset_v": offsets,
@@ -86,6 +102,7 @@ parameters = Parameters.from_dict({
     "noise_offset_hz": noise_offsets,
     "vco_phase_noise_dbc_hz": [-10.0, -40.0, -70.0, -90.0, -110.0, -130.0],
     "pump_noise_a2_hz": [1e-23, 1e-24, 2e-25, 1e-25, 1e-25, 1e-25],
+    "pump2_noise_a2_hz": [4e-23, 4e-24, 8e-25, 4e-25, 4e-25, 4e-25],
     "bias_noise_hz2_hz": [1e5, 1e4, 1e3, 200.0, 150.0, 120.0],
 })
 
