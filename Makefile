@@ -17,13 +17,30 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-# The unit tests, the ring's layout and extraction, and the logic's flow run side by side, as
-# many at once as there are cores up to three, before the sign-off runs that need all of them.
-PREPARE_JOBS = $(shell echo $$(( $(CORES) < 3 ? $(CORES) : 3 )))
+# The unit tests and the ring's layout and extraction run side by side first. On more than two
+# cores the logic's flow (about 4.5 minutes of wall time on its two cores) then runs beside the
+# sign-off runs: it holds an exclusive lock on build/flow.lock while it runs, and the benches that
+# read its results (flow, power and top) take a shared lock on that file first, so they wait for it
+# (hoysel/flow_reports.py). make test fails when the flow fails. On one or two cores the flow runs
+# before the sign-off runs. The flow's lines carry [flow], and its whole output is in
+# build/flow_make.log.
+PREPARE_JOBS = $(shell echo $$(( $(CORES) < 2 ? $(CORES) : 2 )))
+FLOW_LOCK := build/flow.lock
 
 test: venv
-	$(MAKE) --no-print-directory -j$(PREPARE_JOBS) unit extracted flow
-	$(MAKE) --no-print-directory signoff pending SIGNOFF_NEEDS=venv
+	$(MAKE) --no-print-directory -j$(PREPARE_JOBS) unit extracted
+	@if [ $(CORES) -le 2 ]; then \
+	  $(MAKE) --no-print-directory flow && $(MAKE) --no-print-directory signoff pending SIGNOFF_NEEDS=venv; exit $$?; \
+	fi; \
+	mkdir -p build && rm -f build/flow.status && : > build/flow_make.log && exec 9> $(FLOW_LOCK) && flock 9 || exit 1; \
+	echo "make flow, beside the sign-off runs"; \
+	{ $(MAKE) --no-print-directory flow > build/flow_make.log 2>&1 9>&-; echo $$? > build/flow.status; } & \
+	flow_pid=$$!; exec 9>&-; \
+	tail -n +1 --pid=$$flow_pid -F build/flow_make.log 2>/dev/null | sed -u "s/^/[flow] /" & \
+	status=0; HOYSEL_FLOW_LOCK=$(abspath $(FLOW_LOCK)) $(MAKE) --no-print-directory signoff SIGNOFF_NEEDS=venv || status=1; \
+	wait $$flow_pid; sleep 1; \
+	echo "make flow: exit $$(cat build/flow.status)"; [ "$$(cat build/flow.status)" = 0 ] || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -10,14 +10,15 @@ sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hoysel.flow_reports import ReportError, figures  # noqa: E402
+from hoysel.flow_reports import ReportError, figures, wait_for_flow  # noqa: E402
 
-# make flow builds here before signoff runs, and this bench only reads what it left.
+# make flow builds here, before signoff runs or beside it (make test), and this bench only reads what it left.
 FLOW_WORK = ROOT / "build" / "flow"
 
 
 def main():
     try:
+        wait_for_flow()
         values = figures(Path(os.environ.get("HOYSEL_FLOW_WORK", FLOW_WORK)), ROOT)
     except (ReportError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -102,11 +102,10 @@ def parameter_fields(blocks):
         "pump2_dn_a": blocks.pump_current["pump2_dn"],
         "pfd_reset_s": blocks.pfd_reset,
         "c1_f": blocks.c1_f,
-        "kick_band": blocks.op_band,
-        "kick_vctrl_v": round(blocks.op_vctrl, 4),
-        "kick_pulse_s": blocks.kick_pulses,
-        "kick_delay_s": blocks.kick_delays,
     } | blocks.pfd_charge_fields()
+    if blocks.kick_pulses is not None:
+        fields |= {"kick_band": blocks.op_band, "kick_vctrl_v": round(blocks.op_vctrl, 4),
+                   "kick_pulse_s": blocks.kick_pulses, "kick_delay_s": blocks.kick_delays}
     if blocks.phase_step:
         return fields
     return fields | {

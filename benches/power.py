@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from hoysel import spice  # noqa: E402
+from hoysel.flow_reports import wait_for_flow  # noqa: E402
 from hoysel.measure import MeasurementError, crossings, strictly_increasing  # noqa: E402
 from hoysel.power import checked_total, cycle_average, held_level  # noqa: E402
 from model import cpu_minutes, subcircuit_ports  # noqa: E402
@@ -460,6 +461,7 @@ def logic_power(header, folder, vdd):
     its state from LOGIC_SETTLED_NS to the deck's first edge. The average runs over the whole
     cycles from that edge, and the status byte must read as in Icarus, locked, through them.
     """
+    wait_for_flow()
     if not GATES.is_file():
         raise PowerError(f"the routed gate netlist {GATES.relative_to(ROOT)} is missing; build the flow first")
     pdk = os.environ.get("PDK_ROOT")

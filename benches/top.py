@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from hoysel import spice  # noqa: E402
 from hoysel import top  # noqa: E402
+from hoysel.flow_reports import wait_for_flow  # noqa: E402
 from hoysel.measure import MeasurementError, crossings, hold_phase, phase_errors, strictly_increasing  # noqa: E402
 from model import cpu_minutes  # noqa: E402
 import power  # noqa: E402
@@ -530,6 +531,8 @@ def main():
                                temp=float(os.environ.get("SIGNOFF_TEMP", "25")))
     context.folder.mkdir(parents=True, exist_ok=True)
     source = os.environ.get("HOYSEL_TOP_LOGIC", "gates")
+    if source == "gates":
+        wait_for_flow()
     figures = bench(context, source, arguments == ["--lock"] or os.environ.get("HOYSEL_TOP_LOCK") == "1")
     for name, value in figures:
         print(f"{name} = {value}", flush=True)

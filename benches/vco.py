@@ -30,7 +30,6 @@ DIVIDER_PERIODS = 3  # output periods counted against the ring
 SOURCE_DIVIDER_PERIODS = 8  # output periods timed against the source at 1.1 times ring_max
 BAND_DIVIDER_PERIODS = 2  # output periods counted at each band's operating points
 PUMP2_COUNT = 4  # pump-2 cells on vbp in pll_core
-PUMP_SHARE = 20.8  # a pump cell's 1 um finger against a tail of sixteen 1.3 um fingers
 DIVIDE_BY = 8
 SLOW_TARGET_MHZ = 400.0
 DRIFT_FROM = 50e-9  # open-ring drift is timed from here to DRIFT_TO
@@ -662,9 +661,10 @@ def main():
         raise RuntimeError("no band reaches %g MHz inside the window" % TARGET_MHZ)
     band, vctrl = best
 
-    # GAINS AT EACH CODE
-    # A vctrl pair around each code's 800 MHz (and 400 MHz) point gives K_v and the refined
-    # vctrl, where the divider is counted.
+    # OPERATING POINTS OF EACH CODE
+    # Each code's 800 MHz and 400 MHz points, where its divider is counted, come from a log
+    # interpolation of its three sweep points. Only the searched point is refined by a vctrl pair,
+    # which also gives its K_v; the model bench measures K_v and K_p at every code's points.
     targets = []
     for code in range(8):
         points = [(low, by_name["band%d_fast" % code]["mhz"]),
@@ -675,22 +675,27 @@ def main():
             if estimate is None:
                 log("band %d does not reach %g MHz inside the window" % (code, target))
                 continue
-            targets.append((code, target, min(max(estimate, low + VCTRL_STEP), high - VCTRL_STEP)))
-    pairs = []
-    for code, target, estimate in targets:
-        for side, offset in (("low", -VCTRL_STEP), ("high", VCTRL_STEP)):
-            pairs.append(Condition("band%d_%d_vctrl_%s" % (code, target, side), code, estimate + offset,
-                                   spread=1.15, guess_mhz=target))
+            targets.append((code, target, estimate))
+    searched = [(code, target, estimate) for code, target, estimate in targets
+                if (code, target) == (band, TARGET_MHZ)]
+    if not searched:
+        raise RuntimeError("no 800 MHz point for band %d" % band)
+    estimate = min(max(searched[0][2], low + VCTRL_STEP), high - VCTRL_STEP)
+    pairs = [Condition("band%d_%d_vctrl_%s" % (band, TARGET_MHZ, side), band, estimate + offset,
+                       spread=1.15, guess_mhz=TARGET_MHZ)
+             for side, offset in (("low", -VCTRL_STEP), ("high", VCTRL_STEP))]
     run_all("pair", pairs, netlist_text, workers=2)
     by_name.update({condition.name: condition.result for condition in pairs})
+    below = by_name["band%d_%d_vctrl_low" % (band, TARGET_MHZ)]["mhz"]
+    above = by_name["band%d_%d_vctrl_high" % (band, TARGET_MHZ)]["mhz"]
+    kv = (below - above) / (2 * VCTRL_STEP)
 
     operating = []
     checks = []
-    for code, target, estimate in targets:
-        below = by_name["band%d_%d_vctrl_low" % (code, target)]["mhz"]
-        above = by_name["band%d_%d_vctrl_high" % (code, target)]["mhz"]
-        vctrl = (estimate - VCTRL_STEP) + 2 * VCTRL_STEP * (math.log(target) - math.log(below)) \
-            / (math.log(above) - math.log(below))
+    for code, target, vctrl in targets:
+        if (code, target) == (band, TARGET_MHZ):
+            vctrl = (estimate - VCTRL_STEP) + 2 * VCTRL_STEP * (math.log(target) - math.log(below)) \
+                / (math.log(above) - math.log(below))
         vctrl = min(max(vctrl, low), high)
         name = "band%d_%d" % (code, target)
         centre = Condition(name + "_centre", code, vctrl, spread=1.1, guess_mhz=target)
@@ -699,7 +704,7 @@ def main():
         # The centre nearest 800 MHz is also the open-ring drift run, a microsecond with vctrl
         # held, and its divider is counted over the whole run
         centre.drift = (code, target) == (band, TARGET_MHZ)
-        operating.append((code, target, vctrl, (below - above) / (2 * VCTRL_STEP)))
+        operating.append((code, target, vctrl))
         checks.append(centre)
     if divider_present:
         floor_step = (by_name["band0_fast"]["mhz"] / by_name["band7_fast"]["mhz"] - 1.0) / 7.0
@@ -719,29 +724,28 @@ def main():
     # LOOP CAPACITOR AT EACH CODE
     c1 = {}
     if has_cell("loop_cap", netlist_text):
-        levels = {code: vctrl for code, target, vctrl, _ in operating if target == TARGET_MHZ}
+        levels = {code: vctrl for code, target, vctrl in operating if target == TARGET_MHZ}
         c1 = run_loop_cap({code: levels.get(code, mid) for code in range(8)})
     else:
-        log("loop_cap not in the netlist: no loop estimates")
+        log("loop_cap not in the netlist: no C1 figures")
+    for code in range(8):
+        if code in c1:
+            figures.append(("c1_band%d_pf" % code, c1[code] * 1e12))
 
-    # GAINS AND CURRENTS
-    # I_cp1 is about a 21st of a tail.
-    estimates = {}
-    for code, target, vctrl, kv in operating:
+    # CURRENTS AT EACH POINT AND THE SEARCHED POINT'S GAIN
+    for code, target, vctrl in operating:
         name = "band%d_%d" % (code, target)
         centre = by_name[name + "_centre"]
-        if kv <= 0:
-            raise RuntimeError("no gain at %s" % name)
         tail = centre["ring_ma"] * 1e-3 / 5
         suffix = "" if target == TARGET_MHZ else "_%d" % target
         figures += [
-            ("kv_band%d%s_mhz_per_v" % (code, suffix), kv),
             ("tail_band%d%s_ua" % (code, suffix), tail * 1e6),
             ("vctrl_band%d%s_v" % (code, suffix), vctrl),
             ("point_band%d%s_mhz" % (code, suffix), centre["mhz"]),
         ]
-        estimates[(code, target)] = tail / PUMP_SHARE * kv
         if (code, target) == (band, TARGET_MHZ):
+            if kv <= 0:
+                raise RuntimeError("no gain at %s" % name)
             figures += [
                 ("kv_band", band),
                 ("kv_vctrl_v", vctrl),
@@ -754,30 +758,6 @@ def main():
                 ("ring_mw", centre["ring_ma"] * VDD),
                 ("bias_mw", centre["bias_ma"] * VDD),
             ]
-
-    # C1 AGAINST THE GAIN
-    # Holding fN / fref at 800 MHz asks for C1 in proportion to I_cp1 K_v at each code.
-    for code in range(8):
-        if code in c1:
-            figures.append(("c1_band%d_pf" % code, c1[code] * 1e12))
-    reference = estimates.get((band, TARGET_MHZ))
-    if reference and band in c1:
-        for code in range(8):
-            if (code, TARGET_MHZ) in estimates:
-                figures.append(("c1_wanted_band%d_pf" % code,
-                                c1[band] * estimates[(code, TARGET_MHZ)] / reference * 1e12))
-    codes = sorted(code for code, target in estimates if target == TARGET_MHZ and code in c1)
-    if len(codes) >= 2:
-        first, last = codes[0], codes[-1]
-        wanted = estimates[(last, TARGET_MHZ)] / estimates[(first, TARGET_MHZ)]
-        built = c1[last] / c1[first]
-        log("C1 from band %d to band %d: bank %.3f, wanted %.3f" % (first, last, built, wanted))
-        figures += [
-            ("c1_ratio_span_first_band", first),
-            ("c1_ratio_span_last_band", last),
-            ("c1_ratio_bank", built),
-            ("c1_ratio_wanted", wanted),
-        ]
 
     # DIVIDER AT EACH BAND
     # Each band's 800 MHz, 400 MHz and clamp-floor point, the ring driving its own d2s and divider.

@@ -1054,6 +1054,36 @@ Benches
   the plot kept the curves of commit b9768c2. It now imports them from ``benches/blocks``. The
   sweep of the wider ring at the three corners took 8.5 minutes of wall time and 15.1 CPU
   minutes, with no failed point.
+- **The VBP-buffer fault reran the whole model bench.** The fault that restores the full-size
+  VBP buffer must move a row of the model, and its row was peaking_ref100, so signoff reran the
+  model bench, noise, ripple, acquisition and every band's blocks included, at all three
+  corners: 46.3 CPU minutes in the clean-clone CI run at f4d1606, and most of the fault stage's
+  13.8 minutes. The dynamics bench (``benches/dynamics.py``) now measures only what the
+  transfer at a 100 MHz reference reads: the middle preset level, the band that the search
+  keeps from ring runs at that level, that band's tuning curve, K_v and K_p at its 800 MHz
+  point, both pumps' currents and PFD charges, C1, vbp's curves and pole and the PFD's reset. It
+  prints the project row dynamics_peaking_ref100 under the specification's peaking bound, and the
+  fault names that row. Pump 2's kicks on the ring are left out: on the parameter file of a
+  model bench run at tt on this tree, the transfer gave 0.94063 dB and 4.984% with and without
+  the kick fields alike, while leaving out the PFD charge fields moved it to 1.018 dB and 4.545%,
+  so the charges stay. ``signoff sim signoff/hoysel.toml dynamics --corner tt`` gave band 1,
+  0.94035 dB and 4.985% (the model bench 0.94063 dB and 4.984%) in 2.72 CPU minutes against
+  18.05 for the model bench beside it, and 7.006 dB with the fault's patch applied to a copy.
+- **The vco bench timed K_v at every band's points, which no row reads.** It ran a vctrl pair
+  around each band's 800 and 400 MHz estimates (28 runs) to place the centre runs where the
+  divider is counted and to print each band's K_v, which the model bench measures for the
+  model. Only the searched point's pair is left, for ring_point_vctrl and K_v/f, and the other
+  centres sit where a log interpolation of the band's three sweep points puts 800 and 400 MHz.
+  ``signoff sim signoff/hoysel.toml vco --corner tt`` gave every row's value as before (the
+  same 22 divider points, all counting 8), with 15 CPU seconds in the pair stage against 188
+  (11.19 against 13.41 CPU minutes for the bench, the earlier run beside the model and loop
+  benches). The bench no longer prints each band's K_v or C1 wanted against the gain.
+- **The flow held back the sign-off runs.** ``make test`` ran the unit tests, the extraction
+  and the flow side by side and started signoff when all three had ended, about 4.5 minutes
+  later, for the flow, on two of eight cores. Only the flow, power and top benches read the
+  flow's results, so on more than two cores the flow now runs beside the sign-off runs. It holds
+  an exclusive lock on build/flow.lock while it runs, those three benches take a shared lock on
+  it before they read its results, and ``make test`` fails when the flow fails.
 
 Model bench
 -----------

@@ -15,8 +15,9 @@ JITTER_BAND_HZ = (1e4, 50e6)
 
 def operating_vctrl(parameters, band, target_hz):
     """vctrl at which the band runs at target_hz with vbp at rest, or None outside the window."""
-    loop = Loop(parameters, target_hz / N, band)
     low, high = parameters.window_v
+    # The tuning curves alone are read, so the loop starts mid-window and needs no droop level
+    loop = Loop(parameters, target_hz / N, band, 0.5 * (low + high))
     f_low, f_high = loop.f_band(high), loop.f_band(low)
     if not min(f_low, f_high) <= target_hz <= max(f_low, f_high):
         return None

@@ -1,5 +1,9 @@
+import fcntl
 import hashlib
+import os
 import re
+import sys
+import time
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
@@ -12,6 +16,25 @@ ENDPOINT = re.compile(r"^\S.*\s(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+\((M
 
 class ReportError(Exception):
     pass
+
+
+def wait_for_flow():
+    """Waits while make test's flow still runs beside the sign-off runs, and returns the seconds waited.
+
+    make test holds an exclusive lock on the file that HOYSEL_FLOW_LOCK names for as long as the
+    flow runs, and a bench that reads the flow's results takes a shared lock on it first. Without
+    the variable, as under signoff sim, nothing waits and the results must be there already.
+    """
+    path = os.environ.get("HOYSEL_FLOW_LOCK")
+    if not path:
+        return 0.0
+    started = time.time()
+    with open(path) as handle:
+        fcntl.flock(handle, fcntl.LOCK_SH)
+    waited = time.time() - started
+    if waited >= 1:
+        print(f"waited {waited:.0f} s for the flow to end", file=sys.stderr, flush=True)
+    return waited
 
 
 def sections(text):

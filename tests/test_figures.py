@@ -36,6 +36,16 @@ def test_operating_vctrl(parameters, target):
     assert Loop(parameters, 100e6, BAND).f_band(vctrl) == pytest.approx(target, rel=1e-9)
 
 
+def test_operating_vctrl_needs_no_acquisition_fields(parameters):
+    # A phase-step or dynamics fit holds no droop level, and the operating point reads the
+    # tuning curves alone
+    from hoysel.parameters import ACQUISITION_FIELDS
+
+    bare = dataclasses.replace(parameters, **{name: None for name in ACQUISITION_FIELDS})
+    assert not bare.has_acquisition
+    assert figures.operating_vctrl(bare, BAND, 800e6) == figures.operating_vctrl(parameters, BAND, 800e6)
+
+
 def test_operating_vctrl_outside_the_window(parameters):
     assert figures.operating_vctrl(parameters, BAND, 3e9) is None
     assert figures.operating_vctrl(parameters, BAND, 100e6) is None

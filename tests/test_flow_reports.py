@@ -107,3 +107,46 @@ def test_results_of_other_sources_fail(tmp_path):
     (folder / "sources.sha256").write_text("0" * 64 + "\n")
     with pytest.raises(ReportError, match="older"):
         figures(folder, ROOT)
+
+
+# WAITING FOR THE FLOW BESIDE THE SIGN-OFF RUNS
+
+def test_wait_for_flow_without_the_lock_variable_returns_at_once(monkeypatch):
+    from hoysel.flow_reports import wait_for_flow
+
+    monkeypatch.delenv("HOYSEL_FLOW_LOCK", raising=False)
+    assert wait_for_flow() == 0.0
+
+
+def test_wait_for_flow_waits_while_the_lock_is_held(tmp_path, monkeypatch):
+    import fcntl
+    import threading
+    import time
+
+    from hoysel.flow_reports import wait_for_flow
+
+    lock = tmp_path / "flow.lock"
+    holder = open(lock, "w")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    monkeypatch.setenv("HOYSEL_FLOW_LOCK", str(lock))
+    released = []
+
+    def release():
+        time.sleep(0.5)
+        released.append(time.time())
+        holder.close()
+
+    thread = threading.Thread(target=release)
+    thread.start()
+    wait_for_flow()
+    ended = time.time()
+    thread.join()
+    assert released and ended >= released[0]
+
+
+def test_wait_for_flow_fails_on_a_missing_lock_file(tmp_path, monkeypatch):
+    from hoysel.flow_reports import wait_for_flow
+
+    monkeypatch.setenv("HOYSEL_FLOW_LOCK", str(tmp_path / "absent.lock"))
+    with pytest.raises(OSError):
+        wait_for_flow()

@@ -105,6 +105,7 @@ class DeckBuilder:
         self.runs = []
         self.phase_step = False
         self.start_level = None  # set for a phase-step fit, whose curves are read only near it
+        self.kick_pulses = self.kick_delays = None  # set by the kick deck, which the dynamics bench leaves out
         self.lock = threading.Lock()
         self.figures = []
         self.low = WINDOW_MARGIN

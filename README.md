@@ -181,7 +181,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/hoysel.t
 | Folder | Contents |
 |---|---|
 | `blocks/` | One SPICE subcircuit a file on kit devices, with the reason for each size beside it. `pll_core.spice` is the parent that the decks include, and `hoysel.spice` the top cell, which joins pll_core to pll_ctrl and leaves the logic's subcircuit to each deck (the routed gate netlist on kit cells, or a d_cosim wrapper). |
-| `benches/` | ngspice decks and command benches (Python) that `signoff` runs. `top.py` runs the top cell from reset into the first search count, with the logic's gate netlist in Icarus through d_cosim and the core on transistors. |
+| `benches/` | ngspice decks and command benches (Python) that `signoff` runs. `top.py` runs the top cell from reset into the first search count, with the logic's gate netlist in Icarus through d_cosim and the core on transistors. `dynamics.py` measures only the blocks that set the loop's transfer at a 100 MHz reference, for the row that the VBP-buffer fault must fail. |
 | `rtl/` | The control logic, `pll_ctrl.sv` (SystemVerilog). |
 | `driver/` | The bring-up driver in C, which also builds as C++ (`doc/driver.rst`). `make driver` builds it into `build/driver`. |
 | `tb/` | The cocotb bench that closes the logic's loop around the loop model, with the driver's cases, the Icarus reset test, and `acquire.py`, which the model bench runs for lock and relock times. |
