@@ -17,30 +17,23 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # TESTS
-# The unit tests and the ring's layout and extraction run side by side first. On more than two
-# cores the logic's flow (about 4.5 minutes of wall time on its two cores) then runs beside the
-# sign-off runs: it holds an exclusive lock on build/flow.lock while it runs, and the benches that
-# read its results (flow, power and top) take a shared lock on that file first, so they wait for it
-# (hoysel/flow_reports.py). make test fails when the flow fails. On one or two cores the flow runs
-# before the sign-off runs. The flow's lines carry [flow], and its whole output is in
-# build/flow_make.log.
+# The unit tests and the ring's layout and extraction run side by side first. Where the pool below
+# has a slot (more than four cores), the logic's flow (about 4.5 minutes of wall time on its two
+# threads) then runs beside the sign-off runs on that slot, which it returns to the pool when it
+# ends (FLOW_BESIDE). It holds an exclusive lock on build/flow.lock while it runs, and the benches
+# that read its results (flow, power and top) take a shared lock on that file first, so they wait
+# for it (hoysel/flow_reports.py). Elsewhere the flow runs before the sign-off runs. make test
+# fails when the flow fails.
 PREPARE_JOBS = $(shell echo $$(( $(CORES) < 2 ? $(CORES) : 2 )))
 FLOW_LOCK := build/flow.lock
 
 test: venv
 	$(MAKE) --no-print-directory -j$(PREPARE_JOBS) unit extracted
-	@if [ $(CORES) -le 2 ]; then \
-	  $(MAKE) --no-print-directory flow && $(MAKE) --no-print-directory signoff pending SIGNOFF_NEEDS=venv; exit $$?; \
-	fi; \
-	mkdir -p build && rm -f build/flow.status && : > build/flow_make.log && exec 9> $(FLOW_LOCK) && flock 9 || exit 1; \
-	echo "make flow, beside the sign-off runs"; \
-	{ $(MAKE) --no-print-directory flow > build/flow_make.log 2>&1 9>&-; echo $$? > build/flow.status; } & \
-	flow_pid=$$!; exec 9>&-; \
-	tail -n +1 --pid=$$flow_pid -F build/flow_make.log 2>/dev/null | sed -u "s/^/[flow] /" & \
-	status=0; HOYSEL_FLOW_LOCK=$(abspath $(FLOW_LOCK)) $(MAKE) --no-print-directory signoff SIGNOFF_NEEDS=venv || status=1; \
-	wait $$flow_pid; sleep 1; \
-	echo "make flow: exit $$(cat build/flow.status)"; [ "$$(cat build/flow.status)" = 0 ] || status=1; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	@if [ $(POOL_SLOTS) -ge 1 ]; then \
+	  $(MAKE) --no-print-directory signoff SIGNOFF_NEEDS=venv FLOW_BESIDE=1; status=$$?; \
+	else \
+	  $(MAKE) --no-print-directory flow && $(MAKE) --no-print-directory signoff SIGNOFF_NEEDS=venv; status=$$?; \
+	fi; $(MAKE) --no-print-directory pending; exit $$status
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -60,31 +53,48 @@ unit: venv
 # its last line, the verdict, is printed again at the end.
 CORES ?= $(shell nproc)
 SIGNOFF_CORES ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) * 3 / 4 : 1 )))
+POOL_SLOTS = $(shell echo $$(( $(CORES) - $(SIGNOFF_CORES) - 1 )))
 POOL := build/simulator_pool
+FLOW_BESIDE ?= 0
 
 # The pool with $(1) slots, for the recipe line that follows
 define pool
 rm -rf $(POOL) && mkdir -p $(POOL) && for slot in $$(seq $(1)); do : > $(POOL)/slot$$slot; done
 endef
 
+# RELEASE=1 runs both configurations with --release (the release bars, nothing open).
+RELEASE ?= 0
+
 # What signoff needs built first; make test has built the layout and its extraction already.
 SIGNOFF_NEEDS ?= venv layout extracted
 
 signoff: $(SIGNOFF_NEEDS)
-	@$(call pool,$$(( $(CORES) - $(SIGNOFF_CORES) - 1 )))
+	@$(call pool,$$(( $(POOL_SLOTS) - $(FLOW_BESIDE) )))
 	@status=0; pids=""; names=""; export HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)); \
+	if [ $(FLOW_BESIDE) = 1 ]; then \
+	  rm -f build/flow.status && : > build/flow_make.log && exec 9> $(FLOW_LOCK) && flock 9 || exit 1; \
+	  echo "make flow, beside the sign-off runs on one slot of the pool"; \
+	  { $(MAKE) --no-print-directory flow > build/flow_make.log 2>&1 9>&-; echo $$? > build/flow.status; \
+	    : > $(POOL)/slot_flow; } & \
+	  flow_pid=$$!; exec 9>&-; export HOYSEL_FLOW_LOCK=$(abspath $(FLOW_LOCK)); \
+	  tail -n +1 --pid=$$flow_pid -F build/flow_make.log 2>/dev/null | sed -u "s/^/[flow] /" & \
+	fi; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); names="$$names $$name"; \
 	  jobs=$(SIGNOFF_CORES); [ $$name = hoysel ] || jobs=1; \
-	  echo "signoff run $$config -j $$jobs"; \
-	  { signoff run $$config -j $$jobs > build/signoff_$$name.log 2>&1; \
+	  echo "signoff run $$config -j $$jobs $(if $(filter 1,$(RELEASE)),--release)"; \
+	  { signoff run $$config -j $$jobs $(if $(filter 1,$(RELEASE)),--release) > build/signoff_$$name.log 2>&1; \
 	    echo $$? > build/signoff_$$name.status; \
 	    [ $(CORES) -gt 1 ] && for slot in $$(seq $$jobs); do : > $(POOL)/slot_$${name}_$$slot; done; } & \
 	  pid=$$!; pids="$$pids $$pid"; \
 	  tail -n +1 --pid=$$pid -F build/signoff_$$name.log 2>/dev/null | sed -u "s/^/[$$name] /" & \
 	  [ $(CORES) -gt 1 ] || wait $$pid; \
 	done; for pid in $$pids; do wait $$pid; done; sleep 2; \
+	if [ $(FLOW_BESIDE) = 1 ]; then \
+	  wait $$flow_pid; echo "make flow: exit $$(cat build/flow.status)"; \
+	  [ "$$(cat build/flow.status)" = 0 ] || status=1; \
+	fi; \
 	for name in $$names; do \
 	  echo "signoff/$$name.toml: $$(tail -n 1 build/signoff_$$name.log) (exit $$(cat build/signoff_$$name.status))"; \
 	  [ "$$(cat build/signoff_$$name.status)" = 0 ] || status=1; \

@@ -1,4 +1,4 @@
-Hoysel PFD bench: late, early and aligned feedback at 100 MHz, and the lock window
+Hoysel PFD bench: late, early and aligned feedback at 100 MHz, the wide flag, the lock pulses and the outside flag in lock
 
 * CLOCK DRIVERS
 .subckt bench_inverter in out vdd vss
@@ -54,65 +54,6 @@ xlate ref_late fb_late rst_n up_late dn_late wide_late outside_wide_late vctrl v
 xearly ref_early fb_early rst_n up_early dn_early wide_early outside_wide_early vctrl vbn vdd vss bench_case
 xlock ref_lock fb_lock rst_n up_lock dn_lock wide_lock outside_lock vctrl vbn vdd vss bench_case
 
-* WINDOW CASES
-* Feedback late and early by each offset in ps, every case with its own drivers.
-vfb_late_55 fb_late_55_source 0 pulse(0 {vdd} 2055p 70p 70p 4.93n 10n)
-xref_late_55_clock ref_source ref_late_55 vdd vss bench_clock
-xlate_55_clock fb_late_55_source fb_late_55 vdd vss bench_clock
-xlate_55 ref_late_55 fb_late_55 rst_n up_late_55 dn_late_55 wide_late_55 outside_late_55 vctrl vbn vdd vss bench_case
-vfb_late_75 fb_late_75_source 0 pulse(0 {vdd} 2075p 70p 70p 4.93n 10n)
-xref_late_75_clock ref_source ref_late_75 vdd vss bench_clock
-xlate_75_clock fb_late_75_source fb_late_75 vdd vss bench_clock
-xlate_75 ref_late_75 fb_late_75 rst_n up_late_75 dn_late_75 wide_late_75 outside_late_75 vctrl vbn vdd vss bench_case
-vfb_late_90 fb_late_90_source 0 pulse(0 {vdd} 2090p 70p 70p 4.93n 10n)
-xref_late_90_clock ref_source ref_late_90 vdd vss bench_clock
-xlate_90_clock fb_late_90_source fb_late_90 vdd vss bench_clock
-xlate_90 ref_late_90 fb_late_90 rst_n up_late_90 dn_late_90 wide_late_90 outside_late_90 vctrl vbn vdd vss bench_case
-vfb_late_105 fb_late_105_source 0 pulse(0 {vdd} 2105p 70p 70p 4.93n 10n)
-xref_late_105_clock ref_source ref_late_105 vdd vss bench_clock
-xlate_105_clock fb_late_105_source fb_late_105 vdd vss bench_clock
-xlate_105 ref_late_105 fb_late_105 rst_n up_late_105 dn_late_105 wide_late_105 outside_late_105 vctrl vbn vdd vss bench_case
-vfb_late_120 fb_late_120_source 0 pulse(0 {vdd} 2120p 70p 70p 4.93n 10n)
-xref_late_120_clock ref_source ref_late_120 vdd vss bench_clock
-xlate_120_clock fb_late_120_source fb_late_120 vdd vss bench_clock
-xlate_120 ref_late_120 fb_late_120 rst_n up_late_120 dn_late_120 wide_late_120 outside_late_120 vctrl vbn vdd vss bench_case
-vfb_late_135 fb_late_135_source 0 pulse(0 {vdd} 2135p 70p 70p 4.93n 10n)
-xref_late_135_clock ref_source ref_late_135 vdd vss bench_clock
-xlate_135_clock fb_late_135_source fb_late_135 vdd vss bench_clock
-xlate_135 ref_late_135 fb_late_135 rst_n up_late_135 dn_late_135 wide_late_135 outside_late_135 vctrl vbn vdd vss bench_case
-vfb_late_200 fb_late_200_source 0 pulse(0 {vdd} 2200p 70p 70p 4.93n 10n)
-xref_late_200_clock ref_source ref_late_200 vdd vss bench_clock
-xlate_200_clock fb_late_200_source fb_late_200 vdd vss bench_clock
-xlate_200 ref_late_200 fb_late_200 rst_n up_late_200 dn_late_200 wide_late_200 outside_late_200 vctrl vbn vdd vss bench_case
-vfb_early_55 fb_early_55_source 0 pulse(0 {vdd} 1945p 70p 70p 4.93n 10n)
-xref_early_55_clock ref_source ref_early_55 vdd vss bench_clock
-xearly_55_clock fb_early_55_source fb_early_55 vdd vss bench_clock
-xearly_55 ref_early_55 fb_early_55 rst_n up_early_55 dn_early_55 wide_early_55 outside_early_55 vctrl vbn vdd vss bench_case
-vfb_early_75 fb_early_75_source 0 pulse(0 {vdd} 1925p 70p 70p 4.93n 10n)
-xref_early_75_clock ref_source ref_early_75 vdd vss bench_clock
-xearly_75_clock fb_early_75_source fb_early_75 vdd vss bench_clock
-xearly_75 ref_early_75 fb_early_75 rst_n up_early_75 dn_early_75 wide_early_75 outside_early_75 vctrl vbn vdd vss bench_case
-vfb_early_90 fb_early_90_source 0 pulse(0 {vdd} 1910p 70p 70p 4.93n 10n)
-xref_early_90_clock ref_source ref_early_90 vdd vss bench_clock
-xearly_90_clock fb_early_90_source fb_early_90 vdd vss bench_clock
-xearly_90 ref_early_90 fb_early_90 rst_n up_early_90 dn_early_90 wide_early_90 outside_early_90 vctrl vbn vdd vss bench_case
-vfb_early_105 fb_early_105_source 0 pulse(0 {vdd} 1895p 70p 70p 4.93n 10n)
-xref_early_105_clock ref_source ref_early_105 vdd vss bench_clock
-xearly_105_clock fb_early_105_source fb_early_105 vdd vss bench_clock
-xearly_105 ref_early_105 fb_early_105 rst_n up_early_105 dn_early_105 wide_early_105 outside_early_105 vctrl vbn vdd vss bench_case
-vfb_early_120 fb_early_120_source 0 pulse(0 {vdd} 1880p 70p 70p 4.93n 10n)
-xref_early_120_clock ref_source ref_early_120 vdd vss bench_clock
-xearly_120_clock fb_early_120_source fb_early_120 vdd vss bench_clock
-xearly_120 ref_early_120 fb_early_120 rst_n up_early_120 dn_early_120 wide_early_120 outside_early_120 vctrl vbn vdd vss bench_case
-vfb_early_135 fb_early_135_source 0 pulse(0 {vdd} 1865p 70p 70p 4.93n 10n)
-xref_early_135_clock ref_source ref_early_135 vdd vss bench_clock
-xearly_135_clock fb_early_135_source fb_early_135 vdd vss bench_clock
-xearly_135 ref_early_135 fb_early_135 rst_n up_early_135 dn_early_135 wide_early_135 outside_early_135 vctrl vbn vdd vss bench_case
-vfb_early_200 fb_early_200_source 0 pulse(0 {vdd} 1800p 70p 70p 4.93n 10n)
-xref_early_200_clock ref_source ref_early_200 vdd vss bench_clock
-xearly_200_clock fb_early_200_source fb_early_200 vdd vss bench_clock
-xearly_200 ref_early_200 fb_early_200 rst_n up_early_200 dn_early_200 wide_early_200 outside_early_200 vctrl vbn vdd vss bench_case
-
 .csparam half={vdd/2}
 .csparam clock_high={0.95*vdd}
 .option method=trap
@@ -144,225 +85,12 @@ echo "wide_lock = $&wide_lock"
 
 * OUTSIDE FLAG BEFORE THE LAST REFERENCE EDGE
 meas tran outside_lock_v find v(outside_lock) at=19n
-meas tran outside_late_55_v find v(outside_late_55) at=19n
-meas tran outside_late_75_v find v(outside_late_75) at=19n
-meas tran outside_late_90_v find v(outside_late_90) at=19n
-meas tran outside_late_105_v find v(outside_late_105) at=19n
-meas tran outside_late_120_v find v(outside_late_120) at=19n
-meas tran outside_late_135_v find v(outside_late_135) at=19n
-meas tran outside_late_200_v find v(outside_late_200) at=19n
-meas tran outside_early_55_v find v(outside_early_55) at=19n
-meas tran outside_early_75_v find v(outside_early_75) at=19n
-meas tran outside_early_90_v find v(outside_early_90) at=19n
-meas tran outside_early_105_v find v(outside_early_105) at=19n
-meas tran outside_early_120_v find v(outside_early_120) at=19n
-meas tran outside_early_135_v find v(outside_early_135) at=19n
-meas tran outside_early_200_v find v(outside_early_200) at=19n
 let raised_lock = 0
 if outside_lock_v gt half
   let raised_lock = 1
 end
-let raised_late_55 = 0
-if outside_late_55_v gt half
-  let raised_late_55 = 1
-end
-let raised_late_75 = 0
-if outside_late_75_v gt half
-  let raised_late_75 = 1
-end
-let raised_late_90 = 0
-if outside_late_90_v gt half
-  let raised_late_90 = 1
-end
-let raised_late_105 = 0
-if outside_late_105_v gt half
-  let raised_late_105 = 1
-end
-let raised_late_120 = 0
-if outside_late_120_v gt half
-  let raised_late_120 = 1
-end
-let raised_late_135 = 0
-if outside_late_135_v gt half
-  let raised_late_135 = 1
-end
-let raised_late_200 = 0
-if outside_late_200_v gt half
-  let raised_late_200 = 1
-end
-let raised_early_55 = 0
-if outside_early_55_v gt half
-  let raised_early_55 = 1
-end
-let raised_early_75 = 0
-if outside_early_75_v gt half
-  let raised_early_75 = 1
-end
-let raised_early_90 = 0
-if outside_early_90_v gt half
-  let raised_early_90 = 1
-end
-let raised_early_105 = 0
-if outside_early_105_v gt half
-  let raised_early_105 = 1
-end
-let raised_early_120 = 0
-if outside_early_120_v gt half
-  let raised_early_120 = 1
-end
-let raised_early_135 = 0
-if outside_early_135_v gt half
-  let raised_early_135 = 1
-end
-let raised_early_200 = 0
-if outside_early_200_v gt half
-  let raised_early_200 = 1
-end
-let outside_late = raised_late_200
-let outside_early = raised_early_200
 let outside_lock = raised_lock
-echo "outside_late = $&outside_late"
-echo "outside_early = $&outside_early"
 echo "outside_lock = $&outside_lock"
-
-* WINDOW TRIP POINTS
-* The flags bracket the trip between two offsets. Inside the bracket the trip is interpolated on the first node of the window flip-flop, read when its clock reaches 95% of the supply, at the offset where that node would reach mid-supply.
-* That node rises slowly at first, so the interpolation reads a few ps high, and past 135 ps the bracket is wide and reads higher still.
-* A flag already raised at 55 ps prints 55, and one still low at 200 ps prints 200, both outside the row's limits.
-meas tran sample_late_55 find v(xlate_55.xpfd.lag_x) when v(fb_late_55)=$&clock_high rise=1 td=10n
-meas tran sample_late_75 find v(xlate_75.xpfd.lag_x) when v(fb_late_75)=$&clock_high rise=1 td=10n
-meas tran sample_late_90 find v(xlate_90.xpfd.lag_x) when v(fb_late_90)=$&clock_high rise=1 td=10n
-meas tran sample_late_105 find v(xlate_105.xpfd.lag_x) when v(fb_late_105)=$&clock_high rise=1 td=10n
-meas tran sample_late_120 find v(xlate_120.xpfd.lag_x) when v(fb_late_120)=$&clock_high rise=1 td=10n
-meas tran sample_late_135 find v(xlate_135.xpfd.lag_x) when v(fb_late_135)=$&clock_high rise=1 td=10n
-meas tran sample_late_200 find v(xlate_200.xpfd.lag_x) when v(fb_late_200)=$&clock_high rise=1 td=10n
-meas tran sample_early_55 find v(xearly_55.xpfd.lead_x) when v(ref_early_55)=$&clock_high rise=1 td=10n
-meas tran sample_early_75 find v(xearly_75.xpfd.lead_x) when v(ref_early_75)=$&clock_high rise=1 td=10n
-meas tran sample_early_90 find v(xearly_90.xpfd.lead_x) when v(ref_early_90)=$&clock_high rise=1 td=10n
-meas tran sample_early_105 find v(xearly_105.xpfd.lead_x) when v(ref_early_105)=$&clock_high rise=1 td=10n
-meas tran sample_early_120 find v(xearly_120.xpfd.lead_x) when v(ref_early_120)=$&clock_high rise=1 td=10n
-meas tran sample_early_135 find v(xearly_135.xpfd.lead_x) when v(ref_early_135)=$&clock_high rise=1 td=10n
-meas tran sample_early_200 find v(xearly_200.xpfd.lead_x) when v(ref_early_200)=$&clock_high rise=1 td=10n
-
-let window_late_ps = 200
-if raised_late_135 eq 0 and raised_late_200 eq 1
-  let window_late_ps = 135 + 65*(half - sample_late_135)/(sample_late_200 - sample_late_135)
-  if window_late_ps lt 135
-    let window_late_ps = 135
-  end
-  if window_late_ps gt 200
-    let window_late_ps = 200
-  end
-end
-if raised_late_120 eq 0 and raised_late_135 eq 1
-  let window_late_ps = 120 + 15*(half - sample_late_120)/(sample_late_135 - sample_late_120)
-  if window_late_ps lt 120
-    let window_late_ps = 120
-  end
-  if window_late_ps gt 135
-    let window_late_ps = 135
-  end
-end
-if raised_late_105 eq 0 and raised_late_120 eq 1
-  let window_late_ps = 105 + 15*(half - sample_late_105)/(sample_late_120 - sample_late_105)
-  if window_late_ps lt 105
-    let window_late_ps = 105
-  end
-  if window_late_ps gt 120
-    let window_late_ps = 120
-  end
-end
-if raised_late_90 eq 0 and raised_late_105 eq 1
-  let window_late_ps = 90 + 15*(half - sample_late_90)/(sample_late_105 - sample_late_90)
-  if window_late_ps lt 90
-    let window_late_ps = 90
-  end
-  if window_late_ps gt 105
-    let window_late_ps = 105
-  end
-end
-if raised_late_75 eq 0 and raised_late_90 eq 1
-  let window_late_ps = 75 + 15*(half - sample_late_75)/(sample_late_90 - sample_late_75)
-  if window_late_ps lt 75
-    let window_late_ps = 75
-  end
-  if window_late_ps gt 90
-    let window_late_ps = 90
-  end
-end
-if raised_late_55 eq 0 and raised_late_75 eq 1
-  let window_late_ps = 55 + 20*(half - sample_late_55)/(sample_late_75 - sample_late_55)
-  if window_late_ps lt 55
-    let window_late_ps = 55
-  end
-  if window_late_ps gt 75
-    let window_late_ps = 75
-  end
-end
-if raised_late_55 eq 1
-  let window_late_ps = 55
-end
-echo "window_late_ps = $&window_late_ps"
-
-let window_early_ps = 200
-if raised_early_135 eq 0 and raised_early_200 eq 1
-  let window_early_ps = 135 + 65*(half - sample_early_135)/(sample_early_200 - sample_early_135)
-  if window_early_ps lt 135
-    let window_early_ps = 135
-  end
-  if window_early_ps gt 200
-    let window_early_ps = 200
-  end
-end
-if raised_early_120 eq 0 and raised_early_135 eq 1
-  let window_early_ps = 120 + 15*(half - sample_early_120)/(sample_early_135 - sample_early_120)
-  if window_early_ps lt 120
-    let window_early_ps = 120
-  end
-  if window_early_ps gt 135
-    let window_early_ps = 135
-  end
-end
-if raised_early_105 eq 0 and raised_early_120 eq 1
-  let window_early_ps = 105 + 15*(half - sample_early_105)/(sample_early_120 - sample_early_105)
-  if window_early_ps lt 105
-    let window_early_ps = 105
-  end
-  if window_early_ps gt 120
-    let window_early_ps = 120
-  end
-end
-if raised_early_90 eq 0 and raised_early_105 eq 1
-  let window_early_ps = 90 + 15*(half - sample_early_90)/(sample_early_105 - sample_early_90)
-  if window_early_ps lt 90
-    let window_early_ps = 90
-  end
-  if window_early_ps gt 105
-    let window_early_ps = 105
-  end
-end
-if raised_early_75 eq 0 and raised_early_90 eq 1
-  let window_early_ps = 75 + 15*(half - sample_early_75)/(sample_early_90 - sample_early_75)
-  if window_early_ps lt 75
-    let window_early_ps = 75
-  end
-  if window_early_ps gt 90
-    let window_early_ps = 90
-  end
-end
-if raised_early_55 eq 0 and raised_early_75 eq 1
-  let window_early_ps = 55 + 20*(half - sample_early_55)/(sample_early_75 - sample_early_55)
-  if window_early_ps lt 55
-    let window_early_ps = 55
-  end
-  if window_early_ps gt 75
-    let window_early_ps = 75
-  end
-end
-if raised_early_55 eq 1
-  let window_early_ps = 55
-end
-echo "window_early_ps = $&window_early_ps"
 
 * LOCK PULSES
 meas tran up_width trig v(up_lock) val=$&half rise=1 td=10n targ v(up_lock) val=$&half fall=1 td=10n
@@ -403,3 +131,4 @@ echo "wide_window_ps = $&wide_window_ps"
 shell python3 $ROOT/benches/cpu_minutes.py
 .endc
 .end
+

@@ -1078,12 +1078,33 @@ Benches
   same 22 divider points, all counting 8), with 15 CPU seconds in the pair stage against 188
   (11.19 against 13.41 CPU minutes for the bench, the earlier run beside the model and loop
   benches). The bench no longer prints each band's K_v or C1 wanted against the gain.
+- **The pfd bench's one deck stepped every case at every case's edges.** Its seventeen cases
+  (the wide, early and lock cases and fourteen window offsets, each a PFD with its five pump
+  cells) shared one transient, so the window cases' edges, 15 to 65 ps apart, set the time steps
+  of all of them: 3.24 CPU minutes at tt, and the window-flop fault reran the whole deck at every
+  corner. The deck is now three: pfd.sp (wide, early and lock cases), pfd_window_late.sp and
+  pfd_window_early.sp (seven offsets each), with the window rows on the last two and the fault on
+  the late one. ``signoff sim`` at tt gave 8.7, 38.8 and 38.7 CPU seconds against 193 for the
+  one deck. Every flag read as before; window_late moved from 101.80 to 101.52 ps and
+  window_early from 103.76 to 104.41 ps, the pulse widths by under 1 ps, and with the fault's
+  patch on a copy pfd_window_late read outside_late 0 and window_late 200 ps in 0.56 CPU
+  minutes.
+- **The pump charge moves with the deck's partition.** The same split was tried on the charge
+  deck of the blocks (three phase errors, 50 ps apart, in one transient): one deck an error took
+  29.2 against 36.4 CPU seconds in the dynamics bench at tt, but pump 1's charge at zero error
+  moved from 0.333 to 0.363 fC and the dynamics bench's bandwidth_ref100 from 4.985 to 5.152%
+  (peaking 0.940 to 0.919 dB). The charge at zero error is a small difference of large charges,
+  and the simulator's step control sets it to about 0.03 fC. The one deck stays, since the split
+  saved little and moved the loop's figures; the spread is a limit of the measurement.
 - **The flow held back the sign-off runs.** ``make test`` ran the unit tests, the extraction
   and the flow side by side and started signoff when all three had ended, about 4.5 minutes
   later, for the flow, on two of eight cores. Only the flow, power and top benches read the
-  flow's results, so on more than two cores the flow now runs beside the sign-off runs. It holds
+  flow's results, so where the simulator pool has a slot (more than four cores) the flow now
+  runs beside the sign-off runs on that slot and returns it to the pool when it ends. It holds
   an exclusive lock on build/flow.lock while it runs, those three benches take a shared lock on
-  it before they read its results, and ``make test`` fails when the flow fails.
+  it before they read its results, and ``make test`` fails when the flow fails. The flow keeps
+  its two threads (NUM_CORES=2), because its routing and slacks may move with the thread count,
+  so for its 4.5 minutes it averages about 1.4 cores on a one-core slot.
 
 Model bench
 -----------

@@ -164,7 +164,8 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 |---|---|
 | `make top` | Runs the top cell hoysel from reset to lock at typical (the top bench with `HOYSEL_TOP_LOCK=1`, 15 ps steps at most, 43 CPU minutes at tt on one core for 280 reference cycles; `TOP_CYCLES` is 350 by default): the core on transistors with the extracted ring and the logic's routed gate netlist through d_cosim. Each stage is named as the logic enters it (bias, preset, each search window, locking, locked), and it prints the cycles to lock, the searched band and the hold phase error. `make top CORNER=ss_hot` runs another corner. |
 | `make lock` | Runs the closed loop on transistors alone at typical (the loop bench with `HOYSEL_LOOP_FULL=1`) through `signoff sim`, follows the bench's log (each stage is named as it starts: fit, transistor decks, block measurements, comparison with the model), prints its lock figures and writes `doc/plots/lock_transient.png`. It exits 0 when the loop locked (the hold phase error of both decks within 150 ps), whatever the bench's other rows say. `make lock CORNER=ss_hot` runs another corner. |
-| `make test` | Runs the project's own tests, draws and extracts the ring, runs `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. Its parallel work is sized by `nproc`: signoff's -j of both configurations and the benches' further simulators, which take slots of one pool, never add up to more than the cores. |
+| `make test` | Runs the project's own tests, draws and extracts the ring, runs `signoff run` on each configuration in `signoff/`, and lists `signoff/pending`. Its parallel work is sized by `nproc`: signoff's -j of both configurations and the benches' further simulators, which take slots of one pool, never add up to more than the cores. On more than four cores the logic's flow runs beside the sign-off runs on one slot of the pool, and the flow, power and top benches wait for it. |
+| `make signoff RELEASE=1` | Runs both configurations with `--release` (the release bars, and nothing may be open) on what `make test` built, with the same -j and pool. |
 | `make flow` | Takes `rtl/pll_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, slow and fast corners with a 5% derate) into `build/flow`, naming each stage as it starts. The flow bench reads its reports, and the routed netlist is the logic's gate netlist. |
 | `make layout` | Draws the ring (`layout/vco.tcl` in Magic) into `build/layout/vco.gds`. `make extracted` extracts it and joins each transistor's fingers for the loop's benches. |
 | `make tuning` | Sweeps vctrl over every band at tt, ss_hot and ff_cold on the extracted ring (about 23 CPU minutes, two simulators) into `doc/plots/tuning.txt`, failed points included, and draws `doc/plots/tuning.png`. |
