@@ -1105,6 +1105,17 @@ Benches
   it before they read its results, and ``make test`` fails when the flow fails. The flow keeps
   its two threads (NUM_CORES=2), because its routing and slacks may move with the thread count,
   so for its 4.5 minutes it averages about 1.4 cores on a one-core slot.
+- **CI after the cuts, on a slower machine.** The clean-clone CI run at adc491a (dynamics bench,
+  vco pair, three pfd decks, flow beside the sign-off runs) took 40.8 minutes of wall time and
+  251.5 CPU minutes on 8 cores, exit 0, SIGNOFF PASS on both configurations: 35.0 minutes of spec
+  stage and 4.4 of faults (13.8 at f4d1606). The faults took 14.6 CPU minutes against 57.0. Every
+  bench that did the same work as at f4d1606 took 7 to 69% more CPU (fingers 3.2 against 3.0,
+  model 69.2 against 48.2, loop 63.2 against 40.1, top 8.6 against 5.1), while a hand run of the
+  old pfd deck alone took 3.24 CPU minutes at tt against 3.0 in that CI, so this machine is
+  slower most of all under a full load, where eight simulators share its memory. The top bench, one simulator, was the last bench that
+  signoff started, after every other bench had been handed out, and ran on nearly alone for about
+  nine of the stage's last minutes (load average 1.1). Its rows and the dynamics row now lead the
+  project's rows, so that signoff starts both right after the locked limits' benches.
 
 Model bench
 -----------
