@@ -1112,10 +1112,18 @@ Benches
   bench that did the same work as at f4d1606 took 7 to 69% more CPU (fingers 3.2 against 3.0,
   model 69.2 against 48.2, loop 63.2 against 40.1, top 8.6 against 5.1), while a hand run of the
   old pfd deck alone took 3.24 CPU minutes at tt against 3.0 in that CI, so this machine is
-  slower most of all under a full load, where eight simulators share its memory. The top bench, one simulator, was the last bench that
-  signoff started, after every other bench had been handed out, and ran on nearly alone for about
-  nine of the stage's last minutes (load average 1.1). Its rows and the dynamics row now lead the
-  project's rows, so that signoff starts both right after the locked limits' benches.
+  slower most of all under a full load, where eight simulators share its memory. The top bench,
+  one simulator, was the last bench that signoff started, after every other bench had been
+  handed out: in the release run on the same clone it ran from 24.6 to 31.5 minutes into the
+  spec stage, the last 3.4 of them beside no other bench, and in the CI run the load average had
+  fallen to 1.1 by the stage's last minute. Its rows and the dynamics row now lead the
+  project's rows, so that signoff starts both right after the locked limits' benches. The
+  clean-clone CI run at 14090a6, with that order, took 32.3 minutes and 223.2 CPU minutes, exit
+  0, SIGNOFF PASS on both configurations: 27.4 minutes of spec stage and 3.7 of faults, every
+  row's value as at adc491a. The benches' CPU fell with the same work (model 62.2 against 69.2,
+  loop 55.8 against 63.2), so a part of each figure is the load's. Both runs miss the
+  specification's aim of 30 minutes and 200 CPU minutes; the model, loop and vco benches hold
+  seven tenths of the CPU, most of it ring runs of every band at every corner.
 
 Model bench
 -----------
