@@ -164,7 +164,7 @@ class Parameters:
         columns = _rising("kp_over_kv_hz", self.kp_over_kv_hz)
         for frequency in columns:
             _positive("kp_over_kv_hz", frequency, 1e6, 2e10)
-        _sparse_table("kp_over_kv", self.kp_over_kv, BANDS, len(columns), 0.0, 2.0)
+        _table("kp_over_kv", self.kp_over_kv, BANDS, len(columns), 0.0, 2.0, sparse=True)
 
         vbp_points = _rising("vbp_vctrl_v", self.vbp_vctrl_v)
         offsets = _rising("vbp_offset_v", self.vbp_offset_v)
@@ -265,25 +265,16 @@ def _rising(name, value):
     return items
 
 
-def _sparse_table(name, value, rows, columns, low, high):
-    """A table whose cells are numbers or None (not measured), with at least one number."""
+def _table(name, value, rows, columns, low, high, sparse=False):
+    """A table of numbers inside low to high; a sparse one may hold None (not measured) in a cell,
+    with at least one number."""
     if not isinstance(value, tuple) or len(value) != rows:
         raise ParameterError(f"{name} must hold {rows} rows")
     for row in value:
         if not isinstance(row, tuple) or len(row) != columns:
-            raise ParameterError(f"each row of {name} must hold {columns} cells")
+            raise ParameterError(f"each row of {name} must hold {columns} {'cells' if sparse else 'numbers'}")
         for item in row:
-            if item is not None:
+            if not (sparse and item is None):
                 _positive(name, item, low, high)
-    if all(item is None for row in value for item in row):
+    if sparse and all(item is None for row in value for item in row):
         raise ParameterError(f"{name} holds no measured value")
-
-
-def _table(name, value, rows, columns, low, high):
-    if not isinstance(value, tuple) or len(value) != rows:
-        raise ParameterError(f"{name} must hold {rows} rows")
-    for row in value:
-        if not isinstance(row, tuple) or len(row) != columns:
-            raise ParameterError(f"each row of {name} must hold {columns} numbers")
-        for item in row:
-            _positive(name, item, low, high)
