@@ -1123,7 +1123,9 @@ Benches
   row's value as at adc491a. The benches' CPU fell with the same work (model 62.2 against 69.2,
   loop 55.8 against 63.2), so a part of each figure is the load's. Both runs miss the
   specification's aim of 30 minutes and 200 CPU minutes; the model, loop and vco benches hold
-  seven tenths of the CPU, most of it ring runs of every band at every corner.
+  seven tenths of the CPU, most of it ring runs of every band at every corner. The last run, at
+  e87e8ff (the parameter reader's two table checks joined), took 31.2 minutes and 210.7 CPU
+  minutes with the same row values: 26.3 minutes of spec stage and 3.8 of faults.
 
 Model bench
 -----------
