@@ -1066,7 +1066,8 @@ Benches
   fault names that row. Pump 2's kicks on the ring are left out: on the parameter file of a
   model bench run at tt on this tree, the transfer gave 0.94063 dB and 4.984% with and without
   the kick fields alike, while leaving out the PFD charge fields moved it to 1.018 dB and 4.545%,
-  so the charges stay. ``signoff sim signoff/hoysel.toml dynamics --corner tt`` gave band 1,
+  so the charges stay. ``signoff sim signoff/hoysel.toml dynamics --corner tt`` on the tree of
+  b7aa4ee gave band 1,
   0.94035 dB and 4.985% (the model bench 0.94063 dB and 4.984%) in 2.72 CPU minutes against
   18.05 for the model bench beside it, and 7.006 dB with the fault's patch applied to a copy.
 - **The vco bench timed K_v at every band's points, which no row reads.** It ran a vctrl pair
@@ -1074,7 +1075,8 @@ Benches
   divider is counted and to print each band's K_v, which the model bench measures for the
   model. Only the searched point's pair is left, for ring_point_vctrl and K_v/f, and the other
   centres sit where a log interpolation of the band's three sweep points puts 800 and 400 MHz.
-  ``signoff sim signoff/hoysel.toml vco --corner tt`` gave every row's value as before (the
+  ``signoff sim signoff/hoysel.toml vco --corner tt`` on the tree of b7aa4ee gave every row's
+  value as before (the
   same 22 divider points, all counting 8), with 15 CPU seconds in the pair stage against 188
   (11.19 against 13.41 CPU minutes for the bench, the earlier run beside the model and loop
   benches). The bench no longer prints each band's K_v or C1 wanted against the gain.
@@ -1084,14 +1086,16 @@ Benches
   of all of them: 3.24 CPU minutes at tt, and the window-flop fault reran the whole deck at every
   corner. The deck is now three: pfd.sp (wide, early and lock cases), pfd_window_late.sp and
   pfd_window_early.sp (seven offsets each), with the window rows on the last two and the fault on
-  the late one. ``signoff sim`` at tt gave 8.7, 38.8 and 38.7 CPU seconds against 193 for the
+  the late one. ``signoff sim`` at tt on the tree of adc491a gave 8.7, 38.8 and 38.7 CPU seconds
+  against 193 for the
   one deck. Every flag read as before; window_late moved from 101.80 to 101.52 ps and
   window_early from 103.76 to 104.41 ps, the pulse widths by under 1 ps, and with the fault's
   patch on a copy pfd_window_late read outside_late 0 and window_late 200 ps in 0.56 CPU
   minutes.
 - **The pump charge moves with the deck's partition.** The same split was tried on the charge
   deck of the blocks (three phase errors, 50 ps apart, in one transient): one deck an error took
-  29.2 against 36.4 CPU seconds in the dynamics bench at tt, but pump 1's charge at zero error
+  29.2 against 36.4 CPU seconds in the dynamics bench at tt (a scratch change on the tree of
+  adc491a, not committed), but pump 1's charge at zero error
   moved from 0.333 to 0.363 fC and the dynamics bench's bandwidth_ref100 from 4.985 to 5.152%
   (peaking 0.940 to 0.919 dB). The charge at zero error is a small difference of large charges,
   and the simulator's step control sets it to about 0.03 fC. The one deck stays, since the split
