@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv test unit driver flow layout extracted signoff pending lock top crossings model-fit loop-behavioural plots tuning clean
+.PHONY: all venv test unit driver flow layout extracted signoff pending lock top crossings crossings-model model-fit loop-behavioural plots tuning clean
 
 all: test
 
@@ -241,6 +241,14 @@ crossings: venv layout extracted
 	@$(call pool,$$(( $(CORES) - $(CROSSING_JOBS) )))
 	-HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)) signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
 	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
+
+# The model bench, which holds the bandwidth and peaking rows, at the cold crossings of the typical
+# and slow transistors at both supply ends, where 400 MHz falls in the fastest bands; its table
+# is doc/crossings_model.md. About 25 CPU minutes a crossing.
+COLD_CROSSINGS := ss_cold,ss_cold_high,tt_cold_low,tt_cold_high
+
+crossings-model:
+	$(MAKE) --no-print-directory crossings CROSSING_BENCHES=model CROSSINGS=$(COLD_CROSSINGS)
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.

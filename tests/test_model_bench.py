@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from blocks.base import BenchError, clock_pwl, points_around, subcircuit_ports  # noqa: E402
 from blocks.divider import divides_by_eight  # noqa: E402
 from blocks.gains import GainsAndKicks  # noqa: E402
-from blocks.ring import band_crossing, operating_point  # noqa: E402
+from blocks.pfd import PhaseDetector  # noqa: E402
+from blocks.ring import PILOT_TRIES, Ring, RingTuning, band_crossing, operating_point  # noqa: E402
 from blocks.ripple import mismatch_header, worst_ripple, zero_charge_offset  # noqa: E402
 from blocks.vbp import pole, rest_and_slope  # noqa: E402
 
@@ -269,3 +270,72 @@ def test_worst_ripple_is_the_largest_sample():
         worst_ripple([])
     with pytest.raises(BenchError):
         worst_ripple(samples + [{"seed": 4, "ripple_v": float("nan")}])
+
+
+class SlowStartRings(RingTuning):
+    """Pilots whose ring shows three rises only once the stop passes a given time, as at the slow
+    window edge at ss, -40 C and 1.71 V."""
+
+    def __init__(self, needed_s):
+        self.needed_s = needed_s
+        self.tries = 0
+
+    def ring_deck(self, conditions, tag):
+        return ""
+
+    def run(self, decks):
+        self.tries += 1
+        return [None] * len(decks)
+
+    def read_ring(self, run, index, condition):
+        if condition.pilot_stop < self.needed_s:
+            return None
+        return {"hz": 30e6, "complete": True}
+
+
+def test_a_pilot_gets_more_tries_than_a_timed_ring():
+    rings = SlowStartRings(needed_s=6e-9 * 2 ** 4)
+    pilot = Ring("pilot_b0_4", 0, 1.16, pilot=True)
+    pilot.pilot_stop = 6e-9
+    rings.run_rings("pilot", [pilot])
+    assert pilot.result["hz"] == 30e6 and rings.tries == 5
+    late = Ring("pilot_b7_4", 7, 1.16, pilot=True)
+    late.pilot_stop = 6e-9
+    with pytest.raises(BenchError, match="no ring frequency for pilot_b7_4"):
+        SlowStartRings(needed_s=6e-9 * 2 ** PILOT_TRIES).run_rings("pilot", [late])
+
+
+class FlagThresholds(PhaseDetector):
+    """A phase detector whose flags rise at known offsets, read as the pfd bench's decks report them."""
+
+    def __init__(self, wide_ns, window_ns):
+        self.vdd = 1.71
+        self.ports = {"pfd": ["ref", "fb", "rst_n", "up", "upb", "dn", "dnb", "wide", "outside", "vdd", "vss"]}
+        self.thresholds = {"wide": wide_ns, "outside": window_ns}
+        self.tags = []
+
+    def pfd_cases(self, tag, cases, aligned=False):
+        self.tags.append(tag)
+        values = {}
+        for name, delay in cases:
+            for flag, threshold in self.thresholds.items():
+                values[f"{name}_{flag}"] = self.vdd if abs(delay) >= threshold else 0.0
+        if aligned:
+            values.update({"aligned_up": 2e-10, "aligned_dn": 2e-10, "aligned_wide": 0.0})
+        return values
+
+
+def test_a_wide_flag_beyond_the_first_offsets_is_found_with_further_ones():
+    detector = FlagThresholds(wide_ns=2.7, window_ns=0.13)
+    detector.pfd()
+    assert detector.tags == ["pfd", "pfd_further", "pfd_fine"]
+    assert 2.5e-9 < detector.pfd_flags[("wide", "late")] < 3.0e-9
+    assert 2.5e-9 < detector.pfd_flags[("wide", "early")] < 3.0e-9
+    assert 0.1e-9 < detector.pfd_window < 0.2e-9
+
+
+def test_flags_inside_the_first_offsets_take_no_further_run():
+    detector = FlagThresholds(wide_ns=1.4, window_ns=0.13)
+    detector.pfd()
+    assert detector.tags == ["pfd", "pfd_fine"]
+    assert 1.0e-9 < detector.pfd_wide < 1.5e-9

@@ -5,6 +5,9 @@ from .base import PFD_DRIVERS, PFD_REF_NS, PUMP2_CELLS, BenchError, log
 PFD_WIDE_OFFSETS_NS = (0.5, 1.0, 1.5, 2.0)
 PFD_WINDOW_OFFSETS_NS = (0.05, 0.1, 0.2, 0.3)
 PFD_WINDOW_DEFAULT = 150e-12
+# Offsets run only for a side whose flag none of the offsets above raised: at ss, -40 C and
+# 1.71 V wide first rises between 2 and 3 ns (the pfd bench's wide_late case at 3 ns)
+PFD_FURTHER_OFFSETS_NS = {"wide": (2.5, 3.0, 4.0), "outside": (0.4, 0.6)}
 
 
 class PhaseDetector:
@@ -86,13 +89,24 @@ class PhaseDetector:
         values = self.pfd_cases("pfd", cases, aligned=True)
         self.pfd_aligned(values)
 
+        further = [(case_name(side, offset), offset if side == "late" else -offset)
+                   for flag, offsets in flags for side in ("late", "early")
+                   if all(values[f"{case_name(side, offset)}_{flag}"] <= self.vdd / 2 for offset in offsets)
+                   for offset in PFD_FURTHER_OFFSETS_NS[flag]]
+        if further:
+            log("no offset raised a flag on some side; further offsets: " + ", ".join(name for name, _ in further))
+            values.update(self.pfd_cases("pfd_further", further))
+            flags = [(flag, tuple(sorted(set(offsets) | set(PFD_FURTHER_OFFSETS_NS[flag]))))
+                     for flag, offsets in flags]
+
         brackets = {}
         for flag, offsets in flags:
             brackets[flag] = {}
             for side in ("late", "early"):
-                levels = {offset: values[f"{case_name(side, offset)}_{flag}"] for offset in offsets}
-                raised = [offset for offset in offsets if levels[offset] > self.vdd / 2]
-                quiet = [offset for offset in offsets if levels[offset] <= self.vdd / 2]
+                levels = {offset: values[f"{case_name(side, offset)}_{flag}"] for offset in offsets
+                          if f"{case_name(side, offset)}_{flag}" in values}
+                raised = [offset for offset in levels if levels[offset] > self.vdd / 2]
+                quiet = [offset for offset in levels if levels[offset] <= self.vdd / 2]
                 if not raised or not quiet or min(raised) < max(quiet):
                     raise BenchError(f"{flag} has no clean threshold on the {side} side: {levels}")
                 brackets[flag][side] = (max(quiet), min(raised))

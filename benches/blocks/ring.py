@@ -13,6 +13,10 @@ from .base import CLAMP_FLOOR, GUESS_SPREAD, STEPS_PER_CYCLE, TARGET_HZ, TUNING_
 SETTLE_CYCLES = 2
 MEASURED_CYCLES = 3
 MAX_TRIES = 3
+# A pilot's stop doubles at each try. At ss, -40 C and 1.71 V the ring at the window's slow edge
+# (1.16 V) runs near 30 MHz and takes over 100 ns to build its swing from the start, past the
+# third try's stop (ngspice, band 0 for 2 us on that corner's pilot deck), so pilots get six.
+PILOT_TRIES = 6
 PILOT_STEP = 40e-12
 PILOT_STOP = {0: 2.5e-9, 7: 4e-9}  # at the clamp floor, stretched as the loads' overdrive falls
 
@@ -146,7 +150,9 @@ class RingTuning:
 
     def run_rings(self, tag, conditions):
         pending = list(conditions)
-        for attempt in range(MAX_TRIES):
+        for attempt in range(PILOT_TRIES):
+            if attempt >= MAX_TRIES:
+                pending = [condition for condition in pending if condition.pilot]
             if not pending:
                 break
             groups = [pending[index::spice.GROUPS] for index in range(spice.GROUPS)
