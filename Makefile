@@ -227,6 +227,8 @@ CROSSINGS := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 ALL_CROSSING_BENCHES := pfd pfd_pump buffer preset standby supply vco
 CROSSING_BENCHES ?= $(ALL_CROSSING_BENCHES)
 CROSSING_JOBS ?= $(SIGNOFF_CORES)
+CROSSING_SAMPLES ?= 2
+CROSSING_COMMAND ?= make crossings$(if $(filter crossings,$(CROSSING_NAME)),, CROSSING_BENCHES="$(CROSSING_BENCHES)")
 
 empty :=
 space := $(empty) $(empty)
@@ -239,16 +241,18 @@ CROSSING_OUT ?= build/$(CROSSING_NAME)
 
 crossings: venv layout extracted
 	@$(call pool,$$(( $(CORES) - $(CROSSING_JOBS) )))
-	-HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)) signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
-	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES))
+	-HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)) signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples $(CROSSING_SAMPLES) -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
+	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES)) --corners $(CROSSINGS) --samples $(CROSSING_SAMPLES) --command '$(CROSSING_COMMAND)'
 
 # The model bench, which holds the bandwidth and peaking rows, at the cold crossings of the typical
 # and slow transistors at both supply ends, where 400 MHz falls in the fastest bands; its table
-# is doc/crossings_model.md. About 25 CPU minutes a crossing.
+# is doc/crossings_model.md. Its rows hold nominal figures, so it runs no mismatch samples. About
+# 40 CPU minutes a crossing.
 COLD_CROSSINGS := ss_cold,ss_cold_high,tt_cold_low,tt_cold_high
 
 crossings-model:
-	$(MAKE) --no-print-directory crossings CROSSING_BENCHES=model CROSSINGS=$(COLD_CROSSINGS)
+	$(MAKE) --no-print-directory crossings CROSSING_BENCHES=model CROSSINGS=$(COLD_CROSSINGS) CROSSING_SAMPLES=0 \
+	  CROSSING_JOBS=$(shell echo $$(( $(CORES) < 4 ? $(CORES) : 4 ))) CROSSING_COMMAND="make crossings-model"
 
 # MODEL PARAMETERS OF THE LOGIC BENCH
 # tb/model_tt.json is generated from the model bench's parameter file at tt.

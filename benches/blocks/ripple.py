@@ -14,6 +14,9 @@ RIPPLE_SEEDS = tuple(range(1, 11))  # the pump bench's ten samples
 RIPPLE_REF_NS = 10.0
 RIPPLE_FIRST_EDGE_NS = 2.0
 RIPPLE_OFFSETS_NS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # feedback minus reference, one cycle each
+# For a seed whose charge keeps its sign over the offsets above: at ss, -40 C and 1.71 V pump 1's
+# zero-charge offset lies near 100 ps (the pfd_pump bench's static phase error with mismatch)
+RIPPLE_WIDE_OFFSETS_NS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 RIPPLE_LOCK_CYCLES = 4
 RIPPLE_MEASURED_CYCLES = 2  # the last ones of the lock run
 RIPPLE_LOCK_TOLERANCE = 0.05  # pump 1's charge a cycle in lock, as a share of its charge across 100 ps
@@ -192,25 +195,47 @@ class Ripple:
         # transient fallback dropped the .ic on vctrl, which then started at 1.764 V.
         starts = {}
 
-        def offset_run(seed):
+        def offset_run(seed, table=RIPPLE_OFFSETS_NS, tag=""):
+            edges = [first + cycle * period + offset for cycle, offset in enumerate(table)]
             try:
-                run, = self.run([(f"ripple_offset{seed}", self.ripple_deck(seed, trial, band, vctrl)[0])])
+                run, = self.run([(f"ripple_offset{tag}{seed}", self.ripple_deck(seed, edges, band, vctrl)[0])])
                 starts[seed] = None
             except spice.SpiceError as error:
-                log(f"ripple_offset{seed} failed ({error}), so it runs again from the nominal operating point")
+                log(f"ripple_offset{tag}{seed} failed ({error}), so it runs again from the nominal operating point")
                 starts[seed] = nodes
-                run, = self.run([(f"ripple_offset{seed}_nodeset",
-                                  self.ripple_deck(seed, trial, band, vctrl, nodes)[0])])
+                run, = self.run([(f"ripple_offset{tag}{seed}_nodeset",
+                                  self.ripple_deck(seed, edges, band, vctrl, nodes)[0])])
             return run
+
+        def charges_of(run, table):
+            return [run.value(f"charge_{cycle}") for cycle in range(len(table))]
+
+        def brackets_zero(charges):
+            try:
+                zero_charge_offset(RIPPLE_OFFSETS_NS, charges)
+            except BenchError:
+                return False
+            return True
 
         with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
             offset_runs = list(pool.map(offset_run, RIPPLE_SEEDS))
+        tables = {seed: RIPPLE_OFFSETS_NS for seed in RIPPLE_SEEDS}
+        wide = [seed for seed, run in zip(RIPPLE_SEEDS, offset_runs)
+                if not brackets_zero(charges_of(run, RIPPLE_OFFSETS_NS))]
+        if wide:
+            log("the pump charge keeps its sign over the offsets for seeds " + ", ".join(map(str, wide))
+                + f", which run again over {RIPPLE_WIDE_OFFSETS_NS} ns")
+            with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+                again = dict(zip(wide, pool.map(lambda seed: offset_run(seed, RIPPLE_WIDE_OFFSETS_NS, "wide"), wide)))
+            offset_runs = [again.get(seed, run) for seed, run in zip(RIPPLE_SEEDS, offset_runs)]
+            tables.update({seed: RIPPLE_WIDE_OFFSETS_NS for seed in wide})
         offsets = {}
         swings = {}
         for seed, run in zip(RIPPLE_SEEDS, offset_runs):
-            charges = [run.value(f"charge_{cycle}") for cycle in range(len(RIPPLE_OFFSETS_NS))]
-            offsets[seed] = zero_charge_offset(RIPPLE_OFFSETS_NS, charges)
-            swings[seed] = abs(charges[-1] - charges[0]) * 0.1 / (RIPPLE_OFFSETS_NS[-1] - RIPPLE_OFFSETS_NS[0])
+            table = tables[seed]
+            charges = charges_of(run, table)
+            offsets[seed] = zero_charge_offset(table, charges)
+            swings[seed] = abs(charges[-1] - charges[0]) * 0.1 / (table[-1] - table[0])
 
         lock_decks, stop = [], None
         for seed in RIPPLE_SEEDS:
