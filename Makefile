@@ -241,8 +241,10 @@ CROSSING_OUT ?= build/$(CROSSING_NAME)
 
 crossings: venv layout extracted
 	@$(call pool,$$(( $(CORES) - $(CROSSING_JOBS) )))
+	$(PYTHON) doc/crossings_table.py --print-revision > $(CROSSING_OUT).revision
 	-HOYSEL_SIMULATOR_POOL=$(abspath $(POOL)) signoff sim crossings/hoysel.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples $(CROSSING_SAMPLES) -j $(CROSSING_JOBS) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1
-	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES)) --corners $(CROSSINGS) --samples $(CROSSING_SAMPLES) --command '$(CROSSING_COMMAND)'
+	$(PYTHON) doc/crossings_table.py $(CROSSING_OUT).log $(CROSSING_OUT)/spec/table.md doc/$(CROSSING_NAME).md $(if $(filter crossings,$(CROSSING_NAME)),,$(CROSSING_BENCHES)) --corners $(CROSSINGS) --samples $(CROSSING_SAMPLES) --command '$(CROSSING_COMMAND)' \
+	  --revision-file $(CROSSING_OUT).revision
 
 # The model bench, which holds the bandwidth and peaking rows, at the cold crossings of the typical
 # and slow transistors at both supply ends, where 400 MHz falls in the fastest bands; its table

@@ -4,6 +4,7 @@
 
 import argparse
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -64,6 +65,10 @@ def crossing_rows(names):
 
 
 def main(arguments=None):
+    if arguments is None and sys.argv[1:] == ["--print-revision"]:
+        # Written before the run starts, so that edits made while it runs are not taken for its tree
+        print(revision())
+        return
     parser = argparse.ArgumentParser(description="The crossings document of a make crossings run")
     parser.add_argument("log", type=Path, help="signoff sim's output")
     parser.add_argument("table", type=Path, help="the run's spec/table.md")
@@ -72,9 +77,11 @@ def main(arguments=None):
     parser.add_argument("--corners", required=True, help="the crossings run, comma-separated")
     parser.add_argument("--samples", type=int, required=True, help="signoff sim's --samples")
     parser.add_argument("--command", required=True, help="the make command that ran it")
+    parser.add_argument("--revision-file", type=Path, required=True,
+                        help="what --print-revision wrote before the run")
     options = parser.parse_args(arguments)
     log, table, target, benches = options.log, options.table, options.target, options.benches
-    if not log.is_file() or not table.is_file():
+    if not log.is_file() or not table.is_file() or not options.revision_file.is_file():
         raise SystemExit(f"crossings_table: {log} or {table} is missing, so the run did not finish")
     figures = [line for line in log.read_text().splitlines() if ": " in line and "=" in line
                and not line.startswith("row ")]
@@ -84,7 +91,7 @@ def main(arguments=None):
     lines = [
         *introduction(benches, options.samples, options.command),
         "",
-        f"This run was made {revision()}.",
+        f"This run was made {options.revision_file.read_text().strip()}.",
         "",
         "| Crossing | Process | Supply | Temperature | Passives |",
         "|---|---|---|---|---|",

@@ -29,5 +29,5 @@ def test_the_introduction_says_how_many_samples_ran():
 
 def test_a_run_without_its_table_stops(tmp_path):
     with pytest.raises(SystemExit, match="did not finish"):
-        crossings_table.main([str(tmp_path / "log"), str(tmp_path / "table.md"), str(tmp_path / "out.md"),
+        crossings_table.main([str(tmp_path / "log"), str(tmp_path / "table.md"), str(tmp_path / "out.md"), "--revision-file", str(tmp_path / "revision"),
                               "--corners", "ss_cold", "--samples", "0", "--command", "make crossings-model"])

@@ -17,6 +17,9 @@ RIPPLE_OFFSETS_NS = (-0.1, -0.05, 0.0, 0.05, 0.1)  # feedback minus reference, o
 # For a seed whose charge keeps its sign over the offsets above: at ss, -40 C and 1.71 V pump 1's
 # zero-charge offset lies near 100 ps (the pfd_pump bench's static phase error with mismatch)
 RIPPLE_WIDE_OFFSETS_NS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+# Newton steps on the lock run's own residual, for a seed whose lock run still moves: at ss_cold
+# the charge bends enough between offsets 50 ps apart that the first estimate left 6% of the swing
+RIPPLE_LOCK_STEPS = 3
 RIPPLE_LOCK_CYCLES = 4
 RIPPLE_MEASURED_CYCLES = 2  # the last ones of the lock run
 RIPPLE_LOCK_TOLERANCE = 0.05  # pump 1's charge a cycle in lock, as a share of its charge across 100 ps
@@ -231,24 +234,50 @@ class Ripple:
             tables.update({seed: RIPPLE_WIDE_OFFSETS_NS for seed in wide})
         offsets = {}
         swings = {}
+        slopes = {}
         for seed, run in zip(RIPPLE_SEEDS, offset_runs):
             table = tables[seed]
             charges = charges_of(run, table)
             offsets[seed] = zero_charge_offset(table, charges)
             swings[seed] = abs(charges[-1] - charges[0]) * 0.1 / (table[-1] - table[0])
+            slopes[seed] = (charges[-1] - charges[0]) / (table[-1] - table[0])
 
-        lock_decks, stop = [], None
-        for seed in RIPPLE_SEEDS:
-            edges = [first + cycle * period + offsets[seed] for cycle in range(RIPPLE_LOCK_CYCLES)]
+        def lock_deck(seed, offset, tag=""):
+            edges = [first + cycle * period + offset for cycle in range(RIPPLE_LOCK_CYCLES)]
             deck, stop = self.ripple_deck(seed, edges, band, vctrl, starts[seed])
-            lock_decks.append((f"ripple_lock{seed}{'' if starts[seed] is None else '_nodeset'}", deck))
-        lock_runs = self.run(lock_decks)
+            name = f"ripple_lock{tag}{seed}{'' if starts[seed] is None else '_nodeset'}"
+            return name, deck, stop
+
+        retimed = []
+
+        def residual_of(run):
+            return float(np.mean([run.value(f"charge_{cycle}") for cycle in measured]))
+
+        measured = range(RIPPLE_LOCK_CYCLES - RIPPLE_MEASURED_CYCLES, RIPPLE_LOCK_CYCLES)
+        decks = [lock_deck(seed, offsets[seed]) for seed in RIPPLE_SEEDS]
+        stop = decks[-1][2]
+        lock_runs = dict(zip(RIPPLE_SEEDS, self.run([(name, deck) for name, deck, _ in decks])))
+
+        # A seed whose lock run still moves steps its offset by the residual over the slope of its
+        # offset run, and locks again there
+        for step in range(1, RIPPLE_LOCK_STEPS + 1):
+            moving = [seed for seed in RIPPLE_SEEDS
+                      if abs(residual_of(lock_runs[seed])) > RIPPLE_LOCK_TOLERANCE * swings[seed]]
+            if not moving:
+                break
+            log(f"pump 1 still moves in lock for seeds {', '.join(map(str, moving))}, "
+                f"which lock again at an offset stepped by residual over slope ({step})")
+            for seed in moving:
+                offsets[seed] -= residual_of(lock_runs[seed]) / slopes[seed]
+            again = self.run([lock_deck(seed, offsets[seed], f"step{step}_")[:2] for seed in moving])
+            retimed += [lock_runs[seed] for seed in moving]
+            lock_runs.update(zip(moving, again))
+        lock_runs = [lock_runs[seed] for seed in RIPPLE_SEEDS]
 
         samples = []
-        measured = range(RIPPLE_LOCK_CYCLES - RIPPLE_MEASURED_CYCLES, RIPPLE_LOCK_CYCLES)
-        for seed, offset_run, lock_run in zip(RIPPLE_SEEDS, offset_runs, lock_runs):
-            if (abs(offset_run.value("start_vbp") - lock_run.value("start_vbp")) > 1e-6
-                    or abs(offset_run.value("start_rest") - lock_run.value("start_rest")) > 1e-12):
+        for seed, timing, lock_run in zip(RIPPLE_SEEDS, offset_runs, lock_runs):
+            if (abs(timing.value("start_vbp") - lock_run.value("start_vbp")) > 1e-6
+                    or abs(timing.value("start_rest") - lock_run.value("start_rest")) > 1e-12):
                 raise BenchError(f"seed {seed}: the lock run did not draw the same mismatch as the offset run")
             if abs(lock_run.value("start_vbp") - nodes["vbp"]) > RIPPLE_VBP_SPREAD:
                 raise BenchError(f"seed {seed}: vbp starts at {lock_run.value('start_vbp'):.4f} V against the nominal "
@@ -273,5 +302,5 @@ class Ripple:
         if len(samples) > 1 and np.ptp([sample["start_vbp_v"] for sample in samples]) < 1e-6:
             raise BenchError("every seed gave the same vbp, so the kit's mismatch is not switched on")
         self.ripple_samples = samples
-        self.ripple_cpu_seconds = sum(run.cpu_seconds for run in [nominal_run] + offset_runs + lock_runs)
+        self.ripple_cpu_seconds = sum(run.cpu_seconds for run in [nominal_run] + offset_runs + retimed + lock_runs)
         return samples
