@@ -3169,6 +3169,119 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
   band 7 at the slow edge, which runs near 16 MHz there, after halving its frequency guess only
   twice. The crossings now run four benches at a time and the vco bench retries five times.
 
+Damping at the cold crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench, which holds the bandwidth and peaking rows, ran only at tt, ss_hot and ff_cold,
+and the crossings took the block benches alone. ``make crossings-model`` now runs it at the cold
+crossings of the typical and slow transistors at both supply ends (Crossings: model, the run at
+commit 2cf9661). At 50 MHz three of the four miss the peaking row:
+
+=============  ===  ====  =========  =======  =========  =============  ============
+Crossing       Ref  Band  vctrl (V)  Damping  fN/fref    Bandwidth (%)  Peaking (dB)
+=============  ===  ====  =========  =======  =========  =============  ============
+ss_cold        50   0     0.880      0.632    1.93%      4.56           2.39
+ss_cold        100  0     0.683      1.428    1.56%      5.27           0.82
+ss_cold_high   50   2     0.959      0.743    1.97%      5.03           1.92
+ss_cold_high   100  0     0.874      1.083    1.63%      4.39           1.27
+tt_cold_low    50   4     0.860      0.821    1.84%      4.78           1.70
+tt_cold_low    100  0     0.841      1.008    1.66%      4.52           1.34
+tt_cold_high   50   7     0.951      0.912    1.81%      5.39           1.38
+tt_cold_high   100  1     0.962      1.000    1.68%      5.36           1.20
+=============  ===  ====  =========  =======  =========  =============  ============
+
+The band is the one that the search picks. Bandwidth held at every point, and jitter, spur, lock,
+relock and reference loss held at the four crossings. Two other rows missed:
+
+- **The slow-reference case ends without a calibration failure** at ss_cold, ss_cold_high and
+  tt_cold_high. The case picks a reference just under band 7's slowest frequency, which at these
+  crossings is 1.17 to 5.54 MHz, far below the specified range. The run ends with STATUS
+  reading calibrating and the loss-of-lock IRQ bit set. This was not traced, and it stays open
+  in ``signoff/pending`` (cold_slow_reference).
+- **supply_ripple_jitter**, the specification's stretch row, reads up to 126.13 ps at ss_cold.
+
+The bench could not run there at first. Three of its searches were sized on the CI corners:
+
+- **The ring pilots stopped too soon.** At ss_cold the ring at the slow window edge (1.16 V) runs
+  near 30 MHz and takes over 100 ns to build its swing from the start. The pilot's stop doubled
+  only twice, to 77 ns, and the bench found no frequency there. Pilots now get six tries. A
+  hand-run deck of band 0 at that point for 2 us showed the ring running.
+- **The wide flag rose past the last offset.** At ss_cold the PFD's wide flag first rises between
+  2 and 3 ns, beyond the bench's 2 ns. A side that no offset raises now runs 2.5, 3 and 4 ns.
+- **Pump 1's zero-charge offset lay outside the ripple deck's offsets.** At ss_cold it lies near
+  100 ps, the edge of the deck's plus or minus 100 ps. A seed whose charge keeps its sign there
+  now runs again over plus or minus 400 ps.
+
+At tt, ss_hot and ff_cold none of the three acts, so the CI figures do not move.
+
+**Cause.** Pump 2 acts on vbp alone, so the proportional path carries K_p, the share of the ring's
+gain that vbp holds, while pump 1 acts through K_v. At the 14 points that the search picks (seven
+corners, both references) damping over K_p/K_v stays between 2.97 and 3.66, while K_p/K_v moves
+from 0.207 to 0.482. K_p/K_v falls with the loads' overdrive: the band that reaches 400 MHz at a
+cold crossing locks where vdd - vctrl is small against the cold threshold (ss_cold band 0 at
+0.880 V on 1.71 V), and there the tail current carries most of the gain. pll_ctrl's search can't
+move that point. At ss_cold only band 0 reaches 400 MHz near the window's middle.
+
+Each attempt below was judged as the C1 banks were (C1 on the extracted ring): on the parameter
+files of the model bench at each corner (``signoff sim`` with ``HOYSEL_MODEL_BLOCKS_ONLY=1`` at
+tt, ss_hot and ff_cold on the circuits of commit 8078189, and the four crossings of the run
+above), with pump 2's currents and charges and C1 scaled, through the model's own
+``closed_loop_transfer`` and, for lock and relock, ``tb/acquire.py``.
+
+1. **One scale for every band.** Pump 2 at 1 to 1.5 times and C1 at 0.85 to 1.5 times, over the
+   14 points. The best, pump 2 at 1.125 and C1 at 1.5 times, gives bandwidth 4.41 to 5.71% and
+   peaking at most 1.50 dB (ss_cold at 50 MHz), with no margin. C1 at 1.5 times alone leaves
+   1.79 dB there. With C1 at 1.5 times and pump 2 at 1 or 1.125 times, the long-standby relock
+   at 50 MHz reads 201 cycles at tt and at ff_cold against the specification's 200 (169 and 183
+   on the same files unscaled), and the preset's settling, which goes as C1, would take about 17
+   cycles at ss_hot against its 16 (11.51 in CI).
+2. **A scale for each band code.** Band 4 at 50 MHz is picked at tt_cold_low (damping 0.82) and
+   at ss_hot (1.39, bandwidth 5.15%), and band 0 at ss_cold at 50 MHz (0.63) and at 100 MHz
+   (1.43). For band 0, pump 2 at 1.25 and C1 at 1.5 times meets 50 MHz (1.28 dB) but puts
+   100 MHz at 6.06%, and pump 2 at 1.125 with C1 at 1.8 times meets both judged points (1.31 dB,
+   4.24% and 5.48%). That needs C1 sections decoded for single codes and a pump 2 cell switched
+   by the code, and it leaves the bands between them under-damped: at ss_cold bands 1 to 3 at
+   50 MHz read 1.97, 1.75 and 1.48 dB, and a reference between 50 and 100 MHz picks them. It
+   was not built.
+3. **Pump 2 into vbn.** A current into vbn, the bias amplifier's output, moves the ring as a
+   step of vctrl does, through both vbn and, by the VBP buffer, vbp. Hand-run decks of the
+   loaded ring with the bias generator and the pumps (not kept), on each corner's model bench
+   header, gave the frequency for 1 uA drawn from vbp or put into vbn at each searched point, over a
+   5 mV step of vctrl, as an equivalent resistance on vctrl:
+
+   =============  ===  ====  ===========  ===========  =====
+   Corner         Ref  Band  vbp (kOhm)   vbn (kOhm)   Ratio
+   =============  ===  ====  ===========  ===========  =====
+   tt             50   7     1.6          1.0          0.62
+   tt             100  1     1.6          1.0          0.62
+   ss_hot         50   4     2.5          1.3          0.52
+   ss_hot         100  0     2.5          1.3          0.50
+   ff_cold        50   7     1.3          1.0          0.80
+   ff_cold        100  4     1.1          0.7          0.68
+   tt_cold_low    50   4     1.3          1.1          0.85
+   tt_cold_low    100  0     1.4          1.0          0.72
+   tt_cold_high   50   7     1.1          0.8          0.72
+   tt_cold_high   100  1     1.2          0.8          0.68
+   ss_cold_high   50   2     1.2          1.1          0.87
+   ss_cold_high   100  0     1.4          0.8          0.59
+   ss_cold        50   0     1.6          1.8          1.12
+   ss_cold        100  0     1.9          0.9          0.46
+   =============  ===  ====  ===========  ===========  =====
+
+   The ratio rises where damping falls, so four cells into vbn would give damping of 0.64 to
+   0.77 at these points against 0.63 to 1.50 now. But fN/fref spreads from 1.24% (ss_hot,
+   100 MHz) to 1.97% (ss_cold_high, 50 MHz), and with even damping the bandwidth follows it. Scaling each
+   point's model bandwidth by the continuous second-order loop's change gives 3.88 to 6.21% for
+   six cells into vbn.
+   A split, three cells into vbp and two into vbn, fits the same estimate only with C1 at 1.45
+   to 1.6 times (damping 1.00 to 1.90, bandwidth 4.26 to 5.73%), where the relock of attempt 1
+   already read 201 cycles. It also needs a second kick node in the loop model and the bench
+   runs that measure it (the bias amplifier's current against vbn, the node's capacitance and
+   the ring's gain from vbn at each band point). It was not built.
+
+The peaking row at the cold crossings stays open in ``signoff/pending`` (cold_damping) with the
+built design's figures above.
+
 Power
 -----
 

@@ -373,3 +373,21 @@ and buffer benches and the netlists. Short decks and cocotb cases were run at th
      - The design notes and a comment said that bias_gen held a second state at tt under mismatch seed 8, which came from a failed operating point whose fallback dropped the ``.ic`` on vctrl. The driver's interrupt routine waited for relock inside the routine and reported a failure raised during that wait twice.
      - Both texts now say what was run. The interrupt routine records and returns, and ``hoysel_check_events`` waits for relock in the caller and returns a failure once.
      - ``logic`` case ``driver_failure_during_relock`` (Bring-up driver)
+
+Review at the cold crossings
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - XR1
+     - high
+     - ss, 1.71 V, -40 C, 50 MHz: band 0 damps at 0.63, peaking 2.39 dB.
+     - Open: pump 2 acts on vbp alone (design notes, Damping at the cold crossings).
+     - ``make crossings-model``, ``cold_damping``

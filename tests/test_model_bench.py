@@ -12,7 +12,8 @@ from blocks.divider import divides_by_eight  # noqa: E402
 from blocks.gains import GainsAndKicks  # noqa: E402
 from blocks.pfd import PhaseDetector  # noqa: E402
 from blocks.ring import PILOT_TRIES, Ring, RingTuning, band_crossing, operating_point  # noqa: E402
-from blocks.ripple import mismatch_header, worst_ripple, zero_charge_offset  # noqa: E402
+from blocks.ripple import (RIPPLE_LOCK_TOLERANCE, RIPPLE_SEEDS, Ripple, mismatch_header,  # noqa: E402
+                           worst_ripple, zero_charge_offset)
 from blocks.vbp import pole, rest_and_slope  # noqa: E402
 
 VCTRL = [0.40, 0.55, 0.725, 0.9, 1.075, 1.25]
@@ -339,3 +340,69 @@ def test_flags_inside_the_first_offsets_take_no_further_run():
     detector.pfd()
     assert detector.tags == ["pfd", "pfd_fine"]
     assert 1.0e-9 < detector.pfd_wide < 1.5e-9
+
+
+class BentPump(Ripple):
+    """Ripple runs of a pump whose net charge a cycle bends with the feedback offset, so the
+    three-point zero misses the lock offset, as pump 1 does at ss, -40 C and 1.71 V."""
+
+    def __init__(self, zeros_ns, bend):
+        self.zeros_ns, self.bend = zeros_ns, bend
+        self.names = []
+
+    def charge(self, seed, offset_ns):
+        # the slope steps by the factor bend at the zero
+        shift = offset_ns - self.zeros_ns[seed]
+        return -1.1e-14 * shift * (self.bend if shift > 0 else 1.0)
+
+    def ripple_nominal(self, fb_edges, band, vctrl):
+        return {"vbp": 0.9}, FakeRun({}, 0.0)
+
+    def ripple_deck(self, seed, fb_edges, band, vctrl, nodes=None):
+        return (seed, list(fb_edges)), 42e-9
+
+    def run(self, decks):
+        runs = []
+        for name, (seed, edges) in decks:
+            self.names.append(name)
+            offsets = [edge - (2.0 + cycle * 10.0) for cycle, edge in enumerate(edges)]
+            values = {f"charge_{cycle}": self.charge(seed, offset) for cycle, offset in enumerate(offsets)}
+            values.update({"start_vbp": 0.9 + 1e-3 * seed, "start_rest": 1e-9 * seed})
+            runs.append(FakeRun(values, 1.0))
+        return runs
+
+
+class FakeRun:
+    def __init__(self, values, cpu_seconds):
+        self.values, self.cpu_seconds = values, cpu_seconds
+
+    def value(self, name):
+        return self.values[name]
+
+    def data(self, name):
+        time = np.linspace(0.0, 42e-9, 841)
+        return np.column_stack([time, 0.9 + 1e-3 * np.sin(2 * np.pi * 1e8 * time), np.full_like(time, 0.8)])
+
+
+def test_a_seed_whose_lock_run_moves_steps_its_offset_until_it_holds():
+    zeros = {seed: 0.007 * (seed - 5) for seed in RIPPLE_SEEDS}
+    pump = BentPump(zeros, bend=6.0)
+    samples = pump.pump_ripple(0, 0.68)
+    assert [sample["seed"] for sample in samples] == list(RIPPLE_SEEDS)
+    assert any(name.startswith("ripple_lockstep1_") for name in pump.names)
+    for sample in samples:
+        seed = sample["seed"]
+        swing = abs(pump.charge(seed, 0.1) - pump.charge(seed, -0.1)) * 0.1 / 0.2
+        assert abs(sample["residual_c"]) <= RIPPLE_LOCK_TOLERANCE * swing
+        # within the tolerance's charge over the shallower slope of the two
+        assert sample["offset_s"] == pytest.approx(zeros[seed] * 1e-9,
+                                                   abs=RIPPLE_LOCK_TOLERANCE * swing / 1.1e-14 * 1e-9)
+
+
+def test_a_seed_whose_zero_lies_beyond_the_offsets_is_timed_over_wider_ones():
+    zeros = {seed: 0.0 for seed in RIPPLE_SEEDS}
+    zeros[9] = 0.15
+    pump = BentPump(zeros, bend=1.0)
+    samples = pump.pump_ripple(0, 0.68)
+    assert "ripple_offsetwide9" in pump.names
+    assert samples[8]["offset_s"] == pytest.approx(0.15e-9, abs=1e-12)

@@ -172,6 +172,8 @@ Two commands do all the set-up and the work on a fresh machine of this kind (Deb
 | `make signoff RELEASE=1` | Runs both configurations with `--release` (the release bars, and nothing may be open) on what `make test` built, with the same -j and pool. |
 | `make flow` | Takes `rtl/pll_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`, slow and fast corners with a 5% derate) into `build/flow`, naming each stage as it starts. The flow bench reads its reports, and the routed netlist is the logic's gate netlist. |
 | `make layout` | Draws the ring (`layout/vco.tcl` in Magic) into `build/layout/vco.gds`. `make extracted` extracts it and joins each transistor's fingers for the loop's benches. |
+| `make crossings` | Runs each block's shortest bench at four crossings of the specification's ranges outside CI (`crossings/hoysel.toml`, two mismatch samples) into `doc/crossings.md`, misses included; `CROSSING_BENCHES=supply` runs a subset into a document of its own. |
+| `make crossings-model` | Runs the model bench, which holds the bandwidth and peaking rows, at the cold crossings of the typical and slow transistors at both supply ends (about 40 CPU minutes each, no mismatch samples) into `doc/crossings_model.md`. |
 | `make tuning` | Sweeps vctrl over every band at tt, ss_hot and ff_cold on the extracted ring (about 23 CPU minutes, two simulators) into `doc/plots/tuning.txt`, failed points included, and draws `doc/plots/tuning.png`. |
 | `make plots` | Draws the ring's layout from the GDS, the tuning curves from `doc/plots/tuning.txt` and the phase noise by source from a model bench run at tt (`MODEL_RUN`, by default the one `make model-fit` leaves). |
 

@@ -6,7 +6,7 @@ at the crossings of the specification's ranges below. Every row that these bench
 is printed, misses included, on the schematic. The other rows are in the full crossings
 table (Crossings), which this run leaves as it was.
 
-This run was made at commit ef6e697.
+This run was made at commit 2cf9661.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -19,39 +19,23 @@ This run was made at commit ef6e697.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth as a share of a 50 MHz reference (400 MHz output) | at least 4, at most 6 |  | % |  |  |  | not measured |
-| Closed-loop -3 dB bandwidth as a share of a 100 MHz reference (800 MHz output) | at least 4, at most 6 |  | % |  |  |  | not measured |
-| Jitter-transfer peaking with a 50 MHz reference | at most 1.5 |  | dB |  |  |  | not measured |
-| Jitter-transfer peaking with a 100 MHz reference | at most 1.5 |  | dB |  |  |  | not measured |
-| Integrated jitter from 10 kHz to 50 MHz at 100 MHz in and 800 MHz out, an estimate from .noise and impulse-sensitivity simulations | at most 12 |  | ps |  |  |  | not measured |
-| Reference spur at 800 MHz, from the pump bench's control ripple and the fitted VCO gain | at most -32 |  | dBc |  |  |  | not measured |
-| Added period jitter, peak to peak, for a 50 mV 1 MHz square-wave supply ripple, from the VCO's simulated supply sensitivity | at most 15 |  | ps |  |  |  | not measured (stretch) |
-| Reference cycles from enable to lock, band search included | at most 600 |  | cycles |  |  |  | not measured |
-| Reference cycles from leaving standby to lock | at most 200 |  | cycles |  |  |  | not measured |
-| A reference too slow for any band ends in a reported calibration failure (1 when reported) | at least 1 |  |  |  |  |  | not measured |
-| Count of the four lost-reference cases of pll_ctrl around the corner's model that fail (tb/test_reference.py: the reference stopped in lock, returning after 200 fb edges, returning after 600 fb edges, and stopped during the band search); a case that crashes stops the bench instead | at most 0 |  | cases |  |  |  | not measured |
+| Closed-loop -3 dB bandwidth as a share of a 50 MHz reference (400 MHz output) | at least 4, at most 6 | 4.558 | % | ss_cold | 4.558 | 5.387 | met on the schematic |
+| Closed-loop -3 dB bandwidth as a share of a 100 MHz reference (800 MHz output) | at least 4, at most 6 | 4.387 | % | ss_cold_high | 4.387 | 5.358 | met on the schematic |
+| Jitter-transfer peaking with a 50 MHz reference | at most 1.5 | 2.391 | dB | ss_cold | 1.382 | 2.391 | missed on the schematic |
+| Jitter-transfer peaking with a 100 MHz reference | at most 1.5 | 1.34 | dB | tt_cold_low | 0.821 | 1.34 | met on the schematic |
+| Integrated jitter from 10 kHz to 50 MHz at 100 MHz in and 800 MHz out, an estimate from .noise and impulse-sensitivity simulations | at most 12 | 10.747 | ps | tt_cold_low | 8.09 | 10.747 | met on the schematic |
+| Reference spur at 800 MHz, from the pump bench's control ripple and the fitted VCO gain | at most -32 | -37.72 | dBc | ss_cold | -46.51 | -37.72 | met on the schematic |
+| Added period jitter, peak to peak, for a 50 mV 1 MHz square-wave supply ripple, from the VCO's simulated supply sensitivity | at most 15 | 126.13 | ps | ss_cold | 32.25 | 126.13 | missed on the schematic (stretch) |
+| Reference cycles from enable to lock, band search included | at most 600 | 378 | cycles | tt_cold_low | 249 | 378 | met on the schematic |
+| Reference cycles from leaving standby to lock | at most 200 | 174 | cycles | tt_cold_low | 39 | 174 | met on the schematic |
+| A reference too slow for any band ends in a reported calibration failure (1 when reported) | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| Count of the four lost-reference cases of pll_ctrl around the corner's model that fail (tb/test_reference.py: the reference stopped in lock, returning after 200 fb edges, returning after 600 fb edges, and stopped during the band search); a case that crashes stops the bench instead | at most 0 | 0 | cases | ss_cold | 0 | 0 | met on the schematic |
 
 ## Figures printed
 
 ```
+model ss_cold: op_band=0, op_vctrl_v=0.68311, op_mhz=801.25, kv_mhz_per_v=2001.7, kp_mhz_per_v=964.09, kp_over_kv=0.48163, band0_400_vctrl_v=0.87968, band0_400_kv_mhz_per_v=1885.7, band0_400_kp_mhz_per_v=390.84, band0_400_kp_over_kv=0.20726, band0_800_vctrl_v=0.68311, band0_800_kv_mhz_per_v=2001.7, band0_800_kp_mhz_per_v=964.09, band0_800_kp_over_kv=0.48163, band1_400_vctrl_v=0.82852, band1_400_kv_mhz_per_v=1629.4, band1_400_kp_mhz_per_v=400.2, band1_400_kp_over_kv=0.24561, band1_800_vctrl_v=0.58827, band1_800_kv_mhz_per_v=1433.9, band1_800_kp_mhz_per_v=1083.3, band1_800_kp_over_kv=0.75551, band2_400_vctrl_v=0.77611, band2_400_kv_mhz_per_v=1409.7, band2_400_kp_mhz_per_v=399.22, band2_400_kp_over_kv=0.2832, band3_400_vctrl_v=0.73246, band3_400_kv_mhz_per_v=1259.3, band3_400_kp_mhz_per_v=409.26, band3_400_kp_over_kv=0.32498 and 205 more
 model ss_cold_high: op_band=0, op_vctrl_v=0.87433, op_mhz=799.02, kv_mhz_per_v=2177.9, kp_mhz_per_v=739.29, kp_over_kv=0.33946, band0_400_vctrl_v=1.063, band0_400_kv_mhz_per_v=1916.4, band0_400_kp_mhz_per_v=350.39, band0_400_kp_over_kv=0.18284, band0_800_vctrl_v=0.87433, band0_800_kv_mhz_per_v=2177.9, band0_800_kp_mhz_per_v=739.29, band0_800_kp_over_kv=0.33946, band1_400_vctrl_v=1.0094, band1_400_kv_mhz_per_v=1655.4, band1_400_kp_mhz_per_v=355.83, band1_400_kp_over_kv=0.21495, band1_800_vctrl_v=0.78543, band1_800_kv_mhz_per_v=1785, band1_800_kp_mhz_per_v=707.58, band1_800_kp_over_kv=0.39641, band2_400_vctrl_v=0.95922, band2_400_kv_mhz_per_v=1451.8, band2_400_kp_mhz_per_v=348.8, band2_400_kp_over_kv=0.24025, band2_800_vctrl_v=0.69783, band2_800_kv_mhz_per_v=1385, band2_800_kp_mhz_per_v=726.37, band2_800_kp_over_kv=0.52447 and 244 more
 model tt_cold_low: op_band=0, op_vctrl_v=0.84086, op_mhz=797.29, kv_mhz_per_v=2414.6, kp_mhz_per_v=764.52, kp_over_kv=0.31662, band0_400_vctrl_v=1.0147, band0_400_kv_mhz_per_v=2021, band0_400_kp_mhz_per_v=291.47, band0_400_kp_over_kv=0.14422, band0_800_vctrl_v=0.84086, band0_800_kv_mhz_per_v=2414.6, band0_800_kp_mhz_per_v=764.52, band0_800_kp_over_kv=0.31662, band1_400_vctrl_v=0.97457, band1_400_kv_mhz_per_v=1804.6, band1_400_kp_mhz_per_v=345.62, band1_400_kp_over_kv=0.19152, band1_800_vctrl_v=0.77447, band1_800_kv_mhz_per_v=2077.4, band1_800_kp_mhz_per_v=734.11, band1_800_kp_over_kv=0.35338, band2_400_vctrl_v=0.93183, band2_400_kv_mhz_per_v=1603.1, band2_400_kp_mhz_per_v=353.12, band2_400_kp_over_kv=0.22027, band2_800_vctrl_v=0.70127, band2_800_kv_mhz_per_v=1747.7, band2_800_kp_mhz_per_v=764.41, band2_800_kp_over_kv=0.43738 and 257 more
 model tt_cold_high: op_band=1, op_vctrl_v=0.962, op_mhz=797.27, kv_mhz_per_v=2162.1, kp_mhz_per_v=660.19, kp_over_kv=0.30535, band0_400_vctrl_v=1.1926, band0_400_kv_mhz_per_v=2055.7, band0_400_kp_mhz_per_v=280.65, band0_400_kp_over_kv=0.13653, band0_800_vctrl_v=1.0251, band0_800_kv_mhz_per_v=2464.7, band0_800_kp_mhz_per_v=703.83, band0_800_kp_over_kv=0.28557, band1_400_vctrl_v=1.1534, band1_400_kv_mhz_per_v=1827.7, band1_400_kp_mhz_per_v=327.36, band1_400_kp_over_kv=0.17911, band1_800_vctrl_v=0.962, band1_800_kv_mhz_per_v=2162.1, band1_800_kp_mhz_per_v=660.19, band1_800_kp_over_kv=0.30535, band2_400_vctrl_v=1.1135, band2_400_kv_mhz_per_v=1629.3, band2_400_kp_mhz_per_v=335.64, band2_400_kp_over_kv=0.206, band2_800_vctrl_v=0.89409, band2_800_kv_mhz_per_v=1871.9, band2_800_kp_mhz_per_v=624.18, band2_800_kp_over_kv=0.33345 and 296 more
-```
-
-## Runs that failed
-
-```
-model ss_cold: the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row bandwidth_ref50, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row bandwidth_ref100, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row peaking_ref50, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row peaking_ref100, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row jitter_rms, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row reference_spur, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row supply_ripple_jitter, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row cold_lock, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row relock, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row calibration_failure, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
-row reference_loss, not measured: 1 of 4 runs gave no value: at ss_cold, the command of bench model exited with 1: model bench failed: seed 4: pump 1 still moves -6.92e-17 C a cycle at the zero-charge offset, against 1.13e-15 C across 100 ps; see build/crossings_model/spec/model/ss_cold/command.log
 ```
