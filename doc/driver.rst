@@ -56,7 +56,8 @@ Functions
        of what it returns.
      - OK (nothing new), RELOCKED, TIMEOUT, CALIBRATION_FAILED, REFERENCE_LOST
    * - ``hoysel_set_band(device, band, timeout)``
-     - Writes a band override (0 to 7) and waits for lock on it.
+     - Writes a band override (0 to 7) and waits for lock on it. When hot, an override to a band
+       much faster than the searched one can end in CALIBRATION_FAILED (datasheet, Known limits).
      - OK, TIMEOUT, CALIBRATION_FAILED, INVALID_ARGUMENT
    * - ``hoysel_clear_band(device, timeout)``
      - Clears the override and waits for lock. Without a completed search the logic first runs
