@@ -1130,6 +1130,11 @@ Benches
   seven tenths of the CPU, most of it ring runs of every band at every corner. The last run, at
   e87e8ff (the parameter reader's two table checks joined), took 31.2 minutes and 210.7 CPU
   minutes with the same row values: 26.3 minutes of spec stage and 3.8 of faults.
+  The clean-clone CI run at 1613f6f, whose benches differ only in searches that act when a
+  ring pilot, a PFD flag or a ripple seed misses its first range (none acted), gave the same
+  row values in 46.1 minutes and 318.5 CPU minutes: 39.3 minutes of spec stage and 5.2 of
+  faults. Every bench took 1.2 to 2.3 times its CPU of the run at e87e8ff, the logic bench,
+  which simulates RTL alone, 1.4 times, so the machine of this run was the slower one.
 
 Model bench
 -----------
