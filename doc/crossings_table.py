@@ -82,7 +82,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     log, table, target, benches = options.log, options.table, options.target, options.benches
     if not log.is_file() or not table.is_file() or not options.revision_file.is_file():
-        raise SystemExit(f"crossings_table: {log} or {table} is missing, so the run did not finish")
+        raise SystemExit(f"crossings_table: {log}, {table} or {options.revision_file} is missing, "
+                         "so the run did not finish")
     figures = [line for line in log.read_text().splitlines() if ": " in line and "=" in line
                and not line.startswith("row ")]
     signs = ("runs failed", "not measured", "had not finished", "exited with", "error:")

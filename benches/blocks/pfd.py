@@ -89,15 +89,16 @@ class PhaseDetector:
         values = self.pfd_cases("pfd", cases, aligned=True)
         self.pfd_aligned(values)
 
+        quiet_sides = [(flag, side) for flag, offsets in flags for side in ("late", "early")
+                       if all(values[f"{case_name(side, offset)}_{flag}"] <= self.vdd / 2 for offset in offsets)]
         further = [(case_name(side, offset), offset if side == "late" else -offset)
-                   for flag, offsets in flags for side in ("late", "early")
-                   if all(values[f"{case_name(side, offset)}_{flag}"] <= self.vdd / 2 for offset in offsets)
-                   for offset in PFD_FURTHER_OFFSETS_NS[flag]]
+                   for flag, side in quiet_sides for offset in PFD_FURTHER_OFFSETS_NS[flag]]
         if further:
             log("no offset raised a flag on some side; further offsets: " + ", ".join(name for name, _ in further))
             values.update(self.pfd_cases("pfd_further", further))
-            flags = [(flag, tuple(sorted(set(offsets) | set(PFD_FURTHER_OFFSETS_NS[flag]))))
-                     for flag, offsets in flags]
+            extended = {flag for flag, _ in quiet_sides}
+            flags = [(flag, tuple(sorted(set(offsets) | set(PFD_FURTHER_OFFSETS_NS[flag])))
+                      if flag in extended else offsets) for flag, offsets in flags]
 
         brackets = {}
         for flag, offsets in flags:
