@@ -3205,7 +3205,7 @@ relock and reference loss held at the four crossings. Two other rows missed:
   in ``signoff/pending`` (cold_slow_reference).
 - **supply_ripple_jitter**, the specification's stretch row, reads up to 126.13 ps at ss_cold.
 
-The bench could not run there at first. Three of its searches were sized on the CI corners:
+The bench could not run there at first. Its searches were sized on the CI corners:
 
 - **The ring pilots stopped too soon.** At ss_cold the ring at the slow window edge (1.16 V) runs
   near 30 MHz and takes over 100 ns to build its swing from the start. The pilot's stop doubled
@@ -3216,8 +3216,21 @@ The bench could not run there at first. Three of its searches were sized on the 
 - **Pump 1's zero-charge offset lay outside the ripple deck's offsets.** At ss_cold it lies near
   100 ps, the edge of the deck's plus or minus 100 ps. A seed whose charge keeps its sign there
   now runs again over plus or minus 400 ps.
+- **The first zero-charge estimate left pump 1 moving in lock.** At ss_cold the charge bends
+  between the deck's offsets, so the three-point zero of seed 4 left -0.069 fC a cycle in its
+  lock run, 6% of its swing against the bench's 5%. A finer five-point grid around the estimate
+  did not help, because the first cycle of a deck carries its start and the charge then changed
+  sign twice within 40 ps. A seed whose lock run still moves now steps its offset by the lock
+  run's own residual over its offset run's slope, up to three times. In the run above seeds 4
+  and 6 held after one step and seed 10 after two.
+- **Mismatch samples of the model bench stop on its own preset check.** The first crossings run
+  passed ``--samples 2``. Both sample runs at ss_cold and one at ss_cold_high stopped because
+  the preset's held level before release differed from the level that the preset deck measured
+  (0.8493 against 0.8562 V at ss_cold); the other sample runs were stopped unfinished. That each
+  deck draws its own mismatch is a guess, not traced. The bench's rows take nominal figures, so
+  ``make crossings-model`` runs no samples. The check was not changed.
 
-At tt, ss_hot and ff_cold none of the three acts, so the CI figures do not move.
+At tt, ss_hot and ff_cold none of the four searches acts, so the CI figures do not move.
 
 **Cause.** Pump 2 acts on vbp alone, so the proportional path carries K_p, the share of the ring's
 gain that vbp holds, while pump 1 acts through K_v. At the 14 points that the search picks (seven
