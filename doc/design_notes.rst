@@ -1135,6 +1135,9 @@ Benches
   row values in 46.1 minutes and 318.5 CPU minutes: 39.3 minutes of spec stage and 5.2 of
   faults. Every bench took 1.2 to 2.3 times its CPU of the run at e87e8ff, the logic bench,
   which simulates RTL alone, 1.4 times, so the machine of this run was the slower one.
+  The run at d0ee2f4, which changed the PFD bench's further offsets to extend only the flag that
+  needed them, gave the same values in 45.3 minutes and 294.8 CPU minutes, exit 0, SIGNOFF PASS
+  on both configurations.
 
 Model bench
 -----------
