@@ -3299,6 +3299,36 @@ above), with pump 2's currents and charges and C1 scaled, through the model's ow
    already read 201 cycles. It also needs a second kick node in the loop model and the bench
    runs that measure it (the bias amplifier's current against vbn, the node's capacitance and
    the ring's gain from vbn at each band point). It was not built.
+4. **A current law for each pump.** The first three attempts show that the spread follows K_p/K_v
+   at the operating point, so we asked which law of each pump's current against K_p/K_v would
+   hold every point. The model bench's parameter files of the seven corners were run through
+   ``closed_loop_transfer`` at the searched band of both references, with pump 1 (currents,
+   charges and rest current) at 0.5 to 1.5 times and pump 2 at 0.7 to 1.9 times, 1260 runs in
+   all. Laws of the form pump 1 at (K_p/K_v / 0.352)^a and pump 2 at c (K_p/K_v / 0.352)^-b,
+   with 0.352 the tt point at 50 MHz, were then read off that grid by interpolation in log
+   scale:
+
+   - Pump 2 alone (a = 0) misses at best (b 0.6, c 0.95): 1.67 dB at ss_cold and 6.11% at
+     ff_cold, both at 50 MHz.
+   - Both pumps (a 1.1, b 0.3, c 1.0) hold every point, bandwidth 4.39 to 5.62% and peaking at
+     most 1.27 dB. Pump 1 then falls to 0.56 times at ss_cold and to 0.72 times at ff_cold, both
+     at 50 MHz, and rises to 1.41 times at ss_cold at 100 MHz.
+
+   ``tb/acquire.py``'s lock and relock cases were run on each corner's file scaled uniformly by
+   that law's figures at each reference. The long-standby relock found no lock within 200 cycles
+   at ff_cold at 50 MHz (pump 1 at 0.72 times) and at tt_cold_low at 100 MHz (0.89 times). Every
+   other case held. At ff_cold at 50 MHz this relock isn't monotonic in the pumps: it reads 183
+   cycles as built, 155 with pump 2 at 1.1 times, 179 with pump 1 at 0.9 times, 199 at 0.85
+   times, and finds no lock with pump 1 at 0.9 and pump 2 at 1.1 times. With pump 1 held at
+   0.97 times or more at ff_cold's 50 MHz point, the best law (pump 1 at 1.2 (K_p/K_v /
+   0.352)^0.7, pump 2 at (K_p/K_v / 0.352)^-0.4) misses, at 1.55 dB at ss_cold and 6.04% at
+   ff_cold, both at 50 MHz.
+
+   We then looked for a device that gives pump 1 such a law. In DC decks on the seven corners'
+   model headers, with the drain held at vctrl, a pfet_01v8 or pfet_01v8_hvt at vctrl (l of 0.35
+   and 1 um) against the ring's pfet_01v8_lvt, normalized at the tt point at 50 MHz, carried
+   0.01 to 0.05 times at the cold 50 MHz points and 5.4 to 9.9 times at ss_hot, against the
+   wanted 0.56 to 1.41. The threshold step is far too steep. Nothing was built.
 
 The peaking row at the cold crossings stays open in ``signoff/pending`` (cold_damping) with the
 built design's figures above.
