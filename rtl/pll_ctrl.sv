@@ -28,6 +28,7 @@ module pll_ctrl (
   localparam logic [7:0] TARGET_COUNT   = 8'd32;  // N = 8, so one fb edge a reference cycle
   localparam logic [7:0] SLOW_COUNT     = 8'd24;  // three quarters of the target
   localparam logic [1:0] WIDE_LIMIT     = 2'd3;   // four flags in a row, counted from zero
+  localparam logic [1:0] LOSS_LIMIT     = 2'd3;   // fourth loss in a calibration fails it
 
   // REFERENCE WATCH, IN FEEDBACK EDGES
   // fb runs at most 6.1 edges a reference cycle (304 MHz against 50 MHz), and the synchroniser
@@ -280,6 +281,7 @@ module pll_ctrl (
   logic [7:0] last_count, last_count_next;  // COUNT register
   logic [4:0] monitor, monitor_next;        // cycle within a closed-loop window
   logic       slow_before, slow_before_next;
+  logic [1:0] cal_losses, cal_losses_next;  // losses in the calibration since its last window
   logic [1:0] select, select_next;          // preset select of the last calibration
   logic       direct, direct_next;          // close right after the preset, no search
   logic       cal_done, cal_done_next;
@@ -320,6 +322,7 @@ module pll_ctrl (
     locked_next      = locked;
     quiet_next       = 6'd0;
     wide_run_next    = 2'd0;
+    cal_losses_next  = (state == OFF || state == STANDBY) ? 2'd0 : cal_losses;
     band_next        = band;
     preset_next      = vctrl_preset;
     loss_next        = 1'b0;
@@ -407,6 +410,7 @@ module pll_ctrl (
           last_count_next = count_sum;
           timer_next      = '0;
           count_next      = '0;
+          cal_losses_next = '0;
 
           if (state == SEARCH && window != 2'd3) begin
             // A higher code loads the ring more, so a trial bit stays while the ring still reaches the target.
@@ -518,9 +522,20 @@ module pll_ctrl (
       failure_next    = 1'b0;
       cal_failed_next = cal_failed;
       case (state)
+        // A reference below the range gives fb more than nine edges a cycle and reads as lost
+        // early in every window, so the search would restart for ever. A calibration that loses
+        // the reference four times without finishing a window fails instead.
         PRESET, SEARCH, RECOUNT: begin
-          search_start = 1'b1;
-          band_next    = 3'b100;
+          if (cal_losses == LOSS_LIMIT) begin
+            state_next      = FAILED;
+            cal_done_next   = 1'b0;
+            cal_failed_next = 1'b1;
+            failure_next    = 1'b1;
+          end else begin
+            search_start    = 1'b1;
+            band_next       = 3'b100;
+            cal_losses_next = cal_losses + 2'd1;
+          end
         end
         CLOSE, LOCKING, LOCKED: begin
           cal_done_next = cal_done;
@@ -599,6 +614,7 @@ module pll_ctrl (
       fb_seen       <= '0;
       quiet         <= '0;
       wide_run      <= '0;
+      cal_losses    <= '0;
       loss_event    <= 1'b0;
       failure_event <= 1'b0;
     end else begin
@@ -619,6 +635,7 @@ module pll_ctrl (
       fb_seen       <= fb_seen_next;
       quiet         <= quiet_next;
       wide_run      <= wide_run_next;
+      cal_losses    <= cal_losses_next;
       loss_event    <= loss_next;
       failure_event <= failure_next;
     end

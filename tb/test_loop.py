@@ -6,7 +6,7 @@ from cocotb.triggers import ReadOnly, RisingEdge
 from cocotb.utils import get_sim_time
 
 from harness import (CAL_DONE, CAL_FAILED, CAL_FAILURE, COLD_BUDGET, COUNT, CTRL, ENABLE, IRQ,
-                     IRQ_ENABLE, LOCKED, LOSS_OF_LOCK, OVERRIDE, RELOCK_BUDGET, STANDBY, STATUS,
+                     IRQ_ENABLE, LOCKED, LOSS_OF_LOCK, OVERRIDE, REF_LOST, RELOCK_BUDGET, STANDBY, STATUS,
                      Harness, parameters, record, status_band, status_state)
 
 # SEQUENCE OF pll_ctrl, IN REFERENCE CYCLES
@@ -403,6 +403,7 @@ async def failure_case(dut, case, ref_hz):
     assert failed is not None, f"{case}: no calibration failure at {ref_hz / 1e6:.2f} MHz"
     assert flags & CAL_FAILURE and irq, f"{case}: IRQ reads {flags:#04x}, irq {irq}"
     assert not harness.lock_rises, f"{case}: lock flagged before the failure"
+    return flags
 
 
 @cocotb.test()
@@ -410,6 +411,16 @@ async def slow_reference(dut):
     model = parameters()
     slowest = min(frequency(model, 7, model.window_v[1]), frequency(model, 7, model.window_v[0]))
     await failure_case(dut, "slow_reference", 0.8 * slowest / 8)
+
+
+@cocotb.test()
+async def reference_far_below(dut):
+    """The first trial gives fb twelve edges a reference cycle, so every window reads the reference as lost."""
+    case = "reference_far_below"
+    model = parameters()
+    trial = frequency(model, 4, model.preset_v[0])
+    flags = await failure_case(dut, case, trial / 8 / 12)
+    assert flags & REF_LOST, f"{case}: IRQ reads {flags:#04x} without REF_LOST"
 
 
 @cocotb.test()
