@@ -1773,8 +1773,9 @@ whole set through ``tb/acquire.py`` with the same files.
   C1 is held (table below), and the loop closes from there. The slow_reference case runs the
   search at about 10 MHz, where its fastest trial (band 4 at the middle preset) gives 5.7 fb edges
   a reference cycle at tt and 6.7 at ff_cold. The watch stays quiet there and the case still ends
-  in a calibration failure, but a trial band with more than nine fb edges a reference cycle would
-  read as a lost reference and restart the search.
+  in a calibration failure. A trial band with more than nine fb edges a reference cycle reads as
+  a lost reference and restarts the search, and the fourth such loss before a count window
+  finishes fails the calibration (Damping at the cold crossings).
 - **A toggle can read as stopped.** We first meant to synchronise a toggle of clk_ref. With fb
   near half the reference rate, every fb edge samples the toggle at the same level, so a trial
   band near half the target would read as a lost reference. No run showed this, because it
@@ -3203,9 +3204,19 @@ relock and reference loss held at the four crossings. Two other rows missed:
 
 - **The slow-reference case ends without a calibration failure** at ss_cold, ss_cold_high and
   tt_cold_high. The case picks a reference just under band 7's slowest frequency, which at these
-  crossings is 1.17 to 5.54 MHz, far below the specified range. The run ends with STATUS
-  reading calibrating and the loss-of-lock IRQ bit set. This was not traced, and it stays open
-  in ``signoff/pending`` (cold_slow_reference).
+  crossings is 1.17 to 5.54 MHz, far below the specified range. The run ended with STATUS
+  reading calibrating and IRQ reading REF_LOST. A trace of pll_ctrl around the ss_cold parameter
+  file showed the cause. The first trial, band 4 at the middle preset, gives fb 24 edges a
+  reference cycle there (27 at ss_cold_high and 12 at tt_cold_high, against 5.5 at tt), so the
+  reference watch flagged a loss two cycles into every count window. A loss during the preset,
+  the search or the recount restarted the search with no limit, so the search ran 62 times in
+  the case's 1200 cycles and never reached the recount that fails. Now a calibration that loses
+  the reference four times without finishing a count window fails, with REF_LOST set as well
+  as the calibration failure. The logic case ``reference_far_below`` runs this at tt, with the
+  reference at a twelfth of the first trial's fb rate, and it fails on the logic before the
+  change. ``make crossings-model`` at commit d1f8ace ended the slow-reference case in a
+  calibration failure at all four crossings, 84 to 216 cycles after the enable. Every other
+  figure of that run equals the run at 2cf9661.
 - **supply_ripple_jitter**, the specification's stretch row, reads up to 126.13 ps at ss_cold.
 
 The bench could not run there at first. Its searches were sized on the CI corners:

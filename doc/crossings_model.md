@@ -6,7 +6,7 @@ at the crossings of the specification's ranges below. Every row that these bench
 is printed, misses included, on the schematic. The other rows are in the full crossings
 table (Crossings), which this run leaves as it was.
 
-This run was made at commit 2cf9661.
+This run was made at commit d1f8ace.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ This run was made at commit 2cf9661.
 | Added period jitter, peak to peak, for a 50 mV 1 MHz square-wave supply ripple, from the VCO's simulated supply sensitivity | at most 15 | 126.13 | ps | ss_cold | 32.25 | 126.13 | missed on the schematic (stretch) |
 | Reference cycles from enable to lock, band search included | at most 600 | 378 | cycles | tt_cold_low | 249 | 378 | met on the schematic |
 | Reference cycles from leaving standby to lock | at most 200 | 174 | cycles | tt_cold_low | 39 | 174 | met on the schematic |
-| A reference too slow for any band ends in a reported calibration failure (1 when reported) | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |
+| A reference too slow for any band ends in a reported calibration failure (1 when reported) | at least 1 | 1 |  | ss_cold | 1 | 1 | met on the schematic |
 | Count of the four lost-reference cases of pll_ctrl around the corner's model that fail (tb/test_reference.py: the reference stopped in lock, returning after 200 fb edges, returning after 600 fb edges, and stopped during the band search); a case that crashes stops the bench instead | at most 0 | 0 | cases | ss_cold | 0 | 0 | met on the schematic |
 
 ## Figures printed
