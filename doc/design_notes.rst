@@ -1138,6 +1138,10 @@ Benches
   The run at d0ee2f4, which changed the PFD bench's further offsets to extend only the flag that
   needed them, gave the same values in 45.3 minutes and 294.8 CPU minutes, exit 0, SIGNOFF PASS
   on both configurations.
+  The run at 8bd8df1, whose pll_ctrl fails a calibration that loses the reference four times
+  without finishing a count window, took 40.8 minutes and 274.5 CPU minutes, exit 0, SIGNOFF
+  PASS on both configurations: 34.9 minutes of spec stage and 4.6 of faults. Only the logic
+  bench's case count, the flow's slack and the power at tt moved.
 
 Model bench
 -----------
@@ -3353,9 +3357,9 @@ with the reference on the feedback edge and clk_out loaded with 50 fF. The bench
 instance of pll_core onto a supply node of its own share, each fed by its own 1.8 V source, and
 averages every share's current over eight whole reference cycles from the second reference
 edge after the PFD's release. It fails unless clk_out rises exactly 64 times in those cycles.
-The logic deck runs the routed gate netlist of pll_ctrl (838 cells, 110 of them flops) on the
-kit's standard-cell transistors, with every input driven through a kit buffer on a supply of
-its own. The lock sequence runs first in Icarus on the kit's cell Verilog models: the reset is
+The logic deck runs the routed gate netlist of pll_ctrl (974 cells, 172 of them flops, as the
+power bench counted them in the CI run at 8bd8df1) on the kit's standard-cell transistors, with
+every input driven through a kit buffer on a supply of its own. The lock sequence runs first in Icarus on the kit's cell Verilog models: the reset is
 released, a band override is written with enable low and then with enable set, clk_fb runs in
 phase with clk_ref, and the status register is read. The lock flag rises at edge 56. At a
 quarter cycle before edge 61, with clk_ref low, Icarus prints the status byte and every flop's
