@@ -156,7 +156,7 @@ The lock transient at tt is in `doc/plots/lock_transient.png`, drawn by `doc/plo
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the register map, the operating conditions, every figure with its source and run, power by block, the drawn ring and the integration notes, with the tuning curves of every band at each corner and the closed-loop phase noise by source.
 
-A release run (`signoff run CONFIG --release`, or `make signoff RELEASE=1` for both) holds every check to the release bars, and nothing may be open. Both configurations were last run with `make signoff SIGNOFF_NEEDS=venv RELEASE=1` on the clean clone of commit adc491a after its CI run, whose tree differs from d0ee2f4's in the order of the project's rows in signoff/hoysel.toml, in the parameter reader's table check, in the bench searches that act only when a ring pilot, a PFD flag or a ripple seed misses its first range (none did at the three corners in the CI run above), and in the documents. `signoff run signoff/vco.toml -j 1 --release` ended SIGNOFF PASS (drc, lvs, pex, both of its spec rows and the layout fault), and `signoff run signoff/hoysel.toml -j 6 --release` ended SIGNOFF PASS: the lock check passed, the spec check passed 68 of 68 items in 1893 s, and the faults passed 3 of 3 in 233 s. Both ran side by side in 35.5 minutes of wall time. The stretch row supply_ripple_jitter, unmet at every corner, gates nothing at a release either.
+A release run (`signoff run CONFIG --release`, or `make signoff RELEASE=1` for both) holds every check to the release bars, and nothing may be open. Both configurations were last run with `make signoff SIGNOFF_NEEDS=venv RELEASE=1` on the clean clone of commit 8bd8df1 after its CI run. `signoff run signoff/vco.toml -j 1 --release` ended SIGNOFF PASS (drc, lvs, pex, both of its spec rows and the layout fault), and `signoff run signoff/hoysel.toml -j 6 --release` ended SIGNOFF PASS: the lock check passed, the spec check passed 68 of 68 items in 2062 s, and the faults passed 3 of 3 in 304 s. Both ran side by side in 39.5 minutes of wall time. The stretch row supply_ripple_jitter, unmet at every corner, gates nothing at a release either.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. In the CI run above both configurations end in SIGNOFF PASS. The project's own open items, parts not built yet and aims not met (keys without a colon), stand in `signoff/pending` with their reasons, and CI prints them.
 
