@@ -3209,8 +3209,8 @@ relock and reference loss held at the four crossings. Two other rows missed:
 - **The slow-reference case ends without a calibration failure** at ss_cold, ss_cold_high and
   tt_cold_high. The case picks a reference just under band 7's slowest frequency, which at these
   crossings is 1.17 to 5.54 MHz, far below the specified range. The run ended with STATUS
-  reading calibrating and IRQ reading REF_LOST. A trace of pll_ctrl around the ss_cold parameter
-  file showed the cause. The first trial, band 4 at the middle preset, gives fb 24 edges a
+  reading calibrating and IRQ reading REF_LOST. A trace of the case alone, run by hand on the logic
+  of commit 07a2828 around the ss_cold parameter file, showed the cause. The first trial, band 4 at the middle preset, gives fb 24 edges a
   reference cycle there (27 at ss_cold_high and 12 at tt_cold_high, against 5.5 at tt), so the
   reference watch flagged a loss two cycles into every count window. A loss during the preset,
   the search or the recount restarted the search with no limit, so the search ran 62 times in
