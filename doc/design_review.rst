@@ -391,3 +391,8 @@ Review at the cold crossings
      - ss, 1.71 V, -40 C, 50 MHz: band 0 damps at 0.63, peaking 2.39 dB.
      - Open: pump 2 acts on vbp alone (design notes, Damping at the cold crossings).
      - ``make crossings-model``, ``cold_damping``
+   * - XR2
+     - medium
+     - A reference far below range at three cold crossings restarted the search endlessly, unreported; the datasheet kept saying so after the fix.
+     - A fourth loss without a finished window fails the calibration; sentence deleted.
+     - ``reference_far_below``, ``make crossings-model``
