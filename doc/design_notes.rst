@@ -1142,6 +1142,9 @@ Benches
   without finishing a count window, took 40.8 minutes and 274.5 CPU minutes, exit 0, SIGNOFF
   PASS on both configurations: 34.9 minutes of spec stage and 4.6 of faults. Only the logic
   bench's case count, the flow's slack and the power at tt moved.
+  The run at 0e331a4, whose circuits, logic and benches are those of 8bd8df1 (only documents
+  changed between them), took 48.2 minutes and 324.1 CPU minutes, exit 0, SIGNOFF PASS on both
+  configurations: 41.9 minutes of spec stage and 5.4 of faults.
 
 Model bench
 -----------
@@ -3206,12 +3209,12 @@ tt_cold_high   100  1     0.962      1.000    1.68%      5.36           1.20
 The band is the one that the search picks. Bandwidth held at every point, and jitter, spur, lock,
 relock and reference loss held at the four crossings. Two other rows missed:
 
-- **The slow-reference case ends without a calibration failure** at ss_cold, ss_cold_high and
+- **The slow-reference case ended without a calibration failure** at ss_cold, ss_cold_high and
   tt_cold_high. The case picks a reference just under band 7's slowest frequency, which at these
   crossings is 1.17 to 5.54 MHz, far below the specified range. The run ended with STATUS
-  reading calibrating and IRQ reading REF_LOST. A trace of the case alone, run by hand on the logic
-  of commit 07a2828 around the ss_cold parameter file, showed the cause. The first trial, band 4 at the middle preset, gives fb 24 edges a
-  reference cycle there (27 at ss_cold_high and 12 at tt_cold_high, against 5.5 at tt), so the
+  reading calibrating and IRQ reading REF_LOST. A trace of the case alone, run by hand on the
+  logic of commit 07a2828 around the ss_cold parameter file, showed the cause. The first trial,
+  band 4 at the middle preset, gives fb 24 edges a reference cycle there (27 at ss_cold_high and 12 at tt_cold_high, against 5.5 at tt), so the
   reference watch flagged a loss two cycles into every count window. A loss during the preset,
   the search or the recount restarted the search with no limit, so the search ran 62 times in
   the case's 1200 cycles and never reached the recount that fails. Now a calibration that loses
@@ -3359,8 +3362,8 @@ averages every share's current over eight whole reference cycles from the second
 edge after the PFD's release. It fails unless clk_out rises exactly 64 times in those cycles.
 The logic deck runs the routed gate netlist of pll_ctrl (974 cells, 172 of them flops, as the
 power bench counted them in the CI run at 8bd8df1) on the kit's standard-cell transistors, with
-every input driven through a kit buffer on a supply of its own. The lock sequence runs first in Icarus on the kit's cell Verilog models: the reset is
-released, a band override is written with enable low and then with enable set, clk_fb runs in
+every input driven through a kit buffer on a supply of its own. The lock sequence runs first in
+Icarus on the kit's cell Verilog models: the reset is released, a band override is written with enable low and then with enable set, clk_fb runs in
 phase with clk_ref, and the status register is read. The lock flag rises at edge 56. At a
 quarter cycle before edge 61, with clk_ref low, Icarus prints the status byte and every flop's
 Q. The transistor deck starts there. Each flop's holding latch is set with ``.ic`` (the slave

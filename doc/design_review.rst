@@ -393,6 +393,6 @@ Review at the cold crossings
      - ``make crossings-model``, ``cold_damping``
    * - XR2
      - medium
-     - A reference far below range at three cold crossings restarted the search endlessly, unreported; the datasheet kept saying so after the fix.
-     - A fourth loss without a finished window fails the calibration; sentence deleted.
+     - At three cold crossings a reference far below range restarted the search endlessly, never failing; the datasheet kept saying so after the fix.
+     - A fourth loss without a finished window fails calibration; sentence deleted.
      - ``reference_far_below``, ``make crossings-model``
