@@ -23,7 +23,7 @@ Behavioural loop
 Ring and bias generator
 -----------------------
 
-- **Plain pfet loads were off at the slow window edge.** With |Vt| near 0.9 V a pfet_01v8 carries
+- **Plain pfet loads were off at the slow window edge.** With \|Vt\| near 0.9 V a pfet_01v8 carries
   about 1.6 nA/um at Vsg = 0.55 V, so the window had no working top. The symmetric loads (and the
   pump sources that copy them) are pfet_01v8_lvt at l = 0.35.
 - **A five-transistor OTA could not drive vbn low enough.** Its output can't rise much above
@@ -2223,7 +2223,7 @@ Open ring, divider and C1 bank
 - **The searched point at ss_hot sat 0.20 V from the fast edge.** The vco bench now prints,
   at the band and vctrl nearest 800 MHz that it already searches, K_v over the frequency
   there (kv_over_f_per_v, from the same pair of runs 25 mV either side), the tails' headroom
-  and clk_out's duty. The headroom (tail_vds_margin_v) is the smallest |vds| - vdsat of the five
+  and clk_out's duty. The headroom (tail_vds_margin_v) is the smallest \|vds\| - vdsat of the five
   ring tails over the drift run, with vdsat read at every time point from ngspice's own output
   for the kit's BSIM4 instance (``@m...[vdsat]``), so a value below zero means a tail in triode
   for part of the cycle. The duty (duty_pct) is clk_out's share of time above vdd / 2 over whole
@@ -3157,7 +3157,7 @@ ranges, outside CI (doc/crossings.md, the run at commit e626c9d). Two rows misse
 
 - **Band 7 can't reach 400 MHz at ff, 1.71 V and 125 C.** At the slow window edge (vctrl at
   vdd - 0.55 V) the symmetric loads have little overdrive, so the ring's lowest frequency follows
-  |Vtp|, which is lowest when hot. Band 7 bottoms out at 503.9 MHz there against 15.98 MHz at
+  \|Vtp\|, which is lowest when hot. Band 7 bottoms out at 503.9 MHz there against 15.98 MHz at
   ss_cold and the specification's 400 MHz, so a 50 MHz reference can't be locked at that
   crossing. The CI corners missed it because ff_cold holds the ff devices cold, where they are
   slowest at the slow edge. The slow edge stays where the pumps keep their compliance, so the
